@@ -4,11 +4,15 @@
 // The fast gear starts at FAST_STEP and halves the step at each reversal. Once the
 // step is one LSB, the tracking gear sums the decisions and moves the code by one
 // only when the sum reaches TRACK_VOTES of either sign, because the decision right
-// after a move still sees the tank settling from the old code.
+// after a move still sees the tank settling from the old code. A start straight
+// into TRACK can skip the fast gear (tracking_start) or hold the FTL for
+// HOLD_DECISIONS post-blank decisions while injection pulls the tank in, because
+// the pull-in reads as frequency error.
 
 module ftl_control #(
     parameter int FAST_STEP = 4,
-    parameter int TRACK_VOTES = 2
+    parameter int TRACK_VOTES = 2,
+    parameter int HOLD_DECISIONS = 8
 ) (
     input  logic        clk,
     input  logic        reset,
@@ -16,6 +20,8 @@ module ftl_control #(
     input  logic        load,
     input  logic [8:0]  preset_code,
     input  logic        track,
+    input  logic        hold_start,
+    input  logic        tracking_start,
     input  logic        valid,
     input  logic        fast,
     output logic [8:0]  code,
@@ -40,7 +46,12 @@ module ftl_control #(
     logic [8:0]                  next_code;
     logic [14:0]                 next_t;
     logic [4:0]                  next_b;
+    logic [3:0]                  held;
+    logic                        holding;
+    logic                        acting;
 
+    assign holding = (held != 4'(HOLD_DECISIONS));
+    assign acting = valid && !holding;
     assign reversal = moved && (fast != last_fast);
     assign next_step = (reversal && step > 1) ? step >> 1 : step;
 
@@ -51,7 +62,7 @@ module ftl_control #(
 
     always_comb begin
         move = '0;
-        if (track && valid)
+        if (track && acting)
             move = tracking ? {2'b00, vote_full} : next_step;
     end
 
@@ -77,13 +88,22 @@ module ftl_control #(
         fine_t <= next_t;
         fine_b <= next_b;
 
+        if (reset)
+            held <= 4'(HOLD_DECISIONS);
+        else if (hold_start)
+            held <= '0;
+        else if (track && valid && holding)
+            held <= held + 4'd1;
+        else if (load)
+            held <= 4'(HOLD_DECISIONS);
+
         if (reset || load || !track) begin
-            step <= 3'(FAST_STEP);
+            step <= tracking_start ? 3'd1 : 3'(FAST_STEP);
             moved <= 1'b0;
             last_fast <= 1'b0;
             vote_sum <= '0;
             reversals <= '0;
-        end else if (valid) begin
+        end else if (acting) begin
             step <= next_step;
             moved <= 1'b1;
             last_fast <= fast;

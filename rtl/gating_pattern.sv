@@ -4,6 +4,8 @@
 // edge after the clk_half edge that registered it. The rate register takes a new
 // gate_rate only at the end of a period and refuses the undefined code 3.
 // post_blank marks the cycle whose bb_a is the decision after the blanked edge.
+// At the edge that starts injection the pattern is advanced by start_phase
+// cycles, so a bench can continue the pattern of another run.
 
 module gating_pattern #(
     parameter int LATENCY = 2
@@ -11,6 +13,8 @@ module gating_pattern #(
     input  logic       clk,
     input  logic       reset,
     input  logic       active,
+    input  logic       start,
+    input  logic [2:0] start_phase,
     input  logic [1:0] gate_rate,
     output logic       blank,
     output logic       post_blank,
@@ -25,6 +29,9 @@ module gating_pattern #(
     logic [1:0] count;
     logic [1:0] last_count;
     logic [LATENCY-1:0] history;
+    logic [1:0] next_rate;
+    logic [1:0] next_count;
+    logic [1:0] phase_mask;
 
     // M = 2, 4, 8 edges is 1, 2, 4 clk_half cycles
     always_comb begin
@@ -36,6 +43,9 @@ module gating_pattern #(
     end
 
     assign period_end = (count == last_count);
+    assign next_rate = (period_end && !rate_error) ? gate_rate : rate;
+    assign next_count = period_end ? 2'd0 : count + 2'd1;
+    assign phase_mask = {next_rate == 2'd2, next_rate != 2'd0};
     assign blank = history[0];
     assign post_blank = history[LATENCY-1];
     assign rate_error = (gate_rate == RATE_UNDEFINED);
@@ -46,9 +56,11 @@ module gating_pattern #(
             count <= '0;
             history <= '0;
         end else begin
-            count <= period_end ? 2'd0 : count + 2'd1;
-            if (period_end && !rate_error)
-                rate <= gate_rate;
+            rate <= next_rate;
+            if (start)
+                count <= (next_count + start_phase[1:0]) & phase_mask;
+            else
+                count <= next_count;
 
             // history[k] is blank as registered k cycles ago
             history <= {history[LATENCY-2:0], active && period_end};

@@ -1,7 +1,5 @@
 `timescale 1ns/1ps
-// ILCM loop logic on clk_half: sequencer, gating, DLL and FTL.
-// Every output is a register, so the control lines into the analog blocks
-// change once per clk_half cycle and never glitch.
+// ILCM logic top: the loop core with its settings on ports
 
 module ilcm_logic #(
     parameter int DECISION_LATENCY = 2
@@ -34,124 +32,17 @@ module ilcm_logic #(
     output logic [8:0]  fine_code
 );
 
+    logic lost_lock;
 
-    logic              reset;
-    logic              idle;
-    logic              load;
-    logic              search;
-    logic              align;
-    logic              track;
-    logic              post_blank;
-    logic              period_end;
-    logic              rate_refused;
-    logic              ftl_valid;
-    logic              ftl_fast;
-    logic signed [2:0] dll_vote;
-    logic              dll_a_valid;
-    logic              dll_aligned;
-    logic              dll_rail;
-    logic              dll_settled;
-    logic [3:0]        ftl_reversals;
-
-    reset_sync synchroniser (
-        .clk   (clk_half),
-        .rst_n (rst_n),
-        .reset (reset)
+    ilcm_core #(
+        .DECISION_LATENCY (DECISION_LATENCY)
+    ) core (
+        .div64       (1'b0),
+        .start_phase (3'd0),
+        .auto_relock (1'b0),
+        .track_off   (1'b0),
+        .fine_bound  (8'd0),
+        .*
     );
-
-    sequencer control (
-        .clk           (clk_half),
-        .reset         (reset),
-        .enable        (enable),
-        .start_state   (start_state),
-        .dll_aligned   (dll_aligned),
-        .dll_rail      (dll_rail),
-        .dll_settled   (dll_settled),
-        .ftl_reversals (ftl_reversals),
-        .state         (state),
-        .idle          (idle),
-        .load          (load),
-        .search        (search),
-        .align         (align),
-        .track         (track),
-        .inj_en        (inj_en),
-        .locked        (locked),
-        .cal_fail      (cal_fail)
-    );
-
-    gating_pattern #(
-        .LATENCY (DECISION_LATENCY)
-    ) gating (
-        .clk        (clk_half),
-        .reset      (reset),
-        .active     (inj_en),
-        .gate_rate  (gate_rate),
-        .blank      (blank),
-        .post_blank (post_blank),
-        .period_end (period_end),
-        .rate_error (rate_refused)
-    );
-
-    decision_split split (
-        .bb_a       (bb_a),
-        .bb_b       (bb_b),
-        .post_blank (post_blank),
-        .ftl_valid  (ftl_valid),
-        .ftl_fast   (ftl_fast),
-        .dll_vote   (dll_vote),
-        .dll_a_valid(dll_a_valid)
-    );
-
-    dll_control dll (
-        .clk         (clk_half),
-        .reset       (reset),
-        .idle        (idle),
-        .load        (load),
-        .search      (search),
-        .preset_tap  (preset_tap),
-        .preset_fine (preset_dcdl),
-        .align       (align),
-        .track       (track),
-        .period_end  (period_end),
-        .vote        (dll_vote),
-        .a_valid     (dll_a_valid),
-        .a_more      (bb_a),
-        .b_more      (bb_b),
-        .tap_size    (tap_size),
-        .tap         (tap),
-        .fine        (dcdl_fine),
-        .aligned     (dll_aligned),
-        .rail        (dll_rail),
-        .settled     (dll_settled)
-    );
-
-    ftl_control ftl (
-        .clk         (clk_half),
-        .reset       (reset),
-        .idle        (idle),
-        .load        (load && !search),
-        .preset_code (preset_fine),
-        .track       (track),
-        .valid       (ftl_valid),
-        .fast        (ftl_fast),
-        .code        (fine_code),
-        .fine_t      (fine_t),
-        .fine_b      (fine_b),
-        .reversals   (ftl_reversals)
-    );
-
-    // Coarse band and pulse width registers
-    always_ff @(posedge clk_half) begin
-        if (reset || (idle && !load) || (load && !search))
-            coarse <= preset_coarse;
-
-        if (reset) begin
-            pw <= '0;
-            rate_error <= 1'b0;
-        end else begin
-            pw <= pw_code;
-            rate_error <= rate_refused;
-        end
-    end
 
 endmodule

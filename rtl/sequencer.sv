@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // The sequencer walks RESET, INJECT, ALIGN and TRACK. Enable loads the preset
 // ports and jumps to start_state, and INJECT hands over to ALIGN with a tap
-// search after INJECT_CYCLES. ALIGN ends when the DLL has settled, or holds with
+// search after INJECT_CYCLES. start_state 2 and 3 both enter TRACK, 2 with the
+// FTL held and then in its fast gear, 3 with the FTL in its tracking gear. ALIGN ends when the DLL has settled, or holds with
 // cal_fail at a DCDL rail. In TRACK, locked follows the FTL reversals and the DLL.
 
 module sequencer #(
@@ -22,6 +23,8 @@ module sequencer #(
     output logic       search,
     output logic       align,
     output logic       track,
+    output logic       ftl_hold_start,
+    output logic       ftl_tracking_start,
     output logic       inj_en,
     output logic       locked,
     output logic       cal_fail
@@ -36,14 +39,16 @@ module sequencer #(
 
     state_t current;
     state_t next;
+    logic   tracking_start;
     logic [6:0] count;
 
     assign state = current;
     assign idle = (current == RESET);
     assign align = (current == ALIGN);
     assign track = (current == TRACK);
+    assign ftl_hold_start = load && idle && (start_state == 2'd2);
+    assign ftl_tracking_start = idle ? (start_state == 2'd3) : tracking_start;
 
-    // start_state 3 is not defined and runs the whole sequence
     always_comb begin
         next = current;
         load = 1'b0;
@@ -55,6 +60,7 @@ module sequencer #(
                     case (start_state)
                         2'd1:    next = ALIGN;
                         2'd2:    next = TRACK;
+                        2'd3:    next = TRACK;
                         default: next = INJECT;
                     endcase
                 end
@@ -83,7 +89,11 @@ module sequencer #(
             inj_en <= 1'b0;
             locked <= 1'b0;
             cal_fail <= 1'b0;
+            tracking_start <= 1'b0;
         end else begin
+            if (load && idle)
+                tracking_start <= (start_state == 2'd3);
+
             current <= next;
             count <= (next == current) ? count + 7'd1 : 7'd0;
             inj_en <= (next != RESET);

@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Quick Icarus checks of ilcm_logic, with a per-edge phase model of the loop
+// Quick Icarus checks of ilcm_core, with a per-edge phase model of the loop
 
 module logic_checks;
 
@@ -18,7 +18,9 @@ module logic_checks;
     logic        enable = 1'b0;
     logic        bb_a = 1'b0;
     logic        bb_b = 1'b0;
+    logic        div64 = 1'b0;
     logic [1:0]  start_state = 2'd0;
+    logic [2:0]  start_phase = 3'd0;
     logic [4:0]  preset_coarse = 5'd16;
     logic [8:0]  preset_fine = 9'd256;
     logic [3:0]  preset_tap = 4'd8;
@@ -26,6 +28,9 @@ module logic_checks;
     logic [7:0]  tap_size = 8'd100;
     logic [3:0]  pw_code = 4'd8;
     logic [1:0]  gate_rate = 2'd1;
+    logic        auto_relock = 1'b0;
+    logic        track_off = 1'b0;
+    logic [7:0]  fine_bound = 8'd0;
 
     logic [4:0]  coarse;
     logic [14:0] fine_t;
@@ -36,6 +41,7 @@ module logic_checks;
     logic        blank;
     logic        inj_en;
     logic        locked;
+    logic        lost_lock;
     logic        cal_fail;
     logic        rate_error;
     logic [2:0]  state;
@@ -44,7 +50,7 @@ module logic_checks;
     int failures = 0;
     int track_codes[$];
 
-    ilcm_logic dut (.*);
+    ilcm_core dut (.*);
 
     // Standalone decoder
     logic [8:0]  decoder_code;
@@ -87,7 +93,7 @@ module logic_checks;
         #4 clk_half = 1'b1;
         #1;
         check(!$isunknown({coarse, fine_t, fine_b, tap, dcdl_fine, pw, blank, inj_en,
-                           locked, cal_fail, rate_error, state, fine_code}),
+                           locked, lost_lock, cal_fail, rate_error, state, fine_code}),
               "unknown output after the first edge in reset");
         #7 clk_half = 1'b0;
         #4;
@@ -176,6 +182,63 @@ module logic_checks;
             check(int'(fine_code) < start - 8, $sformatf("latency 2: fine code %0d did not fall", fine_code));
         else
             check(int'(fine_code) >= start, $sformatf("latency %0d: fine code %0d fell", delay, fine_code));
+        enable = 1'b0;
+        bb_a = 1'b0;
+        bb_b = 1'b0;
+        clock_cycles(2);
+    endtask
+
+    // start_phase advances the first blank by whole cycles
+    task automatic phase_test();
+        int first[4];
+        for (int phase = 0; phase < 4; phase++) begin
+            restart();
+            gate_rate = 2'd2;
+            clock_cycles(8);
+            start_state = 2'd3;
+            start_phase = 3'(phase);
+            enable = 1'b1;
+            first[phase] = -1;
+            for (int cycle = 0; cycle < 12 && first[phase] < 0; cycle++) begin
+                clock_cycles(1);
+                if (blank)
+                    first[phase] = cycle;
+            end
+            enable = 1'b0;
+        end
+        for (int phase = 1; phase < 4; phase++)
+            check(first[phase] == first[0] - phase || first[phase] == first[0] - phase + 4,
+                  $sformatf("start_phase %0d: first blank at cycle %0d, %0d with phase 0", phase, first[phase], first[0]));
+        start_phase = 3'd0;
+        gate_rate = 2'd1;
+        clock_cycles(2);
+    endtask
+
+    // FTL start gears: start_state 2 holds, then takes fast steps; 3 tracks at once
+    task automatic start_gear_test(input logic [1:0] start, input int hold, input int first_step);
+        logic [7:0] blank_history = '0;
+        int codes[40];
+        int count = 0;
+        restart();
+        gate_rate = 2'd1;
+        start_state = start;
+        preset_fine = 9'd256;
+        enable = 1'b1;
+        for (int cycle = 0; cycle < 80; cycle++) begin
+            bb_a = blank_history[1] ? 1'b1 : cycle[0];
+            bb_b = !cycle[0];
+            #4 clk_half = 1'b1;
+            #1 blank_history = {blank_history[6:0], blank};
+            if (blank_history[2] && count < 40) begin
+                codes[count] = fine_code;
+                count++;
+            end
+            #7 clk_half = 1'b0;
+            #4;
+        end
+        check(count > hold + 2, "start gear: too few post-blank decisions");
+        check(codes[hold - 1] == 256, $sformatf("start_state %0d: code %0d after %0d decisions", start, codes[hold - 1], hold));
+        check(codes[hold] == 256 - first_step, $sformatf("start_state %0d: first move to %0d", start, codes[hold]));
         enable = 1'b0;
         bb_a = 1'b0;
         bb_b = 1'b0;
@@ -333,6 +396,9 @@ module logic_checks;
         latency_test(1);
         latency_test(3);
         lock_flag_test();
+        phase_test();
+        start_gear_test(2'd2, 8, 4);
+        start_gear_test(2'd3, 1, 1);
         loop_test("align start +150 ppm", 2'd1, 150.0, 1.0, 1);
         loop_test("align start -150 ppm", 2'd1, -150.0, 1.0, 1);
         loop_test("inject start +120 ppm", 2'd0, 120.0, 1.0, 1);

@@ -1,0 +1,173 @@
+`timescale 1ns/1ps
+// ILCM loop logic on clk_half: sequencer, gating, DLL and FTL, without the
+// register port. Every output is a register, so the control lines into the
+// analog blocks change once per clk_half cycle and never glitch.
+
+module ilcm_core #(
+    parameter int DECISION_LATENCY = 2
+) (
+    input  logic        clk_half,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        bb_a,
+    input  logic        bb_b,
+    input  logic        div64,
+    input  logic [1:0]  start_state,
+    input  logic [2:0]  start_phase,
+    input  logic [4:0]  preset_coarse,
+    input  logic [8:0]  preset_fine,
+    input  logic [3:0]  preset_tap,
+    input  logic [7:0]  preset_dcdl,
+    input  logic [7:0]  tap_size,
+    input  logic [3:0]  pw_code,
+    input  logic [1:0]  gate_rate,
+    input  logic        auto_relock,
+    input  logic        track_off,
+    input  logic [7:0]  fine_bound,
+    output logic [4:0]  coarse,
+    output logic [14:0] fine_t,
+    output logic [4:0]  fine_b,
+    output logic [3:0]  tap,
+    output logic [7:0]  dcdl_fine,
+    output logic [3:0]  pw,
+    output logic        blank,
+    output logic        inj_en,
+    output logic        locked,
+    output logic        lost_lock,
+    output logic        cal_fail,
+    output logic        rate_error,
+    output logic [2:0]  state,
+    output logic [8:0]  fine_code
+);
+
+
+    logic              reset;
+    logic              idle;
+    logic              load;
+    logic              search;
+    logic              align;
+    logic              track;
+    logic              post_blank;
+    logic              period_end;
+    logic              rate_refused;
+    logic              ftl_valid;
+    logic              ftl_fast;
+    logic signed [2:0] dll_vote;
+    logic              dll_a_valid;
+    logic              dll_aligned;
+    logic              dll_rail;
+    logic              dll_settled;
+    logic [3:0]        ftl_reversals;
+    logic              ftl_hold_start;
+    logic              ftl_tracking_start;
+
+    reset_sync synchroniser (
+        .clk   (clk_half),
+        .rst_n (rst_n),
+        .reset (reset)
+    );
+
+    sequencer control (
+        .clk           (clk_half),
+        .reset         (reset),
+        .enable        (enable),
+        .start_state   (start_state),
+        .dll_aligned   (dll_aligned),
+        .dll_rail      (dll_rail),
+        .dll_settled   (dll_settled),
+        .ftl_reversals (ftl_reversals),
+        .state         (state),
+        .idle          (idle),
+        .load          (load),
+        .search        (search),
+        .align         (align),
+        .track         (track),
+        .ftl_hold_start     (ftl_hold_start),
+        .ftl_tracking_start (ftl_tracking_start),
+        .inj_en        (inj_en),
+        .locked        (locked),
+        .cal_fail      (cal_fail)
+    );
+
+    gating_pattern #(
+        .LATENCY (DECISION_LATENCY)
+    ) gating (
+        .clk        (clk_half),
+        .reset      (reset),
+        .active     (inj_en),
+        .start      (load && idle),
+        .start_phase(start_phase),
+        .gate_rate  (gate_rate),
+        .blank      (blank),
+        .post_blank (post_blank),
+        .period_end (period_end),
+        .rate_error (rate_refused)
+    );
+
+    decision_split split (
+        .bb_a       (bb_a),
+        .bb_b       (bb_b),
+        .post_blank (post_blank),
+        .ftl_valid  (ftl_valid),
+        .ftl_fast   (ftl_fast),
+        .dll_vote   (dll_vote),
+        .dll_a_valid(dll_a_valid)
+    );
+
+    dll_control dll (
+        .clk         (clk_half),
+        .reset       (reset),
+        .idle        (idle),
+        .load        (load),
+        .search      (search),
+        .preset_tap  (preset_tap),
+        .preset_fine (preset_dcdl),
+        .align       (align),
+        .track       (track),
+        .period_end  (period_end),
+        .vote        (dll_vote),
+        .a_valid     (dll_a_valid),
+        .a_more      (bb_a),
+        .b_more      (bb_b),
+        .tap_size    (tap_size),
+        .tap         (tap),
+        .fine        (dcdl_fine),
+        .aligned     (dll_aligned),
+        .rail        (dll_rail),
+        .settled     (dll_settled)
+    );
+
+    ftl_control ftl (
+        .clk         (clk_half),
+        .reset       (reset),
+        .idle        (idle),
+        .load        (load && !search),
+        .preset_code (preset_fine),
+        .track       (track),
+        .hold_start  (ftl_hold_start),
+        .tracking_start (ftl_tracking_start),
+        .valid       (ftl_valid),
+        .fast        (ftl_fast),
+        .code        (fine_code),
+        .fine_t      (fine_t),
+        .fine_b      (fine_b),
+        .reversals   (ftl_reversals)
+    );
+
+    // Coarse band and pulse width registers
+    always_ff @(posedge clk_half) begin
+        if (reset || (idle && !load) || (load && !search))
+            coarse <= preset_coarse;
+
+        if (reset) begin
+            pw <= '0;
+            rate_error <= 1'b0;
+        end else begin
+            pw <= pw_code;
+            rate_error <= rate_refused;
+        end
+    end
+
+    assign lost_lock = 1'b0;
+
+endmodule

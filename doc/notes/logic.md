@@ -6,7 +6,8 @@ Every output is a register clocked by clk_half, so the control lines into the an
 
 | File | Module | Does |
 |---|---|---|
-| rtl/ilcm_logic.sv | ilcm_logic | top, coarse and pulse-width registers |
+| rtl/ilcm_logic.sv | ilcm_logic | top, the core with its settings on ports |
+| rtl/ilcm_core.sv | ilcm_core | the loops without the register port, coarse and pulse-width registers |
 | rtl/reset_sync.sv | reset_sync | rst_n synchroniser |
 | rtl/sequencer.sv | sequencer | RESET, INJECT, ALIGN, TRACK, inj_en, locked, cal_fail |
 | rtl/gating_pattern.sv | gating_pattern | blank, gating rate register, post-blank marker |
@@ -17,13 +18,17 @@ Every output is a register clocked by clk_half, so the control lines into the an
 
 ## Ports
 
+The ports of ilcm_core are listed below. ilcm_logic has the same ports without div64, start_phase, auto_relock, track_off, fine_bound and lost_lock, and ties those inputs to 0.
+
 | Port | Dir | Width | Use |
 |---|---|---|---|
 | clk_half | in | 1 | clock, reference / 2 |
 | rst_n | in | 1 | asynchronous reset, active low |
 | enable | in | 1 | leaves RESET, back to RESET when low |
 | bb_a, bb_b | in | 1 | BBPD decisions, bb_a the older |
-| start_state | in | 2 | 0 INJECT, 1 ALIGN, 2 TRACK (3 runs the whole sequence like 0) |
+| div64 | in | 1 | divider output, not used yet |
+| start_state | in | 2 | 0 INJECT, 1 ALIGN, 2 TRACK with the FTL held, 3 TRACK in the FTL's tracking gear |
+| start_phase | in | 3 | advance of the gating pattern, in clk_half cycles, at the edge that starts injection |
 | preset_coarse | in | 5 | coarse code in RESET and on enable |
 | preset_fine | in | 9 | DCO fine code in RESET and on enable |
 | preset_tap | in | 4 | DCDL tap in RESET and on enable |
@@ -31,6 +36,8 @@ Every output is a register clocked by clk_half, so the control lines into the an
 | tap_size | in | 8 | DCDL fine codes per tap, for the tap change in TRACK |
 | pw_code | in | 4 | pulse width, copied to pw |
 | gate_rate | in | 2 | 0 one edge in 2, 1 one in 4, 2 one in 8, 3 refused |
+| auto_relock, track_off | in | 1 | not used yet |
+| fine_bound | in | 8 | not used yet |
 | coarse | out | 5 | DCO coarse bank |
 | fine_t | out | 15 | DCO fine thermometer lines, fine_t0 first |
 | fine_b | out | 5 | DCO fine binary lines |
@@ -40,6 +47,7 @@ Every output is a register clocked by clk_half, so the control lines into the an
 | blank | out | 1 | blank the edge after the next one (see below) |
 | inj_en | out | 1 | injection on |
 | locked | out | 1 | lock flag |
+| lost_lock | out | 1 | low until loss of lock is built |
 | cal_fail | out | 1 | DCDL rail or failed tap search in ALIGN, held until RESET |
 | rate_error | out | 1 | gate_rate holds the undefined code 3 |
 | state | out | 3 | 0 RESET, 1 INJECT, 2 ALIGN, 3 TRACK |
@@ -56,11 +64,13 @@ The fine code is 32 times the number of fine_t lines high plus fine_b (code 300 
 | ALIGN | 1 | DLL: tap search (from INJECT only), then the fine gear | 4 reversals at step 1, to TRACK; a DCDL rail sets cal_fail and holds |
 | TRACK | 1 | FTL, and the DLL in its slow gear | none (loss of lock is not built) |
 
-Dropping enable returns to RESET from any state. A start in ALIGN skips the tap search and starts the fine gear at the preset DCDL codes. A start in TRACK skips ALIGN as well.
+Dropping enable returns to RESET from any state. A start in ALIGN skips the tap search and starts the fine gear at the preset DCDL codes. A start in TRACK skips ALIGN as well. With start_state 2 the FTL ignores the first HOLD_DECISIONS = 8 post-blank decisions and then starts in its fast gear, because while injection pulls the tank in, the BBPD reads the pull-in as frequency error (about 80 ns of b = 1 in the first transistor loop runs). With start_state 3 the FTL starts in its tracking gear at once, for a loop handed over already in lock. The DLL runs its TRACK gear in both.
 
 ## Blanking and the decision latency
 
 A gating period is M/2 clk_half cycles, and blank is high for the first cycle of each period. The pulse generator retimes blank on the falling ref_d edge, so the pulse it drops is that of the reference edge after the clk_half edge that registered blank. With clk_half rising at edges n, n+2, n+4 and blank registered at edge n, edge n+1 is blanked and edge n+2 is the post-blank edge, the first one sampled after two free-running reference periods. The BBPD hands over bb_a = decision of edge n+2 at the clk_half edge of edge n+4. So the post-blank decision is bb_a read two cycles after the cycle that registered blank. This is the parameter DECISION_LATENCY = 2 of ilcm_logic. Post-blank edges always fall on a clk_half rising edge, so bb_b never carries one.
+
+The gating counter runs from reset, in RESET as well. At the clk_half edge that leaves RESET it is advanced by start_phase cycles, modulo M/2. With enable already high when reset is released, start_phase = 0 gives the first injected cycle the position 1 at M = 4 and 8, so blank rises in the second injected cycle at M = 4 and in the fourth at M = 8 (start_phase = 1 makes these the first and the third).
 
 The gating rate register takes gate_rate only at the end of a period, so a change never gives a short period. Code 3 is refused, the previous rate stays and rate_error is high while code 3 is applied. The rate resets to one in four.
 
