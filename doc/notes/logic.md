@@ -70,7 +70,7 @@ Dropping enable returns to RESET from any state. A start in ALIGN skips the tap 
 
 A gating period is M/2 clk_half cycles, and blank is high for the first cycle of each period. The pulse generator retimes blank on the falling ref_d edge, so the pulse it drops is that of the reference edge after the clk_half edge that registered blank. With clk_half rising at edges n, n+2, n+4 and blank registered at edge n, edge n+1 is blanked and edge n+2 is the post-blank edge, the first one sampled after two free-running reference periods. The BBPD hands over bb_a = decision of edge n+2 at the clk_half edge of edge n+4. So the post-blank decision is bb_a read two cycles after the cycle that registered blank. This is the parameter DECISION_LATENCY = 2 of ilcm_logic. Post-blank edges always fall on a clk_half rising edge, so bb_b never carries one.
 
-The gating counter runs from reset, in RESET as well. At the clk_half edge that leaves RESET it is advanced by start_phase cycles, modulo M/2. With enable already high when reset is released, start_phase = 0 gives the first injected cycle the position 1 at M = 4 and 8, so blank rises in the second injected cycle at M = 4 and in the fourth at M = 8 (start_phase = 1 makes these the first and the third).
+The gating counter runs from reset, in RESET as well. At the clk_half edge that leaves RESET it is advanced by start_phase cycles, modulo M/2. With enable already high when reset is released, start_phase = 0 gives the first injected cycle the position 1 at M = 4 and 8, so blank rises in the second injected cycle at M = 4 and in the fourth at M = 8 (at M = 8, start_phase = 1 and 2 bring it to the third and second cycle, and 3 to the fifth, because the first blank can come no earlier than the second injected cycle).
 
 The gating rate register takes gate_rate only at the end of a period, so a change never gives a short period. Code 3 is refused, the previous rate stays and rate_error is high while code 3 is applied. The rate resets to one in four.
 
