@@ -2,22 +2,27 @@
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
 // sampling instant one DCO period later. In ALIGN it votes over short windows,
 // first searching taps upward from tap 0 for the turn from early to late, then
-// stepping the fine code by 8 and halving the step at each reversal. In TRACK it
-// moves the fine code one step per TRACK_PERIODS gating periods and changes tap
-// only at a fine rail, taking tap_size off or onto the fine code.
+// stepping the fine code by 8 and halving the step at each reversal. After a
+// search it aligns once more on a neighbouring tap, which gives the tap size in
+// fine codes, and keeps the tap whose lock point lies nearer mid-scale. In TRACK
+// it moves the fine code once per TRACK_PERIODS gating periods, by BIG_STEP after
+// BOOST_AFTER windows of one sign, and changes tap only at a fine rail.
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
     parameter int TRACK_PERIODS = 16,
-    parameter int RUN_LIMIT = 16
+    parameter int RUN_LIMIT = 16,
+    parameter int BOOST_AFTER = 4,
+    parameter int BIG_STEP = 4
 ) (
     input  logic              clk,
     input  logic              reset,
     input  logic              idle,
     input  logic              load,
     input  logic              search,
+    input  logic              realign,
     input  logic [3:0]        preset_tap,
     input  logic [7:0]        preset_fine,
     input  logic              align,
@@ -32,7 +37,11 @@ module dll_control #(
     output logic [7:0]        fine,
     output logic              aligned,
     output logic              rail,
-    output logic              settled
+    output logic              settled,
+    output logic              update,
+    output logic [7:0]        same_updates,
+    output logic              at_end,
+    output logic [7:0]        tap_step
 );
 
     localparam logic [7:0] FINE_MID = 8'd128;
@@ -41,6 +50,10 @@ module dll_control #(
 
     logic              searching;
     logic              seen_early;
+    logic              measure_pending;
+    logic              measuring;
+    logic [3:0]        first_tap;
+    logic [7:0]        first_fine;
     logic [3:0]        step;
     logic [2:0]        reversals;
     logic              moved;
@@ -52,6 +65,8 @@ module dll_control #(
     logic              window_end;
     logic [3:0]        next_step;
     logic              reversal;
+    logic              gear_done;
+    logic              gear_rail;
     logic [4:0]        run;
     logic              run_more;
     logic [4:0]        run_a;
@@ -60,17 +75,43 @@ module dll_control #(
     logic              long_run;
     logic              seen_more;
     logic              seen_less;
+    logic [7:0]        next_same;
+    logic [7:0]        track_step;
+    logic [8:0]        fine_up;
+    logic [8:0]        carry_up;
+    logic [8:0]        carry_down;
+    logic [7:0]        first_distance;
+    logic [7:0]        this_distance;
 
     assign total = sum + 10'(vote);
     assign window_end = align ? (count == 5'(ALIGN_WINDOW - 1))
                               : (period_end && count == 5'(TRACK_PERIODS - 1));
     assign reversal = moved && (total != 0) && ((total > 0) != last_up);
     assign next_step = (reversal && step > 1) ? step >> 1 : step;
+    assign gear_done = (total == 0 || reversal) && step == 1 && reversals == 3'(ALIGN_REVERSALS - 1);
+    assign gear_rail = (total > 0 && int'(fine) + int'(next_step) > FINE_MAX)
+                       || (total < 0 && fine < 8'(next_step));
+    assign update = track && was_track && window_end;
+    assign at_end = (tap == 0 && fine == 0) || (tap == TAP_MAX && fine == 8'(FINE_MAX));
 
     // Runs of equal DLL decisions, bb_a before bb_b
     assign more_a = a_valid ? a_more : run_more;
     assign run_a = !a_valid ? run : (a_more == run_more && run != 0) ? run + 5'd1 : 5'd1;
     assign run_b = (b_more == more_a && run_a != 0) ? run_a + 5'd1 : 5'd1;
+
+    // TRACK step: one code, or BIG_STEP once the windows keep one sign
+    assign next_same = (total == 0) ? 8'd0
+                     : (moved && (total > 0) == last_up) ? ((same_updates == 8'hff) ? 8'hff : same_updates + 8'd1)
+                     : 8'd1;
+    assign track_step = (int'(next_same) > BOOST_AFTER) ? 8'(BIG_STEP) : 8'd1;
+    assign fine_up = {1'b0, fine} + {1'b0, track_step};
+    assign carry_up = (tap_step == 0 || fine_up < {1'b0, tap_step}) ? 9'(FINE_MAX) : fine_up - {1'b0, tap_step};
+    assign carry_down = (tap_step == 0 || {1'b0, fine} + {1'b0, tap_step} < {1'b0, track_step}) ? 9'd0
+                        : {1'b0, fine} + {1'b0, tap_step} - {1'b0, track_step};
+
+    // Lock points of the measurement, against mid-scale
+    assign first_distance = (first_fine > FINE_MID) ? first_fine - FINE_MID : FINE_MID - first_fine;
+    assign this_distance = (fine > FINE_MID) ? fine - FINE_MID : FINE_MID - fine;
 
     // Fine start after the search: half a tap below mid-scale, because the
     // lock point lies between the last early tap and this one
@@ -82,8 +123,13 @@ module dll_control #(
         if (reset || (idle && !load)) begin
             tap <= preset_tap;
             fine <= preset_fine;
+            tap_step <= tap_size;
             searching <= 1'b0;
             seen_early <= 1'b0;
+            measure_pending <= 1'b0;
+            measuring <= 1'b0;
+            first_tap <= '0;
+            first_fine <= '0;
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
             moved <= 1'b0;
@@ -99,18 +145,27 @@ module dll_control #(
             long_run <= 1'b0;
             seen_more <= 1'b0;
             seen_less <= 1'b0;
-        end else if (load) begin
-            tap <= search ? 4'd0 : preset_tap;
-            fine <= search ? FINE_MID : preset_fine;
-            searching <= search;
+            same_updates <= '0;
+        end else if (load || realign) begin
+            if (load) begin
+                tap <= search ? 4'd0 : preset_tap;
+                fine <= search ? FINE_MID : preset_fine;
+                tap_step <= tap_size;
+                rail <= 1'b0;
+            end
+            searching <= load && search;
+            measure_pending <= load && search;
+            measuring <= 1'b0;
             seen_early <= 1'b0;
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
             moved <= 1'b0;
             aligned <= 1'b0;
             settled <= 1'b0;
+            was_track <= 1'b0;
             count <= '0;
             sum <= '0;
+            same_updates <= '0;
         end else if (align && !rail && !aligned) begin
             // The first cycle after a move still holds an edge with the old code
             if (window_end) begin
@@ -139,23 +194,57 @@ module dll_control #(
             // Fine gear
             if (window_end && !searching) begin
                 step <= next_step;
-                if (total == 0 || reversal) begin
-                    if (step == 1)
-                        reversals <= reversals + 3'd1;
-                    if (step == 1 && reversals == 3'(ALIGN_REVERSALS - 1))
-                        aligned <= 1'b1;
-                end
+                if ((total == 0 || reversal) && step == 1)
+                    reversals <= reversals + 3'd1;
                 if (total != 0) begin
                     moved <= 1'b1;
                     last_up <= (total > 0);
-                    if (total > 0 && int'(fine) + int'(next_step) > FINE_MAX)
-                        rail <= 1'b1;
-                    else if (total < 0 && fine < 8'(next_step))
-                        rail <= 1'b1;
-                    else if (total > 0)
-                        fine <= fine + 8'(next_step);
-                    else
-                        fine <= fine - 8'(next_step);
+                end
+
+                if (total != 0 && gear_rail && !measuring) begin
+                    rail <= 1'b1;
+                end else if (total != 0 && gear_rail) begin
+                    // The neighbour's lock point is out of range: keep the first one
+                    measuring <= 1'b0;
+                    aligned <= 1'b1;
+                    tap <= first_tap;
+                    fine <= first_fine;
+                end else if (total > 0) begin
+                    fine <= fine + 8'(next_step);
+                end else if (total < 0) begin
+                    fine <= fine - 8'(next_step);
+                end
+
+                if (gear_done && measure_pending) begin
+                    // Align again one tap away, starting from the port's tap size
+                    measure_pending <= 1'b0;
+                    first_tap <= tap;
+                    first_fine <= fine;
+                    step <= 4'(ALIGN_FIRST_STEP);
+                    reversals <= '0;
+                    moved <= 1'b0;
+                    rail <= 1'b0;
+                    if (tap != 0 && int'(fine) + int'(tap_size) <= FINE_MAX) begin
+                        measuring <= 1'b1;
+                        tap <= tap - 4'd1;
+                        fine <= fine + tap_size;
+                    end else if (tap != TAP_MAX && fine >= tap_size) begin
+                        measuring <= 1'b1;
+                        tap <= tap + 4'd1;
+                        fine <= fine - tap_size;
+                    end else begin
+                        aligned <= 1'b1;
+                    end
+                end else if (gear_done && measuring) begin
+                    aligned <= 1'b1;
+                    measuring <= 1'b0;
+                    tap_step <= (fine > first_fine) ? fine - first_fine : first_fine - fine;
+                    if (first_distance < this_distance) begin
+                        tap <= first_tap;
+                        fine <= first_fine;
+                    end
+                end else if (gear_done) begin
+                    aligned <= 1'b1;
                 end
             end
         end else if (track) begin
@@ -169,6 +258,7 @@ module dll_control #(
                 long_run <= 1'b0;
                 seen_more <= 1'b0;
                 seen_less <= 1'b0;
+                same_updates <= '0;
             end else begin
                 if (window_end) begin
                     count <= '0;
@@ -196,26 +286,29 @@ module dll_control #(
                 end
             end
 
-            // Slow gear, one fine step a window
+            // Track gear, with a tap change at a fine rail
             if (was_track && window_end) begin
+                same_updates <= next_same;
                 if (total != 0) begin
                     moved <= 1'b1;
                     last_up <= (total > 0);
                 end
                 if (total > 0) begin
-                    if (fine != 8'(FINE_MAX))
-                        fine <= fine + 8'd1;
+                    if (fine_up <= 9'(FINE_MAX))
+                        fine <= fine_up[7:0];
                     else if (tap != TAP_MAX) begin
                         tap <= tap + 4'd1;
-                        fine <= (tap_size == 0) ? 8'(FINE_MAX) : 8'(9'd256 - 9'(tap_size));
-                    end
+                        fine <= carry_up[7:0];
+                    end else
+                        fine <= 8'(FINE_MAX);
                 end else if (total < 0) begin
-                    if (fine != 8'd0)
-                        fine <= fine - 8'd1;
+                    if (fine >= track_step)
+                        fine <= fine - track_step;
                     else if (tap != 4'd0) begin
                         tap <= tap - 4'd1;
-                        fine <= (tap_size == 0) ? 8'd0 : tap_size - 8'd1;
-                    end
+                        fine <= (carry_down > 9'(FINE_MAX)) ? 8'(FINE_MAX) : carry_down[7:0];
+                    end else
+                        fine <= 8'd0;
                 end
             end
         end

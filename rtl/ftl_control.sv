@@ -7,7 +7,8 @@
 // after a move still sees the tank settling from the old code. A start straight
 // into TRACK can skip the fast gear (tracking_start) or hold the FTL for
 // HOLD_DECISIONS post-blank decisions while injection pulls the tank in, because
-// the pull-in reads as frequency error.
+// the pull-in reads as frequency error. With freeze the code stays put while the
+// decisions are still counted.
 
 module ftl_control #(
     parameter int FAST_STEP = 4,
@@ -19,9 +20,12 @@ module ftl_control #(
     input  logic        idle,
     input  logic        load,
     input  logic [8:0]  preset_code,
+    input  logic        set,
+    input  logic [8:0]  set_code,
     input  logic        track,
     input  logic        hold_start,
     input  logic        tracking_start,
+    input  logic        freeze,
     input  logic        valid,
     input  logic        fast,
     output logic [8:0]  code,
@@ -62,7 +66,7 @@ module ftl_control #(
 
     always_comb begin
         move = '0;
-        if (track && acting)
+        if (track && acting && !freeze)
             move = tracking ? {2'b00, vote_full} : next_step;
     end
 
@@ -70,6 +74,8 @@ module ftl_control #(
         next_code = code;
         if (reset || idle || load)
             next_code = preset_code;
+        else if (set)
+            next_code = set_code;
         else if (fast)
             next_code = (code < 9'(move)) ? 9'd0 : code - 9'(move);
         else

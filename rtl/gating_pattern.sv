@@ -19,6 +19,7 @@ module gating_pattern #(
     output logic       blank,
     output logic       post_blank,
     output logic       period_end,
+    output logic       rate_change,
     output logic       rate_error
 );
 
@@ -45,6 +46,7 @@ module gating_pattern #(
     assign period_end = (count == last_count);
     assign next_rate = (period_end && !rate_error) ? gate_rate : rate;
     assign next_count = period_end ? 2'd0 : count + 2'd1;
+    assign rate_change = period_end && !rate_error && (gate_rate != rate);
     assign phase_mask = {next_rate == 2'd2, next_rate != 2'd0};
     assign blank = history[0];
     assign post_blank = history[LATENCY-1];

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
-// ILCM loop logic on clk_half: sequencer, gating, DLL and FTL, without the
-// register port. Every output is a register, so the control lines into the
-// analog blocks change once per clk_half cycle and never glitch.
+// ILCM loop logic on clk_half without the register port: sequencer, frequency
+// counter, band and fine searches, gating, DLL, FTL and loss of lock. Every
+// output is a register, so the control lines into the analog blocks change once
+// per clk_half cycle and never glitch.
 
 module ilcm_core #(
     parameter int DECISION_LATENCY = 2
@@ -40,16 +41,30 @@ module ilcm_core #(
     output logic [8:0]  fine_code
 );
 
-
     logic              reset;
     logic              idle;
     logic              load;
     logic              search;
+    logic              realign;
+    logic              band_start;
+    logic              band_active;
+    logic              band_done;
+    logic              band_slow;
+    logic [4:0]        band_code;
+    logic              band_count_start;
+    logic              fine_start;
+    logic              fine_active;
+    logic              fine_done;
+    logic              fine_fail;
+    logic              fine_set;
+    logic [8:0]        fine_search_code;
     logic              align;
     logic              track;
+    logic              injection_start;
     logic              post_blank;
     logic              period_end;
     logic              rate_refused;
+    logic              rate_change;
     logic              ftl_valid;
     logic              ftl_fast;
     logic signed [2:0] dll_vote;
@@ -57,9 +72,17 @@ module ilcm_core #(
     logic              dll_aligned;
     logic              dll_rail;
     logic              dll_settled;
+    logic              dll_update;
+    logic [7:0]        dll_same_updates;
+    logic              dll_at_end;
+    logic [7:0]        tap_step;
     logic [3:0]        ftl_reversals;
     logic              ftl_hold_start;
     logic              ftl_tracking_start;
+    logic              track_entry;
+    logic [9:0]        count;
+    logic              count_done;
+    logic              loss;
 
     reset_sync synchroniser (
         .clk   (clk_half),
@@ -68,96 +91,172 @@ module ilcm_core #(
     );
 
     sequencer control (
-        .clk           (clk_half),
-        .reset         (reset),
-        .enable        (enable),
-        .start_state   (start_state),
-        .dll_aligned   (dll_aligned),
-        .dll_rail      (dll_rail),
-        .dll_settled   (dll_settled),
-        .ftl_reversals (ftl_reversals),
-        .state         (state),
-        .idle          (idle),
-        .load          (load),
-        .search        (search),
-        .align         (align),
-        .track         (track),
+        .clk                (clk_half),
+        .reset              (reset),
+        .enable             (enable),
+        .start_state        (start_state),
+        .auto_relock        (auto_relock),
+        .band_done          (band_done),
+        .fine_done          (fine_done),
+        .fine_fail          (fine_fail),
+        .dll_aligned        (dll_aligned),
+        .dll_rail           (dll_rail),
+        .dll_settled        (dll_settled),
+        .ftl_reversals      (ftl_reversals),
+        .setting_change     ((pw_code != pw) || rate_change),
+        .loss               (loss),
+        .state              (state),
+        .idle               (idle),
+        .load               (load),
+        .search             (search),
+        .realign            (realign),
+        .band_start         (band_start),
+        .band_active        (band_active),
+        .fine_start         (fine_start),
+        .fine_active        (fine_active),
+        .align              (align),
+        .track              (track),
+        .injection_start    (injection_start),
+        .track_entry        (track_entry),
         .ftl_hold_start     (ftl_hold_start),
         .ftl_tracking_start (ftl_tracking_start),
-        .inj_en        (inj_en),
-        .locked        (locked),
-        .cal_fail      (cal_fail)
+        .inj_en             (inj_en),
+        .locked             (locked),
+        .lost_lock          (lost_lock),
+        .cal_fail           (cal_fail)
+    );
+
+    // Frequency count, restarted for each BAND step and on entering TRACK
+    freq_counter counter (
+        .clk    (clk_half),
+        .reset  (reset),
+        .rst_n  (rst_n),
+        .div64  (div64),
+        .start  (band_count_start || track_entry),
+        .count  (count),
+        .done   (count_done)
+    );
+
+    band_search band (
+        .clk         (clk_half),
+        .reset       (reset),
+        .start       (band_start),
+        .count       (count),
+        .count_done  (count_done && band_active),
+        .code        (band_code),
+        .count_start (band_count_start),
+        .done        (band_done),
+        .slow        (band_slow)
+    );
+
+    fine_search fine (
+        .clk        (clk_half),
+        .reset      (reset),
+        .start      (fine_start),
+        .start_up   (band_slow),
+        .start_code (fine_code),
+        .bb_a       (bb_a),
+        .bb_b       (bb_b),
+        .bound      (fine_bound),
+        .code       (fine_search_code),
+        .set        (fine_set),
+        .done       (fine_done),
+        .fail       (fine_fail)
     );
 
     gating_pattern #(
         .LATENCY (DECISION_LATENCY)
     ) gating (
-        .clk        (clk_half),
-        .reset      (reset),
-        .active     (inj_en),
-        .start      (load && idle),
-        .start_phase(start_phase),
-        .gate_rate  (gate_rate),
-        .blank      (blank),
-        .post_blank (post_blank),
-        .period_end (period_end),
-        .rate_error (rate_refused)
+        .clk         (clk_half),
+        .reset       (reset),
+        .active      (inj_en),
+        .start       (injection_start),
+        .start_phase (start_phase),
+        .gate_rate   (gate_rate),
+        .blank       (blank),
+        .post_blank  (post_blank),
+        .period_end  (period_end),
+        .rate_change (rate_change),
+        .rate_error  (rate_refused)
     );
 
     decision_split split (
-        .bb_a       (bb_a),
-        .bb_b       (bb_b),
-        .post_blank (post_blank),
-        .ftl_valid  (ftl_valid),
-        .ftl_fast   (ftl_fast),
-        .dll_vote   (dll_vote),
-        .dll_a_valid(dll_a_valid)
+        .bb_a        (bb_a),
+        .bb_b        (bb_b),
+        .post_blank  (post_blank),
+        .ftl_valid   (ftl_valid),
+        .ftl_fast    (ftl_fast),
+        .dll_vote    (dll_vote),
+        .dll_a_valid (dll_a_valid)
     );
 
     dll_control dll (
-        .clk         (clk_half),
-        .reset       (reset),
-        .idle        (idle),
-        .load        (load),
-        .search      (search),
-        .preset_tap  (preset_tap),
-        .preset_fine (preset_dcdl),
-        .align       (align),
-        .track       (track),
-        .period_end  (period_end),
-        .vote        (dll_vote),
-        .a_valid     (dll_a_valid),
-        .a_more      (bb_a),
-        .b_more      (bb_b),
-        .tap_size    (tap_size),
-        .tap         (tap),
-        .fine        (dcdl_fine),
-        .aligned     (dll_aligned),
-        .rail        (dll_rail),
-        .settled     (dll_settled)
+        .clk          (clk_half),
+        .reset        (reset),
+        .idle         (idle),
+        .load         (load),
+        .search       (search),
+        .realign      (realign),
+        .preset_tap   (preset_tap),
+        .preset_fine  (preset_dcdl),
+        .align        (align),
+        .track        (track),
+        .period_end   (period_end),
+        .vote         (dll_vote),
+        .a_valid      (dll_a_valid),
+        .a_more       (bb_a),
+        .b_more       (bb_b),
+        .tap_size     (tap_size),
+        .tap          (tap),
+        .fine         (dcdl_fine),
+        .aligned      (dll_aligned),
+        .rail         (dll_rail),
+        .settled      (dll_settled),
+        .update       (dll_update),
+        .same_updates (dll_same_updates),
+        .at_end       (dll_at_end),
+        .tap_step     (tap_step)
     );
 
     ftl_control ftl (
-        .clk         (clk_half),
-        .reset       (reset),
-        .idle        (idle),
-        .load        (load && !search),
-        .preset_code (preset_fine),
-        .track       (track),
-        .hold_start  (ftl_hold_start),
+        .clk            (clk_half),
+        .reset          (reset),
+        .idle           (idle),
+        .load           (load && !search),
+        .preset_code    (preset_fine),
+        .set            (fine_set),
+        .set_code       (fine_search_code),
+        .track          (track),
+        .hold_start     (ftl_hold_start),
         .tracking_start (ftl_tracking_start),
-        .valid       (ftl_valid),
-        .fast        (ftl_fast),
-        .code        (fine_code),
-        .fine_t      (fine_t),
-        .fine_b      (fine_b),
-        .reversals   (ftl_reversals)
+        .freeze         (track_off),
+        .valid          (ftl_valid),
+        .fast           (ftl_fast),
+        .code           (fine_code),
+        .fine_t         (fine_t),
+        .fine_b         (fine_b),
+        .reversals      (ftl_reversals)
+    );
+
+    lock_monitor monitor (
+        .clk          (clk_half),
+        .reset        (reset),
+        .track        (track),
+        .update       (dll_update),
+        .same_updates (dll_same_updates),
+        .dcdl_at_end  (dll_at_end),
+        .fine_at_rail (fine_code == 9'd0 || fine_code == 9'd511),
+        .count_done   (count_done),
+        .count        (count),
+        .loss         (loss)
     );
 
     // Coarse band and pulse width registers
     always_ff @(posedge clk_half) begin
         if (reset || (idle && !load) || (load && !search))
             coarse <= preset_coarse;
+        else if (band_active)
+            coarse <= band_code;
 
         if (reset) begin
             pw <= '0;
@@ -167,7 +266,5 @@ module ilcm_core #(
             rate_error <= rate_refused;
         end
     end
-
-    assign lost_lock = 1'b0;
 
 endmodule

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
-// The sequencer walks RESET, INJECT, ALIGN and TRACK. Enable loads the preset
-// ports and jumps to start_state, and INJECT hands over to ALIGN with a tap
-// search after INJECT_CYCLES. start_state 2 and 3 both enter TRACK, 2 with the
-// FTL held and then in its fast gear, 3 with the FTL in its tracking gear. ALIGN ends when the DLL has settled, or holds with
-// cal_fail at a DCDL rail. In TRACK, locked follows the FTL reversals and the DLL.
+// The sequencer walks RESET, BAND, FINE, INJECT, ALIGN and TRACK. Enable loads
+// the preset ports and enters start_state: 0 runs the whole sequence, 1 starts in
+// ALIGN's fine gear, and 2 and 3 enter TRACK, 2 with the FTL held and then in its
+// fast gear, 3 with the FTL in its tracking gear. A new pulse width or gating
+// rate in TRACK sends the DLL back through ALIGN's fine gear with the FTL
+// frozen. Loss of lock sets a sticky flag and, with auto_relock, starts over.
 
 module sequencer #(
     parameter int INJECT_CYCLES = 64,
@@ -13,20 +14,34 @@ module sequencer #(
     input  logic       reset,
     input  logic       enable,
     input  logic [1:0] start_state,
+    input  logic       auto_relock,
+    input  logic       band_done,
+    input  logic       fine_done,
+    input  logic       fine_fail,
     input  logic       dll_aligned,
     input  logic       dll_rail,
     input  logic       dll_settled,
     input  logic [3:0] ftl_reversals,
+    input  logic       setting_change,
+    input  logic       loss,
     output logic [2:0] state,
     output logic       idle,
     output logic       load,
     output logic       search,
+    output logic       realign,
+    output logic       band_start,
+    output logic       band_active,
+    output logic       fine_start,
+    output logic       fine_active,
     output logic       align,
     output logic       track,
+    output logic       injection_start,
+    output logic       track_entry,
     output logic       ftl_hold_start,
     output logic       ftl_tracking_start,
     output logic       inj_en,
     output logic       locked,
+    output logic       lost_lock,
     output logic       cal_fail
 );
 
@@ -34,18 +49,26 @@ module sequencer #(
         RESET  = 3'd0,
         INJECT = 3'd1,
         ALIGN  = 3'd2,
-        TRACK  = 3'd3
+        TRACK  = 3'd3,
+        BAND   = 3'd4,
+        FINE   = 3'd5
     } state_t;
 
     state_t current;
     state_t next;
-    logic   tracking_start;
     logic [6:0] count;
+    logic   tracking_start;
+    logic   next_injects;
 
     assign state = current;
     assign idle = (current == RESET);
+    assign band_active = (current == BAND);
+    assign fine_active = (current == FINE);
     assign align = (current == ALIGN);
     assign track = (current == TRACK);
+    assign next_injects = (next == INJECT) || (next == ALIGN) || (next == TRACK);
+    assign injection_start = next_injects && !inj_en;
+    assign track_entry = (next == TRACK) && !track;
     assign ftl_hold_start = load && idle && (start_state == 2'd2);
     assign ftl_tracking_start = idle ? (start_state == 2'd3) : tracking_start;
 
@@ -53,6 +76,9 @@ module sequencer #(
         next = current;
         load = 1'b0;
         search = 1'b0;
+        realign = 1'b0;
+        band_start = 1'b0;
+        fine_start = 1'b0;
         case (current)
             RESET:
                 if (enable) begin
@@ -61,9 +87,20 @@ module sequencer #(
                         2'd1:    next = ALIGN;
                         2'd2:    next = TRACK;
                         2'd3:    next = TRACK;
-                        default: next = INJECT;
+                        default: begin
+                            next = BAND;
+                            band_start = 1'b1;
+                        end
                     endcase
                 end
+            BAND:
+                if (band_done) begin
+                    next = FINE;
+                    fine_start = 1'b1;
+                end
+            FINE:
+                if (fine_done)
+                    next = INJECT;
             INJECT:
                 if (count == 7'(INJECT_CYCLES - 1)) begin
                     load = 1'b1;
@@ -74,12 +111,25 @@ module sequencer #(
                 if (dll_aligned)
                     next = TRACK;
             TRACK:
-                next = TRACK;
+                if (loss && auto_relock) begin
+                    load = 1'b1;
+                    band_start = 1'b1;
+                    next = BAND;
+                end else if (setting_change) begin
+                    realign = 1'b1;
+                    next = ALIGN;
+                end
             default:
                 next = RESET;
         endcase
-        if (!enable)
+        if (!enable) begin
             next = RESET;
+            load = 1'b0;
+            search = 1'b0;
+            realign = 1'b0;
+            band_start = 1'b0;
+            fine_start = 1'b0;
+        end
     end
 
     always_ff @(posedge clk) begin
@@ -88,19 +138,28 @@ module sequencer #(
             count <= '0;
             inj_en <= 1'b0;
             locked <= 1'b0;
+            lost_lock <= 1'b0;
             cal_fail <= 1'b0;
             tracking_start <= 1'b0;
         end else begin
-            if (load && idle)
-                tracking_start <= (start_state == 2'd3);
-
             current <= next;
             count <= (next == current) ? count + 7'd1 : 7'd0;
-            inj_en <= (next != RESET);
-            locked <= (next == TRACK) && (ftl_reversals >= 4'(LOCK_REVERSALS)) && dll_settled;
+            inj_en <= next_injects;
+            locked <= (next == TRACK) && (ftl_reversals >= 4'(LOCK_REVERSALS)) && dll_settled && !loss;
+
+            if (load)
+                tracking_start <= idle && (start_state == 2'd3);
+            else if (realign)
+                tracking_start <= 1'b1;
+
+            if (next == RESET)
+                lost_lock <= 1'b0;
+            else if (track && loss)
+                lost_lock <= 1'b1;
+
             if (next == RESET)
                 cal_fail <= 1'b0;
-            else if (current == ALIGN && dll_rail)
+            else if ((current == ALIGN && dll_rail) || (current == FINE && fine_fail))
                 cal_fail <= 1'b1;
         end
     end

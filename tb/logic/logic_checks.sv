@@ -10,6 +10,7 @@ module logic_checks;
     localparam real TAP_DELAY = 40.0;
     localparam real FINE_DELAY = 0.4;
     localparam real FINE_PPM = 45.0;
+    localparam real COARSE_PPM = 5000.0;
     localparam real BETA = 0.3;
     localparam real MIN_NARROW_SHARE = 0.7;
 
@@ -30,7 +31,7 @@ module logic_checks;
     logic [1:0]  gate_rate = 2'd1;
     logic        auto_relock = 1'b0;
     logic        track_off = 1'b0;
-    logic [7:0]  fine_bound = 8'd0;
+    logic [7:0]  fine_bound = 8'd156;
 
     logic [4:0]  coarse;
     logic [14:0] fine_t;
@@ -132,7 +133,7 @@ module logic_checks;
     task automatic gating_test();
         int rates[3] = '{1, 2, 4};
         restart();
-        start_state = 2'd0;
+        start_state = 2'd3;
         enable = 1'b1;
         clock_cycles(4);
         for (int rate = 0; rate < 4; rate++) begin
@@ -287,6 +288,10 @@ module logic_checks;
         real theta = start_phase;
         real tau;
         real epsilon;
+        real last_theta;
+        real dco_cycles = 16.0;
+        int crossings;
+        bit pending = 1'b0;
         logic [1:0] decision = '0;
         lock_edge = -1;
         track_codes.delete();
@@ -296,20 +301,32 @@ module logic_checks;
                 bb_a = decision[1];
                 bb_b = decision[0];
                 #4 clk_half = 1'b1;
-                #4;
+                #2 if (pending) div64 = !div64;
+                pending = 1'b0;
+                #2;
                 // one sample a gating period, so one per post-blank decision
                 if (locked && blank)
                     track_codes.push_back(fine_code);
             end else begin
                 #4 clk_half = 1'b0;
                 tau = path_offset + delay_gain * (TAP_DELAY * tap + FINE_DELAY * dcdl_fine);
-                #4;
+                #2 if (pending) div64 = !div64;
+                pending = 1'b0;
+                #2;
             end
             decision = {decision[0], wrap(theta, T_DCO) < 0.0};
+            last_theta = theta;
             if (inj_en && !(edge_index % 2 == 1 && blank))
                 theta = theta - BETA * wrap(theta - tau, T_DCO / 2.0);
-            epsilon = (offset_ppm + FINE_PPM * (int'(fine_code) - 256)) * 1.0e-6;
+            epsilon = (offset_ppm + FINE_PPM * (int'(fine_code) - 256) - COARSE_PPM * (int'(coarse) - 16)) * 1.0e-6;
             theta = theta - epsilon * T_REF;
+
+            // div64 toggles every 32 DCO cycles, between the clk_half edges
+            crossings = int'($floor((dco_cycles + 32.0 + (last_theta - theta) / T_DCO) / 32.0) - $floor(dco_cycles / 32.0));
+            if (crossings > 0)
+                div64 = !div64;
+            pending = (crossings > 1);
+            dco_cycles = dco_cycles + 32.0 + (last_theta - theta) / T_DCO;
             if (locked && lock_edge < 0)
                 lock_edge = edge_index;
         end
@@ -352,14 +369,15 @@ module logic_checks;
         preset_fine = 9'd256;
         gate_rate = 2'd1;
         enable = 1'b1;
-        loop_run(name, offset_ppm, 30.0, PATH_OFFSET, delay_gain, 4000, lock_edge);
+        loop_run(name, offset_ppm, 30.0, PATH_OFFSET, delay_gain, (start == 2'd0) ? 12000 : 4000, lock_edge);
         if (expect_lock) begin
-            ideal_code = 256.0 - offset_ppm / FINE_PPM;
+            ideal_code = 256.0 - (offset_ppm - COARSE_PPM * (int'(coarse) - 16)) / FINE_PPM;
             track_spread(share, mean_code);
             $display("%s: %0d decisions after lock, span <= 1 in %.1f %% of windows, mean code %.2f (ideal %.2f)",
                      name, track_codes.size(), 100.0 * share, mean_code, ideal_code);
             check(locked && !cal_fail, {name, ": no lock"});
-            check($abs(offset_ppm + FINE_PPM * (int'(fine_code) - 256)) < 2.0 * FINE_PPM,
+            check(!lost_lock, {name, ": loss of lock flagged"});
+            check($abs(offset_ppm + FINE_PPM * (int'(fine_code) - 256) - COARSE_PPM * (int'(coarse) - 16)) < 2.0 * FINE_PPM,
                   {name, ": residual frequency error over two LSB"});
             check(share >= MIN_NARROW_SHARE, {name, ": fine code spans more than one code too often"});
             check($abs(mean_code - ideal_code) < 0.5, {name, ": mean fine code over half an LSB off"});
@@ -383,6 +401,7 @@ module logic_checks;
         check(tap == 4 && dcdl_fine >= 150 && dcdl_fine <= 170,
               $sformatf("tap change in TRACK: tap %0d fine %0d", tap, dcdl_fine));
         check(locked, "tap change in TRACK: no lock");
+        check(!lost_lock, "tap change in TRACK: loss of lock flagged");
         enable = 1'b0;
         clock_cycles(2);
     endtask
@@ -401,8 +420,8 @@ module logic_checks;
         start_gear_test(2'd3, 1, 1);
         loop_test("align start +150 ppm", 2'd1, 150.0, 1.0, 1);
         loop_test("align start -150 ppm", 2'd1, -150.0, 1.0, 1);
-        loop_test("inject start +120 ppm", 2'd0, 120.0, 1.0, 1);
-        loop_test("inject start, dead delay line", 2'd0, 120.0, 0.0, 0);
+        loop_test("whole sequence +120 ppm", 2'd0, 120.0, 1.0, 1);
+        loop_test("whole sequence, dead delay line", 2'd0, 120.0, 0.0, 0);
         tap_change_test();
         if (failures == 0)
             $display("PASS logic checks");
