@@ -71,11 +71,13 @@ module logic_checks;
         end
     endtask
 
+    // div64 runs at exactly 32 f_ref here, as it does in lock
     task automatic clock_cycles(input int count);
         repeat (count) begin
             #4 clk_half = 1'b1;
-            #8 clk_half = 1'b0;
-            #4;
+            #4 div64 = !div64;
+            #4 clk_half = 1'b0;
+            #4 div64 = !div64;
         end
     endtask
 
