@@ -1,22 +1,19 @@
 `timescale 1ns/1ps
-// ILCM logic top: the loop core with its settings on ports
+// ILCM logic top: the loop core behind the 3-wire serial register port
 
 module ilcm_logic #(
     parameter int DECISION_LATENCY = 2
 ) (
     input  logic        clk_half,
     input  logic        rst_n,
-    input  logic        enable,
     input  logic        bb_a,
     input  logic        bb_b,
-    input  logic [1:0]  start_state,
-    input  logic [4:0]  preset_coarse,
-    input  logic [8:0]  preset_fine,
-    input  logic [3:0]  preset_tap,
-    input  logic [7:0]  preset_dcdl,
-    input  logic [7:0]  tap_size,
-    input  logic [3:0]  pw_code,
-    input  logic [1:0]  gate_rate,
+    input  logic        div64,
+    input  logic        ser_sel_n,
+    input  logic        ser_clk,
+    input  logic        ser_in,
+    output logic        ser_out,
+    output logic        ser_out_en,
     output logic [4:0]  coarse,
     output logic [14:0] fine_t,
     output logic [4:0]  fine_b,
@@ -26,22 +23,46 @@ module ilcm_logic #(
     output logic        blank,
     output logic        inj_en,
     output logic        locked,
+    output logic        lost_lock,
     output logic        cal_fail,
-    output logic        rate_error,
-    output logic [2:0]  state,
-    output logic [8:0]  fine_code
+    output logic        rate_error
 );
 
-    logic lost_lock;
+    logic       reset;
+    logic       enable;
+    logic       auto_relock;
+    logic       track_off;
+    logic [1:0] start_state;
+    logic [2:0] start_phase;
+    logic [4:0] preset_coarse;
+    logic [8:0] preset_fine;
+    logic [3:0] preset_tap;
+    logic [7:0] preset_dcdl;
+    logic [7:0] tap_size;
+    logic [3:0] pw_code;
+    logic [1:0] gate_rate;
+    logic [7:0] fine_bound;
+    logic [2:0] state;
+    logic [8:0] fine_code;
+    logic       core_rate_error;
+
+    reset_sync synchroniser (
+        .clk   (clk_half),
+        .rst_n (rst_n),
+        .reset (reset)
+    );
+
+    register_port registers (
+        .clk           (clk_half),
+        .reset         (reset),
+        .rate_refused  (rate_error),
+        .*
+    );
 
     ilcm_core #(
         .DECISION_LATENCY (DECISION_LATENCY)
     ) core (
-        .div64       (1'b0),
-        .start_phase (3'd0),
-        .auto_relock (1'b0),
-        .track_off   (1'b0),
-        .fine_bound  (8'd0),
+        .rate_error (core_rate_error),
         .*
     );
 
