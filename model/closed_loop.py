@@ -1,0 +1,219 @@
+"""The plant and the logic closed around each other, and the runs behind the model rows."""
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .logic import BAND, INJECT, TRACK, Logic, Settings
+from .loop_model import Plant
+
+F_REFS = (121.875e6, 125e6, 128.125e6)
+GATE_RATES = (0, 1, 2)
+SUPPLY_RAMP = (1.71, 1.89, 100e-6)
+TEMP_RAMP = (-40.0, 125.0, 10e-3)
+OFFSET_WINDOW = 1e-6
+LOCK_LIMIT = 100e-6
+LOCK_HOLD = 20e-6
+
+
+class Loop:
+    """One plant and one logic; clk_half rises on the even reference edges."""
+
+    def __init__(self, params, f_ref=125e6, settings=None, seed=1, start=BAND, phase=None):
+        rng = np.random.default_rng(seed + 1000)
+        self.plant = Plant(params, f_ref, seed, rng.uniform(-0.5, 0.5) if phase is None else phase)
+        self.logic = Logic(settings or Settings(), start)
+        self.plant.set_codes(**self.logic.codes())
+        self.previous = [0, 0]
+        self.edge_count = 0
+        self.divider = 0.0
+        self.enable = True
+
+    @property
+    def time(self):
+        return self.edge_count * self.plant.t_ref
+
+    def step(self):
+        n = self.edge_count
+        blank = n % 2 == 1 and self.logic.blank
+        edge = self.plant.edge(blank)
+        self.divider += edge.dco_cycles
+        # the logic reads the decisions of the two edges before this one
+        if n % 2 == 0:
+            bb_a, bb_b = self.previous
+            self.logic.tick(self.enable, bool(bb_a), bool(bb_b), self.divider)
+            self.plant.set_codes(**self.logic.codes())
+        self.previous = [self.previous[1], edge.decision]
+        self.edge_count += 1
+        return edge
+
+
+@dataclass
+class Record:
+    time: list = field(default_factory=list)
+    epsilon: list = field(default_factory=list)
+    theta: list = field(default_factory=list)
+    slips: int = 0
+    locked_at: float = None
+    lost: int = 0
+    dcdl: list = field(default_factory=list)
+    flag: list = field(default_factory=list)
+    slipped: list = field(default_factory=list)
+    cal_fail: bool = False
+
+
+def run(loop, duration, environment=None, record_every=1, record=None):
+    """Steps the loop for a duration; environment(elapsed) gives (vdd, temp), either None to hold it."""
+    record = record or Record()
+    plant, logic = loop.plant, loop.logic
+    edges = int(round(duration / plant.t_ref))
+    slips = plant.slips
+    was_locked = logic.locked
+    for k in range(edges):
+        if environment is not None and k % 16 == 0:
+            vdd, temp = environment(k * plant.t_ref)
+            plant.set_environment(vdd, temp)
+        loop.step()
+        if logic.locked and record.locked_at is None:
+            record.locked_at = loop.time
+        if was_locked and not logic.locked:
+            record.lost += 1
+        was_locked = logic.locked
+        if k % record_every == 0:
+            record.time.append(loop.time)
+            record.epsilon.append(plant.epsilon)
+            record.theta.append(plant.theta)
+            record.dcdl.append(logic.dll.tap * 256 + logic.dll.fine)
+            record.flag.append(logic.locked)
+            record.slipped.append(plant.slips)
+    record.slips += plant.slips - slips
+    record.cal_fail = record.cal_fail or logic.cal_fail
+    return record
+
+
+def window_offset(record, t_ref, window=OFFSET_WINDOW, start=0.0):
+    """Largest |mean epsilon| over any window after start, in ppm."""
+    time = np.asarray(record.time)
+    epsilon = np.asarray(record.epsilon)
+    keep = time >= start
+    epsilon = epsilon[keep]
+    count = int(round(window / (time[1] - time[0]))) if time.size > 1 else 0
+    if count < 1 or epsilon.size < count:
+        raise ValueError("the record is shorter than one offset window")
+    sums = np.convolve(epsilon, np.ones(count) / count, mode="valid")
+    return float(np.max(np.abs(sums)) * 1e6)
+
+
+def judged_lock(record, hold=LOCK_HOLD):
+    """Start of the last stretch in which the lock flag stays high and the tank does not slip, if it lasts hold.
+
+    The flag alone is not enough: a tank that slips every few edges gives the DLL alternating decisions
+    and the FTL reversals, so the RTL's flag can rise on a loop that is not injection-locked.
+    """
+    time = np.asarray(record.time)
+    good = np.asarray(record.flag, dtype=bool) & (np.asarray(record.slipped) == record.slipped[-1])
+    if time.size == 0 or not good[-1]:
+        return None
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if bad.size else 0
+    if time[-1] - time[first] < hold:
+        return None
+    return float(time[first])
+
+
+def lock_time(params, f_ref, rate, seed=1, settings=None, limit=LOCK_LIMIT):
+    """Time from enable at mid-scale presets, BAND included, to a held lock (s), and the loop; None if never."""
+    settings = settings or Settings()
+    settings.gate_rate = rate
+    loop = Loop(params, f_ref, settings, seed)
+    record = run(loop, limit, record_every=16)
+    return judged_lock(record), loop, record
+
+
+def locked_loop(params, f_ref=125e6, rate=1, seed=1, settings=None, vdd=None, temp=None):
+    """A loop that has been through the whole start-up at the given environment and settled after lock."""
+    settings = settings or Settings()
+    settings.gate_rate = rate
+    loop = Loop(params, f_ref, settings, seed)
+    loop.plant.set_environment(vdd, temp)
+    record = run(loop, LOCK_LIMIT, record_every=16)
+    if judged_lock(record) is None:
+        return None
+    return loop
+
+
+def drift(params, rate, f_ref=125e6, seed=1, settings=None):
+    """Supply and temperature ramps each way from lock; slips, offset and the DCDL's spare range."""
+    results = []
+    for name, (low, high, duration) in (("supply", SUPPLY_RAMP), ("temperature", TEMP_RAMP)):
+        for start, stop in ((low, high), (high, low)):
+            def environment(elapsed, start=start, stop=stop, duration=duration, name=name):
+                value = start + (stop - start) * min(elapsed / duration, 1.0)
+                return (value, None) if name == "supply" else (None, value)
+
+            vdd, temp = environment(0.0)
+            loop = locked_loop(params, f_ref, rate, seed, settings, vdd=vdd, temp=temp)
+            if loop is None:
+                results.append(dict(name=name, start=start, stop=stop, locked=False, slips=None, offset_ppm=None,
+                                    dcdl_margin=None))
+                continue
+            every = max(1, int(round(OFFSET_WINDOW / loop.plant.t_ref / 25)))
+            record = run(loop, duration * 1.05, environment, record_every=every)
+            dcdl = np.asarray(record.dcdl) % 256
+            results.append(dict(name=name, start=start, stop=stop, locked=True, slips=record.slips,
+                                lost=record.lost, offset_ppm=window_offset(record, loop.plant.t_ref),
+                                dcdl_margin=int(min(dcdl.min(), 255 - dcdl.max()))))
+    return results
+
+
+def injection_bandwidth(params, pw, f_ref):
+    """-ln(1 - beta) f_ref / 2 pi at the stable point of g with no offset (Hz); 0 when g has none."""
+    g = params.injection_at(pw)
+    half = 0.5 / (32 * f_ref)
+    point = g.stable_point(half)
+    if point is None:
+        return 0.0, None
+    beta = point[1]
+    if beta >= 1:
+        return math.inf, beta
+    return -math.log(1 - beta) * f_ref / (2 * math.pi), beta
+
+
+def tracking_bandwidth(params, rate, f_ref=125e6, seeds=(1, 2, 3, 4), step_lsb=3, settings=None):
+    """Bandwidth of the FTL from the mean fine-code response to a step of the free-running frequency.
+
+    The FTL is a bang-bang loop, so its bandwidth depends on the step. We take a step of a few LSB, well
+    inside the lock range, average the code over seeds and fit 1 - exp(-t / tau) to it.
+    """
+    responses = []
+    for seed in seeds:
+        loop = locked_loop(params, f_ref, rate, seed, settings)
+        if loop is None:
+            raise RuntimeError(f"the loop did not lock at rate {rate}, seed {seed}")
+        start_code = loop.logic.fine
+        codes = []
+        loop.plant.disturb(step_lsb * params.fine_lsb)
+        edges = int(round(8e-6 / loop.plant.t_ref))
+        for k in range(edges):
+            loop.step()
+            if k % 8 == 0:
+                codes.append(loop.logic.fine - start_code)
+        responses.append(codes)
+    mean = -np.mean(np.array(responses, dtype=float), axis=0) / step_lsb
+    time = np.arange(mean.size) * 8 / f_ref
+    reached = np.nonzero(mean >= 1 - math.exp(-1))[0]
+    if reached.size == 0:
+        return 0.0, mean
+    tau = time[reached[0]]
+    return 1 / (2 * math.pi * tau), mean
+
+
+def rj_from_dco(sigma_per_period, f_ref, f_inj, f_low=10e3, f_high=40e6):
+    """Integrated jitter (s rms) of a free-running random walk of sigma per reference period, high-passed by injection.
+
+    The free-running DCO's timing is a random walk, one-sided S(f) = sigma^2 f_ref / (2 pi^2 f^2), and
+    injection removes it below f_inj as f^2 / (f^2 + f_inj^2).
+    """
+    scale = sigma_per_period ** 2 * f_ref / (2 * math.pi ** 2)
+    integral = (math.atan(f_high / f_inj) - math.atan(f_low / f_inj)) / f_inj
+    return math.sqrt(scale * integral)

@@ -1,0 +1,131 @@
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import closed_loop  # noqa: E402
+from model.logic import INJECT, Settings  # noqa: E402
+from model.loop_model import Injection, ParameterError, Parameters, Plant  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+F_REF = 125e6
+PS = 1e-12
+
+
+def quiet(params):
+    params.dco_jitter = 0.0
+    params.bbpd_noise = 0.0
+    return params
+
+
+def on_target(params, f_ref=F_REF, coarse=15):
+    """Fine code (as a float) that puts the DCO on 32 f_ref at a coarse code."""
+    return 256 + (32 * f_ref / params.band[coarse] - 1) / params.fine_lsb
+
+
+def test_linear_g_matches_closed_form_bandwidth():
+    params = quiet(Parameters.nominal())
+    half = 0.5 / (32 * F_REF)
+    beta = 0.3
+    # a pure sine of small amplitude is linear near its zero: slope beta, pulled from 0.5 ps
+    amplitude = beta * half / (2 * math.pi)
+    params.injection = {7: Injection([0, 0, amplitude, 0, 0], half, 55e-12)}
+    params.band = [32 * F_REF * (1 + 0.005 * (15 - c)) for c in range(32)]
+    params.fine_lsb = 1e-5
+    params.path_delay = 0.0
+    plant = Plant(params, F_REF, seed=1)
+    plant.set_codes(coarse=15, fine=256, tap=0, dcdl_fine=0, pw=7, inj_en=True)
+    plant.phase = 0.5e-12 * 32 * F_REF
+    errors = []
+    for _ in range(12):
+        errors.append(plant.theta)
+        plant.edge()
+    ratio = np.exp(np.mean(np.diff(np.log(np.abs(errors)))))
+    measured = -math.log(ratio) * F_REF / (2 * math.pi)
+    expected = -math.log(1 - beta) * F_REF / (2 * math.pi)
+    assert measured == pytest.approx(expected, rel=0.01)
+    bandwidth, slope = closed_loop.injection_bandwidth(params, 7, F_REF)
+    assert slope == pytest.approx(beta, rel=0.01)
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+    # the pull is toward the pulse: the error keeps its sign and shrinks
+    assert all(e > 0 for e in errors)
+
+
+def test_fast_dco_samples_late_crossings():
+    params = quiet(Parameters.nominal())
+    plant = Plant(params, F_REF, seed=1, phase=0.0)
+    code = on_target(params)
+    plant.set_codes(coarse=15, fine=int(code) + 4, inj_en=False)
+    assert plant.epsilon > 0
+    first = plant.theta
+    plant.edge()
+    assert plant.theta > first
+    assert plant.edge().decision == 1
+
+
+def test_start_out_of_lock_range_stays_unlocked():
+    # 0.3 % off with FINE disabled: beyond the lock range of g, so the tank keeps slipping
+    params = quiet(Parameters.nominal())
+    settings = Settings(preset_coarse=15, preset_fine=int(round(on_target(params) + 0.003 / params.fine_lsb)),
+                        fine_enabled=False, tap_size=int(round(params.tap_delay / params.dcdl_step)))
+    loop = closed_loop.Loop(params, F_REF, settings, seed=2, start=INJECT)
+    assert loop.plant.epsilon == pytest.approx(0.003, abs=1e-4)
+    record = closed_loop.run(loop, 60e-6, record_every=16)
+    assert closed_loop.judged_lock(record, hold=10e-6) is None
+    assert record.slips > 100
+
+
+def test_lock_range_covers_a_small_offset():
+    params = quiet(Parameters.nominal())
+    g = params.injection_at(7)
+    half = 0.5 / (32 * F_REF)
+    low, high = g.lock_range(half)
+    assert low < 0 < high
+    assert g.stable_point(half, walk=0.5 * high) is not None
+    assert g.stable_point(half, walk=1.1 * high) is None
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        Parameters.from_json(os.path.join(CASES, "model_garbled.json"))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(os.path.join(CASES, "model_missing.json"))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(str(tmp_path / "absent.json"))
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = Parameters.nominal()
+    path = str(tmp_path / "params.json")
+    params.to_json(path)
+    again = Parameters.from_json(path)
+    assert again.band == pytest.approx(params.band)
+    assert again.injection[15].coefficients == pytest.approx(params.injection[15].coefficients)
+    record = json.load(open(path))
+    record["fine_lsb"] = float("nan")
+    json.dump(record, open(path, "w"))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(path)
+
+
+def test_window_offset_takes_the_worst_window_either_way():
+    record = closed_loop.Record()
+    t_ref = 1 / F_REF
+    record.time = list(np.arange(1000) * t_ref)
+    for first, second in ((30e-6, -80e-6), (-80e-6, 30e-6)):
+        record.epsilon = [first] * 500 + [second] * 500
+        assert closed_loop.window_offset(record, t_ref) == pytest.approx(80, rel=1e-6)
+
+
+def test_rj_of_a_random_walk():
+    # with f_inj far above the band the integral tends to sigma^2 f_ref / (2 pi^2) * (1/f_low - 1/f_high)
+    sigma = 10e-15
+    value = closed_loop.rj_from_dco(sigma, F_REF, 1e3, 10e3, 40e6)
+    assert value < closed_loop.rj_from_dco(sigma, F_REF, 1e3 / 2, 10e3, 40e6) * 1.01
+    free = math.sqrt(sigma ** 2 * F_REF / (2 * math.pi ** 2) * (1 / 10e3 - 1 / 40e6))
+    assert closed_loop.rj_from_dco(sigma, F_REF, 1.0, 10e3, 40e6) == pytest.approx(free, rel=1e-3)
+    assert closed_loop.rj_from_dco(sigma, F_REF, 10e6, 10e3, 40e6) < 0.2 * free
