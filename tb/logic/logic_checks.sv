@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Quick Icarus checks of ilcm_logic, with a per-edge phase model of the loop
+// Quick Icarus checks of ilcm_core, with a per-edge phase model of the loop
 
 module logic_checks;
 
@@ -10,6 +10,7 @@ module logic_checks;
     localparam real TAP_DELAY = 40.0;
     localparam real FINE_DELAY = 0.4;
     localparam real FINE_PPM = 45.0;
+    localparam real COARSE_PPM = 5000.0;
     localparam real BETA = 0.3;
     localparam real MIN_NARROW_SHARE = 0.7;
 
@@ -18,7 +19,9 @@ module logic_checks;
     logic        enable = 1'b0;
     logic        bb_a = 1'b0;
     logic        bb_b = 1'b0;
+    logic        div64 = 1'b0;
     logic [1:0]  start_state = 2'd0;
+    logic [2:0]  start_phase = 3'd0;
     logic [4:0]  preset_coarse = 5'd16;
     logic [8:0]  preset_fine = 9'd256;
     logic [3:0]  preset_tap = 4'd8;
@@ -26,6 +29,9 @@ module logic_checks;
     logic [7:0]  tap_size = 8'd100;
     logic [3:0]  pw_code = 4'd8;
     logic [1:0]  gate_rate = 2'd1;
+    logic        auto_relock = 1'b0;
+    logic        track_off = 1'b0;
+    logic [7:0]  fine_bound = 8'd156;
 
     logic [4:0]  coarse;
     logic [14:0] fine_t;
@@ -36,6 +42,7 @@ module logic_checks;
     logic        blank;
     logic        inj_en;
     logic        locked;
+    logic        lost_lock;
     logic        cal_fail;
     logic        rate_error;
     logic [2:0]  state;
@@ -44,7 +51,7 @@ module logic_checks;
     int failures = 0;
     int track_codes[$];
 
-    ilcm_logic dut (.*);
+    ilcm_core dut (.*);
 
     // Standalone decoder
     logic [8:0]  decoder_code;
@@ -64,11 +71,13 @@ module logic_checks;
         end
     endtask
 
+    // div64 runs at exactly 32 f_ref here, as it does in lock
     task automatic clock_cycles(input int count);
         repeat (count) begin
             #4 clk_half = 1'b1;
-            #8 clk_half = 1'b0;
-            #4;
+            #4 div64 = !div64;
+            #4 clk_half = 1'b0;
+            #4 div64 = !div64;
         end
     endtask
 
@@ -87,7 +96,7 @@ module logic_checks;
         #4 clk_half = 1'b1;
         #1;
         check(!$isunknown({coarse, fine_t, fine_b, tap, dcdl_fine, pw, blank, inj_en,
-                           locked, cal_fail, rate_error, state, fine_code}),
+                           locked, lost_lock, cal_fail, rate_error, state, fine_code}),
               "unknown output after the first edge in reset");
         #7 clk_half = 1'b0;
         #4;
@@ -126,7 +135,7 @@ module logic_checks;
     task automatic gating_test();
         int rates[3] = '{1, 2, 4};
         restart();
-        start_state = 2'd0;
+        start_state = 2'd3;
         enable = 1'b1;
         clock_cycles(4);
         for (int rate = 0; rate < 4; rate++) begin
@@ -182,6 +191,63 @@ module logic_checks;
         clock_cycles(2);
     endtask
 
+    // start_phase advances the first blank by whole cycles
+    task automatic phase_test();
+        int first[4];
+        for (int phase = 0; phase < 4; phase++) begin
+            restart();
+            gate_rate = 2'd2;
+            clock_cycles(8);
+            start_state = 2'd3;
+            start_phase = 3'(phase);
+            enable = 1'b1;
+            first[phase] = -1;
+            for (int cycle = 0; cycle < 12 && first[phase] < 0; cycle++) begin
+                clock_cycles(1);
+                if (blank)
+                    first[phase] = cycle;
+            end
+            enable = 1'b0;
+        end
+        for (int phase = 1; phase < 4; phase++)
+            check(first[phase] == first[0] - phase || first[phase] == first[0] - phase + 4,
+                  $sformatf("start_phase %0d: first blank at cycle %0d, %0d with phase 0", phase, first[phase], first[0]));
+        start_phase = 3'd0;
+        gate_rate = 2'd1;
+        clock_cycles(2);
+    endtask
+
+    // FTL start gears: start_state 2 holds, then takes fast steps; 3 tracks at once
+    task automatic start_gear_test(input logic [1:0] start, input int hold, input int first_step);
+        logic [7:0] blank_history = '0;
+        int codes[40];
+        int count = 0;
+        restart();
+        gate_rate = 2'd1;
+        start_state = start;
+        preset_fine = 9'd256;
+        enable = 1'b1;
+        for (int cycle = 0; cycle < 80; cycle++) begin
+            bb_a = blank_history[1] ? 1'b1 : cycle[0];
+            bb_b = !cycle[0];
+            #4 clk_half = 1'b1;
+            #1 blank_history = {blank_history[6:0], blank};
+            if (blank_history[2] && count < 40) begin
+                codes[count] = fine_code;
+                count++;
+            end
+            #7 clk_half = 1'b0;
+            #4;
+        end
+        check(count > hold + 2, "start gear: too few post-blank decisions");
+        check(codes[hold - 1] == 256, $sformatf("start_state %0d: code %0d after %0d decisions", start, codes[hold - 1], hold));
+        check(codes[hold] == 256 - first_step, $sformatf("start_state %0d: first move to %0d", start, codes[hold]));
+        enable = 1'b0;
+        bb_a = 1'b0;
+        bb_b = 1'b0;
+        clock_cycles(2);
+    endtask
+
     // Lock needs alternating DLL decisions as well as FTL reversals
     task automatic lock_flag_test();
         logic [7:0] blank_history = '0;
@@ -224,6 +290,10 @@ module logic_checks;
         real theta = start_phase;
         real tau;
         real epsilon;
+        real last_theta;
+        real dco_cycles = 16.0;
+        int crossings;
+        bit pending = 1'b0;
         logic [1:0] decision = '0;
         lock_edge = -1;
         track_codes.delete();
@@ -233,20 +303,32 @@ module logic_checks;
                 bb_a = decision[1];
                 bb_b = decision[0];
                 #4 clk_half = 1'b1;
-                #4;
+                #2 if (pending) div64 = !div64;
+                pending = 1'b0;
+                #2;
                 // one sample a gating period, so one per post-blank decision
                 if (locked && blank)
                     track_codes.push_back(fine_code);
             end else begin
                 #4 clk_half = 1'b0;
                 tau = path_offset + delay_gain * (TAP_DELAY * tap + FINE_DELAY * dcdl_fine);
-                #4;
+                #2 if (pending) div64 = !div64;
+                pending = 1'b0;
+                #2;
             end
             decision = {decision[0], wrap(theta, T_DCO) < 0.0};
+            last_theta = theta;
             if (inj_en && !(edge_index % 2 == 1 && blank))
                 theta = theta - BETA * wrap(theta - tau, T_DCO / 2.0);
-            epsilon = (offset_ppm + FINE_PPM * (int'(fine_code) - 256)) * 1.0e-6;
+            epsilon = (offset_ppm + FINE_PPM * (int'(fine_code) - 256) - COARSE_PPM * (int'(coarse) - 16)) * 1.0e-6;
             theta = theta - epsilon * T_REF;
+
+            // div64 toggles every 32 DCO cycles, between the clk_half edges
+            crossings = int'($floor((dco_cycles + 32.0 + (last_theta - theta) / T_DCO) / 32.0) - $floor(dco_cycles / 32.0));
+            if (crossings > 0)
+                div64 = !div64;
+            pending = (crossings > 1);
+            dco_cycles = dco_cycles + 32.0 + (last_theta - theta) / T_DCO;
             if (locked && lock_edge < 0)
                 lock_edge = edge_index;
         end
@@ -289,14 +371,15 @@ module logic_checks;
         preset_fine = 9'd256;
         gate_rate = 2'd1;
         enable = 1'b1;
-        loop_run(name, offset_ppm, 30.0, PATH_OFFSET, delay_gain, 4000, lock_edge);
+        loop_run(name, offset_ppm, 30.0, PATH_OFFSET, delay_gain, (start == 2'd0) ? 12000 : 4000, lock_edge);
         if (expect_lock) begin
-            ideal_code = 256.0 - offset_ppm / FINE_PPM;
+            ideal_code = 256.0 - (offset_ppm - COARSE_PPM * (int'(coarse) - 16)) / FINE_PPM;
             track_spread(share, mean_code);
             $display("%s: %0d decisions after lock, span <= 1 in %.1f %% of windows, mean code %.2f (ideal %.2f)",
                      name, track_codes.size(), 100.0 * share, mean_code, ideal_code);
             check(locked && !cal_fail, {name, ": no lock"});
-            check($abs(offset_ppm + FINE_PPM * (int'(fine_code) - 256)) < 2.0 * FINE_PPM,
+            check(!lost_lock, {name, ": loss of lock flagged"});
+            check($abs(offset_ppm + FINE_PPM * (int'(fine_code) - 256) - COARSE_PPM * (int'(coarse) - 16)) < 2.0 * FINE_PPM,
                   {name, ": residual frequency error over two LSB"});
             check(share >= MIN_NARROW_SHARE, {name, ": fine code spans more than one code too often"});
             check($abs(mean_code - ideal_code) < 0.5, {name, ": mean fine code over half an LSB off"});
@@ -320,6 +403,7 @@ module logic_checks;
         check(tap == 4 && dcdl_fine >= 150 && dcdl_fine <= 170,
               $sformatf("tap change in TRACK: tap %0d fine %0d", tap, dcdl_fine));
         check(locked, "tap change in TRACK: no lock");
+        check(!lost_lock, "tap change in TRACK: loss of lock flagged");
         enable = 1'b0;
         clock_cycles(2);
     endtask
@@ -333,10 +417,13 @@ module logic_checks;
         latency_test(1);
         latency_test(3);
         lock_flag_test();
+        phase_test();
+        start_gear_test(2'd2, 8, 4);
+        start_gear_test(2'd3, 1, 1);
         loop_test("align start +150 ppm", 2'd1, 150.0, 1.0, 1);
         loop_test("align start -150 ppm", 2'd1, -150.0, 1.0, 1);
-        loop_test("inject start +120 ppm", 2'd0, 120.0, 1.0, 1);
-        loop_test("inject start, dead delay line", 2'd0, 120.0, 0.0, 0);
+        loop_test("whole sequence +120 ppm", 2'd0, 120.0, 1.0, 1);
+        loop_test("whole sequence, dead delay line", 2'd0, 120.0, 0.0, 0);
         tap_change_test();
         if (failures == 0)
             $display("PASS logic checks");
