@@ -41,9 +41,11 @@ build/logic/ilcm_logic.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s ilcm_logic $(RTL)
 
-# main job: the loop bench at one corner
+# main job: the loop bench at one corner, through the sign-off's own corner and models
 lock: all
-	$(PYTHON) tb/bench.py loop --corner $(CORNER) --plot doc/img/lock_transient.png
+	signoff sim signoff/ilcm.toml loop --corner $(CORNER) --out build/signoff/lock_$(CORNER)
+	@mkdir -p doc/img
+	cp "$$(find build/signoff/lock_$(CORNER) -name lock_transient.png | head -n 1)" doc/img/lock_transient_$(CORNER).png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,6 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--plot", default=None)
-    parser.add_argument("--behavioural", action="store_true", help="development run of the loop with behavioural blocks")
     args = parser.parse_args()
     if args.corner:
         os.environ.setdefault("SIGNOFF_CORNER", args.corner)
@@ -24,7 +23,7 @@ def main():
         from ilcmbench import dco
         return dco.main(workdir)
     from ilcmbench import loop
-    return loop.main(workdir, plot=args.plot, behavioural=args.behavioural)
+    return loop.main(workdir, plot=args.plot)
 
 
 if __name__ == "__main__":

@@ -1,39 +1,43 @@
 `timescale 1ns/1ps
-// The loop logic as the loop bench runs it, with a log of its codes each clk_half cycle.
+// The loop logic as the loop bench runs it: ilcm_core, its power-up state, forced code offsets and a code log.
 module loop_logic (
-    input  logic        clk_half,
-    input  logic        rst_n,
-    input  logic        enable,
-    input  logic        bb_a,
-    input  logic        bb_b,
-    input  logic [1:0]  start_state,
-    input  logic [4:0]  preset_coarse,
-    input  logic [8:0]  preset_fine,
-    input  logic [3:0]  preset_tap,
-    input  logic [7:0]  preset_dcdl,
-    input  logic [7:0]  tap_size,
-    input  logic [3:0]  pw_code,
-    input  logic [1:0]  gate_rate,
-    output logic [4:0]  coarse,
-    output logic [14:0] fine_t,
-    output logic [4:0]  fine_b,
-    output logic [3:0]  tap,
-    output logic [7:0]  dcdl_fine,
-    output logic [3:0]  pw,
-    output logic        blank,
-    output logic        inj_en,
-    output logic        locked,
-    output logic        cal_fail,
-    output logic        rate_error,
-    output logic [2:0]  state,
-    output logic [8:0]  fine_code
+    input  logic              clk_half,
+    input  logic              rst_n,
+    input  logic              enable,
+    input  logic              bb_a,
+    input  logic              bb_b,
+    input  logic              fast_start,
+    input  logic [1:0]        start_state,
+    input  logic [2:0]        start_phase,
+    input  logic [4:0]        preset_coarse,
+    input  logic [8:0]        preset_fine,
+    input  logic [3:0]        preset_tap,
+    input  logic [7:0]        preset_dcdl,
+    input  logic [7:0]        tap_size,
+    input  logic [3:0]        pw_code,
+    input  logic [1:0]        gate_rate,
+    input  logic signed [5:0] fine_offset,
+    input  logic signed [3:0] dcdl_offset,
+    output logic [4:0]        coarse,
+    output logic [14:0]       fine_t,
+    output logic [4:0]        fine_b,
+    output logic [3:0]        tap,
+    output logic [7:0]        dcdl_fine,
+    output logic [3:0]        pw,
+    output logic              blank,
+    output logic              inj_en,
+    output logic              locked,
+    output logic [2:0]        state,
+    output logic [8:0]        fine_code
 );
 
-    // The logic's registers power up unknown and take the preset ports at the first clk_half edge in
-    // reset, about 25 ns into the run. Until a control bus is known, the bench drives it from the
-    // preset ports with injection off, so the DCO runs at the preset codes from t = 0 with no pulse
-    // until the logic leaves reset, and the bench's startup run of this deck fixes the tank's phase.
-    // This is the bench's power-up state, not a part of the logic.
+    localparam int BURST_RESET = 2;
+    localparam int BURST_RUN = 4;
+
+    logic        burst;
+    logic        core_clock;
+    logic        core_rst_n;
+    logic        core_rst_n_bench;
     logic [4:0]  core_coarse;
     logic [14:0] core_fine_t;
     logic [4:0]  core_fine_b;
@@ -42,19 +46,77 @@ module loop_logic (
     logic [3:0]  core_pw;
     logic        core_blank;
     logic        core_inj_en;
+    logic        lost_lock;
+    logic        cal_fail;
+    logic        rate_error;
     logic [14:0] preset_fine_t;
     logic [4:0]  preset_fine_b;
+    logic [8:0]  forced_fine;
+    logic [14:0] forced_fine_t;
+    logic [4:0]  forced_fine_b;
+    logic [7:0]  forced_dcdl;
 
-    ilcm_logic logic_core (
-        .coarse    (core_coarse),
-        .fine_t    (core_fine_t),
-        .fine_b    (core_fine_b),
-        .tap       (core_tap),
-        .dcdl_fine (core_dcdl_fine),
-        .pw        (core_pw),
-        .blank     (core_blank),
-        .inj_en    (core_inj_en),
-        .*
+    // Power-up clock burst
+    // A loop handed over in lock cannot wait the four or five clk_half cycles that reset and the start
+    // take, because the tank would run free meanwhile. With fast_start the bench clocks the core twice
+    // in reset and four times after it in the first nanosecond, before the first clk_half edge. The burst
+    // toggles the clock twice a pulse, so it gives rising edges whichever level clk_half starts at.
+    initial begin
+        burst = 1'b0;
+        core_rst_n = 1'b0;
+        #0.1;
+        if (fast_start) begin
+            repeat (BURST_RESET) begin
+                burst = 1'b1; #0.05;
+                burst = 1'b0; #0.05;
+            end
+            core_rst_n = 1'b1;
+            repeat (BURST_RUN) begin
+                burst = 1'b1; #0.05;
+                burst = 1'b0; #0.05;
+            end
+            #0.1;
+            log_codes();
+        end
+    end
+
+    assign core_clock = clk_half ^ burst;
+
+    assign core_rst_n_bench = fast_start ? core_rst_n : rst_n;
+
+    ilcm_core logic_core (
+        .clk_half    (core_clock),
+        .rst_n       (core_rst_n_bench),
+        .enable      (enable),
+        .bb_a        (bb_a),
+        .bb_b        (bb_b),
+        .div64       (1'b0),
+        .start_state (start_state),
+        .start_phase (start_phase),
+        .preset_coarse (preset_coarse),
+        .preset_fine (preset_fine),
+        .preset_tap  (preset_tap),
+        .preset_dcdl (preset_dcdl),
+        .tap_size    (tap_size),
+        .pw_code     (pw_code),
+        .gate_rate   (gate_rate),
+        .auto_relock (1'b0),
+        .track_off   (1'b0),
+        .fine_bound  (8'd0),
+        .coarse      (core_coarse),
+        .fine_t      (core_fine_t),
+        .fine_b      (core_fine_b),
+        .tap         (core_tap),
+        .dcdl_fine   (core_dcdl_fine),
+        .pw          (core_pw),
+        .blank       (core_blank),
+        .inj_en      (core_inj_en),
+        .locked      (locked),
+        .lost_lock   (lost_lock),
+        .cal_fail    (cal_fail),
+        .rate_error  (rate_error),
+        .state       (state),
+        .fine_code   (fine_code)
     );
 
     fine_decoder preset_decoder (
@@ -63,25 +125,73 @@ module loop_logic (
         .fine_b (preset_fine_b)
     );
 
-    assign coarse    = (^core_coarse === 1'bx)    ? preset_coarse : core_coarse;
-    assign fine_t    = (^core_fine_t === 1'bx)    ? preset_fine_t : core_fine_t;
-    assign fine_b    = (^core_fine_b === 1'bx)    ? preset_fine_b : core_fine_b;
-    assign tap       = (^core_tap === 1'bx)       ? preset_tap    : core_tap;
-    assign dcdl_fine = (^core_dcdl_fine === 1'bx) ? preset_dcdl   : core_dcdl_fine;
-    assign pw        = (^core_pw === 1'bx)        ? pw_code       : core_pw;
-    assign blank     = (core_blank === 1'bx)      ? 1'b0          : core_blank;
-    assign inj_en    = (core_inj_en === 1'bx)     ? 1'b0          : core_inj_en;
+    // Forced offsets
+    // The bench adds these to the codes that leave the logic, so the logic itself does not know of them
+    // and its decisions show whether the loop pushes back.
+    always_comb begin
+        if (int'(fine_code) + int'(fine_offset) < 0)
+            forced_fine = 9'd0;
+        else if (int'(fine_code) + int'(fine_offset) > 511)
+            forced_fine = 9'd511;
+        else
+            forced_fine = 9'(int'(fine_code) + int'(fine_offset));
 
+        if (int'(core_dcdl_fine) + int'(dcdl_offset) < 0)
+            forced_dcdl = 8'd0;
+        else if (int'(core_dcdl_fine) + int'(dcdl_offset) > 255)
+            forced_dcdl = 8'd255;
+        else
+            forced_dcdl = 8'(int'(core_dcdl_fine) + int'(dcdl_offset));
+    end
+
+    fine_decoder forced_decoder (
+        .code   (forced_fine),
+        .fine_t (forced_fine_t),
+        .fine_b (forced_fine_b)
+    );
+
+    // Power-up state
+    // The core's registers power up unknown, and until a bus is known the bench drives it from the
+    // preset ports with injection off, so the blocks start at the preset codes.
+    always_comb begin
+        coarse = (^core_coarse === 1'bx) ? preset_coarse : core_coarse;
+        tap = (^core_tap === 1'bx) ? preset_tap : core_tap;
+        pw = (^core_pw === 1'bx) ? pw_code : core_pw;
+        blank = (core_blank === 1'bx) ? 1'b0 : core_blank;
+        inj_en = (core_inj_en === 1'bx) ? 1'b0 : core_inj_en;
+
+        if (^core_fine_t === 1'bx || ^core_fine_b === 1'bx) begin
+            fine_t = preset_fine_t;
+            fine_b = preset_fine_b;
+        end else if (fine_offset != 0) begin
+            fine_t = forced_fine_t;
+            fine_b = forced_fine_b;
+        end else begin
+            fine_t = core_fine_t;
+            fine_b = core_fine_b;
+        end
+
+        if (^core_dcdl_fine === 1'bx)
+            dcdl_fine = preset_dcdl;
+        else
+            dcdl_fine = forced_dcdl;
+    end
+
+    // Code log
+    // time in ps, state, DCO fine code, tap, DCDL fine code, decisions, blank, lock flag, flushed each
+    // line so a running deck can be followed
     integer log_file;
 
     initial log_file = $fopen("codes.log", "w");
 
-    // time in ps, state, DCO fine code, tap, DCDL fine code, decisions, blank, lock flag
-    // flushed each line, so a running deck can be followed
-    always @(posedge clk_half) begin
+    task automatic log_codes;
         $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", $rtoi($realtime * 1000.0), state, fine_code,
                   tap, dcdl_fine, bb_a, bb_b, blank, locked);
         $fflush(log_file);
-    end
+    endtask
+
+    // A line after the power-up burst gives the codes in force before the first clk_half edge.
+    always @(posedge clk_half)
+        log_codes();
 
 endmodule

@@ -85,23 +85,51 @@ def test_raw_reader_refuses_truncated_data(tmp_path):
         read_raw(raw_file(tmp_path / "c.raw", ["time", "v(out_p)"], rows, cut=8))
 
 
-def test_first_injection_skips_a_lone_power_up_pulse():
-    from ilcmbench.loop import T_REF, _first_injection
-    train = 60e-9 + T_REF * np.array([0, 1, 2, 4, 5, 6, 8])
-    assert _first_injection(np.concatenate([[1.7e-9], train])) == pytest.approx(60e-9)
-    assert _first_injection(train) == pytest.approx(60e-9)
-
-
-def test_first_injection_refuses_lone_pulses():
-    from ilcmbench.loop import _first_injection
-    with pytest.raises(SimulationError):
-        _first_injection(np.array([1.7e-9, 80e-9]))
-    with pytest.raises(SimulationError):
-        _first_injection(np.array([]))
-
-
 def test_logic_reads_its_inputs_through_non_inverting_cells():
     from ilcmbench.loop import top_instance
     cells = [line for line in top_instance().splitlines() if line.startswith("xin_")]
     assert len(cells) == 4
     assert all(line.endswith("sky130_fd_sc_hd__buf_1") for line in cells)
+
+
+def test_settling_top_swaps_the_oscillator_divider_and_buffer():
+    from ilcmbench.loop import settle_top
+    text = settle_top()
+    assert ".subckt ilcm_settle " in text and ".ends ilcm_settle" in text
+    lines = text.splitlines()
+    assert any(line.startswith("xdco ") and line.endswith(" dco_behavioural") for line in lines)
+    assert any(line.startswith("xdivider ") and line.endswith(" divider_behavioural") for line in lines)
+    assert not any(line.startswith("xcmlbuf ") for line in lines)
+    assert any(line.startswith("xrefbuf ") and line.endswith(" refbuf") for line in lines)
+
+
+def test_node_voltages_leave_out_internal_device_nodes(tmp_path):
+    from ilcmbench.loop import _node_voltages
+    path = write(tmp_path / "state.ic", "* Intermediate Transient Solution\n.ic v(xtop.tank_p) = 2.1\n"
+                 ".ic v(xtop.xdco.xcore.xm1.m0#dbody) = 0.3\n.ic v(clk_half) = 1.8\n")
+    assert _node_voltages(path) == {"xtop.tank_p": 2.1, "clk_half": 1.8}
+    with pytest.raises(SimulationError):
+        _node_voltages(str(tmp_path / "missing.ic"))
+
+
+@pytest.mark.parametrize("aperture", [12e-12, 47e-12, -30e-12])
+def test_sampling_instant_of_known_decisions(aperture):
+    from ilcmbench.loop import sampling_instant
+    omega = 2 * np.pi * 4e9 * (1 + 0.4142 / 32)
+    clocks = 1e-9 + 8e-9 * np.arange(16) + 0.5e-9
+    decisions = (np.sin(omega * (clocks + aperture)) > 0).astype(int)
+    found = sampling_instant(clocks, decisions, omega)
+    assert abs(found - aperture) < 10e-12
+
+
+def test_sampling_instant_refuses_too_few_or_inconsistent_decisions():
+    from ilcmbench.loop import sampling_instant
+    from ilcmbench.measure import MeasurementError
+    omega = 2 * np.pi * 4e9 * (1 + 0.4142 / 32)
+    clocks = 1e-9 + 8e-9 * np.arange(16)
+    with pytest.raises(MeasurementError):
+        sampling_instant(clocks[:5], np.ones(5, dtype=int), omega)
+    decisions = (np.sin(omega * (clocks + 20e-12)) > 0).astype(int)
+    decisions[[2, 5, 9, 13]] ^= 1
+    with pytest.raises(MeasurementError):
+        sampling_instant(clocks, decisions, omega)

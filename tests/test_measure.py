@@ -422,116 +422,154 @@ def test_phase_errors_refuse_bad_edges():
         measure.phase_errors(time, np.zeros_like(value), T_REF * np.arange(12), F_REF, DELAY)
 
 
-PERIODS = 24
-EDGES = T_REF * np.arange(PERIODS)
-FTL_DITHER = code_history(EDGES[::4], np.where(np.arange(6) % 2, 201, 200))
-DLL_HELD = code_history([0.0], [77])
+# lock over whole limit cycles
+
+EDGES = 24
+SAMPLE = 1.1e-9
+LAG = 4 * PS
+POST_BLANK = np.arange(EDGES) % 4 == 3
+BLANKED = np.arange(EDGES) % 4 == 2
+DECISIONS = np.where(np.arange(EDGES) % 3 == 0, 1, 0)
+FTL_DITHER = code_history(T_REF * np.arange(0, EDGES, 4), np.where(np.arange(6) % 3 == 1, 201, 200))
+DLL_DITHER = code_history(T_REF * np.arange(0, EDGES, 8), [77, 78, 77])
 
 
-def judge(time, value, ftl=FTL_DITHER, dll=DLL_HELD, **options):
-    return measure.judge_lock(time, value, EDGES, F_REF, ftl, dll, 6 * PS, 1 * PS, offset=DELAY, **options)
+def locked_record(shifts=None, half_period=False, k=1, ppm=0.0):
+    """A tank whose rising crossings sit on the samples, with the pulse one DCO period plus LAG later.
+
+    shifts moves the tank's timing from a given edge on; half_period puts the samples on falling
+    crossings, and k = 0 puts the pulses on the sampled crossing itself.
+    """
+    edges = T_REF * np.arange(EDGES)
+    samples = edges + SAMPLE
+    cycles = np.arange(-8, 32 * EDGES + 40)
+    rising = SAMPLE + cycles * T0 / (1 + ppm * 1e-6)
+    if shifts is not None:
+        at, shift = shifts
+        rising = rising + np.where(rising > at * T_REF, shift, 0.0)
+    if half_period:
+        rising = rising + T0 / 2
+    time = grid(-1e-9, EDGES * T_REF)
+    tank = clock(time, rising)
+    pulses = samples + k * T0 + LAG
+    pulses = np.where(BLANKED, np.nan, pulses)
+    return time, tank, edges, samples, pulses
 
 
-def test_lock_with_a_dithering_code():
-    time, value = locked_output(PERIODS)
-    result = judge(time, value)
+def judge_record(record, decisions=DECISIONS, ftl=FTL_DITHER, dll=DLL_DITHER, **options):
+    time, tank, edges, samples, pulses = record
+    return measure.judge_lock(time, tank, time, tank, edges, samples, pulses, F_REF, LAG, decisions, POST_BLANK,
+                              ftl, dll, **options)
+
+
+def test_lock_over_limit_cycles():
+    result = judge_record(locked_record())
     assert result.locked, result.summary()
-    assert result.reasons == []
     assert abs(result.frequency_error_ppm) < 0.1
-    assert result.phase_pp_s == pytest.approx(5 * PS, abs=0.01 * PS)
-    assert result.phase_shift_s < 0.01 * PS
-    assert result.ftl_moved and not result.dll_moved
-    assert set(result.ftl_codes) == {200, 201}
-    assert any("DLL code did not move" in note for note in result.notes)
-    assert result.stop == pytest.approx(EDGES[-1])
-    assert result.start == pytest.approx(EDGES[-17])
 
 
-@pytest.mark.parametrize("ppm", [100.0, -100.0, 1e6 / 512])
-def test_slipping_clock_is_not_locked(ppm):
-    time, value = locked_output(PERIODS, ppm=ppm)
-    result = judge(time, value)
+def test_a_code_move_that_shifts_the_phase_is_still_locked():
+    ftl = code_history(T_REF * np.array([0.0, 10.0, 18.0]), [200, 201, 199])
+    result = judge_record(locked_record(shifts=(10, 2 * PS)), ftl=ftl)
+    assert result.locked, result.summary()
+
+
+def test_a_lock_on_the_falling_crossing_fails():
+    result = judge_record(locked_record(half_period=True))
     assert not result.locked
-    assert result.frequency_error_ppm == pytest.approx(ppm, rel=0.01)
+    assert any("rising tank crossing" in reason for reason in result.reasons)
+
+
+def test_a_lock_at_k_zero_fails():
+    result = judge_record(locked_record(k=0))
+    assert not result.locked
+    assert any("one DCO period" in reason for reason in result.reasons)
+
+
+def test_a_sample_off_by_an_eighth_period_fails_and_just_inside_passes():
+    assert not judge_record(locked_record(shifts=(-1, -T0 / 8 - 1 * PS))).locked
+    assert judge_record(locked_record(shifts=(-1, -T0 / 8 + 1 * PS))).locked
+
+
+@pytest.mark.parametrize("ppm", [25.0, -25.0])
+def test_frequency_limit_is_twenty_ppm(ppm):
+    result = judge_record(locked_record(ppm=ppm))
+    assert not result.locked
     assert any("ppm" in reason for reason in result.reasons)
 
 
-def test_frequency_limit_is_twenty_ppm():
-    time, value = locked_output(PERIODS, pattern=np.zeros(1), ppm=15.0)
-    assert judge(time, value).frequency_error_ppm == pytest.approx(15.0, abs=0.1)
-    assert not any("ppm" in reason for reason in judge(time, value).reasons)
-    time, value = locked_output(PERIODS, pattern=np.zeros(1), ppm=-25.0)
-    assert any("ppm" in reason for reason in judge(time, value).reasons)
-
-
-def test_a_phase_step_is_not_settled():
-    time, value = locked_output(PERIODS, pattern=np.zeros(1), steps=(PERIODS - 8, 2 * PS))
-    result = judge(time, value)
+@pytest.mark.parametrize("which", ["FTL", "DLL"])
+def test_decisions_of_one_sign_are_not_locked(which):
+    decisions = DECISIONS.copy()
+    decisions[POST_BLANK if which == "FTL" else ~POST_BLANK] = 1
+    result = judge_record(locked_record(), decisions=decisions)
     assert not result.locked
-    assert result.phase_shift_s == pytest.approx(2 * PS, abs=0.01 * PS)
-    assert [reason for reason in result.reasons if "moved" in reason]
-    assert not [reason for reason in result.reasons if "ppm" in reason or "p-p" in reason]
+    assert any(which in reason for reason in result.reasons)
+    assert judge_record(locked_record(), decisions=decisions, limit_cycles=False).locked
 
 
-def test_a_phase_step_before_the_halves_is_settled():
-    time, value = locked_output(PERIODS, pattern=np.zeros(1), steps=(PERIODS - 16, 2 * PS))
-    result = judge(time, value)
-    assert result.locked, result.summary()
-    assert result.phase_pp_s == pytest.approx(2 * PS, abs=0.01 * PS)
-    assert result.phase_shift_s < 0.01 * PS
-
-
-def test_a_wide_phase_spread_is_not_settled():
-    time, value = locked_output(PERIODS, pattern=np.array([0.0, 4.0, -4.0, 0.0]) * PS)
-    result = judge(time, value)
+def test_codes_beyond_their_dither_are_not_locked():
+    ftl = code_history(T_REF * np.arange(0, EDGES, 4), [200, 201, 202, 203, 202, 201])
+    result = judge_record(locked_record(), ftl=ftl)
     assert not result.locked
-    assert result.phase_pp_s == pytest.approx(8 * PS, abs=0.01 * PS)
-    assert len(result.reasons) == 1 and "p-p" in result.reasons[0]
+    assert any("FTL code spans 3" in reason for reason in result.reasons)
+    dll = code_history([0.0, 9 * T_REF], [77, 74])
+    assert not judge_record(locked_record(), dll=dll).locked
 
 
-def test_a_wandering_code_is_not_locked():
-    time, value = locked_output(PERIODS)
-    ftl = code_history(EDGES[::4], [200, 201, 202, 201, 200, 201])
-    dll = code_history(EDGES[::2], np.arange(12) % 2 + 70)
-    result = judge(time, value, ftl=ftl, dll=dll)
+def test_an_unlocked_record_gives_no_spur_or_jitter():
+    record = locked_record(ppm=2000.0)
+    result = judge_record(record)
     assert not result.locked
-    assert len(result.reasons) == 1 and "FTL" in result.reasons[0]
-    dll = code_history([0.0, EDGES[12]], [70, 73])
-    result = judge(time, value, dll=dll)
-    assert not result.locked and "DLL" in result.reasons[0]
-
-
-def test_codes_outside_the_window_do_not_count():
-    time, value = locked_output(PERIODS)
-    ftl = code_history([0.0, EDGES[5], EDGES[10], EDGES[PERIODS - 1] + 1e-9], [150, 200, 201, 230])
-    result = judge(time, value, ftl=ftl)
-    assert result.locked, result.summary()
-    assert result.ftl_codes == (200, 201)
-
-
-def test_lock_window_ends_at_stop():
-    time, value = locked_output(PERIODS, pattern=np.zeros(1), steps=(PERIODS - 2, 4 * PS))
-    assert not judge(time, value).locked
-    result = judge(time, value, stop=EDGES[PERIODS - 3] + 0.1e-9)
-    assert result.locked, result.summary()
-    assert result.stop == pytest.approx(EDGES[PERIODS - 3])
+    time, tank = record[0], record[1]
+    assert measure.window_figures(result, time, tank, F_REF, 2 * T_REF, 14 * T_REF) is None
+    locked = judge_record(locked_record())
+    time, tank = locked_record()[:2]
+    spur, jitter = measure.window_figures(locked, time, tank, F_REF, 2 * T_REF, 14 * T_REF)
+    assert spur < -100 and jitter < 0.05
 
 
 def test_judge_lock_refuses_bad_input():
-    time, value = locked_output(PERIODS)
+    time, tank, edges, samples, pulses = locked_record()
     with pytest.raises(MeasurementError):
-        judge(time, value, ftl=None)
+        measure.judge_lock(time, tank, time, tank, edges, samples[:-1], pulses, F_REF, LAG, DECISIONS, POST_BLANK,
+                           FTL_DITHER, DLL_DITHER)
     with pytest.raises(MeasurementError):
-        judge(time, value, dll=[77])
+        measure.judge_lock(time, tank, time, tank, edges, samples, np.full(EDGES, np.nan), F_REF, LAG, DECISIONS,
+                           POST_BLANK, FTL_DITHER, DLL_DITHER)
     with pytest.raises(MeasurementError):
-        judge(time, value, ftl=code_history([0.0, 1e-9], [200.0, 200.5]))
+        measure.judge_lock(time, tank, time, tank, edges, samples, pulses, F_REF, LAG, DECISIONS, POST_BLANK,
+                           code_history([5 * T_REF], [200]), DLL_DITHER)
+    for bad in BAD_VECTORS:
+        with pytest.raises((MeasurementError, ValueError)):
+            measure.judge_lock(time, tank, time, tank, bad, samples, pulses, F_REF, LAG, DECISIONS, POST_BLANK,
+                               FTL_DITHER, DLL_DITHER)
+
+
+# decisions, counts and corrections
+
+def test_edge_decisions_follow_the_read_latency():
+    edges = T_REF * np.arange(8)
+    reads = edges[[2, 4, 6]] + 0.4e-9
+    decisions = measure.edge_decisions(reads, [1, 0, 1], [0, 1, 1], edges)
+    assert list(decisions) == [1, 0, 0, 1, 1, 1, -1, -1]
     with pytest.raises(MeasurementError):
-        judge(time, value, dll=code_history([EDGES[12]], [77]))
+        measure.edge_decisions(reads, [1, 2, 1], [0, 1, 1], edges)
+
+
+def test_count_per_period_sees_a_missing_cycle():
+    time, tank, edges = locked_record()[:3]
+    assert list(measure.count_per_period(time, tank, edges[:6], F_REF)) == [32] * 5
+    slow = locked_record(ppm=-40000.0)
+    counts = measure.count_per_period(slow[0], slow[1], edges[:6], F_REF)
+    assert 31 in counts
+
+
+def test_correction_sign_in_both_directions():
+    assert measure.correction_sign([1, 0, 1, 0], [0, 0, 0]) < 0
+    assert measure.correction_sign([1, 0, 1, 0], [1, 1, 0]) > 0
+    assert measure.correction_sign([0, 0, 0, 0], [1, 1, 1]) == pytest.approx(2.0)
     with pytest.raises(MeasurementError):
-        judge(time, value, stop=EDGES[10])
+        measure.correction_sign([], [1])
     with pytest.raises(MeasurementError):
-        measure.judge_lock(time, value, EDGES[:17:2], F_REF, FTL_DITHER, DLL_HELD, 5 * PS, 1 * PS, DELAY)
-    with pytest.raises(MeasurementError):
-        measure.judge_lock(time, value, EDGES, F_REF, FTL_DITHER, DLL_HELD, None, 1 * PS, DELAY)
-    with pytest.raises(MeasurementError):
-        judge(time, np.full_like(value, np.nan))
+        measure.correction_sign([1, 2], [1])

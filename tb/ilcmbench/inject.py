@@ -224,12 +224,13 @@ def _well_node():
     return nodes["B"] if nodes["B"] not in ("vdd", "0") else None
 
 
-def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection phase response"):
+def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection phase response", readers=True):
     """Reference buffer, pulse generator, DCO with its coil, bias cell and the tank's readers.
 
     The DCDL is left out: the pulse generator takes ref_b straight from the reference buffer, because
     only the pulse's shape and width matter here, not its delay. The logic's lines reach the blocks
-    through kit inverters, as in the top. With inj_on None injection stays off.
+    through kit inverters, as in the top. With inj_on None injection stays off. Without readers the
+    BBPD, divider and output buffer are left out and their load on the tank is an estimate.
     """
     vdd = corner.vdd
     spice = os.path.join(ROOT, "spice")
@@ -265,17 +266,23 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
         f"xpulsegen vdd 0 ref_b {pw_ports} blank inj_en clk_half inj_n pulsegen",
         f"xdco vdd 0 tank_p tank_n vbias_dco inj_n {coarse_ports} {fine_ports} dco",
         "xbias vdd 0 vbias_dco vbias_cml bias",
-        "xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd",
-        "xdivider vdd 0 tank_p tank_n div64 divider",
-        "xcmlbuf vdd 0 tank_p tank_n vbias_cml out_p out_n cmlbuf",
-        "xser vdd_ser 0 out_p out_n serializer_load",
         "cw_ref_b ref_b 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",
         "cw_tank_p tank_p 0 15f", "cw_tank_n tank_n 0 15f",
         "cw_vbias_dco vbias_dco 0 20f", "cw_vbias_cml vbias_cml 0 20f",
     ]
-    for net in ("clk_half", "bb_a", "bb_b", "div64"):
-        out.append(f"xin_{net} {net} 0 0 vdd_ctl vdd_ctl in_{net} sky130_fd_sc_hd__buf_1")
-        out.append(f"cw_in_{net} {net} 0 10f")
+    if readers:
+        out += [
+            "xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd",
+            "xdivider vdd 0 tank_p tank_n div64 divider",
+            "xcmlbuf vdd 0 tank_p tank_n vbias_cml out_p out_n cmlbuf",
+            "xser vdd_ser 0 out_p out_n serializer_load",
+        ]
+        for net in ("clk_half", "bb_a", "bb_b", "div64"):
+            out.append(f"xin_{net} {net} 0 0 vdd_ctl vdd_ctl in_{net} sky130_fd_sc_hd__buf_1")
+            out.append(f"cw_in_{net} {net} 0 10f")
+    else:
+        # BBPD input pair 10 fF, divider coupling 10 fF, CML coupling 25 fF, with their wiring
+        out += ["cloadp tank_p 0 45f", "cloadn tank_n 0 45f", "xin_clk_half clk_half 0 0 vdd_ctl vdd_ctl in_clk_half sky130_fd_sc_hd__buf_1"]
 
     # start
     initial = f".ic v(tank_p)={vdd + 0.15:.3f} v(tank_n)={vdd - 0.15:.3f}"
@@ -301,10 +308,10 @@ def _run(deck_text, workdir, name):
     return waves, cpu
 
 
-def free_running(corner, workdir, coarse, fine, pw, name="inject_free"):
+def free_running(corner, workdir, coarse, fine, pw, name="inject_free", readers=True):
     """Free-running frequency, amplitude and common mode of the same deck with injection off."""
     stop = SETTLE + FREE_WINDOW
-    waves, cpu = _run(deck(corner, coarse, fine, pw, 8e-9, stop, None, "free-running DCO"), workdir, name)
+    waves, cpu = _run(deck(corner, coarse, fine, pw, 8e-9, stop, None, "free-running DCO", readers), workdir, name)
     return _free(waves, SETTLE, stop) + (cpu,)
 
 
@@ -320,13 +327,15 @@ def _free(waves, start, stop):
     return f_free, amplitude, common
 
 
-def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULSES):
+def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULSES, readers=True, f_probe=None):
     """g of one pulse code: one free-running run to set the reference, then one run with a pulse every edge.
 
     The reference period puts 32 f_ref DETUNE below the free-running frequency, so the tank walks about
     0.38 of a half period per edge and the pulses land at spread phases.
     """
-    f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, pw, name + "_free")
+    cpu_free = 0.0
+    if f_probe is None:
+        f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, pw, name + "_free", readers)
     t_ref = N_DIV / (f_probe * (1 - DETUNE))
 
     # Injection is enabled before a falling reference edge so that the pulse generator's flop takes
@@ -336,7 +345,7 @@ def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULS
     edge = first_rise + np.ceil((start - first_rise) / t_ref) * t_ref
     inj_on = edge - t_ref
     stop = edge + (pulses + 0.3) * t_ref
-    waves, cpu = _run(deck(corner, coarse, fine, pw, t_ref, stop, inj_on), workdir, name)
+    waves, cpu = _run(deck(corner, coarse, fine, pw, t_ref, stop, inj_on, readers=readers), workdir, name)
     response = reduce_waves(waves, corner.vdd, t_ref, SETTLE, edge - 0.2e-9)
     response.cpu_s = cpu_free + cpu
     response.pw = pw

@@ -1,45 +1,72 @@
-"""The loop bench: presets from short block runs, then the whole loop on transistors."""
+"""The loop bench in two runs: settling with a fitted behavioural oscillator, then in lock on transistors."""
 import json
 import os
+from dataclasses import dataclass
+import re
 import resource
 import subprocess
 
 import numpy as np
 
-from . import measure
+from . import behavioural, dco, inject, measure
 from .spice import ROOT, STDCELLS, Corner, SimulationError, cells, read_raw, read_wrdata, run
 
 F_REF = 125e6
 N_DIV = 32
-STEP = 2e-12
-RISE = 200e-12
-PHASE_ERROR = 30e-12
-START_TRACK = 2
-RESET_PERIODS = 4.5
-FIRST_INJECTION = 80e-9
-PW_DEFAULT = 7
-GATE_RATE = 1
-SETTLE_PERIODS = 36
-WINDOW_PERIODS = 32
-LOCK_PERIODS = 16
-PATH_TAPS = 5
-SETTLED = 3.5e-9
-PHASE_PP_MAX = 3e-12
-PHASE_SHIFT_MAX = 1e-12
 T_REF = 1 / F_REF
 T_DCO = 1 / (N_DIV * F_REF)
+TANK_STEP = 2e-12
+# The DCO alone only finds the band; the whole top, measured after it, sets the codes. Its readers
+# load the tank by about 40 fF a side (at tt the top ran 0.65 % faster than with 60 fF).
+DCO_LOADS = "cloadp tank_p 0 40f\ncloadn tank_n 0 40f\n"
+# runs without an LC tank take a longer step; their blocks' edges still set the time points
+PATH_STEP = 25e-12
+RISE = 200e-12
+PHASE_ERROR = 30e-12
+PW_DEFAULT = 7
+GATE_RATE = 1
+GATING = 4
+START_ALIGN = 1
+START_HANDOVER = 3
+TRACK_STATE = 3
+START_DELAY = 1e-9
+# the settling run's oscillator holds its phase until the logic's lines have left mid-rail
+START_HOLD = 2e-9
+
+# free-running DCO in the whole top: a lead for the tank to start, then one segment a fine code
+TOP_LEAD = 4e-9
+TOP_SEGMENT = 3e-9
+TOP_WINDOW = 2e-9
+TOP_SPREAD = 96
+
+# settling run: pull-in, then whole gating periods judged
+SETTLE_EDGES = 84
+JUDGED_PERIODS = 4
+# in-lock run: the window, then the forced offsets, each a number of reference edges
+WINDOW_EDGES = 12
+FINE_OFFSET = 12
+FINE_EDGES = 4
+DCDL_OFFSET = 2
+DCDL_EDGES = 3
+
+# g fit from pulses on every edge of a deck without the DCDL and the tank's readers
+PHASE_PULSES = 8
+PATH_EDGES = 16
+PATH_TAPS = 5
+# cycles of the BBPD's test sine gained per reference period, far from a simple fraction
+PATH_WALK = 0.4142
+
+# nodes that oscillate with the tank, started from the free-running run's peak
+OSCILLATING = ("xtop.xdco.", "xtop.xdivider.", "xtop.xcmlbuf.", "xser.", "xtop.tank_p", "xtop.tank_n")
 
 CONTROLS = ([f"coarse{i}" for i in range(5)] + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)]
             + [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)]
             + ["blank", "inj_en"])
-
-# sampling instant of the BBPD after the clk_s edge at its input, from tb/decks/bbpd.sp (schematic)
-APERTURE_BY_CORNER = {"tt": 30.4e-12, "ss": 46.5e-12, "ff": 19.7e-12}
-
-# the injection-locked tank crossing lags the pulse centre, because the switch holds the tank near zero
-# until it opens: about 6 ps at tt, extrapolated to zero detuning from a loop run that had locked on the
-# falling crossing (development run build/runs/dev_a, schematic); the same value stands at ss and ff
-INJECTION_LAG = 6e-12
+LOGIC_OUTPUTS = ([f"coarse{i}" for i in reversed(range(5))] + [f"fine_t{i}" for i in reversed(range(15))]
+                 + [f"fine_b{i}" for i in reversed(range(5))] + [f"tap{i}" for i in reversed(range(4))]
+                 + [f"dcdl_fine{i}" for i in reversed(range(8))] + [f"pw{i}" for i in reversed(range(4))]
+                 + ["blank", "inj_en"])
+LOGIC_OBSERVED = ["locked", "state2", "state1", "state0"] + [f"code{i}" for i in reversed(range(9))]
 
 
 def _bits(value, width):
@@ -60,274 +87,355 @@ def control_levels(coarse, fine, tap, dcdl_fine, pw=PW_DEFAULT, blank=0, inj_en=
     return levels
 
 
-def includes(behavioural=False):
-    spice = os.path.join(ROOT, "spice")
-    if behavioural:
-        folder = os.path.join(ROOT, "tb", "behavioural")
-        blocks = "".join(f".include {os.path.join(folder, name)}\n" for name in sorted(os.listdir(folder)))
-        levels = ("ilcm.spice", "serializer_load.spice")
-    else:
-        blocks = cells()
-        levels = ("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice")
-    return (blocks + f".include {STDCELLS}\n"
-            + "".join(f".include {os.path.join(spice, name)}\n" for name in levels))
-
-
-def driver_input(level, vdd):
-    """Voltage on a logic output node l_NAME: the kit inverter in the top takes the complement."""
-    return 0.0 if level else vdd
-
-
 def reference_source(delay):
     """50 ohm reference with 200 ps edges, rising at delay + k T_REF for k >= 1.
 
-    The source starts high and its first edge falls, so the pulse generator's retiming flop, which
-    powers up in either state, has taken inj_en before the first rising edge. Started low, the first
-    rising edge let one pulse through with injection off, and that pulse set the tank's phase.
+    The source starts high and its first edge falls, so the pulse generator's retiming flop has taken
+    inj_en before the first rising edge. delay may be negative, as long as that first fall comes after 0.
     """
     high = T_REF / 2 - RISE
     low = T_REF - 2 * RISE - high
-    return (f"vref ref_src 0 pulse({{vdd}} 0 {delay + RISE + high:.6e} {RISE:.3e} {RISE:.3e} {low:.6e} {T_REF:.6e})\n"
+    first_fall = delay + RISE + high
+    if first_fall <= 0:
+        raise SimulationError("the reference's first falling edge lies before the run starts")
+    return (f"vref ref_src 0 pulse({{vdd}} 0 {first_fall:.9e} {RISE:.3e} {RISE:.3e} {low:.6e} {T_REF:.6e})\n"
             "rref ref_src ref_in 50\n")
 
 
-def top_instance():
+def top_instance(top="ilcm", serializer=True):
     ports = " ".join("l_" + name for name in CONTROLS)
-    return (
-        "vdd vdd 0 {vdd}\n"
-        "vctl vdd_ctl 0 {vdd}\n"
-        "vser vdd_ser 0 {vdd}\n"
-        f"xtop vdd 0 vdd_ctl ref_in out_p out_n clk_half bb_a bb_b div64 {ports} ilcm\n"
-        "xser vdd_ser 0 out_p out_n serializer_load\n"
-        "* logic input cells on the signals the logic reads; they must not invert, because the logic takes\n"
-        "* their outputs as its clock and decisions\n"
-        + "".join(f"xin_{net} {net} 0 0 vdd_ctl vdd_ctl in_{net} sky130_fd_sc_hd__buf_1\ncw_in_{net} {net} 0 10f\n"
-                  for net in ("clk_half", "bb_a", "bb_b", "div64"))
-    )
+    text = ("vdd vdd 0 {vdd}\n"
+            "vctl vdd_ctl 0 {vdd}\n"
+            "vser vdd_ser 0 {vdd}\n"
+            f"xtop vdd 0 vdd_ctl ref_in out_p out_n clk_half bb_a bb_b div64 {ports} {top}\n")
+    if serializer:
+        text += "xser vdd_ser 0 out_p out_n serializer_load\n"
+    # logic input cells on the signals the logic reads; they must not invert, because the logic takes
+    # their outputs as its clock and decisions
+    text += "".join(f"xin_{net} {net} 0 0 vdd_ctl vdd_ctl in_{net} sky130_fd_sc_hd__buf_1\ncw_in_{net} {net} 0 10f\n"
+                    for net in ("clk_half", "bb_a", "bb_b", "div64"))
+    return text
 
 
-def kick(corner):
-    return f".ic v(xtop.tank_p)={corner.vdd + 0.15:.3f} v(xtop.tank_n)={corner.vdd - 0.15:.3f}\n"
+def settle_top():
+    """The top with the fitted oscillator and divider in place of the transistor ones, and no output buffer."""
+    with open(os.path.join(ROOT, "spice", "ilcm.spice")) as handle:
+        text = handle.read()
+    swaps = [(r"^(\.subckt) ilcm\b", r"\1 ilcm_settle"), (r"^(\.ends) ilcm\b", r"\1 ilcm_settle"),
+             (r"^(xdco .*) dco\s*$", r"\1 dco_behavioural"), (r"^(xdivider .*) divider\s*$", r"\1 divider_behavioural"),
+             (r"^xcmlbuf .*$", "* the output buffer takes no part in settling\nrstub_p out_p vss 1k\nrstub_n out_n vss 1k")]
+    for pattern, replacement in swaps:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"the top netlist does not have exactly one line matching {pattern!r}")
+    return text
 
 
 class Bench:
-    def __init__(self, workdir, behavioural=False):
+    def __init__(self, workdir):
         self.workdir = workdir
         self.corner = Corner()
-        self.aperture = APERTURE_BY_CORNER[self.corner.name]
-        self.behavioural = behavioural
-        self.steps = []
+        self.vdd = self.corner.vdd
+        self.runs = []
 
-    def tran(self, stop):
-        self.steps.append(STEP)
-        return f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p"
+    def simulate(self, deck, name, step, stop, tank):
+        """Run one deck in its own folder and book its CPU time; returns the folder."""
+        folder = os.path.join(self.workdir, name)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        run(deck, folder, name)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.runs.append(dict(name=name, step=step, stop=stop, cpu=cpu, tank=tank))
+        print(f"# run {name}: {stop * 1e9:.1f} ns at {step * 1e12:g} ps, {cpu:.0f} CPU s", flush=True)
+        return folder
 
-    # free-running DCO inside the whole top, injection off
-    def free_running(self, coarse, fine, name):
-        levels = control_levels(coarse, fine, 8, 128)
-        sources = "".join(f"v_l_{net} l_{net} 0 {driver_input(level, self.corner.vdd):g}\n" for net, level in levels.items())
-        stop = SETTLED + T_REF + 0.3e-9
-        deck = (f"* free-running DCO in the top, coarse {coarse} fine {fine}\n" + self.corner.header() + includes(self.behavioural)
-                + top_instance() + reference_source(1e-9) + sources + kick(self.corner)
-                + ".control\nset num_threads=1\n" + self.tran(stop) + "\n"
-                + "let vd = v(xtop.tank_p) - v(xtop.tank_n)\n"
-                + f"wrdata {name}.dat vd\nquit\n.endc\n.end\n")
-        run(deck, self.workdir, name)
-        return self.tank_frequency(name)
+    def includes(self, levels):
+        spice = os.path.join(ROOT, "spice")
+        return (cells() + f".include {STDCELLS}\n"
+                + "".join(f".include {os.path.join(spice, name)}\n" for name in levels))
 
-    def tank_frequency(self, name):
-        """Frequency over one reference period after SETTLED and the rising crossings of a run's tank voltage."""
-        time, (diff,) = read_wrdata(os.path.join(self.workdir, f"{name}.dat"))
-        edges = measure.crossings(time, diff, 0.0, 1)
-        if np.count_nonzero((edges >= SETTLED) & (edges <= SETTLED + T_REF)) < 20:
-            raise SimulationError(f"{name}: the DCO did not oscillate")
-        return measure.frequency(time, diff, SETTLED, SETTLED + T_REF), edges
+    # presets
 
-    def dco_presets(self):
+    def dco_codes(self):
+        """Coarse and fine code nearest 32 f_ref and the fine slope, from short runs of the DCO alone."""
         target = N_DIV * F_REF
-        coarse, fine = 16, 256
-        tried = {}
-        for _ in range(4):
-            f, _edges = self.free_running(coarse, fine, f"free_c{coarse}_f{fine}")
-            tried[(coarse, fine)] = f
-            shift = int(round(np.log(f / target) / 0.0055))
-            if shift == 0:
-                break
-            coarse = int(np.clip(coarse + shift, 0, 31))
-            if (coarse, fine) in tried:
-                break
-        coarse = min(tried, key=lambda key: abs(tried[key] - target))[0]
-        f_mid = tried[(coarse, 256)]
-        f_low, _ = self.free_running(coarse, 128, f"free_c{coarse}_f128")
-        slope = (f_mid - f_low) / 128
-        if slope <= 0:
-            raise SimulationError("fine code does not raise the DCO frequency")
-        fine = int(np.clip(round(256 + (target - f_mid) / slope), 0, 511))
+        bands = self.dco_run("bands", [8, 24], [256, 256])
+        inverse = 1 / np.array([bands[0][-1], bands[1][-1]]) ** 2
+        coarse = int(np.clip(round(8 + (1 / target ** 2 - inverse[0]) * 16 / (inverse[1] - inverse[0])), 0, 31))
+        fine_runs = self.dco_run("fine", [coarse], [192, 320])
+        low, high = fine_runs[0]
+        if high <= low:
+            raise SimulationError("the fine code does not raise the DCO frequency")
+        fine = int(round(192 + (target - low) * 128 / (high - low)))
+        if not 0 <= fine <= 511:
+            raise SimulationError(f"no fine code of band {coarse} reaches 32 f_ref (code {fine})")
+        slope = (high - low) / 128 / target
         return coarse, fine, slope
 
-    # reference path with the DCDL code stepped once a period
-    def path_delays(self):
-        # The big fine lines settle slowly through a kit inverter, so they stay at code 128 from the start
-        # and the fine slope is taken over the six small bits.
-        # The pulse generator's retiming flop powers up in either state, so the first edge is not measured.
+    def dco_run(self, name, coarse_codes, fine_codes):
+        """Frequencies of the DCO alone with its bias cell, [coarse][fine], from the dco bench's deck."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        frequencies, _ = dco.simulate(self.corner, os.path.join(self.workdir, name), coarse_codes, fine_codes, name,
+                                      loads=DCO_LOADS, use_bias_cell=True)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        stop = dco.LEAD + (len(fine_codes) - 1) * dco.SEGMENT
+        self.runs.append(dict(name=name, step=dco.STEP_PS * 1e-12, stop=stop, cpu=cpu, tank=True))
+        print(f"# run {name}: {len(coarse_codes)} x {stop * 1e9:.1f} ns at {dco.STEP_PS:g} ps, {cpu:.0f} CPU s", flush=True)
+        return frequencies
+
+    def top_free_running(self, coarse, codes):
+        """Frequency at each fine code, differential peak and common mode of the DCO inside the whole top.
+
+        Injection is off and the fine code steps through codes, one segment each, in one run.
+        """
+        levels = [control_levels(coarse, code, 8, 128) for code in codes]
+        changes = [TOP_LEAD + k * TOP_SEGMENT for k in range(len(codes) - 1)]
+        sources = []
+        for net in CONTROLS:
+            points = [f"0 {0 if levels[0][net] else self.vdd:g}"]
+            for at, (before, after) in zip(changes, zip(levels, levels[1:])):
+                if before[net] != after[net]:
+                    points.append(f"{at:.4e} {0 if before[net] else self.vdd:g} {at + 50e-12:.4e} {0 if after[net] else self.vdd:g}")
+            sources.append(f"v_l_{net} l_{net} 0 pwl({' '.join(points)})")
+        end = TOP_LEAD + (len(codes) - 1) * TOP_SEGMENT
+        stop = end + 2 * T_DCO
+        # The run stops at the first differential peak after the last segment and writes every node
+        # there, which starts the in-lock run's core with its coil current near zero.
+        deck = (f"* free-running DCO in the whole top, coarse {coarse}, fine codes {codes}\n" + self.corner.header()
+                + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
+                + top_instance() + reference_source(START_DELAY) + "\n".join(sources) + "\n"
+                + "bdiff tank_diff 0 v = v(xtop.tank_p) - v(xtop.tank_n)\n"
+                + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
+                + f".ic v(xtop.tank_p)={self.vdd + 0.15:.3f} v(xtop.tank_n)={self.vdd - 0.15:.3f}\n"
+                + ".control\nset num_threads=1\n"
+                + f"stop when time > {end:.6e} when v(tank_diff) > 0 when v(tank_slope) < 0\n"
+                + _tran(TANK_STEP, stop)
+                + "wrnodev peak.ic\nwrdata free.dat v(xtop.tank_p) v(xtop.tank_n)\nquit\n.endc\n.end\n")
+        folder = self.simulate(deck, "free", TANK_STEP, stop, tank=True)
+        self.peak_state = os.path.join(folder, "peak.ic")
+        time, (tank_p, tank_n) = read_wrdata(os.path.join(folder, "free.dat"))
+        if time[-1] >= stop - TANK_STEP:
+            raise SimulationError("the free-running run found no differential peak after its last segment")
+        diff = tank_p - tank_n
+        ends = [TOP_LEAD + k * TOP_SEGMENT for k in range(len(codes))]
+        frequencies = np.array([measure.frequency(time, diff, end - TOP_WINDOW, end) for end in ends])
+        inside = (time >= ends[0] - TOP_WINDOW) & (time <= ends[0])
+        return frequencies, float(np.max(np.abs(diff[inside]))), float(np.mean((tank_p + tank_n)[inside] / 2))
+
+    def phase_response(self, coarse, fine, f_free):
+        """Injection phase response at the default pulse code, from the DCO, pulse generator and reference buffer.
+
+        The whole top's free-running frequency sets the deck's detuning, which need not be exact.
+        """
+        response = inject.phase_response(self.corner, self.workdir, coarse, fine, PW_DEFAULT, name="inject",
+                                         pulses=PHASE_PULSES, readers=False, f_probe=f_free)
+        self.runs.append(dict(name="inject", step=response.step, stop=0.0, cpu=response.cpu_s, tank=True))
+        print(f"# run inject: {response.cpu_s:.0f} CPU s at {response.step * 1e12:g} ps", flush=True)
+        return response
+
+    def path(self, amplitude, common_mode):
+        """Pulse centre after the clk_s edge at each DCDL code, and the BBPD's sampling instant after it.
+
+        The DCDL code steps once a period over the first edges. The BBPD reads a sine that gains
+        PATH_WALK of a cycle on the reference every period, so its samples spread over the whole cycle
+        and its decisions give the instant at which it samples.
+        """
         last = PATH_TAPS - 1
         sequence = [(0, 128)] + [(tap, 128) for tap in range(PATH_TAPS)] + [(last, 191)]
-        start = 2e-9
+        sequence += [sequence[-1]] * (PATH_EDGES - len(sequence))
         change = 0.25 * T_REF
-        vdd = self.corner.vdd
-        driven = [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)] + ["blank", "inj_en"]
         lines = []
-        for net in driven:
-            levels = [control_levels(16, 256, tap, dcdl_fine, inj_en=1)[net] for tap, dcdl_fine in sequence]
-            points = [f"0 {driver_input(levels[0], vdd):g}"]
+        for net in [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)] \
+                + ["blank", "inj_en"]:
+            levels = [control_levels(0, 0, tap, code, inj_en=1)[net] for tap, code in sequence]
+            points = [f"0 {0 if levels[0] else self.vdd:g}"]
             for index in range(1, len(levels)):
                 if levels[index] != levels[index - 1]:
-                    at = start + (index - 1) * T_REF + change
-                    points.append(f"{at:.6e} {driver_input(levels[index - 1], vdd):g} "
-                                  f"{at + 50e-12:.6e} {driver_input(levels[index], vdd):g}")
+                    at = START_DELAY + (index - 1) * T_REF + change
+                    points.append(f"{at:.6e} {0 if levels[index - 1] else self.vdd:g} "
+                                  f"{at + 50e-12:.6e} {0 if levels[index] else self.vdd:g}")
             lines.append(f"v_l_{net} l_{net} 0 pwl({' '.join(points)})")
             lines.append(f"xdrv_{net} l_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
         held = control_levels(16, 256, 0, 0)
         for net in CONTROLS[:25]:
-            lines.append(f"v_{net} {net} 0 {vdd if held[net] else 0:g}")
-        controls = "\n".join(lines) + "\n"
-        coarse = " ".join(f"coarse{i}" for i in range(5))
-        fine_t = " ".join(f"fine_t{i}" for i in range(15))
-        fine_b = " ".join(f"fine_b{i}" for i in range(5))
+            lines.append(f"v_{net} {net} 0 {self.vdd if held[net] else 0:g}")
+        omega = 2 * np.pi * N_DIV * F_REF * (1 + PATH_WALK / N_DIV)
+        stop = START_DELAY + (PATH_EDGES + 0.5) * T_REF
         taps = " ".join(f"tap{i}" for i in range(4))
-        dfine = " ".join(f"dcdl_fine{i}" for i in range(8))
+        fine = " ".join(f"dcdl_fine{i}" for i in range(8))
         pw = " ".join(f"pw{i}" for i in range(4))
-        stop = start + len(sequence) * T_REF
         deck = (
-            "* reference path delays against the DCDL code\n" + self.corner.header() + includes(self.behavioural)
-            + "vdd vdd 0 {vdd}\n" + reference_source(start) + controls
+            "* reference path delays against the DCDL code, and the BBPD's sampling instant\n" + self.corner.header()
+            + self.includes(("coil.spice", "dco.spice")) + "vdd vdd 0 {vdd}\n" + reference_source(START_DELAY)
+            + "\n".join(lines) + "\n"
             + "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf\n"
-            + f"xdcdl vdd 0 ref_b {taps} {dfine} ref_d dcdl\n"
+            + f"xdcdl vdd 0 ref_b {taps} {fine} ref_d dcdl\n"
             + f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n pulsegen\n"
-            + "* the BBPD loads clk_s with its tank inputs at the common mode\n"
-            + "xbbpd vdd 0 vdd vdd clk_s bb_a bb_b bbpd\n"
-            + "* the DCO core loads inj_n with its tail held off and its lines held by the bench\n"
+            + f"btankp tank_p 0 v = {common_mode:.6g} + {amplitude / 2:.6g} * sin({omega:.12e} * time)\n"
+            + f"btankn tank_n 0 v = {common_mode:.6g} - {amplitude / 2:.6g} * sin({omega:.12e} * time)\n"
+            + "xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd\n"
+            + "* the DCO core loads inj_n with its tail held off\n"
             + "vtail vbias_off 0 0\n"
-            + f"xdco vdd 0 tank_p tank_n vbias_off inj_n {coarse} {fine_t} {fine_b} dco\n"
+            + f"xdco vdd 0 core_p core_n vbias_off inj_n {' '.join(CONTROLS[:25])} dco\n"
             + "cw_ref_b ref_b 0 8f\ncw_ref_d ref_d 0 8f\ncw_clk_s clk_s 0 10f\ncw_inj_n inj_n 0 10f\n"
-            + "xin_clk_half clk_half 0 0 vdd vdd in_clk_half sky130_fd_sc_hd__buf_1\n"
-            + ".control\nset num_threads=1\n" + self.tran(stop) + "\n"
-            + "wrdata path.dat v(clk_s) v(inj_n)\nquit\n.endc\n.end\n")
-        run(deck, self.workdir, "path")
-        time, (clk_s, inj_n) = read_wrdata(os.path.join(self.workdir, "path.dat"))
-        half = vdd / 2
-        samples = measure.crossings(time, clk_s, half, 1)
-        falls = measure.crossings(time, inj_n, half, -1)
-        rises = measure.crossings(time, inj_n, half, 1)
+            + "".join(f"xin_{net} {net} 0 0 vdd vdd in_{net} sky130_fd_sc_hd__buf_1\n" for net in ("clk_half", "bb_a", "bb_b"))
+            + ".control\nset num_threads=1\n" + _tran(PATH_STEP, stop)
+            + "wrdata path.dat v(clk_s) v(inj_n) v(clk_half) v(bb_a) v(bb_b)\nquit\n.endc\n.end\n")
+        folder = self.simulate(deck, "path", PATH_STEP, stop, tank=False)
+        time, (clk_s, inj_n, clk_half, bb_a, bb_b) = read_wrdata(os.path.join(folder, "path.dat"))
+        half = self.vdd / 2
+        clocks = measure.crossings(time, clk_s, half, 1)
+        pulses = inject.pulse_edges(time, inj_n, half).mean(axis=1)
+        edges = START_DELAY + T_REF * np.arange(1, PATH_EDGES + 1)
+
+        # edge index k rises at START_DELAY + k T_REF with the code sequence[k] in place
         delays = {}
-        for index, code in enumerate(sequence[1:], start=1):
-            edge = start + index * T_REF
-            sample = _first_after(samples, edge)
-            fall = _first_after(falls, sample)
-            rise = _first_after(rises, fall)
-            if rise - edge > T_REF / 2:
+        for index in range(1, 7):
+            clock = _first_after(clocks, edges[index - 1])
+            centre = _first_after(pulses, clock)
+            if centre - clock > T_REF / 2:
                 raise SimulationError(f"no injection pulse after reference edge {index}")
-            delays[code] = (fall + rise) / 2 - (sample + self.aperture)
-        to_sample = _first_after(samples, start + T_REF) - (start + T_REF)
-        return delays, to_sample
+            delays[sequence[index]] = centre - clock
+        to_clock = _first_after(clocks, edges[0]) - edges[0]
 
-    def dcdl_presets(self, delays):
-        last = PATH_TAPS - 1
-        step = (delays[(last, 191)] - delays[(last, 128)]) / 63
-        if step <= 0:
-            raise SimulationError("the DCDL fine code does not add delay")
-        best = None
-        for tap in range(PATH_TAPS):
-            fine = 128 + (T_DCO - INJECTION_LAG - delays[(tap, 128)]) / step
-            if 0 <= fine <= 255 and (best is None or abs(fine - 128) < abs(best[1] - 128)):
-                best = (tap, fine)
-        if best is None:
-            raise SimulationError("no DCDL code puts the pulse one DCO period after the sample")
-        taps = np.diff([delays[(tap, 128)] for tap in range(PATH_TAPS)])
-        tap_size = int(round(np.mean(taps) / step))
-        return best[0], int(round(best[1])), step, tap_size
+        # sampling instant: the offset that best separates the decisions by the sine's sign
+        reads = measure.crossings(time, clk_half, half, 1)
+        decisions = measure.edge_decisions(reads, np.interp(reads, time, bb_a) > half,
+                                           np.interp(reads, time, bb_b) > half, edges)
+        edge_clocks = np.array([_first_after(clocks, edge) for edge in edges])
+        aperture = sampling_instant(edge_clocks, decisions, omega)
+        return delays, to_clock, aperture
 
-    def loop_deck(self, presets, delay, startup=False):
-        """The whole loop deck; with startup, only its first SETTLED + T_REF, writing the tank voltage."""
-        coarse, fine, tap, dcdl_fine, tap_size = presets
-        stop = SETTLED + T_REF + 0.3e-9 if startup else delay + (SETTLE_PERIODS + WINDOW_PERIODS + 1) * T_REF
-        vvp = os.path.join(self.workdir, "loop_logic.vvp")
-        _compile_logic(self.workdir, vvp)
-        inputs = {"enable": 1}
-        bits = []
-        for name, value, width in (("start", START_TRACK, 2), ("pcoarse", coarse, 5), ("pfine", fine, 9),
-                                   ("ptap", tap, 4), ("pdcdl", dcdl_fine, 8), ("tapsize", tap_size, 8),
-                                   ("pwcode", PW_DEFAULT, 4), ("rate", GATE_RATE, 2)):
-            for k in reversed(range(width)):
-                bits.append(f"{name}{k}")
-                inputs[f"{name}{k}"] = (value >> k) & 1
-        sources = "".join(f"v_{net} {net} 0 {'{vdd}' if level else '0'}\n" for net, level in inputs.items())
-        release = delay + RESET_PERIODS * T_REF
-        sources += f"v_rst_n rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vdd}})\n"
-        analog_in = ["in_clk_half", "rst_n", "enable", "in_bb_a", "in_bb_b"] + bits
-        digital_in = ["d_" + name for name in analog_in]
-        outputs = ([f"coarse{i}" for i in reversed(range(5))] + [f"fine_t{i}" for i in reversed(range(15))]
-                   + [f"fine_b{i}" for i in reversed(range(5))] + [f"tap{i}" for i in reversed(range(4))]
-                   + [f"dcdl_fine{i}" for i in reversed(range(8))] + [f"pw{i}" for i in reversed(range(4))]
-                   + ["blank", "inj_en"])
-        observed = ["locked", "cal_fail", "rate_error", "state2", "state1", "state0"] + [f"code{i}" for i in reversed(range(9))]
-        digital_control = ["d_" + name for name in outputs]
-        digital_observed = ["d_" + name for name in observed]
-        logic = (
-            f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] logic_in\n"
-            f"alogic [{' '.join(digital_in)}] [{' '.join(digital_control + digital_observed)}] logic\n"
-            "* the logic's output flops drive the kit inverters of the top from their complement\n"
-            f"aout [{' '.join(digital_control)}] [{' '.join('l_' + name for name in outputs)}] logic_out_n\n"
-            f"aobs [{' '.join(digital_observed)}] [{' '.join('obs_' + name for name in observed)}] logic_out\n"
-            f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=200p\n"
-            f".model logic_in adc_bridge (in_low={self.corner.vdd / 2:.3f} in_high={self.corner.vdd / 2:.3f} rise_delay=1p fall_delay=1p)\n"
-            f".model logic_out dac_bridge (out_low=0 out_high={self.corner.vdd:.3f} out_undef={self.corner.vdd / 2:.3f} t_rise=50p t_fall=50p)\n"
-            f".model logic_out_n dac_bridge (out_low={self.corner.vdd:.3f} out_high=0 out_undef={self.corner.vdd / 2:.3f} t_rise=50p t_fall=50p)\n"
-        )
-        deck = (
-            "* whole ILCM loop on transistors, logic under d_cosim\n" + self.corner.header() + includes(self.behavioural)
-            + top_instance() + reference_source(delay) + sources + logic + kick(self.corner)
-            + ".control\nset num_threads=1\n")
-        if startup:
-            deck += (self.tran(stop) + "\nlet vd = v(xtop.tank_p) - v(xtop.tank_n)\nwrdata startup.dat vd\n"
-                     + "quit\n.endc\n.end\n")
-        else:
-            deck += ("set filetype=binary\nsave v(out_p) v(out_n) v(ref_in) v(xtop.clk_s) "
-                     + "v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
-                     + self.tran(stop) + "\n"
-                     + "write loop.raw v(out_p) v(out_n) v(ref_in) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
-                     + "quit\n.endc\n.end\n")
-        return deck, stop
+    # logic under d_cosim
 
-    def startup(self, presets):
-        """Frequency and rising tank crossings of the loop deck's own start, before any pulse.
+    def logic_section(self, vvp, presets, start_state, rst_release, offsets=(), start_phase=0):
+        """Sources, bridges and the d_cosim instance of the logic wrapper.
 
-        The dac bridges start the control lines from mid-rail while ngspice finds its operating point,
-        so the tank's phase after the start differs from that of the free-running preset runs. No pulse
-        comes before the logic leaves reset, so the phase does not depend on the reference delay.
+        offsets are (time, fine offset, DCDL offset) steps of the forced offsets, from zero at t = 0.
         """
-        deck, _ = self.loop_deck(presets, 1e-9, startup=True)
-        run(deck, self.workdir, "startup")
-        return self.tank_frequency("startup")
+        coarse, fine, tap, dcdl_fine = presets
+        fast = 1 if rst_release is None else 0
+        values = [("enable", 1, 1), ("fast_start", fast, 1), ("start", start_state, 2), ("phase", start_phase, 3),
+                  ("pcoarse", coarse, 5), ("pfine", fine, 9), ("ptap", tap, 4), ("pdcdl", dcdl_fine, 8),
+                  ("tapsize", 0, 8), ("pwcode", PW_DEFAULT, 4), ("rate", GATE_RATE, 2)]
+        inputs = ["in_clk_half", "rst_n", "enable", "in_bb_a", "in_bb_b", "fast_start"]
+        sources = []
+        for name, value, width in values:
+            names = [name] if width == 1 else [f"{name}{k}" for k in reversed(range(width))]
+            for k, net in enumerate(names):
+                bit = (value >> (width - 1 - k)) & 1
+                sources.append(f"v_{net} {net} 0 {self.vdd if bit else 0:g}")
+            if width > 1:
+                inputs += names
+        for name, width, column in (("foff", 6, 1), ("doff", 4, 2)):
+            steps = [(at, values[column - 1] & ((1 << width) - 1)) for at, *values in offsets]
+            for k in reversed(range(width)):
+                points, previous = ["0 0"], 0
+                for at, value in steps:
+                    bit = (value >> k) & 1
+                    if bit != previous:
+                        points.append(f"{at:.6e} {self.vdd if previous else 0:g} {at + 20e-12:.6e} {self.vdd if bit else 0:g}")
+                        previous = bit
+                sources.append(f"v_{name}{k} {name}{k} 0 pwl({' '.join(points)})")
+                inputs.append(f"{name}{k}")
+        if rst_release is None:
+            sources.append(f"v_rst_n rst_n 0 {self.vdd:g}")
+        else:
+            sources.append(f"v_rst_n rst_n 0 pwl(0 0 {rst_release:.6e} 0 {rst_release + 50e-12:.6e} {self.vdd:g})")
+        digital_in = ["d_" + name for name in inputs]
+        control = ["d_" + name for name in LOGIC_OUTPUTS]
+        observed = ["d_" + name for name in LOGIC_OBSERVED]
+        vdd = self.vdd
+        return ("\n".join(sources) + "\n"
+                + f"ain [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in\n"
+                + f"alogic [{' '.join(digital_in)}] [{' '.join(control + observed)}] logic\n"
+                + "* the logic's output flops drive the kit inverters of the top from their complement\n"
+                + f"aout [{' '.join(control)}] [{' '.join('l_' + name for name in LOGIC_OUTPUTS)}] logic_out_n\n"
+                + f"aobs [{' '.join(observed)}] [{' '.join('obs_' + name for name in LOGIC_OBSERVED)}] logic_out\n"
+                + f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=200p\n"
+                + f".model logic_in adc_bridge (in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1p fall_delay=1p)\n"
+                + f".model logic_out dac_bridge (out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} t_rise=50p t_fall=50p)\n"
+                + f".model logic_out_n dac_bridge (out_low={vdd:.3f} out_high=0 out_undef={vdd / 2:.3f} t_rise=50p t_fall=50p)\n")
+
+    def compile_logic(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        vvp = os.path.join(folder, "loop_logic.vvp")
+        sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                         if name.endswith(".sv"))
+        result = subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "loop_logic", *sources,
+                                 os.path.join(ROOT, "tb", "loop_logic.sv")], cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SimulationError("the logic did not compile: " + result.stderr[-2000:])
+        return vvp
+
+    # settling run
+
+    def settle(self, fit, presets, sample_delay, start_state):
+        """The loop with the fitted oscillator and divider, from the presets with PHASE_ERROR at the first sample."""
+        folder = os.path.join(self.workdir, "settle")
+        vvp = self.compile_logic(folder)
+        top = os.path.join(folder, "ilcm_settle.spice")
+        with open(top, "w") as handle:
+            handle.write(settle_top() + behavioural.oscillator_subckt(fit) + behavioural.divider_subckt(self.vdd))
+        stop = START_DELAY + (SETTLE_EDGES + 0.6) * T_REF
+
+        # tank delay at t = 0 that puts the first sample PHASE_ERROR after a rising crossing
+        first = START_DELAY + T_REF + sample_delay
+        epsilon = fit.epsilon + fit.slope * (presets[1] - fit.fine_code)
+        delay0 = (first - PHASE_ERROR + epsilon * (first - fit.hold)) % T_DCO
+        deck = ("* loop settling run: fitted oscillator and divider, the other blocks on transistors\n"
+                + self.corner.header() + self.includes(()) + f".include {top}\n"
+                + top_instance("ilcm_settle", serializer=False) + reference_source(START_DELAY)
+                + self.logic_section(vvp, presets, start_state, None)
+                + f".ic v(xtop.xdco.dly)={delay0 * 1e12:.6f}\n"
+                + ".control\nset num_threads=1\nset filetype=binary\n"
+                + "save v(xtop.tank_p) v(xtop.tank_n) v(xtop.clk_s) v(xtop.inj_n) v(xtop.xdco.dly)\n"
+                + _tran(PATH_STEP, stop)
+                + "write settle.raw v(xtop.tank_p) v(xtop.tank_n) v(xtop.clk_s) v(xtop.inj_n) v(xtop.xdco.dly)\n"
+                + "quit\n.endc\n.end\n")
+        self.simulate(deck, "settle", PATH_STEP, stop, tank=False)
+        return folder
+
+    # in-lock run
+
+    def inlock(self, presets, handover, offsets, stop, start_phase):
+        """Every block on transistors from the hand-over.
+
+        The DCO, its coil, the divider and the output buffer start from the free-running run's
+        differential peak, where the coil's current is near zero; every other node starts from the
+        deck's own operating point.
+        """
+        folder = os.path.join(self.workdir, "inlock")
+        vvp = self.compile_logic(folder)
+        body = (self.corner.header() + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
+                + top_instance() + reference_source(handover) + self.logic_section(vvp, presets, START_HANDOVER, None, offsets, start_phase))
+        # clk_half is high after a post-blank edge, so the reference buffer's toggle flop starts that way
+        flop = f".nodeset v(xtop.xrefbuf.master)={self.vdd:g} v(xtop.xrefbuf.slave)=0\n"
+        operating = ("* operating point of the in-lock deck\n" + body + flop
+                     + ".control\nset num_threads=1\nop\nwrnodev operating.ic\nquit\n.endc\n.end\n")
+        self.simulate(operating, "inlock_op", 0.0, 0.0, tank=False)
+        state = _node_voltages(os.path.join(self.workdir, "inlock_op", "operating.ic"))
+        peak = _node_voltages(self.peak_state)
+        missing = [node for node in ("xtop.tank_p", "xtop.tank_n") if node not in peak]
+        if missing or not state:
+            raise SimulationError("the free-running run's peak state or the in-lock operating point is incomplete")
+        initial = []
+        for node, value in state.items():
+            if node.startswith(OSCILLATING) or node in ("out_p", "out_n"):
+                value = peak.get(node, value)
+            initial.append(f".ic v({node})={value:.6g}")
+        deck = ("* loop in-lock run: every block on transistors, handed over in lock\n" + body + "\n".join(initial) + "\n"
+                + ".control\nset num_threads=1\nset filetype=binary\n"
+                + "save v(out_p) v(out_n) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
+                + _tran(TANK_STEP, stop, uic=True)
+                + "write inlock.raw v(out_p) v(out_n) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
+                + "quit\n.endc\n.end\n")
+        self.simulate(deck, "inlock", TANK_STEP, stop, tank=True)
+        return folder
 
 
-def _first_injection(pulses):
-    """Start of the first pulse that the next one follows within the longest gating gap.
-
-    The pulse generator's retiming flop powers up in either state, so a lone pulse can come on the very
-    first reference edge, before the logic holds inj_en low.
-    """
-    followed = np.nonzero(np.diff(pulses) < 2.5 * T_REF)[0]
-    if followed.size == 0:
-        raise SimulationError("no train of injection pulses in the run")
-    return pulses[followed[0]]
-
-
-def _phase_error(time, diff, sample):
-    """Sample instant minus the nearest rising tank crossing."""
-    rising = measure.crossings(time, diff, 0.0, 1)
-    nearest = rising[np.argmin(np.abs(rising - sample))]
-    return sample - nearest
+def _tran(step, stop, start=0.0, uic=False):
+    return (f"tran {step * 1e12:g}p {stop * 1e9:.6f}n {start * 1e9:.6f}n {step * 1e12:g}p"
+            + (" uic" if uic else "") + "\n")
 
 
 def _first_after(times, at):
@@ -337,13 +445,27 @@ def _first_after(times, at):
     return later[0]
 
 
-def _compile_logic(workdir, vvp):
-    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl")) if name.endswith(".sv"))
-    wrapper = os.path.join(ROOT, "tb", "loop_logic.sv")
-    result = subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "loop_logic", *sources, wrapper],
-                            cwd=workdir, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SimulationError("the logic did not compile: " + result.stderr[-2000:])
+def sampling_instant(clocks, decisions, omega):
+    """Delay from the clk_s edge to the instant whose sine sign matches the decisions best, in s.
+
+    The sine is sin(omega t); a decision of 1 means it was above zero at the sample. Every offset
+    over one period is tried at 0.25 ps; the middle of the widest run of best matches is returned.
+    """
+    clocks = measure._vector("clocks", clocks)
+    decisions = np.asarray(decisions)
+    known = decisions >= 0
+    if np.count_nonzero(known) < 8:
+        raise measure.MeasurementError("fewer than eight decisions for the sampling instant")
+    period = 2 * np.pi / omega
+    offsets = np.arange(-period / 2, period / 2, 0.25e-12)
+    predicted = np.sin(omega * (clocks[known][None, :] + offsets[:, None])) > 0
+    matches = np.count_nonzero(predicted == (decisions[known][None, :] == 1), axis=1)
+    best = matches == matches.max()
+    if matches.max() < np.count_nonzero(known) - 1:
+        raise measure.MeasurementError("the decisions do not follow the sign of the tank at any one sampling instant")
+    runs = np.split(np.nonzero(best)[0], np.nonzero(np.diff(np.nonzero(best)[0]) != 1)[0] + 1)
+    widest = max(runs, key=len)
+    return float(offsets[widest].mean())
 
 
 def read_code_log(path):
@@ -370,129 +492,289 @@ def read_code_log(path):
     return np.array(rows)
 
 
-def main(workdir, plot=None, behavioural=False):
-    bench = Bench(workdir, behavioural)
-    if behavioural:
-        print("# development run with behavioural blocks: its figures are no sign-off figures")
+class Record:
+    """Edges, samples, pulses and decisions of one loop run."""
 
-    coarse, fine, slope = bench.dco_presets()
-    delays, to_sample = bench.path_delays()
-    tap, dcdl_fine, dcdl_step, tap_size = bench.dcdl_presets(delays)
-    presets = (coarse, fine, tap, dcdl_fine, tap_size)
+    def __init__(self, waves, codes, edges, vdd, aperture, tank_keys=("v(xtop.tank_p)", "v(xtop.tank_n)")):
+        self.time = waves["time"]
+        self.tank = waves[tank_keys[0]] - waves[tank_keys[1]]
+        self.edges = edges
+        half = vdd / 2
+        clocks = measure.crossings(self.time, waves["v(xtop.clk_s)"], half, 1)
+        self.samples = np.array([_first_after(clocks, edge) for edge in edges]) + aperture
+        pulses = inject.pulse_edges(self.time, waves["v(xtop.inj_n)"], half).mean(axis=1)
+        self.pulses = np.full(edges.size, np.nan)
+        for index, edge in enumerate(edges):
+            inside = pulses[(pulses > edge) & (pulses < edge + 0.6 * T_REF)]
+            if inside.size:
+                self.pulses[index] = inside[0]
+        blanked = np.isnan(self.pulses)
+        self.post_blank = np.concatenate(([False], blanked[:-1])) & ~blanked
+        self.codes = codes
+        self.decisions = measure.edge_decisions(codes[:, 0], codes[:, 5], codes[:, 6], edges)
+        self.ftl = (codes[:, 0], codes[:, 2].astype(int))
+        self.dll = (codes[:, 0], (codes[:, 3] * 256 + codes[:, 4]).astype(int))
 
-    # Reference delay that puts the samples near the first injection 30 ps after a rising tank crossing.
-    # The control lines hold the preset codes from the start and no pulse comes before the logic leaves
-    # reset, so the crossings of the loop deck's own start are carried forward at its measured frequency,
-    # which is also the free-running frequency at the preset codes.
-    f_free, edges = bench.startup(presets)
-    preset_steps = sorted(set(bench.steps))
-    anchor = edges[-1] + round((FIRST_INJECTION - edges[-1]) * f_free) / f_free
-    sample = 1e-9 + round((FIRST_INJECTION - 1e-9) / T_REF) * T_REF + to_sample + bench.aperture
-    delay = 1e-9 + (PHASE_ERROR - (sample - anchor)) % T_DCO
-    deck, stop = bench.loop_deck(presets, delay)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run(deck, workdir, "loop")
-    loop_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    def code_at(self, column, at):
+        index = np.searchsorted(self.codes[:, 0], at, side="right") - 1
+        if index < 0:
+            raise SimulationError("no code logged before the handover")
+        return int(self.codes[index, column])
 
-    record = dict(corner=bench.corner.name, behavioural=behavioural, coarse=coarse, fine=fine, tap=tap,
-                  dcdl_fine=dcdl_fine, tap_size=tap_size, dcdl_step=dcdl_step,
-                  f_free=f_free, slope=slope, to_sample=to_sample, delay=delay, loop_cpu=loop_cpu,
-                  preset_steps=preset_steps, loop_steps=sorted(set(bench.steps)), vdd=bench.corner.vdd,
-                  aperture=bench.aperture)
-    with open(os.path.join(workdir, "run.json"), "w") as handle:
-        json.dump(record, handle, indent=1)
-    return analyse(workdir, plot)
+    def judge(self, first, last, lag, output=None, limit_cycles=True):
+        """Lock over edges first .. last (indices), optionally on another output than the tank."""
+        span = slice(first, last + 1)
+        out_time, out_value = output if output is not None else (self.time, self.tank)
+        return measure.judge_lock(out_time, out_value, self.time, self.tank, self.edges[span], self.samples[span],
+                                  self.pulses[span], F_REF, lag, self.decisions[span], self.post_blank[span],
+                                  self.ftl, self.dll, limit_cycles=limit_cycles)
 
 
-def analyse(workdir, plot=None):
-    """Lock judgement and figures of a finished loop run."""
-    with open(os.path.join(workdir, "run.json")) as handle:
-        record = json.load(handle)
-    if record["preset_steps"] != [STEP] or record["loop_steps"] != [STEP]:
-        raise SimulationError("the preset runs and the loop run used different maximum steps")
-    delay = record["delay"]
-    to_sample = record["to_sample"]
+@dataclass
+class Setup:
+    """Presets and fits of one corner, from the runs that come before the settling run."""
+    coarse: int
+    fine: int
+    tap: int
+    dcdl_fine: int
+    fit: behavioural.OscillatorFit
+    lag: float
+    beta: float
+    aperture: float
+    to_clock: float
+    dcdl_step: float
 
-    waves = read_raw(os.path.join(workdir, "loop.raw"))
-    time = waves["time"]
-    out = waves["v(out_p)"] - waves["v(out_n)"]
-    codes = read_code_log(os.path.join(workdir, "codes.log"))
-    half = record["vdd"] / 2
-    first = _first_injection(measure.crossings(time, waves["v(xtop.inj_n)"], half, -1))
-    samples = measure.crossings(time, waves["v(xtop.clk_s)"], half, 1)
-    first_sample = samples[samples < first][-1] + record["aperture"]
-    tank = waves["v(xtop.tank_p)"] - waves["v(xtop.tank_n)"]
-    initial_error = _phase_error(time, tank, first_sample)
+    @property
+    def presets(self):
+        return (self.coarse, self.fine, self.tap, self.dcdl_fine)
 
-    ref_edges = delay + T_REF * np.arange(0, SETTLE_PERIODS + WINDOW_PERIODS + 1)
-    settle_end = delay + SETTLE_PERIODS * T_REF
-    window_end = settle_end + WINDOW_PERIODS * T_REF
-    judged = ref_edges[(ref_edges > delay + 4 * T_REF) & (ref_edges <= settle_end + 1e-12)]
-    ftl = (codes[:, 0], codes[:, 2].astype(int))
-    dll = (codes[:, 0], (codes[:, 3] * 256 + codes[:, 4]).astype(int))
-    inside = (time >= settle_end) & (time <= window_end)
-    current = -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    power = current * record["vdd"] * 1e3
-    print(f"power_mw = {power:.3f}")
 
-    lock = measure.judge_lock(time, out, judged, F_REF, ftl, dll, PHASE_PP_MAX, PHASE_SHIFT_MAX,
-                              offset=to_sample, stop=settle_end)
-    errors = measure.phase_errors(time, out, ref_edges[(ref_edges > delay + 4 * T_REF) & (ref_edges < window_end)],
-                                  F_REF, offset=to_sample)
-    print(f"preset_coarse = {record['coarse']}")
-    print(f"preset_fine = {record['fine']}")
-    print(f"preset_tap = {record['tap']}")
-    print(f"preset_dcdl_fine = {record['dcdl_fine']}")
-    print(f"tap_size_codes = {record['tap_size']}")
-    print(f"dcdl_step_ps = {record['dcdl_step'] * 1e12:.3f}")
-    print(f"free_offset_ppm = {(record['f_free'] / (N_DIV * F_REF) - 1) * 1e6:.1f}")
-    print(f"fine_slope_ppm = {record['slope'] / (N_DIV * F_REF) * 1e6:.2f}")
-    print(f"phase_error0_ps = {initial_error * 1e12:.1f}")
-    print(f"freq_error_ppm = {lock.frequency_error_ppm:.2f}")
-    print(f"phase_pp_ps = {lock.phase_pp_s * 1e12:.3f}")
-    print(f"ftl_moved = {int(lock.ftl_moved)}")
-    print(f"dll_moved = {int(lock.dll_moved)}")
-    for reason in lock.reasons:
-        print(f"# not locked: {reason}")
-    for note in lock.notes:
-        print(f"# {note}")
-    print(f"locked = {int(lock.locked)}")
-    print(f"cpu_s = {record['loop_cpu']:.0f}")
-    print(f"step_ps = {STEP * 1e12:g}")
-    print(f"preset_step_ps = {record['preset_steps'][0] * 1e12:g}")
+def prepare(bench):
+    """Codes nearest 32 f_ref, the oscillator's fit and the DCDL code that puts the pulse T_dco after the sample."""
+    corner = bench.corner
+    coarse, fine_dco, _ = bench.dco_codes()
+    codes = [int(np.clip(fine_dco + shift, 0, 511)) for shift in (-TOP_SPREAD, 0, TOP_SPREAD)]
+    frequencies, amplitude, common_mode = bench.top_free_running(coarse, codes)
+    offsets = frequencies / (N_DIV * F_REF) - 1
+    slope, epsilon = np.polyfit(np.array(codes) - codes[1], offsets, 1)
+    if slope <= 0:
+        raise SimulationError("the fine code does not raise the DCO frequency in the top")
+    fine = int(round(codes[1] - epsilon / slope))
+    if not 0 <= fine <= 511:
+        raise SimulationError(f"no fine code of band {coarse} brings the DCO in the top to 32 f_ref (code {fine})")
+    response = bench.phase_response(coarse, codes[1], frequencies[1])
+    stable = inject.stable_point(response.coefficients(), response.period)
+    if stable is None:
+        raise SimulationError("the phase response has no stable point at the default pulse code")
+    lag, beta = stable
+    delays, to_clock, aperture = bench.path(amplitude, common_mode)
 
-    # Without lock the output may have no carrier at 32 f_ref: the spur figure is then not printed,
-    # so the sign-off reports it as a run that gave no value, never as a level.
-    try:
-        spur = measure.spur_dbc(time, out, F_REF, settle_end, window_end)
-    except measure.MeasurementError as error:
-        print(f"# spur_dbc not measured: {error}")
+    # DCDL preset: the pulse one DCO period plus the lag after the sample
+    last = PATH_TAPS - 1
+    step = (delays[(last, 191)] - delays[(last, 128)]) / 63
+    if step <= 0:
+        raise SimulationError("the DCDL fine code does not add delay")
+    target = T_DCO + lag + aperture
+    best = None
+    for tap in range(PATH_TAPS):
+        code = 128 + (target - delays[(tap, 128)]) / step
+        if 0 <= code <= 255 and (best is None or abs(code - 128) < abs(best[1] - 128)):
+            best = (tap, code)
+    if best is None:
+        raise SimulationError("no DCDL code puts the pulse one DCO period after the sample")
+
+    time, inj_n = response.pulse
+    area, weights = behavioural.pulse_weights(time, inj_n, 0.0, N_DIV * F_REF, corner.vdd)
+    fit = behavioural.OscillatorFit(f_ref=F_REF, coarse=coarse, fine_code=codes[1], epsilon=epsilon, slope=slope,
+                                    amplitude=amplitude, common_mode=common_mode,
+                                    delay_fit=tuple(response.coefficients()), weights=weights, weight_area=area,
+                                    vdd=corner.vdd, hold=START_HOLD)
+    setup = Setup(coarse=coarse, fine=fine, tap=best[0], dcdl_fine=int(round(best[1])), fit=fit, lag=lag, beta=beta,
+                  aperture=aperture, to_clock=to_clock, dcdl_step=step)
+    for name, value in (("preset_coarse", coarse), ("preset_fine", fine), ("preset_tap", setup.tap),
+                        ("preset_dcdl_fine", setup.dcdl_fine)):
+        print(f"{name} = {value}")
+    print(f"free_offset_ppm = {epsilon * 1e6:.1f}")
+    print(f"fine_slope_ppm = {slope * 1e6:.2f}")
+    print(f"tank_peak_v = {amplitude:.3f}")
+    print(f"tank_common_mode_v = {common_mode:.3f}")
+    print(f"injection_beta = {beta:.3f}")
+    print(f"injection_lag_ps = {lag * 1e12:.2f}")
+    print(f"dcdl_step_ps = {step * 1e12:.3f}")
+    print(f"sampling_delay_ps = {aperture * 1e12:.1f}")
+    return setup
+
+
+def settle_and_judge(bench, setup):
+    """The settling run, its lock judgement and the hand-over: (record, judgement, post-blank edge, peak, codes)."""
+    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_ALIGN)
+    waves = read_raw(os.path.join(folder, "settle.raw"))
+    edges = START_DELAY + T_REF * np.arange(1, SETTLE_EDGES + 1)
+    settle = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
+    first_offset = measure.sample_offsets(settle.time, settle.tank, settle.samples[:1], F_REF)[0][0]
+    print(f"phase_error0_ps = {first_offset * 1e12:.1f}")
+    judged_first = SETTLE_EDGES - 1 - JUDGED_PERIODS * GATING
+    lock = settle.judge(judged_first, SETTLE_EDGES - 1, setup.lag)
+    states = settle.codes[(settle.codes[:, 0] >= edges[judged_first]) & (settle.codes[:, 0] <= edges[-1]), 1]
+    if states.size == 0 or np.any(states != TRACK_STATE):
+        lock.locked = False
+        lock.reasons.append(f"the logic is not in TRACK throughout the judged window (states {sorted(set(states.astype(int)))})")
+    _report("settle", lock)
+
+    # hand-over at the differential peak after the last post-blank sample of the judged window
+    candidates = [k for k in range(judged_first, SETTLE_EDGES - 1) if settle.post_blank[k]]
+    if not candidates:
+        raise SimulationError("no post-blank edge in the settling run's judged window")
+    k_post = candidates[-1]
+    peak = _peak_after(waves, settle.samples[k_post], setup.fit.f0)
+    handover = (setup.coarse, settle.code_at(2, peak), settle.code_at(3, peak), settle.code_at(4, peak))
+    print(f"handover_fine = {handover[1]}")
+    print(f"handover_tap = {handover[2]}")
+    print(f"handover_dcdl_fine = {handover[3]}")
+    return settle, lock, k_post, peak, handover
+
+
+def main(workdir, plot=None):
+    bench = Bench(workdir)
+    corner = bench.corner
+    print(f"# loop bench at {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
+    setup = prepare(bench)
+    settle, lock, k_post, peak, handover = settle_and_judge(bench, setup)
+    edges, lag, aperture = settle.edges, setup.lag, setup.aperture
+
+    # in-lock run: in-lock edge j is settling edge k_post + 1 + j
+    inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, WINDOW_EDGES + FINE_EDGES + 2 * DCDL_EDGES + 3)
+    offsets = [(inlock_edges[WINDOW_EDGES] + 0.5e-9, FINE_OFFSET, 0),
+               (inlock_edges[WINDOW_EDGES + FINE_EDGES] + 0.5e-9, 0, DCDL_OFFSET),
+               (inlock_edges[WINDOW_EDGES + FINE_EDGES + DCDL_EDGES] + 0.5e-9, 0, -DCDL_OFFSET)]
+    last_read = WINDOW_EDGES + FINE_EDGES + 2 * DCDL_EDGES + 1
+    stop = inlock_edges[last_read] + 1e-9
+    folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1)
+    waves = read_raw(os.path.join(folder, "inlock.raw"))
+    held = Record(waves, read_code_log(os.path.join(folder, "codes.log")), inlock_edges[:last_read + 1], corner.vdd,
+                  aperture)
+    out = (held.time, waves["v(out_p)"] - waves["v(out_n)"])
+    blanked = np.nonzero(np.isnan(held.pulses))[0]
+    print(f"# in-lock run blanked edges {list(blanked)}; the settling run's pattern continues at 2, 6, 10, ...")
+    window = held.judge(0, WINDOW_EDGES, lag, output=out, limit_cycles=False)
+    counts = measure.count_per_period(out[0], out[1], held.edges[:WINDOW_EDGES + 1], F_REF)
+    if np.any(counts != N_DIV):
+        window.locked = False
+        window.reasons.append(f"output cycles per reference period {list(counts)}")
+    if list(blanked[blanked <= WINDOW_EDGES]) != [j for j in range(2, WINDOW_EDGES + 1, GATING)]:
+        window.locked = False
+        window.reasons.append("the in-lock run's gating pattern does not continue the settling run's")
+    _report("inlock", window)
+
+    # forced offsets: decisions after each against those of the window
+    responses = _corrections(held)
+    for name, value, wanted in responses:
+        print(f"correction_{name} = {value:+.2f}")
+        if np.sign(value) != wanted:
+            window.locked = False
+            window.reasons.append(f"the decisions after the {name} offset do not push back")
+
+    start, end = held.edges[0], held.edges[WINDOW_EDGES]
+    inside = (held.time >= start) & (held.time <= end)
+    current = -np.trapezoid(waves["i(vdd)"][inside], held.time[inside]) / (end - start)
+    print(f"power_mw = {current * corner.vdd * 1e3:.3f}")
+    locked = lock.locked and window.locked
+    print(f"locked = {int(locked)}")
+    figures = measure.window_figures(window, out[0], out[1], F_REF, start, end)
+    if figures is None:
+        print("# spur_dbc and dj_pp_ps are not given: the in-lock run did not hold lock through its window")
     else:
-        print(f"spur_dbc = {spur:.2f}")
-    print(f"dj_pp_ps = {measure.dj_pp_ps(time, out, F_REF, settle_end, window_end):.3f}")
+        print(f"spur_dbc = {figures[0]:.2f}")
+        print(f"dj_pp_ps = {figures[1]:.3f}")
 
-    if plot:
-        _plot(plot, codes, errors, ref_edges, delay, settle_end, record["corner"])
+    tank_steps = sorted({entry["step"] for entry in bench.runs if entry["tank"]})
+    if tank_steps != [TANK_STEP]:
+        raise SimulationError(f"runs with an LC tank used maximum steps {tank_steps}, not one {TANK_STEP * 1e12:g} ps")
+    for entry in bench.runs:
+        print(f"cpu_s_{entry['name']} = {entry['cpu']:.0f}")
+    print(f"cpu_s = {sum(entry['cpu'] for entry in bench.runs):.0f}")
+    print(f"step_ps = {TANK_STEP * 1e12:g}")
+    print(f"settle_step_ps = {PATH_STEP * 1e12:g}")
+    with open(os.path.join(workdir, "run.json"), "w") as handle:
+        json.dump(dict(corner=corner.name, presets=setup.presets, handover=handover, lag=lag, beta=setup.beta, aperture=aperture,
+                       runs=bench.runs, settle_locked=lock.locked, inlock_locked=window.locked), handle, indent=1)
+    _plot(plot or os.path.join(workdir, "lock_transient.png"), settle, held, corner.name)
     return 0
 
 
-def _plot(path, codes, errors, ref_edges, delay, settle_end, corner):
+def _report(run_name, lock):
+    print(f"{run_name}_freq_error_ppm = {lock.frequency_error_ppm:.2f}")
+    print(f"{run_name}_sample_error_ps = {max(abs(v) for v in lock.sample_error_s) * 1e12:.2f}")
+    print(f"{run_name}_ftl_codes = {lock.ftl_codes[1] - lock.ftl_codes[0]}")
+    print(f"{run_name}_dll_codes = {lock.dll_codes[1] - lock.dll_codes[0]}")
+    for reason in lock.reasons:
+        print(f"# {run_name} run not locked: {reason}")
+    print(f"{run_name}_locked = {int(lock.locked)}")
+
+
+def _node_voltages(path):
+    """Node voltages of a wrnodev file, without the devices' internal nodes."""
+    if not os.path.exists(path):
+        raise SimulationError(f"missing node state {path}")
+    with open(path) as handle:
+        text = handle.read()
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"^\.ic v\(([^)#\s]+)\)\s*=\s*(\S+)", text, re.M)}
+
+
+def _peak_after(waves, at, f0):
+    """The behavioural tank's first differential peak after at: f0 (t - d) = m + 1/4."""
+    time = waves["time"]
+    delay = waves["v(xtop.xdco.dly)"] * 1e-12
+    phase = f0 * (at - np.interp(at, time, delay))
+    target = np.floor(phase - 0.25) + 1.25
+    peak = at
+    for _ in range(3):
+        peak = target / f0 + np.interp(peak, time, delay)
+    return float(peak)
+
+
+def _corrections(held):
+    """Net decisions after the fine offset (its post-blank one) and after each DCDL offset, less the window's."""
+    window = held.decisions[:WINDOW_EDGES + 1]
+    window_dll = window[(window >= 0) & ~held.post_blank[:WINDOW_EDGES + 1]]
+    fine_span = slice(WINDOW_EDGES + 1, WINDOW_EDGES + FINE_EDGES + 1)
+    fine = held.decisions[fine_span][held.post_blank[fine_span] & (held.decisions[fine_span] >= 0)]
+    up = slice(WINDOW_EDGES + FINE_EDGES + 2, WINDOW_EDGES + FINE_EDGES + DCDL_EDGES + 1)
+    down = slice(WINDOW_EDGES + FINE_EDGES + DCDL_EDGES + 2, WINDOW_EDGES + FINE_EDGES + 2 * DCDL_EDGES + 1)
+    results = []
+    # a higher fine code runs the DCO fast, so the post-blank decision must be 1
+    if fine.size == 0:
+        raise SimulationError("no post-blank decision after the fine-code offset")
+    results.append(("fine", float(np.mean(2 * fine - 1)), 1))
+    for name, span, wanted in (("dcdl_up", up, -1), ("dcdl_down", down, 1)):
+        values = held.decisions[span]
+        values = values[values >= 0]
+        if values.size == 0:
+            raise SimulationError(f"no decision after the {name} offset")
+        results.append((name, measure.correction_sign(window_dll, values), wanted))
+    return results
+
+
+def _plot(path, settle, held, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
-    edges = ref_edges[(ref_edges > delay + 4 * T_REF)][:errors.size]
-    axes[0].plot(edges * 1e9, errors * 1e12, ".-")
-    axes[0].set_ylabel("phase error (ps)")
-    axes[1].step(codes[:, 0] * 1e9, codes[:, 2], where="post")
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6.5))
+    for record, colour, label in ((settle, "C0", "settling run, fitted oscillator"),
+                                  (held, "C1", "in-lock run, transistors")):
+        offsets, _ = measure.sample_offsets(record.time, record.tank, record.samples, F_REF)
+        axes[0].plot(record.edges * 1e9, offsets * 1e12, ".-", color=colour, label=label)
+    axes[0].set_ylabel("sample - rising crossing (ps)")
+    axes[0].legend(fontsize=8)
+    axes[1].step(settle.codes[:, 0] * 1e9, settle.codes[:, 2], where="post")
     axes[1].set_ylabel("DCO fine code")
-    axes[2].step(codes[:, 0] * 1e9, codes[:, 4], where="post")
-    axes[2].set_ylabel("DCDL fine code")
-    axes[2].set_xlabel("time (ns)")
-    for axis in axes:
-        axis.axvline(settle_end * 1e9, color="grey", linestyle="--")
-        axis.grid(True, alpha=0.3)
+    axes[2].step(settle.codes[:, 0] * 1e9, settle.codes[:, 3] * 256 + settle.codes[:, 4], where="post")
+    axes[2].set_ylabel("DCDL code")
+    axes[2].set_xlabel("settling run time (ns)")
     axes[0].set_title(f"Lock transient, loop bench at {corner}, schematic")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)

@@ -8,9 +8,10 @@ BANDS = 32
 FINE_UNITS = 15
 FINE_BITS = 5
 SPUR_OFFSETS = 8
-LOCK_PERIODS = 16
 LOCK_PPM = 20.0
-LOCK_CODE_SPAN = 1
+# the FTL tracking gear cycles over three codes, and the DLL fine gear over three at step 1
+FTL_SPAN = 2
+DLL_SPAN = 2
 
 
 class MeasurementError(ValueError):
@@ -246,7 +247,8 @@ def phase_errors(time, value, ref_edges, f_ref, offset=0.0):
     return output[index] - edges - offset - extra_cycles / (N_MULT * f_ref)
 
 
-def _code_history(name, history, start, stop):
+def _code_span(name, history, start, stop):
+    """Codes in force over [start, stop] from a history (times, codes) in which codes[i] holds from times[i]."""
     if history is None:
         raise MeasurementError(f"{name} code history is missing")
     try:
@@ -266,103 +268,171 @@ def _code_history(name, history, start, stop):
     return codes[first:last].astype(int)
 
 
+def edge_decisions(log_times, bb_a, bb_b, ref_edges, latency=2):
+    """BBPD decision of every reference edge from the logic's reads, -1 where none was read.
+
+    At the clk_half edge that follows reference edge m the logic reads bb_a, the decision of edge
+    m - latency, and bb_b, that of edge m - latency + 1.
+    """
+    log_times = _vector("log times", log_times)
+    bb_a = _vector("bb_a", bb_a, size=log_times.size)
+    bb_b = _vector("bb_b", bb_b, size=log_times.size)
+    edges = _vector("ref_edges", ref_edges, min_size=2)
+    period = float(np.median(np.diff(edges)))
+    decisions = np.full(edges.size, -1, dtype=int)
+    for time, a, b in zip(log_times, bb_a, bb_b):
+        m = int(np.searchsorted(edges, time)) - 1
+        if m < 0 or time - edges[m] > period:
+            continue
+        for index, value in ((m - latency, a), (m - latency + 1, b)):
+            if 0 <= index < edges.size:
+                if value not in (0, 1):
+                    raise MeasurementError(f"decision {value} is not 0 or 1")
+                decisions[index] = int(value)
+    return decisions
+
+
+def sample_offsets(time, tank, samples, f_ref):
+    """Time from the nearest rising tank crossing to each sample, and that crossing."""
+    rising = crossings(time, tank, 0.0, 1)
+    samples = _vector("samples", samples)
+    if rising.size < 2 or samples[0] <= rising[0] or samples[-1] >= rising[-1]:
+        raise MeasurementError("a sample lies outside the tank's rising crossings")
+    after = np.searchsorted(rising, samples)
+    nearest = np.where(samples - rising[after - 1] <= rising[after] - samples, after - 1, after)
+    return samples - rising[nearest], rising[nearest]
+
+
 @dataclass
 class LockJudgement:
     locked: bool
     start: float
     stop: float
-    frequency_hz: float
     frequency_error_ppm: float
-    phase_pp_s: float
-    phase_shift_s: float
+    sample_error_s: tuple
+    pulse_lead_s: tuple
     ftl_codes: tuple
     dll_codes: tuple
-    ftl_moved: bool
-    dll_moved: bool
+    ftl_decisions: tuple
+    dll_decisions: tuple
     reasons: list = field(default_factory=list)
-    notes: list = field(default_factory=list)
 
     def summary(self):
-        head = "locked" if self.locked else "not locked"
-        return "; ".join([head] + self.reasons + self.notes)
+        return "; ".join(["locked" if self.locked else "not locked"] + self.reasons)
 
 
-def judge_lock(time, value, ref_edges, f_ref, ftl_codes, dll_codes, phase_pp_max, phase_shift_max,
-               offset=0.0, stop=None):
-    """Judge lock over the last 16 reference periods that end at or before stop.
+def judge_lock(out_time, out_value, tank_time, tank_value, ref_edges, samples, pulses, f_ref, lag,
+               decisions, post_blank, ftl_codes, dll_codes, limit_cycles=True):
+    """Judge lock over a window of whole gating periods.
 
-    The window spans the last 17 of the given reference edges, which must be consecutive.
-    The run is locked when all of these hold:
+    ref_edges are the window's consecutive reference edges (the last one closes it), samples the
+    sampling instant of each, pulses the centre of each edge's injection pulse (nan where blanked),
+    decisions the BBPD decision of each (0, 1, or -1 when unread) and post_blank marks the edges
+    whose decision steers the FTL. lag is the phase response's stable point: in lock the tank
+    crossing sits lag before the pulse centre. The loop is locked when
 
-    * The output frequency is within 20 ppm of 32 f_ref. It is counted in whole rising
-      zero crossings between the crossings nearest the first and last edge of the window.
-    * The phase error (as phase_errors gives it) spans less than phase_pp_max peak to
-      peak over the window.
-    * The mean phase error over the last 8 edges differs from the mean over the 8 before
-      by less than phase_shift_max. Both bounds are in seconds.
-    * The FTL and DLL codes in force during the window each span at most one code.
+    * the output's mean frequency over the window is within 20 ppm of 32 f_ref,
+    * every sample lies within T_dco/8 of a rising tank crossing, and that crossing lies one DCO
+      period plus lag before the edge's pulse within T_dco/8 (so a lock on a falling crossing or
+      at the pulse's own crossing fails),
+    * the FTL's and the DLL's decisions in the window take both signs, and
+    * the FTL and DLL codes stay within their designed dither.
 
-    ftl_codes and dll_codes are pairs (times, codes) in which code i holds from times[i]
-    on. A history must start at or before the window.
-
-    A code that never changes in the window still counts as locked, because a loop whose
-    residue is below one step can rest on one code. ftl_moved or dll_moved is then False
-    and a note says that the code did not move, so the report can state it. reasons
-    lists every failed condition and is empty when the run is locked.
+    Without limit_cycles the last two are left out, for a window too short to hold a limit cycle.
     """
-    time, value = _checked(time, value)
     f_ref = _scalar("f_ref", f_ref, positive=True)
-    offset = _scalar("offset", offset)
-    phase_pp_max = _scalar("phase_pp_max", phase_pp_max, positive=True)
-    phase_shift_max = _scalar("phase_shift_max", phase_shift_max, positive=True)
+    lag = _scalar("lag", lag)
     edges = _reference_edges(ref_edges, f_ref)
-    if stop is not None:
-        edges = edges[edges <= _scalar("stop", stop)]
-    if edges.size < LOCK_PERIODS + 1:
-        raise MeasurementError(f"fewer than {LOCK_PERIODS + 1} reference edges for the lock window")
-    edges = edges[-(LOCK_PERIODS + 1):]
-    if abs((edges[-1] - edges[0]) * f_ref - LOCK_PERIODS) > 0.02 * LOCK_PERIODS:
-        raise MeasurementError("the last reference edges are not consecutive")
+    samples = _vector("samples", samples, size=edges.size)
+    pulses = np.asarray(pulses, dtype=float)
+    decisions = np.asarray(decisions)
+    post_blank = np.asarray(post_blank, dtype=bool)
+    if pulses.shape != edges.shape or decisions.shape != edges.shape or post_blank.shape != edges.shape:
+        raise MeasurementError("pulses, decisions and post_blank must hold one value per edge")
+    t_dco = 1.0 / (N_MULT * f_ref)
+    reasons = []
 
-    output, index = _nearest_crossings(time, value, edges, f_ref, offset)
+    out_time, out_value = _checked(out_time, out_value)
+    output, index = _nearest_crossings(out_time, out_value, edges[[0, -1]], f_ref, 0.0)
     cycles = index[-1] - index[0]
-    f_out = cycles / (output[index[-1]] - output[index[0]])
-    ppm = (f_out / (N_MULT * f_ref) - 1.0) * 1e6
-
-    error = phase_errors(time, value, edges, f_ref, offset)
-    half = LOCK_PERIODS // 2
-    phase_pp = float(np.ptp(error))
-    phase_shift = float(abs(error[-half:].mean() - error[-2 * half:-half].mean()))
-
-    ftl = _code_history("FTL", ftl_codes, edges[0], edges[-1])
-    dll = _code_history("DLL", dll_codes, edges[0], edges[-1])
-
-    reasons, notes = [], []
+    ppm = (cycles / (output[index[-1]] - output[index[0]]) / (N_MULT * f_ref) - 1.0) * 1e6
     if abs(ppm) > LOCK_PPM:
         reasons.append(f"output frequency {ppm:+.1f} ppm from 32 f_ref (limit {LOCK_PPM:g})")
-    if phase_pp >= phase_pp_max:
-        reasons.append(f"phase error {phase_pp * 1e12:.2f} ps p-p (limit {phase_pp_max * 1e12:.2f})")
-    if phase_shift >= phase_shift_max:
-        reasons.append(f"phase error mean moved {phase_shift * 1e12:.2f} ps (limit {phase_shift_max * 1e12:.2f})")
-    for name, codes in (("FTL", ftl), ("DLL", dll)):
+
+    offsets, crossing = sample_offsets(tank_time, tank_value, samples, f_ref)
+    worst = int(np.argmax(np.abs(offsets)))
+    if abs(offsets[worst]) > t_dco / 8:
+        reasons.append(f"a sample lies {offsets[worst] * 1e12:+.1f} ps from the nearest rising tank crossing "
+                       f"(limit {t_dco / 8 * 1e12:.1f})")
+    injected = np.isfinite(pulses)
+    if not injected.any():
+        raise MeasurementError("no injection pulse in the lock window")
+    lead = pulses[injected] - crossing[injected] - (t_dco + lag)
+    worst_lead = int(np.argmax(np.abs(lead)))
+    if abs(lead[worst_lead]) > t_dco / 8:
+        reasons.append(f"the pulse sits {lead[worst_lead] * 1e12:+.1f} ps from one DCO period plus the lag after the "
+                       f"sampled crossing (limit {t_dco / 8 * 1e12:.1f})")
+
+    ftl_decisions = decisions[post_blank & (decisions >= 0)]
+    dll_decisions = decisions[~post_blank & (decisions >= 0)]
+    for name, values in (("FTL", ftl_decisions), ("DLL", dll_decisions)):
+        if not limit_cycles:
+            break
+        if values.size == 0:
+            reasons.append(f"no {name} decision in the window")
+        elif values.min() == values.max():
+            reasons.append(f"every {name} decision in the window is {values[0]}")
+
+    ftl = _code_span("FTL", ftl_codes, edges[0], edges[-1])
+    dll = _code_span("DLL", dll_codes, edges[0], edges[-1])
+    for name, codes, limit in (("FTL", ftl, FTL_SPAN), ("DLL", dll, DLL_SPAN)):
         span = int(codes.max() - codes.min())
-        if span > LOCK_CODE_SPAN:
-            reasons.append(f"{name} code spans {span} codes ({codes.min()} to {codes.max()})")
-        elif span == 0:
-            notes.append(f"{name} code did not move in the window (held at {codes[0]})")
+        if limit_cycles and span > limit:
+            reasons.append(f"{name} code spans {span} codes ({codes.min()} to {codes.max()}, limit {limit})")
 
     return LockJudgement(
         locked=not reasons,
         start=float(edges[0]),
         stop=float(edges[-1]),
-        frequency_hz=float(f_out),
         frequency_error_ppm=float(ppm),
-        phase_pp_s=phase_pp,
-        phase_shift_s=phase_shift,
-        ftl_codes=tuple(int(c) for c in ftl),
-        dll_codes=tuple(int(c) for c in dll),
-        ftl_moved=bool(ftl.max() != ftl.min()),
-        dll_moved=bool(dll.max() != dll.min()),
+        sample_error_s=(float(offsets.min()), float(offsets.max())),
+        pulse_lead_s=(float(lead.min()), float(lead.max())),
+        ftl_codes=(int(ftl.min()), int(ftl.max())),
+        dll_codes=(int(dll.min()), int(dll.max())),
+        ftl_decisions=tuple(int(v) for v in ftl_decisions),
+        dll_decisions=tuple(int(v) for v in dll_decisions),
         reasons=reasons,
-        notes=notes,
     )
+
+
+def count_per_period(time, value, ref_edges, f_ref):
+    """Rising output crossings between consecutive reference edges, shifted by half an output period.
+
+    The boundaries sit half an output period after each edge, so that a crossing near an edge is not
+    counted twice or missed when the output's phase wobbles by less than that.
+    """
+    f_ref = _scalar("f_ref", f_ref, positive=True)
+    edges = _reference_edges(ref_edges, f_ref) + 0.5 / (N_MULT * f_ref)
+    rising = crossings(time, value, 0.0, 1)
+    if rising.size == 0 or edges[0] < rising[0] or edges[-1] > rising[-1]:
+        raise MeasurementError("the count window lies outside the output's crossings")
+    return np.diff(np.searchsorted(rising, edges))
+
+
+def correction_sign(before, after):
+    """Net vote (+1 per decision 1, -1 per decision 0) after a forced offset less the mean before it.
+
+    Positive means the decisions moved towards 1. Either list may not be empty.
+    """
+    before = _vector("decisions before", before)
+    after = _vector("decisions after", after)
+    if not np.all(np.isin(before, (0, 1))) or not np.all(np.isin(after, (0, 1))):
+        raise MeasurementError("decisions must be 0 or 1")
+    return float(np.mean(2 * after - 1) - np.mean(2 * before - 1))
+
+
+def window_figures(lock, time, value, f_ref, start, stop):
+    """Spur (dBc) and deterministic jitter (ps p-p) over a window, or None when the run did not hold lock."""
+    if lock is None or not lock.locked:
+        return None
+    return spur_dbc(time, value, f_ref, start, stop), dj_pp_ps(time, value, f_ref, start, stop)

@@ -5,15 +5,25 @@ import subprocess
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+PDK = os.path.join(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set"), "sky130A")
 COMBINED = os.path.join(PDK, "libs.tech", "combined")
 STDCELLS = os.path.join(PDK, "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=27, res="typical", cap="typical"),
-    "ss": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high"),
-    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
-}
+LIMITS = os.path.join(ROOT, "signoff", "ilcm.limits.toml")
+
+
+def signoff_corners(path=LIMITS):
+    """The sign-off corners by name, as the locked limits define them."""
+    import tomllib
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = {}
+    for entry in limits.get("corner", []):
+        corners[entry["name"]] = dict(process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                                      res=entry.get("res", "typical"), cap=entry.get("cap", "typical"))
+    if not corners:
+        raise SimulationError(f"no corners in {path}")
+    return corners
 
 
 class SimulationError(RuntimeError):
@@ -25,7 +35,10 @@ class Corner:
 
     def __init__(self, name=None, process=None, vdd=None, temp=None, res=None, cap=None, seed=None):
         name = name or os.environ.get("SIGNOFF_CORNER", "tt")
-        base = dict(CORNERS.get(name, CORNERS["tt"]))
+        corners = signoff_corners()
+        if name not in corners:
+            raise SimulationError(f"corner {name} is not a sign-off corner ({', '.join(corners)})")
+        base = corners[name]
         self.name = name
         self.process = process or os.environ.get("SIGNOFF_PROCESS") or base["process"]
         self.vdd = float(vdd if vdd is not None else os.environ.get("SIGNOFF_VDD") or base["vdd"])
