@@ -2,7 +2,9 @@
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
 // sampling instant one DCO period later. In ALIGN it votes over short windows,
 // first searching taps upward from tap 0 for the turn from early to late, then
-// stepping the fine code by 8 and halving the step at each reversal. After a
+// stepping the fine code by 8 and halving the step at each reversal. A search
+// window is long, because the injected tank follows each tap step and must settle
+// before the vote. After a
 // search it aligns once more on a neighbouring tap, which gives the tap size in
 // fine codes, and keeps the tap whose lock point lies nearer mid-scale. In TRACK
 // it moves the fine code once per TRACK_PERIODS gating periods, by BIG_STEP after
@@ -10,10 +12,11 @@
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
+    parameter int SEARCH_WINDOW = 16,
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
     parameter int TRACK_PERIODS = 16,
-    parameter int RUN_LIMIT = 16,
+    parameter int RUN_LIMIT = 32,
     parameter int BOOST_AFTER = 4,
     parameter int BIG_STEP = 4
 ) (
@@ -67,11 +70,11 @@ module dll_control #(
     logic              reversal;
     logic              gear_done;
     logic              gear_rail;
-    logic [4:0]        run;
+    logic [5:0]        run;
     logic              run_more;
-    logic [4:0]        run_a;
+    logic [5:0]        run_a;
     logic              more_a;
-    logic [4:0]        run_b;
+    logic [5:0]        run_b;
     logic              long_run;
     logic              seen_more;
     logic              seen_less;
@@ -84,7 +87,8 @@ module dll_control #(
     logic [7:0]        this_distance;
 
     assign total = sum + 10'(vote);
-    assign window_end = align ? (count == 5'(ALIGN_WINDOW - 1))
+    assign window_end = (align && searching) ? (count == 5'(SEARCH_WINDOW - 1))
+                      : align ? (count == 5'(ALIGN_WINDOW - 1))
                               : (period_end && count == 5'(TRACK_PERIODS - 1));
     assign reversal = moved && (total != 0) && ((total > 0) != last_up);
     assign next_step = (reversal && step > 1) ? step >> 1 : step;
@@ -96,8 +100,8 @@ module dll_control #(
 
     // Runs of equal DLL decisions, bb_a before bb_b
     assign more_a = a_valid ? a_more : run_more;
-    assign run_a = !a_valid ? run : (a_more == run_more && run != 0) ? run + 5'd1 : 5'd1;
-    assign run_b = (b_more == more_a && run_a != 0) ? run_a + 5'd1 : 5'd1;
+    assign run_a = !a_valid ? run : (a_more == run_more && run != 0) ? run + 6'd1 : 6'd1;
+    assign run_b = (b_more == more_a && run_a != 0) ? run_a + 6'd1 : 6'd1;
 
     // TRACK step: one code, or BIG_STEP once the windows keep one sign
     assign next_same = (total == 0) ? 8'd0
@@ -167,13 +171,14 @@ module dll_control #(
             sum <= '0;
             same_updates <= '0;
         end else if (align && !rail && !aligned) begin
-            // The first cycle after a move still holds an edge with the old code
+            // The first cycle after a move still holds an edge with the old code, and
+            // in the search the tank needs most of a window to follow a 40 ps tap step
             if (window_end) begin
                 count <= '0;
                 sum <= '0;
             end else begin
                 count <= count + 5'd1;
-                if (count != 0)
+                if (searching ? (count > 5'(SEARCH_WINDOW - ALIGN_WINDOW)) : (count != 0))
                     sum <= total;
             end
 
@@ -249,7 +254,7 @@ module dll_control #(
             end
         end else if (track) begin
             was_track <= 1'b1;
-            run <= (run_b > 5'(RUN_LIMIT)) ? 5'(RUN_LIMIT) : run_b;
+            run <= (run_b > 6'(RUN_LIMIT)) ? 6'(RUN_LIMIT) : run_b;
             run_more <= b_more;
             if (!was_track) begin
                 count <= '0;
@@ -273,14 +278,14 @@ module dll_control #(
             // Decisions alternate when both signs came and no run reached RUN_LIMIT
             if (was_track) begin
                 if (window_end) begin
-                    settled <= !long_run && run_a < 5'(RUN_LIMIT) && run_b < 5'(RUN_LIMIT)
+                    settled <= !long_run && run_a < 6'(RUN_LIMIT) && run_b < 6'(RUN_LIMIT)
                                && (seen_more || b_more || (a_valid && a_more))
                                && (seen_less || !b_more || (a_valid && !a_more));
                     long_run <= 1'b0;
                     seen_more <= 1'b0;
                     seen_less <= 1'b0;
                 end else begin
-                    long_run <= long_run || run_a >= 5'(RUN_LIMIT) || run_b >= 5'(RUN_LIMIT);
+                    long_run <= long_run || run_a >= 6'(RUN_LIMIT) || run_b >= 6'(RUN_LIMIT);
                     seen_more <= seen_more || b_more || (a_valid && a_more);
                     seen_less <= seen_less || !b_more || (a_valid && !a_more);
                 end

@@ -119,7 +119,8 @@ module register_port (
     assign address = next_frame[6:0];
 
     // Settings
-    assign manual = control[3];
+    // The core loads its presets in reset, before this file's own registers are known
+    assign manual = control[3] && !reset;
     assign enable = control[0];
     assign auto_relock = control[1];
     assign track_off = control[2];
