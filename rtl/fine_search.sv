@@ -12,7 +12,8 @@ module fine_search #(
     parameter int MAX_STEPS = 24,
     parameter int STEP_SCALE = 260,
     parameter int SLOW_SPACING = 4,
-    parameter int ENOUGH_TRANSITIONS = 33
+    parameter int ENOUGH_TRANSITIONS = 33,
+    parameter int TARGET = 256
 ) (
     input  logic       clk,
     input  logic       reset,
@@ -22,6 +23,8 @@ module fine_search #(
     input  logic       bb_a,
     input  logic       bb_b,
     input  logic [7:0] bound,
+    input  logic [9:0] count,
+    input  logic       count_done,
     output logic [8:0] code,
     output logic       set,
     output logic       done,
@@ -43,6 +46,7 @@ module fine_search #(
     logic [4:0]  steps;
     logic        up;
     logic        first;
+    logic        sign_known;
     logic [8:0]  last_step;
 
     // Decision history: history[0] is the newest decision
@@ -120,6 +124,7 @@ module fine_search #(
             steps <= '0;
             up <= 1'b0;
             first <= 1'b1;
+            sign_known <= 1'b0;
             last_step <= '0;
             history <= '0;
             filtered <= 1'b0;
@@ -150,7 +155,17 @@ module fine_search #(
                 steps <= '0;
                 up <= start_up;
                 first <= 1'b1;
+                sign_known <= 1'b0;
             end else begin
+                // Sign of the offset from the first count window
+                if (count_done && !sign_known) begin
+                    sign_known <= 1'b1;
+                    if (int'(count) < TARGET)
+                        up <= 1'b1;
+                    else if (int'(count) > TARGET)
+                        up <= 1'b0;
+                end
+
                 case (phase)
                     SETTLING: begin
                         settle_count <= settle_count + 4'd1;
@@ -236,7 +251,7 @@ module fine_search #(
                         end
                     end
 
-                    MOVE: begin
+                    MOVE: if (sign_known || !first) begin
                         up <= direction;
                         first <= 1'b0;
                         last_step <= step;

@@ -126,13 +126,13 @@ module ilcm_core #(
         .cal_fail           (cal_fail)
     );
 
-    // Frequency count, restarted for each BAND step and on entering TRACK
+    // Frequency count, restarted for each BAND step, for FINE and on entering TRACK
     freq_counter counter (
         .clk    (clk_half),
         .reset  (reset),
         .rst_n  (rst_n),
         .div64  (div64),
-        .start  (band_count_start || track_entry),
+        .start  (band_count_start || fine_start || track_entry),
         .count  (count),
         .done   (count_done)
     );
@@ -158,6 +158,8 @@ module ilcm_core #(
         .bb_a       (bb_a),
         .bb_b       (bb_b),
         .bound      (fine_bound),
+        .count      (count),
+        .count_done (count_done && fine_active),
         .code       (fine_search_code),
         .set        (fine_set),
         .done       (fine_done),

@@ -1,9 +1,11 @@
 `timescale 1ns/1ps
 // Loss of lock in TRACK, judged once per DLL update: more than RUN_LIMIT updates
 // in a row of one sign, a DCDL or DCO fine code held at a rail for RAIL_UPDATES
-// updates, or a window count more than COUNT_ERROR away from TARGET. Single
-// decisions are not counted, because a supply ramp holds them at one sign for
-// far longer than any lock-range excursion.
+// updates, or a count more than COUNT_ERROR away from TARGET per window. The
+// count error is summed over every window since TRACK began, because in lock the
+// sum stays within one count while a slipping DCO adds to it at any offset.
+// Single decisions are not counted, because a supply ramp holds them at one
+// sign for far longer than any lock-range excursion.
 
 module lock_monitor #(
     parameter int RUN_LIMIT = 128,
@@ -23,14 +25,24 @@ module lock_monitor #(
     output logic       loss
 );
 
-    logic [6:0] pinned;
-    logic       count_bad;
+    logic [6:0]        pinned;
+    logic signed [7:0] count_error;
+    logic signed [7:0] next_error;
+    logic              count_bad;
 
-    assign count_bad = (int'(count) > TARGET + COUNT_ERROR) || (int'(count) < TARGET - COUNT_ERROR);
+    logic signed [7:0] window_error;
+
+    // A gross count error is clipped, so the sum cannot wrap
+    assign window_error = (int'(count) > TARGET + 63) ? 8'sd63
+                        : (int'(count) < TARGET - 63) ? -8'sd63
+                        : 8'(int'(count) - TARGET);
+    assign next_error = count_error + window_error;
+    assign count_bad = (int'(next_error) > COUNT_ERROR) || (int'(next_error) < -COUNT_ERROR);
 
     always_ff @(posedge clk) begin
         if (reset || !track) begin
             pinned <= '0;
+            count_error <= '0;
             loss <= 1'b0;
         end else begin
             loss <= 1'b0;
@@ -43,8 +55,11 @@ module lock_monitor #(
                     || ((dcdl_at_end || fine_at_rail) && int'(pinned) + 1 >= RAIL_UPDATES))
                     loss <= 1'b1;
             end
-            if (count_done && count_bad)
-                loss <= 1'b1;
+            if (count_done) begin
+                count_error <= count_bad ? '0 : next_error;
+                if (count_bad)
+                    loss <= 1'b1;
+            end
         end
     end
 

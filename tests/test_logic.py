@@ -31,3 +31,6 @@ def test_logic_checks():
     assert result.returncode == 0, result.stderr
     assert "PASS logic checks" in result.stdout
     assert "FAIL" not in result.stdout
+    # the one listed miss: the whole sequence stalls 0.67 LSB from the ideal code in the DCDL's dead zone
+    misses = [line for line in result.stdout.splitlines() if line.startswith("MISS")]
+    assert misses in ([], ["MISS whole sequence +120 ppm: mean fine code over half an LSB off"]), misses

@@ -91,6 +91,7 @@ class Bench:
         self.decisions = (0, 0)
         self.cycles = 0
         self.out = {}
+        self.handover = None
         trace = os.environ.get("LOGIC_BENCH_TRACE")
         self.trace = open(trace, "w") if trace else None
 
@@ -103,10 +104,16 @@ class Bench:
             getattr(dut, name).value = level
         await Timer(QUARTER_PS, unit="ps")
 
-    def new_plant(self, params, f_ref=125e6, seed=1, phase=0.25):
+    def new_plant(self, params, f_ref=125e6, seed=1, phase=0.25, vdd=None, temp=None):
         self.plant = Plant(params, f_ref=f_ref, seed=seed, phase=phase)
-        self.plant.set_environment(vdd=params.vdd, temp=params.temp)
+        self.plant.set_environment(vdd=params.vdd if vdd is None else vdd, temp=params.temp if temp is None else temp)
         self.divider = 16.0
+        self.handover = None
+
+    def set_phase(self, phase):
+        """Puts the tank at a phase (cycles, 0 on a rising crossing at the sample), as a handed-over loop."""
+        self.plant.phase = phase
+        self.plant.anchor = round(phase)
 
     def read_outputs(self):
         dut = self.dut
@@ -132,6 +139,8 @@ class Bench:
         dut = self.dut
         await Timer(QUARTER_PS, unit="ps")
         out = self.read_outputs()
+        if self.handover is not None and self.handover(out):
+            self.handover = None
 
         # reference edge at this rising edge, then the one at the falling edge
         first = self.plant.edge(blank=False)
@@ -218,9 +227,10 @@ class Cases:
         self.results.append(dict(case=case, passed=bool(condition), check=text))
         self.log.info("%s %s: %s", "pass" if condition else "FAIL", case, text)
 
-    async def setup(self, params, f_ref=125e6, seed=1, phase=0.25, rate=1, pw=7, control=0, presets=None):
+    async def setup(self, params, f_ref=125e6, seed=1, phase=0.25, rate=1, pw=7, control=0, presets=None,
+                    vdd=None, temp=None):
         bench = self.bench
-        bench.new_plant(params, f_ref, seed, phase)
+        bench.new_plant(params, f_ref, seed, phase, vdd, temp)
         await bench.reset()
         if rate != 1:
             await bench.write(RATE, rate)
@@ -304,24 +314,36 @@ class Cases:
         self.check(case, flagged, f"cal_fail raised in state {bench.out['state']}, status 0x{status:02x}")
         self.check(case, not bench.out["inj_en"] and not bench.out["locked"], "injection off and not locked")
 
-    async def lock_from_presets(self, params, rate=1, control=ENABLE, start=3, phase_ps=0.0):
-        """Presets at the model's lock point, TRACK entered directly."""
+    async def lock_from_presets(self, params, rate=1, control=ENABLE, start=3, phase_ps=0.0, vdd=None, temp=None,
+                                low_fine=False):
+        """Presets at the model's lock point for the environment, handed over in TRACK with a phase error."""
         bench = self.bench
-        plant_params = params
         f_ref = 125e6
-        t_dco = 1 / (32 * f_ref)
-        coarse = min(range(32), key=lambda c: abs(plant_params.band[c] - 32 * f_ref))
-        fine = int(round(256 + (32 * f_ref / plant_params.band[coarse] - 1) / plant_params.fine_lsb))
-        delay = t_dco - plant_params.path_delay
-        tap = max(0, min(15, int(delay // plant_params.tap_delay) - 1))
-        dcdl = int(round((delay - tap * plant_params.tap_delay) / plant_params.dcdl_step))
-        while dcdl > 255 and tap < 15:
-            tap += 1
-            dcdl = int(round((delay - tap * plant_params.tap_delay) / plant_params.dcdl_step))
+        vdd = params.vdd if vdd is None else vdd
+        temp = params.temp if temp is None else temp
+        target = 32 * f_ref
+        coarse = min(range(32), key=lambda c: abs(params.frequency(c, 256, vdd, temp) - target))
+        fine = int(round(256 + (target / params.frequency(coarse, 256, vdd, temp) - 1) / params.fine_lsb))
+        tap_delay = params.path(1, 0, vdd, temp) - params.path(0, 0, vdd, temp)
+        step = params.path(0, 1, vdd, temp) - params.path(0, 0, vdd, temp)
+        delay = 1 / target - params.path(0, 0, vdd, temp)
+        options = [(tap, int(round((delay - tap * tap_delay) / step))) for tap in range(16)]
+        options = [(tap, dcdl) for tap, dcdl in options if 0 <= dcdl <= 255]
+        tap, dcdl = min(options, key=lambda o: o[1] if low_fine else abs(o[1] - 128))
         presets = {COARSE: coarse, FINE_LOW: fine & 0xff, FINE_HIGH: fine >> 8, TAP: tap, DCDL: dcdl,
-                   TAP_SIZE: int(round(plant_params.tap_delay / plant_params.dcdl_step))}
-        # the DCO's rising crossing at the sample, less the wanted phase error
-        await self.setup(params, rate=rate, phase=-phase_ps * 1e-12 / t_dco, presets=presets)
+                   TAP_SIZE: int(round(tap_delay / step))}
+        await self.setup(params, rate=rate, presets=presets, vdd=vdd, temp=temp)
+
+        # the tank is handed over when injection starts, ahead of its rising crossing by the phase error
+        f_dco = params.frequency(coarse, fine, vdd, temp)
+
+        def handover(out):
+            if out["inj_en"]:
+                bench.set_phase(-phase_ps * 1e-12 * f_dco)
+                return True
+            return False
+
+        bench.handover = handover
         await bench.write(CONTROL, control | MANUAL | (start << 4))
         return dict(coarse=coarse, fine=fine, tap=tap, dcdl=dcdl)
 
@@ -351,9 +373,8 @@ class Cases:
         """Supply or temperature swept in lock; lock must hold with no loss of lock."""
         case = f"{name} at rate {rate}"
         bench = self.bench
-        await self.lock_from_presets(params, rate=rate)
+        await self.lock_from_presets(params, rate=rate, vdd=vdd[0], temp=temp[0])
         plant = bench.plant
-        plant.set_environment(vdd=vdd[0], temp=temp[0])
         found, _ = await self.until_locked(60)
         self.check(case, found, "locked before the sweep")
         cycles = int(duration_us * 1e-6 * plant.f_ref / 2)
@@ -377,27 +398,24 @@ class Cases:
         self.judge_lock(case, share, mean, slips)
 
     async def tap_change(self, params):
+        """The path shortens past the fine code's lower rail while the loop tracks."""
         case = "tap change in TRACK"
         bench = self.bench
-        presets = await self.lock_from_presets(params)
-        if presets["dcdl"] < 128:
-            presets = None
-        # a path that drifts slowly longer pushes the fine code over its rail
-        bench.plant.set_environment(temp=params.temp)
+        await self.lock_from_presets(params, low_fine=True)
         found, _ = await self.until_locked(40)
         self.check(case, found, "locked at the presets")
         start_tap = bench.out["tap"]
-        delays = []
         jumps = 0
         last = None
-        cycles = int(60e-6 * bench.plant.f_ref / 2)
+        cycles = int(100e-6 * bench.plant.f_ref / 2)
         slips = bench.plant.slips
         for k in range(cycles):
             if k % 16 == 0:
-                bench.plant.set_environment(temp=params.temp + 60.0 * k / cycles)
+                x = k / cycles
+                bench.plant.set_environment(vdd=params.vdd + 0.09 * x, temp=params.temp - 67.0 * x)
             await bench.cycle()
-            delay = bench.plant.delay
-            if last is not None and abs(delay - last) > 4 * params.dcdl_step + 1e-13:
+            delay = params.path(bench.out["tap"], bench.out["dcdl_fine"], bench.plant.vdd, bench.plant.temp)
+            if last is not None and abs(delay - last) > 4 * params.dcdl_step:
                 jumps += 1
             last = delay
         self.check(case, bench.out["tap"] != start_tap, f"tap {start_tap} to {bench.out['tap']}")
