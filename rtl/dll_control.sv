@@ -16,7 +16,7 @@ module dll_control #(
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
     parameter int TRACK_PERIODS = 16,
-    parameter int RUN_LIMIT = 32,
+    parameter int RUN_LIMIT = 16,
     parameter int BOOST_AFTER = 4,
     parameter int BIG_STEP = 4
 ) (
@@ -31,6 +31,7 @@ module dll_control #(
     input  logic              align,
     input  logic              track,
     input  logic              period_end,
+    input  logic [1:0]        rate,
     input  logic signed [2:0] vote,
     input  logic              a_valid,
     input  logic              a_more,
@@ -70,11 +71,12 @@ module dll_control #(
     logic              reversal;
     logic              gear_done;
     logic              gear_rail;
-    logic [5:0]        run;
+    logic [6:0]        run;
     logic              run_more;
-    logic [5:0]        run_a;
+    logic [6:0]        run_a;
     logic              more_a;
-    logic [5:0]        run_b;
+    logic [6:0]        run_b;
+    logic [6:0]        run_limit;
     logic              long_run;
     logic              seen_more;
     logic              seen_less;
@@ -100,8 +102,12 @@ module dll_control #(
 
     // Runs of equal DLL decisions, bb_a before bb_b
     assign more_a = a_valid ? a_more : run_more;
-    assign run_a = !a_valid ? run : (a_more == run_more && run != 0) ? run + 6'd1 : 6'd1;
-    assign run_b = (b_more == more_a && run_a != 0) ? run_a + 6'd1 : 6'd1;
+    assign run_a = !a_valid ? run : (a_more == run_more && run != 0) ? run + 7'd1 : 7'd1;
+    assign run_b = (b_more == more_a && run_a != 0) ? run_a + 7'd1 : 7'd1;
+
+    // The FTL's limit cycle holds a code for a few gating periods, and the DLL's
+    // decisions follow it, so the run that denies lock grows with M
+    assign run_limit = 7'(RUN_LIMIT) << rate;
 
     // TRACK step: one code, or BIG_STEP once the windows keep one sign
     assign next_same = (total == 0) ? 8'd0
@@ -254,7 +260,7 @@ module dll_control #(
             end
         end else if (track) begin
             was_track <= 1'b1;
-            run <= (run_b > 6'(RUN_LIMIT)) ? 6'(RUN_LIMIT) : run_b;
+            run <= (run_b > run_limit) ? run_limit : run_b;
             run_more <= b_more;
             if (!was_track) begin
                 count <= '0;
@@ -275,17 +281,17 @@ module dll_control #(
                 end
             end
 
-            // Decisions alternate when both signs came and no run reached RUN_LIMIT
+            // Decisions alternate when both signs came and no run reached the limit
             if (was_track) begin
                 if (window_end) begin
-                    settled <= !long_run && run_a < 6'(RUN_LIMIT) && run_b < 6'(RUN_LIMIT)
+                    settled <= !long_run && run_a < run_limit && run_b < run_limit
                                && (seen_more || b_more || (a_valid && a_more))
                                && (seen_less || !b_more || (a_valid && !a_more));
                     long_run <= 1'b0;
                     seen_more <= 1'b0;
                     seen_less <= 1'b0;
                 end else begin
-                    long_run <= long_run || run_a >= 6'(RUN_LIMIT) || run_b >= 6'(RUN_LIMIT);
+                    long_run <= long_run || run_a >= run_limit || run_b >= run_limit;
                     seen_more <= seen_more || b_more || (a_valid && a_more);
                     seen_less <= seen_less || !b_more || (a_valid && !a_more);
                 end

@@ -20,13 +20,13 @@ module gating_pattern #(
     output logic       post_blank,
     output logic       period_end,
     output logic       rate_change,
+    output logic [1:0] rate,
     output logic       rate_error
 );
 
     localparam logic [1:0] RATE_DEFAULT = 2'd1;
     localparam logic [1:0] RATE_UNDEFINED = 2'd3;
 
-    logic [1:0] rate;
     logic [1:0] count;
     logic [1:0] last_count;
     logic [LATENCY-1:0] history;

@@ -65,6 +65,7 @@ module ilcm_core #(
     logic              period_end;
     logic              rate_refused;
     logic              rate_change;
+    logic [1:0]        rate;
     logic              ftl_valid;
     logic              ftl_fast;
     logic signed [2:0] dll_vote;
@@ -179,6 +180,7 @@ module ilcm_core #(
         .post_blank  (post_blank),
         .period_end  (period_end),
         .rate_change (rate_change),
+        .rate        (rate),
         .rate_error  (rate_refused)
     );
 
@@ -204,6 +206,7 @@ module ilcm_core #(
         .align        (align),
         .track        (track),
         .period_end   (period_end),
+        .rate         (rate),
         .vote         (dll_vote),
         .a_valid      (dll_a_valid),
         .a_more       (bb_a),

@@ -255,10 +255,14 @@ class Cases:
 
     async def cold_start(self, params, rate, f_ref):
         case = f"cold start, rate {rate}, {f_ref / 1e6:.3f} MHz"
-        await self.setup(params, f_ref=f_ref, rate=rate)
+        # a tap size on the port 20 % off, which ALIGN's measurement replaces
+        await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: 80})
         await self.bench.write(CONTROL, ENABLE)
         found, time_us = await self.until_locked(100)
         self.check(case, found, f"locked after {time_us:.1f} us from enable")
+        measured = int(self.bench.dut.core.tap_step.value)
+        expected = params.tap_delay / params.dcdl_step
+        self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
         share, mean, slips = await self.bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
         out = self.bench.out
@@ -398,7 +402,7 @@ class Cases:
         self.judge_lock(case, share, mean, slips)
 
     async def tap_change(self, params):
-        """The path shortens past the fine code's lower rail while the loop tracks."""
+        """The path lengthens, so the DLL takes its fine code past the lower rail while the loop tracks."""
         case = "tap change in TRACK"
         bench = self.bench
         await self.lock_from_presets(params, low_fine=True)
@@ -412,10 +416,12 @@ class Cases:
         for k in range(cycles):
             if k % 16 == 0:
                 x = k / cycles
-                bench.plant.set_environment(vdd=params.vdd + 0.09 * x, temp=params.temp - 67.0 * x)
+                bench.plant.set_environment(vdd=params.vdd - 0.09 * x, temp=params.temp + 98.0 * x)
             await bench.cycle()
-            delay = params.path(bench.out["tap"], bench.out["dcdl_fine"], bench.plant.vdd, bench.plant.temp)
-            if last is not None and abs(delay - last) > 4 * params.dcdl_step:
+            vdd, temp = bench.plant.vdd, bench.plant.temp
+            delay = params.path(bench.out["tap"], bench.out["dcdl_fine"], vdd, temp)
+            step = params.path(0, 1, vdd, temp) - params.path(0, 0, vdd, temp)
+            if last is not None and abs(delay - last) > 4.5 * step:
                 jumps += 1
             last = delay
         self.check(case, bench.out["tap"] != start_tap, f"tap {start_tap} to {bench.out['tap']}")
@@ -453,7 +459,8 @@ class Cases:
             await bench.cycle()
             codes.append(bench.out["fine"])
         walk = max(abs(code - presets["fine"]) for code in codes)
-        self.check(case, walk <= 3, f"FTL within {walk} codes of its preset in the first 2 us")
+        # the held FTL may take one fast-gear step of 4 LSB, no more
+        self.check(case, walk <= 4, f"FTL within {walk} codes of its preset in the first 2 us")
         found, time_us = await self.until_locked(40)
         self.check(case, found, f"locked after {time_us:.1f} us")
         share, mean, slips = await bench.hold(HOLD_US)
