@@ -10,7 +10,7 @@ SHEETS := $(patsubst xschem/src/%.py,xschem/%.sch,$(SHEET_SOURCES))
 NETLISTS := $(patsubst xschem/src/%.py,build/xschem/%.spice,$(SHEET_SOURCES))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlists sheets logic lock test clean
+.PHONY: all netlists sheets logic logic-bench lock test clean
 
 all: $(VENV)/ready netlists logic
 
@@ -34,12 +34,20 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; exit 1)
 
-# logic for d_cosim under Icarus
-logic: build/logic/ilcm_logic.vvp
+# logic for d_cosim under Icarus; the development decks use the first-cut port list
+logic: build/logic/ilcm_logic.vvp build/logic/dev_logic.vvp
 
 build/logic/ilcm_logic.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s ilcm_logic $(RTL)
+
+build/logic/dev_logic.vvp: $(RTL) tb/logic/dev_logic.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ -s dev_logic $(RTL) tb/logic/dev_logic.sv
+
+# self-checking logic bench, cocotb on Icarus around the loop model
+logic-bench: all
+	$(PYTHON) tb/logic/run_logic_bench.py
 
 # main job: the loop bench at one corner
 lock: all

@@ -119,7 +119,7 @@ Aout [d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine_t14 d_fine_t13 d_
 + fine_t9 fine_t8 fine_t7 fine_t6 fine_t5 fine_t4 fine_t3 fine_t2 fine_t1 fine_t0 fine_b4
 + fine_b3 fine_b2 fine_b1 fine_b0 tap3 tap2 tap1 tap0 fine7 fine6 fine5 fine4 fine3 fine2
 + fine1 fine0 pw3 pw2 pw1 pw0 blank inj_en] logic_out
-.model logic d_cosim simulation="ivlng" sim_args=["../../logic/ilcm_logic.vvp"] delay=200p
+.model logic d_cosim simulation="ivlng" sim_args=["../../logic/dev_logic.vvp"] delay=200p
 .model logic_in adc_bridge (in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge (out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 
