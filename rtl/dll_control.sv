@@ -18,7 +18,8 @@ module dll_control #(
     parameter int TRACK_PERIODS = 16,
     parameter int RUN_LIMIT = 16,
     parameter int BOOST_AFTER = 4,
-    parameter int BIG_STEP = 4
+    parameter int BIG_STEP = 4,
+    parameter int FLIP_TAPS = 2
 ) (
     input  logic              clk,
     input  logic              reset,
@@ -53,6 +54,8 @@ module dll_control #(
     localparam int FINE_MAX = 255;
 
     logic              searching;
+    logic              checked;
+    logic              returning;
     logic              seen_early;
     logic              measure_pending;
     logic              measuring;
@@ -135,6 +138,8 @@ module dll_control #(
             fine <= preset_fine;
             tap_step <= tap_size;
             searching <= 1'b0;
+            checked <= 1'b0;
+            returning <= 1'b0;
             seen_early <= 1'b0;
             measure_pending <= 1'b0;
             measuring <= 1'b0;
@@ -164,6 +169,8 @@ module dll_control #(
                 rail <= 1'b0;
             end
             searching <= load && search;
+            checked <= 1'b0;
+            returning <= 1'b0;
             measure_pending <= load && search;
             measuring <= 1'b0;
             seen_early <= 1'b0;
@@ -188,11 +195,23 @@ module dll_control #(
                     sum <= total;
             end
 
-            // Tap search
+            // Tap search. By design the pulse at tap 0 lands between half a DCO
+            // period and one period after the sample, so a late first vote means the
+            // tank holds its falling crossing at the pulse. FLIP_TAPS taps at once
+            // put the pulse nearer a rising crossing, which the tank then holds, and
+            // the taps come back one a window, slowly enough for the tank to follow.
             if (window_end && searching) begin
-                if (total > 0)
+                checked <= 1'b1;
+                if (total > 0 && !returning)
                     seen_early <= 1'b1;
-                if (total <= 0 && seen_early) begin
+                if (returning) begin
+                    tap <= tap - 4'd1;
+                    if (tap == 4'd1)
+                        returning <= 1'b0;
+                end else if (!checked && total <= 0) begin
+                    tap <= 4'(FLIP_TAPS);
+                    returning <= 1'b1;
+                end else if (total <= 0 && seen_early) begin
                     searching <= 1'b0;
                     fine <= search_fine(tap_size);
                 end else if (tap == TAP_MAX) begin

@@ -6,7 +6,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from model.loop_model import Parameters, Plant
+from model.loop_model import N_DIV, Parameters, Plant
 
 # Registers
 CONTROL, RATE, PULSE, BOUND, COARSE, FINE_LOW, FINE_HIGH, TAP, DCDL, TAP_SIZE, PHASE = range(11)
@@ -246,6 +246,12 @@ class Cases:
         self.check(case, slips == 0, f"{slips} cycle slips in the hold window")
         self.check(case, abs(mean) <= limit, f"mean free-running offset {mean:+.1f} ppm in the hold window")
 
+    def judge_alignment(self, case):
+        """ALIGN must lock with the pulse one DCO period after the sample (k = 1)."""
+        plant = self.bench.plant
+        periods = plant.delay * N_DIV * plant.f_ref
+        self.check(case, abs(periods - 1) <= 0.125, f"pulse {periods:.2f} DCO periods after the sample")
+
     async def until_locked(self, limit_us):
         start = self.bench.cycles
         found = await self.bench.run_us(limit_us, lambda b: b.out.get("locked", 0) == 1)
@@ -263,6 +269,7 @@ class Cases:
         measured = int(self.bench.dut.core.tap_step.value)
         expected = params.tap_delay / params.dcdl_step
         self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
+        self.judge_alignment(case)
         share, mean, slips = await self.bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
         out = self.bench.out
@@ -285,6 +292,7 @@ class Cases:
                    f"FINE left for state {bench.out['state']} at {exit_ppm:+.0f} ppm")
         found, time_us = await self.until_locked(60)
         self.check(case, found, f"locked {time_us:.1f} us after FINE")
+        self.judge_alignment(case)
         share, mean, slips = await bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
 
@@ -301,6 +309,7 @@ class Cases:
         self.check(case, found and not bench.out["cal_fail"], f"locked after {time_us:.1f} us, no cal_fail")
         self.check(case, bench.out["coarse"] == 0 and bench.out["fine"] > 300,
                    f"coarse {bench.out['coarse']}, fine {bench.out['fine']}")
+        self.judge_alignment(case)
         share, mean, slips = await bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
 
@@ -365,6 +374,7 @@ class Cases:
         self.check(case, BAND in states and FINE in states, "relock ran BAND and FINE")
         found, time_us = await self.until_locked(20)
         self.check(case, found, "locked again after the relock")
+        self.judge_alignment(case)
         share, mean, slips = await bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
         status = await bench.read(STATUS)
