@@ -49,3 +49,15 @@ In the clean-clone CI run of the commit "Loop bench: free-running frequency thro
 In the tt loop run `build/runs/loop_s3tt` (schematic) the sample sat 89.6 ps after a rising tank crossing when the first pulse came, not the 30 ps the bench set. The logic's registers power up unknown and take the preset ports only at the first clk_half edge in reset, about 25 ns into the run. Until then the dac bridges drove every control line at mid-rail, so the DCO ran at another frequency, and inj_en at mid-rail let one pulse through on the first reference edge; the free-running preset runs, from which the bench carries the tank's phase forward, had neither. From 90 ps the nearest crossing to the pulse was the falling one, so injection pulled the tank onto it (the pulse centre settled about 10 ps before a falling crossing). There the post-blank decision reads the frequency with the wrong sign: every decision came out b = 1, the FTL walked its code down by 32 LSB (about 1300 ppm), the tank slipped a cycle near 350 ns and again near 455 ns, and the output frequency over the lock window was 228 ppm off. The DLL, one fine step per 16 gating periods in TRACK, did not move. Four development runs from the same presets (build/runs/dev_a to dev_d, the DCDL preset moved by -10 to +5 ps) behaved alike: with the control buses held at the presets from the start the sample still sat 82.6 ps after the crossing, because the single pulse on the first reference edge set the tank's phase, and that pulse moves with the reference delay by which the bench sets the phase error. A later development run showed 80 ps with that pulse gone: the dac bridges hold the control lines at mid-rail while ngspice finds its operating point, so the tank starts with another phase than in the free-running preset runs.
 
 Fix, in three parts: the bench's logic wrapper drives each control bus from the preset ports, with injection off, while the logic's own register is still unknown; the reference starts high, so the retiming flop takes inj_en on a falling edge before the first rising one; and the bench measures the tank's crossings in a short run of the loop deck itself (startup) instead of a free-running run, and carries them forward to the first pulse. The DCDL preset also allows for the injection lag: in the runs locked on the falling crossing the crossing sat 12 to 14 ps after the pulse centre at 160 to 320 ppm below 32 f_ref and moved about 1 ps per fine code, about 6 ps at zero detuning (build/runs/dev_a, schematic).
+
+## The tap search lost the tank and locked at half periods
+
+In the logic bench's first cold start the tap search stepped a tap every four cycles, faster than the injected tank could follow a 40 ps step, so the tank fell onto the other crossing and the search ran on to tap 14. With 16-cycle search windows the tank follows, but four of nine whole-sequence starts still locked at 1.5 DCO periods, because the tank held its falling crossing when the search began. Fix: search windows of 16 cycles, and a first search window that reads late sends the taps two up at once and back one a window, so the tank holds a rising crossing before the climb (notes on the loop logic, section DLL).
+
+## The lock flag stayed high on a slipping DCO
+
+A loop handed over 900 ppm off slipped a cycle every 35 edges, yet its DLL decisions formed short runs and its FTL decisions reversed, so `locked` rose, and each 256-cycle count read 256 (logic bench, model). Fix: loss of lock sums the count error over every window since TRACK began, which stays within one count in lock and passes 2 after 128 slips at any rate.
+
+## FINE stepped the wrong way into the beat's alias
+
+Started at -1.1 %, FINE's first step followed BAND's hint down, past 1.56 %, where the beat aliases and reads as a smaller offset, and the search ended in cal_fail (logic bench, model). Fix: the first step follows the sign of FINE's first count window, which is certain whenever the count differs from 256.
