@@ -75,7 +75,7 @@ ilcm_core is the logic without its register port, for benches that set the loops
 | state | out | 3 | 0 RESET, 1 INJECT, 2 ALIGN, 3 TRACK, 4 BAND, 5 FINE |
 | fine_code | out | 9 | DCO fine code, for observation |
 
-The fine code is 32 times the number of fine_t lines high plus fine_b (code 300 is nine thermometer lines and fine_b = 12). With auto_relock, track_off and start_phase at 0, fine_bound at any value and start_state 1 to 3, ilcm_core behaves as the first-cut logic did on the same ports, except for the FTL hold of start_state 2, the DLL's larger TRACK step and the loss-of-lock flag.
+The fine code is 32 times the number of fine_t lines high plus fine_b (code 300 is nine thermometer lines and fine_b = 12). With auto_relock, track_off and start_phase at 0, fine_bound at any value and start_state 1 to 3, ilcm_core behaves as the first-cut logic did on the same ports, with the same blank pattern and decision latency, except for the FTL hold of start_state 2, the DLL's larger TRACK step, the lock flag's run limit and the loss-of-lock flag.
 
 ## Registers
 
