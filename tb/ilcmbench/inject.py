@@ -129,7 +129,7 @@ def wrap(value, period):
     return (np.asarray(value) + period / 2) % period - period / 2
 
 
-def grid_anchor(time, diff, start, stop, period):
+def grid_anchor(time, diff, start, stop, period, least=MIN_CROSSINGS):
     """Crossing grid of the tank voltage inside [start, stop], fitted at a fixed period.
 
     Rising and falling crossings are fitted together with one shared anchor and a small offset between
@@ -140,7 +140,7 @@ def grid_anchor(time, diff, start, stop, period):
     falling = measure.crossings(time, diff, 0.0, -1)
     rising = rising[(rising >= start) & (rising <= stop)]
     falling = falling[(falling >= start) & (falling <= stop)]
-    if rising.size + falling.size < MIN_CROSSINGS or rising.size == 0 or falling.size == 0:
+    if rising.size + falling.size < least or rising.size == 0 or falling.size == 0:
         raise MeasurementError(f"too few tank crossings between {start:.4e} and {stop:.4e} s")
     half = period / 2
     points = np.concatenate((rising, falling))
@@ -233,11 +233,13 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     """
     vdd = corner.vdd
     spice = os.path.join(ROOT, "spice")
-    out = [f"* {title}, coarse {coarse} fine {fine} pw {pw}", corner.header(), cells(), f".include {STDCELLS}"]
+    # the temperature line follows the header so that a run away from the corner's own temperature wins
+    out = [f"* {title}, coarse {coarse} fine {fine} pw {pw}", corner.header(), f".temp {corner.temp:g}", cells(),
+           f".include {STDCELLS}"]
     out += [f".include {os.path.join(spice, name)}" for name in ("coil.spice", "dco.spice", "serializer_load.spice")]
 
     # supplies and reference
-    out += ["vdd vdd 0 {vdd}", "vctl vdd_ctl 0 {vdd}", "vser vdd_ser 0 {vdd}"]
+    out += [f"vdd vdd 0 {vdd:g}", f"vctl vdd_ctl 0 {vdd:g}", f"vser vdd_ser 0 {vdd:g}"]
     high = t_ref / 2 - RISE
     low = t_ref - 2 * RISE - high
     first = 1e-9
@@ -320,13 +322,16 @@ def _free(waves, start, stop):
     return f_free, amplitude, common
 
 
-def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULSES):
+def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULSES, f_probe=None):
     """g of one pulse code: one free-running run to set the reference, then one run with a pulse every edge.
 
     The reference period puts 32 f_ref DETUNE below the free-running frequency, so the tank walks about
-    0.38 of a half period per edge and the pulses land at spread phases.
+    0.38 of a half period per edge and the pulses land at spread phases. A free-running frequency from
+    the same deck at the same codes may be passed as f_probe in place of the first run.
     """
-    f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, pw, name + "_free")
+    cpu_free = 0.0
+    if f_probe is None:
+        f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, pw, name + "_free")
     t_ref = N_DIV / (f_probe * (1 - DETUNE))
 
     # Injection is enabled before a falling reference edge so that the pulse generator's flop takes
