@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .logic import BAND, INJECT, TRACK, Logic, Settings
-from .loop_model import Plant
+from .loop_model import N_DIV, Plant
 
 F_REFS = (121.875e6, 125e6, 128.125e6)
 GATE_RATES = (0, 1, 2)
@@ -58,6 +58,7 @@ class Record:
     lost: int = 0
     dcdl: list = field(default_factory=list)
     flag: list = field(default_factory=list)
+    state: list = field(default_factory=list)
     slipped: list = field(default_factory=list)
     cal_fail: bool = False
 
@@ -85,6 +86,7 @@ def run(loop, duration, environment=None, record_every=1, record=None):
             record.theta.append(plant.theta)
             record.dcdl.append(logic.dll.tap * 256 + logic.dll.fine)
             record.flag.append(logic.locked)
+            record.state.append(logic.state)
             record.slipped.append(plant.slips)
     record.slips += plant.slips - slips
     record.cal_fail = record.cal_fail or logic.cal_fail
@@ -104,15 +106,21 @@ def window_offset(record, t_ref, window=OFFSET_WINDOW, start=0.0):
     return float(np.max(np.abs(sums)) * 1e6)
 
 
-def judged_lock(record, hold=LOCK_HOLD):
-    """Start of the last stretch in which the lock flag stays high and the tank does not slip, if it lasts hold.
+def judged_lock(record, hold=LOCK_HOLD, t_dco=1 / 4e9):
+    """Start of the last stretch in TRACK without a slip and with the sample within T_dco/8 of the rising
+    crossing, if that stretch lasts at least hold; None otherwise.
 
-    The flag alone is not enough: a tank that slips every few edges gives the DLL alternating decisions
-    and the FTL reversals, so the RTL's flag can rise on a loop that is not injection-locked.
+    The logic's flag is not used: a tank that slips every few edges gives the DLL alternating decisions and
+    the FTL reversals, so the flag can rise on a loop that is not injection-locked, and a locked loop's flag
+    drops whenever a DLL window holds a run of 16 equal decisions.
     """
     time = np.asarray(record.time)
-    good = np.asarray(record.flag, dtype=bool) & (np.asarray(record.slipped) == record.slipped[-1])
-    if time.size == 0 or not good[-1]:
+    if time.size == 0:
+        return None
+    slips = np.asarray(record.slipped)
+    good = ((np.asarray(record.state) == TRACK) & (slips == slips[-1])
+            & (np.abs(np.asarray(record.theta)) < t_dco / 8))
+    if not good[-1]:
         return None
     bad = np.nonzero(~good)[0]
     first = bad[-1] + 1 if bad.size else 0
@@ -121,23 +129,53 @@ def judged_lock(record, hold=LOCK_HOLD):
     return float(time[first])
 
 
+def flag_rise(record):
+    """First time the logic's lock flag is high, or None."""
+    high = np.nonzero(np.asarray(record.flag, dtype=bool))[0]
+    return float(record.time[high[0]]) if high.size else None
+
+
 def lock_time(params, f_ref, rate, seed=1, settings=None, limit=LOCK_LIMIT):
     """Time from enable at mid-scale presets, BAND included, to a held lock (s), and the loop; None if never."""
     settings = settings or Settings()
     settings.gate_rate = rate
     loop = Loop(params, f_ref, settings, seed)
     record = run(loop, limit, record_every=16)
-    return judged_lock(record), loop, record
+    return judged_lock(record, t_dco=loop.plant.t_ref / 32), loop, record
 
 
-def locked_loop(params, f_ref=125e6, rate=1, seed=1, settings=None, vdd=None, temp=None):
-    """A loop that has been through the whole start-up at the given environment and settled after lock."""
+def lock_presets(params, f_ref, vdd=None, temp=None, pw=7):
+    """Codes at the lock point: coarse and fine nearest 32 f_ref, DCDL one DCO period after the sample
+    less the lag of the injection-locked crossing, on the tap that leaves the fine code nearest mid-scale."""
+    target = N_DIV * f_ref
+    coarse = min(range(32), key=lambda c: abs(params.frequency(c, 256, vdd, temp) / target - 1))
+    base = params.frequency(coarse, 256, vdd, temp)
+    fine = int(np.clip(round(256 + (target / base - 1) / params.fine_lsb), 0, 511))
+    half = 0.5 / target
+    point = params.injection_at(pw).stable_point(half)
+    lag = point[0] if point is not None else 0.0
+    wanted = 2 * half + lag
+    best = None
+    for tap in range(16):
+        code = (wanted - params.path(tap, 0, vdd, temp)) / (params.path(tap, 1, vdd, temp) - params.path(tap, 0, vdd, temp))
+        if 0 <= code <= 255 and (best is None or abs(code - 128) < abs(best[1] - 128)):
+            best = (tap, int(round(code)))
+    if best is None:
+        raise ValueError("no DCDL code puts the pulse one DCO period after the sample")
+    return coarse, fine, best[0], best[1]
+
+
+def locked_loop(params, f_ref=125e6, rate=1, seed=1, settings=None, vdd=None, temp=None, settle=30e-6):
+    """A loop started in TRACK at the lock point's codes and phase, settled; None if it does not hold."""
     settings = settings or Settings()
     settings.gate_rate = rate
-    loop = Loop(params, f_ref, settings, seed)
+    coarse, fine, tap, dcdl = lock_presets(params, f_ref, vdd, temp)
+    settings.preset_coarse, settings.preset_fine = coarse, fine
+    settings.preset_tap, settings.preset_dcdl = tap, dcdl
+    loop = Loop(params, f_ref, settings, seed, start=TRACK, phase=0.0)
     loop.plant.set_environment(vdd, temp)
-    record = run(loop, LOCK_LIMIT, record_every=16)
-    if judged_lock(record) is None:
+    record = run(loop, settle, record_every=16)
+    if judged_lock(record, hold=settle / 2, t_dco=loop.plant.t_ref / 32) is None:
         return None
     return loop
 
@@ -155,14 +193,14 @@ def drift(params, rate, f_ref=125e6, seed=1, settings=None):
             loop = locked_loop(params, f_ref, rate, seed, settings, vdd=vdd, temp=temp)
             if loop is None:
                 results.append(dict(name=name, start=start, stop=stop, locked=False, slips=None, offset_ppm=None,
-                                    dcdl_margin=None))
+                                    taps=None))
                 continue
             every = max(1, int(round(OFFSET_WINDOW / loop.plant.t_ref / 25)))
             record = run(loop, duration * 1.05, environment, record_every=every)
-            dcdl = np.asarray(record.dcdl) % 256
+            taps = np.asarray(record.dcdl) // 256
             results.append(dict(name=name, start=start, stop=stop, locked=True, slips=record.slips,
                                 lost=record.lost, offset_ppm=window_offset(record, loop.plant.t_ref),
-                                dcdl_margin=int(min(dcdl.min(), 255 - dcdl.max()))))
+                                taps=(int(taps.min()), int(taps.max()))))
     return results
 
 
@@ -189,7 +227,7 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=(1, 2, 3, 4), step_lsb=3
     for seed in seeds:
         loop = locked_loop(params, f_ref, rate, seed, settings)
         if loop is None:
-            raise RuntimeError(f"the loop did not lock at rate {rate}, seed {seed}")
+            return None, None
         start_code = loop.logic.fine
         codes = []
         loop.plant.disturb(step_lsb * params.fine_lsb)

@@ -34,6 +34,8 @@ class Settings:
     align_window: int = 4
     align_first_step: int = 8
     align_reversals: int = 4
+    # DCDL fine code during the tap search; the RTL uses mid-scale
+    search_fine: int = 128
     track_periods: int = 16
     run_limit: int = 16
     fast_step: int = 4
@@ -125,7 +127,7 @@ class Dll:
 
     def load(self, search, tap, fine):
         self.tap = 0 if search else tap
-        self.fine = 128 if search else fine
+        self.fine = self.s.search_fine if search else fine
         self.searching = search
         self.seen_early = False
         self.step = self.s.align_first_step
@@ -159,7 +161,7 @@ class Dll:
                 self.seen_early = True
             if total <= 0 and self.seen_early:
                 self.searching = False
-                self.fine = max(0, 128 - (tap_size >> 1))
+                self.fine = max(0, self.s.search_fine - (tap_size >> 1))
             elif self.tap == 15:
                 self.rail = True
             else:

@@ -1,0 +1,616 @@
+"""The model bench: block figures at the corner, the loop model fitted to them, and the model rows."""
+import math
+import os
+import resource
+import sys
+
+import numpy as np
+
+from . import inject, measure
+from .measure import MeasurementError
+from .spice import ROOT, STDCELLS, Corner, SimulationError, cells, read_raw, run
+
+sys.path.insert(0, ROOT)
+from model import closed_loop  # noqa: E402
+from model.logic import Settings  # noqa: E402
+from model.loop_model import Injection, ParameterError, Parameters  # noqa: E402
+
+F_REF = 125e6
+N_DIV = 32
+STEP = inject.STEP
+PULSE_CODES = (7, 15)
+WIDEST = 15
+G_PULSES = 12
+COARSE_STEP = 0.00514
+SUPPLY = (1.71, 1.89)
+TEMPS = (-40.0, 125.0)
+FINE_PROBE = (128, 384)
+
+# BBPD sweep: the tank crossing walks through the sampling instant in 1 ps steps
+SWEEP_EDGES = 13
+SWEEP_STEP = 1e-12
+# sampling instant after the clk_s edge from tb/decks/bbpd.sp (schematic), where the sweep is centred
+APERTURE_GUESS = {"tt": 30.4e-12, "ss": 46.5e-12, "ff": 19.7e-12}
+
+# impulse sensitivity: 30 differential kicks of 10 fC, one every 8 DCO periods plus 1/30 of one
+KICKS = 30
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 10e-12
+KICK_WINDOW = 0.8e-9
+KICK_CROSSINGS = 5
+NOISE_POINTS = 8
+
+# Added jitter of the blocks that the bench does not yet measure, typed in from the architecture's
+# budget (section Budgets): reference buffer, DCDL and pulse generator edges 0.5 ps, CML buffer 0.1 ps,
+# bias and supply 0.2 ps. They are budget figures, not simulations.
+BUDGET_JITTER = {"path edges": 0.5e-12, "cml buffer": 0.1e-12, "bias and supply": 0.2e-12}
+
+LOAD_ESTIMATE = "cloadp tank_p 0 60f\ncloadn tank_n 0 60f\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+class Bench:
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.corner = Corner()
+        self.cpu = {}
+
+    def variant(self, vdd=None, temp=None):
+        c = self.corner
+        return Corner(c.name, c.process, c.vdd if vdd is None else vdd, c.temp if temp is None else temp,
+                      c.res, c.cap, c.seed)
+
+    def _timed(self, label, function, *args, **kwargs):
+        before = _cpu()
+        result = function(*args, **kwargs)
+        self.cpu[label] = self.cpu.get(label, 0.0) + _cpu() - before
+        return result
+
+    # DCO: band near the target, fine slope, pushing, temperature drift
+
+    def free(self, coarse, fine, corner=None, tag=""):
+        corner = corner or self.corner
+        name = f"free_c{coarse}_f{fine}{tag}"
+        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name)
+        return f, amplitude, common
+
+    def dco(self):
+        target = N_DIV * F_REF
+        measured = {}
+        f16, _, _ = self.free(16, 256)
+        measured[16] = f16
+        centre = int(np.clip(16 + round(math.log(f16 / target) / COARSE_STEP), 1, 30))
+        for code in (centre - 1, centre, centre + 1):
+            if code not in measured:
+                measured[code] = self.free(code, 256)[0]
+        centre = min((c for c in measured if 1 <= c <= 30), key=lambda c: abs(math.log(measured[c] / target)))
+        for code in (centre - 1, centre + 1):
+            if code not in measured:
+                measured[code] = self.free(code, 256)[0]
+        low = self.free(centre, FINE_PROBE[0])[0]
+        high, amplitude, common = self.free(centre, FINE_PROBE[1])
+        lsb = (high / low - 1) / (FINE_PROBE[1] - FINE_PROBE[0])
+        if lsb <= 0:
+            raise BenchError("a higher fine code does not raise the DCO frequency")
+        step = (measured[centre - 1] / measured[centre + 1]) ** 0.5
+        if step <= 1:
+            raise BenchError("a higher coarse code does not lower the DCO frequency")
+        band = [measured.get(code, measured[centre] * step ** (centre - code)) for code in range(32)]
+        fine = int(np.clip(round(256 + (target / measured[centre] - 1) / lsb), 0, 511))
+        f_preset = measured[centre] * (1 + lsb * (fine - 256))
+
+        # pushing and temperature drift at the preset codes
+        c = self.corner
+        f_supply = [self.free(centre, fine, self.variant(vdd=v), f"_v{v:g}")[0] for v in SUPPLY]
+        pushing = (f_supply[1] / f_supply[0] - 1) / (SUPPLY[1] - SUPPLY[0])
+        temps, f_temps = [], []
+        for t in TEMPS:
+            temps.append(t)
+            f_temps.append(f_preset if t == c.temp else self.free(centre, fine, self.variant(temp=t), f"_t{t:g}")[0])
+        tempco = (f_temps[1] / f_temps[0] - 1) / (temps[1] - temps[0])
+        return dict(band=band, lsb=lsb, coarse=centre, fine=fine, f_preset=f_preset, pushing=pushing,
+                    tempco=tempco, amplitude=amplitude, common_mode=common, coarse_step=step - 1,
+                    f_supply=f_supply, f_temps=f_temps)
+
+    # g against pulse code
+
+    def phase_responses(self, coarse, fine, f_preset):
+        responses = {}
+        for pw in PULSE_CODES:
+            responses[pw] = self._timed("inject", inject.phase_response, self.corner, self.workdir, coarse, fine, pw,
+                                        name=f"inject_pw{pw}", pulses=G_PULSES, f_probe=f_preset)
+        return responses
+
+    # BBPD: sampling instant after the clk_s edge, and the step it resolves
+
+    def bbpd(self, amplitude, common):
+        c = self.corner
+        vdd = c.vdd
+        t_ref = 1 / F_REF
+        first = 1e-9
+        # clk_s edge from a short run of the reference buffer with the BBPD on it
+        probe = self._bbpd_deck(amplitude, common, None, 2 * t_ref + first)
+        before = _cpu()
+        run(probe, os.path.join(self.workdir, "bbpd_clock"), "bbpd_clock")
+        waves = read_raw(os.path.join(self.workdir, "bbpd_clock", "bbpd.raw"))
+        clocks = measure.crossings(waves["time"], waves["v(clk_s)"], vdd / 2, 1)
+        if clocks.size < 1:
+            raise BenchError("no clk_s edge in the BBPD clock run")
+        to_clock = clocks[0] - (first + t_ref / 2)
+
+        # The tank runs slightly fast so that its rising crossing walks back through the sampling instant.
+        guess = APERTURE_GUESS.get(c.name, 30e-12)
+        f_tank = N_DIV * F_REF * (1 + SWEEP_STEP / t_ref)
+        start = first + t_ref / 2 + to_clock + guess + SWEEP_STEP * (SWEEP_EDGES - 1) / 2
+        stop = first + t_ref / 2 + SWEEP_EDGES * t_ref
+        deck = self._bbpd_deck(amplitude, common, (f_tank, start), stop)
+        run(deck, os.path.join(self.workdir, "bbpd_sweep"), "bbpd_sweep")
+        self.cpu["bbpd"] = _cpu() - before
+        waves = read_raw(os.path.join(self.workdir, "bbpd_sweep", "bbpd.raw"))
+        time = waves["time"]
+        clocks = measure.crossings(time, waves["v(clk_s)"], vdd / 2, 1)
+        diff = waves["v(tank_p)"] - waves["v(tank_n)"]
+        rising = measure.crossings(time, diff, 0.0, 1)
+        offsets, decisions = [], []
+        for clock in clocks:
+            read_at = clock + 6e-9
+            if read_at > time[-1]:
+                break
+            nearest = rising[np.argmin(np.abs(rising - clock))]
+            offsets.append(nearest - clock)
+            decisions.append(int(np.interp(read_at, time, waves["v(bb_b)"]) > vdd / 2))
+        return reduce_sweep(np.array(offsets), np.array(decisions))
+
+    def _bbpd_deck(self, amplitude, common, sweep, stop):
+        c = self.corner
+        vdd = c.vdd
+        t_ref = 1 / F_REF
+        high = t_ref / 2 - inject.RISE
+        low = t_ref - 2 * inject.RISE - high
+        lines = [f"* BBPD sampling instant, {c.name}", c.header(), f".temp {c.temp:g}", cells(), f".include {STDCELLS}",
+                 f"vdd vdd 0 {vdd:g}", f"vctl vdd_ctl 0 {vdd:g}",
+                 f"vref ref_src 0 pulse({vdd:g} 0 1e-9 {inject.RISE:.3e} {inject.RISE:.3e} {low:.6e} {t_ref:.9e})",
+                 "rref ref_src ref_in 50",
+                 "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf",
+                 "* the delay line and the pulse generator's input load ref_b as in the top",
+                 "xload_ref_b ref_b 0 0 vdd vdd ref_b_load sky130_fd_sc_hd__inv_2",
+                 "cw_ref_b ref_b 0 8f", "cw_clk_s clk_s 0 10f"]
+        if sweep is None:
+            lines += [f"vtp tank_p 0 {common:g}", f"vtn tank_n 0 {common:g}"]
+        else:
+            f_tank, crossing = sweep
+            # tank from sine sources through the tank's own wire, rising crossing at the given time
+            delay = crossing - math.ceil(crossing * f_tank) / f_tank
+            lines += [f"vtp tank_src_p 0 sin({common:g} {amplitude / 2:g} {f_tank:.9e} 0 0 {-360 * f_tank * delay:.6f})",
+                      f"vtn tank_src_n 0 sin({common:g} {-amplitude / 2:g} {f_tank:.9e} 0 0 {-360 * f_tank * delay:.6f})",
+                      "rtp tank_src_p tank_p 1", "rtn tank_src_n tank_n 1",
+                      "cw_tank_p tank_p 0 15f", "cw_tank_n tank_n 0 15f"]
+        lines += ["xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd"]
+        for net in ("clk_half", "bb_a", "bb_b"):
+            lines.append(f"xin_{net} {net} 0 0 vdd_ctl vdd_ctl in_{net} sky130_fd_sc_hd__buf_1")
+            lines.append(f"cw_in_{net} {net} 0 10f")
+        lines += [".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
+                  "save v(clk_s) v(tank_p) v(tank_n) v(bb_b)",
+                  f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+                  "write bbpd.raw v(clk_s) v(tank_p) v(tank_n) v(bb_b)", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # reference path: pulse centre less sampling instant against the DCDL code, supply and temperature
+
+    def path(self, aperture, corner=None, sequence=None, supplies=None, name="path"):
+        corner = corner or self.corner
+        vdd = corner.vdd
+        t_ref = 1 / F_REF
+        start = 2e-9
+        sequence = sequence or [(0, 128), (0, 128), (0, 191), (4, 128), (0, 128), (0, 128)]
+        supplies = supplies or [vdd, vdd, vdd, vdd, SUPPLY[0], SUPPLY[1]]
+        # codes and supply change a quarter period before each rising edge, after the last pulse
+        change = 0.75 * t_ref
+
+        def pwl(values):
+            points = [f"0 {values[0]:g}"]
+            for k in range(1, len(values)):
+                if values[k] != values[k - 1]:
+                    at = start + (k - 1) * t_ref + change
+                    points.append(f"{at:.6e} {values[k - 1]:g} {at + 50e-12:.6e} {values[k]:g}")
+            return f"pwl({' '.join(points)})"
+
+        lines = [f"* injection path delays, {corner.name}", corner.header(), f".temp {corner.temp:g}", cells(),
+                 f".include {STDCELLS}", f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice",
+                 f"vdd vdd 0 {pwl(supplies)}"]
+        high = t_ref / 2 - inject.RISE
+        low = t_ref - 2 * inject.RISE - high
+        lines += [f"vref ref_src 0 pulse({vdd:g} 0 {start:.6e} {inject.RISE:.3e} {inject.RISE:.3e} {low:.6e} {t_ref:.9e})",
+                  "rref ref_src ref_in 50"]
+        for bit in range(4):
+            levels = [(tap >> bit) & 1 for tap, _ in sequence]
+            lines.append(f"v_l_tap{bit} l_tap{bit} 0 {pwl([0 if lv else v for lv, v in zip(levels, supplies)])}")
+            lines.append(f"xdrv_tap{bit} l_tap{bit} 0 0 vdd vdd tap{bit} sky130_fd_sc_hd__inv_1")
+        for bit in range(8):
+            levels = [(fine >> bit) & 1 for _, fine in sequence]
+            lines.append(f"v_l_dfine{bit} l_dfine{bit} 0 {pwl([0 if lv else v for lv, v in zip(levels, supplies)])}")
+            lines.append(f"xdrv_dfine{bit} l_dfine{bit} 0 0 vdd vdd dfine{bit} sky130_fd_sc_hd__inv_1")
+        statics = {f"pw{i}": (7 >> i) & 1 for i in range(4)}
+        statics.update(blank=0, inj_en=1)
+        for net, level in statics.items():
+            lines.append(f"v_l_{net} l_{net} 0 {pwl([0 if level else v for v in supplies])}")
+            lines.append(f"xdrv_{net} l_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
+        taps = " ".join(f"tap{i}" for i in range(4))
+        dfine = " ".join(f"dfine{i}" for i in range(8))
+        pw = " ".join(f"pw{i}" for i in range(4))
+        codes = " ".join(["0"] * 25)
+        lines += [
+            "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf",
+            f"xdcdl vdd 0 ref_b {taps} {dfine} ref_d dcdl",
+            f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n pulsegen",
+            "xbbpd vdd 0 vdd vdd clk_s bb_a bb_b bbpd",
+            "* the DCO loads inj_n with its tail off",
+            f"xdco vdd 0 tank_p tank_n 0 inj_n {codes} dco",
+            "cw_ref_b ref_b 0 8f", "cw_ref_d ref_d 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",
+            "xin_clk_half clk_half 0 0 vdd vdd in_clk_half sky130_fd_sc_hd__buf_1",
+            ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
+            "save v(clk_s) v(inj_n) v(vdd)",
+            f"tran {STEP * 1e12:g}p {(start + len(sequence) * t_ref) * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+            "write path.raw v(clk_s) v(inj_n) v(vdd)", "quit", ".endc", ".end"]
+        before = _cpu()
+        run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
+        self.cpu["path"] = self.cpu.get("path", 0.0) + _cpu() - before
+        waves = read_raw(os.path.join(self.workdir, name, "path.raw"))
+        return path_delays(waves, start, t_ref, len(sequence), aperture)
+
+    def paths(self, aperture):
+        d = self.path(aperture)
+        step = (d[2] - d[1]) / 63
+        tap = (d[3] - d[1]) / 4
+        if step <= 0 or tap <= 0:
+            raise BenchError("the DCDL codes do not add delay")
+        base = d[1] - 128 * step
+        path_vdd = (d[5] - d[4]) / (SUPPLY[1] - SUPPLY[0]) / d[1]
+        at = {}
+        for t in TEMPS:
+            if t == self.corner.temp:
+                at[t] = d[1]
+            else:
+                at[t] = self.path(aperture, self.variant(temp=t), [(0, 128), (0, 128)], None, f"path_t{t:g}")[1]
+        path_temp = (at[TEMPS[1]] - at[TEMPS[0]]) / (TEMPS[1] - TEMPS[0]) / d[1]
+        return dict(path_delay=base, tap_delay=tap, dcdl_step=step, path_vdd=path_vdd, path_temp=path_temp,
+                    delays=d)
+
+    # DCO noise: impulse sensitivity from kicks, device noise from .noise at points of the cycle
+
+    def _core_deck(self, coarse, fine, title):
+        c = self.corner
+        vdd = c.vdd
+        units, binary = divmod(fine, 32)
+        levels = [(coarse >> i) & 1 for i in range(5)] + [int(i < units) for i in range(15)] \
+            + [(binary >> i) & 1 for i in range(5)]
+        lines = [f"* {title}, {c.name}", c.header(), f".temp {c.temp:g}", cells(),
+                 f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice",
+                 f"vdd vdd 0 {vdd:g}", "xbias vdd 0 vbias vbias_cml bias", "cw_vbias_cml vbias_cml 0 20f"]
+        # code lines are held by sources: they do not move in these runs
+        ports = []
+        for index, level in enumerate(levels):
+            lines.append(f"vcode{index} code{index} 0 {level * vdd:g}")
+            ports.append(f"code{index}")
+        lines.append(f"vinj inj_n 0 {vdd:g}")
+        lines.append(f"xdco vdd 0 tank_p tank_n vbias inj_n {' '.join(ports)} dco")
+        lines.append(LOAD_ESTIMATE.strip())
+        return lines
+
+    def _core_run(self, lines, stop, name):
+        lines = list(lines)
+        initial = f".ic v(tank_p)={self.corner.vdd + 0.15:.3f} v(tank_n)={self.corner.vdd - 0.15:.3f}"
+        well = inject._well_node()
+        if well:
+            initial += f" v({well})=2.0"
+        lines += [initial, ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
+                  "save v(tank_p) v(tank_n)", f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+                  "write tank.raw v(tank_p) v(tank_n)", "quit", ".endc", ".end"]
+        before = _cpu()
+        run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
+        self.cpu["isf"] = self.cpu.get("isf", 0.0) + _cpu() - before
+        waves = read_raw(os.path.join(self.workdir, name, "tank.raw"))
+        return waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"]
+
+    def isf(self, coarse, fine):
+        """Delay per coulomb of a differential kick against its phase in the tank cycle."""
+        first = inject.SETTLE + 3e-9
+        lines = self._core_deck(coarse, fine, "impulse sensitivity of the DCO")
+
+        # the kicks are spaced from this deck's own frequency so that their phases cover the cycle
+        time, diff = self._core_run(lines, first, "isf_free")
+        f_free = measure.frequency(time, diff, inject.SETTLE, first)
+        period = 1 / f_free
+        spacing = 8 * period + period / KICKS
+        times = first + spacing * np.arange(KICKS)
+        current = KICK_CHARGE / KICK_WIDTH
+        points = ["0 0"]
+        for t in times:
+            points.append(f"{t - 2e-12:.6e} 0 {t:.6e} {current:g} {t + KICK_WIDTH:.6e} {current:g} "
+                          f"{t + KICK_WIDTH + 2e-12:.6e} 0")
+        # the source pushes charge into tank_p and takes it from tank_n
+        lines.append(f"ikick tank_n tank_p pwl({' '.join(points)})")
+        time, diff = self._core_run(lines, times[-1] + spacing, "isf")
+        f_kicked = measure.frequency(time, diff, inject.SETTLE, first - 0.1e-9)
+        if abs(f_kicked / f_free - 1) > 1e-4:
+            raise BenchError("the kicked run does not start like the free-running one")
+        return kick_response(time, diff, f_free, times + KICK_WIDTH / 2, KICK_CHARGE, spacing)
+
+    def device_noise(self, coarse, fine, amplitude, common, f_dco):
+        """Differential noise current (A^2/Hz) into the tank at points of the cycle, tank held there.
+
+        The density is read at the DCO frequency: there the coil's series loss reaches the tank as its
+        parallel equivalent, while at low frequency it would short the held nodes.
+        """
+        levels = []
+        before = _cpu()
+        for k in range(NOISE_POINTS):
+            angle = 2 * math.pi * k / NOISE_POINTS
+            vp = common + amplitude / 2 * math.sin(angle)
+            vn = common - amplitude / 2 * math.sin(angle)
+            lines = self._core_deck(coarse, fine, f"device noise at {360 * k / NOISE_POINTS:g} degrees")
+            lines = [line for line in lines if not line.startswith("cload")]
+            lines = [line.replace(f"vdd vdd 0 {self.corner.vdd:g}", f"vdd vdd 0 {self.corner.vdd:g} ac 1")
+                     for line in lines]
+            lines += [f"vholdp hold_p 0 {vp:.4f}", f"vholdn hold_n 0 {vn:.4f}",
+                      "vsensep hold_p tank_p 0", "vsensen hold_n tank_n 0",
+                      "* noiseless current sensors",
+                      "hsensep sense_p 0 vsensep 1", "hsensen sense_n 0 vsensen 1",
+                      "rsensep sense_p 0 1e9", "rsensen sense_n 0 1e9",
+                      ".control", "set num_threads=1",
+                      f"noise v(sense_p, sense_n) vdd lin 2 {f_dco:.6e} {1.01 * f_dco:.6e}",
+                      "setplot noise1", "wrdata noise.txt onoise_spectrum", "quit", ".endc", ".end"]
+            folder = os.path.join(self.workdir, f"noise{k}")
+            run("\n".join(lines) + "\n", folder, f"noise{k}")
+            data = np.loadtxt(os.path.join(folder, "noise.txt"), ndmin=2)
+            if data.shape[0] < 1 or not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] <= 0):
+                raise BenchError(f"no noise spectrum at bias point {k}")
+            # sense_p - sense_n is twice the differential current
+            levels.append(float(data[0, 1] ** 2 / 4))
+        self.cpu["noise"] = _cpu() - before
+        return np.array(levels)
+
+
+def reduce_sweep(offsets, decisions):
+    """Sampling instant (s after the clk_s edge) and sweep step from decisions against crossing offsets.
+
+    The decision is 1 when the rising crossing came before the sampling instant, so as the crossing
+    walks later the decisions turn from 1 to 0 exactly once.
+    """
+    offsets = measure._vector("offsets", offsets, min_size=3)
+    decisions = measure._vector("decisions", decisions, size=offsets.size)
+    order = np.argsort(offsets)
+    offsets, decisions = offsets[order], decisions[order]
+    turns = np.nonzero(np.diff(decisions) != 0)[0]
+    if turns.size != 1:
+        raise MeasurementError(f"the decisions turn {turns.size} times across the sweep, not once")
+    k = turns[0]
+    if not (decisions[k] == 1 and decisions[k + 1] == 0):
+        raise MeasurementError("a crossing before the sampling instant gave 0: the decision has the wrong sign")
+    return float((offsets[k] + offsets[k + 1]) / 2), float(offsets[k + 1] - offsets[k])
+
+
+def path_delays(waves, start, t_ref, count, aperture):
+    """Pulse centre less sampling instant after each reference edge; entry 0 is the first, unused edge."""
+    time = waves["time"]
+    vdd = float(np.max(waves["v(vdd)"]))
+    delays = []
+    for index in range(count):
+        edge = start + t_ref / 2 + index * t_ref
+        level = float(np.interp(edge, time, waves["v(vdd)"])) / 2
+        samples = measure.crossings(time, waves["v(clk_s)"], level, 1)
+        falls = measure.crossings(time, waves["v(inj_n)"], level, -1)
+        rises = measure.crossings(time, waves["v(inj_n)"], level, 1)
+        sample = samples[(samples > edge - 0.2e-9) & (samples < edge + t_ref / 2)]
+        if sample.size == 0:
+            raise MeasurementError(f"no clk_s edge after reference edge {index}")
+        fall = falls[(falls > sample[0]) & (falls < edge + t_ref / 2)]
+        if fall.size == 0:
+            if index == 0:
+                delays.append(float("nan"))
+                continue
+            raise MeasurementError(f"no injection pulse after reference edge {index}")
+        rise = rises[rises > fall[0]][0]
+        delays.append((fall[0] + rise) / 2 - (sample[0] + aperture))
+    if vdd <= 0:
+        raise MeasurementError("no supply in the path record")
+    return delays
+
+
+def kick_response(time, diff, f_free, centres, charge, spacing):
+    """Phase of each kick in the tank cycle (0 to 1 from a rising crossing) and the delay per coulomb it caused."""
+    period = 1 / f_free
+    ends = list(centres - 0.05e-9) + [centres[-1] + spacing - 0.05e-9]
+    anchors = [inject.grid_anchor(time, diff, end - KICK_WINDOW, end, period, KICK_CROSSINGS) for end in ends]
+    phases, sensitivity = [], []
+    for k, centre in enumerate(centres):
+        before = anchors[k]
+        # the anchor is a crossing of either sign: find out which
+        rising = np.interp(before + period / 8, time, diff) > 0
+        start = before if rising else before - period / 2
+        phases.append(((centre - start) / period) % 1.0)
+        delay = inject.wrap(anchors[k + 1] - before, period / 2)
+        sensitivity.append(delay / charge)
+    return np.array(phases), np.array(sensitivity)
+
+
+def jitter_per_period(phases, sensitivity, noise, t_ref):
+    """rms timing noise a reference period of the free-running DCO (s), from h(phase) and S_i(phase).
+
+    The timing moves by h i dt, so white noise of one-sided density S_i gives a variance of <h^2 S_i> / 2
+    per second, with the mean taken over the cycle.
+    """
+    points = np.arange(noise.size) / noise.size
+    # the kick's phase counts from a rising crossing of tank_p - tank_n; the noise points from sin = 0 rising
+    h = np.interp(points, phases[np.argsort(phases)], sensitivity[np.argsort(phases)], period=1.0)
+    return math.sqrt(t_ref * float(np.mean(h ** 2 * noise)) / 2)
+
+
+def fit(figures, corner):
+    d, p, b = figures["dco"], figures["path"], figures["bbpd"]
+    half = 0.5 / d["f_preset"]
+    injection = {}
+    for pw, response in figures["g"].items():
+        injection[pw] = Injection([float(c) for c in response.coefficients()], float(response.period),
+                                  float(response.width))
+    slope = 2 * math.pi * d["f_preset"] * d["amplitude"]
+    params = Parameters(
+        source=f"model bench at {corner.name}, schematic", corner=corner.name, vdd=corner.vdd, temp=corner.temp,
+        band=[float(f) for f in d["band"]], fine_lsb=d["lsb"], pushing=d["pushing"], tempco=d["tempco"],
+        injection=injection, amplitude=d["amplitude"], bbpd_offset=0.0,
+        # the sweep resolves the sampling instant to its step; we take that step as a uniform error
+        bbpd_noise=slope * b["step"] / math.sqrt(12), aperture=b["aperture"], path_delay=p["path_delay"],
+        tap_delay=p["tap_delay"], dcdl_step=p["dcdl_step"], path_vdd=p["path_vdd"], path_temp=p["path_temp"],
+        dco_jitter=figures["jitter"], notes=dict(half_period=half))
+    params.check()
+    return params
+
+
+def settings_for(params):
+    return Settings(tap_size=int(round(params.tap_delay / params.dcdl_step)))
+
+
+def what_if(params):
+    """The same runs with the changes to the logic that the rows point at; comment lines, not rows."""
+    worst = 0.0
+    for f_ref in closed_loop.F_REFS:
+        for rate in closed_loop.GATE_RATES:
+            settings = settings_for(params)
+            settings.align_window, settings.search_fine = 12, 255
+            locked_at, _, _ = closed_loop.lock_time(params, f_ref, rate, settings=settings)
+            worst = math.inf if locked_at is None else max(worst, locked_at)
+    print(f"# what if ALIGN votes over 12 cycles and searches taps at DCDL fine 255: lock within {worst * 1e6:.1f} us")
+    settings = settings_for(params)
+    settings.boost_windows, settings.boost_step = 2, 4
+    for case in closed_loop.drift(params, 2, settings=settings):
+        if case["name"] == "supply":
+            print(f"# what if the TRACK gear of the DLL steps 4 after 2 windows of one sign, one edge in 8, supply "
+                  f"{case['start']:g} to {case['stop']:g}: slips {case['slips']}, offset {case['offset_ppm']:.1f} ppm")
+
+
+def model_rows(params):
+    rows = {}
+
+    # lock from enable, BAND included, worst over reference and gating rate
+    worst = 0.0
+    for f_ref in closed_loop.F_REFS:
+        for rate in closed_loop.GATE_RATES:
+            locked_at, loop, record = closed_loop.lock_time(params, f_ref, rate, settings=settings_for(params))
+            state = loop.logic
+            print(f"# lock f_ref {f_ref / 1e6:.3f} MHz, one edge in {2 ** (rate + 1)}: "
+                  + (f"{locked_at * 1e6:.1f} us" if locked_at is not None else "no held lock")
+                  + f", coarse {state.coarse}, fine {state.fine}, tap {state.dll.tap}, DCDL fine {state.dll.fine}, "
+                  f"slips {record.slips}, cal_fail {int(state.cal_fail)}")
+            worst = math.inf if locked_at is None else max(worst, locked_at)
+    rows["lock_time_us"] = worst * 1e6
+
+    # supply and temperature ramps at each gating rate
+    held, offset = True, 0.0
+    for rate in closed_loop.GATE_RATES:
+        for case in closed_loop.drift(params, rate, settings=settings_for(params)):
+            text = (f"# drift one edge in {2 ** (rate + 1)}, {case['name']} {case['start']:g} to {case['stop']:g}: ")
+            if not case["locked"]:
+                print(text + "no lock before the ramp")
+                held = False
+                offset = math.inf
+                continue
+            print(text + f"slips {case['slips']}, flag dropped {case['lost']} times, offset {case['offset_ppm']:.1f} ppm, "
+                  f"DCDL taps {case['taps'][0]} to {case['taps'][1]}")
+            held = held and case["slips"] == 0
+            offset = max(offset, case["offset_ppm"])
+    rows["drift_lock_held"] = int(held)
+    rows["offset_ppm"] = offset
+
+    # bandwidths
+    bandwidth, beta = closed_loop.injection_bandwidth(params, WIDEST, closed_loop.F_REFS[-1])
+    print(f"# beta at pulse code {WIDEST}: " + ("no stable point" if beta is None else f"{beta:.4f}"))
+    rows["inj_bw_mhz"] = bandwidth / 1e6 if beta is not None else math.inf
+    track = 0.0
+    for rate in closed_loop.GATE_RATES:
+        value, _ = closed_loop.tracking_bandwidth(params, rate, settings=settings_for(params))
+        if value is None:
+            print(f"# tracking bandwidth, one edge in {2 ** (rate + 1)}: the loop did not hold lock")
+            track = math.inf
+            continue
+        print(f"# tracking bandwidth, one edge in {2 ** (rate + 1)}: {value / 1e6:.3f} MHz")
+        track = max(track, value)
+    rows["track_bw_mhz"] = track / 1e6 if track > 0 else math.inf
+    return rows
+
+
+def main(workdir):
+    bench = Bench(workdir)
+    corner = bench.corner
+    try:
+        figures = {}
+        figures["dco"] = d = bench.dco()
+        print(f"# preset coarse {d['coarse']}, fine {d['fine']}, {d['f_preset'] / 1e9:.6f} GHz")
+        print(f"model.fine_lsb_ppm = {d['lsb'] * 1e6:.2f}")
+        print(f"model.coarse_step_pct = {d['coarse_step'] * 100:.3f}")
+        print(f"model.pushing_pct_per_v = {d['pushing'] * 100:.3f}")
+        print(f"model.tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
+        print(f"model.amplitude_v = {d['amplitude']:.3f}")
+
+        figures["bbpd"] = b = dict(zip(("aperture", "step"), bench.bbpd(d["amplitude"], d["common_mode"])))
+        print(f"model.aperture_ps = {b['aperture'] * 1e12:.2f}")
+        print(f"model.bbpd_resolution_ps = {b['step'] * 1e12:.2f}")
+
+        figures["path"] = p = bench.paths(b["aperture"])
+        print(f"model.path_delay_ps = {p['path_delay'] * 1e12:.1f}")
+        print(f"model.tap_delay_ps = {p['tap_delay'] * 1e12:.2f}")
+        print(f"model.dcdl_step_ps = {p['dcdl_step'] * 1e12:.3f}")
+        print(f"model.path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
+        print(f"model.path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
+
+        figures["g"] = responses = bench.phase_responses(d["coarse"], d["fine"], d["f_preset"])
+        for pw, response in responses.items():
+            half = response.period
+            point = inject.stable_point(response.coefficients(), half)
+            text = "no stable point" if point is None else f"x {point[0] * 1e12:.2f} ps, beta {point[1]:.4f}"
+            low, high = inject.lock_range(response.coefficients(), half)
+            print(f"# g at pulse code {pw} ({response.width * 1e12:.1f} ps): a0 {response.a0 * 1e12:.3f}, "
+                  f"a1 {response.a1 * 1e12:.3f}, b1 {response.b1 * 1e12:.3f}, a2 {response.a2 * 1e12:.3f}, "
+                  f"b2 {response.b2 * 1e12:.3f} ps; {text}; pull {low * 1e12:.2f} to {high * 1e12:.2f} ps an edge")
+
+        phases, sensitivity = bench.isf(d["coarse"], d["fine"])
+        noise = bench.device_noise(d["coarse"], d["fine"], d["amplitude"], d["common_mode"], d["f_preset"])
+        figures["jitter"] = jitter = jitter_per_period(phases, sensitivity, noise, 1 / F_REF)
+        print(f"model.isf_rms_ps_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.4f}")
+        print(f"model.noise_current_pa = {math.sqrt(np.mean(noise)) * 1e12:.2f}")
+        print(f"model.dco_jitter_fs = {jitter * 1e15:.2f}")
+
+        params = fit(figures, corner)
+        params.to_json(os.path.join(workdir, "params.json"))
+        rows = model_rows(params)
+        what_if(params)
+
+        # added jitter: the DCO's random walk above the injection bandwidth at the default code and rate,
+        # and the budget figures of the path, the CML buffer and the bias
+        g = params.injection_at(7)
+        point = g.stable_point(0.5 / d["f_preset"])
+        if point is None:
+            raise BenchError("g at the default pulse code has no stable point")
+        f_inj = -math.log(1 - point[1]) * F_REF * 3 / 4 / (2 * math.pi)
+        dco_part = closed_loop.rj_from_dco(jitter, F_REF, f_inj)
+        total = math.sqrt(dco_part ** 2 + sum(v ** 2 for v in BUDGET_JITTER.values()))
+        print("# model.rj_added_ps is an estimate from .noise and the impulse sensitivity, not from a noisy "
+              "transient; the path, CML buffer and bias terms are the architecture's budget figures")
+        print(f"model.rj_dco_ps = {dco_part * 1e12:.4f}")
+        print(f"model.rj_added_ps = {total * 1e12:.3f}")
+        for key, value in rows.items():
+            print(f"model.{key} = {value:.4g}")
+    except (SimulationError, MeasurementError, BenchError, ParameterError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for label, seconds in bench.cpu.items():
+        print(f"# CPU {label}: {seconds:.0f} s")
+    print(f"model.cpu_s = {sum(bench.cpu.values()):.0f}")
+    print(f"model.step_ps = {STEP * 1e12:g}")
+    return 0
