@@ -261,14 +261,21 @@ class Cases:
 
     async def cold_start(self, params, rate, f_ref):
         case = f"cold start, rate {rate}, {f_ref / 1e6:.3f} MHz"
-        # a tap size on the port 20 % off, which ALIGN's measurement replaces
-        await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: 80})
+        # a tap size on the port 20 % short, which ALIGN's measurement replaces
+        port_size = int(0.8 * params.tap_delay / params.dcdl_step)
+        await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: port_size})
         await self.bench.write(CONTROL, ENABLE)
         found, time_us = await self.until_locked(100)
         self.check(case, found, f"locked after {time_us:.1f} us from enable")
         measured = int(self.bench.dut.core.tap_step.value)
         expected = params.tap_delay / params.dcdl_step
-        self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
+        fine = self.bench.out["dcdl_fine"]
+        if 255 - expected < fine < expected:
+            # neither neighbouring tap reaches this lock point, so ALIGN keeps the port's size
+            self.check(case, measured == port_size,
+                       f"lock point at fine {fine} out of both neighbours' reach, tap size {measured} from the port")
+        else:
+            self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
         self.judge_alignment(case)
         share, mean, slips = await self.bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
@@ -328,7 +335,7 @@ class Cases:
         self.check(case, not bench.out["inj_en"] and not bench.out["locked"], "injection off and not locked")
 
     async def lock_from_presets(self, params, rate=1, control=ENABLE, start=3, phase_ps=0.0, vdd=None, temp=None,
-                                low_fine=False):
+                                high_fine=False):
         """Presets at the model's lock point for the environment, handed over in TRACK with a phase error."""
         bench = self.bench
         f_ref = 125e6
@@ -339,10 +346,14 @@ class Cases:
         fine = int(round(256 + (target / params.frequency(coarse, 256, vdd, temp) - 1) / params.fine_lsb))
         tap_delay = params.path(1, 0, vdd, temp) - params.path(0, 0, vdd, temp)
         step = params.path(0, 1, vdd, temp) - params.path(0, 0, vdd, temp)
-        delay = 1 / target - params.path(0, 0, vdd, temp)
+        # the pulse sits where g is zero, past the rising crossing one period after the sample
+        lock = params.injection_at(7).stable_point(0.5 / target)
+        if lock is None:
+            raise RuntimeError("the model's g has no stable point at pulse code 7")
+        delay = 1 / target + lock[0] - params.path(0, 0, vdd, temp)
         options = [(tap, int(round((delay - tap * tap_delay) / step))) for tap in range(16)]
         options = [(tap, dcdl) for tap, dcdl in options if 0 <= dcdl <= 255]
-        tap, dcdl = min(options, key=lambda o: o[1] if low_fine else abs(o[1] - 128))
+        tap, dcdl = min(options, key=lambda o: -o[1] if high_fine else abs(o[1] - 128))
         presets = {COARSE: coarse, FINE_LOW: fine & 0xff, FINE_HIGH: fine >> 8, TAP: tap, DCDL: dcdl,
                    TAP_SIZE: int(round(tap_delay / step))}
         await self.setup(params, rate=rate, presets=presets, vdd=vdd, temp=temp)
@@ -412,10 +423,10 @@ class Cases:
         self.judge_lock(case, share, mean, slips)
 
     async def tap_change(self, params):
-        """The path lengthens, so the DLL takes its fine code past the lower rail while the loop tracks."""
+        """The path shortens with a rising supply, so the DLL takes its fine code past the upper rail."""
         case = "tap change in TRACK"
         bench = self.bench
-        await self.lock_from_presets(params, low_fine=True)
+        await self.lock_from_presets(params, high_fine=True)
         found, _ = await self.until_locked(40)
         self.check(case, found, "locked at the presets")
         start_tap = bench.out["tap"]
@@ -426,7 +437,7 @@ class Cases:
         for k in range(cycles):
             if k % 16 == 0:
                 x = k / cycles
-                bench.plant.set_environment(vdd=params.vdd - 0.09 * x, temp=params.temp + 98.0 * x)
+                bench.plant.set_environment(vdd=params.vdd + 0.09 * x)
             await bench.cycle()
             vdd, temp = bench.plant.vdd, bench.plant.temp
             delay = params.path(bench.out["tap"], bench.out["dcdl_fine"], vdd, temp)
