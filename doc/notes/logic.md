@@ -123,7 +123,7 @@ The counter counts div64 in its own clock domain with a 10-bit binary counter, c
 
 With injection off, the BBPD samples the free-running tank once a reference edge, and the sample's phase moves by 32 eps DCO cycles an edge. The decisions therefore form a square wave with a period of 1/(32 |eps|) edges, 4.9 edges at 0.64 % and 312 edges at 100 ppm. A measurement counts the transitions of the decisions over a window of 2 x BOUND edges (312 edges at the reset value) and ends early once 33 transitions are in. The beat period follows from the spacing of the first and last transition. Slow beats are counted through a majority of five decisions, which removes the chatter of noise while the sample sits near a tank crossing, and fast ones raw. The fine code is then stepped by STEP_SCALE (T - 1) / span = 3/4 of the offset that the beat gives at a 45 ppm LSB, rounded down and at least one code.
 
-The beat tells the size of the offset but not its sign. The first step goes the way the first 256-cycle count points (count below 256 means slow, so up), or the way BAND suggests when the count reads exactly 256. After that the search keeps its direction while the step shrinks and turns when it grows. A window with at most one transition means the beat is longer than the window, so |eps| is below 1/(64 BOUND), and FINE ends. For example, started at +0.64 % in the logic bench, FINE moved the code from 256 to 149 (+919 ppm), 134 (+151 ppm) and 132, where it ended 48 ppm fast, since the model's LSB is 50.9 ppm rather than 45. cal_fail is raised only when the search must step past code 0 or 511 or has taken 24 steps.
+The beat tells the size of the offset but not its sign. The first step goes the way the first 256-cycle count points (count below 256 means slow, so up), or the way BAND suggests when the count reads exactly 256. After that the search keeps its direction while the step shrinks and turns when it grows. A window with at most one transition means the beat is longer than the window, so |eps| is below 1/(64 BOUND), and FINE ends. For example, started at +0.64 % in the logic bench, FINE moved the code from 256 to 150 (+970 ppm), 134 (+151 ppm) and 132, where it ended 48 ppm fast. The steps fall short because the model's LSB is 50.9 ppm rather than 45. cal_fail is raised only when the search must step past code 0 or 511 or has taken 24 steps.
 
 ## Blanking and the decision latency
 
@@ -141,9 +141,9 @@ In ALIGN's fine gear the DLL votes over windows of four cycles. The first cycle 
 
 The tap search starts at tap 0 with the fine code at 128 and climbs one tap a window. Its windows are 16 cycles long and only the last three are voted, because the injected tank follows each 40 ps tap step and needs about ten pulses to settle. The search stops at the first window whose vote is zero or negative after an earlier positive one, which is the first alignment at which the decisions turn from 1 to 0 as the delay grows. The fine code then restarts at 128 - tap_size/2 on this tap. A search that reaches tap 15 without a stop sets cal_fail.
 
-A shorting pulse holds either zero crossing of the tank, so the turn from 1 to 0 comes at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0 lands between half a period and one period after the sample, where a held rising crossing reads b = 1. So a first search window that votes zero or less means the falling crossing is held. The search then jumps two taps up at once, which puts the pulse within a quarter period of a rising crossing, and comes back one tap a window, slowly enough for the tank to follow, before it climbs as usual. In the bench, four of nine whole-sequence starts locked at 1.5 periods without this, and all lock at one period with it.
+A shorting pulse holds either zero crossing of the tank, so the turn from 1 to 0 comes at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0 lands between half a period and one period after the sample, where a held rising crossing reads b = 1. So a first search window that votes zero or less means the falling crossing is held. The search then jumps two taps up at once, which puts the pulse within a quarter period of a rising crossing, and comes back one tap a window, slowly enough for the tank to follow, before it climbs as usual. With the model's first nominal parameters (40 ps taps), four of nine whole-sequence starts in the logic bench locked at 1.5 periods without this, and all lock at one period with it.
 
-After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two fine codes as the tap size. It keeps whichever of the two lock points lies nearer fine code 128. A rail during the measurement leaves the first lock point and the port's value in place.
+After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two fine codes as the tap size. It keeps whichever of the two lock points lies nearer fine code 128. A rail during the measurement leaves the first lock point and the port's value in place. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach, and the port's value stays. With the model's 147-code taps that gap is 39 codes wide, and the cold start at 121.875 MHz locked in it at fine code 110.
 
 In TRACK the DLL sums the votes over 16 gating periods and moves the fine code by one step with the sign of the sum. After BOOST_AFTER = 4 windows of one sign, each further window of that sign moves it by BIG_STEP = 4. At M = 8 a window lasts 1.02 us, so the DLL follows up to 4 x 0.45 ps a window, 1.8 ps/us, while a loop at rest moves one fine step at a time. With two windows before the larger step, as first tried, a 4-step overshoot was corrected by three windows of one sign, which boosted again, and the code swung between 140 and 146 in the quick checks. Four windows let a 4-step overshoot settle by single steps. A step that passes fine 255 changes to the next tap and subtracts the tap size from the fine code, and one that passes 0 goes to the tap below and adds it, so the delay moves by the step only. The tap size is the measured one, or the port's when ALIGN did not measure.
 
@@ -307,24 +307,24 @@ All pass but one listed miss. In the whole-sequence run the mean fine code sits 
 
 ## Logic bench
 
-`make logic-bench`, or `signoff sim signoff/ilcm.toml logic`, runs tb/logic/run_logic_bench.py. It builds ilcm_logic with cocotb's Icarus runner and runs tb/logic/logic_bench.py, which closes both loops around the loop model (model/loop_model.py, `Parameters.nominal()`, one `Plant` a case). Every clk_half cycle the bench reads the codes from the output lines (the fine code from fine_t and fine_b), steps the plant over the reference edge at the rising clk_half edge with the previous codes and over the next one with the new codes and blank, toggles div64 every 32 of the plant's DCO cycles, and hands both decisions over as bb_a and bb_b at the next rising edge. The register port is driven bit by bit at clk_half / 8 while the loops run. A case judges lock from the model, not from the flag alone: over a 10 us hold the flag must be high 90 % of the time, the plant must not slip, and its free-running offset must average within 100 ppm. Cases that start in TRACK hand the tank over at the presets' lock point, when injection starts.
+`make logic-bench`, or `signoff sim signoff/ilcm.toml logic`, runs tb/logic/run_logic_bench.py. It builds ilcm_logic with cocotb's Icarus runner and runs tb/logic/logic_bench.py, which closes both loops around the loop model (model/loop_model.py, `Parameters.nominal()`, one `Plant` a case). Every clk_half cycle the bench reads the codes from the output lines (the fine code from fine_t and fine_b), steps the plant over the reference edge at the rising clk_half edge with the previous codes and over the next one with the new codes and blank, toggles div64 every 32 of the plant's DCO cycles, and hands both decisions over as bb_a and bb_b at the next rising edge. The register port is driven bit by bit at clk_half / 8 while the loops run. A case judges lock from the model, not from the flag alone: over a 10 us hold the flag must be high 90 % of the time, the plant must not slip, and its free-running offset must average within 100 ppm. Cases that start in TRACK compute their presets from the model (band, fine LSB, path, and the zero of g at pulse code 7) and hand the tank over when injection starts.
 
 | Case | Start | Checks |
 |---|---|---|
-| cold start at M = 2, 4, 8 (121.875, 125, 128.125 MHz) | whole sequence, tap size port 20 % off | lock within 100 us, hold, tap size measured within 3 codes, pulse one DCO period after the sample |
+| cold start at M = 2, 4, 8 (121.875, 125, 128.125 MHz) | whole sequence, tap size port 20 % short | lock within 100 us, hold, tap size measured within 3 codes (or the port's where no neighbouring tap reaches the lock point), pulse within T_dco/8 of one DCO period after the sample |
 | FINE from +0.64, -0.64, +1.1, -1.1 % | whole sequence, DCO moved at FINE's entry | FINE ends within 150 ppm, lock, hold, alignment |
 | target at the top band's fine end | whole sequence, coarse 0 0.8 % slow at mid fine | no cal_fail, coarse 0 with fine above 300, hold |
 | DCO out of reach | whole sequence, coarse 0 5 % slow | cal_fail in the pin and in STATUS, injection off |
 | DCO pushed out of the lock range | TRACK with auto_relock, then +1.2 % | lost_lock, relock through BAND and FINE, hold, sticky STATUS bit cleared by a write |
 | supply ramp | TRACK at M = 8, 1.71 to 1.89 V in 100 us | no slip, no loss of lock, flag high 90 % of the ramp, hold |
 | temperature sweep | TRACK at M = 4, -40 to 125 C in 500 us (20 times the specification's rate) | as the ramp |
-| tap change | TRACK, 1.8 to 1.71 V and 27 to 125 C in 100 us | the tap changes, no delay step over four fine steps, no slip |
+| tap change | TRACK near the fine code's upper rail, 1.8 to 1.89 V in 100 us | the tap changes, no delay step over four fine steps, no slip |
 | pulse width 7 to 12, gating rate 1 to 2 in TRACK | TRACK | ALIGN runs with the fine code frozen, TRACK resumes, no slip, hold |
 | 30 ps phase error | TRACK with start_state 2 | FTL within one fast step (4 LSB) of its preset over 2 us, lock, hold |
 | undefined gating code | TRACK | rate register unchanged, refusal flagged, blank spacing unchanged |
 | register read-back | TRACK | every code read back as the outputs held it, settings read as written |
 
-The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the nominal parameters every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 95,000 clk_half cycles in about 45 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 21 failures on a patched copy: offsets of 116 to 380 ppm after lock, slips through both ramps and after the pulse-width write, and no tap change.
+The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters (the tt figures typed in on the model branch: 57.1 ps taps, 0.388 ps fine steps, 50.9 ppm LSB) every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 96,000 clk_half cycles in about 50 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 20 failures on a patched copy: offsets of 260 to 380 ppm after lock, slips through both sweeps and after the pulse-width write, and no tap change.
 
 ## Notes
 
@@ -345,7 +345,7 @@ Each entry is a failure met while building this, its cause and its fix.
 
 ## Open points
 
-- The tap search keeps the tank on one crossing only while a tap step stays under a quarter DCO period (62 ps), and the crossing check needs two taps between a quarter and three quarters of a period. The model's taps are 40 ps, but the first-cut DCDL's taps are 47.6 to 71.0 ps at tt, so the search must be checked again with the measured taps.
+- The tap search keeps the tank on one crossing only while a tap step stays under a quarter DCO period (62 ps), and the crossing check needs two taps between a quarter and three quarters of a period. The model's nominal taps are 57.1 ps, but the first-cut DCDL's taps run 47.6 to 71.0 ps at tt, so the longest ones already pass a quarter period.
 - FINE's step assumes a 45 ppm LSB. The model's 50.9 ppm makes each step 12 % short, which costs a step, and an LSB under 34 ppm would overshoot.
 - At one edge in two the FTL's decision arrives one decision later than at the default rate. In the three lock runs of the per-edge model repeated at this rate with TRACK_VOTES = 2, 75 % of the windows of 4 decisions still span at most one code, but the mean code sits up to 0.93 LSB from the ideal code (up to 1.56 LSB with a move on every decision).
 - The logic bench runs the nominal parameters only. The model bench's parameters at each corner can be passed in LOGIC_BENCH_PARAMS, which has not been run.
