@@ -84,6 +84,7 @@ module ilcm_core #(
     logic [9:0]        count;
     logic              count_done;
     logic              loss;
+    logic              ftl_second;
 
     reset_sync synchroniser (
         .clk   (clk_half),
@@ -235,7 +236,7 @@ module ilcm_core #(
         .hold_start     (ftl_hold_start),
         .tracking_start (ftl_tracking_start),
         .freeze         (track_off),
-        .valid          (ftl_valid),
+        .valid          (ftl_valid && (rate != 2'd0 || ftl_second)),
         .fast           (ftl_fast),
         .code           (fine_code),
         .fine_t         (fine_t),
@@ -255,6 +256,16 @@ module ilcm_core #(
         .count        (count),
         .loss         (loss)
     );
+
+    // At M = 2 the FTL takes every other post-blank decision, so it steps on the
+    // time scale of M = 4, because a decision every cycle outruns the tank's phase
+    // and swings the code over five codes
+    always_ff @(posedge clk_half) begin
+        if (reset || !track)
+            ftl_second <= 1'b0;
+        else if (ftl_valid)
+            ftl_second <= !ftl_second;
+    end
 
     // Coarse band and pulse width registers
     always_ff @(posedge clk_half) begin

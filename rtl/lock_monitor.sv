@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 // Loss of lock in TRACK, judged once per DLL update: more than RUN_LIMIT updates
 // in a row of one sign, a DCDL or DCO fine code held at a rail for RAIL_UPDATES
-// updates, or a count more than COUNT_ERROR away from TARGET per window. The
-// count error is summed over every window since TRACK began, because in lock the
-// sum stays within one count while a slipping DCO adds to it at any offset.
+// updates, or a count error over COUNT_ERROR, in one window or summed over every
+// window since TRACK began. In lock the sum stays within one count, while a
+// slipping DCO adds to it at any offset.
 // Single decisions are not counted, because a supply ramp holds them at one
 // sign for far longer than any lock-range excursion.
 
@@ -37,7 +37,8 @@ module lock_monitor #(
                         : (int'(count) < TARGET - 63) ? -8'sd63
                         : 8'(int'(count) - TARGET);
     assign next_error = count_error + window_error;
-    assign count_bad = (int'(next_error) > COUNT_ERROR) || (int'(next_error) < -COUNT_ERROR);
+    assign count_bad = (int'(next_error) > COUNT_ERROR) || (int'(next_error) < -COUNT_ERROR)
+                       || (int'(window_error) > COUNT_ERROR) || (int'(window_error) < -COUNT_ERROR);
 
     always_ff @(posedge clk) begin
         if (reset || !track) begin

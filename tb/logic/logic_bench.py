@@ -471,10 +471,10 @@ class Cases:
         share, mean, slips = await bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
 
-    async def phase_error_start(self, params):
-        case = "TRACK start with 30 ps phase error"
+    async def phase_error_start(self, params, phase_ps):
+        case = f"TRACK start with {phase_ps:+.0f} ps phase error"
         bench = self.bench
-        presets = await self.lock_from_presets(params, start=2, phase_ps=30.0)
+        presets = await self.lock_from_presets(params, start=2, phase_ps=phase_ps)
         codes = []
         for _ in range(int(2e-6 * bench.plant.f_ref / 2)):
             await bench.cycle()
@@ -578,12 +578,23 @@ async def logic_bench(dut):
         ("pushed_out", cases.pushed_out(params)),
         ("supply_ramp", cases.environment_ramp(params, 2, "supply ramp 1.71 to 1.89 V in 100 us",
                                                (1.71, 1.89), (params.temp, params.temp), 100)),
+        ("supply_ramp_down", cases.environment_ramp(params, 2, "supply ramp 1.89 to 1.71 V in 100 us",
+                                                    (1.89, 1.71), (params.temp, params.temp), 100)),
+        ("supply_ramp_rate0", cases.environment_ramp(params, 0, "supply ramp 1.71 to 1.89 V in 100 us",
+                                                     (1.71, 1.89), (params.temp, params.temp), 100)),
+        ("supply_ramp_rate1", cases.environment_ramp(params, 1, "supply ramp 1.71 to 1.89 V in 100 us",
+                                                     (1.71, 1.89), (params.temp, params.temp), 100)),
         ("temperature", cases.environment_ramp(params, 1, "temperature -40 to 125 C in 500 us",
                                                (params.vdd, params.vdd), (-40.0, 125.0), 500)),
+        ("temperature_rate0", cases.environment_ramp(params, 0, "temperature -40 to 125 C in 500 us",
+                                                     (params.vdd, params.vdd), (-40.0, 125.0), 500)),
+        ("temperature_rate2", cases.environment_ramp(params, 2, "temperature -40 to 125 C in 500 us",
+                                                     (params.vdd, params.vdd), (-40.0, 125.0), 500)),
         ("tap_change", cases.tap_change(params)),
         ("pulse_width", cases.setting_write(params, PULSE, 12, "pulse width")),
         ("gating_rate", cases.setting_write(params, RATE, 2, "gating rate")),
-        ("phase_error", cases.phase_error_start(params)),
+        ("phase_error", cases.phase_error_start(params, 30.0)),
+        ("phase_error_late", cases.phase_error_start(params, -30.0)),
         ("undefined_rate", cases.undefined_rate(params)),
         ("read_back", cases.read_back(params)),
     ]

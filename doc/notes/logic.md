@@ -153,6 +153,8 @@ The FTL acts in TRACK only, on each post-blank decision. A post-blank b = 1 mean
 
 The vote is there because the tank takes a few edges to settle to each new code. The code changes at the clk_half edge that also registers the next blank, so the next post-blank edge follows only two reference periods later, with one injected edge in between. That decision still sees mostly the old code, and the one after it mostly the new code. A loop that moves on every decision therefore acts one decision late and swings over three or four codes. With two votes a stale decision after a move is cancelled by the next one instead of moving the code a second time.
 
+At M = 2 the FTL takes every other post-blank decision. With a decision every clk_half cycle the FTL stepped faster than the tank's phase settles at one injected edge in two, and in the logic bench its code swung over five codes (193 to 197, the tank's phase over +-4 ps) and ended a supply ramp 140 ppm off. With every other decision it runs on the time scale of M = 4 and spans three or four codes.
+
 `reversals` counts the sign changes of the FTL's decisions in both gears, whether or not the code moved, and the lock flag uses it. The sum is cleared whenever the FTL leaves TRACK or is loaded. In FINE the FTL's code register takes FINE's codes.
 
 We chose TRACK_VOTES from the per-edge model of the quick checks (beta = 0.3, one edge in four), over its three lock runs of the first cut (ALIGN start at +150 and -150 ppm, INJECT start at +120 ppm, 4000 reference periods each). The spread is taken after `locked` rises, over every window of 4 consecutive post-blank decisions.
@@ -209,7 +211,7 @@ Inside injection lock the counter's windows follow on one another, so the summed
 | dll_control | RUN_LIMIT | 16 | equal DLL decisions in a row that deny lock at M = 2, doubled per rate |
 | ftl_control | FAST_STEP | 4 | first FTL step in LSB |
 | ftl_control | TRACK_VOTES | 2 | summed post-blank decisions per tracking gear step, 1 to 4 |
-| ftl_control | HOLD_DECISIONS | 8 | post-blank decisions ignored after a start in TRACK with start_state 2 |
+| ftl_control | HOLD_DECISIONS | 8 | post-blank decisions ignored after a start in TRACK with start_state 2 (counted after the M = 2 thinning) |
 | lock_monitor | RUN_LIMIT | 128 | same-sign DLL updates for loss of lock |
 | lock_monitor | RAIL_UPDATES | 64 | updates at a rail for loss of lock |
 | lock_monitor | COUNT_ERROR | 2 | summed count error for loss of lock |
@@ -316,15 +318,15 @@ All pass but one listed miss. In the whole-sequence run the mean fine code sits 
 | target at the top band's fine end | whole sequence, coarse 0 0.8 % slow at mid fine | no cal_fail, coarse 0 with fine above 300, hold |
 | DCO out of reach | whole sequence, coarse 0 5 % slow | cal_fail in the pin and in STATUS, injection off |
 | DCO pushed out of the lock range | TRACK with auto_relock, then +1.2 % | lost_lock, relock through BAND and FINE, hold, sticky STATUS bit cleared by a write |
-| supply ramp | TRACK at M = 8, 1.71 to 1.89 V in 100 us | no slip, no loss of lock, flag high 90 % of the ramp, hold |
-| temperature sweep | TRACK at M = 4, -40 to 125 C in 500 us (20 times the specification's rate) | as the ramp |
+| supply ramp | TRACK at M = 2, 4 and 8, 1.71 to 1.89 V in 100 us, and at M = 8 down again | no slip, no loss of lock, flag high 90 % of the ramp, hold |
+| temperature sweep | TRACK at M = 2, 4 and 8, -40 to 125 C in 500 us (20 times the specification's rate) | as the ramp |
 | tap change | TRACK near the fine code's upper rail, 1.8 to 1.89 V in 100 us | the tap changes, no delay step over four fine steps, no slip |
 | pulse width 7 to 12, gating rate 1 to 2 in TRACK | TRACK | ALIGN runs with the fine code frozen, TRACK resumes, no slip, hold |
-| 30 ps phase error | TRACK with start_state 2 | FTL within one fast step (4 LSB) of its preset over 2 us, lock, hold |
+| 30 ps phase error, early and late | TRACK with start_state 2 | FTL within one fast step (4 LSB) of its preset over 2 us, lock, hold |
 | undefined gating code | TRACK | rate register unchanged, refusal flagged, blank spacing unchanged |
 | register read-back | TRACK | every code read back as the outputs held it, settings read as written |
 
-The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters (the tt figures typed in on the model branch: 57.1 ps taps, 0.388 ps fine steps, 50.9 ppm LSB) every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 96,000 clk_half cycles in about 50 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 20 failures on a patched copy: offsets of 260 to 380 ppm after lock, slips through both sweeps and after the pulse-width write, and no tap change.
+The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters (the tt figures typed in on the model branch: 57.1 ps taps, 0.388 ps fine steps, 50.9 ppm LSB) every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 188,000 clk_half cycles in about 100 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 20 failures on a patched copy: offsets of 260 to 380 ppm after lock, slips through both sweeps and after the pulse-width write, and no tap change.
 
 ## Notes
 
@@ -340,6 +342,7 @@ Each entry is a failure met while building this, its cause and its fix.
 - **DLL's larger step swung the code.** With the larger step after two windows of one sign, a 4-step overshoot took three windows to undo and boosted again, a swing of six codes. The larger step now waits for four windows.
 - **FINE lost at -1.1 %.** FINE's first step went down, as BAND suggested, which took the DCO past 1.56 % where the beat aliases, and it wandered to cal_fail. The first step now follows the sign of the first count window.
 - **Lock flag high on a slipping DCO.** A loop started 900 ppm off slipped a cycle every 35 edges with `locked` high and no loss of lock, since each count read 256. The count error is now summed over TRACK.
+- **FTL swing at M = 2.** A decision every cycle outran the tank's phase, and the code swung over five codes. The FTL now takes every other post-blank decision at M = 2.
 - **Icarus crash.** A queue declared inside an automatic task made vvp crash at time 0, so the quick checks use fixed arrays there.
 - **d_cosim outputs are costly.** A 60 ns test took 10 s without the logic, 15 s with d_cosim alone and 20 s with a dac_bridge on all 58 outputs. Only the 43 lines that drive the stand-ins are bridged now, and the rest are written with `eprvcd`.
 
@@ -347,5 +350,5 @@ Each entry is a failure met while building this, its cause and its fix.
 
 - The tap search keeps the tank on one crossing only while a tap step stays under a quarter DCO period (62 ps), and the crossing check needs two taps between a quarter and three quarters of a period. The model's nominal taps are 57.1 ps, but the first-cut DCDL's taps run 47.6 to 71.0 ps at tt, so the longest ones already pass a quarter period.
 - FINE's step assumes a 45 ppm LSB. The model's 50.9 ppm makes each step 12 % short, which costs a step, and an LSB under 34 ppm would overshoot.
-- At one edge in two the FTL's decision arrives one decision later than at the default rate. In the three lock runs of the per-edge model repeated at this rate with TRACK_VOTES = 2, 75 % of the windows of 4 decisions still span at most one code, but the mean code sits up to 0.93 LSB from the ideal code (up to 1.56 LSB with a move on every decision).
+- At one edge in two the tank's phase still moves over about 6 ps peak to peak at the sample in the logic bench's cold-start hold (-3.2 to +2.9 ps), against 4.0 ps at one edge in four and 2.5 ps at one edge in eight. The jitter budget of the architecture counts 1.0 to 1.5 ps for the FTL, so the model's deterministic jitter at M = 2 and 4 needs a look.
 - The logic bench runs the nominal parameters only. The model bench's parameters at each corner can be passed in LOGIC_BENCH_PARAMS, which has not been run.
