@@ -61,3 +61,7 @@ A loop handed over 900 ppm off slipped a cycle every 35 edges, yet its DLL decis
 ## FINE stepped the wrong way into the beat's alias
 
 Started at -1.1 %, FINE's first step followed BAND's hint down, past 1.56 %, where the beat aliases and reads as a smaller offset, and the search ended in cal_fail (logic bench, model). Fix: the first step follows the sign of FINE's first count window, which is certain whenever the count differs from 256.
+
+## The FTL swung over five codes at one edge in two
+
+At M = 2 the FTL took a post-blank decision every clk_half cycle, faster than the tank's phase settles with one injected edge in two, so its code swung over five codes with the phase at the sample moving about 6 ps, and a supply ramp ended 140 ppm off (logic bench, model). Fix: at M = 2 the FTL takes every other post-blank decision, the time scale of M = 4.
