@@ -326,7 +326,7 @@ All pass but one listed miss. In the whole-sequence run the mean fine code sits 
 | undefined gating code | TRACK | rate register unchanged, refusal flagged, blank spacing unchanged |
 | register read-back | TRACK | every code read back as the outputs held it, settings read as written |
 
-The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters (the tt figures typed in on the model branch: 57.1 ps taps, 0.388 ps fine steps, 50.9 ppm LSB) every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 188,000 clk_half cycles in about 100 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 20 failures on a patched copy: offsets of 260 to 380 ppm after lock, slips through both sweeps and after the pulse-width write, and no tap change.
+The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters (the tt figures typed in on the model branch: 57.1 ps taps, 0.388 ps fine steps, 50.9 ppm LSB) every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 188,000 clk_half cycles in about 100 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 40 failures on a patched copy: offsets of 260 to 380 ppm after lock, slips through every supply ramp and temperature sweep and after the pulse-width write, and no tap change.
 
 ## Notes
 
