@@ -280,9 +280,9 @@ So code 256 is within 7 ppm of 32 f_ref in the loop, and the preset fine code 25
 | 3712 | TRACK | 2 | 143 | 258 | +84 |
 | 3968 | TRACK | 2 | 143 | 258 | +84 |
 
-ALIGN starts at 49 ns. The initial phase error is gone within 0.5 us, and from then on the mean frequency error of the tank over each 128 ns is within 9 ppm, except around the fine gear's large steps (0.4 to 0.66 us) and the FTL's fast gear (1.55 to 1.94 us), where it reaches 31 ppm. ALIGN ends at 1.60 us with the DCDL fine code dithering between 146 and 148. In TRACK the FTL's fast gear takes the code to 255, back up to 260 and then to 258. Over the last microsecond the fine code runs from 256 to 259 (mean 257.2, +49 ppm free-running), and the DLL walks down one step every 512 ns from 147 to 143 as it follows the frequency change. The recorded run used an earlier lock rule that never raised `locked` in 4 us. Replaying the run's clk_half, bb_a and bb_b through the present RTL in Icarus reproduces every recorded code and raises `locked` at 3.66 us, once a DLL window is free of runs of 16 equal decisions. No cal_fail.
+ALIGN starts at 49 ns. The initial phase error is gone within 0.5 us, and from then on the mean frequency error of the tank over each 128 ns is within 9 ppm, except around the fine gear's large steps (0.4 to 0.66 us) and the FTL's fast gear (1.55 to 1.94 us), where it reaches 31 ppm. ALIGN ends at 1.60 us with the DCDL fine code dithering between 146 and 148. In TRACK the FTL's fast gear takes the code to 255, back up to 260 and then to 258. Over the last microsecond the fine code runs from 256 to 259 (mean 257.2, +49 ppm free-running), and the DLL walks down one step every 512 ns from 147 to 143 as it follows the frequency change. The recorded run used an earlier lock rule that never raised `locked` in 4 us. Replaying the run's clk_half, bb_a and bb_b through the first-cut RTL of that time in Icarus reproduced every recorded code and raised `locked` at 3.66 us, once a DLL window was free of runs of 16 equal decisions. No cal_fail.
 
-**INJECT start (dev_loop_inject_tt).** Same presets and phase. INJECT runs from 49 ns to 1.07 us with the preset codes. The tap search then climbs from tap 0 and turns at tap 6, and the fine gear settles between 58 and 61. Note that this lock point is tap 6, fine 59 (DCDL about 324 ps), half a DCO period above the ALIGN-start lock at tap 2, fine 146 (about 198 ps). The jump from the presets to tap 0 moved the pulse by about 72 ps, more than a quarter period, so the DCO moved to the other crossing, and the first turn from 1 to 0 above tap 0 is at t_p - t_s = 1.5 T_dco. While the taps climb, the tank follows the pulse at about 600 ppm. TRACK starts at 2.62 us. Over the last microsecond the fine code runs from 257 to 259 (mean 257.9, +79 ppm free-running), and the DLL walks from 60 to 56. The replay through the present RTL matches every code and raises `locked` at 4.18 us. No cal_fail.
+**INJECT start (dev_loop_inject_tt).** Same presets and phase. INJECT runs from 49 ns to 1.07 us with the preset codes. The tap search then climbs from tap 0 and turns at tap 6, and the fine gear settles between 58 and 61. Note that this lock point is tap 6, fine 59 (DCDL about 324 ps), half a DCO period above the ALIGN-start lock at tap 2, fine 146 (about 198 ps). The jump from the presets to tap 0 moved the pulse by about 72 ps, more than a quarter period, so the DCO moved to the other crossing, and the first turn from 1 to 0 above tap 0 is at t_p - t_s = 1.5 T_dco. While the taps climb, the tank follows the pulse at about 600 ppm. TRACK starts at 2.62 us. Over the last microsecond the fine code runs from 257 to 259 (mean 257.9, +79 ppm free-running), and the DLL walks from 60 to 56. The replay through the first-cut RTL matched every code and raised `locked` at 4.18 us. No cal_fail.
 
 **Decision timing.** In both runs every bb_a and bb_b read at a clk_half edge in ALIGN and TRACK (246 and 244 edges) matches the sign of the BBPD's held tank voltage at the edge two and one reference periods earlier. Averaged over the blanks of dev_loop_tt, the timing of the four edges after each blank-registering edge, against the median of the four before it, is -0.34, -0.58, +0.23 and -0.23 ps. Only the second edge stands out on the fast side, as a DCO running +50 to +130 ppm fast should over a blanked interval, which confirms DECISION_LATENCY = 2. The same order shows in dev_loop_inject_tt (+0.30 ps on the second edge).
 
