@@ -1,4 +1,4 @@
-"""Quick Icarus checks of the loop logic: reset, decoder, gating, latency and the per-edge loop model."""
+"""Quick checks of the loop logic: Icarus compile, reset, decoder, gating, latency, the per-edge loop model, and synthesis in Yosys."""
 import glob
 import os
 import subprocess
@@ -34,3 +34,10 @@ def test_logic_checks():
     # the one listed miss: the whole sequence stalls 0.67 LSB from the ideal code in the DCDL's dead zone
     misses = [line for line in result.stdout.splitlines() if line.startswith("MISS")]
     assert misses in ([], ["MISS whole sequence +120 ppm: mean fine code over half an LSB off"]), misses
+
+
+def test_top_synthesises():
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    script = f"read_slang {' '.join(rtl)} --top ilcm_logic; synth -top ilcm_logic; check -assert"
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
