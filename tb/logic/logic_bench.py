@@ -168,7 +168,7 @@ class Bench:
             plant = self.plant
             self.trace.write(f"{self.cycles} {out['state']} {out['coarse']} {out['fine']} {out['tap']} {out['dcdl_fine']} "
                              f"{out['pw']} {out['blank']} {out['locked']} {out['lost_lock']} {first.decision}{second.decision} "
-                             f"{1e6 * plant.epsilon:.1f} {1e12 * plant.theta:.2f} {plant.slips}\n")
+                             f"{1e6 * plant.epsilon:.1f} {1e12 * plant.theta:.2f} {plant.slips} {int(self.dut.core.tap_step.value)}\n")
 
     async def run(self, cycles, watch=None):
         for _ in range(int(cycles)):

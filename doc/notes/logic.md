@@ -351,4 +351,5 @@ Each entry is a failure met while building this, its cause and its fix.
 - The tap search keeps the tank on one crossing only while a tap step stays under a quarter DCO period (62 ps), and the crossing check needs two taps between a quarter and three quarters of a period. The model's nominal taps are 57.1 ps, but the first-cut DCDL's taps run 47.6 to 71.0 ps at tt, so the longest ones already pass a quarter period.
 - FINE's step assumes a 45 ppm LSB. The model's 50.9 ppm makes each step 12 % short, which costs a step, and an LSB under 34 ppm would overshoot.
 - At one edge in two the tank's phase still moves over about 6 ps peak to peak at the sample in the logic bench's cold-start hold (-3.2 to +2.9 ps), against 4.0 ps at one edge in four and 2.5 ps at one edge in eight. The jitter budget of the architecture counts 1.0 to 1.5 ps for the FTL, so the model's deterministic jitter at M = 2 and 4 needs a look.
+- With five times the nominal BBPD noise (5 mV, in a parameter file passed in LOGIC_BENCH_PARAMS), the whole-sequence cases and the 30 ps start still passed and FINE ended within 91 ppm, but in one run of the three cold starts the 125 MHz start kept the port's tap size, while the same case alone measured 150 codes (147 in the model). The measurement's fine gear under noise needs a closer look.
 - The logic bench runs the nominal parameters only. The model bench's parameters at each corner can be passed in LOGIC_BENCH_PARAMS, which has not been run.
