@@ -65,6 +65,7 @@ module ilcm_core #(
     logic              period_end;
     logic              rate_refused;
     logic              rate_change;
+    logic [1:0]        rate;
     logic              ftl_valid;
     logic              ftl_fast;
     logic signed [2:0] dll_vote;
@@ -83,6 +84,7 @@ module ilcm_core #(
     logic [9:0]        count;
     logic              count_done;
     logic              loss;
+    logic              ftl_second;
 
     reset_sync synchroniser (
         .clk   (clk_half),
@@ -126,13 +128,13 @@ module ilcm_core #(
         .cal_fail           (cal_fail)
     );
 
-    // Frequency count, restarted for each BAND step and on entering TRACK
+    // Frequency count, restarted for each BAND step, for FINE and on entering TRACK
     freq_counter counter (
         .clk    (clk_half),
         .reset  (reset),
         .rst_n  (rst_n),
         .div64  (div64),
-        .start  (band_count_start || track_entry),
+        .start  (band_count_start || fine_start || track_entry),
         .count  (count),
         .done   (count_done)
     );
@@ -158,6 +160,8 @@ module ilcm_core #(
         .bb_a       (bb_a),
         .bb_b       (bb_b),
         .bound      (fine_bound),
+        .count      (count),
+        .count_done (count_done && fine_active),
         .code       (fine_search_code),
         .set        (fine_set),
         .done       (fine_done),
@@ -177,6 +181,7 @@ module ilcm_core #(
         .post_blank  (post_blank),
         .period_end  (period_end),
         .rate_change (rate_change),
+        .rate        (rate),
         .rate_error  (rate_refused)
     );
 
@@ -202,6 +207,7 @@ module ilcm_core #(
         .align        (align),
         .track        (track),
         .period_end   (period_end),
+        .rate         (rate),
         .vote         (dll_vote),
         .a_valid      (dll_a_valid),
         .a_more       (bb_a),
@@ -230,7 +236,7 @@ module ilcm_core #(
         .hold_start     (ftl_hold_start),
         .tracking_start (ftl_tracking_start),
         .freeze         (track_off),
-        .valid          (ftl_valid),
+        .valid          (ftl_valid && (rate != 2'd0 || ftl_second)),
         .fast           (ftl_fast),
         .code           (fine_code),
         .fine_t         (fine_t),
@@ -250,6 +256,16 @@ module ilcm_core #(
         .count        (count),
         .loss         (loss)
     );
+
+    // At M = 2 the FTL takes every other post-blank decision, so it steps on the
+    // time scale of M = 4, because a decision every cycle outruns the tank's phase
+    // and swings the code over five codes
+    always_ff @(posedge clk_half) begin
+        if (reset || !track)
+            ftl_second <= 1'b0;
+        else if (ftl_valid)
+            ftl_second <= !ftl_second;
+    end
 
     // Coarse band and pulse width registers
     always_ff @(posedge clk_half) begin
