@@ -145,7 +145,9 @@ def grid_anchor(time, diff, start, stop, period, least=MIN_CROSSINGS):
     half = period / 2
     points = np.concatenate((rising, falling))
     signs = np.concatenate((np.ones(rising.size), -np.ones(falling.size)))
-    index = np.round((points - start) / half)
+    # count half periods from the first crossing: counted from start, crossings that sit half a half
+    # period after it round either way
+    index = np.round((points - points.min()) / half)
     matrix = np.column_stack((np.ones(points.size), signs))
     (anchor, offset), *_ = np.linalg.lstsq(matrix, points - index * half, rcond=None)
     residual = points - index * half - anchor - offset * signs

@@ -40,17 +40,21 @@ TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 84
+SETTLE_EDGES = 116
 JUDGED_PERIODS = 4
 # in-lock run: the window, then the forced offsets, each a number of reference edges
 WINDOW_EDGES = 12
-FINE_OFFSET = 12
-FINE_EDGES = 4
+SEGMENT_EDGES = 4
 DCDL_OFFSET = 2
-DCDL_EDGES = 3
+FINE_OFFSET = 12
+# forced offsets after the window, one segment each: the DCDL up, then down, then the fine code,
+# whose segment ends on a post-blank edge
+OFFSETS = (("dcdl_up", 0, DCDL_OFFSET), ("dcdl_down", 0, -DCDL_OFFSET), ("fine", FINE_OFFSET, 0))
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
-PHASE_PULSES = 8
+PHASE_PULSES = 10
+# largest share of the half period that the pulses may leave unsampled
+MAX_PHASE_GAP = 0.35
 PATH_EDGES = 16
 PATH_TAPS = 5
 # cycles of the BBPD's test sine gained per reference period, far from a simple fraction
@@ -221,13 +225,15 @@ class Bench:
         inside = (time >= ends[0] - TOP_WINDOW) & (time <= ends[0])
         return frequencies, float(np.max(np.abs(diff[inside]))), float(np.mean((tank_p + tank_n)[inside] / 2))
 
-    def phase_response(self, coarse, fine, f_free):
+    def phase_response(self, coarse, fine):
         """Injection phase response at the default pulse code, from the DCO, pulse generator and reference buffer.
 
-        The whole top's free-running frequency sets the deck's detuning, which need not be exact.
+        The deck's own free-running frequency sets its detuning: the whole top's is not close enough,
+        because with the readers' load estimated the tank runs faster, and a deck that comes out near
+        32 f_ref locks and samples g over a few ps only.
         """
         response = inject.phase_response(self.corner, self.workdir, coarse, fine, PW_DEFAULT, name="inject",
-                                         pulses=PHASE_PULSES, readers=False, f_probe=f_free)
+                                         pulses=PHASE_PULSES, readers=False)
         self.runs.append(dict(name="inject", step=response.step, stop=0.0, cpu=response.cpu_s, tank=True))
         print(f"# run inject: {response.cpu_s:.0f} CPU s at {response.step * 1e12:g} ps", flush=True)
         return response
@@ -562,7 +568,11 @@ def prepare(bench):
     fine = int(round(codes[1] - epsilon / slope))
     if not 0 <= fine <= 511:
         raise SimulationError(f"no fine code of band {coarse} brings the DCO in the top to 32 f_ref (code {fine})")
-    response = bench.phase_response(coarse, codes[1], frequencies[1])
+    response = bench.phase_response(coarse, codes[1])
+    spread = np.sort(np.mod(response.x, response.period))
+    gap = np.max(np.diff(np.concatenate((spread, [spread[0] + response.period]))))
+    if gap > MAX_PHASE_GAP * response.period:
+        raise SimulationError(f"the injection pulses leave {gap * 1e12:.0f} ps of the tank's half period unsampled")
     stable = inject.stable_point(response.coefficients(), response.period)
     if stable is None:
         raise SimulationError("the phase response has no stable point at the default pulse code")
@@ -643,11 +653,10 @@ def main(workdir, plot=None):
     edges, lag, aperture = settle.edges, setup.lag, setup.aperture
 
     # in-lock run: in-lock edge j is settling edge k_post + 1 + j
-    inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, WINDOW_EDGES + FINE_EDGES + 2 * DCDL_EDGES + 3)
-    offsets = [(inlock_edges[WINDOW_EDGES] + 0.5e-9, FINE_OFFSET, 0),
-               (inlock_edges[WINDOW_EDGES + FINE_EDGES] + 0.5e-9, 0, DCDL_OFFSET),
-               (inlock_edges[WINDOW_EDGES + FINE_EDGES + DCDL_EDGES] + 0.5e-9, 0, -DCDL_OFFSET)]
-    last_read = WINDOW_EDGES + FINE_EDGES + 2 * DCDL_EDGES + 1
+    last_read = WINDOW_EDGES + len(OFFSETS) * SEGMENT_EDGES + 1
+    inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, last_read + 2)
+    offsets = [(inlock_edges[WINDOW_EDGES + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
+               for k, (_, fine, dcdl) in enumerate(OFFSETS)]
     stop = inlock_edges[last_read] + 1e-9
     folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1)
     waves = read_raw(os.path.join(folder, "inlock.raw"))
@@ -735,24 +744,28 @@ def _peak_after(waves, at, f0):
 
 
 def _corrections(held):
-    """Net decisions after the fine offset (its post-blank one) and after each DCDL offset, less the window's."""
+    """(name, net decisions, wanted sign) after each forced offset.
+
+    A DCDL step up delays the pulse, so the tank crosses later and the DLL's decisions must lean to 0
+    against those of the window, and a step down to 1. A higher fine code runs the DCO fast, so the
+    post-blank decision that ends the fine segment must be 1.
+    """
     window = held.decisions[:WINDOW_EDGES + 1]
     window_dll = window[(window >= 0) & ~held.post_blank[:WINDOW_EDGES + 1]]
-    fine_span = slice(WINDOW_EDGES + 1, WINDOW_EDGES + FINE_EDGES + 1)
-    fine = held.decisions[fine_span][held.post_blank[fine_span] & (held.decisions[fine_span] >= 0)]
-    up = slice(WINDOW_EDGES + FINE_EDGES + 2, WINDOW_EDGES + FINE_EDGES + DCDL_EDGES + 1)
-    down = slice(WINDOW_EDGES + FINE_EDGES + DCDL_EDGES + 2, WINDOW_EDGES + FINE_EDGES + 2 * DCDL_EDGES + 1)
     results = []
-    # a higher fine code runs the DCO fast, so the post-blank decision must be 1
-    if fine.size == 0:
-        raise SimulationError("no post-blank decision after the fine-code offset")
-    results.append(("fine", float(np.mean(2 * fine - 1)), 1))
-    for name, span, wanted in (("dcdl_up", up, -1), ("dcdl_down", down, 1)):
-        values = held.decisions[span]
-        values = values[values >= 0]
-        if values.size == 0:
-            raise SimulationError(f"no decision after the {name} offset")
-        results.append((name, measure.correction_sign(window_dll, values), wanted))
+    for k, (name, fine, _) in enumerate(OFFSETS):
+        span = slice(WINDOW_EDGES + k * SEGMENT_EDGES + 1, WINDOW_EDGES + (k + 1) * SEGMENT_EDGES + 1)
+        values, post_blank = held.decisions[span], held.post_blank[span]
+        if fine:
+            values = values[post_blank & (values >= 0)]
+            if values.size == 0:
+                raise SimulationError("no post-blank decision after the fine-code offset")
+            results.append((name, float(np.mean(2 * values - 1)), 1))
+        else:
+            values = values[~post_blank & (values >= 0)]
+            if values.size == 0:
+                raise SimulationError(f"no decision after the {name} offset")
+            results.append((name, measure.correction_sign(window_dll, values), -1 if name == "dcdl_up" else 1))
     return results
 
 
