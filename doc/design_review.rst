@@ -184,3 +184,85 @@ These cases were found by reading the plan after the first review.
      - FINE exits within about 100 ppm, with its step from the measured beat
        period; TRACK acquisition budgeted from the DLL's slew at M = 8.
      - Not built yet (FINE, the model's lock time). Listed as pending.
+
+Review of the first loop
+------------------------
+
+The first-cut blocks, benches, logic and development records were read again
+once the first whole-loop runs existed, and the changed plan was read once more
+after that. These findings change the loop bench, the blocks or the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The whole transistor loop costs 5 to 13 CPU seconds per simulated ns, so a
+       run that settles and then holds lock takes one to two hours a corner.
+     - high
+     - The ``loop`` bench runs in two parts: a settling run with an oscillator and
+       divider fitted at the corner (the other blocks on transistors), and a short
+       in-lock run with every block on transistors.
+     - The ``loop`` bench prints the CPU time and step of every run
+       (``cpu_s_settle``, ``cpu_s_inlock``, ``step_ps``, ``settle_step_ps``).
+   * - 17
+     - Started in TRACK with a 30 ps phase error, the FTL's fast gear reads the
+       injection pull-in as frequency error and walks 8 codes the wrong way.
+     - high
+     - start_state 2 holds the FTL for 8 post-blank decisions; start_state 3 starts
+       in the tracking gear. The settling run starts in ALIGN's fine gear, so the
+       FTL only acts once the DLL has trimmed.
+     - Logic bench cases: TRACK start with +-30 ps. ``loop`` settling run.
+   * - 18
+     - The lock judgement was tighter than the loop's own limit cycle and blind to
+       a lock on the falling crossing or at k = 0.
+     - high
+     - Lock is judged over whole gating periods: frequency within 20 ppm, every
+       sample within T_dco/8 of a rising crossing that lies one DCO period plus
+       the injection lag before the pulse, decisions of both signs at the FTL and
+       the DLL, and codes within their dither (three codes each).
+     - ``tests/test_measure.py``: a code move that shifts the phase passes, a lock
+       on the falling crossing and one at k = 0 fail.
+   * - 19
+     - The DLL never acted in the transistor run, and the alignment rested on a
+       typed-in lag and aperture table.
+     - high
+     - The bench measures the injection lag (stable point of g) and the BBPD's
+       sampling instant at its corner; the settling run trims the DLL in ALIGN's
+       fine gear and then forces the DCDL code two steps up and two down; the
+       in-lock run forces the fine code 12 codes up. Each must be answered by
+       decisions of the correcting sign.
+     - ``loop`` bench: ``correction_dcdl_up``, ``correction_dcdl_down``,
+       ``correction_fine``.
+   * - 20
+     - Spur and jitter were printed from runs that never locked.
+     - medium
+     - They are printed only when the in-lock run holds lock through its window.
+     - ``tests/test_measure.py``: an unlocked record gives no spur or jitter.
+   * - 25
+     - The in-lock run cannot wait for a DLL update, and a settling run on
+       transistors with a behavioural oscillator still costs 3,000 to 7,000 CPU s
+       at the 2 ps step.
+     - high
+     - Corrections are shown by the sign of the next decisions after a forced
+       offset. The settling run has no LC tank, so it takes a 25 ps maximum step;
+       its cost was measured before its length was set (0.8 s per simulated ns at
+       tt, against 6 s for the whole loop on transistors).
+     - ``loop`` bench CPU time of each run.
+   * - 29
+     - Codes and tank phase alone do not start a transistor tank in lock: with
+       UIC every other node starts at 0 V, and without it the coil carries about
+       0.2 A at the operating point.
+     - medium
+     - The in-lock run starts with UIC from the deck's own operating point, and
+       the DCO, coil, divider and output buffer from a state written at a
+       differential peak of the free-running run, where the coil's current is near
+       zero. The hand-over is at the first peak after a post-blank sample, and the
+       logic resumes in TRACK at the same gating phase.
+     - ``loop`` in-lock run: the count of every reference period in the window,
+       and the blanked edges continuing the settling run's pattern.

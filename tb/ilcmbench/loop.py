@@ -40,16 +40,17 @@ TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 116
+SETTLE_EDGES = 34
 JUDGED_PERIODS = 4
-# in-lock run: the window, then the forced offsets, each a number of reference edges
+# Forced offsets, one segment each after a judged window: the DCDL up and then down at the end of
+# the settling run, where the fitted oscillator makes them cheap and the DCDL and BBPD are still
+# transistors, and the fine code after the in-lock run's window, whose segment ends on a post-blank edge.
 WINDOW_EDGES = 12
 SEGMENT_EDGES = 4
 DCDL_OFFSET = 2
 FINE_OFFSET = 12
-# forced offsets after the window, one segment each: the DCDL up, then down, then the fine code,
-# whose segment ends on a post-blank edge
-OFFSETS = (("dcdl_up", 0, DCDL_OFFSET), ("dcdl_down", 0, -DCDL_OFFSET), ("fine", FINE_OFFSET, 0))
+SETTLE_OFFSETS = (("dcdl_up", 0, DCDL_OFFSET), ("dcdl_down", 0, -DCDL_OFFSET))
+INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0),)
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
 PHASE_PULSES = 10
@@ -59,6 +60,9 @@ PATH_EDGES = 16
 PATH_TAPS = 5
 # cycles of the BBPD's test sine gained per reference period, far from a simple fraction
 PATH_WALK = 0.4142
+# the fine sweep of the sampling instant
+APERTURE_EDGES = 24
+APERTURE_SPAN = 24e-12
 
 # nodes that oscillate with the tank, started from the free-running run's peak
 OSCILLATING = ("xtop.xdco.", "xtop.xdivider.", "xtop.xcmlbuf.", "xser.", "xtop.tank_p", "xtop.tank_n")
@@ -311,6 +315,38 @@ class Bench:
         aperture = sampling_instant(edge_clocks, decisions, omega)
         return delays, to_clock, aperture
 
+    def sampling_fine(self, to_clock, estimate, amplitude, common_mode):
+        """The BBPD's sampling instant to about 1 ps: a sine whose rising crossing sweeps past the estimate.
+
+        Over APERTURE_EDGES edges the crossing moves from APERTURE_SPAN/2 after estimate to as much
+        before it, so the decisions turn from 0 to 1 where the sample passes the crossing.
+        """
+        f_tank = N_DIV * F_REF * (1 + APERTURE_SPAN / APERTURE_EDGES / (N_DIV * T_DCO))
+        first = START_DELAY + T_REF + to_clock + estimate + APERTURE_SPAN / 2
+        omega = 2 * np.pi * f_tank
+        stop = START_DELAY + (APERTURE_EDGES + 2.5) * T_REF
+        deck = ("* sampling instant of the BBPD, a slow sweep of the tank's crossing past it\n" + self.corner.header()
+                + self.includes(()) + "vdd vdd 0 {vdd}\n" + reference_source(START_DELAY)
+                + "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf\n"
+                + f"btankp tank_p 0 v = {common_mode:.6g} + {amplitude / 2:.6g} * sin({omega:.12e} * (time - {first:.9e}))\n"
+                + f"btankn tank_n 0 v = {common_mode:.6g} - {amplitude / 2:.6g} * sin({omega:.12e} * (time - {first:.9e}))\n"
+                + "xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd\n"
+                + "cw_ref_b ref_b 0 8f\ncw_clk_s clk_s 0 10f\n"
+                + "".join(f"xin_{net} {net} 0 0 vdd vdd in_{net} sky130_fd_sc_hd__buf_1\n" for net in ("clk_half", "bb_a", "bb_b"))
+                + ".control\nset num_threads=1\n" + _tran(PATH_STEP, stop)
+                + "wrdata aperture.dat v(clk_s) v(clk_half) v(bb_a) v(bb_b)\nquit\n.endc\n.end\n")
+        folder = self.simulate(deck, "aperture", PATH_STEP, stop, tank=False)
+        time, (clk_s, clk_half, bb_a, bb_b) = read_wrdata(os.path.join(folder, "aperture.dat"))
+        half = self.vdd / 2
+        clocks = measure.crossings(time, clk_s, half, 1)
+        edges = START_DELAY + T_REF * np.arange(1, APERTURE_EDGES + 1)
+        reads = measure.crossings(time, clk_half, half, 1)
+        decisions = measure.edge_decisions(reads, np.interp(reads, time, bb_a) > half,
+                                           np.interp(reads, time, bb_b) > half, edges)
+        edge_clocks = np.array([_first_after(clocks, edge) for edge in edges])
+        # the sine's phase is counted from first, so its crossings sit where omega (t - first) = 2 pi m
+        return sampling_instant(edge_clocks - first, decisions, omega)
+
     # logic under d_cosim
 
     def logic_section(self, vvp, presets, start_state, rst_release, offsets=(), start_phase=0):
@@ -375,14 +411,13 @@ class Bench:
 
     # settling run
 
-    def settle(self, fit, presets, sample_delay, start_state):
+    def settle(self, fit, presets, sample_delay, start_state, offsets, stop):
         """The loop with the fitted oscillator and divider, from the presets with PHASE_ERROR at the first sample."""
         folder = os.path.join(self.workdir, "settle")
         vvp = self.compile_logic(folder)
         top = os.path.join(folder, "ilcm_settle.spice")
         with open(top, "w") as handle:
             handle.write(settle_top() + behavioural.oscillator_subckt(fit) + behavioural.divider_subckt(self.vdd))
-        stop = START_DELAY + (SETTLE_EDGES + 0.6) * T_REF
 
         # tank delay at t = 0 that puts the first sample PHASE_ERROR after a rising crossing
         first = START_DELAY + T_REF + sample_delay
@@ -391,7 +426,7 @@ class Bench:
         deck = ("* loop settling run: fitted oscillator and divider, the other blocks on transistors\n"
                 + self.corner.header() + self.includes(()) + f".include {top}\n"
                 + top_instance("ilcm_settle", serializer=False) + reference_source(START_DELAY)
-                + self.logic_section(vvp, presets, start_state, None)
+                + self.logic_section(vvp, presets, start_state, None, offsets)
                 + f".ic v(xtop.xdco.dly)={delay0 * 1e12:.6f}\n"
                 + ".control\nset num_threads=1\nset filetype=binary\n"
                 + "save v(xtop.tank_p) v(xtop.tank_n) v(xtop.clk_s) v(xtop.inj_n) v(xtop.xdco.dly)\n"
@@ -414,10 +449,12 @@ class Bench:
         vvp = self.compile_logic(folder)
         body = (self.corner.header() + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
                 + top_instance() + reference_source(handover) + self.logic_section(vvp, presets, START_HANDOVER, None, offsets, start_phase))
-        # clk_half is high after a post-blank edge, so the reference buffer's toggle flop starts that way
-        flop = f".nodeset v(xtop.xrefbuf.master)={self.vdd:g} v(xtop.xrefbuf.slave)=0\n"
+        # clk_half is high after a post-blank edge, so the reference buffer's toggle flop starts that way.
+        # A bare operating point ignores .ic and lets .nodeset go, so a 2 ps transient holds the flop
+        # through its operating point and writes the state.
+        flop = f".ic v(xtop.xrefbuf.master)={self.vdd:g} v(xtop.xrefbuf.slave)=0\n"
         operating = ("* operating point of the in-lock deck\n" + body + flop
-                     + ".control\nset num_threads=1\nop\nwrnodev operating.ic\nquit\n.endc\n.end\n")
+                     + ".control\nset num_threads=1\ntran 1p 2p\nwrnodev operating.ic\nquit\n.endc\n.end\n")
         self.simulate(operating, "inlock_op", 0.0, 0.0, tank=False)
         state = _node_voltages(os.path.join(self.workdir, "inlock_op", "operating.ic"))
         peak = _node_voltages(self.peak_state)
@@ -577,7 +614,11 @@ def prepare(bench):
     if stable is None:
         raise SimulationError("the phase response has no stable point at the default pulse code")
     lag, beta = stable
-    delays, to_clock, aperture = bench.path(amplitude, common_mode)
+    delays, to_clock, coarse_aperture = bench.path(amplitude, common_mode)
+    aperture = bench.sampling_fine(to_clock, coarse_aperture, amplitude, common_mode)
+    if abs(aperture - coarse_aperture) > APERTURE_SPAN / 2 + T_DCO / PATH_EDGES:
+        raise SimulationError(f"the fine sampling instant {aperture * 1e12:.1f} ps lies outside the coarse one's "
+                              f"reach ({coarse_aperture * 1e12:.1f} ps)")
 
     # DCDL preset: the pulse one DCO period plus the lag after the sample
     last = PATH_TAPS - 1
@@ -617,19 +658,24 @@ def prepare(bench):
 
 def settle_and_judge(bench, setup):
     """The settling run, its lock judgement and the hand-over: (record, judgement, post-blank edge, peak, codes)."""
-    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_ALIGN)
+    count = SETTLE_EDGES + len(SETTLE_OFFSETS) * SEGMENT_EDGES + 2
+    edges = START_DELAY + T_REF * np.arange(1, count + 1)
+    offsets = [(edges[SETTLE_EDGES - 1 + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
+               for k, (_, fine, dcdl) in enumerate(SETTLE_OFFSETS)]
+    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_HANDOVER, offsets,
+                          edges[-1] + 1e-9)
     waves = read_raw(os.path.join(folder, "settle.raw"))
-    edges = START_DELAY + T_REF * np.arange(1, SETTLE_EDGES + 1)
     settle = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
     first_offset = measure.sample_offsets(settle.time, settle.tank, settle.samples[:1], F_REF)[0][0]
     print(f"phase_error0_ps = {first_offset * 1e12:.1f}")
     judged_first = SETTLE_EDGES - 1 - JUDGED_PERIODS * GATING
     lock = settle.judge(judged_first, SETTLE_EDGES - 1, setup.lag)
-    states = settle.codes[(settle.codes[:, 0] >= edges[judged_first]) & (settle.codes[:, 0] <= edges[-1]), 1]
+    states = settle.codes[(settle.codes[:, 0] >= edges[judged_first]) & (settle.codes[:, 0] <= edges[SETTLE_EDGES - 1]), 1]
     if states.size == 0 or np.any(states != TRACK_STATE):
         lock.locked = False
         lock.reasons.append(f"the logic is not in TRACK throughout the judged window (states {sorted(set(states.astype(int)))})")
     _report("settle", lock)
+    _check_corrections(lock, settle, judged_first, SETTLE_EDGES - 1, SETTLE_OFFSETS)
 
     # hand-over at the differential peak after the last post-blank sample of the judged window
     candidates = [k for k in range(judged_first, SETTLE_EDGES - 1) if settle.post_blank[k]]
@@ -653,10 +699,10 @@ def main(workdir, plot=None):
     edges, lag, aperture = settle.edges, setup.lag, setup.aperture
 
     # in-lock run: in-lock edge j is settling edge k_post + 1 + j
-    last_read = WINDOW_EDGES + len(OFFSETS) * SEGMENT_EDGES + 1
+    last_read = WINDOW_EDGES + len(INLOCK_OFFSETS) * SEGMENT_EDGES + 1
     inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, last_read + 2)
     offsets = [(inlock_edges[WINDOW_EDGES + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
-               for k, (_, fine, dcdl) in enumerate(OFFSETS)]
+               for k, (_, fine, dcdl) in enumerate(INLOCK_OFFSETS)]
     stop = inlock_edges[last_read] + 1e-9
     folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1)
     waves = read_raw(os.path.join(folder, "inlock.raw"))
@@ -675,13 +721,7 @@ def main(workdir, plot=None):
         window.reasons.append("the in-lock run's gating pattern does not continue the settling run's")
     _report("inlock", window)
 
-    # forced offsets: decisions after each against those of the window
-    responses = _corrections(held)
-    for name, value, wanted in responses:
-        print(f"correction_{name} = {value:+.2f}")
-        if np.sign(value) != wanted:
-            window.locked = False
-            window.reasons.append(f"the decisions after the {name} offset do not push back")
+    _check_corrections(window, held, 0, WINDOW_EDGES, INLOCK_OFFSETS)
 
     start, end = held.edges[0], held.edges[WINDOW_EDGES]
     inside = (held.time >= start) & (held.time <= end)
@@ -743,30 +783,39 @@ def _peak_after(waves, at, f0):
     return float(peak)
 
 
-def _corrections(held):
-    """(name, net decisions, wanted sign) after each forced offset.
+def _corrections(record, window_start, window_end, segments):
+    """(name, net decisions, wanted sign) after each forced offset of segments, which follow edge window_end.
 
     A DCDL step up delays the pulse, so the tank crosses later and the DLL's decisions must lean to 0
     against those of the window, and a step down to 1. A higher fine code runs the DCO fast, so the
     post-blank decision that ends the fine segment must be 1.
     """
-    window = held.decisions[:WINDOW_EDGES + 1]
-    window_dll = window[(window >= 0) & ~held.post_blank[:WINDOW_EDGES + 1]]
+    window = record.decisions[window_start:window_end + 1]
+    window_dll = window[(window >= 0) & ~record.post_blank[window_start:window_end + 1]]
     results = []
-    for k, (name, fine, _) in enumerate(OFFSETS):
-        span = slice(WINDOW_EDGES + k * SEGMENT_EDGES + 1, WINDOW_EDGES + (k + 1) * SEGMENT_EDGES + 1)
-        values, post_blank = held.decisions[span], held.post_blank[span]
+    for k, (name, fine, dcdl) in enumerate(segments):
+        span = slice(window_end + k * SEGMENT_EDGES + 1, window_end + (k + 1) * SEGMENT_EDGES + 1)
+        values, post_blank = record.decisions[span], record.post_blank[span]
         if fine:
             values = values[post_blank & (values >= 0)]
             if values.size == 0:
-                raise SimulationError("no post-blank decision after the fine-code offset")
-            results.append((name, float(np.mean(2 * values - 1)), 1))
+                raise SimulationError(f"no post-blank decision after the {name} offset")
+            results.append((name, float(np.mean(2 * values - 1)), int(np.sign(fine))))
         else:
             values = values[~post_blank & (values >= 0)]
             if values.size == 0:
                 raise SimulationError(f"no decision after the {name} offset")
-            results.append((name, measure.correction_sign(window_dll, values), -1 if name == "dcdl_up" else 1))
+            results.append((name, measure.correction_sign(window_dll, values), -int(np.sign(dcdl))))
     return results
+
+
+def _check_corrections(lock, record, window_start, window_end, segments):
+    """Print each correction and count a wrong or missing sign against the lock."""
+    for name, value, wanted in _corrections(record, window_start, window_end, segments):
+        print(f"correction_{name} = {value:+.2f}")
+        if np.sign(value) != wanted:
+            lock.locked = False
+            lock.reasons.append(f"the decisions after the {name} offset do not push back")
 
 
 def _plot(path, settle, held, corner):
