@@ -10,7 +10,7 @@ SHEETS := $(patsubst xschem/src/%.py,xschem/%.sch,$(SHEET_SOURCES))
 NETLISTS := $(patsubst xschem/src/%.py,build/xschem/%.spice,$(SHEET_SOURCES))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlists sheets logic logic-bench lock test clean
+.PHONY: all netlists sheets logic logic-bench lock lock-full test clean
 
 all: $(VENV)/ready netlists logic
 
@@ -54,6 +54,10 @@ lock: all
 	signoff sim signoff/ilcm.toml loop --corner $(CORNER) --out build/signoff/lock_$(CORNER)
 	@mkdir -p doc/img
 	cp "$$(find build/signoff/lock_$(CORNER) -name lock_transient.png | head -n 1)" doc/img/lock_transient_$(CORNER).png
+
+# the whole loop on transistors in one run from the presets, over an hour a corner; not a sign-off bench
+lock-full: all
+	$(PYTHON) tb/bench.py loop-full --corner $(CORNER) --workdir build/runs/lock_full_$(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["dco", "loop", "model"])
+    parser.add_argument("bench", choices=["dco", "loop", "loop-full", "model"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--plot", default=None)
@@ -26,6 +26,8 @@ def main():
         from ilcmbench import modelbench
         return modelbench.main(workdir)
     from ilcmbench import loop
+    if args.bench == "loop-full":
+        return loop.main_full(workdir)
     return loop.main(workdir, plot=args.plot)
 
 

@@ -27,6 +27,7 @@ PW_DEFAULT = 7
 GATE_RATE = 1
 GATING = 4
 START_ALIGN = 1
+START_HOLD_TRACK = 2
 START_HANDOVER = 3
 TRACK_STATE = 3
 START_DELAY = 1e-9
@@ -40,7 +41,9 @@ TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 34
+SETTLE_EDGES = 100
+# the single whole-loop run of make lock-full
+FULL_EDGES = 80
 JUDGED_PERIODS = 4
 # Forced offsets, one segment each after a judged window: the DCDL up and then down at the end of
 # the settling run, where the fitted oscillator makes them cheap and the DCDL and BBPD are still
@@ -53,7 +56,7 @@ SETTLE_OFFSETS = (("dcdl_up", 0, DCDL_OFFSET), ("dcdl_down", 0, -DCDL_OFFSET))
 INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0),)
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
-PHASE_PULSES = 10
+PHASE_PULSES = 9
 # largest share of the half period that the pulses may leave unsampled
 MAX_PHASE_GAP = 0.35
 PATH_EDGES = 16
@@ -438,25 +441,25 @@ class Bench:
 
     # in-lock run
 
-    def inlock(self, presets, handover, offsets, stop, start_phase):
+    def inlock(self, presets, handover, offsets, stop, start_phase, start_state=START_HANDOVER, name="inlock"):
         """Every block on transistors from the hand-over.
 
         The DCO, its coil, the divider and the output buffer start from the free-running run's
         differential peak, where the coil's current is near zero; every other node starts from the
         deck's own operating point.
         """
-        folder = os.path.join(self.workdir, "inlock")
+        folder = os.path.join(self.workdir, name)
         vvp = self.compile_logic(folder)
         body = (self.corner.header() + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
-                + top_instance() + reference_source(handover) + self.logic_section(vvp, presets, START_HANDOVER, None, offsets, start_phase))
+                + top_instance() + reference_source(handover) + self.logic_section(vvp, presets, start_state, None, offsets, start_phase))
         # clk_half is high after a post-blank edge, so the reference buffer's toggle flop starts that way.
         # A bare operating point ignores .ic and lets .nodeset go, so a 2 ps transient holds the flop
         # through its operating point and writes the state.
         flop = f".ic v(xtop.xrefbuf.master)={self.vdd:g} v(xtop.xrefbuf.slave)=0\n"
         operating = ("* operating point of the in-lock deck\n" + body + flop
                      + ".control\nset num_threads=1\ntran 1p 2p\nwrnodev operating.ic\nquit\n.endc\n.end\n")
-        self.simulate(operating, "inlock_op", 0.0, 0.0, tank=False)
-        state = _node_voltages(os.path.join(self.workdir, "inlock_op", "operating.ic"))
+        self.simulate(operating, name + "_op", 0.0, 0.0, tank=False)
+        state = _node_voltages(os.path.join(self.workdir, name + "_op", "operating.ic"))
         peak = _node_voltages(self.peak_state)
         missing = [node for node in ("xtop.tank_p", "xtop.tank_n") if node not in peak]
         if missing or not state:
@@ -472,7 +475,7 @@ class Bench:
                 + _tran(TANK_STEP, stop, uic=True)
                 + "write inlock.raw v(out_p) v(out_n) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
                 + "quit\n.endc\n.end\n")
-        self.simulate(deck, "inlock", TANK_STEP, stop, tank=True)
+        self.simulate(deck, name, TANK_STEP, stop, tank=True)
         return folder
 
 
@@ -662,7 +665,7 @@ def settle_and_judge(bench, setup):
     edges = START_DELAY + T_REF * np.arange(1, count + 1)
     offsets = [(edges[SETTLE_EDGES - 1 + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
                for k, (_, fine, dcdl) in enumerate(SETTLE_OFFSETS)]
-    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_HANDOVER, offsets,
+    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_ALIGN, offsets,
                           edges[-1] + 1e-9)
     waves = read_raw(os.path.join(folder, "settle.raw"))
     settle = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
@@ -840,3 +843,36 @@ def _plot(path, settle, held, corner):
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
+
+
+def main_full(workdir):
+    """The whole loop on transistors from the presets with PHASE_ERROR at the first sample (make lock-full).
+
+    This is the single-run form that the two runs stand in for; at 6 to 7 CPU s a simulated ns it takes
+    over an hour a corner, so it is no sign-off bench.
+    """
+    bench = Bench(workdir)
+    print(f"# whole loop on transistors at {bench.corner.name}, from the presets")
+    setup = prepare(bench)
+    f_free = setup.fit.f0 * (1 + setup.fit.epsilon + setup.fit.slope * (setup.fine - setup.fit.fine_code))
+    # the tank starts at a differential peak, so its rising crossings come at (m + 3/4) / f_free
+    sample = T_REF + setup.to_clock + setup.aperture
+    delay = 0.75 / f_free + PHASE_ERROR - sample
+    delay -= np.floor((delay + 3e-9) * f_free) / f_free
+    stop = delay + (FULL_EDGES + 1.5) * T_REF
+    folder = bench.inlock(setup.presets, delay, [], stop, start_phase=0, start_state=START_HOLD_TRACK, name="full")
+    waves = read_raw(os.path.join(folder, "inlock.raw"))
+    edges = delay + T_REF * np.arange(1, FULL_EDGES + 1)
+    record = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
+    out = (record.time, waves["v(out_p)"] - waves["v(out_n)"])
+    first = FULL_EDGES - 1 - JUDGED_PERIODS * GATING
+    lock = record.judge(first, FULL_EDGES - 1, setup.lag, output=out)
+    _report("full", lock)
+    start, end = edges[FULL_EDGES - 1 - WINDOW_EDGES], edges[FULL_EDGES - 1]
+    figures = measure.window_figures(lock, out[0], out[1], F_REF, start, end)
+    if figures is not None:
+        print(f"full_spur_dbc = {figures[0]:.2f}")
+        print(f"full_dj_pp_ps = {figures[1]:.3f}")
+    for entry in bench.runs:
+        print(f"cpu_s_{entry['name']} = {entry['cpu']:.0f}")
+    return 0

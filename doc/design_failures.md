@@ -65,3 +65,33 @@ Started at -1.1 %, FINE's first step followed BAND's hint down, past 1.56 %, whe
 ## The FTL swung over five codes at one edge in two
 
 At M = 2 the FTL took a post-blank decision every clk_half cycle, faster than the tank's phase settles with one injected edge in two, so its code swung over five codes with the phase at the sample moving about 6 ps, and a supply ramp ended 140 ppm off (logic bench, model). Fix: at M = 2 the FTL takes every other post-blank decision, the time scale of M = 4.
+
+## The settling run costs as much per time point as the whole loop
+
+A first settling deck with the fitted oscillator and the transistor reference buffer, DCDL, pulse generator, BBPD and bias took 5.5 CPU s per simulated ns at the 2 ps step, barely less than the 6.5 s/ns of the whole loop, because about 400 BSIM4 instances remain and every one is evaluated at every time point (`build/runs/settle_cost`, tt, schematic). Without an LC tank the step need not stay at 2 ps: at a 10 ps maximum step it ran at about 1.1 s/ns, and at 25 ps at 0.8 s/ns, where the edges of the reference path and the tank's sine at the BBPD set the time points (75 to 87 a ns). Fix: the settling run and the other runs without a tank take a 25 ps maximum step, and the output buffer, which takes no part in settling, is left out of it.
+
+## The BBPD's test sine walked a third of a cycle an edge
+
+The path run's sine was set 1/96 above 32 f_ref, which moves the sample a third of a DCO cycle each reference period, so its 24 decisions repeated three phases and gave no sampling instant (`build/runs/loop2_tt`, tt). Fix: the sine gains 0.4142 of a cycle a period, which spreads the samples over the cycle, and a second run sweeps the crossing past the first estimate at 1 ps an edge.
+
+## The DCO alone came out 0.65 % slower than in the top
+
+The band search on the DCO alone, with the dco bench's estimate of 60 fF a side for the tank's readers, picked coarse 14 at fine 222, where the DCO in the whole top ran 6470 ppm fast, so the fine preset fell to code 64 and the oscillator's fit had to extrapolate over 158 codes (`build/runs/loop2_tt`, tt, schematic). The in-lock run then started with its sample 42 ps after the crossing and 230 ppm off. Fix: the DCO alone is loaded with 40 fF a side, and the whole top is run at three fine codes 96 apart, from which the offset and slope at the preset come without extrapolation.
+
+## The injection run locked and sampled g over 16 ps
+
+With the deck's detuning taken from the whole top's frequency, the injection run without the tank's readers came out within its own lock range of 32 f_ref, so its pulses landed between -38 and -22 ps of the crossing and the Fourier fit of g over them gave beta 0.355 and a lag of -4.3 ps (`build/runs/loop3_tt`, tt). A second cause was in the reduction: the crossings of each window were counted in half periods from the window's start, so crossings half a half period after it could round either way and the grid fit failed. Fix: the run takes its detuning from its own free-running frequency, the bench refuses a fit whose pulses leave more than 35 % of the half period unsampled, and the crossings are counted from the first one. The refitted g gave beta 0.259 and a lag of -1.8 ps.
+
+## The in-lock run started one edge out of its gating pattern
+
+The in-lock deck forced the reference buffer's toggle flop with `.ic` and then with `.nodeset` in a bare operating-point run, and both were let go: the flop settled with clk_half low, the logic's first clk_half edge came one reference edge early, and the blanked edges fell at 1, 5, 9 of the in-lock run instead of 2, 6, 10 (`build/runs/loop3_tt`, tt). Fix: a 2 ps transient holds the flop through its operating point with `.ic` and writes the whole state with `wrnodev`.
+
+## ALIGN took more than a microsecond in the settling run
+
+Started in ALIGN's fine gear from a DCDL preset about 8 codes off, the DLL moved 8 codes a window twice, then 4 codes four times and 2 codes four times before it reached the single step, at about 830 ns, and had not left ALIGN at 937 ns (`build/runs/loop4_tt`, tt, fitted oscillator with beta 0.26). The tank follows a DCDL move with a time constant of about four edges, so each of ALIGN's four-cycle windows sees little of the last move. At 0.8 s/ns a settling run through ALIGN alone costs about 15 minutes a corner.
+
+A settling run started in TRACK from a DCDL preset computed from the path delays, the stable point of g and a sampling instant measured to about 1 ps did no better (`build/runs/loop5_tt`, tt). The preset sat about 4.5 codes (1.7 ps) above the null that ALIGN had found, every DLL decision of the judged window read 0, and the FTL, which nulls the post-blank edge, raised the fine code from 184 to 187 to turn that static error into a frequency offset, as the design review's finding 11 describes. The TRACK gear's one step per 16 gating periods cannot take the error out within a run. Fix: the settling run starts in ALIGN's fine gear from that preset and lasts 100 reference periods, of which the last 16 are judged, which makes the loop bench longer than 30 minutes a corner (listed as pending).
+
+## The power-up burst was lost on a high clk_half
+
+The bench's wrapper clocks the logic through reset and its start in the first nanosecond, so a loop handed over in lock injects from its first edge. It ORed the burst onto clk_half, which starts high in the in-lock run, so no edge reached the logic and it left reset two clk_half cycles late (Icarus check of the wrapper). Fix: the burst toggles the clock (XOR), which gives rising edges whichever level clk_half starts at.
