@@ -41,7 +41,7 @@ TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 100
+SETTLE_EDGES = 124
 # the single whole-loop run of make lock-full
 FULL_EDGES = 80
 JUDGED_PERIODS = 4
