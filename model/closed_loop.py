@@ -180,11 +180,17 @@ def locked_loop(params, f_ref=125e6, rate=1, seed=1, settings=None, vdd=None, te
     return loop
 
 
-def drift(params, rate, f_ref=125e6, seed=1, settings=None):
-    """Supply and temperature ramps each way from lock; slips, offset and the DCDL's spare range."""
+def drift(params, rate, f_ref=125e6, seed=1, settings=None, cases=("supply", "temperature")):
+    """Ramps from lock: supply each way in 100 us, temperature from cold to hot in 10 ms; slips, offset, taps.
+
+    The temperature ramp runs one way only: it is 1.25 million edges, and its drift is slow beside the
+    FTL, so the other way adds time and no new case.
+    """
     results = []
-    for name, (low, high, duration) in (("supply", SUPPLY_RAMP), ("temperature", TEMP_RAMP)):
-        for start, stop in ((low, high), (high, low)):
+    ramps = {"supply": (SUPPLY_RAMP, True), "temperature": (TEMP_RAMP, False)}
+    for name in cases:
+        (low, high, duration), both = ramps[name]
+        for start, stop in ((low, high), (high, low))[:2 if both else 1]:
             def environment(elapsed, start=start, stop=stop, duration=duration, name=name):
                 value = start + (stop - start) * min(elapsed / duration, 1.0)
                 return (value, None) if name == "supply" else (None, value)

@@ -20,11 +20,11 @@ N_DIV = 32
 STEP = inject.STEP
 PULSE_CODES = (7, 15)
 WIDEST = 15
-G_PULSES = 12
+G_PULSES = 10
 COARSE_STEP = 0.00514
 SUPPLY = (1.71, 1.89)
 TEMPS = (-40.0, 125.0)
-FINE_PROBE = (128, 384)
+FINE_PROBE = (256, 384)
 
 # BBPD sweep: the tank crossing walks through the sampling instant in 1 ps steps
 SWEEP_EDGES = 13
@@ -94,7 +94,7 @@ class Bench:
         for code in (centre - 1, centre + 1):
             if code not in measured:
                 measured[code] = self.free(code, 256)[0]
-        low = self.free(centre, FINE_PROBE[0])[0]
+        low = measured[centre]
         high, amplitude, common = self.free(centre, FINE_PROBE[1])
         lsb = (high / low - 1) / (FINE_PROBE[1] - FINE_PROBE[0])
         if lsb <= 0:
@@ -489,8 +489,8 @@ def what_if(params):
     print(f"# what if ALIGN votes over 12 cycles and searches taps at DCDL fine 255: lock within {worst * 1e6:.1f} us")
     settings = settings_for(params)
     settings.boost_windows, settings.boost_step = 2, 4
-    for case in closed_loop.drift(params, 2, settings=settings):
-        if case["name"] == "supply":
+    for case in closed_loop.drift(params, 2, settings=settings, cases=("supply",)):
+        if case["locked"]:
             print(f"# what if the TRACK gear of the DLL steps 4 after 2 windows of one sign, one edge in 8, supply "
                   f"{case['start']:g} to {case['stop']:g}: slips {case['slips']}, offset {case['offset_ppm']:.1f} ppm")
 

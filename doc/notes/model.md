@@ -1,0 +1,88 @@
+# Loop model
+
+The loop model follows the DCO one reference edge at a time. Its state is the DCO's phase at the BBPD's sampling instant, counted in DCO cycles less 32 a reference period, so a phase of 0 puts the sample exactly on a rising crossing of tank_p - tank_n. At each edge the BBPD reads the sign of the tank voltage at that phase, the injection pulse (unless blanked) pulls the nearest crossing of either sign, and the free-running DCO then adds its offset from 32 f_ref until the next sample. The codes, supply and temperature set the free-running frequency and the delay from sample to pulse. The loop logic runs in Python beside it, one clk_half cycle every two edges. Every figure it uses comes from transistor runs of the blocks at the corner, made by the `model` bench.
+
+## Equations
+
+With φ[n] the phase at the sample of edge n (cycles), f the free-running DCO frequency, D the pulse centre less the sampling instant and ε = f/(32 f_ref) - 1:
+
+```
+b[n]     = 1 if A sin(2π φ[n]) + v_os + v[n] > 0
+x[n]     = wrap(φ[n] + f D, 1/2) / f                         pulse centre less the nearest crossing
+φ[n+1]   = φ[n] - f g(x[n]; pw) (1 - blank[n]) + 32 ε + f w[n]
+g(x; pw) = a0 + a1 cos(2π x/P) + b1 sin(2π x/P) + a2 cos(4π x/P) + b2 sin(4π x/P),   P = T_dco/2
+```
+
+This is the recursion of the architecture (section Timing) written in phase. θ = wrap(φ, 1) T_dco is the timing of the sample after the nearest rising crossing, and the sine in the decision wraps it modulo T_dco. g is periodic in T_dco/2 because the switch shorts the tank and pulls either crossing. A positive g delays the tank. In lock g(x) = ε T_ref on every injected edge, so the stable point x* has g(x*) = ε T_ref with 0 < g'(x*) < 2, and β = g'(x*). Without offset the injection bandwidth is f_inj = -ln(1 - β) f_ref / 2π. g is carried to another DCO period by scaling x and g with the period.
+
+The free-running frequency and the path delay are
+
+```
+f = band[coarse] (1 + lsb (fine - 256)) (1 + kv (vdd - vdd0) + kt (T - T0))
+D = (D0 + tap t_tap + dcdl_fine t_fine) (1 + pv (vdd - vdd0) + pt (T - T0))
+```
+
+so both codes are quantized to their measured steps. The DCO's own noise w is a random walk of σ_w a reference period, and v is the detector's input noise. A cycle slip is counted whenever the unwrapped phase moves a whole cycle from where it last rested, with half a cycle of hysteresis so that a lock on the other crossing is not counted as a slip.
+
+## Parameters
+
+`model/loop_model.py` holds them in `Parameters`. `Parameters.nominal()` returns first-cut tt figures typed in from the runs named in its source, and `Parameters.from_json()` reads the set that the `model` bench writes to `params.json` in its run folder. A missing, unknown, garbled or non-finite entry is refused.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck at three coarse codes and fine codes 256 and 384; bands further off are extrapolated by the measured coarse step |
+| pushing, tempco | frequency change per volt and per kelvin | the same deck at 1.71 and 1.89 V, and at -40 and 125 °C |
+| injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, 10 pulses a code |
+| amplitude | differential peak of the tank | free-running run at the preset codes |
+| aperture, bbpd_noise | sampling instant after the clk_s edge, and the step of the sweep that resolves it | BBPD sweep |
+| path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
+| path_vdd, path_temp | fractional change of that delay per volt and per kelvin | path deck with a supply step, and at -40 and 125 °C |
+| dco_jitter | free-running timing noise a reference period | impulse sensitivity and .noise |
+
+The bench's decks are these. Every one uses the corner's header and netlist from signoff, a 2 ps maximum step and one transient per ngspice process.
+
+| Deck | Blocks | Measures |
+|---|---|---|
+| injection (`inject.deck`) | reference buffer, pulse generator, DCO with coil, bias, BBPD, divider, CML buffer with the serializer-input replica, kit inverters on every control line and kit buffers on the logic inputs; reference from 50 Ω with 200 ps edges | free-running frequency, amplitude and common mode; with injection on, g |
+| BBPD sweep | reference buffer, BBPD, tank from two sine sources 1 ps a reference period faster than 32 f_ref | sampling instant |
+| path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant at four codes and two supplies |
+| kicks | DCO with coil and bias, estimated tank loads, 30 kicks of 10 fC | delay per coulomb against the kick's phase |
+| .noise | the same DCO with the tank held at eight points of its cycle | differential noise current into the tank |
+
+The injection deck leaves out the DCDL, so the pulse generator takes ref_b straight from the reference buffer. Only the pulse's width and shape matter for g, and the DCDL would add a third of the deck's cost.
+
+### Measuring g
+
+`phase_response()` first runs the deck with injection off to find the free-running frequency. It then sets the reference so that 32 f_ref sits 0.6 % below it, which makes the tank walk about 0.38 of a half period between edges, so the pulses land at spread phases, and runs the deck again with a pulse on every edge. For each pulse the crossings of both signs in the last 2 ns before it are fitted to a grid at the free-running period, and the grid crossing nearest the pulse centre gives x. The same fit in the last 2 ns before the next pulse, at the next sampling instant, carried back on the free-running period, gives the delay that the pulse caused. The delays are then fitted with the two-harmonic Fourier series above.
+
+### DCO noise
+
+Each kick moves the tank's crossings by h(φ) Δq, where φ is the kick's phase from a rising crossing. The noise decks hold tank_p and tank_n at V_cm ± (A/2) sin φ for eight values of φ and read the differential noise current S_i(φ) into the held nodes at the DCO frequency. There the coil's series loss shows up as its parallel equivalent, whereas at low frequency the held nodes would short it. White noise then moves the timing by a variance of ⟨h² S_i⟩/2 per second, which gives σ_w for one reference period. Injection removes the DCO's random walk below f_inj, so its share of the jitter from 10 kHz to 40 MHz is
+
+```
+σ² = σ_w² f_ref / (2π²) · (atan(40 MHz / f_inj) - atan(10 kHz / f_inj)) / f_inj
+```
+
+with f_inj from β at the default pulse code, scaled by the share of injected edges (3/4 at the default rate). The reference path, the CML buffer and the bias are not measured yet, so `model.rj_added_ps` adds their budget figures from the architecture (0.5, 0.1 and 0.2 ps) in quadrature. The figure is therefore an estimate, as the specification says, and only its DCO part comes from simulation.
+
+## The logic in Python
+
+`model/logic.py` runs one clk_half cycle a call. INJECT, ALIGN and TRACK, the gating pattern, the decision split, the DLL and the FTL follow `rtl/` line by line, with the parameters of `doc/notes/logic.md`. The logic reads bb_a and bb_b of the two edges before each rising clk_half edge, and the codes it sets act from the next edge. BAND and FINE are not in the RTL yet, so they follow the architecture (section Logic):
+
+- BAND searches the coarse code bit by bit from 16, counting DCO cycles over 64 in 256 clk_half cycles a step, and keeps a bit while the count is over 256.
+- FINE counts the sign changes of the free-running tank's decisions. Each is half a beat, so |ε| = changes / (64 edges). It steps the fine code by |ε| over 45 ppm and reverses the direction of the next step when the beat got faster, because one decision stream gives no sign. It hands over to INJECT when a window of 512 edges holds at most 3 changes (about 90 ppm), and sets cal_fail after 12 steps or at a rail.
+
+## Rows
+
+| Row | How the model gets it |
+|---|---|
+| model.lock_time_us | enable at mid-scale presets, BAND included, at 121.875, 125 and 128.125 MHz and one edge in 2, 4 and 8; lock is the start of the last stretch in TRACK without a slip and with the sample within T_dco/8 of the rising crossing, lasting at least 20 µs of a 100 µs run; the worst of the nine |
+| model.drift_lock_held | from lock at one end, supply ramped from 1.71 to 1.89 V and from 1.89 to 1.71 V in 100 µs, temperature from -40 to 125 °C in 10 ms, at each gating rate; 1 when no run slips a cycle |
+| model.offset_ppm | largest mean ε over any 1 µs in those runs |
+| model.inj_bw_mhz | f_inj at pulse code 15 at 128.125 MHz |
+| model.track_bw_mhz | from lock, the free-running frequency is stepped by 3 LSB; the fine code's mean response over four seeds reaches 1 - 1/e at τ, and the figure is 1/(2π τ), the largest over the gating rates |
+| model.rj_added_ps | see DCO noise |
+
+The lock judgement does not use the logic's `locked` flag. A tank that slips every few edges gives the DLL alternating decisions and the FTL its reversals, so the flag rises on a loop that is not injection-locked (tests/test_model.py, the 0.3 % start), and a locked loop's flag drops whenever a DLL window holds a run of 16 equal decisions.
+
+The drift and bandwidth runs start in TRACK at the lock point's codes, so that they show whether lock holds, apart from how it is reached.
