@@ -273,13 +273,10 @@ class Bench:
             raise BenchError("the DCDL codes do not add delay")
         base = d[1] - 128 * step
         path_vdd = (d[5] - d[4]) / (SUPPLY[1] - SUPPLY[0]) / d[1]
-        at = {}
-        for t in TEMPS:
-            if t == self.corner.temp:
-                at[t] = d[1]
-            else:
-                at[t] = self.path(aperture, self.variant(temp=t), [(0, 128), (0, 128)], None, f"path_t{t:g}")[1]
-        path_temp = (at[TEMPS[1]] - at[TEMPS[0]]) / (TEMPS[1] - TEMPS[0]) / d[1]
+        # one run at the temperature extreme farther from the corner's own
+        far = max(TEMPS, key=lambda t: abs(t - self.corner.temp))
+        other = self.path(aperture, self.variant(temp=far), [(0, 128), (0, 128)], None, f"path_t{far:g}")[1]
+        path_temp = (other - d[1]) / (far - self.corner.temp) / d[1]
         return dict(path_delay=base, tap_delay=tap, dcdl_step=step, path_vdd=path_vdd, path_temp=path_temp,
                     delays=d)
 

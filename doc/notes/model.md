@@ -36,7 +36,7 @@ so both codes are quantized to their measured steps. The DCO's own noise w is a 
 | amplitude | differential peak of the tank | free-running run at the preset codes |
 | aperture, bbpd_noise | sampling instant after the clk_s edge, and the step of the sweep that resolves it | BBPD sweep |
 | path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
-| path_vdd, path_temp | fractional change of that delay per volt and per kelvin | path deck with a supply step, and at -40 and 125 °C |
+| path_vdd, path_temp | fractional change of that delay per volt and per kelvin | path deck with a supply step, and the same deck at whichever of -40 and 125 °C lies farther from the corner |
 | dco_jitter | free-running timing noise a reference period | impulse sensitivity and .noise |
 
 The bench's decks are these. Every one uses the corner's header and netlist from signoff, a 2 ps maximum step and one transient per ngspice process.
