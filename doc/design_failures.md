@@ -49,3 +49,23 @@ In the clean-clone CI run of the commit "Loop bench: free-running frequency thro
 In the tt loop run `build/runs/loop_s3tt` (schematic) the sample sat 89.6 ps after a rising tank crossing when the first pulse came, not the 30 ps the bench set. The logic's registers power up unknown and take the preset ports only at the first clk_half edge in reset, about 25 ns into the run. Until then the dac bridges drove every control line at mid-rail, so the DCO ran at another frequency, and inj_en at mid-rail let one pulse through on the first reference edge; the free-running preset runs, from which the bench carries the tank's phase forward, had neither. From 90 ps the nearest crossing to the pulse was the falling one, so injection pulled the tank onto it (the pulse centre settled about 10 ps before a falling crossing). There the post-blank decision reads the frequency with the wrong sign: every decision came out b = 1, the FTL walked its code down by 32 LSB (about 1300 ppm), the tank slipped a cycle near 350 ns and again near 455 ns, and the output frequency over the lock window was 228 ppm off. The DLL, one fine step per 16 gating periods in TRACK, did not move. Four development runs from the same presets (build/runs/dev_a to dev_d, the DCDL preset moved by -10 to +5 ps) behaved alike: with the control buses held at the presets from the start the sample still sat 82.6 ps after the crossing, because the single pulse on the first reference edge set the tank's phase, and that pulse moves with the reference delay by which the bench sets the phase error. A later development run showed 80 ps with that pulse gone: the dac bridges hold the control lines at mid-rail while ngspice finds its operating point, so the tank starts with another phase than in the free-running preset runs.
 
 Fix, in three parts: the bench's logic wrapper drives each control bus from the preset ports, with injection off, while the logic's own register is still unknown; the reference starts high, so the retiming flop takes inj_en on a falling edge before the first rising one; and the bench measures the tank's crossings in a short run of the loop deck itself (startup) instead of a free-running run, and carries them forward to the first pulse. The DCDL preset also allows for the injection lag: in the runs locked on the falling crossing the crossing sat 12 to 14 ps after the pulse centre at 160 to 320 ppm below 32 f_ref and moved about 1 ps per fine code, about 6 ps at zero detuning (build/runs/dev_a, schematic).
+
+## The lock flag rises on a slipping tank
+
+In the loop model, a start 0.3 % off with FINE skipped never injection-locks: the tank slips about one cycle every ten reference periods. The RTL's flag still rose after about 3 µs, because a tank that slips every few edges gives the DLL decisions of both signs with no run of 16, and the FTL's post-blank decisions reverse as often as the flag asks (`tests/test_model.py`, the 0.3 % start). The model's lock judgement therefore uses slips and the phase at the sample, not the flag. Fix for the logic: loss of lock and the lock flag must also see a slip, for example from the frequency counter over a window shorter than the beat the lock range allows, or from a run rule on the DLL's updates rather than its decisions.
+
+## ALIGN's tap search stops a tap late or never
+
+With the measured g, the pull per injected edge is at most 4 to 7 ps (tt, pulse code 7), so the tank needs 8 to 13 injected edges to follow a 57 ps tap step, and 12 to 18 at ss (73 ps taps). ALIGN votes over windows of 4 clk_half cycles with the first dropped, so it reads a tank that is still moving. In the model at tt the search stopped one tap past the lock point in most starts, and the fine gear then ran into fine code 0 and set cal_fail, because the search runs at fine code 128, which leaves 128 fine steps (50 ps) below, less than one tap (147 steps). At ss several searches climbed to tap 15 without a turn. Only two or three of the nine starts locked (model bench runs at tt and ss, with the RTL's parameters). Fix, not yet in the RTL: let the tank settle before each vote (a window of at least 12 cycles, or more cycles dropped after a tap move) and search at a fine code that leaves a whole tap below. With a 12-cycle window and the search at fine code 255 all but one of the nine starts locked at tt with the typed-in tt figures.
+
+## The DLL's tracking gear cannot follow the supply ramp at one edge in eight
+
+The path loses 243 ps/V at tt and ss (path deck of the model bench), so the 1.71 to 1.89 V ramp moves the lock point by 44 ps in 100 µs. The RTL's TRACK gear moves one fine step every 16 gating periods, which at one edge in eight is 0.39 ps/µs, so the lag grows and the FTL turns it into an offset of 220 to 280 ppm (model bench at ss). This is the case of the design review's finding 21. The model's what-if with a step of 4 after two windows of one sign brings it to 74 to 96 ppm. Fix: the larger TRACK step of the architecture, not yet in the RTL.
+
+## The noise of the coil read too high at low frequency
+
+The first device-noise runs read the differential noise current into the held tank nodes at 500 MHz and got about 1.4e-21 A²/Hz, five times the white noise of the pair. With the tank nodes held by sources, the coil's series loss resistors see almost a short at low frequency and their full 4kT/R reaches the holding sources. Fix: read the density at the DCO frequency, where the coil's own reactance turns the series loss into its parallel equivalent (1e-22 to 3e-22 A²/Hz at tt).
+
+## The kicks covered half of the tank cycle
+
+The first impulse-sensitivity run spaced its kicks by eight periods of the injection deck's frequency, but the kick deck, which has estimated tank loads in place of the reader blocks, runs 0.6 % slower. The kicks then walked over half a cycle only. Fix: a short free-running run of the kick deck itself sets the spacing.
