@@ -56,7 +56,7 @@ In the loop model, a start 0.3 % off with FINE skipped never injection-locks: th
 
 ## ALIGN's tap search stops a tap late or never
 
-With the measured g, the pull per injected edge is at most 4 to 7 ps (tt, pulse code 7), so the tank needs 8 to 13 injected edges to follow a 57 ps tap step, and 12 to 18 at ss (73 ps taps). ALIGN votes over windows of 4 clk_half cycles with the first dropped, so it reads a tank that is still moving. In the model at tt the search stopped one tap past the lock point in most starts, and the fine gear then ran into fine code 0 and set cal_fail, because the search runs at fine code 128, which leaves 128 fine steps (50 ps) below, less than one tap (147 steps). At ss several searches climbed to tap 15 without a turn. Only two or three of the nine starts locked (model bench runs at tt and ss, with the RTL's parameters). Fix, not yet in the RTL: let the tank settle before each vote (a window of at least 12 cycles, or more cycles dropped after a tap move) and search at a fine code that leaves a whole tap below. With a 12-cycle window and the search at fine code 255 all but one of the nine starts locked at tt with the typed-in tt figures.
+With the measured g, the pull per injected edge is at most 4 to 7 ps (tt, pulse code 7), so the tank needs 8 to 13 injected edges to follow a 57 ps tap step, and 12 to 18 at ss (73 ps taps). ALIGN votes over windows of 4 clk_half cycles with the first dropped, so it reads a tank that is still moving. In the model at tt the search stopped one tap past the lock point in most starts, and the fine gear then ran into fine code 0 and set cal_fail, because the search runs at fine code 128, which leaves 128 fine steps (50 ps) below, less than one tap (147 steps). At ss four of the nine searches climbed to tap 15 without a turn. With the RTL's parameters two of the nine starts locked at tt (typed-in tt figures) and five at ss (model bench at ss). Fix, not yet in the RTL: let the tank settle before each vote (a window of at least 12 cycles, or more cycles dropped after a tap move) and search at a fine code that leaves a whole tap below. With a 12-cycle window and the search at fine code 255 all but one of the nine starts locked at tt with the typed-in tt figures.
 
 ## The DLL's tracking gear cannot follow the supply ramp at one edge in eight
 
