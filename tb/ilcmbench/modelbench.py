@@ -67,18 +67,22 @@ class Bench:
         return Corner(c.name, c.process, c.vdd if vdd is None else vdd, c.temp if temp is None else temp,
                       c.res, c.cap, c.seed)
 
-    def _timed(self, label, function, *args, **kwargs):
+    def _timed(self, label, function, *args, name=None, **kwargs):
         before = _cpu()
-        result = function(*args, **kwargs)
-        self.cpu[label] = self.cpu.get(label, 0.0) + _cpu() - before
+        result = function(*args, **kwargs) if name is None else function(*args, name=name, **kwargs)
+        self._spent(label, name or label, _cpu() - before)
         return result
+
+    def _spent(self, label, name, seconds):
+        self.cpu[label] = self.cpu.get(label, 0.0) + seconds
+        print(f"# CPU {name}: {seconds:.0f} s")
 
     # DCO: band near the target, fine slope, pushing, temperature drift
 
     def free(self, coarse, fine, corner=None, tag=""):
         corner = corner or self.corner
         name = f"free_c{coarse}_f{fine}{tag}"
-        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name)
+        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name=name)
         return f, amplitude, common
 
     def dco(self):
@@ -139,6 +143,7 @@ class Bench:
         probe = self._bbpd_deck(amplitude, common, None, 2 * t_ref + first)
         before = _cpu()
         run(probe, os.path.join(self.workdir, "bbpd_clock"), "bbpd_clock")
+        self._spent("bbpd", "bbpd_clock", _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, "bbpd_clock", "bbpd.raw"))
         clocks = measure.crossings(waves["time"], waves["v(clk_s)"], vdd / 2, 1)
         if clocks.size < 1:
@@ -151,8 +156,9 @@ class Bench:
         start = first + t_ref / 2 + to_clock + guess + SWEEP_STEP * (SWEEP_EDGES - 1) / 2
         stop = first + t_ref / 2 + SWEEP_EDGES * t_ref
         deck = self._bbpd_deck(amplitude, common, (f_tank, start), stop)
+        before = _cpu()
         run(deck, os.path.join(self.workdir, "bbpd_sweep"), "bbpd_sweep")
-        self.cpu["bbpd"] = _cpu() - before
+        self._spent("bbpd", "bbpd_sweep", _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, "bbpd_sweep", "bbpd.raw"))
         time = waves["time"]
         clocks = measure.crossings(time, waves["v(clk_s)"], vdd / 2, 1)
@@ -261,7 +267,7 @@ class Bench:
             "write path.raw v(clk_s) v(inj_n) v(vdd)", "quit", ".endc", ".end"]
         before = _cpu()
         run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
-        self.cpu["path"] = self.cpu.get("path", 0.0) + _cpu() - before
+        self._spent("path", name, _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, name, "path.raw"))
         return path_delays(waves, start, t_ref, len(sequence), aperture)
 
@@ -312,7 +318,7 @@ class Bench:
                   "write tank.raw v(tank_p) v(tank_n)", "quit", ".endc", ".end"]
         before = _cpu()
         run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
-        self.cpu["isf"] = self.cpu.get("isf", 0.0) + _cpu() - before
+        self._spent("isf", name, _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, name, "tank.raw"))
         return waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"]
 
@@ -371,7 +377,7 @@ class Bench:
                 raise BenchError(f"no noise spectrum at bias point {k}")
             # sense_p - sense_n is twice the differential current
             levels.append(float(data[0, 1] ** 2 / 4))
-        self.cpu["noise"] = _cpu() - before
+        self._spent("noise", f"noise0 to noise{NOISE_POINTS - 1}", _cpu() - before)
         return np.array(levels)
 
 
@@ -607,7 +613,7 @@ def main(workdir):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for label, seconds in bench.cpu.items():
-        print(f"# CPU {label}: {seconds:.0f} s")
+        print(f"# CPU of the {label} runs: {seconds:.0f} s")
     print(f"model.cpu_s = {sum(bench.cpu.values()):.0f}")
     print(f"model.step_ps = {STEP * 1e12:g}")
     return 0
