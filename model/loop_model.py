@@ -85,22 +85,19 @@ class Parameters:
     @classmethod
     def nominal(cls):
         """First-cut tt figures typed in from the schematic runs named beside them; no simulation behind this call."""
-        # injection run inject_tt at coarse 15, fine 189, pulse code 7 (54.6 ps): 4.000119 GHz free-running
-        f_free = 4.000119e9
-        half = 0.5 / f_free
-        default = [1.494e-12, -0.946e-12, 5.769e-12, 0.101e-12, -0.283e-12]
-        # dco bench at tt: 50.9 ppm a fine LSB, 0.514 % a coarse step between 3.646 GHz (31, 0) and 4.385 GHz (0, 511)
-        f15 = f_free * (1 + 50.9e-6 * (FINE_MID - 189))
-        band = [f15 * 1.00514 ** (15 - code) for code in range(32)]
-        # The widest code is not typed in from a run: it is the default g scaled by the pulse generator's
-        # widths (75 against 55 ps), which is enough for the tests and the logic bench, not for a row.
-        injection = {7: Injection(default, half, 54.6e-12), 15: Injection([c * 1.3 for c in default], half, 75e-12)}
-        # model bench probes at tt: aperture 28.2 ps, path 155 ps at code 0, taps 57.1 ps, 0.388 ps a fine step,
-        # -1.19 /V and +2.5e-5 /K of the path at tap 0, fine 128; 41 fs of DCO noise a reference period
+        # model bench at tt (build/runs/model_tt_sim2): bands 14 to 16 at fine code 256, the others on
+        # the measured 0.58 % coarse step; 41.2 ppm a fine LSB, +0.28 %/V, -41 ppm/K
+        measured = {14: 4.03162e9, 15: 4.01105e9, 16: 3.98504e9}
+        band = [measured.get(code, 4.01105e9 * 1.00581 ** (15 - code)) for code in range(32)]
+        half = 1.2502e-10
+        injection = {
+            7: Injection([1.583e-12, -0.992e-12, 5.730e-12, 0.102e-12, -0.278e-12], half, 54.6e-12),
+            15: Injection([2.783e-12, -1.151e-12, 7.492e-12, 0.090e-12, -0.620e-12], half, 74.4e-12),
+        }
         return cls(source="nominal tt, typed-in first cut", corner="tt", vdd=1.8, temp=27.0, band=band,
-                   fine_lsb=50.9e-6, pushing=-0.01, tempco=-60e-6, injection=injection, amplitude=0.591,
-                   bbpd_offset=0.0, bbpd_noise=1e-3, aperture=28.2e-12, path_delay=155e-12, tap_delay=57.1e-12,
-                   dcdl_step=0.388e-12, path_vdd=-1.19, path_temp=2.5e-5, dco_jitter=41e-15)
+                   fine_lsb=41.16e-6, pushing=2.78e-3, tempco=-41.3e-6, injection=injection, amplitude=0.599,
+                   bbpd_offset=0.0, bbpd_noise=7.8e-3, aperture=27.6e-12, path_delay=157.9e-12, tap_delay=57.09e-12,
+                   dcdl_step=0.3883e-12, path_vdd=-1.170, path_temp=9.1e-5, dco_jitter=63.2e-15)
 
     # files
 

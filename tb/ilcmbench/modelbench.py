@@ -215,8 +215,9 @@ class Bench:
         vdd = corner.vdd
         t_ref = 1 / F_REF
         start = 2e-9
-        sequence = sequence or [(0, 128), (0, 128), (0, 191), (4, 128), (0, 128), (0, 128)]
-        supplies = supplies or [vdd, vdd, vdd, vdd, SUPPLY[0], SUPPLY[1]]
+        far = max(SUPPLY, key=lambda v: abs(v - vdd))
+        sequence = sequence or [(0, 128), (0, 128), (0, 191), (4, 128), (0, 128)]
+        supplies = supplies or [vdd, vdd, vdd, vdd, far]
         # codes and supply change a quarter period before each rising edge, after the last pulse
         change = 0.75 * t_ref
 
@@ -278,7 +279,8 @@ class Bench:
         if step <= 0 or tap <= 0:
             raise BenchError("the DCDL codes do not add delay")
         base = d[1] - 128 * step
-        path_vdd = (d[5] - d[4]) / (SUPPLY[1] - SUPPLY[0]) / d[1]
+        far = max(SUPPLY, key=lambda v: abs(v - self.corner.vdd))
+        path_vdd = (d[4] - d[1]) / (far - self.corner.vdd) / d[1]
         # one run at the temperature extreme farther from the corner's own
         far = max(TEMPS, key=lambda t: abs(t - self.corner.temp))
         other = self.path(aperture, self.variant(temp=far), [(0, 128), (0, 128)], None, f"path_t{far:g}")[1]
@@ -555,22 +557,22 @@ def main(workdir):
         figures = {}
         figures["dco"] = d = bench.dco()
         print(f"# preset coarse {d['coarse']}, fine {d['fine']}, {d['f_preset'] / 1e9:.6f} GHz")
-        print(f"model.fine_lsb_ppm = {d['lsb'] * 1e6:.2f}")
-        print(f"model.coarse_step_pct = {d['coarse_step'] * 100:.3f}")
-        print(f"model.pushing_pct_per_v = {d['pushing'] * 100:.3f}")
-        print(f"model.tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
-        print(f"model.amplitude_v = {d['amplitude']:.3f}")
+        print(f"fine_lsb_ppm = {d['lsb'] * 1e6:.2f}")
+        print(f"coarse_step_pct = {d['coarse_step'] * 100:.3f}")
+        print(f"pushing_pct_per_v = {d['pushing'] * 100:.3f}")
+        print(f"tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
+        print(f"amplitude_v = {d['amplitude']:.3f}")
 
         figures["bbpd"] = b = dict(zip(("aperture", "step"), bench.bbpd(d["amplitude"], d["common_mode"])))
-        print(f"model.aperture_ps = {b['aperture'] * 1e12:.2f}")
-        print(f"model.bbpd_resolution_ps = {b['step'] * 1e12:.2f}")
+        print(f"aperture_ps = {b['aperture'] * 1e12:.2f}")
+        print(f"bbpd_resolution_ps = {b['step'] * 1e12:.2f}")
 
         figures["path"] = p = bench.paths(b["aperture"])
-        print(f"model.path_delay_ps = {p['path_delay'] * 1e12:.1f}")
-        print(f"model.tap_delay_ps = {p['tap_delay'] * 1e12:.2f}")
-        print(f"model.dcdl_step_ps = {p['dcdl_step'] * 1e12:.3f}")
-        print(f"model.path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
-        print(f"model.path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
+        print(f"path_delay_ps = {p['path_delay'] * 1e12:.1f}")
+        print(f"tap_delay_ps = {p['tap_delay'] * 1e12:.2f}")
+        print(f"dcdl_step_ps = {p['dcdl_step'] * 1e12:.3f}")
+        print(f"path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
+        print(f"path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
 
         figures["g"] = responses = bench.phase_responses(d["coarse"], d["fine"], d["f_preset"])
         for pw, response in responses.items():
@@ -585,14 +587,13 @@ def main(workdir):
         phases, sensitivity = bench.isf(d["coarse"], d["fine"])
         noise = bench.device_noise(d["coarse"], d["fine"], d["amplitude"], d["common_mode"], d["f_preset"])
         figures["jitter"] = jitter = jitter_per_period(phases, sensitivity, noise, 1 / F_REF)
-        print(f"model.isf_rms_ps_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.4f}")
-        print(f"model.noise_current_pa = {math.sqrt(np.mean(noise)) * 1e12:.2f}")
-        print(f"model.dco_jitter_fs = {jitter * 1e15:.2f}")
+        print(f"isf_rms_ps_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.4f}")
+        print(f"noise_current_pa = {math.sqrt(np.mean(noise)) * 1e12:.2f}")
+        print(f"dco_jitter_fs = {jitter * 1e15:.2f}")
 
         params = fit(figures, corner)
         params.to_json(os.path.join(workdir, "params.json"))
         rows = model_rows(params)
-        what_if(params)
 
         # added jitter: the DCO's random walk above the injection bandwidth at the default code and rate,
         # and the budget figures of the path, the CML buffer and the bias
@@ -603,17 +604,17 @@ def main(workdir):
         f_inj = -math.log(1 - point[1]) * F_REF * 3 / 4 / (2 * math.pi)
         dco_part = closed_loop.rj_from_dco(jitter, F_REF, f_inj)
         total = math.sqrt(dco_part ** 2 + sum(v ** 2 for v in BUDGET_JITTER.values()))
-        print("# model.rj_added_ps is an estimate from .noise and the impulse sensitivity, not from a noisy "
+        print("# rj_added_ps is an estimate from .noise and the impulse sensitivity, not from a noisy "
               "transient; the path, CML buffer and bias terms are the architecture's budget figures")
-        print(f"model.rj_dco_ps = {dco_part * 1e12:.4f}")
-        print(f"model.rj_added_ps = {total * 1e12:.3f}")
+        print(f"rj_dco_ps = {dco_part * 1e12:.4f}")
+        print(f"rj_added_ps = {total * 1e12:.3f}")
         for key, value in rows.items():
-            print(f"model.{key} = {value:.4g}")
+            print(f"{key} = {value:.4g}")
     except (SimulationError, MeasurementError, BenchError, ParameterError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for label, seconds in bench.cpu.items():
         print(f"# CPU of the {label} runs: {seconds:.0f} s")
-    print(f"model.cpu_s = {sum(bench.cpu.values()):.0f}")
-    print(f"model.step_ps = {STEP * 1e12:g}")
+    print(f"cpu_s = {sum(bench.cpu.values()):.0f}")
+    print(f"step_ps = {STEP * 1e12:g}")
     return 0
