@@ -51,6 +51,20 @@ The bench's decks are these. Every one uses the corner's header and netlist from
 
 The injection deck leaves out the DCDL, so the pulse generator takes ref_b straight from the reference buffer. Only the pulse's width and shape matter for g, and the DCDL would add a third of the deck's cost.
 
+### Cost
+
+Each deck's cost per simulated ns was measured at tt before the run lengths were fixed, and the bench must stay under its 30 minutes with the three corners side by side.
+
+| Deck | CPU s per simulated ns | Length |
+|---|---|---|
+| injection | 3.4 alone, 5.0 with other runs on the machine | 5.5 ns free-running, then 10 pulses of one reference period each, at two pulse codes |
+| path | about 5 | 5 reference periods, and 2 more at the far temperature |
+| BBPD sweep | about 0.7 | 2 and 13 reference periods |
+| kicks | about 0.5 | 6.5 ns free-running, then 30 kicks 2 ns apart |
+| .noise | about 1 s a bias point | |
+
+The injection runs take about half of the bench, so g is measured at the default and the widest pulse code only, with 10 pulses each (9 points for the 5 coefficients). The model's own runs take two to three minutes of Python.
+
 ### Measuring g
 
 `phase_response()` first runs the deck with injection off to find the free-running frequency. It then sets the reference so that 32 f_ref sits 0.6 % below it, which makes the tank walk about 0.38 of a half period between edges, so the pulses land at spread phases, and runs the deck again with a pulse on every edge. For each pulse the crossings of both signs in the last 2 ns before it are fitted to a grid at the free-running period, and the grid crossing nearest the pulse centre gives x. The same fit in the last 2 ns before the next pulse, at the next sampling instant, carried back on the free-running period, gives the delay that the pulse caused. The delays are then fitted with the two-harmonic Fourier series above.
