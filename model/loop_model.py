@@ -225,6 +225,7 @@ class Plant:
         self.disturbance = 0.0
         self._noise = np.empty(0)
         self._update()
+        self._cycles = N_DIV * (1 + self.epsilon)
 
     def set_environment(self, vdd=None, temp=None):
         if vdd is not None:
@@ -274,6 +275,11 @@ class Plant:
         return value
 
     def edge(self, blank=False):
+        """One reference edge: the sample, then this edge's pulse unless blank or injection is off.
+
+        The decision is that of this edge's sample, taken before its pulse. dco_cycles counts the DCO's
+        cycles from the previous edge's sample to this one's.
+        """
         p = self.params
 
         # decision at the sampling instant
@@ -294,7 +300,7 @@ class Plant:
         self.phase += N_DIV * self.epsilon
         if p.dco_jitter:
             self.phase += p.dco_jitter * self.f_dco * self._normal()
-        cycles = N_DIV + self.phase - before
+        cycles, self._cycles = self._cycles, N_DIV + self.phase - before
 
         # whole-cycle slips, with half a cycle of hysteresis so a lock on the other crossing is not counted
         slipped = False

@@ -129,3 +129,21 @@ def test_rj_of_a_random_walk():
     free = math.sqrt(sigma ** 2 * F_REF / (2 * math.pi ** 2) * (1 / 10e3 - 1 / 40e6))
     assert closed_loop.rj_from_dco(sigma, F_REF, 1.0, 10e3, 40e6) == pytest.approx(free, rel=1e-3)
     assert closed_loop.rj_from_dco(sigma, F_REF, 10e6, 10e3, 40e6) < 0.2 * free
+
+
+def test_cycles_and_blanking():
+    params = quiet(Parameters.nominal())
+    plant = Plant(params, F_REF, seed=1, phase=0.1)
+    plant.set_codes(coarse=15, fine=int(on_target(params)) + 20, inj_en=True)
+    walk = 32 * plant.epsilon
+    before = plant.phase
+    edge = plant.edge(blank=True)
+    assert not edge.injected
+    assert plant.phase - before == pytest.approx(walk, rel=1e-12)
+    before = plant.phase
+    edge = plant.edge()
+    assert edge.injected
+    pulled = plant.phase - before - walk
+    assert pulled != pytest.approx(0.0, abs=1e-6)
+    # the count of an edge covers the period before it
+    assert plant.edge().dco_cycles == pytest.approx(32 + walk + pulled, rel=1e-12)
