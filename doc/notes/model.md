@@ -31,12 +31,12 @@ so both codes are quantized to their measured steps. The DCO's own noise w is a 
 | Parameter | Meaning | Taken from |
 |---|---|---|
 | band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck at three coarse codes and fine codes 256 and 384; bands further off are extrapolated by the measured coarse step |
-| pushing, tempco | frequency change per volt and per kelvin | the same deck at 1.71 and 1.89 V, and at -40 and 125 °C |
+| pushing, tempco | frequency change per volt and per kelvin | the same deck at 1.71 and 1.89 V, and at -40 and 125 °C (the corner's own run stands in for the extreme it sits at) |
 | injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, 10 pulses a code |
 | amplitude | differential peak of the tank | free-running run at the preset codes |
-| aperture, bbpd_noise | sampling instant after the clk_s edge, and the step of the sweep that resolves it | BBPD sweep |
+| aperture, bbpd_noise | sampling instant after the clk_s edge; the sweep's step at the turn, taken as a uniform timing error and turned into volts at the tank's slope | BBPD sweep |
 | path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
-| path_vdd, path_temp | fractional change of that delay per volt and per kelvin | path deck with a supply step, and the same deck at whichever of -40 and 125 °C lies farther from the corner |
+| path_vdd, path_temp | fractional change of that delay per volt and per kelvin, at tap 0 and fine code 128 | path deck with a step to the far end of the supply range, and the same deck at whichever of -40 and 125 °C lies farther from the corner |
 | dco_jitter | free-running timing noise a reference period | impulse sensitivity and .noise |
 
 The bench's decks are these. Every one uses the corner's header and netlist from signoff, a 2 ps maximum step and one transient per ngspice process.
@@ -45,7 +45,7 @@ The bench's decks are these. Every one uses the corner's header and netlist from
 |---|---|---|
 | injection (`inject.deck`) | reference buffer, pulse generator, DCO with coil, bias, BBPD, divider, CML buffer with the serializer-input replica, kit inverters on every control line and kit buffers on the logic inputs; reference from 50 Ω with 200 ps edges | free-running frequency, amplitude and common mode; with injection on, g |
 | BBPD sweep | reference buffer, BBPD, tank from two sine sources 1 ps a reference period faster than 32 f_ref | sampling instant |
-| path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant at four codes and two supplies |
+| path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant at three codes, and at the far end of the supply range |
 | kicks | DCO with coil and bias, estimated tank loads, 30 kicks of 10 fC | delay per coulomb against the kick's phase |
 | .noise | the same DCO with the tank held at eight points of its cycle | differential noise current into the tank |
 
