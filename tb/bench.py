@@ -14,6 +14,7 @@ def main():
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--plot", default=None)
     parser.add_argument("--behavioural", action="store_true", help="development run of the loop with behavioural blocks")
+    parser.add_argument("--params", default=None, help="model: rerun the model rows from a saved parameter set")
     args = parser.parse_args()
     if args.corner:
         os.environ.setdefault("SIGNOFF_CORNER", args.corner)
@@ -25,6 +26,8 @@ def main():
         return dco.main(workdir)
     if args.bench == "model":
         from ilcmbench import modelbench
+        if args.params:
+            return modelbench.replay(args.params)
         return modelbench.main(workdir)
     from ilcmbench import loop
     return loop.main(workdir, plot=args.plot, behavioural=args.behavioural)

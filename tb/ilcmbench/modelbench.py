@@ -550,6 +550,19 @@ def model_rows(params):
     return rows
 
 
+def replay(path):
+    """The model rows and the what-if runs from a parameter set that an earlier bench run wrote."""
+    try:
+        params = Parameters.from_json(path)
+        for key, value in model_rows(params).items():
+            print(f"{key} = {value:.4g}")
+        what_if(params)
+    except (ParameterError, RuntimeError, ValueError) as error:
+        print(f"model replay failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(workdir):
     bench = Bench(workdir)
     corner = bench.corner

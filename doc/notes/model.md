@@ -156,6 +156,8 @@ Three rows fail, and each points at the logic or a block rather than at the mode
 - Offset. At one edge in eight the DLL's tracking gear follows the path's supply drift at 0.39 ps/µs against 0.44 ps/µs of drift, and the lag reads as 220 to 520 ppm. A step of 4 after two windows of one sign keeps it within 64 to 98 ppm at every corner. The same runs at one edge in two and four give 73 to 113 ppm, so they sit at the limit as well.
 - Drift at ff. The DCO drifts -105 ppm/K at ff, 1.7 % over -40 to 125 °C, more than the fine bank can take from the code it locked at (fine 249 of 511, 41.6 ppm a step). The FTL reaches fine code 0 and the loop slips. The bias cell's temperature coefficient (27 % down at -40 °C and 40 % up at 125 °C at tt) is the likely cause.
 
+`python3 tb/bench.py model --params RUN/params.json` reruns the model rows and the what-if runs above from a bench run's parameter set, without simulating.
+
 The tracking bandwidth at one edge in two is 1.24 MHz at ss and ff, because the FTL decides every 16 ns there. At the default rate it is 0.83 MHz at every corner.
 
 ### The planted fault
