@@ -119,3 +119,10 @@ def test_path_without_a_pulse_fails():
     waves["v(inj_n)"] = np.where(waves["time"] > 12e-9, 1.8, waves["v(inj_n)"])
     with pytest.raises(MeasurementError):
         modelbench.path_delays(waves, 2e-9, 8e-9, 3, 30e-12)
+
+
+def test_replay_of_a_garbled_parameter_file_fails():
+    import os
+    cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+    assert modelbench.replay(os.path.join(cases, "model_garbled.json")) == 1
+    assert modelbench.replay(os.path.join(cases, "model_missing.json")) == 1
