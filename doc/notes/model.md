@@ -77,7 +77,7 @@ Each kick moves the tank's crossings by h(φ) Δq, where φ is the kick's phase 
 σ² = σ_w² f_ref / (2π²) · (atan(40 MHz / f_inj) - atan(10 kHz / f_inj)) / f_inj
 ```
 
-with f_inj from β at the default pulse code, scaled by the share of injected edges (3/4 at the default rate). The reference path, the CML buffer and the bias are not measured yet, so `model.rj_added_ps` adds their budget figures from the architecture (0.5, 0.1 and 0.2 ps) in quadrature. The figure is therefore an estimate, as the specification says, and only its DCO part comes from simulation.
+with f_inj from β at the default pulse code, scaled by the share of injected edges (3/4 at the default rate). Flicker noise is left out. It upconverts to close-in phase noise, which injection removes below f_inj (about 4.5 MHz at the default rate), so it adds little above 10 kHz as long as its corner is well below that, which the bench does not check yet. The reference path, the CML buffer and the bias are not measured yet, so `model.rj_added_ps` adds their budget figures from the architecture (0.5, 0.1 and 0.2 ps) in quadrature. The figure is therefore an estimate, as the specification says, and only its DCO part comes from simulation.
 
 ## The logic in Python
 
