@@ -32,7 +32,7 @@ so both codes are quantized to their measured steps. The DCO's own noise w is a 
 |---|---|---|
 | band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck at three coarse codes and fine codes 256 and 384; bands further off are extrapolated by the measured coarse step |
 | pushing, tempco | frequency change per volt and per kelvin | the same deck at 1.71 and 1.89 V, and at -40 and 125 °C (the corner's own run stands in for the extreme it sits at) |
-| injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, 10 pulses a code |
+| injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, 8 pulses a code |
 | amplitude | differential peak of the tank | free-running run at the preset codes |
 | aperture, bbpd_noise | sampling instant after the clk_s edge; the sweep's step at the turn, taken as a uniform timing error and turned into volts at the tank's slope | BBPD sweep |
 | path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
@@ -57,13 +57,13 @@ Each deck's cost per simulated ns was measured at tt before the run lengths were
 
 | Deck | CPU s per simulated ns | Length |
 |---|---|---|
-| injection | 3.4 alone, 5.0 with other runs on the machine | 5.5 ns free-running, then 10 pulses of one reference period each, at two pulse codes |
+| injection | 3.4 alone, 5.0 with other runs on the machine | 5.5 ns free-running, then 8 pulses of one reference period each, at two pulse codes |
 | path | about 5 | 5 reference periods, and 2 more at the far temperature |
 | BBPD sweep | about 0.7 | 2 and 13 reference periods |
 | kicks | about 0.5 | 6.5 ns free-running, then 30 kicks 2 ns apart |
 | .noise | about 1 s a bias point | |
 
-The injection runs take about half of the bench, so g is measured at the default and the widest pulse code only, with 10 pulses each (9 points for the 5 coefficients). The model's own runs take two to three minutes of Python.
+The injection runs take about half of the bench, so g is measured at the default and the widest pulse code only, with 8 pulses each (7 points for the 5 coefficients). The model's own runs take two to three minutes of Python.
 
 ### Measuring g
 
