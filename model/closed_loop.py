@@ -223,11 +223,12 @@ def injection_bandwidth(params, pw, f_ref):
     return -math.log(1 - beta) * f_ref / (2 * math.pi), beta
 
 
-def tracking_bandwidth(params, rate, f_ref=125e6, seeds=(1, 2, 3, 4), step_lsb=3, settings=None):
+def tracking_bandwidth(params, rate, f_ref=125e6, seeds=tuple(range(1, 9)), step_lsb=3, settings=None):
     """Bandwidth of the FTL from the mean fine-code response to a step of the free-running frequency.
 
     The FTL is a bang-bang loop, so its bandwidth depends on the step. We take a step of a few LSB, well
-    inside the lock range, average the code over seeds and fit 1 - exp(-t / tau) to it.
+    inside the lock range, average the code over seeds, find where the mean first reaches 1 - 1/e of the
+    step (interpolated between edges) and call that tau.
     """
     responses = []
     for seed in seeds:
@@ -237,18 +238,21 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=(1, 2, 3, 4), step_lsb=3
         start_code = loop.logic.fine
         codes = []
         loop.plant.disturb(step_lsb * params.fine_lsb)
-        edges = int(round(8e-6 / loop.plant.t_ref))
-        for k in range(edges):
+        for _ in range(int(round(8e-6 / loop.plant.t_ref))):
             loop.step()
-            if k % 8 == 0:
-                codes.append(loop.logic.fine - start_code)
+            codes.append(loop.logic.fine - start_code)
         responses.append(codes)
     mean = -np.mean(np.array(responses, dtype=float), axis=0) / step_lsb
-    time = np.arange(mean.size) * 8 / f_ref
-    reached = np.nonzero(mean >= 1 - math.exp(-1))[0]
+    time = np.arange(1, mean.size + 1) / f_ref
+    level = 1 - math.exp(-1)
+    reached = np.nonzero(mean >= level)[0]
     if reached.size == 0:
         return 0.0, mean
-    tau = time[reached[0]]
+    k = reached[0]
+    if k == 0:
+        tau = time[0]
+    else:
+        tau = time[k - 1] + (level - mean[k - 1]) / (mean[k] - mean[k - 1]) * (time[k] - time[k - 1])
     return 1 / (2 * math.pi * tau), mean
 
 
