@@ -125,40 +125,39 @@ a0 is positive, so a pulse delays the tank on average and the lock range is lops
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| preset coarse, fine | 15, 189 | 6, 176 | 27, 249 |
-| fine LSB (256 to 384) | 41.2 ppm | 39.7 ppm | 41.6 ppm |
+| preset coarse, fine | 15, 189 | 6, 175 | 27, 249 |
+| fine LSB (256 to 384) | 41.2 ppm | 39.8 ppm | 41.6 ppm |
 | coarse step | 0.58 % | 0.61 % | 0.45 % |
 | pushing | +0.28 %/V | +0.18 %/V | +0.21 %/V |
-| temperature drift | -41 ppm/K | -18 ppm/K | -105 ppm/K |
+| temperature drift | -41 ppm/K | -19 ppm/K | -105 ppm/K |
 | tank amplitude, differential peak | 0.599 V | 0.674 V | 0.581 V |
 | sampling instant after clk_s | 27.6 ps | 43.6 ps | 18.9 ps |
 | pulse centre less sample at DCDL code 0 | 157.9 ps | 195.5 ps | 120.3 ps |
 | DCDL tap, fine step | 57.1 ps, 0.388 ps | 72.6 ps, 0.435 ps | 45.0 ps, 0.324 ps |
-| path drift at tap 0, fine 128 | -243 ps/V | -243 ps/V | -218 ps/V |
-| g at code 7: width, β | 54.6 ps, 0.255 | 62.0 ps, 0.232 | 45.0 ps, 0.253 |
-| g at code 15: width, β | 74.4 ps, 0.298 | 86.0 ps, 0.248 | 60.1 ps, 0.316 |
+| path drift at tap 0, fine 128 | -243 ps/V | -242 ps/V | -218 ps/V |
+| g at code 7: width, β | 54.6 ps, 0.255 | 62.1 ps, 0.232 | 45.0 ps, 0.253 |
+| g at code 15: width, β | 74.4 ps, 0.298 | 86.0 ps, 0.249 | 60.1 ps, 0.316 |
 | DCO noise a reference period | 63 fs | 64 fs | 63 fs |
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| rj_added_ps (estimate, DCO part) | at most 1.5 | 0.555 (0.092) | 0.556 (0.098) | 0.555 (0.092) |
+| rj_added_ps (estimate; DCO part) | at most 1.5 | 0.555 (0.092) | 0.556 (0.098) | 0.555 (0.092) |
 | lock_time_us | at most 50 | no lock in 8 of 9 starts | no lock in 4 of 9 starts | no lock in 7 of 9 starts |
 | drift_lock_held | 1 | 1 | 1 | 0 |
-| offset_ppm | at most 100 | 450 | 282 | 7736 |
-| inj_bw_mhz | at most 12 | 7.21 | 5.82 | 7.75 |
-| track_bw_mhz | at most 1.0 | 0.83 | 1.24 | 1.24 |
+| offset_ppm | at most 100 | 450 | 283 | 7736 |
+| inj_bw_mhz | at most 12 | 7.21 | 5.84 | 7.75 |
+| track_bw_mhz | at most 1.0 | 1.18 | 1.20 | 1.38 |
 
-The tt figures come from `signoff sim signoff/ilcm.toml model --corner tt` (run folder `build/signoff/ilcm.sim.model/spec/model/tt`, 1574 CPU s in ngspice and 29 minutes in all). The ss figures come from `tb/bench.py model --corner ss` (run `build/runs/model_ss_c0495d3`, 12 pulses a code and the temperature ramp both ways), the ff figures from the same command (run `build/runs/model_ff`, 1221 CPU s in ngspice, 25 minutes).
+The block figures come from these runs, all schematic. tt: `signoff sim signoff/ilcm.toml model --corner tt` at commit fd65b49 (10 pulses a code, 1574 CPU s in ngspice and 29 minutes in all, kept as `build/runs/model_tt_sim2`). ss: `tb/bench.py model --corner ss` at commit 545379b (`build/runs/model_ss`, 1511 CPU s, 30 minutes). ff: the same command at fd65b49 (`build/runs/model_ff`, 1221 CPU s, 25 minutes). The rows above are the model rerun from those runs' parameter sets with the present code (`tb/bench.py model --params`), which differs from the runs' own rows only in the tracking bandwidth, now read from every edge of the mean of eight seeds.
 
-Three rows fail, and each points at the logic or a block rather than at the model:
+Four rows fail, and each points at the logic or a block rather than at the model:
 
 - Lock time. ALIGN's tap search reads the tank before it has followed a tap step, and it searches at fine code 128, which leaves less than a tap below (see the design failures). With a 12-cycle ALIGN window and the search at fine code 255 the worst start locked in 34.7 µs at tt and 57.5 µs at ff, and at least one start still failed at ss.
-- Offset. At one edge in eight the DLL's tracking gear follows the path's supply drift at 0.39 ps/µs against 0.44 ps/µs of drift, and the lag reads as 220 to 520 ppm. A step of 4 after two windows of one sign keeps it within 64 to 98 ppm at every corner. The same runs at one edge in two and four give 73 to 113 ppm, so they sit at the limit as well.
+- Offset. At one edge in eight the DLL's tracking gear follows the path's supply drift at 0.39 ps/µs against 0.44 ps/µs of drift, and the lag reads as 240 to 520 ppm. A step of 4 after two windows of one sign keeps it within 64 to 98 ppm at every corner. The supply ramps at one edge in two and four give 74 to 104 ppm, so they sit at the limit as well.
 - Drift at ff. The DCO drifts -105 ppm/K at ff, 1.7 % over -40 to 125 °C, more than the fine bank can take from the code it locked at (fine 249 of 511, 41.6 ppm a step). The FTL reaches fine code 0 and the loop slips. The bias cell's temperature coefficient (27 % down at -40 °C and 40 % up at 125 °C at tt) is the likely cause.
+- Tracking bandwidth. At one edge in two the FTL decides every 16 ns and its bandwidth is 1.18 to 1.38 MHz. At the default rate it is 0.83 to 0.98 MHz, and at one edge in eight 0.41 MHz.
 
 `python3 tb/bench.py model --params RUN/params.json` reruns the model rows and the what-if runs above from a bench run's parameter set, without simulating.
-
-The tracking bandwidth at one edge in two is 1.24 MHz at ss and ff, because the FTL decides every 16 ns there. At the default rate it is 0.83 MHz at every corner.
 
 ### The planted fault
 
