@@ -56,11 +56,15 @@ In the loop model, a start 0.3 % off with FINE skipped never injection-locks: th
 
 ## ALIGN's tap search stops a tap late or never
 
-With the measured g, the pull per injected edge is at most 4 to 7 ps (tt, pulse code 7), so the tank needs 8 to 13 injected edges to follow a 57 ps tap step, and 12 to 18 at ss (73 ps taps). ALIGN votes over windows of 4 clk_half cycles with the first dropped, so it reads a tank that is still moving. In the model at tt the search stopped one tap past the lock point in most starts, and the fine gear then ran into fine code 0 and set cal_fail, because the search runs at fine code 128, which leaves 128 fine steps (50 ps) below, less than one tap (147 steps). At ss four of the nine searches climbed to tap 15 without a turn. With the RTL's parameters two of the nine starts locked at tt (typed-in tt figures) and five at ss (model bench at ss). Fix, not yet in the RTL: let the tank settle before each vote (a window of at least 12 cycles, or more cycles dropped after a tap move) and search at a fine code that leaves a whole tap below. With a 12-cycle window and the search at fine code 255 all but one of the nine starts locked at tt with the typed-in tt figures.
+With the measured g, the pull per injected edge is at most 4 to 7 ps (tt, pulse code 7), so the tank needs 8 to 13 injected edges to follow a 57 ps tap step, and 12 to 18 at ss (73 ps taps). ALIGN votes over windows of 4 clk_half cycles with the first dropped, so it reads a tank that is still moving. In the model at tt the search stopped one tap past the lock point in most starts, and the fine gear then ran into fine code 0 and set cal_fail, because the search runs at fine code 128, which leaves 128 fine steps (50 ps) below, less than one tap (147 steps). At ss four of the nine searches climbed to tap 15 without a turn. With the RTL's parameters one of the nine starts locked at tt, five at ss and two at ff (model bench runs). Fix, not yet in the RTL: let the tank settle before each vote (a window of at least 12 cycles, or more cycles dropped after a tap move) and search at a fine code that leaves a whole tap below. With a 12-cycle window and the search at fine code 255 every start locked at tt (within 34.7 µs) and at ff (within 57.5 µs, still over the 50 µs of the specification), and at least one still failed at ss.
 
 ## The DLL's tracking gear cannot follow the supply ramp at one edge in eight
 
 The path loses 243 ps/V at tt and ss (path deck of the model bench), so the 1.71 to 1.89 V ramp moves the lock point by 44 ps in 100 µs. The RTL's TRACK gear moves one fine step every 16 gating periods, which at one edge in eight is 0.39 ps/µs, so the lag grows and the FTL turns it into an offset of 220 to 280 ppm (model bench at ss). This is the case of the design review's finding 21. The model's what-if with a step of 4 after two windows of one sign brings it to 74 to 96 ppm. Fix: the larger TRACK step of the architecture, not yet in the RTL.
+
+## The FTL is too fast at one edge in two
+
+At one edge in two the FTL decides every 16 ns, and a 3 LSB step of the free-running frequency is taken up with a time constant of 115 to 135 ns, which is 1.18 to 1.38 MHz against the specification's 1 MHz (model bench, all corners). At the default rate it is 0.83 to 0.98 MHz. Fix, not made: a tracking gear that needs more votes at one edge in two, so that the loop's bandwidth does not grow with the gating rate.
 
 ## The noise of the coil read too high at low frequency
 
