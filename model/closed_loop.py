@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .logic import BAND, INJECT, TRACK, Logic, Settings
+from .logic import BAND, TRACK, Logic, Settings
 from .loop_model import N_DIV, Plant
 
 F_REFS = (121.875e6, 125e6, 128.125e6)

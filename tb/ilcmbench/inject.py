@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasurementError
-from .spice import ROOT, STDCELLS, SimulationError, cells, read_raw, run
+from .spice import ROOT, STDCELLS, cells, read_raw, run
 
 N_DIV = 32
 STEP = 2e-12
