@@ -150,6 +150,8 @@ a0 is positive, so a pulse delays the tank on average and the lock range is lops
 
 The block figures come from these runs, all schematic. tt: `signoff sim signoff/ilcm.toml model --corner tt` at commit fd65b49 (10 pulses a code, 1574 CPU s in ngspice and 29 minutes in all, kept as `build/runs/model_tt_sim2`). ss: `tb/bench.py model --corner ss` at commit 545379b (`build/runs/model_ss`, 1511 CPU s, 30 minutes). ff: the same command at fd65b49 (`build/runs/model_ff`, 1221 CPU s, 25 minutes). The rows above are the model rerun from those runs' parameter sets with the present code (`tb/bench.py model --params`), which differs from the runs' own rows only in the tracking bandwidth, now read from every edge of the mean of eight seeds.
 
+The bench does not fit its 30 minutes under `signoff sim` yet. At tt with 8 pulses a code (commit 6235a41, run folder `build/signoff/ilcm.sim.model/spec/model/tt`) its ngspice runs alone took 30 minutes there, and signoff stopped it while the model rows ran. Every ngspice run took about 40 % longer under signoff than started directly (a free-running run 34 to 37 s against 25 s), with other runs sharing the machine. Its g at pulse codes 7 and 15 agreed with the 10-pulse run within 0.05 ps (β 0.255 and 0.293).
+
 Four rows fail, and each points at the logic or a block rather than at the model:
 
 - Lock time. ALIGN's tap search reads the tank before it has followed a tap step, and it searches at fine code 128, which leaves less than a tap below (see the design failures). With a 12-cycle ALIGN window and the search at fine code 255 the worst start locked in 34.7 µs at tt and 57.5 µs at ff, and at least one start still failed at ss.
