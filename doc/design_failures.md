@@ -76,4 +76,4 @@ The first impulse-sensitivity run spaced its kicks by eight periods of the injec
 
 ## The model bench runs past its 30 minutes under signoff
 
-The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix still needed: a cheaper injection deck (the divider and the CML buffer as their input loads, or fewer kit cells on lines that never move) or the pushing and temperature runs folded into fewer decks.
+The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix still needed: fold the supply and temperature runs of the DCO and the path into fewer decks (a supply step inside one run, as the path deck already does), which saves about four minutes at tt.
