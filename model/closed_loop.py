@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .logic import BAND, INJECT, TRACK, Logic, Settings
+from .logic import BAND, TRACK, Logic, Settings
 from .loop_model import N_DIV, Plant
 
 F_REFS = (121.875e6, 125e6, 128.125e6)
@@ -180,11 +180,17 @@ def locked_loop(params, f_ref=125e6, rate=1, seed=1, settings=None, vdd=None, te
     return loop
 
 
-def drift(params, rate, f_ref=125e6, seed=1, settings=None):
-    """Supply and temperature ramps each way from lock; slips, offset and the DCDL's spare range."""
+def drift(params, rate, f_ref=125e6, seed=1, settings=None, cases=("supply", "temperature")):
+    """Ramps from lock: supply each way in 100 us, temperature from cold to hot in 10 ms; slips, offset, taps.
+
+    The temperature ramp runs one way only: it is 1.25 million edges, and its drift is slow beside the
+    FTL, so the other way adds time and no new case.
+    """
     results = []
-    for name, (low, high, duration) in (("supply", SUPPLY_RAMP), ("temperature", TEMP_RAMP)):
-        for start, stop in ((low, high), (high, low)):
+    ramps = {"supply": (SUPPLY_RAMP, True), "temperature": (TEMP_RAMP, False)}
+    for name in cases:
+        (low, high, duration), both = ramps[name]
+        for start, stop in ((low, high), (high, low))[:2 if both else 1]:
             def environment(elapsed, start=start, stop=stop, duration=duration, name=name):
                 value = start + (stop - start) * min(elapsed / duration, 1.0)
                 return (value, None) if name == "supply" else (None, value)
@@ -217,11 +223,12 @@ def injection_bandwidth(params, pw, f_ref):
     return -math.log(1 - beta) * f_ref / (2 * math.pi), beta
 
 
-def tracking_bandwidth(params, rate, f_ref=125e6, seeds=(1, 2, 3, 4), step_lsb=3, settings=None):
+def tracking_bandwidth(params, rate, f_ref=125e6, seeds=tuple(range(1, 9)), step_lsb=3, settings=None):
     """Bandwidth of the FTL from the mean fine-code response to a step of the free-running frequency.
 
     The FTL is a bang-bang loop, so its bandwidth depends on the step. We take a step of a few LSB, well
-    inside the lock range, average the code over seeds and fit 1 - exp(-t / tau) to it.
+    inside the lock range, average the code over seeds, find where the mean first reaches 1 - 1/e of the
+    step (interpolated between edges) and call that tau.
     """
     responses = []
     for seed in seeds:
@@ -231,18 +238,21 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=(1, 2, 3, 4), step_lsb=3
         start_code = loop.logic.fine
         codes = []
         loop.plant.disturb(step_lsb * params.fine_lsb)
-        edges = int(round(8e-6 / loop.plant.t_ref))
-        for k in range(edges):
+        for _ in range(int(round(8e-6 / loop.plant.t_ref))):
             loop.step()
-            if k % 8 == 0:
-                codes.append(loop.logic.fine - start_code)
+            codes.append(loop.logic.fine - start_code)
         responses.append(codes)
     mean = -np.mean(np.array(responses, dtype=float), axis=0) / step_lsb
-    time = np.arange(mean.size) * 8 / f_ref
-    reached = np.nonzero(mean >= 1 - math.exp(-1))[0]
+    time = np.arange(1, mean.size + 1) / f_ref
+    level = 1 - math.exp(-1)
+    reached = np.nonzero(mean >= level)[0]
     if reached.size == 0:
         return 0.0, mean
-    tau = time[reached[0]]
+    k = reached[0]
+    if k == 0:
+        tau = time[0]
+    else:
+        tau = time[k - 1] + (level - mean[k - 1]) / (mean[k] - mean[k - 1]) * (time[k] - time[k - 1])
     return 1 / (2 * math.pi * tau), mean
 
 

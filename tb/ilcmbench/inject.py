@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasurementError
-from .spice import ROOT, STDCELLS, SimulationError, cells, read_raw, run
+from .spice import ROOT, STDCELLS, cells, read_raw, run
 
 N_DIV = 32
 STEP = 2e-12
@@ -15,7 +15,7 @@ RISE = 200e-12
 DETUNE = 0.006
 PULSES = 30
 SETTLE = 3.5e-9
-FREE_WINDOW = 3.0e-9
+FREE_WINDOW = 2.0e-9
 FIT_WINDOW = 2e-9
 HARMONICS = 2
 MIN_CROSSINGS = 10

@@ -20,11 +20,11 @@ N_DIV = 32
 STEP = inject.STEP
 PULSE_CODES = (7, 15)
 WIDEST = 15
-G_PULSES = 12
+G_PULSES = 8
 COARSE_STEP = 0.00514
 SUPPLY = (1.71, 1.89)
 TEMPS = (-40.0, 125.0)
-FINE_PROBE = (128, 384)
+FINE_PROBE = (256, 384)
 
 # BBPD sweep: the tank crossing walks through the sampling instant in 1 ps steps
 SWEEP_EDGES = 13
@@ -67,18 +67,22 @@ class Bench:
         return Corner(c.name, c.process, c.vdd if vdd is None else vdd, c.temp if temp is None else temp,
                       c.res, c.cap, c.seed)
 
-    def _timed(self, label, function, *args, **kwargs):
+    def _timed(self, label, function, *args, name=None, **kwargs):
         before = _cpu()
-        result = function(*args, **kwargs)
-        self.cpu[label] = self.cpu.get(label, 0.0) + _cpu() - before
+        result = function(*args, **kwargs) if name is None else function(*args, name=name, **kwargs)
+        self._spent(label, name or label, _cpu() - before)
         return result
+
+    def _spent(self, label, name, seconds):
+        self.cpu[label] = self.cpu.get(label, 0.0) + seconds
+        print(f"# CPU {name}: {seconds:.0f} s")
 
     # DCO: band near the target, fine slope, pushing, temperature drift
 
     def free(self, coarse, fine, corner=None, tag=""):
         corner = corner or self.corner
         name = f"free_c{coarse}_f{fine}{tag}"
-        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name)
+        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name=name)
         return f, amplitude, common
 
     def dco(self):
@@ -94,7 +98,7 @@ class Bench:
         for code in (centre - 1, centre + 1):
             if code not in measured:
                 measured[code] = self.free(code, 256)[0]
-        low = self.free(centre, FINE_PROBE[0])[0]
+        low = measured[centre]
         high, amplitude, common = self.free(centre, FINE_PROBE[1])
         lsb = (high / low - 1) / (FINE_PROBE[1] - FINE_PROBE[0])
         if lsb <= 0:
@@ -139,6 +143,7 @@ class Bench:
         probe = self._bbpd_deck(amplitude, common, None, 2 * t_ref + first)
         before = _cpu()
         run(probe, os.path.join(self.workdir, "bbpd_clock"), "bbpd_clock")
+        self._spent("bbpd", "bbpd_clock", _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, "bbpd_clock", "bbpd.raw"))
         clocks = measure.crossings(waves["time"], waves["v(clk_s)"], vdd / 2, 1)
         if clocks.size < 1:
@@ -151,8 +156,9 @@ class Bench:
         start = first + t_ref / 2 + to_clock + guess + SWEEP_STEP * (SWEEP_EDGES - 1) / 2
         stop = first + t_ref / 2 + SWEEP_EDGES * t_ref
         deck = self._bbpd_deck(amplitude, common, (f_tank, start), stop)
+        before = _cpu()
         run(deck, os.path.join(self.workdir, "bbpd_sweep"), "bbpd_sweep")
-        self.cpu["bbpd"] = _cpu() - before
+        self._spent("bbpd", "bbpd_sweep", _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, "bbpd_sweep", "bbpd.raw"))
         time = waves["time"]
         clocks = measure.crossings(time, waves["v(clk_s)"], vdd / 2, 1)
@@ -209,8 +215,9 @@ class Bench:
         vdd = corner.vdd
         t_ref = 1 / F_REF
         start = 2e-9
-        sequence = sequence or [(0, 128), (0, 128), (0, 191), (4, 128), (0, 128), (0, 128)]
-        supplies = supplies or [vdd, vdd, vdd, vdd, SUPPLY[0], SUPPLY[1]]
+        far = max(SUPPLY, key=lambda v: abs(v - vdd))
+        sequence = sequence or [(0, 128), (0, 128), (0, 191), (4, 128), (0, 128)]
+        supplies = supplies or [vdd, vdd, vdd, vdd, far]
         # codes and supply change a quarter period before each rising edge, after the last pulse
         change = 0.75 * t_ref
 
@@ -261,7 +268,7 @@ class Bench:
             "write path.raw v(clk_s) v(inj_n) v(vdd)", "quit", ".endc", ".end"]
         before = _cpu()
         run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
-        self.cpu["path"] = self.cpu.get("path", 0.0) + _cpu() - before
+        self._spent("path", name, _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, name, "path.raw"))
         return path_delays(waves, start, t_ref, len(sequence), aperture)
 
@@ -272,14 +279,12 @@ class Bench:
         if step <= 0 or tap <= 0:
             raise BenchError("the DCDL codes do not add delay")
         base = d[1] - 128 * step
-        path_vdd = (d[5] - d[4]) / (SUPPLY[1] - SUPPLY[0]) / d[1]
-        at = {}
-        for t in TEMPS:
-            if t == self.corner.temp:
-                at[t] = d[1]
-            else:
-                at[t] = self.path(aperture, self.variant(temp=t), [(0, 128), (0, 128)], None, f"path_t{t:g}")[1]
-        path_temp = (at[TEMPS[1]] - at[TEMPS[0]]) / (TEMPS[1] - TEMPS[0]) / d[1]
+        far = max(SUPPLY, key=lambda v: abs(v - self.corner.vdd))
+        path_vdd = (d[4] - d[1]) / (far - self.corner.vdd) / d[1]
+        # one run at the temperature extreme farther from the corner's own
+        far = max(TEMPS, key=lambda t: abs(t - self.corner.temp))
+        other = self.path(aperture, self.variant(temp=far), [(0, 128), (0, 128)], None, f"path_t{far:g}")[1]
+        path_temp = (other - d[1]) / (far - self.corner.temp) / d[1]
         return dict(path_delay=base, tap_delay=tap, dcdl_step=step, path_vdd=path_vdd, path_temp=path_temp,
                     delays=d)
 
@@ -315,7 +320,7 @@ class Bench:
                   "write tank.raw v(tank_p) v(tank_n)", "quit", ".endc", ".end"]
         before = _cpu()
         run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
-        self.cpu["isf"] = self.cpu.get("isf", 0.0) + _cpu() - before
+        self._spent("isf", name, _cpu() - before)
         waves = read_raw(os.path.join(self.workdir, name, "tank.raw"))
         return waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"]
 
@@ -374,7 +379,7 @@ class Bench:
                 raise BenchError(f"no noise spectrum at bias point {k}")
             # sense_p - sense_n is twice the differential current
             levels.append(float(data[0, 1] ** 2 / 4))
-        self.cpu["noise"] = _cpu() - before
+        self._spent("noise", f"noise0 to noise{NOISE_POINTS - 1}", _cpu() - before)
         return np.array(levels)
 
 
@@ -489,8 +494,8 @@ def what_if(params):
     print(f"# what if ALIGN votes over 12 cycles and searches taps at DCDL fine 255: lock within {worst * 1e6:.1f} us")
     settings = settings_for(params)
     settings.boost_windows, settings.boost_step = 2, 4
-    for case in closed_loop.drift(params, 2, settings=settings):
-        if case["name"] == "supply":
+    for case in closed_loop.drift(params, 2, settings=settings, cases=("supply",)):
+        if case["locked"]:
             print(f"# what if the TRACK gear of the DLL steps 4 after 2 windows of one sign, one edge in 8, supply "
                   f"{case['start']:g} to {case['stop']:g}: slips {case['slips']}, offset {case['offset_ppm']:.1f} ppm")
 
@@ -545,6 +550,19 @@ def model_rows(params):
     return rows
 
 
+def replay(path):
+    """The model rows and the what-if runs from a parameter set that an earlier bench run wrote."""
+    try:
+        params = Parameters.from_json(path)
+        for key, value in model_rows(params).items():
+            print(f"{key} = {value:.4g}")
+        what_if(params)
+    except (ParameterError, RuntimeError, ValueError) as error:
+        print(f"model replay failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(workdir):
     bench = Bench(workdir)
     corner = bench.corner
@@ -552,22 +570,22 @@ def main(workdir):
         figures = {}
         figures["dco"] = d = bench.dco()
         print(f"# preset coarse {d['coarse']}, fine {d['fine']}, {d['f_preset'] / 1e9:.6f} GHz")
-        print(f"model.fine_lsb_ppm = {d['lsb'] * 1e6:.2f}")
-        print(f"model.coarse_step_pct = {d['coarse_step'] * 100:.3f}")
-        print(f"model.pushing_pct_per_v = {d['pushing'] * 100:.3f}")
-        print(f"model.tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
-        print(f"model.amplitude_v = {d['amplitude']:.3f}")
+        print(f"fine_lsb_ppm = {d['lsb'] * 1e6:.2f}")
+        print(f"coarse_step_pct = {d['coarse_step'] * 100:.3f}")
+        print(f"pushing_pct_per_v = {d['pushing'] * 100:.3f}")
+        print(f"tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
+        print(f"amplitude_v = {d['amplitude']:.3f}")
 
         figures["bbpd"] = b = dict(zip(("aperture", "step"), bench.bbpd(d["amplitude"], d["common_mode"])))
-        print(f"model.aperture_ps = {b['aperture'] * 1e12:.2f}")
-        print(f"model.bbpd_resolution_ps = {b['step'] * 1e12:.2f}")
+        print(f"aperture_ps = {b['aperture'] * 1e12:.2f}")
+        print(f"bbpd_resolution_ps = {b['step'] * 1e12:.2f}")
 
         figures["path"] = p = bench.paths(b["aperture"])
-        print(f"model.path_delay_ps = {p['path_delay'] * 1e12:.1f}")
-        print(f"model.tap_delay_ps = {p['tap_delay'] * 1e12:.2f}")
-        print(f"model.dcdl_step_ps = {p['dcdl_step'] * 1e12:.3f}")
-        print(f"model.path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
-        print(f"model.path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
+        print(f"path_delay_ps = {p['path_delay'] * 1e12:.1f}")
+        print(f"tap_delay_ps = {p['tap_delay'] * 1e12:.2f}")
+        print(f"dcdl_step_ps = {p['dcdl_step'] * 1e12:.3f}")
+        print(f"path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
+        print(f"path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
 
         figures["g"] = responses = bench.phase_responses(d["coarse"], d["fine"], d["f_preset"])
         for pw, response in responses.items():
@@ -582,14 +600,13 @@ def main(workdir):
         phases, sensitivity = bench.isf(d["coarse"], d["fine"])
         noise = bench.device_noise(d["coarse"], d["fine"], d["amplitude"], d["common_mode"], d["f_preset"])
         figures["jitter"] = jitter = jitter_per_period(phases, sensitivity, noise, 1 / F_REF)
-        print(f"model.isf_rms_ps_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.4f}")
-        print(f"model.noise_current_pa = {math.sqrt(np.mean(noise)) * 1e12:.2f}")
-        print(f"model.dco_jitter_fs = {jitter * 1e15:.2f}")
+        print(f"isf_rms_ps_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.4f}")
+        print(f"noise_current_pa = {math.sqrt(np.mean(noise)) * 1e12:.2f}")
+        print(f"dco_jitter_fs = {jitter * 1e15:.2f}")
 
         params = fit(figures, corner)
         params.to_json(os.path.join(workdir, "params.json"))
         rows = model_rows(params)
-        what_if(params)
 
         # added jitter: the DCO's random walk above the injection bandwidth at the default code and rate,
         # and the budget figures of the path, the CML buffer and the bias
@@ -600,17 +617,17 @@ def main(workdir):
         f_inj = -math.log(1 - point[1]) * F_REF * 3 / 4 / (2 * math.pi)
         dco_part = closed_loop.rj_from_dco(jitter, F_REF, f_inj)
         total = math.sqrt(dco_part ** 2 + sum(v ** 2 for v in BUDGET_JITTER.values()))
-        print("# model.rj_added_ps is an estimate from .noise and the impulse sensitivity, not from a noisy "
+        print("# rj_added_ps is an estimate from .noise and the impulse sensitivity, not from a noisy "
               "transient; the path, CML buffer and bias terms are the architecture's budget figures")
-        print(f"model.rj_dco_ps = {dco_part * 1e12:.4f}")
-        print(f"model.rj_added_ps = {total * 1e12:.3f}")
+        print(f"rj_dco_ps = {dco_part * 1e12:.4f}")
+        print(f"rj_added_ps = {total * 1e12:.3f}")
         for key, value in rows.items():
-            print(f"model.{key} = {value:.4g}")
+            print(f"{key} = {value:.4g}")
     except (SimulationError, MeasurementError, BenchError, ParameterError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     for label, seconds in bench.cpu.items():
-        print(f"# CPU {label}: {seconds:.0f} s")
-    print(f"model.cpu_s = {sum(bench.cpu.values()):.0f}")
-    print(f"model.step_ps = {STEP * 1e12:g}")
+        print(f"# CPU of the {label} runs: {seconds:.0f} s")
+    print(f"cpu_s = {sum(bench.cpu.values()):.0f}")
+    print(f"step_ps = {STEP * 1e12:g}")
     return 0

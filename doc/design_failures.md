@@ -95,3 +95,31 @@ A settling run started in TRACK from a DCDL preset computed from the path delays
 ## The power-up burst was lost on a high clk_half
 
 The bench's wrapper clocks the logic through reset and its start in the first nanosecond, so a loop handed over in lock injects from its first edge. It ORed the burst onto clk_half, which starts high in the in-lock run, so no edge reached the logic and it left reset two clk_half cycles late (Icarus check of the wrapper). Fix: the burst toggles the clock (XOR), which gives rising edges whichever level clk_half starts at.
+
+## The lock flag rises on a slipping tank
+
+In the loop model, a start 0.3 % off with FINE skipped never injection-locks: the tank slips about one cycle every ten reference periods. The RTL's flag still rose after about 3 µs, because a tank that slips every few edges gives the DLL decisions of both signs with no run of 16, and the FTL's post-blank decisions reverse as often as the flag asks (`tests/test_model.py`, the 0.3 % start). The model's lock judgement therefore uses slips and the phase at the sample, not the flag. Fix for the logic: loss of lock and the lock flag must also see a slip, for example from the frequency counter over a window shorter than the beat the lock range allows, or from a run rule on the DLL's updates rather than its decisions.
+
+## ALIGN's tap search stops a tap late or never
+
+With the measured g, the pull per injected edge is at most 4 to 7 ps (tt, pulse code 7), so the tank needs 8 to 13 injected edges to follow a 57 ps tap step, and 12 to 18 at ss (73 ps taps). ALIGN votes over windows of 4 clk_half cycles with the first dropped, so it reads a tank that is still moving. In the model at tt the search stopped one tap past the lock point in most starts, and the fine gear then ran into fine code 0 and set cal_fail, because the search runs at fine code 128, which leaves 128 fine steps (50 ps) below, less than one tap (147 steps). At ss four of the nine searches climbed to tap 15 without a turn. With the RTL's parameters one of the nine starts locked at tt, five at ss and two at ff (model bench runs). Fix, not yet in the RTL: let the tank settle before each vote (a window of at least 12 cycles, or more cycles dropped after a tap move) and search at a fine code that leaves a whole tap below. With a 12-cycle window and the search at fine code 255 every start locked at tt (within 34.7 µs) and at ff (within 57.5 µs, still over the 50 µs of the specification), and at least one still failed at ss.
+
+## The DLL's tracking gear cannot follow the supply ramp at one edge in eight
+
+The path loses 243 ps/V at tt and ss (path deck of the model bench), so the 1.71 to 1.89 V ramp moves the lock point by 44 ps in 100 µs. The RTL's TRACK gear moves one fine step every 16 gating periods, which at one edge in eight is 0.39 ps/µs, so the lag grows and the FTL turns it into an offset of 220 to 280 ppm (model bench at ss). This is the case of the design review's finding 21. The model's what-if with a step of 4 after two windows of one sign brings it to 74 to 96 ppm. Fix: the larger TRACK step of the architecture, not yet in the RTL.
+
+## The FTL is too fast at one edge in two
+
+At one edge in two the FTL decides every 16 ns, and a 3 LSB step of the free-running frequency is taken up with a time constant of 115 to 135 ns, which is 1.18 to 1.38 MHz against the specification's 1 MHz (model bench, all corners). At the default rate it is 0.83 to 0.98 MHz. Fix, not made: a tracking gear that needs more votes at one edge in two, so that the loop's bandwidth does not grow with the gating rate.
+
+## The noise of the coil read too high at low frequency
+
+The first device-noise runs read the differential noise current into the held tank nodes at 500 MHz and got about 1.4e-21 A²/Hz, five times the white noise of the pair. With the tank nodes held by sources, the coil's series loss resistors see almost a short at low frequency and their full 4kT/R reaches the holding sources. Fix: read the density at the DCO frequency, where the coil's own reactance turns the series loss into its parallel equivalent (1e-22 to 3e-22 A²/Hz at tt).
+
+## The kicks covered half of the tank cycle
+
+The first impulse-sensitivity run spaced its kicks by eight periods of the injection deck's frequency, but the kick deck, which has estimated tank loads in place of the reader blocks, runs 0.6 % slower. The kicks then walked over half a cycle only. Fix: a short free-running run of the kick deck itself sets the spacing.
+
+## The model bench runs past its 30 minutes under signoff
+
+The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix still needed: fold the supply and temperature runs of the DCO and the path into fewer decks (a supply step inside one run, as the path deck already does), which saves about four minutes at tt.

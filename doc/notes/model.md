@@ -1,0 +1,166 @@
+# Loop model
+
+The loop model follows the DCO one reference edge at a time. Its state is the DCO's phase at the BBPD's sampling instant, counted in DCO cycles less 32 a reference period, so a phase of 0 puts the sample exactly on a rising crossing of tank_p - tank_n. At each edge the BBPD reads the sign of the tank voltage at that phase, the injection pulse (unless blanked) pulls the nearest crossing of either sign, and the free-running DCO then adds its offset from 32 f_ref until the next sample. The codes, supply and temperature set the free-running frequency and the delay from sample to pulse. The loop logic runs in Python beside it, one clk_half cycle every two edges. Every figure it uses comes from transistor runs of the blocks at the corner, made by the `model` bench.
+
+## Equations
+
+With φ[n] the phase at the sample of edge n (cycles), f the free-running DCO frequency, D the pulse centre less the sampling instant and ε = f/(32 f_ref) - 1:
+
+```
+b[n]     = 1 if A sin(2π φ[n]) + v_os + v[n] > 0
+x[n]     = wrap(φ[n] + f D, 1/2) / f                         pulse centre less the nearest crossing
+φ[n+1]   = φ[n] - f g(x[n]; pw) (1 - blank[n]) + 32 ε + f w[n]
+g(x; pw) = a0 + a1 cos(2π x/P) + b1 sin(2π x/P) + a2 cos(4π x/P) + b2 sin(4π x/P),   P = T_dco/2
+```
+
+This is the recursion of the architecture (section Timing) written in phase. θ = wrap(φ, 1) T_dco is the timing of the sample after the nearest rising crossing, and the sine in the decision wraps it modulo T_dco. g is periodic in T_dco/2 because the switch shorts the tank and pulls either crossing. A positive g delays the tank. In lock g(x) = ε T_ref on every injected edge, so the stable point x* has g(x*) = ε T_ref with 0 < g'(x*) < 2, and β = g'(x*). Without offset the injection bandwidth is f_inj = -ln(1 - β) f_ref / 2π. g is carried to another DCO period by scaling x and g with the period.
+
+The free-running frequency and the path delay are
+
+```
+f = band[coarse] (1 + lsb (fine - 256)) (1 + kv (vdd - vdd0) + kt (T - T0))
+D = (D0 + tap t_tap + dcdl_fine t_fine) (1 + pv (vdd - vdd0) + pt (T - T0))
+```
+
+so both codes are quantized to their measured steps. The DCO's own noise w is a random walk of σ_w a reference period, and v is the detector's input noise. A cycle slip is counted whenever the unwrapped phase moves a whole cycle from where it last rested, with half a cycle of hysteresis so that a lock on the other crossing is not counted as a slip.
+
+## Parameters
+
+`model/loop_model.py` holds them in `Parameters`. `Parameters.nominal()` returns first-cut tt figures typed in from the runs named in its source, and `Parameters.from_json()` reads the set that the `model` bench writes to `params.json` in its run folder. A missing, unknown, garbled or non-finite entry is refused.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck at three coarse codes and fine codes 256 and 384; bands further off are extrapolated by the measured coarse step |
+| pushing, tempco | frequency change per volt and per kelvin | the same deck at 1.71 and 1.89 V, and at -40 and 125 °C (the corner's own run stands in for the extreme it sits at) |
+| injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, 8 pulses a code |
+| amplitude | differential peak of the tank | free-running run at the preset codes |
+| aperture, bbpd_noise | sampling instant after the clk_s edge; the sweep's step at the turn, taken as a uniform timing error and turned into volts at the tank's slope | BBPD sweep |
+| path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
+| path_vdd, path_temp | fractional change of that delay per volt and per kelvin, at tap 0 and fine code 128 | path deck with a step to the far end of the supply range, and the same deck at whichever of -40 and 125 °C lies farther from the corner |
+| dco_jitter | free-running timing noise a reference period | impulse sensitivity and .noise |
+
+The bench's decks are these. Every one uses the corner's header and netlist from signoff, a 2 ps maximum step and one transient per ngspice process.
+
+| Deck | Blocks | Measures |
+|---|---|---|
+| injection (`inject.deck`) | reference buffer, pulse generator, DCO with coil, bias, BBPD, divider, CML buffer with the serializer-input replica, kit inverters on every control line and kit buffers on the logic inputs; reference from 50 Ω with 200 ps edges | free-running frequency, amplitude and common mode; with injection on, g |
+| BBPD sweep | reference buffer, BBPD, tank from two sine sources 1 ps a reference period faster than 32 f_ref | sampling instant |
+| path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant at three codes, and at the far end of the supply range |
+| kicks | DCO with coil and bias, estimated tank loads, 30 kicks of 10 fC | delay per coulomb against the kick's phase |
+| .noise | the same DCO with the tank held at eight points of its cycle | differential noise current into the tank |
+
+The injection deck leaves out the DCDL, so the pulse generator takes ref_b straight from the reference buffer. Only the pulse's width and shape matter for g, and the DCDL would add a third of the deck's cost.
+
+### Cost
+
+Each deck's cost per simulated ns was measured at tt before the run lengths were fixed, and the bench must stay under its 30 minutes with the three corners side by side.
+
+| Deck | CPU s per simulated ns | Length |
+|---|---|---|
+| injection | 3.4 alone, 5.0 with other runs on the machine | 5.5 ns free-running, then 8 pulses of one reference period each, at two pulse codes |
+| path | about 5 | 5 reference periods, and 2 more at the far temperature |
+| BBPD sweep | about 0.7 | 2 and 13 reference periods |
+| kicks | about 0.5 | 6.5 ns free-running, then 30 kicks 2 ns apart |
+| .noise | about 1 s a bias point | |
+
+The injection runs take about half of the bench, so g is measured at the default and the widest pulse code only, with 8 pulses each (7 points for the 5 coefficients). The model's own runs take two to three minutes of Python.
+
+### Measuring g
+
+`phase_response()` first runs the deck with injection off to find the free-running frequency. It then sets the reference so that 32 f_ref sits 0.6 % below it, which makes the tank walk about 0.38 of a half period between edges, so the pulses land at spread phases, and runs the deck again with a pulse on every edge. For each pulse the crossings of both signs in the last 2 ns before it are fitted to a grid at the free-running period, and the grid crossing nearest the pulse centre gives x. The same fit in the last 2 ns before the next pulse, at the next sampling instant, carried back on the free-running period, gives the delay that the pulse caused. The delays are then fitted with the two-harmonic Fourier series above.
+
+### DCO noise
+
+Each kick moves the tank's crossings by h(φ) Δq, where φ is the kick's phase from a rising crossing. The noise decks hold tank_p and tank_n at V_cm ± (A/2) sin φ for eight values of φ and read the differential noise current S_i(φ) into the held nodes at the DCO frequency. There the coil's series loss shows up as its parallel equivalent, whereas at low frequency the held nodes would short it. White noise then moves the timing by a variance of ⟨h² S_i⟩/2 per second, which gives σ_w for one reference period. Injection removes the DCO's random walk below f_inj, so its share of the jitter from 10 kHz to 40 MHz is
+
+```
+σ² = σ_w² f_ref / (2π²) · (atan(40 MHz / f_inj) - atan(10 kHz / f_inj)) / f_inj
+```
+
+with f_inj from β at the default pulse code, scaled by the share of injected edges (3/4 at the default rate). Flicker noise is left out. It upconverts to close-in phase noise, which injection removes below f_inj (about 4.5 MHz at the default rate), so it adds little above 10 kHz as long as its corner is well below that, which the bench does not check yet. The reference path, the CML buffer and the bias are not measured yet, so `model.rj_added_ps` adds their budget figures from the architecture (0.5, 0.1 and 0.2 ps) in quadrature. The figure is therefore an estimate, as the specification says, and only its DCO part comes from simulation.
+
+## The logic in Python
+
+`model/logic.py` runs one clk_half cycle a call. INJECT, ALIGN and TRACK, the gating pattern, the decision split, the DLL and the FTL follow `rtl/` line by line, with the parameters of `doc/notes/logic.md`. The logic reads bb_a and bb_b of the two edges before each rising clk_half edge, and the codes it sets act from the next edge. BAND and FINE are not in the RTL yet, so they follow the architecture (section Logic):
+
+- BAND searches the coarse code bit by bit from 16, counting DCO cycles over 64 in 256 clk_half cycles a step, and keeps a bit while the count is over 256.
+- FINE counts the sign changes of the free-running tank's decisions. Each is half a beat, so |ε| = changes / (64 edges). It steps the fine code by |ε| over 45 ppm and reverses the direction of the next step when the beat got faster, because one decision stream gives no sign. It hands over to INJECT when a window of 512 edges holds at most 3 changes (about 90 ppm), and sets cal_fail after 12 steps or at a rail.
+
+## Rows
+
+| Row | How the model gets it |
+|---|---|
+| model.lock_time_us | enable at mid-scale presets, BAND included, at 121.875, 125 and 128.125 MHz and one edge in 2, 4 and 8; lock is the start of the last stretch in TRACK without a slip and with the sample within T_dco/8 of the rising crossing, lasting at least 20 µs of a 100 µs run; the worst of the nine |
+| model.drift_lock_held | from lock at one end, supply ramped from 1.71 to 1.89 V and from 1.89 to 1.71 V in 100 µs, temperature from -40 to 125 °C in 10 ms, at each gating rate; 1 when no run slips a cycle |
+| model.offset_ppm | largest mean ε over any 1 µs in those runs |
+| model.inj_bw_mhz | f_inj at pulse code 15 at 128.125 MHz |
+| model.track_bw_mhz | from lock, the free-running frequency is stepped by 3 LSB; the fine code's mean response over four seeds reaches 1 - 1/e at τ, and the figure is 1/(2π τ), the largest over the gating rates |
+| model.rj_added_ps | see DCO noise |
+
+The lock judgement does not use the logic's `locked` flag. A tank that slips every few edges gives the DLL alternating decisions and the FTL its reversals, so the flag rises on a loop that is not injection-locked (tests/test_model.py, the 0.3 % start), and a locked loop's flag drops whenever a DLL window holds a run of 16 equal decisions.
+
+The drift and bandwidth runs start in TRACK at the lock point's codes, so that they show whether lock holds, apart from how it is reached.
+
+## Results
+
+Every figure here comes from the schematic, through the model where the row says so. Run folders are under `build/` and are not kept in the repository.
+
+### Injection phase response at tt
+
+`phase_response()` at tt with coarse 15, fine 189 and pulse code 7, 30 pulses (run `build/runs/inject_tt`, 847 CPU s):
+
+| Figure | Value |
+|---|---|
+| free-running frequency, amplitude (differential peak), common mode | 4.000119 GHz, 0.591 V, 1.797 V |
+| mean pulse width | 54.6 ps |
+| a0, a1, b1, a2, b2 | 1.494, -0.946, 5.769, 0.101, -0.283 ps |
+| rms residual of the fit | 0.03 ps |
+| stable point, β | x = -2.50 ps (the crossing lags the pulse centre), β = 0.257 |
+| f_inj at 125 MHz | 5.90 MHz |
+| pull per injected edge | -4.39 to +7.37 ps |
+
+a0 is positive, so a pulse delays the tank on average and the lock range is lopsided: with every edge injected it runs from -550 to +920 ppm, and the DCO may run faster than 32 f_ref by more than it may run slower. The bench's own run at tt, with 10 pulses, gave the same coefficients within 0.1 ps.
+
+### Model bench
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset coarse, fine | 15, 189 | 6, 175 | 27, 249 |
+| fine LSB (256 to 384) | 41.2 ppm | 39.8 ppm | 41.6 ppm |
+| coarse step | 0.58 % | 0.61 % | 0.45 % |
+| pushing | +0.28 %/V | +0.18 %/V | +0.21 %/V |
+| temperature drift | -41 ppm/K | -19 ppm/K | -105 ppm/K |
+| tank amplitude, differential peak | 0.599 V | 0.674 V | 0.581 V |
+| sampling instant after clk_s | 27.6 ps | 43.6 ps | 18.9 ps |
+| pulse centre less sample at DCDL code 0 | 157.9 ps | 195.5 ps | 120.3 ps |
+| DCDL tap, fine step | 57.1 ps, 0.388 ps | 72.6 ps, 0.435 ps | 45.0 ps, 0.324 ps |
+| path drift at tap 0, fine 128 | -243 ps/V | -242 ps/V | -218 ps/V |
+| g at code 7: width, β | 54.6 ps, 0.255 | 62.1 ps, 0.232 | 45.0 ps, 0.253 |
+| g at code 15: width, β | 74.4 ps, 0.298 | 86.0 ps, 0.249 | 60.1 ps, 0.316 |
+| DCO noise a reference period | 63 fs | 64 fs | 63 fs |
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| rj_added_ps (estimate; DCO part) | at most 1.5 | 0.555 (0.092) | 0.556 (0.098) | 0.555 (0.092) |
+| lock_time_us | at most 50 | no lock in 8 of 9 starts | no lock in 4 of 9 starts | no lock in 7 of 9 starts |
+| drift_lock_held | 1 | 1 | 1 | 0 |
+| offset_ppm | at most 100 | 450 | 283 | 7736 |
+| inj_bw_mhz | at most 12 | 7.21 | 5.84 | 7.75 |
+| track_bw_mhz | at most 1.0 | 1.18 | 1.20 | 1.38 |
+
+The block figures come from these runs, all schematic. tt: `signoff sim signoff/ilcm.toml model --corner tt` at commit fd65b49 (10 pulses a code, 1574 CPU s in ngspice and 29 minutes in all, kept as `build/runs/model_tt_sim2`). ss: `tb/bench.py model --corner ss` at commit 545379b (`build/runs/model_ss`, 1511 CPU s, 30 minutes). ff: the same command at fd65b49 (`build/runs/model_ff`, 1221 CPU s, 25 minutes). The rows above are the model rerun from those runs' parameter sets with the present code (`tb/bench.py model --params`), which differs from the runs' own rows only in the tracking bandwidth, now read from every edge of the mean of eight seeds.
+
+The bench does not fit its 30 minutes under `signoff sim` yet. At tt with 8 pulses a code (commit 6235a41, run folder `build/signoff/ilcm.sim.model/spec/model/tt`) its ngspice runs alone took 30 minutes there, and signoff stopped it while the model rows ran. Every ngspice run took about 40 % longer under signoff than started directly (a free-running run 34 to 37 s against 25 s), with other runs sharing the machine. Its g at pulse codes 7 and 15 agreed with the 10-pulse run within 0.05 ps (β 0.255 and 0.293).
+
+Four rows fail, and each points at the logic or a block rather than at the model:
+
+- Lock time. ALIGN's tap search reads the tank before it has followed a tap step, and it searches at fine code 128, which leaves less than a tap below (see the design failures). With a 12-cycle ALIGN window and the search at fine code 255 the worst start locked in 34.7 µs at tt and 57.5 µs at ff, and at least one start still failed at ss.
+- Offset. At one edge in eight the DLL's tracking gear follows the path's supply drift at 0.39 ps/µs against 0.44 ps/µs of drift, and the lag reads as 240 to 520 ppm. A step of 4 after two windows of one sign keeps it within 64 to 98 ppm at every corner. The supply ramps at one edge in two and four give 74 to 104 ppm, so they sit at the limit as well.
+- Drift at ff. The DCO drifts -105 ppm/K at ff, 1.7 % over -40 to 125 °C, more than the fine bank can take from the code it locked at (fine 249 of 511, 41.6 ppm a step). The FTL reaches fine code 0 and the loop slips. The bias cell's temperature coefficient (27 % down at -40 °C and 40 % up at 125 °C at tt) is the likely cause.
+- Tracking bandwidth. At one edge in two the FTL decides every 16 ns and its bandwidth is 1.18 to 1.38 MHz. At the default rate it is 0.83 to 0.98 MHz, and at one edge in eight 0.41 MHz.
+
+`python3 tb/bench.py model --params RUN/params.json` reruns the model rows and the what-if runs above from a bench run's parameter set, without simulating.
+
+### The planted fault
+
+`tests/faults/injection_switch_width.patch` draws the injection switch 160 µm wide in place of 40 µm. Applied to a copy of the project, `phase_response()` at tt, coarse 15, fine 191, pulse code 15 and 10 pulses gave β = 0.532 (x = -9.5 ps) against 0.298, so the injection bandwidth at 128.125 MHz rises from 7.2 to 15.5 MHz, over the specification's 12 MHz (run `build/runs/fault_copy/build/runs/fault_tt`, 369 CPU s). The fault therefore fails the inj_bw row at tt. It was not run through `signoff run` at every corner.
