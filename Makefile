@@ -5,12 +5,11 @@ PACKAGES := numpy scipy matplotlib cocotb pytest
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-SHEET_SOURCES := $(wildcard xschem/src/*.py)
-SHEETS := $(patsubst xschem/src/%.py,xschem/%.sch,$(SHEET_SOURCES))
-NETLISTS := $(patsubst xschem/src/%.py,build/xschem/%.spice,$(SHEET_SOURCES))
+SHEETS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SHEETS))
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all netlists sheets logic logic-bench lock lock-full test clean
+.PHONY: all netlists logic logic-bench lock lock-full test clean
 
 all: $(VENV)/ready netlists logic
 
@@ -19,12 +18,6 @@ $(VENV)/ready:
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
-
-# leaf schematics are drawn from their sources by tools/schdraw.py
-sheets: $(SHEETS)
-
-xschem/%.sch: xschem/src/%.py tools/schdraw.py
-	python3 $< $@
 
 netlists: $(NETLISTS)
 

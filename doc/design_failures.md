@@ -18,7 +18,7 @@ Fix: the reference buffer holds clk_s back with eight inverters (about 220 ps at
 
 ## ngspice ignores the multiplier of the kit's resistors
 
-`m=` on a res_high_po subcircuit is ignored, so a resistor drawn with `mult=4` kept the value of one segment (operating point of the bias cell, schematic). Fix: `tools/schdraw.py` refuses a multiplier on a resistor, and parallel segments are drawn as separate devices.
+`m=` on a res_high_po subcircuit is ignored, so a resistor drawn with `mult=4` kept the value of one segment (operating point of the bias cell, schematic). Fix: parallel segments are drawn as separate devices, and the schematic tests refuse a multiplier on a resistor.
 
 ## A second transient after `alter` starts from a wrong operating point
 

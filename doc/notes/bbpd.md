@@ -16,7 +16,7 @@ Both outputs change shortly after the falling clk_s edge and hold for a whole re
 
 ## Design
 
-The schematic is xschem/bbpd.sch, drawn from xschem/src/bbpd.py.
+The schematic is xschem/bbpd.sch.
 
 ### Comparator
 

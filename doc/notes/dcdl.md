@@ -32,7 +32,7 @@ Each fine line has its own gate capacitor (nfet W=1 L=1, the same mult as its bi
 
 **Skew.** IN, FD, FR and OUT are skewed toward the timed edge (IN 1.5/1, FD 1.5/12, FR 2/1, OUT 1/4 um). The chains are not skewed, because each tap unit passes one rising and one falling transition.
 
-The schematic is xschem/dcdl.sch, drawn from xschem/src/dcdl.py. It holds 176 MOSFETs: 64 in the tap chains with their two dummies, 32 in the selectors, 56 in the static select logic, 16 in the fine bank with its line capacitors and 8 in IN, FD, FR and OUT.
+The schematic is xschem/dcdl.sch. It holds 176 MOSFETs: 64 in the tap chains with their two dummies, 32 in the selectors, 56 in the static select logic, 16 in the fine bank with its line capacitors and 8 in IN, FD, FR and OUT.
 
 | Devices | Type | W (um) | L (um) | Role |
 |---|---|---|---|---|

@@ -18,7 +18,7 @@ The fine code is 32 t + b, where t is the number of thermometer lines high (fine
 
 ## Design
 
-The schematic is xschem/dco_core.sch, drawn from xschem/src/dco_core.py. It contains 70 transistor instances (most with multipliers), 12 MIM instances, one cap_vpp, 10 resistors and two estimated wire loads.
+The schematic is xschem/dco_core.sch. It contains 70 transistor instances (most with multipliers), 12 MIM instances, one cap_vpp, 10 resistors and two estimated wire loads.
 
 | Device | Type | Size (um) | Role |
 |---|---|---|---|

@@ -19,7 +19,7 @@ The five toggle stages are the nine-transistor TSPC flip-flop with its output fe
 
 The last division is a static transmission-gate master-slave flip-flop with minimum devices, clocked by clock5 and its inverse. It gives div64 a 50 % duty cycle, and it keeps its state however slowly it is clocked. A 1/0.5 um inverter drives div64.
 
-The schematic is xschem/divider.sch, drawn from xschem/src/divider.py. It holds 79 MOSFETs, two MIM capacitors, two resistors and eight estimated wire loads (1 fF on each MIM input node and on clock1 to clock5, 2 fF on clock0).
+The schematic is xschem/divider.sch. It holds 79 MOSFETs, two MIM capacitors, two resistors and eight estimated wire loads (1 fF on each MIM input node and on clock1 to clock5, 2 fF on clock0).
 
 | Device | Type | W/L (um) | Role |
 |---|---|---|---|
