@@ -2,7 +2,7 @@
 
 .include header.spice
 .include ../../xschem/bbpd.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 * tank: 4 GHz, 0.3 V peak a side around vdd, exactly 32 cycles a reference period
 .param fdco=4e9 amp=0.3 tref=8n

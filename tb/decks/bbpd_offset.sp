@@ -2,7 +2,7 @@
 
 .include header.spice
 .include ../../xschem/bbpd.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .param tref=8n
 .csparam half={vdd/2}

@@ -1,7 +1,7 @@
 * dcdl delay bench: tap and fine sweep, falling edge and supply drift at one corner
 .include header.spice
 .include ../../xschem/dcdl.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .subckt bench_inv a y vdd vss wn=1 wp=2
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

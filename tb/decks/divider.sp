@@ -1,7 +1,7 @@
 * divider: division ratio from a tank-like drive at 3.5 to 4.8 GHz
 .include header.spice
 .include ../../xschem/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .param fin=4e9 amp=0.3 rtank=250
 .csparam vsupply={vdd}

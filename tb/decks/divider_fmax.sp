@@ -1,7 +1,7 @@
 * divider: highest input frequency that still divides by 64
 .include header.spice
 .include ../../xschem/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .param fin=4.8e9 amp=0.3 rtank=250
 .csparam vsupply={vdd}

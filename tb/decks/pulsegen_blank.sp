@@ -2,7 +2,7 @@
 .include header.spice
 .include ../../xschem/refbuf.spice
 .include ../../xschem/pulsegen.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .param period=8n
 

@@ -4,7 +4,7 @@
 .include ../../xschem/dcdl.spice
 .include ../../xschem/pulsegen.spice
 .include ../../xschem/bbpd.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .param period=8n
 

@@ -1,7 +1,7 @@
 * refbuf: delays, clk_s edge and divide-by-2 from a 50 ohm reference
 .include header.spice
 .include ../../xschem/refbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include stdcells.spice
 
 .param period=8n
 
