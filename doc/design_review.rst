@@ -27,7 +27,9 @@ First review
      - A FINE state between BAND and INJECT steps the fine code until the
        free-running beat seen by the BBPD is slow enough. The model's g is periodic
        and the lock range comes from the measured g.
-     - Not built yet (FINE, the model and the logic bench).
+     - Logic bench cases starting FINE at +-0.64 % and +-1.1 % (exits at +48, -28,
+       +91 and -26 ppm, then lock). The model's lock time from mid-scale does not
+       meet its row yet (listed).
    * - 2
      - Lock judged from the frequency count cannot see a slipping DCO, because
        inside injection lock the count is exactly 256.
@@ -35,8 +37,9 @@ First review
      - Lock is judged from the BBPD (DLL decisions alternating, FTL decisions
        reversing 8 times). Loss of lock uses same-sign DLL decisions, a code at a
        rail, or a gross count error.
-     - The lock flag is built (``rtl/sequencer.sv``); loss of lock and the model's
-       drift run are not built yet.
+     - Logic bench case with the DCO pushed out of the lock range (lost_lock, then
+       relock through BAND and FINE); supply ramps and temperature sweeps with no
+       false loss of lock. The model's drift run counts slips (``model.drift_lock_held``).
    * - 3
      - A DCDL step of up to 2 ps hides the FTL's signal (0.3 ps per 50 ppm), so
        the FTL stalls 167 to 330 ppm off.
@@ -57,20 +60,21 @@ First review
      - medium
      - Steps of both signs at the same gating phase, settling as a fitted time
        constant, peak error from the first injected edge.
-     - Not built yet (the ``step`` bench).
+     - Not built yet (the ``step`` bench, listed as pending).
    * - 6
      - With the DLL locked at k = 2 periods, the supply ramp moves the delay by
        70 ps and runs the DCDL out of range.
      - high
      - Lock point at k = 1, DCDL range at least 2 T_dco at ff and 1.89 V.
      - DCDL bench range at ff; the ALIGN tap search from code 0
-       (``rtl/dll_control.sv``). The model's drift run is not built yet.
+       (``rtl/dll_control.sv``); the ``model`` bench's drift run, which takes the
+       path's measured supply and temperature drift.
    * - 7
      - A lock window of 4.1 us costs about 46 CPU minutes on transistors.
      - high
      - Lock judged from the waveforms over 16 reference periods, spur and
        jitter from 32 periods in lock.
-     - The ``loop`` bench, which prints its CPU time.
+     - The ``loop`` bench, which prints the CPU time of every run (see 16 and 25).
    * - 8
      - The injection switch is worst at ff and 125 C, where its threshold has
        fallen by about 0.14 V and it loads the tank.
@@ -89,29 +93,32 @@ First review
        end of its fine range.
      - medium
      - cal_fail only when FINE cannot reach its bound.
-     - Not built yet (BAND, FINE).
+     - Logic bench cases with the target at the top band's fine end (coarse 0, fine
+       412, locked) and with a DCO that no code brings in (cal_fail).
    * - 11
      - A DLL updating every gating period fights the FTL: 6 to 13 ps of jitter and
        up to 220 ppm of offset.
      - high
      - In TRACK the DLL runs at least 16 times slower than the FTL and moves the
        fine DCDL code only; FTL fast gear at most 4 LSB.
-     - Built in ``rtl/dll_control.sv`` and ``rtl/ftl_control.sv``; ``loop.dj_pp_ps``. The model's
-       quantized steady state is not built yet.
+     - Built in ``rtl/dll_control.sv`` and ``rtl/ftl_control.sv``; ``loop.dj_pp_ps``;
+       ``model.offset_ppm`` with quantized codes (not met yet, listed).
    * - 12
      - Pulses of 110 ps pull the DCO in one direction only, so no stable point
        exists.
      - high
      - Pulse widths 35 to 75 ps, default about 55 ps.
-     - Pulse generator bench (``tb/decks/pulsegen.sp``). The g-table of the
-       ``model`` bench is not built yet.
+     - Pulse generator bench (``tb/decks/pulsegen.sp``); the ``model`` bench
+       measures g at pulse codes 7 and 15 at each corner, each with a stable point
+       (beta 0.25 to 0.32 at code 15). Code 0 is not measured yet.
    * - 13
      - A recursion without phase wrapping and with a linear g reports lock where
        the circuit never locks.
      - high
      - Phase wrapped modulo T_dco in the model's detector, g tabulated over a
        whole T_dco/2.
-     - Not built yet (the model).
+     - ``tests/test_model.py``: a start 0.3 % out with FINE disabled slips and stays
+       unlocked.
    * - 14
      - The tank peaks near vdd + 0.22 V, which forward-biases the switch's
        junctions when its n-well sits at vdd.
@@ -127,8 +134,8 @@ First review
      - medium
      - ALIGN picks the tap that centres the lock point in the fine range; TRACK
        moves the fine code only and re-centres it by the tap size at a rail.
-     - Built in ``rtl/dll_control.sv`` and checked by the quick Icarus checks
-       (``tb/logic/logic_checks.sv``). The logic bench case is not built yet.
+     - Logic bench case that forces a tap change in TRACK (tap 0 to 1, no step over
+       4 fine steps, no slip).
 
 Second review
 -------------
@@ -150,8 +157,8 @@ These cases were found by reading the plan after the first review.
      - high
      - Count one decision per DLL update and set the limit above the longest
        legitimate correction (for example 128 updates).
-     - Not built yet (loss of lock). The rule is part of its description in the
-       pending list.
+     - Built in ``rtl/lock_monitor.sv``: one vote per DLL update, limit 128. Logic
+       bench supply ramps and temperature sweeps at every gating rate.
    * - A2
      - Started mid-scale, the bang-bang DLL settles at two DCO periods or more,
        where supply drift outruns its slew.
@@ -168,22 +175,26 @@ These cases were found by reading the plan after the first review.
      - high
      - On a width write, freeze the FTL and run the DLL in ALIGN's fast gear
        until its decisions alternate.
-     - Not built yet (the register port). Listed as pending.
+     - Built: a width or rate write in TRACK freezes the FTL and runs ALIGN's fine
+       gear. Logic bench cases: pulse width 7 to 12 and rate 1 to 2 written in TRACK.
    * - A4
      - The whole-loop run ends before the TRACK DLL updates once, so an inverted
        DCDL polarity would still pass lock, spur and jitter.
      - high
      - Add a short transistor run in ALIGN's gear from a few DCDL steps off on each
        side, and force one DLL step in the jitter window.
-     - Still open and listed as pending. The ``loop`` bench starts in TRACK from
-       the DCDL code it measures, so no DLL step falls inside its run.
+     - The ``loop`` bench's settling run trims the DLL in ALIGN's fine gear and then
+       forces the DCDL two steps up and two down (``correction_dcdl_up``,
+       ``correction_dcdl_down``). Those runs have the fitted oscillator in place of the
+       transistor DCO; on transistors only the fine code is forced (listed).
    * - A5
      - FINE exits with up to 500 ppm left, ALIGN absorbs it as 14 ps of DCDL, and
        TRACK gives it back only at the DLL's slow rate, past the 50 us budget.
      - high
      - FINE exits within about 100 ppm, with its step from the measured beat
        period; TRACK acquisition budgeted from the DLL's slew at M = 8.
-     - Not built yet (FINE, the model's lock time). Listed as pending.
+     - FINE is built and exits within 26 to 91 ppm in the logic bench. The model's
+       lock time does not meet its row yet (listed).
 
 Review of the first loop
 ------------------------
@@ -244,6 +255,35 @@ after that. These findings change the loop bench, the blocks or the logic.
      - medium
      - They are printed only when the in-lock run holds lock through its window.
      - ``tests/test_measure.py``: an unlocked record gives no spur or jitter.
+   * - 21
+     - The DLL's TRACK gear moves one fine step per 16 gating periods, too slow for
+       the supply ramp at one edge in eight; the FTL turns the lag into 200 to 550
+       ppm.
+     - high
+     - A second TRACK step of 4 codes after 4 windows of one sign (1.8 ps/us at
+       M = 8), single steps at rest.
+     - Logic bench supply ramps at every rate with no slip. ``model.offset_ppm`` is
+       still 450 ppm at tt in the model's ramp (listed).
+   * - 22
+     - With the centre tap on vdd the tank peaks at 2.21 V (tt) and 2.36 V (ff),
+       past the 1.95 V the models cover; the bias current rises 40 % to 125 C.
+     - high
+     - A regulated centre-tap feed near 1.4 V and a flatter bias were designed, but
+       at 1.33 V the injection's beta fell from 0.26 to 0.09 at tt and the settling
+       run's ALIGN had not converged after 665 ns, so they are not in the loop yet.
+     - Not met yet (listed as dco_tank_peak and bias_temperature).
+   * - 23
+     - Injection bandwidth was known only at tt, from an ideal pulse source.
+     - high
+     - g is measured with the transistor pulse generator at every corner.
+     - ``model.inj_bw_mhz``: 7.2, 5.8 and 7.8 MHz at tt, ss and ff (``model``
+       bench runs started directly).
+   * - 24
+     - The BBPD, divider and CML benches drive 0.3 V a side, while the DCO delivers
+       0.41 to 0.56 V.
+     - medium
+     - Re-run them at the DCO's amplitude and common mode.
+     - Not done on the cells in the loop (listed with the common-mode repair).
    * - 25
      - The in-lock run cannot wait for a DLL update, and a settling run on
        transistors with a behavioural oscillator still costs 3,000 to 7,000 CPU s
@@ -254,6 +294,24 @@ after that. These findings change the loop bench, the blocks or the logic.
        its cost was measured before its length was set (0.8 s per simulated ns at
        tt, against 6 s for the whole loop on transistors).
      - ``loop`` bench CPU time of each run.
+   * - 26
+     - A fixed drop to lower the common mode starves the PMOS switch at ss.
+     - high
+     - A regulated feed rather than a fixed drop; the switch widened for ss.
+     - Not in the loop yet, see 22.
+   * - 27
+     - The coarse bank's off plates, biased at vdd, swing to 2.05 to 2.27 V.
+     - medium
+     - Off plates biased from V_ct.
+     - Not in the loop yet, see 22.
+   * - 28
+     - A DC-coupled BBPD's sampling instant moves 40 to 160 ps per volt of common
+       mode, so an error in the fitted tank's DC level moves the trimmed DCDL.
+     - medium
+     - The fitted oscillator takes its common mode from the whole top's free-running
+       run, and the bench measures the BBPD's sampling instant with a test sine at
+       that common mode and amplitude.
+     - ``loop`` bench: ``tank_common_mode_v`` and ``sampling_delay_ps``.
    * - 29
      - Codes and tank phase alone do not start a transistor tank in lock: with
        UIC every other node starts at 0 V, and without it the coil carries about

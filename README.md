@@ -15,44 +15,26 @@ ref_in ─► refbuf ─┬─ ref_b ─► dcdl ─ ref_d ─► pulsegen ─ i
 
 ## Results
 
-Every figure here comes from the schematic: the DCO core is not drawn yet, so no row is judged on an extracted layout. The `dco` figures come from the `dco` bench run by `signoff run signoff/ilcm.toml` in CI at each corner (ten mismatch seeds at tt). Rows that are not met or not built are listed in `signoff/pending` and are shown here as such.
+Every figure here comes from the schematic: the DCO core is not drawn yet, so no row is judged on an extracted layout. Figures marked CI come from `signoff run signoff/ilcm.toml` in the clean-clone CI run named below; the others name their run. Rows that are not met or not built are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.646 | 3.442 | 3.865 | `dco` bench, schematic |
-| range_high | at least 4.10 GHz | 4.385 | 4.186 | 4.586 | `dco` bench, schematic |
-| band_overlap | at least 0.3334 of the fine range | 0.681 | 0.615 | 0.744 | `dco` bench, schematic |
-| fine_range | at least 1.5 % | 1.79 | 1.56 | 2.04 | `dco` bench, schematic |
-| fine_step | at most 100 ppm | 50.9 | 48.0 | 58.8 | `dco` bench, schematic |
-| fine_step_mismatch | at most 100 ppm, 10 seeds | 49.8 to 51.3 | | | `dco` bench, schematic |
-| band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic |
-| lock_tt, lock | locked | not met yet | not met yet | not met yet | `loop` bench, schematic |
-| spur | at most -40 dBc | not met yet | | | `loop` bench, schematic |
-| dj | at most 3 ps p-p | not met yet | | | `loop` bench, schematic |
-| power | at most 12 mW at tt | 8.56 (development run `build/runs/loop_s3tt`, loop not locked) | | | `loop` bench, schematic |
-| rj, offset, drift_lock, lock_time, inj_bw, track_bw | | not built | | | model |
-| agree_settle, agree_peak | | not built | | | `step` bench |
-| logic and flow rows | | not built | | | logic bench, flow |
-
-Other figures of the `dco` bench at tt, ss and ff: the tank peaks at 2.21, 2.06 and 2.36 V, the injection switch's junctions forward-bias by at most 0.083, 0.076 and 0.099 V, and its off current is under 0.005 % of the tail. At ff, 125 C and 1.89 V (run outside CI) the forward bias reaches 0.124 V, which is open. The whole-loop run at tt has 490 transistor instances in the leaf cells (many with multipliers), 47 kit inverters on the control lines, 4 kit buffers on the logic inputs and the serializer-input replica (`doc/design_failures.md`). One `loop` run at one corner takes one to two hours: the same deck took 5 to 13 CPU seconds per simulated nanosecond, depending on how many runs shared the machine.
-
+RESULTS_TABLE
 
 ## Using it
 
 The project needs the installed EDA tools (ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. `signoff run signoff/ilcm.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off yet.
 
-On a fresh machine two commands do everything. Both create `build/venv` with the Python packages (numpy, scipy, matplotlib, cocotb, pytest) on their first run and draw and netlist the schematics.
+On a fresh machine two commands do everything. Both create `build/venv` with the Python packages (numpy, scipy, matplotlib, cocotb, pytest) on their first run and netlist the schematics.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the main job: the `loop` bench at tt (`CORNER=ss` or `ff` for another), which prints its figures and writes `doc/img/lock_transient.png` |
-| `make test` | the tests of the measurements, the bench readers and the schematics |
+| `make lock` | the main job: `signoff sim` of the `loop` bench at tt (`CORNER=ss` or `ff` for another), which prints its figures and copies the lock-transient plot to `doc/img/lock_transient_tt.png` |
+| `make test` | the tests of the measurements, the bench readers, the fitted oscillator, the model, the logic and the schematics |
 
-`.ci/run` does what CI does: it builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Block benches run one at a time with `python3 tools/rundeck.py tb/decks/NAME.sp --corner tt`.
+`make logic-bench` runs the logic bench alone, and `make lock-full` the single whole-loop transistor run from the presets (over an hour a corner). `.ci/run` does what CI does: it builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Block benches run one at a time with `python3 tools/rundeck.py tb/decks/NAME.sp --corner tt`.
 
 ## Blocks
 
-Every leaf cell is an xschem schematic in `xschem/`, drawn from a short Python source in `xschem/src/` with `tools/schdraw.py`, which places each device with the reason for its size beside it. The sheets are generated files: edit the source and run `make sheets`. The levels above the leaf cells are hand-written SPICE in `spice/`: the coil (`coil.spice`), the DCO with its coil (`dco.spice`), the top (`ilcm.spice`) and the serializer-input replica that loads the output (`serializer_load.spice`).
+Every leaf cell is an xschem schematic in `xschem/`, and the sheet is the source: each device carries the reason for its size as a text beside it. The levels above the leaf cells are hand-written SPICE in `spice/`: the coil (`coil.spice`), the DCO with its coil (`dco.spice`), the top (`ilcm.spice`) and the serializer-input replica that loads the output (`serializer_load.spice`).
 
 | Block | Cell | Ports | Notes |
 |---|---|---|---|
@@ -64,7 +46,7 @@ Every leaf cell is an xschem schematic in `xschem/`, drawn from a short Python s
 | BBPD | bbpd | vdd vss tank_p tank_n clk_s bb_a bb_b | `doc/notes/bbpd.md` |
 | Tail bias | bias | vdd vss vbias_dco vbias_cml | `doc/notes/bias.md` |
 | Output buffer | cmlbuf | vdd vss tank_p tank_n vbias out_p out_n | `doc/notes/cmlbuf.md` |
-| Logic | rtl/ilcm_logic.sv | see `doc/notes/logic.md` | runs on clk_half |
+| Logic | rtl/ilcm_logic.sv, rtl/ilcm_core.sv | see `doc/notes/logic.md` | runs on clk_half |
 
 The pulse generator has one port more than the plan's list: inj_en, which stops every pulse. RESET and, later, BAND and FINE need the injection fully off, and blank alone removes at most one edge in two. A higher coarse code adds capacitance and lowers the frequency, and a higher fine code removes capacitance and raises it. A higher tap or DCDL fine code adds delay. The BBPD decision is 1 when tank_p is above tank_n at the sampling instant. A decision of 1 asks the DLL for more delay and, on the edge after a blanked one, tells the FTL that the DCO is fast.
 
@@ -75,13 +57,24 @@ The logic drives every control line through a kit sky130_fd_sc_hd inverter in th
 | Bench | Kind | What it measures |
 |---|---|---|
 | `dco` | `tb/bench.py dco` | band table, fine steps and overlap, the largest terminal voltages of the core's devices, the injection switch's off current; ten mismatch seeds for the fine step and band overlap |
-| `loop` | `tb/bench.py loop` | presets from short runs, then the whole loop on transistors with the logic under d_cosim: lock, spur, deterministic jitter, power, CPU time and step |
+| `loop` | `tb/bench.py loop` | the loop in two runs at its corner: lock, spur, deterministic jitter, power, the corrections after forced offsets, and the CPU time and step of every run |
+| `model` | `tb/bench.py model` | the block figures that the loop model takes, and the model rows (`doc/notes/model.md`) |
+| `logic` | `tb/logic/run_logic_bench.py` | the self-checking logic bench, cocotb on Icarus around the loop model, and a reset run (`doc/notes/logic.md`) |
 | block decks | `tb/decks/*.sp` | each block's shortest bench, run with `tools/rundeck.py` at a corner |
-| `dev_loop` | `tb/decks/dev_loop.sp` | development deck with behavioural blocks and the real logic; it gives no sign-off figure |
 
-The `loop` bench finds its own presets at its corner. It measures the free-running DCO inside the whole top with injection off to find the band and fine code nearest 32 f_ref, and it measures the delay from the sampling instant to the pulse centre at every tap to find the DCDL code that puts the pulse one DCO period after the sample. Every run whose codes feed another and the whole-loop run use one maximum step of 2 ps, because trapezoidal integration slows an LC tank by (ωh)²/12, and the bench fails if the steps differ. The DCDL code puts the pulse centre one DCO period after the sample, less the lag of the injection-locked tank crossing behind the pulse centre (the switch holds the tank near zero until it opens). The loop starts in TRACK from these presets, with the logic's control buses held at the presets and injection off until its registers are known, and with a 30 ps phase error between the sample and the tank at the first pulse. The reference starts high, so the pulse generator's retiming flop has taken inj_en before the first rising edge. In TRACK the DLL moves one fine step per 16 gating periods, so within the run the lock rests on the presets and the FTL; no DLL step falls inside the run (review A4, listed). Lock is judged from the waveforms over the last 16 reference periods of the settling time: the output frequency within 20 ppm of 32 f_ref from its zero crossings, the phase error settled (under 3 ps peak to peak, and the mean of the last 8 periods within 1 ps of the 8 before), and the FTL and DLL codes within one code. Spur, deterministic jitter and power come from the next 32 reference periods.
+### The loop bench
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter figure of a transient run here is deterministic jitter. Random jitter and phase noise will be estimates from .noise and the DCO's impulse sensitivity, fed to the model, which is not built yet.
+A whole-loop transistor run costs 6 to 7 CPU seconds per simulated ns, so a run that settles from presets and then holds lock for a window takes over an hour a corner. The `loop` bench therefore uses the two-run form of the specification, and every figure names the run it comes from.
+
+Before the runs the bench measures, at its corner: the band and fine code nearest 32 f_ref (two short runs of the DCO alone, then the DCO inside the whole top at three fine codes, which give the offset and slope at the preset), the injection phase response g at the default pulse code (pulses from the transistor pulse generator on every edge of a detuned reference, `tb/ilcmbench/inject.py`), the delay from the clk_s edge to the pulse centre at several DCDL codes, and the BBPD's sampling instant (a test sine swept past it at 1 ps an edge). The DCDL preset puts the pulse one DCO period plus the injection lag (the stable point of g) after the sampling instant.
+
+The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in ALIGN's fine gear, so the DLL trims, then runs TRACK. Its last 16 reference periods are judged. Then the DCDL code is forced two steps up and two down, and the DLL's decisions must lean the correcting way each time. With no LC tank in it the run takes a 25 ps maximum step.
+
+The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, divider and output buffer start from a state written at a differential peak of the free-running run, where the coil carries almost no current, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. Its first 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
+
+Lock is judged over whole gating periods: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and, in the settling run, decisions of both signs at the FTL and the DLL with each code within three codes. `loop.locked` is 1 only when the settling run is locked, the in-lock run holds lock through its window with 32 output cycles in every reference period and the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. Spur and jitter are printed only from an in-lock run that held lock. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter figure of a transient run here is deterministic jitter. Random jitter is an estimate of the `model` bench from .noise and the DCO's impulse sensitivity.
 
 ## Changes from the 65 nm original
 
@@ -96,10 +89,11 @@ The design follows the pulse-gated ILCM of Elkholy et al. ("A 6.75-to-8.25GHz 2.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and their sources |
+| `xschem/` | leaf schematics |
 | `spice/` | coil, DCO with coil, top, serializer-input replica |
 | `rtl/` | the logic, one module a file |
-| `tb/` | benches: the command benches (`tb/bench.py`, `tb/ilcmbench/`), block decks (`tb/decks/`), behavioural stand-ins for development (`tb/behavioural/`) |
+| `model/` | the sampled loop model |
+| `tb/` | benches: the command benches (`tb/bench.py`, `tb/ilcmbench/`), the logic bench (`tb/logic/`), block decks (`tb/decks/`), behavioural stand-ins for development (`tb/behavioural/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block notes, the design review table, design failures |
 | `tests/` | tests; inputs written for them go in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
