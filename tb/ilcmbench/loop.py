@@ -41,7 +41,7 @@ TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 124
+SETTLE_EDGES = 132
 # the single whole-loop run of make lock-full
 FULL_EDGES = 80
 JUDGED_PERIODS = 4
@@ -229,7 +229,7 @@ class Bench:
         diff = tank_p - tank_n
         ends = [TOP_LEAD + k * TOP_SEGMENT for k in range(len(codes))]
         frequencies = np.array([measure.frequency(time, diff, end - TOP_WINDOW, end) for end in ends])
-        inside = (time >= ends[0] - TOP_WINDOW) & (time <= ends[0])
+        inside = (time >= ends[-1] - TOP_WINDOW) & (time <= ends[-1])
         return frequencies, float(np.max(np.abs(diff[inside]))), float(np.mean((tank_p + tank_n)[inside] / 2))
 
     def phase_response(self, coarse, fine):
@@ -599,16 +599,20 @@ def prepare(bench):
     """Codes nearest 32 f_ref, the oscillator's fit and the DCDL code that puts the pulse T_dco after the sample."""
     corner = bench.corner
     coarse, fine_dco, _ = bench.dco_codes()
-    codes = [int(np.clip(fine_dco + shift, 0, 511)) for shift in (-TOP_SPREAD, 0, TOP_SPREAD)]
+    # The middle code runs last, because the in-lock run starts its core from the state at the end of
+    # this run: the banks' bias resistors hold a unit's plates for microseconds, so a state written at
+    # another code would start the in-lock DCO hundreds of ppm off.
+    codes = [int(np.clip(fine_dco + shift, 0, 511)) for shift in (-TOP_SPREAD, TOP_SPREAD, 0)]
     frequencies, amplitude, common_mode = bench.top_free_running(coarse, codes)
     offsets = frequencies / (N_DIV * F_REF) - 1
-    slope, epsilon = np.polyfit(np.array(codes) - codes[1], offsets, 1)
+    slope, epsilon = np.polyfit(np.array(codes) - codes[2], offsets, 1)
+    codes = [codes[0], codes[2], codes[1]]
     if slope <= 0:
         raise SimulationError("the fine code does not raise the DCO frequency in the top")
+    response = bench.phase_response(coarse, codes[1])
     fine = int(round(codes[1] - epsilon / slope))
     if not 0 <= fine <= 511:
         raise SimulationError(f"no fine code of band {coarse} brings the DCO in the top to 32 f_ref (code {fine})")
-    response = bench.phase_response(coarse, codes[1])
     spread = np.sort(np.mod(response.x, response.period))
     gap = np.max(np.diff(np.concatenate((spread, [spread[0] + response.period]))))
     if gap > MAX_PHASE_GAP * response.period:

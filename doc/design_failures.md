@@ -123,3 +123,7 @@ The first impulse-sensitivity run spaced its kicks by eight periods of the injec
 ## The model bench runs past its 30 minutes under signoff
 
 The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix still needed: fold the supply and temperature runs of the DCO and the path into fewer decks (a supply step inside one run, as the path deck already does), which saves about four minutes at tt.
+
+## The in-lock DCO ran about 260 ppm slow
+
+In the tt run `build/runs/loop6_tt` (schematic) the in-lock run's gating pattern continued the settling run's, but its samples moved from 11 ps after the rising crossing to 8 ps before it within the 12-edge window, and the output ran 262 ppm slow over it. The pulses held the tank, at a stable point shifted by a free-running offset of a few hundred ppm, which the whole top's free-running run had not shown at that fine code (it gave 132 ppm fast at code 189 and 38.5 ppm a code). Two differences between the runs stand out. The free-running run ended at fine code 281, and the in-lock run started its core from that state at code 185, while the banks' bias resistors hold a unit's plates for microseconds. And the tank's amplitude, taken in the first segment, was 0.686 V against 0.575 V in lock. Fix: the free-running run measures its middle code last and takes the amplitude and common mode there, so the in-lock core starts from a state at the preset band and a few fine codes from the handover code. Whether this removes the offset was not yet shown by a run when this was written.
