@@ -17,7 +17,31 @@ ref_in ─► refbuf ─┬─ ref_b ─► dcdl ─ ref_d ─► pulsegen ─ i
 
 Every figure here comes from the schematic: the DCO core is not drawn yet, so no row is judged on an extracted layout. Figures marked CI come from `signoff run signoff/ilcm.toml` in the clean-clone CI run named below; the others name their run. Rows that are not met or not built are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| range_low | at most 3.90 GHz | 3.646 | 3.442 | 3.865 | `dco` bench, schematic, CI |
+| range_high | at least 4.10 GHz | 4.385 | 4.186 | 4.586 | `dco` bench, schematic, CI |
+| band_overlap | at least 0.3334 of the fine range | 0.681 | 0.615 | 0.744 | `dco` bench, schematic, CI |
+| fine_range | at least 1.5 % | 1.79 | 1.56 | 2.04 | `dco` bench, schematic, CI |
+| fine_step | at most 100 ppm | 50.9 | 48.0 | 58.8 | `dco` bench, schematic, CI |
+| fine_step_mismatch | at most 100 ppm, 10 seeds | 49.8 to 51.3 | | | `dco` bench, schematic, CI |
+| band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic, CI |
+| lock_tt, lock | locked | not met | not met | not met | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
+| spur | at most -40 dBc | no figure | no figure | no figure | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | no figure | no figure | no figure | `loop` bench, in-lock run, schematic, CI |
+| power | at most 12 mW at tt | 8.55 | | | `loop` bench, in-lock run, schematic, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.555 | 0.556 | 0.563 | `model` bench, model, CI |
+| offset | at most 100 ppm | 585 (not met) | 282 (not met) | inf (not met) | `model` bench, model, CI |
+| drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, CI |
+| lock_time | at most 50 us | inf (not met) | inf (not met) | inf (not met) | `model` bench, model, CI |
+| inj_bw | at most 12 MHz | 7.08 | 5.78 | 3.58 | `model` bench, model from transistor g, CI |
+| track_bw | at most 1 MHz | 1.21 (not met) | 1.86 (not met) | inf (not met) | `model` bench, model, CI |
+| logic_bench | no failure | 27 (not met) | | | `logic` bench, RTL in Icarus, CI |
+| logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
+| agree_settle, agree_peak | | not built | | | `step` bench |
+| flow rows | | not built | | | flow |
+
+The CI run is the clean-clone run of commit 200bbea. The settling run held injection lock at tt (frequency -2.0 ppm from 32 f_ref, every sample within 3.7 ps of the rising crossing, the DLL within one code, the forced DCDL steps answered with the correcting sign), but at no corner did ALIGN leave its fine gear within the run, so the judged window never ran TRACK and `loop.locked` is 0 (`doc/design_failures.md`). The in-lock runs, handed over at the settling runs' codes, did not hold lock through their windows (251, 37 and 483 ppm slow at tt, ss and ff), so no spur or jitter figure is given; power comes from the tt in-lock window. The `dco` bench also prints the tank's peak (2.21, 2.06 and 2.36 V at tt, ss and ff), the largest junction forward bias of the injection switch (0.083, 0.076 and 0.099 V) and its off current (under 0.005 % of the tail). A loop bench run takes 60 to 80 CPU minutes a corner in CI: the settling run 1550 to 1780 CPU s for 1.14 us, and the in-lock run 10 to 17 CPU s a simulated ns with the other benches beside it.
 
 ## Using it
 

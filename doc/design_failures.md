@@ -126,4 +126,8 @@ The model bench was sized from the cost of its decks started directly (3.4 CPU s
 
 ## The in-lock DCO ran about 260 ppm slow
 
-In the tt run `build/runs/loop6_tt` (schematic) the in-lock run's gating pattern continued the settling run's, but its samples moved from 11 ps after the rising crossing to 8 ps before it within the 12-edge window, and the output ran 262 ppm slow over it. The pulses held the tank, at a stable point shifted by a free-running offset of a few hundred ppm, which the whole top's free-running run had not shown at that fine code (it gave 132 ppm fast at code 189 and 38.5 ppm a code). Two differences between the runs stand out. The free-running run ended at fine code 281, and the in-lock run started its core from that state at code 185, while the banks' bias resistors hold a unit's plates for microseconds. And the tank's amplitude, taken in the first segment, was 0.686 V against 0.575 V in lock. Fix: the free-running run measures its middle code last and takes the amplitude and common mode there, so the in-lock core starts from a state at the preset band and a few fine codes from the handover code. Whether this removes the offset was not yet shown by a run when this was written.
+In the tt run `build/runs/loop6_tt` (schematic) the in-lock run's gating pattern continued the settling run's, but its samples moved from 11 ps after the rising crossing to 8 ps before it within the 12-edge window, and the output ran 262 ppm slow over it. The pulses held the tank, at a stable point shifted by a free-running offset of a few hundred ppm, which the whole top's free-running run had not shown at that fine code (it gave 132 ppm fast at code 189 and 38.5 ppm a code). Two differences between the runs stand out. The free-running run ended at fine code 281, and the in-lock run started its core from that state at code 185, while the banks' bias resistors hold a unit's plates for microseconds. And the tank's amplitude, taken in the first segment, was 0.686 V against 0.575 V in lock. Fix: the free-running run measures its middle code last and takes the amplitude and common mode there, so the in-lock core starts from a state at the preset band and a few fine codes from the handover code. It did not remove it. In the clean-clone CI run of commit 200bbea the in-lock run at ss held its samples within 5.4 ps of the rising crossing but with the pulse centre 34 ps before one DCO period plus the lag after it, where g pulls by about -4 ps an edge, so its DCO ran about 500 ppm slower than the fitted oscillator at the same codes, and the window's frequency was 37 ppm off. A cause not yet ruled out is g itself: it is measured with a pulse on every edge, so the tank's amplitude and the mean delay a0 of a pulse (1.4 to 1.5 ps) differ from a loop that blanks one edge in four and recovers for two reference periods.
+
+## ALIGN did not leave its fine gear within the settling run at any corner
+
+In the clean-clone CI run of the commit "Loop bench: the free-running run ends on the middle code, whose state and amplitude start the in-lock run; settling run of 132 reference periods" (schematic, fitted oscillator), no corner's settling run left ALIGN within its 1.06 us. At tt the DCDL code reached the single step near 630 ns and then moved 85, 86, 87, 86 over the following windows without the four reversals that end ALIGN; at ss it stepped 131, 130, 129, 128 one window after another, and at ff (beta 0.12) it overshot from the preset 99 to 139 and was still walking down in steps of 4 at 700 ns. The tank follows a DCDL step with a time constant of 4 to 8 edges, so one four-cycle window of votes still reads the code before last, and the votes keep one sign for several windows. The judged window therefore never saw TRACK, and `loop.locked` stayed 0 although the settling run held injection lock. Fix to come: ALIGN's fine-gear window longer than the tank's response, or a settling run in TRACK from a DCDL code that a short ALIGN run of its own has trimmed.
