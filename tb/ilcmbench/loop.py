@@ -167,7 +167,7 @@ class Bench:
     # presets
 
     def dco_codes(self):
-        """Coarse and fine code nearest 32 f_ref and the fine slope, from short runs of the DCO alone."""
+        """Coarse and fine code nearest 32 f_ref, from short runs of the DCO alone."""
         target = N_DIV * F_REF
         bands = self.dco_run("bands", [8, 24], [256, 256])
         inverse = 1 / np.array([bands[0][-1], bands[1][-1]]) ** 2
@@ -179,8 +179,7 @@ class Bench:
         fine = int(round(192 + (target - low) * 128 / (high - low)))
         if not 0 <= fine <= 511:
             raise SimulationError(f"no fine code of band {coarse} reaches 32 f_ref (code {fine})")
-        slope = (high - low) / 128 / target
-        return coarse, fine, slope
+        return coarse, fine
 
     def dco_run(self, name, coarse_codes, fine_codes):
         """Frequencies of the DCO alone with its bias cell, [coarse][fine], from the dco bench's deck."""
@@ -311,12 +310,8 @@ class Bench:
         to_clock = _first_after(clocks, edges[0]) - edges[0]
 
         # sampling instant: the offset that best separates the decisions by the sine's sign
-        reads = measure.crossings(time, clk_half, half, 1)
-        decisions = measure.edge_decisions(reads, np.interp(reads, time, bb_a) > half,
-                                           np.interp(reads, time, bb_b) > half, edges)
-        edge_clocks = np.array([_first_after(clocks, edge) for edge in edges])
-        aperture = sampling_instant(edge_clocks, decisions, omega)
-        return delays, to_clock, aperture
+        edge_clocks, decisions = _read_decisions(time, clocks, clk_half, bb_a, bb_b, edges, half)
+        return delays, to_clock, sampling_instant(edge_clocks, decisions, omega)
 
     def sampling_fine(self, to_clock, estimate, amplitude, common_mode):
         """The BBPD's sampling instant to about 1 ps: a sine whose rising crossing sweeps past the estimate.
@@ -343,10 +338,7 @@ class Bench:
         half = self.vdd / 2
         clocks = measure.crossings(time, clk_s, half, 1)
         edges = START_DELAY + T_REF * np.arange(1, APERTURE_EDGES + 1)
-        reads = measure.crossings(time, clk_half, half, 1)
-        decisions = measure.edge_decisions(reads, np.interp(reads, time, bb_a) > half,
-                                           np.interp(reads, time, bb_b) > half, edges)
-        edge_clocks = np.array([_first_after(clocks, edge) for edge in edges])
+        edge_clocks, decisions = _read_decisions(time, clocks, clk_half, bb_a, bb_b, edges, half)
         # the sine's phase is counted from first, so its crossings sit where omega (t - first) = 2 pi m
         return sampling_instant(edge_clocks - first, decisions, omega)
 
@@ -484,6 +476,14 @@ def _tran(step, stop, start=0.0, uic=False):
             + (" uic" if uic else "") + "\n")
 
 
+def _read_decisions(time, clocks, clk_half, bb_a, bb_b, edges, half):
+    """The clk_s edge after each reference edge, and the BBPD decision the logic reads for it."""
+    reads = measure.crossings(time, clk_half, half, 1)
+    decisions = measure.edge_decisions(reads, np.interp(reads, time, bb_a) > half,
+                                       np.interp(reads, time, bb_b) > half, edges)
+    return np.array([_first_after(clocks, edge) for edge in edges]), decisions
+
+
 def _first_after(times, at):
     later = times[times > at]
     if later.size == 0:
@@ -598,7 +598,7 @@ class Setup:
 def prepare(bench):
     """Codes nearest 32 f_ref, the oscillator's fit and the DCDL code that puts the pulse T_dco after the sample."""
     corner = bench.corner
-    coarse, fine_dco, _ = bench.dco_codes()
+    coarse, fine_dco = bench.dco_codes()
     # The middle code runs last, because the in-lock run starts its core from the state at the end of
     # this run: the banks' bias resistors hold a unit's plates for microseconds, so a state written at
     # another code would start the in-lock DCO hundreds of ppm off.
