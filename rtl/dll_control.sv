@@ -1,13 +1,11 @@
 `timescale 1ns/1ps
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
-// sampling instant one DCO period later. In ALIGN it votes over short windows,
-// first searching taps upward from tap 0 for the turn from early to late, then
-// stepping the fine code by 8 and halving the step at each reversal. A search
-// window is long, because the injected tank follows each tap step and must settle
-// before the vote. After a
-// search it aligns once more on a neighbouring tap, which gives the tap size in
-// fine codes, and keeps the tap whose lock point lies nearer mid-scale. In TRACK
-// it moves the fine code once per TRACK_PERIODS gating periods, by BIG_STEP after
+// sampling instant one DCO period later. In ALIGN it first climbs the taps from
+// tap 0 for the turn from early to late, waiting most of a long window after each
+// tap so that the injected tank follows, then steps the fine code by 8 and halves
+// the step at each reversal. It then aligns on a neighbouring tap, which gives the
+// tap size in fine codes, and keeps the lock point nearer mid-scale. In TRACK it
+// moves the fine code once per TRACK_PERIODS gating periods, by BIG_STEP after
 // BOOST_AFTER windows of one sign, and changes tap only at a fine rail.
 
 module dll_control #(
@@ -19,7 +17,7 @@ module dll_control #(
     parameter int RUN_LIMIT = 16,
     parameter int BOOST_AFTER = 4,
     parameter int BIG_STEP = 4,
-    parameter int FLIP_TAPS = 2
+    parameter int RAIL_WINDOWS = 4
 ) (
     input  logic              clk,
     input  logic              reset,
@@ -55,7 +53,6 @@ module dll_control #(
 
     logic              searching;
     logic              checked;
-    logic              returning;
     logic              seen_early;
     logic              measure_pending;
     logic              measuring;
@@ -74,6 +71,10 @@ module dll_control #(
     logic              reversal;
     logic              gear_done;
     logic              gear_rail;
+    logic              gear_carry;
+    logic [2:0]        rail_pushes;
+    logic [8:0]        gear_fine_up;
+    logic [8:0]        gear_fine_down;
     logic [6:0]        run;
     logic              run_more;
     logic [6:0]        run_a;
@@ -98,8 +99,15 @@ module dll_control #(
     assign reversal = moved && (total != 0) && ((total > 0) != last_up);
     assign next_step = (reversal && step > 1) ? step >> 1 : step;
     assign gear_done = (total == 0 || reversal) && step == 1 && reversals == 3'(ALIGN_REVERSALS - 1);
-    assign gear_rail = (total > 0 && int'(fine) + int'(next_step) > FINE_MAX)
-                       || (total < 0 && fine < 8'(next_step));
+    assign gear_rail = (total > 0 && fine == 8'(FINE_MAX)) || (total < 0 && fine == 0);
+    // A fine gear step past a rail continues on the neighbouring tap
+    assign gear_fine_up = {1'b0, fine} + 9'(next_step) - {1'b0, tap_step};
+    assign gear_fine_down = {1'b0, fine} + {1'b0, tap_step} - 9'(next_step);
+    assign gear_carry = !measuring && tap_step != 0
+                        && ((total > 0 && tap != TAP_MAX && int'(fine) + int'(next_step) >= int'(tap_step)
+                             && gear_fine_up <= 9'(FINE_MAX))
+                            || (total < 0 && tap != 0 && int'(fine) + int'(tap_step) >= int'(next_step)
+                                && gear_fine_down <= 9'(FINE_MAX)));
     assign update = track && was_track && window_end;
     assign at_end = (tap == 0 && fine == 0) || (tap == TAP_MAX && fine == 8'(FINE_MAX));
 
@@ -139,7 +147,6 @@ module dll_control #(
             tap_step <= tap_size;
             searching <= 1'b0;
             checked <= 1'b0;
-            returning <= 1'b0;
             seen_early <= 1'b0;
             measure_pending <= 1'b0;
             measuring <= 1'b0;
@@ -147,6 +154,7 @@ module dll_control #(
             first_fine <= '0;
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
+            rail_pushes <= '0;
             moved <= 1'b0;
             last_up <= 1'b0;
             aligned <= 1'b0;
@@ -170,12 +178,12 @@ module dll_control #(
             end
             searching <= load && search;
             checked <= 1'b0;
-            returning <= 1'b0;
             measure_pending <= load && search;
             measuring <= 1'b0;
             seen_early <= 1'b0;
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
+            rail_pushes <= '0;
             moved <= 1'b0;
             aligned <= 1'b0;
             settled <= 1'b0;
@@ -197,20 +205,19 @@ module dll_control #(
 
             // Tap search. By design the pulse at tap 0 lands between half a DCO
             // period and one period after the sample, so a late first vote means the
-            // tank holds its falling crossing at the pulse. FLIP_TAPS taps at once
-            // put the pulse nearer a rising crossing, which the tank then holds, and
-            // the taps come back one a window, slowly enough for the tank to follow.
+            // tank holds its falling crossing at the pulse. The search then jumps to
+            // the top of tap 1, about half a period later, where the tank takes a
+            // rising crossing past one period, and the fine gear walks down to it. A
+            // tap step down would move the pulse earlier by more than g's stable
+            // point lies from its unstable one, and the tank would fall back.
             if (window_end && searching) begin
                 checked <= 1'b1;
-                if (total > 0 && !returning)
+                if (total > 0)
                     seen_early <= 1'b1;
-                if (returning) begin
-                    tap <= tap - 4'd1;
-                    if (tap == 4'd1)
-                        returning <= 1'b0;
-                end else if (!checked && total <= 0) begin
-                    tap <= 4'(FLIP_TAPS);
-                    returning <= 1'b1;
+                if (!checked && total <= 0) begin
+                    searching <= 1'b0;
+                    tap <= tap + 4'd1;
+                    fine <= 8'(FINE_MAX);
                 end else if (total <= 0 && seen_early) begin
                     searching <= 1'b0;
                     fine <= search_fine(tap_size);
@@ -224,6 +231,8 @@ module dll_control #(
             // Fine gear
             if (window_end && !searching) begin
                 step <= next_step;
+                if (!gear_rail || total == 0)
+                    rail_pushes <= '0;
                 if ((total == 0 || reversal) && step == 1)
                     reversals <= reversals + 3'd1;
                 if (total != 0) begin
@@ -231,8 +240,15 @@ module dll_control #(
                     last_up <= (total > 0);
                 end
 
-                if (total != 0 && gear_rail && !measuring) begin
+                if (total != 0 && gear_rail && gear_carry) begin
+                    tap <= (total > 0) ? tap + 4'd1 : tap - 4'd1;
+                    fine <= (total > 0) ? gear_fine_up[7:0] : gear_fine_down[7:0];
+                end else if (total != 0 && gear_rail && !measuring) begin
                     rail <= 1'b1;
+                end else if (total != 0 && gear_rail && int'(rail_pushes) < RAIL_WINDOWS - 1) begin
+                    // A lock point a code or two inside the rail still gives some votes
+                    // past it, so the code waits at the rail for a few windows
+                    rail_pushes <= rail_pushes + 3'd1;
                 end else if (total != 0 && gear_rail) begin
                     // The neighbour's lock point is out of range: keep the first one
                     measuring <= 1'b0;
@@ -240,9 +256,9 @@ module dll_control #(
                     tap <= first_tap;
                     fine <= first_fine;
                 end else if (total > 0) begin
-                    fine <= fine + 8'(next_step);
+                    fine <= (int'(fine) + int'(next_step) > FINE_MAX) ? 8'(FINE_MAX) : fine + 8'(next_step);
                 end else if (total < 0) begin
-                    fine <= fine - 8'(next_step);
+                    fine <= (fine < 8'(next_step)) ? 8'd0 : fine - 8'(next_step);
                 end
 
                 if (gear_done && measure_pending) begin
@@ -252,6 +268,7 @@ module dll_control #(
                     first_fine <= fine;
                     step <= 4'(ALIGN_FIRST_STEP);
                     reversals <= '0;
+                    rail_pushes <= '0;
                     moved <= 1'b0;
                     rail <= 1'b0;
                     if (tap != 0 && int'(fine) + int'(tap_size) <= FINE_MAX) begin
