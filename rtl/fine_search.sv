@@ -4,8 +4,9 @@
 // beat's transitions over a window of 2 * bound edges and steps the fine code by
 // 3/4 of the offset that their spacing gives. The beat has no sign, so the
 // search keeps its direction while the beat lengthens and turns when it shortens.
-// It ends when the window holds at most one transition, and fails at a rail or
-// after MAX_STEPS steps.
+// It ends when the window holds at most one transition. At a fine rail it moves
+// the coarse band by one and starts again from mid-scale, and it fails at the end
+// of the coarse range or after MAX_STEPS steps.
 
 module fine_search #(
     parameter int SETTLE = 6,
@@ -20,6 +21,8 @@ module fine_search #(
     input  logic       start,
     input  logic       start_up,
     input  logic [8:0] start_code,
+    input  logic       coarse_low,
+    input  logic       coarse_high,
     input  logic       bb_a,
     input  logic       bb_b,
     input  logic [7:0] bound,
@@ -27,11 +30,14 @@ module fine_search #(
     input  logic       count_done,
     output logic [8:0] code,
     output logic       set,
+    output logic       band_up,
+    output logic       band_down,
     output logic       done,
     output logic       fail
 );
 
     localparam int CODE_MAX = 511;
+    localparam logic [8:0] CODE_MID = 9'd256;
 
     typedef enum logic [2:0] {
         IDLE    = 3'd0,
@@ -73,6 +79,9 @@ module fine_search #(
     logic [10:0] remainder;
     logic [3:0]  divide_count;
     logic [10:0] trial;
+    logic        bounding;
+    logic [13:0] first_quotient;
+    logic        at_rail;
 
     logic [9:0]  window_edges;
     logic        window_full;
@@ -100,8 +109,11 @@ module fine_search #(
     assign filtered_span = filtered_last - filtered_first;
 
     // Fast beats are counted raw; slow ones through a majority of five, which
-    // removes the chatter of noise while the sample sits near a tank crossing
-    assign use_raw = (raw_count >= 6'd2) && (32'(raw_span) < SLOW_SPACING * (32'(raw_count) - 1));
+    // removes the chatter of noise while the sample sits near a tank crossing.
+    // Raw counts are taken only from a window that the transitions closed, because
+    // one noisy decision at a crossing gives two raw transitions an edge apart.
+    assign use_raw = (raw_count >= 6'(ENOUGH_TRANSITIONS))
+                     && (32'(raw_span) < SLOW_SPACING * (32'(raw_count) - 1));
     assign chosen_count = use_raw ? raw_count : filtered_count;
     assign chosen_span = use_raw ? raw_span : filtered_span;
 
@@ -111,13 +123,17 @@ module fine_search #(
     // A longer step than the last means the beat shortened, so turn
     assign direction = (!first && step > last_step) ? !up : up;
 
-    assign step = (quotient == 0) ? 9'd1 : (quotient > 14'(CODE_MAX)) ? 9'(CODE_MAX) : quotient[8:0];
+    assign step = (first_quotient == 0) ? 9'd1 : (first_quotient > 14'(CODE_MAX)) ? 9'(CODE_MAX)
+                : first_quotient[8:0];
+    assign at_rail = (direction && code == 9'(CODE_MAX)) || (!direction && code == 0);
 
     always_ff @(posedge clk) begin
         if (reset) begin
             phase <= IDLE;
             code <= '0;
             set <= 1'b0;
+            band_up <= 1'b0;
+            band_down <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
             settle_count <= '0;
@@ -140,8 +156,12 @@ module fine_search #(
             quotient <= '0;
             remainder <= '0;
             divide_count <= '0;
+            bounding <= 1'b0;
+            first_quotient <= '0;
         end else begin
             set <= 1'b0;
+            band_up <= 1'b0;
+            band_down <= 1'b0;
             history <= history_b;
             filtered <= filtered_b;
 
@@ -222,6 +242,7 @@ module fine_search #(
                         quotient <= '0;
                         remainder <= '0;
                         divide_count <= '0;
+                        bounding <= 1'b0;
                     end
 
                     DIVIDE: begin
@@ -246,8 +267,27 @@ module fine_search #(
                             end
                             numerator <= {numerator[12:0], 1'b0};
                             divide_count <= divide_count + 4'd1;
-                            if (divide_count == 4'd14)
+                        end
+
+                        // The step from the spacing is capped by the one from the count
+                        // over the whole window, because transitions bunched by noise
+                        // give a short span
+                        if (divide_count == 4'd14 && !bounding) begin
+                            first_quotient <= {quotient[12:0], !trial[10]};
+                            if (chosen_count >= 6'(ENOUGH_TRANSITIONS)) begin
                                 phase <= MOVE;
+                            end else begin
+                                bounding <= 1'b1;
+                                numerator <= 14'(STEP_SCALE * 32'(chosen_count));
+                                divisor <= edge_index;
+                                quotient <= '0;
+                                remainder <= '0;
+                                divide_count <= 4'd1;
+                            end
+                        end else if (divide_count == 4'd14) begin
+                            if ({quotient[12:0], !trial[10]} < first_quotient)
+                                first_quotient <= {quotient[12:0], !trial[10]};
+                            phase <= MOVE;
                         end
                     end
 
@@ -256,10 +296,19 @@ module fine_search #(
                         first <= 1'b0;
                         last_step <= step;
                         steps <= steps + 5'd1;
-                        if ((direction && code == 9'(CODE_MAX)) || (!direction && code == 0)
-                            || steps == 5'(MAX_STEPS - 1)) begin
+                        if (steps == 5'(MAX_STEPS - 1) || (at_rail && (direction ? coarse_low : coarse_high))) begin
                             phase <= IDLE;
                             fail <= 1'b1;
+                        end else if (at_rail) begin
+                            // One coarse band on, from mid-scale, with the sign counted again
+                            band_up <= direction;
+                            band_down <= !direction;
+                            code <= CODE_MID;
+                            set <= 1'b1;
+                            first <= 1'b1;
+                            sign_known <= 1'b0;
+                            settle_count <= '0;
+                            phase <= SETTLING;
                         end else begin
                             if (direction)
                                 code <= (code_up > 10'(CODE_MAX)) ? 9'(CODE_MAX) : code_up[8:0];

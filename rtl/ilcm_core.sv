@@ -57,6 +57,8 @@ module ilcm_core #(
     logic              fine_done;
     logic              fine_fail;
     logic              fine_set;
+    logic              fine_band_up;
+    logic              fine_band_down;
     logic [8:0]        fine_search_code;
     logic              align;
     logic              track;
@@ -128,13 +130,13 @@ module ilcm_core #(
         .cal_fail           (cal_fail)
     );
 
-    // Frequency count, restarted for each BAND step, for FINE and on entering TRACK
+    // Frequency count, restarted for each BAND step, for FINE and its band moves, and on entering TRACK
     freq_counter counter (
         .clk    (clk_half),
         .reset  (reset),
         .rst_n  (rst_n),
         .div64  (div64),
-        .start  (band_count_start || fine_start || track_entry),
+        .start  (band_count_start || fine_start || fine_band_up || fine_band_down || track_entry),
         .count  (count),
         .done   (count_done)
     );
@@ -152,20 +154,24 @@ module ilcm_core #(
     );
 
     fine_search fine (
-        .clk        (clk_half),
-        .reset      (reset),
-        .start      (fine_start),
-        .start_up   (band_slow),
-        .start_code (fine_code),
-        .bb_a       (bb_a),
-        .bb_b       (bb_b),
-        .bound      (fine_bound),
-        .count      (count),
-        .count_done (count_done && fine_active),
-        .code       (fine_search_code),
-        .set        (fine_set),
-        .done       (fine_done),
-        .fail       (fine_fail)
+        .clk         (clk_half),
+        .reset       (reset),
+        .start       (fine_start),
+        .start_up    (band_slow),
+        .start_code  (fine_code),
+        .coarse_low  (coarse == 5'd0),
+        .coarse_high (coarse == 5'd31),
+        .bb_a        (bb_a),
+        .bb_b        (bb_b),
+        .bound       (fine_bound),
+        .count       (count),
+        .count_done  (count_done && fine_active),
+        .code        (fine_search_code),
+        .set         (fine_set),
+        .band_up     (fine_band_up),
+        .band_down   (fine_band_down),
+        .done        (fine_done),
+        .fail        (fine_fail)
     );
 
     gating_pattern #(
@@ -273,6 +279,10 @@ module ilcm_core #(
             coarse <= preset_coarse;
         else if (band_active)
             coarse <= band_code;
+        else if (fine_active && fine_band_up)
+            coarse <= coarse - 5'd1;
+        else if (fine_active && fine_band_down)
+            coarse <= coarse + 5'd1;
 
         if (reset) begin
             pw <= '0;
