@@ -139,13 +139,16 @@ class Bench:
         dut = self.dut
         await Timer(QUARTER_PS, unit="ps")
         out = self.read_outputs()
-        if self.handover is not None and self.handover(out):
-            self.handover = None
 
         # reference edge at this rising edge, then the one at the falling edge
         first = self.plant.edge(blank=False)
         self.plant.set_codes(coarse=out["coarse"], fine=out["fine"], tap=out["tap"], dcdl_fine=out["dcdl_fine"],
                              pw=out["pw"], inj_en=bool(out["inj_en"]))
+
+        # The edge at the rising clock edge still ran on the old codes, so the tank is
+        # handed over after it, at the first edge that injects.
+        if self.handover is not None and self.handover(out):
+            self.handover = None
         second = self.plant.edge(blank=bool(out["blank"]))
         await self.toggle_divider(first.dco_cycles)
         await Timer(QUARTER_PS, unit="ps")
@@ -166,9 +169,11 @@ class Bench:
         self.cycles += 1
         if self.trace:
             plant = self.plant
+            tap_step = self.dut.core.tap_step.value
+            tap_step = int(tap_step) if tap_step.is_resolvable else "x"
             self.trace.write(f"{self.cycles} {out['state']} {out['coarse']} {out['fine']} {out['tap']} {out['dcdl_fine']} "
                              f"{out['pw']} {out['blank']} {out['locked']} {out['lost_lock']} {first.decision}{second.decision} "
-                             f"{1e6 * plant.epsilon:.1f} {1e12 * plant.theta:.2f} {plant.slips} {int(self.dut.core.tap_step.value)}\n")
+                             f"{1e6 * plant.epsilon:.1f} {1e12 * plant.theta:.2f} {plant.slips} {tap_step}\n")
 
     async def run(self, cycles, watch=None):
         for _ in range(int(cycles)):
