@@ -193,7 +193,7 @@ module dll_control #(
             same_updates <= '0;
         end else if (align && !rail && !aligned) begin
             // The first cycle after a move still holds an edge with the old code, and
-            // in the search the tank needs most of a window to follow a 40 ps tap step
+            // in the search the tank needs most of a window to follow a tap step
             if (window_end) begin
                 count <= '0;
                 sum <= '0;
