@@ -17,7 +17,8 @@ module dll_control #(
     parameter int RUN_LIMIT = 16,
     parameter int BOOST_AFTER = 4,
     parameter int BIG_STEP = 4,
-    parameter int RAIL_WINDOWS = 4
+    parameter int RAIL_WINDOWS = 4,
+    parameter int AVERAGE_WINDOWS = 16
 ) (
     input  logic              clk,
     input  logic              reset,
@@ -73,6 +74,14 @@ module dll_control #(
     logic              gear_rail;
     logic              gear_carry;
     logic [2:0]        rail_pushes;
+    logic              measured_gear;
+    logic              averaging;
+    logic [3:0]        average_count;
+    logic [11:0]       average_sum;
+    logic [11:0]       first_sum;
+    logic [11:0]       point_sum;
+    logic [11:0]       sum_difference;
+    logic              point_done;
     logic [8:0]        gear_fine_up;
     logic [8:0]        gear_fine_down;
     logic [6:0]        run;
@@ -108,6 +117,14 @@ module dll_control #(
                              && gear_fine_up <= 9'(FINE_MAX))
                             || (total < 0 && tap != 0 && int'(fine) + int'(tap_step) >= int'(next_step)
                                 && gear_fine_down <= 9'(FINE_MAX)));
+    // Both lock points of the tap size measurement are averaged over
+    // AVERAGE_WINDOWS windows at step 1, because under BBPD noise the code wanders
+    // a code or two about each of them
+    assign measured_gear = measure_pending || measuring;
+    assign point_sum = average_sum + 12'(fine);
+    assign point_done = averaging && average_count == 4'(AVERAGE_WINDOWS - 1);
+    assign sum_difference = (point_sum > first_sum) ? point_sum - first_sum : first_sum - point_sum;
+
     assign update = track && was_track && window_end;
     assign at_end = (tap == 0 && fine == 0) || (tap == TAP_MAX && fine == 8'(FINE_MAX));
 
@@ -155,6 +172,10 @@ module dll_control #(
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
             rail_pushes <= '0;
+            averaging <= 1'b0;
+            average_count <= '0;
+            average_sum <= '0;
+            first_sum <= '0;
             moved <= 1'b0;
             last_up <= 1'b0;
             aligned <= 1'b0;
@@ -184,6 +205,7 @@ module dll_control #(
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
             rail_pushes <= '0;
+            averaging <= 1'b0;
             moved <= 1'b0;
             aligned <= 1'b0;
             settled <= 1'b0;
@@ -243,15 +265,19 @@ module dll_control #(
                 if (total != 0 && gear_rail && gear_carry) begin
                     tap <= (total > 0) ? tap + 4'd1 : tap - 4'd1;
                     fine <= (total > 0) ? gear_fine_up[7:0] : gear_fine_down[7:0];
+                    reversals <= '0;
                 end else if (total != 0 && gear_rail && !measuring) begin
                     rail <= 1'b1;
-                end else if (total != 0 && gear_rail && int'(rail_pushes) < RAIL_WINDOWS - 1) begin
+                end else if (total != 0 && gear_rail && (averaging || int'(rail_pushes) < RAIL_WINDOWS - 1)) begin
                     // A lock point a code or two inside the rail still gives some votes
-                    // past it, so the code waits at the rail for a few windows
-                    rail_pushes <= rail_pushes + 3'd1;
+                    // past it, so the code waits at the rail for a few windows, and for
+                    // as long as it takes once the gear has settled there
+                    if (!averaging)
+                        rail_pushes <= rail_pushes + 3'd1;
                 end else if (total != 0 && gear_rail) begin
                     // The neighbour's lock point is out of range: keep the first one
                     measuring <= 1'b0;
+                    averaging <= 1'b0;
                     aligned <= 1'b1;
                     tap <= first_tap;
                     fine <= first_fine;
@@ -261,11 +287,24 @@ module dll_control #(
                     fine <= (fine < 8'(next_step)) ? 8'd0 : fine - 8'(next_step);
                 end
 
-                if (gear_done && measure_pending) begin
+                if (total != 0 && gear_rail && gear_carry) begin
+                    averaging <= 1'b0;
+                end else if (gear_done && measured_gear && !averaging) begin
+                    averaging <= 1'b1;
+                    average_count <= '0;
+                    average_sum <= '0;
+                end else if (averaging) begin
+                    average_count <= average_count + 4'd1;
+                    average_sum <= point_sum;
+                end
+
+                if (point_done && measure_pending) begin
                     // Align again one tap away, starting from the port's tap size
                     measure_pending <= 1'b0;
+                    averaging <= 1'b0;
                     first_tap <= tap;
                     first_fine <= fine;
+                    first_sum <= point_sum;
                     step <= 4'(ALIGN_FIRST_STEP);
                     reversals <= '0;
                     rail_pushes <= '0;
@@ -282,15 +321,16 @@ module dll_control #(
                     end else begin
                         aligned <= 1'b1;
                     end
-                end else if (gear_done && measuring) begin
+                end else if (point_done && measuring) begin
                     aligned <= 1'b1;
                     measuring <= 1'b0;
-                    tap_step <= (fine > first_fine) ? fine - first_fine : first_fine - fine;
+                    averaging <= 1'b0;
+                    tap_step <= 8'((sum_difference + 12'(AVERAGE_WINDOWS / 2)) / 12'(AVERAGE_WINDOWS));
                     if (first_distance < this_distance) begin
                         tap <= first_tap;
                         fine <= first_fine;
                     end
-                end else if (gear_done) begin
+                end else if (gear_done && !measured_gear) begin
                     aligned <= 1'b1;
                 end
             end
