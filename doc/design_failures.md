@@ -131,3 +131,31 @@ In the tt run `build/runs/loop6_tt` (schematic) the in-lock run's gating pattern
 ## ALIGN did not leave its fine gear within the settling run at any corner
 
 In the clean-clone CI run of the commit "Loop bench: the free-running run ends on the middle code, whose state and amplitude start the in-lock run; settling run of 132 reference periods" (schematic, fitted oscillator), no corner's settling run left ALIGN within its 1.06 us. At tt the DCDL code reached the single step near 630 ns and then moved 85, 86, 87, 86 over the following windows without the four reversals that end ALIGN; at ss it stepped 131, 130, 129, 128 one window after another, and at ff (beta 0.12) it overshot from the preset 99 to 139 and was still walking down in steps of 4 at 700 ns. The tank follows a DCDL step with a time constant of 4 to 8 edges, so one four-cycle window of votes still reads the code before last, and the votes keep one sign for several windows. The judged window therefore never saw TRACK, and `loop.locked` stayed 0 although the settling run held injection lock. Fix to come: ALIGN's fine-gear window longer than the tank's response, or a settling run in TRACK from a DCDL code that a short ALIGN run of its own has trimmed.
+
+## The tap search lost the rising crossing on its way back
+
+When the model's nominal parameters became the figures the model bench measured at tt (BBPD noise 7.8 mV against 1 mV, fine LSB 41.2 ppm against 50.9 ppm, g from the transistor injection run), the logic bench went from no failure to 27 (clean-clone CI run of commit 200bbea, model). The failures fell into the four groups of this and the next three entries, plus one in the bench itself.
+
+The cold start at one edge in two locked with the pulse 1.52 DCO periods after the sample, and FINE from +0.64 % at 1.50 periods. In both the tank held its falling crossing at tap 0, so the first search window read late and the search jumped two taps up, where the tank took a rising crossing. The taps then came back one a window, and the first step back lost that crossing again. With the measured g at pulse code 7, the stable point sits 2.7 ps before the crossing and the unstable points 54.1 ps before and 70.9 ps after it, so a pulse moved more than 51 ps earlier falls onto the other crossing, and a 57.1 ps tap step down always does. A tap step up is safe at tt with 13 ps to spare.
+
+Fix: a late first window now moves the search to the top of tap 1 (fine 255), 106 ps later at tt, where the tank takes the rising crossing past one period, and the fine gear walks down to the lock point in steps of 8 codes (tap 1, fine 68 to 100 at the three reference frequencies). The fine gear no longer fails when a step would pass a rail. It stops at the rail, and outside the tap size measurement it carries to the neighbouring tap with the tap size, as TRACK does.
+
+## FINE took a noise glitch for a fast beat
+
+In the whole bench the cold start at one edge in eight stayed in FINE, where noise had sent the fine code from 228 to 488, so the DLL never left its presets and the pulse sat 2.72 periods after the sample. Near 50 ppm the sample drifts 0.4 ps an edge across the crossing, and with 7.8 mV of BBPD noise (0.52 ps) one decision of the other sign gives two raw transitions an edge apart. FINE counted raw whenever the transitions came closer than four edges, so it read a beat of two edges, stepped 260 codes, and because the step had grown it also turned. Fix: raw counts are used only when the transitions closed the window (33 of them), and every step is capped by 260 times the number of transitions over the edges of the whole window, so bunched transitions give a small step.
+
+## FINE cannot reach 1.1 % within one band
+
+With a fine LSB of 41.2 ppm the fine bank spans 1.05 % either side of code 256, so a DCO that enters FINE 1.1 % off needs a code past the rail. FINE ran to code 0 (or 511), raised cal_fail and stayed in FINE at +347 or -620 ppm. Fix: at a fine rail FINE moves the coarse band by one toward the target (about 0.58 %), restarts from code 256 and takes the sign from a new count window. It fails only at coarse 0 or 31 or after 24 steps. From 1.1 % either way it now ends within 150 ppm and locks.
+
+## The tap size measurement stopped a step short of the rail
+
+At 121.875 MHz the lock point on tap 0 lies within a few codes of fine 255, and the measurement's fine gear gave it up because a step of 8 from 253 would pass code 255, which read as out of reach, so the port's 117 codes stayed. Once the step stops at the rail, noise still gives some votes past it at a lock point one or two codes inside. With that mended, runs with other seeds measured up to 151 codes against the model's 147, because at one edge in two a window votes on three decisions and the code wanders a code or two about each lock point. Fix: while measuring, the gear waits at the rail for up to four windows (RAIL_WINDOWS) before the gear has settled and for as long as the votes push once it has, and each lock point is the mean code over 16 windows after its gear has settled (AVERAGE_WINDOWS). The three cold starts then measured 147, 147 and 146 codes.
+
+## The logic bench handed the tank over one reference edge early
+
+The TRACK start with +30 ps of phase error slipped 54 cycles in its hold, with the FTL 40 codes from its preset and the lock flag high throughout. The bench set the tank's phase at the start of the clk_half cycle in which injection turned on, but the edge at that clock edge still ran on the old codes (the RESET presets, 3740 ppm slow), which moved the tank by another 30 ps. The first pulse therefore came 60 ps early, past g's unstable point, and the tank took the falling crossing, where every post-blank decision reads slow. The -30 ps start passed only because the two errors cancelled. Fix: the bench sets the phase after that edge, at the first edge that injects. The logic is unchanged. Note that a TRACK start more than about 50 ps early still ends on the falling crossing, with the FTL walking away and the lock flag high, as the loop bench's start 90 ps off did.
+
+## Cold starts with other seeds still miss now and then
+
+With the fixes of the five entries above the logic bench gives no failure (192,312 clk_half cycles, model). Its cold starts, FINE starts and 30 ps TRACK starts were also run with the plant's seed and starting phase changed (seeds 2 to 13 for the cold starts and 2 to 4 for the others, 54 runs, model). Three cold starts at one edge in two held the lock flag for only 87 to 89 % of the hold, against the 90 % the case asks, while the DLL and FTL wandered together by a few codes in TRACK. One more cold start at 121.875 MHz locked at fine 110 on tap 1, at the edge of the 39-code range that neither neighbouring tap reaches, and kept the port's tap size. No fix yet, and TRACK is unchanged.

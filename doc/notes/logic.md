@@ -108,7 +108,7 @@ The presets reach the core as mid-scale constants while reset is asserted, becau
 |---|---|---|---|
 | RESET | 0 | codes held at the presets | enable: start_state is entered |
 | BAND | 0 | binary search of the coarse code, one 256-cycle count a step | after 5 steps, to FINE |
-| FINE | 0 | beat search of the fine code | beat period over the bound, to INJECT; cal_fail at a fine rail or after 24 steps |
+| FINE | 0 | beat search of the fine code, one coarse band on at a fine rail | beat period over the bound, to INJECT; cal_fail at a coarse rail or after 24 steps |
 | INJECT | 1 | injection at the pulse code and gating rate | after 64 cycles, to ALIGN with a tap search |
 | ALIGN | 1 | DLL: tap search, fine gear, tap size measurement | 4 reversals at step 1, to TRACK; a DCDL rail sets cal_fail and holds |
 | TRACK | 1 | FTL, DLL in its TRACK gear, loss-of-lock watch | a new pulse width or rate: ALIGN's fine gear with the FTL frozen; loss of lock with auto_relock: BAND |
@@ -121,9 +121,9 @@ The counter counts div64 in its own clock domain with a 10-bit binary counter, c
 
 ## FINE
 
-With injection off, the BBPD samples the free-running tank once a reference edge, and the sample's phase moves by 32 eps DCO cycles an edge. The decisions therefore form a square wave with a period of 1/(32 |eps|) edges, 4.9 edges at 0.64 % and 312 edges at 100 ppm. A measurement counts the transitions of the decisions over a window of 2 x BOUND edges (312 edges at the reset value) and ends early once 33 transitions are in. The beat period follows from the spacing of the first and last transition. Slow beats are counted through a majority of five decisions, which removes the chatter of noise while the sample sits near a tank crossing, and fast ones raw. The fine code is then stepped by STEP_SCALE (T - 1) / span = 3/4 of the offset that the beat gives at a 45 ppm LSB, rounded down and at least one code.
+With injection off, the BBPD samples the free-running tank once a reference edge, and the sample's phase moves by 32 eps DCO cycles an edge. The decisions therefore form a square wave with a period of 1/(32 |eps|) edges, 4.9 edges at 0.64 % and 312 edges at 100 ppm. A measurement counts the transitions of the decisions over a window of 2 x BOUND edges (312 edges at the reset value) and ends early once 33 transitions are in. The beat period follows from the spacing of the first and last transition. Slow beats are counted through a majority of five decisions, which removes the chatter of noise while the sample sits near a tank crossing. Fast beats are counted raw, but only when their transitions closed the window, because one noisy decision at a crossing gives two raw transitions an edge apart, which would read as a beat of two edges. The fine code is then stepped by STEP_SCALE (T - 1) / span = 3/4 of the offset that the beat gives at a 45 ppm LSB, rounded down and at least one code. When the window ran to its end, the step is capped at STEP_SCALE T / (edges in the window), so transitions bunched by noise cannot give a large step. For example, a glitch pair and one real transition in 312 edges give at most 2 codes.
 
-The beat tells the size of the offset but not its sign. The first step goes the way the first 256-cycle count points (count below 256 means slow, so up), or the way BAND suggests when the count reads exactly 256. After that the search keeps its direction while the step shrinks and turns when it grows. A window with at most one transition means the beat is longer than the window, so |eps| is below 1/(64 BOUND), and FINE ends. For example, started at +0.64 % in the logic bench, FINE moved the code from 256 to 150 (+970 ppm), 134 (+151 ppm) and 132, where it ended 48 ppm fast. The steps fall short because the model's LSB is 50.9 ppm rather than 45. cal_fail is raised only when the search must step past code 0 or 511 or has taken 24 steps.
+The beat tells the size of the offset but not its sign. The first step goes the way the first 256-cycle count points (count below 256 means slow, so up), or the way BAND suggests when the count reads exactly 256. After that the search keeps its direction while the step shrinks and turns when it grows. A window with at most one transition means the beat is longer than the window, so |eps| is below 1/(64 BOUND), and FINE ends. For example, started at +0.64 % in the logic bench, FINE moved the code from 256 to 149 (+1970 ppm), 117 (+642 ppm), 107 (+228 ppm), 104 (+104 ppm) and 103, where it ended 62 ppm fast. The steps fall short because the model's LSB is 41.2 ppm rather than 45. A search that must step past code 0 or 511 moves the coarse band by one toward the target, restarts from code 256 and takes its first direction from a new count window. The fine bank spans 1.05 % either side of code 256 at the measured 41.2 ppm LSB, so a DCO that enters FINE 1.1 % off needs the next band. cal_fail is raised only at coarse 0 or 31 or after 24 steps.
 
 ## Blanking and the decision latency
 
@@ -137,13 +137,15 @@ The DLL uses every decision except the post-blank ones. At M = 2 that is bb_b on
 
 ## DLL
 
-In ALIGN's fine gear the DLL votes over windows of four cycles. The first cycle after a move is dropped, because its bb_a still comes from an edge with the old code. The fine gear moves the fine code by the sign of each window's vote, starting with steps of 8 and halving the step at each reversal down to 1. A zero vote holds the code. After 4 reversals (or zero votes) at step 1 the DLL is aligned. A step that would pass fine code 0 or 255 sets cal_fail.
+In ALIGN's fine gear the DLL votes over windows of four cycles. The first cycle after a move is dropped, because its bb_a still comes from an edge with the old code. The fine gear moves the fine code by the sign of each window's vote, starting with steps of 8 and halving the step at each reversal down to 1. A zero vote holds the code. After 4 reversals (or zero votes) at step 1 the DLL is aligned. A step that would pass fine code 0 or 255 stops at the rail. A vote past the rail moves to the neighbouring tap, with the fine code moved by the tap size so that the delay moves by the step only (as in TRACK), and sets cal_fail only at tap 0 or tap 15.
 
-The tap search starts at tap 0 with the fine code at 128 and climbs one tap a window. Its windows are 16 cycles long and only the last three are voted, because the injected tank follows each 40 ps tap step and needs about ten pulses to settle. The search stops at the first window whose vote is zero or negative after an earlier positive one, which is the first alignment at which the decisions turn from 1 to 0 as the delay grows. The fine code then restarts at 128 - tap_size/2 on this tap. A search that reaches tap 15 without a stop sets cal_fail.
+The tap search starts at tap 0 with the fine code at 128 and climbs one tap a window. Its windows are 16 cycles long and only the last three are voted, because the injected tank follows each 57 ps tap step and needs about ten pulses to settle. The search stops at the first window whose vote is zero or negative after an earlier positive one, which is the first alignment at which the decisions turn from 1 to 0 as the delay grows. The fine code then restarts at 128 - tap_size/2 on this tap. A search that reaches tap 15 without a stop sets cal_fail.
 
-A shorting pulse holds either zero crossing of the tank, so the turn from 1 to 0 comes at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0 lands between half a period and one period after the sample, where a held rising crossing reads b = 1. So a first search window that votes zero or less means the falling crossing is held. The search then jumps two taps up at once, which puts the pulse within a quarter period of a rising crossing, and comes back one tap a window, slowly enough for the tank to follow, before it climbs as usual. With the model's first nominal parameters (40 ps taps), four of nine whole-sequence starts in the logic bench locked at 1.5 periods without this, and all lock at one period with it.
+A shorting pulse holds either zero crossing of the tank, so the turn from 1 to 0 comes at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0 lands between half a period and one period after the sample, where a held rising crossing reads b = 1. So a first search window that votes zero or less means the falling crossing is held. The search then ends and moves the pulse to the top of tap 1 (fine 255), about half a period later (106 ps at tt), where the tank takes a rising crossing that lies past one period. The fine gear then walks the pulse down to the lock point on tap 1 in steps of 8 codes, slowly enough for the tank to keep its crossing.
 
-After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two fine codes as the tap size. It keeps whichever of the two lock points lies nearer fine code 128. A rail during the measurement leaves the first lock point and the port's value in place. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach, and the port's value stays. With the model's 147-code taps that gap is 39 codes wide, and the cold start at 121.875 MHz locked in it at fine code 110.
+The search never steps a tap down, because the tank cannot follow a pulse that moves much earlier at once. With the measured g at pulse code 7 and tt, the stable point lies 2.7 ps before the crossing and the unstable points 54.1 ps before and 70.9 ps after it. A 57 ps tap step up leaves the tank on its crossing, but a step down puts the pulse past the unstable point, and the tank falls onto the other crossing. An earlier search that jumped two taps up and came back one tap a window locked at 1.5 periods for that reason (see the design failures).
+
+After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 16 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. Rounded single codes gave tap sizes up to 4 codes off, and the means give 146 to 147 in the logic bench. It keeps whichever of the two lock points lies nearer fine code 128. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise. If every one of those windows pushes past the rail before the gear has settled, the first lock point and the port's value stay in place. Once the gear has settled, it waits at the rail for as long as the votes push. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach, and the port's value stays. With the model's 147-code taps that gap is 39 codes wide.
 
 In TRACK the DLL sums the votes over 16 gating periods and moves the fine code by one step with the sign of the sum. After BOOST_AFTER = 4 windows of one sign, each further window of that sign moves it by BIG_STEP = 4. At M = 8 a window lasts 1.02 us, so the DLL follows up to 4 x 0.45 ps a window, 1.8 ps/us, while a loop at rest moves one fine step at a time. With two windows before the larger step, as first tried, a 4-step overshoot was corrected by three windows of one sign, which boosted again, and the code swung between 140 and 146 in the quick checks. Four windows let a 4-step overshoot settle by single steps. A step that passes fine 255 changes to the next tap and subtracts the tap size from the fine code, and one that passes 0 goes to the tap below and adds it, so the delay moves by the step only. The tap size is the measured one, or the port's when ALIGN did not measure.
 
@@ -202,12 +204,13 @@ Inside injection lock the counter's windows follow on one another, so the summed
 | fine_search | ENOUGH_TRANSITIONS | 33 | transitions that end a measurement early |
 | dll_control | ALIGN_WINDOW | 4 | cycles per fine gear vote, the first dropped |
 | dll_control | SEARCH_WINDOW | 16 | cycles per tap search vote, the last three voted |
-| dll_control | FLIP_TAPS | 2 | taps jumped to leave a held falling crossing |
 | dll_control | ALIGN_FIRST_STEP | 8 | first fine gear step |
 | dll_control | ALIGN_REVERSALS | 4 | reversals at step 1 that end ALIGN |
 | dll_control | TRACK_PERIODS | 16 | gating periods per DLL step in TRACK |
 | dll_control | BOOST_AFTER | 4 | windows of one sign before the larger step |
 | dll_control | BIG_STEP | 4 | larger TRACK step in fine codes |
+| dll_control | RAIL_WINDOWS | 4 | windows a measuring fine gear waits at a rail before it gives up |
+| dll_control | AVERAGE_WINDOWS | 16 | windows over which each lock point of the tap size measurement is averaged |
 | dll_control | RUN_LIMIT | 16 | equal DLL decisions in a row that deny lock at M = 2, doubled per rate |
 | ftl_control | FAST_STEP | 4 | first FTL step in LSB |
 | ftl_control | TRACK_VOTES | 2 | summed post-blank decisions per tracking gear step, 1 to 4 |
@@ -326,7 +329,7 @@ All pass but one listed miss. In the whole-sequence run the mean fine code sits 
 | undefined gating code | TRACK | rate register unchanged, refusal flagged, blank spacing unchanged |
 | register read-back | TRACK | every code read back as the outputs held it, settings read as written |
 
-The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters (the tt figures typed in on the model branch: 57.1 ps taps, 0.388 ps fine steps, 50.9 ppm LSB) every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over about 188,000 clk_half cycles in about 100 s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 40 failures on a patched copy: offsets of 260 to 380 ppm after lock, slips through every supply ramp and temperature sweep and after the pulse-width write, and no tap change.
+The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters, the figures the model bench measured at tt (57.1 ps taps, 0.388 ps fine steps, 41.2 ppm LSB, 7.8 mV of BBPD noise), every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over 192,312 clk_half cycles in 100 CPU s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 43 failures on a patched copy: offsets of 159 to 398 ppm after the whole-sequence locks at one edge in four, slips through every supply ramp and through the temperature sweeps at one edge in four and eight, slips after both setting writes, and no tap change.
 
 ## Notes
 
@@ -348,8 +351,8 @@ Each entry is a failure met while building this, its cause and its fix.
 
 ## Open points
 
-- The tap search keeps the tank on one crossing only while a tap step stays under a quarter DCO period (62 ps), and the crossing check needs two taps between a quarter and three quarters of a period. The model's nominal taps are 57.1 ps, but the first-cut DCDL's taps run 47.6 to 71.0 ps at tt, so the longest ones already pass a quarter period.
-- FINE's step assumes a 45 ppm LSB. The model's 50.9 ppm makes each step 12 % short, which costs a step, and an LSB under 34 ppm would overshoot.
+- A tap step up keeps the tank on its crossing only while it is shorter than the distance from g's stable point to the unstable point after it (73.6 ps at tt with pulse code 7), and the jump to the top of tap 1 after a late first window must land within that reach of the rising crossing. The model's nominal taps are 57.1 ps, but the first-cut DCDL's taps run 47.6 to 71.0 ps at tt and 73 ps at ss, so the longest ones are at the limit.
+- FINE's step assumes a 45 ppm LSB. At the measured 41.2 ppm each step covers 69 % of the offset instead of 75 %, which costs a step, and an LSB over 60 ppm would overshoot.
 - At one edge in two the tank's phase still moves over about 6 ps peak to peak at the sample in the logic bench's cold-start hold (-3.2 to +2.9 ps), against 4.0 ps at one edge in four and 2.5 ps at one edge in eight. The jitter budget of the architecture counts 1.0 to 1.5 ps for the FTL, so the model's deterministic jitter at M = 2 and 4 needs a look.
-- With five times the nominal BBPD noise (5 mV, in a parameter file passed in LOGIC_BENCH_PARAMS), the whole-sequence cases and the 30 ps start still passed and FINE ended within 91 ppm, but in one run of the three cold starts the 125 MHz start kept the port's tap size, while the same case alone measured 150 codes (147 in the model). The measurement's fine gear under noise needs a closer look.
+- At one edge in two the lock flag can drop for up to about 13 % of a 10 us hold after a cold start, while the DLL and FTL wander together by a few codes under BBPD noise. The logic bench's own seed stays within its 90 %, but at 121.875 MHz three of twelve other seeds did not (87 to 89 %).
 - The logic bench runs the nominal parameters only. The model bench's parameters at each corner can be passed in LOGIC_BENCH_PARAMS, which has not been run.
