@@ -93,6 +93,29 @@ def test_frequency_of_a_sine_within_one_ppm():
     assert measure.frequency(time, value, 20e-9, 60e-9) / f_true - 1 == pytest.approx(0, abs=1e-6)
 
 
+def test_cubic_crossings_of_a_distorted_sine():
+    # a second harmonic bends the wave at its crossings, where the linear fit errs by femtoseconds
+    f_true = 4.3e9
+    time = np.arange(0, 10e-9, 2e-12)
+    value = np.sin(2 * np.pi * f_true * time) + 0.2 * np.sin(4 * np.pi * f_true * time + 0.7)
+    fine = np.arange(0, 10e-9, 0.01e-12)
+    expected = measure.crossings(fine, np.sin(2 * np.pi * f_true * fine) + 0.2 * np.sin(4 * np.pi * f_true * fine + 0.7))
+
+    linear = measure.crossings(time, value, 0.0, 1)
+    cubic = measure.crossings(time, value, 0.0, 1, order=3)
+
+    assert cubic.size == linear.size == expected.size
+    assert np.max(np.abs(linear - expected)) > 1e-15
+    # the last crossing has no two samples after it, so it keeps its linear time
+    assert np.max(np.abs(cubic - expected)[:-1]) < 0.1e-15
+    assert measure.frequency(time, value, 2e-9, 3e-9, order=3) / f_true - 1 == pytest.approx(0, abs=1e-7)
+
+
+def test_crossings_refuse_other_orders():
+    with pytest.raises(MeasurementError):
+        measure.crossings(np.arange(5.0), np.array([-1.0, -0.5, 0.5, 1.0, 0.5]), order=2)
+
+
 def test_frequency_needs_three_crossings():
     time = np.linspace(0, 2.2 * T0, 500)
     with pytest.raises(MeasurementError):

@@ -58,10 +58,18 @@ def _checked(time, value):
     return time, value
 
 
-def crossings(time, value, level=0.0, direction=1):
-    """Times where value crosses level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+def crossings(time, value, level=0.0, direction=1, order=1):
+    """Times where value crosses level. direction is +1 for rising, -1 for falling and 0 for both.
+
+    order 1 interpolates linearly between the two samples around a crossing. order 3 fits time
+    as a cubic of value through the four samples around it, which takes the error on a sampled
+    sine from femtoseconds to a fraction of one. A crossing at either end of the record, or
+    with a turn among its four samples, keeps its linear time.
+    """
     time, value = _checked(time, value)
     level = _scalar("level", level)
+    if order not in (1, 3):
+        raise MeasurementError("order must be 1 or 3")
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     if direction > 0:
@@ -70,12 +78,33 @@ def crossings(time, value, level=0.0, direction=1):
         index = index[~above[index + 1]]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    linear = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if order == 1:
+        return linear
+
+    # inverse Lagrange cubic through samples k-1 .. k+2
+    inner = (index >= 1) & (index + 2 < time.size)
+    cubic = linear.copy()
+    near = index[inner]
+    points = near[:, None] + np.arange(-1, 3)
+    samples = value[points] - level
+    steps = np.diff(samples, axis=1)
+    monotonic = np.all(steps > 0, axis=1) | np.all(steps < 0, axis=1)
+    offsets = time[points] - time[near][:, None]
+    estimate = np.zeros(near.size)
+    for j in range(4):
+        weight = np.ones(near.size)
+        for m in range(4):
+            if m != j:
+                weight *= samples[:, m] / (samples[:, m] - samples[:, j])
+        estimate += weight * offsets[:, j]
+    cubic[inner] = np.where(monotonic, time[near] + estimate, linear[inner])
+    return cubic
 
 
-def frequency(time, value, start=None, stop=None, level=0.0):
+def frequency(time, value, start=None, stop=None, level=0.0, order=1):
     """Mean frequency from the rising crossings inside [start, stop]: whole cycles over their span."""
-    edges = crossings(time, value, level, 1)
+    edges = crossings(time, value, level, 1, order)
     if start is not None:
         edges = edges[edges >= _scalar("start", start)]
     if stop is not None:
