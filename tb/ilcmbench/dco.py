@@ -11,14 +11,25 @@ from . import measure, spice
 STEP_PS = 2
 LEAD = 7e-9
 SEGMENT = 4e-9
-FULL_SWING = 6e-9
 WINDOW = 2.4e-9
 EDGE = 50e-12
 KICK = "pulse(0 4m 0 10p 10p 100p 1)"
 WELL_START = 2.0
 
-HIGHEST, MIDDLE, LOWEST = 0, 16, 31
+# bench timing
+# The frequency settles with the tank's amplitude, time constant about 1 ns. Each hold is the
+# shortest that reads within 1 ppm (lead, SETTLE_CODES), 7 ppm (other units) or 5 ppm (swing).
+BENCH_LEAD = 6e-9
+FINE_HOLD = 1.6e-9
+SETTLE_HOLD = 2.6e-9
+SWING_HOLD = 3e-9
+BENCH_WINDOW = 0.9e-9
+
+HIGHEST = 0
 FINE_MAX = 511
+# The fine bank is measured in the highest band only. Every fine figure is a share of the
+# band's own frequency, and the fine devices are the same in every band, so each figure is
+# largest where the tank capacitance is smallest.
 # The bits are stepped in near the top, where the units are largest, so no superposed step
 # comes out smaller than the real one. Codes 31 and 511 check the superposition, and 31/32
 # and 479/480 are two steps measured directly.
@@ -27,7 +38,10 @@ ELEMENT_CODES = [0, 31] + [32 * unit for unit in range(1, 15)] + [BIT_BASE + 2 *
     + [480, FINE_MAX]
 CHECK_CODES = (31, FINE_MAX)
 DIRECT_STEPS = ((31, 32), (479, 480))
-BAND_CODES = [1, 2, 4, 8, 15]
+# codes that the direct figures read, each reached by a step of 16 LSB or more
+SETTLE_CODES = (31, 32, BIT_BASE, 479, 480)
+ELEMENT_HOLDS = [SETTLE_HOLD if code in SETTLE_CODES else FINE_HOLD for code in ELEMENT_CODES[1:]]
+BAND_CODES = [1, 2, 4, 8, 15, 16, 31]
 SEARCH_FINE = 256
 
 # Tank loads of the other blocks, estimated until their own cells are in the deck:
@@ -103,26 +117,33 @@ def _switch(devices):
     raise BenchError("no injection switch (a pfet gated by inj_n) in dco_core")
 
 
-def _pwl(levels, vdd, segment):
-    """PWL text for a line holding levels[k] over segment k, with 50 ps edges."""
+def _pwl(levels, vdd, ends):
+    """PWL text for a line holding levels[k] until ends[k], with 50 ps edges."""
     points = [(0.0, levels[0])]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
-            start = LEAD + (k - 1) * segment
-            points += [(start, levels[k - 1]), (start + EDGE, levels[k])]
-    return "pwl(" + " ".join(f"{t:.4g} {level * vdd:g}" for t, level in points) + ")"
+            points += [(ends[k - 1], levels[k - 1]), (ends[k - 1] + EDGE, levels[k])]
+    return "pwl(" + " ".join(f"{t:.6g} {level * vdd:g}" for t, level in points) + ")"
 
 
-def segment_windows(count, segment=SEGMENT):
+def segment_ends(count, segment=SEGMENT, lead=LEAD):
+    """End of each fine-code segment. segment is one length, or one for each code after the first."""
+    holds = np.broadcast_to(np.asarray(segment, dtype=float), (count - 1,))
+    return lead + np.concatenate([[0.0], np.cumsum(holds)])
+
+
+def segment_windows(count, segment=SEGMENT, lead=LEAD, window=WINDOW):
     """(start, stop) of the settled window at the end of each fine-code segment."""
-    return [(LEAD + k * segment - WINDOW, LEAD + k * segment) for k in range(count)]
+    return [(end - window, end) for end in segment_ends(count, segment, lead)]
 
 
-def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False, segment=SEGMENT):
+def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False, segment=SEGMENT,
+         lead=LEAD):
     """One ngspice deck that runs the fine-code sequence once for every coarse code."""
     devices = core_devices()
     vdd = corner.vdd
-    stop = LEAD + (len(fine_codes) - 1) * segment
+    ends = segment_ends(len(fine_codes), segment, lead)
+    stop = ends[-1]
     switch_name, switch_model, switch_nodes = _switch(devices)
     out = [f"* dco bench {name}", corner.header(), spice.cells()]
     out += [f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice"]
@@ -145,7 +166,7 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
         out.append(f"v{line} {line} 0 {level * vdd:g}")
     sequences = [fine_lines(code) for code in fine_codes]
     for line in sequences[0]:
-        out.append(f"v{line} {line} 0 {_pwl([seq[line] for seq in sequences], vdd, segment)}")
+        out.append(f"v{line} {line} 0 {_pwl([seq[line] for seq in sequences], vdd, ends)}")
 
     ports = " ".join(["vdd vss tank_p tank_n vbias inj_n"] + list(coarse_lines(0)) + list(fine_lines(0)))
     out.append(f"xdco {ports} dco")
@@ -161,20 +182,22 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
     body = [f"save v(tank_p) v(tank_n) i(vsupply) {probe} " + " ".join(_monitor_nodes(monitors))]
     for run, code in enumerate(coarse_codes):
         if run:
-            # without a reset the next transient starts from a wrong operating point
+            # Without a reset the next transient starts from a wrong operating point. The reset
+            # also drops the switch's current from the saved vectors, so the save is repeated.
             body.append("reset")
+            body.append(body[0])
         for line, level in coarse_lines(code).items():
             body.append(f"alter v{line} dc={level * vdd:g}")
         body.append(f"tran {STEP_PS}p {stop:.6g} 0 {STEP_PS}p")
         body.append(f"wrdata {name}_{run}.txt v(tank_p)-v(tank_n)")
-        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={LEAD:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={lead:.4g} to={stop:.6g}")
         body.append(f"let switch_current = abs({probe})")
-        body.append(f"meas tran r{run}_iswitch max switch_current from={LEAD:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_iswitch max switch_current from={lead:.4g} to={stop:.6g}")
         for index, (high, low) in enumerate(monitors):
             difference = f"v({high})" if low == "0" else f"v({high}) - v({low})"
             body.append(f"let pair{index} = {difference}")
-            body.append(f"meas tran r{run}_hi{index} max pair{index} from={LEAD:.4g} to={stop:.6g}")
-            body.append(f"meas tran r{run}_lo{index} min pair{index} from={LEAD:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_hi{index} max pair{index} from={lead:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_lo{index} min pair{index} from={lead:.4g} to={stop:.6g}")
     out.append(spice.control("\n".join(body)))
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -234,18 +257,20 @@ def _need(results, key):
     return value
 
 
-def segment_frequencies(path, count, segment=SEGMENT):
+def segment_frequencies(path, count, segment=SEGMENT, lead=LEAD, window=WINDOW, order=1):
     time, (value,) = spice.read_wrdata(path)
-    return np.array([measure.frequency(time, value, start, stop) for start, stop in segment_windows(count, segment)])
+    return np.array([measure.frequency(time, value, start, stop, order=order)
+                     for start, stop in segment_windows(count, segment, lead, window)])
 
 
 def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False,
-             segment=SEGMENT):
+             segment=SEGMENT, lead=LEAD, window=WINDOW, order=1):
     """Frequencies [run][segment] and the measures of one deck."""
-    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment),
+    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, lead),
                      workdir, name)
     results = spice.measures(text)
-    frequencies = [segment_frequencies(os.path.join(workdir, f"{name}_{run}.txt"), len(fine_codes), segment)
+    frequencies = [segment_frequencies(os.path.join(workdir, f"{name}_{run}.txt"), len(fine_codes), segment, lead,
+                                       window, order)
                    for run in range(len(coarse_codes))]
     return np.array(frequencies), results
 
@@ -336,18 +361,17 @@ def main(workdir):
 def run_bench(corner, workdir):
     devices = core_devices()
     pairs = terminal_pairs(devices)
-    element_bands = [HIGHEST, MIDDLE, LOWEST]
 
-    # fine elements at the highest, middle and lowest band
-    element_f, element_results = simulate(corner, workdir, element_bands, ELEMENT_CODES, "elements", pairs)
+    # fine elements at the highest band
+    element_f, element_results = simulate(corner, workdir, [HIGHEST], ELEMENT_CODES, "elements", pairs,
+                                          segment=ELEMENT_HOLDS, lead=BENCH_LEAD, window=BENCH_WINDOW, order=3)
 
-    # band edges of single coarse bits and the 15/16 transition
-    band_f, band_results = simulate(corner, workdir, BAND_CODES, [0, FINE_MAX], "bands", pairs, segment=FULL_SWING)
+    # band edges of single coarse bits, the 15/16 transition and the lowest band
+    band_f, band_results = simulate(corner, workdir, BAND_CODES, [0, FINE_MAX], "bands", pairs,
+                                    segment=SWING_HOLD, lead=BENCH_LEAD, window=BENCH_WINDOW, order=3)
 
     # band table
-    edges = {}
-    for run, code in enumerate(element_bands):
-        edges[code] = (element_f[run][0], element_f[run][ELEMENT_CODES.index(FINE_MAX)])
+    edges = {HIGHEST: (element_f[0][0], element_f[0][ELEMENT_CODES.index(FINE_MAX)])}
     for run, code in enumerate(BAND_CODES):
         edges[code] = (band_f[run][0], band_f[run][1])
     tables = []
@@ -365,20 +389,13 @@ def run_bench(corner, workdir):
     figures.pop("fine_range_band", None)
 
     # fine steps by superposition of the elements
-    steps, lsbs, fine_errors, direct = [], [], [], []
-    for run in range(len(element_bands)):
-        base, units, bits, by_code = fine_elements(element_f[run])
-        codes = measure.superpose(base, units, bits)
-        steps.append(measure.fine_step_ppm(codes))
-        lsbs.append((codes[FINE_MAX] - codes[0]) / FINE_MAX / codes[0] * 1e6)
-        for code in CHECK_CODES:
-            fine_errors.append(abs(codes[code] / by_code[code] - 1) * 1e6)
-        for low_code, high_code in DIRECT_STEPS:
-            direct.append(abs(by_code[high_code] / by_code[low_code] - 1) * 1e6)
-    figures["fine_step_ppm"] = max(steps + direct)
+    base, units, bits, by_code = fine_elements(element_f[0])
+    codes = measure.superpose(base, units, bits)
+    direct = [abs(by_code[high_code] / by_code[low_code] - 1) * 1e6 for low_code, high_code in DIRECT_STEPS]
+    figures["fine_step_ppm"] = max([measure.fine_step_ppm(codes)] + direct)
     figures["fine_step_direct_ppm"] = max(direct)
-    figures["fine_lsb_ppm"] = max(lsbs)
-    figures["fine_superposition_ppm"] = max(fine_errors)
+    figures["fine_lsb_ppm"] = (codes[FINE_MAX] - codes[0]) / FINE_MAX / codes[0] * 1e6
+    figures["fine_superposition_ppm"] = max(abs(codes[code] / by_code[code] - 1) * 1e6 for code in CHECK_CODES)
     figures["band_superposition_ppm"] = superposition_error * 1e6
     coarse_steps = [(low[code] / low[code + 1] - 1) * 100 for code in range(31)]
     figures["coarse_step_max_pct"] = max(coarse_steps)
@@ -386,7 +403,7 @@ def run_bench(corner, workdir):
 
     # terminal voltages and switch leakage
     results = dict(element_results)
-    runs = len(element_bands)
+    runs = 1
     for key, value in band_results.items():
         match = re.match(r"r(\d+)_(.*)", key)
         if match:
@@ -395,7 +412,10 @@ def run_bench(corner, workdir):
     vds, vgs, forward = terminal_voltages(devices, pairs, results, runs)
     tank_peak = max(_tank_peaks(pairs, results, runs))
     supply = [-_need(results, f"r{run}_isupply") for run in range(runs)]
-    leak = max(_need(results, f"r{run}_iswitch") / supply[run] for run in range(runs))
+    switch = [_need(results, f"r{run}_iswitch") for run in range(runs)]
+    if min(switch) <= 0:
+        raise BenchError("the injection switch's current reads zero in a run, so its probe was not saved")
+    leak = max(current / total for current, total in zip(switch, supply))
     figures["vmax_vds_v"] = vds
     figures["vmax_vgs_v"] = vgs
     figures["v_junction_fwd_v"] = forward

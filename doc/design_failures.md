@@ -22,7 +22,7 @@ Fix: the reference buffer holds clk_s back with eight inverters (about 220 ps at
 
 ## A second transient after `alter` starts from a wrong operating point
 
-In one ngspice process, a second `tran` after `alter` on the code sources started with the DCO's tail node at 1.69 V instead of about 1.05 V. Fix: a `reset` before every further transient in the dco bench. The loop bench runs each preset in its own process.
+In one ngspice process, a second `tran` after `alter` on the code sources started with the DCO's tail node at 1.69 V instead of about 1.05 V. Fix: a `reset` before every further transient in the dco bench. The loop bench runs each preset in its own process. The reset also drops the injection switch's drain current from the saved vectors, so it read zero in every later transient of a deck until the bench repeated its `save` after each reset.
 
 ## The DLL locks at half periods as well as whole ones
 

@@ -69,13 +69,15 @@ The dco bench loads each tank node with 60 fF as an estimate of the other blocks
 
 `python3 tb/bench.py dco --corner tt` runs the bench (tb/ilcmbench/dco.py). Under signoff it takes the corner, header and netlist from the SIGNOFF_ variables. The tail is fed from a diode unit with an ideal 100 uA source in place of the bias cell, and the code lines are ideal sources. The coarse lines are constant over a transient, and the fine lines change once a segment with a 50 ps edge. A 4 mA, 100 ps differential current kick starts the tank, and the switch's well starts at 2.0 V (it would otherwise take about 10 ns to pump up). Every transient uses trapezoidal integration with a 2 ps maximum step.
 
-One transient is run at each of the highest (coarse 0), middle (16) and lowest (31) bands. It walks the fine code through 0, 31, every multiple of 32 up to 448, the binary bits added one by one on 448, then 480 and 511. The first code gets 7 ns to settle and each following code 4 ns, and the frequency is taken from the rising zero crossings of tank_p - tank_n over the last 2.4 ns of each segment. The 15 unit and 5 bit changes come from neighbouring segments, and `measure.superpose` builds all 512 codes from them. Codes 31 and 511 are also measured directly and compared with the superposition, and the steps 31 to 32 and 479 to 480 are measured directly. The reported fine_step_ppm is the larger of the superposed and the direct steps. The units grow by 3 to 5 % from code 0 to 480 with the swing, so bits measured at one place cannot fit both ends. They are stepped in near the top, and the direct step 31 to 32 covers the bottom.
+The fine bank is measured in one transient at the highest band (coarse 0). Every fine figure is a share of the band's own frequency and the fine devices are the same in every band, so each figure is largest where the tank capacitance is smallest. When the middle (16) and lowest (31) bands were walked as well, their fine step, LSB, direct steps and superposition error came out 11 to 31 % below the highest band's (earlier timing below, tt, schematic). The transient walks the fine code through 0, 31, every multiple of 32 up to 448, the binary bits added one by one on 448, then 480 and 511. The 15 unit and 5 bit changes come from neighbouring segments, and `measure.superpose` builds all 512 codes from them. Codes 31 and 511 are also measured directly and compared with the superposition, and the steps 31 to 32 and 479 to 480 are measured directly. The reported fine_step_ppm is the larger of the superposed and the direct steps. The units grow by 3 to 5 % from code 0 to 480 with the swing, so bits measured at one place cannot fit both ends. They are stepped in near the top, and the direct step 31 to 32 covers the bottom.
 
-A second deck runs coarse codes 1, 2, 4, 8 and 15 at fine codes 0 and 511, with 6 ns after the full swing. The band table adds the bits as capacitance, 1/f^2, from the single-bit codes. Bits switched together lower the swing and add about 4 % more than their sum, so one interaction term is fitted at code 31 and checked at code 15 (band_superposition_ppm). Measured codes replace the superposed ones in the table, and `measure.band_table` reduces it.
+The frequency of a segment is read from the rising zero crossings of tank_p - tank_n over its last 0.9 ns. Each crossing time is fitted by a cubic through the four samples around it (`measure.crossings` with order 3). At the 2 ps step a linear fit moves single periods by about 5 ppm, and the cubic by under 0.5 ppm, so the short window is enough. The segments are as short as the tank allows. After the kick or a code change the amplitude settles with a time constant of about 1 ns, and the frequency follows it. The first code gets 6 ns, which reads within 1 ppm of the settled value. The codes that the direct figures read (31, 32, 448, 479 and 480) get 2.6 ns, within about 1 ppm, and the other units 1.6 ns, within about 7 ppm. That moves the superposed steps at the unit boundaries by up to 5 ppm, while the largest step (the LSB near code 0) stays within 0.2 ppm.
 
-The largest terminal voltages come from `meas` of every node pair that forms a terminal voltage of a core transistor, taken from the core's netlist, over every transient after the start. The injection switch current is its drain current (the model's id) with inj_n high, as a share of the supply current.
+A second deck runs coarse codes 1, 2, 4, 8, 15, 16 and 31 at fine codes 0 and 511, with 6 ns before and 3 ns after the full swing. Fine code 511 then reads within about 5 ppm. Every band run swings at the same time after the kick, because the tank's peak and the well's forward bias in these runs come from the swing and follow its timing. The band table adds the bits as capacitance, 1/f^2, from the single-bit codes. Bits switched together lower the swing and add about 4 % more than their sum, so one interaction term is fitted at code 31 and checked at code 15 (band_superposition_ppm). Measured codes replace the superposed ones in the table, and `measure.band_table` reduces it.
 
-For the loop bench the module provides:
+The largest terminal voltages come from `meas` of every node pair that forms a terminal voltage of a core transistor, taken from the core's netlist, over every transient after its first segment. The injection switch current is its drain current (the model's id) with inj_n high, as a share of the supply current, and supply_ma is the smallest mean supply current of a transient over the same span. The supply current is still rising by about 3 % in the first 10 ns, so the short band runs give the smallest value (1.99 mA, against 2.07 mA over the fine walk).
+
+For the loop bench the module provides the following. `simulate` keeps its 7 ns first segment, 4 ns segments and linear crossings unless told otherwise.
 
 - `frequency(corner, coarse, fine, workdir, loads=None, use_bias_cell=False)` returns the free-running frequency in Hz from one 7 ns run.
 - `preset_codes(corner, workdir, target_hz, loads=None, use_bias_cell=False)` returns (coarse, fine, f_hz) by a binary search of the band at fine code 256 and then of the fine code, about 16 short runs.
@@ -109,6 +111,30 @@ All figures come from the schematic (xschem/dco_core.sch) with the dco bench, `p
 | cpu_s | | 161 | 163 | 153 | 187 |
 
 Every run uses a 2 ps maximum step (step_ps = 2). The largest Vds is the off coarse pull-downs (plate near the tank peak against vss), and the largest Vgs is the fine capacitors with their line low (tank against 0 V).
+
+The table above was made with the earlier bench timing, which walked all three bands with a 7 ns first segment, 4 ns segments and 2.4 ns linear windows. The table below compares the two timings at tt on the same schematic, both run with `signoff sim signoff/ilcm.toml dco --corner tt --samples 0 -j 1` (before at commit 8106bbc).
+
+| Figure | Earlier timing | Present timing |
+|---|---|---|
+| f_min_ghz | 3.64607 | 3.64607 |
+| f_max_ghz | 4.38496 | 4.38499 |
+| band_overlap | 0.6814 | 0.6812 |
+| fine_range_pct | 1.786 | 1.785 |
+| fine_step_ppm | 50.89 | 50.38 |
+| fine_step_direct_ppm | 44.06 | 42.83 |
+| fine_lsb_ppm | 46.41 | 46.41 |
+| fine_superposition_ppm | 71.5 | 71.9 |
+| band_superposition_ppm | 19.9 | 18.8 |
+| coarse step (%) | 0.4206 to 0.6323 | 0.4206 to 0.6323 |
+| vmax_vds_v | 2.164 | 2.158 |
+| vmax_vgs_v | 2.182 | 2.182 |
+| v_junction_fwd_v | 0.0828 | 0.0821 |
+| v_tank_peak_v | 2.211 | 2.204 |
+| inj_off_pct | 0.00019 | 0.00030 |
+| supply_ma | 2.028 | 1.987 |
+| cpu_s | 183 | 58 |
+
+Read with cubic crossings, the earlier run's own waveforms give 50.53, 43.50 and 19.0 ppm for fine_step_ppm, fine_step_direct_ppm and band_superposition_ppm, so the earlier linear fit accounts for 0.4, 0.6 and 0.9 ppm of the three shifts. The rest of fine_step_direct_ppm (0.7 ppm) is the shorter settling of codes 32 and 480. The switch current peaks 0.16 ns after the band swing of coarse 1, which now comes 6 ns after the kick instead of 7 ns, and every band run now reports it (after a `reset` the switch's current read zero until the bench repeated its `save`). supply_ma falls because the band runs end 9 ns after the kick instead of 13 ns.
 
 ## Design notes
 
