@@ -1,4 +1,5 @@
 """The dco command bench: band table, fine steps, terminal voltages and switch leakage of the DCO."""
+import json
 import os
 import re
 import resource
@@ -345,6 +346,26 @@ def fine_elements(frequencies):
     return by_code[0], units, bits, by_code
 
 
+def write_tuning(path, corner, low, high, measured_bands, fine_codes, fine_measured):
+    """Band table and fine curve of one run as JSON, in Hz, for tools/plot_tuning.py."""
+    record = {
+        "corner": corner.name,
+        "netlist": os.environ.get("SIGNOFF_NETLIST") or os.path.join("build", "xschem", "dco_core.spice"),
+        "bands": {
+            "f_fine_min_hz": [float(value) for value in low],
+            "f_fine_max_hz": [float(value) for value in high],
+            "measured": [int(code) for code in measured_bands],
+        },
+        "fine": {
+            "coarse": HIGHEST,
+            "f_hz": [float(value) for value in fine_codes],
+            "measured": {str(code): float(value) for code, value in sorted(fine_measured.items())},
+        },
+    }
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
 def main(workdir):
     corner = spice.Corner()
     workdir = os.path.abspath(workdir)
@@ -400,6 +421,9 @@ def run_bench(corner, workdir):
     coarse_steps = [(low[code] / low[code + 1] - 1) * 100 for code in range(31)]
     figures["coarse_step_max_pct"] = max(coarse_steps)
     figures["coarse_step_min_pct"] = min(coarse_steps)
+
+    # tuning record for the plot
+    write_tuning(os.path.join(workdir, "tuning.json"), corner, low, high, sorted(edges), codes, by_code)
 
     # terminal voltages and switch leakage
     results = dict(element_results)

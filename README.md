@@ -43,6 +43,10 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 
 The CI run is the clean-clone run of commit 200bbea. The settling run held injection lock at tt (frequency -2.0 ppm from 32 f_ref, every sample within 3.7 ps of the rising crossing, the DLL within one code, the forced DCDL steps answered with the correcting sign), but at no corner did ALIGN leave its fine gear within the run, so the judged window never ran TRACK and `loop.locked` is 0 (`doc/design_failures.md`). The in-lock runs, handed over at the settling runs' codes, did not hold lock through their windows (251, 37 and 483 ppm slow at tt, ss and ff), so no spur or jitter figure is given; power comes from the tt in-lock window. The `dco` bench also prints the tank's peak (2.21, 2.06 and 2.36 V at tt, ss and ff), the largest junction forward bias of the injection switch (0.083, 0.076 and 0.099 V) and its off current (under 0.005 % of the tail). A loop bench run takes 60 to 80 CPU minutes a corner in CI: the settling run 1550 to 1780 CPU s for 1.14 us, and the in-lock run 10 to 17 CPU s a simulated ns with the other benches beside it.
 
+The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
+
+![DCO band edges at fine codes 0 and 511 for every coarse code, and the fine bank at coarse code 0, dco bench at tt, schematic](doc/img/tuning_tt.png)
+
 ## Using it
 
 The project needs the installed EDA tools (ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. `signoff run signoff/ilcm.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off yet.
@@ -119,5 +123,5 @@ The design follows the pulse-gated ILCM of Elkholy et al. ("A 6.75-to-8.25GHz 2.
 | `model/` | the sampled loop model |
 | `tb/` | benches: the command benches (`tb/bench.py`, `tb/ilcmbench/`), the logic bench (`tb/logic/`), block decks (`tb/decks/`), behavioural stand-ins for development (`tb/behavioural/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block notes, the design review table, design failures |
+| `doc/` | block notes, the design review table, design failures, figures (`doc/img/`) |
 | `tests/` | tests; inputs written for them go in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
