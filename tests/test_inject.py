@@ -15,8 +15,11 @@ WIDTH = 55e-12
 TRUE = np.array([1.0, -0.8, 4.0, 0.6, -0.4]) * PS
 
 
-def record(coefficients=TRUE, pulses=28, sign=1, step=2e-12, seed=3):
-    """Tank voltage and inj_n whose crossing grid moves by g(x) after each pulse, settling over 1 ns."""
+def record(coefficients=TRUE, pulses=28, sign=1, step=2e-12, seed=3, later=None, split=None):
+    """Tank voltage and inj_n whose crossing grid moves by g(x) after each pulse, settling over 1 ns.
+
+    With later and split, the pulses from number split on move it by the g of later.
+    """
     rng = np.random.default_rng(seed)
     stop = 6.5e-9 + (pulses + 0.3) * T_REF
     steps = rng.uniform(0.6 * step, 1.4 * step, int(stop / step * 1.1) + 10)
@@ -26,10 +29,11 @@ def record(coefficients=TRUE, pulses=28, sign=1, step=2e-12, seed=3):
     anchor = 0.3 * T_DCO
     shift = np.zeros_like(time)
     moved = 0.0
-    for centre in centres:
+    for index, centre in enumerate(centres):
         crossing = anchor + moved + np.round((centre - anchor - moved) / HALF) * HALF
         x = inject.wrap(centre - crossing, HALF)
-        delay = sign * inject.evaluate(coefficients, HALF, x)[0]
+        g = later if later is not None and index >= split else coefficients
+        delay = sign * inject.evaluate(g, HALF, x)[0]
         shift += delay * np.clip((time - centre) / 1e-9, 0, 1)
         moved += delay
     diff = 0.6 * np.sin(2 * np.pi * F_FREE * (time - anchor - shift))
@@ -52,6 +56,14 @@ def test_known_shift_per_pulse():
     assert response.coefficients() == pytest.approx(TRUE, abs=0.03 * PS)
     assert response.amplitude == pytest.approx(0.6, rel=0.01)
     assert response.common_mode == pytest.approx(1.4, abs=0.01)
+
+
+def test_two_codes_in_one_record():
+    later = np.array([2.0, -1.2, 6.0, 0.2, -0.7]) * PS
+    first, second = inject.reduce_waves(record(pulses=16, later=later, split=8), VDD, T_REF, 1e-9, 6.3e-9, split=8)
+    assert first.x.size == 8 and second.x.size == 7
+    assert first.coefficients() == pytest.approx(TRUE, abs=0.03 * PS)
+    assert second.coefficients() == pytest.approx(later, abs=0.03 * PS)
 
 
 def test_swapped_sign_is_caught():

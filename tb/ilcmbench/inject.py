@@ -226,13 +226,15 @@ def _well_node():
     return nodes["B"] if nodes["B"] not in ("vdd", "0") else None
 
 
-def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection phase response", readers=True):
+def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection phase response", readers=True,
+         held=False, pw_change=None):
     """Reference buffer, pulse generator, DCO with its coil, bias cell and the tank's readers.
 
     The DCDL is left out: the pulse generator takes ref_b straight from the reference buffer, because
     only the pulse's shape and width matter here, not its delay. The logic's lines reach the blocks
     through kit inverters, as in the top. With inj_on None injection stays off. Without readers the
-    BBPD, divider and output buffer are left out and their load on the tank is an estimate.
+    BBPD, divider and output buffer are left out and their load on the tank is an estimate. With held
+    the DCO's code lines are held by sources instead. pw_change (time, code) moves the pulse code.
     """
     vdd = corner.vdd
     spice = os.path.join(ROOT, "spice")
@@ -251,11 +253,18 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
 
     # control lines through kit inverters
     levels = _lines(coarse, fine, pw, 0, 1)
+    later = _lines(coarse, fine, pw_change[1], 0, 1) if pw_change else levels
     for net in CONTROL_LINES:
+        if held and net.startswith(("coarse", "fine")):
+            out.append(f"v_{net} {net} 0 {levels[net] * vdd:g}")
+            continue
         if net == "inj_en" and inj_on is not None:
             source = f"pwl(0 {vdd:g} {inj_on:.6e} {vdd:g} {inj_on + 50e-12:.6e} 0)"
         elif net == "inj_en":
             source = f"{vdd:g}"
+        elif later[net] != levels[net]:
+            at = pw_change[0]
+            source = f"pwl(0 {0 if levels[net] else vdd:g} {at:.6e} {0 if levels[net] else vdd:g} {at + 50e-12:.6e} {0 if later[net] else vdd:g})"
         else:
             source = f"{0 if levels[net] else vdd:g}"
         out.append(f"v_l_{net} l_{net} 0 {source}")
@@ -312,10 +321,11 @@ def _run(deck_text, workdir, name):
     return waves, cpu
 
 
-def free_running(corner, workdir, coarse, fine, pw, name="inject_free", readers=True):
+def free_running(corner, workdir, coarse, fine, pw, name="inject_free", readers=True, held=False):
     """Free-running frequency, amplitude and common mode of the same deck with injection off."""
     stop = SETTLE + FREE_WINDOW
-    waves, cpu = _run(deck(corner, coarse, fine, pw, 8e-9, stop, None, "free-running DCO", readers), workdir, name)
+    waves, cpu = _run(deck(corner, coarse, fine, pw, 8e-9, stop, None, "free-running DCO", readers, held), workdir,
+                      name)
     return _free(waves, SETTLE, stop) + (cpu,)
 
 
@@ -358,8 +368,39 @@ def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULS
     return response
 
 
-def reduce_waves(waves, vdd, t_ref, settle, free_stop):
-    """PhaseResponse of one injection run's waveforms; the tank runs free from settle to free_stop."""
+def phase_responses(corner, workdir, coarse, fine, codes, pulses, name="inject", readers=True, held=False,
+                    f_probe=None, ratio=N_DIV):
+    """g of two pulse codes from one run: pulses[0] pulses at codes[0], then pulses[1] at codes[1].
+
+    The code moves three quarters of a reference period after the last pulse of the first code, while
+    the reference is low. The last pulse of the first code is read against the grid before the first
+    pulse of the second, so the first code gets pulses[0] points and the second pulses[1] - 1.
+    """
+    cpu_free = 0.0
+    if f_probe is None:
+        f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, codes[0], name + "_free", readers, held)
+    t_ref = ratio / (f_probe * (1 - DETUNE * N_DIV / ratio))
+    first_rise = 1e-9 + t_ref / 2
+    start = SETTLE + FREE_WINDOW
+    edge = first_rise + np.ceil((start - first_rise) / t_ref) * t_ref
+    inj_on = edge - t_ref
+    stop = edge + (sum(pulses) - 1 + 0.3) * t_ref
+    change = (edge + (pulses[0] - 1 + 0.75) * t_ref, codes[1])
+    text = deck(corner, coarse, fine, codes[0], t_ref, stop, inj_on, readers=readers, held=held, pw_change=change)
+    waves, cpu = _run(text, workdir, name)
+    responses = reduce_waves(waves, corner.vdd, t_ref, SETTLE, edge - 0.2e-9, split=pulses[0])
+    for code, response in zip(codes, responses):
+        response.cpu_s = (cpu_free + cpu) / len(codes)
+        response.pw = code
+        response.workdir = os.path.join(workdir, name)
+    return dict(zip(codes, responses))
+
+
+def reduce_waves(waves, vdd, t_ref, settle, free_stop, split=None):
+    """PhaseResponse of one injection run's waveforms; the tank runs free from settle to free_stop.
+
+    With split, the first split pulses and the rest belong to two pulse codes, and a pair is returned.
+    """
     for key in ("time", "v(tank_p)", "v(tank_n)", "v(inj_n)"):
         if key not in waves:
             raise MeasurementError(f"the record has no {key}")
@@ -368,10 +409,16 @@ def reduce_waves(waves, vdd, t_ref, settle, free_stop):
     inj_n = waves["v(inj_n)"]
     f_free, amplitude, common = _free(waves, settle, free_stop)
     x, delay, widths, centres = reduce_record(time, diff, inj_n, vdd / 2, f_free, 1 / t_ref)
-    coefficients = fourier_fit(x, delay, 0.5 / f_free)
-    middle = centres[len(centres) // 2]
-    near = (time >= middle - PULSE_VIEW) & (time <= middle + PULSE_VIEW)
-    return PhaseResponse(x=x, delay=delay, a0=coefficients[0], a1=coefficients[1], b1=coefficients[2],
-                         a2=coefficients[3], b2=coefficients[4], f_free=f_free, amplitude=amplitude,
-                         common_mode=common, width=float(np.mean(widths)),
-                         pulse=(time[near] - middle, inj_n[near].copy()), step=STEP)
+    groups = [slice(None)] if split is None else [slice(0, split), slice(split, None)]
+    responses = []
+    for group in groups:
+        points = np.arange(x.size)[group]
+        pulses = np.arange(widths.size)[group]
+        coefficients = fourier_fit(x[points], delay[points], 0.5 / f_free)
+        middle = centres[pulses][len(pulses) // 2]
+        near = (time >= middle - PULSE_VIEW) & (time <= middle + PULSE_VIEW)
+        responses.append(PhaseResponse(
+            x=x[points], delay=delay[points], a0=coefficients[0], a1=coefficients[1], b1=coefficients[2],
+            a2=coefficients[3], b2=coefficients[4], f_free=f_free, amplitude=amplitude, common_mode=common,
+            width=float(np.mean(widths[pulses])), pulse=(time[near] - middle, inj_n[near].copy()), step=STEP))
+    return responses[0] if split is None else tuple(responses)

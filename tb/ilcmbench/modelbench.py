@@ -21,10 +21,17 @@ STEP = inject.STEP
 PULSE_CODES = (7, 15)
 WIDEST = 15
 G_PULSES = 8
+G_RATIO = 16
 COARSE_STEP = 0.00514
 SUPPLY = (1.71, 1.89)
 TEMPS = (-40.0, 125.0)
 FINE_PROBE = (256, 384)
+
+# The path runs end 1.5 ns after their last edge, when the pulse has long ended. The path and BBPD
+# runs take steps of up to 5 ps, because only the edges need the fine step: at tt that gave the same
+# delays within 0.3 ps and the same sampling instant within 0.1 ps as the 2 ps step, in 40 % of the time.
+PATH_TAIL = 1.5e-9
+PATH_STEP = 5e-12
 
 # BBPD sweep: the tank crossing walks through the sampling instant in 1 ps steps
 SWEEP_EDGES = 13
@@ -32,8 +39,8 @@ SWEEP_STEP = 1e-12
 # sampling instant after the clk_s edge from tb/decks/bbpd.sp (schematic), where the sweep is centred
 APERTURE_GUESS = {"tt": 30.4e-12, "ss": 46.5e-12, "ff": 19.7e-12}
 
-# impulse sensitivity: 30 differential kicks of 10 fC, one every 8 DCO periods plus 1/30 of one
-KICKS = 30
+# impulse sensitivity: 20 differential kicks of 10 fC, one every 8 DCO periods plus 1/20 of one
+KICKS = 20
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICK_WINDOW = 0.8e-9
@@ -79,27 +86,37 @@ class Bench:
 
     # DCO: band near the target, fine slope, pushing, temperature drift
 
-    def free(self, coarse, fine, corner=None, tag=""):
+    def free(self, coarse, fine, corner=None, tag="", readers=False):
         corner = corner or self.corner
         name = f"free_c{coarse}_f{fine}{tag}"
-        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name=name)
+        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name=name,
+                                              readers=readers)
         return f, amplitude, common
 
     def dco(self):
+        """Band, fine slope, pushing and temperature drift at the preset codes.
+
+        The runs leave out the BBPD, divider and output buffer for their estimated load, which halves
+        their cost. One run with them at the first code scales every frequency, amplitude and common
+        mode to the loaded tank, because the estimate is not exact (0.65 % in frequency at tt).
+        """
         target = N_DIV * F_REF
-        measured = {}
-        f16, _, _ = self.free(16, 256)
-        measured[16] = f16
-        centre = int(np.clip(16 + round(math.log(f16 / target) / COARSE_STEP), 1, 30))
+        loaded = self.free(16, 256, tag="_loaded", readers=True)
+        probe = self.free(16, 256)
+        scale = [a / b for a, b in zip(loaded, probe)]
+
+        measured = {16: probe[0] * scale[0]}
+        centre = int(np.clip(16 + round(math.log(measured[16] / target) / COARSE_STEP), 1, 30))
         for code in (centre - 1, centre, centre + 1):
             if code not in measured:
-                measured[code] = self.free(code, 256)[0]
+                measured[code] = self.free(code, 256)[0] * scale[0]
         centre = min((c for c in measured if 1 <= c <= 30), key=lambda c: abs(math.log(measured[c] / target)))
         for code in (centre - 1, centre + 1):
             if code not in measured:
-                measured[code] = self.free(code, 256)[0]
+                measured[code] = self.free(code, 256)[0] * scale[0]
         low = measured[centre]
         high, amplitude, common = self.free(centre, FINE_PROBE[1])
+        high, amplitude, common = high * scale[0], amplitude * scale[1], common * scale[2]
         lsb = (high / low - 1) / (FINE_PROBE[1] - FINE_PROBE[0])
         if lsb <= 0:
             raise BenchError("a higher fine code does not raise the DCO frequency")
@@ -117,20 +134,19 @@ class Bench:
         temps, f_temps = [], []
         for t in TEMPS:
             temps.append(t)
-            f_temps.append(f_preset if t == c.temp else self.free(centre, fine, self.variant(temp=t), f"_t{t:g}")[0])
+            f_temps.append(f_preset / scale[0] if t == c.temp else self.free(centre, fine, self.variant(temp=t), f"_t{t:g}")[0])
         tempco = (f_temps[1] / f_temps[0] - 1) / (temps[1] - temps[0])
-        return dict(band=band, lsb=lsb, coarse=centre, fine=fine, f_preset=f_preset, pushing=pushing,
-                    tempco=tempco, amplitude=amplitude, common_mode=common, coarse_step=step - 1,
-                    f_supply=f_supply, f_temps=f_temps)
+        return dict(band=band, lsb=lsb, coarse=centre, fine=fine, f_preset=f_preset, f_unloaded=f_preset / scale[0],
+                    pushing=pushing, tempco=tempco, amplitude=amplitude, common_mode=common, coarse_step=step - 1,
+                    load_scale=scale[0], f_supply=f_supply, f_temps=f_temps)
 
     # g against pulse code
 
-    def phase_responses(self, coarse, fine, f_preset):
-        responses = {}
-        for pw in PULSE_CODES:
-            responses[pw] = self._timed("inject", inject.phase_response, self.corner, self.workdir, coarse, fine, pw,
-                                        name=f"inject_pw{pw}", pulses=G_PULSES, f_probe=f_preset)
-        return responses
+    def phase_responses(self, coarse, fine, f_unloaded):
+        # One run takes both codes, a pulse every 4 ns, with the tank's readers left out as in the DCO runs.
+        return self._timed("inject", inject.phase_responses, self.corner, self.workdir, coarse, fine, PULSE_CODES,
+                           (G_PULSES - 1, G_PULSES), name="inject", readers=False, f_probe=f_unloaded,
+                           ratio=G_RATIO)
 
     # BBPD: sampling instant after the clk_s edge, and the step it resolves
 
@@ -140,7 +156,7 @@ class Bench:
         t_ref = 1 / F_REF
         first = 1e-9
         # clk_s edge from a short run of the reference buffer with the BBPD on it
-        probe = self._bbpd_deck(amplitude, common, None, 2 * t_ref + first)
+        probe = self._bbpd_deck(amplitude, common, None, first + t_ref / 2 + 1e-9)
         before = _cpu()
         run(probe, os.path.join(self.workdir, "bbpd_clock"), "bbpd_clock")
         self._spent("bbpd", "bbpd_clock", _cpu() - before)
@@ -204,7 +220,7 @@ class Bench:
             lines.append(f"cw_in_{net} {net} 0 10f")
         lines += [".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
                   "save v(clk_s) v(tank_p) v(tank_n) v(bb_b)",
-                  f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+                  f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {PATH_STEP * 1e12:g}p",
                   "write bbpd.raw v(clk_s) v(tank_p) v(tank_n) v(bb_b)", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -264,7 +280,7 @@ class Bench:
             "xin_clk_half clk_half 0 0 vdd vdd in_clk_half sky130_fd_sc_hd__buf_1",
             ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
             "save v(clk_s) v(inj_n) v(vdd)",
-            f"tran {STEP * 1e12:g}p {(start + len(sequence) * t_ref) * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+            f"tran {STEP * 1e12:g}p {(start + (len(sequence) - 0.5) * t_ref + PATH_TAIL) * 1e9:.4f}n 0 {PATH_STEP * 1e12:g}p",
             "write path.raw v(clk_s) v(inj_n) v(vdd)", "quit", ".endc", ".end"]
         before = _cpu()
         run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
@@ -281,10 +297,10 @@ class Bench:
         base = d[1] - 128 * step
         far = max(SUPPLY, key=lambda v: abs(v - self.corner.vdd))
         path_vdd = (d[4] - d[1]) / (far - self.corner.vdd) / d[1]
-        # one run at the temperature extreme farther from the corner's own
+        # one edge at the temperature extreme farther from the corner's own, against the same first edge
         far = max(TEMPS, key=lambda t: abs(t - self.corner.temp))
-        other = self.path(aperture, self.variant(temp=far), [(0, 128), (0, 128)], None, f"path_t{far:g}")[1]
-        path_temp = (other - d[1]) / (far - self.corner.temp) / d[1]
+        other = self.path(aperture, self.variant(temp=far), [(0, 128)], None, f"path_t{far:g}")[0]
+        path_temp = (other - d[0]) / (far - self.corner.temp) / d[1]
         return dict(path_delay=base, tap_delay=tap, dcdl_step=step, path_vdd=path_vdd, path_temp=path_temp,
                     delays=d)
 
@@ -403,7 +419,11 @@ def reduce_sweep(offsets, decisions):
 
 
 def path_delays(waves, start, t_ref, count, aperture):
-    """Pulse centre less sampling instant after each reference edge; entry 0 is the first, unused edge."""
+    """Pulse centre less sampling instant after each reference edge.
+
+    The first edge is compared only with the first edge of another run, because alternate edges of the
+    reference buffer differ by a few tenths of a picosecond.
+    """
     time = waves["time"]
     vdd = float(np.max(waves["v(vdd)"]))
     delays = []
@@ -418,9 +438,6 @@ def path_delays(waves, start, t_ref, count, aperture):
             raise MeasurementError(f"no clk_s edge after reference edge {index}")
         fall = falls[(falls > sample[0]) & (falls < edge + t_ref / 2)]
         if fall.size == 0:
-            if index == 0:
-                delays.append(float("nan"))
-                continue
             raise MeasurementError(f"no injection pulse after reference edge {index}")
         rise = rises[rises > fall[0]][0]
         delays.append((fall[0] + rise) / 2 - (sample[0] + aperture))
@@ -569,7 +586,8 @@ def main(workdir):
     try:
         figures = {}
         figures["dco"] = d = bench.dco()
-        print(f"# preset coarse {d['coarse']}, fine {d['fine']}, {d['f_preset'] / 1e9:.6f} GHz")
+        print(f"# preset coarse {d['coarse']}, fine {d['fine']}, {d['f_preset'] / 1e9:.6f} GHz; the readers' load "
+              f"moves the frequency by {(d['load_scale'] - 1) * 1e6:.0f} ppm against its estimate")
         print(f"fine_lsb_ppm = {d['lsb'] * 1e6:.2f}")
         print(f"coarse_step_pct = {d['coarse_step'] * 100:.3f}")
         print(f"pushing_pct_per_v = {d['pushing'] * 100:.3f}")
@@ -587,7 +605,7 @@ def main(workdir):
         print(f"path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
         print(f"path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
 
-        figures["g"] = responses = bench.phase_responses(d["coarse"], d["fine"], d["f_preset"])
+        figures["g"] = responses = bench.phase_responses(d["coarse"], d["fine"], d["f_unloaded"])
         for pw, response in responses.items():
             half = response.period
             point = inject.stable_point(response.coefficients(), half)
