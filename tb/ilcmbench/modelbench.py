@@ -96,28 +96,35 @@ class Bench:
     def dco(self):
         """Band, fine slope, pushing and temperature drift at the preset codes.
 
-        The runs leave out the BBPD, divider and output buffer for their estimated load, which halves
-        their cost. One run with them at the first code scales every frequency, amplitude and common
-        mode to the loaded tank, because the estimate is not exact (0.65 % in frequency at tt).
+        Most runs leave out the BBPD, divider and output buffer for their estimated load, which halves
+        their cost. One run with them at the first code gives the capacitance by which the estimate
+        misses (1.3 % of the tank at tt), and every frequency is carried to the loaded tank with it.
+        Pushing is measured with the readers, because their own load moves with the supply: without
+        them it came out 6.5 % higher at tt.
         """
         target = N_DIV * F_REF
-        loaded = self.free(16, 256, tag="_loaded", readers=True)
-        probe = self.free(16, 256)
-        scale = [a / b for a, b in zip(loaded, probe)]
+        f_loaded, amplitude_loaded, common_loaded = self.free(16, 256, tag="_loaded", readers=True)
+        f_probe, amplitude_probe, common_probe = self.free(16, 256)
+        excess = 1 - (f_probe / f_loaded) ** 2
 
-        measured = {16: probe[0] * scale[0]}
-        centre = int(np.clip(16 + round(math.log(measured[16] / target) / COARSE_STEP), 1, 30))
+        def loaded(f):
+            return f / math.sqrt(1 - excess * (f / f_probe) ** 2)
+
+        lean = {16: f_probe}
+        centre = int(np.clip(16 + round(math.log(loaded(f_probe) / target) / COARSE_STEP), 1, 30))
         for code in (centre - 1, centre, centre + 1):
-            if code not in measured:
-                measured[code] = self.free(code, 256)[0] * scale[0]
-        centre = min((c for c in measured if 1 <= c <= 30), key=lambda c: abs(math.log(measured[c] / target)))
+            if code not in lean:
+                lean[code] = self.free(code, 256)[0]
+        centre = min((c for c in lean if 1 <= c <= 30), key=lambda c: abs(math.log(loaded(lean[c]) / target)))
         for code in (centre - 1, centre + 1):
-            if code not in measured:
-                measured[code] = self.free(code, 256)[0] * scale[0]
-        low = measured[centre]
+            if code not in lean:
+                lean[code] = self.free(code, 256)[0]
         high, amplitude, common = self.free(centre, FINE_PROBE[1])
-        high, amplitude, common = high * scale[0], amplitude * scale[1], common * scale[2]
-        lsb = (high / low - 1) / (FINE_PROBE[1] - FINE_PROBE[0])
+        amplitude *= amplitude_loaded / amplitude_probe
+        common *= common_loaded / common_probe
+        measured = {code: loaded(f) for code, f in lean.items()}
+        low = measured[centre]
+        lsb = (loaded(high) / low - 1) / (FINE_PROBE[1] - FINE_PROBE[0])
         if lsb <= 0:
             raise BenchError("a higher fine code does not raise the DCO frequency")
         step = (measured[centre - 1] / measured[centre + 1]) ** 0.5
@@ -126,19 +133,20 @@ class Bench:
         band = [measured.get(code, measured[centre] * step ** (centre - code)) for code in range(32)]
         fine = int(np.clip(round(256 + (target / measured[centre] - 1) / lsb), 0, 511))
         f_preset = measured[centre] * (1 + lsb * (fine - 256))
+        f_unloaded = lean[centre] * (1 + (high / lean[centre] - 1) * (fine - 256) / (FINE_PROBE[1] - FINE_PROBE[0]))
 
         # pushing and temperature drift at the preset codes
         c = self.corner
-        f_supply = [self.free(centre, fine, self.variant(vdd=v), f"_v{v:g}")[0] for v in SUPPLY]
+        f_supply = [self.free(centre, fine, self.variant(vdd=v), f"_v{v:g}", readers=True)[0] for v in SUPPLY]
         pushing = (f_supply[1] / f_supply[0] - 1) / (SUPPLY[1] - SUPPLY[0])
         temps, f_temps = [], []
         for t in TEMPS:
             temps.append(t)
-            f_temps.append(f_preset / scale[0] if t == c.temp else self.free(centre, fine, self.variant(temp=t), f"_t{t:g}")[0])
+            f_temps.append(f_unloaded if t == c.temp else self.free(centre, fine, self.variant(temp=t), f"_t{t:g}")[0])
         tempco = (f_temps[1] / f_temps[0] - 1) / (temps[1] - temps[0])
-        return dict(band=band, lsb=lsb, coarse=centre, fine=fine, f_preset=f_preset, f_unloaded=f_preset / scale[0],
+        return dict(band=band, lsb=lsb, coarse=centre, fine=fine, f_preset=f_preset, f_unloaded=f_unloaded,
                     pushing=pushing, tempco=tempco, amplitude=amplitude, common_mode=common, coarse_step=step - 1,
-                    load_scale=scale[0], f_supply=f_supply, f_temps=f_temps)
+                    load_scale=f_loaded / f_probe, f_supply=f_supply, f_temps=f_temps)
 
     # g against pulse code
 

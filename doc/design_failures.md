@@ -122,7 +122,7 @@ The first impulse-sensitivity run spaced its kicks by eight periods of the injec
 
 ## The model bench runs past its 30 minutes under signoff
 
-The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix still needed: fold the supply and temperature runs of the DCO and the path into fewer decks (a supply step inside one run, as the path deck already does), which saves about four minutes at tt.
+The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix: most runs of the injection deck leave out the tank's readers, and one run with them carries every frequency to the loaded tank. Both pulse codes share one g run with a pulse every 16 DCO periods, the path and BBPD runs take 5 ps steps, the path's temperature run has one edge and the kick run 20 kicks. At tt the ngspice runs took 477 CPU s against 1661 before (schematic, `doc/notes/model.md`, section Cost), and the bench about 10 minutes under `signoff sim`.
 
 ## The in-lock DCO ran about 260 ppm slow
 

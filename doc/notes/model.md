@@ -30,44 +30,50 @@ so both codes are quantized to their measured steps. The DCO's own noise w is a 
 
 | Parameter | Meaning | Taken from |
 |---|---|---|
-| band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck at three coarse codes and fine codes 256 and 384; bands further off are extrapolated by the measured coarse step |
-| pushing, tempco | frequency change per volt and per kelvin | the same deck at 1.71 and 1.89 V, and at -40 and 125 °C (the corner's own run stands in for the extreme it sits at) |
-| injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, 8 pulses a code |
-| amplitude | differential peak of the tank | free-running run at the preset codes |
+| band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck without its readers at three coarse codes and fine codes 256 and 384, carried to the loaded tank (see below); bands further off are extrapolated by the measured coarse step |
+| pushing, tempco | frequency change per volt and per kelvin | the injection deck with its readers at 1.71 and 1.89 V, and without them at -40 and 125 °C (the corner's own run stands in for the extreme it sits at) |
+| injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, one run without the readers: 7 pulses at code 7, then 8 at code 15 |
+| amplitude | differential peak of the tank | free-running run at the preset coarse code and fine code 384, scaled like the band |
 | aperture, bbpd_noise | sampling instant after the clk_s edge; the sweep's step at the turn, taken as a uniform timing error and turned into volts at the tank's slope | BBPD sweep |
 | path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
 | path_vdd, path_temp | fractional change of that delay per volt and per kelvin, at tap 0 and fine code 128 | path deck with a step to the far end of the supply range, and the same deck at whichever of -40 and 125 °C lies farther from the corner |
 | dco_jitter | free-running timing noise a reference period | impulse sensitivity and .noise |
 
-The bench's decks are these. Every one uses the corner's header and netlist from signoff, a 2 ps maximum step and one transient per ngspice process.
+The bench's decks are these. Every one uses the corner's header and netlist from signoff and one transient per ngspice process. The tank decks take a 2 ps maximum step, and the path and BBPD decks 5 ps, because only their edges need a fine step (at tt the path delays moved by at most 0.3 ps and the sampling instant by 0.1 ps against 2 ps).
 
 | Deck | Blocks | Measures |
 |---|---|---|
 | injection (`inject.deck`) | reference buffer, pulse generator, DCO with coil, bias, BBPD, divider, CML buffer with the serializer-input replica, kit inverters on every control line and kit buffers on the logic inputs; reference from 50 Ω with 200 ps edges | free-running frequency, amplitude and common mode; with injection on, g |
 | BBPD sweep | reference buffer, BBPD, tank from two sine sources 1 ps a reference period faster than 32 f_ref | sampling instant |
 | path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant at three codes, and at the far end of the supply range |
-| kicks | DCO with coil and bias, estimated tank loads, 30 kicks of 10 fC | delay per coulomb against the kick's phase |
+| kicks | DCO with coil and bias, estimated tank loads, 20 kicks of 10 fC | delay per coulomb against the kick's phase |
 | .noise | the same DCO with the tank held at eight points of its cycle | differential noise current into the tank |
 
 The injection deck leaves out the DCDL, so the pulse generator takes ref_b straight from the reference buffer. Only the pulse's width and shape matter for g, and the DCDL would add a third of the deck's cost.
 
+The model bench also leaves out the tank's readers (BBPD, divider, CML buffer and serializer replica) in most of its runs of the injection deck, with 45 fF a side plus the 15 fF of wiring in their place. That halves the cost of a run, but the estimate is too large: at tt the tank without the readers runs 0.65 % slower, which is 1.3 % of its capacitance. One run with the readers at coarse 16 and fine 256 gives that excess u as a fraction of the unloaded tank, and each frequency f of the other runs is carried to the loaded tank as f / sqrt(1 - u (f / f16)²), since the excess is a fixed capacitance. Band, fine step, coarse step, preset and temperature drift then agree with the runs that kept the readers within 0.1 % at tt. Pushing does not, because the readers' own load moves with the supply (6.5 % higher without them), so the two supply runs keep the readers.
+
 ### Cost
 
-Each deck's cost per simulated ns was measured at tt before the run lengths were fixed, and the bench must stay under its 30 minutes with the three corners side by side.
+The bench was cut to under a third of its former cost so that CI can carry it at three corners and again for the planted fault. At tt its ngspice runs took 477 CPU s (`tb/bench.py model` with signoff's simulator settings, schematic, the cut bench below). Under `signoff sim` an earlier form of the cut, which measured pushing without the readers, took 474 CPU s and 10 minutes in all (commit bf7a877). Before the cut the runs took 1661 CPU s (clean-clone CI run of commit 200bbea).
 
-| Deck | CPU s per simulated ns | Length |
-|---|---|---|
-| injection | 3.4 alone, 5.0 with other runs on the machine | 5.5 ns free-running, then 8 pulses of one reference period each, at two pulse codes |
-| path | about 5 | 5 reference periods, and 2 more at the far temperature |
-| BBPD sweep | about 0.7 | 2 and 13 reference periods |
-| kicks | about 0.5 | 6.5 ns free-running, then 30 kicks 2 ns apart |
-| .noise | about 1 s a bias point | |
+| Runs | CPU s at tt, before | after | Length after |
+|---|---|---|---|
+| DCO free-running | 287 | 169 | 5.5 ns each: 3 runs with the readers, 6 without |
+| BBPD clock and sweep | 115 | 46 | 6 ns, then 13 reference periods |
+| path | 352 | 98 | 4 reference periods and 1.5 ns, then one edge at the far temperature |
+| g | 854 | 130 | 7 ns free-running, then 15 pulses 4 ns apart, both codes in one run |
+| kicks and .noise | 53 | 34 | 6.5 ns free-running, then 20 kicks 2 ns apart; 8 bias points |
 
-The injection runs take about half of the bench, so g is measured at the default and the widest pulse code only, with 8 pulses each (7 points for the 5 coefficients). The model's own runs take two to three minutes of Python.
+The savings come from leaving the readers out of most tank runs (half the cost of a run), one g run at a pulse every 16 DCO periods in place of two at 32 (a quarter), a 5 ps step where only edges move, and shorter runs where the earlier ones carried idle time. The model's own runs take about two minutes of Python.
+
+A run started directly reads no .spiceinit, whereas signoff sets `ngbehavior=hsa`. At tt that moved the DCO's temperature drift from -41.4 to -47.8 ppm/K, so runs meant for comparison with CI use signoff's settings (`SPICE_USERINIT_DIR` at a copy of its .spiceinit).
 
 ### Measuring g
 
 `phase_response()` first runs the deck with injection off to find the free-running frequency. It then sets the reference so that 32 f_ref sits 0.6 % below it, which makes the tank walk about 0.38 of a half period between edges, so the pulses land at spread phases, and runs the deck again with a pulse on every edge. For each pulse the crossings of both signs in the last 2 ns before it are fitted to a grid at the free-running period, and the grid crossing nearest the pulse centre gives x. The same fit in the last 2 ns before the next pulse, at the next sampling instant, carried back on the free-running period, gives the delay that the pulse caused. The delays are then fitted with the two-harmonic Fourier series above.
+
+The model bench takes both codes from one run without the readers. The pulse code moves from 7 to 15 three quarters of a reference period after the seventh pulse, and that pulse is read against the grid before the first code-15 pulse, so each code gets 7 points. The reference puts 16 f_ref 1.2 % below the free-running frequency, so a pulse comes every 16 DCO periods (about 4 ns) and the walk between edges stays at 0.38 of a half period. The tank has not quite recovered by then (its phase still moves by about 0.2 ps between 2 and 4 ns after a pulse), and in runs at tt without the readers β came out 3 % lower at code 7 and 1.7 % lower at code 15 than with a pulse every 32 periods. The loop bench keeps the 32-period form.
 
 ### DCO noise
 
@@ -150,7 +156,7 @@ a0 is positive, so a pulse delays the tank on average and the lock range is lops
 
 The block figures come from these runs, all schematic. tt: `signoff sim signoff/ilcm.toml model --corner tt` at commit fd65b49 (10 pulses a code, 1574 CPU s in ngspice and 29 minutes in all, kept as `build/runs/model_tt_sim2`). ss: `tb/bench.py model --corner ss` at commit 545379b (`build/runs/model_ss`, 1511 CPU s, 30 minutes). ff: the same command at fd65b49 (`build/runs/model_ff`, 1221 CPU s, 25 minutes). The rows above are the model rerun from those runs' parameter sets with the present code (`tb/bench.py model --params`), which differs from the runs' own rows only in the tracking bandwidth, now read from every edge of the mean of eight seeds.
 
-The bench does not fit its 30 minutes under `signoff sim` yet. At tt with 8 pulses a code (commit 6235a41, run folder `build/signoff/ilcm.sim.model/spec/model/tt`) its ngspice runs alone took 30 minutes there, and signoff stopped it while the model rows ran. Every ngspice run took about 40 % longer under signoff than started directly (a free-running run 34 to 37 s against 25 s), with other runs sharing the machine. Its g at pulse codes 7 and 15 agreed with the 10-pulse run within 0.05 ps (β 0.255 and 0.293).
+Before the cut the bench did not fit its 30 minutes under `signoff sim`. At tt with 8 pulses a code (commit 6235a41) its ngspice runs alone took 30 minutes there, and signoff stopped it while the model rows ran. Every ngspice run took about 40 % longer under signoff than started directly, with other runs sharing the machine. The cut bench takes about 10 minutes (see Cost).
 
 Four rows fail, and each points at the logic or a block rather than at the model:
 
@@ -161,6 +167,31 @@ Four rows fail, and each points at the logic or a block rather than at the model
 
 `python3 tb/bench.py model --params RUN/params.json` reruns the model rows and the what-if runs above from a bench run's parameter set, without simulating.
 
+### The cut bench at tt
+
+The same figures before and after the cut, both schematic at tt with signoff's simulator settings. Before is the clean-clone CI run of commit 200bbea, after is `tb/bench.py model` on the cut bench.
+
+| Figure | before | after |
+|---|---|---|
+| preset coarse, fine | 15, 189 | 15, 189 |
+| fine LSB, coarse step | 41.16 ppm, 0.583 % | 41.17 ppm, 0.583 % |
+| pushing, temperature drift | 0.278 %/V, -41.32 ppm/K | 0.278 %/V, -41.37 ppm/K |
+| sampling instant, sweep step at the turn | 27.58 ps, 1.80 ps | 27.59 ps, 1.77 ps |
+| pulse centre less sample at code 0, tap, fine step | 157.9, 57.09, 0.388 ps | 157.7, 57.19, 0.388 ps |
+| path drift | -266.8 ps/V, 0.0189 ps/K | -267.2 ps/V, 0.0185 ps/K |
+| g at code 7: width, β | 54.6 ps, 0.2548 | 53.8 ps, 0.2454 |
+| g at code 15: width, β | 74.4 ps, 0.2934 | 73.5 ps, 0.3007 |
+| DCO noise a reference period | 63.2 fs | 62.8 fs |
+| model.rj_added_ps | 0.555 | 0.556 |
+| model.inj_bw_mhz | 7.08 | 7.29 |
+| model.offset_ppm | 585 | 559 |
+| model.track_bw_mhz | 1.21 | 1.20 |
+| model.drift_lock_held | 1 | 1 |
+| model.lock_time_us | inf | inf |
+| ngspice CPU s | 1661 | 477 |
+
+Only g moved by more than 2 %. β fell by 3.7 % at code 7 and rose by 2.5 % at code 15, from the readers' load estimate and the shorter spacing of the pulses (see Measuring g) and from the seven points that each fit has. The injection bandwidth follows β at code 15 (+3 %), and the offset at one edge in eight, where the FTL turns the DLL's lag into frequency through g at code 7, fell by 4.5 %. The tracking bandwidth at one edge in two is fragile. It is read where the mean of eight seeds' code responses, which moves in steps of 1/24, crosses 1 - 1/e = 0.632, just above the step at 15/24. In an earlier form of the cut, whose fine LSB was 1.3 % low, it came out at 1.92 MHz, and putting back that run's LSB, band or g alone gave 1.56, 1.54 and 1.38 MHz.
+
 ### The planted fault
 
-`tests/faults/injection_switch_width.patch` draws the injection switch 160 µm wide in place of 40 µm. Applied to a copy of the project, `phase_response()` at tt, coarse 15, fine 191, pulse code 15 and 10 pulses gave β = 0.532 (x = -9.5 ps) against 0.298, so the injection bandwidth at 128.125 MHz rises from 7.2 to 15.5 MHz, over the specification's 12 MHz (run `build/runs/fault_copy/build/runs/fault_tt`, 369 CPU s). The fault therefore fails the inj_bw row at tt. It was not run through `signoff run` at every corner.
+`tests/faults/injection_switch_width.patch` draws the injection switch 160 µm wide in place of 40 µm. Applied to a copy of the project, `phase_response()` at tt, coarse 15, fine 191, pulse code 15 and 10 pulses gave β = 0.532 (x = -9.5 ps) against 0.298, so the injection bandwidth at 128.125 MHz rises from 7.2 to 15.5 MHz, over the specification's 12 MHz (run `build/runs/fault_copy/build/runs/fault_tt`, 369 CPU s). With the cut bench's g run (no readers, a pulse every 16 DCO periods) the patched copy gave β = 0.578 at code 15 against 0.301, which is 17.6 MHz (tt, schematic, 67 CPU s). The fault is a `[[fault]]` of `signoff/ilcm.toml` that must fail the inj_bw row. It has not been run through `signoff run`.
