@@ -1,10 +1,13 @@
 """The loop logic in Python, one clk_half cycle a call.
 
-INJECT, ALIGN and TRACK follow rtl/ (sequencer, gating_pattern, decision_split, dll_control, ftl_control).
-BAND and FINE are not in the RTL yet, so they follow the architecture's description: a binary search of
-the coarse code by counting div64 over 256 clk_half cycles a step, then a beat search on the free-running
-tank's decisions that steps the fine code by the offset the beat implies until the beat is longer than
-its bound.
+BAND, INJECT and TRACK follow rtl/ (band_search, freq_counter, sequencer, gating_pattern,
+decision_split, dll_control, ftl_control). BAND is a binary search of the coarse code that waits 8
+clk_half cycles after each trial bit, counts div64 over the next 256 and keeps the bit unless the count
+is under 256. ALIGN follows an earlier dll_control: its tap search votes over the same short windows as
+the fine gear, with no return from a falling-crossing lock and no tap-size measurement. FINE still
+follows the architecture's description rather than rtl/fine_search: a beat search on the free-running
+tank's decisions that steps the fine code by the offset the beat implies until the beat is longer
+than its bound.
 """
 from dataclasses import dataclass
 
@@ -23,6 +26,7 @@ class Settings:
     preset_dcdl: int = 128
     tap_size: int = 80
     band_cycles: int = 256
+    band_settle: int = 8
     band_steps: int = 5
     fine_window: int = 512
     fine_transitions: int = 8
@@ -40,8 +44,8 @@ class Settings:
     run_limit: int = 16
     fast_step: int = 4
     track_votes: int = 2
-    # a larger DLL step in TRACK after this many same-sign windows; 0 leaves the RTL's single step
-    boost_windows: int = 0
+    # the DLL steps boost_step in TRACK once more than boost_after windows in a row had one sign
+    boost_after: int = 4
     boost_step: int = 4
     fine_enabled: bool = True
 
@@ -186,9 +190,9 @@ class Dll:
                 else:
                     self.fine -= next_step
 
-    def tick_track(self, vote, period_end, a_valid, a_more, b_more, tap_size):
+    def tick_track(self, vote, period_end, a_valid, a_more, b_more, tap_size, rate=0):
         s = self.s
-        limit = s.run_limit
+        limit = s.run_limit << rate
         # runs of equal decisions, bb_a before bb_b
         more_a = a_more if a_valid else self.run_more
         run_a = self.run if not a_valid else (self.run + 1 if a_more == self.run_more and self.run else 1)
@@ -200,6 +204,7 @@ class Dll:
             self.count = self.sum = 0
             self.moved = False
             self.long_run = self.seen_more = self.seen_less = False
+            self.same = 0
             return
         total = self.sum + vote
         end = self._window_end(False, period_end)
@@ -216,12 +221,15 @@ class Dll:
             self.long_run = self.long_run or run_a >= limit or run_b >= limit
             self.seen_more = self.seen_more or b_more or (a_valid and a_more)
             self.seen_less = self.seen_less or not b_more or (a_valid and not a_more)
-        if not end or total == 0:
+        if not end:
+            return
+        if total == 0:
+            self.same = 0
             return
         sign = 1 if total > 0 else -1
-        self.same = self.same + 1 if sign == self.last_sign else 1
-        self.last_sign = sign
-        step = s.boost_step if s.boost_windows and self.same >= s.boost_windows else 1
+        self.same = self.same + 1 if self.moved and sign == self.last_sign else 1
+        self.moved, self.last_sign = True, sign
+        step = s.boost_step if self.same > s.boost_after else 1
         for _ in range(step):
             self._track_step(sign, tap_size)
 
@@ -303,9 +311,11 @@ class Logic:
             elif nxt == FINE:
                 self._fine_start()
         elif state == BAND:
-            if self.count == s.band_cycles - 1:
+            if self.count == s.band_settle - 1:
+                self.divider_start = divider_phase
+            elif self.count == s.band_settle + s.band_cycles - 1:
                 counted = int(divider_phase // 64) - int(self.divider_start // 64)
-                if counted > s.band_cycles:
+                if counted >= s.band_cycles:
                     self.band_code = self.coarse
                 self.band_bit -= 1
                 if self.band_bit >= 0:
@@ -332,7 +342,7 @@ class Logic:
                 nxt = TRACK
         if state == TRACK:
             vote = (0 if post_blank else (1 if bb_a else -1)) + (1 if bb_b else -1)
-            self.dll.tick_track(vote, period_end, not post_blank, bb_a, bb_b, s.tap_size)
+            self.dll.tick_track(vote, period_end, not post_blank, bb_a, bb_b, s.tap_size, s.gate_rate)
         self.ftl.tick(state == TRACK, post_blank, bb_a)
 
         self.count = self.count + 1 if nxt == state and not restart else 0

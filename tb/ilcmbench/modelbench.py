@@ -518,10 +518,10 @@ def what_if(params):
             worst = math.inf if locked_at is None else max(worst, locked_at)
     print(f"# what if ALIGN votes over 12 cycles and searches taps at DCDL fine 255: lock within {worst * 1e6:.1f} us")
     settings = settings_for(params)
-    settings.boost_windows, settings.boost_step = 2, 4
+    settings.boost_after, settings.boost_step = 1, 4
     for case in closed_loop.drift(params, 2, settings=settings, cases=("supply",)):
         if case["locked"]:
-            print(f"# what if the TRACK gear of the DLL steps 4 after 2 windows of one sign, one edge in 8, supply "
+            print(f"# what if the TRACK gear of the DLL steps 4 from the second window of one sign, one edge in 8, supply "
                   f"{case['start']:g} to {case['stop']:g}: slips {case['slips']}, offset {case['offset_ppm']:.1f} ppm")
 
 

@@ -131,3 +131,10 @@ In the tt run `build/runs/loop6_tt` (schematic) the in-lock run's gating pattern
 ## ALIGN did not leave its fine gear within the settling run at any corner
 
 In the clean-clone CI run of the commit "Loop bench: the free-running run ends on the middle code, whose state and amplitude start the in-lock run; settling run of 132 reference periods" (schematic, fitted oscillator), no corner's settling run left ALIGN within its 1.06 us. At tt the DCDL code reached the single step near 630 ns and then moved 85, 86, 87, 86 over the following windows without the four reversals that end ALIGN; at ss it stepped 131, 130, 129, 128 one window after another, and at ff (beta 0.12) it overshot from the preset 99 to 139 and was still walking down in steps of 4 at 700 ns. The tank follows a DCDL step with a time constant of 4 to 8 edges, so one four-cycle window of votes still reads the code before last, and the votes keep one sign for several windows. The judged window therefore never saw TRACK, and `loop.locked` stayed 0 although the settling run held injection lock. Fix to come: ALIGN's fine-gear window longer than the tank's response, or a settling run in TRACK from a DCDL code that a short ALIGN run of its own has trimmed.
+
+## The model's copy of the logic lagged the RTL
+
+The model rows judged a Python copy of the logic that was older than the RTL's BAND search, the DLL's boosted TRACK step and its tap search over long windows. The copy kept a BAND bit only on a count over 256 and counted straight after the trial bit, whereas band_search keeps it on a count of at least 256 and waits 8 cycles first. The copy therefore ended a code low whenever the count came to exactly 256. Its TRACK gear moved one code a window, whereas dll_control moves 4 once more than 4 windows in a row had one sign, and its run limit for the lock flag did not grow with the gating rate. At one edge in eight the copy's DLL lagged the path's supply drift, and the FTL turned the lag into 559 ppm.
+
+Fix: BAND and TRACK in `model/logic.py` now follow the RTL. With the cut bench's parameters at tt (schematic, model) the offset is 139 ppm, worst at one edge in two with the supply rising, and 118 ppm at one edge in eight. That is still over the 100 ppm limit, so the rest of the shortfall is the design's. Lock time is still inf, and that row means little until two more parts follow the RTL. ALIGN in the copy votes over four-cycle windows in the tap search, without the RTL's 16-cycle search window, its return from a falling-crossing lock and its tap-size measurement. FINE follows the architecture rather than rtl/fine_search.sv, which filters the decisions' chatter near a crossing. At 125 MHz, where BAND now lands on the preset coarse code, the copy's FINE reaches fine code 188 and then sets cal_fail on that chatter.
+

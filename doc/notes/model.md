@@ -87,9 +87,10 @@ with f_inj from β at the default pulse code, scaled by the share of injected ed
 
 ## The logic in Python
 
-`model/logic.py` runs one clk_half cycle a call. INJECT, ALIGN and TRACK, the gating pattern, the decision split, the DLL and the FTL follow `rtl/` line by line, with the parameters of `doc/notes/logic.md`. The logic reads bb_a and bb_b of the two edges before each rising clk_half edge, and the codes it sets act from the next edge. BAND and FINE are not in the RTL yet, so they follow the architecture (section Logic):
+`model/logic.py` runs one clk_half cycle a call. BAND, INJECT and TRACK, the gating pattern, the decision split, the DLL's TRACK gear and the FTL follow `rtl/`, with the parameters of `doc/notes/logic.md`. ALIGN follows an earlier form of dll_control (short windows in the tap search, no return from a falling-crossing lock, no tap-size measurement), and FINE follows the architecture (section Logic) rather than rtl/fine_search.sv, so the lock-time row does not judge the RTL yet (see the design failures). The logic reads bb_a and bb_b of the two edges before each rising clk_half edge, and the codes it sets act from the next edge.
 
-- BAND searches the coarse code bit by bit from 16, counting DCO cycles over 64 in 256 clk_half cycles a step, and keeps a bit while the count is over 256.
+- BAND searches the coarse code bit by bit from 16. After each trial bit it waits 8 clk_half cycles, counts DCO cycles over 64 in the next 256 and keeps the bit unless the count is under 256.
+- TRACK moves the DCDL fine code once per 16 gating periods, by 4 once more than 4 windows in a row had one sign. The run limit of the lock flag is 16 at one edge in two and doubles with each slower rate.
 - FINE counts the sign changes of the free-running tank's decisions. Each is half a beat, so |ε| = changes / (64 edges). It steps the fine code by |ε| over 45 ppm and reverses the direction of the next step when the beat got faster, because one decision stream gives no sign. It hands over to INJECT when a window of 512 edges holds at most 3 changes (about 90 ppm), and sets cal_fail after 12 steps or at a rail.
 
 ## Rows
@@ -161,7 +162,7 @@ Before the cut the bench did not fit its 30 minutes under `signoff sim`. At tt w
 Four rows fail, and each points at the logic or a block rather than at the model:
 
 - Lock time. ALIGN's tap search reads the tank before it has followed a tap step, and it searches at fine code 128, which leaves less than a tap below (see the design failures). With a 12-cycle ALIGN window and the search at fine code 255 the worst start locked in 34.7 µs at tt and 57.5 µs at ff, and at least one start still failed at ss.
-- Offset. At one edge in eight the DLL's tracking gear follows the path's supply drift at 0.39 ps/µs against 0.44 ps/µs of drift, and the lag reads as 240 to 520 ppm. A step of 4 after two windows of one sign keeps it within 64 to 98 ppm at every corner. The supply ramps at one edge in two and four give 74 to 104 ppm, so they sit at the limit as well.
+- Offset. At one edge in eight the DLL's tracking gear follows the path's supply drift at 0.39 ps/µs against 0.44 ps/µs of drift, and the lag reads as 240 to 520 ppm. A step of 4 after two windows of one sign keeps it within 64 to 98 ppm at every corner. The supply ramps at one edge in two and four give 74 to 104 ppm, so they sit at the limit as well. These figures came from a copy of the logic without the RTL's boosted TRACK step. With BAND and TRACK as in the RTL the cut bench's tt parameters give 139 ppm, worst at one edge in two with the supply rising (replay of the cut bench's parameter set, model).
 - Drift at ff. The DCO drifts -105 ppm/K at ff, 1.7 % over -40 to 125 °C, more than the fine bank can take from the code it locked at (fine 249 of 511, 41.6 ppm a step). The FTL reaches fine code 0 and the loop slips. The bias cell's temperature coefficient (27 % down at -40 °C and 40 % up at 125 °C at tt) is the likely cause.
 - Tracking bandwidth. At one edge in two the FTL decides every 16 ns and its bandwidth is 1.18 to 1.38 MHz. At the default rate it is 0.83 to 0.98 MHz, and at one edge in eight 0.41 MHz.
 
@@ -189,6 +190,8 @@ The same figures before and after the cut, both schematic at tt with signoff's s
 | model.drift_lock_held | 1 | 1 |
 | model.lock_time_us | inf | inf |
 | ngspice CPU s | 1661 | 477 |
+
+The rows of this table were computed with the logic copy of that time. With BAND and TRACK as in the RTL the same parameters give an offset of 139 ppm and lock time inf, the other rows unchanged (see the design failures).
 
 Only g moved by more than 2 %. β fell by 3.7 % at code 7 and rose by 2.5 % at code 15, from the readers' load estimate and the shorter spacing of the pulses (see Measuring g) and from the seven points that each fit has. The injection bandwidth follows β at code 15 (+3 %), and the offset at one edge in eight, where the FTL turns the DLL's lag into frequency through g at code 7, fell by 4.5 %. The tracking bandwidth at one edge in two is fragile. It is read where the mean of eight seeds' code responses, which moves in steps of 1/24, crosses 1 - 1/e = 0.632, just above the step at 15/24. In an earlier form of the cut, whose fine LSB was 1.3 % low, it came out at 1.92 MHz, and putting back that run's LSB, band or g alone gave 1.56, 1.54 and 1.38 MHz.
 
