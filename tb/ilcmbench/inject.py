@@ -227,14 +227,14 @@ def _well_node():
 
 
 def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection phase response", readers=True,
-         held=False, pw_change=None):
+         pw_change=None):
     """Reference buffer, pulse generator, DCO with its coil, bias cell and the tank's readers.
 
     The DCDL is left out: the pulse generator takes ref_b straight from the reference buffer, because
     only the pulse's shape and width matter here, not its delay. The logic's lines reach the blocks
     through kit inverters, as in the top. With inj_on None injection stays off. Without readers the
-    BBPD, divider and output buffer are left out and their load on the tank is an estimate. With held
-    the DCO's code lines are held by sources instead. pw_change (time, code) moves the pulse code.
+    BBPD, divider and output buffer are left out and their load on the tank is an estimate. pw_change
+    (time, code) moves the pulse code.
     """
     vdd = corner.vdd
     spice = os.path.join(ROOT, "spice")
@@ -255,9 +255,6 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     levels = _lines(coarse, fine, pw, 0, 1)
     later = _lines(coarse, fine, pw_change[1], 0, 1) if pw_change else levels
     for net in CONTROL_LINES:
-        if held and net.startswith(("coarse", "fine")):
-            out.append(f"v_{net} {net} 0 {levels[net] * vdd:g}")
-            continue
         if net == "inj_en" and inj_on is not None:
             source = f"pwl(0 {vdd:g} {inj_on:.6e} {vdd:g} {inj_on + 50e-12:.6e} 0)"
         elif net == "inj_en":
@@ -321,10 +318,10 @@ def _run(deck_text, workdir, name):
     return waves, cpu
 
 
-def free_running(corner, workdir, coarse, fine, pw, name="inject_free", readers=True, held=False):
+def free_running(corner, workdir, coarse, fine, pw, name="inject_free", readers=True):
     """Free-running frequency, amplitude and common mode of the same deck with injection off."""
     stop = SETTLE + FREE_WINDOW
-    waves, cpu = _run(deck(corner, coarse, fine, pw, 8e-9, stop, None, "free-running DCO", readers, held), workdir,
+    waves, cpu = _run(deck(corner, coarse, fine, pw, 8e-9, stop, None, "free-running DCO", readers), workdir,
                       name)
     return _free(waves, SETTLE, stop) + (cpu,)
 
@@ -368,17 +365,19 @@ def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULS
     return response
 
 
-def phase_responses(corner, workdir, coarse, fine, codes, pulses, name="inject", readers=True, held=False,
-                    f_probe=None, ratio=N_DIV):
+def phase_responses(corner, workdir, coarse, fine, codes, pulses, name="inject", readers=True, f_probe=None,
+                    ratio=N_DIV):
     """g of two pulse codes from one run: pulses[0] pulses at codes[0], then pulses[1] at codes[1].
 
     The code moves three quarters of a reference period after the last pulse of the first code, while
     the reference is low. The last pulse of the first code is read against the grid before the first
-    pulse of the second, so the first code gets pulses[0] points and the second pulses[1] - 1.
+    pulse of the second, so the first code gets pulses[0] points and the second pulses[1] - 1. A
+    reference period is ratio DCO periods, with the detuning scaled so that the walk between edges
+    stays that of phase_response().
     """
     cpu_free = 0.0
     if f_probe is None:
-        f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, codes[0], name + "_free", readers, held)
+        f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, codes[0], name + "_free", readers)
     t_ref = ratio / (f_probe * (1 - DETUNE * N_DIV / ratio))
     first_rise = 1e-9 + t_ref / 2
     start = SETTLE + FREE_WINDOW
@@ -386,7 +385,7 @@ def phase_responses(corner, workdir, coarse, fine, codes, pulses, name="inject",
     inj_on = edge - t_ref
     stop = edge + (sum(pulses) - 1 + 0.3) * t_ref
     change = (edge + (pulses[0] - 1 + 0.75) * t_ref, codes[1])
-    text = deck(corner, coarse, fine, codes[0], t_ref, stop, inj_on, readers=readers, held=held, pw_change=change)
+    text = deck(corner, coarse, fine, codes[0], t_ref, stop, inj_on, readers=readers, pw_change=change)
     waves, cpu = _run(text, workdir, name)
     responses = reduce_waves(waves, corner.vdd, t_ref, SETTLE, edge - 0.2e-9, split=pulses[0])
     for code, response in zip(codes, responses):
