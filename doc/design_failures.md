@@ -122,7 +122,7 @@ The first impulse-sensitivity run spaced its kicks by eight periods of the injec
 
 ## The model bench runs past its 30 minutes under signoff
 
-The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix still needed: fold the supply and temperature runs of the DCO and the path into fewer decks (a supply step inside one run, as the path deck already does), which saves about four minutes at tt.
+The model bench was sized from the cost of its decks started directly (3.4 CPU s per simulated ns for the injection deck alone, 5 with other runs on the machine). Under `signoff sim` at tt every ngspice run took about 40 % longer, and the bench ran out of its 30 minutes twice: once in the second injection run with 12 pulses a code, and once, with 8 pulses, in the model rows after 30 minutes of simulation. Started directly, the same bench took 25 to 30 minutes at ss and ff. Fix: most runs of the injection deck leave out the tank's readers, and one run with them carries every frequency to the loaded tank. Both pulse codes share one g run with a pulse every 16 DCO periods, the path and BBPD runs take 5 ps steps, the path's temperature run has one edge and the kick run 20 kicks. At tt the ngspice runs took 477 CPU s against 1661 before (schematic, `doc/notes/model.md`, section Cost), and the bench about 10 minutes under `signoff sim`.
 
 ## The in-lock DCO ran about 260 ppm slow
 
@@ -159,3 +159,10 @@ The TRACK start with +30 ps of phase error slipped 54 cycles in its hold, with t
 ## Cold starts with other seeds still miss now and then
 
 With the fixes of the five entries above the logic bench gives no failure (192,312 clk_half cycles, model). Its cold starts, FINE starts and 30 ps TRACK starts were also run with the plant's seed and starting phase changed (seeds 2 to 13 for the cold starts and 2 to 4 for the others, 54 runs, model). Three cold starts at one edge in two held the lock flag for only 87 to 89 % of the hold, against the 90 % the case asks, while the DLL and FTL wandered together by a few codes in TRACK. One more cold start at 121.875 MHz locked at fine 110 on tap 1, at the edge of the 39-code range that neither neighbouring tap reaches, and kept the port's tap size. No fix yet, and TRACK is unchanged.
+
+## The model's copy of the logic lagged the RTL
+
+The model rows judged a Python copy of the logic that was older than the RTL's BAND search, the DLL's boosted TRACK step and its tap search over long windows. The copy kept a BAND bit only on a count over 256 and counted straight after the trial bit, whereas band_search keeps it on a count of at least 256 and waits 8 cycles first. The copy therefore ended a code low whenever the count came to exactly 256. Its TRACK gear moved one code a window, whereas dll_control moves 4 once more than 4 windows in a row had one sign, and its run limit for the lock flag did not grow with the gating rate. At one edge in eight the copy's DLL lagged the path's supply drift, and the FTL turned the lag into 559 ppm.
+
+Fix: BAND and TRACK in `model/logic.py` now follow the RTL. With the cut bench's parameters at tt (schematic, model) the offset is 139 ppm, worst at one edge in two with the supply rising, and 118 ppm at one edge in eight. That is still over the 100 ppm limit, so the rest of the shortfall is the design's. Lock time is still inf, and that row means little until two more parts follow the RTL. ALIGN in the copy votes over four-cycle windows in the tap search, without the RTL's 16-cycle search window, its return from a falling-crossing lock and its tap-size measurement. FINE follows the architecture rather than rtl/fine_search.sv, which filters the decisions' chatter near a crossing. At 125 MHz, where BAND now lands on the preset coarse code, the copy's FINE reaches fine code 188 and then sets cal_fail on that chatter.
+
