@@ -183,10 +183,10 @@ These cases were found by reading the plan after the first review.
      - high
      - Add a short transistor run in ALIGN's gear from a few DCDL steps off on each
        side, and force one DLL step in the jitter window.
-     - The ``loop`` bench's settling run trims the DLL in ALIGN's fine gear and then
-       forces the DCDL two steps up and two down (``correction_dcdl_up``,
-       ``correction_dcdl_down``). Those runs have the fitted oscillator in place of the
-       transistor DCO; on transistors only the fine code is forced (listed).
+     - The ``loop`` bench's settling run forces the DCDL two steps up and two down
+       (``correction_dcdl_up``, ``correction_dcdl_down``). Those runs have the fitted
+       oscillator in place of the transistor DCO; on transistors only the fine code
+       is forced, and no short ALIGN run exists (both listed).
    * - A5
      - FINE exits with up to 500 ppm left, ALIGN absorbs it as 14 ps of DCDL, and
        TRACK gives it back only at the DLL's slow rate, past the 50 us budget.
@@ -226,8 +226,9 @@ after that. These findings change the loop bench, the blocks or the logic.
        injection pull-in as frequency error and walks 8 codes the wrong way.
      - high
      - start_state 2 holds the FTL for 8 post-blank decisions; start_state 3 starts
-       in the tracking gear. The settling run starts in ALIGN's fine gear, so the
-       FTL only acts once the DLL has trimmed.
+       in the tracking gear. The settling run starts 30 ps off in TRACK's tracking
+       gear (start_state 3), because ALIGN's fine gear needs over a microsecond of
+       settling run; no short ALIGN run of its own shows the trim yet (listed).
      - Logic bench cases: TRACK start with +-30 ps. ``loop`` settling run.
    * - 18
      - The lock judgement was tighter than the loop's own limit cycle and blind to
@@ -244,9 +245,10 @@ after that. These findings change the loop bench, the blocks or the logic.
        typed-in lag and aperture table.
      - high
      - The bench measures the injection lag (stable point of g) and the BBPD's
-       sampling instant at its corner; the settling run trims the DLL in ALIGN's
-       fine gear and then forces the DCDL code two steps up and two down; the
-       in-lock run forces the fine code 12 codes up. Each must be answered by
+       sampling instant at its corner, and the DCDL preset comes from the path
+       delays, with the fine slope from chains held at one code each; the settling
+       run forces the DCDL code two steps up and two down; the in-lock run forces
+       the fine code 12 codes up. Each must be answered by
        decisions of the correcting sign.
      - ``loop`` bench: ``correction_dcdl_up``, ``correction_dcdl_down``,
        ``correction_fine``.
@@ -318,9 +320,12 @@ after that. These findings change the loop bench, the blocks or the logic.
        0.2 A at the operating point.
      - medium
      - The in-lock run starts with UIC from the deck's own operating point, and
-       the DCO, coil, divider and output buffer from a state written at a
+       the DCO, coil, bias, divider and output buffer from a state written at a
        differential peak of the free-running run, where the coil's current is near
-       zero. The hand-over is at the first peak after a post-blank sample, and the
-       logic resumes in TRACK at the same gating phase.
+       zero. That run starts at the middle code from its operating point and writes
+       the state before any code change. The hand-over is at the matching phase
+       after a post-blank sample, the logic wrapper drives the hand-over codes from
+       t = 0, and the logic resumes in TRACK at the same gating phase. One gating
+       period passes before the judged window.
      - ``loop`` in-lock run: the count of every reference period in the window,
        and the blanked edges continuing the settling run's pattern.

@@ -1,5 +1,12 @@
 `timescale 1ns/1ps
 // The loop logic as the loop bench runs it: ilcm_core, its power-up state, forced code offsets and a code log.
+
+// d_cosim starts every output at 0 and sends the logic's first values a bridge delay later, so the bench
+// compiles in the control lines' levels at the start as OUTPUT_POLARITY and inverts those lines in its
+// bridges. The blocks then see the start codes from t = 0, including at the operating point.
+`ifndef OUTPUT_POLARITY
+`define OUTPUT_POLARITY 43'd0
+`endif
 module loop_logic (
     input  logic              clk_half,
     input  logic              rst_n,
@@ -55,6 +62,15 @@ module loop_logic (
     logic [14:0] forced_fine_t;
     logic [4:0]  forced_fine_b;
     logic [7:0]  forced_dcdl;
+    logic        holding;
+    logic [4:0]  drive_coarse;
+    logic [14:0] drive_fine_t;
+    logic [4:0]  drive_fine_b;
+    logic [3:0]  drive_tap;
+    logic [7:0]  drive_dcdl_fine;
+    logic [3:0]  drive_pw;
+    logic        drive_blank;
+    logic        drive_inj_en;
 
     // Power-up clock burst
     // A loop handed over in lock cannot wait the four or five clk_half cycles that reset and the start
@@ -64,6 +80,7 @@ module loop_logic (
     initial begin
         burst = 1'b0;
         core_rst_n = 1'b0;
+        holding = 1'b1;
         #0.1;
         if (fast_start) begin
             repeat (BURST_RESET) begin
@@ -76,7 +93,10 @@ module loop_logic (
                 burst = 1'b0; #0.05;
             end
             #0.1;
+            holding = 1'b0;
             log_codes();
+        end else begin
+            holding = 1'b0;
         end
     end
 
@@ -151,31 +171,36 @@ module loop_logic (
     );
 
     // Power-up state
-    // The core's registers power up unknown, and until a bus is known the bench drives it from the
-    // preset ports with injection off, so the blocks start at the preset codes.
+    // The core's registers power up unknown and pass through their reset values in the burst, so until
+    // the burst ends the bench drives the preset codes with injection on, as in TRACK, and no blank. A
+    // bus still unknown after that takes its preset with injection off.
     always_comb begin
-        coarse = (^core_coarse === 1'bx) ? preset_coarse : core_coarse;
-        tap = (^core_tap === 1'bx) ? preset_tap : core_tap;
-        pw = (^core_pw === 1'bx) ? pw_code : core_pw;
-        blank = (core_blank === 1'bx) ? 1'b0 : core_blank;
-        inj_en = (core_inj_en === 1'bx) ? 1'b0 : core_inj_en;
+        drive_coarse = (holding || ^core_coarse === 1'bx) ? preset_coarse : core_coarse;
+        drive_tap = (holding || ^core_tap === 1'bx) ? preset_tap : core_tap;
+        drive_pw = (holding || ^core_pw === 1'bx) ? pw_code : core_pw;
+        drive_blank = (holding || core_blank === 1'bx) ? 1'b0 : core_blank;
+        drive_inj_en = holding ? 1'b1 : (core_inj_en === 1'bx) ? 1'b0 : core_inj_en;
 
-        if (^core_fine_t === 1'bx || ^core_fine_b === 1'bx) begin
-            fine_t = preset_fine_t;
-            fine_b = preset_fine_b;
+        if (holding || ^core_fine_t === 1'bx || ^core_fine_b === 1'bx) begin
+            drive_fine_t = preset_fine_t;
+            drive_fine_b = preset_fine_b;
         end else if (fine_offset != 0) begin
-            fine_t = forced_fine_t;
-            fine_b = forced_fine_b;
+            drive_fine_t = forced_fine_t;
+            drive_fine_b = forced_fine_b;
         end else begin
-            fine_t = core_fine_t;
-            fine_b = core_fine_b;
+            drive_fine_t = core_fine_t;
+            drive_fine_b = core_fine_b;
         end
 
-        if (^core_dcdl_fine === 1'bx)
-            dcdl_fine = preset_dcdl;
+        if (holding || ^core_dcdl_fine === 1'bx)
+            drive_dcdl_fine = preset_dcdl;
         else
-            dcdl_fine = forced_dcdl;
+            drive_dcdl_fine = forced_dcdl;
     end
+
+    assign {coarse, fine_t, fine_b, tap, dcdl_fine, pw, blank, inj_en}
+        = {drive_coarse, drive_fine_t, drive_fine_b, drive_tap, drive_dcdl_fine, drive_pw, drive_blank, drive_inj_en}
+          ^ `OUTPUT_POLARITY;
 
     // Code log
     // time in ps, state, DCO fine code, tap, DCDL fine code, decisions, blank, lock flag, flushed each
@@ -186,7 +211,7 @@ module loop_logic (
 
     task automatic log_codes;
         $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", $rtoi($realtime * 1000.0), state, fine_code,
-                  tap, dcdl_fine, bb_a, bb_b, blank, locked);
+                  drive_tap, drive_dcdl_fine, bb_a, bb_b, drive_blank, locked);
         $fflush(log_file);
     endtask
 

@@ -19,8 +19,11 @@ TANK_STEP = 2e-12
 # The DCO alone only finds the band; the whole top, measured after it, sets the codes. Its readers
 # load the tank by about 40 fF a side (at tt the top ran 0.65 % faster than with 60 fF).
 DCO_LOADS = "cloadp tank_p 0 40f\ncloadn tank_n 0 40f\n"
-# runs without an LC tank take a longer step; their blocks' edges still set the time points
-PATH_STEP = 25e-12
+# The path and sampling-instant runs take a 5 ps step: at 25 ps the reference buffer's clk_s came
+# 14 ps late against the 2 ps in-lock run. The settling run keeps 25 ps, because its oscillator and
+# logic already hold its steps near 11 ps, where clk_s is 1.5 ps late.
+PATH_STEP = 5e-12
+SETTLE_STEP = 25e-12
 RISE = 200e-12
 PHASE_ERROR = 30e-12
 PW_DEFAULT = 7
@@ -35,13 +38,16 @@ START_DELAY = 1e-9
 START_HOLD = 2e-9
 
 # free-running DCO in the whole top: a lead for the tank to start, then one segment a fine code
-TOP_LEAD = 4e-9
+TOP_LEAD = 6e-9
+# The start kick's coil current sets the first amplitude, about 9 V per volt of kick at tt; a kick near
+# the steady amplitude lets the first segment's frequency settle within its lead.
+TOP_KICK = 0.03
 TOP_SEGMENT = 3e-9
 TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 132
+SETTLE_EDGES = 48
 # the single whole-loop run of make lock-full
 FULL_EDGES = 80
 JUDGED_PERIODS = 4
@@ -49,6 +55,7 @@ JUDGED_PERIODS = 4
 # the settling run, where the fitted oscillator makes them cheap and the DCDL and BBPD are still
 # transistors, and the fine code after the in-lock run's window, whose segment ends on a post-blank edge.
 WINDOW_EDGES = 12
+INLOCK_LEAD = 4
 SEGMENT_EDGES = 4
 DCDL_OFFSET = 2
 FINE_OFFSET = 12
@@ -59,8 +66,15 @@ INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0),)
 PHASE_PULSES = 9
 # largest share of the half period that the pulses may leave unsampled
 MAX_PHASE_GAP = 0.35
-PATH_EDGES = 16
+PATH_EDGES = 12
 PATH_TAPS = 5
+# the path run measures every tap at the middle fine code, and two chains the fine slope on the tap
+# nearest the target
+PATH_MIDDLE = 128
+SLOPE_CODES = (64, 192)
+FINE_EDGES = 3
+# inj_n load of the fine-slope chains in place of the DCO core, whose gate load moves the pulse alike at every code
+INJ_LOAD = 60e-15
 # cycles of the BBPD's test sine gained per reference period, far from a simple fraction
 PATH_WALK = 0.4142
 # the fine sweep of the sampling instant
@@ -68,7 +82,8 @@ APERTURE_EDGES = 24
 APERTURE_SPAN = 24e-12
 
 # nodes that oscillate with the tank, started from the free-running run's peak
-OSCILLATING = ("xtop.xdco.", "xtop.xdivider.", "xtop.xcmlbuf.", "xser.", "xtop.tank_p", "xtop.tank_n")
+OSCILLATING = ("xtop.xdco.", "xtop.xdivider.", "xtop.xcmlbuf.", "xser.", "xtop.tank_p", "xtop.tank_n", "xtop.xbias.",
+               "xtop.vbias_dco", "xtop.vbias_cml")
 
 CONTROLS = ([f"coarse{i}" for i in range(5)] + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)]
             + [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)]
@@ -96,6 +111,12 @@ def control_levels(coarse, fine, tap, dcdl_fine, pw=PW_DEFAULT, blank=0, inj_en=
     levels.update({f"pw{i}": b for i, b in enumerate(_bits(pw, 4))})
     levels.update({"blank": blank, "inj_en": inj_en})
     return levels
+
+
+def start_levels(presets):
+    """Control line levels while the logic wrapper holds its presets: injection on, no blank."""
+    coarse, fine, tap, dcdl_fine = presets
+    return control_levels(coarse, fine, tap, dcdl_fine, blank=0, inj_en=1)
 
 
 def reference_source(delay):
@@ -148,6 +169,8 @@ class Bench:
         self.corner = Corner()
         self.vdd = self.corner.vdd
         self.runs = []
+        self.peak_state = None
+        self.peak_lag = 0.0
 
     def simulate(self, deck, name, step, stop, tank):
         """Run one deck in its own folder and book its CPU time; returns the folder."""
@@ -195,7 +218,11 @@ class Bench:
     def top_free_running(self, coarse, codes):
         """Frequency at each fine code, differential peak and common mode of the DCO inside the whole top.
 
-        Injection is off and the fine code steps through codes, one segment each, in one run.
+        Injection is off and the fine code steps through codes, one segment each, in one run. The
+        first code starts from the operating point, so its banks' plates have settled, and the run
+        writes every node at the last differential peak of that segment, which starts the in-lock
+        run's core with its coil current near zero. Plates of a unit that switched keep moving for
+        microseconds, so a state written after a code change would start the in-lock DCO off.
         """
         levels = [control_levels(coarse, code, 8, 128) for code in codes]
         changes = [TOP_LEAD + k * TOP_SEGMENT for k in range(len(codes) - 1)]
@@ -206,29 +233,41 @@ class Bench:
                 if before[net] != after[net]:
                     points.append(f"{at:.4e} {0 if before[net] else self.vdd:g} {at + 50e-12:.4e} {0 if after[net] else self.vdd:g}")
             sources.append(f"v_l_{net} l_{net} 0 pwl({' '.join(points)})")
-        end = TOP_LEAD + (len(codes) - 1) * TOP_SEGMENT
-        stop = end + 2 * T_DCO
-        # The run stops at the first differential peak after the last segment and writes every node
-        # there, which starts the in-lock run's core with its coil current near zero.
+        stop = TOP_LEAD + (len(codes) - 1) * TOP_SEGMENT
         deck = (f"* free-running DCO in the whole top, coarse {coarse}, fine codes {codes}\n" + self.corner.header()
                 + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
                 + top_instance() + reference_source(START_DELAY) + "\n".join(sources) + "\n"
                 + "bdiff tank_diff 0 v = v(xtop.tank_p) - v(xtop.tank_n)\n"
                 + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
-                + f".ic v(xtop.tank_p)={self.vdd + 0.15:.3f} v(xtop.tank_n)={self.vdd - 0.15:.3f}\n"
+                + f".ic v(xtop.tank_p)={self.vdd + TOP_KICK:.3f} v(xtop.tank_n)={self.vdd - TOP_KICK:.3f}\n"
                 + ".control\nset num_threads=1\n"
-                + f"stop when time > {end:.6e} when v(tank_diff) > 0 when v(tank_slope) < 0\n"
+                + f"stop when time > {TOP_LEAD - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
                 + _tran(TANK_STEP, stop)
-                + "wrnodev peak.ic\nwrdata free.dat v(xtop.tank_p) v(xtop.tank_n)\nquit\n.endc\n.end\n")
+                + "delete all\nstop when v(tank_diff) > 0 when v(tank_slope) < 0\nresume\n"
+                + "wrnodev peak.ic\nwrdata peak.dat v(tank_diff)\ndelete all\nresume\n"
+                + "wrdata free.dat v(xtop.tank_p) v(xtop.tank_n)\nquit\n.endc\n.end\n")
         folder = self.simulate(deck, "free", TANK_STEP, stop, tank=True)
         self.peak_state = os.path.join(folder, "peak.ic")
+        peak_time, (peak_diff,) = read_wrdata(os.path.join(folder, "peak.dat"))
+        if not TOP_LEAD - 2 * T_DCO < peak_time[-1] <= TOP_LEAD:
+            raise SimulationError(f"the free-running run wrote its state at {peak_time[-1] * 1e9:.3f} ns, not at the "
+                                  "last differential peak of its first segment")
+        # the state lies a step or two past the peak; the hand-over moves by as much
+        near = peak_time > peak_time[-1] - 8 * TANK_STEP
+        curve = np.polyfit(peak_time[near] - peak_time[-1], peak_diff[near], 2)
+        if curve[0] >= 0:
+            raise SimulationError("the free-running run's state was not written at a differential peak")
+        self.peak_lag = float(curve[1] / (2 * curve[0]))
+        if not 0 <= self.peak_lag < 3 * TANK_STEP:
+            raise SimulationError(f"the free-running run wrote its state {self.peak_lag * 1e12:.1f} ps from the peak")
         time, (tank_p, tank_n) = read_wrdata(os.path.join(folder, "free.dat"))
-        if time[-1] >= stop - TANK_STEP:
-            raise SimulationError("the free-running run found no differential peak after its last segment")
+        if time[-1] < stop - TANK_STEP:
+            raise SimulationError("the free-running run ended early")
+        # the first window closes before the breakpoints, whose restart nudges the tank
         diff = tank_p - tank_n
-        ends = [TOP_LEAD + k * TOP_SEGMENT for k in range(len(codes))]
+        ends = [TOP_LEAD - 2 * T_DCO] + [TOP_LEAD + k * TOP_SEGMENT for k in range(1, len(codes))]
         frequencies = np.array([measure.frequency(time, diff, end - TOP_WINDOW, end) for end in ends])
-        inside = (time >= ends[-1] - TOP_WINDOW) & (time <= ends[-1])
+        inside = (time >= ends[0] - TOP_WINDOW) & (time <= ends[0])
         return frequencies, float(np.max(np.abs(diff[inside]))), float(np.mean((tank_p + tank_n)[inside] / 2))
 
     def phase_response(self, coarse, fine):
@@ -245,15 +284,17 @@ class Bench:
         return response
 
     def path(self, amplitude, common_mode):
-        """Pulse centre after the clk_s edge at each DCDL code, and the BBPD's sampling instant after it.
+        """Pulse centre after the clk_s edge at each tap, and the BBPD's sampling instant after it.
 
-        The DCDL code steps once a period over the first edges. The BBPD reads a sine that gains
+        The tap steps every second period over the first edges, with the fine code held. The BBPD reads a sine that gains
         PATH_WALK of a cycle on the reference every period, so its samples spread over the whole cycle
         and its decisions give the instant at which it samples.
         """
-        last = PATH_TAPS - 1
-        sequence = [(0, 128)] + [(tap, 128) for tap in range(PATH_TAPS)] + [(last, 191)]
+        settings = [(tap, PATH_MIDDLE) for tap in range(PATH_TAPS)]
+        sequence = [settings[0]] + [setting for setting in settings for _ in range(2)]
         sequence += [sequence[-1]] * (PATH_EDGES - len(sequence))
+        if len(sequence) != PATH_EDGES:
+            raise SimulationError("the path run's code sequence does not fit its edges")
         change = 0.25 * T_REF
         lines = []
         for net in [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)] \
@@ -301,7 +342,7 @@ class Bench:
 
         # edge index k rises at START_DELAY + k T_REF with the code sequence[k] in place
         delays = {}
-        for index in range(1, 7):
+        for index in range(2, 2 * len(settings) + 1, 2):
             clock = _first_after(clocks, edges[index - 1])
             centre = _first_after(pulses, clock)
             if centre - clock > T_REF / 2:
@@ -312,6 +353,66 @@ class Bench:
         # sampling instant: the offset that best separates the decisions by the sine's sign
         edge_clocks, decisions = _read_decisions(time, clocks, clk_half, bb_a, bb_b, edges, half)
         return delays, to_clock, sampling_instant(edge_clocks, decisions, omega)
+
+    def fine_delays(self, tap, codes):
+        """Pulse centre after the clk_s edge at each fine code of one tap, one chain a code from its operating point.
+
+        A fine unit's source diffusion floats and charges over several edges after a code change, so
+        each code gets its own reference buffer, delay line and pulse generator, held from t = 0, and
+        is read over its last edges. A capacitor stands for the DCO core on inj_n, so only the
+        difference between codes is used.
+        """
+        taps = " ".join(f"tap{i}" for i in range(4))
+        pw = " ".join(f"pw{i}" for i in range(4))
+        lines = [f"vcm tank_cm 0 {self.vdd:g}"]
+        for index, code in enumerate(codes):
+            levels = control_levels(0, 0, tap, code, inj_en=1)
+            nets = [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)] \
+                + ["blank", "inj_en"]
+            for net in nets:
+                lines.append(f"v_l_{net}_{index} l_{net}_{index} 0 {0 if levels[net] else self.vdd:g}")
+                lines.append(f"xdrv_{net}_{index} l_{net}_{index} 0 0 vdd vdd {net}_{index} sky130_fd_sc_hd__inv_1")
+            suffix = lambda names: " ".join(f"{name}_{index}" for name in names.split())
+            lines += [
+                reference_source(START_DELAY).replace("ref_src", f"ref_src_{index}").replace("ref_in", f"ref_in_{index}")
+                .replace("vref ", f"vref_{index} ").replace("rref ", f"rref_{index} ").rstrip("\n"),
+                f"xrefbuf_{index} vdd 0 {suffix('ref_in ref_b clk_s clk_half')} refbuf",
+                f"xdcdl_{index} vdd 0 ref_b_{index} {suffix(taps)} {suffix(' '.join(f'dcdl_fine{i}' for i in range(8)))} "
+                f"ref_d_{index} dcdl",
+                f"xpulsegen_{index} vdd 0 ref_d_{index} {suffix(pw)} blank_{index} inj_en_{index} clk_half_{index} "
+                f"inj_n_{index} pulsegen",
+                f"xbbpd_{index} vdd 0 tank_cm tank_cm clk_s_{index} bb_a_{index} bb_b_{index} bbpd",
+                f"cw_ref_b_{index} ref_b_{index} 0 8f\ncw_ref_d_{index} ref_d_{index} 0 8f",
+                f"cw_clk_s_{index} clk_s_{index} 0 10f\ncw_inj_n_{index} inj_n_{index} 0 {INJ_LOAD * 1e15:g}f",
+                f"xin_clk_half_{index} clk_half_{index} 0 0 vdd vdd in_clk_half_{index} sky130_fd_sc_hd__buf_1",
+            ]
+        stop = START_DELAY + (FINE_EDGES + 0.5) * T_REF
+        saved = " ".join(f"v(clk_s_{index}) v(inj_n_{index})" for index in range(len(codes)))
+        deck = ("* pulse delay at several DCDL fine codes of one tap, each held from the operating point\n"
+                + self.corner.header() + self.includes(("coil.spice", "dco.spice")) + "vdd vdd 0 {vdd}\n"
+                + "\n".join(lines) + "\n"
+                + ".control\nset num_threads=1\n" + _tran(PATH_STEP, stop)
+                + f"wrdata fine_delay.dat {saved}\nquit\n.endc\n.end\n")
+        folder = self.simulate(deck, "fine_delay", PATH_STEP, stop, tank=False)
+        time, waves = read_wrdata(os.path.join(folder, "fine_delay.dat"))
+        half = self.vdd / 2
+        edges = START_DELAY + T_REF * np.arange(1, FINE_EDGES + 1)
+        result = []
+        for index, code in enumerate(codes):
+            clocks = measure.crossings(time, waves[2 * index], half, 1)
+            pulses = inject.pulse_edges(time, waves[2 * index + 1], half).mean(axis=1)
+            read = []
+            for edge in edges[1:]:
+                clock = _first_after(clocks, edge)
+                centre = _first_after(pulses, clock)
+                if centre - clock > T_REF / 2:
+                    raise SimulationError(f"no injection pulse at DCDL code ({tap}, {code})")
+                read.append(centre - clock)
+            if np.ptp(read) > 1e-12:
+                raise SimulationError(f"the pulse delay at DCDL code ({tap}, {code}) moves by {np.ptp(read) * 1e12:.1f} ps "
+                                      "from edge to edge")
+            result.append(float(np.mean(read)))
+        return np.array(result)
 
     def sampling_fine(self, to_clock, estimate, amplitude, common_mode):
         """The BBPD's sampling instant to about 1 ps: a sine whose rising crossing sweeps past the estimate.
@@ -345,10 +446,11 @@ class Bench:
     # logic under d_cosim
 
     def logic_section(self, vvp, presets, start_state, rst_release, offsets=(), start_phase=0):
-        """Sources, bridges and the d_cosim instance of the logic wrapper.
+        """Sources, bridges and the d_cosim instance of the logic wrapper compiled by compile_logic.
 
         offsets are (time, fine offset, DCDL offset) steps of the forced offsets, from zero at t = 0.
         """
+        polarity = start_levels(presets)
         coarse, fine, tap, dcdl_fine = presets
         fast = 1 if rst_release is None else 0
         values = [("enable", 1, 1), ("fast_start", fast, 1), ("start", start_state, 2), ("phase", start_phase, 3),
@@ -381,24 +483,33 @@ class Bench:
         digital_in = ["d_" + name for name in inputs]
         control = ["d_" + name for name in LOGIC_OUTPUTS]
         observed = ["d_" + name for name in LOGIC_OBSERVED]
+        inverted = [name for name in LOGIC_OUTPUTS if polarity[name]]
+        direct = [name for name in LOGIC_OUTPUTS if not polarity[name]]
         vdd = self.vdd
         return ("\n".join(sources) + "\n"
                 + f"ain [{' '.join(inputs)}] [{' '.join(digital_in)}] logic_in\n"
                 + f"alogic [{' '.join(digital_in)}] [{' '.join(control + observed)}] logic\n"
-                + "* the logic's output flops drive the kit inverters of the top from their complement\n"
-                + f"aout [{' '.join(control)}] [{' '.join('l_' + name for name in LOGIC_OUTPUTS)}] logic_out_n\n"
+                + "* the logic's output flops drive the kit inverters of the top from their complement; the lines\n"
+                + "* that start high come inverted from the logic and are inverted back here\n"
+                + f"aout [{' '.join('d_' + name for name in direct)}] [{' '.join('l_' + name for name in direct)}] logic_out_n\n"
+                + (f"aout_inv [{' '.join('d_' + name for name in inverted)}] [{' '.join('l_' + name for name in inverted)}] logic_out\n"
+                   if inverted else "")
                 + f"aobs [{' '.join(observed)}] [{' '.join('obs_' + name for name in LOGIC_OBSERVED)}] logic_out\n"
                 + f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=200p\n"
                 + f".model logic_in adc_bridge (in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1p fall_delay=1p)\n"
                 + f".model logic_out dac_bridge (out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} t_rise=50p t_fall=50p)\n"
                 + f".model logic_out_n dac_bridge (out_low={vdd:.3f} out_high=0 out_undef={vdd / 2:.3f} t_rise=50p t_fall=50p)\n")
 
-    def compile_logic(self, folder):
+    def compile_logic(self, folder, presets):
+        """The logic wrapper for d_cosim, with the control lines' start levels at presets compiled in."""
         os.makedirs(folder, exist_ok=True)
         vvp = os.path.join(folder, "loop_logic.vvp")
         sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
                          if name.endswith(".sv"))
-        result = subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "loop_logic", *sources,
+        levels = start_levels(presets)
+        polarity = "".join(str(levels[name]) for name in LOGIC_OUTPUTS)
+        result = subprocess.run(["iverilog", "-g2012", f"-DOUTPUT_POLARITY={len(polarity)}'b{polarity}", "-o", vvp,
+                                 "-s", "loop_logic", *sources,
                                  os.path.join(ROOT, "tb", "loop_logic.sv")], cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:
             raise SimulationError("the logic did not compile: " + result.stderr[-2000:])
@@ -409,7 +520,7 @@ class Bench:
     def settle(self, fit, presets, sample_delay, start_state, offsets, stop):
         """The loop with the fitted oscillator and divider, from the presets with PHASE_ERROR at the first sample."""
         folder = os.path.join(self.workdir, "settle")
-        vvp = self.compile_logic(folder)
+        vvp = self.compile_logic(folder, presets)
         top = os.path.join(folder, "ilcm_settle.spice")
         with open(top, "w") as handle:
             handle.write(settle_top() + behavioural.oscillator_subckt(fit) + behavioural.divider_subckt(self.vdd))
@@ -425,10 +536,10 @@ class Bench:
                 + f".ic v(xtop.xdco.dly)={delay0 * 1e12:.6f}\n"
                 + ".control\nset num_threads=1\nset filetype=binary\n"
                 + "save v(xtop.tank_p) v(xtop.tank_n) v(xtop.clk_s) v(xtop.inj_n) v(xtop.xdco.dly)\n"
-                + _tran(PATH_STEP, stop)
+                + _tran(SETTLE_STEP, stop)
                 + "write settle.raw v(xtop.tank_p) v(xtop.tank_n) v(xtop.clk_s) v(xtop.inj_n) v(xtop.xdco.dly)\n"
                 + "quit\n.endc\n.end\n")
-        self.simulate(deck, "settle", PATH_STEP, stop, tank=False)
+        self.simulate(deck, "settle", SETTLE_STEP, stop, tank=False)
         return folder
 
     # in-lock run
@@ -441,7 +552,7 @@ class Bench:
         deck's own operating point.
         """
         folder = os.path.join(self.workdir, name)
-        vvp = self.compile_logic(folder)
+        vvp = self.compile_logic(folder, presets)
         body = (self.corner.header() + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
                 + top_instance() + reference_source(handover) + self.logic_section(vvp, presets, start_state, None, offsets, start_phase))
         # clk_half is high after a post-blank edge, so the reference buffer's toggle flop starts that way.
@@ -599,14 +710,15 @@ def prepare(bench):
     """Codes nearest 32 f_ref, the oscillator's fit and the DCDL code that puts the pulse T_dco after the sample."""
     corner = bench.corner
     coarse, fine_dco = bench.dco_codes()
-    # The middle code runs last, because the in-lock run starts its core from the state at the end of
-    # this run: the banks' bias resistors hold a unit's plates for microseconds, so a state written at
-    # another code would start the in-lock DCO hundreds of ppm off.
-    codes = [int(np.clip(fine_dco + shift, 0, 511)) for shift in (-TOP_SPREAD, TOP_SPREAD, 0)]
+    # The middle code runs first, and the in-lock run starts its core from the state written after it.
+    # The offset is the middle code's own and the slope the chord of the outer two, because a line
+    # through all three missed the middle code by 60 ppm at tt.
+    codes = [int(np.clip(fine_dco + shift, 0, 511)) for shift in (0, -TOP_SPREAD, TOP_SPREAD)]
     frequencies, amplitude, common_mode = bench.top_free_running(coarse, codes)
     offsets = frequencies / (N_DIV * F_REF) - 1
-    slope, epsilon = np.polyfit(np.array(codes) - codes[2], offsets, 1)
-    codes = [codes[0], codes[2], codes[1]]
+    slope = (offsets[2] - offsets[1]) / (codes[2] - codes[1])
+    epsilon = offsets[0]
+    codes = [codes[1], codes[0], codes[2]]
     if slope <= 0:
         raise SimulationError("the fine code does not raise the DCO frequency in the top")
     response = bench.phase_response(coarse, codes[1])
@@ -628,18 +740,16 @@ def prepare(bench):
                               f"reach ({coarse_aperture * 1e12:.1f} ps)")
 
     # DCDL preset: the pulse one DCO period plus the lag after the sample
-    last = PATH_TAPS - 1
-    step = (delays[(last, 191)] - delays[(last, 128)]) / 63
+    target = T_DCO + lag + aperture
+    tap = min(range(PATH_TAPS), key=lambda t: abs(target - delays[(t, PATH_MIDDLE)]))
+    low, high = bench.fine_delays(tap, SLOPE_CODES)
+    step = (high - low) / (SLOPE_CODES[1] - SLOPE_CODES[0])
     if step <= 0:
         raise SimulationError("the DCDL fine code does not add delay")
-    target = T_DCO + lag + aperture
-    best = None
-    for tap in range(PATH_TAPS):
-        code = 128 + (target - delays[(tap, 128)]) / step
-        if 0 <= code <= 255 and (best is None or abs(code - 128) < abs(best[1] - 128)):
-            best = (tap, code)
-    if best is None:
-        raise SimulationError("no DCDL code puts the pulse one DCO period after the sample")
+    code = PATH_MIDDLE + (target - delays[(tap, PATH_MIDDLE)]) / step
+    if not 0 <= code <= 255:
+        raise SimulationError(f"no DCDL code puts the pulse one DCO period after the sample (tap {tap}, code {code:.0f})")
+    best = (tap, code)
 
     time, inj_n = response.pulse
     area, weights = behavioural.pulse_weights(time, inj_n, 0.0, N_DIV * F_REF, corner.vdd)
@@ -669,7 +779,7 @@ def settle_and_judge(bench, setup):
     edges = START_DELAY + T_REF * np.arange(1, count + 1)
     offsets = [(edges[SETTLE_EDGES - 1 + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
                for k, (_, fine, dcdl) in enumerate(SETTLE_OFFSETS)]
-    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_ALIGN, offsets,
+    folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_HANDOVER, offsets,
                           edges[-1] + 1e-9)
     waves = read_raw(os.path.join(folder, "settle.raw"))
     settle = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
@@ -689,7 +799,7 @@ def settle_and_judge(bench, setup):
     if not candidates:
         raise SimulationError("no post-blank edge in the settling run's judged window")
     k_post = candidates[-1]
-    peak = _peak_after(waves, settle.samples[k_post], setup.fit.f0)
+    peak = _peak_after(waves, settle.samples[k_post], setup.fit.f0) + bench.peak_lag
     handover = (setup.coarse, settle.code_at(2, peak), settle.code_at(3, peak), settle.code_at(4, peak))
     print(f"handover_fine = {handover[1]}")
     print(f"handover_tap = {handover[2]}")
@@ -705,10 +815,12 @@ def main(workdir, plot=None):
     settle, lock, k_post, peak, handover = settle_and_judge(bench, setup)
     edges, lag, aperture = settle.edges, setup.lag, setup.aperture
 
-    # in-lock run: in-lock edge j is settling edge k_post + 1 + j
-    last_read = WINDOW_EDGES + len(INLOCK_OFFSETS) * SEGMENT_EDGES + 1
+    # in-lock run: in-lock edge j is settling edge k_post + 1 + j; the first gating period lets the
+    # tank settle from the fitted oscillator's phase to its own, and the window follows it
+    first, last = INLOCK_LEAD, INLOCK_LEAD + WINDOW_EDGES
+    last_read = last + len(INLOCK_OFFSETS) * SEGMENT_EDGES + 1
     inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, last_read + 2)
-    offsets = [(inlock_edges[WINDOW_EDGES + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
+    offsets = [(inlock_edges[last + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
                for k, (_, fine, dcdl) in enumerate(INLOCK_OFFSETS)]
     stop = inlock_edges[last_read] + 1e-9
     folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1)
@@ -718,19 +830,19 @@ def main(workdir, plot=None):
     out = (held.time, waves["v(out_p)"] - waves["v(out_n)"])
     blanked = np.nonzero(np.isnan(held.pulses))[0]
     print(f"# in-lock run blanked edges {list(blanked)}; the settling run's pattern continues at 2, 6, 10, ...")
-    window = held.judge(0, WINDOW_EDGES, lag, output=out, limit_cycles=False)
-    counts = measure.count_per_period(out[0], out[1], held.edges[:WINDOW_EDGES + 1], F_REF)
+    window = held.judge(first, last, lag, output=out, limit_cycles=False)
+    counts = measure.count_per_period(out[0], out[1], held.edges[first:last + 1], F_REF)
     if np.any(counts != N_DIV):
         window.locked = False
         window.reasons.append(f"output cycles per reference period {list(counts)}")
-    if list(blanked[blanked <= WINDOW_EDGES]) != [j for j in range(2, WINDOW_EDGES + 1, GATING)]:
+    if list(blanked[blanked <= last]) != [j for j in range(2, last + 1, GATING)]:
         window.locked = False
         window.reasons.append("the in-lock run's gating pattern does not continue the settling run's")
     _report("inlock", window)
 
-    _check_corrections(window, held, 0, WINDOW_EDGES, INLOCK_OFFSETS)
+    _check_corrections(window, held, first, last, INLOCK_OFFSETS)
 
-    start, end = held.edges[0], held.edges[WINDOW_EDGES]
+    start, end = held.edges[first], held.edges[last]
     inside = (held.time >= start) & (held.time <= end)
     current = -np.trapezoid(waves["i(vdd)"][inside], held.time[inside]) / (end - start)
     print(f"power_mw = {current * corner.vdd * 1e3:.3f}")
@@ -750,7 +862,7 @@ def main(workdir, plot=None):
         print(f"cpu_s_{entry['name']} = {entry['cpu']:.0f}")
     print(f"cpu_s = {sum(entry['cpu'] for entry in bench.runs):.0f}")
     print(f"step_ps = {TANK_STEP * 1e12:g}")
-    print(f"settle_step_ps = {PATH_STEP * 1e12:g}")
+    print(f"settle_step_ps = {SETTLE_STEP * 1e12:g}")
     with open(os.path.join(workdir, "run.json"), "w") as handle:
         json.dump(dict(corner=corner.name, presets=setup.presets, handover=handover, lag=lag, beta=setup.beta, aperture=aperture,
                        runs=bench.runs, settle_locked=lock.locked, inlock_locked=window.locked), handle, indent=1)
@@ -859,9 +971,9 @@ def main_full(workdir):
     print(f"# whole loop on transistors at {bench.corner.name}, from the presets")
     setup = prepare(bench)
     f_free = setup.fit.f0 * (1 + setup.fit.epsilon + setup.fit.slope * (setup.fine - setup.fit.fine_code))
-    # the tank starts at a differential peak, so its rising crossings come at (m + 3/4) / f_free
+    # the tank starts peak_lag past a differential peak, so its rising crossings come at (m + 3/4) / f_free - peak_lag
     sample = T_REF + setup.to_clock + setup.aperture
-    delay = 0.75 / f_free + PHASE_ERROR - sample
+    delay = 0.75 / f_free - bench.peak_lag + PHASE_ERROR - sample
     delay -= np.floor((delay + 3e-9) * f_free) / f_free
     stop = delay + (FULL_EDGES + 1.5) * T_REF
     folder = bench.inlock(setup.presets, delay, [], stop, start_phase=0, start_state=START_HOLD_TRACK, name="full")

@@ -132,6 +132,27 @@ In the tt run `build/runs/loop6_tt` (schematic) the in-lock run's gating pattern
 
 In the clean-clone CI run of the commit "Loop bench: the free-running run ends on the middle code, whose state and amplitude start the in-lock run; settling run of 132 reference periods" (schematic, fitted oscillator), no corner's settling run left ALIGN within its 1.06 us. At tt the DCDL code reached the single step near 630 ns and then moved 85, 86, 87, 86 over the following windows without the four reversals that end ALIGN; at ss it stepped 131, 130, 129, 128 one window after another, and at ff (beta 0.12) it overshot from the preset 99 to 139 and was still walking down in steps of 4 at 700 ns. The tank follows a DCDL step with a time constant of 4 to 8 edges, so one four-cycle window of votes still reads the code before last, and the votes keep one sign for several windows. The judged window therefore never saw TRACK, and `loop.locked` stayed 0 although the settling run held injection lock. Fix to come: ALIGN's fine-gear window longer than the tank's response, or a settling run in TRACK from a DCDL code that a short ALIGN run of its own has trimmed.
 
+
+## The in-lock run started on code 0 for its first 250 ps
+
+d_cosim starts every output at 0 and sends the logic's first values one bridge delay (200 ps) later, and ngspice finds the operating point with those zeros. The in-lock run's DCO therefore started on coarse and fine code 0 and reached its band a quarter of a nanosecond later. Its first period came out 236 ps, and the tank met the first pulse 13 ps off (clean-clone CI run of commit 200bbea, tt, schematic). The core also passed through its reset codes during the power-up burst. Fix: the bench compiles the hand-over codes into the logic wrapper as the start levels of its control lines and inverts those lines in the bridges, so the blocks see the hand-over codes from t = 0, at the operating point too. The wrapper holds the presets until its burst ends. The first in-lock period then came out 250.7 ps (development run at tt, schematic).
+
+## The free-running state was written off the peak, after a code change
+
+The free-running run stopped at the first time point after the last segment with a positive differential voltage and a negative slope. When the segment ended in the falling quarter of a cycle, that point lay up to a quarter period after the peak (27 ps in one tt run), and the in-lock run, which maps the state onto the fitted oscillator's peak, started as far off. The state was also written 3 ns after the fine code had moved by 96 codes, while a switched unit's plates settle for microseconds, and in that tt run the in-lock tank's crossing moved by 3 ps against the pulses over its window, as a DCO still settling would (development run of the `loop` bench at tt, schematic). Fix: the middle code runs first, from the operating point, and two breakpoints find its last peak (first the negative half cycle, then the first point past the peak). The step or two by which the state lies past the peak, from a parabola through the last points, moves the hand-over by as much. The restart after a breakpoint nudged the tank by about 0.2 ps, which read as 180 ppm over a 2 ns window, so the middle code's window now closes before the breakpoints. The start kick's coil current had also left the tank at three times its amplitude at first, and its frequency still moving at 5 ns, so the kick is now 0.03 V a side, near the steady amplitude.
+
+## A line through three fine codes missed the middle one by 60 ppm
+
+The fitted oscillator took its offset and slope from a line through the whole top's frequencies at three fine codes 96 apart. The fine bank is not that straight, and the line's value at the middle code was 103 ppm fast where the middle code itself ran 40 ppm fast (CI run of commit 200bbea, tt). Fix: the offset is the middle code's own and the slope is the chord of the outer two.
+
+## The path runs read clk_s 14 ps late
+
+At a 25 ps maximum step the reference buffer's eight-inverter hold chain came out 14 ps slower than at 2 ps (518.2 ps against 504.1 ps from the reference edge to clk_s, sampling-instant deck at tt, schematic). The whole top at the same step gave 506 ps, because its oscillator and logic hold its steps near 11 ps. The presets therefore mixed two time bases, and the settling run's first sample came 17.8 ps after the crossing instead of 30 ps. Fix: the path and sampling-instant runs take a 5 ps step (504.7 ps), which costs them about three times as much.
+
+## The path run read each DCDL fine code before it had settled
+
+A fine unit of the delay line is a switch whose source diffusion floats, so after a code change the newly switched units charge over several rising edges. The path run changed the code every edge, so it read each code partly as the one before. At tt it gave 210.6, 201.2 and 244.4 ps for fine codes 64, 128 and 192 on tap 0, and held two edges each, code 128 still read 201.2 and then 226.4 ps. Chains held at one code from their operating point gave 268.5, 292.8 and 317.7 ps for the same codes on tap 1, a straight line of 0.38 ps a code (development runs at tt, 5 ps step, schematic). The DLL moves the fine code by one LSB at a time in TRACK, where the memory is a fraction of a step, but it matters for the presets. Fix: the path run holds the fine code at 128 and steps only the taps, which have no such memory, and two chains held at fine codes 64 and 192 from their operating points give the fine slope on the chosen tap.
+
 ## The tap search lost the rising crossing on its way back
 
 When the model's nominal parameters became the figures the model bench measured at tt (BBPD noise 7.8 mV against 1 mV, fine LSB 41.2 ppm against 50.9 ppm, g from the transistor injection run), the logic bench went from no failure to 27 (clean-clone CI run of commit 200bbea, model). The failures fell into the four groups of this and the next three entries, plus one in the bench itself.
