@@ -82,6 +82,8 @@ APERTURE_EDGES = 24
 APERTURE_SPAN = 24e-12
 
 # nodes that oscillate with the tank, started from the free-running run's peak
+# the coil's two halves, whose currents start the in-lock run, because UIC would start them at zero
+COIL = ("l.xtop.xdco.xcoil.lhalfp", "l.xtop.xdco.xcoil.lhalfn")
 OSCILLATING = ("xtop.xdco.", "xtop.xdivider.", "xtop.xcmlbuf.", "xser.", "xtop.tank_p", "xtop.tank_n", "xtop.xbias.",
                "xtop.vbias_dco", "xtop.vbias_cml")
 
@@ -171,6 +173,7 @@ class Bench:
         self.runs = []
         self.peak_state = None
         self.peak_lag = 0.0
+        self.coil_currents = {}
 
     def simulate(self, deck, name, step, stop, tank):
         """Run one deck in its own folder and book its CPU time; returns the folder."""
@@ -244,25 +247,31 @@ class Bench:
                 + f"stop when time > {TOP_LEAD - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
                 + _tran(TANK_STEP, stop)
                 + "delete all\nstop when v(tank_diff) > 0 when v(tank_slope) < 0\nresume\n"
-                + "wrnodev peak.ic\nwrdata peak.dat v(tank_diff)\ndelete all\nresume\n"
+                + f"wrnodev peak.ic\nwrdata peak.dat v(tank_diff) {' '.join(f'{name}#branch' for name in COIL)}\n"
+                + "delete all\nresume\n"
                 + "wrdata free.dat v(xtop.tank_p) v(xtop.tank_n)\nquit\n.endc\n.end\n")
         folder = self.simulate(deck, "free", TANK_STEP, stop, tank=True)
         self.peak_state = os.path.join(folder, "peak.ic")
-        peak_time, (peak_diff,) = read_wrdata(os.path.join(folder, "peak.dat"))
+        peak_time, (peak_diff, *currents) = read_wrdata(os.path.join(folder, "peak.dat"))
         if not TOP_LEAD - 2 * T_DCO < peak_time[-1] <= TOP_LEAD:
             raise SimulationError(f"the free-running run wrote its state at {peak_time[-1] * 1e9:.3f} ns, not at the "
                                   "last differential peak of its first segment")
-        # the state lies a step or two past the peak; the hand-over moves by as much
-        near = peak_time > peak_time[-1] - 8 * TANK_STEP
-        curve = np.polyfit(peak_time[near] - peak_time[-1], peak_diff[near], 2)
-        if curve[0] >= 0:
-            raise SimulationError("the free-running run's state was not written at a differential peak")
-        self.peak_lag = float(curve[1] / (2 * curve[0]))
-        if not 0 <= self.peak_lag < 3 * TANK_STEP:
-            raise SimulationError(f"the free-running run wrote its state {self.peak_lag * 1e12:.1f} ps from the peak")
+        self.coil_currents = {name: float(current[-1]) for name, current in zip(COIL, currents)}
+        state_time = peak_time[-1]
         time, (tank_p, tank_n) = read_wrdata(os.path.join(folder, "free.dat"))
         if time[-1] < stop - TANK_STEP:
             raise SimulationError("the free-running run ended early")
+
+        # The state lies a step or two past the peak, and the tank's harmonics move its crossings off
+        # the sine's, so the hand-over moves by the gap between the free-running tank's next rising
+        # crossing and a sine's.
+        rising = measure.crossings(time, tank_p - tank_n, 0.0, 1)
+        after = rising[rising > state_time]
+        if after.size == 0:
+            raise SimulationError("no rising crossing after the free-running run's state")
+        self.peak_lag = float(0.75 * T_DCO - (after[0] - state_time))
+        if not -T_DCO / 8 < self.peak_lag < T_DCO / 8:
+            raise SimulationError(f"the free-running run wrote its state {self.peak_lag * 1e12:.1f} ps from the peak")
         # the first window closes before the breakpoints, whose restart nudges the tank
         diff = tank_p - tank_n
         ends = [TOP_LEAD - 2 * T_DCO] + [TOP_LEAD + k * TOP_SEGMENT for k in range(1, len(codes))]
@@ -572,8 +581,11 @@ class Bench:
             if node.startswith(OSCILLATING) or node in ("out_p", "out_n"):
                 value = peak.get(node, value)
             initial.append(f".ic v({node})={value:.6g}")
+        if sorted(self.coil_currents) != sorted(COIL):
+            raise SimulationError("the free-running run gave no coil currents")
+        coil = "".join(f"alter @{name}[ic] = {current:.6e}\n" for name, current in self.coil_currents.items())
         deck = ("* loop in-lock run: every block on transistors, handed over in lock\n" + body + "\n".join(initial) + "\n"
-                + ".control\nset num_threads=1\nset filetype=binary\n"
+                + ".control\nset num_threads=1\nset filetype=binary\n" + coil
                 + "save v(out_p) v(out_n) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
                 + _tran(TANK_STEP, stop, uic=True)
                 + "write inlock.raw v(out_p) v(out_n) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"

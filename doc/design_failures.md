@@ -139,7 +139,7 @@ d_cosim starts every output at 0 and sends the logic's first values one bridge d
 
 ## The free-running state was written off the peak, after a code change
 
-The free-running run stopped at the first time point after the last segment with a positive differential voltage and a negative slope. When the segment ended in the falling quarter of a cycle, that point lay up to a quarter period after the peak (27 ps in one tt run), and the in-lock run, which maps the state onto the fitted oscillator's peak, started as far off. The state was also written 3 ns after the fine code had moved by 96 codes, while a switched unit's plates settle for microseconds, and in that tt run the in-lock tank's crossing moved by 3 ps against the pulses over its window, as a DCO still settling would (development run of the `loop` bench at tt, schematic). Fix: the middle code runs first, from the operating point, and two breakpoints find its last peak (first the negative half cycle, then the first point past the peak). The step or two by which the state lies past the peak, from a parabola through the last points, moves the hand-over by as much. The restart after a breakpoint nudged the tank by about 0.2 ps, which read as 180 ppm over a 2 ns window, so the middle code's window now closes before the breakpoints. The start kick's coil current had also left the tank at three times its amplitude at first, and its frequency still moving at 5 ns, so the kick is now 0.03 V a side, near the steady amplitude.
+The free-running run stopped at the first time point after the last segment with a positive differential voltage and a negative slope. When the segment ended in the falling quarter of a cycle, that point lay up to a quarter period after the peak (27 ps in one tt run), and the in-lock run, which maps the state onto the fitted oscillator's peak, started as far off. The state was also written 3 ns after the fine code had moved by 96 codes, while a switched unit's plates settle for microseconds, and in that tt run the in-lock tank's crossing moved by 3 ps against the pulses over its window, as a DCO still settling would (development run of the `loop` bench at tt, schematic). Fix: the middle code runs first, from the operating point, and two breakpoints find its last peak (first the negative half cycle, then the first point past the peak). The hand-over moves by the gap between the free-running tank's next rising crossing and a sine's (3.0 ps at tt), which covers the step or two by which the state lies past the peak and the tank's harmonics. UIC also started the coil's currents at zero, so the in-lock tank came 7.7 ps late against the free-running run's own continuation (development run at tt, schematic). The free-running run now writes the currents of the coil's two halves at the state, and the in-lock run sets them as the inductors' initial currents. The restart after a breakpoint nudged the tank by about 0.2 ps, which read as 180 ppm over a 2 ns window, so the middle code's window now closes before the breakpoints. The start kick's coil current had also left the tank at three times its amplitude at first, and its frequency still moving at 5 ns, so the kick is now 0.03 V a side, near the steady amplitude.
 
 ## A line through three fine codes missed the middle one by 60 ppm
 
