@@ -322,8 +322,9 @@ after that. These findings change the loop bench, the blocks or the logic.
      - The in-lock run starts with UIC from the deck's own operating point, and
        the DCO, coil, bias, divider and output buffer from a state written at a
        differential peak of the free-running run, where the coil's current is near
-       zero. That run starts at the middle code from its operating point and writes
-       the state before any code change. The hand-over is at the matching phase
+       zero, and the coil's currents are set from that state. That run starts at
+       the middle code from its operating point and writes the state before any
+       code change. The hand-over is at the matching phase
        after a post-blank sample, the logic wrapper drives the hand-over codes from
        t = 0, and the logic resumes in TRACK at the same gating phase. One gating
        period passes before the judged window.

@@ -878,7 +878,7 @@ def main(workdir, plot=None):
     with open(os.path.join(workdir, "run.json"), "w") as handle:
         json.dump(dict(corner=corner.name, presets=setup.presets, handover=handover, lag=lag, beta=setup.beta, aperture=aperture,
                        runs=bench.runs, settle_locked=lock.locked, inlock_locked=window.locked), handle, indent=1)
-    _plot(plot or os.path.join(workdir, "lock_transient.png"), settle, held, corner.name)
+    _plot(plot or os.path.join(workdir, "lock_transient.png"), settle, held, corner.name, peak)
     return 0
 
 
@@ -949,23 +949,24 @@ def _check_corrections(lock, record, window_start, window_end, segments):
             lock.reasons.append(f"the decisions after the {name} offset do not push back")
 
 
-def _plot(path, settle, held, corner):
+def _plot(path, settle, held, corner, handover):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     figure, axes = plt.subplots(3, 1, figsize=(7, 6.5))
-    for record, colour, label in ((settle, "C0", "settling run, fitted oscillator"),
-                                  (held, "C1", "in-lock run, transistors")):
+    # the in-lock run's t = 0 is the hand-over instant of the settling run
+    for record, shift, colour, label in ((settle, 0.0, "C0", "settling run, fitted oscillator"),
+                                         (held, handover, "C1", "in-lock run, transistors")):
         offsets, _ = measure.sample_offsets(record.time, record.tank, record.samples, F_REF)
-        axes[0].plot(record.edges * 1e9, offsets * 1e12, ".-", color=colour, label=label)
+        axes[0].plot((record.edges + shift) * 1e9, offsets * 1e12, ".-", color=colour, label=label)
     axes[0].set_ylabel("sample - rising crossing (ps)")
     axes[0].legend(fontsize=8)
     axes[1].step(settle.codes[:, 0] * 1e9, settle.codes[:, 2], where="post")
     axes[1].set_ylabel("DCO fine code")
     axes[2].step(settle.codes[:, 0] * 1e9, settle.codes[:, 3] * 256 + settle.codes[:, 4], where="post")
     axes[2].set_ylabel("DCDL code")
-    axes[2].set_xlabel("settling run time (ns)")
+    axes[2].set_xlabel("time from the settling run's start (ns)")
     axes[0].set_title(f"Lock transient, loop bench at {corner}, schematic")
     for axis in axes:
         axis.grid(True, alpha=0.3)

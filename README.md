@@ -47,6 +47,10 @@ The tuning curves below come from one `dco` bench run at tt on the schematic of 
 
 ![DCO band edges at fine codes 0 and 511 for every coarse code, and the fine bank at coarse code 0, dco bench at tt, schematic](doc/img/tuning_tt.png)
 
+The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with each deck reused where unchanged, outside CI). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and the DCDL is forced two steps up and down at the end. The in-lock run on transistors takes over at 362 ns, holds the sample within 2.2 ps through its window, and answers the fine code forced 12 codes up at the end.
+
+![Sample minus rising crossing, fine code and DCDL code against time, settling and in-lock runs of the loop bench at tt, schematic](doc/img/lock_transient_tt.png)
+
 ## Using it
 
 The project needs the installed EDA tools (ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. `signoff run signoff/ilcm.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off yet.
@@ -98,7 +102,7 @@ Before the runs the bench measures, at its corner: the band and fine code neares
 
 The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). Its last 16 reference periods are judged. Then the DCDL code is forced two steps up and two down, and the DLL's decisions must lean the correcting way each time. With no LC tank in it the run takes a 25 ps maximum step.
 
-The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no current, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. The first gating period lets the tank move from the fitted oscillator's phase to its own, and the next 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
+The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. The first gating period lets the tank move from the fitted oscillator's phase to its own, and the next 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
 
 Lock is judged over whole gating periods: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and, in the settling run, decisions of both signs at the FTL and the DLL with each code within three codes. `loop.locked` is 1 only when the settling run is locked, the in-lock run holds lock through its window with 32 output cycles in every reference period and the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. Spur and jitter are printed only from an in-lock run that held lock. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
 
