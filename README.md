@@ -23,25 +23,25 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | range_high | at least 4.10 GHz | 4.385 | 4.186 | 4.586 | `dco` bench, schematic, CI |
 | band_overlap | at least 0.3334 of the fine range | 0.681 | 0.615 | 0.744 | `dco` bench, schematic, CI |
 | fine_range | at least 1.5 % | 1.79 | 1.56 | 2.04 | `dco` bench, schematic, CI |
-| fine_step | at most 100 ppm | 50.9 | 48.0 | 58.8 | `dco` bench, schematic, CI |
-| fine_step_mismatch | at most 100 ppm, 10 seeds | 49.8 to 51.3 | | | `dco` bench, schematic, CI |
+| fine_step | at most 100 ppm | 50.4 | 48.4 | 69.0 | `dco` bench, schematic, CI |
+| fine_step_mismatch | at most 100 ppm, 10 seeds | 49.5 to 51.0 | | | `dco` bench, schematic, CI |
 | band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic, CI |
-| lock_tt, lock | locked | not met | not met | not met | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
-| spur | at most -40 dBc | no figure | no figure | no figure | `loop` bench, in-lock run, schematic, CI |
-| dj | at most 3 ps p-p | no figure | no figure | no figure | `loop` bench, in-lock run, schematic, CI |
-| power | at most 12 mW at tt | 8.55 | | | `loop` bench, in-lock run, schematic, CI |
-| rj | at most 1.5 ps rms (estimate) | 0.555 | 0.556 | 0.563 | `model` bench, model, CI |
-| offset | at most 100 ppm | 585 (not met) | 282 (not met) | inf (not met) | `model` bench, model, CI |
-| drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, CI |
-| lock_time | at most 50 us | inf (not met) | inf (not met) | inf (not met) | `model` bench, model, CI |
-| inj_bw | at most 12 MHz | 7.08 | 5.78 | 3.58 | `model` bench, model from transistor g, CI |
-| track_bw | at most 1 MHz | 1.21 (not met) | 1.86 (not met) | inf (not met) | `model` bench, model, CI |
-| logic_bench | no failure | 27 (not met) | | | `logic` bench, RTL in Icarus, CI |
+| lock_tt, lock | locked | not met (both runs locked, DCDL step up answered the wrong way) | not met (in-lock run held) | not met | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
+| spur | at most -40 dBc | -50.5 | -49.0 | no figure | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | 2.46 | 2.69 | no figure | `loop` bench, in-lock run, schematic, CI |
+| power | at most 12 mW at tt | 8.55 | 8.44 | 8.94 | `loop` bench, in-lock run, schematic, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.556 | 0.557 | 0.563 | `model` bench, model, signoff sim |
+| offset | at most 100 ppm | 139 (not met) | 158.5 (not met) | 7049 (not met) | `model` bench, model, signoff sim |
+| drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, signoff sim |
+| lock_time | at most 50 us | inf (not met) | inf (not met) | inf (not met) | `model` bench, model, signoff sim |
+| inj_bw | at most 12 MHz | 7.29 | 5.86 | 3.62 | `model` bench, model from transistor g, signoff sim |
+| track_bw | at most 1 MHz | 1.20 (not met) | 1.61 (not met) | inf (not met) | `model` bench, model, signoff sim |
+| logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
 | agree_settle, agree_peak | | not built | | | `step` bench |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 200bbea. The settling run held injection lock at tt (frequency -2.0 ppm from 32 f_ref, every sample within 3.7 ps of the rising crossing, the DLL within one code, the forced DCDL steps answered with the correcting sign), but at no corner did ALIGN leave its fine gear within the run, so the judged window never ran TRACK and `loop.locked` is 0 (`doc/design_failures.md`). The in-lock runs, handed over at the settling runs' codes, did not hold lock through their windows (251, 37 and 483 ppm slow at tt, ss and ff), so no spur or jitter figure is given; power comes from the tt in-lock window. The `dco` bench also prints the tank's peak (2.21, 2.06 and 2.36 V at tt, ss and ff), the largest junction forward bias of the injection switch (0.083, 0.076 and 0.099 V) and its off current (under 0.005 % of the tail). A loop bench run takes 60 to 80 CPU minutes a corner in CI: the settling run 1550 to 1780 CPU s for 1.14 us, and the in-lock run 10 to 17 CPU s a simulated ns with the other benches beside it.
+The CI run is the clean-clone run of commit bd8d780; the model rows could not be taken from it, because the model bench ran past its 15-minute limit there at every corner, so they come from `signoff sim` of the model bench at each corner outside CI on the same code. At tt both loop runs locked: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window with 32 output cycles in every reference period. `loop.locked` is still 0 there, because the DLL decisions after the DCDL was forced two steps up in the settling run leaned the wrong way, which the FTL's limit cycle can outweigh in four edges (`doc/design_failures.md`). At ss the in-lock run held and the settling run's window ran 24.5 ppm fast; at ff, where the injection's beta is 0.12, neither run locked. The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 

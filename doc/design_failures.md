@@ -153,6 +153,10 @@ At a 25 ps maximum step the reference buffer's eight-inverter hold chain came ou
 
 A fine unit of the delay line is a switch whose source diffusion floats, so after a code change the newly switched units charge over several rising edges. The path run changed the code every edge, so it read each code partly as the one before. At tt it gave 210.6, 201.2 and 244.4 ps for fine codes 64, 128 and 192 on tap 0, and held two edges each, code 128 still read 201.2 and then 226.4 ps. Chains held at one code from their operating point gave 268.5, 292.8 and 317.7 ps for the same codes on tap 1, a straight line of 0.38 ps a code (development runs at tt, 5 ps step, schematic). The DLL moves the fine code by one LSB at a time in TRACK, where the memory is a fraction of a step, but it matters for the presets. Fix: the path run holds the fine code at 128 and steps only the taps, which have no such memory, and two chains held at fine codes 64 and 192 from their operating points give the fine slope on the chosen tap.
 
+## Four edges of decisions do not show a two-step DCDL correction
+
+In the clean-clone CI run of commit bd8d780 (schematic) the tt loop locked in both runs: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window, with a spur of -50.5 dBc and 2.46 ps p-p of deterministic jitter. `loop.locked` still read 0, because the DLL decisions in the four edges after the DCDL was forced two steps up leaned +0.31 against the window, the same way as after the step down. A two-step move shifts the pulse by 0.77 ps, while the FTL's tracking-gear limit cycle walks the sample by about 2 ps over tens of reference periods, so three DLL decisions after the step mostly show where the limit cycle is. The development run of the same bench at tt, started without signoff's simulator settings, had answered -0.21 and +0.46 and judged the loop locked. Fix to come: read the correction from the mean sample phase over a whole limit cycle before and after the step, or from a step large enough to outweigh the limit cycle, and judge the settling run over whole limit cycles too (its ss window ran 24.5 ppm fast for the same reason).
+
 ## The tap search lost the rising crossing on its way back
 
 When the model's nominal parameters became the figures the model bench measured at tt (BBPD noise 7.8 mV against 1 mV, fine LSB 41.2 ppm against 50.9 ppm, g from the transistor injection run), the logic bench went from no failure to 27 (clean-clone CI run of commit 200bbea, model). The failures fell into the four groups of this and the next three entries, plus one in the bench itself.
