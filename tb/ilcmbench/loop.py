@@ -121,8 +121,8 @@ def start_levels(presets):
     return control_levels(coarse, fine, tap, dcdl_fine, blank=0, inj_en=1)
 
 
-def reference_source(delay):
-    """50 ohm reference with 200 ps edges, rising at delay + k T_REF for k >= 1.
+def reference_source(delay, suffix=""):
+    """50 ohm reference with 200 ps edges, rising at delay + k T_REF for k >= 1, on node ref_in + suffix.
 
     The source starts high and its first edge falls, so the pulse generator's retiming flop has taken
     inj_en before the first rising edge. delay may be negative, as long as that first fall comes after 0.
@@ -132,8 +132,8 @@ def reference_source(delay):
     first_fall = delay + RISE + high
     if first_fall <= 0:
         raise SimulationError("the reference's first falling edge lies before the run starts")
-    return (f"vref ref_src 0 pulse({{vdd}} 0 {first_fall:.9e} {RISE:.3e} {RISE:.3e} {low:.6e} {T_REF:.6e})\n"
-            "rref ref_src ref_in 50\n")
+    return (f"vref{suffix} ref_src{suffix} 0 pulse({{vdd}} 0 {first_fall:.9e} {RISE:.3e} {RISE:.3e} {low:.6e} {T_REF:.6e})\n"
+            f"rref{suffix} ref_src{suffix} ref_in{suffix} 50\n")
 
 
 def top_instance(top="ilcm", serializer=True):
@@ -371,8 +371,8 @@ class Bench:
         is read over its last edges. A capacitor stands for the DCO core on inj_n, so only the
         difference between codes is used.
         """
-        taps = " ".join(f"tap{i}" for i in range(4))
-        pw = " ".join(f"pw{i}" for i in range(4))
+        taps = " ".join(f"tap{i}_{{0}}" for i in range(4))
+        pw = " ".join(f"pw{i}_{{0}}" for i in range(4))
         lines = [f"vcm tank_cm 0 {self.vdd:g}"]
         for index, code in enumerate(codes):
             levels = control_levels(0, 0, tap, code, inj_en=1)
@@ -381,14 +381,12 @@ class Bench:
             for net in nets:
                 lines.append(f"v_l_{net}_{index} l_{net}_{index} 0 {0 if levels[net] else self.vdd:g}")
                 lines.append(f"xdrv_{net}_{index} l_{net}_{index} 0 0 vdd vdd {net}_{index} sky130_fd_sc_hd__inv_1")
-            suffix = lambda names: " ".join(f"{name}_{index}" for name in names.split())
+            fine = " ".join(f"dcdl_fine{i}_{index}" for i in range(8))
             lines += [
-                reference_source(START_DELAY).replace("ref_src", f"ref_src_{index}").replace("ref_in", f"ref_in_{index}")
-                .replace("vref ", f"vref_{index} ").replace("rref ", f"rref_{index} ").rstrip("\n"),
-                f"xrefbuf_{index} vdd 0 {suffix('ref_in ref_b clk_s clk_half')} refbuf",
-                f"xdcdl_{index} vdd 0 ref_b_{index} {suffix(taps)} {suffix(' '.join(f'dcdl_fine{i}' for i in range(8)))} "
-                f"ref_d_{index} dcdl",
-                f"xpulsegen_{index} vdd 0 ref_d_{index} {suffix(pw)} blank_{index} inj_en_{index} clk_half_{index} "
+                reference_source(START_DELAY, f"_{index}").rstrip("\n"),
+                f"xrefbuf_{index} vdd 0 ref_in_{index} ref_b_{index} clk_s_{index} clk_half_{index} refbuf",
+                f"xdcdl_{index} vdd 0 ref_b_{index} {taps.format(index)} {fine} ref_d_{index} dcdl",
+                f"xpulsegen_{index} vdd 0 ref_d_{index} {pw.format(index)} blank_{index} inj_en_{index} clk_half_{index} "
                 f"inj_n_{index} pulsegen",
                 f"xbbpd_{index} vdd 0 tank_cm tank_cm clk_s_{index} bb_a_{index} bb_b_{index} bbpd",
                 f"cw_ref_b_{index} ref_b_{index} 0 8f\ncw_ref_d_{index} ref_d_{index} 0 8f",
@@ -398,7 +396,7 @@ class Bench:
         stop = START_DELAY + (FINE_EDGES + 0.5) * T_REF
         saved = " ".join(f"v(clk_s_{index}) v(inj_n_{index})" for index in range(len(codes)))
         deck = ("* pulse delay at several DCDL fine codes of one tap, each held from the operating point\n"
-                + self.corner.header() + self.includes(("coil.spice", "dco.spice")) + "vdd vdd 0 {vdd}\n"
+                + self.corner.header() + self.includes(()) + "vdd vdd 0 {vdd}\n"
                 + "\n".join(lines) + "\n"
                 + ".control\nset num_threads=1\n" + _tran(PATH_STEP, stop)
                 + f"wrdata fine_delay.dat {saved}\nquit\n.endc\n.end\n")
@@ -761,7 +759,6 @@ def prepare(bench):
     code = PATH_MIDDLE + (target - delays[(tap, PATH_MIDDLE)]) / step
     if not 0 <= code <= 255:
         raise SimulationError(f"no DCDL code puts the pulse one DCO period after the sample (tap {tap}, code {code:.0f})")
-    best = (tap, code)
 
     time, inj_n = response.pulse
     area, weights = behavioural.pulse_weights(time, inj_n, 0.0, N_DIV * F_REF, corner.vdd)
@@ -769,7 +766,7 @@ def prepare(bench):
                                     amplitude=amplitude, common_mode=common_mode,
                                     delay_fit=tuple(response.coefficients()), weights=weights, weight_area=area,
                                     vdd=corner.vdd, hold=START_HOLD)
-    setup = Setup(coarse=coarse, fine=fine, tap=best[0], dcdl_fine=int(round(best[1])), fit=fit, lag=lag, beta=beta,
+    setup = Setup(coarse=coarse, fine=fine, tap=tap, dcdl_fine=int(round(code)), fit=fit, lag=lag, beta=beta,
                   aperture=aperture, to_clock=to_clock, dcdl_step=step)
     for name, value in (("preset_coarse", coarse), ("preset_fine", fine), ("preset_tap", setup.tap),
                         ("preset_dcdl_fine", setup.dcdl_fine)):
