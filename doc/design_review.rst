@@ -72,8 +72,8 @@ First review
    * - 7
      - A lock window of 4.1 us costs about 46 CPU minutes on transistors.
      - high
-     - Lock judged from the waveforms over 16 reference periods, spur and
-       jitter from 32 periods in lock.
+     - Lock judged from the waveforms over the latest whole limit cycle of the
+       FTL code in the settling run, spur and jitter from 12 periods in lock.
      - The ``loop`` bench, which prints the CPU time of every run (see 16 and 25).
    * - 8
      - The injection switch is worst at ff and 125 C, where its threshold has
@@ -183,8 +183,8 @@ These cases were found by reading the plan after the first review.
      - high
      - Add a short transistor run in ALIGN's gear from a few DCDL steps off on each
        side, and force one DLL step in the jitter window.
-     - The ``loop`` bench's settling run forces the DCDL two steps up and two down
-       (``correction_dcdl_up``, ``correction_dcdl_down``). Those runs have the fitted
+     - The ``loop`` bench's settling run forces the DCDL about 6 ps up and then down,
+       two gating periods each (``correction_dcdl_up``, ``correction_dcdl_down``). Those runs have the fitted
        oscillator in place of the transistor DCO; on transistors only the fine code
        is forced, and no short ALIGN run exists (both listed).
    * - A5
@@ -247,7 +247,7 @@ after that. These findings change the loop bench, the blocks or the logic.
      - The bench measures the injection lag (stable point of g) and the BBPD's
        sampling instant at its corner, and the DCDL preset comes from the path
        delays, with the fine slope from chains held at one code each; the settling
-       run forces the DCDL code two steps up and two down; the in-lock run forces
+       run forces the DCDL code about 6 ps up and then down; the in-lock run forces
        the fine code 12 codes up. Each must be answered by
        decisions of the correcting sign.
      - ``loop`` bench: ``correction_dcdl_up``, ``correction_dcdl_down``,

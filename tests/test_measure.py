@@ -588,11 +588,34 @@ def test_count_per_period_sees_a_missing_cycle():
     assert 31 in counts
 
 
-def test_correction_sign_in_both_directions():
-    assert measure.correction_sign([1, 0, 1, 0], [0, 0, 0]) < 0
-    assert measure.correction_sign([1, 0, 1, 0], [1, 1, 0]) > 0
-    assert measure.correction_sign([0, 0, 0, 0], [1, 1, 1]) == pytest.approx(2.0)
+def test_net_vote_signs():
+    assert measure.net_vote([0, 0, 1]) == pytest.approx(-1 / 3)
+    assert measure.net_vote([1, 1, 0]) == pytest.approx(1 / 3)
+    assert measure.net_vote([1, 1, 1]) == pytest.approx(1.0)
     with pytest.raises(MeasurementError):
-        measure.correction_sign([], [1])
+        measure.net_vote([])
     with pytest.raises(MeasurementError):
-        measure.correction_sign([1, 2], [1])
+        measure.net_vote([1, 2])
+
+
+def test_whole_cycle_window_finds_the_latest_repeat():
+    # settling 195 -> 193, then a limit cycle 193 .. 195 of 32 edges (as the tt settling run's codes)
+    codes = [195] * 9 + [194] * 8 + [193] * 16 + [194] * 8 + [195] * 16 + [194] * 8 + [193] * 16 + [194] * 8
+    # changes: 9 (195-194), 17 (194-193), 33 (193-194), 41 (194-195), 57 (195-194), 65 (194-193), 81 (193-194)
+    assert measure.whole_cycle_window(codes, 88, 16) == (33, 81)
+    assert measure.whole_cycle_window(codes, 70, 16) == (17, 65)
+    assert measure.whole_cycle_window(codes, 60, 16) == (9, 57)
+    # the cycle must be at least as long as asked
+    assert measure.whole_cycle_window(codes, 88, 49) is None
+
+
+def test_whole_cycle_window_rejects_a_walk_and_a_still_code():
+    walk = [200] * 8 + [201] * 8 + [202] * 8 + [203] * 8
+    assert measure.whole_cycle_window(walk, 31, 4) is None
+    assert measure.whole_cycle_window([128] * 40, 39, 16) is None
+    # a change back and forth is not a cycle: the directions differ
+    assert measure.whole_cycle_window([5] * 8 + [6] * 8 + [5] * 8, 23, 4) is None
+    with pytest.raises(MeasurementError):
+        measure.whole_cycle_window([1.5, 2.5], 1, 1)
+    with pytest.raises(MeasurementError):
+        measure.whole_cycle_window([1, 2, 3], 3, 1)

@@ -46,21 +46,30 @@ TOP_SEGMENT = 3e-9
 TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
-# settling run: pull-in, then whole gating periods judged
-SETTLE_EDGES = 48
+# Settling run: pull-in, then the judged window, which spans the latest whole limit cycle of the FTL
+# code (a cycle ran 48 reference periods at tt and about 40 at ss in the clean-clone CI run of commit
+# bd8d780) and at least JUDGED_PERIODS gating periods
+SETTLE_EDGES = 72
 # the single whole-loop run of make lock-full
 FULL_EDGES = 80
 JUDGED_PERIODS = 4
 # Forced offsets, one segment each after a judged window: the DCDL up and then down at the end of
 # the settling run, where the fitted oscillator makes them cheap and the DCDL and BBPD are still
 # transistors, and the fine code after the in-lock run's window, whose segment ends on a post-blank edge.
+# The DCDL offset moves the pulse by about DCDL_OFFSET_S, three times the 2 ps by which the FTL's limit
+# cycle moves the sample, and each of its segments lasts two gating periods, so the tank has followed
+# the pulse by most of the offset before the segment ends.
 WINDOW_EDGES = 12
 INLOCK_LEAD = 4
-SEGMENT_EDGES = 4
-DCDL_OFFSET = 2
+DCDL_OFFSET_S = 6e-12
+DCDL_SEGMENT = 8
+FINE_SEGMENT = 4
 FINE_OFFSET = 12
-SETTLE_OFFSETS = (("dcdl_up", 0, DCDL_OFFSET), ("dcdl_down", 0, -DCDL_OFFSET))
-INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0),)
+# (name, fine offset, sign of the DCDL offset, edges)
+SETTLE_OFFSETS = (("dcdl_up", 0, 1, DCDL_SEGMENT), ("dcdl_down", 0, -1, DCDL_SEGMENT))
+INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0, FINE_SEGMENT),)
+# the logic wrapper's DCDL offset input is six bits, signed
+DCDL_OFFSET_MAX = 31
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
 PHASE_PULSES = 9
@@ -472,7 +481,7 @@ class Bench:
                 sources.append(f"v_{net} {net} 0 {self.vdd if bit else 0:g}")
             if width > 1:
                 inputs += names
-        for name, width, column in (("foff", 6, 1), ("doff", 4, 2)):
+        for name, width, column in (("foff", 6, 1), ("doff", 6, 2)):
             steps = [(at, values[column - 1] & ((1 << width) - 1)) for at, *values in offsets]
             for k in reversed(range(width)):
                 points, previous = ["0 0"], 0
@@ -782,29 +791,55 @@ def prepare(bench):
     return setup
 
 
+def _offset_times(edges, after, segments, dcdl_codes=0):
+    """(time, fine offset, DCDL offset) of each segment, 0.5 ns after the edge that precedes it."""
+    times, edge = [], after
+    for _, fine, dcdl, length in segments:
+        times.append((edges[edge] + 0.5e-9, fine, dcdl * dcdl_codes))
+        edge += length
+    return times
+
+
 def settle_and_judge(bench, setup):
     """The settling run, its lock judgement and the hand-over: (record, judgement, post-blank edge, peak, codes)."""
-    count = SETTLE_EDGES + len(SETTLE_OFFSETS) * SEGMENT_EDGES + 2
+    dcdl_codes = int(round(DCDL_OFFSET_S / setup.dcdl_step))
+    if not 1 <= dcdl_codes <= DCDL_OFFSET_MAX or not 0 <= setup.dcdl_fine - dcdl_codes < setup.dcdl_fine + dcdl_codes <= 255:
+        raise SimulationError(f"a DCDL offset of {dcdl_codes} codes does not fit the wrapper or the code range "
+                              f"around {setup.dcdl_fine}")
+    print(f"dcdl_offset_codes = {dcdl_codes}")
+    count = SETTLE_EDGES + sum(segment[3] for segment in SETTLE_OFFSETS) + 2
     edges = START_DELAY + T_REF * np.arange(1, count + 1)
-    offsets = [(edges[SETTLE_EDGES - 1 + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
-               for k, (_, fine, dcdl) in enumerate(SETTLE_OFFSETS)]
+    offsets = _offset_times(edges, SETTLE_EDGES - 1, SETTLE_OFFSETS, dcdl_codes)
     folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_HANDOVER, offsets,
                           edges[-1] + 1e-9)
     waves = read_raw(os.path.join(folder, "settle.raw"))
     settle = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
     first_offset = measure.sample_offsets(settle.time, settle.tank, settle.samples[:1], F_REF)[0][0]
     print(f"phase_error0_ps = {first_offset * 1e12:.1f}")
-    judged_first = SETTLE_EDGES - 1 - JUDGED_PERIODS * GATING
-    lock = settle.judge(judged_first, SETTLE_EDGES - 1, setup.lag)
-    states = settle.codes[(settle.codes[:, 0] >= edges[judged_first]) & (settle.codes[:, 0] <= edges[SETTLE_EDGES - 1]), 1]
+
+    # the judged window: the latest whole limit cycle of the FTL code before the forced offsets
+    fine_codes = np.array([settle.code_at(2, edge) for edge in edges[:SETTLE_EDGES]])
+    cycle = measure.whole_cycle_window(fine_codes, SETTLE_EDGES - 1, JUDGED_PERIODS * GATING)
+    if cycle is None:
+        judged_first, judged_last = SETTLE_EDGES - 1 - JUDGED_PERIODS * GATING, SETTLE_EDGES - 1
+        print(f"# the FTL code holds no whole limit cycle of {JUDGED_PERIODS * GATING} periods or more; the last "
+              f"{JUDGED_PERIODS * GATING} periods are judged")
+    else:
+        judged_first, judged_last = cycle
+    print(f"settle_window_edges = {judged_first} to {judged_last}")
+    lock = settle.judge(judged_first, judged_last, setup.lag)
+    if cycle is None:
+        lock.locked = False
+        lock.reasons.append("the FTL code holds no whole limit cycle in the run")
+    states = settle.codes[(settle.codes[:, 0] >= edges[judged_first]) & (settle.codes[:, 0] <= edges[judged_last]), 1]
     if states.size == 0 or np.any(states != TRACK_STATE):
         lock.locked = False
         lock.reasons.append(f"the logic is not in TRACK throughout the judged window (states {sorted(set(states.astype(int)))})")
     _report("settle", lock)
-    _check_corrections(lock, settle, judged_first, SETTLE_EDGES - 1, SETTLE_OFFSETS)
+    _check_corrections(lock, settle, SETTLE_EDGES - 1, SETTLE_OFFSETS)
 
     # hand-over at the differential peak after the last post-blank sample of the judged window
-    candidates = [k for k in range(judged_first, SETTLE_EDGES - 1) if settle.post_blank[k]]
+    candidates = [k for k in range(judged_first, judged_last) if settle.post_blank[k]]
     if not candidates:
         raise SimulationError("no post-blank edge in the settling run's judged window")
     k_post = candidates[-1]
@@ -827,10 +862,9 @@ def main(workdir, plot=None):
     # in-lock run: in-lock edge j is settling edge k_post + 1 + j; the first gating period lets the
     # tank settle from the fitted oscillator's phase to its own, and the window follows it
     first, last = INLOCK_LEAD, INLOCK_LEAD + WINDOW_EDGES
-    last_read = last + len(INLOCK_OFFSETS) * SEGMENT_EDGES + 1
+    last_read = last + sum(segment[3] for segment in INLOCK_OFFSETS) + 1
     inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, last_read + 2)
-    offsets = [(inlock_edges[last + k * SEGMENT_EDGES] + 0.5e-9, fine, dcdl)
-               for k, (_, fine, dcdl) in enumerate(INLOCK_OFFSETS)]
+    offsets = _offset_times(inlock_edges, last, INLOCK_OFFSETS)
     stop = inlock_edges[last_read] + 1e-9
     folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1)
     waves = read_raw(os.path.join(folder, "inlock.raw"))
@@ -849,7 +883,7 @@ def main(workdir, plot=None):
         window.reasons.append("the in-lock run's gating pattern does not continue the settling run's")
     _report("inlock", window)
 
-    _check_corrections(window, held, first, last, INLOCK_OFFSETS)
+    _check_corrections(window, held, last, INLOCK_OFFSETS)
 
     start, end = held.edges[first], held.edges[last]
     inside = (held.time >= start) & (held.time <= end)
@@ -911,35 +945,33 @@ def _peak_after(waves, at, f0):
     return float(peak)
 
 
-def _corrections(record, window_start, window_end, segments):
-    """(name, net decisions, wanted sign) after each forced offset of segments, which follow edge window_end.
+def _corrections(record, after, segments):
+    """(name, net vote, wanted sign) after each forced offset of segments, which follow edge after.
 
-    A DCDL step up delays the pulse, so the tank crosses later and the DLL's decisions must lean to 0
-    against those of the window, and a step down to 1. A higher fine code runs the DCO fast, so the
-    post-blank decision that ends the fine segment must be 1.
+    A DCDL step up delays the pulse, so the tank crosses later and the DLL's decisions must vote 0,
+    and a step down must make them vote 1. A higher fine code runs the DCO fast, so the post-blank
+    decision that ends the fine segment must be 1.
     """
-    window = record.decisions[window_start:window_end + 1]
-    window_dll = window[(window >= 0) & ~record.post_blank[window_start:window_end + 1]]
-    results = []
-    for k, (name, fine, dcdl) in enumerate(segments):
-        span = slice(window_end + k * SEGMENT_EDGES + 1, window_end + (k + 1) * SEGMENT_EDGES + 1)
+    results, edge = [], after
+    for name, fine, dcdl, length in segments:
+        span = slice(edge + 1, edge + length + 1)
+        edge += length
         values, post_blank = record.decisions[span], record.post_blank[span]
         if fine:
             values = values[post_blank & (values >= 0)]
-            if values.size == 0:
-                raise SimulationError(f"no post-blank decision after the {name} offset")
-            results.append((name, float(np.mean(2 * values - 1)), int(np.sign(fine))))
+            wanted = int(np.sign(fine))
         else:
             values = values[~post_blank & (values >= 0)]
-            if values.size == 0:
-                raise SimulationError(f"no decision after the {name} offset")
-            results.append((name, measure.correction_sign(window_dll, values), -int(np.sign(dcdl))))
+            wanted = -int(np.sign(dcdl))
+        if values.size == 0:
+            raise SimulationError(f"no decision after the {name} offset")
+        results.append((name, measure.net_vote(values), wanted))
     return results
 
 
-def _check_corrections(lock, record, window_start, window_end, segments):
+def _check_corrections(lock, record, after, segments):
     """Print each correction and count a wrong or missing sign against the lock."""
-    for name, value, wanted in _corrections(record, window_start, window_end, segments):
+    for name, value, wanted in _corrections(record, after, segments):
         print(f"correction_{name} = {value:+.2f}")
         if np.sign(value) != wanted:
             lock.locked = False

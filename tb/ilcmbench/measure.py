@@ -448,16 +448,37 @@ def count_per_period(time, value, ref_edges, f_ref):
     return np.diff(np.searchsorted(rising, edges))
 
 
-def correction_sign(before, after):
-    """Net vote (+1 per decision 1, -1 per decision 0) after a forced offset less the mean before it.
+def net_vote(decisions):
+    """Mean vote of BBPD decisions, +1 for each 1 (crossing before the sample) and -1 for each 0.
 
-    Positive means the decisions moved towards 1. Either list may not be empty.
+    After a forced offset its sign is the way the decisions push the loop. The list may not be empty.
     """
-    before = _vector("decisions before", before)
-    after = _vector("decisions after", after)
-    if not np.all(np.isin(before, (0, 1))) or not np.all(np.isin(after, (0, 1))):
+    decisions = _vector("decisions", decisions)
+    if not np.all(np.isin(decisions, (0, 1))):
         raise MeasurementError("decisions must be 0 or 1")
-    return float(np.mean(2 * after - 1) - np.mean(2 * before - 1))
+    return float(np.mean(2 * decisions - 1))
+
+
+def whole_cycle_window(edge_codes, last, shortest):
+    """First and last edge index of the latest whole limit cycle of a code that ends at or before edge last.
+
+    edge_codes holds the code in force at each reference edge. A cycle runs from one change of the
+    code to the next change between the same two codes in the same direction, where the loop is at
+    the same point of its limit cycle again, and spans at least shortest edges. Returns None when the
+    codes hold no such cycle up to last (a code that walks one way, or holds still).
+    """
+    codes = np.asarray(edge_codes)
+    if codes.ndim != 1 or codes.size < 2 or not np.issubdtype(codes.dtype, np.integer):
+        raise MeasurementError("edge codes must be a list of at least two integers")
+    last = int(last)
+    if not 0 < last < codes.size or int(shortest) < 1:
+        raise MeasurementError("the last edge must lie inside the codes and the shortest cycle be positive")
+    changes = [(k, int(codes[k - 1]), int(codes[k])) for k in range(1, last + 1) if codes[k] != codes[k - 1]]
+    for end, end_from, end_to in reversed(changes):
+        for begin, begin_from, begin_to in reversed(changes):
+            if end - begin >= shortest and (begin_from, begin_to) == (end_from, end_to):
+                return begin, end
+    return None
 
 
 def window_figures(lock, time, value, f_ref, start, stop):

@@ -32,6 +32,8 @@ FINE_PROBE = (256, 384)
 # delays within 0.3 ps and the same sampling instant within 0.1 ps as the 2 ps step, in 40 % of the time.
 PATH_TAIL = 1.5e-9
 PATH_STEP = 5e-12
+# a dip of inj_n shallower than this share of the supply is not taken as an injection pulse
+PULSE_DEPTH = 0.2
 
 # BBPD sweep: the tank crossing walks through the sampling instant in 1 ps steps
 SWEEP_EDGES = 13
@@ -429,28 +431,37 @@ def reduce_sweep(offsets, decisions):
 def path_delays(waves, start, t_ref, count, aperture):
     """Pulse centre less sampling instant after each reference edge.
 
-    The first edge is compared only with the first edge of another run, because alternate edges of the
-    reference buffer differ by a few tenths of a picosecond.
+    The pulse centre is taken at half the pulse's own depth, between the idle level and its lowest point,
+    so a pulse that a heavy load keeps from swinging rail to rail still has a centre; a full-swing pulse
+    gives the half-supply crossings. The first edge is compared only with the first edge of another run,
+    because alternate edges of the reference buffer differ by a few tenths of a picosecond.
     """
     time = waves["time"]
     vdd = float(np.max(waves["v(vdd)"]))
+    if vdd <= 0:
+        raise MeasurementError("no supply in the path record")
+    inj = waves["v(inj_n)"]
     delays = []
     for index in range(count):
         edge = start + t_ref / 2 + index * t_ref
-        level = float(np.interp(edge, time, waves["v(vdd)"])) / 2
-        samples = measure.crossings(time, waves["v(clk_s)"], level, 1)
-        falls = measure.crossings(time, waves["v(inj_n)"], level, -1)
-        rises = measure.crossings(time, waves["v(inj_n)"], level, 1)
+        supply = float(np.interp(edge, time, waves["v(vdd)"]))
+        samples = measure.crossings(time, waves["v(clk_s)"], supply / 2, 1)
         sample = samples[(samples > edge - 0.2e-9) & (samples < edge + t_ref / 2)]
         if sample.size == 0:
             raise MeasurementError(f"no clk_s edge after reference edge {index}")
+        window = (time > sample[0]) & (time < edge + t_ref / 2)
+        low = float(np.min(inj[window]))
+        if supply - low < PULSE_DEPTH * supply:
+            raise MeasurementError(f"no injection pulse after reference edge {index}: inj_n falls only to "
+                                   f"{low:.3f} V from {supply:.3f} V")
+        if low > supply / 2:
+            print(f"# the injection pulse after reference edge {index} falls only to {low:.3f} V of {supply:.3f} V")
+        level = (supply + low) / 2
+        falls = measure.crossings(time, inj, level, -1)
+        rises = measure.crossings(time, inj, level, 1)
         fall = falls[(falls > sample[0]) & (falls < edge + t_ref / 2)]
-        if fall.size == 0:
-            raise MeasurementError(f"no injection pulse after reference edge {index}")
         rise = rises[rises > fall[0]][0]
         delays.append((fall[0] + rise) / 2 - (sample[0] + aperture))
-    if vdd <= 0:
-        raise MeasurementError("no supply in the path record")
     return delays
 
 

@@ -100,11 +100,11 @@ A whole-loop transistor run costs 6 to 7 CPU seconds per simulated ns, so a run 
 
 Before the runs the bench measures, at its corner: the band and fine code nearest 32 f_ref (two short runs of the DCO alone, then the DCO inside the whole top at three fine codes, which give the offset at the middle code and the slope between the outer two), the injection phase response g at the default pulse code (pulses from the transistor pulse generator on every edge of a detuned reference, `tb/ilcmbench/inject.py`), the delay from the clk_s edge to the pulse centre at three DCDL fine codes and at every tap, and the BBPD's sampling instant (a test sine swept past it at 1 ps an edge). The DCDL preset puts the pulse one DCO period plus the injection lag (the stable point of g) after the sampling instant. The path and sampling-instant runs take a 5 ps maximum step, because the reference buffer's hold chain comes out 14 ps slow at 25 ps.
 
-The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). Its last 16 reference periods are judged. Then the DCDL code is forced two steps up and two down, and the DLL's decisions must lean the correcting way each time. With no LC tank in it the run takes a 25 ps maximum step.
+The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). It runs 72 reference periods, and its judged window is the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction (at least 16 periods). Then the DCDL code is forced up and then down by the number of codes nearest 6 ps, three times the limit cycle's swing of the sample, for two gating periods each, and the DLL's decisions in each segment must vote the correcting way. With no LC tank in it the run takes a 25 ps maximum step.
 
 The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. The first gating period lets the tank move from the fitted oscillator's phase to its own, and the next 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
 
-Lock is judged over whole gating periods: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and, in the settling run, decisions of both signs at the FTL and the DLL with each code within three codes. `loop.locked` is 1 only when the settling run is locked, the in-lock run holds lock through its window with 32 output cycles in every reference period and the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. Spur and jitter are printed only from an in-lock run that held lock. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
+Lock is judged over whole gating periods, and in the settling run over a whole limit cycle: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and, in the settling run, decisions of both signs at the FTL and the DLL with each code within three codes. `loop.locked` is 1 only when the settling run is locked, the in-lock run holds lock through its window with 32 output cycles in every reference period and the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. Spur and jitter are printed only from an in-lock run that held lock. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter figure of a transient run here is deterministic jitter. Random jitter is an estimate of the `model` bench from .noise and the DCO's impulse sensitivity.
 

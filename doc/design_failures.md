@@ -153,9 +153,9 @@ At a 25 ps maximum step the reference buffer's eight-inverter hold chain came ou
 
 A fine unit of the delay line is a switch whose source diffusion floats, so after a code change the newly switched units charge over several rising edges. The path run changed the code every edge, so it read each code partly as the one before. At tt it gave 210.6, 201.2 and 244.4 ps for fine codes 64, 128 and 192 on tap 0, and held two edges each, code 128 still read 201.2 and then 226.4 ps. Chains held at one code from their operating point gave 268.5, 292.8 and 317.7 ps for the same codes on tap 1, a straight line of 0.38 ps a code (development runs at tt, 5 ps step, schematic). The DLL moves the fine code by one LSB at a time in TRACK, where the memory is a fraction of a step, but it matters for the presets. Fix: the path run holds the fine code at 128 and steps only the taps, which have no such memory, and two chains held at fine codes 64 and 192 from their operating points give the fine slope on the chosen tap.
 
-## Four edges of decisions do not show a two-step DCDL correction
+## Four edges of decisions did not show a two-step DCDL correction
 
-In the clean-clone CI run of commit bd8d780 (schematic) the tt loop locked in both runs: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window, with a spur of -50.5 dBc and 2.46 ps p-p of deterministic jitter. `loop.locked` still read 0, because the DLL decisions in the four edges after the DCDL was forced two steps up leaned +0.31 against the window, the same way as after the step down. A two-step move shifts the pulse by 0.77 ps, while the FTL's tracking-gear limit cycle walks the sample by about 2 ps over tens of reference periods, so three DLL decisions after the step mostly show where the limit cycle is. The development run of the same bench at tt, started without signoff's simulator settings, had answered -0.21 and +0.46 and judged the loop locked. Fix to come: read the correction from the mean sample phase over a whole limit cycle before and after the step, or from a step large enough to outweigh the limit cycle, and judge the settling run over whole limit cycles too (its ss window ran 24.5 ppm fast for the same reason).
+In the clean-clone CI run of commit bd8d780 (schematic) the tt loop locked in both runs: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window, with a spur of -50.5 dBc and 2.46 ps p-p of deterministic jitter. `loop.locked` still read 0, because the DLL decisions in the four edges after the DCDL was forced two steps up leaned +0.31 against the window, the same way as after the step down. A two-step move shifts the pulse by 0.77 ps, while the FTL's tracking-gear limit cycle walks the sample by about 2 ps over tens of reference periods, so three DLL decisions after the step mostly show where the limit cycle is. The development run of the same bench at tt, started without signoff's simulator settings, had answered -0.21 and +0.46 and judged the loop locked. Fix: the DCDL is forced by the number of codes nearest 6 ps (16 codes at tt), three times the limit cycle's swing, and each sign is held for two gating periods, so the tank has followed most of the step before the segment ends. The DLL's decisions in that segment must then vote the correcting way outright, rather than against the window's mean. The settling run's window is also no longer its last 16 reference periods. It spans the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction, and the run is 72 periods long so that one fits after the pull-in. Its ss window had run 24.5 ppm fast because 16 periods held only the rising half of a cycle. In a development run at tt under signoff's simulator settings the window ran from edge 17 to 65, held -2.1 ppm and 2.1 ps, and the DCDL forced up and down answered -1.00 and +0.33.
 
 ## The tap search lost the rising crossing on its way back
 
@@ -191,3 +191,7 @@ The model rows judged a Python copy of the logic that was older than the RTL's B
 
 Fix: BAND and TRACK in `model/logic.py` now follow the RTL. With the cut bench's parameters at tt (schematic, model) the offset is 139 ppm, worst at one edge in two with the supply rising, and 118 ppm at one edge in eight. That is still over the 100 ppm limit, so the rest of the shortfall is the design's. Lock time is still inf, and that row means little until two more parts follow the RTL. ALIGN in the copy votes over four-cycle windows in the tap search, without the RTL's 16-cycle search window, its return from a falling-crossing lock and its tap-size measurement. FINE follows the architecture rather than rtl/fine_search.sv, which filters the decisions' chatter near a crossing. At 125 MHz, where BAND now lands on the preset coarse code, the copy's FINE reaches fine code 188 and then sets cal_fail on that chatter.
 
+
+## The model bench found no pulse behind a wide injection switch
+
+With the planted fault of an injection switch four times too wide, the model bench stopped at ff, so the fault's row could not be judged (clean-clone CI run of commit 5094efa). The path run at 125 C, which gives the path's temperature drift, read no injection pulse, because the pulse generator pulls the switch's gate only to 1.02 V from 1.89 V there, and the bench looked for the pulse at half the supply. Fix: the pulse centre is taken at half the pulse's own depth, between the idle level and its lowest point, which is the half-supply crossing for a rail-to-rail pulse, and a dip shallower than a fifth of the supply still counts as no pulse. The bench prints a note for every pulse that stays above half the supply. With the fault in, `signoff sim` of the model bench at ff then gave an injection bandwidth of 10.7 MHz.
