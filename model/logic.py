@@ -1,19 +1,8 @@
-"""The loop logic in Python, one clk_half cycle a call.
-
-BAND, INJECT and TRACK follow rtl/ (band_search, freq_counter, sequencer, gating_pattern,
-decision_split, dll_control, ftl_control). BAND is a binary search of the coarse code that waits 8
-clk_half cycles after each trial bit, counts div64 over the next 256 and keeps the bit unless the count
-is under 256. ALIGN follows an earlier dll_control: its tap search votes over the same short windows as
-the fine gear, with no return from a falling-crossing lock and no tap-size measurement. FINE still
-follows the architecture's description rather than rtl/fine_search: a beat search on the free-running
-tank's decisions that steps the fine code by the offset the beat implies until the beat is longer
-than its bound.
-"""
+"""The loop logic in Python, register for register as ilcm_core in rtl/, one clk_half cycle a call."""
 from dataclasses import dataclass
 
 RESET, BAND, FINE, INJECT, ALIGN, TRACK = range(6)
 STATE_NAMES = ("RESET", "BAND", "FINE", "INJECT", "ALIGN", "TRACK")
-RATES = {0: 2, 1: 4, 2: 8}
 
 
 @dataclass
@@ -24,33 +13,49 @@ class Settings:
     preset_fine: int = 256
     preset_tap: int = 8
     preset_dcdl: int = 128
-    tap_size: int = 80
-    band_cycles: int = 256
-    band_settle: int = 8
-    band_steps: int = 5
-    fine_window: int = 512
-    fine_transitions: int = 8
-    fine_bound: int = 3
-    fine_tries: int = 12
-    fine_lsb_ppm: float = 45.0
+    tap_size: int = 100
+    fine_bound: int = 156
+    start_phase: int = 0
+    # sequencer
     inject_cycles: int = 64
     lock_reversals: int = 8
+    # BAND and the frequency counter
+    band_cycles: int = 256
+    band_settle: int = 8
+    # FINE
+    fine_settle: int = 6
+    fine_max_steps: int = 24
+    fine_step_scale: int = 260
+    fine_slow_spacing: int = 4
+    fine_enough: int = 33
+    # DLL
     align_window: int = 4
+    search_window: int = 16
     align_first_step: int = 8
     align_reversals: int = 4
-    # DCDL fine code during the tap search; the RTL uses mid-scale
-    search_fine: int = 128
+    rail_windows: int = 4
+    average_windows: int = 16
     track_periods: int = 16
     run_limit: int = 16
-    fast_step: int = 4
-    track_votes: int = 2
-    # the DLL steps boost_step in TRACK once more than boost_after windows in a row had one sign
     boost_after: int = 4
     boost_step: int = 4
+    # DCDL fine code of the tap search; the RTL searches at mid-scale
+    search_fine: int = 128
+    # FTL
+    fast_step: int = 4
+    track_votes: int = 2
+    hold_decisions: int = 8
+    # loss of lock
+    loss_run_limit: int = 128
+    loss_rail_updates: int = 64
+    loss_count_error: int = 2
+    # with FINE off, BAND hands over to INJECT; the RTL always runs FINE
     fine_enabled: bool = True
 
 
 class Gating:
+    """gating_pattern with a decision latency of two cycles."""
+
     def __init__(self, rate):
         self.rate = rate
         self.count = 0
@@ -58,7 +63,7 @@ class Gating:
 
     @property
     def last(self):
-        return {0: 0, 1: 1, 2: 3}[self.rate]
+        return 0 if self.rate == 0 else 3 if self.rate == 2 else 1
 
     @property
     def period_end(self):
@@ -72,184 +77,629 @@ class Gating:
     def post_blank(self):
         return self.history[1]
 
-    def tick(self, active, gate_rate):
+    def rate_change(self, gate_rate):
+        return self.period_end and gate_rate != 3 and gate_rate != self.rate
+
+    def tick(self, active, start, start_phase, gate_rate):
         end = self.period_end
-        self.count = 0 if end else self.count + 1
-        if end and gate_rate in RATES:
-            self.rate = gate_rate
+        next_rate = gate_rate if end and gate_rate != 3 else self.rate
+        next_count = 0 if end else (self.count + 1) & 3
+        if start:
+            mask = (2 if next_rate == 2 else 0) | (1 if next_rate != 0 else 0)
+            next_count = (next_count + (start_phase & 3)) & mask
+        self.rate = next_rate
+        self.count = next_count
         self.history = [active and end, self.history[0]]
 
 
+class Counter:
+    """freq_counter: div64 edges over windows of 256 cycles, read through a Gray code and two flops."""
+
+    def __init__(self, s):
+        self.window = s.band_cycles
+        self.meta = 0
+        self.now = 0
+        self.base = 0
+        self.cycles = 0
+        self.running = False
+        self.count = 0
+        self.done = False
+
+    def tick(self, start, div_edges):
+        now = self.now
+        self.now = self.meta
+        self.meta = div_edges & 1023
+        self.done = False
+        if start or (self.running and self.cycles == self.window - 1):
+            if not start:
+                self.count = (now - self.base) & 1023
+                self.done = True
+            self.base = now
+            self.cycles = 0
+            self.running = True
+        elif self.running:
+            self.cycles += 1
+
+
+class Band:
+    """band_search."""
+
+    def __init__(self, s):
+        self.s = s
+        self.code = 0
+        self.bit = 0
+        self.wait = 0
+        self.waiting = False
+        self.active = False
+        self.done = False
+        self.slow = False
+
+    @property
+    def count_start(self):
+        return self.active and self.waiting and self.wait == self.s.band_settle - 1
+
+    def tick(self, start, count, count_done):
+        if start:
+            self.code, self.bit, self.wait = 16, 4, 0
+            self.waiting = self.active = True
+            self.done = self.slow = False
+        elif self.active:
+            if self.waiting:
+                if self.count_start:
+                    self.waiting = False
+                self.wait = (self.wait + 1) & 15
+            elif count_done:
+                fast = count >= 256
+                code = self.code if fast else self.code & ~(1 << self.bit)
+                if self.bit == 0:
+                    self.active = False
+                    self.done = True
+                    self.slow = not fast and self.code == 1
+                else:
+                    code |= 1 << (self.bit - 1)
+                    self.bit -= 1
+                    self.wait = 0
+                    self.waiting = True
+                self.code = code
+
+
+IDLE, SETTLING, MEASURE, DIVIDE, MOVE = range(5)
+
+
+def _majority(bits):
+    return bin(bits).count("1") >= 3
+
+
+class FineSearch:
+    """fine_search: beat of the free-running tank's decisions, with its divider one bit a cycle."""
+
+    def __init__(self, s):
+        self.s = s
+        self.phase = IDLE
+        self.code = 0
+        self.set = self.band_up = self.band_down = False
+        self.done = self.fail = False
+        self.settle = 0
+        self.steps = 0
+        self.up = False
+        self.first = True
+        self.sign_known = False
+        self.last_step = 0
+        self.history = 0
+        self.filtered = False
+        self.edge_index = 0
+        self.raw_count = self.raw_first = self.raw_last = 0
+        self.filtered_count = self.filtered_first = self.filtered_last = 0
+        self.numerator = self.divisor = self.quotient = self.remainder = 0
+        self.divide_count = 0
+        self.bounding = False
+        self.first_quotient = 0
+
+    @property
+    def step(self):
+        q = self.first_quotient
+        return 1 if q == 0 else 511 if q > 511 else q & 511
+
+    def _chosen(self):
+        raw_span = (self.raw_last - self.raw_first) & 1023
+        use_raw = self.raw_count >= self.s.fine_enough and raw_span < self.s.fine_slow_spacing * (self.raw_count - 1)
+        if use_raw:
+            return self.raw_count, raw_span
+        return self.filtered_count, (self.filtered_last - self.filtered_first) & 1023
+
+    def tick(self, start, start_up, start_code, coarse_low, coarse_high, bb_a, bb_b, bound, count, count_done):
+        s = self.s
+        history_a = ((self.history << 1) | bb_a) & 31
+        history_b = ((history_a << 1) | bb_b) & 31
+        filtered_a, filtered_b = _majority(history_a), _majority(history_b)
+        newest = bool(self.history & 1)
+        filtered = self.filtered
+        self.set = self.band_up = self.band_down = False
+        self.history = history_b
+        self.filtered = filtered_b
+
+        if start:
+            self.phase = SETTLING
+            self.code = start_code
+            self.set = True
+            self.done = self.fail = False
+            self.settle = 0
+            self.steps = 0
+            self.up = start_up
+            self.first = True
+            self.sign_known = False
+            return
+
+        sign_known, up = self.sign_known, self.up
+        if count_done and not sign_known:
+            self.sign_known = True
+            if count < 256:
+                self.up = True
+            elif count > 256:
+                self.up = False
+
+        phase = self.phase
+        if phase == SETTLING:
+            if self.settle == s.fine_settle - 1:
+                self.phase = MEASURE
+                self.edge_index = 0
+                self.raw_count = 0
+                self.filtered_count = 0
+            self.settle = (self.settle + 1) & 15
+        elif phase == MEASURE:
+            edge = self.edge_index
+            window_edges = 2 if bound == 0 else 2 * bound
+            full = edge + 2 >= window_edges or self.raw_count >= s.fine_enough
+            self.raw_count, self.raw_first, self.raw_last = self._transitions(
+                bb_a != newest, bb_b != bb_a, edge, self.raw_count, self.raw_first, self.raw_last)
+            self.filtered_count, self.filtered_first, self.filtered_last = self._transitions(
+                filtered_a != filtered, filtered_b != filtered_a, edge, self.filtered_count, self.filtered_first,
+                self.filtered_last)
+            self.edge_index = (edge + 2) & 1023
+            if full:
+                self.phase = DIVIDE
+            self.numerator = self.quotient = self.remainder = 0
+            self.divide_count = 0
+            self.bounding = False
+        elif phase == DIVIDE:
+            self._divide()
+        elif phase == MOVE and (sign_known or not self.first):
+            self._move(up, coarse_low, coarse_high)
+
+    @staticmethod
+    def _transitions(first_change, second_change, edge, count, first, last):
+        if first_change and second_change:
+            return (63 if count >= 62 else count + 2), (edge if count == 0 else first), edge + 1
+        if first_change:
+            return min(count + 1, 63), (edge if count == 0 else first), edge
+        if second_change:
+            return min(count + 1, 63), (edge + 1 if count == 0 else first), edge + 1
+        return count, first, last
+
+    def _divide(self):
+        s = self.s
+        if self.divide_count == 0:
+            count, span = self._chosen()
+            if count <= 1:
+                self.phase = IDLE
+                self.done = True
+            else:
+                self.numerator = (s.fine_step_scale * (count - 1)) & 0x3FFF
+                self.divisor = span if span else 1
+                self.divide_count = 1
+            return
+
+        # restoring division, one quotient bit a cycle
+        shifted = ((self.remainder & 0x3FF) << 1) | (self.numerator >> 13)
+        trial = (shifted - self.divisor) & 0x7FF
+        bit = 0 if trial & 0x400 else 1
+        quotient = ((self.quotient << 1) | bit) & 0x3FFF
+        self.remainder = trial if bit else shifted
+        self.quotient = quotient
+        self.numerator = (self.numerator << 1) & 0x3FFF
+        last = self.divide_count == 14
+        self.divide_count = (self.divide_count + 1) & 15
+        if not last:
+            return
+
+        # The step from the spacing is capped by the one from the count over the whole window
+        if not self.bounding:
+            self.first_quotient = quotient
+            count, _ = self._chosen()
+            if count >= s.fine_enough:
+                self.phase = MOVE
+            else:
+                self.bounding = True
+                self.numerator = (s.fine_step_scale * count) & 0x3FFF
+                self.divisor = self.edge_index
+                self.quotient = self.remainder = 0
+                self.divide_count = 1
+        else:
+            self.first_quotient = min(self.first_quotient, quotient)
+            self.phase = MOVE
+
+    def _move(self, up, coarse_low, coarse_high):
+        step = self.step
+        direction = (not up) if (not self.first and step > self.last_step) else up
+        at_rail = (direction and self.code == 511) or (not direction and self.code == 0)
+        steps = self.steps
+        self.up = direction
+        self.first = False
+        self.last_step = step
+        self.steps = (steps + 1) & 31
+        if steps == self.s.fine_max_steps - 1 or (at_rail and (coarse_low if direction else coarse_high)):
+            self.phase = IDLE
+            self.fail = True
+        elif at_rail:
+            # one coarse band on, from mid-scale, with the sign counted again
+            self.band_up = direction
+            self.band_down = not direction
+            self.code = 256
+            self.set = True
+            self.first = True
+            self.sign_known = False
+            self.settle = 0
+            self.phase = SETTLING
+        else:
+            self.code = min(self.code + step, 511) if direction else max(self.code - step, 0)
+            self.set = True
+            self.settle = 0
+            self.phase = SETTLING
+
+
 class Ftl:
+    """ftl_control."""
+
     def __init__(self, s, code):
         self.s = s
         self.code = code
-        self.reset()
-
-    def reset(self):
-        self.step = self.s.fast_step
+        self.step = s.fast_step
         self.moved = False
         self.last_fast = False
         self.vote_sum = 0
         self.reversals = 0
+        self.held = s.hold_decisions
 
-    def tick(self, track, valid, fast):
-        if not track:
-            self.reset()
-            return
-        if not valid:
-            return
+    def tick(self, reset, load, preset, set_, set_code, track, hold_start, tracking_start, valid, fast):
+        s = self.s
+        holding = self.held != s.hold_decisions
+        acting = valid and not holding
         reversal = self.moved and fast != self.last_fast
         next_step = self.step >> 1 if reversal and self.step > 1 else self.step
         tracking = self.step == 1
-        if tracking:
-            total = self.vote_sum + (1 if fast else -1)
-            full = abs(total) >= self.s.track_votes
-            move = int(full)
-            self.vote_sum = 0 if full else total
+        next_sum = self.vote_sum + (1 if fast else -1)
+        full = next_sum >= s.track_votes or next_sum <= -s.track_votes
+        move = (int(full) if tracking else next_step) if track and acting else 0
+
+        if reset or load:
+            self.code = preset
+        elif set_:
+            self.code = set_code
+        elif fast:
+            self.code = max(self.code - move, 0)
         else:
-            move = next_step
-        self.code = max(0, self.code - move) if fast else min(511, self.code + move)
-        self.step = next_step
-        self.moved = True
-        self.last_fast = fast
-        if reversal and self.reversals < 15:
-            self.reversals += 1
+            self.code = min(self.code + move, 511)
+
+        if hold_start:
+            self.held = 0
+        elif track and valid and holding:
+            self.held = (self.held + 1) & 15
+        elif load:
+            self.held = s.hold_decisions
+
+        if load or not track:
+            self.step = 1 if tracking_start else s.fast_step
+            self.moved = self.last_fast = False
+            self.vote_sum = 0
+            self.reversals = 0
+        elif acting:
+            self.step = next_step
+            self.moved = True
+            self.last_fast = fast
+            if tracking:
+                self.vote_sum = 0 if full else next_sum
+            if reversal and self.reversals != 15:
+                self.reversals += 1
 
 
 class Dll:
+    """dll_control: tap search, ALIGN's fine gear with the tap size measurement, and the TRACK gear."""
+
     def __init__(self, s, tap, fine):
         self.s = s
+        self.preset(tap, fine)
+
+    def preset(self, tap, fine):
+        s = self.s
         self.tap, self.fine = tap, fine
-        self.load(False, tap, fine)
-        self.rail = False
+        self.tap_step = s.tap_size
+        self.searching = self.checked = self.seen_early = False
+        self.measure_pending = self.measuring = False
+        self.first_tap = self.first_fine = 0
+        self.step = s.align_first_step
+        self.reversals = 0
+        self.rail_pushes = 0
+        self.averaging = False
+        self.average_count = self.average_sum = self.first_sum = 0
+        self.moved = self.last_up = False
+        self.aligned = self.rail = self.settled = False
         self.was_track = False
+        self.count = self.sum = 0
         self.run = 0
         self.run_more = False
-        self.same = 0
-        self.last_sign = 0
+        self.long_run = self.seen_more = self.seen_less = False
+        self.same_updates = 0
 
-    def load(self, search, tap, fine):
-        self.tap = 0 if search else tap
-        self.fine = self.s.search_fine if search else fine
-        self.searching = search
-        self.seen_early = False
-        self.step = self.s.align_first_step
-        self.reversals = 0
-        self.moved = False
-        self.last_up = False
-        self.aligned = False
-        self.settled = False
-        self.count = 0
-        self.sum = 0
-
-    def _window_end(self, align, period_end):
-        if align:
-            return self.count == self.s.align_window - 1
-        return period_end and self.count == self.s.track_periods - 1
-
-    def tick_align(self, vote, tap_size):
+    def load(self, load, search, tap, fine):
         s = self.s
-        if self.rail or self.aligned:
-            return
-        total = self.sum + vote
-        end = self._window_end(True, False)
-        if end:
-            self.count, self.sum = 0, 0
-        else:
-            self.count += 1
-            if self.count != 1:
-                self.sum = total
-        if end and self.searching:
-            if total > 0:
-                self.seen_early = True
-            if total <= 0 and self.seen_early:
-                self.searching = False
-                self.fine = max(0, self.s.search_fine - (tap_size >> 1))
-            elif self.tap == 15:
-                self.rail = True
-            else:
-                self.tap += 1
-            return
-        if end:
-            reversal = self.moved and total != 0 and (total > 0) != self.last_up
-            next_step = self.step >> 1 if reversal and self.step > 1 else self.step
-            if total == 0 or reversal:
-                if self.step == 1:
-                    self.reversals += 1
-                    if self.reversals >= s.align_reversals:
-                        self.aligned = True
-            self.step = next_step
-            if total != 0:
-                self.moved = True
-                self.last_up = total > 0
-                if total > 0 and self.fine + next_step > 255 or total < 0 and self.fine < next_step:
-                    self.rail = True
-                elif total > 0:
-                    self.fine += next_step
-                else:
-                    self.fine -= next_step
+        if load:
+            self.tap = 0 if search else tap
+            self.fine = s.search_fine if search else fine
+            self.tap_step = s.tap_size
+            self.rail = False
+        self.searching = load and search
+        self.checked = False
+        self.measure_pending = load and search
+        self.measuring = False
+        self.seen_early = False
+        self.step = s.align_first_step
+        self.reversals = 0
+        self.rail_pushes = 0
+        self.averaging = False
+        self.moved = self.aligned = self.settled = self.was_track = False
+        self.count = self.sum = 0
+        self.same_updates = 0
 
-    def tick_track(self, vote, period_end, a_valid, a_more, b_more, tap_size, rate=0):
+    def window_end(self, align, period_end):
+        s = self.s
+        if align:
+            return self.count == (s.search_window if self.searching else s.align_window) - 1
+        return period_end and self.count == s.track_periods - 1
+
+    def at_end(self):
+        return (self.tap == 0 and self.fine == 0) or (self.tap == 15 and self.fine == 255)
+
+    # ALIGN
+
+    def tick_align(self, vote):
+        s = self.s
+        total = self.sum + vote
+        end = self.window_end(True, False)
+        searching = self.searching
+        if end:
+            self.count = self.sum = 0
+        else:
+            # the first cycle after a move still holds an edge with the old code, and in the search the
+            # tank needs most of a window to follow a tap step
+            if (self.count > s.search_window - s.align_window) if searching else self.count != 0:
+                self.sum = total
+            self.count = (self.count + 1) & 31
+        if not end:
+            return
+        if searching:
+            self._search(total)
+        else:
+            self._gear(total)
+
+    def _search(self, total):
+        s = self.s
+        checked = self.checked
+        self.checked = True
+        if total > 0:
+            self.seen_early = True
+        if not checked and total <= 0:
+            # a late first window: the tank holds its falling crossing, so the search jumps to the top
+            # of tap 1 and the fine gear walks down to the rising one
+            self.searching = False
+            self.tap = (self.tap + 1) & 15
+            self.fine = 255
+        elif total <= 0 and self.seen_early:
+            self.searching = False
+            half = s.tap_size >> 1
+            self.fine = 0 if half > 128 else 128 - half
+        elif self.tap == 15:
+            self.rail = True
+        else:
+            self.tap += 1
+
+    def _gear(self, total):
+        s = self.s
+        tap, fine, step, tap_step = self.tap, self.fine, self.step, self.tap_step
+        reversal = self.moved and total != 0 and (total > 0) != self.last_up
+        next_step = step >> 1 if reversal and step > 1 else step
+        gear_done = (total == 0 or reversal) and step == 1 and self.reversals == s.align_reversals - 1
+        gear_rail = (total > 0 and fine == 255) or (total < 0 and fine == 0)
+        fine_up = (fine + next_step - tap_step) & 511
+        fine_down = (fine + tap_step - next_step) & 511
+        carry = (not self.measuring and tap_step != 0
+                 and ((total > 0 and tap != 15 and fine + next_step >= tap_step and fine_up <= 255)
+                      or (total < 0 and tap != 0 and fine + tap_step >= next_step and fine_down <= 255)))
+        measured_gear = self.measure_pending or self.measuring
+        averaging = self.averaging
+        point_sum = (self.average_sum + fine) & 0xFFF
+        point_done = averaging and self.average_count == s.average_windows - 1
+        rail_pushes = self.rail_pushes
+        moving = total != 0
+
+        self.step = next_step
+        if not gear_rail or not moving:
+            self.rail_pushes = 0
+        if (not moving or reversal) and step == 1:
+            self.reversals = (self.reversals + 1) & 7
+        if moving:
+            self.moved = True
+            self.last_up = total > 0
+
+        if moving and gear_rail and carry:
+            # a fine step past a rail continues on the neighbouring tap
+            self.tap = tap + 1 if total > 0 else tap - 1
+            self.fine = fine_up if total > 0 else fine_down
+            self.reversals = 0
+        elif moving and gear_rail and not self.measuring:
+            self.rail = True
+        elif moving and gear_rail and (averaging or rail_pushes < s.rail_windows - 1):
+            if not averaging:
+                self.rail_pushes = rail_pushes + 1
+        elif moving and gear_rail:
+            # the neighbour's lock point is out of range: keep the first one
+            self.measuring = False
+            self.averaging = False
+            self.aligned = True
+            self.tap, self.fine = self.first_tap, self.first_fine
+        elif total > 0:
+            self.fine = min(fine + next_step, 255)
+        elif total < 0:
+            self.fine = max(fine - next_step, 0)
+
+        if moving and gear_rail and carry:
+            self.averaging = False
+        elif gear_done and measured_gear and not averaging:
+            self.averaging = True
+            self.average_count = 0
+            self.average_sum = 0
+        elif averaging:
+            self.average_count = (self.average_count + 1) & 15
+            self.average_sum = point_sum
+
+        if point_done and self.measure_pending:
+            # align again one tap away, starting from the port's tap size
+            self.measure_pending = False
+            self.averaging = False
+            self.first_tap, self.first_fine = tap, fine
+            self.first_sum = point_sum
+            self.step = s.align_first_step
+            self.reversals = 0
+            self.rail_pushes = 0
+            self.moved = False
+            self.rail = False
+            if tap != 0 and fine + s.tap_size <= 255:
+                self.measuring = True
+                self.tap, self.fine = tap - 1, fine + s.tap_size
+            elif tap != 15 and fine >= s.tap_size:
+                self.measuring = True
+                self.tap, self.fine = tap + 1, fine - s.tap_size
+            else:
+                self.aligned = True
+        elif point_done and self.measuring:
+            self.aligned = True
+            self.measuring = False
+            self.averaging = False
+            difference = abs(point_sum - self.first_sum)
+            self.tap_step = ((difference + s.average_windows // 2) // s.average_windows) & 255
+            if abs(self.first_fine - 128) < abs(fine - 128):
+                self.tap, self.fine = self.first_tap, self.first_fine
+        elif gear_done and not measured_gear:
+            self.aligned = True
+
+    # TRACK
+
+    def tick_track(self, vote, period_end, a_valid, a_more, b_more, rate):
         s = self.s
         limit = s.run_limit << rate
-        # runs of equal decisions, bb_a before bb_b
         more_a = a_more if a_valid else self.run_more
         run_a = self.run if not a_valid else (self.run + 1 if a_more == self.run_more and self.run else 1)
         run_b = run_a + 1 if b_more == more_a and run_a else 1
+        was_track = self.was_track
+        total = self.sum + vote
+        end = self.window_end(False, period_end)
+        self.was_track = True
         self.run = min(run_b, limit)
         self.run_more = b_more
-        if not self.was_track:
-            self.was_track = True
+        if not was_track:
             self.count = self.sum = 0
             self.moved = False
             self.long_run = self.seen_more = self.seen_less = False
-            self.same = 0
-            return
-        total = self.sum + vote
-        end = self._window_end(False, period_end)
+            self.same_updates = 0
+            return False
+
+        more = b_more or (a_valid and a_more)
+        less = not b_more or (a_valid and not a_more)
         if end:
             self.count = self.sum = 0
+            # decisions alternate when both signs came and no run reached the limit
             self.settled = (not self.long_run and run_a < limit and run_b < limit
-                            and (self.seen_more or b_more or (a_valid and a_more))
-                            and (self.seen_less or not b_more or (a_valid and not a_more)))
+                            and (self.seen_more or more) and (self.seen_less or less))
             self.long_run = self.seen_more = self.seen_less = False
         else:
             self.sum = total
             if period_end:
-                self.count += 1
+                self.count = (self.count + 1) & 31
             self.long_run = self.long_run or run_a >= limit or run_b >= limit
-            self.seen_more = self.seen_more or b_more or (a_valid and a_more)
-            self.seen_less = self.seen_less or not b_more or (a_valid and not a_more)
-        if not end:
-            return
-        if total == 0:
-            self.same = 0
-            return
-        sign = 1 if total > 0 else -1
-        self.same = self.same + 1 if self.moved and sign == self.last_sign else 1
-        self.moved, self.last_sign = True, sign
-        step = s.boost_step if self.same > s.boost_after else 1
-        for _ in range(step):
-            self._track_step(sign, tap_size)
+            self.seen_more = self.seen_more or more
+            self.seen_less = self.seen_less or less
+            return False
 
-    def _track_step(self, sign, tap_size):
-        if sign > 0:
-            if self.fine != 255:
-                self.fine += 1
-            elif self.tap != 15:
-                self.tap += 1
-                self.fine = 255 if tap_size == 0 else 256 - tap_size
+        # track gear, with a tap change at a fine rail
+        if total == 0:
+            self.same_updates = 0
+            return True
+        up = total > 0
+        if self.moved and up == self.last_up:
+            self.same_updates = min(self.same_updates + 1, 255)
         else:
-            if self.fine != 0:
-                self.fine -= 1
-            elif self.tap != 0:
-                self.tap -= 1
-                self.fine = 0 if tap_size == 0 else tap_size - 1
+            self.same_updates = 1
+        self.moved, self.last_up = True, up
+        step = s.boost_step if self.same_updates > s.boost_after else 1
+        tap, fine, tap_step = self.tap, self.fine, self.tap_step
+        if up:
+            fine_up = fine + step
+            if fine_up <= 255:
+                self.fine = fine_up
+            elif tap != 15:
+                self.tap = tap + 1
+                self.fine = (255 if tap_step == 0 or fine_up < tap_step else fine_up - tap_step) & 255
+            else:
+                self.fine = 255
+        else:
+            if fine >= step:
+                self.fine = fine - step
+            elif tap != 0:
+                self.tap = tap - 1
+                down = 0 if tap_step == 0 or fine + tap_step < step else fine + tap_step - step
+                self.fine = min(down, 255)
+            else:
+                self.fine = 0
+        return True
+
+
+class LockMonitor:
+    """lock_monitor."""
+
+    def __init__(self, s):
+        self.s = s
+        self.pinned = 0
+        self.count_error = 0
+        self.loss = False
+
+    def tick(self, track, update, same_updates, dcdl_at_end, fine_at_rail, count_done, count):
+        s = self.s
+        if not track:
+            self.pinned = self.count_error = 0
+            self.loss = False
+            return
+        loss = False
+        pinned = self.pinned
+        if update:
+            at_end = dcdl_at_end or fine_at_rail
+            self.pinned = min(pinned + 1, 127) if at_end else 0
+            if same_updates > s.loss_run_limit or (at_end and pinned + 1 >= s.loss_rail_updates):
+                loss = True
+        if count_done:
+            error = max(-63, min(63, count - 256))
+            total = self.count_error + error
+            bad = abs(total) > s.loss_count_error or abs(error) > s.loss_count_error
+            self.count_error = 0 if bad else total
+            loss = loss or bad
+        self.loss = loss
 
 
 class Logic:
-    """Sequencer with BAND and FINE ahead of the RTL's INJECT, ALIGN and TRACK."""
+    """ilcm_core: sequencer, counter, BAND, FINE, gating, decision split, DLL, FTL and loss of lock.
+
+    start is the state that enable enters: BAND runs the whole sequence (start_state 0), ALIGN starts the
+    DLL's fine gear at the presets (1) and TRACK starts with the FTL held for its first decisions (2).
+    INJECT is the model's own: it enters INJECT at the presets and then searches taps as after FINE.
+    """
 
     def __init__(self, settings=None, start=BAND):
         self.s = settings or Settings()
@@ -257,23 +707,22 @@ class Logic:
         self.start = start
         self.state = RESET
         self.count = 0
-        self.coarse = s.preset_coarse
-        self.ftl = Ftl(s, s.preset_fine)
-        self.dll = Dll(s, s.preset_tap, s.preset_dcdl)
-        self.gating = Gating(1)
         self.inj_en = False
         self.locked = False
+        self.lost_lock = False
         self.cal_fail = False
-        self.band_bit = 4
-        self.band_code = 0
-        self.band_counting = False
-        self.fine_edges = 0
-        self.fine_changes = 0
-        self.fine_last = None
-        self.fine_tries = 0
-        self.fine_previous = None
-        self.fine_direction = -1
-        self.divider_start = None
+        self.tracking_start = False
+        self.coarse = s.preset_coarse
+        self.pw = s.pw_code
+        self.counter = Counter(s)
+        self.band = Band(s)
+        self.fine_search = FineSearch(s)
+        # the rate register took the port's rate before enable
+        self.gating = Gating(s.gate_rate)
+        self.dll = Dll(s, s.preset_tap, s.preset_dcdl)
+        self.ftl = Ftl(s, s.preset_fine)
+        self.ftl_second = False
+        self.monitor = LockMonitor(s)
 
     @property
     def fine(self):
@@ -285,109 +734,128 @@ class Logic:
 
     def codes(self):
         return dict(coarse=self.coarse, fine=self.ftl.code, tap=self.dll.tap, dcdl_fine=self.dll.fine,
-                    pw=self.s.pw_code, inj_en=self.inj_en)
+                    pw=self.pw, inj_en=self.inj_en)
+
+    def _next(self, enable):
+        """Next state and the sequencer's strobes: load, search, realign, band_start, fine_start."""
+        s = self.s
+        state = self.state
+        nxt, load, search, realign, band_start, fine_start = state, False, False, False, False, False
+        if not enable:
+            return RESET, False, False, False, False, False
+        if state == RESET:
+            load = True
+            nxt = self.start
+            band_start = nxt == BAND
+        elif state == BAND:
+            if self.band.done:
+                nxt = FINE if s.fine_enabled else INJECT
+                fine_start = s.fine_enabled
+        elif state == FINE:
+            if self.fine_search.done:
+                nxt = INJECT
+        elif state == INJECT:
+            if self.count == s.inject_cycles - 1:
+                load = search = True
+                nxt = ALIGN
+        elif state == ALIGN:
+            if self.dll.aligned:
+                nxt = TRACK
+        elif state == TRACK:
+            if self.pw != s.pw_code or self.gating.rate_change(s.gate_rate):
+                realign = True
+                nxt = ALIGN
+        return nxt, load, search, realign, band_start, fine_start
 
     def tick(self, enable, bb_a, bb_b, divider_phase=0.0):
         """One rising clk_half edge. divider_phase is the DCO's cycle count so far, for the frequency counter."""
         s = self.s
-        if not enable:
-            self.__init__(s, self.start)
-            return
+        bb_a, bb_b = bool(bb_a), bool(bb_b)
+
+        # Every signal between blocks is read before any block moves, so each block sees the others'
+        # registers as they stood before the edge, whatever the order of the updates below
         state = self.state
-        post_blank = self.gating.post_blank
-        period_end = self.gating.period_end
-        nxt = state
-        restart = False
+        inj_en = self.inj_en
+        nxt, load, search, realign, band_start, fine_start = self._next(enable)
+        idle = state == RESET
+        track = state == TRACK
+        band_active = state == BAND
+        fine_active = state == FINE
+        next_injects = nxt in (INJECT, ALIGN, TRACK)
+        injection_start = next_injects and not inj_en
+        track_entry = nxt == TRACK and not track
+        start_state = {BAND: 0, ALIGN: 1, TRACK: 2}.get(self.start, 0)
+        hold_start = load and idle and start_state == 2
+        tracking_start = (start_state == 3) if idle else self.tracking_start
 
-        if state == RESET:
-            self.coarse = s.preset_coarse
-            self.ftl.code = s.preset_fine
-            self.dll.load(False, s.preset_tap, s.preset_dcdl)
-            nxt = self.start
-            if nxt == BAND:
-                self.band_bit, self.band_code = 4, 0
-                self.coarse = 1 << 4
-                self.divider_start = divider_phase
-            elif nxt == FINE:
-                self._fine_start()
-        elif state == BAND:
-            if self.count == s.band_settle - 1:
-                self.divider_start = divider_phase
-            elif self.count == s.band_settle + s.band_cycles - 1:
-                counted = int(divider_phase // 64) - int(self.divider_start // 64)
-                if counted >= s.band_cycles:
-                    self.band_code = self.coarse
-                self.band_bit -= 1
-                if self.band_bit >= 0:
-                    self.coarse = self.band_code | (1 << self.band_bit)
-                else:
-                    self.coarse = self.band_code
-                    nxt = FINE if s.fine_enabled else INJECT
-                    if nxt == FINE:
-                        self._fine_start()
-                self.divider_start = divider_phase
-                restart = True
-        elif state == FINE:
-            nxt = self._fine_tick(bb_a, bb_b)
-        elif state == INJECT:
-            if self.count == s.inject_cycles - 1:
-                self.dll.load(True, s.preset_tap, s.preset_dcdl)
-                nxt = ALIGN
-        elif state == ALIGN:
-            vote = (0 if post_blank else (1 if bb_a else -1)) + (1 if bb_b else -1)
-            self.dll.tick_align(vote, s.tap_size)
-            if self.dll.rail:
+        gating, counter, band, fine, dll, ftl = self.gating, self.counter, self.band, self.fine_search, self.dll, self.ftl
+        post_blank = gating.post_blank
+        period_end = gating.period_end
+        rate = gating.rate
+        ftl_valid = post_blank and (rate != 0 or self.ftl_second)
+        fine_set, fine_code_set = fine.set, fine.code
+        band_up, band_down = fine.band_up, fine.band_down
+        count, count_done = counter.count, counter.done
+        at_end, same_updates = dll.at_end(), dll.same_updates
+        fine_at_rail = ftl.code in (0, 511)
+        band_code, band_slow = band.code, band.slow
+        count_start = band.count_start
+        reversals, settled, loss = ftl.reversals, dll.settled, self.monitor.loss
+
+        # sequencer registers
+        self.count = (self.count + 1) & 127 if nxt == state else 0
+        self.inj_en = next_injects
+        self.locked = nxt == TRACK and reversals >= s.lock_reversals and settled and not loss
+        if load:
+            self.tracking_start = idle and start_state == 3
+        elif realign:
+            self.tracking_start = True
+        if nxt == RESET:
+            self.lost_lock = False
+            self.cal_fail = False
+        else:
+            if track and loss:
+                self.lost_lock = True
+            if (state == ALIGN and dll.rail) or (state == FINE and fine.fail):
                 self.cal_fail = True
-            if self.dll.aligned:
-                nxt = TRACK
-        if state == TRACK:
-            vote = (0 if post_blank else (1 if bb_a else -1)) + (1 if bb_b else -1)
-            self.dll.tick_track(vote, period_end, not post_blank, bb_a, bb_b, s.tap_size, s.gate_rate)
-        self.ftl.tick(state == TRACK, post_blank, bb_a)
-
-        self.count = self.count + 1 if nxt == state and not restart else 0
         self.state = nxt
-        self.inj_en = nxt in (INJECT, ALIGN, TRACK)
-        self.locked = nxt == TRACK and self.ftl.reversals >= s.lock_reversals and self.dll.settled
-        self.gating.tick(self.inj_en, s.gate_rate)
 
-    # FINE: beat of the free-running tank's decisions
+        counter.tick(count_start or fine_start or band_up or band_down or track_entry, int(divider_phase // 64))
+        band.tick(band_start, count, count_done and band_active)
+        fine.tick(fine_start, band_slow, ftl.code, self.coarse == 0, self.coarse == 31, bb_a, bb_b, s.fine_bound,
+                  count, count_done and fine_active)
 
-    def _fine_start(self):
-        self.fine_edges = 0
-        self.fine_changes = 0
-        self.fine_last = None
+        # decision split: the DLL votes +1 for each b = 1 and skips the post-blank bb_a, which goes to the FTL
+        vote = (0 if post_blank else (1 if bb_a else -1)) + (1 if bb_b else -1)
+        update = False
+        if idle and not load:
+            dll.preset(s.preset_tap, s.preset_dcdl)
+        elif load or realign:
+            dll.load(load, search, s.preset_tap, s.preset_dcdl)
+        elif state == ALIGN:
+            if not dll.rail and not dll.aligned:
+                dll.tick_align(vote)
+        elif track:
+            update = dll.tick_track(vote, period_end, not post_blank, bb_a, bb_b, rate)
 
-    def _fine_tick(self, bb_a, bb_b):
-        s = self.s
-        if self.cal_fail:
-            return FINE
-        for decision in (bb_a, bb_b):
-            if self.fine_last is not None and decision != self.fine_last:
-                self.fine_changes += 1
-            self.fine_last = decision
-            self.fine_edges += 1
-        if self.fine_changes < s.fine_transitions and self.fine_edges < s.fine_window:
-            return FINE
-        if self.fine_edges >= s.fine_window and self.fine_changes <= s.fine_bound:
-            return INJECT
+        ftl.tick(idle, load and not search, s.preset_fine, fine_set, fine_code_set, track, hold_start, tracking_start,
+                 ftl_valid, bb_a)
+        # at one edge in two the FTL takes every other post-blank decision
+        if not track:
+            self.ftl_second = False
+        elif post_blank:
+            self.ftl_second = not self.ftl_second
 
-        # Each transition is half a beat, and the tank gains 32 eps cycles a reference period, so
-        # |eps| = transitions / (64 edges). The beat gives no sign: a move that lengthens the offset
-        # reverses the direction of the next one.
-        offset = self.fine_changes / (64 * self.fine_edges)
-        if self.fine_previous is not None and offset > self.fine_previous:
-            self.fine_direction = -self.fine_direction
-        self.fine_previous = offset
-        step = max(1, round(offset / (s.fine_lsb_ppm * 1e-6)))
-        code = self.ftl.code + self.fine_direction * step
-        self.fine_tries += 1
-        if not 0 <= code <= 511 or self.fine_tries > s.fine_tries:
-            # no fine code reaches the bound: FINE holds with cal_fail set
-            self.cal_fail = True
-            return FINE
-        self.ftl.code = code
-        self._fine_start()
-        # the first decisions after a move still see the tank settling to the new code
-        self.fine_last = None
-        return FINE
+        self.monitor.tick(track, update, same_updates, at_end, fine_at_rail, count_done, count)
+        gating.tick(inj_en, injection_start, s.start_phase, s.gate_rate)
+
+        # coarse and pulse-width registers
+        if idle and not load or load and not search:
+            self.coarse = s.preset_coarse
+        elif band_active:
+            self.coarse = band_code
+        elif fine_active and band_up:
+            self.coarse = (self.coarse - 1) & 31
+        elif fine_active and band_down:
+            self.coarse = (self.coarse + 1) & 31
+        self.pw = s.pw_code

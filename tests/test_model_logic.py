@@ -1,0 +1,123 @@
+"""The model's copy of the loop logic against ilcm_core in Icarus, cycle by cycle on the decisions of model runs."""
+import glob
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, ROOT)
+from model import closed_loop  # noqa: E402
+from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings  # noqa: E402
+from model.loop_model import Parameters  # noqa: E402
+
+BUILD = os.path.join(ROOT, "build", "logic")
+IMAGE = os.path.join(BUILD, "replay_core.vvp")
+RTL_STATES = {RESET: 0, INJECT: 1, ALIGN: 2, TRACK: 3, BAND: 4, FINE: 5}
+START_STATES = {BAND: 0, ALIGN: 1, TRACK: 2}
+COLUMNS = ("state", "coarse", "fine", "tap", "dcdl_fine", "blank", "inj_en", "locked", "cal_fail", "lost_lock")
+
+
+class Recorder(Logic):
+    """Logic that keeps its inputs and outputs of every cycle."""
+
+    def __init__(self, settings, start):
+        super().__init__(settings, start)
+        self.inputs = []
+        self.outputs = []
+
+    def tick(self, enable, bb_a, bb_b, divider_phase=0.0):
+        assert enable
+        super().tick(enable, bb_a, bb_b, divider_phase)
+        self.inputs.append((int(bb_a), int(bb_b), int(divider_phase // 64)))
+        self.outputs.append((RTL_STATES[self.state], self.coarse, self.ftl.code, self.dll.tap, self.dll.fine,
+                             int(self.gating.blank), int(self.inj_en), int(self.locked), int(self.cal_fail),
+                             int(self.lost_lock)))
+
+
+@pytest.fixture(scope="module")
+def image():
+    os.makedirs(BUILD, exist_ok=True)
+    rtl = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    bench = os.path.join(ROOT, "tb", "logic", "replay_core.sv")
+    result = subprocess.run(["iverilog", "-g2012", "-o", IMAGE, "-s", "replay_core"] + rtl + [bench],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return IMAGE
+
+
+def replay(image, tmp_path, params, f_ref, settings, start=BAND, duration=100e-6, seed=1, phase=None, environment=None):
+    loop = closed_loop.Loop(params, f_ref, settings, seed, start=start, phase=phase)
+    loop.logic = Recorder(settings, start)
+    loop.plant.set_codes(**loop.logic.codes())
+    record = closed_loop.run(loop, duration, environment, record_every=16)
+    stimulus = tmp_path / "stimulus.txt"
+    outputs = tmp_path / "outputs.txt"
+    stimulus.write_text("".join(f"{a} {b} {d}\n" for a, b, d in loop.logic.inputs))
+    arguments = [f"+stimulus={stimulus}", f"+outputs={outputs}", f"+rate={settings.gate_rate}",
+                 f"+start={START_STATES[start]}", f"+tap_size={settings.tap_size}", f"+bound={settings.fine_bound}",
+                 f"+pw={settings.pw_code}", f"+coarse={settings.preset_coarse}", f"+fine={settings.preset_fine}",
+                 f"+tap={settings.preset_tap}", f"+dcdl={settings.preset_dcdl}"]
+    result = subprocess.run(["vvp", "-n", image] + arguments, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rtl = [tuple(int(v) for v in line.split()) for line in outputs.read_text().splitlines()]
+    assert len(rtl) == len(loop.logic.outputs)
+    for cycle, (ours, theirs) in enumerate(zip(loop.logic.outputs, rtl)):
+        if ours != theirs:
+            differ = {name: (a, b) for name, a, b in zip(COLUMNS, ours, theirs) if a != b}
+            pytest.fail(f"cycle {cycle}: model against RTL {differ}, model outputs {dict(zip(COLUMNS, ours))}")
+    return loop, record
+
+
+def settings_for(params, **values):
+    settings = Settings(tap_size=int(round(params.tap_delay / params.dcdl_step)))
+    for name, value in values.items():
+        setattr(settings, name, value)
+    return settings
+
+
+@pytest.mark.parametrize("f_ref, rate", [(125e6, 1), (121.875e6, 0), (128.125e6, 2)])
+def test_cold_start_matches_rtl(image, tmp_path, f_ref, rate):
+    params = Parameters.nominal()
+    loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate))
+    states = set(record.state)
+    assert {BAND, FINE, INJECT, ALIGN, TRACK} <= states
+
+
+def test_port_tap_size_and_late_search_match_rtl(image, tmp_path):
+    # a port tap size 20 % short, which ALIGN measures again
+    params = Parameters.nominal()
+    settings = settings_for(params)
+    settings.tap_size = int(0.8 * settings.tap_size)
+    loop, record = replay(image, tmp_path, params, 125e6, settings, seed=3)
+    assert TRACK in record.state
+
+
+def test_fine_band_step_matches_rtl(image, tmp_path):
+    # a narrow fine bank leaves the target a band away from BAND's code, so FINE steps the band at a rail
+    params = Parameters.nominal()
+    params.fine_lsb = 8e-6
+    loop, record = replay(image, tmp_path, params, 125e6, settings_for(params), duration=150e-6)
+    assert FINE in record.state
+
+
+def test_track_tap_change_matches_rtl(image, tmp_path):
+    # a supply ramp after lock carries the DLL's TRACK gear across a tap with the measured tap size
+    params = Parameters.nominal()
+
+    def supply(elapsed):
+        return 1.71 + 0.18 * min(max((elapsed - 50e-6) / 100e-6, 0.0), 1.0), None
+
+    loop, record = replay(image, tmp_path, params, 125e6, settings_for(params, gate_rate=2), duration=160e-6,
+                          environment=supply)
+    taps = {dcdl // 256 for dcdl, state in zip(record.dcdl, record.state) if state == TRACK}
+    assert len(taps) > 1
+
+
+@pytest.mark.parametrize("start", [ALIGN, TRACK])
+def test_handover_starts_match_rtl(image, tmp_path, start):
+    params = Parameters.nominal()
+    coarse, fine, tap, dcdl = closed_loop.lock_presets(params, 125e6)
+    settings = settings_for(params, preset_coarse=coarse, preset_fine=fine, preset_tap=tap, preset_dcdl=dcdl)
+    replay(image, tmp_path, params, 125e6, settings, start=start, duration=40e-6, phase=0.0)
