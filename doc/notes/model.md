@@ -87,11 +87,9 @@ with f_inj from β at the default pulse code, scaled by the share of injected ed
 
 ## The logic in Python
 
-`model/logic.py` runs one clk_half cycle a call. BAND, INJECT and TRACK, the gating pattern, the decision split, the DLL's TRACK gear and the FTL follow `rtl/`, with the parameters of `doc/notes/logic.md`. ALIGN follows an earlier form of dll_control (short windows in the tap search, no return from a falling-crossing lock, no tap-size measurement), and FINE follows the architecture (section Logic) rather than rtl/fine_search.sv, so the lock-time row does not judge the RTL yet (see the design failures). The logic reads bb_a and bb_b of the two edges before each rising clk_half edge, and the codes it sets act from the next edge.
+`model/logic.py` is a register-level copy of ilcm_core. It runs one clk_half cycle a call and keeps the registers of each module of `rtl/` (sequencer, frequency counter, BAND, FINE, gating, decision split, DLL, FTL and loss of lock), with the parameters of `doc/notes/logic.md`. The logic reads bb_a and bb_b of the two edges before each rising clk_half edge, and the codes it sets act from the next edge. The frequency counter reads the divider's count two cycles late, as the RTL's Gray-code synchroniser does. A start in TRACK is the RTL's start_state 2, with the FTL held for its first 8 post-blank decisions. Two starts are the model's own: INJECT at the presets, and BAND handing straight over to INJECT with `fine_enabled` off.
 
-- BAND searches the coarse code bit by bit from 16. After each trial bit it waits 8 clk_half cycles, counts DCO cycles over 64 in the next 256 and keeps the bit unless the count is under 256.
-- TRACK moves the DCDL fine code once per 16 gating periods, by 4 once more than 4 windows in a row had one sign. The run limit of the lock flag is 16 at one edge in two and doubles with each slower rate.
-- FINE counts the sign changes of the free-running tank's decisions. Each is half a beat, so |ε| = changes / (64 edges). It steps the fine code by |ε| over 45 ppm and reverses the direction of the next step when the beat got faster, because one decision stream gives no sign. It hands over to INJECT when a window of 512 edges holds at most 3 changes (about 90 ppm), and sets cal_fail after 12 steps or at a rail.
+`tests/test_model_logic.py` replays the decisions and divider counts of model runs into ilcm_core under Icarus and compares state, codes and flags after every cycle. `doc/model_logic.md` lists what the copy got wrong before it was brought in line.
 
 ## Rows
 
