@@ -47,6 +47,10 @@ The tuning curves below come from one `dco` bench run at tt on the schematic of 
 
 ![DCO band edges at fine codes 0 and 511 for every coarse code, and the fine bank at coarse code 0, dco bench at tt, schematic](doc/img/tuning_tt.png)
 
+The phase noise below is an estimate, because ngspice's devices are silent in transient and no noisy run stands behind it. It is drawn by `tools/plot_phase_noise.py` from the `params.json` that the `model` bench wrote in the clean-clone CI run of commit bd8d780 at tt (schematic), whose impulse sensitivity and `.noise` give 62.78 fs of DCO jitter per reference period. The DCO's free-running random walk is high-passed at the injection bandwidth of pulse code 7 (4.20 MHz). The reference path, CML buffer and bias terms are the architecture's budget figures drawn as white timing noise, not simulated noise, and the DCO follows the reference path only below the injection bandwidth. Over 10 kHz to 40 MHz the DCO term integrates to 0.093 ps rms and the sum to 0.556 ps rms, the model bench's rj figure at tt.
+
+![Single-sideband phase noise of the 4 GHz output by source and their sum, an estimate from the model bench parameter set at tt, schematic, plus budget figures](doc/img/phase_noise_tt.png)
+
 The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with each deck reused where unchanged, outside CI). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and the DCDL is forced two steps up and down at the end. The in-lock run on transistors takes over at 362 ns, holds the sample within 2.2 ps through its window, and answers the fine code forced 12 codes up at the end.
 
 ![Sample minus rising crossing, fine code and DCDL code against time, settling and in-lock runs of the loop bench at tt, schematic](doc/img/lock_transient_tt.png)
