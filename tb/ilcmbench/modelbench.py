@@ -520,14 +520,6 @@ def settings_for(params):
 
 def what_if(params):
     """The same runs with the changes to the logic that the rows point at; comment lines, not rows."""
-    worst = 0.0
-    for f_ref in closed_loop.F_REFS:
-        for rate in closed_loop.GATE_RATES:
-            settings = settings_for(params)
-            settings.align_window, settings.search_fine = 12, 255
-            locked_at, _, _ = closed_loop.lock_time(params, f_ref, rate, settings=settings)
-            worst = math.inf if locked_at is None else max(worst, locked_at)
-    print(f"# what if ALIGN votes over 12 cycles and searches taps at DCDL fine 255: lock within {worst * 1e6:.1f} us")
     settings = settings_for(params)
     settings.boost_after, settings.boost_step = 1, 4
     for case in closed_loop.drift(params, 2, settings=settings, cases=("supply",)):

@@ -51,7 +51,7 @@ The phase noise below is an estimate, because ngspice's devices are silent in tr
 
 ![Single-sideband phase noise of the 4 GHz output by source and their sum, an estimate from the model bench parameter set at tt, schematic, plus budget figures](doc/img/phase_noise_tt.png)
 
-The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with each deck reused where unchanged, outside CI). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and the DCDL is forced two steps up and down at the end. The in-lock run on transistors takes over at 362 ns, holds the sample within 2.2 ps through its window, and answers the fine code forced 12 codes up at the end.
+The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with signoff's simulator settings, outside CI, reusing the preset runs of the clean-clone CI run of commit bd8d780 wherever their decks were unchanged). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and its judged window runs over one whole limit cycle of the fine code, from edge 17 to 65. At the end the DCDL is forced 16 codes (6 ps) up and then down, and the sample follows each step. The in-lock run on transistors takes over at about 522 ns, holds the sample within 2.6 ps through its window, and answers the fine code forced 12 codes up at the end.
 
 ![Sample minus rising crossing, fine code and DCDL code against time, settling and in-lock runs of the loop bench at tt, schematic](doc/img/lock_transient_tt.png)
 

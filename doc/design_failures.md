@@ -191,6 +191,7 @@ The model rows judged a Python copy of the logic that was older than the RTL's B
 
 Fix: BAND and TRACK in `model/logic.py` now follow the RTL. With the cut bench's parameters at tt (schematic, model) the offset is 139 ppm, worst at one edge in two with the supply rising, and 118 ppm at one edge in eight. That is still over the 100 ppm limit, so the rest of the shortfall is the design's. Lock time is still inf, and that row means little until two more parts follow the RTL. ALIGN in the copy votes over four-cycle windows in the tap search, without the RTL's 16-cycle search window, its return from a falling-crossing lock and its tap-size measurement. FINE follows the architecture rather than rtl/fine_search.sv, which filters the decisions' chatter near a crossing. At 125 MHz, where BAND now lands on the preset coarse code, the copy's FINE reaches fine code 188 and then sets cal_fail on that chatter.
 
+Since then the copy keeps every register of ilcm_core and is checked against it in Icarus cycle by cycle (`doc/model_logic.md`). On the parameter sets of the clean-clone CI run of commit bd8d780 (model) lock time came to 45.8 us at tt and 48.8 us at ss. At ff the starts at 128.125 MHz still end in ALIGN with cal_fail, and that is the RTL's own search.
 
 ## The model bench found no pulse behind a wide injection switch
 
