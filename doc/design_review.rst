@@ -183,10 +183,11 @@ These cases were found by reading the plan after the first review.
      - high
      - Add a short transistor run in ALIGN's gear from a few DCDL steps off on each
        side, and force one DLL step in the jitter window.
-     - The ``loop`` bench's settling run forces the DCDL about 6 ps up and then down,
-       two gating periods each (``correction_dcdl_up``, ``correction_dcdl_down``). Those runs have the fitted
-       oscillator in place of the transistor DCO; on transistors only the fine code
-       is forced, and no short ALIGN run exists (both listed).
+     - The ``loop`` bench's settling run forces the DCDL about 10 ps up and, after
+       two gating periods back at its own code, 10 ps down, two gating periods
+       each (``correction_dcdl_up``, ``correction_dcdl_down``). That run has the fitted oscillator in place of
+       the transistor DCO; on transistors only the fine code is forced, and no
+       short ALIGN run exists (both listed).
    * - A5
      - FINE exits with up to 500 ppm left, ALIGN absorbs it as 14 ps of DCDL, and
        TRACK gives it back only at the DLL's slow rate, past the 50 us budget.
@@ -247,7 +248,7 @@ after that. These findings change the loop bench, the blocks or the logic.
      - The bench measures the injection lag (stable point of g) and the BBPD's
        sampling instant at its corner, and the DCDL preset comes from the path
        delays, with the fine slope from chains held at one code each; the settling
-       run forces the DCDL code about 6 ps up and then down; the in-lock run forces
+       run forces the DCDL code about 10 ps up and down; the in-lock run forces
        the fine code 12 codes up. Each must be answered by
        decisions of the correcting sign.
      - ``loop`` bench: ``correction_dcdl_up``, ``correction_dcdl_down``,

@@ -24,7 +24,7 @@ module loop_logic (
     input  logic [3:0]        pw_code,
     input  logic [1:0]        gate_rate,
     input  logic signed [5:0] fine_offset,
-    input  logic signed [5:0] dcdl_offset,
+    input  logic signed [6:0] dcdl_offset,
     output logic [4:0]        coarse,
     output logic [14:0]       fine_t,
     output logic [4:0]        fine_b,

@@ -53,23 +53,24 @@ SETTLE_EDGES = 72
 # the single whole-loop run of make lock-full
 FULL_EDGES = 80
 JUDGED_PERIODS = 4
-# Forced offsets, one segment each after a judged window: the DCDL up and then down at the end of
+# Forced offsets, one segment each after a judged window: the DCDL up, back and down at the end of
 # the settling run, where the fitted oscillator makes them cheap and the DCDL and BBPD are still
 # transistors, and the fine code after the in-lock run's window, whose segment ends on a post-blank edge.
-# The DCDL offset moves the pulse by about DCDL_OFFSET_S, three times the 2 ps by which the FTL's limit
-# cycle moves the sample, and each of its segments lasts two gating periods, so the tank has followed
-# the pulse by most of the offset before the segment ends.
+# The DCDL offset moves the pulse by about DCDL_OFFSET_S, twice the 5 ps p-p by which the FTL's limit
+# cycle moves the sample at ss. Each segment lasts two gating periods, and the code returns to the
+# loop's own for one segment between the two signs, so each sign starts from the settled loop.
 WINDOW_EDGES = 12
 INLOCK_LEAD = 4
-DCDL_OFFSET_S = 6e-12
+DCDL_OFFSET_S = 10e-12
 DCDL_SEGMENT = 8
 FINE_SEGMENT = 4
 FINE_OFFSET = 12
-# (name, fine offset, sign of the DCDL offset, edges)
-SETTLE_OFFSETS = (("dcdl_up", 0, 1, DCDL_SEGMENT), ("dcdl_down", 0, -1, DCDL_SEGMENT))
+# (name, fine offset, sign of the DCDL offset, edges); a segment with neither offset is not judged
+SETTLE_OFFSETS = (("dcdl_up", 0, 1, DCDL_SEGMENT), ("dcdl_back", 0, 0, DCDL_SEGMENT),
+                  ("dcdl_down", 0, -1, DCDL_SEGMENT))
 INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0, FINE_SEGMENT),)
-# the logic wrapper's DCDL offset input is six bits, signed
-DCDL_OFFSET_MAX = 31
+# the logic wrapper's DCDL offset input is seven bits, signed
+DCDL_OFFSET_MAX = 63
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
 PHASE_PULSES = 9
@@ -481,7 +482,7 @@ class Bench:
                 sources.append(f"v_{net} {net} 0 {self.vdd if bit else 0:g}")
             if width > 1:
                 inputs += names
-        for name, width, column in (("foff", 6, 1), ("doff", 6, 2)):
+        for name, width, column in (("foff", 6, 1), ("doff", 7, 2)):
             steps = [(at, values[column - 1] & ((1 << width) - 1)) for at, *values in offsets]
             for k in reversed(range(width)):
                 points, previous = ["0 0"], 0
@@ -957,6 +958,8 @@ def _corrections(record, after, segments):
         span = slice(edge + 1, edge + length + 1)
         edge += length
         values, post_blank = record.decisions[span], record.post_blank[span]
+        if not fine and not dcdl:
+            continue
         if fine:
             values = values[post_blank & (values >= 0)]
             wanted = int(np.sign(fine))

@@ -3,6 +3,7 @@ import math
 import os
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -658,5 +659,7 @@ def main(workdir):
     for label, seconds in bench.cpu.items():
         print(f"# CPU of the {label} runs: {seconds:.0f} s")
     print(f"cpu_s = {sum(bench.cpu.values()):.0f}")
+    # the model rows run in this process
+    print(f"cpu_s_model_rows = {time.process_time():.0f}")
     print(f"step_ps = {STEP * 1e12:g}")
     return 0

@@ -4,6 +4,7 @@ import argparse
 import glob
 import json
 import os
+import resource
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -71,6 +72,8 @@ def main():
     print(f"failures = {results['failures']}")
     print(f"cal_fail_flagged = {results['cal_fail_flagged']}")
     print(f"reset_unknowns = {results['reset_unknowns']}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
     return 0
 
 

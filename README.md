@@ -26,22 +26,22 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | fine_step | at most 100 ppm | 50.4 | 48.4 | 69.0 | `dco` bench, schematic, CI |
 | fine_step_mismatch | at most 100 ppm, 10 seeds | 49.5 to 51.0 | | | `dco` bench, schematic, CI |
 | band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic, CI |
-| lock_tt, lock | locked | not met (both runs locked, DCDL step up answered the wrong way) | not met (in-lock run held) | not met | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
-| spur | at most -40 dBc | -50.5 | -49.0 | no figure | `loop` bench, in-lock run, schematic, CI |
-| dj | at most 3 ps p-p | 2.46 | 2.69 | no figure | `loop` bench, in-lock run, schematic, CI |
-| power | at most 12 mW at tt | 8.55 | 8.44 | 8.94 | `loop` bench, in-lock run, schematic, CI |
-| rj | at most 1.5 ps rms (estimate) | 0.556 | 0.557 | 0.563 | `model` bench, model, signoff sim |
-| offset | at most 100 ppm | 139 (not met) | 158.5 (not met) | 7049 (not met) | `model` bench, model, signoff sim |
-| drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, signoff sim |
-| lock_time | at most 50 us | inf (not met) | inf (not met) | inf (not met) | `model` bench, model, signoff sim |
-| inj_bw | at most 12 MHz | 7.29 | 5.86 | 3.62 | `model` bench, model from transistor g, signoff sim |
-| track_bw | at most 1 MHz | 1.20 (not met) | 1.61 (not met) | inf (not met) | `model` bench, model, signoff sim |
+| lock_tt, lock | locked | locked | not met (in-lock run held, settling run's FTL spanned four codes) | not met (in-lock run held, settling run not settled) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
+| spur | at most -40 dBc | -48.2 | -48.1 | -53.7 | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | 3.09 (not met) | 2.95 | 1.50 | `loop` bench, in-lock run, schematic, CI |
+| power | at most 12 mW at tt | 8.55 | 8.45 | 8.93 | `loop` bench, in-lock run, schematic, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.556 | 0.557 | 0.563 | `model` bench, model, CI |
+| offset | at most 100 ppm | 111.6 (not met) | 111.6 (not met) | 6913 (not met) | `model` bench, model, CI |
+| drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, CI |
+| lock_time | at most 50 us | 45.8 | 48.8 | no lock at 128.125 MHz (not met) | `model` bench, model, CI |
+| inj_bw | at most 12 MHz | 7.29 | 5.86 | 3.62 | `model` bench, model from transistor g, CI |
+| track_bw | at most 1 MHz | 0.985 | 0.980 | 0.980 | `model` bench, model, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
 | agree_settle, agree_peak | | not built | | | `step` bench |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit bd8d780; the model rows could not be taken from it, because the model bench ran past its 15-minute limit there at every corner, so they come from `signoff sim` of the model bench at each corner outside CI on the same code. At tt both loop runs locked: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window with 32 output cycles in every reference period. `loop.locked` is still 0 there, because the DLL decisions after the DCDL was forced two steps up in the settling run leaned the wrong way, which the FTL's limit cycle can outweigh in four edges (`doc/design_failures.md`). At ss the in-lock run held and the settling run's window ran 24.5 ppm fast; at ff, where the injection's beta is 0.12, neither run locked. The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
+The CI run is the clean-clone run of commit 939fdbb. At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. The model's lock time misses at ff only, where ALIGN's tap search ends in cal_fail at 128.125 MHz (`doc/model_logic.md`). The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 
@@ -104,7 +104,7 @@ A whole-loop transistor run costs 6 to 7 CPU seconds per simulated ns, so a run 
 
 Before the runs the bench measures, at its corner: the band and fine code nearest 32 f_ref (two short runs of the DCO alone, then the DCO inside the whole top at three fine codes, which give the offset at the middle code and the slope between the outer two), the injection phase response g at the default pulse code (pulses from the transistor pulse generator on every edge of a detuned reference, `tb/ilcmbench/inject.py`), the delay from the clk_s edge to the pulse centre at three DCDL fine codes and at every tap, and the BBPD's sampling instant (a test sine swept past it at 1 ps an edge). The DCDL preset puts the pulse one DCO period plus the injection lag (the stable point of g) after the sampling instant. The path and sampling-instant runs take a 5 ps maximum step, because the reference buffer's hold chain comes out 14 ps slow at 25 ps.
 
-The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). It runs 72 reference periods, and its judged window is the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction (at least 16 periods). Then the DCDL code is forced up and then down by the number of codes nearest 6 ps, three times the limit cycle's swing of the sample, for two gating periods each, and the DLL's decisions in each segment must vote the correcting way. With no LC tank in it the run takes a 25 ps maximum step.
+The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). It runs 72 reference periods, and its judged window is the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction (at least 16 periods). Then the DCDL code is forced up by the number of codes nearest 10 ps, twice the limit cycle's largest swing of the sample, for two gating periods, returns to the loop's own code for two, and is forced down by as much for two. The DLL's decisions in each forced segment must vote the correcting way. With no LC tank in it the run takes a 25 ps maximum step.
 
 The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. The first gating period lets the tank move from the fitted oscillator's phase to its own, and the next 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
 

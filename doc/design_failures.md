@@ -155,7 +155,9 @@ A fine unit of the delay line is a switch whose source diffusion floats, so afte
 
 ## Four edges of decisions did not show a two-step DCDL correction
 
-In the clean-clone CI run of commit bd8d780 (schematic) the tt loop locked in both runs: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window, with a spur of -50.5 dBc and 2.46 ps p-p of deterministic jitter. `loop.locked` still read 0, because the DLL decisions in the four edges after the DCDL was forced two steps up leaned +0.31 against the window, the same way as after the step down. A two-step move shifts the pulse by 0.77 ps, while the FTL's tracking-gear limit cycle walks the sample by about 2 ps over tens of reference periods, so three DLL decisions after the step mostly show where the limit cycle is. The development run of the same bench at tt, started without signoff's simulator settings, had answered -0.21 and +0.46 and judged the loop locked. Fix: the DCDL is forced by the number of codes nearest 6 ps (16 codes at tt), three times the limit cycle's swing, and each sign is held for two gating periods, so the tank has followed most of the step before the segment ends. The DLL's decisions in that segment must then vote the correcting way outright, rather than against the window's mean. The settling run's window is also no longer its last 16 reference periods. It spans the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction, and the run is 72 periods long so that one fits after the pull-in. Its ss window had run 24.5 ppm fast because 16 periods held only the rising half of a cycle. In a development run at tt under signoff's simulator settings the window ran from edge 17 to 65, held -2.1 ppm and 2.1 ps, and the DCDL forced up and down answered -1.00 and +0.33.
+In the clean-clone CI run of commit bd8d780 (schematic) the tt loop locked in both runs: the settling run held 14.8 ppm with every sample within 1.6 ps of the rising crossing, and the in-lock run on transistors held -3.7 ppm and 2.1 ps through its window, with a spur of -50.5 dBc and 2.46 ps p-p of deterministic jitter. `loop.locked` still read 0, because the DLL decisions in the four edges after the DCDL was forced two steps up leaned +0.31 against the window, the same way as after the step down. A two-step move shifts the pulse by 0.77 ps, while the FTL's tracking-gear limit cycle walks the sample by about 2 ps over tens of reference periods, so three DLL decisions after the step mostly show where the limit cycle is. The development run of the same bench at tt, started without signoff's simulator settings, had answered -0.21 and +0.46 and judged the loop locked. Fix: the settling run's window is no longer its last 16 reference periods. It spans the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction, and the run is 72 periods long so that one fits after the pull-in. Its ss window had run 24.5 ppm fast because 16 periods held only the rising half of a cycle. The DCDL is forced by a step well above the limit cycle's swing for two gating periods, and the DLL's decisions in that segment must then vote the correcting way outright, rather than against the window's mean.
+
+A first version forced 6 ps up and then straight down (clean-clone CI run of commit 939fdbb, schematic). At tt it was answered -1.00 and +0.33, but at ss, where the limit cycle swings the sample by 5 ps p-p, the step up was answered +0.33, because the FTL code stepped up one code at the step and the tank drifted early by about 0.4 ps an edge while it followed the pulse. The step down also started from the tank still lagging the step up, so at tt two of its six decisions came before the tank had crossed back. The offset is now the number of codes nearest 10 ps, twice the largest swing, and the code returns to the loop's own for two gating periods between the two signs, so each sign starts from the settled loop. In a development run at tt under signoff's simulator settings the window ran from edge 17 to 65, held -2.1 ppm and 2.1 ps, and the DCDL forced 26 codes up and down answered -1.00 and +1.00.
 
 ## The tap search lost the rising crossing on its way back
 
