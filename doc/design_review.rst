@@ -195,7 +195,8 @@ These cases were found by reading the plan after the first review.
      - FINE exits within about 100 ppm, with its step from the measured beat
        period; TRACK acquisition budgeted from the DLL's slew at M = 8.
      - FINE is built and exits within 26 to 91 ppm in the logic bench. The model's
-       lock time does not meet its row yet (listed).
+       lock time is 45.8 us at tt and 48.8 us at ss, and at ff the starts at
+       128.125 MHz end in ALIGN with cal_fail (listed).
 
 Review of the first loop
 ------------------------

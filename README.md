@@ -28,7 +28,7 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic, CI |
 | lock_tt, lock | locked | locked | not met (in-lock run held, settling run's FTL spanned four codes) | not met (in-lock run held, settling run not settled) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
 | spur | at most -40 dBc | -48.2 | -48.1 | -53.7 | `loop` bench, in-lock run, schematic, CI |
-| dj | at most 3 ps p-p | 3.09 (not met) | 2.95 | 1.50 | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | 3.09 (not met) | 2.95 | 1.47 | `loop` bench, in-lock run, schematic, CI |
 | power | at most 12 mW at tt | 8.55 | 8.45 | 8.93 | `loop` bench, in-lock run, schematic, CI |
 | rj | at most 1.5 ps rms (estimate) | 0.556 | 0.557 | 0.563 | `model` bench, model, CI |
 | offset | at most 100 ppm | 111.6 (not met) | 111.6 (not met) | 6913 (not met) | `model` bench, model, CI |
@@ -41,7 +41,7 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | agree_settle, agree_peak | | not built | | | `step` bench |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 939fdbb. At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. The model's lock time misses at ff only, where ALIGN's tap search ends in cal_fail at 128.125 MHz (`doc/model_logic.md`). The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
+The CI run is the clean-clone run of commit 153729f. At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. At ss the DCDL forced up and down was still answered the correcting way (-0.33 and +1.00). The model's lock time misses at ff only, where ALIGN's tap search ends in cal_fail at 128.125 MHz (`doc/model_logic.md`). The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 
@@ -51,7 +51,7 @@ The phase noise below is an estimate, because ngspice's devices are silent in tr
 
 ![Single-sideband phase noise of the 4 GHz output by source and their sum, an estimate from the model bench parameter set at tt, schematic, plus budget figures](doc/img/phase_noise_tt.png)
 
-The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with signoff's simulator settings, outside CI, reusing the preset runs of the clean-clone CI run of commit bd8d780 wherever their decks were unchanged). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and its judged window runs over one whole limit cycle of the fine code, from edge 17 to 65. At the end the DCDL is forced 16 codes (6 ps) up and then down, and the sample follows each step. The in-lock run on transistors takes over at about 522 ns, holds the sample within 2.6 ps through its window, and answers the fine code forced 12 codes up at the end.
+The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with signoff's simulator settings, outside CI, reusing the preset runs of the clean-clone CI run of commit bd8d780 wherever their decks were unchanged). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and its judged window runs over one whole limit cycle of the fine code, from edge 17 to 65. At the end the DCDL is forced 26 codes (10 ps) up, back to the loop's own code and 26 codes down, and the sample follows each step. The in-lock run on transistors takes over at about 522 ns, holds the sample within 2.6 ps through its window, and answers the fine code forced 12 codes up at the end.
 
 ![Sample minus rising crossing, fine code and DCDL code against time, settling and in-lock runs of the loop bench at tt, schematic](doc/img/lock_transient_tt.png)
 
