@@ -210,17 +210,20 @@ def drift(params, rate, f_ref=125e6, seed=1, settings=None, cases=("supply", "te
     return results
 
 
-def injection_bandwidth(params, pw, f_ref):
-    """-ln(1 - beta) f_ref / 2 pi at the stable point of g with no offset (Hz); 0 when g has none."""
+def injection_bandwidth(params, pw, f_ref, half=None, share=1.0):
+    """-ln(1 - beta) share f_ref / 2 pi at the stable point of g with no offset (Hz), and beta.
+
+    half is the DCO's half period (that of 32 f_ref unless given) and share the fraction of edges
+    that inject. Gives 0 and None when g has no stable point.
+    """
     g = params.injection_at(pw)
-    half = 0.5 / (32 * f_ref)
-    point = g.stable_point(half)
+    point = g.stable_point(0.5 / (32 * f_ref) if half is None else half)
     if point is None:
         return 0.0, None
     beta = point[1]
     if beta >= 1:
         return math.inf, beta
-    return -math.log(1 - beta) * f_ref / (2 * math.pi), beta
+    return -math.log(1 - beta) * share * f_ref / (2 * math.pi), beta
 
 
 def tracking_bandwidth(params, rate, f_ref=125e6, seeds=tuple(range(1, 9)), step_lsb=3, settings=None):

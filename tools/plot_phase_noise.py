@@ -10,13 +10,11 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tb"))
-from ilcmbench.modelbench import BUDGET_JITTER, F_REF, N_DIV  # noqa: E402
+from ilcmbench.modelbench import BUDGET_JITTER, F_REF, INJECTED_SHARE, N_DIV, PULSE_DEFAULT  # noqa: E402
 from model import closed_loop  # noqa: E402
 from model.loop_model import ParameterError, Parameters  # noqa: E402
 
 F_OUT = N_DIV * F_REF
-DEFAULT_PULSE_CODE = 7
-INJECTED_SHARE = 3 / 4
 BAND = (10e3, 40e6)
 OFFSETS = (10e3, 1e9)
 AGREEMENT = 0.01
@@ -44,14 +42,12 @@ def read_params(path):
 
 
 def injection_bandwidth(params):
-    """(f_inj, beta) at the default pulse code, taken the way the model bench takes it for rj_dco."""
-    point = params.injection_at(DEFAULT_PULSE_CODE).stable_point(params.notes["half_period"])
-    if point is None:
-        raise PhaseNoiseError(f"g at pulse code {DEFAULT_PULSE_CODE} has no stable point")
-    beta = point[1]
-    if not 0 < beta < 1:
-        raise PhaseNoiseError(f"beta {beta:.4f} at pulse code {DEFAULT_PULSE_CODE} gives no injection bandwidth")
-    return -math.log(1 - beta) * F_REF * INJECTED_SHARE / (2 * math.pi), beta
+    """(f_inj, beta) at the default pulse code, as the model bench takes them for rj_dco."""
+    f_inj, beta = closed_loop.injection_bandwidth(params, PULSE_DEFAULT, F_REF, params.notes["half_period"],
+                                                  INJECTED_SHARE)
+    if beta is None or not 0 < beta < 1:
+        raise PhaseNoiseError(f"g at pulse code {PULSE_DEFAULT} gives no injection bandwidth (beta {beta})")
+    return f_inj, beta
 
 
 def dco_psd(f, sigma, f_inj):
@@ -156,7 +152,7 @@ def main(argv=None):
         return 1
 
     print(f"# {params.source}: dco_jitter {params.dco_jitter * 1e15:.2f} fs, beta {beta:.4f} at pulse code "
-          f"{DEFAULT_PULSE_CODE}, f_inj {f_inj / 1e6:.3f} MHz")
+          f"{PULSE_DEFAULT}, f_inj {f_inj / 1e6:.3f} MHz")
     print("# estimate from .noise and the impulse sensitivity, not from a noisy transient; the path, CML buffer "
           "and bias terms are budget figures")
     for label, value in rms.items():

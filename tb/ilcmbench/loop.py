@@ -957,9 +957,9 @@ def _corrections(record, after, segments):
     for name, fine, dcdl, length in segments:
         span = slice(edge + 1, edge + length + 1)
         edge += length
-        values, post_blank = record.decisions[span], record.post_blank[span]
         if not fine and not dcdl:
             continue
+        values, post_blank = record.decisions[span], record.post_blank[span]
         if fine:
             values = values[post_blank & (values >= 0)]
             wanted = int(np.sign(fine))

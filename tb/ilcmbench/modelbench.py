@@ -20,7 +20,10 @@ F_REF = 125e6
 N_DIV = 32
 STEP = inject.STEP
 PULSE_CODES = (7, 15)
+PULSE_DEFAULT = 7
 WIDEST = 15
+# the default gating injects on three edges in four
+INJECTED_SHARE = 3 / 4
 G_PULSES = 8
 G_RATIO = 16
 COARSE_STEP = 0.00514
@@ -457,12 +460,11 @@ def path_delays(waves, start, t_ref, count, aperture):
                                    f"{low:.3f} V from {supply:.3f} V")
         if low > supply / 2:
             print(f"# the injection pulse after reference edge {index} falls only to {low:.3f} V of {supply:.3f} V")
-        level = (supply + low) / 2
-        falls = measure.crossings(time, inj, level, -1)
-        rises = measure.crossings(time, inj, level, 1)
-        fall = falls[(falls > sample[0]) & (falls < edge + t_ref / 2)]
-        rise = rises[rises > fall[0]][0]
-        delays.append((fall[0] + rise) / 2 - (sample[0] + aperture))
+        pulses = inject.pulse_edges(time, inj, (supply + low) / 2)
+        pulses = pulses[(pulses[:, 0] > sample[0]) & (pulses[:, 0] < edge + t_ref / 2)]
+        if pulses.size == 0:
+            raise MeasurementError(f"the injection pulse after reference edge {index} does not end in the record")
+        delays.append(float(pulses[0].mean()) - (sample[0] + aperture))
     return delays
 
 
@@ -640,11 +642,10 @@ def main(workdir):
 
         # added jitter: the DCO's random walk above the injection bandwidth at the default code and rate,
         # and the budget figures of the path, the CML buffer and the bias
-        g = params.injection_at(7)
-        point = g.stable_point(0.5 / d["f_preset"])
-        if point is None:
-            raise BenchError("g at the default pulse code has no stable point")
-        f_inj = -math.log(1 - point[1]) * F_REF * 3 / 4 / (2 * math.pi)
+        f_inj, beta = closed_loop.injection_bandwidth(params, PULSE_DEFAULT, F_REF, params.notes["half_period"],
+                                                      INJECTED_SHARE)
+        if beta is None or not 0 < beta < 1:
+            raise BenchError(f"g at the default pulse code gives no injection bandwidth (beta {beta})")
         dco_part = closed_loop.rj_from_dco(jitter, F_REF, f_inj)
         total = math.sqrt(dco_part ** 2 + sum(v ** 2 for v in BUDGET_JITTER.values()))
         print("# rj_added_ps is an estimate from .noise and the impulse sensitivity, not from a noisy "
