@@ -60,7 +60,11 @@ First review
      - medium
      - Steps of both signs at the same gating phase, settling as a fitted time
        constant, peak error from the first injected edge.
-     - Not built yet (the ``step`` bench, listed as pending).
+     - The ``step`` bench: steps of each sign two gating periods apart at the
+       same gating phase, each edge compared with the same edge of the gating
+       period before the steps, an exponential fitted over the eight edges of
+       each sign, transistors against the model at the same codes.
+       ``tests/test_step.py`` holds a known exponential and a wrong beta.
    * - 6
      - With the DLL locked at k = 2 periods, the supply ramp moves the delay by
        70 ps and runs the DCDL out of range.

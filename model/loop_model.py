@@ -193,6 +193,30 @@ class Parameters:
         return (self.path_delay + tap * self.tap_delay + dcdl_fine * self.dcdl_step) * drift
 
 
+def pulse_shift(phase, f_dco, delay, g):
+    """Cycles by which a pulse delay (s) after the sample delays a tank whose phase at the sample is phase."""
+    at_pulse = phase + f_dco * delay
+    x = ((at_pulse + 0.25) % 0.5 - 0.25) / f_dco
+    return g.delay(x, 0.5 / f_dco) * f_dco
+
+
+def held_codes_response(g, f_dco, f_ref, delay, theta, injected, shifts):
+    """Timing of the sample after the nearest rising crossing at each edge, with every code held (s).
+
+    theta is that timing at the first edge. injected says which edges carry a pulse, and shifts[n]
+    is the reference's phase at edge n (s), so a step of the reference moves every later sample
+    with it while the tank keeps its own phase until the pulses pull it along.
+    """
+    phase = theta * f_dco
+    result = [theta]
+    for n in range(len(injected) - 1):
+        if injected[n]:
+            phase -= pulse_shift(phase, f_dco, delay, g)
+        phase += f_dco / f_ref - N_DIV + (shifts[n + 1] - shifts[n]) * f_dco
+        result.append(((phase + 0.5) % 1.0 - 0.5) / f_dco)
+    return np.array(result)
+
+
 @dataclass
 class Edge:
     decision: int
@@ -292,9 +316,7 @@ class Plant:
         before = self.phase
         injected = self.codes["inj_en"] and not blank
         if injected:
-            at_pulse = self.phase + self.f_dco * self.delay
-            x = ((at_pulse + 0.25) % 0.5 - 0.25) / self.f_dco
-            self.phase -= self.g.delay(x, self.half_period) * self.f_dco
+            self.phase -= pulse_shift(self.phase, self.f_dco, self.delay, self.g)
 
         # free run to the next sampling instant
         self.phase += N_DIV * self.epsilon

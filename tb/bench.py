@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of the ILCM: dco, loop and model."""
+"""Command benches of the ILCM: dco, loop, model and step."""
 import argparse
 import os
 import sys
@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["dco", "loop", "loop-full", "model"])
+    parser.add_argument("bench", choices=["dco", "loop", "loop-full", "model", "step"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--plot", default=None)
@@ -28,6 +28,9 @@ def main():
         if args.params:
             return modelbench.replay(args.params)
         return modelbench.main(workdir)
+    if args.bench == "step":
+        from ilcmbench import step
+        return step.main(workdir)
     from ilcmbench import loop
     if args.bench == "loop-full":
         return loop.main_full(workdir)

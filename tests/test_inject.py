@@ -80,7 +80,7 @@ def test_stable_point_and_slope():
     x, beta = inject.stable_point(coefficients, HALF, walk=2.5 * PS)
     assert x == pytest.approx(HALF / 12, rel=1e-3)
     assert inject.stable_point(coefficients, HALF, walk=6 * PS) is None
-    assert inject.lock_range(coefficients, HALF) == pytest.approx((-5 * PS, 5 * PS), rel=1e-4)
+    assert inject.lock_range(coefficients, HALF) == pytest.approx((-5 * PS, 5 * PS), rel=1e-4, abs=0)
 
 
 def test_pulse_without_stable_point():

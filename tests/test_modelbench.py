@@ -16,7 +16,7 @@ def test_sampling_instant_from_a_sweep():
     decisions = (offsets < 30.4 * PS).astype(int)
     aperture, step = modelbench.reduce_sweep(offsets, decisions)
     assert aperture == pytest.approx(30.25 * PS, abs=0.8 * PS)
-    assert step == pytest.approx(1.5 * PS)
+    assert step == pytest.approx(1.5 * PS, rel=1e-6, abs=0)
     # the same sweep in the other order gives the same answer
     assert modelbench.reduce_sweep(offsets[::-1], decisions[::-1])[0] == pytest.approx(aperture)
 

@@ -28,9 +28,9 @@ def test_white_timing_noise_converts():
     assert expected == pytest.approx(-111.03, abs=0.01)
     f = np.array([1e4, 1e6, 1e9])
     assert plot_phase_noise.phase_noise_dbc(plot_phase_noise.white_psd(f, 1e-12)) == pytest.approx([expected] * 3)
-    assert plot_phase_noise.integrated_rms(lambda f: plot_phase_noise.white_psd(f, 1e-12)) == pytest.approx(1e-12)
+    assert plot_phase_noise.integrated_rms(lambda f: plot_phase_noise.white_psd(f, 1e-12)) == pytest.approx(1e-12, rel=1e-6, abs=0)
     low_passed = plot_phase_noise.integrated_rms(lambda f: plot_phase_noise.white_psd(f, 1e-12, corner=4e6))
-    assert low_passed == pytest.approx(1e-12, rel=1e-4)
+    assert low_passed == pytest.approx(1e-12, rel=1e-4, abs=0)
 
 
 def test_dco_term_matches_closed_loop(tmp_path):

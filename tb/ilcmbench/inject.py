@@ -227,14 +227,15 @@ def _well_node():
 
 
 def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection phase response", readers=True,
-         pw_change=None):
+         pw_change=None, reference=None, blank=None):
     """Reference buffer, pulse generator, DCO with its coil, bias cell and the tank's readers.
 
     The DCDL is left out: the pulse generator takes ref_b straight from the reference buffer, because
     only the pulse's shape and width matter here, not its delay. The logic's lines reach the blocks
     through kit inverters, as in the top. With inj_on None injection stays off. Without readers the
     BBPD, divider and output buffer are left out and their load on the tank is an estimate. pw_change
-    (time, code) moves the pulse code.
+    (time, code) moves the pulse code. reference replaces the reference source's line, and blank is the
+    source of the blank line's driver input.
     """
     vdd = corner.vdd
     spice = os.path.join(ROOT, "spice")
@@ -248,14 +249,16 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     high = t_ref / 2 - RISE
     low = t_ref - 2 * RISE - high
     first = 1e-9
-    out.append(f"vref ref_src 0 pulse({vdd:g} 0 {first:.6e} {RISE:.3e} {RISE:.3e} {low:.6e} {t_ref:.9e})")
+    out.append(reference or f"vref ref_src 0 pulse({vdd:g} 0 {first:.6e} {RISE:.3e} {RISE:.3e} {low:.6e} {t_ref:.9e})")
     out.append("rref ref_src ref_in 50")
 
     # control lines through kit inverters
     levels = _lines(coarse, fine, pw, 0, 1)
     later = _lines(coarse, fine, pw_change[1], 0, 1) if pw_change else levels
     for net in CONTROL_LINES:
-        if net == "inj_en" and inj_on is not None:
+        if net == "blank" and blank is not None:
+            source = blank
+        elif net == "inj_en" and inj_on is not None:
             source = f"pwl(0 {vdd:g} {inj_on:.6e} {vdd:g} {inj_on + 50e-12:.6e} 0)"
         elif net == "inj_en":
             source = f"{vdd:g}"

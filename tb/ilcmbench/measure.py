@@ -486,3 +486,67 @@ def window_figures(lock, time, value, f_ref, start, stop):
     if lock is None or not lock.locked:
         return None
     return spur_dbc(time, value, f_ref, start, stop), dj_pp_ps(time, value, f_ref, start, stop)
+
+
+def step_errors(timing, first, period, wrap):
+    """Error of each edge from first on after a reference phase step, in the unit of timing.
+
+    timing holds the sample's place on the tank at every edge. Each edge is compared with the edge
+    at the same place of the gating pattern in the last gating period of period edges before first,
+    so the pattern's own excursion cancels. Differences are wrapped into [-wrap/2, wrap/2).
+    """
+    timing = _vector("timing", timing)
+    period = int(period)
+    first = int(first)
+    wrap = _scalar("wrap", wrap, positive=True)
+    if period < 1 or first < period or first >= timing.size:
+        raise MeasurementError("the step needs a whole gating period of edges before it and one after")
+    edges = np.arange(first, timing.size)
+    before = timing[first - period + (edges - first) % period]
+    return (timing[first:] - before + wrap / 2) % wrap - wrap / 2
+
+
+def settling_time(times, errors):
+    """Time constant and start value of an exponential a exp(-(t - times[0]) / tau) fitted to errors.
+
+    The fit weights every edge alike. An error that does not shrink over the record, or a fit that
+    does not converge, is a MeasurementError.
+    """
+    from scipy.optimize import curve_fit
+    times = _vector("times", times, min_size=4)
+    errors = _vector("errors", errors, size=times.size)
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("the edge times do not increase")
+    span = times - times[0]
+    if abs(errors[-1]) >= abs(errors[0]) or errors[0] == 0:
+        raise MeasurementError("the error does not settle over the record")
+    guess = span[-1] / max(np.log(abs(errors[0] / errors[-1])), 0.1)
+
+    def model(t, a, tau):
+        return a * np.exp(-t / tau)
+
+    try:
+        (start, tau), _ = curve_fit(model, span, errors, p0=(errors[0], guess), maxfev=2000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasurementError(f"the exponential fit did not converge: {error}") from None
+    if not np.isfinite(tau) or tau <= 0:
+        raise MeasurementError(f"the fitted time constant {tau} is not positive")
+    return float(tau), float(start)
+
+
+def peak_error(errors, first):
+    """Largest magnitude of errors from index first on."""
+    errors = _vector("errors", errors)
+    first = int(first)
+    if not 0 <= first < errors.size:
+        raise MeasurementError("the first injected edge lies outside the errors")
+    return float(np.max(np.abs(errors[first:])))
+
+
+def disagreement_pct(transistor, model):
+    """Model against transistors, in % of the transistor figure."""
+    transistor = _scalar("transistor figure", transistor)
+    model = _scalar("model figure", model)
+    if transistor == 0:
+        raise MeasurementError("the transistor figure is zero")
+    return float(100 * abs(model - transistor) / abs(transistor))

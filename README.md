@@ -38,7 +38,8 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | track_bw | at most 1 MHz | 0.985 | 0.980 | 0.980 | `model` bench, model, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
-| agree_settle, agree_peak | | not built | | | `step` bench |
+| agree_settle | at most 20 % | 3.9 | | 41.1 (not met) | `step` bench, schematic against model, development runs |
+| agree_peak | at most 20 % | 1.6 | | 1.1 | `step` bench, schematic against model, development runs |
 | flow rows | | not built | | | flow |
 
 The CI run is the clean-clone run of commit 153729f. At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. At ss the DCDL forced up and down was still answered the correcting way (-0.33 and +1.00). The model's lock time misses at ff only, where ALIGN's tap search ends in cal_fail at 128.125 MHz (`doc/model_logic.md`). The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
@@ -95,6 +96,7 @@ The logic drives every control line through a kit sky130_fd_sc_hd inverter in th
 | `dco` | `tb/bench.py dco` | band table, fine steps and overlap, the largest terminal voltages of the core's devices, the injection switch's off current; ten mismatch seeds for the fine step and band overlap |
 | `loop` | `tb/bench.py loop` | the loop in two runs at its corner: lock, spur, deterministic jitter, power, the corrections after forced offsets, and the CPU time and step of every run |
 | `model` | `tb/bench.py model` | the block figures that the loop model takes, and the model rows (`doc/notes/model.md`) |
+| `step` | `tb/bench.py step` | 20 ps reference phase steps of each sign on transistors at held codes, against the loop model at the same codes |
 | `logic` | `tb/logic/run_logic_bench.py` | the self-checking logic bench, cocotb on Icarus around the loop model, and a reset run (`doc/notes/logic.md`) |
 | block decks | `tb/decks/*.sp` | each block's shortest bench, run with `tools/rundeck.py` at a corner |
 
@@ -109,6 +111,12 @@ The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bia
 The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. The first gating period lets the tank move from the fitted oscillator's phase to its own, and the next 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
 
 Lock is judged over whole gating periods, and in the settling run over a whole limit cycle: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and, in the settling run, decisions of both signs at the FTL and the DLL with each code within three codes. `loop.locked` is 1 only when the settling run is locked, the in-lock run holds lock through its window with 32 output cycles in every reference period and the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. Spur and jitter are printed only from an in-lock run that held lock. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
+
+### The step bench
+
+The `step` bench checks the loop model's injection recursion against transistors. It finds the band from two short runs of the DCO alone and the fine code nearest 32 f_ref from two free runs of its own deck, then measures g at the default pulse code as the `model` bench does. Its deck has the reference buffer, pulse generator, DCO with its coil and bias, and the tank's readers (BBPD, divider, CML buffer with the serializer-input replica) on transistors. The DCDL is left out, because at held codes it only adds a fixed delay. The codes are held and the blank line comes on for one edge in four, so the transistors and the model run at the same codes. A third free run gives the tank's crossing grid, and the reference is placed so that the first pulse lands on g's stable point for the deck's own frequency offset.
+
+Each sign of the step gets a run of its own. The two runs are the same up to the step, so both steps meet the same gating phase and the same state. After two gating periods, the reference moves 20 ps late (or early) and stays there for two more gating periods. The transistors count as in lock when the last gating period before the step repeats the one before it within 1.5 ps. The tank's timing is read at every reference edge and compared with the same edge of the gating period before the step, so the gating pattern's own excursion cancels. The model (`held_codes_response` in `model/loop_model.py`, the same pulse recursion as the model's plant) starts from the transistors' timing at the first edge and sees the same pulses and reference phase. For each sign and each of the two, the settling time is the time constant of an exponential fitted to the error at the eight edges after the step, and the peak error is the largest error from the sample after the first injected pulse. `step.settle_err_pct` and `step.peak_err_pct` are the larger disagreement of the two signs, in % of the transistor figure. The bench prints no figure when a run was not in lock before its step.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter figure of a transient run here is deterministic jitter. Random jitter is an estimate of the `model` bench from .noise and the DCO's impulse sensitivity.
 

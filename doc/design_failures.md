@@ -198,3 +198,11 @@ Since then the copy keeps every register of ilcm_core and is checked against it 
 ## The model bench found no pulse behind a wide injection switch
 
 With the planted fault of an injection switch four times too wide, the model bench stopped at ff, so the fault's row could not be judged (clean-clone CI run of commit 5094efa). The path run at 125 C, which gives the path's temperature drift, read no injection pulse, because the pulse generator pulls the switch's gate only to 1.02 V from 1.89 V there, and the bench looked for the pulse at half the supply. Fix: the pulse centre is taken at half the pulse's own depth, between the idle level and its lowest point, which is the half-supply crossing for a rail-to-rail pulse, and a dip shallower than a fifth of the supply still counts as no pulse. The bench prints a note for every pulse that stays above half the supply. With the fault in, `signoff sim` of the model bench at ff then gave an injection bandwidth of 10.7 MHz.
+
+## The step deck's pulse came before its own clk_s edge
+
+The first `step` bench run at tt (schematic, development run) read the tank at each clk_s edge, as the loop bench reads its samples. Without the DCDL the pulse comes about 374 ps after the reference rise, 130 ps before clk_s, so the timing read at the step's own edge already held that edge's pulse (15.4 ps of a 20 ps step), while the model's recursion reads the tank before each pulse. The model's errors then no longer decayed from the step, and the exponential fit gave a negative time constant. Fix: the tank is read at the reference rise itself, which the bench places and which comes before every pulse.
+
+## Both signs of the step shared one run
+
+The bench first stepped the reference 20 ps late for two gating periods and then back. At ff, where g's slope at the stable point is 0.08 in the step deck, the first step had decayed only to about 10 ps when the second came, so the second started from another state, with half the error, and its fitted time constant disagreed with the model's by 18.7 % (development run at ff, schematic). Fix: each sign gets a run of its own, identical up to its step, so both steps meet the same gating phase and state.
