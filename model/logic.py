@@ -31,6 +31,8 @@ class Settings:
     # DLL
     align_window: int = 4
     search_window: int = 16
+    search_jump: int = 300
+    jump_window: int = 32
     align_first_step: int = 8
     align_reversals: int = 4
     rail_windows: int = 4
@@ -402,6 +404,16 @@ class Ftl:
                 self.reversals += 1
 
 
+def search_jump(tap_size, jump):
+    """Tap and fine code `jump` fine codes above tap 0, fine 128, as search_jump in dll_control."""
+    taps, rest = 0, (128 + jump) & 1023
+    for _ in range(4):
+        if rest > 255 and tap_size:
+            rest = (rest - tap_size) & 1023
+            taps += 1
+    return taps, min(rest, 255)
+
+
 class Dll:
     """dll_control: tap search, ALIGN's fine gear with the tap size measurement, and the TRACK gear."""
 
@@ -414,6 +426,7 @@ class Dll:
         self.tap, self.fine = tap, fine
         self.tap_step = s.tap_size
         self.searching = self.checked = self.seen_early = False
+        self.jumped = False
         self.measure_pending = self.measuring = False
         self.first_tap = self.first_fine = 0
         self.step = s.align_first_step
@@ -438,6 +451,7 @@ class Dll:
             self.tap_step = s.tap_size
             self.rail = False
         self.searching = load and search
+        self.jumped = False
         self.checked = False
         self.measure_pending = load and search
         self.measuring = False
@@ -453,8 +467,14 @@ class Dll:
     def window_end(self, align, period_end):
         s = self.s
         if align:
-            return self.count == (s.search_window if self.searching else s.align_window) - 1
+            return self.count == self._length() - 1
         return period_end and self.count == s.track_periods - 1
+
+    def _length(self):
+        s = self.s
+        if self.searching:
+            return s.search_window
+        return s.jump_window if self.jumped else s.align_window
 
     def at_end(self):
         return (self.tap == 0 and self.fine == 0) or (self.tap == 15 and self.fine == 255)
@@ -469,9 +489,9 @@ class Dll:
         if end:
             self.count = self.sum = 0
         else:
-            # the first cycle after a move still holds an edge with the old code, and in the search the
-            # tank needs most of a window to follow a tap step
-            if (self.count > s.search_window - s.align_window) if searching else self.count != 0:
+            # the first cycle after a move still holds an edge with the old code, and in the search and
+            # after the jump the tank needs most of a window to follow
+            if (self.count > self._length() - s.align_window) if (searching or self.jumped) else self.count != 0:
                 self.sum = total
             self.count = (self.count + 1) & 31
         if not end:
@@ -488,11 +508,11 @@ class Dll:
         if total > 0:
             self.seen_early = True
         if not checked and total <= 0:
-            # a late first window: the tank holds its falling crossing, so the search jumps to the top
-            # of tap 1 and the fine gear walks down to the rising one
+            # a late first window: the tank holds its falling crossing, so the search jumps a little under half a
+            # period and the fine gear walks down to the rising one
             self.searching = False
-            self.tap = (self.tap + 1) & 15
-            self.fine = 255
+            self.tap, self.fine = search_jump(s.tap_size, s.search_jump)
+            self.jumped = True
         elif total <= 0 and self.seen_early:
             self.searching = False
             half = s.tap_size >> 1
@@ -505,6 +525,7 @@ class Dll:
     def _gear(self, total):
         s = self.s
         tap, fine, step, tap_step = self.tap, self.fine, self.step, self.tap_step
+        self.jumped = False
         reversal = self.moved and total != 0 and (total > 0) != self.last_up
         next_step = step >> 1 if reversal and step > 1 else step
         gear_done = (total == 0 or reversal) and step == 1 and self.reversals == s.align_reversals - 1

@@ -2,8 +2,9 @@
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
 // sampling instant one DCO period later. In ALIGN it first climbs the taps from
 // tap 0 for the turn from early to late, waiting most of a long window after each
-// tap so that the injected tank follows, then steps the fine code by 8 and halves
-// the step at each reversal. It then aligns on a neighbouring tap, which gives the
+// tap so that the injected tank follows, or jumps about half a DCO period when the
+// first window is late. The fine gear steps the fine code by 8 and halves the
+// step at each reversal. It then aligns on a neighbouring tap, which gives the
 // tap size in fine codes, and keeps the lock point nearer mid-scale. In TRACK it
 // moves the fine code once per TRACK_PERIODS gating periods, by BIG_STEP after
 // BOOST_AFTER windows of one sign, and changes tap only at a fine rail.
@@ -11,6 +12,8 @@
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
     parameter int SEARCH_WINDOW = 16,
+    parameter int SEARCH_JUMP = 300,
+    parameter int JUMP_WINDOW = 32,
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
     parameter int TRACK_PERIODS = 16,
@@ -53,6 +56,7 @@ module dll_control #(
     localparam int FINE_MAX = 255;
 
     logic              searching;
+    logic              jumped;
     logic              checked;
     logic              seen_early;
     logic              measure_pending;
@@ -100,11 +104,17 @@ module dll_control #(
     logic [8:0]        carry_down;
     logic [7:0]        first_distance;
     logic [7:0]        this_distance;
+    logic [11:0]       jump;
+    logic [4:0]        window_last;
+
+    // The first gear window after the jump is a long one, because the jump can
+    // leave the pulse near g's unstable point, where the tank is slow to follow
+    assign window_last = searching ? 5'(SEARCH_WINDOW - 1)
+                       : jumped ? 5'(JUMP_WINDOW - 1)
+                                : 5'(ALIGN_WINDOW - 1);
 
     assign total = sum + 10'(vote);
-    assign window_end = (align && searching) ? (count == 5'(SEARCH_WINDOW - 1))
-                      : align ? (count == 5'(ALIGN_WINDOW - 1))
-                              : (period_end && count == 5'(TRACK_PERIODS - 1));
+    assign window_end = align ? (count == window_last) : (period_end && count == 5'(TRACK_PERIODS - 1));
     assign reversal = moved && (total != 0) && ((total > 0) != last_up);
     assign next_step = (reversal && step > 1) ? step >> 1 : step;
     assign gear_done = (total == 0 || reversal) && step == 1 && reversals == 3'(ALIGN_REVERSALS - 1);
@@ -157,12 +167,32 @@ module dll_control #(
         return (size >> 1) > FINE_MID ? 8'd0 : FINE_MID - (size >> 1);
     endfunction
 
+    // Tap and fine code SEARCH_JUMP fine codes above tap 0, mid-scale, with the
+    // port's tap size for each tap. The jump is counted in fine codes because a
+    // fine step spreads less over the corners than a tap does.
+    function automatic logic [11:0] search_jump(input logic [7:0] size);
+        logic [3:0] taps;
+        logic [9:0] rest;
+        taps = '0;
+        rest = 10'(FINE_MID) + 10'(SEARCH_JUMP);
+        for (int i = 0; i < 4; i++) begin
+            if (rest > 10'(FINE_MAX) && size != 0) begin
+                rest = rest - 10'(size);
+                taps = taps + 4'd1;
+            end
+        end
+        return {taps, (rest > 10'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
+    endfunction
+
+    assign jump = search_jump(tap_size);
+
     always_ff @(posedge clk) begin
         if (reset || (idle && !load)) begin
             tap <= preset_tap;
             fine <= preset_fine;
             tap_step <= tap_size;
             searching <= 1'b0;
+            jumped <= 1'b0;
             checked <= 1'b0;
             seen_early <= 1'b0;
             measure_pending <= 1'b0;
@@ -198,6 +228,7 @@ module dll_control #(
                 rail <= 1'b0;
             end
             searching <= load && search;
+            jumped <= 1'b0;
             checked <= 1'b0;
             measure_pending <= load && search;
             measuring <= 1'b0;
@@ -215,31 +246,34 @@ module dll_control #(
             same_updates <= '0;
         end else if (align && !rail && !aligned) begin
             // The first cycle after a move still holds an edge with the old code, and
-            // in the search the tank needs most of a window to follow a tap step
+            // in the search and after the jump the tank needs most of a window to follow
             if (window_end) begin
                 count <= '0;
                 sum <= '0;
             end else begin
                 count <= count + 5'd1;
-                if (searching ? (count > 5'(SEARCH_WINDOW - ALIGN_WINDOW)) : (count != 0))
+                if ((searching || jumped) ? (count > window_last - 5'(ALIGN_WINDOW - 1)) : (count != 0))
                     sum <= total;
             end
 
             // Tap search. By design the pulse at tap 0 lands between half a DCO
             // period and one period after the sample, so a late first vote means the
-            // tank holds its falling crossing at the pulse. The search then jumps to
-            // the top of tap 1, about half a period later, where the tank takes a
-            // rising crossing past one period, and the fine gear walks down to it. A
-            // tap step down would move the pulse earlier by more than g's stable
-            // point lies from its unstable one, and the tank would fall back.
+            // tank holds its falling crossing at the pulse. The search then jumps
+            // SEARCH_JUMP fine codes later, a little under half a period, where the
+            // tank takes a rising crossing past one period, and the fine gear walks
+            // down to it. A longer jump would send the gear up to k = 2 when the
+            // pulse at tap 0 lies near one period. A tap step down would move the
+            // pulse earlier by more than g's stable point lies from its unstable
+            // one, and the tank would fall back.
             if (window_end && searching) begin
                 checked <= 1'b1;
                 if (total > 0)
                     seen_early <= 1'b1;
                 if (!checked && total <= 0) begin
                     searching <= 1'b0;
-                    tap <= tap + 4'd1;
-                    fine <= 8'(FINE_MAX);
+                    jumped <= 1'b1;
+                    tap <= jump[11:8];
+                    fine <= jump[7:0];
                 end else if (total <= 0 && seen_early) begin
                     searching <= 1'b0;
                     fine <= search_fine(tap_size);
@@ -252,6 +286,7 @@ module dll_control #(
 
             // Fine gear
             if (window_end && !searching) begin
+                jumped <= 1'b0;
                 step <= next_step;
                 if (!gear_rail || total == 0)
                     rail_pushes <= '0;

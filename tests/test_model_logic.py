@@ -4,12 +4,13 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 from model import closed_loop  # noqa: E402
-from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings  # noqa: E402
+from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings, search_jump  # noqa: E402
 from model.loop_model import Parameters  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "logic")
@@ -121,3 +122,40 @@ def test_handover_starts_match_rtl(image, tmp_path, start):
     coarse, fine, tap, dcdl = closed_loop.lock_presets(params, 125e6)
     settings = settings_for(params, preset_coarse=coarse, preset_fine=fine, preset_tap=tap, preset_dcdl=dcdl)
     replay(image, tmp_path, params, 125e6, settings, start=start, duration=40e-6, phase=0.0)
+
+
+FF_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_ff.json")
+
+
+@pytest.mark.parametrize("name", ["nominal", "ff"])
+def test_search_jump_lands_inside_pull_in_range(name):
+    # after a late first window the pulse must land at least 15 ps inside g's pull-in range about the next
+    # rising crossing, and the jump must stay under half a period so that the gear walks back to k = 1
+    params = Parameters.nominal() if name == "nominal" else Parameters.from_json(FF_PARAMS)
+    settings = settings_for(params)
+    tap, fine = search_jump(settings.tap_size, settings.search_jump)
+    jump = tap * params.tap_delay + (fine - settings.search_fine) * params.dcdl_step
+    g = params.injection_at(settings.pw_code)
+    for f_ref in closed_loop.F_REFS:
+        half = 0.5 / (32 * f_ref)
+        grid = np.linspace(-half, half, 4001)
+        values = np.array([g.delay(x, half) for x in grid])
+        crossings = grid[:-1][np.sign(values[:-1]) != np.sign(values[1:])]
+        stable = [x for x in crossings if g.slope(x, half) > 0]
+        unstable = [x for x in crossings if g.slope(x, half) < 0]
+        held = min(stable, key=abs)
+        below = max(x for x in unstable if x < held)
+        above = min(x for x in unstable if x > held)
+        landing = held + jump - half
+        assert jump < half
+        assert below + 15e-12 < landing < above - 15e-12, (f_ref, landing, below, above)
+
+
+@pytest.mark.parametrize("rate", [0, 1, 2])
+def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
+    # at ff, 128.125 MHz the first search window is late and the jump must leave the tank on the rising crossing
+    params = Parameters.from_json(FF_PARAMS)
+    loop, record = replay(image, tmp_path, params, 128.125e6, settings_for(params, gate_rate=rate), duration=70e-6)
+    assert not loop.logic.cal_fail
+    assert TRACK in record.state
+    assert abs(loop.plant.delay * 32 * 128.125e6 - 1) < 0.125

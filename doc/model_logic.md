@@ -1,6 +1,6 @@
 # The model's copy of the loop logic
 
-The loop model closes the plant around `model/logic.py`, a copy of ilcm_core in Python. The copy keeps every register of the RTL's modules and moves them once per clk_half edge from the values they held before it, so a run of the model drives the DCO, the DCDL and the pulse generator with the codes the RTL would set on the same decisions. `tests/test_model_logic.py` checks this. It records the decisions and divider counts of a model run, replays them into ilcm_core under Icarus (`tb/logic/replay_core.sv`) and compares state, codes and flags after every cycle. The runs cover cold starts at the three reference frequencies and gating rates, a port tap size 20 % short, a FINE that steps the coarse band at a fine rail, a supply ramp that carries the TRACK gear across a tap, and the starts in ALIGN and TRACK.
+The loop model closes the plant around `model/logic.py`, a copy of ilcm_core in Python. The copy keeps every register of the RTL's modules and moves them once per clk_half edge from the values they held before it, so a run of the model drives the DCO, the DCDL and the pulse generator with the codes the RTL would set on the same decisions. `tests/test_model_logic.py` checks this. It records the decisions and divider counts of a model run, replays them into ilcm_core under Icarus (`tb/logic/replay_core.sv`) and compares state, codes and flags after every cycle. The runs cover cold starts at the three reference frequencies and gating rates, a port tap size 20 % short, a FINE that steps the coarse band at a fine rail, a supply ramp that carries the TRACK gear across a tap, the starts in ALIGN and TRACK, and the cold starts at ff and 128.125 MHz on the saved ff parameter set (`tests/cases/model_params_ff.json`), whose first search window is late.
 
 ## What the copy got wrong
 
@@ -37,12 +37,43 @@ The FTL's half rate at one edge in two brings the tracking bandwidth there from 
 
 ## Lock at ff, 128.125 MHz
 
-At ff the three starts at 128.125 MHz end in ALIGN with cal_fail, at tap 0 and DCDL fine 0, at every gating rate. Replayed through ilcm_core, the run ends in the same state at the same cycle, so this is the RTL's behaviour. The trace of the start at one edge in four shows why:
+At ff the three starts at 128.125 MHz used to end in ALIGN with cal_fail, at tap 0 and DCDL fine 0, at every gating rate. Replayed through ilcm_core, the run ended in the same state at the same cycle, so this was the RTL's behaviour. The trace of the start at one edge in four shows why:
 
 1. FINE ends at fine code 304, -66 ppm from 32 f_ref, and ALIGN starts at 37.3 µs.
 2. The first search window at tap 0, fine 128 is late. The pulse is 161 ps after the sample (0.66 T_dco of 243.9 ps), and the tank holds its falling crossing at it.
-3. The search jumps to tap 1, fine 255, where the pulse is 247 ps after the sample. That is 86 ps, 0.35 T_dco, later, whereas the RTL's comment counts on about half a period. The pulse sits 43.4 ps before the next rising crossing, and g's unstable point is at -49.5 ps (stable point -1.4 ps, β = 0.12 at pulse code 7).
-4. Near the unstable point g pulls little, and the tank does not move in the first two 4-cycle windows (the sample stays 47 to 49 ps before the crossing). The votes are negative, and each window the gear takes the pulse 8 codes (2.6 ps) earlier. After the second step the pulse is 50.5 ps before the crossing, past the unstable point.
-5. The tank stays on its falling crossing, and the sample ends up 114 ps before the rising one. Every vote is then negative. The gear walks down through tap 1, carries to tap 0 at fine 132 and sets the rail at fine 0 at 40.7 µs.
+3. The search jumped to tap 1, fine 255, where the pulse is 247 ps after the sample. That is 86 ps, 0.35 T_dco, later, although the jump was meant to be about half a period. The pulse sat 43.4 ps before the next rising crossing, and g's unstable point is at -49.5 ps (stable point -1.4 ps, β = 0.12 at pulse code 7).
+4. Near the unstable point g pulls little, and the tank did not move in the first two 4-cycle windows (the sample stayed 47 to 49 ps before the crossing). The votes were negative, and each window the gear took the pulse 8 codes (2.6 ps) earlier. After the second step the pulse was 50.5 ps before the crossing, past the unstable point.
+5. The tank stayed on its falling crossing, and the sample ended up 114 ps before the rising one. Every vote was then negative. The gear walked down through tap 1, carried to tap 0 at fine 132 and set the rail at fine 0 at 40.7 µs.
 
-The jump is one tap plus half the fine range, which is 86 ps at ff against 106 ps at tt and 128 ps at ss, and ff's g is the weakest of the three corners (β 0.12 against 0.25 at tt and 0.22 at ss, code 7). At 121.875 and 125 MHz the jump lands nearer the stable point and ff locks in 47.8 and 36.4 µs. Either a jump of about half a DCO period, or a first fine-gear window long enough for the tank to follow the jump (the search window is 16 cycles), would give the tank time to settle on the rising crossing. Both are changes to dll_control and have not been tried.
+The jump was one tap plus half the fine range, which is 86 ps at ff against 106 ps at tt and 128 ps at ss, and ff's g is the weakest of the three corners (β 0.12 against 0.25 at tt and 0.22 at ss, code 7).
+
+### The repair
+
+The search now jumps SEARCH_JUMP = 300 fine codes from tap 0, fine 128. dll_control turns the jump into taps with the port's tap size, so it ends at tap 2, fine 428 - 2 × tap_size (fine 148 at ff, 134 at tt and 94 at ss). We count the jump in fine codes because a fine step spreads less over the corners (0.32 to 0.44 ps) than a tap does (45 to 73 ps). The jump cannot be much longer than this. After the jump the gear walks to the nearer lock point, and when the pulse lies past 1.5 T_dco it walks up to k = 2. At ss the pulse at tap 0 sits at 0.98 to 1.03 T_dco, so a jump of more than about half a period there ends at k = 2, and 300 codes are already 130 ps there. A jump of 352 codes (113 ps at ff, 153 ps at ss) ended at k = 2 at ss, 121.875 MHz, at every gating rate, and that start took 51.7 µs.
+
+The table gives where the pulse lands after the jump against g's pull-in range about the rising crossing, at pulse code 7, on the saved parameter sets. The landing is the pulse less the next rising crossing, with the tank still where it held the falling crossing in the first window.
+
+| Corner | Tap size (codes) | Old jump (ps) | New jump (ps) | Old landing (ps) | New landing (ps) | Pull-in range (ps) |
+|---|---|---|---|---|---|---|
+| ff | 140 | 86 | 97 | -44 to -37 | -33 to -27 | -52 to +76 at 121.875 MHz, -50 to +73 at 128.125 MHz |
+| tt | 147 | 106 | 117 | -25 to -18 | -14 to -8 | -55 to +73 at 121.875 MHz, -53 to +69 at 128.125 MHz |
+| ss | 167 | 128 | 130 | -2 to +4 | 0 to +7 | -57 to +72 at 121.875 MHz, -54 to +68 at 128.125 MHz |
+
+At ff the pulse still lands only 19 to 23 ps inside the unstable point, so the first gear window after the jump lasts JUMP_WINDOW = 32 cycles and counts only its last 3, as a search window does. The tank then settles on the rising crossing before the gear takes its first 8-code step. In model runs on the saved ff set (with a 32-cycle first search window, which we did not keep), the 128.125 MHz start at one edge in two failed at 300 codes without this window and at 288 codes with it, so the margin at ff is only about 12 codes.
+
+A 32-cycle first search window also locked the ff start at 128.125 MHz, one edge in two, with noise seed 3, which fails with and without this change. We did not keep it, because with it the logic bench's cold start at 121.875 MHz, one edge in two, held the lock flag for only 82 % of its hold window (at least 90 % is required).
+
+### Results
+
+Model, saved schematic parameter sets of the CI run quoted above, `tb/bench.py model --params <set>` at each corner. Before is commit d7692b5, after is this change. The drift and bandwidth rows start in TRACK and do not pass through the search.
+
+| Row | Limit | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| model.lock_time_us | at most 50 | 45.8 | 46.1 | 48.8 | 48.8 | inf | 48.6 |
+| model.offset_ppm | at most 100 | 108.2 | 108.2 | 112.9 | 112.9 | 6912 | 6912 |
+| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
+| model.track_bw_mhz | at most 1.0 | 0.987 | 0.987 | 0.987 | 0.987 | 0.973 | 0.973 |
+
+At ff every start now locks, the slowest at 121.875 MHz and one edge in two (48.6 µs). The 128.125 MHz starts lock in 43.5 to 44.6 µs, with the pulse one period after the sample.
+
+The ff row is still marginal for reasons outside the search. With noise seeds 2 to 4 some ff starts at 121.875 MHz take 50.7 to 52.5 µs or end at k = 2.5, and the start at 128.125 MHz, one edge in two, with seed 3 does not lock, with the old search as well as the new one. The ff drift row fails at one edge in two (slips in both supply ramps) and in every temperature ramp, as before. At ss six of the nine starts end with the pulse 1.5 or 2 periods after the sample, as they did with the old search. The lock-time row does not check k, and the logic bench does.
