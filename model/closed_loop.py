@@ -53,6 +53,7 @@ class Record:
     time: list = field(default_factory=list)
     epsilon: list = field(default_factory=list)
     theta: list = field(default_factory=list)
+    path: list = field(default_factory=list)
     slips: int = 0
     locked_at: float = None
     lost: int = 0
@@ -84,6 +85,7 @@ def run(loop, duration, environment=None, record_every=1, record=None):
             record.time.append(loop.time)
             record.epsilon.append(plant.epsilon)
             record.theta.append(plant.theta)
+            record.path.append(plant.delay)
             record.dcdl.append(logic.dll.tap * 256 + logic.dll.fine)
             record.flag.append(logic.locked)
             record.state.append(logic.state)
@@ -107,19 +109,23 @@ def window_offset(record, t_ref, window=OFFSET_WINDOW, start=0.0):
 
 
 def judged_lock(record, hold=LOCK_HOLD, t_dco=1 / 4e9):
-    """Start of the last stretch in TRACK without a slip and with the sample within T_dco/8 of the rising
-    crossing, if that stretch lasts at least hold; None otherwise.
+    """Start of the last stretch in TRACK without a slip, with the sample within T_dco/8 of the rising
+    crossing and the pulse within T_dco/4 of one period after the sample, if that stretch lasts at least
+    hold; None otherwise.
 
-    The logic's flag is not used: a tank that slips every few edges gives the DLL alternating decisions and
-    the FTL reversals, so the flag can rise on a loop that is not injection-locked, and a locked loop's flag
-    drops whenever a DLL window holds a run of 16 equal decisions.
+    theta is wrapped, so a DLL that settled with the pulse 1.5 or 2 periods after the sample looks the
+    same as one at k = 1, and only the path delay tells them apart. The logic's flag is not used: a tank
+    that slips every few edges gives the DLL alternating decisions and the FTL reversals, so the flag can
+    rise on a loop that is not injection-locked, and a locked loop's flag drops whenever a DLL window holds
+    a run of 16 equal decisions.
     """
     time = np.asarray(record.time)
     if time.size == 0:
         return None
     slips = np.asarray(record.slipped)
     good = ((np.asarray(record.state) == TRACK) & (slips == slips[-1])
-            & (np.abs(np.asarray(record.theta)) < t_dco / 8))
+            & (np.abs(np.asarray(record.theta)) < t_dco / 8)
+            & (np.abs(np.asarray(record.path) - t_dco) < t_dco / 4))
     if not good[-1]:
         return None
     bad = np.nonzero(~good)[0]

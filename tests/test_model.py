@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import closed_loop  # noqa: E402
-from model.logic import INJECT, Settings  # noqa: E402
+from model.logic import INJECT, TRACK, Settings  # noqa: E402
 from model.loop_model import Injection, ParameterError, Parameters, Plant  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -147,3 +147,25 @@ def test_cycles_and_blanking():
     assert pulled != pytest.approx(0.0, abs=1e-6)
     # the count of an edge covers the period before it
     assert plant.edge().dco_cycles == pytest.approx(32 + walk + pulled, rel=1e-12)
+
+
+def settled_record(periods, t_dco=1 / (32 * F_REF), points=200):
+    record = closed_loop.Record()
+    for k in range(points):
+        record.time.append(k * 0.25e-6)
+        record.theta.append(0.0)
+        record.path.append(periods * t_dco + 4 * PS)
+        record.state.append(TRACK)
+        record.slipped.append(0)
+    return record
+
+
+@pytest.mark.parametrize("periods", [1.5, 2.0])
+def test_lock_past_one_period_is_not_counted(periods):
+    t_dco = 1 / (32 * F_REF)
+    assert closed_loop.judged_lock(settled_record(periods), hold=20e-6, t_dco=t_dco) is None
+
+
+def test_lock_one_period_after_the_sample_is_counted():
+    t_dco = 1 / (32 * F_REF)
+    assert closed_loop.judged_lock(settled_record(1.0), hold=20e-6, t_dco=t_dco) == 0.0

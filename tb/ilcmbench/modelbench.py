@@ -543,6 +543,7 @@ def model_rows(params):
             print(f"# lock f_ref {f_ref / 1e6:.3f} MHz, one edge in {2 ** (rate + 1)}: "
                   + (f"{locked_at * 1e6:.1f} us" if locked_at is not None else "no held lock")
                   + f", coarse {state.coarse}, fine {state.fine}, tap {state.dll.tap}, DCDL fine {state.dll.fine}, "
+                  f"pulse {loop.plant.delay * N_DIV * f_ref:.2f} periods after the sample, "
                   f"slips {record.slips}, cal_fail {int(state.cal_fail)}")
             worst = math.inf if locked_at is None else max(worst, locked_at)
     rows["lock_time_us"] = worst * 1e6
