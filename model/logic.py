@@ -31,7 +31,8 @@ class Settings:
     # DLL
     align_window: int = 4
     search_window: int = 16
-    search_jump: int = 300
+    search_step: int = 64
+    jump_taps: int = 2
     jump_window: int = 32
     align_first_step: int = 8
     align_reversals: int = 4
@@ -41,8 +42,7 @@ class Settings:
     run_limit: int = 16
     boost_after: int = 4
     boost_step: int = 4
-    # DCDL fine code of the tap search; the RTL searches at mid-scale
-    search_fine: int = 128
+    search_fine: int = 64
     # FTL
     fast_step: int = 4
     track_votes: int = 2
@@ -404,14 +404,20 @@ class Ftl:
                 self.reversals += 1
 
 
-def search_jump(tap_size, jump):
-    """Tap and fine code `jump` fine codes above tap 0, fine 128, as search_jump in dll_control."""
-    taps, rest = 0, (128 + jump) & 1023
-    for _ in range(4):
-        if rest > 255 and tap_size:
-            rest = (rest - tap_size) & 1023
-            taps += 1
-    return taps, min(rest, 255)
+def search_up(tap, fine, tap_size, step):
+    """A climb of `step` fine codes carried to the next tap, as search_up in dll_control."""
+    rest = fine + step
+    if rest > 255 and tap != 15 and tap_size:
+        return tap + 1, min((rest - tap_size) & 1023, 255)
+    return tap, min(rest, 255)
+
+
+def search_down(tap, fine, tap_size, taps):
+    """The jump back, as search_down in dll_control: whole taps, the missing ones below tap `taps` from the fine code."""
+    if tap >= taps:
+        return tap - taps, fine
+    missing = (taps - tap) * tap_size
+    return 0, fine - missing if fine > missing else 0
 
 
 class Dll:
@@ -425,7 +431,7 @@ class Dll:
         s = self.s
         self.tap, self.fine = tap, fine
         self.tap_step = s.tap_size
-        self.searching = self.checked = self.seen_early = False
+        self.searching = self.checked = self.seen_early = self.first_late = False
         self.jumped = False
         self.measure_pending = self.measuring = False
         self.first_tap = self.first_fine = 0
@@ -452,10 +458,9 @@ class Dll:
             self.rail = False
         self.searching = load and search
         self.jumped = False
-        self.checked = False
+        self.checked = self.seen_early = self.first_late = False
         self.measure_pending = load and search
         self.measuring = False
-        self.seen_early = False
         self.step = s.align_first_step
         self.reversals = 0
         self.rail_pushes = 0
@@ -505,22 +510,20 @@ class Dll:
         s = self.s
         checked = self.checked
         self.checked = True
+        if not checked and total <= 0:
+            self.first_late = True
         if total > 0:
             self.seen_early = True
-        if not checked and total <= 0:
-            # a late first window: the tank holds its falling crossing, so the search jumps a little under half a
-            # period and the fine gear walks down to the rising one
+        if total <= 0 and self.seen_early:
             self.searching = False
-            self.tap, self.fine = search_jump(s.tap_size, s.search_jump)
-            self.jumped = True
-        elif total <= 0 and self.seen_early:
-            self.searching = False
-            half = s.tap_size >> 1
-            self.fine = 0 if half > 128 else 128 - half
-        elif self.tap == 15:
+            if self.first_late:
+                # past the falling crossing's lock at 1.5 periods: jump down onto the rising one at k = 1
+                self.tap, self.fine = search_down(self.tap, self.fine, s.tap_size, s.jump_taps)
+                self.jumped = True
+        elif self.tap == 15 and self.fine == 255:
             self.rail = True
         else:
-            self.tap += 1
+            self.tap, self.fine = search_up(self.tap, self.fine, s.tap_size, s.search_step)
 
     def _gear(self, total):
         s = self.s

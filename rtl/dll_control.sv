@@ -1,18 +1,21 @@
 `timescale 1ns/1ps
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
-// sampling instant one DCO period later. In ALIGN it first climbs the taps from
-// tap 0 for the turn from early to late, waiting most of a long window after each
-// tap so that the injected tank follows, or jumps about half a DCO period when the
-// first window is late. The fine gear steps the fine code by 8 and halves the
-// step at each reversal. It then aligns on a neighbouring tap, which gives the
-// tap size in fine codes, and keeps the lock point nearer mid-scale. In TRACK it
-// moves the fine code once per TRACK_PERIODS gating periods, by BIG_STEP after
-// BOOST_AFTER windows of one sign, and changes tap only at a fine rail.
+// sampling instant one DCO period later. In ALIGN it climbs from tap 0 in fine
+// steps, with long windows so that the injected tank follows, to the turn from
+// early to late, and jumps back about half a DCO period if the tank held its
+// falling crossing. The fine gear then steps the fine code by 8, carrying across
+// taps, and halves the step at each reversal. It aligns again on a neighbouring
+// tap, which gives the tap size in fine codes, and keeps the lock point nearer
+// mid-scale. In TRACK it moves the fine code once per TRACK_PERIODS gating
+// periods, by BIG_STEP after BOOST_AFTER windows of one sign, and changes tap
+// only at a fine rail.
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
     parameter int SEARCH_WINDOW = 16,
-    parameter int SEARCH_JUMP = 300,
+    parameter int SEARCH_FINE = 64,
+    parameter int SEARCH_STEP = 64,
+    parameter int JUMP_TAPS = 2,
     parameter int JUMP_WINDOW = 32,
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
@@ -59,6 +62,7 @@ module dll_control #(
     logic              jumped;
     logic              checked;
     logic              seen_early;
+    logic              first_late;
     logic              measure_pending;
     logic              measuring;
     logic [3:0]        first_tap;
@@ -104,6 +108,7 @@ module dll_control #(
     logic [8:0]        carry_down;
     logic [7:0]        first_distance;
     logic [7:0]        this_distance;
+    logic [11:0]       climb;
     logic [11:0]       jump;
     logic [4:0]        window_last;
 
@@ -161,30 +166,32 @@ module dll_control #(
     assign first_distance = (first_fine > FINE_MID) ? first_fine - FINE_MID : FINE_MID - first_fine;
     assign this_distance = (fine > FINE_MID) ? fine - FINE_MID : FINE_MID - fine;
 
-    // Fine start after the search: half a tap below mid-scale, because the
-    // lock point lies between the last early tap and this one
-    function automatic logic [7:0] search_fine(input logic [7:0] size);
-        return (size >> 1) > FINE_MID ? 8'd0 : FINE_MID - (size >> 1);
-    endfunction
-
-    // Tap and fine code SEARCH_JUMP fine codes above tap 0, mid-scale, with the
-    // port's tap size for each tap. The jump is counted in fine codes because a
-    // fine step spreads less over the corners than a tap does.
-    function automatic logic [11:0] search_jump(input logic [7:0] size);
-        logic [3:0] taps;
+    // Climb step, carried to the next tap with the port's tap size. It is
+    // counted in fine codes because a fine step spreads less over the corners
+    // than a tap does.
+    function automatic logic [11:0] search_up(input logic [3:0] from_tap, input logic [7:0] from_fine,
+                                              input logic [7:0] size);
         logic [9:0] rest;
-        taps = '0;
-        rest = 10'(FINE_MID) + 10'(SEARCH_JUMP);
-        for (int i = 0; i < 4; i++) begin
-            if (rest > 10'(FINE_MAX) && size != 0) begin
-                rest = rest - 10'(size);
-                taps = taps + 4'd1;
-            end
-        end
-        return {taps, (rest > 10'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
+        rest = 10'(from_fine) + 10'(SEARCH_STEP);
+        if (rest > 10'(FINE_MAX) && from_tap != TAP_MAX && size != 0)
+            return {from_tap + 4'd1, (rest - 10'(size) > 10'(FINE_MAX)) ? 8'(FINE_MAX) : 8'(rest - 10'(size))};
+        return {from_tap, (rest > 10'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
     endfunction
 
-    assign jump = search_jump(tap_size);
+    // The jump back is whole taps at the same fine code, so an error in the
+    // port's tap size does not reach it. Below JUMP_TAPS the missing taps are
+    // taken from the fine code.
+    function automatic logic [11:0] search_down(input logic [3:0] from_tap, input logic [7:0] from_fine,
+                                                input logic [7:0] size);
+        logic [11:0] missing;
+        if (int'(from_tap) >= JUMP_TAPS)
+            return {from_tap - 4'(JUMP_TAPS), from_fine};
+        missing = 12'(JUMP_TAPS - int'(from_tap)) * 12'(size);
+        return {4'd0, (12'(from_fine) > missing) ? 8'(12'(from_fine) - missing) : 8'd0};
+    endfunction
+
+    assign climb = search_up(tap, fine, tap_size);
+    assign jump = search_down(tap, fine, tap_size);
 
     always_ff @(posedge clk) begin
         if (reset || (idle && !load)) begin
@@ -195,6 +202,7 @@ module dll_control #(
             jumped <= 1'b0;
             checked <= 1'b0;
             seen_early <= 1'b0;
+            first_late <= 1'b0;
             measure_pending <= 1'b0;
             measuring <= 1'b0;
             first_tap <= '0;
@@ -223,16 +231,17 @@ module dll_control #(
         end else if (load || realign) begin
             if (load) begin
                 tap <= search ? 4'd0 : preset_tap;
-                fine <= search ? FINE_MID : preset_fine;
+                fine <= search ? 8'(SEARCH_FINE) : preset_fine;
                 tap_step <= tap_size;
                 rail <= 1'b0;
             end
             searching <= load && search;
             jumped <= 1'b0;
             checked <= 1'b0;
+            seen_early <= 1'b0;
+            first_late <= 1'b0;
             measure_pending <= load && search;
             measuring <= 1'b0;
-            seen_early <= 1'b0;
             step <= 4'(ALIGN_FIRST_STEP);
             reversals <= '0;
             rail_pushes <= '0;
@@ -256,31 +265,34 @@ module dll_control #(
                     sum <= total;
             end
 
-            // Tap search. By design the pulse at tap 0 lands between half a DCO
-            // period and one period after the sample, so a late first vote means the
-            // tank holds its falling crossing at the pulse. The search then jumps
-            // SEARCH_JUMP fine codes later, a little under half a period, where the
-            // tank takes a rising crossing past one period, and the fine gear walks
-            // down to it. A longer jump would send the gear up to k = 2 when the
-            // pulse at tap 0 lies near one period. A tap step down would move the
-            // pulse earlier by more than g's stable point lies from its unstable
-            // one, and the tank would fall back.
+            // Search. By design the pulse at tap 0, SEARCH_FINE lands between half a
+            // DCO period and one period after the sample at every corner, so an early
+            // first window means the tank holds its rising crossing at the pulse and
+            // a late one the falling crossing. The search climbs in steps the tank
+            // follows (a tap is more than g pulls at ss) and stops at the first late
+            // window after an early one. That is just past k = 1 for a rising
+            // crossing and just past 1.5 periods for a falling one, where the pulse
+            // jumps JUMP_TAPS taps down onto the rising crossing at k = 1. Starting
+            // the jump from that lock point keeps the landing within g's pull-in
+            // range at every corner.
             if (window_end && searching) begin
                 checked <= 1'b1;
+                if (!checked && total <= 0)
+                    first_late <= 1'b1;
                 if (total > 0)
                     seen_early <= 1'b1;
-                if (!checked && total <= 0) begin
+                if (total <= 0 && seen_early) begin
                     searching <= 1'b0;
-                    jumped <= 1'b1;
-                    tap <= jump[11:8];
-                    fine <= jump[7:0];
-                end else if (total <= 0 && seen_early) begin
-                    searching <= 1'b0;
-                    fine <= search_fine(tap_size);
-                end else if (tap == TAP_MAX) begin
+                    if (first_late) begin
+                        jumped <= 1'b1;
+                        tap <= jump[11:8];
+                        fine <= jump[7:0];
+                    end
+                end else if (tap == TAP_MAX && fine == 8'(FINE_MAX)) begin
                     rail <= 1'b1;
                 end else begin
-                    tap <= tap + 4'd1;
+                    tap <= climb[11:8];
+                    fine <= climb[7:0];
                 end
             end
 

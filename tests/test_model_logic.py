@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 from model import closed_loop  # noqa: E402
-from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings, search_jump  # noqa: E402
+from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings, search_down  # noqa: E402
 from model.loop_model import Parameters  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "logic")
@@ -125,16 +125,20 @@ def test_handover_starts_match_rtl(image, tmp_path, start):
 
 
 FF_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_ff.json")
+SS_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_ss.json")
+CASES = {"ff": FF_PARAMS, "ss": SS_PARAMS}
 
 
-@pytest.mark.parametrize("name", ["nominal", "ff"])
+@pytest.mark.parametrize("name", ["nominal", "ff", "ss"])
 def test_search_jump_lands_inside_pull_in_range(name):
-    # after a late first window the pulse must land at least 15 ps inside g's pull-in range about the next
-    # rising crossing, and the jump must stay under half a period so that the gear walks back to k = 1
-    params = Parameters.nominal() if name == "nominal" else Parameters.from_json(FF_PARAMS)
+    # The climb stops within one search step past the falling crossing's lock at 1.5 periods. From anywhere
+    # in that step the jump down must land at least 15 ps inside g's pull-in range about the rising crossing
+    # half a period below.
+    params = Parameters.nominal() if name == "nominal" else Parameters.from_json(CASES[name])
     settings = settings_for(params)
-    tap, fine = search_jump(settings.tap_size, settings.search_jump)
-    jump = tap * params.tap_delay + (fine - settings.search_fine) * params.dcdl_step
+    tap, fine = search_down(4, 100, settings.tap_size, settings.jump_taps)
+    jump = (4 - tap) * params.tap_delay + (100 - fine) * params.dcdl_step
+    climb = settings.search_step * params.dcdl_step
     g = params.injection_at(settings.pw_code)
     for f_ref in closed_loop.F_REFS:
         half = 0.5 / (32 * f_ref)
@@ -146,16 +150,28 @@ def test_search_jump_lands_inside_pull_in_range(name):
         held = min(stable, key=abs)
         below = max(x for x in unstable if x < held)
         above = min(x for x in unstable if x > held)
-        landing = held + jump - half
-        assert jump < half
-        assert below + 15e-12 < landing < above - 15e-12, (f_ref, landing, below, above)
+        for past in (0.0, climb):
+            landing = half + held + past - jump
+            assert below + 15e-12 < landing < above - 15e-12, (f_ref, past, landing, below, above)
 
 
 @pytest.mark.parametrize("rate", [0, 1, 2])
 def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
-    # at ff, 128.125 MHz the first search window is late and the jump must leave the tank on the rising crossing
+    # at ff, 128.125 MHz the first search window is late, so the search climbs past 1.5 periods and jumps back
     params = Parameters.from_json(FF_PARAMS)
     loop, record = replay(image, tmp_path, params, 128.125e6, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail
     assert TRACK in record.state
     assert abs(loop.plant.delay * 32 * 128.125e6 - 1) < 0.125
+
+
+
+@pytest.mark.parametrize("f_ref, rate", [(121.875e6, 1), (128.125e6, 0)])
+def test_ss_search_locks_one_period_late_and_matches_rtl(image, tmp_path, f_ref, rate):
+    # at ss the pulse at the search start lies near 0.9 periods; 121.875 MHz starts on a falling crossing and
+    # 128.125 MHz on a rising one, and both used to end 1.5 or 2 periods after the sample
+    params = Parameters.from_json(SS_PARAMS)
+    loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate), duration=70e-6)
+    assert not loop.logic.cal_fail
+    assert TRACK in record.state
+    assert abs(loop.plant.delay * 32 * f_ref - 1) < 0.125

@@ -198,3 +198,9 @@ Since then the copy keeps every register of ilcm_core and is checked against it 
 ## The model bench found no pulse behind a wide injection switch
 
 With the planted fault of an injection switch four times too wide, the model bench stopped at ff, so the fault's row could not be judged (clean-clone CI run of commit 5094efa). The path run at 125 C, which gives the path's temperature drift, read no injection pulse, because the pulse generator pulls the switch's gate only to 1.02 V from 1.89 V there, and the bench looked for the pulse at half the supply. Fix: the pulse centre is taken at half the pulse's own depth, between the idle level and its lowest point, which is the half-supply crossing for a rail-to-rail pulse, and a dip shallower than a fifth of the supply still counts as no pulse. The bench prints a note for every pulse that stays above half the supply. With the fault in, `signoff sim` of the model bench at ff then gave an injection bandwidth of 10.7 MHz.
+
+## The DLL locked 1.5 or 2 periods after the sample at ss
+
+Six of the nine ss cold starts on the saved schematic parameter sets ended with the pulse 1.5 or 2 DCO periods after the sample, and the model's lock-time row still passed (model, `tb/bench.py model --params`). The row judged lock by the sample's distance from a rising crossing, which is wrapped to one period. In the search, the pulse at tap 0, fine 128 sat at 0.98 to 1.03 periods at ss, so a late first window could come from a rising crossing just past k = 1 as well as from a falling crossing. The search took every late first window for a falling crossing and jumped 300 fine codes up, past 1.5 periods, and the gear went on to the next lock point.
+
+Fix: the lock judgement also requires the pulse within a quarter period of one period after the sample. The search starts at fine 64, where the pulse lies between half a period and one period at every corner, climbs in 64-code steps that the tank follows, and stops at the first late window after an early one. After a late first window that stop is the falling crossing's lock at 1.5 periods, and the pulse jumps 2 taps down onto the rising crossing at one period. Every cold start now ends at k = 1 at all three corners (notes on the model's copy of the loop logic, section The ALIGN search).

@@ -1,6 +1,6 @@
 # The model's copy of the loop logic
 
-The loop model closes the plant around `model/logic.py`, a copy of ilcm_core in Python. The copy keeps every register of the RTL's modules and moves them once per clk_half edge from the values they held before it, so a run of the model drives the DCO, the DCDL and the pulse generator with the codes the RTL would set on the same decisions. `tests/test_model_logic.py` checks this. It records the decisions and divider counts of a model run, replays them into ilcm_core under Icarus (`tb/logic/replay_core.sv`) and compares state, codes and flags after every cycle. The runs cover cold starts at the three reference frequencies and gating rates, a port tap size 20 % short, a FINE that steps the coarse band at a fine rail, a supply ramp that carries the TRACK gear across a tap, the starts in ALIGN and TRACK, and the cold starts at ff and 128.125 MHz on the saved ff parameter set (`tests/cases/model_params_ff.json`), whose first search window is late.
+The loop model closes the plant around `model/logic.py`, a copy of ilcm_core in Python. The copy keeps every register of the RTL's modules and moves them once per clk_half edge from the values they held before it, so a run of the model drives the DCO, the DCDL and the pulse generator with the codes the RTL would set on the same decisions. `tests/test_model_logic.py` checks this. It records the decisions and divider counts of a model run, replays them into ilcm_core under Icarus (`tb/logic/replay_core.sv`) and compares state, codes and flags after every cycle. The runs cover cold starts at the three reference frequencies and gating rates, a port tap size 20 % short, a FINE that steps the coarse band at a fine rail, a supply ramp that carries the TRACK gear across a tap, the starts in ALIGN and TRACK, the cold starts at ff and 128.125 MHz on the saved ff parameter set (`tests/cases/model_params_ff.json`), whose first search window is late, and two ss cold starts on the saved ss set (`tests/cases/model_params_ss.json`), one for each crossing.
 
 ## What the copy got wrong
 
@@ -35,45 +35,47 @@ A start spends about 21 µs in BAND, 11 to 21 µs in FINE (about 3 µs a step af
 
 The FTL's half rate at one edge in two brings the tracking bandwidth there from 1.20 to 0.89 MHz at tt, so the default rate now sets the row. It also changes the supply ramps at that rate, and the worst offset moves to one edge in eight at tt (108.2 ppm, supply falling) and to one edge in two at ss (112.9 ppm, supply falling). The offsets at one edge in eight moved by up to 25 ppm with no change to that gear, only from how TRACK starts (the FTL's hold and the first gating period), so the row varies that much from run to run and sits at the limit at both corners. The lock flag now drops about 1600 times in the 10 ms temperature ramp at one edge in two at tt (none before). Over the first 600 µs of that ramp every drop came from the DLL's settled check, with no loss pulse. The rows do not use the flag.
 
-## Lock at ff, 128.125 MHz
+## The ALIGN search
 
-At ff the three starts at 128.125 MHz used to end in ALIGN with cal_fail, at tap 0 and DCDL fine 0, at every gating rate. Replayed through ilcm_core, the run ended in the same state at the same cycle, so this was the RTL's behaviour. The trace of the start at one edge in four shows why:
+A shorting pulse holds either zero crossing of the tank, so the DLL has lock points with the pulse at k = 1, 1.5, 2 and so on DCO periods after the sample. Only k = 1 is the design's lock point, because at k = 2 the supply ramp runs the DCDL out of range. The BBPD cannot tell these points apart, so the search uses what the design fixes: the pulse at tap 0, fine 64 (SEARCH_FINE) lies between half a period and one period after the sample at every corner. There a tank that holds its rising crossing reads early and one that holds its falling crossing reads late.
 
-1. FINE ends at fine code 304, -66 ppm from 32 f_ref, and ALIGN starts at 37.3 µs.
-2. The first search window at tap 0, fine 128 is late. The pulse is 161 ps after the sample (0.66 T_dco of 243.9 ps), and the tank holds its falling crossing at it.
-3. The search jumped to tap 1, fine 255, where the pulse is 247 ps after the sample. That is 86 ps, 0.35 T_dco, later, although the jump was meant to be about half a period. The pulse sat 43.4 ps before the next rising crossing, and g's unstable point is at -49.5 ps (stable point -1.4 ps, β = 0.12 at pulse code 7).
-4. Near the unstable point g pulls little, and the tank did not move in the first two 4-cycle windows (the sample stayed 47 to 49 ps before the crossing). The votes were negative, and each window the gear took the pulse 8 codes (2.6 ps) earlier. After the second step the pulse was 50.5 ps before the crossing, past the unstable point.
-5. The tank stayed on its falling crossing, and the sample ended up 114 ps before the rising one. Every vote was then negative. The gear walked down through tap 1, carried to tap 0 at fine 132 and set the rail at fine 0 at 40.7 µs.
+The search climbs 64 fine codes (SEARCH_STEP) per 16-cycle window and stops at the first late window after an early one. A rising crossing stops it just past k = 1, where the fine gear takes over. A falling crossing (late first window) stops it just past its own lock at 1.5 periods, and the pulse then jumps 2 taps (JUMP_TAPS) down at the same fine code, onto the rising crossing near k = 1. The jump starts from a lock point and is made of whole taps, so neither the corner's spread of the pulse at tap 0 nor an error in the tap_size port moves where it lands. The first gear window after the jump lasts 32 cycles, as before.
 
-The jump was one tap plus half the fine range, which is 86 ps at ff against 106 ps at tt and 128 ps at ss, and ff's g is the weakest of the three corners (β 0.12 against 0.25 at tt and 0.22 at ss, code 7).
+For example, at ff, 121.875 MHz and one edge in two, the first window at 0.55 T_dco reads late. The search climbs 14 windows to tap 5, fine 196 (1.59 T_dco), jumps to tap 3, fine 196 (1.14 T_dco) with the tank on the rising crossing, and the gear walks down to k = 1.
 
-### The repair
+The table gives the figures on the saved parameter sets at pulse code 7. The margins are the smaller of those at 121.875 and 128.125 MHz, and the pull-in range is the narrower one, at 128.125 MHz. The landing is the pulse less the rising crossing after the jump, for a stop between 0 and one search step past the falling crossing's lock.
 
-The search now jumps SEARCH_JUMP = 300 fine codes from tap 0, fine 128. dll_control turns the jump into taps with the port's tap size, so it ends at tap 2, fine 428 - 2 × tap_size (fine 148 at ff, 134 at tt and 94 at ss). We count the jump in fine codes because a fine step spreads less over the corners (0.32 to 0.44 ps) than a tap does (45 to 73 ps). The jump cannot be much longer than this. After the jump the gear walks to the nearer lock point, and when the pulse lies past 1.5 T_dco it walks up to k = 2. At ss the pulse at tap 0 sits at 0.98 to 1.03 T_dco, so a jump of more than about half a period there ends at k = 2, and 300 codes are already 130 ps there. A jump of 352 codes (113 ps at ff, 153 ps at ss) ended at k = 2 at ss, 121.875 MHz, at every gating rate, and that start took 51.7 µs.
-
-The table gives where the pulse lands after the jump against g's pull-in range about the rising crossing, at pulse code 7, on the saved parameter sets. The landing is the pulse less the next rising crossing, with the tank still where it held the falling crossing in the first window.
-
-| Corner | Tap size (codes) | Old jump (ps) | New jump (ps) | Old landing (ps) | New landing (ps) | Pull-in range (ps) |
+| Corner | Pulse at tap 0, fine 64 | Above half a period | Below one period | Tap | Landing | Pull-in range |
 |---|---|---|---|---|---|---|
-| ff | 140 | 86 | 97 | -44 to -37 | -33 to -27 | -52 to +76 at 121.875 MHz, -50 to +73 at 128.125 MHz |
-| tt | 147 | 106 | 117 | -25 to -18 | -14 to -8 | -55 to +73 at 121.875 MHz, -53 to +69 at 128.125 MHz |
-| ss | 167 | 128 | 130 | -2 to +4 | 0 to +7 | -57 to +72 at 121.875 MHz, -54 to +68 at 128.125 MHz |
+| tt | 0.71 to 0.75 T_dco | 54 ps | 61 ps | 57.2 ps | 5 to 36 ps | -53 to +69 ps |
+| ss | 0.87 to 0.91 T_dco | 95 ps | 21 ps | 72.6 ps | -25 to +9 ps | -54 to +68 ps |
+| ff | 0.55 to 0.58 T_dco | 12 ps | 103 ps | 45.1 ps | 30 to 57 ps | -49 to +72 ps |
 
-At ff the pulse still lands only 19 to 23 ps inside the unstable point, so the first gear window after the jump lasts JUMP_WINDOW = 32 cycles and counts only its last 3, as a search window does. The tank then settles on the rising crossing before the gear takes its first 8-code step. In model runs on the saved ff set (with a 32-cycle first search window, which we did not keep), the 128.125 MHz start at one edge in two failed at 300 codes without this window and at 288 codes with it, so the margin at ff is only about 12 codes.
+The narrowest margin is at ff, 121.875 MHz, where the pulse at the search start lies only 12 ps above half a period. A frequency error left by FINE pulls the held crossing off the pulse (by up to about 30 ps at ff, one edge in two and 66 ppm), so that margin is smaller than the figure shows. Even so, every start at noise seeds 1 to 4 ended at k = 1.
 
-A 32-cycle first search window also locked the ff start at 128.125 MHz, one edge in two, with noise seed 3, which fails with and without this change. We did not keep it, because with it the logic bench's cold start at 121.875 MHz, one edge in two, held the lock flag for only 82 % of its hold window (at least 90 % is required).
+### Why the search changed
 
-### Results
+The earlier search started at tap 0, fine 128, climbed a tap per window and, after a late first window, jumped 300 fine codes up. At ss the pulse at fine 128 lies at 0.98 to 1.03 T_dco, so a late first window there could come from a rising crossing just past k = 1. The jump then put the pulse beyond 1.5 periods and the gear went on to k = 1.5 or 2. A tap step (72.6 ps at ss) is also longer than g pulls the tank forward, so the climb lost the tank whenever it ran at ss. No single jump length fitted both corners, because 300 codes are already 130 ps at ss, while ff needs at least that many to move the tank off its falling crossing when FINE leaves a large frequency error.
 
-Model, saved schematic parameter sets of the CI run quoted above, `tb/bench.py model --params <set>` at each corner. Before is commit d7692b5, after is this change. The drift and bandwidth rows start in TRACK and do not pass through the search.
+## Lock judgement
 
-| Row | Limit | tt before | tt after | ss before | ss after | ff before | ff after |
-|---|---|---|---|---|---|---|---|
-| model.lock_time_us | at most 50 | 45.8 | 46.1 | 48.8 | 48.8 | inf | 48.6 |
-| model.offset_ppm | at most 100 | 108.2 | 108.2 | 112.9 | 112.9 | 6912 | 6912 |
-| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
-| model.track_bw_mhz | at most 1.0 | 0.987 | 0.987 | 0.987 | 0.987 | 0.973 | 0.973 |
+`judged_lock` in `model/closed_loop.py` used to require only that the loop is in TRACK without a slip and that the sample lies within T_dco/8 of a rising crossing. The sample time is wrapped to one period, so a loop locked at k = 1.5 or 2 passed. A point now also needs the path delay (pulse centre less sampling instant, recorded in `Record.path`) within T_dco/4 of T_dco. The model bench prints the delay of each start in periods.
 
-At ff every start now locks, the slowest at 121.875 MHz and one edge in two (48.6 µs). The 128.125 MHz starts lock in 43.5 to 44.6 µs, with the pulse one period after the sample.
+With the search of commit 43cd3c7 the correction changes only the ss row, from 48.8 µs to none. Six of the nine ss starts there end at 1.5 or 2 periods.
 
-The ff row is still marginal for reasons outside the search. With noise seeds 2 to 4 some ff starts at 121.875 MHz take 50.7 to 52.5 µs or end at k = 2.5, and the start at 128.125 MHz, one edge in two, with seed 3 does not lock, with the old search as well as the new one. The ff drift row fails at one edge in two (slips in both supply ramps) and in every temperature ramp, as before. At ss six of the nine starts end with the pulse 1.5 or 2 periods after the sample, as they did with the old search. The lock-time row does not check k, and the logic bench does.
+## Results
+
+Model, saved schematic parameter sets, `build/venv/bin/python3 tb/bench.py model --params <set>` at each corner. The first column of each corner is commit 43cd3c7 with the old judgement, the second the same logic with the new judgement, the third this change. The drift and bandwidth rows start in TRACK and do not pass through the search.
+
+| Row | Limit | tt | | | ss | | | ff | | |
+|---|---|---|---|---|---|---|---|---|---|---|
+| model.lock_time_us | at most 50 | 46.1 | 46.1 | 48.2 | 48.8 | inf | 47.4 | 48.6 | 48.6 | 52.7 |
+| model.offset_ppm | at most 100 | 108.2 | 108.2 | 108.2 | 112.9 | 112.9 | 112.9 | 6912 | 6912 | 6912 |
+| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| model.track_bw_mhz | at most 1.0 | 0.987 | 0.987 | 0.987 | 0.987 | 0.987 | 0.987 | 0.973 | 0.973 | 0.973 |
+
+Every one of the 27 starts now ends with the pulse 0.96 to 1.02 periods after the sample. The ff row misses its limit at 121.875 MHz (51.5 to 52.7 µs over the three gating rates). There BAND and FINE take 41 µs, and after a late first window the climb to 1.5 periods adds about 3.7 µs before the gear and the tap size measurement. The old search locked this start in 48.6 µs because its jump happened to land below 1.5 periods.
+
+With noise seeds 2 to 4 (81 starts, same command with the seed changed in `closed_loop.lock_time`), every start ends within 0.03 periods of k = 1. The slowest are 50.3 µs at tt (seed 4), 46.4 µs at ss and 52.0 µs at ff (seed 3), all at 121.875 MHz. The old search ended 16 of these 81 starts off k = 1: ten at ss at 1.5, 2 or 4 periods, two at ff at 2.5 periods, and the ff start at 128.125 MHz, one edge in two, seed 3 at 0.85 periods without a held lock.
+
+The logic bench (`build/venv/bin/python3 tb/logic/run_logic_bench.py`, model plant, nominal parameters) passes every check, with no unknowns after reset. Its cold starts lock in 51.3, 45.5 and 44.4 µs (45.1 and 43.1 µs before at 125 and 128.125 MHz), and the start at the top band's fine end, with the port's default tap size of 100 codes, in 47.8 µs.

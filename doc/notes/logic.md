@@ -16,7 +16,7 @@ Every output is a register clocked by clk_half, so the control lines into the an
 | rtl/fine_search.sv | fine_search | FINE |
 | rtl/gating_pattern.sv | gating_pattern | blank, gating rate register, post-blank marker |
 | rtl/decision_split.sv | decision_split | bb_a and bb_b to the FTL and the DLL |
-| rtl/dll_control.sv | dll_control | tap search, tap size, fine gear, TRACK gear, tap change at a fine rail |
+| rtl/dll_control.sv | dll_control | search, tap size, fine gear, TRACK gear, tap change at a fine rail |
 | rtl/ftl_control.sv | ftl_control | fine code accumulator with its hold and gears |
 | rtl/lock_monitor.sv | lock_monitor | loss-of-lock votes |
 | rtl/fine_decoder.sv | fine_decoder | fine code to thermometer and binary lines |
@@ -109,11 +109,11 @@ The presets reach the core as mid-scale constants while reset is asserted, becau
 | RESET | 0 | codes held at the presets | enable: start_state is entered |
 | BAND | 0 | binary search of the coarse code, one 256-cycle count a step | after 5 steps, to FINE |
 | FINE | 0 | beat search of the fine code, one coarse band on at a fine rail | beat period over the bound, to INJECT; cal_fail at a coarse rail or after 24 steps |
-| INJECT | 1 | injection at the pulse code and gating rate | after 64 cycles, to ALIGN with a tap search |
-| ALIGN | 1 | DLL: tap search, fine gear, tap size measurement | 4 reversals at step 1, to TRACK; a DCDL rail sets cal_fail and holds |
+| INJECT | 1 | injection at the pulse code and gating rate | after 64 cycles, to ALIGN with a search |
+| ALIGN | 1 | DLL: search, fine gear, tap size measurement | 4 reversals at step 1, to TRACK; a DCDL rail sets cal_fail and holds |
 | TRACK | 1 | FTL, DLL in its TRACK gear, loss-of-lock watch | a new pulse width or rate: ALIGN's fine gear with the FTL frozen; loss of lock with auto_relock: BAND |
 
-Dropping enable returns to RESET from any state. A start in ALIGN skips BAND, FINE, the tap search and the measurement, and starts the fine gear at the preset DCDL codes. A start in TRACK skips ALIGN as well. With start_state 2 the FTL ignores the first HOLD_DECISIONS = 8 post-blank decisions and then starts in its fast gear, because while injection pulls the tank in, the BBPD reads the pull-in as frequency error (about 80 ns of b = 1 in the first transistor loop runs). With start_state 3 the FTL starts in its tracking gear at once, for a loop handed over already in lock. The DLL runs its TRACK gear in both.
+Dropping enable returns to RESET from any state. A start in ALIGN skips BAND, FINE, the search and the measurement, and starts the fine gear at the preset DCDL codes. A start in TRACK skips ALIGN as well. With start_state 2 the FTL ignores the first HOLD_DECISIONS = 8 post-blank decisions and then starts in its fast gear, because while injection pulls the tank in, the BBPD reads the pull-in as frequency error (about 80 ns of b = 1 in the first transistor loop runs). With start_state 3 the FTL starts in its tracking gear at once, for a loop handed over already in lock. The DLL runs its TRACK gear in both.
 
 ## BAND
 
@@ -139,11 +139,9 @@ The DLL uses every decision except the post-blank ones. At M = 2 that is bb_b on
 
 In ALIGN's fine gear the DLL votes over windows of four cycles. The first cycle after a move is dropped, because its bb_a still comes from an edge with the old code. The fine gear moves the fine code by the sign of each window's vote, starting with steps of 8 and halving the step at each reversal down to 1. A zero vote holds the code. After 4 reversals (or zero votes) at step 1 the DLL is aligned. A step that would pass fine code 0 or 255 stops at the rail. A vote past the rail moves to the neighbouring tap, with the fine code moved by the tap size so that the delay moves by the step only (as in TRACK), and sets cal_fail only at tap 0 or tap 15.
 
-The tap search starts at tap 0 with the fine code at 128 and climbs one tap a window. Its windows are 16 cycles long and only the last three are voted, because the injected tank follows each 57 ps tap step and needs about ten pulses to settle. The search stops at the first window whose vote is zero or negative after an earlier positive one, which is the first alignment at which the decisions turn from 1 to 0 as the delay grows. The fine code then restarts at 128 - tap_size/2 on this tap. A search that reaches tap 15 without a stop sets cal_fail.
+A shorting pulse holds either zero crossing of the tank, so the decisions turn from 1 to 0 at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0, fine code SEARCH_FINE = 64 lands between half a period and one period after the sample at every corner (0.55 to 0.91 T_dco on the saved parameter sets), where a held rising crossing reads b = 1 and a held falling one b = 0. The search starts there and climbs SEARCH_STEP = 64 fine codes a window (21 to 28 ps), carried to the next tap with the port's tap size. Its windows are 16 cycles long and only the last three are voted, so that the tank follows each step before the vote. The search stops at the first window whose vote is zero or negative after an earlier positive one. For a rising crossing that is just past one period, and the fine gear takes over from there. For a falling crossing (a late first window) it is just past 1.5 periods, and the pulse then jumps JUMP_TAPS = 2 taps down at the same fine code. That lands it near the rising crossing at one period, from 25 ps before it to 57 ps after it on the saved parameter sets, inside g's pull-in range, and the first gear window after the jump lasts JUMP_WINDOW = 32 cycles so that the tank settles on that crossing. A search that reaches tap 15, fine 255 without a stop sets cal_fail.
 
-A shorting pulse holds either zero crossing of the tank, so the turn from 1 to 0 comes at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0 lands between half a period and one period after the sample, where a held rising crossing reads b = 1. So a first search window that votes zero or less means the falling crossing is held. The search then ends and moves the pulse to the top of tap 1 (fine 255), about half a period later (106 ps at tt), where the tank takes a rising crossing that lies past one period. The fine gear then walks the pulse down to the lock point on tap 1 in steps of 8 codes, slowly enough for the tank to keep its crossing.
-
-The search never steps a tap down, because the tank cannot follow a pulse that moves much earlier at once. With the measured g at pulse code 7 and tt, the stable point lies 2.7 ps before the crossing and the unstable points 54.1 ps before and 70.9 ps after it. A 57 ps tap step up leaves the tank on its crossing, but a step down puts the pulse past the unstable point, and the tank falls onto the other crossing. An earlier search that jumped two taps up and came back one tap a window locked at 1.5 periods for that reason (see the design failures).
+We climb in fine steps because a tap at ss (73 ps) is longer than g pulls the tank forward (68 to 71 ps), so the tank falls onto the other crossing when the pulse steps a whole tap. The jump is counted in whole taps so that an error in the tap_size port does not move the landing, and it starts from the falling crossing's lock point rather than from the search start so that the landing does not depend on where the pulse sat at tap 0. The search never steps down in fine steps, because that would only find the falling crossing's lock at half a period, which lies below the DCDL's range at tt and ss.
 
 After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 16 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. Rounded single codes gave tap sizes up to 4 codes off, and the means give 146 to 147 in the logic bench. It keeps whichever of the two lock points lies nearer fine code 128. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise. If every one of those windows pushes past the rail before the gear has settled, the first lock point and the port's value stay in place. Once the gear has settled, it waits at the rail for as long as the votes push. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach, and the port's value stays. With the model's 147-code taps that gap is 39 codes wide.
 
@@ -203,7 +201,11 @@ Inside injection lock the counter's windows follow on one another, so the summed
 | fine_search | SLOW_SPACING | 4 | transitions at least this many edges apart are counted through the majority filter |
 | fine_search | ENOUGH_TRANSITIONS | 33 | transitions that end a measurement early |
 | dll_control | ALIGN_WINDOW | 4 | cycles per fine gear vote, the first dropped |
-| dll_control | SEARCH_WINDOW | 16 | cycles per tap search vote, the last three voted |
+| dll_control | SEARCH_WINDOW | 16 | cycles per search vote, the last three voted |
+| dll_control | SEARCH_FINE | 64 | fine code at tap 0 where the search starts |
+| dll_control | SEARCH_STEP | 64 | fine codes per search step |
+| dll_control | JUMP_TAPS | 2 | taps the pulse jumps down after a search that started late |
+| dll_control | JUMP_WINDOW | 32 | cycles of the first gear window after the jump, the last three voted |
 | dll_control | ALIGN_FIRST_STEP | 8 | first fine gear step |
 | dll_control | ALIGN_REVERSALS | 4 | reversals at step 1 that end ALIGN |
 | dll_control | TRACK_PERIODS | 16 | gating periods per DLL step in TRACK |
@@ -351,7 +353,7 @@ Each entry is a failure met while building this, its cause and its fix.
 
 ## Open points
 
-- A tap step up keeps the tank on its crossing only while it is shorter than the distance from g's stable point to the unstable point after it (73.6 ps at tt with pulse code 7), and the jump to the top of tap 1 after a late first window must land within that reach of the rising crossing. The model's nominal taps are 57.1 ps, but the first-cut DCDL's taps run 47.6 to 71.0 ps at tt and 73 ps at ss, so the longest ones are at the limit.
+- The search reads the held crossing from where the pulse sits at tap 0, fine 64. At ff and 121.875 MHz that is only 12 ps above half a period on the saved parameter set, before FINE's frequency error pulls the crossing off the pulse, so a faster path there would make a falling crossing read early and the search would end at 1.5 periods. The two-tap jump also lands inside g's pull-in range only for taps near the saved sets' 45 to 73 ps.
 - FINE's step assumes a 45 ppm LSB. At the measured 41.2 ppm each step covers 69 % of the offset instead of 75 %, which costs a step, and an LSB over 60 ppm would overshoot.
 - At one edge in two the tank's phase still moves over about 6 ps peak to peak at the sample in the logic bench's cold-start hold (-3.2 to +2.9 ps), against 4.0 ps at one edge in four and 2.5 ps at one edge in eight. The jitter budget of the architecture counts 1.0 to 1.5 ps for the FTL, so the model's deterministic jitter at M = 2 and 4 needs a look.
 - At one edge in two the lock flag can drop for up to about 13 % of a 10 us hold after a cold start, while the DLL and FTL wander together by a few codes under BBPD noise. The logic bench's own seed stays within its 90 %, but at 121.875 MHz three of twelve other seeds did not (87 to 89 %).
