@@ -31,6 +31,9 @@ class Settings:
     # DLL
     align_window: int = 4
     search_window: int = 16
+    search_step: int = 64
+    jump_taps: int = 2
+    jump_window: int = 32
     align_first_step: int = 8
     align_reversals: int = 4
     rail_windows: int = 4
@@ -39,8 +42,7 @@ class Settings:
     run_limit: int = 16
     boost_after: int = 4
     boost_step: int = 4
-    # DCDL fine code of the tap search; the RTL searches at mid-scale
-    search_fine: int = 128
+    search_fine: int = 64
     # FTL
     fast_step: int = 4
     track_votes: int = 2
@@ -402,6 +404,22 @@ class Ftl:
                 self.reversals += 1
 
 
+def search_up(tap, fine, tap_size, step):
+    """A climb of `step` fine codes carried to the next tap, as search_up in dll_control."""
+    rest = fine + step
+    if rest > 255 and tap != 15 and tap_size:
+        return tap + 1, min((rest - tap_size) & 1023, 255)
+    return tap, min(rest, 255)
+
+
+def search_down(tap, fine, tap_size, taps):
+    """The jump back, as search_down in dll_control: whole taps, the missing ones below tap `taps` from the fine code."""
+    if tap >= taps:
+        return tap - taps, fine
+    missing = (taps - tap) * tap_size
+    return 0, fine - missing if fine > missing else 0
+
+
 class Dll:
     """dll_control: tap search, ALIGN's fine gear with the tap size measurement, and the TRACK gear."""
 
@@ -413,7 +431,8 @@ class Dll:
         s = self.s
         self.tap, self.fine = tap, fine
         self.tap_step = s.tap_size
-        self.searching = self.checked = self.seen_early = False
+        self.searching = self.checked = self.seen_early = self.first_late = False
+        self.jumped = False
         self.measure_pending = self.measuring = False
         self.first_tap = self.first_fine = 0
         self.step = s.align_first_step
@@ -438,10 +457,10 @@ class Dll:
             self.tap_step = s.tap_size
             self.rail = False
         self.searching = load and search
-        self.checked = False
+        self.jumped = False
+        self.checked = self.seen_early = self.first_late = False
         self.measure_pending = load and search
         self.measuring = False
-        self.seen_early = False
         self.step = s.align_first_step
         self.reversals = 0
         self.rail_pushes = 0
@@ -453,8 +472,14 @@ class Dll:
     def window_end(self, align, period_end):
         s = self.s
         if align:
-            return self.count == (s.search_window if self.searching else s.align_window) - 1
+            return self.count == self._length() - 1
         return period_end and self.count == s.track_periods - 1
+
+    def _length(self):
+        s = self.s
+        if self.searching:
+            return s.search_window
+        return s.jump_window if self.jumped else s.align_window
 
     def at_end(self):
         return (self.tap == 0 and self.fine == 0) or (self.tap == 15 and self.fine == 255)
@@ -469,9 +494,9 @@ class Dll:
         if end:
             self.count = self.sum = 0
         else:
-            # the first cycle after a move still holds an edge with the old code, and in the search the
-            # tank needs most of a window to follow a tap step
-            if (self.count > s.search_window - s.align_window) if searching else self.count != 0:
+            # the first cycle after a move still holds an edge with the old code, and in the search and
+            # after the jump the tank needs most of a window to follow
+            if (self.count > self._length() - s.align_window) if (searching or self.jumped) else self.count != 0:
                 self.sum = total
             self.count = (self.count + 1) & 31
         if not end:
@@ -485,26 +510,25 @@ class Dll:
         s = self.s
         checked = self.checked
         self.checked = True
+        if not checked and total <= 0:
+            self.first_late = True
         if total > 0:
             self.seen_early = True
-        if not checked and total <= 0:
-            # a late first window: the tank holds its falling crossing, so the search jumps to the top
-            # of tap 1 and the fine gear walks down to the rising one
+        if total <= 0 and self.seen_early:
             self.searching = False
-            self.tap = (self.tap + 1) & 15
-            self.fine = 255
-        elif total <= 0 and self.seen_early:
-            self.searching = False
-            half = s.tap_size >> 1
-            self.fine = 0 if half > 128 else 128 - half
-        elif self.tap == 15:
+            if self.first_late:
+                # past the falling crossing's lock at 1.5 periods: jump down onto the rising one at k = 1
+                self.tap, self.fine = search_down(self.tap, self.fine, s.tap_size, s.jump_taps)
+                self.jumped = True
+        elif self.tap == 15 and self.fine == 255:
             self.rail = True
         else:
-            self.tap += 1
+            self.tap, self.fine = search_up(self.tap, self.fine, s.tap_size, s.search_step)
 
     def _gear(self, total):
         s = self.s
         tap, fine, step, tap_step = self.tap, self.fine, self.step, self.tap_step
+        self.jumped = False
         reversal = self.moved and total != 0 and (total > 0) != self.last_up
         next_step = step >> 1 if reversal and step > 1 else step
         gear_done = (total == 0 or reversal) and step == 1 and self.reversals == s.align_reversals - 1

@@ -206,3 +206,9 @@ The first `step` bench run at tt (schematic, development run) read the tank at e
 ## Both signs of the step shared one run
 
 The bench first stepped the reference 20 ps late for two gating periods and then back. At ff, where g's slope at the stable point is 0.08 in the step deck, the first step had decayed only to about 10 ps when the second came, so the second started from another state, with half the error, and its fitted time constant disagreed with the model's by 18.7 % (development run at ff, schematic). Fix: each sign gets a run of its own, identical up to its step, so both steps meet the same gating phase and state.
+
+## The DLL locked 1.5 or 2 periods after the sample at ss
+
+Six of the nine ss cold starts on the saved schematic parameter sets ended with the pulse 1.5 or 2 DCO periods after the sample, and the model's lock-time row still passed (model, `tb/bench.py model --params`). The row judged lock by the sample's distance from a rising crossing, which is wrapped to one period. In the search, the pulse at tap 0, fine 128 sat at 0.98 to 1.03 periods at ss, so a late first window could come from a rising crossing just past k = 1 as well as from a falling crossing. The search took every late first window for a falling crossing and jumped 300 fine codes up, past 1.5 periods, and the gear went on to the next lock point.
+
+Fix: the lock judgement also requires the pulse within a quarter period of one period after the sample. The search starts at fine 64, where the pulse lies between half a period and one period at every corner, climbs in 64-code steps that the tank follows, and stops at the first late window after an early one. After a late first window that stop is the falling crossing's lock at 1.5 periods, and the pulse jumps 2 taps down onto the rising crossing at one period. Every cold start now ends at k = 1 at all three corners (notes on the model's copy of the loop logic, section The ALIGN search).
