@@ -25,7 +25,8 @@ WIDEST = 15
 # the default gating injects on three edges in four
 INJECTED_SHARE = 3 / 4
 G_PULSES = 8
-G_RATIO = 16
+# a pulse every reference period, so g is read at the next sampling instant after the tank has recovered
+G_RATIO = 32
 COARSE_STEP = 0.00514
 SUPPLY = (1.71, 1.89)
 TEMPS = (-40.0, 125.0)
@@ -157,7 +158,7 @@ class Bench:
     # g against pulse code
 
     def phase_responses(self, coarse, fine, f_unloaded):
-        # One run takes both codes, a pulse every 4 ns, with the tank's readers left out as in the DCO runs.
+        # One run takes both codes, a pulse every 8 ns, with the tank's readers left out as in the DCO runs.
         return self._timed("inject", inject.phase_responses, self.corner, self.workdir, coarse, fine, PULSE_CODES,
                            (G_PULSES - 1, G_PULSES), name="inject", readers=False, f_probe=f_unloaded,
                            ratio=G_RATIO)

@@ -38,8 +38,8 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | track_bw | at most 1 MHz | 0.985 | 0.980 | 0.980 | `model` bench, model, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
-| agree_settle | at most 20 % | 3.9 | | 41.1 (not met) | `step` bench, schematic against model, development runs |
-| agree_peak | at most 20 % | 1.6 | | 1.1 | `step` bench, schematic against model, development runs |
+| agree_settle | at most 20 % | | | 11.6 | `step` bench, schematic against model, development run at ff |
+| agree_peak | at most 20 % | | | 1.3 | `step` bench, schematic against model, development run at ff |
 | flow rows | | not built | | | flow |
 
 The CI run is the clean-clone run of commit 153729f. At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. At ss the DCDL forced up and down was still answered the correcting way (-0.33 and +1.00). The model's lock time misses at ff only, where ALIGN's tap search ends in cal_fail at 128.125 MHz (`doc/model_logic.md`). The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.

@@ -212,3 +212,7 @@ The bench first stepped the reference 20 ps late for two gating periods and then
 Six of the nine ss cold starts on the saved schematic parameter sets ended with the pulse 1.5 or 2 DCO periods after the sample, and the model's lock-time row still passed (model, `tb/bench.py model --params`). The row judged lock by the sample's distance from a rising crossing, which is wrapped to one period. In the search, the pulse at tap 0, fine 128 sat at 0.98 to 1.03 periods at ss, so a late first window could come from a rising crossing just past k = 1 as well as from a falling crossing. The search took every late first window for a falling crossing and jumped 300 fine codes up, past 1.5 periods, and the gear went on to the next lock point.
 
 Fix: the lock judgement also requires the pulse within a quarter period of one period after the sample. The search starts at fine 64, where the pulse lies between half a period and one period at every corner, climbs in 64-code steps that the tank follows, and stops at the first late window after an early one. After a late first window that stop is the falling crossing's lock at 1.5 periods, and the pulse jumps 2 taps down onto the rising crossing at one period. Every cold start now ends at k = 1 at all three corners (notes on the model's copy of the loop logic, section The ALIGN search).
+
+## The model's g was read before the tank had recovered
+
+The `step` bench's first runs put the model's settling time after a 20 ps step within 3.9 % of the transistors' at tt but 41.1 % slower at ff, for the step down (development runs, schematic against model). The model bench measured g with a pulse every 16 DCO periods, about 4 ns, to halve its injection run, although the shift a pulse causes keeps settling for about 6 ns while the amplitude recovers. At ff, where g's slope at the stable point is only 0.08, the step down takes the pulse 33 ps before the crossing, where g is weakest, and the early reading mattered most there. With g from a pulse every reference period, evaluated on the same transistor runs, the step down disagreed by 10.3 % and the step up by 6.1 %. Fix: the model bench measures g with a pulse every reference period, read at the next sampling instant as the loop sees it, which adds about 60 ns to its injection run.

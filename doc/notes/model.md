@@ -62,7 +62,7 @@ The bench was cut to under a third of its former cost so that CI can carry it at
 | DCO free-running | 287 | 169 | 5.5 ns each: 3 runs with the readers, 6 without |
 | BBPD clock and sweep | 115 | 46 | 6 ns, then 13 reference periods |
 | path | 352 | 98 | 4 reference periods and 1.5 ns, then one edge at the far temperature |
-| g | 854 | 130 | 7 ns free-running, then 15 pulses 4 ns apart, both codes in one run |
+| g | 854 | 130 | 7 ns free-running, then 15 pulses 4 ns apart, both codes in one run (now 8 ns apart, see below) |
 | kicks and .noise | 53 | 34 | 6.5 ns free-running, then 20 kicks 2 ns apart; 8 bias points |
 
 The savings come from leaving the readers out of most tank runs (half the cost of a run), one g run at a pulse every 16 DCO periods in place of two at 32 (a quarter), a 5 ps step where only edges move, and shorter runs where the earlier ones carried idle time. The model's own runs take about two minutes of Python.
@@ -73,7 +73,7 @@ A run started directly reads no .spiceinit, whereas signoff sets `ngbehavior=hsa
 
 `phase_response()` first runs the deck with injection off to find the free-running frequency. It then sets the reference so that 32 f_ref sits 0.6 % below it, which makes the tank walk about 0.38 of a half period between edges, so the pulses land at spread phases, and runs the deck again with a pulse on every edge. For each pulse the crossings of both signs in the last 2 ns before it are fitted to a grid at the free-running period, and the grid crossing nearest the pulse centre gives x. The same fit in the last 2 ns before the next pulse, at the next sampling instant, carried back on the free-running period, gives the delay that the pulse caused. The delays are then fitted with the two-harmonic Fourier series above.
 
-The model bench takes both codes from one run without the readers. The pulse code moves from 7 to 15 three quarters of a reference period after the seventh pulse, and that pulse is read against the grid before the first code-15 pulse, so each code gets 7 points. The reference puts 16 f_ref 1.2 % below the free-running frequency, so a pulse comes every 16 DCO periods (about 4 ns) and the walk between edges stays at 0.38 of a half period. The tank has not quite recovered by then (its phase still moves by about 0.2 ps between 2 and 4 ns after a pulse), and in runs at tt without the readers β came out 3 % lower at code 7 and 1.7 % lower at code 15 than with a pulse every 32 periods. The loop bench keeps the 32-period form.
+The model bench takes both codes from one run without the readers. The pulse code moves from 7 to 15 three quarters of a reference period after the seventh pulse, and that pulse is read against the grid before the first code-15 pulse, so each code gets 7 points. The reference puts 32 f_ref 0.6 % below the free-running frequency, so a pulse comes every reference period and g is read at the next sampling instant, as the loop sees it. The bench first pulsed every 16 DCO periods (about 4 ns), to halve the run. The tank has not quite recovered by then (its phase still moves by about 0.2 ps between 2 and 4 ns after a pulse), and at tt β came out 3 % lower at code 7 than with a pulse every 32 periods. At ff, where g is weak, the `step` bench then found the model's settling after a 20 ps step down 41 % slower than the transistors' with g from the 16-period run, and 10 % slower with g from the 32-period run (development runs at ff, schematic), so the bench went back to a pulse every reference period.
 
 ### DCO noise
 
