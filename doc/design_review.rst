@@ -72,7 +72,10 @@ First review
      - Lock point at k = 1, DCDL range at least 2 T_dco at ff and 1.89 V.
      - DCDL bench range at ff; the ALIGN tap search from code 0
        (``rtl/dll_control.sv``); the ``model`` bench's drift run, which takes the
-       path's measured supply and temperature drift.
+       path's measured supply and temperature drift; the model's lock judgement,
+       which counts a start as locked only with the pulse within a quarter
+       period of one period after the sample (``tests/test_model.py`` holds
+       locks at 1.5 and 2 periods that must fail).
    * - 7
      - A lock window of 4.1 us costs about 46 CPU minutes on transistors.
      - high

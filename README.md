@@ -30,19 +30,19 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | spur | at most -40 dBc | -48.2 | -48.1 | -53.7 | `loop` bench, in-lock run, schematic, CI |
 | dj | at most 3 ps p-p | 3.09 (not met) | 2.95 | 1.47 | `loop` bench, in-lock run, schematic, CI |
 | power | at most 12 mW at tt | 8.55 | 8.45 | 8.93 | `loop` bench, in-lock run, schematic, CI |
-| rj | at most 1.5 ps rms (estimate) | 0.556 | 0.557 | 0.563 | `model` bench, model, CI |
-| offset | at most 100 ppm | 111.6 (not met) | 111.6 (not met) | 6913 (not met) | `model` bench, model, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.555 | 0.556 | 0.563 | `model` bench, model, CI |
+| offset | at most 100 ppm | 92.3 | 90.2 | 6783 (not met) | `model` bench, model, CI |
 | drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, CI |
-| lock_time | at most 50 us | 45.8 | 48.8 | no lock at 128.125 MHz (not met) | `model` bench, model, CI |
-| inj_bw | at most 12 MHz | 7.29 | 5.86 | 3.62 | `model` bench, model from transistor g, CI |
-| track_bw | at most 1 MHz | 0.985 | 0.980 | 0.980 | `model` bench, model, CI |
+| lock_time | at most 50 us | 46.9 | 47.4 | no lock at 128.125 MHz, one edge in two (not met) | `model` bench, model, CI |
+| inj_bw | at most 12 MHz | 7.45 | 5.85 | 3.72 | `model` bench, model from transistor g, CI |
+| track_bw | at most 1 MHz | 0.985 | 0.973 | 0.966 | `model` bench, model, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
-| agree_settle | at most 20 % | | | 11.6 | `step` bench, schematic against model, development run at ff |
-| agree_peak | at most 20 % | | | 1.3 | `step` bench, schematic against model, development run at ff |
+| agree_settle | at most 20 % | 5.0 | 9.1 | 11.6 | `step` bench, schematic against model, CI |
+| agree_peak | at most 20 % | 1.4 | 1.2 | 1.3 | `step` bench, schematic against model, CI |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 153729f. At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. At ss the DCDL forced up and down was still answered the correcting way (-0.33 and +1.00). The model's lock time misses at ff only, where ALIGN's tap search ends in cal_fail at 128.125 MHz (`doc/model_logic.md`). The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
+The CI run is the clean-clone run of commit 198f06f (97 minutes on 8 cores). At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. At ss the DCDL forced up and down was still answered the correcting way (-0.33 and +1.00). The model now reads g a whole reference period after each pulse, which brought the offset within its limit at tt and ss. Every cold start of the model ends with the pulse one DCO period after the sample, and the lock time misses at ff only, where the start at 128.125 MHz and one edge in two holds no lock (`doc/model_logic.md`). The step bench's model agrees with the transistors within 11.6 % on settling and 1.4 % on peak error at every corner. The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 
