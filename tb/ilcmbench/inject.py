@@ -21,6 +21,8 @@ HARMONICS = 2
 MIN_CROSSINGS = 10
 FIT_RESIDUAL = 0.5e-12
 PULSE_VIEW = 150e-12
+# the deck's reference falls first at this time and rises half a period later
+REFERENCE_FALL = 1e-9
 
 CONTROL_LINES = ([f"coarse{i}" for i in range(5)] + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)]
                  + [f"pw{i}" for i in range(4)] + ["blank", "inj_en"])
@@ -248,7 +250,7 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     out += [f"vdd vdd 0 {vdd:g}", f"vctl vdd_ctl 0 {vdd:g}", f"vser vdd_ser 0 {vdd:g}"]
     high = t_ref / 2 - RISE
     low = t_ref - 2 * RISE - high
-    first = 1e-9
+    first = REFERENCE_FALL
     out.append(reference or f"vref ref_src 0 pulse({vdd:g} 0 {first:.6e} {RISE:.3e} {RISE:.3e} {low:.6e} {t_ref:.9e})")
     out.append("rref ref_src ref_in 50")
 
@@ -341,6 +343,11 @@ def _free(waves, start, stop):
     return f_free, amplitude, common
 
 
+def reference_rise(t_ref):
+    """Start of the deck's first rising reference edge; the others follow every t_ref."""
+    return REFERENCE_FALL + t_ref / 2
+
+
 def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULSES, readers=True, f_probe=None):
     """g of one pulse code: one free-running run to set the reference, then one run with a pulse every edge.
 
@@ -355,7 +362,7 @@ def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULS
 
     # Injection is enabled before a falling reference edge so that the pulse generator's flop takes
     # it there, and the first pulse comes after the tank has settled for SETTLE + FREE_WINDOW.
-    first_rise = 1e-9 + t_ref / 2
+    first_rise = reference_rise(t_ref)
     start = SETTLE + FREE_WINDOW
     edge = first_rise + np.ceil((start - first_rise) / t_ref) * t_ref
     inj_on = edge - t_ref
@@ -368,21 +375,19 @@ def phase_response(corner, workdir, coarse, fine, pw, name="inject", pulses=PULS
     return response
 
 
-def phase_responses(corner, workdir, coarse, fine, codes, pulses, name="inject", readers=True, f_probe=None,
-                    ratio=N_DIV):
+def phase_responses(corner, workdir, coarse, fine, codes, pulses, name="inject", readers=True, f_probe=None):
     """g of two pulse codes from one run: pulses[0] pulses at codes[0], then pulses[1] at codes[1].
 
     The code moves three quarters of a reference period after the last pulse of the first code, while
     the reference is low. The last pulse of the first code is read against the grid before the first
-    pulse of the second, so the first code gets pulses[0] points and the second pulses[1] - 1. A
-    reference period is ratio DCO periods, with the detuning scaled so that the walk between edges
-    stays that of phase_response().
+    pulse of the second, so the first code gets pulses[0] points and the second pulses[1] - 1. The
+    reference is that of phase_response().
     """
     cpu_free = 0.0
     if f_probe is None:
         f_probe, _, _, cpu_free = free_running(corner, workdir, coarse, fine, codes[0], name + "_free", readers)
-    t_ref = ratio / (f_probe * (1 - DETUNE * N_DIV / ratio))
-    first_rise = 1e-9 + t_ref / 2
+    t_ref = N_DIV / (f_probe * (1 - DETUNE))
+    first_rise = reference_rise(t_ref)
     start = SETTLE + FREE_WINDOW
     edge = first_rise + np.ceil((start - first_rise) / t_ref) * t_ref
     inj_on = edge - t_ref

@@ -25,8 +25,6 @@ WIDEST = 15
 # the default gating injects on three edges in four
 INJECTED_SHARE = 3 / 4
 G_PULSES = 8
-# a pulse every reference period, so g is read at the next sampling instant after the tank has recovered
-G_RATIO = 32
 COARSE_STEP = 0.00514
 SUPPLY = (1.71, 1.89)
 TEMPS = (-40.0, 125.0)
@@ -158,10 +156,10 @@ class Bench:
     # g against pulse code
 
     def phase_responses(self, coarse, fine, f_unloaded):
-        # One run takes both codes, a pulse every 8 ns, with the tank's readers left out as in the DCO runs.
+        # One run takes both codes, with the tank's readers left out as in the DCO runs. A pulse comes
+        # every reference period, so g is read at the next sampling instant, after the tank has recovered.
         return self._timed("inject", inject.phase_responses, self.corner, self.workdir, coarse, fine, PULSE_CODES,
-                           (G_PULSES - 1, G_PULSES), name="inject", readers=False, f_probe=f_unloaded,
-                           ratio=G_RATIO)
+                           (G_PULSES - 1, G_PULSES), name="inject", readers=False, f_probe=f_unloaded)
 
     # BBPD: sampling instant after the clk_s edge, and the step it resolves
 

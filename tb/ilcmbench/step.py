@@ -59,25 +59,22 @@ class Bench:
         text = inject.deck(self.corner, coarse, fine, PW_DEFAULT, T_REF, stop, None, "step deck, free-running",
                            readers=True)
         waves, _ = self.timed(name, inject._run, text, self.workdir, name)
-        time = waves["time"]
-        diff = waves["v(tank_p)"] - waves["v(tank_n)"]
-        start, end = FREE_WINDOW[0], min(FREE_WINDOW[1], stop)
-        f_free = measure.frequency(time, diff, start, end)
-        anchor = inject.grid_anchor(time, diff, end - 2e-9, end, 1 / f_free)
-        inside = (time >= start) & (time <= end)
-        return f_free, anchor, float(np.max(np.abs(diff[inside])))
+        end = min(FREE_WINDOW[1], stop)
+        f_free, amplitude, _ = inject._free(waves, FREE_WINDOW[0], end)
+        anchor = inject.grid_anchor(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], end - 2e-9, end, 1 / f_free)
+        return f_free, anchor, amplitude
 
     def pulse_delay(self, response, pulses):
         """Reference rise to pulse centre over the first pulses of the g run.
 
-        Its source rises at 1 ns + t_ref/2 + k t_ref, and t_ref is taken from the pulses' own spacing.
+        t_ref is taken from the pulses' own spacing.
         """
         waves = read_raw(os.path.join(response.workdir, "tank.raw"))
         centres = inject.pulse_edges(waves["time"], waves["v(inj_n)"], self.corner.vdd / 2).mean(axis=1)[:pulses]
         if centres.size < 2:
             raise SimulationError("the g run holds fewer than two pulses")
         t_ref = (centres[-1] - centres[0]) / (centres.size - 1)
-        delays = (centres - (1e-9 + t_ref / 2)) % t_ref
+        delays = (centres - inject.reference_rise(t_ref)) % t_ref
         if np.ptp(delays) > 5e-12:
             raise SimulationError(f"the pulse delay moves by {np.ptp(delays) * 1e12:.1f} ps in the g run")
         return float(np.median(delays))
@@ -180,11 +177,10 @@ def main(workdir):
 
     # the model's g at this corner and these codes, measured as the model bench measures it
     responses = bench.timed("inject", inject.phase_responses, corner, workdir, coarse, fine, modelbench.PULSE_CODES,
-                            (modelbench.G_PULSES - 1, modelbench.G_PULSES), name="inject", readers=False,
-                            ratio=modelbench.G_RATIO)
+                            (modelbench.G_PULSES - 1, modelbench.G_PULSES), name="inject", readers=False)
     response = responses[PW_DEFAULT]
     g = Injection(list(response.coefficients()), response.period, response.width)
-    walk = epsilon * T_REF * GATING / (GATING - 1)
+    walk = epsilon * T_REF / modelbench.INJECTED_SHARE
     stable = g.stable_point(0.5 / f_free, walk)
     if stable is None:
         raise SimulationError("g has no stable point at the step deck's frequency offset")
