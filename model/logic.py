@@ -18,7 +18,7 @@ class Settings:
     start_phase: int = 0
     # sequencer
     inject_cycles: int = 64
-    lock_reversals: int = 8
+    auto_relock: bool = False
     # BAND and the frequency counter
     band_cycles: int = 256
     band_settle: int = 8
@@ -47,7 +47,11 @@ class Settings:
     fast_step: int = 4
     track_votes: int = 2
     hold_decisions: int = 8
-    # loss of lock
+    # lock flag and loss of lock
+    lock_window: int = 16
+    qualify_windows: int = 4
+    qualify_span: int = 32
+    lock_reversals: int = 8
     loss_run_limit: int = 128
     loss_rail_updates: int = 64
     loss_count_error: int = 2
@@ -79,12 +83,12 @@ class Gating:
     def post_blank(self):
         return self.history[1]
 
-    def rate_change(self, gate_rate):
-        return self.period_end and gate_rate != 3 and gate_rate != self.rate
+    def rate_change(self, gate_rate, hold):
+        return self.period_end and not hold and gate_rate != self.rate
 
-    def tick(self, active, start, start_phase, gate_rate):
+    def tick(self, active, start, start_phase, gate_rate, hold):
         end = self.period_end
-        next_rate = gate_rate if end and gate_rate != 3 else self.rate
+        next_rate = gate_rate if end and not hold else self.rate
         next_count = 0 if end else (self.count + 1) & 3
         if start:
             mask = (2 if next_rate == 2 else 0) | (1 if next_rate != 0 else 0)
@@ -95,10 +99,12 @@ class Gating:
 
 
 class Counter:
-    """freq_counter: div64 edges over windows of 256 cycles, read through a Gray code and two flops."""
+    """freq_counter: div64 edges over windows of 256 cycles, or short ones while injecting, read through a Gray
+    code and two flops."""
 
     def __init__(self, s):
         self.window = s.band_cycles
+        self.short_window = s.lock_window
         self.meta = 0
         self.now = 0
         self.base = 0
@@ -107,12 +113,13 @@ class Counter:
         self.count = 0
         self.done = False
 
-    def tick(self, start, div_edges):
+    def tick(self, start, injecting, div_edges):
         now = self.now
         self.now = self.meta
         self.meta = div_edges & 1023
         self.done = False
-        if start or (self.running and self.cycles == self.window - 1):
+        last = (self.short_window if injecting else self.window) - 1
+        if start or (self.running and self.cycles >= last):
             if not start:
                 self.count = (now - self.base) & 1023
                 self.done = True
@@ -687,34 +694,66 @@ class Dll:
 
 
 class LockMonitor:
-    """lock_monitor."""
+    """lock_monitor: the lock flag, qualified on short count windows, and the one-cycle loss of lock."""
 
     def __init__(self, s):
         self.s = s
-        self.pinned = 0
-        self.count_error = 0
-        self.loss = False
+        self.clear()
 
-    def tick(self, track, update, same_updates, dcdl_at_end, fine_at_rail, count_done, count):
+    def clear(self):
+        self.pinned = 0
+        self.count_error = self.lowest = self.highest = 0
+        self.watched = 0
+        self.good_windows = 0
+        self.unsettled = False
+        self.loss = False
+        self.locked = False
+
+    def tick(self, injecting, track, update, same_updates, dcdl_at_end, fine_at_rail, dll_settled, reversals,
+             count_done, count):
         s = self.s
-        if not track:
-            self.pinned = self.count_error = 0
-            self.loss = False
+        if not injecting:
+            self.clear()
             return
-        loss = False
-        pinned = self.pinned
-        if update:
-            at_end = dcdl_at_end or fine_at_rail
-            self.pinned = min(pinned + 1, 127) if at_end else 0
-            if same_updates > s.loss_run_limit or (at_end and pinned + 1 >= s.loss_rail_updates):
-                loss = True
+        error = max(-31, min(31, count - s.lock_window))
+        total = max(-63, min(63, self.count_error + error))
+        lowest, highest = min(self.lowest, total), max(self.highest, total)
+        bad = abs(total) > s.loss_count_error or abs(error) > s.loss_count_error
+        good = abs(error) <= 1 and highest - lowest <= 1 and not self.unsettled and dll_settled
+        at_end = dcdl_at_end or fine_at_rail
+        update_loss = update and (same_updates > s.loss_run_limit or (at_end and self.pinned + 1 >= s.loss_rail_updates))
+        lose = track and (update_loss or (count_done and bad))
+        qualified = (self.good_windows + 1 >= s.qualify_windows and self.watched + 1 >= s.qualify_span
+                     and reversals >= s.lock_reversals)
+        self.loss = lose
+
+        if not track:
+            self.pinned = 0
+        elif update:
+            self.pinned = min(self.pinned + 1, 127) if at_end else 0
+
         if count_done:
-            error = max(-63, min(63, count - 256))
-            total = self.count_error + error
-            bad = abs(total) > s.loss_count_error or abs(error) > s.loss_count_error
-            self.count_error = 0 if bad else total
-            loss = loss or bad
-        self.loss = loss
+            if track and bad:
+                self.count_error = self.lowest = self.highest = 0
+                self.watched = 0
+            else:
+                self.count_error, self.lowest, self.highest = total, lowest, highest
+                self.watched = min(self.watched + 1, s.qualify_span - 1)
+
+        if not track or lose:
+            self.good_windows = 0
+            self.unsettled = False
+            self.locked = False
+        elif count_done:
+            self.unsettled = False
+            if not good:
+                self.good_windows = 0
+            elif self.good_windows + 1 < s.qualify_windows:
+                self.good_windows += 1
+            if good and qualified:
+                self.locked = True
+        else:
+            self.unsettled = self.unsettled or not dll_settled
 
 
 class Logic:
@@ -732,9 +771,8 @@ class Logic:
         self.state = RESET
         self.count = 0
         self.inj_en = False
-        self.locked = False
-        self.lost_lock = False
         self.cal_fail = False
+        self.rate_error = False
         self.tracking_start = False
         self.coarse = s.preset_coarse
         self.pw = s.pw_code
@@ -753,6 +791,19 @@ class Logic:
         return self.ftl.code
 
     @property
+    def locked(self):
+        return self.monitor.locked
+
+    @property
+    def lost_lock(self):
+        """The one-cycle loss of lock pulse."""
+        return self.monitor.loss
+
+    def _rate_request(self):
+        # the core refuses the undefined gating code and keeps its rate
+        return self.gating.rate if self.s.gate_rate == 3 else self.s.gate_rate
+
+    @property
     def blank(self):
         return self.gating.blank
 
@@ -760,7 +811,7 @@ class Logic:
         return dict(coarse=self.coarse, fine=self.ftl.code, tap=self.dll.tap, dcdl_fine=self.dll.fine,
                     pw=self.pw, inj_en=self.inj_en)
 
-    def _next(self, enable):
+    def _next(self, enable, setting_change, setting_waits):
         """Next state and the sequencer's strobes: load, search, realign, band_start, fine_start."""
         s = self.s
         state = self.state
@@ -783,10 +834,18 @@ class Logic:
                 load = search = True
                 nxt = ALIGN
         elif state == ALIGN:
-            if self.dll.aligned:
+            if self.dll.rail and s.auto_relock:
+                load = band_start = True
+                nxt = BAND
+            elif self.dll.aligned and setting_change:
+                realign = True
+            elif self.dll.aligned and not setting_waits:
                 nxt = TRACK
         elif state == TRACK:
-            if self.pw != s.pw_code or self.gating.rate_change(s.gate_rate):
+            if self.monitor.loss and s.auto_relock:
+                load = band_start = True
+                nxt = BAND
+            elif setting_change:
                 realign = True
                 nxt = ALIGN
         return nxt, load, search, realign, band_start, fine_start
@@ -800,19 +859,25 @@ class Logic:
         # registers as they stood before the edge, whatever the order of the updates below
         state = self.state
         inj_en = self.inj_en
-        nxt, load, search, realign, band_start, fine_start = self._next(enable)
+        gating = self.gating
+        rate_request = self._rate_request()
+        align = state == ALIGN
+        rate_hold = align and not self.dll.aligned
+        pw_change = s.pw_code != self.pw
+        setting_change = pw_change or gating.rate_change(rate_request, rate_hold)
+        setting_waits = pw_change or rate_request != gating.rate
+        nxt, load, search, realign, band_start, fine_start = self._next(enable, setting_change, setting_waits)
         idle = state == RESET
         track = state == TRACK
         band_active = state == BAND
         fine_active = state == FINE
         next_injects = nxt in (INJECT, ALIGN, TRACK)
         injection_start = next_injects and not inj_en
-        track_entry = nxt == TRACK and not track
         start_state = {BAND: 0, ALIGN: 1, TRACK: 2}.get(self.start, 0)
         hold_start = load and idle and start_state == 2
         tracking_start = (start_state == 3) if idle else self.tracking_start
 
-        gating, counter, band, fine, dll, ftl = self.gating, self.counter, self.band, self.fine_search, self.dll, self.ftl
+        counter, band, fine, dll, ftl = self.counter, self.band, self.fine_search, self.dll, self.ftl
         post_blank = gating.post_blank
         period_end = gating.period_end
         rate = gating.rate
@@ -824,27 +889,23 @@ class Logic:
         fine_at_rail = ftl.code in (0, 511)
         band_code, band_slow = band.code, band.slow
         count_start = band.count_start
-        reversals, settled, loss = ftl.reversals, dll.settled, self.monitor.loss
+        reversals, settled = ftl.reversals, dll.settled
 
         # sequencer registers
         self.count = (self.count + 1) & 127 if nxt == state else 0
         self.inj_en = next_injects
-        self.locked = nxt == TRACK and reversals >= s.lock_reversals and settled and not loss
         if load:
             self.tracking_start = idle and start_state == 3
         elif realign:
             self.tracking_start = True
         if nxt == RESET:
-            self.lost_lock = False
             self.cal_fail = False
-        else:
-            if track and loss:
-                self.lost_lock = True
-            if (state == ALIGN and dll.rail) or (state == FINE and fine.fail):
-                self.cal_fail = True
+        elif (state == ALIGN and dll.rail) or (state == FINE and fine.fail):
+            self.cal_fail = True
         self.state = nxt
 
-        counter.tick(count_start or fine_start or band_up or band_down or track_entry, int(divider_phase // 64))
+        counter.tick(count_start or fine_start or band_up or band_down or injection_start, inj_en,
+                     int(divider_phase // 64))
         band.tick(band_start, count, count_done and band_active)
         fine.tick(fine_start, band_slow, ftl.code, self.coarse == 0, self.coarse == 31, bb_a, bb_b, s.fine_bound,
                   count, count_done and fine_active)
@@ -870,8 +931,9 @@ class Logic:
         elif post_blank:
             self.ftl_second = not self.ftl_second
 
-        self.monitor.tick(track, update, same_updates, at_end, fine_at_rail, count_done, count)
-        gating.tick(inj_en, injection_start, s.start_phase, s.gate_rate)
+        self.monitor.tick(inj_en, track, update, same_updates, at_end, fine_at_rail, settled, reversals, count_done,
+                          count)
+        gating.tick(inj_en, injection_start, s.start_phase, rate_request, rate_hold)
 
         # coarse and pulse-width registers
         if idle and not load or load and not search:
@@ -882,4 +944,7 @@ class Logic:
             self.coarse = (self.coarse - 1) & 31
         elif fine_active and band_down:
             self.coarse = (self.coarse + 1) & 31
-        self.pw = s.pw_code
+        # a pulse width written during ALIGN waits for a realignment
+        if not align or realign:
+            self.pw = s.pw_code
+        self.rate_error = s.gate_rate == 3

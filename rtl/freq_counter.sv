@@ -1,17 +1,21 @@
 `timescale 1ns/1ps
 // Frequency counter: counts div64 edges in its own clock domain and hands the
 // count across to clk_half in Gray code. A window of WINDOW clk_half cycles
-// starts on start and restarts by itself, so done pulses once a window with the
-// number of div64 edges in count (256 at exactly 32 f_ref).
+// (SHORT_WINDOW while injecting is high) starts on start and restarts by itself, so
+// done pulses once a window with the number of div64 edges in count (256 at
+// exactly 32 f_ref). Windows follow on one another with no gap, so their counts
+// add up to the whole count since start.
 
 module freq_counter #(
-    parameter int WINDOW = 256
+    parameter int WINDOW = 256,
+    parameter int SHORT_WINDOW = 16
 ) (
     input  logic       clk,
     input  logic       reset,
     input  logic       rst_n,
     input  logic       div64,
     input  logic       start,
+    input  logic       injecting,
     output logic [9:0] count,
     output logic       done
 );
@@ -25,6 +29,7 @@ module freq_counter #(
     logic [9:0] base;
     logic [8:0] cycles;
     logic       running;
+    logic [8:0] last_cycle;
 
     // div64 domain
     reset_sync div_synchroniser (
@@ -59,6 +64,8 @@ module freq_counter #(
     end
 
     // Window
+    assign last_cycle = injecting ? 9'(SHORT_WINDOW - 1) : 9'(WINDOW - 1);
+
     always_ff @(posedge clk) begin
         if (reset) begin
             base <= '0;
@@ -68,7 +75,7 @@ module freq_counter #(
             done <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start || (running && cycles == 9'(WINDOW - 1))) begin
+            if (start || (running && cycles >= last_cycle)) begin
                 base <= now;
                 cycles <= '0;
                 running <= 1'b1;

@@ -2,7 +2,7 @@
 // Gating pattern: while injection is on, blank is high for the first clk_half
 // cycle of every gating period of M/2 cycles, and the pulse generator drops the
 // edge after the clk_half edge that registered it. The rate register takes a new
-// gate_rate only at the end of a period and refuses the undefined code 3.
+// gate_rate only at the end of a period, and not while hold is high.
 // post_blank marks the cycle whose bb_a is the decision after the blanked edge.
 // At the edge that starts injection the pattern is advanced by start_phase
 // cycles, so a bench can continue the pattern of another run.
@@ -16,16 +16,15 @@ module gating_pattern #(
     input  logic       start,
     input  logic [2:0] start_phase,
     input  logic [1:0] gate_rate,
+    input  logic       hold,
     output logic       blank,
     output logic       post_blank,
     output logic       period_end,
     output logic       rate_change,
-    output logic [1:0] rate,
-    output logic       rate_error
+    output logic [1:0] rate
 );
 
     localparam logic [1:0] RATE_DEFAULT = 2'd1;
-    localparam logic [1:0] RATE_UNDEFINED = 2'd3;
 
     logic [1:0] count;
     logic [1:0] last_count;
@@ -44,13 +43,12 @@ module gating_pattern #(
     end
 
     assign period_end = (count == last_count);
-    assign next_rate = (period_end && !rate_error) ? gate_rate : rate;
+    assign next_rate = (period_end && !hold) ? gate_rate : rate;
     assign next_count = period_end ? 2'd0 : count + 2'd1;
-    assign rate_change = period_end && !rate_error && (gate_rate != rate);
+    assign rate_change = period_end && !hold && (gate_rate != rate);
     assign phase_mask = {next_rate == 2'd2, next_rate != 2'd0};
     assign blank = history[0];
     assign post_blank = history[LATENCY-1];
-    assign rate_error = (gate_rate == RATE_UNDEFINED);
 
     always_ff @(posedge clk) begin
         if (reset) begin

@@ -65,9 +65,12 @@ module ilcm_core #(
     logic              injection_start;
     logic              post_blank;
     logic              period_end;
-    logic              rate_refused;
     logic              rate_change;
     logic [1:0]        rate;
+    logic [1:0]        rate_request;
+    logic              pw_change;
+    logic              setting_change;
+    logic              setting_waits;
     logic              ftl_valid;
     logic              ftl_fast;
     logic signed [2:0] dll_vote;
@@ -82,7 +85,6 @@ module ilcm_core #(
     logic [3:0]        ftl_reversals;
     logic              ftl_hold_start;
     logic              ftl_tracking_start;
-    logic              track_entry;
     logic [9:0]        count;
     logic              count_done;
     logic              loss;
@@ -105,9 +107,8 @@ module ilcm_core #(
         .fine_fail          (fine_fail),
         .dll_aligned        (dll_aligned),
         .dll_rail           (dll_rail),
-        .dll_settled        (dll_settled),
-        .ftl_reversals      (ftl_reversals),
-        .setting_change     ((pw_code != pw) || rate_change),
+        .setting_change     (setting_change),
+        .setting_waits      (setting_waits),
         .loss               (loss),
         .state              (state),
         .idle               (idle),
@@ -121,24 +122,30 @@ module ilcm_core #(
         .align              (align),
         .track              (track),
         .injection_start    (injection_start),
-        .track_entry        (track_entry),
         .ftl_hold_start     (ftl_hold_start),
         .ftl_tracking_start (ftl_tracking_start),
         .inj_en             (inj_en),
-        .locked             (locked),
-        .lost_lock          (lost_lock),
         .cal_fail           (cal_fail)
     );
 
-    // Frequency count, restarted for each BAND step, for FINE and its band moves, and on entering TRACK
+    // Setting changes. The core refuses the undefined gating code 3 and keeps its
+    // rate, for benches that drive the core without the register port.
+    assign rate_request = (gate_rate == 2'd3) ? rate : gate_rate;
+    assign pw_change = (pw_code != pw);
+    assign setting_change = pw_change || rate_change;
+    assign setting_waits = pw_change || (rate_request != rate);
+
+    // Frequency count, restarted for each BAND step, for FINE and its band moves,
+    // and in short windows from the start of injection on
     freq_counter counter (
-        .clk    (clk_half),
-        .reset  (reset),
-        .rst_n  (rst_n),
-        .div64  (div64),
-        .start  (band_count_start || fine_start || fine_band_up || fine_band_down || track_entry),
-        .count  (count),
-        .done   (count_done)
+        .clk       (clk_half),
+        .reset     (reset),
+        .rst_n     (rst_n),
+        .div64     (div64),
+        .start     (band_count_start || fine_start || fine_band_up || fine_band_down || injection_start),
+        .injecting (inj_en),
+        .count     (count),
+        .done      (count_done)
     );
 
     band_search band (
@@ -182,13 +189,13 @@ module ilcm_core #(
         .active      (inj_en),
         .start       (injection_start),
         .start_phase (start_phase),
-        .gate_rate   (gate_rate),
+        .gate_rate   (rate_request),
+        .hold        (align && !dll_aligned),
         .blank       (blank),
         .post_blank  (post_blank),
         .period_end  (period_end),
         .rate_change (rate_change),
-        .rate        (rate),
-        .rate_error  (rate_refused)
+        .rate        (rate)
     );
 
     decision_split split (
@@ -251,17 +258,24 @@ module ilcm_core #(
     );
 
     lock_monitor monitor (
-        .clk          (clk_half),
-        .reset        (reset),
-        .track        (track),
-        .update       (dll_update),
-        .same_updates (dll_same_updates),
-        .dcdl_at_end  (dll_at_end),
-        .fine_at_rail (fine_code == 9'd0 || fine_code == 9'd511),
-        .count_done   (count_done),
-        .count        (count),
-        .loss         (loss)
+        .clk           (clk_half),
+        .reset         (reset),
+        .injecting     (inj_en),
+        .track         (track),
+        .update        (dll_update),
+        .same_updates  (dll_same_updates),
+        .dcdl_at_end   (dll_at_end),
+        .fine_at_rail  (fine_code == 9'd0 || fine_code == 9'd511),
+        .dll_settled   (dll_settled),
+        .ftl_reversals (ftl_reversals),
+        .count_done    (count_done),
+        .count         (count),
+        .loss          (loss),
+        .locked        (locked)
     );
+
+    // Each loss of lock is a one-cycle pulse
+    assign lost_lock = loss;
 
     // At M = 2 the FTL takes every other post-blank decision, so it steps on the
     // time scale of M = 4, because a decision every cycle outruns the tank's phase
@@ -273,7 +287,8 @@ module ilcm_core #(
             ftl_second <= !ftl_second;
     end
 
-    // Coarse band and pulse width registers
+    // Coarse band and pulse width registers. A pulse width written during ALIGN
+    // waits for the DLL to align, so it is applied with a realignment.
     always_ff @(posedge clk_half) begin
         if (reset || (idle && !load) || (load && !search))
             coarse <= preset_coarse;
@@ -288,8 +303,9 @@ module ilcm_core #(
             pw <= '0;
             rate_error <= 1'b0;
         end else begin
-            pw <= pw_code;
-            rate_error <= rate_refused;
+            if (!align || realign)
+                pw <= pw_code;
+            rate_error <= (gate_rate == 2'd3);
         end
     end
 

@@ -44,6 +44,7 @@ module ilcm_logic #(
     logic [7:0] fine_bound;
     logic [2:0] state;
     logic [8:0] fine_code;
+    logic       loss;
     logic       core_rate_error;
 
     reset_sync synchroniser (
@@ -52,9 +53,14 @@ module ilcm_logic #(
         .reset (reset)
     );
 
+    // The port keeps the sticky status bits: lost_lock from every one-cycle loss
+    // of lock, rate_error from its own refusals and the core's
     register_port registers (
         .clk           (clk_half),
         .reset         (reset),
+        .loss          (loss),
+        .core_refused  (core_rate_error),
+        .lost_lock     (lost_lock),
         .rate_refused  (rate_error),
         .*
     );
@@ -62,6 +68,7 @@ module ilcm_logic #(
     ilcm_core #(
         .DECISION_LATENCY (DECISION_LATENCY)
     ) core (
+        .lost_lock  (loss),
         .rate_error (core_rate_error),
         .*
     );

@@ -1,65 +1,131 @@
 `timescale 1ns/1ps
-// Loss of lock in TRACK, judged once per DLL update: more than RUN_LIMIT updates
-// in a row of one sign, a DCDL or DCO fine code held at a rail for RAIL_UPDATES
-// updates, or a count error over COUNT_ERROR, in one window or summed over every
-// window since TRACK began. In lock the sum stays within one count, while a
-// slipping DCO adds to it at any offset.
-// Single decisions are not counted, because a supply ramp holds them at one
-// sign for far longer than any lock-range excursion.
+// Lock flag and loss of lock. From the start of injection the counter runs short
+// windows of WINDOW cycles, and in injection lock their summed count is exact,
+// so the sum since injection began (or since the last count loss) spans at most
+// two neighbouring values. locked rises in TRACK after QUALIFY_WINDOWS windows
+// in a row that are each within one count, keep that span, and see only settled
+// DLL windows, once the FTL has reversed LOCK_REVERSALS times and the count has
+// been watched for QUALIFY_SPAN windows. It then holds until a loss of lock or
+// until TRACK is left. A loss is a one-cycle pulse, judged in TRACK once per DLL
+// update or count window: more than RUN_LIMIT updates in a row of one sign, a
+// DCDL or DCO fine code at a rail for RAIL_UPDATES updates, or a summed count
+// error over COUNT_ERROR.
 
 module lock_monitor #(
     parameter int RUN_LIMIT = 128,
     parameter int RAIL_UPDATES = 64,
-    parameter int TARGET = 256,
-    parameter int COUNT_ERROR = 2
+    parameter int WINDOW = 16,
+    parameter int COUNT_ERROR = 2,
+    parameter int QUALIFY_WINDOWS = 4,
+    parameter int QUALIFY_SPAN = 32,
+    parameter int LOCK_REVERSALS = 8
 ) (
     input  logic       clk,
     input  logic       reset,
+    input  logic       injecting,
     input  logic       track,
     input  logic       update,
     input  logic [7:0] same_updates,
     input  logic       dcdl_at_end,
     input  logic       fine_at_rail,
+    input  logic       dll_settled,
+    input  logic [3:0] ftl_reversals,
     input  logic       count_done,
     input  logic [9:0] count,
-    output logic       loss
+    output logic       loss,
+    output logic       locked
 );
 
     logic [6:0]        pinned;
     logic signed [7:0] count_error;
-    logic signed [7:0] next_error;
-    logic              count_bad;
-
+    logic signed [7:0] lowest;
+    logic signed [7:0] highest;
     logic signed [7:0] window_error;
+    logic signed [7:0] next_error;
+    logic signed [7:0] next_lowest;
+    logic signed [7:0] next_highest;
+    logic [4:0]        watched;
+    logic [2:0]        good_windows;
+    logic              unsettled;
+    logic              count_bad;
+    logic              window_good;
+    logic              update_loss;
+    logic              count_loss;
+    logic              lose;
+    logic              qualified;
 
-    // A gross count error is clipped, so the sum cannot wrap
-    assign window_error = (int'(count) > TARGET + 63) ? 8'sd63
-                        : (int'(count) < TARGET - 63) ? -8'sd63
-                        : 8'(int'(count) - TARGET);
-    assign next_error = count_error + window_error;
+    // Count error of one window, clipped so the sum cannot wrap
+    assign window_error = (int'(count) > WINDOW + 31) ? 8'sd31
+                        : (int'(count) < WINDOW - 31) ? -8'sd31
+                        : 8'(int'(count) - WINDOW);
+    assign next_error = (count_error + window_error > 8'sd63) ? 8'sd63
+                      : (count_error + window_error < -8'sd63) ? -8'sd63
+                      : count_error + window_error;
+    assign next_lowest = (next_error < lowest) ? next_error : lowest;
+    assign next_highest = (next_error > highest) ? next_error : highest;
     assign count_bad = (int'(next_error) > COUNT_ERROR) || (int'(next_error) < -COUNT_ERROR)
                        || (int'(window_error) > COUNT_ERROR) || (int'(window_error) < -COUNT_ERROR);
+    assign window_good = (int'(window_error) <= 1) && (int'(window_error) >= -1)
+                         && (int'(next_highest) - int'(next_lowest) <= 1) && !unsettled && dll_settled;
+
+    // Losses found at this edge
+    assign update_loss = update && (int'(same_updates) > RUN_LIMIT
+                                    || ((dcdl_at_end || fine_at_rail) && int'(pinned) + 1 >= RAIL_UPDATES));
+    assign count_loss = count_done && count_bad;
+    assign lose = track && (update_loss || count_loss);
+    assign qualified = int'(good_windows) + 1 >= QUALIFY_WINDOWS && int'(watched) + 1 >= QUALIFY_SPAN
+                       && int'(ftl_reversals) >= LOCK_REVERSALS;
 
     always_ff @(posedge clk) begin
-        if (reset || !track) begin
+        if (reset || !injecting) begin
             pinned <= '0;
             count_error <= '0;
+            lowest <= '0;
+            highest <= '0;
+            watched <= '0;
+            good_windows <= '0;
+            unsettled <= 1'b0;
             loss <= 1'b0;
+            locked <= 1'b0;
         end else begin
-            loss <= 1'b0;
-            if (update) begin
-                if (dcdl_at_end || fine_at_rail)
-                    pinned <= (pinned == 7'h7f) ? pinned : pinned + 7'd1;
-                else
-                    pinned <= '0;
-                if (int'(same_updates) > RUN_LIMIT
-                    || ((dcdl_at_end || fine_at_rail) && int'(pinned) + 1 >= RAIL_UPDATES))
-                    loss <= 1'b1;
-            end
+            loss <= lose;
+
+            // Rail watch, once per DLL update
+            if (!track)
+                pinned <= '0;
+            else if (update)
+                pinned <= (dcdl_at_end || fine_at_rail) ? ((pinned == 7'h7f) ? pinned : pinned + 7'd1) : '0;
+
+            // Count sum since injection began; a count loss starts it again
             if (count_done) begin
-                count_error <= count_bad ? '0 : next_error;
-                if (count_bad)
-                    loss <= 1'b1;
+                if (track && count_bad) begin
+                    count_error <= '0;
+                    lowest <= '0;
+                    highest <= '0;
+                    watched <= '0;
+                end else begin
+                    count_error <= next_error;
+                    lowest <= next_lowest;
+                    highest <= next_highest;
+                    watched <= (int'(watched) + 1 >= QUALIFY_SPAN) ? watched : watched + 5'd1;
+                end
+            end
+
+            // Qualification, from scratch after every loss and outside TRACK
+            if (!track || lose) begin
+                good_windows <= '0;
+                unsettled <= 1'b0;
+                locked <= 1'b0;
+            end else if (count_done) begin
+                unsettled <= 1'b0;
+                if (!window_good)
+                    good_windows <= '0;
+                else if (int'(good_windows) + 1 < QUALIFY_WINDOWS)
+                    good_windows <= good_windows + 3'd1;
+                if (window_good && qualified)
+                    locked <= 1'b1;
+            end else begin
+                unsettled <= unsettled || !dll_settled;
             end
         end
     end

@@ -32,7 +32,8 @@ module register_port (
 
     // Status and codes
     input  logic        locked,
-    input  logic        lost_lock,
+    input  logic        loss,
+    input  logic        core_refused,
     input  logic        cal_fail,
     input  logic [2:0]  state,
     input  logic [4:0]  coarse,
@@ -40,6 +41,7 @@ module register_port (
     input  logic [3:0]  tap,
     input  logic [7:0]  dcdl_fine,
     input  logic [3:0]  pw,
+    output logic        lost_lock,
     output logic        rate_refused
 );
 
@@ -87,8 +89,6 @@ module register_port (
     logic [7:0] control;
     logic       manual;
     logic [8:0] fine_preset;
-    logic       lost_seen;
-    logic       lost_last;
     logic [7:0] read_data;
     logic [6:0] address;
     logic [4:0] preset_coarse_register;
@@ -149,7 +149,7 @@ module register_port (
             DCDL:           read_data = preset_dcdl_register;
             TAP_SIZE:       read_data = tap_size;
             PHASE:          read_data = {5'd0, start_phase};
-            STATUS:         read_data = {1'b0, state, rate_refused, cal_fail, lost_seen, locked};
+            STATUS:         read_data = {1'b0, state, rate_refused, cal_fail, lost_lock, locked};
             READ_COARSE:    read_data = {3'd0, coarse};
             READ_FINE_LOW:  read_data = fine_code_low;
             READ_FINE_HIGH: read_data = {7'd0, fine_code_high};
@@ -179,13 +179,15 @@ module register_port (
             tap_size <= 8'd100;
             start_phase <= 3'd0;
             rate_refused <= 1'b0;
-            lost_seen <= 1'b0;
-            lost_last <= 1'b0;
+            lost_lock <= 1'b0;
         end else begin
-            // Sticky loss of lock, cleared by writing 1 to its status bit
-            lost_last <= lost_lock;
-            if (lost_lock && !lost_last)
-                lost_seen <= 1'b1;
+            // Sticky status bits, set by every loss of lock and every refused
+            // rate, and cleared by writing 1 to them. A write that clears a bit
+            // in the cycle of a new event leaves it set.
+            if (loss)
+                lost_lock <= 1'b1;
+            if (core_refused)
+                rate_refused <= 1'b1;
 
             if (!selected) begin
                 bit_count <= '0;
@@ -220,9 +222,9 @@ module register_port (
                         TAP_SIZE:  tap_size <= next_frame[7:0];
                         PHASE:     start_phase <= next_frame[2:0];
                         STATUS: begin
-                            if (next_frame[1])
-                                lost_seen <= 1'b0;
-                            if (next_frame[3])
+                            if (next_frame[1] && !loss)
+                                lost_lock <= 1'b0;
+                            if (next_frame[3] && !core_refused)
                                 rate_refused <= 1'b0;
                         end
                         default: ;

@@ -3,12 +3,12 @@
 // the preset ports and enters start_state: 0 runs the whole sequence, 1 starts in
 // ALIGN's fine gear, and 2 and 3 enter TRACK, 2 with the FTL held and then in its
 // fast gear, 3 with the FTL in its tracking gear. A new pulse width or gating
-// rate in TRACK sends the DLL back through ALIGN's fine gear with the FTL
-// frozen. Loss of lock sets a sticky flag and, with auto_relock, starts over.
+// rate sends the DLL back through ALIGN's fine gear with the FTL frozen, from
+// TRACK at once and from ALIGN once the DLL has aligned. Loss of lock, or a
+// DCDL rail in ALIGN, starts over from BAND when auto_relock is high.
 
 module sequencer #(
-    parameter int INJECT_CYCLES = 64,
-    parameter int LOCK_REVERSALS = 8
+    parameter int INJECT_CYCLES = 64
 ) (
     input  logic       clk,
     input  logic       reset,
@@ -20,9 +20,8 @@ module sequencer #(
     input  logic       fine_fail,
     input  logic       dll_aligned,
     input  logic       dll_rail,
-    input  logic       dll_settled,
-    input  logic [3:0] ftl_reversals,
     input  logic       setting_change,
+    input  logic       setting_waits,
     input  logic       loss,
     output logic [2:0] state,
     output logic       idle,
@@ -36,12 +35,9 @@ module sequencer #(
     output logic       align,
     output logic       track,
     output logic       injection_start,
-    output logic       track_entry,
     output logic       ftl_hold_start,
     output logic       ftl_tracking_start,
     output logic       inj_en,
-    output logic       locked,
-    output logic       lost_lock,
     output logic       cal_fail
 );
 
@@ -68,7 +64,6 @@ module sequencer #(
     assign track = (current == TRACK);
     assign next_injects = (next == INJECT) || (next == ALIGN) || (next == TRACK);
     assign injection_start = next_injects && !inj_en;
-    assign track_entry = (next == TRACK) && !track;
     assign ftl_hold_start = load && idle && (start_state == 2'd2);
     assign ftl_tracking_start = idle ? (start_state == 2'd3) : tracking_start;
 
@@ -107,8 +102,16 @@ module sequencer #(
                     search = 1'b1;
                     next = ALIGN;
                 end
+            // A setting written during ALIGN is applied once the DLL has aligned,
+            // and the fine gear runs again at the new setting
             ALIGN:
-                if (dll_aligned)
+                if (dll_rail && auto_relock) begin
+                    load = 1'b1;
+                    band_start = 1'b1;
+                    next = BAND;
+                end else if (dll_aligned && setting_change)
+                    realign = 1'b1;
+                else if (dll_aligned && !setting_waits)
                     next = TRACK;
             TRACK:
                 if (loss && auto_relock) begin
@@ -137,25 +140,17 @@ module sequencer #(
             current <= RESET;
             count <= '0;
             inj_en <= 1'b0;
-            locked <= 1'b0;
-            lost_lock <= 1'b0;
             cal_fail <= 1'b0;
             tracking_start <= 1'b0;
         end else begin
             current <= next;
             count <= (next == current) ? count + 7'd1 : 7'd0;
             inj_en <= next_injects;
-            locked <= (next == TRACK) && (ftl_reversals >= 4'(LOCK_REVERSALS)) && dll_settled && !loss;
 
             if (load)
                 tracking_start <= idle && (start_state == 2'd3);
             else if (realign)
                 tracking_start <= 1'b1;
-
-            if (next == RESET)
-                lost_lock <= 1'b0;
-            else if (track && loss)
-                lost_lock <= 1'b1;
 
             if (next == RESET)
                 cal_fail <= 1'b0;
