@@ -702,7 +702,8 @@ class LockMonitor:
 
     def clear(self):
         self.pinned = 0
-        self.count_error = self.lowest = self.highest = 0
+        self.count_error = 0
+        self.drift = self.lowest = self.highest = 0
         self.watched = 0
         self.good_windows = 0
         self.unsettled = False
@@ -716,10 +717,12 @@ class LockMonitor:
             self.clear()
             return
         error = max(-31, min(31, count - s.lock_window))
-        total = max(-63, min(63, self.count_error + error))
-        lowest, highest = min(self.lowest, total), max(self.highest, total)
+        total = self.count_error + error
+        drift = max(-63, min(63, self.drift + error))
+        lowest, highest = min(self.lowest, drift), max(self.highest, drift)
         bad = abs(total) > s.loss_count_error or abs(error) > s.loss_count_error
-        good = abs(error) <= 1 and highest - lowest <= 1 and not self.unsettled and dll_settled
+        step = highest - lowest > 1
+        good = abs(error) <= 1 and not step and not self.unsettled and dll_settled
         at_end = dcdl_at_end or fine_at_rail
         update_loss = update and (same_updates > s.loss_run_limit or (at_end and self.pinned + 1 >= s.loss_rail_updates))
         lose = track and (update_loss or (count_done and bad))
@@ -728,16 +731,19 @@ class LockMonitor:
         self.loss = lose
 
         if not track:
-            self.pinned = 0
-        elif update:
-            self.pinned = min(self.pinned + 1, 127) if at_end else 0
+            self.pinned = self.count_error = 0
+        else:
+            if update:
+                self.pinned = min(self.pinned + 1, 127) if at_end else 0
+            if count_done:
+                self.count_error = 0 if bad else total
 
         if count_done:
-            if track and bad:
-                self.count_error = self.lowest = self.highest = 0
+            if track and bad or step:
+                self.drift = self.lowest = self.highest = 0
                 self.watched = 0
             else:
-                self.count_error, self.lowest, self.highest = total, lowest, highest
+                self.drift, self.lowest, self.highest = drift, lowest, highest
                 self.watched = min(self.watched + 1, s.qualify_span - 1)
 
         if not track or lose:

@@ -1,15 +1,15 @@
 `timescale 1ns/1ps
 // Lock flag and loss of lock. From the start of injection the counter runs short
-// windows of WINDOW cycles, and in injection lock their summed count is exact,
-// so the sum since injection began (or since the last count loss) spans at most
-// two neighbouring values. locked rises in TRACK after QUALIFY_WINDOWS windows
-// in a row that are each within one count, keep that span, and see only settled
-// DLL windows, once the FTL has reversed LOCK_REVERSALS times and the count has
-// been watched for QUALIFY_SPAN windows. It then holds until a loss of lock or
-// until TRACK is left. A loss is a one-cycle pulse, judged in TRACK once per DLL
-// update or count window: more than RUN_LIMIT updates in a row of one sign, a
-// DCDL or DCO fine code at a rail for RAIL_UPDATES updates, or a summed count
-// error over COUNT_ERROR.
+// windows of WINDOW cycles. In injection lock their summed count is exact, so the
+// sum takes at most two neighbouring values, and a step to a third starts the
+// watch again. locked rises in TRACK after QUALIFY_WINDOWS windows in a row that
+// are each within one count and see only settled DLL windows, once the count has
+// been watched for QUALIFY_SPAN windows without such a step and the FTL has
+// reversed LOCK_REVERSALS times. It then holds until a loss of lock or until
+// TRACK is left. A loss is a one-cycle pulse, judged in TRACK once per DLL update
+// or count window: more than RUN_LIMIT updates in a row of one sign, a DCDL or
+// DCO fine code at a rail for RAIL_UPDATES updates, or a count error over
+// COUNT_ERROR in one window or summed since TRACK began.
 
 module lock_monitor #(
     parameter int RUN_LIMIT = 128,
@@ -38,16 +38,19 @@ module lock_monitor #(
 
     logic [6:0]        pinned;
     logic signed [7:0] count_error;
+    logic signed [7:0] drift;
     logic signed [7:0] lowest;
     logic signed [7:0] highest;
     logic signed [7:0] window_error;
     logic signed [7:0] next_error;
+    logic signed [7:0] next_drift;
     logic signed [7:0] next_lowest;
     logic signed [7:0] next_highest;
     logic [4:0]        watched;
     logic [2:0]        good_windows;
     logic              unsettled;
     logic              count_bad;
+    logic              count_step;
     logic              window_good;
     logic              update_loss;
     logic              count_loss;
@@ -58,15 +61,17 @@ module lock_monitor #(
     assign window_error = (int'(count) > WINDOW + 31) ? 8'sd31
                         : (int'(count) < WINDOW - 31) ? -8'sd31
                         : 8'(int'(count) - WINDOW);
-    assign next_error = (count_error + window_error > 8'sd63) ? 8'sd63
-                      : (count_error + window_error < -8'sd63) ? -8'sd63
-                      : count_error + window_error;
-    assign next_lowest = (next_error < lowest) ? next_error : lowest;
-    assign next_highest = (next_error > highest) ? next_error : highest;
+    assign next_error = count_error + window_error;
+    assign next_drift = (drift + window_error > 8'sd63) ? 8'sd63
+                      : (drift + window_error < -8'sd63) ? -8'sd63
+                      : drift + window_error;
+    assign next_lowest = (next_drift < lowest) ? next_drift : lowest;
+    assign next_highest = (next_drift > highest) ? next_drift : highest;
     assign count_bad = (int'(next_error) > COUNT_ERROR) || (int'(next_error) < -COUNT_ERROR)
                        || (int'(window_error) > COUNT_ERROR) || (int'(window_error) < -COUNT_ERROR);
-    assign window_good = (int'(window_error) <= 1) && (int'(window_error) >= -1)
-                         && (int'(next_highest) - int'(next_lowest) <= 1) && !unsettled && dll_settled;
+    assign count_step = (int'(next_highest) - int'(next_lowest) > 1);
+    assign window_good = (int'(window_error) <= 1) && (int'(window_error) >= -1) && !count_step
+                         && !unsettled && dll_settled;
 
     // Losses found at this edge
     assign update_loss = update && (int'(same_updates) > RUN_LIMIT
@@ -80,6 +85,7 @@ module lock_monitor #(
         if (reset || !injecting) begin
             pinned <= '0;
             count_error <= '0;
+            drift <= '0;
             lowest <= '0;
             highest <= '0;
             watched <= '0;
@@ -90,21 +96,26 @@ module lock_monitor #(
         end else begin
             loss <= lose;
 
-            // Rail watch, once per DLL update
-            if (!track)
+            // Rail watch and summed count error, both in TRACK only
+            if (!track) begin
                 pinned <= '0;
-            else if (update)
-                pinned <= (dcdl_at_end || fine_at_rail) ? ((pinned == 7'h7f) ? pinned : pinned + 7'd1) : '0;
+                count_error <= '0;
+            end else begin
+                if (update)
+                    pinned <= (dcdl_at_end || fine_at_rail) ? ((pinned == 7'h7f) ? pinned : pinned + 7'd1) : '0;
+                if (count_done)
+                    count_error <= count_bad ? '0 : next_error;
+            end
 
-            // Count sum since injection began; a count loss starts it again
+            // Count watch from the start of injection; a step or a count loss starts it again
             if (count_done) begin
-                if (track && count_bad) begin
-                    count_error <= '0;
+                if ((track && count_bad) || count_step) begin
+                    drift <= '0;
                     lowest <= '0;
                     highest <= '0;
                     watched <= '0;
                 end else begin
-                    count_error <= next_error;
+                    drift <= next_drift;
                     lowest <= next_lowest;
                     highest <= next_highest;
                     watched <= (int'(watched) + 1 >= QUALIFY_SPAN) ? watched : watched + 5'd1;

@@ -137,34 +137,57 @@ module logic_checks;
         check(errors == 0, $sformatf("decoder: %0d wrong codes", errors));
     endtask
 
-    // Gating: blank once every 1, 2, 4 cycles; rate 3 refused
+    // Gating: blank once every 1, 2, 4 cycles; rate 3 refused, keeping the reset rate
     task automatic gating_test();
         int rates[3] = '{1, 2, 4};
-        restart();
-        start_state = 2'd3;
-        enable = 1'b1;
-        clock_cycles(4);
         for (int rate = 0; rate < 4; rate++) begin
             int blanks = 0;
             int spacing_errors = 0;
             int last = -1;
+            int expected = rates[rate == 3 ? 1 : rate];
+            restart();
             gate_rate = 2'(rate);
+            start_state = 2'd3;
+            enable = 1'b1;
             clock_cycles(8);
             for (int cycle = 0; cycle < 32; cycle++) begin
                 clock_cycles(1);
                 if (blank) begin
-                    if (last >= 0 && cycle - last != rates[rate == 3 ? 2 : rate])
+                    if (last >= 0 && cycle - last != expected)
                         spacing_errors++;
                     last = cycle;
                     blanks++;
                 end
             end
-            check(spacing_errors == 0 && blanks == 32 / rates[rate == 3 ? 2 : rate],
+            check(spacing_errors == 0 && blanks == 32 / expected,
                   $sformatf("gating rate %0d: %0d blanks, %0d spacing errors", rate, blanks, spacing_errors));
             check(rate_error == (rate == 3), $sformatf("rate_error wrong at rate %0d", rate));
+            enable = 1'b0;
+            clock_cycles(2);
         end
         gate_rate = 2'd1;
+    endtask
+
+    // A rate or pulse width written in ALIGN waits while the DLL aligns
+    task automatic align_hold_test();
+        int blanks = 0;
+        restart();
+        gate_rate = 2'd1;
+        pw_code = 4'd8;
+        start_state = 2'd1;
+        enable = 1'b1;
+        clock_cycles(8);
+        gate_rate = 2'd2;
+        pw_code = 4'd12;
+        for (int cycle = 0; cycle < 32; cycle++) begin
+            clock_cycles(1);
+            blanks += blank;
+        end
+        check(state == 2 && blanks == 16 && pw == 4'd8,
+              $sformatf("ALIGN hold: state %0d, %0d blanks in 32 cycles, pulse width %0d", state, blanks, pw));
         enable = 1'b0;
+        gate_rate = 2'd1;
+        pw_code = 4'd8;
         clock_cycles(2);
     endtask
 
@@ -254,15 +277,19 @@ module logic_checks;
         clock_cycles(2);
     endtask
 
-    // Lock needs alternating DLL decisions as well as FTL reversals
+    // Lock needs alternating DLL and FTL decisions and exact counts; a count
+    // error is a one-cycle loss that clears the flag, which qualifies again
     task automatic lock_flag_test();
         logic [7:0] blank_history = '0;
         bit flip = 1'b0;
         bit early_lock = 1'b0;
+        int first_lock = -1;
+        int relock = -1;
+        int losses = 0;
         restart();
         start_state = 2'd2;
         enable = 1'b1;
-        for (int cycle = 0; cycle < 400; cycle++) begin
+        for (int cycle = 0; cycle < 2000; cycle++) begin
             if (blank_history[1]) begin
                 flip = !flip;
                 bb_a = flip;
@@ -274,11 +301,23 @@ module logic_checks;
             #1 blank_history = {blank_history[6:0], blank};
             if (cycle < 200 && locked)
                 early_lock = 1'b1;
-            #7 clk_half = 1'b0;
-            #4;
+            if (locked && first_lock < 0)
+                first_lock = cycle;
+            if (locked && losses > 0 && relock < 0)
+                relock = cycle;
+            if (lost_lock) begin
+                losses++;
+                check(!locked, "locked in the cycle of a loss of lock");
+            end
+            // three divider edges go missing once, a count error of three
+            #3 if (!(cycle >= 1000 && cycle < 1003)) div64 = !div64;
+            #4 clk_half = 1'b0;
+            #4 if (!(cycle >= 1000 && cycle < 1003)) div64 = !div64;
         end
         check(!early_lock, "locked with the DLL decisions all of one sign");
-        check(locked, "not locked with alternating DLL and FTL decisions");
+        check(first_lock > 200 && first_lock < 1000, $sformatf("first lock at cycle %0d", first_lock));
+        check(losses == 1, $sformatf("%0d loss of lock pulses for one count error", losses));
+        check(relock > 1003 + 512 && locked, $sformatf("locked again at cycle %0d, not before a whole watch", relock));
         enable = 1'b0;
         bb_a = 1'b0;
         bb_b = 1'b0;
@@ -422,6 +461,7 @@ module logic_checks;
         reset_test();
         decoder_test();
         gating_test();
+        align_hold_test();
         latency_test(2);
         latency_test(1);
         latency_test(3);
