@@ -709,6 +709,7 @@ class LockMonitor:
         self.unsettled = False
         self.loss = False
         self.locked = False
+        self.was_track = False
 
     def tick(self, injecting, track, update, same_updates, dcdl_at_end, fine_at_rail, dll_settled, reversals,
              count_done, count):
@@ -727,8 +728,10 @@ class LockMonitor:
         update_loss = update and (same_updates > s.loss_run_limit or (at_end and self.pinned + 1 >= s.loss_rail_updates))
         lose = track and (update_loss or (count_done and bad))
         qualified = (self.good_windows + 1 >= s.qualify_windows and self.watched + 1 >= s.qualify_span
-                     and reversals >= s.lock_reversals)
+                     and reversals >= s.lock_reversals and drift == 0)
         self.loss = lose
+        entry = track and not self.was_track
+        self.was_track = track
 
         if not track:
             self.pinned = self.count_error = 0
@@ -738,7 +741,9 @@ class LockMonitor:
             if count_done:
                 self.count_error = 0 if bad else total
 
-        if count_done:
+        if entry:
+            self.drift = self.lowest = self.highest = 0
+        elif count_done:
             if track and bad or step:
                 self.drift = self.lowest = self.highest = 0
                 self.watched = 0

@@ -2,10 +2,11 @@
 // Lock flag and loss of lock. From the start of injection the counter runs short
 // windows of WINDOW cycles. In injection lock their summed count is exact, so the
 // sum takes at most two neighbouring values, and a step to a third starts the
-// watch again. locked rises in TRACK after QUALIFY_WINDOWS windows in a row that
-// are each within one count and see only settled DLL windows, once the count has
-// been watched for QUALIFY_SPAN windows without such a step and the FTL has
-// reversed LOCK_REVERSALS times. It then holds until a loss of lock or until
+// watch again. The sum is taken again from zero on entering TRACK. locked rises
+// in TRACK after QUALIFY_WINDOWS windows in a row that are each within one count
+// and see only settled DLL windows, at a window that ends with the sum back at
+// zero, once the count has been watched for QUALIFY_SPAN windows without a step
+// to a third value and the FTL has reversed LOCK_REVERSALS times. It then holds until a loss of lock or until
 // TRACK is left. A loss is a one-cycle pulse, judged in TRACK once per DLL update
 // or count window: more than RUN_LIMIT updates in a row of one sign, a DCDL or
 // DCO fine code at a rail for RAIL_UPDATES updates, or a count error over
@@ -56,6 +57,7 @@ module lock_monitor #(
     logic              count_loss;
     logic              lose;
     logic              qualified;
+    logic              was_track;
 
     // Count error of one window, clipped so the sum cannot wrap
     assign window_error = (int'(count) > WINDOW + 31) ? 8'sd31
@@ -78,8 +80,9 @@ module lock_monitor #(
                                     || ((dcdl_at_end || fine_at_rail) && int'(pinned) + 1 >= RAIL_UPDATES));
     assign count_loss = count_done && count_bad;
     assign lose = track && (update_loss || count_loss);
+    // A slipping tank steps the sum by one count every 64 slips and never steps back
     assign qualified = int'(good_windows) + 1 >= QUALIFY_WINDOWS && int'(watched) + 1 >= QUALIFY_SPAN
-                       && int'(ftl_reversals) >= LOCK_REVERSALS;
+                       && int'(ftl_reversals) >= LOCK_REVERSALS && next_drift == 0;
 
     always_ff @(posedge clk) begin
         if (reset || !injecting) begin
@@ -93,8 +96,10 @@ module lock_monitor #(
             unsettled <= 1'b0;
             loss <= 1'b0;
             locked <= 1'b0;
+            was_track <= 1'b0;
         end else begin
             loss <= lose;
+            was_track <= track;
 
             // Rail watch and summed count error, both in TRACK only
             if (!track) begin
@@ -107,8 +112,14 @@ module lock_monitor #(
                     count_error <= count_bad ? '0 : next_error;
             end
 
-            // Count watch from the start of injection; a step or a count loss starts it again
-            if (count_done) begin
+            // Count watch from the start of injection; a step or a count loss starts it
+            // again, and entering TRACK takes the sum from zero again, because the
+            // search can move the tank by a count when a div64 edge is near a clk_half edge
+            if (track && !was_track) begin
+                drift <= '0;
+                lowest <= '0;
+                highest <= '0;
+            end else if (count_done) begin
                 if ((track && count_bad) || count_step) begin
                     drift <= '0;
                     lowest <= '0;

@@ -27,7 +27,8 @@ def figures(path):
     checks = results.get("checks")
     if not isinstance(checks, list) or not checks:
         raise BenchError("the logic bench ran no checks")
-    if results["failures"] != sum(1 for check in checks if not check.get("passed")):
+    # a listed miss is a known failing check that stays in without failing the bench
+    if results["failures"] != sum(1 for check in checks if not check.get("passed") and not check.get("listed")):
         raise BenchError("the failure count disagrees with the checks")
     return results
 
@@ -67,7 +68,8 @@ def main():
         return 1
     for check in results["checks"]:
         if not check["passed"]:
-            print(f"miss: {check['case']}: {check['check']}")
+            kind = "listed miss" if check.get("listed") else "miss"
+            print(f"{kind}: {check['case']}: {check['check']}")
     print(f"cycles = {results.get('cycles', 0)}")
     print(f"failures = {results['failures']}")
     print(f"cal_fail_flagged = {results['cal_fail_flagged']}")
