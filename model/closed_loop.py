@@ -114,10 +114,10 @@ def judged_lock(record, hold=LOCK_HOLD, t_dco=1 / 4e9):
     hold; None otherwise.
 
     theta is wrapped, so a DLL that settled with the pulse 1.5 or 2 periods after the sample looks the
-    same as one at k = 1, and only the path delay tells them apart. The logic's flag is not used: a tank
-    that slips every few edges gives the DLL alternating decisions and the FTL reversals, so the flag can
-    rise on a loop that is not injection-locked, and a locked loop's flag drops whenever a DLL window holds
-    a run of 16 equal decisions.
+    same as one at k = 1, and only the path delay tells them apart. The logic's flag is not used here,
+    because a tank that slips once in a few tens of edges leaves the count exact for longer than the flag's
+    count watch and the DLL's decisions alternating, so the flag can rise on a loop that is not
+    injection-locked.
     """
     time = np.asarray(record.time)
     if time.size == 0:
@@ -141,13 +141,24 @@ def flag_rise(record):
     return float(record.time[high[0]]) if high.size else None
 
 
+def flag_lock(record, hold=LOCK_HOLD, t_dco=1 / 4e9):
+    """Rise of the logic's lock flag (s), provided the model's own judgement (judged_lock) already holds there;
+    None when the flag never rises, or rises before the judged stretch starts, which is a false flag."""
+    rise = flag_rise(record)
+    judged = judged_lock(record, hold, t_dco)
+    if rise is None or judged is None or rise < judged:
+        return None
+    return rise
+
+
 def lock_time(params, f_ref, rate, seed=1, settings=None, limit=LOCK_LIMIT):
-    """Time from enable at mid-scale presets, BAND included, to a held lock (s), and the loop; None if never."""
+    """Time from enable at mid-scale presets, BAND included, to the rise of the lock flag (s), and the loop and its
+    record; None if the flag never rises or rises before the model judges a held lock."""
     settings = settings or Settings()
     settings.gate_rate = rate
     loop = Loop(params, f_ref, settings, seed)
     record = run(loop, limit, record_every=16)
-    return judged_lock(record, t_dco=loop.plant.t_ref / 32), loop, record
+    return flag_lock(record, t_dco=loop.plant.t_ref / 32), loop, record
 
 
 def lock_presets(params, f_ref, vdd=None, temp=None, pw=7):

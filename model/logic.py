@@ -39,7 +39,6 @@ class Settings:
     rail_windows: int = 4
     average_windows: int = 16
     track_periods: int = 16
-    run_limit: int = 16
     boost_after: int = 4
     boost_step: int = 4
     search_fine: int = 64
@@ -50,7 +49,8 @@ class Settings:
     # lock flag and loss of lock
     lock_window: int = 16
     qualify_windows: int = 4
-    qualify_span: int = 32
+    qualify_span: int = 24
+    steady_updates: int = 4
     lock_reversals: int = 8
     loss_run_limit: int = 128
     loss_rail_updates: int = 64
@@ -448,12 +448,9 @@ class Dll:
         self.averaging = False
         self.average_count = self.average_sum = self.first_sum = 0
         self.moved = self.last_up = False
-        self.aligned = self.rail = self.settled = False
+        self.aligned = self.rail = False
         self.was_track = False
         self.count = self.sum = 0
-        self.run = 0
-        self.run_more = False
-        self.long_run = self.seen_more = self.seen_less = False
         self.same_updates = 0
 
     def load(self, load, search, tap, fine):
@@ -472,7 +469,7 @@ class Dll:
         self.reversals = 0
         self.rail_pushes = 0
         self.averaging = False
-        self.moved = self.aligned = self.settled = self.was_track = False
+        self.moved = self.aligned = self.was_track = False
         self.count = self.sum = 0
         self.same_updates = 0
 
@@ -624,41 +621,23 @@ class Dll:
 
     # TRACK
 
-    def tick_track(self, vote, period_end, a_valid, a_more, b_more, rate):
+    def tick_track(self, vote, period_end):
         s = self.s
-        limit = s.run_limit << rate
-        more_a = a_more if a_valid else self.run_more
-        run_a = self.run if not a_valid else (self.run + 1 if a_more == self.run_more and self.run else 1)
-        run_b = run_a + 1 if b_more == more_a and run_a else 1
         was_track = self.was_track
         total = self.sum + vote
         end = self.window_end(False, period_end)
         self.was_track = True
-        self.run = min(run_b, limit)
-        self.run_more = b_more
         if not was_track:
             self.count = self.sum = 0
             self.moved = False
-            self.long_run = self.seen_more = self.seen_less = False
             self.same_updates = 0
             return False
-
-        more = b_more or (a_valid and a_more)
-        less = not b_more or (a_valid and not a_more)
-        if end:
-            self.count = self.sum = 0
-            # decisions alternate when both signs came and no run reached the limit
-            self.settled = (not self.long_run and run_a < limit and run_b < limit
-                            and (self.seen_more or more) and (self.seen_less or less))
-            self.long_run = self.seen_more = self.seen_less = False
-        else:
+        if not end:
             self.sum = total
             if period_end:
                 self.count = (self.count + 1) & 31
-            self.long_run = self.long_run or run_a >= limit or run_b >= limit
-            self.seen_more = self.seen_more or more
-            self.seen_less = self.seen_less or less
             return False
+        self.count = self.sum = 0
 
         # track gear, with a tap change at a fine rail
         if total == 0:
@@ -710,9 +689,9 @@ class LockMonitor:
         self.loss = False
         self.locked = False
         self.was_track = False
+        self.dll_seen = False
 
-    def tick(self, injecting, track, update, same_updates, dcdl_at_end, fine_at_rail, dll_settled, reversals,
-             count_done, count):
+    def tick(self, injecting, track, update, same_updates, dcdl_at_end, fine_at_rail, reversals, count_done, count):
         s = self.s
         if not injecting:
             self.clear()
@@ -723,7 +702,8 @@ class LockMonitor:
         lowest, highest = min(self.lowest, drift), max(self.highest, drift)
         bad = abs(total) > s.loss_count_error or abs(error) > s.loss_count_error
         step = highest - lowest > 1
-        good = abs(error) <= 1 and not step and not self.unsettled and dll_settled
+        steady = self.dll_seen and same_updates <= s.steady_updates
+        good = abs(error) <= 1 and not step and not self.unsettled and steady
         at_end = dcdl_at_end or fine_at_rail
         update_loss = update and (same_updates > s.loss_run_limit or (at_end and self.pinned + 1 >= s.loss_rail_updates))
         lose = track and (update_loss or (count_done and bad))
@@ -732,6 +712,7 @@ class LockMonitor:
         self.loss = lose
         entry = track and not self.was_track
         self.was_track = track
+        self.dll_seen = track and (self.dll_seen or update)
 
         if not track:
             self.pinned = self.count_error = 0
@@ -764,7 +745,7 @@ class LockMonitor:
             if good and qualified:
                 self.locked = True
         else:
-            self.unsettled = self.unsettled or not dll_settled
+            self.unsettled = self.unsettled or not steady
 
 
 class Logic:
@@ -900,7 +881,7 @@ class Logic:
         fine_at_rail = ftl.code in (0, 511)
         band_code, band_slow = band.code, band.slow
         count_start = band.count_start
-        reversals, settled = ftl.reversals, dll.settled
+        reversals = ftl.reversals
 
         # sequencer registers
         self.count = (self.count + 1) & 127 if nxt == state else 0
@@ -932,7 +913,7 @@ class Logic:
             if not dll.rail and not dll.aligned:
                 dll.tick_align(vote)
         elif track:
-            update = dll.tick_track(vote, period_end, not post_blank, bb_a, bb_b, rate)
+            update = dll.tick_track(vote, period_end)
 
         ftl.tick(idle, load and not search, s.preset_fine, fine_set, fine_code_set, track, hold_start, tracking_start,
                  ftl_valid, bb_a)
@@ -942,8 +923,7 @@ class Logic:
         elif post_blank:
             self.ftl_second = not self.ftl_second
 
-        self.monitor.tick(inj_en, track, update, same_updates, at_end, fine_at_rail, settled, reversals, count_done,
-                          count)
+        self.monitor.tick(inj_en, track, update, same_updates, at_end, fine_at_rail, reversals, count_done, count)
         gating.tick(inj_en, injection_start, s.start_phase, rate_request, rate_hold)
 
         # coarse and pulse-width registers

@@ -11,15 +11,13 @@ module decision_split (
     input  logic              post_blank,
     output logic              ftl_valid,
     output logic              ftl_fast,
-    output logic signed [2:0] dll_vote,
-    output logic              dll_a_valid
+    output logic signed [2:0] dll_vote
 );
 
     logic signed [2:0] vote_a;
     logic signed [2:0] vote_b;
 
     assign ftl_valid = post_blank;
-    assign dll_a_valid = !post_blank;
     assign ftl_fast = bb_a;
 
     assign vote_a = post_blank ? 3'sd0 : (bb_a ? 3'sd1 : -3'sd1);

@@ -20,7 +20,6 @@ module dll_control #(
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
     parameter int TRACK_PERIODS = 16,
-    parameter int RUN_LIMIT = 16,
     parameter int BOOST_AFTER = 4,
     parameter int BIG_STEP = 4,
     parameter int RAIL_WINDOWS = 4,
@@ -37,17 +36,12 @@ module dll_control #(
     input  logic              align,
     input  logic              track,
     input  logic              period_end,
-    input  logic [1:0]        rate,
     input  logic signed [2:0] vote,
-    input  logic              a_valid,
-    input  logic              a_more,
-    input  logic              b_more,
     input  logic [7:0]        tap_size,
     output logic [3:0]        tap,
     output logic [7:0]        fine,
     output logic              aligned,
     output logic              rail,
-    output logic              settled,
     output logic              update,
     output logic [7:0]        same_updates,
     output logic              at_end,
@@ -92,15 +86,6 @@ module dll_control #(
     logic              point_done;
     logic [8:0]        gear_fine_up;
     logic [8:0]        gear_fine_down;
-    logic [6:0]        run;
-    logic              run_more;
-    logic [6:0]        run_a;
-    logic              more_a;
-    logic [6:0]        run_b;
-    logic [6:0]        run_limit;
-    logic              long_run;
-    logic              seen_more;
-    logic              seen_less;
     logic [7:0]        next_same;
     logic [7:0]        track_step;
     logic [8:0]        fine_up;
@@ -142,15 +127,6 @@ module dll_control #(
 
     assign update = track && was_track && window_end;
     assign at_end = (tap == 0 && fine == 0) || (tap == TAP_MAX && fine == 8'(FINE_MAX));
-
-    // Runs of equal DLL decisions, bb_a before bb_b
-    assign more_a = a_valid ? a_more : run_more;
-    assign run_a = !a_valid ? run : (a_more == run_more && run != 0) ? run + 7'd1 : 7'd1;
-    assign run_b = (b_more == more_a && run_a != 0) ? run_a + 7'd1 : 7'd1;
-
-    // The FTL's limit cycle holds a code for a few gating periods, and the DLL's
-    // decisions follow it, so the run that denies lock grows with M
-    assign run_limit = 7'(RUN_LIMIT) << rate;
 
     // TRACK step: one code, or BIG_STEP once the windows keep one sign
     assign next_same = (total == 0) ? 8'd0
@@ -218,15 +194,9 @@ module dll_control #(
             last_up <= 1'b0;
             aligned <= 1'b0;
             rail <= 1'b0;
-            settled <= 1'b0;
             was_track <= 1'b0;
             count <= '0;
             sum <= '0;
-            run <= '0;
-            run_more <= 1'b0;
-            long_run <= 1'b0;
-            seen_more <= 1'b0;
-            seen_less <= 1'b0;
             same_updates <= '0;
         end else if (load || realign) begin
             if (load) begin
@@ -248,7 +218,6 @@ module dll_control #(
             averaging <= 1'b0;
             moved <= 1'b0;
             aligned <= 1'b0;
-            settled <= 1'b0;
             was_track <= 1'b0;
             count <= '0;
             sum <= '0;
@@ -383,15 +352,10 @@ module dll_control #(
             end
         end else if (track) begin
             was_track <= 1'b1;
-            run <= (run_b > run_limit) ? run_limit : run_b;
-            run_more <= b_more;
             if (!was_track) begin
                 count <= '0;
                 sum <= '0;
                 moved <= 1'b0;
-                long_run <= 1'b0;
-                seen_more <= 1'b0;
-                seen_less <= 1'b0;
                 same_updates <= '0;
             end else begin
                 if (window_end) begin
@@ -401,22 +365,6 @@ module dll_control #(
                     sum <= total;
                     if (period_end)
                         count <= count + 5'd1;
-                end
-            end
-
-            // Decisions alternate when both signs came and no run reached the limit
-            if (was_track) begin
-                if (window_end) begin
-                    settled <= !long_run && run_a < run_limit && run_b < run_limit
-                               && (seen_more || b_more || (a_valid && a_more))
-                               && (seen_less || !b_more || (a_valid && !a_more));
-                    long_run <= 1'b0;
-                    seen_more <= 1'b0;
-                    seen_less <= 1'b0;
-                end else begin
-                    long_run <= long_run || run_a >= run_limit || run_b >= run_limit;
-                    seen_more <= seen_more || b_more || (a_valid && a_more);
-                    seen_less <= seen_less || !b_more || (a_valid && !a_more);
                 end
             end
 

@@ -74,10 +74,8 @@ module ilcm_core #(
     logic              ftl_valid;
     logic              ftl_fast;
     logic signed [2:0] dll_vote;
-    logic              dll_a_valid;
     logic              dll_aligned;
     logic              dll_rail;
-    logic              dll_settled;
     logic              dll_update;
     logic [7:0]        dll_same_updates;
     logic              dll_at_end;
@@ -204,8 +202,7 @@ module ilcm_core #(
         .post_blank  (post_blank),
         .ftl_valid   (ftl_valid),
         .ftl_fast    (ftl_fast),
-        .dll_vote    (dll_vote),
-        .dll_a_valid (dll_a_valid)
+        .dll_vote    (dll_vote)
     );
 
     dll_control dll (
@@ -220,17 +217,12 @@ module ilcm_core #(
         .align        (align),
         .track        (track),
         .period_end   (period_end),
-        .rate         (rate),
         .vote         (dll_vote),
-        .a_valid      (dll_a_valid),
-        .a_more       (bb_a),
-        .b_more       (bb_b),
         .tap_size     (tap_size),
         .tap          (tap),
         .fine         (dcdl_fine),
         .aligned      (dll_aligned),
         .rail         (dll_rail),
-        .settled      (dll_settled),
         .update       (dll_update),
         .same_updates (dll_same_updates),
         .at_end       (dll_at_end),
@@ -266,7 +258,6 @@ module ilcm_core #(
         .same_updates  (dll_same_updates),
         .dcdl_at_end   (dll_at_end),
         .fine_at_rail  (fine_code == 9'd0 || fine_code == 9'd511),
-        .dll_settled   (dll_settled),
         .ftl_reversals (ftl_reversals),
         .count_done    (count_done),
         .count         (count),

@@ -1,16 +1,13 @@
 `timescale 1ns/1ps
 // Lock flag and loss of lock. From the start of injection the counter runs short
-// windows of WINDOW cycles. In injection lock their summed count is exact, so the
-// sum takes at most two neighbouring values, and a step to a third starts the
-// watch again. The sum is taken again from zero on entering TRACK. locked rises
-// in TRACK after QUALIFY_WINDOWS windows in a row that are each within one count
-// and see only settled DLL windows, at a window that ends with the sum back at
-// zero, once the count has been watched for QUALIFY_SPAN windows without a step
-// to a third value and the FTL has reversed LOCK_REVERSALS times. It then holds until a loss of lock or until
-// TRACK is left. A loss is a one-cycle pulse, judged in TRACK once per DLL update
-// or count window: more than RUN_LIMIT updates in a row of one sign, a DCDL or
-// DCO fine code at a rail for RAIL_UPDATES updates, or a count error over
-// COUNT_ERROR in one window or summed since TRACK began.
+// windows, whose summed count is exact in injection lock, so a step of the sum to
+// a third value restarts the count watch. locked rises in TRACK after
+// QUALIFY_WINDOWS windows in a row within one count, with a steady DLL and the
+// sum back where TRACK took it, once the watch has run QUALIFY_SPAN windows and
+// the FTL has reversed LOCK_REVERSALS times, and it holds until a loss or until
+// TRACK is left. A loss is a one-cycle pulse: more than RUN_LIMIT DLL updates of
+// one sign in a row, a code at a rail for RAIL_UPDATES updates, or a count error
+// over COUNT_ERROR in one window or summed since TRACK began.
 
 module lock_monitor #(
     parameter int RUN_LIMIT = 128,
@@ -18,7 +15,8 @@ module lock_monitor #(
     parameter int WINDOW = 16,
     parameter int COUNT_ERROR = 2,
     parameter int QUALIFY_WINDOWS = 4,
-    parameter int QUALIFY_SPAN = 32,
+    parameter int QUALIFY_SPAN = 24,
+    parameter int STEADY_UPDATES = 4,
     parameter int LOCK_REVERSALS = 8
 ) (
     input  logic       clk,
@@ -29,7 +27,6 @@ module lock_monitor #(
     input  logic [7:0] same_updates,
     input  logic       dcdl_at_end,
     input  logic       fine_at_rail,
-    input  logic       dll_settled,
     input  logic [3:0] ftl_reversals,
     input  logic       count_done,
     input  logic [9:0] count,
@@ -58,6 +55,8 @@ module lock_monitor #(
     logic              lose;
     logic              qualified;
     logic              was_track;
+    logic              dll_seen;
+    logic              dll_steady;
 
     // Count error of one window, clipped so the sum cannot wrap
     assign window_error = (int'(count) > WINDOW + 31) ? 8'sd31
@@ -72,8 +71,10 @@ module lock_monitor #(
     assign count_bad = (int'(next_error) > COUNT_ERROR) || (int'(next_error) < -COUNT_ERROR)
                        || (int'(window_error) > COUNT_ERROR) || (int'(window_error) < -COUNT_ERROR);
     assign count_step = (int'(next_highest) - int'(next_lowest) > 1);
+    // The DLL is steady once it has updated in TRACK and its updates do not keep one sign
+    assign dll_steady = dll_seen && int'(same_updates) <= STEADY_UPDATES;
     assign window_good = (int'(window_error) <= 1) && (int'(window_error) >= -1) && !count_step
-                         && !unsettled && dll_settled;
+                         && !unsettled && dll_steady;
 
     // Losses found at this edge
     assign update_loss = update && (int'(same_updates) > RUN_LIMIT
@@ -97,9 +98,11 @@ module lock_monitor #(
             loss <= 1'b0;
             locked <= 1'b0;
             was_track <= 1'b0;
+            dll_seen <= 1'b0;
         end else begin
             loss <= lose;
             was_track <= track;
+            dll_seen <= track && (dll_seen || update);
 
             // Rail watch and summed count error, both in TRACK only
             if (!track) begin
@@ -147,7 +150,7 @@ module lock_monitor #(
                 if (window_good && qualified)
                     locked <= 1'b1;
             end else begin
-                unsettled <= unsettled || !dll_settled;
+                unsettled <= unsettled || !dll_steady;
             end
         end
     end

@@ -50,6 +50,7 @@ module logic_checks;
 
     int failures = 0;
     int track_codes[$];
+    bit retried = 1'b0;
 
     ilcm_core dut (.*);
 
@@ -277,7 +278,7 @@ module logic_checks;
         clock_cycles(2);
     endtask
 
-    // Lock needs alternating DLL and FTL decisions and exact counts; a count
+    // Lock needs a steady DLL, reversing FTL decisions and exact counts; a count
     // error is a one-cycle loss that clears the flag, which qualifies again
     task automatic lock_flag_test();
         logic [7:0] blank_history = '0;
@@ -290,13 +291,15 @@ module logic_checks;
         start_state = 2'd2;
         enable = 1'b1;
         for (int cycle = 0; cycle < 2000; cycle++) begin
+            // after cycle 200 every DLL window votes zero
             if (blank_history[1]) begin
                 flip = !flip;
                 bb_a = flip;
+                bb_b = (cycle < 200) ? 1'b1 : !flip;
             end else begin
-                bb_a = (cycle < 200) ? 1'b1 : cycle[0];
+                bb_a = 1'b1;
+                bb_b = (cycle < 200) ? 1'b1 : 1'b0;
             end
-            bb_b = (cycle < 200) ? 1'b1 : !cycle[0];
             #4 clk_half = 1'b1;
             #1 blank_history = {blank_history[6:0], blank};
             if (cycle < 200 && locked)
@@ -314,10 +317,10 @@ module logic_checks;
             #4 clk_half = 1'b0;
             #4 if (!(cycle >= 1000 && cycle < 1003)) div64 = !div64;
         end
-        check(!early_lock, "locked with the DLL decisions all of one sign");
+        check(!early_lock, "locked with the decisions all of one sign");
         check(first_lock > 200 && first_lock < 1000, $sformatf("first lock at cycle %0d", first_lock));
         check(losses == 1, $sformatf("%0d loss of lock pulses for one count error", losses));
-        check(relock > 1003 + 512 && locked, $sformatf("locked again at cycle %0d, not before a whole watch", relock));
+        check(relock > 1003 + 24 * 16 && locked, $sformatf("locked again at cycle %0d, not before a whole watch", relock));
         enable = 1'b0;
         bb_a = 1'b0;
         bb_b = 1'b0;
@@ -438,6 +441,27 @@ module logic_checks;
         clock_cycles(2);
     endtask
 
+    // A DCDL rail in ALIGN restarts the sequence from BAND when auto_relock is set
+    always @(posedge clk_half)
+        if (cal_fail && state == 3'd4)
+            retried <= 1'b1;
+
+    task automatic rail_retry_test();
+        int lock_edge;
+        restart();
+        retried = 1'b0;
+        auto_relock = 1'b1;
+        start_state = 2'd0;
+        preset_tap = 4'd3;
+        preset_dcdl = 8'd138;
+        enable = 1'b1;
+        loop_run("whole sequence, dead delay line, auto-relock", 120.0, 30.0, PATH_OFFSET, 0.0, 12000, lock_edge);
+        check(retried, "DCDL rail in ALIGN: no retry from BAND with auto_relock");
+        enable = 1'b0;
+        auto_relock = 1'b0;
+        clock_cycles(2);
+    endtask
+
     // A lock point past the fine rail makes the DLL change tap in TRACK
     task automatic tap_change_test();
         int lock_edge;
@@ -473,6 +497,7 @@ module logic_checks;
         loop_test("align start -150 ppm", 2'd1, -150.0, 1.0, 1);
         loop_test("whole sequence +120 ppm", 2'd0, 120.0, 1.0, 1);
         loop_test("whole sequence, dead delay line", 2'd0, 120.0, 0.0, 0);
+        rail_retry_test();
         tap_change_test();
         if (failures == 0)
             $display("PASS logic checks");
