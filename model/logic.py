@@ -688,7 +688,6 @@ class LockMonitor:
         self.unsettled = False
         self.loss = False
         self.locked = False
-        self.was_track = False
         self.dll_seen = False
 
     def tick(self, injecting, track, update, same_updates, dcdl_at_end, fine_at_rail, reversals, count_done, count):
@@ -708,10 +707,8 @@ class LockMonitor:
         update_loss = update and (same_updates > s.loss_run_limit or (at_end and self.pinned + 1 >= s.loss_rail_updates))
         lose = track and (update_loss or (count_done and bad))
         qualified = (self.good_windows + 1 >= s.qualify_windows and self.watched + 1 >= s.qualify_span
-                     and reversals >= s.lock_reversals and drift == 0)
+                     and reversals >= s.lock_reversals)
         self.loss = lose
-        entry = track and not self.was_track
-        self.was_track = track
         self.dll_seen = track and (self.dll_seen or update)
 
         if not track:
@@ -722,9 +719,7 @@ class LockMonitor:
             if count_done:
                 self.count_error = 0 if bad else total
 
-        if entry:
-            self.drift = self.lowest = self.highest = 0
-        elif count_done:
+        if count_done:
             if track and bad or step:
                 self.drift = self.lowest = self.highest = 0
                 self.watched = 0

@@ -1,13 +1,13 @@
 `timescale 1ns/1ps
 // Lock flag and loss of lock. From the start of injection the counter runs short
-// windows, whose summed count is exact in injection lock, so a step of the sum to
-// a third value restarts the count watch. locked rises in TRACK after
-// QUALIFY_WINDOWS windows in a row within one count, with a steady DLL and the
-// sum back where TRACK took it, once the watch has run QUALIFY_SPAN windows and
-// the FTL has reversed LOCK_REVERSALS times, and it holds until a loss or until
-// TRACK is left. A loss is a one-cycle pulse: more than RUN_LIMIT DLL updates of
-// one sign in a row, a code at a rail for RAIL_UPDATES updates, or a count error
-// over COUNT_ERROR in one window or summed since TRACK began.
+// windows, whose summed count is exact in injection lock, so the sum keeps to two
+// neighbouring values and a step to a third restarts the count watch. locked
+// rises in TRACK after QUALIFY_WINDOWS windows in a row within one count and
+// with a steady DLL, once the watch has run QUALIFY_SPAN windows and the FTL has
+// reversed LOCK_REVERSALS times, and it holds until a loss or until TRACK is
+// left. A loss is a one-cycle pulse: more than RUN_LIMIT DLL updates of one sign
+// in a row, a code at a rail for RAIL_UPDATES updates, or a count error over
+// COUNT_ERROR in one window or summed since TRACK began.
 
 module lock_monitor #(
     parameter int RUN_LIMIT = 128,
@@ -54,7 +54,6 @@ module lock_monitor #(
     logic              count_loss;
     logic              lose;
     logic              qualified;
-    logic              was_track;
     logic              dll_seen;
     logic              dll_steady;
 
@@ -81,9 +80,8 @@ module lock_monitor #(
                                     || ((dcdl_at_end || fine_at_rail) && int'(pinned) + 1 >= RAIL_UPDATES));
     assign count_loss = count_done && count_bad;
     assign lose = track && (update_loss || count_loss);
-    // A slipping tank steps the sum by one count every 64 slips and never steps back
     assign qualified = int'(good_windows) + 1 >= QUALIFY_WINDOWS && int'(watched) + 1 >= QUALIFY_SPAN
-                       && int'(ftl_reversals) >= LOCK_REVERSALS && next_drift == 0;
+                       && int'(ftl_reversals) >= LOCK_REVERSALS;
 
     always_ff @(posedge clk) begin
         if (reset || !injecting) begin
@@ -97,11 +95,9 @@ module lock_monitor #(
             unsettled <= 1'b0;
             loss <= 1'b0;
             locked <= 1'b0;
-            was_track <= 1'b0;
             dll_seen <= 1'b0;
         end else begin
             loss <= lose;
-            was_track <= track;
             dll_seen <= track && (dll_seen || update);
 
             // Rail watch and summed count error, both in TRACK only
@@ -115,14 +111,9 @@ module lock_monitor #(
                     count_error <= count_bad ? '0 : next_error;
             end
 
-            // Count watch from the start of injection; a step or a count loss starts it
-            // again, and entering TRACK takes the sum from zero again, because the
-            // search can move the tank by a count when a div64 edge is near a clk_half edge
-            if (track && !was_track) begin
-                drift <= '0;
-                lowest <= '0;
-                highest <= '0;
-            end else if (count_done) begin
+            // Count watch from the start of injection; a step to a third value or a
+            // count loss starts it again
+            if (count_done) begin
                 if ((track && count_bad) || count_step) begin
                     drift <= '0;
                     lowest <= '0;

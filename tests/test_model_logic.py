@@ -17,7 +17,8 @@ BUILD = os.path.join(ROOT, "build", "logic")
 IMAGE = os.path.join(BUILD, "replay_core.vvp")
 RTL_STATES = {RESET: 0, INJECT: 1, ALIGN: 2, TRACK: 3, BAND: 4, FINE: 5}
 START_STATES = {BAND: 0, ALIGN: 1, TRACK: 2}
-COLUMNS = ("state", "coarse", "fine", "tap", "dcdl_fine", "blank", "inj_en", "locked", "cal_fail", "lost_lock")
+COLUMNS = ("state", "coarse", "fine", "tap", "dcdl_fine", "blank", "inj_en", "locked", "cal_fail", "lost_lock", "pw",
+           "rate_error")
 
 
 class Recorder(Logic):
@@ -30,11 +31,12 @@ class Recorder(Logic):
 
     def tick(self, enable, bb_a, bb_b, divider_phase=0.0):
         assert enable
+        s = self.s
+        self.inputs.append((int(bb_a), int(bb_b), int(divider_phase // 64), s.pw_code, s.gate_rate, int(s.auto_relock)))
         super().tick(enable, bb_a, bb_b, divider_phase)
-        self.inputs.append((int(bb_a), int(bb_b), int(divider_phase // 64)))
         self.outputs.append((RTL_STATES[self.state], self.coarse, self.ftl.code, self.dll.tap, self.dll.fine,
                              int(self.gating.blank), int(self.inj_en), int(self.locked), int(self.cal_fail),
-                             int(self.lost_lock)))
+                             int(self.lost_lock), self.pw, int(self.rate_error)))
 
 
 @pytest.fixture(scope="module")
@@ -48,17 +50,28 @@ def image():
     return IMAGE
 
 
-def replay(image, tmp_path, params, f_ref, settings, start=BAND, duration=100e-6, seed=1, phase=None, environment=None):
+def replay(image, tmp_path, params, f_ref, settings, start=BAND, duration=100e-6, seed=1, phase=None, environment=None,
+           events=()):
+    """Runs the model, replays it into the RTL and compares every cycle. events are (time, action(loop)) pairs,
+    run in order once the model passes each time, for setting writes and pushes of the plant."""
     loop = closed_loop.Loop(params, f_ref, settings, seed, start=start, phase=phase)
     loop.logic = Recorder(settings, start)
     loop.plant.set_codes(**loop.logic.codes())
-    record = closed_loop.run(loop, duration, environment, record_every=16)
+    record = closed_loop.Record()
+    elapsed = 0.0
+    for when, action in list(events) + [(duration, None)]:
+        if when > elapsed:
+            record = closed_loop.run(loop, when - elapsed, environment, record_every=16, record=record)
+            elapsed = when
+        if action is not None:
+            action(loop)
     stimulus = tmp_path / "stimulus.txt"
     outputs = tmp_path / "outputs.txt"
-    stimulus.write_text("".join(f"{a} {b} {d}\n" for a, b, d in loop.logic.inputs))
-    arguments = [f"+stimulus={stimulus}", f"+outputs={outputs}", f"+rate={settings.gate_rate}",
+    stimulus.write_text("".join(" ".join(str(v) for v in row) + "\n" for row in loop.logic.inputs))
+    first = loop.logic.inputs[0]
+    arguments = [f"+stimulus={stimulus}", f"+outputs={outputs}", f"+rate={first[4]}",
                  f"+start={START_STATES[start]}", f"+tap_size={settings.tap_size}", f"+bound={settings.fine_bound}",
-                 f"+pw={settings.pw_code}", f"+coarse={settings.preset_coarse}", f"+fine={settings.preset_fine}",
+                 f"+pw={first[3]}", f"+coarse={settings.preset_coarse}", f"+fine={settings.preset_fine}",
                  f"+tap={settings.preset_tap}", f"+dcdl={settings.preset_dcdl}"]
     result = subprocess.run(["vvp", "-n", image] + arguments, cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -175,3 +188,43 @@ def test_ss_search_locks_one_period_late_and_matches_rtl(image, tmp_path, f_ref,
     assert not loop.logic.cal_fail
     assert TRACK in record.state
     assert abs(loop.plant.delay * 32 * f_ref - 1) < 0.125
+
+
+def test_setting_writes_match_rtl(image, tmp_path):
+    # a pulse width and a rate written during ALIGN's search wait for the DLL, the undefined rate is refused in
+    # TRACK, and a pulse width written in TRACK realigns there
+    params = Parameters.nominal()
+    settings = settings_for(params)
+
+    def write(**values):
+        def action(loop):
+            for name, value in values.items():
+                setattr(loop.logic.s, name, value)
+        return action
+
+    loop, record = replay(image, tmp_path, params, 125e6, settings, duration=90e-6,
+                          events=[(39e-6, write(pw_code=10)), (40e-6, write(gate_rate=2)),
+                                  (70e-6, write(gate_rate=3)), (75e-6, write(pw_code=7))])
+    outputs = loop.logic.outputs
+    states = [row[0] for row in outputs]
+    assert RTL_STATES[ALIGN] in states[int(39e-6 * 62.5e6):int(40e-6 * 62.5e6)]
+    assert any(row[11] for row in outputs)
+    assert loop.logic.pw == 7 and loop.logic.gating.rate == 2
+    assert loop.logic.locked
+
+
+def test_relock_after_loss_matches_rtl(image, tmp_path):
+    # a push out of the lock range in TRACK is a one-cycle loss, and auto-relock starts over from BAND
+    params = Parameters.nominal()
+    coarse, fine, tap, dcdl = closed_loop.lock_presets(params, 125e6)
+    settings = settings_for(params, preset_coarse=coarse, preset_fine=fine, preset_tap=tap, preset_dcdl=dcdl,
+                            auto_relock=True)
+
+    def push(loop):
+        loop.plant.disturb(loop.plant.disturbance + 0.012)
+
+    loop, record = replay(image, tmp_path, params, 125e6, settings, start=TRACK, duration=90e-6, phase=0.0,
+                          events=[(15e-6, push)])
+    losses = [k for k, row in enumerate(loop.logic.outputs) if row[9]]
+    assert losses and all(loop.logic.outputs[k + 1][9] == 0 for k in losses if k + 1 < len(loop.logic.outputs))
+    assert RTL_STATES[BAND] in [row[0] for row in loop.logic.outputs[losses[0]:]]

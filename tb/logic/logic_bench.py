@@ -173,7 +173,19 @@ class Bench:
             tap_step = int(tap_step) if tap_step.is_resolvable else "x"
             self.trace.write(f"{self.cycles} {out['state']} {out['coarse']} {out['fine']} {out['tap']} {out['dcdl_fine']} "
                              f"{out['pw']} {out['blank']} {out['locked']} {out['lost_lock']} {first.decision}{second.decision} "
-                             f"{1e6 * plant.epsilon:.1f} {1e12 * plant.theta:.2f} {plant.slips} {tap_step}\n")
+                             f"{1e6 * plant.epsilon:.1f} {1e12 * plant.theta:.2f} {plant.slips} {tap_step} "
+                             f"{self.monitor_state()}\n")
+
+    def monitor_state(self):
+        """The lock monitor's watch, qualification run and DLL term, for the trace."""
+        monitor = self.dut.core.monitor
+        values = []
+        for name in ("watched", "good_windows", "drift", "dll_seen", "unsettled"):
+            value = getattr(monitor, name).value
+            values.append(str(int(value)) if value.is_resolvable else "x")
+        same = self.dut.core.dll.same_updates.value
+        values.append(str(int(same)) if same.is_resolvable else "x")
+        return " ".join(values)
 
     async def run(self, cycles, watch=None):
         for _ in range(int(cycles)):

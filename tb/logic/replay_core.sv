@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Replays the decisions and divider counts of a loop model run into ilcm_core and writes its outputs after every clk_half edge
+// Replays the decisions, divider counts and settings of a loop model run into ilcm_core and writes its outputs after every clk_half edge
 
 module replay_core;
 
@@ -45,6 +45,9 @@ module replay_core;
     int level_a;
     int level_b;
     int edges;
+    int pulse;
+    int rate;
+    int relock;
     int div_edges = 0;
     string path;
 
@@ -82,17 +85,20 @@ module replay_core;
         repeat (4) cycle();
         while (!(dut.gating.count == 0 && dut.gating.rate == gate_rate)) cycle();
 
-        while ($fscanf(stimulus, "%d %d %d\n", level_a, level_b, edges) == 3) begin
+        while ($fscanf(stimulus, "%d %d %d %d %d %d\n", level_a, level_b, edges, pulse, rate, relock) == 6) begin
             enable = 1'b1;
             bb_a = level_a[0];
             bb_b = level_b[0];
+            pw_code = 4'(pulse);
+            gate_rate = 2'(rate);
+            auto_relock = relock[0];
             while (div_edges < edges) begin
                 div_pulse();
                 div_edges++;
             end
             cycle();
-            $fwrite(outputs, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", state, coarse, fine_code, tap, dcdl_fine,
-                    blank, inj_en, locked, cal_fail, lost_lock);
+            $fwrite(outputs, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", state, coarse, fine_code, tap, dcdl_fine,
+                    blank, inj_en, locked, cal_fail, lost_lock, pw, rate_error);
         end
         $fclose(outputs);
         $finish;
