@@ -19,8 +19,15 @@ def test_figures_read():
     assert results["reset_unknowns"] == 0
 
 
+def test_listed_miss_is_kept_but_not_counted():
+    results = figures(os.path.join(CASES, "logic_bench_listed.json"))
+    assert results["failures"] == 1
+    assert [check["case"] for check in results["checks"] if not check["passed"]] == ["b", "c"]
+
+
 @pytest.mark.parametrize("name", ["logic_bench_miscounted.json", "logic_bench_incomplete.json",
-                                  "logic_bench_garbled.json", "logic_bench_absent.json"])
+                                  "logic_bench_garbled.json", "logic_bench_absent.json",
+                                  "logic_bench_listed_counted.json"])
 def test_bad_results_fail(name):
     with pytest.raises(BenchError):
         figures(os.path.join(CASES, name))

@@ -228,3 +228,39 @@ def test_relock_after_loss_matches_rtl(image, tmp_path):
     losses = [k for k, row in enumerate(loop.logic.outputs) if row[9]]
     assert losses and all(loop.logic.outputs[k + 1][9] == 0 for k in losses if k + 1 < len(loop.logic.outputs))
     assert RTL_STATES[BAND] in [row[0] for row in loop.logic.outputs[losses[0]:]]
+
+
+def flag_record(rise, stretch):
+    """A record 40 us long in TRACK whose flag rises at rise and whose model judgement holds from stretch on."""
+    record = closed_loop.Record()
+    t_dco = 1 / (32 * 125e6)
+    for k in range(161):
+        time = k * 0.25e-6
+        record.time.append(time)
+        record.state.append(TRACK)
+        record.slipped.append(0)
+        record.theta.append(0.0 if time >= stretch else t_dco / 4)
+        record.path.append(t_dco)
+        record.flag.append(time >= rise)
+    return record, t_dco
+
+
+def test_lock_time_is_the_flag_rise():
+    record, t_dco = flag_record(rise=12e-6, stretch=10e-6)
+    assert closed_loop.flag_lock(record, hold=20e-6, t_dco=t_dco) == pytest.approx(12e-6)
+
+
+def test_flag_rising_before_the_model_judges_lock_fails():
+    record, t_dco = flag_record(rise=8e-6, stretch=10e-6)
+    assert closed_loop.flag_lock(record, hold=20e-6, t_dco=t_dco) is None
+    record, t_dco = flag_record(rise=60e-6, stretch=10e-6)
+    assert closed_loop.flag_lock(record, hold=20e-6, t_dco=t_dco) is None
+
+
+@pytest.mark.parametrize("rate", [0, 1, 2])
+def test_flag_rises_after_the_model_judges_lock(rate):
+    # cold starts at 121.875 MHz, where the lock-time row is set
+    params = Parameters.nominal()
+    locked_at, loop, record = closed_loop.lock_time(params, 121.875e6, rate, settings=settings_for(params))
+    judged = closed_loop.judged_lock(record, t_dco=loop.plant.t_ref / 32)
+    assert judged is not None and locked_at is not None and locked_at >= judged
