@@ -10,15 +10,15 @@ Every output is a register clocked by clk_half, so the control lines into the an
 | rtl/register_port.sv | register_port | serial port, registers, status |
 | rtl/ilcm_core.sv | ilcm_core | the loops without the register port, coarse and pulse-width registers |
 | rtl/reset_sync.sv | reset_sync | reset synchroniser, used in both clock domains |
-| rtl/sequencer.sv | sequencer | states, inj_en, locked, lost_lock, cal_fail |
-| rtl/freq_counter.sv | freq_counter | div64 counter, Gray-code crossing, 256-cycle windows |
+| rtl/sequencer.sv | sequencer | states, inj_en, cal_fail, setting changes |
+| rtl/freq_counter.sv | freq_counter | div64 counter, Gray-code crossing, 256-cycle windows, 16-cycle windows while injecting |
 | rtl/band_search.sv | band_search | BAND |
 | rtl/fine_search.sv | fine_search | FINE |
 | rtl/gating_pattern.sv | gating_pattern | blank, gating rate register, post-blank marker |
 | rtl/decision_split.sv | decision_split | bb_a and bb_b to the FTL and the DLL |
 | rtl/dll_control.sv | dll_control | search, tap size, fine gear, TRACK gear, tap change at a fine rail |
 | rtl/ftl_control.sv | ftl_control | fine code accumulator with its hold and gears |
-| rtl/lock_monitor.sv | lock_monitor | loss-of-lock votes |
+| rtl/lock_monitor.sv | lock_monitor | lock flag, count watch, loss-of-lock pulse |
 | rtl/fine_decoder.sv | fine_decoder | fine code to thermometer and binary lines |
 
 ## Ports of ilcm_logic
@@ -43,9 +43,9 @@ Every output is a register clocked by clk_half, so the control lines into the an
 | blank | out | 1 | blank the edge after the next one (see below) |
 | inj_en | out | 1 | injection on |
 | locked | out | 1 | lock flag |
-| lost_lock | out | 1 | loss of lock seen since enable |
+| lost_lock | out | 1 | a loss of lock was seen since STATUS bit 1 was last cleared |
 | cal_fail | out | 1 | FINE or ALIGN failed, held until enable drops |
-| rate_error | out | 1 | a write of the undefined gating code was refused (status bit 3) |
+| rate_error | out | 1 | the undefined gating code was refused since STATUS bit 3 was last cleared |
 
 The data pin is shared by ser_in and ser_out, so the pad drives it from ser_out while ser_out_en is high. ser_sel_n, ser_clk and ser_in each pass a two-flop synchroniser, and the port works on the edges it sees in clk_half.
 
@@ -65,17 +65,18 @@ ilcm_core is the logic without its register port, for benches that set the loops
 | preset_dcdl | in | 8 | DCDL fine code in RESET and on enable |
 | tap_size | in | 8 | DCDL fine codes per tap, used when ALIGN does not measure it |
 | pw_code | in | 4 | pulse width, copied to pw |
-| gate_rate | in | 2 | 0 one edge in 2, 1 one in 4, 2 one in 8, 3 refused |
-| auto_relock | in | 1 | restart from BAND on loss of lock |
+| gate_rate | in | 2 | 0 one edge in 2, 1 one in 4, 2 one in 8, 3 refused (the rate in use stays) |
+| auto_relock | in | 1 | restart from BAND on loss of lock or a DCDL rail in ALIGN |
 | track_off | in | 1 | freeze the FTL in TRACK |
 | fine_bound | in | 8 | FINE's beat bound in clk_half cycles |
 | coarse .. inj_en | out | | as on ilcm_logic |
-| locked, lost_lock, cal_fail | out | 1 | as on ilcm_logic |
+| locked, cal_fail | out | 1 | as on ilcm_logic |
+| lost_lock | out | 1 | one-cycle pulse for each loss of lock |
 | rate_error | out | 1 | gate_rate holds the undefined code 3 |
 | state | out | 3 | 0 RESET, 1 INJECT, 2 ALIGN, 3 TRACK, 4 BAND, 5 FINE |
 | fine_code | out | 9 | DCO fine code, for observation |
 
-The fine code is 32 times the number of fine_t lines high plus fine_b (code 300 is nine thermometer lines and fine_b = 12). With auto_relock, track_off and start_phase at 0, fine_bound at any value and start_state 1 to 3, ilcm_core behaves as the first-cut logic did on the same ports, with the same blank pattern and decision latency, except for the FTL hold of start_state 2, the DLL's larger TRACK step, the lock flag's run limit and the loss-of-lock flag.
+The fine code is 32 times the number of fine_t lines high plus fine_b (code 300 is nine thermometer lines and fine_b = 12). With auto_relock, track_off and start_phase at 0, fine_bound at any value and start_state 1 to 3, ilcm_core behaves as the first-cut logic did on the same ports, with the same blank pattern and decision latency, except for the FTL hold of start_state 2, the DLL's larger TRACK step, the lock flag and the loss-of-lock pulse.
 
 ## Registers
 
@@ -93,12 +94,23 @@ A frame is 16 bits, most significant first, sampled on rising ser_clk edges whil
 | 0x08 | DCDL | 7:0 | 128 | DCDL fine preset |
 | 0x09 | TAP_SIZE | 7:0 | 100 | tap size used when ALIGN does not measure it |
 | 0x0a | PHASE | 2:0 | 0 | start_phase |
-| 0x10 | STATUS | 0 locked, 1 lost_lock, 2 cal_fail, 3 rate refused, 6:4 state | | bits 1 and 3 are sticky and cleared by writing 1 |
+| 0x10 | STATUS | see below | | read only, except that writing 1 clears bit 1 or 3 |
 | 0x11 | CODE_COARSE | 4:0 | | coarse code in use |
 | 0x12, 0x13 | CODE_FINE_LOW, CODE_FINE_HIGH | 7:0, 0 | | fine code in use |
 | 0x14 | CODE_TAP | 3:0 | | DCDL tap in use |
 | 0x15 | CODE_DCDL | 7:0 | | DCDL fine code in use |
 | 0x16 | CODE_PULSE | 3:0 | | pulse width in use |
+
+STATUS holds these bits.
+
+| Bit | Name | Meaning |
+|---|---|---|
+| 0 | locked | the lock flag, as on the pin |
+| 1 | lost_lock | sticky, set by every loss of lock (the core's one-cycle pulse), so a second loss after a relock is reported too; a write of 1 clears it unless a loss comes in the same cycle |
+| 2 | cal_fail | FINE found no fine code, or the DCDL reached a rail in ALIGN; held until enable drops |
+| 3 | rate_error | sticky, set by a RATE write of 3, which the port refuses, and by the core's own refusal of code 3; a write of 1 clears it |
+| 6:4 | state | 0 RESET, 1 INJECT, 2 ALIGN, 3 TRACK, 4 BAND, 5 FINE |
+| 7 | | reads 0 |
 
 The presets reach the core as mid-scale constants while reset is asserted, because the core loads them at the first clock edge in reset, before the register file's own flops are known.
 
@@ -110,8 +122,8 @@ The presets reach the core as mid-scale constants while reset is asserted, becau
 | BAND | 0 | binary search of the coarse code, one 256-cycle count a step | after 5 steps, to FINE |
 | FINE | 0 | beat search of the fine code, one coarse band on at a fine rail | beat period over the bound, to INJECT; cal_fail at a coarse rail or after 24 steps |
 | INJECT | 1 | injection at the pulse code and gating rate | after 64 cycles, to ALIGN with a search |
-| ALIGN | 1 | DLL: search, fine gear, tap size measurement | 4 reversals at step 1, to TRACK; a DCDL rail sets cal_fail and holds |
-| TRACK | 1 | FTL, DLL in its TRACK gear, loss-of-lock watch | a new pulse width or rate: ALIGN's fine gear with the FTL frozen; loss of lock with auto_relock: BAND |
+| ALIGN | 1 | DLL: search, fine gear, tap size measurement | 4 reversals at step 1, to TRACK; a DCDL rail sets cal_fail and holds, or with auto_relock goes to BAND |
+| TRACK | 1 | FTL, DLL in its TRACK gear, lock flag and loss-of-lock watch | a new pulse width or rate: ALIGN's fine gear with the FTL frozen; loss of lock with auto_relock: BAND |
 
 Dropping enable returns to RESET from any state. A start in ALIGN skips BAND, FINE, the search and the measurement, and starts the fine gear at the preset DCDL codes. A start in TRACK skips ALIGN as well. With start_state 2 the FTL ignores the first HOLD_DECISIONS = 8 post-blank decisions and then starts in its fast gear, because while injection pulls the tank in, the BBPD reads the pull-in as frequency error (about 80 ns of b = 1 in the first transistor loop runs). With start_state 3 the FTL starts in its tracking gear at once, for a loop handed over already in lock. The DLL runs its TRACK gear in both.
 
@@ -131,7 +143,7 @@ A gating period is M/2 clk_half cycles, and blank is high for the first cycle of
 
 The gating counter runs from reset, in RESET, BAND and FINE as well. At the clk_half edge that starts injection it is advanced by start_phase cycles, modulo M/2. With enable already high when reset is released, start_phase = 0 gives the first injected cycle the position 1 at M = 4 and 8, so blank rises in the second injected cycle at M = 4 and in the fourth at M = 8 (at M = 8, start_phase = 1 and 2 bring it to the third and second cycle, and 3 to the fifth, because the first blank can come no earlier than the second injected cycle).
 
-The gating rate register takes gate_rate only at the end of a period, so a change never gives a short period. Code 3 is refused, the previous rate stays and the core's rate_error is high while code 3 is applied. The register port refuses the code already, so the core never sees it from there. The rate resets to one in four.
+The gating rate register takes gate_rate only at the end of a period, so a change never gives a short period. In ALIGN it holds its rate until the DLL has aligned (see Setting changes). The register port refuses a write of code 3, so through the port the core never sees it. Benches that drive ilcm_core directly can apply it, and the core then keeps the rate in use and holds rate_error high, which ilcm_logic also feeds into STATUS bit 3. The rate resets to one in four.
 
 The DLL uses every decision except the post-blank ones. At M = 2 that is bb_b only. A decision counts +1 when b = 1 (injection early, more delay) and -1 when b = 0.
 
@@ -168,13 +180,30 @@ We chose TRACK_VOTES from the per-edge model of the quick checks (beta = 0.3, on
 
 With three or more votes the code can move at most once in any three decisions, so a window of four never spans two steps. The limit cycle becomes slower but not smaller, though. The code still walks over three codes and holds each for 12 or more reference periods, and the phase offset that a code one LSB off leaves behind lasts long enough for the DLL to see long runs of equal decisions. So `locked` falls with three votes and never rises with four. With two votes the model still runs a limit cycle over three codes, eight decisions long (253, 253, 252, 252, 253, 253, 254, 254 in the +150 ppm run), and one window in four spans two codes.
 
-## Setting changes in TRACK
+## Setting changes
 
 A new pulse width or gating rate moves the pulse centre by up to about 20 ps, which the FTL would read as frequency error. When pw_code differs from pw, or the rate register takes a new rate, in TRACK, the sequencer goes back to ALIGN's fine gear at the present codes (no search, no measurement) with the FTL frozen, and TRACK resumes in the FTL's tracking gear once the DLL's decisions alternate. `locked` is low meanwhile.
 
+A setting written during ALIGN is not dropped. The pulse width register and the rate register keep their old values until the DLL has aligned, and the sequencer then runs the fine gear again at the new setting before it enters TRACK. A new rate waits for the end of a gating period, so ALIGN can last up to three cycles longer. In RESET, BAND, FINE and INJECT a new pulse width is taken at once, since ALIGN's search comes after it. For example, a pulse width of 12 written 2 us into a cold start's ALIGN kept the pulse at 7 until the tap size measurement had finished, and the fine gear then took 65 cycles at width 12 (logic bench).
+
 ## Lock flag
 
-`locked` is high in TRACK once the FTL's decisions have reversed sign 8 times and the DLL's decisions alternate. The DLL's decisions count as alternating when the last TRACK window held decisions of both signs and no run of 16 x M/2 equal ones (16, 32 and 64 at M = 2, 4 and 8). The FTL's limit cycle holds each code for a few gating periods, and the small phase offset that each code leaves behind turns the DLL's decisions with it, so at M = 8 runs of 20 to 30 equal decisions are normal in lock. A DLL that slews after the FTL has moved the frequency gives longer runs, so `locked` waits for it. The flag is a level and drops again if a window shows such a run. Note that a DCO slipping faster than about one cycle in 30 edges also gives short runs and reversing FTL decisions, so the flag alone does not prove lock. Loss of lock catches it through the count.
+From the edge that starts injection, the frequency counter runs windows of 16 clk_half cycles, back to back. In injection lock the DCO makes exactly 32 cycles a reference period, so every window counts 16 div64 edges, and the sum of the windows' errors keeps to two neighbouring values (the second appears when a div64 edge sits near a clk_half edge). A DCO that slips moves the sum by one count every 64 slips and never back. The lock monitor therefore keeps the lowest and highest sum since the last restart of its count watch, and restarts the watch when a window would take the sum to a third value.
+
+`locked` rises at the end of a window in TRACK when all of these hold:
+
+| Condition | Value |
+|---|---|
+| windows in a row, each within one count of 16, none stepping the sum to a third value | QUALIFY_WINDOWS = 4 (about 1 us) |
+| through those windows the DLL is steady: it has updated since TRACK began, and its last votes do not run one way for more than STEADY_UPDATES windows | 4 |
+| count windows watched since injection began, or since the last restart of the watch | QUALIFY_SPAN = 24 (about 6 us) |
+| FTL reversals since TRACK began | LOCK_REVERSALS = 8 |
+
+Once high, the flag holds until a loss of lock or until the sequencer leaves TRACK, whatever the DLL's decisions do. Any loss clears the qualification, which starts again from scratch. On a cold start the watch has run through INJECT and ALIGN, so the flag rises 1.4 to 2.6 us after the model first judges the loop locked (model, nominal and the saved ss parameter sets). In the model's copy at tt the flag no longer drops in the 10 ms temperature ramp at one edge in two, where the first cut's flag dropped 1433 times (model bench at tt, schematic parameters).
+
+We replaced the first cut's rule, an AND of momentary terms, because it could not hold its level. Its FTL reversal count saturated, so a tank that slipped every few tens of edges showed `locked` and `lost_lock` at once. Its DLL term, both signs and no run of 16 x M/2 equal decisions in the last DLL window, had no hysteresis and dropped whenever the FTL's limit cycle held the decisions on one side. At one edge in two that term also failed in about half the windows of a locked loop, which would have kept a qualification over four windows waiting for up to 13 us at ff. The steady-DLL term looks at the DLL's votes instead, which run one way only while the DLL slews.
+
+Note that the count watch cannot see a slow slip. A tank that slips once in 30 to 60 edges, just outside the lock range, takes 64 slips (10 to 25 us) to move the sum by one count, and its DLL decisions alternate, so the flag rises on it. The logic bench keeps two such cases as listed misses. A finer phase count than div64 gives would be needed to catch them within the 2 us that the lock-time budget allows.
 
 ## Loss of lock
 
@@ -182,9 +211,11 @@ The lock monitor runs in TRACK and votes once per DLL update, never on single de
 
 - more than 128 DLL updates in a row with one sign, longer than any correction a supply ramp needs,
 - a DCDL code at its end (tap 0 and fine 0, or tap 15 and fine 255) or a DCO fine code at 0 or 511 for 64 updates,
-- a count error over 2, summed over every 256-cycle window since TRACK began.
+- a count error over 2 in one window, or summed over every window since TRACK began.
 
-Inside injection lock the counter's windows follow on one another, so the summed error stays within one count whatever eps is. A DCO that slips adds 1/64 of a count a slip, so the sum passes 2 after 128 slips at any slip rate. A single window would miss a DCO slipping at 900 ppm, which reads 256.2 a window, and the bench met such a loop with the lock flag high. Loss of lock sets lost_lock, which stays high until enable drops, and the register port keeps its own copy in STATUS bit 1 until it is cleared. With auto_relock the sequencer restarts from BAND with the presets.
+A DCO that slips adds 1/64 of a count a slip, so the sum passes 2 after 128 to 192 slips at any slip rate. A single 256-cycle window would miss a DCO slipping at 900 ppm, which reads 256.2 a window, and the bench met such a loop with the first cut's lock flag high. A count loss starts the sum and the count watch again.
+
+Each loss is a one-cycle pulse on the core's lost_lock, in the same cycle as the flag falls. The register port sets STATUS bit 1 from every pulse and drives the ilcm_logic pin from that bit, so a second loss after a relock is reported even though the first one was never followed by an enable cycle. With auto_relock the sequencer restarts from BAND with the presets.
 
 ## Parameters
 
@@ -192,8 +223,8 @@ Inside injection lock the counter's windows follow on one another, so the summed
 |---|---|---|---|
 | ilcm_logic, ilcm_core | DECISION_LATENCY | 2 | cycles from blank to its post-blank bb_a, at least 2 |
 | sequencer | INJECT_CYCLES | 64 | length of INJECT |
-| sequencer | LOCK_REVERSALS | 8 | FTL reversals before locked |
-| freq_counter | WINDOW | 256 | clk_half cycles a count |
+| freq_counter | WINDOW | 256 | clk_half cycles a count in BAND and FINE |
+| freq_counter | SHORT_WINDOW | 16 | clk_half cycles a count while injecting |
 | band_search | SETTLE | 8 | cycles before each count |
 | fine_search | SETTLE | 6 | cycles after a code change before a measurement |
 | fine_search | MAX_STEPS | 24 | steps before cal_fail |
@@ -213,10 +244,14 @@ Inside injection lock the counter's windows follow on one another, so the summed
 | dll_control | BIG_STEP | 4 | larger TRACK step in fine codes |
 | dll_control | RAIL_WINDOWS | 4 | windows a measuring fine gear waits at a rail before it gives up |
 | dll_control | AVERAGE_WINDOWS | 16 | windows over which each lock point of the tap size measurement is averaged |
-| dll_control | RUN_LIMIT | 16 | equal DLL decisions in a row that deny lock at M = 2, doubled per rate |
 | ftl_control | FAST_STEP | 4 | first FTL step in LSB |
 | ftl_control | TRACK_VOTES | 2 | summed post-blank decisions per tracking gear step, 1 to 4 |
 | ftl_control | HOLD_DECISIONS | 8 | post-blank decisions ignored after a start in TRACK with start_state 2 (counted after the M = 2 thinning) |
+| lock_monitor | WINDOW | 16 | count window while injecting, as SHORT_WINDOW |
+| lock_monitor | QUALIFY_WINDOWS | 4 | good windows in a row for locked |
+| lock_monitor | QUALIFY_SPAN | 24 | windows of count watch before locked |
+| lock_monitor | STEADY_UPDATES | 4 | same-sign DLL votes in a row that still count as steady |
+| lock_monitor | LOCK_REVERSALS | 8 | FTL reversals in TRACK before locked |
 | lock_monitor | RUN_LIMIT | 128 | same-sign DLL updates for loss of lock |
 | lock_monitor | RAIL_UPDATES | 64 | updates at a rail for loss of lock |
 | lock_monitor | COUNT_ERROR | 2 | summed count error for loss of lock |
@@ -301,16 +336,18 @@ In these two runs the FTL still moved the fine code by one LSB at every post-bla
 
 - reset: every output known after the first clock edge with rst_n low, codes at the presets, flags low, and no exit from RESET without enable,
 - the decoder at all 512 codes,
-- blank spacing at every gating rate, and that rate 3 is refused with rate_error high and the old rate kept,
+- blank spacing at every gating rate set before enable, and that rate 3 is refused with rate_error high and the reset rate kept,
+- a rate and pulse width applied in ALIGN's fine gear held while the DLL has not aligned,
 - start_phase moving the first blank by whole cycles,
 - the FTL's start gears: eight held decisions and a 4 LSB step with start_state 2, a 1 LSB step after two votes with start_state 3,
 - the post-blank latency, with bb_a driven high only on the edge two cycles after blank (the code must fall) and at one and three cycles (it must not),
+- the lock flag on driven decisions and exact counts: low while every decision is 1, high once the DLL's window votes cancel and the FTL's decisions reverse, then one loss pulse for three missing div64 edges, the flag low in that cycle, and high again only after a whole count watch,
 - lock on a per-edge loop model (beta = 0.3, 40 ps taps, 0.4 ps fine steps, 45 ppm LSB, 0.5 % coarse steps, div64 from the model's DCO cycles) from ALIGN at +150 and -150 ppm and through the whole sequence at +120 ppm, with no loss of lock,
 - the fine code after lock in the same three runs, which must span at most one code in at least 70 % of the windows of 4 post-blank decisions and have its mean within half an LSB of the ideal code,
-- cal_fail from the whole sequence with a delay line that does not move,
+- cal_fail from the whole sequence with a delay line that does not move, and with auto_relock a restart from BAND after it,
 - a tap change in TRACK when the lock point lies past fine code 255.
 
-All pass but one listed miss. In the whole-sequence run the mean fine code sits 0.67 LSB (30 ppm) from the ideal code, inside the 40 ppm dead zone that the DCDL's 0.4 ps step leaves the FTL (design review, finding 3), where the ALIGN starts sit within half an LSB. The check stays in and prints MISS, and tests/test_logic.py accepts exactly that line. The model is plain per-edge arithmetic, not the project's loop model.
+One check is a listed miss. The mean fine code of the whole-sequence run after lock must be within half an LSB of the ideal code, and it sat 0.67 LSB (30 ppm) off while the flag rose early, inside the 40 ppm dead zone that the DCDL's 0.4 ps step leaves the FTL (design review, finding 3). With the qualified flag the codes are taken later and the mean is 0.17 LSB off, so the check passes at present. It stays a listed miss, which prints MISS when it fails, and tests/test_logic.py accepts exactly that line. The model is plain per-edge arithmetic, not the project's loop model.
 
 ## Logic bench
 
@@ -322,8 +359,10 @@ All pass but one listed miss. In the whole-sequence run the mean fine code sits 
 | FINE from +0.64, -0.64, +1.1, -1.1 % | whole sequence, DCO moved at FINE's entry | FINE ends within 150 ppm, lock, hold, alignment |
 | target at the top band's fine end | whole sequence, coarse 0 0.8 % slow at mid fine | no cal_fail, coarse 0 with fine above 300, hold |
 | DCO out of reach | whole sequence, coarse 0 5 % slow | cal_fail in the pin and in STATUS, injection off |
-| DCO pushed out of the lock range | TRACK with auto_relock, then +1.2 % | lost_lock, relock through BAND and FINE, hold, sticky STATUS bit cleared by a write |
-| supply ramp | TRACK at M = 2, 4 and 8, 1.71 to 1.89 V in 100 us, and at M = 8 down again | no slip, no loss of lock, flag high 90 % of the ramp, hold |
+| DCO pushed out of the lock range, twice | TRACK with auto_relock, then +1.2 %, and +1.2 % again after the relock | lost_lock, relock through BAND and FINE, hold, sticky STATUS bit cleared by a write, then the second loss reported in the pin and in STATUS and a second relock |
+| tank slipping 1.5 and 4 times the lock range's edge, either side | TRACK with track_off, DCO moved at enable | the tank slips over 100 times in 60 us, and the flag never rises (listed misses, see Lock flag) |
+| pulse width write in ALIGN | whole sequence, PULSE written to 12 once ALIGN starts | the write lands in ALIGN, the old width holds until the DLL has aligned, ALIGN runs again at 12, lock, hold |
+| supply ramp | TRACK at M = 2, 4 and 8, 1.71 to 1.89 V in 100 us, and at M = 8 down again | no slip, no loss of lock, flag high 90 % of the ramp and never dropping, hold |
 | temperature sweep | TRACK at M = 2, 4 and 8, -40 to 125 C in 500 us (20 times the specification's rate) | as the ramp |
 | tap change | TRACK near the fine code's upper rail, 1.8 to 1.89 V in 100 us | the tap changes, no delay step over four fine steps, no slip |
 | pulse width 7 to 12, gating rate 1 to 2 in TRACK | TRACK | ALIGN runs with the fine code frozen, TRACK resumes, no slip, hold |
@@ -331,7 +370,7 @@ All pass but one listed miss. In the whole-sequence run the mean fine code sits 
 | undefined gating code | TRACK | rate register unchanged, refusal flagged, blank spacing unchanged |
 | register read-back | TRACK | every code read back as the outputs held it, settings read as written |
 
-The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters, the figures the model bench measured at tt (57.1 ps taps, 0.388 ps fine steps, 41.2 ppm LSB, 7.8 mV of BBPD noise), every check passes (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over 192,312 clk_half cycles in 100 CPU s. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 43 failures on a patched copy: offsets of 159 to 398 ppm after the whole-sequence locks at one edge in four, slips through every supply ramp and through the temperature sweeps at one edge in four and eight, slips after both setting writes, and no tap change.
+The bench prints `failures`, `cal_fail_flagged` and `reset_unknowns`, and lists each failed check as a miss. A listed miss is a check that is known to fail and stays in. It is printed as a listed miss and kept in the results with `listed` set, but `failures` does not count it. The reset run comes first: every output of ilcm_logic must be 0 or 1 after the first clk_half edge with rst_n low. It found the presets unknown at that edge, which is why the register port hands the core mid-scale constants in reset. With the model's nominal parameters, the figures the model bench measured at tt (57.1 ps taps, 0.388 ps fine steps, 41.2 ppm LSB, 7.8 mV of BBPD noise), every check passes but the four listed slipping-tank checks (failures = 0, cal_fail_flagged = 1, reset_unknowns = 0), over 223,424 clk_half cycles in 48 CPU s (`signoff sim signoff/ilcm.toml logic`, development run). The flag stayed high for 3369 of 3750 cycles in both near cases and for 2153 and 2672 in the cases at four times the edge. The planted fault tests/faults/ftl_blanked_edge.patch, which makes the FTL read the blanked edge, gave 55 failures on a patched copy: offsets of 183 to 451 ppm after the cold starts at one edge in four and eight and 214 to 435 ppm after the FINE starts, slips through every supply ramp, and no loss of lock flagged in some of them.
 
 ## Notes
 
@@ -356,5 +395,6 @@ Each entry is a failure met while building this, its cause and its fix.
 - The search reads the held crossing from where the pulse sits at tap 0, fine 64. At ff and 121.875 MHz that is only 12 ps above half a period on the saved parameter set, before FINE's frequency error pulls the crossing off the pulse, so a faster path there would make a falling crossing read early and the search would end at 1.5 periods. The two-tap jump also lands inside g's pull-in range only for taps near the saved sets' 45 to 73 ps.
 - FINE's step assumes a 45 ppm LSB. At the measured 41.2 ppm each step covers 69 % of the offset instead of 75 %, which costs a step, and an LSB over 60 ppm would overshoot.
 - At one edge in two the tank's phase still moves over about 6 ps peak to peak at the sample in the logic bench's cold-start hold (-3.2 to +2.9 ps), against 4.0 ps at one edge in four and 2.5 ps at one edge in eight. The jitter budget of the architecture counts 1.0 to 1.5 ps for the FTL, so the model's deterministic jitter at M = 2 and 4 needs a look.
-- At one edge in two the lock flag can drop for up to about 13 % of a 10 us hold after a cold start, while the DLL and FTL wander together by a few codes under BBPD noise. The logic bench's own seed stays within its 90 %, but at 121.875 MHz three of twelve other seeds did not (87 to 89 %).
+- The lock flag rises on a tank that slips once in a few tens of edges (logic bench, listed misses), because div64 resolves only 64 DCO cycles and the DLL's decisions still alternate. Loss of lock catches such a tank only after 128 to 192 slips.
+- The flag's rise sets the lock time. With BAND and FINE taking about 38 us at 121.875 MHz, the model's cold starts lock in up to 49.5 us at tt and ss and 55.1 us at ff (nominal and saved parameter sets), so the 41 us of the budget is not reached. FINE (10 us in the budget, 17 us here) and ALIGN (5 us, up to 9 us here) hold most of the excess.
 - The logic bench runs the nominal parameters only. The model bench's parameters at each corner can be passed in LOGIC_BENCH_PARAMS, which has not been run.
