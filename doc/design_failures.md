@@ -216,3 +216,15 @@ Fix: the lock judgement also requires the pulse within a quarter period of one p
 ## The model's g was read before the tank had recovered
 
 The `step` bench's first runs put the model's settling time after a 20 ps step within 3.9 % of the transistors' at tt but 41.1 % slower at ff, for the step down (development runs, schematic against model). The model bench measured g with a pulse every 16 DCO periods, about 4 ns, to halve its injection run, although the shift a pulse causes keeps settling for about 6 ns while the amplitude recovers. At ff, where g's slope at the stable point is only 0.08, the step down takes the pulse 33 ps before the crossing, where g is weakest, and the early reading mattered most there. With g from a pulse every reference period, evaluated on the same transistor runs, the step down disagreed by 10.3 % and the step up by 6.1 %. Fix: the model bench measures g with a pulse every reference period, read at the next sampling instant as the loop sees it, which adds about 60 ns to its injection run.
+
+## The lock flag's count watch held off a locked loop for good
+
+The first form of the qualified lock flag also asked that the count sum, taken again from zero on entering TRACK, be back at zero at the qualifying window, so that a slipping tank's single count step would keep the flag low. In the logic bench's supply ramp at one edge in four the tank was handed over with a phase step at the start of injection, the first window read 15, and the flag never rose in 100 us although the model held lock with its sample within 2 ps (development run, model plant). A div64 edge near a clk_half edge does the same in silicon whenever the DLL moves the tank's phase by a fraction of a cycle.
+
+Fix: the flag asks only that the sum keep to two neighbouring values over the count watch, and a step to a third restarts the watch. The price is that a tank slipping once in 30 to 60 edges passes the watch, which the logic bench keeps as listed misses.
+
+## The DLL's settled term failed in half the windows at one edge in two
+
+With the lock flag qualified on four windows in a row, each with a settled DLL in the first cut's sense (both signs and no run of 16 x M/2 equal decisions), the model's cold start at ff, 125 MHz and one edge in two raised the flag 12.7 us after the model judged it locked (52.6 against 39.9 us, saved ff parameter set). The FTL's limit cycle holds the decisions on one side for a whole 16-decision DLL window in about half the windows of a locked loop.
+
+Fix: the DLL counts as steady once it has updated in TRACK and its window votes do not run one way for more than four windows, the point where its TRACK gear starts its larger step. The same start now raises the flag 2.0 us after the model's judgement, and the decision-run check is gone from dll_control.
