@@ -79,3 +79,23 @@ Every one of the 27 starts now ends with the pulse 0.96 to 1.02 periods after th
 With noise seeds 2 to 4 (81 starts, same command with the seed changed in `closed_loop.lock_time`), every start ends within 0.03 periods of k = 1. The slowest are 50.3 µs at tt (seed 4), 46.4 µs at ss and 52.0 µs at ff (seed 3), all at 121.875 MHz. The old search ended 16 of these 81 starts off k = 1: ten at ss at 1.5, 2 or 4 periods, two at ff at 2.5 periods, and the ff start at 128.125 MHz, one edge in two, seed 3 at 0.85 periods without a held lock.
 
 The logic bench (`build/venv/bin/python3 tb/logic/run_logic_bench.py`, model plant, nominal parameters) passes every check, with no unknowns after reset. Its cold starts lock in 51.3, 45.5 and 44.4 µs (45.1 and 43.1 µs before at 125 and 128.125 MHz), and the start at the top band's fine end, with the port's default tap size of 100 codes, in 47.8 µs.
+
+## Lock time at the flag's rise
+
+The copy now follows the qualified lock flag of lock_monitor register for register: the 16-cycle count windows from the start of injection, the count watch over two neighbouring sums, the steady-DLL term, the flag that holds until a loss, and the one-cycle loss pulse. It also follows the pulse width and rate held in ALIGN until the DLL has aligned, the core's own refusal of gating code 3, and the restart from BAND after a DCDL rail in ALIGN with auto-relock. `tests/test_model_logic.py` replays two more runs against the RTL, one with a pulse width and a rate written during ALIGN's search, code 3 written in TRACK and a pulse width written in TRACK, and one that is pushed 1.2 % out of lock in TRACK and relocks from BAND. The replay compares pw and rate_error too, and the stimulus carries the settings of every cycle.
+
+`closed_loop.lock_time` now returns the time of the flag's first rise (`closed_loop.flag_lock`). It returns None, so the row fails, when the flag never rises or rises before the start of the stretch that `judged_lock` accepts, which would be a flag raised on a loop the model does not judge locked. The tests check both with synthetic records, and on the model's cold starts at 121.875 MHz that the flag rises after the model's own judgement.
+
+Model bench at tt, schematic parameters, development runs through `signoff sim` on the same block measurements (identical params.json), before and after this change:
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| model.lock_time_us | at most 50 | 46.88 | 48.45 |
+| model.offset_ppm | at most 100 | 92.31 | 92.31 |
+| model.drift_lock_held | 1 | 1 | 1 |
+| model.track_bw_mhz | at most 1.0 | 0.9851 | 0.9851 |
+| flag drops, 10 ms temperature ramp at one edge in two | | 1433 | 0 |
+| flag drops, supply ramps at one edge in two | | 23 and 28 | 0 |
+| CPU s of the bench | | 231 | 222 |
+
+Before, the row was the start of the model's judged stretch. After, it is the flag's rise, 1.4 to 2.1 us later at every start (48.2 to 48.5 us at 121.875 MHz). On the saved parameter sets the flag rises 1.6 to 2.6 us after the model's judgement, so the worst start is 49.5 us at tt (nominal), 49.2 us at ss and 55.1 us at ff, where BAND and FINE already take about 41 us. No start raised the flag before the model judged it locked.
