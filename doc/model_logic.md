@@ -98,4 +98,4 @@ Model bench at tt, schematic parameters, development runs through `signoff sim` 
 | flag drops, supply ramps at one edge in two | | 23 and 28 | 0 |
 | CPU s of the bench | | 231 | 222 |
 
-Before, the row was the start of the model's judged stretch. After, it is the flag's rise, 1.4 to 2.1 us later at every start (48.2 to 48.5 us at 121.875 MHz). On the saved parameter sets the flag rises 1.6 to 2.6 us after the model's judgement, so the worst start is 49.5 us at tt (nominal), 49.2 us at ss and 55.1 us at ff, where BAND and FINE already take about 41 us. No start raised the flag before the model judged it locked.
+Before, the row was the start of the model's judged stretch. After, it is the flag's rise, 1.4 to 2.1 us later at every start (48.2 to 48.5 us at 121.875 MHz). With the model's nominal parameters and the saved ss and ff sets (`tests/cases/model_params_ss.json`, `tests/cases/model_params_ff.json`) the flag rises 1.5 to 2.6 us after the model's judgement, and the worst starts take 49.5, 49.2 and 55.1 us. At ff, 121.875 MHz BAND and FINE already take about 41 us. No start raised the flag before the model judged it locked.
