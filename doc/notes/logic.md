@@ -388,6 +388,8 @@ Each entry is a failure met while building this, its cause and its fix.
 - **Lock flag high on a slipping DCO.** A loop started 900 ppm off slipped a cycle every 35 edges with `locked` high and no loss of lock, since each count read 256. The count error is now summed over TRACK.
 - **FTL swing at M = 2.** A decision every cycle outran the tank's phase, and the code swung over five codes. The FTL now takes every other post-blank decision at M = 2.
 - **Icarus crash.** A queue declared inside an automatic task made vvp crash at time 0, so the quick checks use fixed arrays there.
+- **A second loss went unreported.** STATUS bit 1 was set on a rising edge of lost_lock, which stayed high until enable dropped, so after an auto-relock a second loss set nothing (design review, finding 35). The core now gives a one-cycle pulse for each loss, and the port sets the bit from every pulse.
+- **Lock flag and loss of lock at once.** The first cut's flag was an AND of momentary terms with a saturating FTL reversal count, so a slipping tank showed both, and in the model's temperature ramp at one edge in two the flag dropped 1433 times. The flag is now qualified on count windows and held until a loss (see Lock flag).
 - **d_cosim outputs are costly.** A 60 ns test took 10 s without the logic, 15 s with d_cosim alone and 20 s with a dac_bridge on all 58 outputs. Only the 43 lines that drive the stand-ins are bridged now, and the rest are written with `eprvcd`.
 
 ## Open points
