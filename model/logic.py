@@ -685,7 +685,7 @@ class LockMonitor:
         self.drift = self.lowest = self.highest = 0
         self.watched = 0
         self.good_windows = 0
-        self.unsettled = False
+        self.unsteady = False
         self.loss = False
         self.locked = False
         self.dll_seen = False
@@ -702,7 +702,7 @@ class LockMonitor:
         bad = abs(total) > s.loss_count_error or abs(error) > s.loss_count_error
         step = highest - lowest > 1
         steady = self.dll_seen and same_updates <= s.steady_updates
-        good = abs(error) <= 1 and not step and not self.unsettled and steady
+        good = abs(error) <= 1 and not step and not self.unsteady and steady
         at_end = dcdl_at_end or fine_at_rail
         update_loss = update and (same_updates > s.loss_run_limit or (at_end and self.pinned + 1 >= s.loss_rail_updates))
         lose = track and (update_loss or (count_done and bad))
@@ -729,10 +729,10 @@ class LockMonitor:
 
         if not track or lose:
             self.good_windows = 0
-            self.unsettled = False
+            self.unsteady = False
             self.locked = False
         elif count_done:
-            self.unsettled = False
+            self.unsteady = False
             if not good:
                 self.good_windows = 0
             elif self.good_windows + 1 < s.qualify_windows:
@@ -740,7 +740,7 @@ class LockMonitor:
             if good and qualified:
                 self.locked = True
         else:
-            self.unsettled = self.unsettled or not steady
+            self.unsteady = self.unsteady or not steady
 
 
 class Logic:

@@ -46,7 +46,7 @@ module lock_monitor #(
     logic signed [7:0] next_highest;
     logic [4:0]        watched;
     logic [2:0]        good_windows;
-    logic              unsettled;
+    logic              unsteady;
     logic              count_bad;
     logic              count_step;
     logic              window_good;
@@ -73,7 +73,7 @@ module lock_monitor #(
     // The DLL is steady once it has updated in TRACK and its updates do not keep one sign
     assign dll_steady = dll_seen && int'(same_updates) <= STEADY_UPDATES;
     assign window_good = (int'(window_error) <= 1) && (int'(window_error) >= -1) && !count_step
-                         && !unsettled && dll_steady;
+                         && !unsteady && dll_steady;
 
     // Losses found at this edge
     assign update_loss = update && (int'(same_updates) > RUN_LIMIT
@@ -92,7 +92,7 @@ module lock_monitor #(
             highest <= '0;
             watched <= '0;
             good_windows <= '0;
-            unsettled <= 1'b0;
+            unsteady <= 1'b0;
             loss <= 1'b0;
             locked <= 1'b0;
             dll_seen <= 1'b0;
@@ -130,10 +130,10 @@ module lock_monitor #(
             // Qualification, from scratch after every loss and outside TRACK
             if (!track || lose) begin
                 good_windows <= '0;
-                unsettled <= 1'b0;
+                unsteady <= 1'b0;
                 locked <= 1'b0;
             end else if (count_done) begin
-                unsettled <= 1'b0;
+                unsteady <= 1'b0;
                 if (!window_good)
                     good_windows <= '0;
                 else if (int'(good_windows) + 1 < QUALIFY_WINDOWS)
@@ -141,7 +141,7 @@ module lock_monitor #(
                 if (window_good && qualified)
                     locked <= 1'b1;
             end else begin
-                unsettled <= unsettled || !dll_steady;
+                unsteady <= unsteady || !dll_steady;
             end
         end
     end

@@ -180,7 +180,7 @@ class Bench:
         """The lock monitor's watch, qualification run and DLL term, for the trace."""
         monitor = self.dut.core.monitor
         values = []
-        for name in ("watched", "good_windows", "drift", "dll_seen", "unsettled"):
+        for name in ("watched", "good_windows", "drift", "dll_seen", "unsteady"):
             value = getattr(monitor, name).value
             values.append(str(int(value)) if value.is_resolvable else "x")
         same = self.dut.core.dll.same_updates.value
