@@ -1,4 +1,5 @@
 """The plant and the logic closed around each other, and the runs behind the model rows."""
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -14,6 +15,12 @@ TEMP_RAMP = (-40.0, 125.0, 10e-3)
 OFFSET_WINDOW = 1e-6
 LOCK_LIMIT = 100e-6
 LOCK_HOLD = 20e-6
+# FINE hands over within about 100 ppm, the largest step the FTL must take up
+FINE_EXIT = 100e-6
+TRACK_STEPS = 4
+TRACK_SEEDS = tuple(range(1, 9))
+TRACK_WINDOW = 8e-6
+TRACK_JITTER_RUN = 4e-6
 
 
 class Loop:
@@ -232,37 +239,109 @@ def injection_bandwidth(params, pw, f_ref, half=None, share=1.0):
     return -math.log(1 - beta) * share * f_ref / (2 * math.pi), beta
 
 
-def tracking_bandwidth(params, rate, f_ref=125e6, seeds=tuple(range(1, 9)), step_lsb=3, settings=None):
-    """Bandwidth of the FTL from the mean fine-code response to a step of the free-running frequency.
+@dataclass
+class Tracking:
+    """The FTL's response at one gating rate to steps of the free-running frequency."""
+    rate: int
+    disturbances: list
+    bandwidths: list = field(default_factory=list)
+    jitter: float = None
+    linear: float = None
+    held: bool = True
 
-    The FTL is a bang-bang loop, so its bandwidth depends on the step. We take a step of a few LSB, well
-    inside the lock range, average the code over seeds, find where the mean first reaches 1 - 1/e of the
-    step (interpolated between edges) and call that tau.
+    @property
+    def responds(self):
+        return self.held and len(self.bandwidths) == len(self.disturbances) and None not in self.bandwidths
+
+    @property
+    def largest(self):
+        return max(self.bandwidths) if self.responds else None
+
+
+def track_disturbances(params, count=TRACK_STEPS, largest=FINE_EXIT):
+    """Steps of the free-running frequency from one fine LSB to FINE's exit error, evenly spaced in log."""
+    return [float(d) for d in np.geomspace(params.fine_lsb, max(largest, params.fine_lsb), count)]
+
+
+def response_time(mean, time):
+    """tau of 1 - exp(-t / tau) fitted to a normalized step response by least squares over every point.
+
+    A fit over the whole response does not jump when the mean moves in coarse steps, as one crossing of
+    1 - 1/e does. None when the response never reaches 1 - 1/e, because then it has no time constant.
     """
-    responses = []
+    mean = np.asarray(mean, dtype=float)
+    time = np.asarray(time, dtype=float)
+    if mean.size < 2 or not np.any(mean >= 1 - math.exp(-1)):
+        return None
+    taus = np.geomspace(time[0] / 10, time[-1], 600)
+    errors = [float(np.sum((mean - (1 - np.exp(-time / tau))) ** 2)) for tau in taus]
+    k = int(np.argmin(errors))
+    if 0 < k < taus.size - 1:
+        # parabola through the three best points in log tau
+        x = np.log(taus[k - 1:k + 2])
+        a, b, _ = np.polyfit(x, errors[k - 1:k + 2], 2)
+        if a > 0:
+            return float(np.exp(np.clip(-b / (2 * a), x[0], x[2])))
+    return float(taus[k])
+
+
+def linear_tracking(params, rate, f_ref, jitter, settings):
+    """Bandwidth of the FTL linearized with the bang-bang detector's gain at a timing jitter (Hz).
+
+    A detector with Gaussian jitter sigma at its input decides with a mean of sqrt(2/pi) theta / sigma,
+    the vote counter moves the code once every track_votes net votes, and a frequency error eps holds
+    the sample at eps T_ref / (share beta) from the lock point.
+    """
+    gate = 2 ** (rate + 1)
+    share = (gate - 1) / gate
+    point = params.injection_at(settings.pw_code).stable_point(0.5 / (N_DIV * f_ref))
+    if point is None or jitter is None or jitter <= 0:
+        return None
+    gain = math.sqrt(2 / math.pi) / jitter * params.fine_lsb / (f_ref * share * point[1]) / settings.track_votes
+    return -math.log(1 - min(gain, 0.999)) * f_ref / gate / (2 * math.pi)
+
+
+def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbances=None, settings=None,
+                       window=TRACK_WINDOW):
+    """The FTL's bandwidth after steps of the free-running frequency, each sign, averaged over seeds.
+
+    The loop carries its own jitter (DCO and detector noise, the FTL's and DLL's dither), so the
+    detector's gain in these runs is that at the loop's own jitter. Each seed settles in lock once,
+    and every step starts from a copy of that state. A disturbance whose mean fine-code response never
+    reaches 1 - 1/e of the step gets None.
+    """
+    settings = settings or Settings()
+    disturbances = track_disturbances(params) if disturbances is None else list(disturbances)
+    result = Tracking(rate, disturbances)
+    edges = int(round(window / (1 / f_ref)))
+    responses = [[] for _ in disturbances]
+    thetas = []
     for seed in seeds:
-        loop = locked_loop(params, f_ref, rate, seed, settings)
+        loop = locked_loop(params, f_ref, rate, seed, copy.deepcopy(settings))
         if loop is None:
-            return None, None
+            result.held = False
+            return result
+        record = run(loop, TRACK_JITTER_RUN, record_every=1)
+        thetas.append(np.asarray(record.theta))
         start_code = loop.logic.fine
-        codes = []
-        loop.plant.disturb(step_lsb * params.fine_lsb)
-        for _ in range(int(round(8e-6 / loop.plant.t_ref))):
-            loop.step()
-            codes.append(loop.logic.fine - start_code)
-        responses.append(codes)
-    mean = -np.mean(np.array(responses, dtype=float), axis=0) / step_lsb
-    time = np.arange(1, mean.size + 1) / f_ref
-    level = 1 - math.exp(-1)
-    reached = np.nonzero(mean >= level)[0]
-    if reached.size == 0:
-        return 0.0, mean
-    k = reached[0]
-    if k == 0:
-        tau = time[0]
-    else:
-        tau = time[k - 1] + (level - mean[k - 1]) / (mean[k] - mean[k - 1]) * (time[k] - time[k - 1])
-    return 1 / (2 * math.pi * tau), mean
+        for index, disturbance in enumerate(disturbances):
+            for sign in (1, -1):
+                trial = copy.deepcopy(loop, {id(params): params})
+                trial.plant.disturb(sign * disturbance)
+                codes = np.empty(edges)
+                for k in range(edges):
+                    trial.step()
+                    codes[k] = trial.logic.fine - start_code
+                responses[index].append(-codes * params.fine_lsb / (sign * disturbance))
+    theta = np.concatenate(thetas)
+    detector = params.bbpd_noise / (2 * math.pi * N_DIV * f_ref * params.amplitude)
+    result.jitter = math.sqrt(float(np.var(theta)) + detector ** 2)
+    result.linear = linear_tracking(params, rate, f_ref, result.jitter, settings)
+    time = np.arange(1, edges + 1) / f_ref
+    for response in responses:
+        tau = response_time(np.mean(response, axis=0), time)
+        result.bandwidths.append(None if tau is None else 1 / (2 * math.pi * tau))
+    return result
 
 
 def rj_from_dco(sigma_per_period, f_ref, f_inj, f_low=10e3, f_high=40e6):

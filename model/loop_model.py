@@ -80,6 +80,10 @@ class Parameters:
     path_vdd: float               # fractional change of the path's delays per volt
     path_temp: float              # fractional change of the path's delays per kelvin
     dco_jitter: float = 0.0       # free-running DCO timing noise per reference period, rms (s)
+    # [temperature (C), ratio] pairs at the corner's process and supply; with a table, drift over temperature
+    # is interpolated in it and tempco or path_temp is only its chord
+    temp_table: list = field(default_factory=list)        # DCO frequency over its value at temp
+    path_temp_table: list = field(default_factory=list)   # path delay over its value at temp
     notes: dict = field(default_factory=dict)
 
     @classmethod
@@ -117,7 +121,7 @@ class Parameters:
         if not isinstance(record, dict):
             raise ParameterError(f"{path} does not hold a parameter set")
         names = {f for f in cls.__dataclass_fields__}
-        required = names - {"dco_jitter", "notes"}
+        required = names - OPTIONAL
         missing = sorted(required - set(record))
         unknown = sorted(set(record) - names)
         if missing or unknown:
@@ -131,11 +135,16 @@ class Parameters:
                 injection[int(code)] = Injection(coefficients, float(value["half_period"]), float(value.get("width", 0)))
             record["injection"] = injection
             record["band"] = [float(f) for f in record["band"]]
-            for name in names - {"source", "corner", "band", "injection", "notes"}:
+            for name in TABLES:
+                if name in record:
+                    record[name] = [[float(t), float(r)] for t, r in record[name]]
+            for name in names - {"source", "corner", "band", "injection", "notes"} - set(TABLES):
                 if name in record:
                     record[name] = float(record[name])
         except (TypeError, ValueError, KeyError, AttributeError) as error:
             raise ParameterError(f"{path}: garbled value: {error}") from None
+        for name in TABLES:
+            record[name] = record.get(name) or []
         params = cls(**record)
         params.check()
         return params
@@ -159,6 +168,10 @@ class Parameters:
         for code, value in self.injection.items():
             if not 0 <= code <= 15 or value.half_period <= 0 or not all(math.isfinite(c) for c in value.coefficients):
                 raise ParameterError(f"injection response of code {code} is garbled")
+        for name in TABLES:
+            table = getattr(self, name)
+            if table:
+                check_table(name, table, self.temp)
 
     # derived figures
 
@@ -179,18 +192,59 @@ class Parameters:
                         for p, q in zip(a.coefficients, b.coefficients)]
         return Injection(coefficients, a.half_period, (1 - weight) * a.width + weight * b.width)
 
+    def thermal(self, temp):
+        """Fractional change of the DCO frequency from temp to the given temperature."""
+        if self.temp_table:
+            return table_ratio(self.temp_table, temp, self.temp) - 1
+        return self.tempco * (temp - self.temp)
+
+    def path_thermal(self, temp):
+        """Fractional change of the path delay from temp to the given temperature."""
+        if self.path_temp_table:
+            return table_ratio(self.path_temp_table, temp, self.temp) - 1
+        return self.path_temp * (temp - self.temp)
+
     def frequency(self, coarse, fine, vdd=None, temp=None):
         vdd = self.vdd if vdd is None else vdd
-        temp = self.temp if temp is None else temp
-        drift = 1 + self.pushing * (vdd - self.vdd) + self.tempco * (temp - self.temp)
+        thermal = 0.0 if temp is None or temp == self.temp else self.thermal(temp)
+        drift = 1 + self.pushing * (vdd - self.vdd) + thermal
         return self.band[coarse] * (1 + self.fine_lsb * (fine - FINE_MID)) * drift
 
     def path(self, tap, dcdl_fine, vdd=None, temp=None):
         """Pulse centre minus sampling instant (s)."""
         vdd = self.vdd if vdd is None else vdd
-        temp = self.temp if temp is None else temp
-        drift = 1 + self.path_vdd * (vdd - self.vdd) + self.path_temp * (temp - self.temp)
+        thermal = 0.0 if temp is None or temp == self.temp else self.path_thermal(temp)
+        drift = 1 + self.path_vdd * (vdd - self.vdd) + thermal
         return (self.path_delay + tap * self.tap_delay + dcdl_fine * self.dcdl_step) * drift
+
+
+TABLES = ("temp_table", "path_temp_table")
+OPTIONAL = {"dco_jitter", "notes", *TABLES}
+TABLE_SPAN = (-40.0, 125.0)
+
+
+def check_table(name, table, own):
+    """A temperature table needs three or more rising temperatures across the sweep and positive ratios."""
+    try:
+        temps = [float(t) for t, _ in table]
+        ratios = [float(r) for _, r in table]
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"{name} is garbled: {error}") from None
+    if len(temps) < 3 or not all(math.isfinite(v) for v in temps + ratios) or min(ratios) <= 0:
+        raise ParameterError(f"{name} needs three or more finite points with positive ratios")
+    if any(b <= a for a, b in zip(temps, temps[1:])):
+        raise ParameterError(f"{name} temperatures must rise")
+    if temps[0] > TABLE_SPAN[0] or temps[-1] < TABLE_SPAN[1] or not temps[0] <= own <= temps[-1]:
+        raise ParameterError(f"{name} does not span {TABLE_SPAN[0]:g} to {TABLE_SPAN[1]:g} C and the corner's own")
+
+
+def table_ratio(table, temp, own):
+    """Ratio at temp over that at own, linear between the table's points; refused outside the table."""
+    temps = [t for t, _ in table]
+    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
+        raise ParameterError(f"{temp:g} C lies outside the temperature table ({temps[0]:g} to {temps[-1]:g} C)")
+    ratios = [r for _, r in table]
+    return float(np.interp(temp, temps, ratios) / np.interp(own, temps, ratios))
 
 
 def pulse_shift(phase, f_dco, delay, g):

@@ -169,3 +169,92 @@ def test_lock_past_one_period_is_not_counted(periods):
 def test_lock_one_period_after_the_sample_is_counted():
     t_dco = 1 / (32 * F_REF)
     assert closed_loop.judged_lock(settled_record(1.0), hold=20e-6, t_dco=t_dco) == 0.0
+
+
+def with_tables(params):
+    # a DCO that drifts -97 ppm/K cold and -16 ppm/K hot, as the first cut did at ff and ss
+    params.temp_table = [[-40.0, 1 + 97e-6 * 67], [27.0, 1.0], [125.0, 1 - 16e-6 * 98]]
+    params.path_temp_table = [[-40.0, 0.99], [27.0, 1.0], [70.0, 1.004], [125.0, 1.01]]
+    return params
+
+
+def test_temperature_table_is_interpolated_not_extrapolated():
+    params = with_tables(Parameters.nominal())
+    f27 = params.frequency(15, 256)
+    assert params.frequency(15, 256, temp=-40.0) / f27 - 1 == pytest.approx(97e-6 * 67, rel=1e-9)
+    assert params.frequency(15, 256, temp=125.0) / f27 - 1 == pytest.approx(-16e-6 * 98, rel=1e-9)
+    # halfway between two points
+    assert params.frequency(15, 256, temp=76.0) / f27 - 1 == pytest.approx(-8e-6 * 98, rel=1e-9)
+    # one slope from the corner's own temperature would have put 125 C at -97 ppm/K
+    assert params.frequency(15, 256, temp=125.0) / f27 - 1 > -2000e-6
+    assert params.path(0, 128, temp=125.0) / params.path(0, 128) == pytest.approx(1.01, rel=1e-12)
+    assert params.path(0, 128, temp=48.5) / params.path(0, 128) == pytest.approx(1.002, rel=1e-12)
+    with pytest.raises(ParameterError):
+        params.frequency(15, 256, temp=150.0)
+
+
+def test_temperature_table_round_trip_and_refusals(tmp_path):
+    params = with_tables(Parameters.nominal())
+    path = str(tmp_path / "params.json")
+    params.to_json(path)
+    again = Parameters.from_json(path)
+    assert np.ravel(again.temp_table) == pytest.approx(np.ravel(params.temp_table))
+    assert np.ravel(again.path_temp_table) == pytest.approx(np.ravel(params.path_temp_table))
+    bad = {"two points": [[-40.0, 1.0], [125.0, 1.0]],
+           "short of the sweep": [[-40.0, 1.0], [27.0, 1.0], [100.0, 1.0]],
+           "falling temperatures": [[-40.0, 1.0], [125.0, 1.0], [27.0, 1.0]],
+           "not a number": [[-40.0, 1.0], [27.0, float("nan")], [125.0, 1.0]]}
+    for table in bad.values():
+        record = json.load(open(path))
+        record["temp_table"] = table
+        json.dump(record, open(path, "w"))
+        with pytest.raises(ParameterError):
+            Parameters.from_json(path)
+    # a parameter set without tables keeps its one slope
+    record = json.load(open(path))
+    del record["temp_table"], record["path_temp_table"]
+    json.dump(record, open(path, "w"))
+    plain = Parameters.from_json(path)
+    assert plain.frequency(15, 256, temp=127.0) / plain.frequency(15, 256) - 1 == pytest.approx(100 * plain.tempco)
+
+
+def test_response_time_does_not_follow_the_quantization():
+    time = np.arange(1, 1001) / F_REF
+    tau = 0.9e-6
+    smooth = 1 - np.exp(-time / tau)
+    assert closed_loop.response_time(smooth, time) == pytest.approx(tau, rel=0.01)
+    # a mean of 8 seeds and 3 codes moves in steps of 1/24: the fit stays put where a crossing of
+    # 1 - 1/e would move by up to a step
+    for shift in (0.0, 0.25, 0.5):
+        coarse = (np.round(smooth * 24 + shift) - shift) / 24
+        assert closed_loop.response_time(coarse, time) == pytest.approx(tau, rel=0.02)
+    assert closed_loop.response_time(0.5 * smooth, time) is None
+
+
+def test_tracking_disturbances_span_one_lsb_to_the_fine_exit_error():
+    params = Parameters.nominal()
+    steps = closed_loop.track_disturbances(params)
+    assert steps[0] == pytest.approx(params.fine_lsb)
+    assert steps[-1] == pytest.approx(closed_loop.FINE_EXIT)
+    assert len(steps) >= 3
+
+
+def test_tracking_row_is_the_largest_over_rates_and_steps_and_fails_on_a_silent_rate():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tb"))
+    from ilcmbench import modelbench
+    params = Parameters.nominal()
+    settings = modelbench.settings_for(params)
+    steps = closed_loop.track_disturbances(params, count=3)
+    result = closed_loop.tracking_bandwidth(params, 0, seeds=(1, 2), disturbances=steps, settings=settings)
+    assert result.responds
+    assert modelbench.track_row([result]) == pytest.approx(max(result.bandwidths))
+    # the figure is the largest over the steps, so it does not hang on one chosen step
+    for index in range(len(steps)):
+        assert result.bandwidths[index] <= modelbench.track_row([result])
+    # an FTL that needs more votes than it ever gets does not respond, and the row fails
+    silent = modelbench.settings_for(params)
+    silent.track_votes = 1 << 20
+    still = closed_loop.tracking_bandwidth(params, 2, seeds=(1, 2), disturbances=steps, settings=silent)
+    assert not still.responds
+    assert None in still.bandwidths
+    assert modelbench.track_row([result, still]) == math.inf

@@ -429,3 +429,39 @@ def reduce_waves(waves, vdd, t_ref, settle, free_stop, split=None):
             a2=coefficients[3], b2=coefficients[4], f_free=f_free, amplitude=amplitude, common_mode=common,
             width=float(np.mean(widths[pulses])), pulse=(time[near] - middle, inj_n[near].copy()), step=STEP))
     return responses[0] if split is None else tuple(responses)
+
+
+def free_running_set(corner, workdir, runs, name, readers=False):
+    """Free-running frequency, amplitude and common mode of several runs of one deck in one ngspice process.
+
+    Each run is a dict of coarse, fine and optionally temp, all at the corner's supply, because the
+    initial condition and the reference swing follow the supply and cannot be altered. Every run after
+    the first starts with reset, because a second transient after alter can start from a wrong
+    operating point, and reset drops the alters and the temperature, so each run sets them again.
+    """
+    if not runs:
+        raise MeasurementError("no runs to simulate")
+    stop = SETTLE + FREE_WINDOW
+    first = runs[0]
+    text = deck(corner, first["coarse"], first["fine"], 7, 8e-9, stop, None, "free-running DCO", readers)
+    body = ["set num_threads=1", "set filetype=binary", "save v(tank_p) v(tank_n) v(inj_n)"]
+    vdd = corner.vdd
+    for index, setting in enumerate(runs):
+        levels = _lines(setting["coarse"], setting["fine"], 7, 0, 0)
+        if index:
+            body.append("reset")
+        body.append(f"option temp={setting.get('temp', corner.temp):g}")
+        for net in CONTROL_LINES:
+            # inj_en's driver input stays high, so injection is off
+            level = vdd if net == "inj_en" else (0 if levels[net] else vdd)
+            body.append(f"alter v_l_{net} dc={level:g}")
+        body += [f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
+                 f"write tank{index}.raw v(tank_p) v(tank_n) v(inj_n)"]
+    body.append("quit")
+    text = text[:text.index(".control\n")] + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
+    folder = os.path.join(workdir, name)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run(text, folder, name)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    results = [_free(read_raw(os.path.join(folder, f"tank{index}.raw")), SETTLE, stop) for index in range(len(runs))]
+    return results, cpu

@@ -27,7 +27,9 @@ INJECTED_SHARE = 3 / 4
 G_PULSES = 8
 COARSE_STEP = 0.00514
 SUPPLY = (1.71, 1.89)
-TEMPS = (-40.0, 125.0)
+# the temperature table of the DCO and the path, with the corner's own temperature added when it is not here
+TEMPERATURES = (-40.0, 0.0, 27.0, 70.0, 125.0)
+PATH_TEMPERATURES = (-40.0, 27.0, 125.0)
 FINE_PROBE = (256, 384)
 
 # The path runs end 1.5 ns after their last edge, when the pulse has long ended. The path and BBPD
@@ -35,6 +37,11 @@ FINE_PROBE = (256, 384)
 # delays within 0.3 ps and the same sampling instant within 0.1 ps as the 2 ps step, in 40 % of the time.
 PATH_TAIL = 1.5e-9
 PATH_STEP = 5e-12
+# The first edge from the operating point comes 0.35 ps early at tt, and the next four agree within
+# 0.1 ps, so the delay is read on the second and third edge.
+PATH_EDGES = 3
+PATH_READ = slice(1, None)
+PATH_SPREAD = 0.3e-12
 # a dip of inj_n shallower than this share of the supply is not taken as an injection pulse
 PULSE_DEPTH = 0.2
 
@@ -50,6 +57,8 @@ KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICK_WINDOW = 0.8e-9
 KICK_CROSSINGS = 5
+# the kicked deck's frequency may differ this much from the injection deck's before the kicks bunch up
+KICK_SPREAD = 2e-3
 NOISE_POINTS = 8
 
 # Added jitter of the blocks that the bench does not yet measure, typed in from the architecture's
@@ -62,6 +71,10 @@ LOAD_ESTIMATE = "cloadp tank_p 0 60f\ncloadn tank_n 0 60f\n"
 
 class BenchError(RuntimeError):
     pass
+
+
+def table_temperatures(own, temperatures=None):
+    return sorted(set(TEMPERATURES if temperatures is None else temperatures) | {float(own)})
 
 
 def _cpu():
@@ -91,15 +104,15 @@ class Bench:
 
     # DCO: band near the target, fine slope, pushing, temperature drift
 
-    def free(self, coarse, fine, corner=None, tag="", readers=False):
-        corner = corner or self.corner
-        name = f"free_c{coarse}_f{fine}{tag}"
-        f, amplitude, common, _ = self._timed("dco", inject.free_running, corner, self.workdir, coarse, fine, 7, name=name,
-                                              readers=readers)
-        return f, amplitude, common
+    def free(self, runs, name, readers=False, corner=None):
+        """Frequency, amplitude and common mode of free-running runs of the injection deck, one ngspice process."""
+        before = _cpu()
+        results, _ = inject.free_running_set(corner or self.corner, self.workdir, runs, name, readers)
+        self._spent("dco", name, _cpu() - before)
+        return results
 
     def dco(self):
-        """Band, fine slope, pushing and temperature drift at the preset codes.
+        """Band, fine slope, pushing and temperature table at the preset codes.
 
         Most runs leave out the BBPD, divider and output buffer for their estimated load, which halves
         their cost. One run with them at the first code gives the capacitance by which the estimate
@@ -107,24 +120,32 @@ class Bench:
         Pushing is measured with the readers, because their own load moves with the supply: without
         them it came out 6.5 % higher at tt.
         """
+        c = self.corner
         target = N_DIV * F_REF
-        f_loaded, amplitude_loaded, common_loaded = self.free(16, 256, tag="_loaded", readers=True)
-        f_probe, amplitude_probe, common_probe = self.free(16, 256)
+        f_loaded, amplitude_loaded, common_loaded = self.free([dict(coarse=16, fine=256)], "free_loaded", True)[0]
+        f_probe, amplitude_probe, common_probe = self.free([dict(coarse=16, fine=256)], "free_probe")[0]
         excess = 1 - (f_probe / f_loaded) ** 2
 
         def loaded(f):
             return f / math.sqrt(1 - excess * (f / f_probe) ** 2)
 
         lean = {16: f_probe}
+
+        def measure_codes(codes, name):
+            codes = [code for code in codes if code not in lean]
+            if codes:
+                for code, found in zip(codes, self.free([dict(coarse=code, fine=256) for code in codes], name)):
+                    lean[code] = found[0]
+
         centre = int(np.clip(16 + round(math.log(loaded(f_probe) / target) / COARSE_STEP), 1, 30))
-        for code in (centre - 1, centre, centre + 1):
-            if code not in lean:
-                lean[code] = self.free(code, 256)[0]
+        measure_codes((centre - 1, centre, centre + 1), "free_bands")
         centre = min((c for c in lean if 1 <= c <= 30), key=lambda c: abs(math.log(loaded(lean[c]) / target)))
-        for code in (centre - 1, centre + 1):
-            if code not in lean:
-                lean[code] = self.free(code, 256)[0]
-        high, amplitude, common = self.free(centre, FINE_PROBE[1])
+        missing = [code for code in (centre - 1, centre + 1) if code not in lean]
+        runs = [dict(coarse=code, fine=256) for code in missing] + [dict(coarse=centre, fine=FINE_PROBE[1])]
+        found = self.free(runs, "free_fine")
+        for code, result in zip(missing, found):
+            lean[code] = result[0]
+        high, amplitude, common = found[-1]
         amplitude *= amplitude_loaded / amplitude_probe
         common *= common_loaded / common_probe
         measured = {code: loaded(f) for code, f in lean.items()}
@@ -138,20 +159,21 @@ class Bench:
         band = [measured.get(code, measured[centre] * step ** (centre - code)) for code in range(32)]
         fine = int(np.clip(round(256 + (target / measured[centre] - 1) / lsb), 0, 511))
         f_preset = measured[centre] * (1 + lsb * (fine - 256))
-        f_unloaded = lean[centre] * (1 + (high / lean[centre] - 1) * (fine - 256) / (FINE_PROBE[1] - FINE_PROBE[0]))
 
-        # pushing and temperature drift at the preset codes
-        c = self.corner
-        f_supply = [self.free(centre, fine, self.variant(vdd=v), f"_v{v:g}", readers=True)[0] for v in SUPPLY]
+        # Pushing with the readers, and the temperature table without them, at the preset codes. Each
+        # supply gets its own process, because the deck's initial condition and reference swing follow the
+        # supply, and altered in one process the two runs read 70 to 80 ppm apart from separate ones at tt.
+        f_supply = [self.free([dict(coarse=centre, fine=fine)], f"free_v{v:g}", True, self.variant(vdd=v))[0][0]
+                    for v in SUPPLY]
         pushing = (f_supply[1] / f_supply[0] - 1) / (SUPPLY[1] - SUPPLY[0])
-        temps, f_temps = [], []
-        for t in TEMPS:
-            temps.append(t)
-            f_temps.append(f_unloaded if t == c.temp else self.free(centre, fine, self.variant(temp=t), f"_t{t:g}")[0])
-        tempco = (f_temps[1] / f_temps[0] - 1) / (temps[1] - temps[0])
+        temps = table_temperatures(c.temp)
+        f_temps = [found[0] for found in self.free([dict(coarse=centre, fine=fine, temp=t) for t in temps], "free_temps")]
+        f_unloaded = f_temps[temps.index(c.temp)]
+        table = [[t, f / f_unloaded] for t, f in zip(temps, f_temps)]
+        tempco = (f_temps[-1] / f_temps[0] - 1) / (temps[-1] - temps[0])
         return dict(band=band, lsb=lsb, coarse=centre, fine=fine, f_preset=f_preset, f_unloaded=f_unloaded,
-                    pushing=pushing, tempco=tempco, amplitude=amplitude, common_mode=common, coarse_step=step - 1,
-                    load_scale=f_loaded / f_probe, f_supply=f_supply, f_temps=f_temps)
+                    pushing=pushing, tempco=tempco, temp_table=table, amplitude=amplitude, common_mode=common,
+                    coarse_step=step - 1, load_scale=f_loaded / f_probe, f_supply=f_supply, f_temps=f_temps)
 
     # g against pulse code
 
@@ -239,48 +261,31 @@ class Bench:
 
     # reference path: pulse centre less sampling instant against the DCDL code, supply and temperature
 
-    def path(self, aperture, corner=None, sequence=None, supplies=None, name="path"):
-        corner = corner or self.corner
-        vdd = corner.vdd
+    def path(self, aperture, runs, name):
+        """Pulse centre less sampling instant, one run for each (tap, fine, vdd, temp) in one ngspice process.
+
+        A fine unit's node floats, so a delay read on the first edges after a code change carries the
+        previous code's history. Every run therefore holds its code and supply from the operating point
+        on, and the delay is read on its edges PATH_READ, which must agree within PATH_SPREAD.
+        """
+        c = self.corner
         t_ref = 1 / F_REF
         start = 2e-9
-        far = max(SUPPLY, key=lambda v: abs(v - vdd))
-        sequence = sequence or [(0, 128), (0, 128), (0, 191), (4, 128), (0, 128)]
-        supplies = supplies or [vdd, vdd, vdd, vdd, far]
-        # codes and supply change a quarter period before each rising edge, after the last pulse
-        change = 0.75 * t_ref
-
-        def pwl(values):
-            points = [f"0 {values[0]:g}"]
-            for k in range(1, len(values)):
-                if values[k] != values[k - 1]:
-                    at = start + (k - 1) * t_ref + change
-                    points.append(f"{at:.6e} {values[k - 1]:g} {at + 50e-12:.6e} {values[k]:g}")
-            return f"pwl({' '.join(points)})"
-
-        lines = [f"* injection path delays, {corner.name}", corner.header(), f".temp {corner.temp:g}", cells(),
-                 f".include {STDCELLS}", f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice",
-                 f"vdd vdd 0 {pwl(supplies)}"]
         high = t_ref / 2 - inject.RISE
         low = t_ref - 2 * inject.RISE - high
-        lines += [f"vref ref_src 0 pulse({vdd:g} 0 {start:.6e} {inject.RISE:.3e} {inject.RISE:.3e} {low:.6e} {t_ref:.9e})",
-                  "rref ref_src ref_in 50"]
-        for bit in range(4):
-            levels = [(tap >> bit) & 1 for tap, _ in sequence]
-            lines.append(f"v_l_tap{bit} l_tap{bit} 0 {pwl([0 if lv else v for lv, v in zip(levels, supplies)])}")
-            lines.append(f"xdrv_tap{bit} l_tap{bit} 0 0 vdd vdd tap{bit} sky130_fd_sc_hd__inv_1")
-        for bit in range(8):
-            levels = [(fine >> bit) & 1 for _, fine in sequence]
-            lines.append(f"v_l_dfine{bit} l_dfine{bit} 0 {pwl([0 if lv else v for lv, v in zip(levels, supplies)])}")
-            lines.append(f"xdrv_dfine{bit} l_dfine{bit} 0 0 vdd vdd dfine{bit} sky130_fd_sc_hd__inv_1")
-        statics = {f"pw{i}": (7 >> i) & 1 for i in range(4)}
-        statics.update(blank=0, inj_en=1)
-        for net, level in statics.items():
-            lines.append(f"v_l_{net} l_{net} 0 {pwl([0 if level else v for v in supplies])}")
+        levels = {f"pw{bit}": (PULSE_DEFAULT >> bit) & 1 for bit in range(4)}
+        levels.update(blank=0, inj_en=1)
+        lines = [f"* injection path delays, {c.name}", c.header(), f".temp {c.temp:g}", cells(),
+                 f".include {STDCELLS}", f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice",
+                 f"vdd vdd 0 {c.vdd:g}",
+                 f"vref ref_src 0 pulse({c.vdd:g} 0 {start:.6e} {inject.RISE:.3e} {inject.RISE:.3e} {low:.6e} {t_ref:.9e})",
+                 "rref ref_src ref_in 50"]
+        for net in [f"tap{bit}" for bit in range(4)] + [f"dfine{bit}" for bit in range(8)] + list(levels):
+            lines.append(f"v_l_{net} l_{net} 0 {c.vdd:g}")
             lines.append(f"xdrv_{net} l_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
-        taps = " ".join(f"tap{i}" for i in range(4))
-        dfine = " ".join(f"dfine{i}" for i in range(8))
-        pw = " ".join(f"pw{i}" for i in range(4))
+        taps = " ".join(f"tap{bit}" for bit in range(4))
+        dfine = " ".join(f"dfine{bit}" for bit in range(8))
+        pw = " ".join(f"pw{bit}" for bit in range(4))
         codes = " ".join(["0"] * 25)
         lines += [
             "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf",
@@ -291,31 +296,59 @@ class Bench:
             f"xdco vdd 0 tank_p tank_n 0 inj_n {codes} dco",
             "cw_ref_b ref_b 0 8f", "cw_ref_d ref_d 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",
             "xin_clk_half clk_half 0 0 vdd vdd in_clk_half sky130_fd_sc_hd__buf_1",
-            ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
-            "save v(clk_s) v(inj_n) v(vdd)",
-            f"tran {STEP * 1e12:g}p {(start + (len(sequence) - 0.5) * t_ref + PATH_TAIL) * 1e9:.4f}n 0 {PATH_STEP * 1e12:g}p",
-            "write path.raw v(clk_s) v(inj_n) v(vdd)", "quit", ".endc", ".end"]
+            ".options method=trap"]
+        stop = start + (PATH_EDGES - 0.5) * t_ref + PATH_TAIL
+        body = ["set num_threads=1", "set filetype=binary", "save v(clk_s) v(inj_n)"]
+        for index, (tap, fine, vdd, temp) in enumerate(runs):
+            if index:
+                body.append("reset")
+            body += [f"option temp={temp:g}", f"alter vdd dc={vdd:g}"]
+            held = dict(levels)
+            held.update({f"tap{bit}": (tap >> bit) & 1 for bit in range(4)})
+            held.update({f"dfine{bit}": (fine >> bit) & 1 for bit in range(8)})
+            body += [f"alter v_l_{net} dc={0 if level else vdd:g}" for net, level in held.items()]
+            body += [f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {PATH_STEP * 1e12:g}p",
+                     f"write path{index}.raw v(clk_s) v(inj_n)"]
+        lines += [".control", *body, "quit", ".endc", ".end"]
         before = _cpu()
         run("\n".join(lines) + "\n", os.path.join(self.workdir, name), name)
         self._spent("path", name, _cpu() - before)
-        waves = read_raw(os.path.join(self.workdir, name, "path.raw"))
-        return path_delays(waves, start, t_ref, len(sequence), aperture)
+        found = []
+        for index, (tap, fine, vdd, temp) in enumerate(runs):
+            waves = read_raw(os.path.join(self.workdir, name, f"path{index}.raw"))
+            waves["v(vdd)"] = np.full_like(waves["time"], vdd)
+            every = path_delays(waves, start, t_ref, PATH_EDGES, aperture)
+            print(f"# path ({tap}, {fine}) at {vdd:g} V, {temp:g} C: "
+                  + ", ".join(f"{value * 1e12:.2f}" for value in every) + " ps")
+            read = every[PATH_READ]
+            if np.ptp(read) > PATH_SPREAD:
+                raise BenchError(f"the delay of DCDL code ({tap}, {fine}) at {vdd:g} V and {temp:g} C moves by "
+                                 f"{np.ptp(read) * 1e12:.2f} ps between the edges it is read on")
+            found.append(float(np.mean(read)))
+        return found
 
     def paths(self, aperture):
-        d = self.path(aperture)
-        step = (d[2] - d[1]) / 63
-        tap = (d[3] - d[1]) / 4
+        c = self.corner
+        far = max(SUPPLY, key=lambda v: abs(v - c.vdd))
+        temps = table_temperatures(c.temp, PATH_TEMPERATURES)
+        runs = [(0, 128, c.vdd, c.temp), (0, 191, c.vdd, c.temp), (4, 128, c.vdd, c.temp), (0, 128, far, c.temp)]
+        runs += [(0, 128, c.vdd, t) for t in temps if t != c.temp]
+        found = self.path(aperture, runs, "path")
+        d = found[:4]
+        step = (d[1] - d[0]) / 63
+        tap = (d[2] - d[0]) / 4
         if step <= 0 or tap <= 0:
             raise BenchError("the DCDL codes do not add delay")
-        base = d[1] - 128 * step
-        far = max(SUPPLY, key=lambda v: abs(v - self.corner.vdd))
-        path_vdd = (d[4] - d[1]) / (far - self.corner.vdd) / d[1]
-        # one edge at the temperature extreme farther from the corner's own, against the same first edge
-        far = max(TEMPS, key=lambda t: abs(t - self.corner.temp))
-        other = self.path(aperture, self.variant(temp=far), [(0, 128)], None, f"path_t{far:g}")[0]
-        path_temp = (other - d[0]) / (far - self.corner.temp) / d[1]
+        base = d[0] - 128 * step
+        path_vdd = (d[3] - d[0]) / (far - c.vdd) / d[0]
+
+        # tap 0, fine 128 over the temperature table, against its delay at the corner's own temperature
+        at = dict(zip([t for *_, t in runs[4:]], found[4:]))
+        at[c.temp] = d[0]
+        table = [[t, at[t] / d[0]] for t in temps]
+        path_temp = (table[-1][1] - table[0][1]) / (temps[-1] - temps[0])
         return dict(path_delay=base, tap_delay=tap, dcdl_step=step, path_vdd=path_vdd, path_temp=path_temp,
-                    delays=d)
+                    path_temp_table=table, delays=d)
 
     # DCO noise: impulse sensitivity from kicks, device noise from .noise at points of the cycle
 
@@ -353,15 +386,15 @@ class Bench:
         waves = read_raw(os.path.join(self.workdir, name, "tank.raw"))
         return waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"]
 
-    def isf(self, coarse, fine):
-        """Delay per coulomb of a differential kick against its phase in the tank cycle."""
+    def isf(self, coarse, fine, f_estimate):
+        """Delay per coulomb of a differential kick against its phase in the tank cycle.
+
+        The kicks are spaced from the injection deck's frequency at the same codes, and the deck's own
+        frequency is read before the first kick, so one run does both.
+        """
         first = inject.SETTLE + 3e-9
         lines = self._core_deck(coarse, fine, "impulse sensitivity of the DCO")
-
-        # the kicks are spaced from this deck's own frequency so that their phases cover the cycle
-        time, diff = self._core_run(lines, first, "isf_free")
-        f_free = measure.frequency(time, diff, inject.SETTLE, first)
-        period = 1 / f_free
+        period = 1 / f_estimate
         spacing = 8 * period + period / KICKS
         times = first + spacing * np.arange(KICKS)
         current = KICK_CHARGE / KICK_WIDTH
@@ -372,43 +405,50 @@ class Bench:
         # the source pushes charge into tank_p and takes it from tank_n
         lines.append(f"ikick tank_n tank_p pwl({' '.join(points)})")
         time, diff = self._core_run(lines, times[-1] + spacing, "isf")
-        f_kicked = measure.frequency(time, diff, inject.SETTLE, first - 0.1e-9)
-        if abs(f_kicked / f_free - 1) > 1e-4:
-            raise BenchError("the kicked run does not start like the free-running one")
+        f_free = measure.frequency(time, diff, inject.SETTLE, first - 0.1e-9)
+        if abs(f_free / f_estimate - 1) > KICK_SPREAD:
+            raise BenchError(f"the kicked deck runs {(f_free / f_estimate - 1) * 1e6:.0f} ppm from the injection deck, "
+                             "so its kicks do not spread over the cycle")
         return kick_response(time, diff, f_free, times + KICK_WIDTH / 2, KICK_CHARGE, spacing)
 
     def device_noise(self, coarse, fine, amplitude, common, f_dco):
         """Differential noise current (A^2/Hz) into the tank at points of the cycle, tank held there.
 
         The density is read at the DCO frequency: there the coil's series loss reaches the tank as its
-        parallel equivalent, while at low frequency it would short the held nodes.
+        parallel equivalent, while at low frequency it would short the held nodes. The points share one
+        ngspice process, the holding sources altered between them.
         """
-        levels = []
-        before = _cpu()
+        lines = self._core_deck(coarse, fine, "device noise at points of the cycle")
+        lines = [line for line in lines if not line.startswith("cload")]
+        lines = [line.replace(f"vdd vdd 0 {self.corner.vdd:g}", f"vdd vdd 0 {self.corner.vdd:g} ac 1")
+                 for line in lines]
+        lines += [f"vholdp hold_p 0 {common:.4f}", f"vholdn hold_n 0 {common:.4f}",
+                  "vsensep hold_p tank_p 0", "vsensen hold_n tank_n 0",
+                  "* noiseless current sensors",
+                  "hsensep sense_p 0 vsensep 1", "hsensen sense_n 0 vsensen 1",
+                  "rsensep sense_p 0 1e9", "rsensen sense_n 0 1e9",
+                  ".control", "set num_threads=1"]
         for k in range(NOISE_POINTS):
             angle = 2 * math.pi * k / NOISE_POINTS
             vp = common + amplitude / 2 * math.sin(angle)
             vn = common - amplitude / 2 * math.sin(angle)
-            lines = self._core_deck(coarse, fine, f"device noise at {360 * k / NOISE_POINTS:g} degrees")
-            lines = [line for line in lines if not line.startswith("cload")]
-            lines = [line.replace(f"vdd vdd 0 {self.corner.vdd:g}", f"vdd vdd 0 {self.corner.vdd:g} ac 1")
-                     for line in lines]
-            lines += [f"vholdp hold_p 0 {vp:.4f}", f"vholdn hold_n 0 {vn:.4f}",
-                      "vsensep hold_p tank_p 0", "vsensen hold_n tank_n 0",
-                      "* noiseless current sensors",
-                      "hsensep sense_p 0 vsensep 1", "hsensen sense_n 0 vsensen 1",
-                      "rsensep sense_p 0 1e9", "rsensen sense_n 0 1e9",
-                      ".control", "set num_threads=1",
+            # every noise analysis leaves a spectrum plot and an integrated one
+            lines += [f"alter vholdp dc={vp:.4f}", f"alter vholdn dc={vn:.4f}",
                       f"noise v(sense_p, sense_n) vdd lin 2 {f_dco:.6e} {1.01 * f_dco:.6e}",
-                      "setplot noise1", "wrdata noise.txt onoise_spectrum", "quit", ".endc", ".end"]
-            folder = os.path.join(self.workdir, f"noise{k}")
-            run("\n".join(lines) + "\n", folder, f"noise{k}")
-            data = np.loadtxt(os.path.join(folder, "noise.txt"), ndmin=2)
+                      f"setplot noise{2 * k + 1}", f"wrdata noise{k}.txt onoise_spectrum"]
+        lines += ["quit", ".endc", ".end"]
+        folder = os.path.join(self.workdir, "noise")
+        before = _cpu()
+        run("\n".join(lines) + "\n", folder, "noise")
+        self._spent("noise", "noise", _cpu() - before)
+        levels = []
+        for k in range(NOISE_POINTS):
+            path = os.path.join(folder, f"noise{k}.txt")
+            data = np.loadtxt(path, ndmin=2) if os.path.exists(path) else np.empty((0, 2))
             if data.shape[0] < 1 or not np.all(np.isfinite(data[:, 1])) or np.any(data[:, 1] <= 0):
                 raise BenchError(f"no noise spectrum at bias point {k}")
             # sense_p - sense_n is twice the differential current
             levels.append(float(data[0, 1] ** 2 / 4))
-        self._spent("noise", f"noise0 to noise{NOISE_POINTS - 1}", _cpu() - before)
         return np.array(levels)
 
 
@@ -507,6 +547,7 @@ def fit(figures, corner):
     params = Parameters(
         source=f"model bench at {corner.name}, schematic", corner=corner.name, vdd=corner.vdd, temp=corner.temp,
         band=[float(f) for f in d["band"]], fine_lsb=d["lsb"], pushing=d["pushing"], tempco=d["tempco"],
+        temp_table=d["temp_table"], path_temp_table=p["path_temp_table"],
         injection=injection, amplitude=d["amplitude"], bbpd_offset=0.0,
         # the sweep resolves the sampling instant to its step; we take that step as a uniform error
         bbpd_noise=slope * b["step"] / math.sqrt(12), aperture=b["aperture"], path_delay=p["path_delay"],
@@ -568,17 +609,35 @@ def model_rows(params):
     bandwidth, beta = closed_loop.injection_bandwidth(params, WIDEST, closed_loop.F_REFS[-1])
     print(f"# beta at pulse code {WIDEST}: " + ("no stable point" if beta is None else f"{beta:.4f}"))
     rows["inj_bw_mhz"] = bandwidth / 1e6 if beta is not None else math.inf
-    track = 0.0
-    for rate in closed_loop.GATE_RATES:
-        value, _ = closed_loop.tracking_bandwidth(params, rate, settings=settings_for(params))
-        if value is None:
-            print(f"# tracking bandwidth, one edge in {2 ** (rate + 1)}: the loop did not hold lock")
-            track = math.inf
-            continue
-        print(f"# tracking bandwidth, one edge in {2 ** (rate + 1)}: {value / 1e6:.3f} MHz")
-        track = max(track, value)
-    rows["track_bw_mhz"] = track / 1e6 if track > 0 else math.inf
+    rows["track_bw_mhz"] = track_row([closed_loop.tracking_bandwidth(params, rate, settings=settings_for(params))
+                                      for rate in closed_loop.GATE_RATES]) / 1e6
     return rows
+
+
+def track_row(results):
+    """The largest tracking bandwidth over gating rates and disturbances (Hz); inf when a rate does not respond."""
+    if not results:
+        print("# track_bw fails: no gating rate was run")
+        return math.inf
+    largest = 0.0
+    for result in results:
+        gate = 2 ** (result.rate + 1)
+        if not result.held:
+            print(f"# tracking bandwidth, one edge in {gate}: the loop did not hold lock before the step")
+            largest = math.inf
+            continue
+        for disturbance, bandwidth in zip(result.disturbances, result.bandwidths):
+            print(f"# tracking bandwidth, one edge in {gate}, step {disturbance * 1e6:.1f} ppm: "
+                  + ("the fine code does not follow" if bandwidth is None else f"{bandwidth / 1e6:.3f} MHz"))
+        linear = "none" if result.linear is None else f"{result.linear / 1e6:.2f} MHz"
+        print(f"# tracking, one edge in {gate}: sample jitter in lock {result.jitter * 1e12:.2f} ps rms; "
+              f"the FTL linearized with the detector's gain there, without its loop delay, {linear}")
+        if not result.responds:
+            print(f"# track_bw fails: at one edge in {gate} the fine code does not follow every step")
+            largest = math.inf
+        else:
+            largest = max(largest, result.largest)
+    return largest
 
 
 def replay(path):
@@ -606,6 +665,8 @@ def main(workdir):
         print(f"coarse_step_pct = {d['coarse_step'] * 100:.3f}")
         print(f"pushing_pct_per_v = {d['pushing'] * 100:.3f}")
         print(f"tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
+        for t, ratio in d["temp_table"]:
+            print(f"# DCO at {t:g} C: {(ratio - 1) * 1e6:+.0f} ppm from its frequency at {corner.temp:g} C")
         print(f"amplitude_v = {d['amplitude']:.3f}")
 
         figures["bbpd"] = b = dict(zip(("aperture", "step"), bench.bbpd(d["amplitude"], d["common_mode"])))
@@ -616,8 +677,10 @@ def main(workdir):
         print(f"path_delay_ps = {p['path_delay'] * 1e12:.1f}")
         print(f"tap_delay_ps = {p['tap_delay'] * 1e12:.2f}")
         print(f"dcdl_step_ps = {p['dcdl_step'] * 1e12:.3f}")
-        print(f"path_drift_ps_per_v = {p['path_vdd'] * p['delays'][1] * 1e12:.1f}")
-        print(f"path_drift_ps_per_k = {p['path_temp'] * p['delays'][1] * 1e12:.4f}")
+        print(f"path_drift_ps_per_v = {p['path_vdd'] * p['delays'][0] * 1e12:.1f}")
+        print(f"path_drift_ps_per_k = {p['path_temp'] * p['delays'][0] * 1e12:.4f}")
+        for t, ratio in p["path_temp_table"]:
+            print(f"# path at tap 0, fine 128, {t:g} C: {(ratio - 1) * p['delays'][0] * 1e12:+.2f} ps from {corner.temp:g} C")
 
         figures["g"] = responses = bench.phase_responses(d["coarse"], d["fine"], d["f_unloaded"])
         for pw, response in responses.items():
@@ -629,7 +692,7 @@ def main(workdir):
                   f"a1 {response.a1 * 1e12:.3f}, b1 {response.b1 * 1e12:.3f}, a2 {response.a2 * 1e12:.3f}, "
                   f"b2 {response.b2 * 1e12:.3f} ps; {text}; pull {low * 1e12:.2f} to {high * 1e12:.2f} ps an edge")
 
-        phases, sensitivity = bench.isf(d["coarse"], d["fine"])
+        phases, sensitivity = bench.isf(d["coarse"], d["fine"], d["f_unloaded"])
         noise = bench.device_noise(d["coarse"], d["fine"], d["amplitude"], d["common_mode"], d["f_preset"])
         figures["jitter"] = jitter = jitter_per_period(phases, sensitivity, noise, 1 / F_REF)
         print(f"isf_rms_ps_per_fc = {math.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.4f}")
