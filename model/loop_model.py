@@ -195,14 +195,23 @@ class Parameters:
     def thermal(self, temp):
         """Fractional change of the DCO frequency from temp to the given temperature."""
         if self.temp_table:
-            return table_ratio(self.temp_table, temp, self.temp) - 1
+            return self._from_table("temp_table", temp)
         return self.tempco * (temp - self.temp)
 
     def path_thermal(self, temp):
         """Fractional change of the path delay from temp to the given temperature."""
         if self.path_temp_table:
-            return table_ratio(self.path_temp_table, temp, self.temp) - 1
+            return self._from_table("path_temp_table", temp)
         return self.path_temp * (temp - self.temp)
+
+    def _from_table(self, name, temp):
+        # the plant asks at every code change, and a ramp holds one temperature for 16 edges
+        key = (name, temp)
+        cached = self.__dict__.get("_last_" + name)
+        if cached is None or cached[0] != key:
+            cached = (key, table_ratio(getattr(self, name), temp, self.temp) - 1)
+            self.__dict__["_last_" + name] = cached
+        return cached[1]
 
     def frequency(self, coarse, fine, vdd=None, temp=None):
         vdd = self.vdd if vdd is None else vdd
