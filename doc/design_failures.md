@@ -216,3 +216,15 @@ Fix: the lock judgement also requires the pulse within a quarter period of one p
 ## The model's g was read before the tank had recovered
 
 The `step` bench's first runs put the model's settling time after a 20 ps step within 3.9 % of the transistors' at tt but 41.1 % slower at ff, for the step down (development runs, schematic against model). The model bench measured g with a pulse every 16 DCO periods, about 4 ns, to halve its injection run, although the shift a pulse causes keeps settling for about 6 ns while the amplitude recovers. At ff, where g's slope at the stable point is only 0.08, the step down takes the pulse 33 ps before the crossing, where g is weakest, and the early reading mattered most there. With g from a pulse every reference period, evaluated on the same transistor runs, the step down disagreed by 10.3 % and the step up by 6.1 %. Fix: the model bench measures g with a pulse every reference period, read at the next sampling instant as the loop sees it, which adds about 60 ns to its injection run.
+
+## The model bench read the DCDL's delays on the first edge after a code change
+
+The model bench's path run changed the DCDL code a quarter period before each edge and read the delay on the very next one. A fine unit's node floats, so that edge still carried the previous code's history (design review finding 33). Fix: every code, supply and temperature now gets a run of its own in one ngspice process, held from the operating point, and the delay is read on the second and third edge, which agree within 0.04 ps at tt. At tt (schematic) the fine step moved from 0.388 to 0.392 ps, the supply drift at tap 0, fine 128 from -267.1 to -253.6 ps/V and the delay at code 0 from 157.8 to 157.3 ps. The tap stayed at 57.2 ps.
+
+## The DCO drifts 0.68 % over temperature at tt
+
+The model took the DCO's temperature drift as one slope through its frequencies at -40 and 125 °C. The bench's new temperature table at tt (schematic, preset codes 15 and 189) reads +746 ppm at -40 °C, +611 at 0 °C, -1887 at 70 °C and -6086 at 125 °C from 27 °C: about -3 ppm/K when cold and -76 ppm/K when hot. The swing of 6832 ppm is more than the 0.5 % that the architecture allows for the sweep. The path's delay at tap 0, fine 128 rises at both ends, by 1.17 ps at -40 °C and 1.67 ps at 125 °C, where the old slope put -1.17 ps at -40 °C. At tt the temperature ramps still hold lock, with offsets of 62 to 96 ppm. Fix: the model interpolates both tables in place of the slope. The drift itself is not fixed, and the flatter bias of design review finding 32 is still needed.
+
+## The FTL tracks faster than 1 MHz
+
+With the tracking bandwidth taken as the largest over steps from one LSB to 100 ppm, the FTL reads 1.82 MHz at tt, at one edge in four with a 55 ppm step, against 1.0 MHz allowed (model, on the parameter set of the `signoff sim` run at tt). Its fine code answers every step within about 17 edges. The earlier figure, 0.99 MHz, came from one step of 3 LSB, read where the mean of a few seeds crossed 1 - 1/e. The tracking gear moves one code every two net votes. As a what-if on the same parameter set (model only, drift and offset not rerun), four votes a code gave 1.21 MHz and eight gave 0.51 MHz. Fix: not made, because the vote count belongs to the RTL and the model's copy of it.
