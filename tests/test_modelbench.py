@@ -126,3 +126,40 @@ def test_replay_of_a_garbled_parameter_file_fails():
     cases = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
     assert modelbench.replay(os.path.join(cases, "model_garbled.json")) == 1
     assert modelbench.replay(os.path.join(cases, "model_missing.json")) == 1
+
+
+def test_held_delay_reads_steady_edges_and_refuses_a_moving_one():
+    # the first edge from the operating point is left out
+    assert modelbench.held_delay([207.09 * PS, 207.43 * PS, 207.46 * PS], "code 128") == pytest.approx(207.445 * PS)
+    # a fine unit's node still charging, as on the edges after a code change
+    with pytest.raises(modelbench.BenchError):
+        modelbench.held_delay([201.2 * PS, 226.4 * PS, 229.0 * PS], "code 128")
+    with pytest.raises(MeasurementError):
+        modelbench.held_delay([207.0 * PS, 207.4 * PS], "code 128")
+
+
+def test_temperature_table_spans_the_sweep_and_the_corner():
+    for own in (27.0, 125.0, -40.0, 85.0):
+        temps = modelbench.table_temperatures(own)
+        assert temps[0] == -40.0 and temps[-1] == 125.0 and own in temps and len(temps) >= 3
+        assert temps == sorted(temps)
+        path = modelbench.table_temperatures(own, modelbench.PATH_TEMPERATURES)
+        assert own in path and len(path) >= 3
+
+
+def test_grouped_free_runs_set_every_code_and_temperature_again_after_reset():
+    from ilcmbench import inject
+    from ilcmbench.spice import Corner
+    runs = [dict(coarse=15, fine=189), dict(coarse=15, fine=189, temp=-40.0), dict(coarse=14, fine=256, temp=125.0)]
+    text = inject.free_running_deck(Corner("tt"), runs)
+    control = text[text.index(".control"):]
+    blocks = control.split("reset")
+    assert len(blocks) == len(runs)
+    for block, setting in zip(blocks, runs):
+        assert f"option temp={setting.get('temp', 27.0):g}" in block
+        for net in inject.CONTROL_LINES:
+            assert f"alter v_l_{net} dc=" in block
+        assert block.count("tran ") == 1
+    # coarse 14 sets coarse1 to 3 high, so their inverter inputs go low
+    assert "alter v_l_coarse1 dc=0" in blocks[2] and "alter v_l_coarse0 dc=1.8" in blocks[2]
+    assert "alter v_l_inj_en dc=1.8" in blocks[2]

@@ -431,14 +431,8 @@ def reduce_waves(waves, vdd, t_ref, settle, free_stop, split=None):
     return responses[0] if split is None else tuple(responses)
 
 
-def free_running_set(corner, workdir, runs, name, readers=False):
-    """Free-running frequency, amplitude and common mode of several runs of one deck in one ngspice process.
-
-    Each run is a dict of coarse, fine and optionally temp, all at the corner's supply, because the
-    initial condition and the reference swing follow the supply and cannot be altered. Every run after
-    the first starts with reset, because a second transient after alter can start from a wrong
-    operating point, and reset drops the alters and the temperature, so each run sets them again.
-    """
+def free_running_deck(corner, runs, readers=False):
+    """Deck text of free_running_set(), which writes tank0.raw, tank1.raw and so on."""
     if not runs:
         raise MeasurementError("no runs to simulate")
     stop = SETTLE + FREE_WINDOW
@@ -458,10 +452,22 @@ def free_running_set(corner, workdir, runs, name, readers=False):
         body += [f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
                  f"write tank{index}.raw v(tank_p) v(tank_n) v(inj_n)"]
     body.append("quit")
-    text = text[:text.index(".control\n")] + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
+    return text[:text.index(".control\n")] + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
+
+
+def free_running_set(corner, workdir, runs, name, readers=False):
+    """Free-running frequency, amplitude and common mode of several runs of one deck in one ngspice process.
+
+    Each run is a dict of coarse, fine and optionally temp, all at the corner's supply, because the
+    initial condition and the reference swing follow the supply and cannot be altered. Every run after
+    the first starts with reset, because a second transient after alter can start from a wrong
+    operating point, and reset drops the alters and the temperature, so each run sets them again.
+    """
+    text = free_running_deck(corner, runs, readers)
     folder = os.path.join(workdir, name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run(text, folder, name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    stop = SETTLE + FREE_WINDOW
     results = [_free(read_raw(os.path.join(folder, f"tank{index}.raw")), SETTLE, stop) for index in range(len(runs))]
     return results, cpu

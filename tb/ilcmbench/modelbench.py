@@ -320,11 +320,7 @@ class Bench:
             every = path_delays(waves, start, t_ref, PATH_EDGES, aperture)
             print(f"# path ({tap}, {fine}) at {vdd:g} V, {temp:g} C: "
                   + ", ".join(f"{value * 1e12:.2f}" for value in every) + " ps")
-            read = every[PATH_READ]
-            if np.ptp(read) > PATH_SPREAD:
-                raise BenchError(f"the delay of DCDL code ({tap}, {fine}) at {vdd:g} V and {temp:g} C moves by "
-                                 f"{np.ptp(read) * 1e12:.2f} ps between the edges it is read on")
-            found.append(float(np.mean(read)))
+            found.append(held_delay(every, f"DCDL code ({tap}, {fine}) at {vdd:g} V and {temp:g} C"))
         return found
 
     def paths(self, aperture):
@@ -450,6 +446,16 @@ class Bench:
             # sense_p - sense_n is twice the differential current
             levels.append(float(data[0, 1] ** 2 / 4))
         return np.array(levels)
+
+
+def held_delay(delays, label):
+    """Mean of the delays on the edges PATH_READ of a held run; fails when they differ by more than PATH_SPREAD."""
+    read = np.asarray(delays, dtype=float)[PATH_READ]
+    if read.size < 2:
+        raise MeasurementError(f"the run of {label} has too few edges to read")
+    if np.ptp(read) > PATH_SPREAD:
+        raise BenchError(f"the delay of {label} moves by {np.ptp(read) * 1e12:.2f} ps between the edges it is read on")
+    return float(np.mean(read))
 
 
 def reduce_sweep(offsets, decisions):
