@@ -18,11 +18,11 @@ This is the recursion of the architecture (section Timing) written in phase. θ 
 The free-running frequency and the path delay are
 
 ```
-f = band[coarse] (1 + lsb (fine - 256)) (1 + kv (vdd - vdd0) + kt (T - T0))
-D = (D0 + tap t_tap + dcdl_fine t_fine) (1 + pv (vdd - vdd0) + pt (T - T0))
+f = band[coarse] (1 + lsb (fine - 256)) (1 + kv (vdd - vdd0) + rf(T) - 1)
+D = (D0 + tap t_tap + dcdl_fine t_fine) (1 + pv (vdd - vdd0) + rd(T) - 1)
 ```
 
-so both codes are quantized to their measured steps. The DCO's own noise w is a random walk of σ_w a reference period, and v is the detector's input noise. A cycle slip is counted whenever the unwrapped phase moves a whole cycle from where it last rested, with half a cycle of hysteresis so that a lock on the other crossing is not counted as a slip.
+so both codes are quantized to their measured steps. rf and rd are the DCO's frequency and the path's delay at T over their values at the corner's own temperature, read linearly between the points of the bench's temperature tables. A temperature outside a table is refused rather than extrapolated. A parameter set without tables (older runs, `Parameters.nominal()`) falls back to one slope per kelvin. The DCO's own noise w is a random walk of σ_w a reference period, and v is the detector's input noise. A cycle slip is counted whenever the unwrapped phase moves a whole cycle from where it last rested, with half a cycle of hysteresis so that a lock on the other crossing is not counted as a slip.
 
 ## Parameters
 
@@ -31,43 +31,52 @@ so both codes are quantized to their measured steps. The DCO's own noise w is a 
 | Parameter | Meaning | Taken from |
 |---|---|---|
 | band, fine_lsb | free-running frequency at fine code 256 of each coarse code, fine step | free-running runs of the injection deck without its readers at three coarse codes and fine codes 256 and 384, carried to the loaded tank (see below); bands further off are extrapolated by the measured coarse step |
-| pushing, tempco | frequency change per volt and per kelvin | the injection deck with its readers at 1.71 and 1.89 V, and without them at -40 and 125 °C (the corner's own run stands in for the extreme it sits at) |
+| pushing | frequency change per volt | the injection deck with its readers at 1.71 and 1.89 V |
+| temp_table, tempco | frequency over its value at the corner's temperature at -40, 0, 27, 70 and 125 °C (and the corner's own), and the chord from -40 to 125 °C, which is printed only | the injection deck without its readers at the preset codes |
 | injection | g at pulse codes 7 and 15 | `tb/ilcmbench/inject.py`, one run without the readers: 7 pulses at code 7, then 8 at code 15 |
 | amplitude | differential peak of the tank | free-running run at the preset coarse code and fine code 384, scaled like the band |
 | aperture, bbpd_noise | sampling instant after the clk_s edge; the sweep's step at the turn, taken as a uniform timing error and turned into volts at the tank's slope | BBPD sweep |
-| path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck |
-| path_vdd, path_temp | fractional change of that delay per volt and per kelvin, at tap 0 and fine code 128 | path deck with a step to the far end of the supply range, and the same deck at whichever of -40 and 125 °C lies farther from the corner |
+| path_delay, tap_delay, dcdl_step | pulse centre less sampling instant at code 0, one tap, one fine step | path deck at (tap, fine) = (0, 128), (0, 191) and (4, 128) |
+| path_vdd | fractional change of that delay per volt at tap 0, fine 128 | path deck at the far end of the supply range |
+| path_temp_table, path_temp | the delay at tap 0, fine 128 over its value at the corner's temperature at -40, 27 and 125 °C (and the corner's own), and the chord | path deck |
 | dco_jitter | free-running timing noise a reference period | impulse sensitivity and .noise |
 
-The bench's decks are these. Every one uses the corner's header and netlist from signoff and one transient per ngspice process. The tank decks take a 2 ps maximum step, and the path and BBPD decks 5 ps, because only their edges need a fine step (at tt the path delays moved by at most 0.3 ps and the sampling instant by 0.1 ps against 2 ps).
+The bench's decks are these. Every one uses the corner's header and netlist from signoff. Runs of one deck whose settings are known in advance share one ngspice process: each further transient starts with `reset`, and the codes and temperature are set again after it with `alter` and `option temp`, because `reset` drops both. The tank decks take a 2 ps maximum step, and the path and BBPD decks 5 ps, because only their edges need a fine step (at tt the path delays moved by at most 0.3 ps and the sampling instant by 0.1 ps against 2 ps).
 
 | Deck | Blocks | Measures |
 |---|---|---|
 | injection (`inject.deck`) | reference buffer, pulse generator, DCO with coil, bias, BBPD, divider, CML buffer with the serializer-input replica, kit inverters on every control line and kit buffers on the logic inputs; reference from 50 Ω with 200 ps edges | free-running frequency, amplitude and common mode; with injection on, g |
 | BBPD sweep | reference buffer, BBPD, tank from two sine sources 1 ps a reference period faster than 32 f_ref | sampling instant |
-| path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant at three codes, and at the far end of the supply range |
+| path | reference buffer, DCDL, pulse generator, BBPD clock load, DCO with its tail off as the load of inj_n | pulse centre less sampling instant, one run for each code, supply and temperature, each held from the operating point |
 | kicks | DCO with coil and bias, estimated tank loads, 20 kicks of 10 fC | delay per coulomb against the kick's phase |
-| .noise | the same DCO with the tank held at eight points of its cycle | differential noise current into the tank |
+| .noise | the same DCO with the tank held at eight points of its cycle, one process | differential noise current into the tank |
 
 The injection deck leaves out the DCDL, so the pulse generator takes ref_b straight from the reference buffer. Only the pulse's width and shape matter for g, and the DCDL would add a third of the deck's cost.
 
 The model bench also leaves out the tank's readers (BBPD, divider, CML buffer and serializer replica) in most of its runs of the injection deck, with 45 fF a side plus the 15 fF of wiring in their place. That halves the cost of a run, but the estimate is too large: at tt the tank without the readers runs 0.65 % slower, which is 1.3 % of its capacitance. One run with the readers at coarse 16 and fine 256 gives that excess u as a fraction of the unloaded tank, and each frequency f of the other runs is carried to the loaded tank as f / sqrt(1 - u (f / f16)²), since the excess is a fixed capacitance. Band, fine step, coarse step, preset and temperature drift then agree with the runs that kept the readers within 0.1 % at tt. Pushing does not, because the readers' own load moves with the supply (6.5 % higher without them), so the two supply runs keep the readers.
 
+The path deck holds each DCDL code from the operating point for its whole run, because a fine unit's node floats and a delay read on the first edges after a code change carries the previous code's history (design review finding 33). The first edge from the operating point comes 0.35 ps early at tt, and the next four agree within 0.1 ps, so the bench reads the second and third edge and fails when they differ by more than 0.3 ps. The two supply runs of the DCO get a process each, because the deck's initial condition and reference swing follow the supply and cannot be altered. In one process they read 70 to 80 ppm away from separate runs at tt, whereas the temperature runs agree with separate runs to the last digit.
+
 ### Cost
 
-The bench was cut to under a third of its former cost so that CI can carry it at three corners and again for the planted fault. At tt its ngspice runs took 477 CPU s (`tb/bench.py model` with signoff's simulator settings, schematic, the cut bench below). Under `signoff sim` an earlier form of the cut, which measured pushing without the readers, took 474 CPU s and 10 minutes in all (commit bf7a877). Before the cut the runs took 1661 CPU s (clean-clone CI run of commit 200bbea).
+Every simulation of the bench at tt, run under `signoff sim` with the other benches of the project sharing the machine. Before is commit d4c020c (`build/signoff/dev_model_before_tt`), after is the present bench (`build/signoff/dev_model_tt`). Devices are the deck's flattened elements, kit transistors, resistors, capacitors and sources each counted once.
 
-| Runs | CPU s at tt, before | after | Length after |
-|---|---|---|---|
-| DCO free-running | 287 | 169 | 5.5 ns each: 3 runs with the readers, 6 without |
-| BBPD clock and sweep | 115 | 46 | 6 ns, then 13 reference periods |
-| path | 352 | 98 | 4 reference periods and 1.5 ns, then one edge at the far temperature |
-| g | 854 | 130 | 7 ns free-running, then 15 pulses 4 ns apart, both codes in one run (now 8 ns apart, see below) |
-| kicks and .noise | 53 | 34 | 6.5 ns free-running, then 20 kicks 2 ns apart; 8 bias points |
+| Run | Devices | Simulated, step | CPU s before | CPU s after |
+|---|---|---|---|---|
+| DCO with readers: coarse 16, and the preset at 1.71 and 1.89 V | 487 | 5.5 ns at 2 ps, 3 processes | 25 | 29 |
+| DCO without readers: probe, bands and fine code 384 | 292 | 5.5 ns at 2 ps, 4 runs in 4 processes before and 3 after | 21 | 19 |
+| DCO without readers: temperature | 292 | 5.5 ns at 2 ps, 2 runs before, 5 in one process after | 10 | 23 |
+| BBPD clock, sweep | 134, 138 | 6 and 109 ns at 5 ps | 15 | 17 |
+| path | 485 | 39.5 and 7.5 ns at 5 ps before, 6 runs of 23.5 ns in one process after | 30 | 85 |
+| g, both pulse codes | 292 | 129 ns at 2 ps | 95 | 98 |
+| kicks | 121 | 6.5 and 47 ns before, 47 ns after | 12 | 10 |
+| .noise at eight points | 123 | 8 processes before, one after | 3 | 0.3 |
+| ngspice in all | | 24 processes before, 13 after | 210 | 282 |
+| model rows (Python) | | | 68 | 92 |
 
-The savings come from leaving the readers out of most tank runs (half the cost of a run), one g run at a pulse every 16 DCO periods in place of two at 32 (a quarter), a 5 ps step where only edges move, and shorter runs where the earlier ones carried idle time. The model's own runs take about two minutes of Python.
+The path runs cost most of the increase: four held codes and two more temperatures in place of one run that changed its code every edge. Loading the kit's models takes about 0.8 CPU s a process here (a 20 ps transient of the injection deck), so grouping saves little, and the runs are cut by what each measurement needs instead: three edges a held code, one kicked run that reads its own free-running frequency before the first kick. The bench took 374 CPU s at tt in all and about 7 minutes, against 8 CPU minutes allowed. CI's load has about doubled the CPU of earlier forms of the bench.
 
-A run started directly reads no .spiceinit, whereas signoff sets `ngbehavior=hsa`. At tt that moved the DCO's temperature drift from -41.4 to -47.8 ppm/K, so runs meant for comparison with CI use signoff's settings (`SPICE_USERINIT_DIR` at a copy of its .spiceinit).
+Earlier, before the readers were left out of most tank runs, the same runs took 1661 CPU s (clean-clone CI run of commit 200bbea). A run started directly reads no .spiceinit, whereas signoff sets `ngbehavior=hsa`. At tt that moved the DCO's temperature drift from -41.4 to -47.8 ppm/K, so runs meant for comparison with CI use signoff's settings (`SPICE_USERINIT_DIR` at a copy of its .spiceinit).
 
 ### Measuring g
 
@@ -99,12 +108,14 @@ with f_inj from β at the default pulse code, scaled by the share of injected ed
 | model.drift_lock_held | from lock at one end, supply ramped from 1.71 to 1.89 V and from 1.89 to 1.71 V in 100 µs, temperature from -40 to 125 °C in 10 ms, at each gating rate; 1 when no run slips a cycle |
 | model.offset_ppm | largest mean ε over any 1 µs in those runs |
 | model.inj_bw_mhz | f_inj at pulse code 15 at 128.125 MHz |
-| model.track_bw_mhz | from lock, the free-running frequency is stepped by 3 LSB; the fine code's mean response over four seeds reaches 1 - 1/e at τ, and the figure is 1/(2π τ), the largest over the gating rates |
+| model.track_bw_mhz | from lock, the free-running frequency is stepped up and down by 1 LSB, 100 ppm (FINE's exit error) and two steps evenly spaced in log between them; for each step the fine code's mean response over eight seeds and both signs is fitted with 1 - exp(-t/τ), and the figure is 1/(2π τ), the largest over steps and gating rates |
 | model.rj_added_ps | see DCO noise |
 
 The lock judgement does not use the logic's `locked` flag. A tank that slips every few edges gives the DLL alternating decisions and the FTL its reversals, so the flag rises on a loop that is not injection-locked (tests/test_model.py, the 0.3 % start), and a locked loop's flag drops whenever a DLL window holds a run of 16 equal decisions.
 
 The drift and bandwidth runs start in TRACK at the lock point's codes, so that they show whether lock holds, apart from how it is reached.
+
+The FTL is a bang-bang loop, so its bandwidth depends on how far the disturbance takes the sample compared with the loop's own jitter at the detector. The model carries that jitter itself (the DCO's and the detector's noise and the dither of both loops), so each step run sees the detector's gain at the loop's own jitter, and taking the largest figure over steps from one LSB to 100 ppm keeps the row from hanging on one chosen step. The fit uses every edge of the 8 µs response, so it does not jump when the mean moves in steps of 1/16 as a single crossing of 1 - 1/e does. A step whose mean response never reaches 1 - 1/e, or a loop that does not hold lock before the step, fails the row: the bench prints inf and the reason. Beside each rate it prints the sample's rms jitter in lock and the FTL's bandwidth linearized with the detector's gain there, √(2/π)/σ. That linear figure leaves out the loop's delay and comes out 3 to 6 times the step runs' figure, so it is a cross-check and not the row.
 
 ## Results
 
@@ -192,6 +203,40 @@ The same figures before and after the cut, both schematic at tt with signoff's s
 The rows of this table were computed with the logic copy of that time. With BAND and TRACK as in the RTL the same parameters give an offset of 139 ppm and lock time inf, the other rows unchanged (see the design failures).
 
 Only g moved by more than 2 %. β fell by 3.7 % at code 7 and rose by 2.5 % at code 15, from the readers' load estimate and the shorter spacing of the pulses (see Measuring g) and from the seven points that each fit has. The injection bandwidth follows β at code 15 (+3 %), and the offset at one edge in eight, where the FTL turns the DLL's lag into frequency through g at code 7, fell by 4.5 %. The tracking bandwidth at one edge in two is fragile. It is read where the mean of eight seeds' code responses, which moves in steps of 1/24, crosses 1 - 1/e = 0.632, just above the step at 15/24. In an earlier form of the cut, whose fine LSB was 1.3 % low, it came out at 1.92 MHz, and putting back that run's LSB, band or g alone gave 1.56, 1.54 and 1.38 MHz.
+
+### Temperature tables, held delays and the tracking bandwidth at tt
+
+Both runs are `signoff sim signoff/ilcm.toml model --corner tt` on the schematic, before at commit d4c020c (`build/signoff/dev_model_before_tt`) and after on the present bench (`build/signoff/dev_model_tt`). The model rows are the model's, on the parameter set of each run.
+
+| Figure | before | after |
+|---|---|---|
+| DCDL fine step, tap | 0.388, 57.19 ps | 0.392, 57.17 ps |
+| pulse centre less sample at code 0 | 157.8 ps | 157.3 ps |
+| path drift with supply | -267.1 ps/V | -253.6 ps/V |
+| path drift with temperature | 0.0175 ps/K, one slope | table below (chord 0.0030 ps/K) |
+| DCO drift with temperature | -41.37 ppm/K, one slope | table below (same chord) |
+| g at code 7, code 15: β | 0.2524, 0.3062 | 0.2532, 0.3072 |
+| DCO noise a reference period | 62.78 fs | 62.89 fs |
+| model.rj_added_ps | 0.555 | 0.555 |
+| model.lock_time_us | 46.88 | 47.40 |
+| model.drift_lock_held | 1 | 1 |
+| model.offset_ppm | 92.31 | 97.91 |
+| model.inj_bw_mhz | 7.454 | 7.483 |
+| model.track_bw_mhz | 0.985 (one 3 LSB step, crossing of 1 - 1/e) | 1.82 (largest over steps and rates, fitted) |
+| CPU: ngspice, model rows | 210 s, 68 s | 282 s, 92 s |
+
+The g run now sets its reference from the free-running run at the preset codes, one of the temperature table's, rather than from a line between fine codes 256 and 384, which moved β by 0.3 %. The kicked run takes its spacing from the same frequency and reads its own before the first kick, which moved the DCO noise by 0.2 %. The offset's worst case moved from one edge in four (92.3 ppm) to one edge in eight (97.9 ppm, 86.5 before), both with the supply rising. The temperature ramps give 62 to 96 ppm (61 to 77 before).
+
+| Temperature | DCO frequency from 27 °C | path delay at tap 0, fine 128, from 27 °C |
+|---|---|---|
+| -40 °C | +746 ppm | +1.17 ps |
+| 0 °C | +611 ppm | |
+| 70 °C | -1887 ppm | |
+| 125 °C | -6086 ppm | +1.67 ps |
+
+The DCO's drift is far from one slope: about -3 ppm/K below 0 °C and -76 ppm/K above 70 °C, 0.68 % over the sweep (see the design failures). The path's delay rises at both ends, whereas the old slope made it fall by 1.17 ps at -40 °C. Only tt was run. At ff, where one slope gave an offset of 6783 ppm and drift_lock 0, the bench has not been run with the tables.
+
+At one edge in four the fine code answers every step within about 17 edges, so the FTL's bandwidth is 1.4 to 1.8 MHz there and 1.2 to 1.5 MHz at one edge in two, and the row fails. At one edge in eight it falls from 1.15 MHz at one LSB to 0.69 MHz at 100 ppm. The sample's jitter in lock is 1.53, 1.08 and 0.91 ps rms at one edge in two, four and eight.
 
 ### The planted fault
 
