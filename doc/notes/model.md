@@ -240,4 +240,4 @@ At one edge in four the fine code answers every step within about 17 edges, so t
 
 ### The planted fault
 
-`tests/faults/injection_switch_width.patch` draws the injection switch 160 µm wide in place of 40 µm. Applied to a copy of the project, `phase_response()` at tt, coarse 15, fine 191, pulse code 15 and 10 pulses gave β = 0.532 (x = -9.5 ps) against 0.298, so the injection bandwidth at 128.125 MHz rises from 7.2 to 15.5 MHz, over the specification's 12 MHz (run `build/runs/fault_copy/build/runs/fault_tt`, 369 CPU s). With the cut bench's g run (no readers, a pulse every 16 DCO periods) the patched copy gave β = 0.578 at code 15 against 0.301, which is 17.6 MHz (tt, schematic, 67 CPU s). The fault is a `[[fault]]` of `signoff/ilcm.toml` that must fail the inj_bw row. It has not been run through `signoff run`.
+`tests/faults/injection_switch_width.patch` draws the injection switch 160 µm wide in place of 40 µm. Applied to a copy of the project, `phase_response()` at tt, coarse 15, fine 191, pulse code 15 and 10 pulses gave β = 0.532 (x = -9.5 ps) against 0.298, so the injection bandwidth at 128.125 MHz rises from 7.2 to 15.5 MHz, over the specification's 12 MHz (run `build/runs/fault_copy/build/runs/fault_tt`, 369 CPU s). With the cut bench's g run (no readers, a pulse every 16 DCO periods) the patched copy gave β = 0.578 at code 15 against 0.301, which is 17.6 MHz (tt, schematic, 67 CPU s). The fault is a `[[fault]]` of `signoff/ilcm.toml` that must fail the inj_bw row. With the temperature tables and held DCDL runs in the bench, the patch applied to a copy of the project and `signoff sim signoff/ilcm.toml model --corner tt` gave β = 0.567 at code 15 and model.inj_bw_mhz = 17.05 against 12 (schematic, 274 CPU s of ngspice and 88 s of model rows). The other corners were not run. It has not been run through `signoff run`.
