@@ -72,9 +72,9 @@ Every simulation of the bench at tt, run under `signoff sim` with the other benc
 | kicks | 121 | 6.5 and 47 ns before, 47 ns after | 12 | 10 |
 | .noise at eight points | 123 | 8 processes before, one after | 3 | 0.3 |
 | ngspice in all | | 24 processes before, 13 after | 210 | 282 |
-| model rows (Python) | | | 68 | 92 |
+| model rows (Python) | | | 68 | 73 |
 
-The path runs cost most of the increase: four held codes and two more temperatures in place of one run that changed its code every edge. Loading the kit's models takes about 0.8 CPU s a process here (a 20 ps transient of the injection deck), so grouping saves little, and the runs are cut by what each measurement needs instead: three edges a held code, one kicked run that reads its own free-running frequency before the first kick. The bench took 374 CPU s at tt in all and about 7 minutes, against 8 CPU minutes allowed. CI's load has about doubled the CPU of earlier forms of the bench.
+The path runs cost most of the increase: four held codes and two more temperatures in place of one run that changed its code every edge. Loading the kit's models takes about 0.8 CPU s a process here (a 20 ps transient of the injection deck), so grouping saves little, and the runs are cut by what each measurement needs instead: three edges a held code, one kicked run that reads its own free-running frequency before the first kick. The bench took 355 CPU s at tt in all and about 7 minutes, against 8 CPU minutes allowed. The model rows' share is from a later run of the same bench (`build/signoff/dev_model_final_tt`, the same rows to the last digit), after the loop model kept its last temperature-table lookup. CI's load has about doubled the CPU of earlier forms of the bench.
 
 Earlier, before the readers were left out of most tank runs, the same runs took 1661 CPU s (clean-clone CI run of commit 200bbea). A run started directly reads no .spiceinit, whereas signoff sets `ngbehavior=hsa`. At tt that moved the DCO's temperature drift from -41.4 to -47.8 ppm/K, so runs meant for comparison with CI use signoff's settings (`SPICE_USERINIT_DIR` at a copy of its .spiceinit).
 
@@ -223,7 +223,7 @@ Both runs are `signoff sim signoff/ilcm.toml model --corner tt` on the schematic
 | model.offset_ppm | 92.31 | 97.91 |
 | model.inj_bw_mhz | 7.454 | 7.483 |
 | model.track_bw_mhz | 0.985 (one 3 LSB step, crossing of 1 - 1/e) | 1.82 (largest over steps and rates, fitted) |
-| CPU: ngspice, model rows | 210 s, 68 s | 282 s, 92 s |
+| CPU: ngspice, model rows | 210 s, 68 s | 282 s, 73 s |
 
 The g run now sets its reference from the free-running run at the preset codes, one of the temperature table's, rather than from a line between fine codes 256 and 384, which moved β by 0.3 %. The kicked run takes its spacing from the same frequency and reads its own before the first kick, which moved the DCO noise by 0.2 %. The offset's worst case moved from one edge in four (92.3 ppm) to one edge in eight (97.9 ppm, 86.5 before), both with the supply rising. The temperature ramps give 62 to 96 ppm (61 to 77 before).
 
