@@ -227,4 +227,4 @@ The model took the DCO's temperature drift as one slope through its frequencies 
 
 ## The FTL tracks faster than 1 MHz
 
-With the tracking bandwidth taken as the largest over steps from one LSB to 100 ppm, the FTL reads 1.82 MHz at tt, at one edge in four with a 55 ppm step, against 1.0 MHz allowed (model, on the parameter set of the `signoff sim` run at tt). Its fine code answers every step within about 17 edges. The earlier figure, 0.99 MHz, came from one step of 3 LSB, read where the mean of a few seeds crossed 1 - 1/e. The tracking gear moves one code every two net votes. As a what-if on the same parameter set (model only, drift and offset not rerun), four votes a code gave 1.21 MHz and eight gave 0.51 MHz. Fix: not made, because the vote count belongs to the RTL and the model's copy of it.
+With the tracking bandwidth taken as the largest over steps from one LSB to 100 ppm, the FTL reads 1.82 MHz at tt, at one edge in four with a 55 ppm step, against 1.0 MHz allowed (model, on the parameter set of the `signoff sim` run at tt). Its fine code answers every step within about 17 edges. The earlier figure, 0.99 MHz, came from one step of 3 LSB, read where the mean of eight seeds crossed 1 - 1/e. The tracking gear moves one code every two net votes. As a what-if on the same parameter set (model only, drift and offset not rerun), four votes a code gave 1.21 MHz and eight gave 0.51 MHz. Fix: not made, because the vote count belongs to the RTL and the model's copy of it.
