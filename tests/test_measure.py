@@ -619,3 +619,74 @@ def test_whole_cycle_window_rejects_a_walk_and_a_still_code():
         measure.whole_cycle_window([1.5, 2.5], 1, 1)
     with pytest.raises(MeasurementError):
         measure.whole_cycle_window([1, 2, 3], 3, 1)
+
+
+# lock of a short window judged from phase
+
+WINDOW = slice(0, 13)
+
+
+def judge_window(record, drift_limit=3 * PS):
+    time, tank, edges, samples, pulses = record
+    return measure.judge_phase_lock(time, tank, time, tank, edges[WINDOW], samples[WINDOW], pulses[WINDOW], F_REF,
+                                    LAG, DECISIONS[WINDOW], POST_BLANK[WINDOW], FTL_DITHER, DLL_DITHER, 4,
+                                    drift_limit)
+
+
+def test_a_two_ps_drift_over_two_gating_periods_is_locked():
+    # 2 ps over 64 ns is 31.25 ppm, beyond the 20 ppm bound of a long window
+    record = locked_record(ppm=2 * PS / (8 * T_REF) * 1e6)
+    result = judge_window(record)
+    assert result.locked, result.summary()
+    assert result.frequency_error_ppm == pytest.approx(31.25, abs=0.5)
+    assert np.allclose(result.gating_drift_s, 2 * PS, atol=0.05 * PS)
+    time, tank, edges, samples, pulses = record
+    bound = measure.judge_lock(time, tank, time, tank, edges[WINDOW], samples[WINDOW], pulses[WINDOW], F_REF, LAG,
+                               DECISIONS[WINDOW], POST_BLANK[WINDOW], FTL_DITHER, DLL_DITHER, limit_cycles=False)
+    assert not bound.locked
+
+
+def test_a_drift_of_the_jitter_limit_is_not_locked():
+    result = judge_window(locked_record(ppm=-3.2 * PS / (8 * T_REF) * 1e6))
+    assert not result.locked
+    assert any("gating phase" in reason for reason in result.reasons)
+    assert judge_window(locked_record(ppm=-2.8 * PS / (8 * T_REF) * 1e6)).locked
+
+
+def test_a_lost_cycle_in_a_short_window_is_not_locked():
+    # the tank loses one whole period between edges 5 and 6, so every sample still sits on a crossing
+    result = judge_window(locked_record(shifts=(5.5, T0)))
+    assert not result.locked
+    assert any("cycles per reference period" in reason for reason in result.reasons)
+
+
+def test_a_step_inside_the_window_moves_one_gating_phase_only_once():
+    # a crossing 2.5 ps later leaves every sample 2.5 ps earlier against it
+    result = judge_window(locked_record(shifts=(6.5, 2.5 * PS)))
+    assert result.locked, result.summary()
+    assert np.allclose(result.gating_drift_s, -2.5 * PS, atol=0.05 * PS)
+    assert not judge_window(locked_record(shifts=(6.5, 3.5 * PS))).locked
+
+
+def test_gating_drift_needs_two_whole_gating_periods():
+    assert list(measure.gating_drift(np.arange(9.0), 4)) == [4.0] * 4
+    with pytest.raises(MeasurementError):
+        measure.gating_drift(np.arange(5.0), 4)
+    with pytest.raises(MeasurementError):
+        measure.gating_drift(np.arange(10.0), 4)
+
+
+def test_spur_and_jitter_need_both_runs_locked():
+    record = locked_record()
+    time, tank = record[:2]
+    held = judge_window(record)
+    assert held.locked
+    unsettled = judge_record(locked_record(ppm=2000.0))
+    assert not unsettled.locked
+    assert measure.loop_figures(unsettled, held, time, tank, F_REF, 0.0, 12 * T_REF) is None
+    assert measure.loop_figures(None, held, time, tank, F_REF, 0.0, 12 * T_REF) is None
+    settled = judge_record(locked_record())
+    spur, jitter = measure.loop_figures(settled, held, time, tank, F_REF, 0.0, 12 * T_REF)
+    assert spur < -100 and jitter < 0.05
+    lost = judge_window(locked_record(shifts=(5.5, T0)))
+    assert measure.loop_figures(settled, lost, time, tank, F_REF, 0.0, 12 * T_REF) is None

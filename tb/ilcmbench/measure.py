@@ -345,13 +345,14 @@ class LockJudgement:
     ftl_decisions: tuple
     dll_decisions: tuple
     reasons: list = field(default_factory=list)
+    gating_drift_s: tuple = ()
 
     def summary(self):
         return "; ".join(["locked" if self.locked else "not locked"] + self.reasons)
 
 
 def judge_lock(out_time, out_value, tank_time, tank_value, ref_edges, samples, pulses, f_ref, lag,
-               decisions, post_blank, ftl_codes, dll_codes, limit_cycles=True):
+               decisions, post_blank, ftl_codes, dll_codes, limit_cycles=True, ppm_limit=LOCK_PPM):
     """Judge lock over a window of whole gating periods.
 
     ref_edges are the window's consecutive reference edges (the last one closes it), samples the
@@ -368,6 +369,7 @@ def judge_lock(out_time, out_value, tank_time, tank_value, ref_edges, samples, p
     * the FTL and DLL codes stay within their designed dither.
 
     Without limit_cycles the last two are left out, for a window too short to hold a limit cycle.
+    With ppm_limit None the frequency is measured but not judged.
     """
     f_ref = _scalar("f_ref", f_ref, positive=True)
     lag = _scalar("lag", lag)
@@ -385,8 +387,8 @@ def judge_lock(out_time, out_value, tank_time, tank_value, ref_edges, samples, p
     output, index = _nearest_crossings(out_time, out_value, edges[[0, -1]], f_ref, 0.0)
     cycles = index[-1] - index[0]
     ppm = (cycles / (output[index[-1]] - output[index[0]]) / (N_MULT * f_ref) - 1.0) * 1e6
-    if abs(ppm) > LOCK_PPM:
-        reasons.append(f"output frequency {ppm:+.1f} ppm from 32 f_ref (limit {LOCK_PPM:g})")
+    if ppm_limit is not None and abs(ppm) > ppm_limit:
+        reasons.append(f"output frequency {ppm:+.1f} ppm from 32 f_ref (limit {ppm_limit:g})")
 
     offsets, crossing = sample_offsets(tank_time, tank_value, samples, f_ref)
     worst = int(np.argmax(np.abs(offsets)))
@@ -550,3 +552,50 @@ def disagreement_pct(transistor, model):
     if transistor == 0:
         raise MeasurementError("the transistor figure is zero")
     return float(100 * abs(model - transistor) / abs(transistor))
+
+
+def gating_drift(offsets, gating):
+    """Move of the sample offset at each gating phase from the window's first whole gating period to its last.
+
+    offsets holds one value per edge of a window of whole gating periods, its closing edge included.
+    """
+    offsets = _vector("offsets", offsets)
+    gating = int(gating)
+    periods = (offsets.size - 1) // gating if gating > 0 else 0
+    if periods < 2 or offsets.size != periods * gating + 1:
+        raise MeasurementError("the window does not hold two or more whole gating periods")
+    return offsets[(periods - 1) * gating:periods * gating] - offsets[:gating]
+
+
+def judge_phase_lock(out_time, out_value, tank_time, tank_value, ref_edges, samples, pulses, f_ref, lag,
+                     decisions, post_blank, ftl_codes, dll_codes, gating, drift_limit):
+    """Judge a window too short for a frequency bound from phase.
+
+    The loop holds lock when the output gives 32 cycles in every reference period, every sample lies
+    within T_dco/8 of the intended rising crossing (k = 1, as judge_lock checks it), and the sample at
+    each gating phase moves less than drift_limit from the first gating period to the last. The
+    frequency over the window is measured and returned, not judged: over two gating periods 20 ppm is
+    a drift of about 1.3 ps, below the loop's own deterministic jitter.
+    """
+    drift_limit = _scalar("drift_limit", drift_limit, positive=True)
+    lock = judge_lock(out_time, out_value, tank_time, tank_value, ref_edges, samples, pulses, f_ref, lag, decisions,
+                      post_blank, ftl_codes, dll_codes, limit_cycles=False, ppm_limit=None)
+    counts = count_per_period(out_time, out_value, ref_edges, f_ref)
+    if np.any(counts != N_MULT):
+        lock.reasons.append(f"output cycles per reference period {[int(c) for c in counts]}")
+    offsets, _ = sample_offsets(tank_time, tank_value, samples, f_ref)
+    drift = gating_drift(offsets, gating)
+    worst = int(np.argmax(np.abs(drift)))
+    if abs(drift[worst]) >= drift_limit:
+        lock.reasons.append(f"the sample at gating phase {worst} moves {drift[worst] * 1e12:+.2f} ps from the first "
+                            f"gating period to the last (limit {drift_limit * 1e12:.1f})")
+    lock.gating_drift_s = tuple(float(value) for value in drift)
+    lock.locked = not lock.reasons
+    return lock
+
+
+def loop_figures(settle, held, time, value, f_ref, start, stop):
+    """Spur (dBc) and deterministic jitter (ps p-p) of the in-lock window, or None unless both runs held lock."""
+    if settle is None or not settle.locked:
+        return None
+    return window_figures(held, time, value, f_ref, start, stop)
