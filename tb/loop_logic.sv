@@ -219,4 +219,23 @@ module loop_logic (
     always @(posedge clk_half)
         log_codes();
 
+    // Line log
+    // Every change of the driven lines, in the order of the output ports and before OUTPUT_POLARITY, so
+    // the bench can check that no line it ties to a shared kit driver ever moved.
+    logic [42:0] drive_lines;
+    integer line_file;
+
+    assign drive_lines = {drive_coarse, drive_fine_t, drive_fine_b, drive_tap, drive_dcdl_fine, drive_pw, drive_blank,
+                          drive_inj_en};
+
+    initial begin
+        line_file = $fopen("lines.log", "w");
+        #0.01;
+        forever begin
+            $fdisplay(line_file, "%0d %b", $rtoi($realtime * 1000.0), drive_lines);
+            $fflush(line_file);
+            @(drive_lines);
+        end
+    end
+
 endmodule

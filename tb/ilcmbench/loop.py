@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 
 from . import behavioural, dco, inject, measure
-from .spice import ROOT, STDCELLS, Corner, SimulationError, cells, read_raw, read_wrdata, run
+from .spice import LIMITS, ROOT, STDCELLS, Corner, SimulationError, cells, read_raw, read_wrdata, run
 
 F_REF = 125e6
 N_DIV = 32
@@ -47,30 +47,44 @@ TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
 
 # Settling run: pull-in, then the judged window, which spans the latest whole limit cycle of the FTL
-# code (a cycle ran 48 reference periods at tt and about 40 at ss in the clean-clone CI run of commit
-# bd8d780) and at least JUDGED_PERIODS gating periods
-SETTLE_EDGES = 72
+# code and at least JUDGED_PERIODS gating periods. At tt the sample came within 1 ps of the crossing by
+# edge 16 and one limit cycle ran 48 reference periods, from edge 17 to 65, so the run needs 66 edges;
+# one gating period more is the margin (development run of the loop bench at tt, schematic).
+SETTLE_EDGES = 70
 # the single whole-loop run of make lock-full
 FULL_EDGES = 80
 JUDGED_PERIODS = 4
-# Forced offsets, one segment each after a judged window: the DCDL up, back and down at the end of
-# the settling run, where the fitted oscillator makes them cheap and the DCDL and BBPD are still
-# transistors, and the fine code after the in-lock run's window, whose segment ends on a post-blank edge.
-# The DCDL offset moves the pulse by about DCDL_OFFSET_S, twice the 5 ps p-p by which the FTL's limit
-# cycle moves the sample at ss. Each segment lasts two gating periods, and the code returns to the
-# loop's own for one segment between the two signs, so each sign starts from the settled loop.
-WINDOW_EDGES = 12
-INLOCK_LEAD = 4
+# Forced DCDL offsets at the end of the settling run, where the fitted oscillator makes them cheap and
+# the DCDL and BBPD are still transistors. The offset moves the pulse by about DCDL_OFFSET_S, twice
+# the 5 ps p-p by which the FTL's limit cycle moves the sample at ss. At tt every DLL decision of the
+# first gating period after each step already pushed back, so a step lasts one gating period. The
+# code then returns to the loop's own for two, which brought the sample back within 1 ps at tt, so
+# the second sign starts from the settled loop.
 DCDL_OFFSET_S = 10e-12
-DCDL_SEGMENT = 8
-FINE_SEGMENT = 4
+DCDL_SEGMENT = 4
+DCDL_BACK = 8
+# In-lock run: one edge for the tank to move from the fitted oscillator's phase to its own, then a
+# window of three whole gating periods that ends where a blank starts. The fine code is forced there,
+# half a period after the window's last edge and so after its pulse, and held up to the second
+# post-blank edge after it; the logic reads a decision two edges after its own.
+INLOCK_LEAD = 1
+WINDOW_EDGES = 12
 FINE_OFFSET = 12
+FINE_DELAY = T_REF / 2
+FINE_SEGMENT = 6
+FINE_DECISIONS = 2
+READ_LATENCY = 2
 # (name, fine offset, sign of the DCDL offset, edges); a segment with neither offset is not judged
-SETTLE_OFFSETS = (("dcdl_up", 0, 1, DCDL_SEGMENT), ("dcdl_back", 0, 0, DCDL_SEGMENT),
+SETTLE_OFFSETS = (("dcdl_up", 0, 1, DCDL_SEGMENT), ("dcdl_back", 0, 0, DCDL_BACK),
                   ("dcdl_down", 0, -1, DCDL_SEGMENT))
 INLOCK_OFFSETS = (("fine", FINE_OFFSET, 0, FINE_SEGMENT),)
 # the logic wrapper's DCDL offset input is seven bits, signed
 DCDL_OFFSET_MAX = 63
+
+# Codes either side of a run's start codes that the loop may reach. Control lines that no code in that
+# reach moves share one kit inverter per level; the lines log of the logic shows that none of them moved.
+FINE_REACH = 32
+DCDL_REACH = 64
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
 PHASE_PULSES = 9
@@ -175,6 +189,77 @@ def settle_top():
     return text
 
 
+def still_lines(coarse, fine_span, tap, dcdl_span):
+    """Level of every control line that no code in the spans moves, as {net: level}.
+
+    The tap lines count as moving when the DCDL span reaches an end of the fine range, where the DLL
+    carries into the tap.
+    """
+    fine_span = (max(int(fine_span[0]), 0), min(int(fine_span[1]), 511))
+    dcdl_span = (max(int(dcdl_span[0]), 0), min(int(dcdl_span[1]), 255))
+    base = control_levels(coarse, fine_span[0], tap, dcdl_span[0], blank=0, inj_en=1)
+    moving = {"blank"}
+    reach = [control_levels(coarse, fine, tap, dcdl_span[0], blank=0, inj_en=1)
+             for fine in range(fine_span[0], fine_span[1] + 1)]
+    reach += [control_levels(coarse, fine_span[0], tap, code, blank=0, inj_en=1)
+              for code in range(dcdl_span[0], dcdl_span[1] + 1)]
+    for levels in reach:
+        moving.update(net for net in CONTROLS if levels[net] != base[net])
+    if dcdl_span[0] == 0 or dcdl_span[1] == 255:
+        moving.update(f"tap{i}" for i in range(4))
+    return {net: base[net] for net in CONTROLS if net not in moving}
+
+
+def shared_top(text, name, still):
+    """A top netlist, renamed, whose still control lines share one kit inverter per level.
+
+    Each still line loses its own inverter and its block pins join still0 or still1, driven by one
+    inverter from the logic output of the first such line. The other still lines' logic outputs then
+    drive nothing.
+    """
+    lines = []
+    for line in text.splitlines():
+        own = re.match(r"^xdrv_(\w+) ", line)
+        if own and own.group(1) in still:
+            continue
+        if line.startswith((".subckt", ".ends")):
+            line = re.sub(r"^(\.subckt|\.ends) \S+", rf"\1 {name}", line)
+        elif line.strip() and not line.startswith(("*", "+")):
+            for net, level in still.items():
+                line = re.sub(rf"\b{net}\b", f"still{level}", line)
+        lines.append(line)
+    ends = [index for index, line in enumerate(lines) if line.startswith(".ends")]
+    if len(ends) != 1 or not any(line.startswith(".subckt") for line in lines):
+        raise SimulationError("the top netlist does not hold exactly one subcircuit")
+    drivers = ["* one kit inverter a level for every control line that stays still through the run"]
+    for level in (0, 1):
+        nets = [net for net in CONTROLS if still.get(net) == level]
+        if nets:
+            drivers.append(f"xdrv_still{level} l_{nets[0]} vss vss vdd_ctl vdd_ctl still{level} sky130_fd_sc_hd__inv_1")
+    lines[ends[0]:ends[0]] = drivers
+    return "\n".join(lines) + "\n"
+
+
+def check_still(path, still):
+    """Raise when a control line tied to a shared driver left its level in a run's line log."""
+    if not os.path.exists(path):
+        raise SimulationError(f"missing line log {path}")
+    rows = 0
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 2 or not fields[0].isdigit() or len(fields[1]) != len(LOGIC_OUTPUTS):
+                raise SimulationError(f"garbled line log line: {line.strip()!r}")
+            rows += 1
+            for net, level in still.items():
+                bit = fields[1][LOGIC_OUTPUTS.index(net)]
+                if bit != str(level):
+                    raise SimulationError(f"control line {net} shares a driver at level {level} but read {bit} at "
+                                          f"{int(fields[0]) * 1e-3:.3f} ns")
+    if not rows:
+        raise SimulationError(f"empty line log {path}")
+
+
 class Bench:
     def __init__(self, workdir):
         self.workdir = workdir
@@ -199,6 +284,16 @@ class Bench:
         spice = os.path.join(ROOT, "spice")
         return (cells() + f".include {STDCELLS}\n"
                 + "".join(f".include {os.path.join(spice, name)}\n" for name in levels))
+
+    def shared_includes(self, folder, still):
+        """Includes of the levels above the leaf cells, with the top as ilcm_shared: its still lines on shared drivers."""
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(ROOT, "spice", "ilcm.spice")) as handle:
+            text = shared_top(handle.read(), "ilcm_shared", still)
+        path = os.path.join(folder, "ilcm_shared.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return self.includes(("coil.spice", "dco.spice", "serializer_load.spice")) + f".include {path}\n"
 
     # presets
 
@@ -247,9 +342,10 @@ class Bench:
                     points.append(f"{at:.4e} {0 if before[net] else self.vdd:g} {at + 50e-12:.4e} {0 if after[net] else self.vdd:g}")
             sources.append(f"v_l_{net} l_{net} 0 pwl({' '.join(points)})")
         stop = TOP_LEAD + (len(codes) - 1) * TOP_SEGMENT
+        still = {net: levels[0][net] for net in CONTROLS if all(step[net] == levels[0][net] for step in levels)}
         deck = (f"* free-running DCO in the whole top, coarse {coarse}, fine codes {codes}\n" + self.corner.header()
-                + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
-                + top_instance() + reference_source(START_DELAY) + "\n".join(sources) + "\n"
+                + self.shared_includes(os.path.join(self.workdir, "free"), still)
+                + top_instance("ilcm_shared") + reference_source(START_DELAY) + "\n".join(sources) + "\n"
                 + "bdiff tank_diff 0 v = v(xtop.tank_p) - v(xtop.tank_n)\n"
                 + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
                 + f".ic v(xtop.tank_p)={self.vdd + TOP_KICK:.3f} v(xtop.tank_n)={self.vdd - TOP_KICK:.3f}\n"
@@ -534,13 +630,14 @@ class Bench:
 
     # settling run
 
-    def settle(self, fit, presets, sample_delay, start_state, offsets, stop):
+    def settle(self, fit, presets, sample_delay, start_state, offsets, stop, still):
         """The loop with the fitted oscillator and divider, from the presets with PHASE_ERROR at the first sample."""
         folder = os.path.join(self.workdir, "settle")
         vvp = self.compile_logic(folder, presets)
         top = os.path.join(folder, "ilcm_settle.spice")
         with open(top, "w") as handle:
-            handle.write(settle_top() + behavioural.oscillator_subckt(fit) + behavioural.divider_subckt(self.vdd))
+            handle.write(shared_top(settle_top(), "ilcm_settle", still) + behavioural.oscillator_subckt(fit)
+                         + behavioural.divider_subckt(self.vdd))
 
         # tank delay at t = 0 that puts the first sample PHASE_ERROR after a rising crossing
         first = START_DELAY + T_REF + sample_delay
@@ -557,21 +654,26 @@ class Bench:
                 + "write settle.raw v(xtop.tank_p) v(xtop.tank_n) v(xtop.clk_s) v(xtop.inj_n) v(xtop.xdco.dly)\n"
                 + "quit\n.endc\n.end\n")
         self.simulate(deck, "settle", SETTLE_STEP, stop, tank=False)
+        check_still(os.path.join(folder, "lines.log"), still)
         return folder
 
     # in-lock run
 
-    def inlock(self, presets, handover, offsets, stop, start_phase, start_state=START_HANDOVER, name="inlock"):
+    def inlock(self, presets, handover, offsets, stop, start_phase, start_state=START_HANDOVER, name="inlock", still=None):
         """Every block on transistors from the hand-over.
 
         The DCO, its coil, the divider and the output buffer start from the free-running run's
         differential peak, where the coil's current is near zero; every other node starts from the
-        deck's own operating point.
+        deck's own operating point. Without still every control line keeps its own kit inverter.
         """
         folder = os.path.join(self.workdir, name)
         vvp = self.compile_logic(folder, presets)
-        body = (self.corner.header() + self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice"))
-                + top_instance() + reference_source(handover) + self.logic_section(vvp, presets, start_state, None, offsets, start_phase))
+        if still:
+            levels, top = self.shared_includes(folder, still), "ilcm_shared"
+        else:
+            levels, top = self.includes(("coil.spice", "dco.spice", "ilcm.spice", "serializer_load.spice")), "ilcm"
+        body = (self.corner.header() + levels + top_instance(top) + reference_source(handover)
+                + self.logic_section(vvp, presets, start_state, None, offsets, start_phase))
         # clk_half is high after a post-blank edge, so the reference buffer's toggle flop starts that way.
         # A bare operating point ignores .ic and lets .nodeset go, so a 2 ps transient holds the flop
         # through its operating point and writes the state.
@@ -599,6 +701,8 @@ class Bench:
                 + "write inlock.raw v(out_p) v(out_n) v(xtop.clk_s) v(xtop.tank_p) v(xtop.tank_n) v(xtop.inj_n) i(vdd)\n"
                 + "quit\n.endc\n.end\n")
         self.simulate(deck, name, TANK_STEP, stop, tank=True)
+        if still:
+            check_still(os.path.join(folder, "lines.log"), still)
         return folder
 
 
@@ -707,6 +811,14 @@ class Record:
                                   self.ftl, self.dll, limit_cycles=limit_cycles)
 
 
+    def judge_phase(self, first, last, lag, output, drift_limit):
+        """Lock over edges first .. last of a window too short for a frequency bound, judged from phase."""
+        span = slice(first, last + 1)
+        return measure.judge_phase_lock(output[0], output[1], self.time, self.tank, self.edges[span], self.samples[span],
+                                        self.pulses[span], F_REF, lag, self.decisions[span], self.post_blank[span],
+                                        self.ftl, self.dll, GATING, drift_limit)
+
+
 @dataclass
 class Setup:
     """Presets and fits of one corner, from the runs that come before the settling run."""
@@ -792,11 +904,11 @@ def prepare(bench):
     return setup
 
 
-def _offset_times(edges, after, segments, dcdl_codes=0):
-    """(time, fine offset, DCDL offset) of each segment, 0.5 ns after the edge that precedes it."""
+def _offset_times(edges, after, segments, dcdl_codes=0, delay=0.5e-9):
+    """(time, fine offset, DCDL offset) of each segment, delay after the edge that precedes it."""
     times, edge = [], after
     for _, fine, dcdl, length in segments:
-        times.append((edges[edge] + 0.5e-9, fine, dcdl * dcdl_codes))
+        times.append((edges[edge] + delay, fine, dcdl * dcdl_codes))
         edge += length
     return times
 
@@ -811,8 +923,13 @@ def settle_and_judge(bench, setup):
     count = SETTLE_EDGES + sum(segment[3] for segment in SETTLE_OFFSETS) + 2
     edges = START_DELAY + T_REF * np.arange(1, count + 1)
     offsets = _offset_times(edges, SETTLE_EDGES - 1, SETTLE_OFFSETS, dcdl_codes)
+    if dcdl_codes >= DCDL_REACH:
+        raise SimulationError(f"a DCDL offset of {dcdl_codes} codes leaves the reach of the shared drivers")
+    still = still_lines(setup.coarse, (setup.fine - FINE_REACH, setup.fine + FINE_REACH), setup.tap,
+                        (setup.dcdl_fine - DCDL_REACH, setup.dcdl_fine + DCDL_REACH))
+    print(f"# settling run: {len(still)} of {len(CONTROLS)} control lines on the shared drivers")
     folder = bench.settle(setup.fit, setup.presets, setup.to_clock + setup.aperture, START_HANDOVER, offsets,
-                          edges[-1] + 1e-9)
+                          edges[-1] + 1e-9, still)
     waves = read_raw(os.path.join(folder, "settle.raw"))
     settle = Record(waves, read_code_log(os.path.join(folder, "codes.log")), edges, bench.vdd, setup.aperture)
     first_offset = measure.sample_offsets(settle.time, settle.tank, settle.samples[:1], F_REF)[0][0]
@@ -829,6 +946,7 @@ def settle_and_judge(bench, setup):
         judged_first, judged_last = cycle
     print(f"settle_window_edges = {judged_first} to {judged_last}")
     lock = settle.judge(judged_first, judged_last, setup.lag)
+    lock.window = (judged_first, judged_last)
     if cycle is None:
         lock.locked = False
         lock.reasons.append("the FTL code holds no whole limit cycle in the run")
@@ -838,6 +956,11 @@ def settle_and_judge(bench, setup):
         lock.reasons.append(f"the logic is not in TRACK throughout the judged window (states {sorted(set(states.astype(int)))})")
     _report("settle", lock)
     _check_corrections(lock, settle, SETTLE_EDGES - 1, SETTLE_OFFSETS)
+
+    # the FTL's excursion over the judged limit cycle, which the in-lock window is too short to hold
+    offsets_ps = measure.sample_offsets(settle.time, settle.tank, settle.samples[judged_first:judged_last + 1],
+                                        F_REF)[0] * 1e12
+    lock.excursion = (float(np.ptp(offsets_ps)), lock.ftl_codes[1] - lock.ftl_codes[0], cycle is not None)
 
     # hand-over at the differential peak after the last post-blank sample of the judged window
     candidates = [k for k in range(judged_first, judged_last) if settle.post_blank[k]]
@@ -860,31 +983,33 @@ def main(workdir, plot=None):
     settle, lock, k_post, peak, handover = settle_and_judge(bench, setup)
     edges, lag, aperture = settle.edges, setup.lag, setup.aperture
 
-    # in-lock run: in-lock edge j is settling edge k_post + 1 + j; the first gating period lets the
-    # tank settle from the fitted oscillator's phase to its own, and the window follows it
+    # in-lock run: in-lock edge j is settling edge k_post + 1 + j, so edges 2, 6, 10, ... are blanked
     first, last = INLOCK_LEAD, INLOCK_LEAD + WINDOW_EDGES
-    last_read = last + sum(segment[3] for segment in INLOCK_OFFSETS) + 1
+    if (last + 1) % GATING != 2:
+        raise SimulationError("the in-lock window does not end where a blank starts")
+    forced_last = last + FINE_SEGMENT
+    last_read = forced_last + READ_LATENCY
     inlock_edges = edges[k_post] - peak + T_REF * np.arange(1, last_read + 2)
-    offsets = _offset_times(inlock_edges, last, INLOCK_OFFSETS)
+    offsets = _offset_times(inlock_edges, last, INLOCK_OFFSETS, delay=FINE_DELAY)
     stop = inlock_edges[last_read] + 1e-9
-    folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1)
+    still = still_lines(handover[0], (handover[1] - FINE_REACH, handover[1] + FINE_OFFSET + FINE_REACH), handover[2],
+                        (handover[3] - DCDL_REACH, handover[3] + DCDL_REACH))
+    print(f"# in-lock run: {len(still)} of {len(CONTROLS)} control lines on the shared drivers")
+    folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1, still=still)
     waves = read_raw(os.path.join(folder, "inlock.raw"))
     held = Record(waves, read_code_log(os.path.join(folder, "codes.log")), inlock_edges[:last_read + 1], corner.vdd,
                   aperture)
     out = (held.time, waves["v(out_p)"] - waves["v(out_n)"])
     blanked = np.nonzero(np.isnan(held.pulses))[0]
     print(f"# in-lock run blanked edges {list(blanked)}; the settling run's pattern continues at 2, 6, 10, ...")
-    window = held.judge(first, last, lag, output=out, limit_cycles=False)
-    counts = measure.count_per_period(out[0], out[1], held.edges[first:last + 1], F_REF)
-    if np.any(counts != N_DIV):
-        window.locked = False
-        window.reasons.append(f"output cycles per reference period {list(counts)}")
-    if list(blanked[blanked <= last]) != [j for j in range(2, last + 1, GATING)]:
+    window = held.judge_phase(first, last, lag, out, spec_limit("dj") * 1e-12)
+    if list(blanked[blanked <= forced_last]) != [j for j in range(2, forced_last + 1, GATING)]:
         window.locked = False
         window.reasons.append("the in-lock run's gating pattern does not continue the settling run's")
+    print(f"inlock_gating_drift_ps = {max(abs(v) for v in window.gating_drift_s) * 1e12:.2f}")
+    print("# the in-lock window's frequency is printed, not judged: the window is too short for a 20 ppm bound")
     _report("inlock", window)
-
-    _check_corrections(window, held, last, INLOCK_OFFSETS)
+    _check_fine_correction(window, held, first, last, forced_last)
 
     start, end = held.edges[first], held.edges[last]
     inside = (held.time >= start) & (held.time <= end)
@@ -892,12 +1017,18 @@ def main(workdir, plot=None):
     print(f"power_mw = {current * corner.vdd * 1e3:.3f}")
     locked = lock.locked and window.locked
     print(f"locked = {int(locked)}")
-    figures = measure.window_figures(window, out[0], out[1], F_REF, start, end)
+    figures = measure.loop_figures(lock, window, out[0], out[1], F_REF, start, end)
     if figures is None:
-        print("# spur_dbc and dj_pp_ps are not given: the in-lock run did not hold lock through its window")
+        unlocked = [name for name, run in (("settling", lock), ("in-lock", window)) if not run.locked]
+        print(f"# spur_dbc and dj_pp_ps are not given: the {' and '.join(unlocked)} run did not hold lock")
     else:
         print(f"spur_dbc = {figures[0]:.2f}")
         print(f"dj_pp_ps = {figures[1]:.3f}")
+    excursion_ps, excursion_codes, whole = lock.excursion
+    if not whole:
+        print("# the settling run's FTL code held no whole limit cycle, so its excursion covers the last periods only")
+    print(f"settle_ftl_excursion_ps = {excursion_ps:.2f}")
+    print(f"settle_ftl_excursion_codes = {excursion_codes}")
 
     tank_steps = sorted({entry["step"] for entry in bench.runs if entry["tank"]})
     if tank_steps != [TANK_STEP]:
@@ -909,7 +1040,8 @@ def main(workdir, plot=None):
     print(f"settle_step_ps = {SETTLE_STEP * 1e12:g}")
     with open(os.path.join(workdir, "run.json"), "w") as handle:
         json.dump(dict(corner=corner.name, presets=setup.presets, handover=handover, lag=lag, beta=setup.beta, aperture=aperture,
-                       runs=bench.runs, settle_locked=lock.locked, inlock_locked=window.locked), handle, indent=1)
+                       runs=bench.runs, settle_locked=lock.locked, inlock_locked=window.locked,
+                       settle_window=[int(v) for v in lock.window], inlock_window=[first, last]), handle, indent=1)
     _plot(plot or os.path.join(workdir, "lock_transient.png"), settle, held, corner.name, peak)
     return 0
 
@@ -947,28 +1079,22 @@ def _peak_after(waves, at, f0):
 
 
 def _corrections(record, after, segments):
-    """(name, net vote, wanted sign) after each forced offset of segments, which follow edge after.
+    """(name, net vote, wanted sign) of the DLL's decisions after each forced DCDL offset of segments.
 
-    A DCDL step up delays the pulse, so the tank crosses later and the DLL's decisions must vote 0,
-    and a step down must make them vote 1. A higher fine code runs the DCO fast, so the post-blank
-    decision that ends the fine segment must be 1.
+    The segments follow edge after. A DCDL step up delays the pulse, so the tank crosses later and the
+    DLL's decisions must vote 0, and a step down must make them vote 1.
     """
     results, edge = [], after
-    for name, fine, dcdl, length in segments:
+    for name, _, dcdl, length in segments:
         span = slice(edge + 1, edge + length + 1)
         edge += length
-        if not fine and not dcdl:
+        if not dcdl:
             continue
         values, post_blank = record.decisions[span], record.post_blank[span]
-        if fine:
-            values = values[post_blank & (values >= 0)]
-            wanted = int(np.sign(fine))
-        else:
-            values = values[~post_blank & (values >= 0)]
-            wanted = -int(np.sign(dcdl))
+        values = values[~post_blank & (values >= 0)]
         if values.size == 0:
             raise SimulationError(f"no decision after the {name} offset")
-        results.append((name, measure.net_vote(values), wanted))
+        results.append((name, measure.net_vote(values), -int(np.sign(dcdl))))
     return results
 
 
@@ -979,6 +1105,44 @@ def _check_corrections(lock, record, after, segments):
         if np.sign(value) != wanted:
             lock.locked = False
             lock.reasons.append(f"the decisions after the {name} offset do not push back")
+
+
+def _check_fine_correction(lock, record, first, last, forced_last):
+    """The post-blank decisions after the fine code is forced up, against those of the unforced window.
+
+    A higher fine code runs the DCO fast, so every post-blank decision from the blank start after
+    edge last to edge forced_last must be 1, there must be FINE_DECISIONS of them, and their vote
+    must exceed that of the window before.
+    """
+    def votes(span):
+        values = record.decisions[span][record.post_blank[span] & (record.decisions[span] >= 0)]
+        return values
+
+    unforced = votes(slice(first, last + 1))
+    forced = votes(slice(last + 1, forced_last + 1))
+    if unforced.size == 0:
+        raise SimulationError("no post-blank decision in the in-lock window")
+    print(f"correction_fine_decisions = {' '.join(str(v) for v in forced)}")
+    print(f"correction_fine_unforced = {measure.net_vote(unforced):+.2f}")
+    if forced.size:
+        print(f"correction_fine = {measure.net_vote(forced):+.2f}")
+    if forced.size < FINE_DECISIONS:
+        lock.locked = False
+        lock.reasons.append(f"{forced.size} post-blank decisions after the fine offset, not {FINE_DECISIONS}")
+    elif np.any(forced != 1) or measure.net_vote(forced) <= measure.net_vote(unforced):
+        lock.locked = False
+        lock.reasons.append("the post-blank decisions after the fine offset do not all push back")
+
+
+def spec_limit(name):
+    """The locked bound of one specification row (its max, else its min)."""
+    import tomllib
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("name") == name:
+            return float(row["max"] if "max" in row else row["min"])
+    raise SimulationError(f"no specification row {name} in {LIMITS}")
 
 
 def _plot(path, settle, held, corner, handover):
