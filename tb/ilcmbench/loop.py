@@ -1001,7 +1001,7 @@ def main(workdir, plot=None):
                   aperture)
     out = (held.time, waves["v(out_p)"] - waves["v(out_n)"])
     blanked = np.nonzero(np.isnan(held.pulses))[0]
-    print(f"# in-lock run blanked edges {list(blanked)}; the settling run's pattern continues at 2, 6, 10, ...")
+    print(f"# in-lock run blanked edges {[int(j) for j in blanked]}; the settling run's pattern continues at 2, 6, 10, ...")
     window = held.judge_phase(first, last, lag, out, spec_limit("dj") * 1e-12)
     if list(blanked[blanked <= forced_last]) != [j for j in range(2, forced_last + 1, GATING)]:
         window.locked = False
@@ -1122,7 +1122,8 @@ def _check_fine_correction(lock, record, first, last, forced_last):
     forced = votes(slice(last + 1, forced_last + 1))
     if unforced.size == 0:
         raise SimulationError("no post-blank decision in the in-lock window")
-    print(f"correction_fine_decisions = {' '.join(str(v) for v in forced)}")
+    print(f"# post-blank decisions after the fine offset: {' '.join(str(v) for v in forced)}")
+    print(f"correction_fine_count = {forced.size}")
     print(f"correction_fine_unforced = {measure.net_vote(unforced):+.2f}")
     if forced.size:
         print(f"correction_fine = {measure.net_vote(forced):+.2f}")
