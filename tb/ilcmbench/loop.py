@@ -85,6 +85,10 @@ DCDL_OFFSET_MAX = 63
 # reach moves share one kit inverter per level; the lines log of the logic shows that none of them moved.
 FINE_REACH = 32
 DCDL_REACH = 64
+# In decks with the transistor DCO its lines keep their own drivers. Tied together they carry the sum
+# of every unit's ripple from the tank, which moved the free-running frequency by -12.5 ppm at tt;
+# sharing the other lines moved it by less than 0.01 ppm.
+DCO_LINES = tuple([f"coarse{i}" for i in range(5)] + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)])
 
 # g fit from pulses on every edge of a deck without the DCDL and the tank's readers
 PHASE_PULSES = 9
@@ -342,7 +346,8 @@ class Bench:
                     points.append(f"{at:.4e} {0 if before[net] else self.vdd:g} {at + 50e-12:.4e} {0 if after[net] else self.vdd:g}")
             sources.append(f"v_l_{net} l_{net} 0 pwl({' '.join(points)})")
         stop = TOP_LEAD + (len(codes) - 1) * TOP_SEGMENT
-        still = {net: levels[0][net] for net in CONTROLS if all(step[net] == levels[0][net] for step in levels)}
+        still = {net: levels[0][net] for net in CONTROLS
+                 if net not in DCO_LINES and all(step[net] == levels[0][net] for step in levels)}
         deck = (f"* free-running DCO in the whole top, coarse {coarse}, fine codes {codes}\n" + self.corner.header()
                 + self.shared_includes(os.path.join(self.workdir, "free"), still)
                 + top_instance("ilcm_shared") + reference_source(START_DELAY) + "\n".join(sources) + "\n"
@@ -920,7 +925,7 @@ def settle_and_judge(bench, setup):
         raise SimulationError(f"a DCDL offset of {dcdl_codes} codes does not fit the wrapper or the code range "
                               f"around {setup.dcdl_fine}")
     print(f"dcdl_offset_codes = {dcdl_codes}")
-    count = SETTLE_EDGES + sum(segment[3] for segment in SETTLE_OFFSETS) + 2
+    count = SETTLE_EDGES + sum(segment[3] for segment in SETTLE_OFFSETS) + 1 + READ_LATENCY
     edges = START_DELAY + T_REF * np.arange(1, count + 1)
     offsets = _offset_times(edges, SETTLE_EDGES - 1, SETTLE_OFFSETS, dcdl_codes)
     if dcdl_codes >= DCDL_REACH:
@@ -994,6 +999,7 @@ def main(workdir, plot=None):
     stop = inlock_edges[last_read] + 1e-9
     still = still_lines(handover[0], (handover[1] - FINE_REACH, handover[1] + FINE_OFFSET + FINE_REACH), handover[2],
                         (handover[3] - DCDL_REACH, handover[3] + DCDL_REACH))
+    still = {net: level for net, level in still.items() if net not in DCO_LINES}
     print(f"# in-lock run: {len(still)} of {len(CONTROLS)} control lines on the shared drivers")
     folder = bench.inlock(handover, edges[k_post] - peak, offsets, stop, start_phase=1, still=still)
     waves = read_raw(os.path.join(folder, "inlock.raw"))
@@ -1086,7 +1092,8 @@ def _corrections(record, after, segments):
     """
     results, edge = [], after
     for name, _, dcdl, length in segments:
-        span = slice(edge + 1, edge + length + 1)
+        # the sample of the first edge after a step precedes that edge's pulse, the first one moved
+        span = slice(edge + 2, edge + length + 2)
         edge += length
         if not dcdl:
             continue
