@@ -63,11 +63,13 @@ JUDGED_PERIODS = 4
 DCDL_OFFSET_S = 10e-12
 DCDL_SEGMENT = 4
 DCDL_BACK = 8
-# In-lock run: one edge for the tank to move from the fitted oscillator's phase to its own, then a
-# window of three whole gating periods that ends where a blank starts. The fine code is forced there,
-# half a period after the window's last edge and so after its pulse, and held up to the second
-# post-blank edge after it; the logic reads a decision two edges after its own.
-INLOCK_LEAD = 1
+# In-lock run: a lead for the tank to move from the fitted oscillator's phase to its own, then a
+# window of three whole gating periods that ends where a blank starts. At tt the sample jumped 2.0 ps at
+# the hand-over and came back to within 0.7 ps of the settling run after four edges and 0.5 ps after
+# six, so the lead is five edges, the shortest that leaves the window ending at a blank start. The
+# fine code is forced there, half a period after the window's last edge and so after its pulse, and
+# held up to the second post-blank edge after it; the logic reads a decision two edges after its own.
+INLOCK_LEAD = 5
 WINDOW_EDGES = 12
 FINE_OFFSET = 12
 FINE_DELAY = T_REF / 2
