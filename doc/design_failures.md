@@ -216,3 +216,11 @@ Fix: the lock judgement also requires the pulse within a quarter period of one p
 ## The model's g was read before the tank had recovered
 
 The `step` bench's first runs put the model's settling time after a 20 ps step within 3.9 % of the transistors' at tt but 41.1 % slower at ff, for the step down (development runs, schematic against model). The model bench measured g with a pulse every 16 DCO periods, about 4 ns, to halve its injection run, although the shift a pulse causes keeps settling for about 6 ns while the amplitude recovers. At ff, where g's slope at the stable point is only 0.08, the step down takes the pulse 33 ps before the crossing, where g is weakest, and the early reading mattered most there. With g from a pulse every reference period, evaluated on the same transistor runs, the step down disagreed by 10.3 % and the step up by 6.1 %. Fix: the model bench measures g with a pulse every reference period, read at the next sampling instant as the loop sees it, which adds about 60 ns to its injection run.
+
+## Shared drivers on the DCO's lines moved its frequency
+
+To cut the loop bench's cost, the control lines that stay still through a run were tied to one kit inverter per level. In the free-running run of the whole top at tt this moved the DCO from -102.0 to -114.5 ppm at the same codes, and the settling run that followed from the shifted fit ran another limit cycle (a two-code cycle of 32 periods in place of the three-code cycle of 48). Every fine and coarse unit returns part of the tank's swing to its line, and on a shared line those currents add, so the line carries many times the ripple of a line with its own inverter. Tying only the DCDL, pulse generator and inj_en lines moved the frequency by less than 0.01 ppm (development runs of the free-running deck at tt, schematic). Fix: in the decks with the transistor DCO its lines keep their own inverters, and only the settling run, whose fitted oscillator reads its lines without loading them, shares the DCO's lines too.
+
+## A forced DCDL step was read from an edge that could not see it
+
+With the DCDL's forced steps cut from two gating periods to one, the settling run at tt read -0.33 and +0.33 for the steps up and down, against -1.00 and +1.00 with two periods. The step comes half a nanosecond after an edge, and that edge's pulse is the first one moved, but its sample comes a DCO period before the pulse, so its decision still reads the unmoved tank. With three DLL decisions in a period that one decision held the vote near zero (development run of the loop bench at tt, schematic). Fix: the decisions of each forced segment are read from the second edge after the step to the first edge after the next one, and the run lasts one edge longer so that the last of them is read.
