@@ -112,3 +112,29 @@ def test_the_jitter_limit_comes_from_the_locked_limits():
     assert loop.spec_limit("dj") == 3
     with pytest.raises(SimulationError):
         loop.spec_limit("no_such_row")
+
+
+class Decisions:
+    def __init__(self, decisions):
+        self.decisions = np.array(decisions)
+        self.post_blank = np.arange(self.decisions.size) % loop.GATING == 3
+
+
+def window_lock():
+    return loop.measure.LockJudgement(True, 0.0, 1.0, 0.0, (0.0, 0.0), (0.0, 0.0), (0, 0), (0, 0), (), ())
+
+
+def forced_decisions(unforced, forced):
+    # window edges 5 .. 17 with post-blank edges 7, 11, 15; forced post-blank edges 19 and 23
+    decisions = np.zeros(26, dtype=int)
+    decisions[[7, 11, 15]] = unforced
+    decisions[[19, 23]] = forced
+    return Decisions(decisions)
+
+
+@pytest.mark.parametrize("unforced, forced, held", [([0, 0, 1], [1, 1], True), ([0, 0, 0], [1, 0], False),
+                                                    ([1, 1, 1], [1, 1], False), ([0, 1, 0], [-1, 1], False)])
+def test_fine_correction_needs_two_pushing_decisions_above_the_unforced_vote(unforced, forced, held):
+    lock = window_lock()
+    loop._check_fine_correction(lock, forced_decisions(unforced, forced), 5, 17, 23)
+    assert lock.locked == held

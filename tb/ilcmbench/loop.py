@@ -1124,8 +1124,7 @@ def _check_fine_correction(lock, record, first, last, forced_last):
     must exceed that of the window before.
     """
     def votes(span):
-        values = record.decisions[span][record.post_blank[span] & (record.decisions[span] >= 0)]
-        return values
+        return record.decisions[span][record.post_blank[span] & (record.decisions[span] >= 0)]
 
     unforced = votes(slice(first, last + 1))
     forced = votes(slice(last + 1, forced_last + 1))
