@@ -240,3 +240,11 @@ The model took the DCO's temperature drift as one slope through its frequencies 
 ## The FTL tracks faster than 1 MHz
 
 With the tracking bandwidth taken as the largest over steps from one LSB to 100 ppm, the FTL reads 1.82 MHz at tt, at one edge in four with a 55 ppm step, against 1.0 MHz allowed (model, on the parameter set of the `signoff sim` run at tt). Its fine code answers every step within about 17 edges. The earlier figure, 0.99 MHz, came from one step of 3 LSB, read where the mean of eight seeds crossed 1 - 1/e. The tracking gear moves one code every two net votes. As a what-if on the same parameter set (model only, drift and offset not rerun), four votes a code gave 1.21 MHz and eight gave 0.51 MHz. Fix: not made, because the vote count belongs to the RTL and the model's copy of it.
+
+## Shared drivers on the DCO's lines moved its frequency
+
+To cut the loop bench's cost, the control lines that stay still through a run were tied to one kit inverter per level. In the free-running run of the whole top at tt this moved the DCO from -102.0 to -114.5 ppm at the same codes, and the settling run that followed from the shifted fit ran another limit cycle (a two-code cycle of 32 periods in place of the three-code cycle of 48). Every fine and coarse unit returns part of the tank's swing to its line, and on a shared line those currents add, so the line carries many times the ripple of a line with its own inverter. Tying only the DCDL, pulse generator and inj_en lines moved the frequency by less than 0.01 ppm (development runs of the free-running deck at tt, schematic). Fix: in the decks with the transistor DCO its lines keep their own inverters, and only the settling run, whose fitted oscillator reads its lines without loading them, shares the DCO's lines too.
+
+## A forced DCDL step was read from an edge that could not see it
+
+With the DCDL's forced steps cut from two gating periods to one, the settling run at tt read -0.33 and +0.33 for the steps up and down, against -1.00 and +1.00 with two periods. The step comes half a nanosecond after an edge, and that edge's pulse is the first one moved, but its sample comes a DCO period before the pulse, so its decision still reads the unmoved tank. With three DLL decisions in a period that one decision held the vote near zero (development run of the loop bench at tt, schematic). Fix: the decisions of each forced segment are read from the second edge after the step to the first edge after the next one, and the run lasts one edge longer so that the last of them is read.
