@@ -550,3 +550,47 @@ def disagreement_pct(transistor, model):
     if transistor == 0:
         raise MeasurementError("the transistor figure is zero")
     return float(100 * abs(model - transistor) / abs(transistor))
+
+
+def pulse_shifts(unstepped, stepped, first, period, t_ref):
+    """How far each pulse from edge first on moved against the same edge without the step.
+
+    unstepped holds the pulse centres of edges 0 .. first without the step, and stepped those of
+    edges first, first + 1, ... with it; nan marks a blanked edge. An edge without the step is the
+    latest edge at or before first at the same place of the gating pattern, carried forward by whole
+    reference periods. Returns the shifts, nan at blanked edges. A pulse that the step removed or
+    added is a MeasurementError.
+    """
+    unstepped = np.asarray(unstepped, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    first, period = int(first), int(period)
+    t_ref = _scalar("t_ref", t_ref, positive=True)
+    if unstepped.ndim != 1 or stepped.ndim != 1 or stepped.size == 0:
+        raise MeasurementError("the pulse centres must be 1-D and the step must be followed by an edge")
+    if period < 1 or unstepped.size != first + 1 or first < period - 1:
+        raise MeasurementError("the unstepped pulses must cover a whole gating period up to the step edge")
+    shifts = np.full(stepped.size, np.nan)
+    for offset, centre in enumerate(stepped):
+        edge = first + offset
+        reference = first - (-offset % period)
+        expected = unstepped[reference] + (edge - reference) * t_ref
+        if np.isnan(expected) != np.isnan(centre):
+            change = "lost its pulse" if np.isnan(centre) else "gained a pulse"
+            raise MeasurementError(f"edge {edge} {change} against edge {reference} without the step")
+        if not np.isnan(centre):
+            shifts[offset] = centre - expected
+    if np.all(np.isnan(shifts)):
+        raise MeasurementError("no pulse follows the step")
+    return shifts
+
+
+def shift_misses(shifts, step, tolerance, first=0):
+    """Edges whose pulse did not move by step within tolerance, as plain sentences; nan edges are blanked."""
+    step = _scalar("step", step)
+    tolerance = _scalar("tolerance", tolerance, positive=True)
+    misses = []
+    for offset, shift in enumerate(np.asarray(shifts, dtype=float)):
+        if not np.isnan(shift) and abs(shift - step) > tolerance:
+            misses.append(f"the pulse of edge {first + offset} moved {shift * 1e12:+.2f} ps, not "
+                          f"{step * 1e12:+.1f} within {tolerance * 1e12:g}")
+    return misses

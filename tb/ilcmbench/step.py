@@ -7,8 +7,9 @@ import sys
 import numpy as np
 
 from . import inject, measure, modelbench
-from .loop import Bench as LoopBench
-from .spice import ROOT, SimulationError, read_raw
+from .loop import Bench as LoopBench, _node_voltages, _tran
+from .measure import MeasurementError
+from .spice import ROOT, SimulationError, read_raw, read_wrdata, run
 
 sys.path.insert(0, ROOT)
 from model.loop_model import Injection, held_codes_response  # noqa: E402
@@ -16,96 +17,144 @@ from model.loop_model import Injection, held_codes_response  # noqa: E402
 F_REF = 125e6
 T_REF = 1 / F_REF
 N_DIV = 32
+T_DCO = 1 / (N_DIV * F_REF)
 PW_DEFAULT = 7
 GATING = 4
 STEP_S = 20e-12
 RISE = inject.RISE
 
 # The transistors start in lock at the DCO's own codes, placed by the free run at g's stable point.
-# Two gating periods let the tank settle from the placement, and two more follow the step.
+# Two gating periods let the tank settle from the placement and are judged for lock, and two more
+# follow the step.
 LEAD_EDGES = 8
 SEGMENT_EDGES = 8
 FINE_PROBE = 96
 FREE_WINDOW = (3.5e-9, 12.5e-9)
 PROBE_STOP = 7.5e-9
-FIRST_PULSE = 14e-9
 # the blank line changes this far into a reference period, away from both reference edges
 BLANK_AT = 0.3
-# largest move of the settled pattern from one gating period to the next that still counts as lock
-SETTLED_S = 1.5e-12
+
+# Hand-overs. The free run enables injection after its reference rise at PRE_EDGE, so that the
+# pulse generator's flop takes it at the next falling edge, which the lead run places. Each state is
+# written at a rising tank crossing while the reference is high and every line is still, and the run
+# goes on for HANDOVER_CHECK so that the next run's first crossings can be held against its own.
+PRE_EDGE = inject.reference_rise(T_REF) + T_REF
+INJ_ON_DELAY = 0.5e-9
+FREE_STATE_AFTER = 2e-9
+# after the blank line of the last lead edge has returned, BLANK_AT plus its driver
+STEP_STATE_AFTER = 2.8e-9
+HANDOVER_CHECK = 1.2e-9
+HANDOVER_LIMIT_S = 0.5e-12
+# the lead run goes on past the step edge's pulse without the step, for the shift and the lock window
+PULSE_MARGIN = 0.3e-9
+SHIFT_TOLERANCE_S = 0.5e-12
+
+COIL = ("l.xdco.xcoil.lhalfp", "l.xdco.xcoil.lhalfn")
+SAVED = "v(tank_p) v(tank_n) v(inj_n)"
 
 
 def _cpu():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-class Bench:
-    def __init__(self, workdir):
-        self.loop = LoopBench(workdir)
-        self.corner = self.loop.corner
-        self.workdir = workdir
-        self.runs = []
+# decks
 
-    def timed(self, label, function, *args, **kwargs):
-        before = _cpu()
-        result = function(*args, **kwargs)
-        cpu = _cpu() - before
-        self.runs.append((label, cpu))
-        print(f"# run {label}: {cpu:.0f} CPU s", flush=True)
-        return result
+def _circuit(text, kick=True):
+    """The circuit of an inject.deck text without its control block, and without its start kick unless kick."""
+    circuit = text.split("\n.control\n")[0]
+    lines = [line for line in circuit.splitlines() if kick or not line.startswith(".ic ")]
+    return "\n".join(lines) + "\n"
 
-    def free_run(self, coarse, fine, stop, name):
-        """The step deck with injection off: frequency, amplitude and the crossing grid's anchor."""
-        text = inject.deck(self.corner, coarse, fine, PW_DEFAULT, T_REF, stop, None, "step deck, free-running",
-                           readers=True)
-        waves, _ = self.timed(name, inject._run, text, self.workdir, name)
-        end = min(FREE_WINDOW[1], stop)
-        f_free, amplitude, _ = inject._free(waves, FREE_WINDOW[0], end)
-        anchor = inject.grid_anchor(waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"], end - 2e-9, end, 1 / f_free)
-        return f_free, anchor, amplitude
 
-    def pulse_delay(self, response, pulses):
-        """Reference rise to pulse centre over the first pulses of the g run.
+def _injection_on(circuit, vdd):
+    """Injection enabled from t = 0: the inj_en driver's input held low."""
+    lines = circuit.splitlines()
+    found = [k for k, line in enumerate(lines) if line.startswith("v_l_inj_en ")]
+    if len(found) != 1:
+        raise SimulationError("the step deck has no single inj_en source")
+    lines[found[0]] = "v_l_inj_en l_inj_en 0 0"
+    return "\n".join(lines) + "\n"
 
-        t_ref is taken from the pulses' own spacing.
-        """
-        waves = read_raw(os.path.join(response.workdir, "tank.raw"))
-        centres = inject.pulse_edges(waves["time"], waves["v(inj_n)"], self.corner.vdd / 2).mean(axis=1)[:pulses]
-        if centres.size < 2:
-            raise SimulationError("the g run holds fewer than two pulses")
-        t_ref = (centres[-1] - centres[0]) / (centres.size - 1)
-        delays = (centres - inject.reference_rise(t_ref)) % t_ref
-        if np.ptp(delays) > 5e-12:
-            raise SimulationError(f"the pulse delay moves by {np.ptp(delays) * 1e12:.1f} ps in the g run")
-        return float(np.median(delays))
 
-    def step_run(self, coarse, fine, rises, name="step"):
-        """The step deck with a pulse on every edge of rises but one in four; returns its waveforms.
+def reference_points(rises, vdd):
+    """PWL points of a reference that starts high and rises at each of rises, falling half a period before each."""
+    rises = np.asarray(rises, dtype=float)
+    if rises[0] - T_REF / 2 <= 0 or np.any(np.diff(rises) < T_REF / 2):
+        raise SimulationError("the reference's first falling edge lies before the run starts, or two rises crowd")
+    points = [0.0, vdd]
+    for rise in rises:
+        fall = rise - T_REF / 2
+        points += [fall, vdd, fall + RISE, 0.0, rise, 0.0, rise + RISE, vdd]
+    return points
 
-        An edge one period before rises[0] lets the pulse generator take inj_en, which comes on at it.
-        """
-        vdd = self.corner.vdd
-        points = [f"0 {vdd:g}"]
-        for rise in np.concatenate(([rises[0] - T_REF], rises)):
-            fall = rise - T_REF / 2
-            points.append(f"{fall:.6e} {vdd:g} {fall + RISE:.6e} 0 {rise:.6e} 0 {rise + RISE:.6e} {vdd:g}")
-        reference = f"vref ref_src 0 pwl({' '.join(points)})"
 
-        # blank (inverted by its driver) high over two periods of every four, so that exactly one edge
-        # with clk_half high falls inside whatever the toggle flop's phase
-        blank = [f"0 {vdd:g}"]
-        for k in range(1, len(rises) - 2, GATING):
+def blank_points(rises, first, vdd):
+    """PWL points of the blank driver's input: low over two periods of every four from edge first on.
+
+    The blank line is then high over two periods, so exactly one edge with clk_half high falls inside
+    whatever the toggle flop's phase. rises[0] is edge first.
+    """
+    points = [0.0, vdd]
+    count = len(rises)
+    for k in range(1, count - 2):
+        if (first + k - 1) % GATING == 0:
             on, off = rises[k] + BLANK_AT * T_REF, rises[k + 2] + BLANK_AT * T_REF
-            blank.append(f"{on:.6e} {vdd:g} {on + 50e-12:.6e} 0 {off:.6e} 0 {off + 50e-12:.6e} {vdd:g}")
-        stop = rises[-1] + 1e-9
-        text = inject.deck(self.corner, coarse, fine, PW_DEFAULT, T_REF, stop, rises[0] - T_REF,
-                           "reference phase steps at held codes", readers=True, reference=reference,
-                           blank=f"pwl({' '.join(blank)})")
-        waves, _ = self.timed(name, inject._run, text, self.workdir, name)
-        return waves
+            points += [on, vdd, on + 50e-12, 0.0, off, 0.0, off + 50e-12, vdd]
+    return points
 
 
-def _record(waves, rises, vdd, f_ref):
+def _pwl(points):
+    return " ".join(f"{value:.6e}" for value in points)
+
+
+def handover_ic(state_path, currents):
+    """.ic lines of every node of a written state, and the control lines that set the coil's currents."""
+    state = _node_voltages(state_path)
+    if "tank_p" not in state or "tank_n" not in state:
+        raise SimulationError(f"the state {state_path} holds no tank voltages")
+    if sorted(currents) != sorted(COIL):
+        raise SimulationError("the state gives no coil currents")
+    lines = "".join(f".ic v({node})={value:.9g}\n" for node, value in state.items())
+    coil = "".join(f"alter @{name}[ic] = {value:.9e}\n" for name, value in currents.items())
+    return lines, coil
+
+
+def state_control(after, stop, name, uic=True):
+    """Control lines that run to stop and write the state at the first rising tank crossing after the time after."""
+    return (f"stop when time > {after:.6e} when v(tank_p) < v(tank_n)\n" + _tran(inject.STEP, stop, uic=uic)
+            + "delete all\nstop when v(tank_p) > v(tank_n)\nresume\n"
+            + f"wrnodev {name}.ic\nwrdata {name}.dat v(tank_p) v(tank_n) {' '.join(f'{coil}#branch' for coil in COIL)}\n"
+            + "delete all\nresume\n")
+
+
+def read_state(folder, name, earliest, latest):
+    """Time and coil currents of a state written by state_control, checked against its window."""
+    time, (_, _, *currents) = read_wrdata(os.path.join(folder, f"{name}.dat"))
+    if not earliest < time[-1] < latest:
+        raise SimulationError(f"the state {name} was written at {time[-1] * 1e9:.3f} ns, outside "
+                              f"{earliest * 1e9:.3f} to {latest * 1e9:.3f} ns")
+    return float(time[-1]), {coil: float(current[-1]) for coil, current in zip(COIL, currents)}
+
+
+def handover_gap(before, at, after, span):
+    """Largest gap between the rising tank crossings of a run taken over at time at and those of the run before.
+
+    before and after are (time, differential tank voltage); the crossings compared lie within span
+    of the hand-over. A different count of crossings is a MeasurementError.
+    """
+    old = measure.crossings(before[0], before[1], 0.0, 1)
+    new = measure.crossings(after[0], after[1], 0.0, 1)
+    old = old[(old > at) & (old < at + span)] - at
+    new = new[(new > 0) & (new < span)]
+    if old.size == 0 or old.size != new.size:
+        raise MeasurementError(f"the runs before and after the hand-over hold {old.size} and {new.size} rising "
+                               f"crossings within {span * 1e9:.2f} ns of it")
+    return float(np.max(np.abs(new - old)))
+
+
+# records and judgements
+
+def record(waves, rises, vdd, f_ref):
     """The tank's timing at each reference rise, and the pulse centre that follows it.
 
     The rise at the source is the timing point, because in this deck the pulse of an edge comes before
@@ -122,12 +171,40 @@ def _record(waves, rises, vdd, f_ref):
     return timing, np.array(pulses)
 
 
+def lead_lock(time, diff, rises, pulses, lag, fine):
+    """The loop bench's lock judgement over the lead's whole gating periods, at held codes.
+
+    The sample of each edge is placed one DCO period plus the lag before its pulse (before the median
+    pulse delay on a blanked edge), so the judgement holds the output frequency to 32 f_ref and the
+    pulse on g's stable point after a rising crossing. With the codes held there are no decisions or
+    code dither to judge. Every reference period must also hold 32 tank cycles.
+    """
+    rises = np.asarray(rises, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    injected = np.isfinite(pulses)
+    if not injected.any():
+        raise MeasurementError("no injection pulse in the lead")
+    delay = float(np.median(pulses[injected] - rises[injected]))
+    samples = np.where(injected, pulses, rises + delay) - T_DCO - lag
+    blanked = ~injected
+    post_blank = np.concatenate(([False], blanked[:-1])) & injected
+    start = float(time[0])
+    lock = measure.judge_lock(time, diff, time, diff, rises, samples, pulses, F_REF, lag, np.full(rises.size, -1),
+                              post_blank, ((start,), (fine,)), ((start,), (0,)), limit_cycles=False)
+    # count between the falling crossings, half a period from the sampled rising ones
+    counts = measure.count_per_period(time, diff, samples, F_REF)
+    if np.any(counts != N_DIV):
+        lock.locked = False
+        lock.reasons.append(f"tank cycles per reference period {list(counts)}")
+    return lock
+
+
 def evaluate(g, f_free, rises, shifts, timing, pulses):
     """Transistors and the model at the same codes after one step at edge LEAD_EDGES.
 
     The model starts from the transistors' timing at the first edge, with the same pulses and the
-    same reference phase at every edge. Returns the model's timing and, when the transistors were in
-    lock before the step, (settling time, peak error) of each; None in their place otherwise.
+    same reference phase at every edge. Returns the model's timing and (settling time, peak error) of
+    the transistors and of the model.
     """
     first_step = LEAD_EDGES
     count = rises.size
@@ -141,19 +218,147 @@ def evaluate(g, f_free, rises, shifts, timing, pulses):
     delay = float(np.median(pulses[injected] - rises[injected]))
     model = held_codes_response(g, f_free, F_REF, delay, timing[0], injected, shifts)
 
-    # lock before the step: the last gating period repeats the one before it
-    settled = float(np.max(np.abs(timing[first_step - GATING:first_step]
-                                  - timing[first_step - 2 * GATING:first_step - GATING])))
-    if settled > SETTLED_S:
-        return model, settled, None, None
-
     first_pulse = int(np.nonzero(injected[first_step:])[0][0])
     figures = []
     for values in (timing, model):
         errors = measure.step_errors(values, first_step, GATING, 1 / f_free)
         tau, _ = measure.settling_time(rises[first_step:], errors)
         figures.append((tau, measure.peak_error(errors, first_pulse + 1)))
-    return model, settled, figures[0], figures[1]
+    return model, figures[0], figures[1]
+
+
+def _tank(waves):
+    return waves["time"], waves["v(tank_p)"] - waves["v(tank_n)"]
+
+
+# bench
+
+class Bench:
+    def __init__(self, workdir):
+        self.loop = LoopBench(workdir)
+        self.corner = self.loop.corner
+        self.vdd = self.corner.vdd
+        self.workdir = workdir
+        self.runs = []
+
+    def simulate(self, text, name, simulated, transients=1):
+        """Run one deck in its own folder and book its CPU time and simulated time; returns the folder."""
+        folder = os.path.join(self.workdir, name)
+        before = _cpu()
+        run(text, folder, name)
+        cpu = _cpu() - before
+        self.runs.append(dict(name=name, simulated=simulated, step=inject.STEP, cpu=cpu, transients=transients))
+        print(f"# run {name}: {transients} x {simulated * 1e9:.1f} ns at {inject.STEP * 1e12:g} ps, {cpu:.0f} CPU s",
+              flush=True)
+        return folder
+
+    def deck(self, coarse, fine, stop, inj_on=None, title="step deck", reference=None, blank=None):
+        return inject.deck(self.corner, coarse, fine, PW_DEFAULT, T_REF, stop, inj_on, title, readers=True,
+                           reference=reference, blank=blank)
+
+    def probes(self, coarse, codes):
+        """Free-running frequency of the step deck at two fine codes, in one process."""
+        text = self.deck(coarse, codes[0], PROBE_STOP, title="step deck, free-running at two fine codes")
+        control = f"set num_threads=1\nset filetype=binary\nsave {SAVED}\n"
+        for index, code in enumerate(codes):
+            if index:
+                levels = inject._lines(coarse, code, PW_DEFAULT, 0, 1)
+                control += "reset\n" + "".join(f"alter v_l_{net} = {0 if levels[net] else self.vdd:g}\n"
+                                               for net in inject.CONTROL_LINES if net.startswith("fine"))
+            control += _tran(inject.STEP, PROBE_STOP) + f"write probe{index}.raw {SAVED}\n"
+        deck = _circuit(text) + ".control\n" + control + "quit\n.endc\n.end\n"
+        folder = self.simulate(deck, "free_probes", PROBE_STOP, transients=len(codes))
+        frequencies = []
+        for index in range(len(codes)):
+            waves = read_raw(os.path.join(folder, f"probe{index}.raw"))
+            frequencies.append(inject._free(waves, FREE_WINDOW[0], PROBE_STOP)[0])
+        return frequencies
+
+    def free_run(self, coarse, fine):
+        """The step deck with injection off up to the lead's first pulse.
+
+        Returns the waveforms, the free-running frequency and amplitude, and the state written after
+        the reference's rise at PRE_EDGE, where injection has come on for the next edge.
+        """
+        earliest = PRE_EDGE + FREE_STATE_AFTER
+        stop = earliest + T_DCO + HANDOVER_CHECK
+        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, title="step deck, free-running up to the lead")
+        control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} "
+                   + " ".join(f"{coil}#branch" for coil in COIL) + "\n"
+                   + state_control(earliest, stop, "free_state", uic=False)
+                   + f"write free.raw {SAVED}\n")
+        deck = _circuit(text) + ".control\n" + control + "quit\n.endc\n.end\n"
+        folder = self.simulate(deck, "free", stop)
+        waves = read_raw(os.path.join(folder, "free.raw"))
+        if waves["time"][-1] < stop - inject.STEP:
+            raise SimulationError("the free run ended early")
+        at, currents = read_state(folder, "free_state", earliest, earliest + T_DCO)
+        f_free, amplitude, _ = inject._free(waves, *FREE_WINDOW)
+        return waves, f_free, amplitude, (os.path.join(folder, "free_state.ic"), at, currents)
+
+    def lead(self, coarse, fine, state, rises, pulse_delay):
+        """From the free run's state through edge LEAD_EDGES without the step; writes the state before the step."""
+        path, _, currents = state
+        ic, coil = handover_ic(path, currents)
+        earliest = rises[LEAD_EDGES - 1] + STEP_STATE_AFTER
+        latest = rises[LEAD_EDGES] - T_REF / 2 - STEP_S
+        stop = rises[LEAD_EDGES] + pulse_delay + PULSE_MARGIN
+        if earliest + T_DCO >= latest:
+            raise SimulationError("no room for the step's hand-over before the reference moves")
+        reference = f"vref ref_src 0 pwl({_pwl(reference_points(rises, self.vdd))})"
+        blank = f"pwl({_pwl(blank_points(rises, 0, self.vdd))})"
+        text = self.deck(coarse, fine, stop, title="step deck, lead up to the step", reference=reference, blank=blank)
+        control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} "
+                   + " ".join(f"{name}#branch" for name in COIL) + "\n" + coil
+                   + state_control(earliest, stop, "step_state") + f"write lead.raw {SAVED}\n")
+        deck = _injection_on(_circuit(text, kick=False), self.vdd) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
+        folder = self.simulate(deck, "lead", stop)
+        waves = read_raw(os.path.join(folder, "lead.raw"))
+        if waves["time"][-1] < stop - inject.STEP:
+            raise SimulationError("the lead run ended early")
+        at, step_currents = read_state(folder, "step_state", earliest, latest - T_DCO)
+        return waves, (os.path.join(folder, "step_state.ic"), at, step_currents)
+
+    def steps(self, coarse, fine, state, rises_by_sign):
+        """Both signs of the step from the lead's state, in one process; rises in the step runs' own time."""
+        path, _, currents = state
+        ic, coil = handover_ic(path, currents)
+        signs = list(rises_by_sign)
+        stop = max(rises[-1] for rises in rises_by_sign.values()) + 1e-9
+        points = {sign: reference_points(rises, self.vdd) for sign, rises in rises_by_sign.items()}
+        first = rises_by_sign[signs[0]]
+        reference = f"vref ref_src 0 pwl({_pwl(points[signs[0]])})"
+        blank = f"pwl({_pwl(blank_points(first, LEAD_EDGES, self.vdd))})"
+        text = self.deck(coarse, fine, stop, title="step deck, reference phase steps", reference=reference, blank=blank)
+        control = f"set num_threads=1\nset filetype=binary\nsave {SAVED}\n"
+        for index, sign in enumerate(signs):
+            if index:
+                control += f"reset\nalter @vref[pwl] = [ {_pwl(points[sign])} ]\n"
+            control += coil + _tran(inject.STEP, stop, uic=True) + f"write step_{sign}.raw {SAVED}\n"
+        deck = _injection_on(_circuit(text, kick=False), self.vdd) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
+        folder = self.simulate(deck, "steps", stop, transients=len(signs))
+        result = {}
+        for sign in signs:
+            waves = read_raw(os.path.join(folder, f"step_{sign}.raw"))
+            if waves["time"][-1] < stop - inject.STEP:
+                raise SimulationError(f"the {sign} step run ended early")
+            result[sign] = waves
+        return result
+
+    def pulse_delay(self, response, pulses):
+        """Reference rise to pulse centre over the first pulses of the g run.
+
+        t_ref is taken from the pulses' own spacing.
+        """
+        waves = read_raw(os.path.join(response.workdir, "tank.raw"))
+        centres = inject.pulse_edges(waves["time"], waves["v(inj_n)"], self.vdd / 2).mean(axis=1)[:pulses]
+        if centres.size < 2:
+            raise SimulationError("the g run holds fewer than two pulses")
+        t_ref = (centres[-1] - centres[0]) / (centres.size - 1)
+        delays = (centres - inject.reference_rise(t_ref)) % t_ref
+        if np.ptp(delays) > 5e-12:
+            raise SimulationError(f"the pulse delay moves by {np.ptp(delays) * 1e12:.1f} ps in the g run")
+        return float(np.median(delays))
 
 
 def main(workdir):
@@ -164,21 +369,23 @@ def main(workdir):
     # codes: the band from the DCO alone, then the fine code from the step deck's own free runs
     coarse, fine_guess = bench.loop.dco_codes()
     probes = [int(np.clip(fine_guess + shift, 0, 511)) for shift in (-FINE_PROBE, FINE_PROBE)]
-    f_low = bench.free_run(coarse, probes[0], PROBE_STOP, "free_low")[0]
-    f_high = bench.free_run(coarse, probes[1], PROBE_STOP, "free_high")[0]
+    f_low, f_high = bench.probes(coarse, probes)
     if f_high <= f_low:
         raise SimulationError("the fine code does not raise the step deck's frequency")
     target = N_DIV * F_REF
     fine = int(round(probes[0] + (target - f_low) * (probes[1] - probes[0]) / (f_high - f_low)))
     if not 0 <= fine <= 511:
         raise SimulationError(f"no fine code of band {coarse} brings the step deck to 32 f_ref (code {fine})")
-    f_free, anchor, amplitude = bench.free_run(coarse, fine, FIRST_PULSE + 0.5e-9, "free")
+    free, f_free, amplitude, free_state = bench.free_run(coarse, fine)
     epsilon = f_free / target - 1
 
-    # the model's g at this corner and these codes, measured as the model bench measures it
-    responses = bench.timed("inject", inject.phase_responses, corner, workdir, coarse, fine, modelbench.PULSE_CODES,
-                            (modelbench.G_PULSES - 1, modelbench.G_PULSES), name="inject", readers=False)
-    response = responses[PW_DEFAULT]
+    # The model's g at this corner and these codes, measured as the model bench measures it. Its
+    # pulses of the default code come first in the model bench's run and are read the same way alone.
+    before = _cpu()
+    response = inject.phase_response(corner, workdir, coarse, fine, PW_DEFAULT, name="inject",
+                                     pulses=modelbench.G_PULSES, readers=False)
+    bench.runs.append(dict(name="inject", simulated=0.0, step=inject.STEP, cpu=_cpu() - before, transients=2))
+    print(f"# run inject: {bench.runs[-1]['cpu']:.0f} CPU s", flush=True)
     g = Injection(list(response.coefficients()), response.period, response.width)
     walk = epsilon * T_REF / modelbench.INJECTED_SHARE
     stable = g.stable_point(0.5 / f_free, walk)
@@ -193,46 +400,88 @@ def main(workdir):
     print(f"step_beta = {beta:.3f}")
     print(f"step_lag_ps = {lag * 1e12:.2f}")
 
-    # One run a sign, identical up to the step, so both steps leave the same gating phase and state.
-    # The first pulse sits on g's stable point against the free run's crossing grid.
-    half = 0.5 / f_free
-    crossing = anchor + np.round((FIRST_PULSE - anchor) / half) * half
+    # Lead: from the free run's state, with the first pulse on g's stable point after a rising
+    # crossing of the free run's grid, carried to the lead's own time.
+    free_time, free_diff = _tank(free)
+    _, state_time, _ = free_state
+    rising = measure.crossings(free_time, free_diff, 0.0, 1)
+    last = rising[rising <= state_time]
+    if last.size == 0:
+        raise SimulationError("no rising crossing before the free run's state")
+    nominal = PRE_EDGE + T_REF - state_time
+    crossing = last[-1] - state_time
+    crossing += np.round((nominal + pulse_delay - lag - crossing) * f_free) / f_free
+    rises = crossing + lag - pulse_delay + T_REF * np.arange(LEAD_EDGES + 1)
+    lead, step_state = bench.lead(coarse, fine, free_state, rises, pulse_delay)
+    lead_time, lead_diff = _tank(lead)
+    gaps = [handover_gap((free_time, free_diff), state_time, (lead_time, lead_diff), HANDOVER_CHECK)]
+
+    lead_timing, lead_pulses = record(lead, rises, corner.vdd, F_REF)
+    lock = lead_lock(lead_time, lead_diff, rises, lead_pulses, lag, fine)
+    print(f"step_lead_freq_error_ppm = {lock.frequency_error_ppm:.2f}")
+    print(f"step_lead_sample_error_ps = {max(abs(v) for v in lock.sample_error_s) * 1e12:.2f}")
+    for reason in lock.reasons:
+        print(f"# the lead was not in lock before the step: {reason}")
+    print(f"step_lead_locked = {int(lock.locked)}")
+
+    # One run a sign from the same state, so both steps meet the same gating phase and loop state.
+    _, step_at, _ = step_state
     count = LEAD_EDGES + SEGMENT_EDGES
-    runs, figures = {}, {}
-    for sign, direction in (("up", 1), ("down", -1)):
-        shifts = np.where(np.arange(count) >= LEAD_EDGES, direction * STEP_S, 0.0)
-        rises = crossing + lag - pulse_delay + T_REF * np.arange(count) + shifts
-        if rises[0] - T_REF * 1.5 < 1e-9:
-            raise SimulationError("the reference's first edges fall before the run starts")
-        waves = bench.step_run(coarse, fine, rises, name=f"step_{sign}")
-        timing, pulses = _record(waves, rises, corner.vdd, F_REF)
-        model, settled, transistor, modelled = evaluate(g, f_free, rises, shifts, timing, pulses)
-        print(f"step_{sign}_settled_ps = {settled * 1e12:.2f}")
-        runs[sign] = dict(rises=list(rises), shifts=list(shifts), timing=list(timing), model=list(model),
-                          settled=settled, transistor=transistor, modelled=modelled)
-        if transistor is None:
-            print(f"# the {sign} run moved {settled * 1e12:.2f} ps between the two gating periods before its step, "
-                  "so it was not in lock")
+    nominal_rises = rises[0] + T_REF * np.arange(count)
+    shifts = {sign: np.where(np.arange(count) >= LEAD_EDGES, direction * STEP_S, 0.0)
+              for sign, direction in (("up", 1), ("down", -1))}
+    steps = bench.steps(coarse, fine, step_state,
+                        {sign: (nominal_rises + shift)[LEAD_EDGES:] - step_at for sign, shift in shifts.items()})
+    span = rises[LEAD_EDGES] - T_REF / 2 - STEP_S - step_at
+
+    runs, figures, misses = {}, {}, []
+    for sign, waves in steps.items():
+        step_rises = nominal_rises + shifts[sign]
+        time, diff = _tank(waves)
+        gaps.append(handover_gap((lead_time, lead_diff), step_at, (time, diff), span))
+        timing, pulses = record(waves, step_rises[LEAD_EDGES:] - step_at, corner.vdd, F_REF)
+        pulses = pulses + step_at
+        try:
+            moved = measure.pulse_shifts(lead_pulses, pulses, LEAD_EDGES, GATING, T_REF)
+        except MeasurementError as error:
+            misses.append(f"{sign} run: {error}")
             continue
+        print(f"step_{sign}_pulse_shift_ps = {np.nanmin(moved) * 1e12:.2f} to {np.nanmax(moved) * 1e12:.2f}")
+        sign_misses = measure.shift_misses(moved, STEP_S if sign == "up" else -STEP_S, SHIFT_TOLERANCE_S, LEAD_EDGES)
+        misses += [f"{sign} run: {miss}" for miss in sign_misses]
+        timing = np.concatenate((lead_timing[:LEAD_EDGES], timing))
+        pulses = np.concatenate((lead_pulses[:LEAD_EDGES], pulses))
+        model, transistor, modelled = evaluate(g, f_free, step_rises, shifts[sign], timing, pulses)
         figures[sign] = (transistor, modelled)
+        runs[sign] = dict(rises=list(step_rises), shifts=list(shifts[sign]), timing=list(timing), model=list(model),
+                          pulse_shifts=list(moved), transistor=transistor, modelled=modelled)
         for source, (tau, peak) in (("transistor", transistor), ("model", modelled)):
             print(f"step_{sign}_{source}_tau_ns = {tau * 1e9:.2f}")
             print(f"step_{sign}_{source}_peak_ps = {peak * 1e12:.2f}")
+    print(f"step_handover_ps = {max(gaps) * 1e12:.3f}")
+    if max(gaps) > HANDOVER_LIMIT_S:
+        misses.append(f"a run taken over from a written state moved its tank by {max(gaps) * 1e12:.2f} ps")
+    for miss in misses:
+        print(f"# {miss}")
 
-    if len(figures) == 2:
+    if not lock.locked:
+        print("# settle_err_pct and peak_err_pct are not given: the lead was not in lock before the step")
+    elif misses:
+        print("# settle_err_pct and peak_err_pct are not given: the step did not move the pulses by 20 ps")
+    else:
         print("settle_err_pct = %.1f" % max(measure.disagreement_pct(t[0], m[0]) for t, m in figures.values()))
         print("peak_err_pct = %.1f" % max(measure.disagreement_pct(t[1], m[1]) for t, m in figures.values()))
-    else:
-        print("# settle_err_pct and peak_err_pct are not given: a run was not in lock before its step")
 
-    bench.runs = [(entry["name"], entry["cpu"]) for entry in bench.loop.runs] + bench.runs
-    for name, cpu in bench.runs:
+    costs = [(entry["name"], entry["cpu"]) for entry in bench.loop.runs] + [(e["name"], e["cpu"]) for e in bench.runs]
+    for name, cpu in costs:
         print(f"cpu_s_{name} = {cpu:.0f}")
-    print(f"cpu_s = {sum(cpu for _, cpu in bench.runs):.0f}")
+    print(f"cpu_s = {sum(cpu for _, cpu in costs):.0f}")
     print(f"step_ps = {inject.STEP * 1e12:g}")
     with open(os.path.join(workdir, "step.json"), "w") as handle:
         json.dump(dict(corner=corner.name, coarse=coarse, fine=fine, epsilon=epsilon, lag=lag, beta=beta,
-                       runs=runs, cpu=bench.runs), handle, indent=1)
+                       lead=dict(rises=list(rises), timing=list(lead_timing), pulses=list(lead_pulses),
+                                 locked=lock.locked, reasons=lock.reasons),
+                       handover_gaps=gaps, runs=runs, cpu=costs), handle, indent=1)
     _plot(os.path.join(workdir, "step_response.png"), runs, corner.name)
     return 0
 
@@ -242,11 +491,12 @@ def _plot(path, runs, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(7, 3.5))
-    for (sign, run), colour in zip(runs.items(), ("C0", "C1")):
-        rises = np.asarray(run["rises"])
+    for (sign, run_data), colour in zip(runs.items(), ("C0", "C1")):
+        rises = np.asarray(run_data["rises"])
         time = (rises - rises[LEAD_EDGES]) * 1e9
-        axis.plot(time, np.asarray(run["timing"]) * 1e12, "o-", color=colour, label=f"step {sign}, transistors")
-        axis.plot(time, np.asarray(run["model"]) * 1e12, "s--", color=colour, alpha=0.6, label=f"step {sign}, loop model")
+        axis.plot(time, np.asarray(run_data["timing"]) * 1e12, "o-", color=colour, label=f"step {sign}, transistors")
+        axis.plot(time, np.asarray(run_data["model"]) * 1e12, "s--", color=colour, alpha=0.6,
+                  label=f"step {sign}, loop model")
     axis.set_xlabel("time from the step (ns)")
     axis.set_ylabel("reference edge - rising crossing (ps)")
     axis.set_title(f"20 ps reference steps at held codes, step bench at {corner}, schematic")
