@@ -149,6 +149,29 @@ def test_evaluate_rejects_a_wrong_gating_pattern():
         step.evaluate(linear_g(0.3), F_DCO, rises, shifts, timing, pulses)
 
 
+# the lead's placement
+
+def test_steady_timing_repeats_whatever_the_start():
+    from ilcmbench import step
+    g = linear_g(0.3)
+    # with no offset the pulse rests on g's zero, three half periods after the edge
+    assert step.steady_timing(g, F_DCO, 375 * PS, 30 * PS, 2) == pytest.approx(0.0, abs=1e-3 * PS)
+    # a slow tank walks 0.8 ps on the blanked edge and is pulled back on the three after it
+    slow = F_DCO * (1 - 100e-6)
+    theta = [step.steady_timing(g, slow, 375 * PS, start, 2) for start in (-40 * PS, 0.0, 40 * PS)]
+    assert np.ptp(theta) < 1e-3 * PS
+    assert theta[0] < -0.5 * PS
+    # another gating phase puts edge 0 at another place of the pattern
+    assert abs(step.steady_timing(g, slow, 375 * PS, 0.0, 3) - theta[0]) > 0.1 * PS
+
+
+def test_steady_timing_fails_past_the_lock_range():
+    from ilcmbench import step
+    from ilcmbench.spice import SimulationError
+    with pytest.raises(SimulationError):
+        step.steady_timing(linear_g(0.05), F_DCO * (1 - 3e-3), 375 * PS, 0.0, 2)
+
+
 # the pulses' shift at the step
 
 def gated_pulses(count, delay=400 * PS, blanked=2, start=14e-9):
@@ -262,7 +285,7 @@ def test_circuit_drops_the_kick_and_control_and_enables_injection():
             ".options method=trap\n.control\nset num_threads=1\ntran 2p 10n\nquit\n.endc\n.end\n")
     kept = step._circuit(text)
     assert ".ic v(tank_p)" in kept and ".control" not in kept and "tran" not in kept
-    bare = step._injection_on(step._circuit(text, kick=False), 1.8)
+    bare = step._injection_on(step._circuit(text, kick=False))
     assert ".ic" not in bare
     assert "v_l_inj_en l_inj_en 0 0\n" in bare
 

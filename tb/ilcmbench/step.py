@@ -34,11 +34,11 @@ PROBE_STOP = 7.5e-9
 # the blank line changes this far into a reference period, away from both reference edges
 BLANK_AT = 0.3
 
-# Hand-overs. The free run enables injection after its reference rise at PRE_EDGE, so that the
-# pulse generator's flop takes it at the next falling edge, which the lead run places. Each state is
-# written at a rising tank crossing while the reference is high and every line is still, and the run
-# goes on for HANDOVER_CHECK so that the next run's first crossings can be held against its own.
-PRE_EDGE = inject.reference_rise(T_REF) + T_REF
+# Hand-overs. The free run's reference rises once, at PRE_EDGE, and injection comes on after it, so
+# that the pulse generator's flop takes it at the next falling edge, which the lead run places. Each
+# state is written at a rising tank crossing while the reference is high and every line is still, and
+# the run goes on for HANDOVER_CHECK so that the next run's first crossings can be held against its own.
+PRE_EDGE = 13e-9
 INJ_ON_DELAY = 0.5e-9
 FREE_STATE_AFTER = 2e-9
 # after the blank line of the last lead edge has returned, BLANK_AT plus its driver
@@ -51,6 +51,9 @@ SHIFT_TOLERANCE_S = 0.5e-12
 
 COIL = ("l.xdco.xcoil.lhalfp", "l.xdco.xcoil.lhalfn")
 SAVED = "v(tank_p) v(tank_n) v(inj_n)"
+# gating periods of the model's lead-in to its own steady state, and how still that state must be
+MODEL_PERIODS = 200
+MODEL_SETTLED_S = 0.01e-12
 
 
 def _cpu():
@@ -66,7 +69,7 @@ def _circuit(text, kick=True):
     return "\n".join(lines) + "\n"
 
 
-def _injection_on(circuit, vdd):
+def _injection_on(circuit):
     """Injection enabled from t = 0: the inj_en driver's input held low."""
     lines = circuit.splitlines()
     found = [k for k, line in enumerate(lines) if line.startswith("v_l_inj_en ")]
@@ -199,6 +202,22 @@ def lead_lock(time, diff, rises, pulses, lag, fine):
     return lock
 
 
+def steady_timing(g, f_free, delay, start, blanked):
+    """The model's timing at an edge in position 0 of the gating pattern, held until it repeats.
+
+    Edges blanked, blanked + GATING, ... carry no pulse. start is the first guess. A model that
+    does not settle to a repeating pattern at this frequency offset is a SimulationError.
+    """
+    count = MODEL_PERIODS * GATING
+    injected = (np.arange(count) - blanked) % GATING != 0
+    theta = held_codes_response(g, f_free, F_REF, delay, start, injected, np.zeros(count))
+    moved = abs((theta[-GATING] - theta[-2 * GATING] + T_DCO / 2) % T_DCO - T_DCO / 2)
+    if moved > MODEL_SETTLED_S:
+        raise SimulationError(f"the model at held codes still moves {moved * 1e12:.3f} ps a gating period "
+                              f"after {MODEL_PERIODS} periods")
+    return float(theta[-GATING])
+
+
 def evaluate(g, f_free, rises, shifts, timing, pulses):
     """Transistors and the model at the same codes after one step at edge LEAD_EDGES.
 
@@ -282,11 +301,13 @@ class Bench:
         """
         earliest = PRE_EDGE + FREE_STATE_AFTER
         stop = earliest + T_DCO + HANDOVER_CHECK
-        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, title="step deck, free-running up to the lead")
-        control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} "
+        reference = f"vref ref_src 0 pwl({_pwl(reference_points([PRE_EDGE], self.vdd))})"
+        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, reference=reference,
+                         title="step deck, free-running up to the lead")
+        control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} v(clk_half) "
                    + " ".join(f"{coil}#branch" for coil in COIL) + "\n"
                    + state_control(earliest, stop, "free_state", uic=False)
-                   + f"write free.raw {SAVED}\n")
+                   + f"write free.raw {SAVED} v(clk_half)\n")
         deck = _circuit(text) + ".control\n" + control + "quit\n.endc\n.end\n"
         folder = self.simulate(deck, "free", stop)
         waves = read_raw(os.path.join(folder, "free.raw"))
@@ -311,7 +332,7 @@ class Bench:
         control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} "
                    + " ".join(f"{name}#branch" for name in COIL) + "\n" + coil
                    + state_control(earliest, stop, "step_state") + f"write lead.raw {SAVED}\n")
-        deck = _injection_on(_circuit(text, kick=False), self.vdd) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
+        deck = _injection_on(_circuit(text, kick=False)) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
         folder = self.simulate(deck, "lead", stop)
         waves = read_raw(os.path.join(folder, "lead.raw"))
         if waves["time"][-1] < stop - inject.STEP:
@@ -335,7 +356,7 @@ class Bench:
             if index:
                 control += f"reset\nalter @vref[pwl] = [ {_pwl(points[sign])} ]\n"
             control += coil + _tran(inject.STEP, stop, uic=True) + f"write step_{sign}.raw {SAVED}\n"
-        deck = _injection_on(_circuit(text, kick=False), self.vdd) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
+        deck = _injection_on(_circuit(text, kick=False)) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
         folder = self.simulate(deck, "steps", stop, transients=len(signs))
         result = {}
         for sign in signs:
@@ -379,13 +400,13 @@ def main(workdir):
     free, f_free, amplitude, free_state = bench.free_run(coarse, fine)
     epsilon = f_free / target - 1
 
-    # The model's g at this corner and these codes, measured as the model bench measures it. Its
-    # pulses of the default code come first in the model bench's run and are read the same way alone.
+    # the model's g at this corner and these codes, measured as the model bench measures it
     before = _cpu()
-    response = inject.phase_response(corner, workdir, coarse, fine, PW_DEFAULT, name="inject",
-                                     pulses=modelbench.G_PULSES, readers=False)
+    responses = inject.phase_responses(corner, workdir, coarse, fine, modelbench.PULSE_CODES,
+                                       (modelbench.G_PULSES - 1, modelbench.G_PULSES), name="inject", readers=False)
     bench.runs.append(dict(name="inject", simulated=0.0, step=inject.STEP, cpu=_cpu() - before, transients=2))
     print(f"# run inject: {bench.runs[-1]['cpu']:.0f} CPU s", flush=True)
+    response = responses[PW_DEFAULT]
     g = Injection(list(response.coefficients()), response.period, response.width)
     walk = epsilon * T_REF / modelbench.INJECTED_SHARE
     stable = g.stable_point(0.5 / f_free, walk)
@@ -400,23 +421,32 @@ def main(workdir):
     print(f"step_beta = {beta:.3f}")
     print(f"step_lag_ps = {lag * 1e12:.2f}")
 
-    # Lead: from the free run's state, with the first pulse on g's stable point after a rising
-    # crossing of the free run's grid, carried to the lead's own time.
+    # Lead: from the free run's state, with the first edge where the model at these codes repeats
+    # itself, against a rising crossing of the free run's grid carried to the lead's own time. A first
+    # pulse on g's stable point alone left the tank moving about 1 ps over the lead, because the
+    # blanked edge walks and the injected ones pull back. The gating phase follows from clk_half at
+    # the hand-over: high there, and the blank line's first window removes edge 2.
     free_time, free_diff = _tank(free)
     _, state_time, _ = free_state
+    high = np.interp(state_time, free_time, free["v(clk_half)"]) > corner.vdd / 2
+    blanked = 2 if high else 3
+    theta = steady_timing(g, f_free, pulse_delay, (lag - pulse_delay + T_DCO / 2) % T_DCO - T_DCO / 2, blanked)
+    print(f"step_lead_timing_ps = {theta * 1e12:.2f}")
     rising = measure.crossings(free_time, free_diff, 0.0, 1)
     last = rising[rising <= state_time]
     if last.size == 0:
         raise SimulationError("no rising crossing before the free run's state")
     nominal = PRE_EDGE + T_REF - state_time
     crossing = last[-1] - state_time
-    crossing += np.round((nominal + pulse_delay - lag - crossing) * f_free) / f_free
-    rises = crossing + lag - pulse_delay + T_REF * np.arange(LEAD_EDGES + 1)
+    crossing += np.round((nominal - theta - crossing) * f_free) / f_free
+    rises = crossing + theta + T_REF * np.arange(LEAD_EDGES + 1)
     lead, step_state = bench.lead(coarse, fine, free_state, rises, pulse_delay)
     lead_time, lead_diff = _tank(lead)
     gaps = [handover_gap((free_time, free_diff), state_time, (lead_time, lead_diff), HANDOVER_CHECK)]
 
     lead_timing, lead_pulses = record(lead, rises, corner.vdd, F_REF)
+    if not np.isnan(lead_pulses[blanked]) or np.isnan(lead_pulses[blanked - 1]):
+        print(f"# the lead did not blank edge {blanked} alone, so it was placed for another gating phase")
     lock = lead_lock(lead_time, lead_diff, rises, lead_pulses, lag, fine)
     print(f"step_lead_freq_error_ppm = {lock.frequency_error_ppm:.2f}")
     print(f"step_lead_sample_error_ps = {max(abs(v) for v in lock.sample_error_s) * 1e12:.2f}")
