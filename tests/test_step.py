@@ -182,13 +182,13 @@ def gated_pulses(count, delay=400 * PS, blanked=2, start=14e-9):
 
 @pytest.mark.parametrize("moved, missed", [(20, False), (-20, False), (20.4, False), (19, True), (-21, True)])
 def test_pulse_shift_of_20_ps_passes_and_19_fails(moved, missed):
-    unstepped = gated_pulses(9)
-    stepped = gated_pulses(16)[8:] + moved * PS
-    # a little of the gating pattern's own excursion, the same before and after the step
+    unstepped = gated_pulses(4)
+    stepped = gated_pulses(8) + moved * PS
+    # a little of the gating pattern's own excursion, the same with and without the step
     pattern = np.array([0.3, -0.2, 0.0, 0.1]) * PS
-    unstepped += pattern[np.arange(9) % 4]
-    stepped += pattern[np.arange(8, 16) % 4]
-    shifts = measure.pulse_shifts(unstepped, stepped, 8, 4, T_REF)
+    unstepped += pattern
+    stepped += np.tile(pattern, 2)
+    shifts = measure.pulse_shifts(unstepped, stepped, 4, T_REF, first=8)
     assert np.count_nonzero(np.isnan(shifts)) == 2
     assert np.nanmax(np.abs(shifts - moved * PS)) < 1e-3 * PS
     misses = measure.shift_misses(shifts, math.copysign(20 * PS, moved), 0.5 * PS, first=8)
@@ -197,32 +197,31 @@ def test_pulse_shift_of_20_ps_passes_and_19_fails(moved, missed):
         assert len(misses) == 6 and "edge 8 " in misses[0]
 
 
-def test_pulse_shift_compares_the_step_edge_with_itself_without_the_step():
-    unstepped = gated_pulses(9)
-    # the step edge's own pulse without the step came 1 ps late; a periodic guess would miss it
-    unstepped[8] += 1 * PS
-    stepped = gated_pulses(16)[8:] + 20 * PS
-    stepped[0] += 1 * PS
-    stepped[4] += 1 * PS
-    shifts = measure.pulse_shifts(unstepped, stepped, 8, 4, T_REF)
+def test_pulse_shift_reads_each_edge_against_itself_where_it_can():
+    unstepped = gated_pulses(6)
+    # the edges without the step came late by 1 and 2 ps; a periodic guess would miss them
+    unstepped[[0, 4]] += [1 * PS, 2 * PS]
+    stepped = gated_pulses(8) + 20 * PS
+    stepped[[0, 4]] += [1 * PS, 2 * PS]
+    shifts = measure.pulse_shifts(unstepped, stepped, 4, T_REF)
     assert shifts[[0, 4]] == pytest.approx([20 * PS] * 2, abs=1e-3 * PS)
 
 
 def test_pulse_shift_fails_on_a_missing_or_added_pulse():
-    unstepped = gated_pulses(9)
-    stepped = gated_pulses(16)[8:] + 20 * PS
+    unstepped = gated_pulses(4)
+    stepped = gated_pulses(8) + 20 * PS
     lost = stepped.copy()
     lost[3] = np.nan
     with pytest.raises(MeasurementError, match="edge 11 lost its pulse"):
-        measure.pulse_shifts(unstepped, lost, 8, 4, T_REF)
+        measure.pulse_shifts(unstepped, lost, 4, T_REF, first=8)
     gained = stepped.copy()
-    gained[2] = 14e-9 + 10 * T_REF
-    with pytest.raises(MeasurementError, match="edge 10 gained a pulse"):
-        measure.pulse_shifts(unstepped, gained, 8, 4, T_REF)
+    gained[6] = 14e-9 + 6 * T_REF
+    with pytest.raises(MeasurementError, match="edge 14 gained a pulse against edge 10"):
+        measure.pulse_shifts(unstepped, gained, 4, T_REF, first=8)
     with pytest.raises(MeasurementError):
-        measure.pulse_shifts(unstepped, np.full(8, np.nan), 8, 4, T_REF)
+        measure.pulse_shifts(unstepped, np.full(8, np.nan), 4, T_REF)
     with pytest.raises(MeasurementError):
-        measure.pulse_shifts(unstepped[:3], stepped, 8, 4, T_REF)
+        measure.pulse_shifts(unstepped[:3], stepped, 4, T_REF)
 
 
 # the lead's lock judgement

@@ -552,31 +552,30 @@ def disagreement_pct(transistor, model):
     return float(100 * abs(model - transistor) / abs(transistor))
 
 
-def pulse_shifts(unstepped, stepped, first, period, t_ref):
-    """How far each pulse from edge first on moved against the same edge without the step.
+def pulse_shifts(unstepped, stepped, period, t_ref, first=0):
+    """How far each pulse after a reference phase step moved against the same edge without the step.
 
-    unstepped holds the pulse centres of edges 0 .. first without the step, and stepped those of
-    edges first, first + 1, ... with it; nan marks a blanked edge. An edge without the step is the
-    latest edge at or before first at the same place of the gating pattern, carried forward by whole
-    reference periods. Returns the shifts, nan at blanked edges. A pulse that the step removed or
-    added is a MeasurementError.
+    unstepped and stepped hold the pulse centres of the same edges from the step's edge (edge first)
+    on, without and with the step; nan marks a blanked edge. unstepped covers at least one gating
+    period of period edges, and an edge past its end is compared with the one a whole number of
+    gating periods before it, carried forward by whole reference periods. Returns the shifts, nan at
+    blanked edges. A pulse that the step removed or added is a MeasurementError.
     """
     unstepped = np.asarray(unstepped, dtype=float)
     stepped = np.asarray(stepped, dtype=float)
-    first, period = int(first), int(period)
+    period, first = int(period), int(first)
     t_ref = _scalar("t_ref", t_ref, positive=True)
     if unstepped.ndim != 1 or stepped.ndim != 1 or stepped.size == 0:
         raise MeasurementError("the pulse centres must be 1-D and the step must be followed by an edge")
-    if period < 1 or unstepped.size != first + 1 or first < period - 1:
-        raise MeasurementError("the unstepped pulses must cover a whole gating period up to the step edge")
+    if period < 1 or unstepped.size < period:
+        raise MeasurementError("the pulses without the step must cover a whole gating period")
     shifts = np.full(stepped.size, np.nan)
     for offset, centre in enumerate(stepped):
-        edge = first + offset
-        reference = first - (-offset % period)
-        expected = unstepped[reference] + (edge - reference) * t_ref
+        reference = offset if offset < unstepped.size else offset % period
+        expected = unstepped[reference] + (offset - reference) * t_ref
         if np.isnan(expected) != np.isnan(centre):
             change = "lost its pulse" if np.isnan(centre) else "gained a pulse"
-            raise MeasurementError(f"edge {edge} {change} against edge {reference} without the step")
+            raise MeasurementError(f"edge {first + offset} {change} against edge {first + reference} without the step")
         if not np.isnan(centre):
             shifts[offset] = centre - expected
     if np.all(np.isnan(shifts)):

@@ -34,11 +34,12 @@ PROBE_STOP = 7.5e-9
 # the blank line changes this far into a reference period, away from both reference edges
 BLANK_AT = 0.3
 
-# Hand-overs. The free run's reference rises once, at PRE_EDGE, and injection comes on after it, so
-# that the pulse generator's flop takes it at the next falling edge, which the lead run places. Each
-# state is written at a rising tank crossing while the reference is high and every line is still, and
-# the run goes on for HANDOVER_CHECK so that the next run's first crossings can be held against its own.
-PRE_EDGE = 13e-9
+# Hand-overs. The free run enables injection after its reference rise at PRE_EDGE, so that the
+# pulse generator's flop takes it at the next falling edge, which the lead run places. Each state is
+# written at a rising tank crossing while the reference is high and every line is still, and the run
+# goes on for HANDOVER_CHECK so that the next run's first crossings can be held against its own.
+# The free run's reference runs from its start, because the tank ran 32 ppm slower with it still.
+PRE_EDGE = inject.reference_rise(T_REF) + T_REF
 INJ_ON_DELAY = 0.5e-9
 FREE_STATE_AFTER = 2e-9
 # after the blank line of the last lead edge has returned, BLANK_AT plus its driver
@@ -267,8 +268,8 @@ class Bench:
         run(text, folder, name)
         cpu = _cpu() - before
         self.runs.append(dict(name=name, simulated=simulated, step=inject.STEP, cpu=cpu, transients=transients))
-        print(f"# run {name}: {transients} x {simulated * 1e9:.1f} ns at {inject.STEP * 1e12:g} ps, {cpu:.0f} CPU s",
-              flush=True)
+        print(f"# run {name}: {transients} transients, {simulated * 1e9:.1f} ns at {inject.STEP * 1e12:g} ps, "
+              f"{cpu:.0f} CPU s", flush=True)
         return folder
 
     def deck(self, coarse, fine, stop, inj_on=None, title="step deck", reference=None, blank=None):
@@ -286,7 +287,7 @@ class Bench:
                                                for net in inject.CONTROL_LINES if net.startswith("fine"))
             control += _tran(inject.STEP, PROBE_STOP) + f"write probe{index}.raw {SAVED}\n"
         deck = _circuit(text) + ".control\n" + control + "quit\n.endc\n.end\n"
-        folder = self.simulate(deck, "free_probes", PROBE_STOP, transients=len(codes))
+        folder = self.simulate(deck, "free_probes", PROBE_STOP * len(codes), transients=len(codes))
         frequencies = []
         for index in range(len(codes)):
             waves = read_raw(os.path.join(folder, f"probe{index}.raw"))
@@ -301,9 +302,7 @@ class Bench:
         """
         earliest = PRE_EDGE + FREE_STATE_AFTER
         stop = earliest + T_DCO + HANDOVER_CHECK
-        reference = f"vref ref_src 0 pwl({_pwl(reference_points([PRE_EDGE], self.vdd))})"
-        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, reference=reference,
-                         title="step deck, free-running up to the lead")
+        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, title="step deck, free-running up to the lead")
         control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} v(clk_half) "
                    + " ".join(f"{coil}#branch" for coil in COIL) + "\n"
                    + state_control(earliest, stop, "free_state", uic=False)
@@ -340,30 +339,33 @@ class Bench:
         at, step_currents = read_state(folder, "step_state", earliest, latest - T_DCO)
         return waves, (os.path.join(folder, "step_state.ic"), at, step_currents)
 
-    def steps(self, coarse, fine, state, rises_by_sign):
-        """Both signs of the step from the lead's state, in one process; rises in the step runs' own time."""
+    def steps(self, coarse, fine, state, plans):
+        """Runs from the lead's state in one process: plans maps a name to (rises, stop) in the runs' own time.
+
+        The blank line follows the first plan's rises.
+        """
         path, _, currents = state
         ic, coil = handover_ic(path, currents)
-        signs = list(rises_by_sign)
-        stop = max(rises[-1] for rises in rises_by_sign.values()) + 1e-9
-        points = {sign: reference_points(rises, self.vdd) for sign, rises in rises_by_sign.items()}
-        first = rises_by_sign[signs[0]]
-        reference = f"vref ref_src 0 pwl({_pwl(points[signs[0]])})"
+        names = list(plans)
+        points = {name: reference_points(rises, self.vdd) for name, (rises, _) in plans.items()}
+        first, longest = plans[names[0]][0], max(stop for _, stop in plans.values())
+        reference = f"vref ref_src 0 pwl({_pwl(points[names[0]])})"
         blank = f"pwl({_pwl(blank_points(first, LEAD_EDGES, self.vdd))})"
-        text = self.deck(coarse, fine, stop, title="step deck, reference phase steps", reference=reference, blank=blank)
+        text = self.deck(coarse, fine, longest, title="step deck, reference phase steps", reference=reference,
+                         blank=blank)
         control = f"set num_threads=1\nset filetype=binary\nsave {SAVED}\n"
-        for index, sign in enumerate(signs):
+        for index, name in enumerate(names):
             if index:
-                control += f"reset\nalter @vref[pwl] = [ {_pwl(points[sign])} ]\n"
-            control += coil + _tran(inject.STEP, stop, uic=True) + f"write step_{sign}.raw {SAVED}\n"
+                control += f"reset\nalter @vref[pwl] = [ {_pwl(points[name])} ]\n"
+            control += coil + _tran(inject.STEP, plans[name][1], uic=True) + f"write {name}.raw {SAVED}\n"
         deck = _injection_on(_circuit(text, kick=False)) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
-        folder = self.simulate(deck, "steps", stop, transients=len(signs))
+        folder = self.simulate(deck, "steps", sum(stop for _, stop in plans.values()), transients=len(names))
         result = {}
-        for sign in signs:
-            waves = read_raw(os.path.join(folder, f"step_{sign}.raw"))
-            if waves["time"][-1] < stop - inject.STEP:
-                raise SimulationError(f"the {sign} step run ended early")
-            result[sign] = waves
+        for name in names:
+            waves = read_raw(os.path.join(folder, f"{name}.raw"))
+            if waves["time"][-1] < plans[name][1] - inject.STEP:
+                raise SimulationError(f"the {name} run ended early")
+            result[name] = waves
         return result
 
     def pulse_delay(self, response, pulses):
@@ -454,25 +456,31 @@ def main(workdir):
         print(f"# the lead was not in lock before the step: {reason}")
     print(f"step_lead_locked = {int(lock.locked)}")
 
-    # One run a sign from the same state, so both steps meet the same gating phase and loop state.
+    # One run a sign from the same state, so both steps meet the same gating phase and loop state,
+    # and a run without the step over one gating period from the same state, so that the pulses'
+    # shift is read between runs that share their hand-over.
     _, step_at, _ = step_state
     count = LEAD_EDGES + SEGMENT_EDGES
     nominal_rises = rises[0] + T_REF * np.arange(count)
     shifts = {sign: np.where(np.arange(count) >= LEAD_EDGES, direction * STEP_S, 0.0)
               for sign, direction in (("up", 1), ("down", -1))}
-    steps = bench.steps(coarse, fine, step_state,
-                        {sign: (nominal_rises + shift)[LEAD_EDGES:] - step_at for sign, shift in shifts.items()})
+    unstepped_rises = nominal_rises[LEAD_EDGES:LEAD_EDGES + GATING] - step_at
+    plans = {"unstepped": (unstepped_rises, unstepped_rises[-1] + pulse_delay + PULSE_MARGIN)}
+    for sign, shift in shifts.items():
+        step_rises = (nominal_rises + shift)[LEAD_EDGES:] - step_at
+        plans[sign] = (step_rises, step_rises[-1] + 1e-9)
+    taken = bench.steps(coarse, fine, step_state, plans)
     span = rises[LEAD_EDGES] - T_REF / 2 - STEP_S - step_at
+    for waves in taken.values():
+        gaps.append(handover_gap((lead_time, lead_diff), step_at, _tank(waves), span))
+    _, unstepped = record(taken["unstepped"], unstepped_rises, corner.vdd, F_REF)
 
     runs, figures, misses = {}, {}, []
-    for sign, waves in steps.items():
+    for sign in shifts:
         step_rises = nominal_rises + shifts[sign]
-        time, diff = _tank(waves)
-        gaps.append(handover_gap((lead_time, lead_diff), step_at, (time, diff), span))
-        timing, pulses = record(waves, step_rises[LEAD_EDGES:] - step_at, corner.vdd, F_REF)
-        pulses = pulses + step_at
+        timing, pulses = record(taken[sign], step_rises[LEAD_EDGES:] - step_at, corner.vdd, F_REF)
         try:
-            moved = measure.pulse_shifts(lead_pulses, pulses, LEAD_EDGES, GATING, T_REF)
+            moved = measure.pulse_shifts(unstepped, pulses, GATING, T_REF, first=LEAD_EDGES)
         except MeasurementError as error:
             misses.append(f"{sign} run: {error}")
             continue
@@ -480,7 +488,7 @@ def main(workdir):
         sign_misses = measure.shift_misses(moved, STEP_S if sign == "up" else -STEP_S, SHIFT_TOLERANCE_S, LEAD_EDGES)
         misses += [f"{sign} run: {miss}" for miss in sign_misses]
         timing = np.concatenate((lead_timing[:LEAD_EDGES], timing))
-        pulses = np.concatenate((lead_pulses[:LEAD_EDGES], pulses))
+        pulses = np.concatenate((lead_pulses[:LEAD_EDGES], pulses + step_at))
         model, transistor, modelled = evaluate(g, f_free, step_rises, shifts[sign], timing, pulses)
         figures[sign] = (transistor, modelled)
         runs[sign] = dict(rises=list(step_rises), shifts=list(shifts[sign]), timing=list(timing), model=list(model),
