@@ -339,18 +339,18 @@ class Bench:
         at, step_currents = read_state(folder, "step_state", earliest, latest - T_DCO)
         return waves, (os.path.join(folder, "step_state.ic"), at, step_currents)
 
-    def steps(self, coarse, fine, state, plans):
+    def steps(self, coarse, fine, state, plans, blank_rises):
         """Runs from the lead's state in one process: plans maps a name to (rises, stop) in the runs' own time.
 
-        The blank line follows the first plan's rises.
+        The blank line follows blank_rises, the edges from the step on without it.
         """
         path, _, currents = state
         ic, coil = handover_ic(path, currents)
         names = list(plans)
         points = {name: reference_points(rises, self.vdd) for name, (rises, _) in plans.items()}
-        first, longest = plans[names[0]][0], max(stop for _, stop in plans.values())
+        longest = max(stop for _, stop in plans.values())
         reference = f"vref ref_src 0 pwl({_pwl(points[names[0]])})"
-        blank = f"pwl({_pwl(blank_points(first, LEAD_EDGES, self.vdd))})"
+        blank = f"pwl({_pwl(blank_points(blank_rises, LEAD_EDGES, self.vdd))})"
         text = self.deck(coarse, fine, longest, title="step deck, reference phase steps", reference=reference,
                          blank=blank)
         control = f"set num_threads=1\nset filetype=binary\nsave {SAVED}\n"
@@ -469,7 +469,7 @@ def main(workdir):
     for sign, shift in shifts.items():
         step_rises = (nominal_rises + shift)[LEAD_EDGES:] - step_at
         plans[sign] = (step_rises, step_rises[-1] + 1e-9)
-    taken = bench.steps(coarse, fine, step_state, plans)
+    taken = bench.steps(coarse, fine, step_state, plans, nominal_rises[LEAD_EDGES:] - step_at)
     span = rises[LEAD_EDGES] - T_REF / 2 - STEP_S - step_at
     for waves in taken.values():
         gaps.append(handover_gap((lead_time, lead_diff), step_at, _tank(waves), span))
