@@ -424,10 +424,10 @@ def main(workdir):
     print(f"step_lag_ps = {lag * 1e12:.2f}")
 
     # Lead: from the free run's state, with the first edge where the model at these codes repeats
-    # itself, against a rising crossing of the free run's grid carried to the lead's own time. A first
-    # pulse on g's stable point alone left the tank moving about 1 ps over the lead, because the
-    # blanked edge walks and the injected ones pull back. The gating phase follows from clk_half at
-    # the hand-over: high there, and the blank line's first window removes edge 2.
+    # itself, against a rising crossing of the free run's grid carried to the lead's own time. That
+    # lies nearer the transistors' own pattern than g's stable point, because the blanked edge walks
+    # and the injected ones pull back. The gating phase follows from clk_half at the hand-over: high
+    # there, and the blank line's first window removes edge 2.
     free_time, free_diff = _tank(free)
     _, state_time, _ = free_state
     high = np.interp(state_time, free_time, free["v(clk_half)"]) > corner.vdd / 2
@@ -484,8 +484,10 @@ def main(workdir):
         except MeasurementError as error:
             misses.append(f"{sign} run: {error}")
             continue
-        print(f"step_{sign}_pulse_shift_ps = {np.nanmin(moved) * 1e12:.2f} to {np.nanmax(moved) * 1e12:.2f}")
-        sign_misses = measure.shift_misses(moved, STEP_S if sign == "up" else -STEP_S, SHIFT_TOLERANCE_S, LEAD_EDGES)
+        wanted = STEP_S if sign == "up" else -STEP_S
+        worst = moved[np.nanargmax(np.abs(moved - wanted))]
+        print(f"step_{sign}_pulse_shift_ps = {worst * 1e12:.3f}")
+        sign_misses = measure.shift_misses(moved, wanted, SHIFT_TOLERANCE_S, LEAD_EDGES)
         misses += [f"{sign} run: {miss}" for miss in sign_misses]
         timing = np.concatenate((lead_timing[:LEAD_EDGES], timing))
         pulses = np.concatenate((lead_pulses[:LEAD_EDGES], pulses + step_at))

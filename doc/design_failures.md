@@ -216,3 +216,11 @@ Fix: the lock judgement also requires the pulse within a quarter period of one p
 ## The model's g was read before the tank had recovered
 
 The `step` bench's first runs put the model's settling time after a 20 ps step within 3.9 % of the transistors' at tt but 41.1 % slower at ff, for the step down (development runs, schematic against model). The model bench measured g with a pulse every 16 DCO periods, about 4 ns, to halve its injection run, although the shift a pulse causes keeps settling for about 6 ns while the amplitude recovers. At ff, where g's slope at the stable point is only 0.08, the step down takes the pulse 33 ps before the crossing, where g is weakest, and the early reading mattered most there. With g from a pulse every reference period, evaluated on the same transistor runs, the step down disagreed by 10.3 % and the step up by 6.1 %. Fix: the model bench measures g with a pulse every reference period, read at the next sampling instant as the loop sees it, which adds about 60 ns to its injection run.
+
+## The step's first pulse moves 0.5 ps short of the reference
+
+The `step` bench now checks that a 20 ps reference step moves every later pulse by 20 ps within 0.5 ps, read against a run without the step from the same hand-over. At tt the pulse of the step's own edge moved 19.49 ps for the step up and 19.56 ps for the step down, and the shortfall then shrank with the tank's error (19.61, 19.71, 19.79, 19.84 and 19.88 ps on the next injected edges of the step up), so the first edge misses the check by 0.01 ps (development run at tt, schematic). The shortfall follows the tank's distance from the pulse, about 2.5 % of it, so the tank most likely pulls inj_n through the injection switch's gate capacitance. The model takes the pulses to move with the reference. No fix yet, so the bench gives no agreement figure at tt.
+
+## The step bench's lead was still settling when it was judged
+
+The step bench first put the lead's first pulse on g's stable point for the deck's frequency offset, with the offset's walk spread evenly over the injected edges. The blanked edge walks by the whole offset and the injected ones pull the tank back, so the tank settled towards another point of its pattern through both gating periods of the lead, and the loop bench's lock judgement read -19.6 ppm against its 20 ppm limit (development run at tt, schematic). Fix: the lead starts where the model at the held codes repeats itself for the gating phase that clk_half gives at the hand-over. This gave -13.7 ppm, because the transistors' pattern still sits about 1.3 ps from the model's. A free run whose reference was held still until the edge before the lead, tried for the old gating phase, ran the tank at -127.2 ppm against -95.3 with the reference running, so the free run keeps its reference running and the gating phase is read from clk_half instead.
