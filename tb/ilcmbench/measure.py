@@ -599,3 +599,46 @@ def loop_figures(settle, held, time, value, f_ref, start, stop):
     if settle is None or not settle.locked:
         return None
     return window_figures(held, time, value, f_ref, start, stop)
+
+
+def pulse_shifts(unstepped, stepped, period, t_ref, first=0):
+    """How far each pulse after a reference phase step moved against the same edge without the step.
+
+    unstepped and stepped hold the pulse centres of the same edges from the step's edge (edge first)
+    on, without and with the step; nan marks a blanked edge. unstepped covers at least one gating
+    period of period edges, and an edge past its end is compared with the one a whole number of
+    gating periods before it, carried forward by whole reference periods. Returns the shifts, nan at
+    blanked edges. A pulse that the step removed or added is a MeasurementError.
+    """
+    unstepped = np.asarray(unstepped, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    period, first = int(period), int(first)
+    t_ref = _scalar("t_ref", t_ref, positive=True)
+    if unstepped.ndim != 1 or stepped.ndim != 1 or stepped.size == 0:
+        raise MeasurementError("the pulse centres must be 1-D and the step must be followed by an edge")
+    if period < 1 or unstepped.size < period:
+        raise MeasurementError("the pulses without the step must cover a whole gating period")
+    shifts = np.full(stepped.size, np.nan)
+    for offset, centre in enumerate(stepped):
+        reference = offset if offset < unstepped.size else offset % period
+        expected = unstepped[reference] + (offset - reference) * t_ref
+        if np.isnan(expected) != np.isnan(centre):
+            change = "lost its pulse" if np.isnan(centre) else "gained a pulse"
+            raise MeasurementError(f"edge {first + offset} {change} against edge {first + reference} without the step")
+        if not np.isnan(centre):
+            shifts[offset] = centre - expected
+    if np.all(np.isnan(shifts)):
+        raise MeasurementError("no pulse follows the step")
+    return shifts
+
+
+def shift_misses(shifts, step, tolerance, first=0):
+    """Edges whose pulse did not move by step within tolerance, as plain sentences; nan edges are blanked."""
+    step = _scalar("step", step)
+    tolerance = _scalar("tolerance", tolerance, positive=True)
+    misses = []
+    for offset, shift in enumerate(np.asarray(shifts, dtype=float)):
+        if not np.isnan(shift) and abs(shift - step) > tolerance:
+            misses.append(f"the pulse of edge {first + offset} moved {shift * 1e12:+.2f} ps, not "
+                          f"{step * 1e12:+.1f} within {tolerance * 1e12:g}")
+    return misses
