@@ -339,3 +339,200 @@ after that. These findings change the loop bench, the blocks or the logic.
        period passes before the judged window.
      - ``loop`` in-lock run: the count of every reference period in the window,
        and the blanked edges continuing the settling run's pattern.
+
+Review of the corners
+---------------------
+
+The landed design after the first loop, the two-run ``loop`` bench, the logic,
+the model, the ``model`` and ``step`` benches and three faults was read again
+with DC sweeps of the injection switch, a bandwidth sweep of the model's FTL,
+timing variants of the whole-top deck and a repeat of the ``loop`` bench at tt.
+The changed plan was then read once more (findings 42 to 46), and one finding
+came from that review's own loop run (47).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The hvt injection switch, its well at the tank's peak, carries 0.45 to
+       0.56 V of body bias while it conducts: 3.7 mS at ff against 9.4 at tt with
+       the gate at 0 V, and almost nothing at V_ct = 1.4 V with the real pulse's
+       0.3 to 0.5 V bottom. This is the beta of 0.12 at ff.
+     - high
+     - A standard-Vt switch of about 60 um, a pulse generator that pulls inj_n
+       within 50 mV of ground, and g measured with the transistor pulse generator
+       at every corner and code.
+     - Not built: the switch in the design is still the hvt one (listed as
+       ``injection_switch_svt``). The ``model`` bench prints beta and
+       ``model.inj_bw_mhz`` at every corner from the transistor pulse generator.
+   * - 31
+     - Fine MOS capacitors see up to 2.31 V gate to channel, the off coarse
+       pull-downs 2.30 V, the lvt pair 2.16 to 2.3 V drain to source, and the
+       BBPD's input gates 2.36 V.
+     - high
+     - V_ct regulated near 1.35 V, off coarse plates near 1.0 V, the BBPD
+       AC-coupled, the 2 mA tail and pair kept.
+     - Not built (listed as ``dco_tank_peak``). The ``dco`` bench prints the
+       largest terminal voltages at every corner.
+   * - 32
+     - The DCO drifts -97 ppm/K at ff and -16 ppm/K at ss, and the model
+       extrapolated the slope at the corner's own temperature over 165 K, which
+       runs the fine code to its rail (offset 6783 ppm, drift_lock 0 at ff).
+     - high
+     - The model takes the DCO's frequency and the path delays at three or more
+       temperatures as a table; a flatter bias and V_ct at 1.35 V.
+     - The ``model`` bench takes the DCO's frequency at -40, 0, 27, 70 and
+       125 °C and the path's delay at -40, 27 and 125 °C, and the model
+       interpolates them and refuses a temperature outside the table (tests in
+       ``tests/test_model.py``). The flatter bias and V_ct are not built (listed
+       as ``bias_temperature`` and ``dco_temperature_drift``).
+   * - 33
+     - A DCDL fine unit's source floats, so the delay on the first edges after a
+       code change is stale (201.2 then 226.4 ps at code 128), and the ``model``
+       bench read its fine step and tap there.
+     - high
+     - Fine units that leave no node floating; the ``model`` bench reads delays
+       from chains held at one code.
+     - The ``model`` bench's path runs hold each code from the operating
+       point and read two edges, which must agree within 0.3 ps (test with the
+       201.2 then 226.4 ps record). The fine units still float (listed as
+       ``dcdl_fine_memory``).
+   * - 34
+     - The pulse width and depth track process: 39.8 to 87.4 ps at ss and 29.3
+       to 60.4 ps at ff, bottoming at 0.44 to 0.50 V.
+     - medium
+     - A stronger output stage and width cells starved from a flat bias, so the
+       default code holds 45 to 60 ps at every corner.
+     - Not built (listed as ``pulse_width_corners``).
+   * - 35
+     - ``locked`` is an AND of momentary terms, so a slipping tank shows locked
+       and lost together, and the DLL's settled term drops 1600 times in the
+       model's temperature ramp. A second loss after an auto-relock sets no
+       status bit.
+     - high
+     - Lock qualified over several consecutive clean count windows and settled
+       DLL windows, cleared on any loss; the sticky bit set from a one-cycle loss
+       event.
+     - ``rtl/lock_monitor.sv`` and its copy in the model. Logic bench
+       cases: a second push after relock is reported (passes); the supply and
+       temperature ramps never drop the flag (pass); a tank slipping at 1.5 and
+       4 times the lock range's edge still raises the flag (listed misses, and
+       listed as ``logic_lock_flag``).
+   * - 36
+     - ALIGN's search decided the crossing from one window and jumped back a
+       fixed two taps, which lands 30 to 57 ps late at ff and 128.125 MHz.
+     - high
+     - Climb to the next early-to-late turn, take the half period from two
+       successive turns and choose k = 1 from that spacing.
+     - Partly built: the search climbs from tap 0 to the first late window after
+       an early one, but after a late first window it still jumps two taps. The
+       model's lock time at ff and 128.125 MHz is not met (listed as
+       ``logic_align_search``).
+   * - 37
+     - The FTL acts one decision late, which gives a three-code limit cycle, and
+       one 41 to 50 ppm LSB leaves about 1.3 ps at the sample, so dj is 3.09 ps
+       at tt.
+     - high
+     - Discard the decisions in flight, take every post-blank decision, and a
+       delta-sigma fraction or an LSB of 20 ppm or less.
+     - Not built (listed as ``logic_ftl_dither``). ``loop.dj_pp_ps`` and the
+       settling run's FTL excursion at every corner.
+   * - 38
+     - ``track_bw`` was the response time to a 3 LSB step, so the limit was met
+       or missed by the choice of step, and a rate that never responded read 0.
+     - medium
+     - The largest bandwidth over gating rates and disturbances from one LSB to
+       the FINE exit error, with the detector's gain at the loop's own jitter; a
+       rate that does not respond fails.
+     - ``model.track_bw_mhz`` by that rule, with tests that a rate that
+       never responds fails and that the row does not hang on one step. It reads
+       1.82 MHz at tt and is not met (listed).
+   * - 39
+     - Spur and jitter were printed at ss and ff from the in-lock window alone
+       although the settling run failed; the fine-code correction was read from
+       one decision; the ``step`` bench never checked that its pulses moved.
+     - medium
+     - Spur and jitter only when both runs are locked; the correction read from
+       at least two post-blank decisions against the unforced run; the step's
+       pulse shift measured.
+     - ``measure.loop_figures`` gives no spur or jitter from an unlocked
+       settling run with a locked in-lock run (test). The fine-code correction
+       needs two post-blank decisions, all pushing back, above the unforced
+       window's vote (``tests/test_loop.py``). The ``step`` bench measures each
+       pulse's shift against an unmoved run from the same hand-over; at tt the
+       step's own pulse moved 19.49 ps, so its agreement rows give no figure
+       (listed).
+   * - 40
+     - Of model.rj_added_ps (0.556 ps) only 0.09 ps is simulated; the reference
+       path, CML buffer and bias terms are budget figures.
+     - medium
+     - Every term from .noise at the bias points of its edge and that edge's
+       slew.
+     - Not built: only the DCO term comes from .noise and the impulse
+       sensitivity (listed as ``rj_budget_terms``).
+   * - 41
+     - CI took 97 minutes on 8 cores and its benches 380 CPU minutes.
+     - high
+     - Cut each run to its measured need, simulate the step bench's lead once,
+       group short runs into one ngspice process, and keep the ``model`` bench
+       within 8 CPU minutes a corner.
+     - ``.ci/run`` prints the CPU seconds that each bench printed, per
+       configuration, and the wall time. ``doc/bench_cost.md`` lists every run
+       of every bench at tt; the README gives the clean-clone CI figures.
+   * - 42
+     - An nfet follower cannot hold V_ct at 1.35 V while sourcing the tail, and
+       at 1.71 V the off switch, gate at vdd, sees about 0.2 V of forward V_sg.
+     - high
+     - A PMOS pass device under an amplifier or a native-Vt follower; the pulse
+       generator's last stage takes its high level from the switch's well.
+     - Not built (listed as ``vct_regulator``). The ``dco`` bench prints the
+       switch's off current at every corner.
+   * - 43
+     - A lock flag qualified over several 256-cycle windows and a two-turn ALIGN
+       search would take lock time to 50.2 to 55.6 us.
+     - high
+     - Qualify on short count windows started at INJECT; cost ALIGN per step;
+       time lock to the flag's rise, which never comes before the model judges
+       the loop locked.
+     - The flag qualifies on 16-cycle count windows started at INJECT.
+       ``model.lock_time_us`` is timed to its rise, and the model fails the row
+       when the flag rises before it judges the loop locked (tests in
+       ``tests/test_model_logic.py``).
+   * - 44
+     - The coil's resistance has no temperature coefficient, though the top
+       metal's moves Q from about 13 to 7.5 over the sweep, 0.4 to 0.6 % of
+       frequency.
+     - high
+     - The coil's series resistance carries the metal's coefficient; amplitude
+       regulation; a fine span of about 2.9 %.
+     - Not built (listed as ``coil_temperature``).
+   * - 45
+     - A run of ten to twelve cycles holds two or three FTL decisions, so the
+       FTL's limit cycle never appears in the in-lock window.
+     - high
+     - The in-lock run keeps three whole gating periods, then the offset at a
+       blank start and two post-blank decisions; the FTL's excursion over whole
+       limit cycles from the settling run printed beside the jitter.
+     - ``loop`` in-lock run: a five-edge lead, three whole gating periods,
+       then the fine code forced at a blank start and two post-blank decisions.
+       ``loop.settle_ftl_excursion_ps`` and ``loop.settle_ftl_excursion_codes``
+       are printed beside ``loop.dj_pp_ps`` from the settling run. The model's
+       excursion is not printed yet.
+   * - 46
+     - A delta-sigma LSB toggled at the clk_half rate aliases with the gating.
+     - medium
+     - Update it once per gating period, or a fine LSB of 20 ppm or less.
+     - Not built, with 37 (listed as ``logic_ftl_dither``).
+   * - 47
+     - The in-lock run judged a 20 ppm bound over 96 ns, a 1.9 ps drift, less
+       than the loop's own jitter.
+     - medium
+     - Judge the in-lock run from phase and print its frequency unjudged.
+     - ``measure.judge_phase_lock`` judges the in-lock run; tests: a 2 ps
+       drift over 64 ns passes as locked, 3.2 ps fails, a lost cycle fails.

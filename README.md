@@ -67,7 +67,7 @@ On a fresh machine two commands do everything. Both create `build/venv` with the
 | `make lock` | the main job: `signoff sim` of the `loop` bench at tt (`CORNER=ss` or `ff` for another), which prints its figures and copies the lock-transient plot to `doc/img/lock_transient_tt.png` |
 | `make test` | the tests of the measurements, the bench readers, the fitted oscillator, the model, the logic and the schematics |
 
-`make logic-bench` runs the logic bench alone, and `make lock-full` the single whole-loop transistor run from the presets (over an hour a corner). `.ci/run` does what CI does: it builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Block benches run one at a time with `python3 tools/rundeck.py tb/decks/NAME.sp --corner tt`.
+`make logic-bench` runs the logic bench alone, and `make lock-full` the single whole-loop transistor run from the presets (over an hour a corner). `.ci/run` does what CI does: it builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and then prints the CPU seconds that each bench printed, summed per configuration (`tools/ci_cost.py`), and its own wall time. `doc/bench_cost.md` lists every simulation run of every bench at tt with its length, step, CPU time and device count. Block benches run one at a time with `python3 tools/rundeck.py tb/decks/NAME.sp --corner tt`.
 
 ## Blocks
 
@@ -102,21 +102,27 @@ The logic drives every control line through a kit sky130_fd_sc_hd inverter in th
 
 ### The loop bench
 
-A whole-loop transistor run costs 6 to 7 CPU seconds per simulated ns, so a run that settles from presets and then holds lock for a window takes over an hour a corner. The `loop` bench therefore uses the two-run form of the specification, and every figure names the run it comes from.
+A whole-loop transistor run costs about 2.6 CPU seconds per simulated ns at the 2 ps step run alone, and up to twice that in CI, so a run that settles from presets and then holds lock for a window takes about an hour a corner alone. The `loop` bench therefore uses the two-run form of the specification, and every figure names the run it comes from.
 
 Before the runs the bench measures, at its corner: the band and fine code nearest 32 f_ref (two short runs of the DCO alone, then the DCO inside the whole top at three fine codes, which give the offset at the middle code and the slope between the outer two), the injection phase response g at the default pulse code (pulses from the transistor pulse generator on every edge of a detuned reference, `tb/ilcmbench/inject.py`), the delay from the clk_s edge to the pulse centre at three DCDL fine codes and at every tap, and the BBPD's sampling instant (a test sine swept past it at 1 ps an edge). The DCDL preset puts the pulse one DCO period plus the injection lag (the stable point of g) after the sampling instant. The path and sampling-instant runs take a 5 ps maximum step, because the reference buffer's hold chain comes out 14 ps slow at 25 ps.
 
-The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). It runs 72 reference periods, and its judged window is the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction (at least 16 periods). Then the DCDL code is forced up by the number of codes nearest 10 ps, twice the limit cycle's largest swing of the sample, for two gating periods, returns to the loop's own code for two, and is forced down by as much for two. The DLL's decisions in each forced segment must vote the correcting way. With no LC tank in it the run takes a 25 ps maximum step.
+The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). It runs 70 reference periods: at tt the sample came within 1 ps of the crossing by edge 16 and one limit cycle of the FTL code ran 48 periods. Its judged window is the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction (at least 16 periods). Then the DCDL code is forced up by the number of codes nearest 10 ps, twice the limit cycle's largest swing of the sample, for one gating period, returns to the loop's own code for two, and is forced down by as much for one. The DLL's decisions from the second edge after each step, whose sample follows the first moved pulse, must vote the correcting way. Control lines that no reachable code moves share one kit inverter per level, and the logic's log of its lines shows that no shared line moved. With no LC tank in it the run takes a 25 ps maximum step.
 
-The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. The first gating period lets the tank move from the fitted oscillator's phase to its own, and the next 12 reference periods are the window for the count, frequency, sample timing, spur, deterministic jitter and power. Then the fine code is forced 12 codes up, and the next post-blank decision must read the DCO as fast. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
+The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. Five edges let the tank move from the fitted oscillator's phase to its own (the sample jumps about 2 ps at hand-over and is back within 0.5 ps after six edges). The next three whole gating periods, ending where a blank starts, are the window for the count, sample timing, spur, deterministic jitter and power; a shorter window would see less of the FTL's limit cycle. Then the fine code is forced 12 codes up at the blank start, and both post-blank decisions that follow must read the DCO as fast and outvote the window's own decisions. The DCO's control lines keep their own inverters in this run, because the tank's ripple on a shared line moved the free-running frequency by 12.5 ppm. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
 
-Lock is judged over whole gating periods, and in the settling run over a whole limit cycle: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and, in the settling run, decisions of both signs at the FTL and the DLL with each code within three codes. `loop.locked` is 1 only when the settling run is locked, the in-lock run holds lock through its window with 32 output cycles in every reference period and the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. Spur and jitter are printed only from an in-lock run that held lock. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
+The settling run is judged over a whole limit cycle: the output frequency within 20 ppm of 32 f_ref, every sample within T_dco/8 of a rising tank crossing that lies one DCO period plus the injection lag before the pulse (so a lock on the falling crossing or at the pulse's own crossing fails), and decisions of both signs at the FTL and the DLL with each code within three codes. The in-lock run is too short for a frequency bound (20 ppm over 96 ns is a 1.9 ps drift, below the loop's own jitter), so it is judged from phase: 32 cycles in every reference period, every sample within T_dco/8 of that crossing, and the sample at each gating phase moving less than 3 ps from the window's first gating period to its last. Its frequency is printed but not judged. `loop.locked` is 1 only when both runs are locked, the in-lock run keeps the settling run's gating pattern, and every forced offset is answered by decisions of the correcting sign. `loop.spur_dbc` and `loop.dj_pp_ps` are printed only when both runs are locked, and beside them `loop.settle_ftl_excursion_ps` and `loop.settle_ftl_excursion_codes` give the FTL's excursion over the settling run's whole limit cycle, which the in-lock window is too short to hold. They are labelled as the settling run's and are not judged. `make lock-full` runs the whole loop on transistors from the presets in one run, for comparison; it is no sign-off bench.
 
 ### The step bench
 
-The `step` bench checks the loop model's injection recursion against transistors. It finds the band from two short runs of the DCO alone and the fine code nearest 32 f_ref from two free runs of its own deck, then measures g at the default pulse code as the `model` bench does. Its deck has the reference buffer, pulse generator, DCO with its coil and bias, and the tank's readers (BBPD, divider, CML buffer with the serializer-input replica) on transistors. The DCDL is left out, because at held codes it only adds a fixed delay. The codes are held and the blank line comes on for one edge in four, so the transistors and the model run at the same codes. A third free run gives the tank's crossing grid, and the reference is placed so that the first pulse lands on g's stable point for the deck's own frequency offset.
+The `step` bench checks the loop model's injection recursion against transistors. It finds the band from two short runs of the DCO alone and the fine code nearest 32 f_ref from two free runs of its own deck in one ngspice process, then measures g at the default pulse code as the `model` bench does. Its deck has the reference buffer, pulse generator, DCO with its coil and bias, and the tank's readers (BBPD, divider, CML buffer with the serializer-input replica) on transistors. The DCDL is left out, because at held codes it only adds a fixed delay. The codes are held and the blank line comes on for one edge in four, so the transistors and the model run at the same codes.
 
-Each sign of the step gets a run of its own. The two runs are the same up to the step, so both steps meet the same gating phase and the same state. After two gating periods, the reference moves 20 ps late (or early) and stays there for two more gating periods. The transistors count as in lock when the last gating period before the step repeats the one before it within 1.5 ps. The tank's timing is read at every reference edge and compared with the same edge of the gating period before the step, so the gating pattern's own excursion cancels. The model (`held_codes_response` in `model/loop_model.py`, the same pulse recursion as the model's plant) starts from the transistors' timing at the first edge and sees the same pulses and reference phase. For each sign and each of the two, the settling time is the time constant of an exponential fitted to the error at the eight edges after the step, and the peak error is the largest error from the sample after the first injected pulse. `step.settle_err_pct` and `step.peak_err_pct` are the larger disagreement of the two signs, in % of the transistor figure. The bench prints no figure when a run was not in lock before its step.
+A free run at the final fine code gives the free-running frequency and the crossing grid. It enables injection after its second reference rise and writes every node voltage and the coil's two currents at a rising tank crossing 2 ns later. The lead starts from that state and runs two gating periods with the codes held and the blank line on for one edge in four. Its first edge is placed where the model at the held codes repeats itself, for the gating phase that clk_half shows at the hand-over. The lead is judged as the loop bench judges its runs: the tank within 20 ppm of 32 f_ref over both gating periods, 32 tank cycles in every reference period, and every pulse within T_dco/8 of one DCO period plus the lag after a rising crossing. Before the reference moves, the lead writes its state again, and three runs start from it in one ngspice process: the reference 20 ps late, 20 ps early, and unmoved for one gating period. A run taken over from a state must follow its predecessor's tank crossings within 0.5 ps. The pulses after the step must move by 20 ps within 0.5 ps against the same edges of the unmoved run, and otherwise, as when the lead is not in lock, the bench prints no agreement figure. The tank's timing is read at every reference edge and compared with the same edge of the unmoved run, so the gating pattern's own excursion cancels. The model (`held_codes_response` in `model/loop_model.py`, the same pulse recursion as the model's plant) starts from the transistors' timing at the first edge and sees the same pulses and reference phase. For each sign and each of the two, the settling time is the time constant of an exponential fitted to the error at the eight edges after the step, and the peak error is the largest error from the sample after the first injected pulse. `step.settle_err_pct` and `step.peak_err_pct` are the larger disagreement of the two signs, in % of the transistor figure. The bench prints no figure when a run was not in lock before its step.
+
+### The model bench and the lock flag
+
+The `model` bench takes the DCO's temperature drift as a table at -40, 0, 27, 70 and 125 °C and the path's at -40, 27 and 125 °C, at the corner's process and supply, and the model interpolates between them rather than extrapolating one slope. It reads the DCDL's delays from runs held at one code, because a fine unit's node floats and the first edges after a code change read a stale delay. `model.track_bw_mhz` is the largest tracking bandwidth over the gating rates and over frequency steps from one fine LSB to 100 ppm (FINE's exit error), and a gating rate whose FTL never responds fails the row. `model.lock_time_us` is timed to the rise of the logic's lock flag, and the model fails the row if the flag rises before it judges the loop locked.
+
+The lock flag rises in TRACK after four 16-cycle count windows in a row within one count with a steady DLL, once the count has been watched for 24 windows since injection began, and holds until a loss of lock. Each loss is a one-cycle event that sets STATUS bit 1, so a second loss after an auto-relock is reported (`doc/notes/logic.md`).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every jitter figure of a transient run here is deterministic jitter. Random jitter is an estimate of the `model` bench from .noise and the DCO's impulse sensitivity.
 

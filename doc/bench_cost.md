@@ -1,0 +1,82 @@
+# Cost of the sign-off benches
+
+Every simulation run of every bench at tt is listed below with its simulated time, maximum step, CPU time and device count. The figures come from development runs of each bench under `signoff sim` at tt on the schematic, with one to three other benches on the 8-core machine (a load of 1 to 4), so they stand for a bench run alone. CI runs the three corners and every bench side by side, and its printed CPU time has run up to twice these figures. The run lengths are set by count (reference edges, gating periods, DCO cycles) from what each measurement needs, and the reasons are given under each table.
+
+Loading the kit's models through signoff's header takes under 2 CPU s a process here (about 0.8 s in the model bench's runs), so grouping runs into one ngspice process saves little. The saving comes from cutting each run to what it measures.
+
+## Budget
+
+| Bench | Runs a sign-off | CPU s a run at tt | CPU s a sign-off |
+|---|---|---|---|
+| `loop` | 3 corners | 1029 | about 3150 (ff runs about 7 % longer) |
+| `step` | 3 corners | 472 | about 1420 |
+| `model` | 3 corners | 355 | about 1070 |
+| `dco` | 3 corners and 10 mismatch seeds at tt | 25 | about 330 |
+| `logic` | 1 | 48 | 48 |
+| fault `injection_switch_width` (`model` bench) | 3 corners | 362 | about 1090 |
+| fault `fine_unit_wiring` (`dco` bench) | 3 corners | 25 | about 75 |
+| fault `ftl_blanked_edge` (`logic` bench) | 1 | 52 | 52 |
+| Total | | | about 7230 (121 CPU minutes) |
+
+This is within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. The clean-clone CI run's own printed total, which `.ci/run` prints per configuration, is given in the README.
+
+## `loop` bench
+
+The whole-top deck with 582 MOS costs 2.6 CPU s per simulated ns at the 2 ps step run alone. Figures from the bench at commit 47e7c35.
+
+| Run | Simulated | Step | CPU s | MOS | Process |
+|---|---|---|---|---|---|
+| bands | 2 × 11 ns | 2 ps | 5 | 85 | one for both |
+| fine | 11 ns | 2 ps | 3 | 83 | own |
+| free (whole top, three fine codes) | 12 ns | 2 ps | 29 | 564 | own |
+| inject_free, inject (g) | 5.5 + 88.5 ns | 2 ps | 77 | 241 | two |
+| path | 101 ns | 5 ps | 79 | 445 | own |
+| aperture | 213 ns | 5 ps | 31 | 115 | own |
+| fine_delay | 29 ns | 5 ps | 43 | 734 | own |
+| settle | 714 ns | 25 ps | 222 | 390 | own |
+| inlock_op | operating point | | 2 | 582 | own |
+| inlock | 208.4 ns | 2 ps | 538 | 582 | own |
+
+The settling run is 70 reference periods and its forced DCDL segments: at tt the pull-in ended by edge 16 and one whole limit cycle of the FTL code ran 48 periods, plus one gating period of margin. Each forced DCDL segment lasts one gating period, which holds the two DLL decisions read from its second edge on. The in-lock run holds a five-edge lead (the sample jumped 2.0 ps at hand-over and was back within 0.45 ps after six edges), three whole gating periods of window, which the jitter row needs to see the FTL's limit cycle, and the fine code's forced offset with its two post-blank decisions. Control lines that no reachable code moves share one kit inverter per level in the settling run (27 of 43 lines). In the runs with the transistor core the DCO's lines keep their own inverters, because the tank's ripple on a shared line moved the free-running frequency by 12.5 ppm. Sharing the other lines there showed no saving above the load's noise.
+
+## `step` bench
+
+The step deck has 396 MOS. Figures from the bench at commit 43b20e2.
+
+| Run | Simulated | Step | CPU s | Process |
+|---|---|---|---|---|
+| bands | 2 × 11 ns | 2 ps | 5 | one for both |
+| fine | 11 ns | 2 ps | 3 | own |
+| free_probes | 2 × 7.5 ns | 2 ps | 24 | one for both |
+| free (writes the lead's state) | 16.45 ns | 2 ps | 25 | own |
+| inject_free, inject (g) | 5.5 + 129 ns | 2 ps | 103 | two |
+| lead | 70.5 ns | 2 ps | 108 | own |
+| steps (up, down, unmoved) | 29.8 + 62.1 + 62.1 ns | 2 ps | 204 | one for all three |
+
+The lead is two gating periods, over which the loop bench's judgement needs a whole number of gating periods. Each sign runs two gating periods after the step, which hold the eight edges of the settling fit. The unmoved run lasts one gating period, against which every later edge is compared a whole number of gating periods on.
+
+## `model` bench
+
+Figures from the bench at commit 76b863a. The model rows themselves take 73 CPU s of Python.
+
+| Run | Simulated | Step | CPU s | Devices | Process |
+|---|---|---|---|---|---|
+| DCO with the tank's readers | 5.5 ns | 2 ps | 10 | 487 | own |
+| supply 1.71 and 1.89 V | 2 × 5.5 ns | 2 ps | 18 | 487 | own each |
+| lean probe, bands, fine 384 | 5.5 ns each | 2 ps | 19 | 292 | three |
+| temperature table (five temperatures) | 5 × 5.5 ns | 2 ps | 22 | 292 | one |
+| bbpd_clock, bbpd_sweep | 6 and 109 ns | 5 ps | 17 | 134 and 138 | own each |
+| path (six held runs) | 6 × 23.5 ns | 5 ps | 81 | 485 | one |
+| inject (g) | 129 ns | 2 ps | 103 | 292 | own |
+| kicks | 47 ns | 2 ps | 11 | 121 | own |
+| `.noise`, eight bias points | | | 0.3 | 123 | one |
+
+The two supply runs keep a process each, because grouped they read 70 to 80 ppm off the separate runs. The path runs hold each code from the operating point and read edges 2 and 3, which must agree within 0.3 ps.
+
+## `dco` bench
+
+One process runs the seven band transients (9 ns each) and one the fine elements (46.2 ns), both at 2 ps with one DCO core and its coil (about 82 MOS): 25 CPU s a run.
+
+## `logic` bench
+
+The RTL in Icarus under cocotb, with the loop model as the plant, simulates 3.8 ms of logic time in 48 CPU s. It has no analog devices.
