@@ -17,7 +17,8 @@ def test_sums_benches_and_faults(tmp_path, capsys):
     _log(tmp_path, "spec/loop/tt/command.log", "cpu_s_settle = 500\ncpu_s = 1200\n")
     _log(tmp_path, "spec/loop/ss/command.log", "cpu_s = 1300\n")
     _log(tmp_path, "spec/dco/tt/0/command.log", "cpu_s = 30\n")
-    _log(tmp_path, "faults/wide/spec/model/tt/command.log", "cpu_s = 400\n")
+    _log(tmp_path, "faults/wide/run/spec/model/tt/command.log", "cpu_s = 400\n")
+    _log(tmp_path, "faults/wide/run.log", "FAIL  spec  0 of 13 items passed\n")
     total, missing = ci_cost.report(str(tmp_path), wall_s=600)
     assert total == 2930
     assert missing == []

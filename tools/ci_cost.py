@@ -24,6 +24,9 @@ def bench_runs(folder):
     """(run folder, cpu_s or None) for every bench log under a sign-off's output folder."""
     runs = []
     for directory, _, files in sorted(os.walk(folder)):
+        # a fault's own run.log is signoff's, not a bench's
+        if "spec" not in os.path.relpath(directory, folder).split(os.sep):
+            continue
         for name in LOGS:
             if name in files:
                 path = os.path.join(directory, name)

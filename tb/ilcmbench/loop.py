@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 
 from . import behavioural, dco, inject, measure
-from .spice import LIMITS, ROOT, STDCELLS, Corner, SimulationError, cells, read_raw, read_wrdata, run
+from .spice import LIMITS, ROOT, STDCELLS, Corner, SimulationError, cells, process_cpu_s, read_raw, read_wrdata, run
 
 F_REF = 125e6
 N_DIV = 32
@@ -1043,7 +1043,8 @@ def main(workdir, plot=None):
         raise SimulationError(f"runs with an LC tank used maximum steps {tank_steps}, not one {TANK_STEP * 1e12:g} ps")
     for entry in bench.runs:
         print(f"cpu_s_{entry['name']} = {entry['cpu']:.0f}")
-    print(f"cpu_s = {sum(entry['cpu'] for entry in bench.runs):.0f}")
+    print(f"cpu_s_runs = {sum(entry['cpu'] for entry in bench.runs):.0f}")
+    print(f"cpu_s = {process_cpu_s():.0f}")
     print(f"step_ps = {TANK_STEP * 1e12:g}")
     print(f"settle_step_ps = {SETTLE_STEP * 1e12:g}")
     with open(os.path.join(workdir, "run.json"), "w") as handle:

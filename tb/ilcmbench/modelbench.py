@@ -9,7 +9,7 @@ import numpy as np
 
 from . import inject, measure
 from .measure import MeasurementError
-from .spice import ROOT, STDCELLS, Corner, SimulationError, cells, read_raw, run
+from .spice import ROOT, STDCELLS, Corner, SimulationError, cells, process_cpu_s, read_raw, run
 
 sys.path.insert(0, ROOT)
 from model import closed_loop  # noqa: E402
@@ -728,8 +728,9 @@ def main(workdir):
         return 1
     for label, seconds in bench.cpu.items():
         print(f"# CPU of the {label} runs: {seconds:.0f} s")
-    print(f"cpu_s = {sum(bench.cpu.values()):.0f}")
+    print(f"cpu_s_runs = {sum(bench.cpu.values()):.0f}")
     # the model rows run in this process
     print(f"cpu_s_model_rows = {time.process_time():.0f}")
+    print(f"cpu_s = {process_cpu_s():.0f}")
     print(f"step_ps = {STEP * 1e12:g}")
     return 0

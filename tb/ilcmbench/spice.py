@@ -1,6 +1,7 @@
 """ngspice runs for the command benches and the block decks."""
 import os
 import re
+import resource
 import subprocess
 import numpy as np
 
@@ -173,3 +174,10 @@ def read_raw(path):
         raise SimulationError(f"{path} holds fewer points than its header says")
     data = data[:count * points].reshape(points, count)
     return {name: data[:, k].copy() for k, name in enumerate(names)}
+
+
+def process_cpu_s():
+    """CPU seconds of this process and every simulation it has run, for a bench's cpu_s figure."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

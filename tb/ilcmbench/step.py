@@ -9,7 +9,7 @@ import numpy as np
 from . import inject, measure, modelbench
 from .loop import Bench as LoopBench, _node_voltages, _tran
 from .measure import MeasurementError
-from .spice import ROOT, SimulationError, read_raw, read_wrdata, run
+from .spice import ROOT, SimulationError, process_cpu_s, read_raw, read_wrdata, run
 
 sys.path.insert(0, ROOT)
 from model.loop_model import Injection, held_codes_response  # noqa: E402
@@ -515,7 +515,8 @@ def main(workdir):
     costs = [(entry["name"], entry["cpu"]) for entry in bench.loop.runs] + [(e["name"], e["cpu"]) for e in bench.runs]
     for name, cpu in costs:
         print(f"cpu_s_{name} = {cpu:.0f}")
-    print(f"cpu_s = {sum(cpu for _, cpu in costs):.0f}")
+    print(f"cpu_s_runs = {sum(cpu for _, cpu in costs):.0f}")
+    print(f"cpu_s = {process_cpu_s():.0f}")
     print(f"step_ps = {inject.STEP * 1e12:g}")
     with open(os.path.join(workdir, "step.json"), "w") as handle:
         json.dump(dict(corner=corner.name, coarse=coarse, fine=fine, epsilon=epsilon, lag=lag, beta=beta,

@@ -26,23 +26,24 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | fine_step | at most 100 ppm | 50.4 | 48.4 | 69.0 | `dco` bench, schematic, CI |
 | fine_step_mismatch | at most 100 ppm, 10 seeds | 49.5 to 51.0 | | | `dco` bench, schematic, CI |
 | band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic, CI |
-| lock_tt, lock | locked | locked | not met (in-lock run held, settling run's FTL spanned four codes) | not met (in-lock run held, settling run not settled) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
-| spur | at most -40 dBc | -48.2 | -48.1 | -53.7 | `loop` bench, in-lock run, schematic, CI |
-| dj | at most 3 ps p-p | 3.09 (not met) | 2.95 | 1.47 | `loop` bench, in-lock run, schematic, CI |
-| power | at most 12 mW at tt | 8.55 | 8.45 | 8.93 | `loop` bench, in-lock run, schematic, CI |
-| rj | at most 1.5 ps rms (estimate) | 0.555 | 0.556 | 0.563 | `model` bench, model, CI |
-| offset | at most 100 ppm | 92.3 | 90.2 | 6783 (not met) | `model` bench, model, CI |
+| lock_tt, lock | locked | locked | not met (settling run's FTL spanned four codes, DCDL forced up answered the wrong way) | not met (settling run not settled, every FTL decision 1) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
+| spur | at most -40 dBc | -48.3 | not given (settling run not locked) | not given (settling run not locked) | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | 3.19 (not met) | not given | not given | `loop` bench, in-lock run, schematic, CI |
+| settling run's FTL excursion | printed, not judged | 4.07 ps, 2 codes | 7.75 ps, 3 codes | 4.68 ps, 1 code (no whole limit cycle) | `loop` bench, settling run (fitted oscillator), CI |
+| power | at most 12 mW at tt | 8.55 | 8.44 | 8.93 | `loop` bench, in-lock run, schematic, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.555 | 0.556 | 0.563 | `model` bench, model, CI; the reference path, CML buffer and bias terms are budget figures (listed in `signoff/pending`) |
+| offset | at most 100 ppm | 97.9 | 91.2 | 6805 (not met) | `model` bench, model with temperature tables, CI |
 | drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, CI |
-| lock_time | at most 50 us | 46.9 | 47.4 | no lock at 128.125 MHz, one edge in two (not met) | `model` bench, model, CI |
-| inj_bw | at most 12 MHz | 7.45 | 5.85 | 3.72 | `model` bench, model from transistor g, CI |
-| track_bw | at most 1 MHz | 0.985 | 0.973 | 0.966 | `model` bench, model, CI |
+| lock_time | at most 50 us, to the lock flag's rise | 49.0 | 49.2 | no lock at 128.125 MHz, one edge in two (not met) | `model` bench, model, CI |
+| inj_bw | at most 12 MHz | 7.48 | 5.83 | 3.72 | `model` bench, model from transistor g, CI |
+| track_bw | at most 1 MHz | 1.82 (not met) | 2.05 (not met) | 1.82 (not met) | `model` bench, model, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
-| agree_settle | at most 20 % | 5.0 | 9.1 | 11.6 | `step` bench, schematic against model, CI |
-| agree_peak | at most 20 % | 1.4 | 1.2 | 1.3 | `step` bench, schematic against model, CI |
+| agree_settle | at most 20 % | not given (pulse moved 19.49 ps) | not given (pulse moved 19.34 ps) | 14.3 | `step` bench, schematic against model, CI |
+| agree_peak | at most 20 % | not given | not given | 1.0 | `step` bench, schematic against model, CI |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 198f06f (97 minutes on 8 cores). At tt the loop is locked in both runs. The settling run held -2.1 ppm over one whole limit cycle of the FTL code with every sample within 2.1 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors then held 16.4 ppm and 2.6 ps through its window with 32 output cycles in every reference period, and answered the fine code forced up. At ss and ff the in-lock runs held lock too, but the settling runs did not: at ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and at ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 72 periods. At ss the DCDL forced up and down was still answered the correcting way (-0.33 and +1.00). The model now reads g a whole reference period after each pulse, which brought the offset within its limit at tt and ss. Every cold start of the model ends with the pulse one DCO period after the sample, and the lock time misses at ff only, where the start at 128.125 MHz and one edge in two holds no lock (`doc/model_logic.md`). The step bench's model agrees with the transistors within 11.6 % on settling and 1.4 % on peak error at every corner. The dco bench's fine step at ff moved from 58.8 to 69.0 ppm with the bench's shorter holds, and this has not been traced yet.
+The CI run is the clean-clone run of commit 487e26e: `.ci/run` took 30 minutes on 8 cores, of which the sign-off took 29, and its benches printed 6356 CPU s (106 CPU minutes; with the model bench's own Python time of 75 to 81 s a run, which that run did not yet print in its cpu_s, 114). At tt the loop is locked in both runs. The settling run held -3.0 ppm over one whole limit cycle of the FTL code (edges 17 to 65, two codes, 4.07 ps at the sample) with every sample within 2.0 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors held by phase through its three gating periods (the sample at each gating phase moved at most 1.41 ps, every sample within 2.9 ps), with 32 output cycles in every reference period, and both post-blank decisions after the fine code was forced up read the DCO as fast. At ss and ff the settling runs did not lock, so neither spur nor jitter is given there. At ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and the DCDL forced up was answered the wrong way. At ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 70 periods and every decision read the DCO as fast. The model's temperature tables leave the offset and drift at ff as they were, because the DCO itself drifts -97 ppm/K there. The lock time, now timed to the lock flag's rise, is 49.0 us at tt and 49.2 us at ss. The tracking bandwidth, now the largest over gating rates and steps from one fine LSB to 100 ppm, is 1.8 to 2.1 MHz and misses its limit at every corner. The step bench now checks that the step moved the pulses by 20 ps within 0.5 ps, and at tt and ss its own edge's pulse moved only 19.49 and 19.34 ps, so those corners give no agreement figure. The cost of every bench run is in `doc/bench_cost.md`.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 
@@ -52,7 +53,7 @@ The phase noise below is an estimate, because ngspice's devices are silent in tr
 
 ![Single-sideband phase noise of the 4 GHz output by source and their sum, an estimate from the model bench parameter set at tt, schematic, plus budget figures](doc/img/phase_noise_tt.png)
 
-The lock transient below is the plot that the `loop` bench draws in its run folder, from a development run at tt on the schematic (the loop bench of this commit with signoff's simulator settings, outside CI, reusing the preset runs of the clean-clone CI run of commit bd8d780 wherever their decks were unchanged). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and its judged window runs over one whole limit cycle of the fine code, from edge 17 to 65. At the end the DCDL is forced 26 codes (10 ps) up, back to the loop's own code and 26 codes down, and the sample follows each step. The in-lock run on transistors takes over at about 522 ns, holds the sample within 2.6 ps through its window, and answers the fine code forced 12 codes up at the end.
+The lock transient below is the plot that the `loop` bench drew in its run folder in the clean-clone CI run of commit 487e26e at tt (schematic). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and its judged window runs over one whole limit cycle of the fine code, from edge 17 to 65. The DCDL is then forced 26 codes (10 ps) up for one gating period, back to the loop's own code for two and 26 codes down for one, and the sample follows each step. The in-lock run on transistors takes over at about 520 ns, holds the sample within 2.9 ps through its window, and answers the fine code forced 12 codes up at the end.
 
 ![Sample minus rising crossing, fine code and DCDL code against time, settling and in-lock runs of the loop bench at tt, schematic](doc/img/lock_transient_tt.png)
 

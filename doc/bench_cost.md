@@ -6,19 +6,21 @@ Loading the kit's models through signoff's header takes under 2 CPU s a process 
 
 ## Budget
 
-| Bench | Runs a sign-off | CPU s a run at tt | CPU s a sign-off |
-|---|---|---|---|
-| `loop` | 3 corners | 1029 | about 3150 (ff runs about 7 % longer) |
-| `step` | 3 corners | 472 | about 1420 |
-| `model` | 3 corners | 355 | about 1070 |
-| `dco` | 3 corners and 10 mismatch seeds at tt | 25 | about 330 |
-| `logic` | 1 | 48 | 48 |
-| fault `injection_switch_width` (`model` bench) | 3 corners | 362 | about 1090 |
-| fault `fine_unit_wiring` (`dco` bench) | 3 corners | 25 | about 75 |
-| fault `ftl_blanked_edge` (`logic` bench) | 1 | 52 | 52 |
-| Total | | | about 7230 (121 CPU minutes) |
+The second column is the development run at tt, the third what each bench printed in the clean-clone CI run of commit 487e26e, summed over the runs that a sign-off makes. That CI run took 30 minutes on 8 cores. In that run the model bench's printed figure held its simulations only; its model rows add 75 to 81 CPU s a run, which are counted below.
 
-This is within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. The clean-clone CI run's own printed total, which `.ci/run` prints per configuration, is given in the README.
+| Bench | Runs a sign-off | CPU s a run at tt, development | CPU s a sign-off, CI |
+|---|---|---|---|
+| `loop` | 3 corners | 1029 | 2886 (959, 909, 1018) |
+| `step` | 3 corners | 472 | 1364 (451, 448, 465) |
+| `model` | 3 corners | 355 | 1061 (274, 277, 276 and 76, 81, 77 of model rows) |
+| `dco` | 3 corners and 10 mismatch seeds at tt | 25 | 314 |
+| `logic` | 1 | 48 | 49 |
+| fault `injection_switch_width` (`model` bench) | 3 corners | 362 | 1028 (258, 258, 285 and 76, 76, 75 of model rows) |
+| fault `fine_unit_wiring` (`dco` bench) | 3 corners | 25 | 69 |
+| fault `ftl_blanked_edge` (`logic` bench) | 1 | 52 | 46 |
+| Total | | about 7230 (121 CPU minutes) | 6817 (114 CPU minutes) |
+
+Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run.
 
 ## `loop` bench
 
