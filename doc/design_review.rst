@@ -479,7 +479,7 @@ came from that review's own loop run (47).
    * - 41
      - CI took 97 minutes on 8 cores and its benches 380 CPU minutes.
      - high
-     - Cut each run to its measured need, simulate the step bench's lead once,
+     - Cut each run to its measured need, simulate the step bench's run-in once,
        group short runs into one ngspice process, and keep the ``model`` bench
        within 8 CPU minutes a corner.
      - ``.ci/run`` prints the CPU seconds that each bench printed, per
@@ -519,7 +519,7 @@ came from that review's own loop run (47).
      - The in-lock run keeps three whole gating periods, then the offset at a
        blank start and two post-blank decisions; the FTL's excursion over whole
        limit cycles from the settling run printed beside the jitter.
-     - ``loop`` in-lock run: a five-edge lead, three whole gating periods,
+     - ``loop`` in-lock run: a five-edge run-in, three whole gating periods,
        then the fine code forced at a blank start and two post-blank decisions.
        ``loop.settle_ftl_excursion_ps`` and ``loop.settle_ftl_excursion_codes``
        are printed beside ``loop.dj_pp_ps`` from the settling run. The model's

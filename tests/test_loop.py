@@ -98,7 +98,7 @@ def test_check_still_refuses_a_moved_line_a_garbled_or_missing_log(tmp_path):
 
 def test_in_lock_window_and_fine_offset_sit_on_the_gating_pattern():
     # in-lock edges 2, 6, 10, ... are blanked, so 3, 7, 11, ... are post-blank
-    first, last = loop.INLOCK_LEAD, loop.INLOCK_LEAD + loop.WINDOW_EDGES
+    first, last = loop.INLOCK_RUN_IN, loop.INLOCK_RUN_IN + loop.WINDOW_EDGES
     assert loop.WINDOW_EDGES == 3 * loop.GATING
     assert (last + 1) % loop.GATING == 2
     forced = [edge for edge in range(last + 1, last + loop.FINE_SEGMENT + 1) if edge % loop.GATING == 3]

@@ -113,9 +113,9 @@ def test_held_codes_response_walks_with_a_frequency_offset():
 
 def synthetic_run(beta, settle_from=0.0, direction=1):
     from ilcmbench import step
-    count = step.LEAD_EDGES + step.SEGMENT_EDGES
+    count = step.RUN_IN_EDGES + step.SEGMENT_EDGES
     rises = 14e-9 + np.arange(count) * T_REF
-    shifts = np.where(np.arange(count) >= step.LEAD_EDGES, direction * step.STEP_S, 0.0)
+    shifts = np.where(np.arange(count) >= step.RUN_IN_EDGES, direction * step.STEP_S, 0.0)
     injected = np.array([(k - 2) % step.GATING != 0 for k in range(count)])
     # three half periods after the edge, where the linear g has its stable point
     delay = 375 * PS
@@ -149,7 +149,7 @@ def test_evaluate_rejects_a_wrong_gating_pattern():
         step.evaluate(linear_g(0.3), F_DCO, rises, shifts, timing, pulses)
 
 
-# the lead's placement
+# the run-in's placement
 
 def test_steady_timing_repeats_whatever_the_start():
     from ilcmbench import step
@@ -224,34 +224,34 @@ def test_pulse_shift_fails_on_a_missing_or_added_pulse():
         measure.pulse_shifts(unstepped[:3], stepped, 4, T_REF)
 
 
-# the lead's lock judgement
+# the run-in's lock judgement
 
-def locked_lead(ppm=0.0, shift=0.0, lag=-6 * PS):
+def locked_run_in(ppm=0.0, shift=0.0, lag=-6 * PS):
     from ilcmbench import step
     t_dco = 1 / F_DCO
     time = np.arange(0, 80e-9, 2 * PS)
     tank = np.sin(2 * np.pi * F_DCO * (1 + ppm * 1e-6) * (time - shift))
-    rises = 5e-9 + T_REF * np.arange(step.LEAD_EDGES + 1)
+    rises = 5e-9 + T_REF * np.arange(step.RUN_IN_EDGES + 1)
     # the pulse one DCO period plus the lag after a rising crossing, about 400 ps after its rise
     pulses = (np.round((rises + 400 * PS - lag) / t_dco) * t_dco + lag)
     pulses[(np.arange(rises.size) - 2) % 4 == 0] = np.nan
     return time, tank, rises, pulses, lag
 
 
-def test_lead_lock_passes_a_locked_tank():
+def test_run_in_lock_passes_a_locked_tank():
     from ilcmbench import step
-    lock = step.lead_lock(*locked_lead(), fine=300)
+    lock = step.run_in_lock(*locked_run_in(), fine=300)
     assert lock.locked, lock.reasons
     assert abs(lock.frequency_error_ppm) < 1
 
 
-def test_lead_lock_fails_a_frequency_offset_and_a_falling_crossing():
+def test_run_in_lock_fails_a_frequency_offset_and_a_falling_crossing():
     from ilcmbench import step
-    time, tank, rises, pulses, lag = locked_lead(ppm=100)
-    lock = step.lead_lock(time, tank, rises, pulses, lag, fine=300)
+    time, tank, rises, pulses, lag = locked_run_in(ppm=100)
+    lock = step.run_in_lock(time, tank, rises, pulses, lag, fine=300)
     assert not lock.locked
     assert any("ppm" in reason for reason in lock.reasons)
-    lock = step.lead_lock(*locked_lead(shift=0.5 / F_DCO), fine=300)
+    lock = step.run_in_lock(*locked_run_in(shift=0.5 / F_DCO), fine=300)
     assert not lock.locked
     assert any("rising tank crossing" in reason for reason in lock.reasons)
 
@@ -270,8 +270,8 @@ def test_reference_and_blank_follow_the_rises():
         step.reference_points(rises - 5.9e-9, 1.8)
 
     # blank windows over edges 1 to 3 and 5 to 7, and 9 to 11 and 13 to 15 in the runs after the step
-    lead = np.array(step.blank_points(rises, 0, 1.8)).reshape(-1, 2)
-    low = lead[lead[:, 1] == 0.0][:, 0]
+    run_in = np.array(step.blank_points(rises, 0, 1.8)).reshape(-1, 2)
+    low = run_in[run_in[:, 1] == 0.0][:, 0]
     assert low == pytest.approx(rises[[1, 3, 5, 7]] + step.BLANK_AT * T_REF + np.tile([50e-12, 0.0], 2), abs=1e-15)
     after = np.array(step.blank_points(rises[:8] + 8 * T_REF, 8, 1.8)).reshape(-1, 2)
     assert np.count_nonzero(after[:, 1] == 0.0) == 4

@@ -10,7 +10,7 @@ import numpy as np
 from . import measure, spice
 
 STEP_PS = 2
-LEAD = 7e-9
+RUN_IN = 7e-9
 SEGMENT = 4e-9
 WINDOW = 2.4e-9
 EDGE = 50e-12
@@ -19,8 +19,8 @@ WELL_START = 2.0
 
 # bench timing
 # The frequency settles with the tank's amplitude, time constant about 1 ns. Each hold is the
-# shortest that reads within 1 ppm (lead, SETTLE_CODES), 7 ppm (other units) or 5 ppm (swing).
-BENCH_LEAD = 6e-9
+# shortest that reads within 1 ppm (run-in, SETTLE_CODES), 7 ppm (other units) or 5 ppm (swing).
+BENCH_RUN_IN = 6e-9
 FINE_HOLD = 1.6e-9
 SETTLE_HOLD = 2.6e-9
 SWING_HOLD = 3e-9
@@ -127,23 +127,23 @@ def _pwl(levels, vdd, ends):
     return "pwl(" + " ".join(f"{t:.6g} {level * vdd:g}" for t, level in points) + ")"
 
 
-def segment_ends(count, segment=SEGMENT, lead=LEAD):
+def segment_ends(count, segment=SEGMENT, run_in=RUN_IN):
     """End of each fine-code segment. segment is one length, or one for each code after the first."""
     holds = np.broadcast_to(np.asarray(segment, dtype=float), (count - 1,))
-    return lead + np.concatenate([[0.0], np.cumsum(holds)])
+    return run_in + np.concatenate([[0.0], np.cumsum(holds)])
 
 
-def segment_windows(count, segment=SEGMENT, lead=LEAD, window=WINDOW):
+def segment_windows(count, segment=SEGMENT, run_in=RUN_IN, window=WINDOW):
     """(start, stop) of the settled window at the end of each fine-code segment."""
-    return [(end - window, end) for end in segment_ends(count, segment, lead)]
+    return [(end - window, end) for end in segment_ends(count, segment, run_in)]
 
 
 def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False, segment=SEGMENT,
-         lead=LEAD):
+         run_in=RUN_IN):
     """One ngspice deck that runs the fine-code sequence once for every coarse code."""
     devices = core_devices()
     vdd = corner.vdd
-    ends = segment_ends(len(fine_codes), segment, lead)
+    ends = segment_ends(len(fine_codes), segment, run_in)
     stop = ends[-1]
     switch_name, switch_model, switch_nodes = _switch(devices)
     out = [f"* dco bench {name}", corner.header(), spice.cells()]
@@ -191,14 +191,14 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
             body.append(f"alter v{line} dc={level * vdd:g}")
         body.append(f"tran {STEP_PS}p {stop:.6g} 0 {STEP_PS}p")
         body.append(f"wrdata {name}_{run}.txt v(tank_p)-v(tank_n)")
-        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={lead:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={run_in:.4g} to={stop:.6g}")
         body.append(f"let switch_current = abs({probe})")
-        body.append(f"meas tran r{run}_iswitch max switch_current from={lead:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_iswitch max switch_current from={run_in:.4g} to={stop:.6g}")
         for index, (high, low) in enumerate(monitors):
             difference = f"v({high})" if low == "0" else f"v({high}) - v({low})"
             body.append(f"let pair{index} = {difference}")
-            body.append(f"meas tran r{run}_hi{index} max pair{index} from={lead:.4g} to={stop:.6g}")
-            body.append(f"meas tran r{run}_lo{index} min pair{index} from={lead:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_hi{index} max pair{index} from={run_in:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_lo{index} min pair{index} from={run_in:.4g} to={stop:.6g}")
     out.append(spice.control("\n".join(body)))
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -258,19 +258,19 @@ def _need(results, key):
     return value
 
 
-def segment_frequencies(path, count, segment=SEGMENT, lead=LEAD, window=WINDOW, order=1):
+def segment_frequencies(path, count, segment=SEGMENT, run_in=RUN_IN, window=WINDOW, order=1):
     time, (value,) = spice.read_wrdata(path)
     return np.array([measure.frequency(time, value, start, stop, order=order)
-                     for start, stop in segment_windows(count, segment, lead, window)])
+                     for start, stop in segment_windows(count, segment, run_in, window)])
 
 
 def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False,
-             segment=SEGMENT, lead=LEAD, window=WINDOW, order=1):
+             segment=SEGMENT, run_in=RUN_IN, window=WINDOW, order=1):
     """Frequencies [run][segment] and the measures of one deck."""
-    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, lead),
+    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, run_in),
                      workdir, name)
     results = spice.measures(text)
-    frequencies = [segment_frequencies(os.path.join(workdir, f"{name}_{run}.txt"), len(fine_codes), segment, lead,
+    frequencies = [segment_frequencies(os.path.join(workdir, f"{name}_{run}.txt"), len(fine_codes), segment, run_in,
                                        window, order)
                    for run in range(len(coarse_codes))]
     return np.array(frequencies), results
@@ -385,11 +385,11 @@ def run_bench(corner, workdir):
 
     # fine elements at the highest band
     element_f, element_results = simulate(corner, workdir, [HIGHEST], ELEMENT_CODES, "elements", pairs,
-                                          segment=ELEMENT_HOLDS, lead=BENCH_LEAD, window=BENCH_WINDOW, order=3)
+                                          segment=ELEMENT_HOLDS, run_in=BENCH_RUN_IN, window=BENCH_WINDOW, order=3)
 
     # band edges of single coarse bits, the 15/16 transition and the lowest band
     band_f, band_results = simulate(corner, workdir, BAND_CODES, [0, FINE_MAX], "bands", pairs,
-                                    segment=SWING_HOLD, lead=BENCH_LEAD, window=BENCH_WINDOW, order=3)
+                                    segment=SWING_HOLD, run_in=BENCH_RUN_IN, window=BENCH_WINDOW, order=3)
 
     # band table
     edges = {HIGHEST: (element_f[0][0], element_f[0][ELEMENT_CODES.index(FINE_MAX)])}

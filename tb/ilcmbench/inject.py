@@ -431,11 +431,10 @@ def reduce_waves(waves, vdd, t_ref, settle, free_stop, split=None):
     return responses[0] if split is None else tuple(responses)
 
 
-def free_running_deck(corner, runs, readers=False):
+def free_running_deck(corner, runs, readers=False, stop=SETTLE + FREE_WINDOW):
     """Deck text of free_running_set(), which writes tank0.raw, tank1.raw and so on."""
     if not runs:
         raise MeasurementError("no runs to simulate")
-    stop = SETTLE + FREE_WINDOW
     first = runs[0]
     text = deck(corner, first["coarse"], first["fine"], 7, 8e-9, stop, None, "free-running DCO", readers)
     body = ["set num_threads=1", "set filetype=binary", "save v(tank_p) v(tank_n) v(inj_n)"]
@@ -455,7 +454,7 @@ def free_running_deck(corner, runs, readers=False):
     return text[:text.index(".control\n")] + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
 
 
-def free_running_set(corner, workdir, runs, name, readers=False):
+def free_running_set(corner, workdir, runs, name, readers=False, stop=SETTLE + FREE_WINDOW):
     """Free-running frequency, amplitude and common mode of several runs of one deck in one ngspice process.
 
     Each run is a dict of coarse, fine and optionally temp, all at the corner's supply, because the
@@ -463,11 +462,10 @@ def free_running_set(corner, workdir, runs, name, readers=False):
     the first starts with reset, because a second transient after alter can start from a wrong
     operating point, and reset drops the alters and the temperature, so each run sets them again.
     """
-    text = free_running_deck(corner, runs, readers)
+    text = free_running_deck(corner, runs, readers, stop)
     folder = os.path.join(workdir, name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run(text, folder, name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    stop = SETTLE + FREE_WINDOW
     results = [_free(read_raw(os.path.join(folder, f"tank{index}.raw")), SETTLE, stop) for index in range(len(runs))]
     return results, cpu

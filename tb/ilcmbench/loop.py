@@ -37,10 +37,10 @@ START_DELAY = 1e-9
 # the settling run's oscillator holds its phase until the logic's lines have left mid-rail
 START_HOLD = 2e-9
 
-# free-running DCO in the whole top: a lead for the tank to start, then one segment a fine code
-TOP_LEAD = 6e-9
+# free-running DCO in the whole top: a run-in for the tank to start, then one segment a fine code
+TOP_RUN_IN = 6e-9
 # The start kick's coil current sets the first amplitude, about 9 V per volt of kick at tt; a kick near
-# the steady amplitude lets the first segment's frequency settle within its lead.
+# the steady amplitude lets the first segment's frequency settle within its run-in.
 TOP_KICK = 0.03
 TOP_SEGMENT = 3e-9
 TOP_WINDOW = 2e-9
@@ -63,13 +63,13 @@ JUDGED_PERIODS = 4
 DCDL_OFFSET_S = 10e-12
 DCDL_SEGMENT = 4
 DCDL_BACK = 8
-# In-lock run: a lead for the tank to move from the fitted oscillator's phase to its own, then a
+# In-lock run: a run-in for the tank to move from the fitted oscillator's phase to its own, then a
 # window of three whole gating periods that ends where a blank starts. At tt the sample jumped 2.0 ps at
 # the hand-over and came back to within 0.7 ps of the settling run after four edges and 0.5 ps after
-# six, so the lead is five edges, the shortest that leaves the window ending at a blank start. The
+# six, so the run-in is five edges, the shortest that leaves the window ending at a blank start. The
 # fine code is forced there, half a period after the window's last edge and so after its pulse, and
 # held up to the second post-blank edge after it; the logic reads a decision two edges after its own.
-INLOCK_LEAD = 5
+INLOCK_RUN_IN = 5
 WINDOW_EDGES = 12
 FINE_OFFSET = 12
 FINE_DELAY = T_REF / 2
@@ -324,7 +324,7 @@ class Bench:
         frequencies, _ = dco.simulate(self.corner, os.path.join(self.workdir, name), coarse_codes, fine_codes, name,
                                       loads=DCO_LOADS, use_bias_cell=True)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        stop = dco.LEAD + (len(fine_codes) - 1) * dco.SEGMENT
+        stop = dco.RUN_IN + (len(fine_codes) - 1) * dco.SEGMENT
         self.runs.append(dict(name=name, step=dco.STEP_PS * 1e-12, stop=stop, cpu=cpu, tank=True))
         print(f"# run {name}: {len(coarse_codes)} x {stop * 1e9:.1f} ns at {dco.STEP_PS:g} ps, {cpu:.0f} CPU s", flush=True)
         return frequencies
@@ -339,7 +339,7 @@ class Bench:
         microseconds, so a state written after a code change would start the in-lock DCO off.
         """
         levels = [control_levels(coarse, code, 8, 128) for code in codes]
-        changes = [TOP_LEAD + k * TOP_SEGMENT for k in range(len(codes) - 1)]
+        changes = [TOP_RUN_IN + k * TOP_SEGMENT for k in range(len(codes) - 1)]
         sources = []
         for net in CONTROLS:
             points = [f"0 {0 if levels[0][net] else self.vdd:g}"]
@@ -347,7 +347,7 @@ class Bench:
                 if before[net] != after[net]:
                     points.append(f"{at:.4e} {0 if before[net] else self.vdd:g} {at + 50e-12:.4e} {0 if after[net] else self.vdd:g}")
             sources.append(f"v_l_{net} l_{net} 0 pwl({' '.join(points)})")
-        stop = TOP_LEAD + (len(codes) - 1) * TOP_SEGMENT
+        stop = TOP_RUN_IN + (len(codes) - 1) * TOP_SEGMENT
         still = {net: levels[0][net] for net in CONTROLS
                  if net not in DCO_LINES and all(step[net] == levels[0][net] for step in levels)}
         deck = (f"* free-running DCO in the whole top, coarse {coarse}, fine codes {codes}\n" + self.corner.header()
@@ -357,7 +357,7 @@ class Bench:
                 + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
                 + f".ic v(xtop.tank_p)={self.vdd + TOP_KICK:.3f} v(xtop.tank_n)={self.vdd - TOP_KICK:.3f}\n"
                 + ".control\nset num_threads=1\n"
-                + f"stop when time > {TOP_LEAD - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
+                + f"stop when time > {TOP_RUN_IN - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
                 + _tran(TANK_STEP, stop)
                 + "delete all\nstop when v(tank_diff) > 0 when v(tank_slope) < 0\nresume\n"
                 + f"wrnodev peak.ic\nwrdata peak.dat v(tank_diff) {' '.join(f'{name}#branch' for name in COIL)}\n"
@@ -366,7 +366,7 @@ class Bench:
         folder = self.simulate(deck, "free", TANK_STEP, stop, tank=True)
         self.peak_state = os.path.join(folder, "peak.ic")
         peak_time, (peak_diff, *currents) = read_wrdata(os.path.join(folder, "peak.dat"))
-        if not TOP_LEAD - 2 * T_DCO < peak_time[-1] <= TOP_LEAD:
+        if not TOP_RUN_IN - 2 * T_DCO < peak_time[-1] <= TOP_RUN_IN:
             raise SimulationError(f"the free-running run wrote its state at {peak_time[-1] * 1e9:.3f} ns, not at the "
                                   "last differential peak of its first segment")
         self.coil_currents = {name: float(current[-1]) for name, current in zip(COIL, currents)}
@@ -387,7 +387,7 @@ class Bench:
             raise SimulationError(f"the free-running run wrote its state {self.peak_lag * 1e12:.1f} ps from the peak")
         # the first window closes before the breakpoints, whose restart nudges the tank
         diff = tank_p - tank_n
-        ends = [TOP_LEAD - 2 * T_DCO] + [TOP_LEAD + k * TOP_SEGMENT for k in range(1, len(codes))]
+        ends = [TOP_RUN_IN - 2 * T_DCO] + [TOP_RUN_IN + k * TOP_SEGMENT for k in range(1, len(codes))]
         frequencies = np.array([measure.frequency(time, diff, end - TOP_WINDOW, end) for end in ends])
         inside = (time >= ends[0] - TOP_WINDOW) & (time <= ends[0])
         return frequencies, float(np.max(np.abs(diff[inside]))), float(np.mean((tank_p + tank_n)[inside] / 2))
@@ -991,7 +991,7 @@ def main(workdir, plot=None):
     edges, lag, aperture = settle.edges, setup.lag, setup.aperture
 
     # in-lock run: in-lock edge j is settling edge k_post + 1 + j, so edges 2, 6, 10, ... are blanked
-    first, last = INLOCK_LEAD, INLOCK_LEAD + WINDOW_EDGES
+    first, last = INLOCK_RUN_IN, INLOCK_RUN_IN + WINDOW_EDGES
     if (last + 1) % GATING != 2:
         raise SimulationError("the in-lock window does not end where a blank starts")
     forced_last = last + FINE_SEGMENT

@@ -26,7 +26,7 @@ RISE = inject.RISE
 # The transistors start in lock at the DCO's own codes, placed by the free run at g's stable point.
 # Two gating periods let the tank settle from the placement and are judged for lock, and two more
 # follow the step.
-LEAD_EDGES = 8
+RUN_IN_EDGES = 8
 SEGMENT_EDGES = 8
 FINE_PROBE = 96
 FREE_WINDOW = (3.5e-9, 12.5e-9)
@@ -35,24 +35,24 @@ PROBE_STOP = 7.5e-9
 BLANK_AT = 0.3
 
 # Hand-overs. The free run enables injection after its reference rise at PRE_EDGE, so that the
-# pulse generator's flop takes it at the next falling edge, which the lead run places. Each state is
+# pulse generator's flop takes it at the next falling edge, which the run-in run places. Each state is
 # written at a rising tank crossing while the reference is high and every line is still, and the run
 # goes on for HANDOVER_CHECK so that the next run's first crossings can be held against its own.
 # The free run's reference runs from its start, because the tank ran 32 ppm slower with it still.
 PRE_EDGE = inject.reference_rise(T_REF) + T_REF
 INJ_ON_DELAY = 0.5e-9
 FREE_STATE_AFTER = 2e-9
-# after the blank line of the last lead edge has returned, BLANK_AT plus its driver
+# after the blank line of the last run-in edge has returned, BLANK_AT plus its driver
 STEP_STATE_AFTER = 2.8e-9
 HANDOVER_CHECK = 1.2e-9
 HANDOVER_LIMIT_S = 0.5e-12
-# the lead run goes on past the step edge's pulse without the step, for the shift and the lock window
+# the run-in run goes on past the step edge's pulse without the step, for the shift and the lock window
 PULSE_MARGIN = 0.3e-9
 SHIFT_TOLERANCE_S = 0.5e-12
 
 COIL = ("l.xdco.xcoil.lhalfp", "l.xdco.xcoil.lhalfn")
 SAVED = "v(tank_p) v(tank_n) v(inj_n)"
-# gating periods of the model's lead-in to its own steady state, and how still that state must be
+# gating periods of the model's run-in to its own steady state, and how still that state must be
 MODEL_PERIODS = 200
 MODEL_SETTLED_S = 0.01e-12
 
@@ -175,8 +175,8 @@ def record(waves, rises, vdd, f_ref):
     return timing, np.array(pulses)
 
 
-def lead_lock(time, diff, rises, pulses, lag, fine):
-    """The loop bench's lock judgement over the lead's whole gating periods, at held codes.
+def run_in_lock(time, diff, rises, pulses, lag, fine):
+    """The loop bench's lock judgement over the run-in's whole gating periods, at held codes.
 
     The sample of each edge is placed one DCO period plus the lag before its pulse (before the median
     pulse delay on a blanked edge), so the judgement holds the output frequency to 32 f_ref and the
@@ -187,7 +187,7 @@ def lead_lock(time, diff, rises, pulses, lag, fine):
     pulses = np.asarray(pulses, dtype=float)
     injected = np.isfinite(pulses)
     if not injected.any():
-        raise MeasurementError("no injection pulse in the lead")
+        raise MeasurementError("no injection pulse in the run-in")
     delay = float(np.median(pulses[injected] - rises[injected]))
     samples = np.where(injected, pulses, rises + delay) - T_DCO - lag
     blanked = ~injected
@@ -220,13 +220,13 @@ def steady_timing(g, f_free, delay, start, blanked):
 
 
 def evaluate(g, f_free, rises, shifts, timing, pulses):
-    """Transistors and the model at the same codes after one step at edge LEAD_EDGES.
+    """Transistors and the model at the same codes after one step at edge RUN_IN_EDGES.
 
     The model starts from the transistors' timing at the first edge, with the same pulses and the
     same reference phase at every edge. Returns the model's timing and (settling time, peak error) of
     the transistors and of the model.
     """
-    first_step = LEAD_EDGES
+    first_step = RUN_IN_EDGES
     count = rises.size
     injected = ~np.isnan(pulses)
     blanked = [int(k) for k in np.nonzero(~injected)[0]]
@@ -278,31 +278,24 @@ class Bench:
 
     def probes(self, coarse, codes):
         """Free-running frequency of the step deck at two fine codes, in one process."""
-        text = self.deck(coarse, codes[0], PROBE_STOP, title="step deck, free-running at two fine codes")
-        control = f"set num_threads=1\nset filetype=binary\nsave {SAVED}\n"
-        for index, code in enumerate(codes):
-            if index:
-                levels = inject._lines(coarse, code, PW_DEFAULT, 0, 1)
-                control += "reset\n" + "".join(f"alter v_l_{net} = {0 if levels[net] else self.vdd:g}\n"
-                                               for net in inject.CONTROL_LINES if net.startswith("fine"))
-            control += _tran(inject.STEP, PROBE_STOP) + f"write probe{index}.raw {SAVED}\n"
-        deck = _circuit(text) + ".control\n" + control + "quit\n.endc\n.end\n"
-        folder = self.simulate(deck, "free_probes", PROBE_STOP * len(codes), transients=len(codes))
-        frequencies = []
-        for index in range(len(codes)):
-            waves = read_raw(os.path.join(folder, f"probe{index}.raw"))
-            frequencies.append(inject._free(waves, FREE_WINDOW[0], PROBE_STOP)[0])
-        return frequencies
+        runs = [dict(coarse=coarse, fine=code) for code in codes]
+        results, cpu = inject.free_running_set(self.corner, self.workdir, runs, "free_probes", readers=True,
+                                               stop=PROBE_STOP)
+        self.runs.append(dict(name="free_probes", simulated=PROBE_STOP * len(codes), step=inject.STEP, cpu=cpu,
+                              transients=len(codes)))
+        print(f"# run free_probes: {len(codes)} transients, {PROBE_STOP * len(codes) * 1e9:.1f} ns at "
+              f"{inject.STEP * 1e12:g} ps, {cpu:.0f} CPU s", flush=True)
+        return [frequency for frequency, _, _ in results]
 
     def free_run(self, coarse, fine):
-        """The step deck with injection off up to the lead's first pulse.
+        """The step deck with injection off up to the run-in's first pulse.
 
         Returns the waveforms, the free-running frequency and amplitude, and the state written after
         the reference's rise at PRE_EDGE, where injection has come on for the next edge.
         """
         earliest = PRE_EDGE + FREE_STATE_AFTER
         stop = earliest + T_DCO + HANDOVER_CHECK
-        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, title="step deck, free-running up to the lead")
+        text = self.deck(coarse, fine, stop, inj_on=PRE_EDGE + INJ_ON_DELAY, title="step deck, free-running up to the run-in")
         control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} v(clk_half) "
                    + " ".join(f"{coil}#branch" for coil in COIL) + "\n"
                    + state_control(earliest, stop, "free_state", uic=False)
@@ -316,31 +309,31 @@ class Bench:
         f_free, amplitude, _ = inject._free(waves, *FREE_WINDOW)
         return waves, f_free, amplitude, (os.path.join(folder, "free_state.ic"), at, currents)
 
-    def lead(self, coarse, fine, state, rises, pulse_delay):
-        """From the free run's state through edge LEAD_EDGES without the step; writes the state before the step."""
+    def run_in(self, coarse, fine, state, rises, pulse_delay):
+        """From the free run's state through edge RUN_IN_EDGES without the step; writes the state before the step."""
         path, _, currents = state
         ic, coil = handover_ic(path, currents)
-        earliest = rises[LEAD_EDGES - 1] + STEP_STATE_AFTER
-        latest = rises[LEAD_EDGES] - T_REF / 2 - STEP_S
-        stop = rises[LEAD_EDGES] + pulse_delay + PULSE_MARGIN
+        earliest = rises[RUN_IN_EDGES - 1] + STEP_STATE_AFTER
+        latest = rises[RUN_IN_EDGES] - T_REF / 2 - STEP_S
+        stop = rises[RUN_IN_EDGES] + pulse_delay + PULSE_MARGIN
         if earliest + T_DCO >= latest:
             raise SimulationError("no room for the step's hand-over before the reference moves")
         reference = f"vref ref_src 0 pwl({_pwl(reference_points(rises, self.vdd))})"
         blank = f"pwl({_pwl(blank_points(rises, 0, self.vdd))})"
-        text = self.deck(coarse, fine, stop, title="step deck, lead up to the step", reference=reference, blank=blank)
+        text = self.deck(coarse, fine, stop, title="step deck, run-in up to the step", reference=reference, blank=blank)
         control = (f"set num_threads=1\nset filetype=binary\nsave {SAVED} "
                    + " ".join(f"{name}#branch" for name in COIL) + "\n" + coil
-                   + state_control(earliest, stop, "step_state") + f"write lead.raw {SAVED}\n")
+                   + state_control(earliest, stop, "step_state") + f"write run_in.raw {SAVED}\n")
         deck = _injection_on(_circuit(text, kick=False)) + ic + ".control\n" + control + "quit\n.endc\n.end\n"
-        folder = self.simulate(deck, "lead", stop)
-        waves = read_raw(os.path.join(folder, "lead.raw"))
+        folder = self.simulate(deck, "run_in", stop)
+        waves = read_raw(os.path.join(folder, "run_in.raw"))
         if waves["time"][-1] < stop - inject.STEP:
-            raise SimulationError("the lead run ended early")
+            raise SimulationError("the run-in ended early")
         at, step_currents = read_state(folder, "step_state", earliest, latest - T_DCO)
         return waves, (os.path.join(folder, "step_state.ic"), at, step_currents)
 
     def steps(self, coarse, fine, state, plans, blank_rises):
-        """Runs from the lead's state in one process: plans maps a name to (rises, stop) in the runs' own time.
+        """Runs from the run-in's state in one process: plans maps a name to (rises, stop) in the runs' own time.
 
         The blank line follows blank_rises, the edges from the step on without it.
         """
@@ -350,7 +343,7 @@ class Bench:
         points = {name: reference_points(rises, self.vdd) for name, (rises, _) in plans.items()}
         longest = max(stop for _, stop in plans.values())
         reference = f"vref ref_src 0 pwl({_pwl(points[names[0]])})"
-        blank = f"pwl({_pwl(blank_points(blank_rises, LEAD_EDGES, self.vdd))})"
+        blank = f"pwl({_pwl(blank_points(blank_rises, RUN_IN_EDGES, self.vdd))})"
         text = self.deck(coarse, fine, longest, title="step deck, reference phase steps", reference=reference,
                          blank=blank)
         control = f"set num_threads=1\nset filetype=binary\nsave {SAVED}\n"
@@ -423,8 +416,8 @@ def main(workdir):
     print(f"step_beta = {beta:.3f}")
     print(f"step_lag_ps = {lag * 1e12:.2f}")
 
-    # Lead: from the free run's state, with the first edge where the model at these codes repeats
-    # itself, against a rising crossing of the free run's grid carried to the lead's own time. That
+    # Run-in: from the free run's state, with the first edge where the model at these codes repeats
+    # itself, against a rising crossing of the free run's grid carried to the run-in's own time. That
     # lies nearer the transistors' own pattern than g's stable point, because the blanked edge walks
     # and the injected ones pull back. The gating phase follows from clk_half at the hand-over: high
     # there, and the blank line's first window removes edge 2.
@@ -433,7 +426,7 @@ def main(workdir):
     high = np.interp(state_time, free_time, free["v(clk_half)"]) > corner.vdd / 2
     blanked = 2 if high else 3
     theta = steady_timing(g, f_free, pulse_delay, (lag - pulse_delay + T_DCO / 2) % T_DCO - T_DCO / 2, blanked)
-    print(f"step_lead_timing_ps = {theta * 1e12:.2f}")
+    print(f"step_run_in_timing_ps = {theta * 1e12:.2f}")
     rising = measure.crossings(free_time, free_diff, 0.0, 1)
     last = rising[rising <= state_time]
     if last.size == 0:
@@ -441,56 +434,56 @@ def main(workdir):
     nominal = PRE_EDGE + T_REF - state_time
     crossing = last[-1] - state_time
     crossing += np.round((nominal - theta - crossing) * f_free) / f_free
-    rises = crossing + theta + T_REF * np.arange(LEAD_EDGES + 1)
-    lead, step_state = bench.lead(coarse, fine, free_state, rises, pulse_delay)
-    lead_time, lead_diff = _tank(lead)
-    gaps = [handover_gap((free_time, free_diff), state_time, (lead_time, lead_diff), HANDOVER_CHECK)]
+    rises = crossing + theta + T_REF * np.arange(RUN_IN_EDGES + 1)
+    run_in, step_state = bench.run_in(coarse, fine, free_state, rises, pulse_delay)
+    run_in_time, run_in_diff = _tank(run_in)
+    gaps = [handover_gap((free_time, free_diff), state_time, (run_in_time, run_in_diff), HANDOVER_CHECK)]
 
-    lead_timing, lead_pulses = record(lead, rises, corner.vdd, F_REF)
-    if not np.isnan(lead_pulses[blanked]) or np.isnan(lead_pulses[blanked - 1]):
-        print(f"# the lead did not blank edge {blanked} alone, so it was placed for another gating phase")
-    lock = lead_lock(lead_time, lead_diff, rises, lead_pulses, lag, fine)
-    print(f"step_lead_freq_error_ppm = {lock.frequency_error_ppm:.2f}")
-    print(f"step_lead_sample_error_ps = {max(abs(v) for v in lock.sample_error_s) * 1e12:.2f}")
+    run_in_timing, run_in_pulses = record(run_in, rises, corner.vdd, F_REF)
+    if not np.isnan(run_in_pulses[blanked]) or np.isnan(run_in_pulses[blanked - 1]):
+        print(f"# the run-in did not blank edge {blanked} alone, so it was placed for another gating phase")
+    lock = run_in_lock(run_in_time, run_in_diff, rises, run_in_pulses, lag, fine)
+    print(f"step_run_in_freq_error_ppm = {lock.frequency_error_ppm:.2f}")
+    print(f"step_run_in_sample_error_ps = {max(abs(v) for v in lock.sample_error_s) * 1e12:.2f}")
     for reason in lock.reasons:
-        print(f"# the lead was not in lock before the step: {reason}")
-    print(f"step_lead_locked = {int(lock.locked)}")
+        print(f"# the run-in was not in lock before the step: {reason}")
+    print(f"step_run_in_locked = {int(lock.locked)}")
 
     # One run a sign from the same state, so both steps meet the same gating phase and loop state,
     # and a run without the step over one gating period from the same state, so that the pulses'
     # shift is read between runs that share their hand-over.
     _, step_at, _ = step_state
-    count = LEAD_EDGES + SEGMENT_EDGES
+    count = RUN_IN_EDGES + SEGMENT_EDGES
     nominal_rises = rises[0] + T_REF * np.arange(count)
-    shifts = {sign: np.where(np.arange(count) >= LEAD_EDGES, direction * STEP_S, 0.0)
+    shifts = {sign: np.where(np.arange(count) >= RUN_IN_EDGES, direction * STEP_S, 0.0)
               for sign, direction in (("up", 1), ("down", -1))}
-    unstepped_rises = nominal_rises[LEAD_EDGES:LEAD_EDGES + GATING] - step_at
+    unstepped_rises = nominal_rises[RUN_IN_EDGES:RUN_IN_EDGES + GATING] - step_at
     plans = {"unstepped": (unstepped_rises, unstepped_rises[-1] + pulse_delay + PULSE_MARGIN)}
     for sign, shift in shifts.items():
-        step_rises = (nominal_rises + shift)[LEAD_EDGES:] - step_at
+        step_rises = (nominal_rises + shift)[RUN_IN_EDGES:] - step_at
         plans[sign] = (step_rises, step_rises[-1] + 1e-9)
-    taken = bench.steps(coarse, fine, step_state, plans, nominal_rises[LEAD_EDGES:] - step_at)
-    span = rises[LEAD_EDGES] - T_REF / 2 - STEP_S - step_at
+    taken = bench.steps(coarse, fine, step_state, plans, nominal_rises[RUN_IN_EDGES:] - step_at)
+    span = rises[RUN_IN_EDGES] - T_REF / 2 - STEP_S - step_at
     for waves in taken.values():
-        gaps.append(handover_gap((lead_time, lead_diff), step_at, _tank(waves), span))
+        gaps.append(handover_gap((run_in_time, run_in_diff), step_at, _tank(waves), span))
     _, unstepped = record(taken["unstepped"], unstepped_rises, corner.vdd, F_REF)
 
     runs, figures, misses = {}, {}, []
     for sign in shifts:
         step_rises = nominal_rises + shifts[sign]
-        timing, pulses = record(taken[sign], step_rises[LEAD_EDGES:] - step_at, corner.vdd, F_REF)
+        timing, pulses = record(taken[sign], step_rises[RUN_IN_EDGES:] - step_at, corner.vdd, F_REF)
         try:
-            moved = measure.pulse_shifts(unstepped, pulses, GATING, T_REF, first=LEAD_EDGES)
+            moved = measure.pulse_shifts(unstepped, pulses, GATING, T_REF, first=RUN_IN_EDGES)
         except MeasurementError as error:
             misses.append(f"{sign} run: {error}")
             continue
         wanted = STEP_S if sign == "up" else -STEP_S
         worst = moved[np.nanargmax(np.abs(moved - wanted))]
         print(f"step_{sign}_pulse_shift_ps = {worst * 1e12:.3f}")
-        sign_misses = measure.shift_misses(moved, wanted, SHIFT_TOLERANCE_S, LEAD_EDGES)
+        sign_misses = measure.shift_misses(moved, wanted, SHIFT_TOLERANCE_S, RUN_IN_EDGES)
         misses += [f"{sign} run: {miss}" for miss in sign_misses]
-        timing = np.concatenate((lead_timing[:LEAD_EDGES], timing))
-        pulses = np.concatenate((lead_pulses[:LEAD_EDGES], pulses + step_at))
+        timing = np.concatenate((run_in_timing[:RUN_IN_EDGES], timing))
+        pulses = np.concatenate((run_in_pulses[:RUN_IN_EDGES], pulses + step_at))
         model, transistor, modelled = evaluate(g, f_free, step_rises, shifts[sign], timing, pulses)
         figures[sign] = (transistor, modelled)
         runs[sign] = dict(rises=list(step_rises), shifts=list(shifts[sign]), timing=list(timing), model=list(model),
@@ -505,7 +498,7 @@ def main(workdir):
         print(f"# {miss}")
 
     if not lock.locked:
-        print("# settle_err_pct and peak_err_pct are not given: the lead was not in lock before the step")
+        print("# settle_err_pct and peak_err_pct are not given: the run-in was not in lock before the step")
     elif misses:
         print("# settle_err_pct and peak_err_pct are not given: the step did not move the pulses by 20 ps")
     else:
@@ -520,7 +513,7 @@ def main(workdir):
     print(f"step_ps = {inject.STEP * 1e12:g}")
     with open(os.path.join(workdir, "step.json"), "w") as handle:
         json.dump(dict(corner=corner.name, coarse=coarse, fine=fine, epsilon=epsilon, lag=lag, beta=beta,
-                       lead=dict(rises=list(rises), timing=list(lead_timing), pulses=list(lead_pulses),
+                       run_in=dict(rises=list(rises), timing=list(run_in_timing), pulses=list(run_in_pulses),
                                  locked=lock.locked, reasons=lock.reasons),
                        handover_gaps=gaps, runs=runs, cpu=costs), handle, indent=1)
     _plot(os.path.join(workdir, "step_response.png"), runs, corner.name)
@@ -534,7 +527,7 @@ def _plot(path, runs, corner):
     figure, axis = plt.subplots(figsize=(7, 3.5))
     for (sign, run_data), colour in zip(runs.items(), ("C0", "C1")):
         rises = np.asarray(run_data["rises"])
-        time = (rises - rises[LEAD_EDGES]) * 1e9
+        time = (rises - rises[RUN_IN_EDGES]) * 1e9
         axis.plot(time, np.asarray(run_data["timing"]) * 1e12, "o-", color=colour, label=f"step {sign}, transistors")
         axis.plot(time, np.asarray(run_data["model"]) * 1e12, "s--", color=colour, alpha=0.6,
                   label=f"step {sign}, loop model")

@@ -117,7 +117,7 @@ The settling run is judged over a whole limit cycle: the output frequency within
 
 The `step` bench checks the loop model's injection recursion against transistors. It finds the band from two short runs of the DCO alone and the fine code nearest 32 f_ref from two free runs of its own deck in one ngspice process, then measures g at the default pulse code as the `model` bench does. Its deck has the reference buffer, pulse generator, DCO with its coil and bias, and the tank's readers (BBPD, divider, CML buffer with the serializer-input replica) on transistors. The DCDL is left out, because at held codes it only adds a fixed delay. The codes are held and the blank line comes on for one edge in four, so the transistors and the model run at the same codes.
 
-A free run at the final fine code gives the free-running frequency and the crossing grid. It enables injection after its second reference rise and writes every node voltage and the coil's two currents at a rising tank crossing 2 ns later. The lead starts from that state and runs two gating periods with the codes held and the blank line on for one edge in four. Its first edge is placed where the model at the held codes repeats itself, for the gating phase that clk_half shows at the hand-over. The lead is judged as the loop bench judges its runs: the tank within 20 ppm of 32 f_ref over both gating periods, 32 tank cycles in every reference period, and every pulse within T_dco/8 of one DCO period plus the lag after a rising crossing. Before the reference moves, the lead writes its state again, and three runs start from it in one ngspice process: the reference 20 ps late, 20 ps early, and unmoved for one gating period. A run taken over from a state must follow its predecessor's tank crossings within 0.5 ps. The pulses after the step must move by 20 ps within 0.5 ps against the same edges of the unmoved run, and otherwise, as when the lead is not in lock, the bench prints no agreement figure. The tank's timing is read at every reference edge and compared with the same edge of the unmoved run, so the gating pattern's own excursion cancels. The model (`held_codes_response` in `model/loop_model.py`, the same pulse recursion as the model's plant) starts from the transistors' timing at the first edge and sees the same pulses and reference phase. For each sign and each of the two, the settling time is the time constant of an exponential fitted to the error at the eight edges after the step, and the peak error is the largest error from the sample after the first injected pulse. `step.settle_err_pct` and `step.peak_err_pct` are the larger disagreement of the two signs, in % of the transistor figure. The bench prints no figure when a run was not in lock before its step.
+A free run at the final fine code gives the free-running frequency and the crossing grid. It enables injection after its second reference rise and writes every node voltage and the coil's two currents at a rising tank crossing 2 ns later. The run-in starts from that state and runs two gating periods with the codes held and the blank line on for one edge in four. Its first edge is placed where the model at the held codes repeats itself, for the gating phase that clk_half shows at the hand-over. The run-in is judged as the loop bench judges its runs: the tank within 20 ppm of 32 f_ref over both gating periods, 32 tank cycles in every reference period, and every pulse within T_dco/8 of one DCO period plus the lag after a rising crossing. Before the reference moves, the run-in writes its state again, and three runs start from it in one ngspice process: the reference 20 ps late, 20 ps early, and unmoved for one gating period. A run taken over from a state must follow its predecessor's tank crossings within 0.5 ps. The pulses after the step must move by 20 ps within 0.5 ps against the same edges of the unmoved run, and otherwise, as when the run-in is not in lock, the bench prints no agreement figure. The tank's timing is read at every reference edge and compared with the same edge of the unmoved run, so the gating pattern's own excursion cancels. The model (`held_codes_response` in `model/loop_model.py`, the same pulse recursion as the model's plant) starts from the transistors' timing at the first edge and sees the same pulses and reference phase. For each sign and each of the two, the settling time is the time constant of an exponential fitted to the error at the eight edges after the step, and the peak error is the largest error from the sample after the first injected pulse. `step.settle_err_pct` and `step.peak_err_pct` are the larger disagreement of the two signs, in % of the transistor figure. The bench prints no figure when a run was not in lock before its step.
 
 ### The model bench and the lock flag
 

@@ -39,7 +39,7 @@ The whole-top deck with 582 MOS costs 2.6 CPU s per simulated ns at the 2 ps ste
 | inlock_op | operating point | | 2 | 582 | own |
 | inlock | 208.4 ns | 2 ps | 538 | 582 | own |
 
-The settling run is 70 reference periods and its forced DCDL segments: at tt the pull-in ended by edge 16 and one whole limit cycle of the FTL code ran 48 periods, plus one gating period of margin. Each forced DCDL segment lasts one gating period, which holds the two DLL decisions read from its second edge on. The in-lock run holds a five-edge lead (the sample jumped 2.0 ps at hand-over and was back within 0.45 ps after six edges), three whole gating periods of window, which the jitter row needs to see the FTL's limit cycle, and the fine code's forced offset with its two post-blank decisions. Control lines that no reachable code moves share one kit inverter per level in the settling run (27 of 43 lines). In the runs with the transistor core the DCO's lines keep their own inverters, because the tank's ripple on a shared line moved the free-running frequency by 12.5 ppm. Sharing the other lines there showed no saving above the load's noise.
+The settling run is 70 reference periods and its forced DCDL segments: at tt the pull-in ended by edge 16 and one whole limit cycle of the FTL code ran 48 periods, plus one gating period of margin. Each forced DCDL segment lasts one gating period, which holds the two DLL decisions read from its second edge on. The in-lock run holds a five-edge run-in (the sample jumped 2.0 ps at hand-over and was back within 0.45 ps after six edges), three whole gating periods of window, which the jitter row needs to see the FTL's limit cycle, and the fine code's forced offset with its two post-blank decisions. Control lines that no reachable code moves share one kit inverter per level in the settling run (27 of 43 lines). In the runs with the transistor core the DCO's lines keep their own inverters, because the tank's ripple on a shared line moved the free-running frequency by 12.5 ppm. Sharing the other lines there showed no saving above the load's noise.
 
 ## `step` bench
 
@@ -50,12 +50,12 @@ The step deck has 396 MOS. Figures from the bench at commit 43b20e2.
 | bands | 2 × 11 ns | 2 ps | 5 | one for both |
 | fine | 11 ns | 2 ps | 3 | own |
 | free_probes | 2 × 7.5 ns | 2 ps | 24 | one for both |
-| free (writes the lead's state) | 16.45 ns | 2 ps | 25 | own |
+| free (writes the run-in's state) | 16.45 ns | 2 ps | 25 | own |
 | inject_free, inject (g) | 5.5 + 129 ns | 2 ps | 103 | two |
-| lead | 70.5 ns | 2 ps | 108 | own |
+| run_in | 70.5 ns | 2 ps | 108 | own |
 | steps (up, down, unmoved) | 29.8 + 62.1 + 62.1 ns | 2 ps | 204 | one for all three |
 
-The lead is two gating periods, over which the loop bench's judgement needs a whole number of gating periods. Each sign runs two gating periods after the step, which hold the eight edges of the settling fit. The unmoved run lasts one gating period, against which every later edge is compared a whole number of gating periods on.
+The run-in is two gating periods, over which the loop bench's judgement needs a whole number of gating periods. Each sign runs two gating periods after the step, which hold the eight edges of the settling fit. The unmoved run lasts one gating period, against which every later edge is compared a whole number of gating periods on.
 
 ## `model` bench
 

@@ -253,6 +253,6 @@ With the DCDL's forced steps cut from two gating periods to one, the settling ru
 
 The `step` bench now checks that a 20 ps reference step moves every later pulse by 20 ps within 0.5 ps, read against a run without the step from the same hand-over. At tt the pulse of the step's own edge moved 19.49 ps for the step up and 19.56 ps for the step down, and the shortfall then shrank with the tank's error (19.61, 19.71, 19.79, 19.84 and 19.88 ps on the next injected edges of the step up), so the first edge misses the check by 0.01 ps (development run at tt, schematic). The shortfall follows the tank's distance from the pulse, about 2.5 % of it, so the tank most likely pulls inj_n through the injection switch's gate capacitance. The model takes the pulses to move with the reference. No fix yet, so the bench gives no agreement figure at tt.
 
-## The step bench's lead was still settling when it was judged
+## The step bench's run-in was still settling when it was judged
 
-The step bench first put the lead's first pulse on g's stable point for the deck's frequency offset, with the offset's walk spread evenly over the injected edges. The blanked edge walks by the whole offset and the injected ones pull the tank back, so the tank settled towards another point of its pattern through both gating periods of the lead, and the loop bench's lock judgement read -19.6 ppm against its 20 ppm limit (development run at tt, schematic). Fix: the lead starts where the model at the held codes repeats itself for the gating phase that clk_half gives at the hand-over. This gave -13.7 ppm, because the transistors' pattern still sits about 1.3 ps from the model's. A free run whose reference was held still until the edge before the lead, tried for the old gating phase, ran the tank at -127.2 ppm against -95.3 with the reference running, so the free run keeps its reference running and the gating phase is read from clk_half instead.
+The step bench first put the run-in's first pulse on g's stable point for the deck's frequency offset, with the offset's walk spread evenly over the injected edges. The blanked edge walks by the whole offset and the injected ones pull the tank back, so the tank settled towards another point of its pattern through both gating periods of the run-in, and the loop bench's lock judgement read -19.6 ppm against its 20 ppm limit (development run at tt, schematic). Fix: the run-in starts where the model at the held codes repeats itself for the gating phase that clk_half gives at the hand-over. This gave -13.7 ppm, because the transistors' pattern still sits about 1.3 ps from the model's. A free run whose reference was held still until the edge before the run-in, tried for the old gating phase, ran the tank at -127.2 ppm against -95.3 with the reference running, so the free run keeps its reference running and the gating phase is read from clk_half instead.
