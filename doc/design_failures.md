@@ -256,3 +256,11 @@ The `step` bench now checks that a 20 ps reference step moves every later pulse 
 ## The step bench's run-in was still settling when it was judged
 
 The step bench first put the run-in's first pulse on g's stable point for the deck's frequency offset, with the offset's walk spread evenly over the injected edges. The blanked edge walks by the whole offset and the injected ones pull the tank back, so the tank settled towards another point of its pattern through both gating periods of the run-in, and the loop bench's lock judgement read -19.6 ppm against its 20 ppm limit (development run at tt, schematic). Fix: the run-in starts where the model at the held codes repeats itself for the gating phase that clk_half gives at the hand-over. This gave -13.7 ppm, because the transistors' pattern still sits about 1.3 ps from the model's. A free run whose reference was held still until the edge before the run-in, tried for the old gating phase, ran the tank at -127.2 ppm against -95.3 with the reference running, so the free run keeps its reference running and the gating phase is read from clk_half instead.
+
+## The DCDL forced up at ss is answered the wrong way
+
+In the clean-clone CI run of commit 487e26e the settling run at ss answered the DCDL forced 26 codes up with a net DLL vote of +1.00, which asks for still more delay, while the step down was answered +1.00 as it should be. The CI run of commit 198f06f, with two gating periods a segment and decisions read from the first edge, had answered -0.33 and +1.00. At ss the settling run is not locked before the forced segments (its FTL code spans four codes), so the sample sits up to 4.9 ps from the crossing and drifts with the FTL's limit cycle during the one gating period of the step. The cause has not been traced further. The fix is expected with the FTL's dither (design review findings 37 and 46), after which the segment lengths will be checked again at ss.
+
+## The fine code forced in the in-lock run at ff cannot outvote the window
+
+At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
