@@ -43,7 +43,7 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | agree_peak | at most 20 % | not given | not given | 1.0 | `step` bench, schematic against model, CI |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 487e26e, whose figures the clean-clone run of commit cfdf186 repeated exactly. In the later run, where every bench prints its whole CPU time, `.ci/run` took 30 minutes on 8 cores, the sign-off 29 of them, and its benches printed 6837 CPU s (114 CPU minutes), of which the fault reruns took 1208 s. At tt the loop is locked in both runs. The settling run held -3.0 ppm over one whole limit cycle of the FTL code (edges 17 to 65, two codes, 4.07 ps at the sample) with every sample within 2.0 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors held by phase through its three gating periods (the sample at each gating phase moved at most 1.41 ps, every sample within 2.9 ps), with 32 output cycles in every reference period, and both post-blank decisions after the fine code was forced up read the DCO as fast. At ss and ff the settling runs did not lock, so neither spur nor jitter is given there. At ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and the DCDL forced up was answered the wrong way. At ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 70 periods and every decision read the DCO as fast. The model's temperature tables leave the offset and drift at ff as they were, because the DCO itself drifts -97 ppm/K there. The lock time, now timed to the lock flag's rise, is 49.0 us at tt and 49.2 us at ss. The tracking bandwidth, now the largest over gating rates and steps from one fine LSB to 100 ppm, is 1.8 to 2.1 MHz and misses its limit at every corner. The step bench now checks that the step moved the pulses by 20 ps within 0.5 ps, and at tt and ss its own edge's pulse moved only 19.49 and 19.34 ps, so those corners give no agreement figure. The cost of every bench run is in `doc/bench_cost.md`.
+The CI run is the clean-clone run of commit 487e26e, whose figures the clean-clone run of commit cfdf186 repeated exactly. In the later run, where every bench prints its whole CPU time, `.ci/run` took 30 minutes on 8 cores, the sign-off 29 of them, and its benches printed 6837 CPU s (114 CPU minutes), of which the fault reruns took 1208 s. The clean-clone run of commit ed7f87e, whose benches differ only in names and in one shared free-run function, gave the same figures in 36 minutes and printed 8425 CPU s (140 CPU minutes): the machine's load stretches the printed figure that much from run to run. At tt the loop is locked in both runs. The settling run held -3.0 ppm over one whole limit cycle of the FTL code (edges 17 to 65, two codes, 4.07 ps at the sample) with every sample within 2.0 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors held by phase through its three gating periods (the sample at each gating phase moved at most 1.41 ps, every sample within 2.9 ps), with 32 output cycles in every reference period, and both post-blank decisions after the fine code was forced up read the DCO as fast. At ss and ff the settling runs did not lock, so neither spur nor jitter is given there. At ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and the DCDL forced up was answered the wrong way. At ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 70 periods and every decision read the DCO as fast. The model's temperature tables leave the offset and drift at ff as they were, because the DCO itself drifts -97 ppm/K there. The lock time, now timed to the lock flag's rise, is 49.0 us at tt and 49.2 us at ss. The tracking bandwidth, now the largest over gating rates and steps from one fine LSB to 100 ppm, is 1.8 to 2.1 MHz and misses its limit at every corner. The step bench now checks that the step moved the pulses by 20 ps within 0.5 ps, and at tt and ss its own edge's pulse moved only 19.49 and 19.34 ps, so those corners give no agreement figure. The cost of every bench run is in `doc/bench_cost.md`.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 

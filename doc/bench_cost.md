@@ -20,7 +20,7 @@ The second column is the development run at tt, the third what each bench printe
 | fault `ftl_blanked_edge` (`logic` bench) | 1 | 52 | 46 |
 | Total | | about 7230 (121 CPU minutes) | 6817 (114 CPU minutes) |
 
-Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes.
+Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes. The run of commit ed7f87e printed 8425 CPU s (140 CPU minutes) in 36 minutes with the same figures, under a heavier load, which is why the budget is counted from runs alone.
 
 ## `loop` bench
 
