@@ -19,108 +19,109 @@ C {ipin.sym} -400 210 0 0 {name=p7 lab=blank}
 C {ipin.sym} -400 240 0 0 {name=p8 lab=inj_en}
 C {ipin.sym} -400 270 0 0 {name=p9 lab=clk_half}
 C {opin.sym} -400 300 0 0 {name=p10 lab=inj_n}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPIN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {iopin.sym} -400 330 0 0 {name=p11 lab=vwell}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPIN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l0 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} -20 200 0 1 {name=l1 sig_type=std_logic lab=ref_d}
 C {lab_pin.sym} 20 170 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l3 sig_type=std_logic lab=vdd}
-T {input load promised to the delay line} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MNIN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input load promised to the delay line, 6 um of gate; skewed for the rising edge} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MNIN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 170 0 0 {name=l4 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 400 200 0 1 {name=l5 sig_type=std_logic lab=ref_d}
 C {lab_pin.sym} 440 230 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 200 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {input load promised to the delay line} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPEA L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input load promised to the delay line, 6 um of gate; skewed for the rising edge} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPEA L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 0 {name=l8 sig_type=std_logic lab=early}
 C {lab_pin.sym} 820 200 0 1 {name=l9 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 860 170 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 200 0 0 {name=l11 sig_type=std_logic lab=vdd}
-T {drives the output stack} 880 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MNEA L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {opens the pulse; only the rising edge is timed} 880 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MNEA L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 0 {name=l12 sig_type=std_logic lab=early}
 C {lab_pin.sym} 1240 200 0 1 {name=l13 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 1280 230 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {drives the output stack} 1300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPLA L=0.15 W=5.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {resets early; small to spare ref_bar} 1300 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPLA L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 0 {name=l16 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1660 200 0 1 {name=l17 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 1700 170 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 200 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {pull-up sets the shortest width} 1720 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNLA L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNLA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l20 sig_type=std_logic lab=late}
 C {lab_pin.sym} 2080 200 0 1 {name=l21 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 2120 230 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 200 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {pull-up sets the shortest width} 2140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSW0 L=0.15 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {resets late} 2140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSW0 L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l24 sig_type=std_logic lab=late}
 C {lab_pin.sym} -20 400 0 1 {name=l25 sig_type=std_logic lab=pw0}
 C {lab_pin.sym} 20 430 0 0 {name=l26 sig_type=std_logic lab=width0}
 C {lab_pin.sym} 20 400 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {bank switch, weight 1} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MCW0 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MCW0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 370 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 400 0 1 {name=l29 sig_type=std_logic lab=width0}
 C {lab_pin.sym} 440 430 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 400 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 1} 460 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MSW1 L=0.15 W=0.55 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MSW1 L=0.15 W=1.3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 370 0 0 {name=l32 sig_type=std_logic lab=late}
 C {lab_pin.sym} 820 400 0 1 {name=l33 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 860 430 0 0 {name=l34 sig_type=std_logic lab=width1}
 C {lab_pin.sym} 860 400 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {bank switch, weight 2} 880 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=MCW1 L=0.3 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=MCW1 L=0.5 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 370 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 400 0 1 {name=l37 sig_type=std_logic lab=width1}
 C {lab_pin.sym} 1280 430 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 400 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 2} 1300 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=MSW2 L=0.15 W=0.55 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=MSW2 L=0.15 W=1.3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l40 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1660 400 0 1 {name=l41 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1700 430 0 0 {name=l42 sig_type=std_logic lab=width2}
 C {lab_pin.sym} 1700 400 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {bank switch, weight 4} 1720 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MCW2 L=0.3 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MCW2 L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 400 0 1 {name=l45 sig_type=std_logic lab=width2}
 C {lab_pin.sym} 2120 430 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 400 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 4} 2140 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSW3 L=0.15 W=0.55 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSW3 L=0.15 W=1.3 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l48 sig_type=std_logic lab=late}
 C {lab_pin.sym} -20 600 0 1 {name=l49 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 20 630 0 0 {name=l50 sig_type=std_logic lab=width3}
 C {lab_pin.sym} 20 600 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {bank switch, weight 8} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=MCW3 L=0.3 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=MCW3 L=0.5 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 600 0 1 {name=l53 sig_type=std_logic lab=width3}
 C {lab_pin.sym} 440 630 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 600 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 8} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=MPGT1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=MPGT1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 630 0 0 {name=l56 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 820 600 0 1 {name=l57 sig_type=std_logic lab=late}
 C {lab_pin.sym} 860 570 0 0 {name=l58 sig_type=std_logic lab=gate_stack}
 C {lab_pin.sym} 860 600 0 0 {name=l59 sig_type=std_logic lab=vdd}
 T {recovers within half a period} 880 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 600 0 0 {name=MPGT2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 600 0 0 {name=MPGT2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 630 0 0 {name=l60 sig_type=std_logic lab=gate_stack}
 C {lab_pin.sym} 1240 600 0 1 {name=l61 sig_type=std_logic lab=kill}
 C {lab_pin.sym} 1280 570 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 600 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {recovers within half a period} 1300 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MNGT1 L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 600 0 0 {name=MNGT1 L=0.15 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l64 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 1660 600 0 1 {name=l65 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1700 630 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 600 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {fast fall ends the pulse} 1720 640 0 0 0.2 0.2 {}
+T {lvt: late to late_bar, ends the pulse} 1720 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MNGT2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l68 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 2080 600 0 1 {name=l69 sig_type=std_logic lab=kill}
@@ -130,27 +131,27 @@ T {static} 2140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPOE L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l72 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} -20 800 0 1 {name=l73 sig_type=std_logic lab=early}
-C {lab_pin.sym} 20 770 0 0 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=l75 sig_type=std_logic lab=vdd}
-T {holds inj_n high between pulses} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPOL L=0.15 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l74 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 20 800 0 0 {name=l75 sig_type=std_logic lab=vwell}
+T {holds inj_n at vwell between pulses} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPOL L=0.15 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 830 0 0 {name=l76 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 400 800 0 1 {name=l77 sig_type=std_logic lab=late_bar}
-C {lab_pin.sym} 440 770 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 800 0 0 {name=l79 sig_type=std_logic lab=vdd}
-T {trailing edge, about 25 ps} 460 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=MNOE L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 770 0 0 {name=l78 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 440 800 0 0 {name=l79 sig_type=std_logic lab=vwell}
+T {trailing edge from vwell} 460 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 800 0 0 {name=MNOE L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 770 0 0 {name=l80 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 820 800 0 1 {name=l81 sig_type=std_logic lab=early}
 C {lab_pin.sym} 860 830 0 0 {name=l82 sig_type=std_logic lab=out_stack}
 C {lab_pin.sym} 860 800 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {leading edge, about 25 ps} 880 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MNOL L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt: leading edge, pulls inj_n to ground} 880 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 800 0 0 {name=MNOL L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 0 {name=l84 sig_type=std_logic lab=out_stack}
 C {lab_pin.sym} 1240 800 0 1 {name=l85 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 1280 830 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 800 0 0 {name=l87 sig_type=std_logic lab=vss}
-T {leading edge, about 25 ps} 1300 840 0 0 0.2 0.2 {}
+T {lvt: in series, released at the trailing edge} 1300 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MPABK L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 830 0 0 {name=l88 sig_type=std_logic lab=blank_bar}
 C {lab_pin.sym} 1660 800 0 1 {name=l89 sig_type=std_logic lab=blank}
@@ -311,3 +312,13 @@ C {capa.sym} 0 1800 0 0 {name=CWI value=20f m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l192 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 0 1830 0 0 {name=l193 sig_type=std_logic lab=vss}
 T {estimated wire to the injection switch} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1800 0 0 {name=CWELL model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 0 {name=l194 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 420 1830 0 0 {name=l195 sig_type=std_logic lab=vss}
+T {9.8 pF: holds vwell while a pulse recharges inj_n} 460 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=MPWS L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1830 0 0 {name=l196 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 820 1800 0 1 {name=l197 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 860 1770 0 0 {name=l198 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1800 0 0 {name=l199 sig_type=std_logic lab=vwell}
+T {start-up clamp: vwell at least vdd - |Vth| before the tank swings} 880 1840 0 0 0.2 0.2 {}
