@@ -10,11 +10,11 @@ xdcdl vdd vss ref_b tap0 tap1 tap2 tap3 dcdl_fine0 dcdl_fine1 dcdl_fine2 dcdl_fi
 xpulsegen vdd vss ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n pulsegen
 
 * oscillator and its readers
-xdco vdd vss tank_p tank_n vbias_dco inj_n coarse0 coarse1 coarse2 coarse3 coarse4 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7 fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 dco
+xdco vdd vss tank_p tank_n vbias_dco inj_n coarse0 coarse1 coarse2 coarse3 coarse4 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7 fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vct inj_well dco
 xbbpd vdd vss tank_p tank_n clk_s bb_a bb_b bbpd
 xdivider vdd vss tank_p tank_n div64 divider
 xcmlbuf vdd vss tank_p tank_n vbias_cml out_p out_n cmlbuf
-xbias vdd vss vbias_dco vbias_cml bias
+xbias vdd vss vbias_dco vbias_cml vct bias
 
 * estimated wire loads between blocks
 cw_ref_b ref_b vss 8f
@@ -25,6 +25,8 @@ cw_tank_p tank_p vss 15f
 cw_tank_n tank_n vss 15f
 cw_vbias_dco vbias_dco vss 20f
 cw_vbias_cml vbias_cml vss 20f
+cw_vct vct vss 20f
+cw_inj_well inj_well vss 10f
 
 * logic outputs through kit inverters, which take the complement from the logic, on their own
 * supply pin so the benches can tell logic power apart

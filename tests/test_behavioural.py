@@ -55,7 +55,8 @@ def test_oscillator_subcircuit_has_the_cores_ports_and_holds_its_start():
     text = behavioural.oscillator_subckt(fit)
     head = " ".join(line.lstrip("+ ") for line in text.splitlines()[:3])
     ports = ["vdd", "vss", "tank_p", "tank_n", "vbias", "inj_n"] + [f"coarse{i}" for i in range(5)] \
-        + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)]
+        + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)] + ["vct", "inj_well"]
     assert head.split()[2:] == ports
+    assert "bwell inj_well vss v = 2.1\n" in text
     assert "(time > 2.0000e-09)" in text
     assert text.rstrip().endswith(".ends dco_behavioural")

@@ -9,6 +9,7 @@ C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p1 lab=vss}
 C {opin.sym} -400 60 0 0 {name=p2 lab=vbias_dco}
 C {opin.sym} -400 90 0 0 {name=p3 lab=vbias_cml}
+C {opin.sym} -400 120 0 0 {name=p4 lab=vct}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l0 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} -20 200 0 1 {name=l1 sig_type=std_logic lab=gate_n}
@@ -92,3 +93,67 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 600 0 0 {name=C3 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 840 570 0 0 {name=l51 sig_type=std_logic lab=vbias_cml}
 C {lab_pin.sym} 840 630 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {about 1.8 pF against CML ripple} 880 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 800 0 0 {name=RREFT L=8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 830 0 0 {name=l54 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -20 800 0 1 {name=l55 sig_type=std_logic lab=vss}
+T {with RREFB sets V_ct to 0.75 vdd, 9 uA} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 800 0 0 {name=RREFB L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 770 0 0 {name=l56 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 420 830 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 800 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {lower leg of the V_ct reference} 460 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 800 0 0 {name=CREF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 770 0 0 {name=l59 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 840 830 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {filters the reference, 0.8 pF} 880 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 770 0 0 {name=l61 sig_type=std_logic lab=reg_mirror}
+C {lab_pin.sym} 1240 800 0 1 {name=l62 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1280 830 0 0 {name=l63 sig_type=std_logic lab=reg_tail}
+C {lab_pin.sym} 1280 800 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {amplifier input, reference side} 1300 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 800 0 0 {name=MA2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 770 0 0 {name=l65 sig_type=std_logic lab=reg_gate}
+C {lab_pin.sym} 1660 800 0 1 {name=l66 sig_type=std_logic lab=vct}
+C {lab_pin.sym} 1700 830 0 0 {name=l67 sig_type=std_logic lab=reg_tail}
+C {lab_pin.sym} 1700 800 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {amplifier input, fed back from V_ct} 1720 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 800 0 0 {name=MA3 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 0 {name=l69 sig_type=std_logic lab=reg_mirror}
+C {lab_pin.sym} 2080 800 0 1 {name=l70 sig_type=std_logic lab=reg_mirror}
+C {lab_pin.sym} 2120 830 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 800 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {lvt load keeps MA1 out of triode} 2140 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MA4 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l73 sig_type=std_logic lab=reg_gate}
+C {lab_pin.sym} -20 1000 0 1 {name=l74 sig_type=std_logic lab=reg_mirror}
+C {lab_pin.sym} 20 1030 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1000 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {matches MA3} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1000 0 0 {name=MA5 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 970 0 0 {name=l77 sig_type=std_logic lab=reg_tail}
+C {lab_pin.sym} 400 1000 0 1 {name=l78 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 440 1030 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1000 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {25 uA amplifier tail, copy of M1} 460 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1000 0 0 {name=CCOMP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 970 0 0 {name=l81 sig_type=std_logic lab=reg_gate}
+C {lab_pin.sym} 840 1030 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {dominant pole, far below the follower's} 880 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1260 1000 0 0 {name=MVCT L=0.5 W=10 nf=2 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1000 0 1 {name=l84 sig_type=std_logic lab=reg_gate}
+C {lab_pin.sym} 1280 1030 0 0 {name=l85 sig_type=std_logic lab=vct}
+C {lab_pin.sym} 1280 1000 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {native follower: 2 mA at under 0.2 V of VGS, gate below vdd at 1.71 V} 1300 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1000 0 0 {name=CVCT model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1680 970 0 0 {name=l87 sig_type=std_logic lab=vct}
+C {lab_pin.sym} 1680 1030 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {11 pF holds the centre tap at 2 f_dco} 1720 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=MBLEED L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 0 {name=l89 sig_type=std_logic lab=vct}
+C {lab_pin.sym} 2080 1000 0 1 {name=l90 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 2120 1030 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 1000 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {25 uA floor keeps the follower's gm with the tail off} 2140 1040 0 0 0.2 0.2 {}

@@ -3,14 +3,14 @@
 + coarse0 coarse1 coarse2 coarse3 coarse4
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
-+ fine_b0 fine_b1 fine_b2 fine_b3 fine_b4
++ fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vct inj_well
 .param c_side=1.4516p c_sense=100f coarse_unit=17.4f fine_unit=0.1424f
 .param itail=2m vbias_nom=0.75 vx=0.1 g_switch=10m
 
 * Coil, 2 nH with Q = 10 at 4 GHz as series loss
-L1 vdd coil_p 1n ic=1m
+L1 vct coil_p 1n ic=1m
 R1 coil_p tank_p 2.51
-L2 vdd coil_n 1n ic=1m
+L2 vct coil_n 1n ic=1m
 R2 coil_n tank_n 2.51
 
 * Tank capacitance, with the coded part as a multiplied sense capacitor
@@ -38,6 +38,10 @@ Bpair_n tank_n vss I = 0.5 * v(tail) * (1 + tanh(v(tank_p, tank_n) / {vx}))
 * Injection switch across the tank while inj_n is low
 Bswitch tank_p tank_n I = {g_switch} * v(tank_p, tank_n)
 + * 0.5 * (1 - tanh((v(inj_n, vss) - 0.5 * v(vdd, vss)) / 0.1))
+
+* Switch well held at the tank's peak, as the drawn core's well ties do
+Bwell vss inj_well I = 10m * max(max(v(tank_p, vss), v(tank_n, vss)) - v(inj_well, vss), 0) - 1u
+Cwell inj_well vss 10p
 
 * Control line loads
 Cline_c0 coarse0 vss 5f

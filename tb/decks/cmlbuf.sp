@@ -21,7 +21,7 @@ Rtank_n drive_n sense_n 250
 Vsense_p sense_p tank_p 0
 Vsense_n sense_n tank_n 0
 
-xbias vdd_bias vss vbias_dco vbias_cml bias
+xbias vdd_bias vss vbias_dco vbias_cml vct bias
 xbuf vdd_buf vss tank_p tank_n vbias_cml out_p out_n cmlbuf
 xload vdd_load vss out_p out_n serializer_load
 

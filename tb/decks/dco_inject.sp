@@ -1,14 +1,14 @@
 * dco_inject: pull of one 75 ps injection pulse on the free-running DCO (pulse slope beta)
 .include header.spice
 .include ../../xschem/dco_core.spice
+.include ../../xschem/bias.spice
 .include ../../../spice/coil.spice
 .include ../../../spice/dco.spice
 
-* supply, bias from a diode unit fed by an ideal 100 uA source
+* supply, tail bias and centre tap from the bias cell
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibias vdd vbias 100u
-xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1
+xbias vdd vss vbias vbias_cml vct bias
 
 * middle band, fine code 256
 vcoarse0 coarse0 0 0
@@ -27,14 +27,14 @@ vinj inj_n 0 pulse({vdd} {vdd} 0 25p 25p 50p 1)
 xdco vdd vss tank_p tank_n vbias inj_n coarse0 coarse1 coarse2 coarse3 coarse4
 + thermo_on thermo_on thermo_on thermo_on thermo_on thermo_on thermo_on thermo_on
 + thermo_off thermo_off thermo_off thermo_off thermo_off thermo_off thermo_off
-+ binary binary binary binary binary dco
++ binary binary binary binary binary vct inj_well dco
 
 * estimated tank loads of the BBPD, divider and CML buffer with their wiring
 cloadp tank_p 0 60f
 cloadn tank_n 0 60f
 
 ikick tank_p tank_n pulse(0 4m 0 10p 10p 100p 1)
-.ic v(xdco.xcore.inj_well)=2.0
+.ic v(inj_well)={0.75 * vdd + 0.5} v(vct)={0.75 * vdd}
 .options method=trap
 
 .control

@@ -28,16 +28,16 @@ Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 0
 
-Xbias vdd 0 vbias_dco vbias_cml bias
+Xbias vdd 0 vbias_dco vbias_cml vct bias
 Xdco vdd 0 tank_p tank_n vbias_dco inj_n c0 c1 c2 c3 c4
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 b0 b1 b2 b3 b4 dco
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 0 0 0 0 0 0 b0 b1 b2 b3 b4 vct inj_well dco
 Xdiv vdd 0 tank_p tank_n div64 divider
 Xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd
 Xcml vdd 0 tank_p tank_n vbias_cml out_p out_n cmlbuf
 Cout_p out_p 0 60f
 Cout_n out_n 0 60f
 
-.ic v(tank_p)=2.12 v(tank_n)=1.48
+.ic v(tank_p)=1.67 v(tank_n)=1.03 v(vct)=1.35 v(inj_well)=1.85
 
 .control
 set num_threads=1

@@ -28,16 +28,16 @@ Xpulse vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n pulsegen
 Xdco vdd 0 tank_p tank_n vbias_dco inj_n coarse0 coarse1 coarse2 coarse3 coarse4
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14
-+ fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 dco
++ fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vct inj_well dco
 Xdiv vdd 0 tank_p tank_n div64 divider
 Xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd
-Xbias vdd 0 vbias_dco vbias_cml bias
+Xbias vdd 0 vbias_dco vbias_cml vct bias
 Xcml vdd 0 tank_p tank_n vbias_cml out_p out_n cmlbuf
 Cout_p out_p 0 60f
 Cout_n out_n 0 60f
 
 * DCO starting at full swing, its rising crossing 187.5 ps after time zero
-.ic v(tank_p)=2.12 v(tank_n)=1.48
+.ic v(tank_p)=1.67 v(tank_n)=1.03 v(vct)=1.35 v(inj_well)=1.85
 
 * Register and pin settings
 Vrst rst_n 0 PWL(0 0 1n 0 1.05n {vdd})

@@ -76,7 +76,7 @@ def pulse_weights(time, v_inj, centre, f0, vdd):
 
 
 def oscillator_subckt(fit):
-    """The fitted oscillator as a subcircuit with the drawn DCO's ports.
+    """The fitted oscillator as a subcircuit with the DCO's ports.
 
     The tank is common_mode +- amplitude/2 sin(2 pi f0 (t - d)). The node dly holds d in ps; it
     integrates the free-running offset at the fine code on the lines and, while inj_n is low, the
@@ -99,7 +99,7 @@ def oscillator_subckt(fit):
     lines = [
         ".subckt dco_behavioural vdd vss tank_p tank_n vbias inj_n coarse0 coarse1 coarse2 coarse3 coarse4",
         "+ " + " ".join(f"fine_t{i}" for i in range(15)),
-        "+ " + " ".join(f"fine_b{i}" for i in range(5)),
+        "+ " + " ".join(f"fine_b{i}" for i in range(5)) + " vct inj_well",
         f"* fitted at coarse {fit.coarse}, fine {fit.fine_code}: offset {fit.epsilon * 1e6:.2f} ppm, "
         f"slope {fit.slope * 1e6:.3f} ppm a code",
         f"bcode code vss v = {code}",
@@ -108,6 +108,8 @@ def oscillator_subckt(fit):
         f" + ({' + '.join(terms)}) * {weight} / {fit.weight_area:.9e}",
         f"btankp tank_p vss v = {fit.common_mode:.6g} + {fit.amplitude / 2:.6g} * sin({2 * np.pi * f0:.12e} * (time - 1e-12 * v(dly)))",
         f"btankn tank_n vss v = {fit.common_mode:.6g} - {fit.amplitude / 2:.6g} * sin({2 * np.pi * f0:.12e} * (time - 1e-12 * v(dly)))",
+        "* the switch's well sits at the tank's peak; the pulse generator takes its high level from it",
+        f"bwell inj_well vss v = {fit.common_mode + fit.amplitude / 2:.6g}",
         "* gate loads of the drawn core on its lines",
         "cinj inj_n vss 20f",
     ]

@@ -15,7 +15,9 @@ SEGMENT = 4e-9
 WINDOW = 2.4e-9
 EDGE = 50e-12
 KICK = "pulse(0 4m 0 10p 10p 100p 1)"
-WELL_START = 2.0
+# the bias cell holds the coil's centre tap at this share of vdd
+VCT_RATIO = 0.75
+AMPLITUDE_START = 0.5
 
 # bench timing
 # The frequency settles with the tank's amplitude, time constant about 1 ns. Each hold is the
@@ -138,7 +140,17 @@ def segment_windows(count, segment=SEGMENT, run_in=RUN_IN, window=WINDOW):
     return [(end - window, end) for end in segment_ends(count, segment, run_in)]
 
 
-def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False, segment=SEGMENT,
+def vct_nominal(vdd):
+    """Centre-tap voltage that the bias cell's regulator aims at."""
+    return VCT_RATIO * vdd
+
+
+def well_start(vdd):
+    """Start of the injection switch's well: the tank's peak, or it takes 10 ns to pump up."""
+    return vct_nominal(vdd) + AMPLITUDE_START
+
+
+def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=True, segment=SEGMENT,
          run_in=RUN_IN):
     """One ngspice deck that runs the fine-code sequence once for every coarse code."""
     devices = core_devices()
@@ -153,9 +165,10 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
     out.append(f"vsupply vdd 0 {vdd:g}")
     out.append("vground vss 0 0")
     if use_bias_cell:
-        out.append("xbias vdd vss vbias vbias_cml bias")
+        out.append("xbias vdd vss vbias vbias_cml vct bias")
     else:
-        # the bias cell is replaced by its diode unit fed from an ideal 100 uA source
+        # the tail's bias is replaced by a diode unit fed from an ideal 100 uA source
+        out.append("xbias vdd vss vbias_cell vbias_cml vct bias")
         out.append("ibias vdd vbias 100u")
         out.append("xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1")
     out.append(f"vinj inj_n 0 {vdd:g}")
@@ -169,13 +182,13 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
     for line in sequences[0]:
         out.append(f"v{line} {line} 0 {_pwl([seq[line] for seq in sequences], vdd, ends)}")
 
-    ports = " ".join(["vdd vss tank_p tank_n vbias inj_n"] + list(coarse_lines(0)) + list(fine_lines(0)))
+    ports = " ".join(["vdd vss tank_p tank_n vbias inj_n"] + list(coarse_lines(0)) + list(fine_lines(0))
+                     + ["vct inj_well"])
     out.append(f"xdco {ports} dco")
     out.append(loads if loads is not None else LOAD_ESTIMATE)
     out.append(f"ikick tank_p tank_n {KICK}")
     if switch_nodes["B"] not in ("vdd", "0"):
-        # start the switch well near the tank peak, or it takes 10 ns to pump up
-        out.append(f".ic v({switch_nodes['B']})={WELL_START:g}")
+        out.append(f".ic v({switch_nodes['B']})={well_start(vdd):.3f} v(vct)={vct_nominal(vdd):.3f}")
     out.append(".options method=trap")
 
     # control: one transient per coarse code
@@ -264,7 +277,7 @@ def segment_frequencies(path, count, segment=SEGMENT, run_in=RUN_IN, window=WIND
                      for start, stop in segment_windows(count, segment, run_in, window)])
 
 
-def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=False,
+def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=True,
              segment=SEGMENT, run_in=RUN_IN, window=WINDOW, order=1):
     """Frequencies [run][segment] and the measures of one deck."""
     text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, run_in),
@@ -276,13 +289,13 @@ def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads
     return np.array(frequencies), results
 
 
-def frequency(corner, coarse, fine, workdir, loads=None, use_bias_cell=False):
+def frequency(corner, coarse, fine, workdir, loads=None, use_bias_cell=True):
     """Free-running frequency (Hz) at one coarse and fine code, 2 ps step."""
     frequencies, _ = simulate(corner, workdir, [coarse], [fine], "point", loads=loads, use_bias_cell=use_bias_cell)
     return float(frequencies[0][0])
 
 
-def preset_codes(corner, workdir, target_hz, loads=None, use_bias_cell=False):
+def preset_codes(corner, workdir, target_hz, loads=None, use_bias_cell=True):
     """(coarse, fine, f_hz) nearest target_hz: binary search of the band at mid fine code, then of the fine code."""
     known = {}
 

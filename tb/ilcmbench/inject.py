@@ -279,8 +279,8 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     out += [
         "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf",
         f"xpulsegen vdd 0 ref_b {pw_ports} blank inj_en clk_half inj_n pulsegen",
-        f"xdco vdd 0 tank_p tank_n vbias_dco inj_n {coarse_ports} {fine_ports} dco",
-        "xbias vdd 0 vbias_dco vbias_cml bias",
+        f"xdco vdd 0 tank_p tank_n vbias_dco inj_n {coarse_ports} {fine_ports} vct inj_well dco",
+        "xbias vdd 0 vbias_dco vbias_cml vct bias",
         "cw_ref_b ref_b 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",
         "cw_tank_p tank_p 0 15f", "cw_tank_n tank_n 0 15f",
         "cw_vbias_dco vbias_dco 0 20f", "cw_vbias_cml vbias_cml 0 20f",
@@ -300,11 +300,12 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
         out += ["cloadp tank_p 0 45f", "cloadn tank_n 0 45f", "xin_clk_half clk_half 0 0 vdd_ctl vdd_ctl in_clk_half sky130_fd_sc_hd__buf_1"]
 
     # start
-    initial = f".ic v(tank_p)={vdd + 0.15:.3f} v(tank_n)={vdd - 0.15:.3f}"
+    from .dco import vct_nominal, well_start
+    initial = f".ic v(tank_p)={vct_nominal(vdd) + 0.15:.3f} v(tank_n)={vct_nominal(vdd) - 0.15:.3f}"
     well = _well_node()
     if well:
         # start the switch well near the tank peak, or it takes 10 ns to pump up
-        initial += f" v({well})=2.0"
+        initial += f" v({well})={well_start(vdd):.3f}"
     out += [initial, ".options method=trap"]
 
     body = ["set num_threads=1", "set filetype=binary", "save v(tank_p) v(tank_n) v(inj_n)",

@@ -355,7 +355,8 @@ class Bench:
                 + top_instance("ilcm_shared") + reference_source(START_DELAY) + "\n".join(sources) + "\n"
                 + "bdiff tank_diff 0 v = v(xtop.tank_p) - v(xtop.tank_n)\n"
                 + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
-                + f".ic v(xtop.tank_p)={self.vdd + TOP_KICK:.3f} v(xtop.tank_n)={self.vdd - TOP_KICK:.3f}\n"
+                + f".ic v(xtop.tank_p)={dco.vct_nominal(self.vdd) + TOP_KICK:.3f} "
+                f"v(xtop.tank_n)={dco.vct_nominal(self.vdd) - TOP_KICK:.3f}\n"
                 + ".control\nset num_threads=1\n"
                 + f"stop when time > {TOP_RUN_IN - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
                 + _tran(TANK_STEP, stop)
@@ -450,7 +451,8 @@ class Bench:
             + "xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd\n"
             + "* the DCO core loads inj_n with its tail held off\n"
             + "vtail vbias_off 0 0\n"
-            + f"xdco vdd 0 core_p core_n vbias_off inj_n {' '.join(CONTROLS[:25])} dco\n"
+            + f"xdco vdd 0 core_p core_n vbias_off inj_n {' '.join(CONTROLS[:25])} vct inj_well dco\n"
+            + "xbias vdd 0 vbias_idle vbias_cml_idle vct bias\n"
             + "cw_ref_b ref_b 0 8f\ncw_ref_d ref_d 0 8f\ncw_clk_s clk_s 0 10f\ncw_inj_n inj_n 0 10f\n"
             + "".join(f"xin_{net} {net} 0 0 vdd vdd in_{net} sky130_fd_sc_hd__buf_1\n" for net in ("clk_half", "bb_a", "bb_b"))
             + ".control\nset num_threads=1\n" + _tran(PATH_STEP, stop)

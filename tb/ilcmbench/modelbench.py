@@ -7,6 +7,7 @@ import time
 
 import numpy as np
 
+from . import dco as dco_bench
 from . import inject, measure
 from .measure import MeasurementError
 from .spice import ROOT, STDCELLS, Corner, SimulationError, cells, process_cpu_s, read_raw, run
@@ -293,7 +294,8 @@ class Bench:
             f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n pulsegen",
             "xbbpd vdd 0 vdd vdd clk_s bb_a bb_b bbpd",
             "* the DCO loads inj_n with its tail off",
-            f"xdco vdd 0 tank_p tank_n 0 inj_n {codes} dco",
+            f"xdco vdd 0 tank_p tank_n 0 inj_n {codes} vct inj_well dco",
+            "xbias vdd 0 vbias_idle vbias_cml_idle vct bias",
             "cw_ref_b ref_b 0 8f", "cw_ref_d ref_d 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",
             "xin_clk_half clk_half 0 0 vdd vdd in_clk_half sky130_fd_sc_hd__buf_1",
             ".options method=trap"]
@@ -356,23 +358,24 @@ class Bench:
             + [(binary >> i) & 1 for i in range(5)]
         lines = [f"* {title}, {c.name}", c.header(), f".temp {c.temp:g}", cells(),
                  f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice",
-                 f"vdd vdd 0 {vdd:g}", "xbias vdd 0 vbias vbias_cml bias", "cw_vbias_cml vbias_cml 0 20f"]
+                 f"vdd vdd 0 {vdd:g}", "xbias vdd 0 vbias vbias_cml vct bias", "cw_vbias_cml vbias_cml 0 20f"]
         # code lines are held by sources: they do not move in these runs
         ports = []
         for index, level in enumerate(levels):
             lines.append(f"vcode{index} code{index} 0 {level * vdd:g}")
             ports.append(f"code{index}")
         lines.append(f"vinj inj_n 0 {vdd:g}")
-        lines.append(f"xdco vdd 0 tank_p tank_n vbias inj_n {' '.join(ports)} dco")
+        lines.append(f"xdco vdd 0 tank_p tank_n vbias inj_n {' '.join(ports)} vct inj_well dco")
         lines.append(LOAD_ESTIMATE.strip())
         return lines
 
     def _core_run(self, lines, stop, name):
         lines = list(lines)
-        initial = f".ic v(tank_p)={self.corner.vdd + 0.15:.3f} v(tank_n)={self.corner.vdd - 0.15:.3f}"
+        centre = dco_bench.vct_nominal(self.corner.vdd)
+        initial = f".ic v(tank_p)={centre + 0.15:.3f} v(tank_n)={centre - 0.15:.3f}"
         well = inject._well_node()
         if well:
-            initial += f" v({well})=2.0"
+            initial += f" v({well})={dco_bench.well_start(self.corner.vdd):.3f}"
         lines += [initial, ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
                   "save v(tank_p) v(tank_n)", f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
                   "write tank.raw v(tank_p) v(tank_n)", "quit", ".endc", ".end"]
