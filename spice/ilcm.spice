@@ -7,7 +7,7 @@
 * reference path
 xrefbuf vdd vss ref_in ref_b clk_s clk_half refbuf
 xdcdl vdd vss ref_b tap0 tap1 tap2 tap3 dcdl_fine0 dcdl_fine1 dcdl_fine2 dcdl_fine3 dcdl_fine4 dcdl_fine5 dcdl_fine6 dcdl_fine7 ref_d dcdl
-xpulsegen vdd vss ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n pulsegen
+xpulsegen vdd vss ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n inj_well pulsegen
 
 * oscillator and its readers
 xdco vdd vss tank_p tank_n vbias_dco inj_n coarse0 coarse1 coarse2 coarse3 coarse4 fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7 fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 vct inj_well dco

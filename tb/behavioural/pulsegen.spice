@@ -1,5 +1,5 @@
 * Behavioural pulse generator, development decks only
-.subckt pulsegen vdd vss ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n
+.subckt pulsegen vdd vss ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n vwell
 .param lead=15p narrow=35p width_step=2.667p
 
 Cin ref_d vss 10f
@@ -23,9 +23,9 @@ Aretime gate_d ref_fall null null skip_d skip_bd pulsegen_dff
 Aallow [skip_bd enable_d] allow_d pulsegen_and
 Aout [allow_d] [allow] pulsegen_dac
 
-* Pulse from lead to lead plus width after the rising ref_d edge. The ref_d
+* Pulse from lead to lead plus width after the rising ref_d edge, high at vwell. The ref_d
 * term keeps the ramp's fall through the window from firing a second pulse.
-Bout inj_n vss V = v(vdd, vss) * (1 - v(allow, vss)
+Bout inj_n vss V = v(vwell, vss) * (1 - v(allow, vss)
 + * 0.125 * (1 + tanh((v(ramp) - {lead} * 1e9) / 0.005))
 + * (1 + tanh(({lead} * 1e9 + v(held) - v(ramp)) / 0.005))
 + * (1 + tanh((v(ref_d, vss) - 0.5 * v(vdd, vss)) / 0.05)))

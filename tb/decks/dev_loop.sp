@@ -25,7 +25,7 @@ Rref ref_src ref_in 50
 * Analog blocks
 Xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf
 Xdcdl vdd 0 ref_b tap0 tap1 tap2 tap3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ref_d dcdl
-Xpulse vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n pulsegen
+Xpulse vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n inj_well pulsegen
 Xdco vdd 0 tank_p tank_n vbias_dco inj_n coarse0 coarse1 coarse2 coarse3 coarse4
 + fine_t0 fine_t1 fine_t2 fine_t3 fine_t4 fine_t5 fine_t6 fine_t7
 + fine_t8 fine_t9 fine_t10 fine_t11 fine_t12 fine_t13 fine_t14

@@ -1,4 +1,4 @@
-* pulsegen: width, start delay and edges over the 16 width codes
+* pulsegen: width, start delay, edges and bottom level over the 16 width codes, into the injection switch on a tank
 .include header.spice
 .include ../../xschem/refbuf.spice
 .include ../../xschem/pulsegen.spice
@@ -6,6 +6,13 @@
 
 .param period=8n
 .param step_at={period*0.7}
+.param vct=1.35
+.param swing=0.55
+* well ties as drawn in the DCO core
+.param tie_w=6
+.param f_tank={32/period}
+* rising zero crossing of the tank placed on the code-7 pulse centre at each corner's own supply
+.param tank_at={vdd < 1.75 ? 219p : (vdd > 1.85 ? 90p : 148p)}
 
 * pulsegen alone on vdd
 vdd vdd 0 {vdd}
@@ -37,22 +44,32 @@ venable en 0 {vdd}
 xbb bl 0 0 vload vload blank sky130_fd_sc_hd__buf_1
 xbe en 0 0 vload vload inj_en sky130_fd_sc_hd__buf_1
 
-xdut vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n pulsegen
+* the well current is read through vwell_in
+xdut vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n well_pin pulsegen
+vwell_in well well_pin 0
+cw_inj_n inj_n 0 10f
 
-* injection switch gate, source and drain held near the tank common mode
-xmsw vload inj_n vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=1
+* tank at V_ct swinging 0.55 V a side, with the core's injection switch and well ties
+vtp tank_p 0 sin({vct} {swing} {f_tank} {tank_at} 0 0)
+vtn tank_n 0 sin({vct} {-swing} {f_tank} {tank_at} 0 0)
+xsw tank_p inj_n tank_n well sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=12
++ ad='int((12+1)/2) * 60/12 * 0.29' as='int((12+2)/2) * 60/12 * 0.29'
++ pd='2*int((12+1)/2) * (60/12 + 0.29)' ps='2*int((12+2)/2) * (60/12 + 0.29)' nrd='0.29 / 60' nrs='0.29 / 60'
+xtiep well tank_n tank_p well sky130_fd_pr__pfet_01v8_lvt L=0.35 W={tie_w} nf=1
+xtien well tank_p tank_n well sky130_fd_pr__pfet_01v8_lvt L=0.35 W={tie_w} nf=1
+.ic v(well)={vct+swing}
 
+.options method=trap
 .control
 set num_threads=1
 tran 1p 146n 0 2p
 
 meas tran vsup avg v(vdd) from=1n to=2n
-let half = vsup/2
-let lo = 0.2*vsup
-let hi = 0.8*vsup
 let bad = 0
+let miss = 0
 let width_ps = vector(16)
 let monotonic = 1
+let default = 7
 
 let code = 0
 while code lt 16
@@ -64,8 +81,14 @@ while code lt 16
   let t_lo = -1
   let t_lo2 = -1
   let t_hi2 = -1
-  meas tran t_d when v(ref_d)=$&half rise=$&edge
+  meas tran t_d when v(ref_d)=$&vsup/2 rise=$&edge
+  let t_before = t_d - 0.1e-9
   let t_stop = t_d + 1.5e-9
+  meas tran v_high find v(inj_n) at=$&t_before
+  meas tran v_well find v(well) at=$&t_before
+  let half = v_high/2
+  let lo = 0.2*v_high
+  let hi = 0.8*v_high
   meas tran t_open when v(inj_n)=$&half fall=1 td=$&t_d
   meas tran t_close when v(inj_n)=$&half rise=1 td=$&t_d
   meas tran t_hi when v(inj_n)=$&hi fall=1 td=$&t_d
@@ -85,27 +108,43 @@ while code lt 16
   let fall = (t_lo - t_hi)*1e12
   let rise = (t_hi2 - t_lo2)*1e12
   let floor = v_floor
-  if floor gt lo
-    let fall = 0
-    let rise = 0
-  end
+  let high = v_high
+  let well_v = v_well
   let width_ps[code] = width
   if code gt 0
     if width le width_ps[code - 1]
       let monotonic = 0
     end
   end
-  echo pulse code $&code width_ps $&width start_ps $&start centre_ps $&centre fall_ps $&fall rise_ps $&rise floor_v $&floor
+  echo pulse code $&code width_ps $&width start_ps $&start centre_ps $&centre fall_ps $&fall rise_ps $&rise bottom_v $&floor high_v $&high well_v $&well_v
+  if code eq default
+    if width lt 45 or width gt 60
+      echo PULSEGEN MISS: the default code is $&width ps wide, outside 45 to 60 ps
+      let miss = 1
+    end
+    if floor gt 0.05
+      echo PULSEGEN MISS: the default code bottoms at $&floor V, over 50 mV
+      let miss = 1
+    end
+  end
   let code = code + 1
 end
 
-
 meas tran idd avg i(vdd) from=49n to=145n
+meas tran iwell avg i(vwell_in) from=49n to=145n
 let power_uw = -idd*vsup*1e6
+let well_ua = iwell*1e6
 
-print power_uw monotonic
+print power_uw well_ua monotonic
 if bad gt 0
   echo PULSEGEN FAIL: a measurement failed or a pulse is missing
+  quit 1
+end
+if monotonic eq 0
+  echo PULSEGEN FAIL: the width does not rise with the code
+  quit 1
+end
+if miss gt 0
   quit 1
 end
 quit

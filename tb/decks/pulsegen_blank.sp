@@ -61,10 +61,13 @@ xb1 c1 0 0 vload vload pw1 sky130_fd_sc_hd__buf_1
 xb2 c2 0 0 vload vload pw2 sky130_fd_sc_hd__buf_1
 xb3 c3 0 0 vload vload pw3 sky130_fd_sc_hd__buf_1
 
-xshort vdd 0 ref_d_short pw0 pw1 pw2 pw3 blank inj_en clk_half inj_short pulsegen
-xlong vdd 0 ref_d_long pw0 pw1 pw2 pw3 blank inj_en clk_half inj_long pulsegen
-xsw1 vload inj_short vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=1
-xsw2 vload inj_long vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=1
+xshort vdd 0 ref_d_short pw0 pw1 pw2 pw3 blank inj_en clk_half inj_short well pulsegen
+xlong vdd 0 ref_d_long pw0 pw1 pw2 pw3 blank inj_en clk_half inj_long well pulsegen
+* injection switches on a tank held at V_ct, their well at the tank's peak
+vct vct 0 {0.75*vdd}
+vwell well 0 {0.75*vdd+0.5}
+xsw1 vct inj_short vct well sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=12
+xsw2 vct inj_long vct well sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=12
 
 .control
 set num_threads=1

@@ -42,8 +42,11 @@ venable en 0 {vdd}
 xbb bl 0 0 vload vload blank sky130_fd_sc_hd__buf_1
 xbe en 0 0 vload vload inj_en sky130_fd_sc_hd__buf_1
 
-xpg vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n pulsegen
-xsw vload inj_n vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=1
+xpg vdd 0 ref_d pw0 pw1 pw2 pw3 blank inj_en clk_half inj_n well pulsegen
+* injection switch on a tank held at V_ct, its well at the tank's peak
+vct vct 0 {0.75*vdd}
+vwell well 0 {0.75*vdd+0.5}
+xsw vct inj_n vct well sky130_fd_pr__pfet_01v8 L=0.15 W=60 nf=12
 
 .control
 set num_threads=1

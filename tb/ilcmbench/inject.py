@@ -278,7 +278,7 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     pw_ports = " ".join(f"pw{i}" for i in range(4))
     out += [
         "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf",
-        f"xpulsegen vdd 0 ref_b {pw_ports} blank inj_en clk_half inj_n pulsegen",
+        f"xpulsegen vdd 0 ref_b {pw_ports} blank inj_en clk_half inj_n inj_well pulsegen",
         f"xdco vdd 0 tank_p tank_n vbias_dco inj_n {coarse_ports} {fine_ports} vct inj_well dco",
         "xbias vdd 0 vbias_dco vbias_cml vct bias",
         "cw_ref_b ref_b 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",

@@ -445,13 +445,15 @@ class Bench:
             + "\n".join(lines) + "\n"
             + "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf\n"
             + f"xdcdl vdd 0 ref_b {taps} {fine} ref_d dcdl\n"
-            + f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n pulsegen\n"
+            + f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n inj_well pulsegen\n"
             + f"btankp tank_p 0 v = {common_mode:.6g} + {amplitude / 2:.6g} * sin({omega:.12e} * time)\n"
             + f"btankn tank_n 0 v = {common_mode:.6g} - {amplitude / 2:.6g} * sin({omega:.12e} * time)\n"
             + "xbbpd vdd 0 tank_p tank_n clk_s bb_a bb_b bbpd\n"
             + "* the DCO core loads inj_n with its tail held off\n"
             + "vtail vbias_off 0 0\n"
             + f"xdco vdd 0 core_p core_n vbias_off inj_n {' '.join(CONTROLS[:25])} vct inj_well dco\n"
+            + "* the switch well sits at the tank's peak, which the core does not reach with its tail off\n"
+            + f"vwell_peak inj_well 0 {common_mode + amplitude / 2:.6g}\n"
             + "xbias vdd 0 vbias_idle vbias_cml_idle vct bias\n"
             + "cw_ref_b ref_b 0 8f\ncw_ref_d ref_d 0 8f\ncw_clk_s clk_s 0 10f\ncw_inj_n inj_n 0 10f\n"
             + "".join(f"xin_{net} {net} 0 0 vdd vdd in_{net} sky130_fd_sc_hd__buf_1\n" for net in ("clk_half", "bb_a", "bb_b"))
@@ -502,7 +504,8 @@ class Bench:
                 f"xrefbuf_{index} vdd 0 ref_in_{index} ref_b_{index} clk_s_{index} clk_half_{index} refbuf",
                 f"xdcdl_{index} vdd 0 ref_b_{index} {taps.format(index)} {fine} ref_d_{index} dcdl",
                 f"xpulsegen_{index} vdd 0 ref_d_{index} {pw.format(index)} blank_{index} inj_en_{index} clk_half_{index} "
-                f"inj_n_{index} pulsegen",
+                f"inj_n_{index} well_{index} pulsegen",
+                f"vwell_{index} well_{index} 0 {dco.well_start(self.vdd):.3f}",
                 f"xbbpd_{index} vdd 0 tank_cm tank_cm clk_s_{index} bb_a_{index} bb_b_{index} bbpd",
                 f"cw_ref_b_{index} ref_b_{index} 0 8f\ncw_ref_d_{index} ref_d_{index} 0 8f",
                 f"cw_clk_s_{index} clk_s_{index} 0 10f\ncw_inj_n_{index} inj_n_{index} 0 {INJ_LOAD * 1e15:g}f",

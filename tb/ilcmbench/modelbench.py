@@ -291,10 +291,12 @@ class Bench:
         lines += [
             "xrefbuf vdd 0 ref_in ref_b clk_s clk_half refbuf",
             f"xdcdl vdd 0 ref_b {taps} {dfine} ref_d dcdl",
-            f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n pulsegen",
+            f"xpulsegen vdd 0 ref_d {pw} blank inj_en clk_half inj_n inj_well pulsegen",
             "xbbpd vdd 0 vdd vdd clk_s bb_a bb_b bbpd",
             "* the DCO loads inj_n with its tail off",
             f"xdco vdd 0 tank_p tank_n 0 inj_n {codes} vct inj_well dco",
+            "* the switch well, and so the pulse's high level, sits at the peak of a tank that does not swing here",
+            f"vwell_peak inj_well 0 {dco_bench.well_start(c.vdd):.3f}",
             "xbias vdd 0 vbias_idle vbias_cml_idle vct bias",
             "cw_ref_b ref_b 0 8f", "cw_ref_d ref_d 0 8f", "cw_clk_s clk_s 0 10f", "cw_inj_n inj_n 0 10f",
             "xin_clk_half clk_half 0 0 vdd vdd in_clk_half sky130_fd_sc_hd__buf_1",
