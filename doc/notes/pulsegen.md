@@ -1,6 +1,8 @@
 # Pulse generator
 
-The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of 35 to 75 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
+The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of about 37 to 76 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
+
+inj_n swings between ground and vwell, the switch's well node in the DCO core (inj_well at the top). The well follows the tank's peak, which sits above vdd when V_ct is 1.35 V, so the switch's gate is held at its own well between pulses and an off switch sees no forward V_sg from the gate side.
 
 ## Ports
 
@@ -14,20 +16,29 @@ The pulse generator cuts one injection pulse from each rising ref_d edge and dri
 | inj_en | input | from the logic, low stops every pulse |
 | clk_half | input | reference divided by 2, from the reference buffer |
 | inj_n | output | gate of the injection switch, low during the pulse |
+| vwell | supply | high level of inj_n, the injection switch's well (inj_well) |
 
 ## Design
 
 ### Pulse
 
-The input inverter IN (2/4 um, the load promised to the delay line) makes ref_bar. Two inverters hang on ref_bar: EA (6/12 um) makes early, and LA (0.5/5.45 um) makes late. Both rise on the rising ref_d edge, but late is held back by the width bank. late then goes through the gating NOR, and its output late_bar falls. The output stage is a NAND of early and late_bar driving inj_n directly, so inj_n falls when early rises and rises again when late_bar falls. The width is the extra delay of late over early plus the NAND's own rise and fall asymmetry.
+The input inverter IN makes ref_bar. It keeps the 6 um of gate promised to the delay line but is skewed (4 um nfet, 2 um pfet), because only the falling ref_bar edge is timed. Two inverters hang on ref_bar: EA (32 um pfet, 2 um nfet) makes early, and LA (20 um pfet, 1 um nfet) makes late. Both are skewed the same way for the same reason, and the small nfets keep ref_bar light. Both rise on the rising ref_d edge, but late is held back by the width bank. late then goes through the gating NOR, whose lvt pull-down (30 um) makes late_bar fall. The output stage is a NAND of early and late_bar driving inj_n directly, so inj_n falls when early rises and rises again when late_bar falls.
 
-We form the pulse in the output stage on purpose. A FO4 inverter in this kit takes about 60 ps at tt, so a 35 ps pulse made upstream and then buffered up to the switch gate shrinks or vanishes on the way (see the design notes). Here the NAND devices are large (20 um nfets in series, a 40 um pfet on late_bar, two fingers each) and give 26 to 28 ps edges (20 to 80 %) into the switch gate. The leading edge only depends on early, so it does not move when the width code changes (125.4 to 125.8 ps at tt over all 16 codes).
+We form the pulse in the output stage on purpose. A FO4 inverter in this kit takes about 60 ps at tt, so a pulse made upstream and then buffered up to the switch gate shrinks or vanishes on the way (see the design notes). The pull-down is two lvt nfets of 80 um (eight fingers each) in series, which pull inj_n within 50 mV of ground into the 60 um switch once the pulse is about 58 ps wide at tt and 46 ps at ff. The falling edge takes about 14 ps (80 to 20 %) at tt.
+
+### High level
+
+The two pull-ups of the NAND (MPOL, 60 um, for the trailing edge and MPOE, 6 um, which holds inj_n between pulses) take their source and n-well from vwell. Their gates swing only to vdd, which is below vwell, but neither leaks. While ref_d is low early is low and MPOE holds inj_n at vwell, and while ref_d is high after the pulse late_bar is low and MPOL does. The pull-up that is off then has source and drain both at vwell. Only during the pulse itself do both sit at a V_sg of up to 0.2 V against the pull-down.
+
+Each pulse recharges inj_n from vwell, about 0.4 pC, or 48 to 54 uA at 125 MHz (pulsegen deck). The well ties in the core can only top the well up near the tank's peaks, so the cell holds vwell up with its own 9.8 pF MIM capacitor (CWELL), which keeps the droop of one pulse to about 40 mV. A diode-connected pfet from vdd (MPWS) holds vwell at vdd less a threshold while the tank is not yet swinging. Without it, inj_n would sit near the well's junction level at power-up, the switch would short the tank, and the oscillation might not start. Once the well rises above vdd the clamp is off.
+
+Note that the well's level is set by the ties, not by this cell. With the core's lvt ties of 6 um, the well settles 0.2 to 0.25 V below the tank's peak (1.67 V at tt, 1.62 V at ss, 1.71 V at ff, against a 1.90 V peak), so at tt and ff the high level ends up below vdd. With 30 um ties it settles at 1.79 V at tt. This is listed under open issues.
 
 ### Width bank
 
-Each bit k switches 2^k unit loads onto late. A unit is an nfet switch (W 0.55, gate pw[k]) in series with an nfet gate capacitor (W 0.42, L 0.3). The bank loads the rising edge of late on purpose. The switches pass a rising node in full from 0 up to about 1.1 V, which covers the threshold of the NOR that late drives. On a falling node the same switches would only precharge their capacitors to vdd minus a threshold, and the bank would engage below the next gate's threshold. The range depends mostly on the switch width, because the switch's own junction and channel are a large part of each unit.
+Each bit k switches 2^k unit loads onto late. A unit is an nfet switch (W 1.3) in series with an nfet gate capacitor (W 1, L 0.5). The bank loads the rising edge of late on purpose. The switches pass a rising node in full from 0 up to about 1.1 V, which covers the threshold of the NOR that late drives. On a falling node the same switches would only precharge their capacitors to vdd minus a threshold, and the bank would engage below the next gate's threshold. The range depends mostly on the switch width, because the switch's own junction and channel are a large part of each unit.
 
-The shortest pulse (code 0) does not swing all the way down: inj_n bottoms out at 0.47 V at tt. The switch still conducts well, since its source sits at the tank (about vdd) and its gate is 1.3 V or more below it. Codes 3 and up reach within 0.32 V of ground at tt.
+The widths track process. At ss every code is 12 to 18 % wider than at tt and at ff 10 to 19 % narrower, so no single code lies within 45 to 60 ps at all three corners (code 7 gives 58.8 ps at tt, 67.0 ps at ss and 49.7 ps at ff). The logic must therefore map the register's width code from the tap size that ALIGN measures, as the table under Results shows. Starving LA from a flat bias was tried (below), but the late node needs 2 to 3 mA to keep its slope.
 
 ### Gating and blanking
 
@@ -49,17 +60,19 @@ W in um, L = 0.15 unless given. For inverters the table lists N width / P width.
 
 | Device | Size | Role |
 |---|---|---|
-| IN | 2 / 4 | input, ref_d to ref_bar |
-| EA | 6 / 12 | early edge |
-| LA | 0.5 / 5.45 | late edge, the pull-up sets the shortest width |
-| MSW0 to MSW3 | nfet 0.55, mult 1, 2, 4, 8 | bank switches on pw[k] |
-| MCW0 to MCW3 | nfet 0.42 x 0.3, mult 1, 2, 4, 8 | bank gate capacitors |
-| MPGT1, MPGT2 | pfet 2, in series | NOR pull-up, recovers within half a period |
-| MNGT1 | nfet 14, nf 2 | late to late_bar, ends the pulse |
+| IN | 4 / 2 | input, ref_d to ref_bar, 6 um of gate on ref_d |
+| EA | 2 / 32, nf 4 | early edge |
+| LA | 1 / 20, nf 2 | late edge, the pull-up sets the shortest width |
+| MSW0 to MSW3 | nfet 1.3, mult 1, 2, 4, 8 | bank switches on pw[k] |
+| MCW0 to MCW3 | nfet 1 x 0.5, mult 1, 2, 4, 8 | bank gate capacitors |
+| MPGT1, MPGT2 | pfet 4, in series | NOR pull-up, recovers within half a period |
+| MNGT1 | nfet lvt 30, nf 4 | late to late_bar, ends the pulse |
 | MNGT2 | nfet 0.5 | kill pull-down |
-| MNOE, MNOL | nfet 20, nf 2, in series | output leading edge |
-| MPOL | pfet 40, nf 2 | output trailing edge |
-| MPOE | pfet 6 | holds inj_n high between pulses |
+| MNOE, MNOL | nfet lvt 80, nf 8, in series | output pull-down |
+| MPOL | pfet 60, nf 6, source and well on vwell | output trailing edge |
+| MPOE | pfet 6, source and well on vwell | holds inj_n at vwell between pulses |
+| CWELL | MIM 70 x 70 (9.8 pF) | holds vwell through a pulse |
+| MPWS | pfet 2 x 0.5, diode from vdd | start-up clamp on vwell |
 | BK, EN | NAND, 0.5 / 0.5 | blank and enable decode |
 | CK | 0.5 / 1 | flop clock |
 | M1, S1 | pass gates 0.5 | flop inputs |
@@ -68,42 +81,42 @@ W in um, L = 0.15 unless given. For inverters the table lists N width / P width.
 | S2 | 0.5 / 1 | slave forward inverter, drives kill |
 | M3, S3 | 0.42 / 0.42 | keepers |
 
-The cell has 48 transistors (the bank counts as 8 with multipliers) and one wire capacitor.
+The cell has 49 transistors (the bank counts as 8 with multipliers), one MIM capacitor and one wire capacitor.
 
 ## Results
 
-All figures are from the schematic (xschem/pulsegen.sch), run with tools/rundeck.py at 125 MHz. Widths and delays are taken at 50 % of the inj_n swing, and delays from the 50 % crossing of ref_d.
+All figures are from the schematic (xschem/pulsegen.sch), run with tools/rundeck.py at 125 MHz. Widths and delays are taken at 50 % of the inj_n swing (ground to vwell), and delays from the 50 % crossing of ref_d.
 
-### Width and delay against code
+### Width, bottom and high level against code
 
-The bench tb/decks/pulsegen.sp drives ref_in from a 50 ohm source with 200 ps edges through the reference buffer (refbuf) and a stand-in for the delay line at its shortest (two kit inverters, 1/2 and 2/4 um, plus 10 fF of wire on ref_d). inj_n drives a 40 um pfet_01v8 gate (L 0.15) with source, drain and well at vdd. pw, blank and inj_en come through kit sky130_fd_sc_hd__buf_1 cells. The code steps up by one each reference period, and each pulse is measured.
+The deck tb/decks/pulsegen.sp drives ref_in from a 50 ohm source with 200 ps edges through the reference buffer (refbuf) and a stand-in for the delay line at its shortest (two kit inverters, 1/2 and 2/4 um, plus 10 fF of wire on ref_d). inj_n drives the core's injection switch (pfet_01v8, W 60, nf 12) between two ideal sine sources that stand for the tank at V_ct = 1.35 V with 0.55 V a side, phased so that a rising zero crossing falls on the code-7 pulse centre at each corner. The switch's well is vwell, tied to the tank by the core's two lvt pfets (W 6, L 0.35). pw, blank and inj_en come through kit sky130_fd_sc_hd__buf_1 cells. The code steps up by one each reference period, and each pulse is measured. The deck fails when the default code (7) is outside 45 to 60 ps or bottoms above 50 mV.
 
-| Code | tt width | tt start | tt centre | ss width | ss start | ss centre | ff width | ff start | ff centre |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 35.5 | 125.4 | 143.2 | 39.8 | 162.4 | 182.4 | 29.3 | 96.0 | 110.6 |
-| 1 | 38.6 | 125.5 | 144.8 | 43.4 | 162.5 | 184.2 | 31.8 | 96.0 | 111.9 |
-| 2 | 41.7 | 125.5 | 146.4 | 47.0 | 162.6 | 186.1 | 34.3 | 96.1 | 113.2 |
-| 3 | 44.6 | 125.6 | 147.9 | 50.5 | 162.6 | 187.8 | 36.8 | 96.1 | 114.5 |
-| 4 | 47.8 | 125.6 | 149.5 | 54.3 | 162.7 | 189.8 | 39.2 | 96.1 | 115.7 |
-| 5 | 50.6 | 125.7 | 150.9 | 57.5 | 162.7 | 191.5 | 41.5 | 96.2 | 116.9 |
-| 6 | 53.3 | 125.7 | 152.3 | 60.8 | 162.8 | 193.2 | 43.7 | 96.2 | 118.0 |
-| 7 | 55.9 | 125.7 | 153.6 | 63.8 | 162.8 | 194.7 | 45.8 | 96.2 | 119.1 |
-| 8 | 59.1 | 125.7 | 155.3 | 68.0 | 162.8 | 196.9 | 47.6 | 96.2 | 120.0 |
-| 9 | 61.5 | 125.8 | 156.5 | 70.9 | 162.9 | 198.3 | 49.5 | 96.2 | 121.0 |
-| 10 | 64.0 | 125.8 | 157.8 | 73.8 | 162.9 | 199.8 | 51.4 | 96.2 | 122.0 |
-| 11 | 66.2 | 125.8 | 158.9 | 76.6 | 162.9 | 201.2 | 53.2 | 96.3 | 122.9 |
-| 12 | 68.8 | 125.8 | 160.2 | 79.6 | 163.0 | 202.8 | 55.2 | 96.2 | 123.8 |
-| 13 | 70.9 | 125.8 | 161.2 | 82.2 | 163.0 | 204.1 | 56.9 | 96.3 | 124.8 |
-| 14 | 73.2 | 125.8 | 162.4 | 84.9 | 163.0 | 205.4 | 58.6 | 96.3 | 125.6 |
-| 15 | 75.2 | 125.8 | 163.4 | 87.4 | 163.0 | 206.7 | 60.4 | 96.3 | 126.5 |
+| Code | tt width | tt bottom | ss width | ss bottom | ff width | ff bottom |
+|---|---|---|---|---|---|---|
+| 0 | 37.5 | 0.253 | 42.1 | 0.330 | 33.7 | 0.184 |
+| 1 | 41.1 | 0.196 | 46.0 | 0.272 | 36.6 | 0.142 |
+| 2 | 44.7 | 0.151 | 50.1 | 0.222 | 39.3 | 0.108 |
+| 3 | 47.8 | 0.118 | 53.6 | 0.185 | 41.7 | 0.081 |
+| 4 | 51.1 | 0.093 | 57.7 | 0.152 | 43.9 | 0.066 |
+| 5 | 53.7 | 0.073 | 60.8 | 0.128 | 45.9 | 0.049 |
+| 6 | 56.5 | 0.055 | 64.1 | 0.105 | 47.9 | 0.038 |
+| 7 | 58.8 | 0.042 | 67.0 | 0.088 | 49.7 | 0.027 |
+| 8 | 61.1 | 0.036 | 70.7 | 0.076 | 51.0 | 0.025 |
+| 9 | 63.2 | 0.028 | 73.3 | 0.063 | 52.7 | 0.018 |
+| 10 | 65.5 | 0.020 | 76.1 | 0.052 | 54.2 | 0.013 |
+| 11 | 67.5 | 0.014 | 78.7 | 0.043 | 55.8 | 0.008 |
+| 12 | 69.8 | 0.009 | 81.7 | 0.035 | 57.1 | 0.006 |
+| 13 | 71.7 | 0.006 | 84.1 | 0.029 | 58.7 | 0.002 |
+| 14 | 73.7 | 0.001 | 86.6 | 0.023 | 60.1 | 0.001 |
+| 15 | 75.6 | -0.001 | 89.0 | 0.019 | 61.6 | -0.002 |
 
-All values are in ps. The width rises monotonically at every corner, with steps of 2.0 to 3.3 ps at tt, 2.5 to 4.2 ps at ss and 1.7 to 2.5 ps at ff. The default code is 7 (55.9 ps at tt). At ss every code is 12 to 16 % wider than at tt and at ff 17 to 20 % narrower, so the logic's default code gives 63.8 ps at ss and 45.8 ps at ff.
+Widths are in ps and bottoms in V. The pulse starts 103 ps after ref_d at tt, 131 ps at ss and 78 ps at ff, whatever the code. The width rises monotonically at every corner. At tt codes 6 and 7 meet both the 45 to 60 ps window and the 50 mV bottom, at ff codes 6 to 14, and at ss no code does: codes 1 to 4 lie in the window but bottom at 0.15 to 0.27 V, and the bottom reaches 50 mV only from code 11 (78.7 ps). The deck therefore reports a miss at ss (code 7 is 67.0 ps wide and bottoms at 88 mV). A code map that picks code 7 at tt, 2 at ss and 8 at ff would give 58.8, 50.1 and 51.0 ps.
 
-The edges at the switch gate (20 to 80 % of the swing) are 26.2 to 27.7 ps falling and 27.3 to 30.8 ps rising at tt, 35.5 to 38.2 and 33.2 to 39.4 ps at ss, and 18.7 to 19.9 and 22.4 to 24.8 ps at ff. These ranges cover the codes whose pulse reaches 20 % of the swing (from code 3 at tt, 4 at ss and 2 at ff). The bottom of the code-0 pulse is 0.47 V at tt, 0.50 V at ss and 0.44 V at ff. The cell draws 129 uW at tt (119 uW at ss, 141 uW at ff), measured on its own supply with the reference buffer on another.
-
-Over supply at tt (`--vdd 1.71` and `--vdd 1.89`), the start delay at code 7 goes from 136.5 to 117.0 ps, 108 ps/V or 15 % over the range, and the width from 60.9 to 51.7 ps.
+The high level is vwell, which sinks with the pulses until the ties' top-up meets the cell's draw: 1.67 V at tt, 1.62 V at ss and 1.71 V at ff after 16 pulses, with the cell drawing 51, 49 and 54 uA from vwell. The cell draws 184 uW from vdd at tt (171 uW at ss, 202 uW at ff). With 30 um ties in place of 6 um (a copy of the deck at tt), the well settled at 1.79 V, the widths came out 38.1, 55.1 and 69.9 ps at codes 0, 7 and 15, and code 7 bottomed at 58 mV.
 
 ### Injection path against the sampling instant
+
+The tables of this section and the next were made with the cell before its output stage was rebuilt for the 60 um switch and vwell (start 125 ps at tt, with a 40 um pfet load at vdd). Both decks now load inj_n with the 60 um switch on a tank held at V_ct with its well at 1.85 V, and have not been rerun. The new cell starts its pulse 22 ps earlier at tt, which moves the centres below by about that much less the change in width.
 
 tb/decks/pulsegen_path.sp chains the real cells: the reference buffer, the delay line (xschem/dcdl.spice, held at code 0 through buf_1 cells) and the pulse generator, with the BBPD (xschem/bbpd.spice) on clk_s and its tank inputs held at vdd and vdd + 10 mV. t_s is taken as the 50 % crossing of the rising clk_s edge at the comparator. The bench fails if the pulse starts less than 60 ps after t_s. Edge 1 is not measured, because the flop powers up in either state.
 
@@ -137,3 +150,7 @@ Setup runs from the last change of kill_next to the capturing ref_d edge, and ho
 - A NAND on ref_d directly, with late_bar from a NOR on ref_d, raced. The NOR's low threshold started closing the pulse before the NAND had opened it, so the pulse was 170 ps wide at one size and gone at the next. Both edges now come from ref_bar, which is sharp.
 - The first bank hung on a falling node through nfet switches. Its capacitors only charged to about 1.1 V, so they engaged below the receiving gate's threshold and only stretched the tail, and code 15 produced no pulse at all because the NAND pull-down stalled halfway. The bank now loads the rising edge of late.
 - Larger bank capacitors gave almost no extra range, because the switch resistance isolates them. The range is set by the switch width (0.55 um) instead, and the shortest width by LA's pull-up (about 12 ps per um of pfet around 5.5 um).
+- Starving LA from a flat bias was tried. A beta multiplier with a res_high_po resistor gave a nearly flat 20.6, 20.7 and 21.6 uA at tt, ss and ff, but the mirrored pfet in LA's pull-up had to carry 2 to 3 mA to keep late's slope, because late carries the NOR's 30 um pull-down. A starved stage on a lighter node needs two more inverters in the late path, whose delay alone is longer than the narrowest pulse. A late path of hvt devices (to track the early path at ss) made the pulses narrower at ff than at tt. The kit's poly resistors move with process in the same direction as the devices at these corners (res_high_po is 16 % higher at ss and 14 % lower at ff), so an RC delay does not help either.
+- With the pull-ups on vwell and no capacitor of their own, each pulse took the well down from 1.81 V to 0.9 V, because only the well's junctions hold it. The cell now holds vwell with CWELL.
+- A source follower from vdd for the first part of the trailing edge, to draw less charge from vwell, made the pulses about 15 ps wider and the bottom worse, because its gate needed one more inverter after late_bar.
+
