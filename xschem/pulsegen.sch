@@ -44,7 +44,7 @@ C {lab_pin.sym} 1240 200 0 1 {name=l13 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 1280 230 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {resets early; small to spare ref_bar} 1300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPLA L=0.15 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPLA L=0.15 W=23 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 0 {name=l16 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1660 200 0 1 {name=l17 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 1700 170 0 0 {name=l18 sig_type=std_logic lab=vdd}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 2080 200 0 1 {name=l21 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 2120 230 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 200 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {resets late} 2140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSW0 L=0.15 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSW0 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l24 sig_type=std_logic lab=late}
 C {lab_pin.sym} -20 400 0 1 {name=l25 sig_type=std_logic lab=pw0}
 C {lab_pin.sym} 20 430 0 0 {name=l26 sig_type=std_logic lab=width0}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 400 400 0 1 {name=l29 sig_type=std_logic lab=width0}
 C {lab_pin.sym} 440 430 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 400 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 1} 460 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MSW1 L=0.15 W=1.3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MSW1 L=0.15 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 370 0 0 {name=l32 sig_type=std_logic lab=late}
 C {lab_pin.sym} 820 400 0 1 {name=l33 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 860 430 0 0 {name=l34 sig_type=std_logic lab=width1}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1240 400 0 1 {name=l37 sig_type=std_logic lab=width1}
 C {lab_pin.sym} 1280 430 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 400 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 2} 1300 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=MSW2 L=0.15 W=1.3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=MSW2 L=0.15 W=1.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l40 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1660 400 0 1 {name=l41 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1700 430 0 0 {name=l42 sig_type=std_logic lab=width2}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 2080 400 0 1 {name=l45 sig_type=std_logic lab=width2}
 C {lab_pin.sym} 2120 430 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 400 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 4} 2140 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSW3 L=0.15 W=1.3 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSW3 L=0.15 W=1.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l48 sig_type=std_logic lab=late}
 C {lab_pin.sym} -20 600 0 1 {name=l49 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 20 630 0 0 {name=l50 sig_type=std_logic lab=width3}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1240 600 0 1 {name=l61 sig_type=std_logic lab=kill}
 C {lab_pin.sym} 1280 570 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 600 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {recovers within half a period} 1300 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 600 0 0 {name=MNGT1 L=0.15 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 600 0 0 {name=MNGT1 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l64 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 1660 600 0 1 {name=l65 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1700 630 0 0 {name=l66 sig_type=std_logic lab=vss}
@@ -134,12 +134,12 @@ C {lab_pin.sym} -20 800 0 1 {name=l73 sig_type=std_logic lab=early}
 C {lab_pin.sym} 20 770 0 0 {name=l74 sig_type=std_logic lab=vwell}
 C {lab_pin.sym} 20 800 0 0 {name=l75 sig_type=std_logic lab=vwell}
 T {holds inj_n at vwell between pulses} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPOL L=0.15 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MPOL L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 830 0 0 {name=l76 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 400 800 0 1 {name=l77 sig_type=std_logic lab=late_bar}
-C {lab_pin.sym} 440 770 0 0 {name=l78 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 440 770 0 0 {name=l78 sig_type=std_logic lab=pull_mid}
 C {lab_pin.sym} 440 800 0 0 {name=l79 sig_type=std_logic lab=vwell}
-T {trailing edge from vwell} 460 840 0 0 0.2 0.2 {}
+T {trailing edge from vdd through MPT, well on vwell} 460 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 800 0 0 {name=MNOE L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 770 0 0 {name=l80 sig_type=std_logic lab=inj_n}
 C {lab_pin.sym} 820 800 0 1 {name=l81 sig_type=std_logic lab=early}
@@ -322,3 +322,75 @@ C {lab_pin.sym} 820 1800 0 1 {name=l197 sig_type=std_logic lab=vwell}
 C {lab_pin.sym} 860 1770 0 0 {name=l198 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1800 0 0 {name=l199 sig_type=std_logic lab=vwell}
 T {start-up clamp: vwell at least vdd - |Vth| before the tank swings} 880 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=MPT L=0.15 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1770 0 0 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1800 0 1 {name=l201 sig_type=std_logic lab=hold_off}
+C {lab_pin.sym} 1280 1830 0 0 {name=l202 sig_type=std_logic lab=pull_mid}
+C {lab_pin.sym} 1280 1800 0 0 {name=l203 sig_type=std_logic lab=vwell}
+T {opens to vdd for the trailing edge} 1300 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1800 0 0 {name=MPHD L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1770 0 0 {name=l204 sig_type=std_logic lab=vwell}
+C {lab_pin.sym} 1660 1800 0 1 {name=l205 sig_type=std_logic lab=hold_on_n}
+C {lab_pin.sym} 1700 1830 0 0 {name=l206 sig_type=std_logic lab=inj_n}
+C {lab_pin.sym} 1700 1800 0 0 {name=l207 sig_type=std_logic lab=vwell}
+T {holds inj_n at vwell once MPT is off} 1720 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1800 0 0 {name=MPST L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 0 {name=l208 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 1800 0 1 {name=l209 sig_type=std_logic lab=late_bar}
+C {lab_pin.sym} 2120 1830 0 0 {name=l210 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 2120 1800 0 0 {name=l211 sig_type=std_logic lab=vdd}
+T {stop rises at the trailing edge} 2140 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MNST L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l212 sig_type=std_logic lab=stop}
+C {lab_pin.sym} -20 2000 0 1 {name=l213 sig_type=std_logic lab=late_bar}
+C {lab_pin.sym} 20 2030 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2000 0 0 {name=l215 sig_type=std_logic lab=vss}
+T {stop inverter} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2000 0 0 {name=MPD1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1970 0 0 {name=l216 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 2000 0 1 {name=l217 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 440 2030 0 0 {name=l218 sig_type=std_logic lab=stop_d1}
+C {lab_pin.sym} 440 2000 0 0 {name=l219 sig_type=std_logic lab=vdd}
+T {delay 1, about 25 ps} 460 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2000 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1970 0 0 {name=l220 sig_type=std_logic lab=stop_d1}
+C {lab_pin.sym} 820 2000 0 1 {name=l221 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 860 2030 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 2000 0 0 {name=l223 sig_type=std_logic lab=vss}
+T {delay 1} 880 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2000 0 0 {name=MPD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1970 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 2000 0 1 {name=l225 sig_type=std_logic lab=stop_d1}
+C {lab_pin.sym} 1280 2030 0 0 {name=l226 sig_type=std_logic lab=stop_d2}
+C {lab_pin.sym} 1280 2000 0 0 {name=l227 sig_type=std_logic lab=vdd}
+T {delay 2, about 25 ps} 1300 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=MND2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1970 0 0 {name=l228 sig_type=std_logic lab=stop_d2}
+C {lab_pin.sym} 1660 2000 0 1 {name=l229 sig_type=std_logic lab=stop_d1}
+C {lab_pin.sym} 1700 2030 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 2000 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {delay 2} 1720 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=MPD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1970 0 0 {name=l232 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 2000 0 1 {name=l233 sig_type=std_logic lab=stop_d2}
+C {lab_pin.sym} 2120 2030 0 0 {name=l234 sig_type=std_logic lab=hold_on_n}
+C {lab_pin.sym} 2120 2000 0 0 {name=l235 sig_type=std_logic lab=vdd}
+T {delay 3, about 25 ps} 2140 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MND3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l236 sig_type=std_logic lab=hold_on_n}
+C {lab_pin.sym} -20 2200 0 1 {name=l237 sig_type=std_logic lab=stop_d2}
+C {lab_pin.sym} 20 2230 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2200 0 0 {name=l239 sig_type=std_logic lab=vss}
+T {delay 3} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=MPD4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2170 0 0 {name=l240 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 2200 0 1 {name=l241 sig_type=std_logic lab=hold_on_n}
+C {lab_pin.sym} 440 2230 0 0 {name=l242 sig_type=std_logic lab=hold_off}
+C {lab_pin.sym} 440 2200 0 0 {name=l243 sig_type=std_logic lab=vdd}
+T {delay 4, about 25 ps} 460 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=MND4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2170 0 0 {name=l244 sig_type=std_logic lab=hold_off}
+C {lab_pin.sym} 820 2200 0 1 {name=l245 sig_type=std_logic lab=hold_on_n}
+C {lab_pin.sym} 860 2230 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 2200 0 0 {name=l247 sig_type=std_logic lab=vss}
+T {delay 4} 880 2240 0 0 0.2 0.2 {}
