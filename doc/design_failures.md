@@ -264,3 +264,11 @@ In the clean-clone CI run of commit 487e26e the settling run at ss answered the 
 ## The fine code forced in the in-lock run at ff cannot outvote the window
 
 At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
+
+## The pulse generator drained the switch's well
+
+The first pulse generator for the standard-Vt switch took its trailing edge and its high level from vwell, the switch's well node in the DCO core. Each pulse recharges inj_n, about 0.4 pC, and the core's two 6 um well ties top the well up only near the tank's peaks. In the pulsegen deck the well settled 0.2 to 0.25 V below the peak (51 uA drawn at tt), and in the injection bench's transistor core, whose tank then swung 0.3 V a side, inj_n's high level fell from 1.77 to 1.24 V over 15 pulses while the pulse widths grew from 40 to 160 ps (development runs at tt, schematic). Fix: the trailing edge now comes from vdd through a pfet stack whose top device a delay chain opens for about 100 ps, after which a 6 um pfet holds inj_n at vwell. The well now gives charge only when it sits above vdd, and the cell refills it from vdd when it sits below (-9 uA at tt, that is into the well).
+
+## The injection bench read its free-running frequency during the V_ct regulator's start
+
+With the regulated centre tap, the injection bench could not fit g at tt: the tank's crossings before each pulse were 0.9 ps off a grid at the free-running period. The deck's free window (3.5 to 5.5 ns) lies inside the regulator's start, where V_ct dips to 1.17 V and then climbs with a time constant of about 8 ns behind its 10 pF, so the period measured there was 0.11 % longer than the one the tank ran at by the time of the pulses (development run of tools/inject_codes.py at tt, schematic). Fix: the injection deck starts V_ct at the regulator's nominal level.
