@@ -1,4 +1,4 @@
-* Tank coil: 2.0 nH differential, Q = 10 at 4 GHz, centre-tapped pi model
+* Tank coil: 2.0 nH differential, Q = 10 at 4 GHz and 27 C, centre-tapped pi model
 * There is no kit device for the coil, so its own L, R and C are the model.
 * The shunt capacitors go to node 0 because the substrate under the coil is
 * the ground of every bench.
@@ -10,9 +10,11 @@ lhalfp tank_p mid_p 0.6667n
 lhalfn ct mid_n 0.6667n
 kcoil lhalfp lhalfn 0.5
 
-* series loss, 2 x 2.51 ohm gives Q = 10 at 4 GHz differential
-rhalfp mid_p ct 2.513
-rhalfn mid_n tank_n 2.513
+* series loss, 2 x 2.51 ohm gives Q = 10 at 4 GHz differential and 27 C
+* The winding is top metal, whose resistance rises 3.4e-3 /K from the simulator's nominal 27 C,
+* so Q is about 13 at -40 C and 7.5 at 125 C.
+rhalfp mid_p ct 2.513 tc1=3.4e-3
+rhalfn mid_n tank_n 2.513 tc1=3.4e-3
 
 * winding and substrate capacitance
 csubp tank_p 0 40f

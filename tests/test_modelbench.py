@@ -163,3 +163,8 @@ def test_grouped_free_runs_set_every_code_and_temperature_again_after_reset():
     # coarse 14 sets coarse1 to 3 high, so their inverter inputs go low
     assert "alter v_l_coarse1 dc=0" in blocks[2] and "alter v_l_coarse0 dc=1.8" in blocks[2]
     assert "alter v_l_inj_en dc=1.8" in blocks[2]
+
+
+def test_dco_drift_spans_the_whole_table():
+    table = [[-40.0, 1.0049], [0.0, 1.002], [27.0, 1.0], [70.0, 0.996], [125.0, 0.9902]]
+    assert modelbench.dco_drift_ppm(table) == pytest.approx(14700, abs=1)

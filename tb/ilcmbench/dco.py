@@ -46,10 +46,15 @@ SETTLE_CODES = (31, 32, BIT_BASE, 479, 480)
 ELEMENT_HOLDS = [SETTLE_HOLD if code in SETTLE_CODES else FINE_HOLD for code in ELEMENT_CODES[1:]]
 BAND_CODES = [1, 2, 4, 8, 15, 16, 31]
 SEARCH_FINE = 256
+# drift over the temperature sweep, at the corner's process and supply, in the band nearest 4 GHz
+DRIFT_TEMPERATURES = (-40.0, 27.0, 125.0)
+DRIFT_TARGET = 4.0e9
+DRIFT_RUN_IN = 9e-9
 
 # Tank loads of the other blocks, estimated until their own cells are in the deck:
 # 15 fF of wire, BBPD input pair 10 fF, divider coupling 10 fF, CML coupling 25 fF.
 LOAD_ESTIMATE = "cloadp tank_p 0 60f\ncloadn tank_n 0 60f\n"
+IDLE_JUNCTIONS = "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
 
 ROOT = spice.ROOT
 FET = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
@@ -72,15 +77,26 @@ def fine_lines(code):
 
 def core_devices(text=None):
     """Transistors of dco_core as (name, model, kind, {D, G, S, B: bench node}) from its netlist."""
+    return cell_devices("dco_core", "xdco.xcore.", text)
+
+
+def bias_devices(text=None):
+    """Transistors of the bias cell as the dco bench instantiates it."""
+    return cell_devices("bias", "xbias.", text, {"vbias_dco": "vbias"})
+
+
+def cell_devices(cell, prefix, text=None, renamed=None):
+    """Transistors of one cell, their nets named as bench nodes under prefix."""
     if text is None:
-        text = _core_netlist()
+        text = _netlist()
+    renamed = renamed or {}
     lines = re.sub(r"\n\+", " ", text).splitlines()
     ports, devices, inside = [], [], False
     for line in lines:
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and words[1] == "dco_core":
+        if words[0].lower() == ".subckt" and words[1] == cell:
             ports, inside = words[2:], True
             continue
         if inside and words[0].lower().startswith(".ends"):
@@ -90,27 +106,34 @@ def core_devices(text=None):
             if model is None:
                 continue
             pins = words[1:5]
-            nodes = {pin: _bench_node(net, ports) for pin, net in zip("DGSB", pins)}
+            nodes = {pin: _bench_node(net, ports, prefix, renamed) for pin, net in zip("DGSB", pins)}
             devices.append((words[0], model, FET.fullmatch(model).group(1).lower(), nodes))
     if not devices:
-        raise BenchError("no transistors found in dco_core")
+        raise BenchError(f"no transistors found in {cell}")
     return devices
 
 
-def _bench_node(net, ports):
+def _bench_node(net, ports, prefix="xdco.xcore.", renamed=None):
     if net in ("vss", "0"):
         return "0"
     if net in ports:
-        return net
-    return f"xdco.xcore.{net}"
+        return (renamed or {}).get(net, net)
+    return f"{prefix}{net}"
 
 
-def _core_netlist():
+def _netlist():
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = given or os.path.join(ROOT, "build", "xschem", "dco_core.spice")
-    if not os.path.exists(path):
-        raise BenchError(f"missing netlist {path}")
-    return open(path).read()
+    if given:
+        if not os.path.exists(given):
+            raise BenchError(f"missing netlist {given}")
+        return open(given).read()
+    text = ""
+    for cell in ("dco_core", "bias"):
+        path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
+        if not os.path.exists(path):
+            raise BenchError(f"missing netlist {path}")
+        text += open(path).read()
+    return text
 
 
 def _switch(devices):
@@ -151,14 +174,15 @@ def well_start(vdd):
 
 
 def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=True, segment=SEGMENT,
-         run_in=RUN_IN):
+         run_in=RUN_IN, window=WINDOW):
     """One ngspice deck that runs the fine-code sequence once for every coarse code."""
     devices = core_devices()
     vdd = corner.vdd
     ends = segment_ends(len(fine_codes), segment, run_in)
     stop = ends[-1]
     switch_name, switch_model, switch_nodes = _switch(devices)
-    out = [f"* dco bench {name}", corner.header(), spice.cells()]
+    # the temperature line follows the header, so a run away from the corner's own temperature wins
+    out = [f"* dco bench {name}", corner.header(), f".temp {corner.temp:g}", spice.cells()]
     out += [f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice"]
 
     # supply and bias
@@ -171,7 +195,9 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
         out.append("xbias vdd vss vbias_cell vbias_cml vct bias")
         out.append("ibias vdd vbias 100u")
         out.append("xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1")
-    out.append(f"vinj inj_n 0 {vdd:g}")
+    # the pulse generator's idle output: its last stage pulls inj_n up to the switch's well
+    out.append(f"xidle inj_n 0 inj_well inj_well sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 {IDLE_JUNCTIONS} m=1")
+    out.append("cw_inj_n inj_n 0 10f")
 
     # code lines
     # Code lines are ideal sources, not kit buffers: every run holds its coarse code, and
@@ -188,12 +214,13 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
     out.append(loads if loads is not None else LOAD_ESTIMATE)
     out.append(f"ikick tank_p tank_n {KICK}")
     if switch_nodes["B"] not in ("vdd", "0"):
-        out.append(f".ic v({switch_nodes['B']})={well_start(vdd):.3f} v(vct)={vct_nominal(vdd):.3f}")
+        out.append(f".ic v({switch_nodes['B']})={well_start(vdd):.3f}")
     out.append(".options method=trap")
 
     # control: one transient per coarse code
+    settled = min(run_in, stop - window)
     probe = f"@m.xdco.xcore.{switch_name.lower()}.m{switch_model.lower()}[id]"
-    body = [f"save v(tank_p) v(tank_n) i(vsupply) {probe} " + " ".join(_monitor_nodes(monitors))]
+    body = [f"save v(tank_p) v(tank_n) v(vct) i(vsupply) {probe} " + " ".join(_monitor_nodes(monitors))]
     for run, code in enumerate(coarse_codes):
         if run:
             # Without a reset the next transient starts from a wrong operating point. The reset
@@ -204,14 +231,22 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
             body.append(f"alter v{line} dc={level * vdd:g}")
         body.append(f"tran {STEP_PS}p {stop:.6g} 0 {STEP_PS}p")
         body.append(f"wrdata {name}_{run}.txt v(tank_p)-v(tank_n)")
-        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={run_in:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={settled:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_vct avg v(vct) from={settled:.4g} to={stop:.6g}")
+        body.append("let tank_swing = abs(v(tank_p) - v(tank_n)) / 2")
+        body.append(f"meas tran r{run}_amplitude max tank_swing from={stop - window:.6g} to={stop:.6g}")
         body.append(f"let switch_current = abs({probe})")
-        body.append(f"meas tran r{run}_iswitch max switch_current from={run_in:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_iswitch max switch_current from={settled:.4g} to={stop:.6g}")
         for index, (high, low) in enumerate(monitors):
-            difference = f"v({high})" if low == "0" else f"v({high}) - v({low})"
+            if low == "0":
+                difference = f"v({high})"
+            elif high == "0":
+                difference = f"-v({low})"
+            else:
+                difference = f"v({high}) - v({low})"
             body.append(f"let pair{index} = {difference}")
-            body.append(f"meas tran r{run}_hi{index} max pair{index} from={run_in:.4g} to={stop:.6g}")
-            body.append(f"meas tran r{run}_lo{index} min pair{index} from={run_in:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_hi{index} max pair{index} from={settled:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_lo{index} min pair{index} from={settled:.4g} to={stop:.6g}")
     out.append(spice.control("\n".join(body)))
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -233,7 +268,13 @@ def terminal_pairs(devices):
 
 
 def terminal_voltages(devices, pairs, results, runs):
-    """Largest |Vds|, |Vgs| or |Vgd|, and forward junction bias, over every run."""
+    """Largest |Vds|, |Vgs| or |Vgd|, and forward junction bias, over every run and device."""
+    each = device_voltages(devices, pairs, results, runs)
+    return tuple(max(values[k] for values in each.values()) for k in range(3))
+
+
+def device_voltages(devices, pairs, results, runs):
+    """{device: (largest |Vds|, largest |Vgs| or |Vgd|, largest forward junction bias)} over every run."""
     extreme = {}
     for index, pair in enumerate(pairs):
         highs = [_need(results, f"r{run}_hi{index}") for run in range(runs)]
@@ -250,16 +291,18 @@ def terminal_voltages(devices, pairs, results, runs):
     def most(a, b):
         return -np.inf if a == b else extreme[(a, b)][0]
 
-    vds = vgs = forward = 0.0
-    for _, _, kind, nodes in devices:
-        vds = max(vds, span(nodes["D"], nodes["S"]))
-        vgs = max(vgs, span(nodes["G"], nodes["S"]), span(nodes["G"], nodes["D"]))
+    each = {}
+    for name, _, kind, nodes in devices:
+        vds = span(nodes["D"], nodes["S"])
+        vgs = max(span(nodes["G"], nodes["S"]), span(nodes["G"], nodes["D"]))
+        forward = -np.inf
         for pin in ("D", "S"):
             if kind == "n":
                 forward = max(forward, most(nodes["B"], nodes[pin]))
             else:
                 forward = max(forward, most(nodes[pin], nodes["B"]))
-    return vds, vgs, forward
+        each[name] = (vds, vgs, forward if np.isfinite(forward) else 0.0)
+    return each
 
 
 def _need(results, key):
@@ -280,8 +323,8 @@ def segment_frequencies(path, count, segment=SEGMENT, run_in=RUN_IN, window=WIND
 def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=True,
              segment=SEGMENT, run_in=RUN_IN, window=WINDOW, order=1):
     """Frequencies [run][segment] and the measures of one deck."""
-    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, run_in),
-                     workdir, name)
+    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, run_in,
+                          window), workdir, name)
     results = spice.measures(text)
     frequencies = [segment_frequencies(os.path.join(workdir, f"{name}_{run}.txt"), len(fine_codes), segment, run_in,
                                        window, order)
@@ -393,7 +436,9 @@ def main(workdir):
 
 
 def run_bench(corner, workdir):
-    devices = core_devices()
+    core = core_devices()
+    supply_cell = bias_devices()
+    devices = core + supply_cell
     pairs = terminal_pairs(devices)
 
     # fine elements at the highest band
@@ -453,16 +498,54 @@ def run_bench(corner, workdir):
     if min(switch) <= 0:
         raise BenchError("the injection switch's current reads zero in a run, so its probe was not saved")
     leak = max(current / total for current, total in zip(switch, supply))
+    amplitude = [_need(results, f"r{run}_amplitude") for run in range(runs)]
+    centre = [_need(results, f"r{run}_vct") for run in range(runs)]
     figures["vmax_vds_v"] = vds
     figures["vmax_vgs_v"] = vgs
     figures["v_junction_fwd_v"] = forward
     figures["v_tank_peak_v"] = tank_peak
     figures["inj_off_pct"] = leak * 100
+    figures["inj_off_ua"] = max(switch) * 1e6
+    figures["amplitude_min_v"] = min(amplitude)
+    figures["amplitude_max_v"] = max(amplitude)
+    figures["vct_min_v"] = min(centre)
+    figures["vct_max_v"] = max(centre)
     figures["supply_ma"] = min(supply) * 1e3
+
+    # every device's largest terminal voltage: |Vds|, |Vgs| or |Vgd|
+    for cell, members in (("core", core), ("bias", supply_cell)):
+        for name, (device_vds, device_vg, _) in device_voltages(members, pairs, results, runs).items():
+            figures[f"vterm_{cell}_{name.lstrip('xX')}_v"] = max(device_vds, device_vg)
+
+    # frequency, amplitude and V_ct over the temperature sweep
+    middle = (low + high) / 2
+    band = int(np.argmin(abs(middle - DRIFT_TARGET)))
+    sweep = temperature_sweep(corner, workdir, band, SEARCH_FINE)
+    at_own = min(sweep, key=lambda row: abs(row[0] - corner.temp))[1]
+    frequencies = [row[1] for row in sweep]
+    figures["drift_band"] = band
+    figures["drift_ppm"] = (max(frequencies) - min(frequencies)) / at_own * 1e6
+    for temperature, f_hz, swing, centre_tap in sweep:
+        label = f"m{abs(temperature):g}" if temperature < 0 else f"{temperature:g}"
+        figures[f"drift_{label}c_ppm"] = (f_hz / at_own - 1) * 1e6
+        figures[f"amplitude_{label}c_v"] = swing
+        figures[f"vct_{label}c_v"] = centre_tap
     figures["step_ps"] = STEP_PS
     figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in
                            (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     return figures
+
+
+def temperature_sweep(corner, workdir, coarse, fine, temperatures=DRIFT_TEMPERATURES):
+    """(temperature, f_hz, amplitude, V_ct) at one code over the sweep, one process a temperature."""
+    rows = []
+    for temperature in temperatures:
+        at = spice.Corner(corner.name, process=corner.process, vdd=corner.vdd, temp=temperature, res=corner.res,
+                          cap=corner.cap, seed=corner.seed)
+        name = f"temp_{'m' if temperature < 0 else ''}{abs(temperature):g}"
+        f_hz, results = simulate(at, workdir, [coarse], [fine, fine], name, run_in=DRIFT_RUN_IN, order=3)
+        rows.append((temperature, float(f_hz[0][-1]), _need(results, "r0_amplitude"), _need(results, "r0_vct")))
+    return rows
 
 
 def _tank_peaks(pairs, results, runs):

@@ -74,6 +74,12 @@ class BenchError(RuntimeError):
     pass
 
 
+def dco_drift_ppm(table):
+    """Largest less smallest frequency of the DCO's temperature table, in ppm of its own-temperature figure."""
+    ratios = [ratio for _, ratio in table]
+    return (max(ratios) - min(ratios)) * 1e6
+
+
 def table_temperatures(own, temperatures=None):
     return sorted(set(TEMPERATURES if temperatures is None else temperatures) | {float(own)})
 
@@ -676,6 +682,7 @@ def main(workdir):
         print(f"tempco_ppm_per_k = {d['tempco'] * 1e6:.2f}")
         for t, ratio in d["temp_table"]:
             print(f"# DCO at {t:g} C: {(ratio - 1) * 1e6:+.0f} ppm from its frequency at {corner.temp:g} C")
+        print(f"dco_drift_ppm = {dco_drift_ppm(d['temp_table']):.0f}")
         print(f"amplitude_v = {d['amplitude']:.3f}")
 
         figures["bbpd"] = b = dict(zip(("aperture", "step"), bench.bbpd(d["amplitude"], d["common_mode"])))
