@@ -20,10 +20,12 @@ VCT_RATIO = 0.75
 AMPLITUDE_START = 0.5
 
 # bench timing
-# The frequency settles with the tank's amplitude, time constant about 1 ns. Each hold is the
-# shortest that reads within 1 ppm (run-in, SETTLE_CODES), 7 ppm (other units) or 5 ppm (swing).
+# The frequency settles with the tank's amplitude, time constant about 1 ns at tt and longer at ff,
+# where Q is 13. With 1.6 ns holds and a 6 ns run-in the ff units read up to 40 ppm apart and bit 0
+# at a third of its size, so the fine walk holds every code 2.6 ns after a 12 ns run-in.
 BENCH_RUN_IN = 6e-9
-FINE_HOLD = 1.6e-9
+ELEMENT_RUN_IN = 12e-9
+FINE_HOLD = 2.6e-9
 SETTLE_HOLD = 2.6e-9
 SWING_HOLD = 3e-9
 BENCH_WINDOW = 0.9e-9
@@ -33,16 +35,20 @@ FINE_MAX = 511
 # The fine bank is measured in the highest band only. Every fine figure is a share of the
 # band's own frequency, and the fine devices are the same in every band, so each figure is
 # largest where the tank capacitance is smallest.
-# The bits are stepped in near the top, where the units are largest, so no superposed step
-# comes out smaller than the real one. Codes 31 and 511 check the superposition, and 31/32
-# and 479/480 are two steps measured directly.
+# The bits are stepped in at the bottom and near the top of the range, and each unit takes its bits
+# interpolated between the two, because the units grow with the swing from code 0 to 480. Codes 287
+# and 511 check the superposition, and 31/32 and 479/480 are two steps measured directly. No step of
+# the walk exceeds one unit, since a larger one lifts the tank's peak for a few nanoseconds.
 BIT_BASE = 448
-ELEMENT_CODES = [0, 31] + [32 * unit for unit in range(1, 15)] + [BIT_BASE + 2 ** (bit + 1) - 1 for bit in range(5)] \
-    + [480, FINE_MAX]
-CHECK_CODES = (31, FINE_MAX)
+LOW_BITS = [2 ** (bit + 1) - 1 for bit in range(5)]
+HIGH_BITS = [BIT_BASE + code for code in LOW_BITS]
+CHECK_MIDDLE = 287
+UNIT_CODES = [32 * unit for unit in range(1, 15)]
+ELEMENT_CODES = [0] + LOW_BITS + UNIT_CODES[:8] + [CHECK_MIDDLE] + UNIT_CODES[8:] + HIGH_BITS + [480, FINE_MAX]
+CHECK_CODES = (CHECK_MIDDLE, FINE_MAX)
 DIRECT_STEPS = ((31, 32), (479, 480))
-# codes that the direct figures read, each reached by a step of 16 LSB or more
-SETTLE_CODES = (31, 32, BIT_BASE, 479, 480)
+# codes that the direct and check figures read
+SETTLE_CODES = (31, 32, BIT_BASE, 479, 480, CHECK_MIDDLE)
 ELEMENT_HOLDS = [SETTLE_HOLD if code in SETTLE_CODES else FINE_HOLD for code in ELEMENT_CODES[1:]]
 BAND_CODES = [1, 2, 4, 8, 15, 16, 31]
 SEARCH_FINE = 256
@@ -219,6 +225,8 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
 
     # control: one transient per coarse code
     settled = min(run_in, stop - window)
+    # the limits also cover the first code's settled window, before the first swing
+    watched = max(run_in - window, 0.0)
     probe = f"@m.xdco.xcore.{switch_name.lower()}.m{switch_model.lower()}[id]"
     body = [f"save v(tank_p) v(tank_n) v(vct) i(vsupply) {probe} " + " ".join(_monitor_nodes(monitors))]
     for run, code in enumerate(coarse_codes):
@@ -236,7 +244,7 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
         body.append("let tank_swing = abs(v(tank_p) - v(tank_n)) / 2")
         body.append(f"meas tran r{run}_amplitude max tank_swing from={stop - window:.6g} to={stop:.6g}")
         body.append(f"let switch_current = abs({probe})")
-        body.append(f"meas tran r{run}_iswitch max switch_current from={settled:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_iswitch max switch_current from={watched:.4g} to={stop:.6g}")
         for index, (high, low) in enumerate(monitors):
             if low == "0":
                 difference = f"v({high})"
@@ -245,8 +253,8 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
             else:
                 difference = f"v({high}) - v({low})"
             body.append(f"let pair{index} = {difference}")
-            body.append(f"meas tran r{run}_hi{index} max pair{index} from={settled:.4g} to={stop:.6g}")
-            body.append(f"meas tran r{run}_lo{index} min pair{index} from={settled:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_hi{index} max pair{index} from={watched:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_lo{index} min pair{index} from={watched:.4g} to={stop:.6g}")
     out.append(spice.control("\n".join(body)))
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -395,11 +403,37 @@ def band_superposition(measured):
 
 
 def fine_elements(frequencies):
-    """f at code 0, the 15 unit and 5 bit changes, and the directly measured codes, from one element run."""
+    """f at code 0, the 15 unit and 5 bit changes near the top, and the directly measured codes, from one element run."""
     by_code = dict(zip(ELEMENT_CODES, frequencies))
     units = [by_code[32 * (unit + 1)] - by_code[32 * unit] for unit in range(15)]
     bits = [by_code[BIT_BASE + 2 ** (bit + 1) - 1] - by_code[BIT_BASE + 2 ** bit - 1] for bit in range(5)]
     return by_code[0], units, bits, by_code
+
+
+def superpose_capacitance(by_code):
+    """f at all 512 fine codes, adding units and bits as capacitance (1/f**2) rather than as frequency.
+
+    A unit moves the frequency in proportion to f**3, so over a wide fine range the same unit differs
+    in Hz from bottom to top; as capacitance it does not. The bits of thermometer count t are taken
+    between those measured on count 0 and on count 14, in proportion to t.
+    """
+    inverse = {code: 1.0 / value ** 2 for code, value in by_code.items()}
+    steps = [inverse[32 * (unit + 1)] - inverse[32 * unit] for unit in range(15)]
+    thermometer = inverse[0] + np.concatenate(([0.0], np.cumsum(steps)))
+
+    def bits(base):
+        return np.array([inverse[base + 2 ** (bit + 1) - 1] - inverse[base + 2 ** bit - 1] for bit in range(5)])
+
+    low, high = bits(0), bits(BIT_BASE)
+    weights = (np.arange(32)[:, None] >> np.arange(5)) & 1
+    codes = []
+    for count in range(16):
+        share = low + (high - low) * count / 14
+        codes.append(thermometer[count] + weights @ share)
+    reduced = np.concatenate(codes)
+    if np.any(reduced <= 0):
+        raise BenchError("the superposed fine capacitance is not positive")
+    return 1.0 / np.sqrt(reduced)
 
 
 def write_tuning(path, corner, low, high, measured_bands, fine_codes, fine_measured):
@@ -443,16 +477,18 @@ def run_bench(corner, workdir):
 
     # fine elements at the highest band
     element_f, element_results = simulate(corner, workdir, [HIGHEST], ELEMENT_CODES, "elements", pairs,
-                                          segment=ELEMENT_HOLDS, run_in=BENCH_RUN_IN, window=BENCH_WINDOW, order=3)
+                                          segment=ELEMENT_HOLDS, run_in=ELEMENT_RUN_IN, window=BENCH_WINDOW, order=3)
 
     # band edges of single coarse bits, the 15/16 transition and the lowest band
-    band_f, band_results = simulate(corner, workdir, BAND_CODES, [0, FINE_MAX], "bands", pairs,
+    # Each band starts at fine code 511 and swings down to 0. Every fine line rising at once kicks
+    # the tank's peak up for a few ns, a step the loop never takes, and falling lines kick it down.
+    band_f, band_results = simulate(corner, workdir, BAND_CODES, [FINE_MAX, 0], "bands", pairs,
                                     segment=SWING_HOLD, run_in=BENCH_RUN_IN, window=BENCH_WINDOW, order=3)
 
     # band table
     edges = {HIGHEST: (element_f[0][0], element_f[0][ELEMENT_CODES.index(FINE_MAX)])}
     for run, code in enumerate(BAND_CODES):
-        edges[code] = (band_f[run][0], band_f[run][1])
+        edges[code] = (band_f[run][1], band_f[run][0])
     tables = []
     for side in (0, 1):
         measured = {code: pair[side] for code, pair in edges.items()}
@@ -469,7 +505,7 @@ def run_bench(corner, workdir):
 
     # fine steps by superposition of the elements
     base, units, bits, by_code = fine_elements(element_f[0])
-    codes = measure.superpose(base, units, bits)
+    codes = superpose_capacitance(by_code)
     direct = [abs(by_code[high_code] / by_code[low_code] - 1) * 1e6 for low_code, high_code in DIRECT_STEPS]
     figures["fine_step_ppm"] = max([measure.fine_step_ppm(codes)] + direct)
     figures["fine_step_direct_ppm"] = max(direct)

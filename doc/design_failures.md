@@ -264,3 +264,11 @@ In the clean-clone CI run of commit 487e26e the settling run at ss answered the 
 ## The fine code forced in the in-lock run at ff cannot outvote the window
 
 At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
+
+## Lowering the centre tap left the tank with too little amplitude
+
+With the coil's centre tap moved from vdd to the regulated V_ct (0.75 vdd) and the 2 mA tail kept, the amplitude in the band that carries 4 GHz fell to 0.25 V at ss, 0.29 V at tt and 0.37 V at ff, against the 0.41 to 0.56 V the plan expected (dco bench, development runs, schematic). At V_ct = 1.35 V the oscillator is current-limited, and the loaded tank's resistance is about half the coil's own: at tt and coarse 16 the amplitude was 0.28, 0.41 and 0.53 V at 2, 3 and 4 mA. A larger tail cannot be fixed in the bias, because at ff the top band already reaches 0.505 V on 1.415 V at 2 mA, and the amplitude also follows the band (about f^2) and the bias current's process spread. An amplitude limiter in the core (rectified peak divided to 0.8 against the tank's mean, an OTA pulling the tail's gate through 20 kOhm) went into a limit cycle in the top band: the tail's gate swung between 0.58 and 1.10 V and the frequency moved by thousands of ppm, because the peak detector charges within a cycle and discharges over tens of ns. Fix so far: none; the tail stays at 20 units so that no device exceeds 1.95 V, and an amplitude loop with a detector that settles both ways within a few cycles is still to be built.
+
+## The DCO drifts 1.3 to 1.8 % over temperature
+
+With the coil's loss carrying the top metal's temperature coefficient, the dco bench's sweep from -40 to 125 C in the band nearest 4 GHz moves the frequency by 1.30 % at ss, 1.42 % at tt and 1.80 % at ff (development runs, schematic). The amplitude stays within 4 % over each sweep, because the constant-gm bias is PTAT and the coil's Q falls at about the same rate, so amplitude is not the cause. At tt with a fixed 2 mA tail (ideal bias) the sweep gave 1.63 % with the coil's coefficient and 0.69 % without it, and the fine code made no difference (fine codes 0 and 511 gave the same drift), so about 0.9 % comes from the coil, more than the 0.6 % of sqrt(1 - 1/Q^2) alone, and the rest from the core's devices rather than the fine bank. Fix: none yet; the drift is printed by the dco bench at every corner and by the model bench as model.dco_drift_ppm.
