@@ -20,10 +20,12 @@ VCT_RATIO = 0.75
 AMPLITUDE_START = 0.5
 
 # bench timing
-# The frequency settles with the tank's amplitude, time constant about 1 ns. Each hold is the
-# shortest that reads within 1 ppm (run-in, SETTLE_CODES), 7 ppm (other units) or 5 ppm (swing).
+# The frequency settles with the tank's amplitude, time constant about 1 ns at tt and longer at ff,
+# where Q is 13. With 1.6 ns holds and a 6 ns run-in the ff units read up to 40 ppm apart and bit 0
+# at a third of its size, so the fine walk holds every code 2.6 ns after a 12 ns run-in.
 BENCH_RUN_IN = 6e-9
-FINE_HOLD = 1.6e-9
+ELEMENT_RUN_IN = 12e-9
+FINE_HOLD = 2.6e-9
 SETTLE_HOLD = 2.6e-9
 SWING_HOLD = 3e-9
 BENCH_WINDOW = 0.9e-9
@@ -33,23 +35,32 @@ FINE_MAX = 511
 # The fine bank is measured in the highest band only. Every fine figure is a share of the
 # band's own frequency, and the fine devices are the same in every band, so each figure is
 # largest where the tank capacitance is smallest.
-# The bits are stepped in near the top, where the units are largest, so no superposed step
-# comes out smaller than the real one. Codes 31 and 511 check the superposition, and 31/32
-# and 479/480 are two steps measured directly.
+# The bits are stepped in at the bottom and near the top of the range, and each unit takes its bits
+# interpolated between the two, because the units grow with the swing from code 0 to 480. Codes 287
+# and 511 check the superposition, and 31/32 and 479/480 are two steps measured directly. No step of
+# the walk exceeds one unit, since a larger one lifts the tank's peak for a few nanoseconds.
 BIT_BASE = 448
-ELEMENT_CODES = [0, 31] + [32 * unit for unit in range(1, 15)] + [BIT_BASE + 2 ** (bit + 1) - 1 for bit in range(5)] \
-    + [480, FINE_MAX]
-CHECK_CODES = (31, FINE_MAX)
+LOW_BITS = [2 ** (bit + 1) - 1 for bit in range(5)]
+HIGH_BITS = [BIT_BASE + code for code in LOW_BITS]
+CHECK_MIDDLE = 287
+UNIT_CODES = [32 * unit for unit in range(1, 15)]
+ELEMENT_CODES = [0] + LOW_BITS + UNIT_CODES[:8] + [CHECK_MIDDLE] + UNIT_CODES[8:] + HIGH_BITS + [480, FINE_MAX]
+CHECK_CODES = (CHECK_MIDDLE, FINE_MAX)
 DIRECT_STEPS = ((31, 32), (479, 480))
-# codes that the direct figures read, each reached by a step of 16 LSB or more
-SETTLE_CODES = (31, 32, BIT_BASE, 479, 480)
+# codes that the direct and check figures read
+SETTLE_CODES = (31, 32, BIT_BASE, 479, 480, CHECK_MIDDLE)
 ELEMENT_HOLDS = [SETTLE_HOLD if code in SETTLE_CODES else FINE_HOLD for code in ELEMENT_CODES[1:]]
 BAND_CODES = [1, 2, 4, 8, 15, 16, 31]
 SEARCH_FINE = 256
+# drift over the temperature sweep, at the corner's process and supply, in the band nearest 4 GHz
+DRIFT_TEMPERATURES = (-40.0, 27.0, 125.0)
+DRIFT_TARGET = 4.0e9
+DRIFT_RUN_IN = 9e-9
 
 # Tank loads of the other blocks, estimated until their own cells are in the deck:
 # 15 fF of wire, BBPD input pair 10 fF, divider coupling 10 fF, CML coupling 25 fF.
 LOAD_ESTIMATE = "cloadp tank_p 0 60f\ncloadn tank_n 0 60f\n"
+IDLE_JUNCTIONS = "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
 
 ROOT = spice.ROOT
 FET = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
@@ -72,15 +83,26 @@ def fine_lines(code):
 
 def core_devices(text=None):
     """Transistors of dco_core as (name, model, kind, {D, G, S, B: bench node}) from its netlist."""
+    return cell_devices("dco_core", "xdco.xcore.", text)
+
+
+def bias_devices(text=None):
+    """Transistors of the bias cell as the dco bench instantiates it."""
+    return cell_devices("bias", "xbias.", text, {"vbias_dco": "vbias"})
+
+
+def cell_devices(cell, prefix, text=None, renamed=None):
+    """Transistors of one cell, their nets named as bench nodes under prefix."""
     if text is None:
-        text = _core_netlist()
+        text = _netlist()
+    renamed = renamed or {}
     lines = re.sub(r"\n\+", " ", text).splitlines()
     ports, devices, inside = [], [], False
     for line in lines:
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and words[1] == "dco_core":
+        if words[0].lower() == ".subckt" and words[1] == cell:
             ports, inside = words[2:], True
             continue
         if inside and words[0].lower().startswith(".ends"):
@@ -90,27 +112,34 @@ def core_devices(text=None):
             if model is None:
                 continue
             pins = words[1:5]
-            nodes = {pin: _bench_node(net, ports) for pin, net in zip("DGSB", pins)}
+            nodes = {pin: _bench_node(net, ports, prefix, renamed) for pin, net in zip("DGSB", pins)}
             devices.append((words[0], model, FET.fullmatch(model).group(1).lower(), nodes))
     if not devices:
-        raise BenchError("no transistors found in dco_core")
+        raise BenchError(f"no transistors found in {cell}")
     return devices
 
 
-def _bench_node(net, ports):
+def _bench_node(net, ports, prefix="xdco.xcore.", renamed=None):
     if net in ("vss", "0"):
         return "0"
     if net in ports:
-        return net
-    return f"xdco.xcore.{net}"
+        return (renamed or {}).get(net, net)
+    return f"{prefix}{net}"
 
 
-def _core_netlist():
+def _netlist():
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = given or os.path.join(ROOT, "build", "xschem", "dco_core.spice")
-    if not os.path.exists(path):
-        raise BenchError(f"missing netlist {path}")
-    return open(path).read()
+    if given:
+        if not os.path.exists(given):
+            raise BenchError(f"missing netlist {given}")
+        return open(given).read()
+    text = ""
+    for cell in ("dco_core", "bias"):
+        path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
+        if not os.path.exists(path):
+            raise BenchError(f"missing netlist {path}")
+        text += open(path).read()
+    return text
 
 
 def _switch(devices):
@@ -151,14 +180,15 @@ def well_start(vdd):
 
 
 def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=True, segment=SEGMENT,
-         run_in=RUN_IN):
+         run_in=RUN_IN, window=WINDOW):
     """One ngspice deck that runs the fine-code sequence once for every coarse code."""
     devices = core_devices()
     vdd = corner.vdd
     ends = segment_ends(len(fine_codes), segment, run_in)
     stop = ends[-1]
     switch_name, switch_model, switch_nodes = _switch(devices)
-    out = [f"* dco bench {name}", corner.header(), spice.cells()]
+    # the temperature line follows the header, so a run away from the corner's own temperature wins
+    out = [f"* dco bench {name}", corner.header(), f".temp {corner.temp:g}", spice.cells()]
     out += [f".include {ROOT}/spice/coil.spice", f".include {ROOT}/spice/dco.spice"]
 
     # supply and bias
@@ -171,7 +201,9 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
         out.append("xbias vdd vss vbias_cell vbias_cml vct bias")
         out.append("ibias vdd vbias 100u")
         out.append("xdiode vbias vbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1")
-    out.append(f"vinj inj_n 0 {vdd:g}")
+    # the pulse generator's idle output: its last stage pulls inj_n up to the switch's well
+    out.append(f"xidle inj_n 0 inj_well inj_well sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 {IDLE_JUNCTIONS} m=1")
+    out.append("cw_inj_n inj_n 0 10f")
 
     # code lines
     # Code lines are ideal sources, not kit buffers: every run holds its coarse code, and
@@ -188,12 +220,15 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
     out.append(loads if loads is not None else LOAD_ESTIMATE)
     out.append(f"ikick tank_p tank_n {KICK}")
     if switch_nodes["B"] not in ("vdd", "0"):
-        out.append(f".ic v({switch_nodes['B']})={well_start(vdd):.3f} v(vct)={vct_nominal(vdd):.3f}")
+        out.append(f".ic v({switch_nodes['B']})={well_start(vdd):.3f}")
     out.append(".options method=trap")
 
     # control: one transient per coarse code
+    settled = min(run_in, stop - window)
+    # the limits also cover the first code's settled window, before the first swing
+    watched = max(run_in - window, 0.0)
     probe = f"@m.xdco.xcore.{switch_name.lower()}.m{switch_model.lower()}[id]"
-    body = [f"save v(tank_p) v(tank_n) i(vsupply) {probe} " + " ".join(_monitor_nodes(monitors))]
+    body = [f"save v(tank_p) v(tank_n) v(vct) i(vsupply) {probe} " + " ".join(_monitor_nodes(monitors))]
     for run, code in enumerate(coarse_codes):
         if run:
             # Without a reset the next transient starts from a wrong operating point. The reset
@@ -204,14 +239,22 @@ def deck(corner, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bi
             body.append(f"alter v{line} dc={level * vdd:g}")
         body.append(f"tran {STEP_PS}p {stop:.6g} 0 {STEP_PS}p")
         body.append(f"wrdata {name}_{run}.txt v(tank_p)-v(tank_n)")
-        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={run_in:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_isupply avg i(vsupply) from={settled:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_vct avg v(vct) from={settled:.4g} to={stop:.6g}")
+        body.append("let tank_swing = abs(v(tank_p) - v(tank_n)) / 2")
+        body.append(f"meas tran r{run}_amplitude max tank_swing from={stop - window:.6g} to={stop:.6g}")
         body.append(f"let switch_current = abs({probe})")
-        body.append(f"meas tran r{run}_iswitch max switch_current from={run_in:.4g} to={stop:.6g}")
+        body.append(f"meas tran r{run}_iswitch max switch_current from={watched:.4g} to={stop:.6g}")
         for index, (high, low) in enumerate(monitors):
-            difference = f"v({high})" if low == "0" else f"v({high}) - v({low})"
+            if low == "0":
+                difference = f"v({high})"
+            elif high == "0":
+                difference = f"-v({low})"
+            else:
+                difference = f"v({high}) - v({low})"
             body.append(f"let pair{index} = {difference}")
-            body.append(f"meas tran r{run}_hi{index} max pair{index} from={run_in:.4g} to={stop:.6g}")
-            body.append(f"meas tran r{run}_lo{index} min pair{index} from={run_in:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_hi{index} max pair{index} from={watched:.4g} to={stop:.6g}")
+            body.append(f"meas tran r{run}_lo{index} min pair{index} from={watched:.4g} to={stop:.6g}")
     out.append(spice.control("\n".join(body)))
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -233,7 +276,13 @@ def terminal_pairs(devices):
 
 
 def terminal_voltages(devices, pairs, results, runs):
-    """Largest |Vds|, |Vgs| or |Vgd|, and forward junction bias, over every run."""
+    """Largest |Vds|, |Vgs| or |Vgd|, and forward junction bias, over every run and device."""
+    each = device_voltages(devices, pairs, results, runs)
+    return tuple(max(values[k] for values in each.values()) for k in range(3))
+
+
+def device_voltages(devices, pairs, results, runs):
+    """{device: (largest |Vds|, largest |Vgs| or |Vgd|, largest forward junction bias)} over every run."""
     extreme = {}
     for index, pair in enumerate(pairs):
         highs = [_need(results, f"r{run}_hi{index}") for run in range(runs)]
@@ -250,16 +299,18 @@ def terminal_voltages(devices, pairs, results, runs):
     def most(a, b):
         return -np.inf if a == b else extreme[(a, b)][0]
 
-    vds = vgs = forward = 0.0
-    for _, _, kind, nodes in devices:
-        vds = max(vds, span(nodes["D"], nodes["S"]))
-        vgs = max(vgs, span(nodes["G"], nodes["S"]), span(nodes["G"], nodes["D"]))
+    each = {}
+    for name, _, kind, nodes in devices:
+        vds = span(nodes["D"], nodes["S"])
+        vgs = max(span(nodes["G"], nodes["S"]), span(nodes["G"], nodes["D"]))
+        forward = -np.inf
         for pin in ("D", "S"):
             if kind == "n":
                 forward = max(forward, most(nodes["B"], nodes[pin]))
             else:
                 forward = max(forward, most(nodes[pin], nodes["B"]))
-    return vds, vgs, forward
+        each[name] = (vds, vgs, forward if np.isfinite(forward) else 0.0)
+    return each
 
 
 def _need(results, key):
@@ -280,8 +331,8 @@ def segment_frequencies(path, count, segment=SEGMENT, run_in=RUN_IN, window=WIND
 def simulate(corner, workdir, coarse_codes, fine_codes, name, monitors=(), loads=None, use_bias_cell=True,
              segment=SEGMENT, run_in=RUN_IN, window=WINDOW, order=1):
     """Frequencies [run][segment] and the measures of one deck."""
-    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, run_in),
-                     workdir, name)
+    text = spice.run(deck(corner, coarse_codes, fine_codes, name, monitors, loads, use_bias_cell, segment, run_in,
+                          window), workdir, name)
     results = spice.measures(text)
     frequencies = [segment_frequencies(os.path.join(workdir, f"{name}_{run}.txt"), len(fine_codes), segment, run_in,
                                        window, order)
@@ -352,11 +403,37 @@ def band_superposition(measured):
 
 
 def fine_elements(frequencies):
-    """f at code 0, the 15 unit and 5 bit changes, and the directly measured codes, from one element run."""
+    """f at code 0, the 15 unit and 5 bit changes near the top, and the directly measured codes, from one element run."""
     by_code = dict(zip(ELEMENT_CODES, frequencies))
     units = [by_code[32 * (unit + 1)] - by_code[32 * unit] for unit in range(15)]
     bits = [by_code[BIT_BASE + 2 ** (bit + 1) - 1] - by_code[BIT_BASE + 2 ** bit - 1] for bit in range(5)]
     return by_code[0], units, bits, by_code
+
+
+def superpose_capacitance(by_code):
+    """f at all 512 fine codes, adding units and bits as capacitance (1/f**2) rather than as frequency.
+
+    A unit moves the frequency in proportion to f**3, so over a wide fine range the same unit differs
+    in Hz from bottom to top; as capacitance it does not. The bits of thermometer count t are taken
+    between those measured on count 0 and on count 14, in proportion to t.
+    """
+    inverse = {code: 1.0 / value ** 2 for code, value in by_code.items()}
+    steps = [inverse[32 * (unit + 1)] - inverse[32 * unit] for unit in range(15)]
+    thermometer = inverse[0] + np.concatenate(([0.0], np.cumsum(steps)))
+
+    def bits(base):
+        return np.array([inverse[base + 2 ** (bit + 1) - 1] - inverse[base + 2 ** bit - 1] for bit in range(5)])
+
+    low, high = bits(0), bits(BIT_BASE)
+    weights = (np.arange(32)[:, None] >> np.arange(5)) & 1
+    codes = []
+    for count in range(16):
+        share = low + (high - low) * count / 14
+        codes.append(thermometer[count] + weights @ share)
+    reduced = np.concatenate(codes)
+    if np.any(reduced <= 0):
+        raise BenchError("the superposed fine capacitance is not positive")
+    return 1.0 / np.sqrt(reduced)
 
 
 def write_tuning(path, corner, low, high, measured_bands, fine_codes, fine_measured):
@@ -393,21 +470,25 @@ def main(workdir):
 
 
 def run_bench(corner, workdir):
-    devices = core_devices()
+    core = core_devices()
+    supply_cell = bias_devices()
+    devices = core + supply_cell
     pairs = terminal_pairs(devices)
 
     # fine elements at the highest band
     element_f, element_results = simulate(corner, workdir, [HIGHEST], ELEMENT_CODES, "elements", pairs,
-                                          segment=ELEMENT_HOLDS, run_in=BENCH_RUN_IN, window=BENCH_WINDOW, order=3)
+                                          segment=ELEMENT_HOLDS, run_in=ELEMENT_RUN_IN, window=BENCH_WINDOW, order=3)
 
     # band edges of single coarse bits, the 15/16 transition and the lowest band
-    band_f, band_results = simulate(corner, workdir, BAND_CODES, [0, FINE_MAX], "bands", pairs,
+    # Each band starts at fine code 511 and swings down to 0. Every fine line rising at once kicks
+    # the tank's peak up for a few ns, a step the loop never takes, and falling lines kick it down.
+    band_f, band_results = simulate(corner, workdir, BAND_CODES, [FINE_MAX, 0], "bands", pairs,
                                     segment=SWING_HOLD, run_in=BENCH_RUN_IN, window=BENCH_WINDOW, order=3)
 
     # band table
     edges = {HIGHEST: (element_f[0][0], element_f[0][ELEMENT_CODES.index(FINE_MAX)])}
     for run, code in enumerate(BAND_CODES):
-        edges[code] = (band_f[run][0], band_f[run][1])
+        edges[code] = (band_f[run][1], band_f[run][0])
     tables = []
     for side in (0, 1):
         measured = {code: pair[side] for code, pair in edges.items()}
@@ -424,7 +505,7 @@ def run_bench(corner, workdir):
 
     # fine steps by superposition of the elements
     base, units, bits, by_code = fine_elements(element_f[0])
-    codes = measure.superpose(base, units, bits)
+    codes = superpose_capacitance(by_code)
     direct = [abs(by_code[high_code] / by_code[low_code] - 1) * 1e6 for low_code, high_code in DIRECT_STEPS]
     figures["fine_step_ppm"] = max([measure.fine_step_ppm(codes)] + direct)
     figures["fine_step_direct_ppm"] = max(direct)
@@ -453,16 +534,54 @@ def run_bench(corner, workdir):
     if min(switch) <= 0:
         raise BenchError("the injection switch's current reads zero in a run, so its probe was not saved")
     leak = max(current / total for current, total in zip(switch, supply))
+    amplitude = [_need(results, f"r{run}_amplitude") for run in range(runs)]
+    centre = [_need(results, f"r{run}_vct") for run in range(runs)]
     figures["vmax_vds_v"] = vds
     figures["vmax_vgs_v"] = vgs
     figures["v_junction_fwd_v"] = forward
     figures["v_tank_peak_v"] = tank_peak
     figures["inj_off_pct"] = leak * 100
+    figures["inj_off_ua"] = max(switch) * 1e6
+    figures["amplitude_min_v"] = min(amplitude)
+    figures["amplitude_max_v"] = max(amplitude)
+    figures["vct_min_v"] = min(centre)
+    figures["vct_max_v"] = max(centre)
     figures["supply_ma"] = min(supply) * 1e3
+
+    # every device's largest terminal voltage: |Vds|, |Vgs| or |Vgd|
+    for cell, members in (("core", core), ("bias", supply_cell)):
+        for name, (device_vds, device_vg, _) in device_voltages(members, pairs, results, runs).items():
+            figures[f"vterm_{cell}_{name.lstrip('xX')}_v"] = max(device_vds, device_vg)
+
+    # frequency, amplitude and V_ct over the temperature sweep
+    middle = (low + high) / 2
+    band = int(np.argmin(abs(middle - DRIFT_TARGET)))
+    sweep = temperature_sweep(corner, workdir, band, SEARCH_FINE)
+    at_own = min(sweep, key=lambda row: abs(row[0] - corner.temp))[1]
+    frequencies = [row[1] for row in sweep]
+    figures["drift_band"] = band
+    figures["drift_ppm"] = (max(frequencies) - min(frequencies)) / at_own * 1e6
+    for temperature, f_hz, swing, centre_tap in sweep:
+        label = f"m{abs(temperature):g}" if temperature < 0 else f"{temperature:g}"
+        figures[f"drift_{label}c_ppm"] = (f_hz / at_own - 1) * 1e6
+        figures[f"amplitude_{label}c_v"] = swing
+        figures[f"vct_{label}c_v"] = centre_tap
     figures["step_ps"] = STEP_PS
     figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in
                            (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
     return figures
+
+
+def temperature_sweep(corner, workdir, coarse, fine, temperatures=DRIFT_TEMPERATURES):
+    """(temperature, f_hz, amplitude, V_ct) at one code over the sweep, one process a temperature."""
+    rows = []
+    for temperature in temperatures:
+        at = spice.Corner(corner.name, process=corner.process, vdd=corner.vdd, temp=temperature, res=corner.res,
+                          cap=corner.cap, seed=corner.seed)
+        name = f"temp_{'m' if temperature < 0 else ''}{abs(temperature):g}"
+        f_hz, results = simulate(at, workdir, [coarse], [fine, fine], name, run_in=DRIFT_RUN_IN, order=3)
+        rows.append((temperature, float(f_hz[0][-1]), _need(results, "r0_amplitude"), _need(results, "r0_vct")))
+    return rows
 
 
 def _tank_peaks(pairs, results, runs):
