@@ -27,6 +27,8 @@ def main():
     parser.add_argument("--coarse", type=int, required=True, help="preset coarse code, as the model bench prints it")
     parser.add_argument("--fine", type=int, required=True)
     parser.add_argument("--codes", default="0,7", help="two pulse codes, measured in one run")
+    parser.add_argument("--settle-ns", type=float, default=inject.SETTLE * 1e9,
+                        help="run-in before the free window; the V_ct regulator needs about 28 ns")
     args = parser.parse_args()
 
     if not os.environ.get("SIGNOFF_HEADER"):
@@ -37,6 +39,8 @@ def main():
         raise SystemExit("give exactly two pulse codes")
     workdir = os.path.join(ROOT, "build", "runs", f"inject_codes_{args.corner}_{codes[0]}_{codes[1]}")
     os.makedirs(workdir, exist_ok=True)
+
+    inject.SETTLE = args.settle_ns * 1e-9
 
     # the model bench's pulse counts and its unloaded deck, with the free-running reference from its own run
     pulses = (modelbench.G_PULSES - 1, modelbench.G_PULSES)

@@ -108,6 +108,10 @@ while code lt 16
   let fall = (t_lo - t_hi)*1e12
   let rise = (t_hi2 - t_lo2)*1e12
   let floor = v_floor
+  if floor gt lo
+    let fall = 0
+    let rise = 0
+  end
   let high = v_high
   let well_v = v_well
   let width_ps[code] = width

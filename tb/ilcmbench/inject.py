@@ -302,8 +302,6 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
     # start
     from .dco import vct_nominal, well_start
     initial = f".ic v(tank_p)={vct_nominal(vdd) + 0.15:.3f} v(tank_n)={vct_nominal(vdd) - 0.15:.3f}"
-    # the centre-tap regulator behind its 10 pF settles over about 20 ns from a cold start
-    initial += f" v(vct)={vct_nominal(vdd):.3f}"
     well = _well_node()
     if well:
         # start the switch well near the tank peak, or it takes 10 ns to pump up

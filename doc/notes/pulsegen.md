@@ -1,6 +1,6 @@
 # Pulse generator
 
-The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of about 37 to 76 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
+The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of 40 to 71 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
 
 inj_n swings between ground and vwell, the switch's well node in the DCO core (inj_well at the top). The well follows the tank's peak, which sits above vdd when V_ct is 1.35 V, so the switch's gate is held at its own well between pulses and an off switch sees no forward V_sg from the gate side.
 
@@ -22,23 +22,23 @@ inj_n swings between ground and vwell, the switch's well node in the DCO core (i
 
 ### Pulse
 
-The input inverter IN makes ref_bar. It keeps the 6 um of gate promised to the delay line but is skewed (4 um nfet, 2 um pfet), because only the falling ref_bar edge is timed. Two inverters hang on ref_bar: EA (32 um pfet, 2 um nfet) makes early, and LA (20 um pfet, 1 um nfet) makes late. Both are skewed the same way for the same reason, and the small nfets keep ref_bar light. Both rise on the rising ref_d edge, but late is held back by the width bank. late then goes through the gating NOR, whose lvt pull-down (30 um) makes late_bar fall. The output stage is a NAND of early and late_bar driving inj_n directly, so inj_n falls when early rises and rises again when late_bar falls.
+The input inverter IN makes ref_bar. It keeps the 6 um of gate promised to the delay line but is skewed (4 um nfet, 2 um pfet), because only the falling ref_bar edge is timed. Two inverters hang on ref_bar: EA (32 um pfet, 2 um nfet) makes early, and LA (23 um pfet, 1 um nfet) makes late. Both are skewed the same way for the same reason, and the small nfets keep ref_bar light. Both rise on the rising ref_d edge, but late is held back by the width bank. late then goes through the gating NOR, whose lvt pull-down (40 um) makes late_bar fall. The output stage is a NAND of early and late_bar driving inj_n directly, so inj_n falls when early rises and rises again when late_bar falls.
 
-We form the pulse in the output stage on purpose. A FO4 inverter in this kit takes about 60 ps at tt, so a pulse made upstream and then buffered up to the switch gate shrinks or vanishes on the way (see the design notes). The pull-down is two lvt nfets of 80 um (eight fingers each) in series, which pull inj_n within 50 mV of ground into the 60 um switch once the pulse is about 58 ps wide at tt and 46 ps at ff. The falling edge takes about 14 ps (80 to 20 %) at tt.
+We form the pulse in the output stage on purpose. A FO4 inverter in this kit takes about 60 ps at tt, so a pulse made upstream and then buffered up to the switch gate shrinks or vanishes on the way (see the design notes). The pull-down is two lvt nfets of 80 um (eight fingers each) in series. Into the 60 um switch the falling edge takes 15 ps (80 to 20 %) at tt, 20 ps at ss and 12 ps at ff, and inj_n comes within 50 mV of ground once the pulse is about 63 ps wide at tt, 48 ps at ff and 93 ps at ss.
 
 ### High level
 
-The two pull-ups of the NAND (MPOL, 60 um, for the trailing edge and MPOE, 6 um, which holds inj_n between pulses) take their source and n-well from vwell. Their gates swing only to vdd, which is below vwell, but neither leaks. While ref_d is low early is low and MPOE holds inj_n at vwell, and while ref_d is high after the pulse late_bar is low and MPOL does. The pull-up that is off then has source and drain both at vwell. Only during the pulse itself do both sit at a V_sg of up to 0.2 V against the pull-down.
+inj_n is pulled up in two steps. At the trailing edge a stack of two 100 um pfets from vdd (MPT on top, MPOL below, gated by late_bar) pulls inj_n up fast. A chain of four small inverters on stop, the inverse of late_bar, turns MPT off about 100 ps later, and at the same time a 6 um pfet (MPHD) takes over and holds inj_n at vwell for the rest of the reference's high phase. While ref_d is low, early is low and MPOE (6 um) holds inj_n at vwell. All pfets that touch inj_n sit in wells on vwell, so none of their junctions opens when vwell is above vdd.
 
-Each pulse recharges inj_n from vwell, about 0.4 pC, or 48 to 54 uA at 125 MHz (pulsegen deck). The well ties in the core can only top the well up near the tank's peaks, so the cell holds vwell up with its own 9.8 pF MIM capacitor (CWELL), which keeps the droop of one pulse to about 40 mV. A diode-connected pfet from vdd (MPWS) holds vwell at vdd less a threshold while the tank is not yet swinging. Without it, inj_n would sit near the well's junction level at power-up, the switch would short the tank, and the oscillation might not start. Once the well rises above vdd the clamp is off.
+We do not take the edge itself from vwell. The well is fed only by the core's ties near the tank's peaks, and recharging inj_n costs about 0.4 pC a pulse. With the whole edge on vwell the well settled 0.2 to 0.25 V below the tank's peak in the pulsegen deck and sank to 1.24 V in the injection bench (see the design notes). Now the well gives charge only when it sits above vdd, and when it sits below vdd the pulse generator refills it through inj_n and MPHD. In the pulsegen deck the well current is -9 uA at tt (into the well), +6 uA at ss and -28 uA at ff, and the high level holds at 1.82 V at tt, 1.78 V at ss and 1.85 V at ff against a 1.90 V peak. While MPT is open after a pulse, inj_n sits at vdd for about 100 ps.
 
-Note that the well's level is set by the ties, not by this cell. With the core's lvt ties of 6 um, the well settles 0.2 to 0.25 V below the tank's peak (1.67 V at tt, 1.62 V at ss, 1.71 V at ff, against a 1.90 V peak), so at tt and ff the high level ends up below vdd. With 30 um ties it settles at 1.79 V at tt. This is listed under open issues.
+The cell also holds vwell with its own 9.8 pF MIM capacitor (CWELL), and a diode-connected pfet from vdd (MPWS) holds vwell at vdd less a threshold while the tank is not yet swinging. Without it, inj_n would sit near the well's junction level at power-up, the switch would short the tank, and the oscillation might not start. Once the well rises above vdd the clamp is off.
 
 ### Width bank
 
-Each bit k switches 2^k unit loads onto late. A unit is an nfet switch (W 1.3) in series with an nfet gate capacitor (W 1, L 0.5). The bank loads the rising edge of late on purpose. The switches pass a rising node in full from 0 up to about 1.1 V, which covers the threshold of the NOR that late drives. On a falling node the same switches would only precharge their capacitors to vdd minus a threshold, and the bank would engage below the next gate's threshold. The range depends mostly on the switch width, because the switch's own junction and channel are a large part of each unit.
+Each bit k switches 2^k unit loads onto late. A unit is an nfet switch (W 1.5) in series with an nfet gate capacitor (W 1, L 0.5). The bank loads the rising edge of late on purpose. The switches pass a rising node in full from 0 up to about 1.1 V, which covers the threshold of the NOR that late drives. On a falling node the same switches would only precharge their capacitors to vdd minus a threshold, and the bank would engage below the next gate's threshold. The range depends mostly on the switch width, because the switch's own junction and channel are a large part of each unit.
 
-The widths track process. At ss every code is 12 to 18 % wider than at tt and at ff 10 to 19 % narrower, so no single code lies within 45 to 60 ps at all three corners (code 7 gives 58.8 ps at tt, 67.0 ps at ss and 49.7 ps at ff). The logic must therefore map the register's width code from the tap size that ALIGN measures, as the table under Results shows. Starving LA from a flat bias was tried (below), but the late node needs 2 to 3 mA to keep its slope.
+The widths track process. At ss every code is 20 to 31 % wider than at tt and at ff 19 to 23 % narrower, so no single code lies within 45 to 60 ps at all three corners (code 7 gives 56.9 ps at tt, 71.1 ps at ss and 44.6 ps at ff). The logic must therefore map the register's width code from the tap size that ALIGN measures, as the table under Results shows. Starving LA from a flat bias was tried (see the design notes), but the late node needs 2 to 3 mA to keep its slope.
 
 ### Gating and blanking
 
@@ -62,14 +62,17 @@ W in um, L = 0.15 unless given. For inverters the table lists N width / P width.
 |---|---|---|
 | IN | 4 / 2 | input, ref_d to ref_bar, 6 um of gate on ref_d |
 | EA | 2 / 32, nf 4 | early edge |
-| LA | 1 / 20, nf 2 | late edge, the pull-up sets the shortest width |
-| MSW0 to MSW3 | nfet 1.3, mult 1, 2, 4, 8 | bank switches on pw[k] |
+| LA | 1 / 23, nf 2 | late edge, the pull-up sets the shortest width |
+| MSW0 to MSW3 | nfet 1.5, mult 1, 2, 4, 8 | bank switches on pw[k] |
 | MCW0 to MCW3 | nfet 1 x 0.5, mult 1, 2, 4, 8 | bank gate capacitors |
 | MPGT1, MPGT2 | pfet 4, in series | NOR pull-up, recovers within half a period |
-| MNGT1 | nfet lvt 30, nf 4 | late to late_bar, ends the pulse |
+| MNGT1 | nfet lvt 40, nf 4 | late to late_bar, ends the pulse |
 | MNGT2 | nfet 0.5 | kill pull-down |
 | MNOE, MNOL | nfet lvt 80, nf 8, in series | output pull-down |
-| MPOL | pfet 60, nf 6, source and well on vwell | output trailing edge |
+| MPOL, MPT | pfet 100, nf 10 each, in series from vdd, wells on vwell | output trailing edge |
+| MPST, MNST | 1 / 2 | stop, the inverse of late_bar |
+| MPD1 to MPD4, MND1 to MND4 | 0.42 / 0.42 | delay chain that closes MPT and opens MPHD |
+| MPHD | pfet 6, source and well on vwell | holds inj_n at vwell after the edge |
 | MPOE | pfet 6, source and well on vwell | holds inj_n at vwell between pulses |
 | CWELL | MIM 70 x 70 (9.8 pF) | holds vwell through a pulse |
 | MPWS | pfet 2 x 0.5, diode from vdd | start-up clamp on vwell |
@@ -81,7 +84,7 @@ W in um, L = 0.15 unless given. For inverters the table lists N width / P width.
 | S2 | 0.5 / 1 | slave forward inverter, drives kill |
 | M3, S3 | 0.42 / 0.42 | keepers |
 
-The cell has 49 transistors (the bank counts as 8 with multipliers), one MIM capacitor and one wire capacitor.
+The cell has 61 transistors (the bank counts as 8 with multipliers), one MIM capacitor and one wire capacitor.
 
 ## Results
 
@@ -93,26 +96,26 @@ The deck tb/decks/pulsegen.sp drives ref_in from a 50 ohm source with 200 ps edg
 
 | Code | tt width | tt bottom | ss width | ss bottom | ff width | ff bottom |
 |---|---|---|---|---|---|---|
-| 0 | 37.5 | 0.253 | 42.1 | 0.330 | 33.7 | 0.184 |
-| 1 | 41.1 | 0.196 | 46.0 | 0.272 | 36.6 | 0.142 |
-| 2 | 44.7 | 0.151 | 50.1 | 0.222 | 39.3 | 0.108 |
-| 3 | 47.8 | 0.118 | 53.6 | 0.185 | 41.7 | 0.081 |
-| 4 | 51.1 | 0.093 | 57.7 | 0.152 | 43.9 | 0.066 |
-| 5 | 53.7 | 0.073 | 60.8 | 0.128 | 45.9 | 0.049 |
-| 6 | 56.5 | 0.055 | 64.1 | 0.105 | 47.9 | 0.038 |
-| 7 | 58.8 | 0.042 | 67.0 | 0.088 | 49.7 | 0.027 |
-| 8 | 61.1 | 0.036 | 70.7 | 0.076 | 51.0 | 0.025 |
-| 9 | 63.2 | 0.028 | 73.3 | 0.063 | 52.7 | 0.018 |
-| 10 | 65.5 | 0.020 | 76.1 | 0.052 | 54.2 | 0.013 |
-| 11 | 67.5 | 0.014 | 78.7 | 0.043 | 55.8 | 0.008 |
-| 12 | 69.8 | 0.009 | 81.7 | 0.035 | 57.1 | 0.006 |
-| 13 | 71.7 | 0.006 | 84.1 | 0.029 | 58.7 | 0.002 |
-| 14 | 73.7 | 0.001 | 86.6 | 0.023 | 60.1 | 0.001 |
-| 15 | 75.6 | -0.001 | 89.0 | 0.019 | 61.6 | -0.002 |
+| 0 | 39.5 | 0.286 | 47.4 | 0.367 | 32.2 | 0.225 |
+| 1 | 42.3 | 0.236 | 50.9 | 0.317 | 34.3 | 0.186 |
+| 2 | 45.1 | 0.195 | 54.5 | 0.272 | 36.3 | 0.153 |
+| 3 | 47.7 | 0.161 | 58.0 | 0.236 | 38.2 | 0.126 |
+| 4 | 50.1 | 0.138 | 61.3 | 0.206 | 39.6 | 0.110 |
+| 5 | 52.4 | 0.115 | 64.8 | 0.179 | 41.4 | 0.090 |
+| 6 | 54.8 | 0.095 | 68.0 | 0.156 | 43.0 | 0.076 |
+| 7 | 56.9 | 0.079 | 71.1 | 0.134 | 44.6 | 0.063 |
+| 8 | 58.2 | 0.073 | 73.0 | 0.122 | 45.3 | 0.061 |
+| 9 | 60.2 | 0.061 | 76.7 | 0.107 | 46.8 | 0.050 |
+| 10 | 62.2 | 0.050 | 79.7 | 0.094 | 48.2 | 0.043 |
+| 11 | 64.1 | 0.041 | 82.5 | 0.081 | 49.6 | 0.035 |
+| 12 | 65.8 | 0.036 | 85.5 | 0.072 | 50.7 | 0.034 |
+| 13 | 67.6 | 0.029 | 88.1 | 0.062 | 52.0 | 0.028 |
+| 14 | 69.4 | 0.023 | 90.9 | 0.055 | 53.2 | 0.024 |
+| 15 | 71.1 | 0.019 | 93.5 | 0.047 | 54.6 | 0.019 |
 
-Widths are in ps and bottoms in V. The pulse starts 103 ps after ref_d at tt, 131 ps at ss and 78 ps at ff, whatever the code. The width rises monotonically at every corner. At tt codes 6 and 7 meet both the 45 to 60 ps window and the 50 mV bottom, at ff codes 6 to 14, and at ss no code does: codes 1 to 4 lie in the window but bottom at 0.15 to 0.27 V, and the bottom reaches 50 mV only from code 11 (78.7 ps). The deck therefore reports a miss at ss (code 7 is 67.0 ps wide and bottoms at 88 mV). A code map that picks code 7 at tt, 2 at ss and 8 at ff would give 58.8, 50.1 and 51.0 ps.
+Widths are in ps and bottoms in V. The pulse starts 106 ps after ref_d at tt, 135 ps at ss and 80 ps at ff, whatever the code. The width rises monotonically at every corner. At ss every code is 20 to 31 % wider than at tt and at ff 19 to 23 % narrower, so no single code lies within 45 to 60 ps at all three corners: the default code 7 gives 56.9 ps at tt, 71.1 ps at ss and 44.6 ps at ff, and the deck reports a miss at ss and ff. The logic has to map the register's width code from the tap size that ALIGN measures. For about 51 ps it would pick code 4 at tt (50.1 ps), 1 at ss (50.9 ps) and 12 at ff (50.7 ps). The bottom is within 50 mV only for the wider codes (from code 11 at tt, 10 at ff and 15 at ss). At widths of 45 to 60 ps it is 0.06 to 0.20 V at tt, 0.24 to 0.37 V at ss and 0.02 to 0.06 V at ff. The rising edge takes 49 to 54 ps (20 to 80 %) at tt, but the switch is off once inj_n is above V_ct less its threshold, about 0.8 V, which inj_n passes early in the edge.
 
-The high level is vwell, which sinks with the pulses until the ties' top-up meets the cell's draw: 1.67 V at tt, 1.62 V at ss and 1.71 V at ff after 16 pulses, with the cell drawing 51, 49 and 54 uA from vwell. The cell draws 184 uW from vdd at tt (171 uW at ss, 202 uW at ff). With 30 um ties in place of 6 um (a copy of the deck at tt), the well settled at 1.79 V, the widths came out 38.1, 55.1 and 69.9 ps at codes 0, 7 and 15, and code 7 bottomed at 58 mV.
+The high level holds at 1.82 V at tt, 1.78 V at ss and 1.85 V at ff (after 16 pulses, against a 1.90 V tank peak), and the cell's net current into vwell is -9, +6 and -28 uA. The cell draws 392 uW from vdd at tt (333 uW at ss, 459 uW at ff), more than before because inj_n is now charged from vdd. An earlier version that took the whole edge from vwell settled at 1.67 V at tt with the core's 6 um ties and at 1.79 V with 30 um ties, drawing 51 uA from vwell.
 
 ### Injection path against the sampling instant
 
