@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Injection phase response g at chosen pulse codes, transistor pulse generator into the transistor DCO."""
 import argparse
+import math
 import os
 import sys
 
@@ -10,12 +11,19 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 from ilcmbench import inject, modelbench, spice  # noqa: E402
 from rundeck import corner_environment  # noqa: E402
 
+F_REF_HIGH = 128.125e6
+
 
 def describe(response):
     half = response.period
     point = inject.stable_point(response.coefficients(), half)
     low, high = inject.lock_range(response.coefficients(), half)
-    stable = "no stable point" if point is None else f"x {point[0] * 1e12:.2f} ps, beta {point[1]:.4f}"
+    if point is None:
+        stable = "no stable point"
+    else:
+        # the model's injection bandwidth, every edge injecting, at the highest reference
+        bandwidth = -math.log(1 - point[1]) * F_REF_HIGH / (2 * math.pi) if point[1] < 1 else math.inf
+        stable = f"x {point[0] * 1e12:.2f} ps, beta {point[1]:.4f}, f_inj {bandwidth / 1e6:.2f} MHz"
     return (f"g at pulse code {response.pw} ({response.width * 1e12:.1f} ps): {stable}; "
             f"pull {low * 1e12:.2f} to {high * 1e12:.2f} ps an edge; amplitude {response.amplitude:.3f} V, "
             f"common mode {response.common_mode:.3f} V; {response.cpu_s:.0f} CPU s")
