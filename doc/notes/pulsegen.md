@@ -117,6 +117,29 @@ Widths are in ps and bottoms in V. The pulse starts 106 ps after ref_d at tt, 13
 
 The high level holds at 1.82 V at tt, 1.78 V at ss and 1.85 V at ff (after 16 pulses, against a 1.90 V tank peak), and the cell's net current into vwell is -9, +6 and -28 uA. The cell draws 392 uW from vdd at tt (333 uW at ss, 459 uW at ff), more than before because inj_n is now charged from vdd. An earlier version that took the whole edge from vwell settled at 1.67 V at tt with the core's 6 um ties and at 1.79 V with 30 um ties, drawing 51 uA from vwell.
 
+### Injection phase response with the transistor core
+
+tools/inject_codes.py runs the injection deck of the model bench (tb/ilcmbench/inject.py: reference buffer, this cell on ref_b, the DCO core with its coil and the bias cell, the tank's readers replaced by their estimated load) at two pulse codes in one transient and fits g at the next sampling instant, as the model bench does. It takes the deck's free-running frequency after a run-in of 28 ns, because the regulated V_ct needs about 26 ns to settle from the start (see the design failures). The preset codes are the ones the model bench found at each corner (coarse 15, fine 291 at tt; 4, 117 at ss; 26, 184 at ff). f_inj is -ln(1 - beta) f_ref / 2 pi at 128.125 MHz with every edge injecting, the model's definition of inj_bw. All figures are from the schematic.
+
+| Corner | Code | Width (ps) | Stable point x (ps) | beta | f_inj (MHz) | Pull an edge (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 40.4 | -0.62 | 0.072 | 1.52 | -1.09 to 3.06 |
+| tt | 7 | 58.0 | 1.07 | 0.211 | 4.83 | -3.29 to 6.81 |
+| tt | 7 | 58.2 | 2.35 | 0.207 | 4.73 | -3.62 to 6.59 |
+| tt | 15 | 72.8 | 1.17 | 0.289 | 6.95 | -4.64 to 9.72 |
+| ss | 0 | 48.9 | 6.24 | 0.102 | 2.19 | -1.95 to 2.63 |
+| ss | 7 | 72.3 | 4.80 | 0.222 | 5.13 | -3.81 to 6.54 |
+| ss | 7 | 72.5 | 5.05 | 0.230 | 5.32 | -4.03 to 6.42 |
+| ss | 15 | 93.7 | 3.28 | 0.273 | 6.50 | -4.30 to 9.48 |
+| ff | 0 | 33.4 | -6.03 | 0.093 | 1.98 | -1.36 to 3.18 |
+| ff | 7 | 46.1 | -1.94 | 0.211 | 4.84 | -3.90 to 5.64 |
+| ff | 7 | 46.3 | 0.39 | 0.211 | 4.84 | -4.08 to 5.72 |
+| ff | 15 | 56.6 | -0.17 | 0.290 | 6.98 | -5.76 to 7.73 |
+
+The tank swung 0.58 V (differential peak) at tt with V_ct at 1.34 V, 0.49 V at 1.27 V at ss, and 0.71 V at 1.41 V at ff. Code 7 was measured in both runs of each corner, and the two agree within 0.008 in beta (the stable point moves by up to 2.3 ps between them). g has a stable point at every code and corner, beta stays at or under 0.29, and f_inj at the widest code is at most 6.98 MHz, under the 12 MHz limit. Each run of two codes took about 165 CPU s (30 ns free-running, then 16 pulses).
+
+The tank can pull the pulse through the switch's gate capacitance. In the pulsegen deck at tt, moving the tank 20 ps later against the pulses moved the centre of code 7 by +1.0 ps, and 20 ps earlier by -0.4 ps, with the tank at 0.55 V a side. This is the effect behind the `step` bench's shortfall, so the new stage is not expected to clear that bench's 0.5 ps check on its own. The rising edge (49 to 54 ps from 20 to 80 % at tt) is slower than the old stage's 27 to 31 ps, because its upper part comes from vdd through two pfets in series.
+
 ### Injection path against the sampling instant
 
 The tables of this section and the next were made with the cell before its output stage was rebuilt for the 60 um switch and vwell (start 125 ps at tt, with a 40 um pfet load at vdd). Both decks now load inj_n with the 60 um switch on a tank held at V_ct with its well at 1.85 V, and have not been rerun. The new cell starts its pulse 22 ps earlier at tt, which moves the centres below by about that much less the change in width.
