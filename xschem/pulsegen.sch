@@ -44,13 +44,13 @@ C {lab_pin.sym} 1240 200 0 1 {name=l13 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 1280 230 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 200 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {resets early; small to spare ref_bar} 1300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPLA L=0.15 W=23 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 200 0 0 {name=MPLA L=0.15 W=28 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 0 {name=l16 sig_type=std_logic lab=late}
 C {lab_pin.sym} 1660 200 0 1 {name=l17 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 1700 170 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 200 0 0 {name=l19 sig_type=std_logic lab=vdd}
 T {pull-up sets the shortest width} 1720 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNLA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MNLA L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 0 {name=l20 sig_type=std_logic lab=late}
 C {lab_pin.sym} 2080 200 0 1 {name=l21 sig_type=std_logic lab=ref_bar}
 C {lab_pin.sym} 2120 230 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -104,18 +104,18 @@ C {lab_pin.sym} 400 600 0 1 {name=l53 sig_type=std_logic lab=width3}
 C {lab_pin.sym} 440 630 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 600 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {gate capacitor, weight 8} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=MPGT1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=MPGT1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 630 0 0 {name=l56 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 820 600 0 1 {name=l57 sig_type=std_logic lab=late}
 C {lab_pin.sym} 860 570 0 0 {name=l58 sig_type=std_logic lab=gate_stack}
 C {lab_pin.sym} 860 600 0 0 {name=l59 sig_type=std_logic lab=vdd}
-T {recovers within half a period} 880 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 600 0 0 {name=MPGT2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {restores late_bar within 0.5 ns at ss} 880 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 600 0 0 {name=MPGT2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 630 0 0 {name=l60 sig_type=std_logic lab=gate_stack}
 C {lab_pin.sym} 1240 600 0 1 {name=l61 sig_type=std_logic lab=kill}
 C {lab_pin.sym} 1280 570 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 600 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {recovers within half a period} 1300 640 0 0 0.2 0.2 {}
+T {restores late_bar within 0.5 ns at ss} 1300 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 600 0 0 {name=MNGT1 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l64 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 1660 600 0 1 {name=l65 sig_type=std_logic lab=late}
@@ -346,49 +346,49 @@ C {lab_pin.sym} -20 2000 0 1 {name=l213 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 20 2030 0 0 {name=l214 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=l215 sig_type=std_logic lab=vss}
 T {stop inverter} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2000 0 0 {name=MPD1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2000 0 0 {name=MPD1 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1970 0 0 {name=l216 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 2000 0 1 {name=l217 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 440 2030 0 0 {name=l218 sig_type=std_logic lab=stop_d1}
 C {lab_pin.sym} 440 2000 0 0 {name=l219 sig_type=std_logic lab=vdd}
-T {delay 1, about 25 ps} 460 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2000 0 0 {name=MND1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {delay 1, L 0.3} 460 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2000 0 0 {name=MND1 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 0 {name=l220 sig_type=std_logic lab=stop_d1}
 C {lab_pin.sym} 820 2000 0 1 {name=l221 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 860 2030 0 0 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 2000 0 0 {name=l223 sig_type=std_logic lab=vss}
 T {delay 1} 880 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2000 0 0 {name=MPD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2000 0 0 {name=MPD2 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1970 0 0 {name=l224 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 2000 0 1 {name=l225 sig_type=std_logic lab=stop_d1}
 C {lab_pin.sym} 1280 2030 0 0 {name=l226 sig_type=std_logic lab=stop_d2}
 C {lab_pin.sym} 1280 2000 0 0 {name=l227 sig_type=std_logic lab=vdd}
-T {delay 2, about 25 ps} 1300 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=MND2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {delay 2, L 0.3} 1300 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2000 0 0 {name=MND2 L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1970 0 0 {name=l228 sig_type=std_logic lab=stop_d2}
 C {lab_pin.sym} 1660 2000 0 1 {name=l229 sig_type=std_logic lab=stop_d1}
 C {lab_pin.sym} 1700 2030 0 0 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 2000 0 0 {name=l231 sig_type=std_logic lab=vss}
 T {delay 2} 1720 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=MPD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1970 0 0 {name=l232 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 2000 0 1 {name=l233 sig_type=std_logic lab=stop_d2}
 C {lab_pin.sym} 2120 2030 0 0 {name=l234 sig_type=std_logic lab=hold_on_n}
 C {lab_pin.sym} 2120 2000 0 0 {name=l235 sig_type=std_logic lab=vdd}
-T {delay 3, about 25 ps} 2140 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MND3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {delay 3, drives MPHD} 2140 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MND3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 0 {name=l236 sig_type=std_logic lab=hold_on_n}
 C {lab_pin.sym} -20 2200 0 1 {name=l237 sig_type=std_logic lab=stop_d2}
 C {lab_pin.sym} 20 2230 0 0 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2200 0 0 {name=l239 sig_type=std_logic lab=vss}
 T {delay 3} 40 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=MPD4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=MPD4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2170 0 0 {name=l240 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 2200 0 1 {name=l241 sig_type=std_logic lab=hold_on_n}
 C {lab_pin.sym} 440 2230 0 0 {name=l242 sig_type=std_logic lab=hold_off}
 C {lab_pin.sym} 440 2200 0 0 {name=l243 sig_type=std_logic lab=vdd}
-T {delay 4, about 25 ps} 460 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=MND4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {delay 4, drives MPT} 460 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=MND4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2170 0 0 {name=l244 sig_type=std_logic lab=hold_off}
 C {lab_pin.sym} 820 2200 0 1 {name=l245 sig_type=std_logic lab=hold_on_n}
 C {lab_pin.sym} 860 2230 0 0 {name=l246 sig_type=std_logic lab=vss}
