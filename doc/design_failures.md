@@ -280,3 +280,7 @@ The first pulse generator for the standard-Vt switch took its trailing edge and 
 ## The injection bench read its free-running frequency during the V_ct regulator's start
 
 With the regulated centre tap, the injection bench could not fit g at tt: the tank's crossings before each pulse were 0.9 ps off a grid at the free-running period. The deck's free window (3.5 to 5.5 ns) lies inside the regulator's start, where V_ct dips to 1.17 V and then climbs with a time constant of about 8 ns behind its 10 pF, so the period measured there was 0.11 % longer than the one the tank ran at by the time of the pulses (development run of tools/inject_codes.py at tt, schematic). Starting V_ct at its nominal level through the deck's initial conditions did not help: the tail's start still pulls it to 1.17 V, and it reaches 1.34 V only after about 26 ns. Fix so far: tools/inject_codes.py takes a longer run-in (--settle-ns 28) before its free window. The benches' own run-in (inject.SETTLE, 3.5 ns) is unchanged, so the model and step benches still read their free window during the regulator's start.
+
+## The pulse generator's pull-up stack stayed shut at ss
+
+With the trailing edge taken from vdd through a pfet stack, the stack's top device is reopened by a delay chain once late_bar is high again. In the injection path deck at ss the delay line leaves ref_d low for only 2.3 ns (its falling edge comes about 2 ns late), and late (1 um reset nfet) and late_bar (two 4 um pfets in series) had not recovered by the next edge, so the chain held the stack shut and only the 6 um hold pfet ended the pulse: widths of 221, 310 and 330 ps at codes 0, 7 and 15 (tb/decks/pulsegen_path.sp at ss, schematic). The stand-in deck, whose ref_d is low for 4 ns, did not show it. Fix: a 3 um reset nfet in LA, 12 um NOR pull-ups and a chain whose last stages are 1 and 2 um, so the stack is open again within the low phase; the path deck at ss then gave 46, 66 and 83 ps.

@@ -1,6 +1,6 @@
 # Pulse generator
 
-The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of 40 to 71 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
+The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of 39 to 67 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
 
 inj_n swings between ground and vwell, the switch's well node in the DCO core (inj_well at the top). The well follows the tank's peak, which sits above vdd when V_ct is 1.35 V, so the switch's gate is held at its own well between pulses and an off switch sees no forward V_sg from the gate side.
 
@@ -22,15 +22,15 @@ inj_n swings between ground and vwell, the switch's well node in the DCO core (i
 
 ### Pulse
 
-The input inverter IN makes ref_bar. It keeps the 6 um of gate promised to the delay line but is skewed (4 um nfet, 2 um pfet), because only the falling ref_bar edge is timed. Two inverters hang on ref_bar: EA (32 um pfet, 2 um nfet) makes early, and LA (23 um pfet, 1 um nfet) makes late. Both are skewed the same way for the same reason, and the small nfets keep ref_bar light. Both rise on the rising ref_d edge, but late is held back by the width bank. late then goes through the gating NOR, whose lvt pull-down (40 um) makes late_bar fall. The output stage is a NAND of early and late_bar driving inj_n directly, so inj_n falls when early rises and rises again when late_bar falls.
+The input inverter IN makes ref_bar. It keeps the 6 um of gate promised to the delay line but is skewed (4 um nfet, 2 um pfet), because only the falling ref_bar edge is timed. Two inverters hang on ref_bar: EA (32 um pfet, 2 um nfet) makes early, and LA (28 um pfet, 3 um nfet) makes late. Both are skewed the same way for the same reason, and the small nfets keep ref_bar light. Both rise on the rising ref_d edge, but late is held back by the width bank. late then goes through the gating NOR, whose lvt pull-down (40 um) makes late_bar fall. The output stage is a NAND of early and late_bar driving inj_n directly, so inj_n falls when early rises and rises again when late_bar falls.
 
-We form the pulse in the output stage on purpose. A FO4 inverter in this kit takes about 60 ps at tt, so a pulse made upstream and then buffered up to the switch gate shrinks or vanishes on the way (see the design notes). The pull-down is two lvt nfets of 80 um (eight fingers each) in series. Into the 60 um switch the falling edge takes 15 ps (80 to 20 %) at tt, 20 ps at ss and 12 ps at ff, and inj_n comes within 50 mV of ground once the pulse is about 63 ps wide at tt, 48 ps at ff and 93 ps at ss.
+We form the pulse in the output stage on purpose. A FO4 inverter in this kit takes about 60 ps at tt, so a pulse made upstream and then buffered up to the switch gate shrinks or vanishes on the way (see the design notes). The pull-down is two lvt nfets of 80 um (eight fingers each) in series. Into the 60 um switch inj_n comes within 50 mV of ground once the pulse is about 64 ps wide at tt and 47 ps at ff, and at ss not even at the widest code (65 mV at 84 ps).
 
 ### High level
 
 inj_n is pulled up in two steps. At the trailing edge a stack of two 100 um pfets from vdd (MPT on top, MPOL below, gated by late_bar) pulls inj_n up fast. A chain of four small inverters on stop, the inverse of late_bar, turns MPT off about 100 ps later, and at the same time a 6 um pfet (MPHD) takes over and holds inj_n at vwell for the rest of the reference's high phase. While ref_d is low, early is low and MPOE (6 um) holds inj_n at vwell. All pfets that touch inj_n sit in wells on vwell, so none of their junctions opens when vwell is above vdd.
 
-We do not take the edge itself from vwell. The well is fed only by the core's ties near the tank's peaks, and recharging inj_n costs about 0.4 pC a pulse. With the whole edge on vwell the well settled 0.2 to 0.25 V below the tank's peak in the pulsegen deck and sank to 1.24 V in the injection bench (see the design notes). Now the well gives charge only when it sits above vdd, and when it sits below vdd the pulse generator refills it through inj_n and MPHD. In the pulsegen deck the well current is -9 uA at tt (into the well), +6 uA at ss and -28 uA at ff, and the high level holds at 1.82 V at tt, 1.78 V at ss and 1.85 V at ff against a 1.90 V peak. While MPT is open after a pulse, inj_n sits at vdd for about 100 ps.
+We do not take the edge itself from vwell. The well is fed only by the core's ties near the tank's peaks, and recharging inj_n costs about 0.4 pC a pulse. With the whole edge on vwell the well settled 0.2 to 0.25 V below the tank's peak in the pulsegen deck and sank to 1.24 V in the injection bench (see the design notes). Now the well gives charge only when it sits above vdd, and when it sits below vdd the pulse generator refills it through inj_n and MPHD. In the pulsegen deck the well current is -13 uA at tt, -7 uA at ss and -20 uA at ff (negative is into the well), and the high level holds at 1.83 V at tt, 1.80 V at ss and 1.84 V at ff against a 1.90 V peak. While MPT is open after a pulse, inj_n sits at vdd for about 100 ps.
 
 The cell also holds vwell with its own 9.8 pF MIM capacitor (CWELL), and a diode-connected pfet from vdd (MPWS) holds vwell at vdd less a threshold while the tank is not yet swinging. Without it, inj_n would sit near the well's junction level at power-up, the switch would short the tank, and the oscillation might not start. Once the well rises above vdd the clamp is off.
 
@@ -38,7 +38,7 @@ The cell also holds vwell with its own 9.8 pF MIM capacitor (CWELL), and a diode
 
 Each bit k switches 2^k unit loads onto late. A unit is an nfet switch (W 1.5) in series with an nfet gate capacitor (W 1, L 0.5). The bank loads the rising edge of late on purpose. The switches pass a rising node in full from 0 up to about 1.1 V, which covers the threshold of the NOR that late drives. On a falling node the same switches would only precharge their capacitors to vdd minus a threshold, and the bank would engage below the next gate's threshold. The range depends mostly on the switch width, because the switch's own junction and channel are a large part of each unit.
 
-The widths track process. At ss every code is 20 to 31 % wider than at tt and at ff 19 to 23 % narrower, so no single code lies within 45 to 60 ps at all three corners (code 7 gives 56.9 ps at tt, 71.1 ps at ss and 44.6 ps at ff). The logic must therefore map the register's width code from the tap size that ALIGN measures, as the table under Results shows. Starving LA from a flat bias was tried (see the design notes), but the late node needs 2 to 3 mA to keep its slope.
+The widths track process. At ss every code is 18 to 25 % wider than at tt and at ff 19 to 24 % narrower, so no single code lies within 45 to 60 ps at all three corners (code 7 gives 54.1 ps at tt, 65.6 ps at ss and 42.4 ps at ff). The logic must therefore map the register's width code from the tap size that ALIGN measures, as the table under Results shows. Starving LA from a flat bias was tried (see the design notes), but the late node needs 2 to 3 mA to keep its slope.
 
 ### Gating and blanking
 
@@ -62,16 +62,18 @@ W in um, L = 0.15 unless given. For inverters the table lists N width / P width.
 |---|---|---|
 | IN | 4 / 2 | input, ref_d to ref_bar, 6 um of gate on ref_d |
 | EA | 2 / 32, nf 4 | early edge |
-| LA | 1 / 23, nf 2 | late edge, the pull-up sets the shortest width |
+| LA | 3 / 28, nf 2 | late edge, the pull-up sets the shortest width |
 | MSW0 to MSW3 | nfet 1.5, mult 1, 2, 4, 8 | bank switches on pw[k] |
 | MCW0 to MCW3 | nfet 1 x 0.5, mult 1, 2, 4, 8 | bank gate capacitors |
-| MPGT1, MPGT2 | pfet 4, in series | NOR pull-up, recovers within half a period |
+| MPGT1, MPGT2 | pfet 12, in series | NOR pull-up, restores late_bar within 0.5 ns at ss |
 | MNGT1 | nfet lvt 40, nf 4 | late to late_bar, ends the pulse |
 | MNGT2 | nfet 0.5 | kill pull-down |
 | MNOE, MNOL | nfet lvt 80, nf 8, in series | output pull-down |
 | MPOL, MPT | pfet 100, nf 10 each, in series from vdd, wells on vwell | output trailing edge |
 | MPST, MNST | 1 / 2 | stop, the inverse of late_bar |
-| MPD1 to MPD4, MND1 to MND4 | 0.42 / 0.42 | delay chain that closes MPT and opens MPHD |
+| MPD1, MND1, MPD2, MND2 | 0.42 / 0.42, L 0.3 | delay chain, sets how long MPT stays open |
+| MPD3, MND3 | 1 / 1 | opens MPHD |
+| MPD4, MND4 | 2 / 2 | closes MPT |
 | MPHD | pfet 6, source and well on vwell | holds inj_n at vwell after the edge |
 | MPOE | pfet 6, source and well on vwell | holds inj_n at vwell between pulses |
 | CWELL | MIM 70 x 70 (9.8 pF) | holds vwell through a pulse |
@@ -96,26 +98,26 @@ The deck tb/decks/pulsegen.sp drives ref_in from a 50 ohm source with 200 ps edg
 
 | Code | tt width | tt bottom | ss width | ss bottom | ff width | ff bottom |
 |---|---|---|---|---|---|---|
-| 0 | 39.5 | 0.286 | 47.4 | 0.367 | 32.2 | 0.225 |
-| 1 | 42.3 | 0.236 | 50.9 | 0.317 | 34.3 | 0.186 |
-| 2 | 45.1 | 0.195 | 54.5 | 0.272 | 36.3 | 0.153 |
-| 3 | 47.7 | 0.161 | 58.0 | 0.236 | 38.2 | 0.126 |
-| 4 | 50.1 | 0.138 | 61.3 | 0.206 | 39.6 | 0.110 |
-| 5 | 52.4 | 0.115 | 64.8 | 0.179 | 41.4 | 0.090 |
-| 6 | 54.8 | 0.095 | 68.0 | 0.156 | 43.0 | 0.076 |
-| 7 | 56.9 | 0.079 | 71.1 | 0.134 | 44.6 | 0.063 |
-| 8 | 58.2 | 0.073 | 73.0 | 0.122 | 45.3 | 0.061 |
-| 9 | 60.2 | 0.061 | 76.7 | 0.107 | 46.8 | 0.050 |
-| 10 | 62.2 | 0.050 | 79.7 | 0.094 | 48.2 | 0.043 |
-| 11 | 64.1 | 0.041 | 82.5 | 0.081 | 49.6 | 0.035 |
-| 12 | 65.8 | 0.036 | 85.5 | 0.072 | 50.7 | 0.034 |
-| 13 | 67.6 | 0.029 | 88.1 | 0.062 | 52.0 | 0.028 |
-| 14 | 69.4 | 0.023 | 90.9 | 0.055 | 53.2 | 0.024 |
-| 15 | 71.1 | 0.019 | 93.5 | 0.047 | 54.6 | 0.019 |
+| 0 | 38.8 | 0.289 | 45.9 | 0.371 | 31.6 | 0.228 |
+| 1 | 41.2 | 0.247 | 48.9 | 0.328 | 33.4 | 0.192 |
+| 2 | 43.6 | 0.212 | 51.9 | 0.291 | 35.0 | 0.161 |
+| 3 | 45.9 | 0.180 | 54.7 | 0.257 | 36.7 | 0.136 |
+| 4 | 48.0 | 0.159 | 57.7 | 0.229 | 38.0 | 0.121 |
+| 5 | 50.1 | 0.135 | 60.4 | 0.202 | 39.5 | 0.103 |
+| 6 | 52.1 | 0.117 | 63.1 | 0.179 | 41.0 | 0.091 |
+| 7 | 54.1 | 0.099 | 65.6 | 0.157 | 42.4 | 0.077 |
+| 8 | 55.3 | 0.094 | 67.9 | 0.147 | 43.1 | 0.072 |
+| 9 | 57.1 | 0.079 | 70.2 | 0.129 | 44.4 | 0.062 |
+| 10 | 58.9 | 0.069 | 72.7 | 0.116 | 45.7 | 0.056 |
+| 11 | 60.6 | 0.058 | 74.9 | 0.102 | 46.9 | 0.048 |
+| 12 | 62.3 | 0.053 | 77.5 | 0.093 | 47.8 | 0.043 |
+| 13 | 63.9 | 0.045 | 79.5 | 0.082 | 49.1 | 0.037 |
+| 14 | 65.5 | 0.039 | 81.8 | 0.074 | 50.1 | 0.034 |
+| 15 | 67.1 | 0.033 | 83.8 | 0.065 | 51.3 | 0.029 |
 
-Widths are in ps and bottoms in V. The pulse starts 106 ps after ref_d at tt, 135 ps at ss and 80 ps at ff, whatever the code. The width rises monotonically at every corner. At ss every code is 20 to 31 % wider than at tt and at ff 19 to 23 % narrower, so no single code lies within 45 to 60 ps at all three corners: the default code 7 gives 56.9 ps at tt, 71.1 ps at ss and 44.6 ps at ff, and the deck reports a miss at ss and ff. The logic has to map the register's width code from the tap size that ALIGN measures. For about 51 ps it would pick code 4 at tt (50.1 ps), 1 at ss (50.9 ps) and 12 at ff (50.7 ps). The bottom is within 50 mV only for the wider codes (from code 11 at tt, 10 at ff and 15 at ss). At widths of 45 to 60 ps it is 0.06 to 0.20 V at tt, 0.24 to 0.37 V at ss and 0.02 to 0.06 V at ff. The rising edge takes 49 to 54 ps (20 to 80 %) at tt, but the switch is off once inj_n is above V_ct less its threshold, about 0.8 V, which inj_n passes early in the edge.
+Widths are in ps and bottoms in V. The pulse starts 112 ps after ref_d at tt, 142 ps at ss and 84 ps at ff, whatever the code. The width rises monotonically at every corner. At ss every code is 18 to 25 % wider than at tt and at ff 19 to 24 % narrower, so no single code lies within 45 to 60 ps at all three corners: codes 3 to 10 do at tt, 0 to 4 at ss and 9 to 15 at ff. The default code 7 gives 54.1 ps at tt, 65.6 ps at ss and 42.4 ps at ff, and the deck reports a miss at every corner, for the bottom at all three and for the width at ss and ff. The logic has to map the register's width code from the tap size that ALIGN measures. For about 51 ps it would pick code 5 at tt (50.1 ps), 2 at ss (51.9 ps) and 14 at ff (50.1 ps). The 16 codes span 39 to 67 ps at tt, short of the 35 to 75 ps aimed at, because the late node now carries the larger NOR pull-ups. The bottom is within 50 mV only for the wider codes (from code 13 at tt and 11 at ff, and at no code at ss, where code 15 bottoms at 65 mV). At widths of 45 to 60 ps it is 0.07 to 0.18 V at tt, 0.23 to 0.37 V at ss and 0.03 to 0.06 V at ff. The rising edge is slow in its upper part, but the switch is off once inj_n is above V_ct less its threshold, about 0.8 V, which inj_n passes early in the edge.
 
-The high level holds at 1.82 V at tt, 1.78 V at ss and 1.85 V at ff (after 16 pulses, against a 1.90 V tank peak), and the cell's net current into vwell is -9, +6 and -28 uA. The cell draws 392 uW from vdd at tt (333 uW at ss, 459 uW at ff), more than before because inj_n is now charged from vdd. An earlier version that took the whole edge from vwell settled at 1.67 V at tt with the core's 6 um ties and at 1.79 V with 30 um ties, drawing 51 uA from vwell.
+The high level holds at 1.83 V at tt, 1.80 V at ss and 1.84 V at ff (after 16 pulses, against a 1.90 V tank peak), and the cell's net current into vwell is -13, -7 and -20 uA, that is the cell feeds the well. The cell draws 413 uW from vdd at tt (376 uW at ss, 458 uW at ff), more than before because inj_n is now charged from vdd. An earlier version that took the whole edge from vwell settled at 1.67 V at tt with the core's 6 um ties and at 1.79 V with 30 um ties, drawing 51 uA from vwell. Each run of the deck takes 63 CPU s at tt (71 at ss, 67 at ff) for 146 ns at a 2 ps maximum step.
 
 ### Injection phase response with the transistor core
 
@@ -142,21 +144,15 @@ The tank can pull the pulse through the switch's gate capacitance. In the pulseg
 
 ### Injection path against the sampling instant
 
-The tables of this section and the next were made with the cell before its output stage was rebuilt for the 60 um switch and vwell (start 125 ps at tt, with a 40 um pfet load at vdd). Both decks now load inj_n with the 60 um switch on a tank held at V_ct with its well at 1.85 V, and have not been rerun. The new cell starts its pulse 22 ps earlier at tt, which moves the centres below by about that much less the change in width.
+tb/decks/pulsegen_path.sp chains the real cells: the reference buffer, the delay line (xschem/dcdl.spice, held at code 0 through buf_1 cells) and the pulse generator, with the BBPD (xschem/bbpd.spice) on clk_s and its tank inputs held at vdd and vdd + 10 mV. inj_n drives the 60 um switch on a tank held at V_ct (0.75 vdd) with its well at V_ct + 0.5 V. t_s is taken as the 50 % crossing of the rising clk_s edge at the comparator. The bench fails if the pulse starts less than 60 ps after t_s. Edge 1 is not measured, because the flop powers up in either state.
 
-tb/decks/pulsegen_path.sp chains the real cells: the reference buffer, the delay line (xschem/dcdl.spice, held at code 0 through buf_1 cells) and the pulse generator, with the BBPD (xschem/bbpd.spice) on clk_s and its tank inputs held at vdd and vdd + 10 mV. t_s is taken as the 50 % crossing of the rising clk_s edge at the comparator. The bench fails if the pulse starts less than 60 ps after t_s. Edge 1 is not measured, because the flop powers up in either state.
+| Run | Delay line at code 0 (ps) | ref_d to pulse start (ps) | Start after t_s (ps) | Width, code 0 / 7 / 15 (ps) | Centre after t_s, code 0 / 7 / 15 (ps) |
+|---|---|---|---|---|---|
+| tt | 305.1 | 106.1 | 104.2 | 38.8 / 54.4 / 67.4 | 123.6 / 131.6 / 138.2 |
+| ss | 398.0 | 136.5 | 138.9 | 46.0 / 65.7 / 83.1 | 161.9 / 172.1 / 180.9 |
+| ff | 234.3 | 79.9 | 72.6 | 31.9 / 43.0 / 52.3 | 88.6 / 94.3 / 99.1 |
 
-| Run | Delay line at code 0 (ps) | ref_d to pulse start (ps) | Start after t_s (ps) | Centre after t_s, code 0 / 7 / 15 (ps) |
-|---|---|---|---|---|
-| tt | 309.4 | 120.2 | 127.6 | 145.0 / 155.4 / 165.2 |
-| ss | 399.1 | 158.3 | 167.9 | 182.8 / 194.8 / 206.4 |
-| ff | 240.6 | 91.4 | 94.7 | 109.1 / 117.5 / 125.0 |
-| tt, 1.71 V | 340.1 | 130.1 | 142.4 | 161.3 / 172.4 / 183.0 |
-| tt, 1.89 V | 284.9 | 112.1 | 115.9 | 131.8 / 141.7 / 150.8 |
-
-The pulse starts at least 94 ps after t_s at every corner. Its centre at the widest code stays at most 207 ps after t_s (ss), so the DLL reaches t_p - t_s = T_dco (about 250 ps) by adding 43 ps or more of delay. From 1.71 to 1.89 V at tt, t_p - t_s at code 7 falls by 30.7 ps (171 ps/V), which the DLL has to follow in a supply ramp. Note that these figures use the delay line of the time they were run. Its code-0 delay sets where the pulse lands, and the clk_s hold-back chain in the reference buffer was sized for it.
-
-In this bench the widths at ss are 9 to 12 ps narrower than in the stand-in bench (30.6, 53.7 and 75.6 ps at codes 0, 7 and 15). The real delay line's output edge is not the stand-in's, and the width depends on the ref_d edge through the two inverters on ref_bar. The model should take its widths from the chain, not from the stand-in bench.
+The pulse starts at least 72 ps after t_s at every corner (ff is the closest, 12.6 ps above the limit). Its centre at the widest code stays at most 181 ps after t_s (ss), so the DLL reaches t_p - t_s = T_dco (about 250 ps) by adding 69 ps or more of delay. The delay line is the one of this branch. Its code-0 delay sets where the pulse lands, and the clk_s hold-back chain in the reference buffer was sized for it. At ss the delay line's falling edge comes about 2 ns after its rising one, so ref_d is low for only 2.3 ns, and the cell has to be ready for the next edge within that time (see the design notes). Each run takes 38 to 46 CPU s (30 ns at a 2 ps step).
 
 ### Blanking and enable
 
@@ -179,4 +175,4 @@ Setup runs from the last change of kill_next to the capturing ref_d edge, and ho
 - Starving LA from a flat bias was tried. A beta multiplier with a res_high_po resistor gave a nearly flat 20.6, 20.7 and 21.6 uA at tt, ss and ff, but the mirrored pfet in LA's pull-up had to carry 2 to 3 mA to keep late's slope, because late carries the NOR's 30 um pull-down. A starved stage on a lighter node needs two more inverters in the late path, whose delay alone is longer than the narrowest pulse. A late path of hvt devices (to track the early path at ss) made the pulses narrower at ff than at tt. The kit's poly resistors move with process in the same direction as the devices at these corners (res_high_po is 16 % higher at ss and 14 % lower at ff), so an RC delay does not help either.
 - With the pull-ups on vwell and no capacitor of their own, each pulse took the well down from 1.81 V to 0.9 V, because only the well's junctions hold it. The cell now holds vwell with CWELL.
 - A source follower from vdd for the first part of the trailing edge, to draw less charge from vwell, made the pulses about 15 ps wider and the bottom worse, because its gate needed one more inverter after late_bar.
-
+- The first two-step pull-up reset too slowly. At ss the real delay line leaves ref_d low for only 2.3 ns, and late, late_bar and the delay chain had not recovered by the next edge, so the stack stayed shut and the pulses stretched to 221 to 330 ps in the path deck. LA's reset nfet, the NOR's pull-ups and the chain's last two stages were enlarged.
