@@ -140,7 +140,7 @@ tools/inject_codes.py runs the injection deck of the model bench (tb/ilcmbench/i
 
 The tank swung 0.58 V (differential peak) at tt with V_ct at 1.34 V, 0.49 V at 1.27 V at ss, and 0.71 V at 1.41 V at ff. Code 7 was measured in both runs of each corner, and the two agree within 0.008 in beta (the stable point moves by up to 2.3 ps between them). g has a stable point at every code and corner, beta stays at or under 0.29, and f_inj at the widest code is at most 6.98 MHz, under the 12 MHz limit. Each run of two codes took about 165 CPU s (30 ns free-running, then 16 pulses).
 
-The tank can pull the pulse through the switch's gate capacitance. In the pulsegen deck at tt, moving the tank 20 ps later against the pulses moved the centre of code 7 by +1.0 ps, and 20 ps earlier by -0.4 ps, with the tank at 0.55 V a side. This is the effect behind the `step` bench's shortfall, so the new stage is not expected to clear that bench's 0.5 ps check on its own. The rising edge (49 to 54 ps from 20 to 80 % at tt) is slower than the old stage's 27 to 31 ps, because its upper part comes from vdd through two pfets in series.
+The tank can pull the pulse through the switch's gate capacitance. In the pulsegen deck at tt, moving the tank 20 ps later against the pulses moved the centre of code 7 by +0.97 ps, and 20 ps earlier by -0.19 ps, with the tank at 0.55 V a side. This is the effect behind the `step` bench's shortfall, so the new stage is not expected to clear that bench's 0.5 ps check on its own. The rising edge (50 to 54 ps from 20 to 80 % at tt) is slower than the old stage's 27 to 31 ps, because its upper part comes from vdd through two pfets in series, and the tank's pull acts on it.
 
 ### Injection path against the sampling instant
 
@@ -156,7 +156,7 @@ The pulse starts at least 72 ps after t_s at every corner (ff is the closest, 12
 
 ### Blanking and enable
 
-tb/decks/pulsegen_blank.sp runs two pulse generators side by side from one reference buffer. One sees ref_d through the short stand-in and the other through a chain of kit inverters with 20 fF loads (1.70 ns at tt, 2.17 ns at ss, 1.37 ns at ff), which is longer than the delay line's full range. blank and inj_en come from kit sky130_fd_sc_hd__dfxtp_1 flops clocked by clk_half through a buf_1, then through buf_1 cells, like the logic's own. inj_en is low for the first edges and again at the end, blank is high for one clk_half cycle at 60 ns and for two cycles at 108 ns. The bench compares every pulse against the retiming rule and fails on any difference.
+tb/decks/pulsegen_blank.sp runs two pulse generators side by side from one reference buffer, each into the 60 um switch on a tank held at V_ct. One sees ref_d through the short stand-in and the other through a chain of kit inverters with 20 fF loads (1.70 ns at tt, 2.17 ns at ss, 1.37 ns at ff), which is longer than the delay line's full range. blank and inj_en come from kit sky130_fd_sc_hd__dfxtp_1 flops clocked by clk_half through a buf_1, then through buf_1 cells, like the logic's own. inj_en is low for the first edges and again at the end, blank is high for one clk_half cycle at 60 ns and for two cycles at 108 ns. The bench compares every pulse against the retiming rule and fails on any difference.
 
 | Run | Wrong pulses | Missing, one-cycle blank | Missing, two-cycle blank | Setup / hold, short line (ns) | Setup / hold, long line (ns) |
 |---|---|---|---|---|---|
@@ -164,7 +164,7 @@ tb/decks/pulsegen_blank.sp runs two pulse generators side by side from one refer
 | ss | 0 | 1 | 2 | 3.34 / 4.30 | 5.46 / 2.19 |
 | ff | 0 | 1 | 2 | 3.65 / 4.14 | 5.00 / 2.81 |
 
-Setup runs from the last change of kill_next to the capturing ref_d edge, and hold from that edge to the next change of kill_next. With the one-cycle blank, the pulse missing is the one on the edge after the clk_half edge that registered blank, in both instances. No pulse appears while inj_en is low.
+The rebuilt cell gave the same figures within 0.01 ns as the one before it (each run 164 to 171 CPU s for 180 ns at a 2 ps step). Setup runs from the last change of kill_next to the capturing ref_d edge, and hold from that edge to the next change of kill_next. With the one-cycle blank, the pulse missing is the one on the edge after the clk_half edge that registered blank, in both instances. No pulse appears while inj_en is low.
 
 ## Design notes
 
