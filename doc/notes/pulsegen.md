@@ -125,20 +125,20 @@ tools/inject_codes.py runs the injection deck of the model bench (tb/ilcmbench/i
 
 | Corner | Code | Width (ps) | Stable point x (ps) | beta | f_inj (MHz) | Pull an edge (ps) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 40.4 | -0.62 | 0.072 | 1.52 | -1.09 to 3.06 |
-| tt | 7 | 58.0 | 1.07 | 0.211 | 4.83 | -3.29 to 6.81 |
-| tt | 7 | 58.2 | 2.35 | 0.207 | 4.73 | -3.62 to 6.59 |
-| tt | 15 | 72.8 | 1.17 | 0.289 | 6.95 | -4.64 to 9.72 |
-| ss | 0 | 48.9 | 6.24 | 0.102 | 2.19 | -1.95 to 2.63 |
-| ss | 7 | 72.3 | 4.80 | 0.222 | 5.13 | -3.81 to 6.54 |
-| ss | 7 | 72.5 | 5.05 | 0.230 | 5.32 | -4.03 to 6.42 |
-| ss | 15 | 93.7 | 3.28 | 0.273 | 6.50 | -4.30 to 9.48 |
-| ff | 0 | 33.4 | -6.03 | 0.093 | 1.98 | -1.36 to 3.18 |
-| ff | 7 | 46.1 | -1.94 | 0.211 | 4.84 | -3.90 to 5.64 |
-| ff | 7 | 46.3 | 0.39 | 0.211 | 4.84 | -4.08 to 5.72 |
-| ff | 15 | 56.6 | -0.17 | 0.290 | 6.98 | -5.76 to 7.73 |
+| tt | 0 | 40.1 | 4.52 | 0.087 | 1.85 | -1.68 to 2.58 |
+| tt | 7 | 55.6 | 3.66 | 0.204 | 4.66 | -3.66 to 5.83 |
+| tt | 7 | 55.7 | 4.47 | 0.206 | 4.70 | -3.90 to 5.68 |
+| tt | 15 | 68.8 | 3.26 | 0.283 | 6.78 | -5.05 to 8.52 |
+| ss | 0 | 47.6 | 8.47 | 0.110 | 2.38 | -2.20 to 2.48 |
+| ss | 7 | 66.8 | 5.40 | 0.217 | 4.98 | -4.08 to 5.82 |
+| ss | 7 | 66.8 | 5.70 | 0.215 | 4.93 | -4.02 to 5.80 |
+| ss | 15 | 84.1 | 3.47 | 0.278 | 6.64 | -4.86 to 8.62 |
+| ff | 0 | 33.1 | 0.49 | 0.089 | 1.90 | -2.19 to 2.32 |
+| ff | 7 | 44.3 | 1.40 | 0.195 | 4.42 | -4.41 to 4.52 |
+| ff | 7 | 44.4 | 2.85 | 0.192 | 4.35 | -4.60 to 4.46 |
+| ff | 15 | 53.7 | 2.07 | 0.271 | 6.43 | -6.20 to 6.38 |
 
-The tank swung 0.58 V (differential peak) at tt with V_ct at 1.34 V, 0.49 V at 1.27 V at ss, and 0.71 V at 1.41 V at ff. Code 7 was measured in both runs of each corner, and the two agree within 0.008 in beta (the stable point moves by up to 2.3 ps between them). g has a stable point at every code and corner, beta stays at or under 0.29, and f_inj at the widest code is at most 6.98 MHz, under the 12 MHz limit. Each run of two codes took about 165 CPU s (30 ns free-running, then 16 pulses).
+The tank swung 0.58 V (differential peak) at tt with V_ct at 1.34 V, 0.49 V at 1.27 V at ss, and 0.71 V at 1.41 V at ff. Code 7 was measured in both runs of each corner, and the two agree within 0.003 in beta (the stable point moves by up to 1.5 ps between them). g has a stable point at every code and corner, beta is at most 0.283, and f_inj at the widest code is at most 6.78 MHz (tt), under the 12 MHz limit. Each run of two codes took 148 to 168 CPU s (a 30 ns free run, then about 148 ns with 15 pulses, 2 ps maximum step, about 276 devices with the kit cells counted as one).
 
 The tank can pull the pulse through the switch's gate capacitance. In the pulsegen deck at tt, moving the tank 20 ps later against the pulses moved the centre of code 7 by +0.97 ps, and 20 ps earlier by -0.19 ps, with the tank at 0.55 V a side. This is the effect behind the `step` bench's shortfall, so the new stage is not expected to clear that bench's 0.5 ps check on its own. The rising edge (50 to 54 ps from 20 to 80 % at tt) is slower than the old stage's 27 to 31 ps, because its upper part comes from vdd through two pfets in series, and the tank's pull acts on it.
 
