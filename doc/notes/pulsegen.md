@@ -2,7 +2,7 @@
 
 The pulse generator cuts one injection pulse from each rising ref_d edge and drives the gate of the DCO's PMOS injection switch with it. inj_n is active low, so the switch shorts the tank while inj_n is low. The pulse is a delayed-edge AND: the rising ref_d edge opens it, and a delayed, inverted copy of the same edge closes it. The delay of that copy is set by the 4-bit code pw[3:0], which gives widths of 39 to 67 ps at tt. A flop on the falling ref_d edge decides whether the next pulse is allowed, which is how blank and inj_en act.
 
-inj_n swings between ground and vwell, the switch's well node in the DCO core (inj_well at the top). The well follows the tank's peak, which sits above vdd when V_ct is 1.35 V, so the switch's gate is held at its own well between pulses and an off switch sees no forward V_sg from the gate side.
+inj_n swings between ground and vwell, the switch's well node in the DCO core (inj_well at the top). The well follows the tank's peak, which can sit above vdd with V_ct at 1.35 V (up to about 1.9 V), so the switch's gate is held at its own well between pulses and an off switch sees no forward V_sg from the gate side.
 
 ## Ports
 
@@ -28,9 +28,9 @@ We form the pulse in the output stage on purpose. A FO4 inverter in this kit tak
 
 ### High level
 
-inj_n is pulled up in two steps. At the trailing edge a stack of two 100 um pfets from vdd (MPT on top, MPOL below, gated by late_bar) pulls inj_n up fast. A chain of four small inverters on stop, the inverse of late_bar, turns MPT off about 100 ps later, and at the same time a 6 um pfet (MPHD) takes over and holds inj_n at vwell for the rest of the reference's high phase. While ref_d is low, early is low and MPOE (6 um) holds inj_n at vwell. All pfets that touch inj_n sit in wells on vwell, so none of their junctions opens when vwell is above vdd.
+inj_n is pulled up in two steps. At the trailing edge a stack of two 100 um pfets from vdd (MPT on top, MPOL below, gated by late_bar) pulls inj_n up fast. A chain of four small inverters on stop, the inverse of late_bar, turns MPT off shortly after the edge, and at the same time a 6 um pfet (MPHD) takes over and holds inj_n at vwell for the rest of the reference's high phase. While ref_d is low, early is low and MPOE (6 um) holds inj_n at vwell. All pfets that touch inj_n sit in wells on vwell, so none of their junctions opens when vwell is above vdd.
 
-We do not take the edge itself from vwell. The well is fed only by the core's ties near the tank's peaks, and recharging inj_n costs about 0.4 pC a pulse. With the whole edge on vwell the well settled 0.2 to 0.25 V below the tank's peak in the pulsegen deck and sank to 1.24 V in the injection bench (see the design notes). Now the well gives charge only when it sits above vdd, and when it sits below vdd the pulse generator refills it through inj_n and MPHD. In the pulsegen deck the well current is -13 uA at tt, -7 uA at ss and -20 uA at ff (negative is into the well), and the high level holds at 1.83 V at tt, 1.80 V at ss and 1.84 V at ff against a 1.90 V peak. While MPT is open after a pulse, inj_n sits at vdd for about 100 ps.
+We do not take the edge itself from vwell. The well is fed only by the core's ties near the tank's peaks, and recharging inj_n costs about 0.4 pC a pulse. With the whole edge on vwell the well settled 0.2 to 0.25 V below the tank's peak in the pulsegen deck and sank to 1.24 V in the injection bench (see the design notes). Now the well gives charge only when it sits above vdd, and when it sits below vdd the pulse generator refills it through inj_n and MPHD. In the pulsegen deck the well current is -13 uA at tt, -7 uA at ss and -20 uA at ff (negative is into the well), and the high level holds at 1.83 V at tt, 1.80 V at ss and 1.84 V at ff against a 1.90 V peak. While MPT is still open after a pulse, inj_n sits at vdd rather than at vwell.
 
 The cell also holds vwell with its own 9.8 pF MIM capacitor (CWELL), and a diode-connected pfet from vdd (MPWS) holds vwell at vdd less a threshold while the tank is not yet swinging. Without it, inj_n would sit near the well's junction level at power-up, the switch would short the tank, and the oscillation might not start. Once the well rises above vdd the clamp is off.
 
