@@ -93,11 +93,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 600 0 0 {name=C3 model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 840 570 0 0 {name=l51 sig_type=std_logic lab=vbias_cml}
 C {lab_pin.sym} 840 630 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {about 1.8 pF against CML ripple} 880 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 800 0 0 {name=RREFT L=8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 800 0 0 {name=RREFT L=8.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 830 0 0 {name=l54 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -20 800 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {with RREFB sets V_ct to 0.75 vdd, 9 uA} 40 840 0 0 0.2 0.2 {}
+T {with RREFB sets V_ct to 0.74 vdd, 9 uA} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 800 0 0 {name=RREFB L=24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 770 0 0 {name=l56 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 420 830 0 0 {name=l57 sig_type=std_logic lab=vss}

@@ -34,7 +34,7 @@ cloadp tank_p 0 60f
 cloadn tank_n 0 60f
 
 ikick tank_p tank_n pulse(0 4m 0 10p 10p 100p 1)
-.ic v(inj_well)={0.75 * vdd + 0.5} v(vct)={0.75 * vdd}
+.ic v(inj_well)={0.74 * vdd + 0.5} v(vct)={0.74 * vdd}
 .options method=trap
 
 .control

@@ -16,7 +16,7 @@ WINDOW = 2.4e-9
 EDGE = 50e-12
 KICK = "pulse(0 4m 0 10p 10p 100p 1)"
 # the bias cell holds the coil's centre tap at this share of vdd
-VCT_RATIO = 0.75
+VCT_RATIO = 0.74
 AMPLITUDE_START = 0.5
 
 # bench timing

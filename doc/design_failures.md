@@ -272,3 +272,11 @@ With the coil's centre tap moved from vdd to the regulated V_ct (0.75 vdd) and t
 ## The DCO drifts 1.3 to 1.8 % over temperature
 
 With the coil's loss carrying the top metal's temperature coefficient, the dco bench's sweep from -40 to 125 C in the band nearest 4 GHz moves the frequency by 1.30 % at ss, 1.42 % at tt and 1.80 % at ff (development runs, schematic). The amplitude stays within 4 % over each sweep, because the constant-gm bias is PTAT and the coil's Q falls at about the same rate, so amplitude is not the cause. At tt with a fixed 2 mA tail (ideal bias) the sweep gave 1.63 % with the coil's coefficient and 0.69 % without it, and the fine code made no difference (fine codes 0 and 511 gave the same drift), so about 0.9 % comes from the coil, more than the 0.6 % of sqrt(1 - 1/Q^2) alone, and the rest from the core's devices rather than the fine bank. Fix: none yet; the drift is printed by the dco bench at every corner and by the model bench as model.dco_drift_ppm.
+
+## Bit 0's series node rose to 2.10 V at ff and 125 C
+
+In the dco bench at ff with 125 C and 1.89 V, the minimum device of fine bit 0 saw 2.10 V from gate to channel (development run, schematic). Its gate sits on the node between it and its series cap_vpp, which a diode-connected nfet from vdd held at vdd less a threshold at its lowest; the tank's swing, coupled through the series cap, then carried the node's top about 0.5 V higher, and at 125 C the threshold is lowest. Fix: the diode now hangs from vseries, a tap at 0.83 vdd on the coarse plates' divider, so the node tops out near 1.75 V there.
+
+## The injection switch's well sat 0.115 V below the tank at ff and 125 C
+
+With lvt well ties the switch's well stayed 0.115 V below the tank's peak in steady state at ff, 125 C and 1.89 V, over the 0.1 V that the design allows. It was not a start-up lag: doubling the ties' width made it 0.121 V, because the ties leak the well toward the low tank node through their channel with no gate drive for half of every cycle, and at 125 C an lvt device leaks more than it charges at the peak. A longer lvt tie (L = 1) gave 0.107 V and moved the band table down by 0.9 %. Standard-Vt ties of the same size left 0.050 V there, but at tt and ss they charge the well so weakly that it lags every code change of the dco bench's fine walk: the superposition check rose from 3 to 24 ppm at tt and from 7 to 35 ppm at ss, and the largest fine step to 89 and 95 ppm against the 100 ppm row. Fix: none yet; the lvt ties stay, and the crossing stands open at 0.115 V.

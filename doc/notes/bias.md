@@ -1,6 +1,6 @@
 # Tail bias
 
-The bias cell hands the DCO and the CML buffer one gate voltage each, and feeds the coil's centre tap from a regulated V_ct near 1.35 V. Every gate output is the gate of a diode-connected unit device (nfet_01v8, W=2 L=0.5) carrying 100 uA at tt, and a block's tail is that unit repeated (20 units for the DCO, 16 for the CML buffer).
+The bias cell hands the DCO and the CML buffer one gate voltage each, and feeds the coil's centre tap from a regulated V_ct near 1.33 V. Every gate output is the gate of a diode-connected unit device (nfet_01v8, W=2 L=0.5) carrying 100 uA at tt, and a block's tail is that unit repeated (20 units for the DCO, 16 for the CML buffer).
 
 ## Ports
 
@@ -10,7 +10,7 @@ The bias cell hands the DCO and the CML buffer one gate voltage each, and feeds 
 | vss | ground | |
 | vbias_dco | output | gate of the DCO tail, 100 uA a unit |
 | vbias_cml | output | gate of the CML tail, 100 uA a unit |
-| vct | output | the coil's centre tap, 0.75 vdd (1.35 V at 1.80 V), sourcing the DCO's tail current |
+| vct | output | the coil's centre tap, 0.74 vdd (1.33 V at 1.80 V), sourcing the DCO's tail current |
 
 ## Design
 
@@ -22,9 +22,9 @@ Start-up is inside the cell. M5 is a weak pull-up (W=0.42 L=8) on the node kick,
 
 ### Centre-tap regulator
 
-With the centre tap on vdd the tank peaked at 2.21 V at tt and 2.36 V at ff, well above the 1.95 V to which the kit's models are characterised. The tap is therefore held at 0.75 vdd by a native-Vt follower MVCT (nfet_03v3_nvt, W=400 um in 40 fingers of 10 um, L=0.5) whose gate is driven by a small amplifier. An nfet_01v8 follower would not do here: with the body effect its threshold is about 0.8 V, so it would need a gate near 2.25 V to hold 1.35 V while sourcing 2 mA. The native device carries the 2 mA with a VGS of about 0 to 0.1 V, so its gate sits at 1.27 to 1.45 V and stays below vdd even at 1.71 V.
+With the centre tap on vdd the tank peaked at 2.21 V at tt and 2.36 V at ff, well above the 1.95 V to which the kit's models are characterised. The tap is therefore held at 0.74 vdd by a native-Vt follower MVCT (nfet_03v3_nvt, W=400 um in 40 fingers of 10 um, L=0.5) whose gate is driven by a small amplifier. An nfet_01v8 follower would not do here: with the body effect its threshold is about 0.8 V, so it would need a gate near 2.25 V to hold 1.35 V while sourcing 2 mA. The native device carries the 2 mA with a VGS of about 0 to 0.1 V, so its gate sits at 1.27 to 1.45 V and stays below vdd even at 1.71 V.
 
-The reference is a res_xhigh_po divider (RREFT and RREFB, 9 uA) that sets 0.75 vdd, filtered by CREF. V_ct therefore follows the supply: 1.28 V at 1.71 V and 1.42 V at 1.89 V. A fixed reference would give the switch more overdrive at ss and less margin against the 1.95 V limit at ff, which is the wrong way round for both. The amplifier is a five-transistor OTA (MA1 to MA5) with an lvt mirror load and a 25 uA tail copied from M1. The loop is stable because the follower, with about 60 mS of gm into CVCT (11 pF), has its pole near 1 GHz while CCOMP puts the amplifier's dominant pole in the MHz range. MBLEED draws 25 uA from vct so that the follower keeps its gm when the DCO's tail is off.
+The reference is a res_xhigh_po divider (RREFT and RREFB, 9 uA) that sets 0.74 vdd, filtered by CREF. V_ct therefore follows the supply: 1.26 V at 1.71 V and 1.39 V at 1.89 V. The ratio is 0.74 rather than 0.75 so that the tank's top band stays under 1.95 V at ff with 125 C and 1.89 V, where the bias current is highest. A fixed reference would give the switch more overdrive at ss and less margin against the 1.95 V limit at ff, which is the wrong way round for both. The amplifier is a five-transistor OTA (MA1 to MA5) with an lvt mirror load and a 25 uA tail copied from M1. The loop is stable because the follower, with about 60 mS of gm into CVCT (11 pF), has its pole near 1 GHz while CCOMP puts the amplifier's dominant pole in the MHz range. MBLEED draws 25 uA from vct so that the follower keeps its gm when the DCO's tail is off.
 
 Each output carries a 1.85 pF cap_mim_m3_1 (30 x 30 um) to vss, so ripple from the tank and the CML tail does not travel along the bias line. C1 (0.2 pF) from vdd to the PMOS gates keeps their VSG steady when vdd moves.
 
@@ -44,7 +44,7 @@ Each output carries a 1.85 pF cap_mim_m3_1 (30 x 30 um) to vss, so ripple from t
 | M9, M11 | nfet_01v8 | W=2 L=0.5 | unit diodes (vbias_dco, vbias_cml) |
 | C1 | cap_mim_m3_1 | 10 x 10 um | PMOS gate to vdd |
 | C2, C3 | cap_mim_m3_1 | 30 x 30 um | output decoupling |
-| RREFT, RREFB | res_xhigh_po_0p35 | L=8, L=24 | V_ct reference, 0.75 vdd |
+| RREFT, RREFB | res_xhigh_po_0p35 | L=8.5, L=24 | V_ct reference, 0.74 vdd |
 | CREF | cap_mim_m3_1 | 20 x 20 um | reference filter |
 | MA1, MA2 | nfet_01v8 | W=4 L=1 | amplifier input pair |
 | MA3, MA4 | pfet_01v8_lvt | W=10 L=1 | amplifier mirror load |
@@ -64,7 +64,7 @@ All figures are from the schematic (xschem/bias.sch) in the bench tb/decks/bias.
 | ss | 111.8 | 109.7 | 290 | 0.50 | 1.219 | 3.2 | 58.7 / 111.8 |
 | ff | 97.3 | 97.7 | 250 | 0.47 | 1.051 | 2.5 | 97.3 / 188 |
 
-With the regulator, the same deck at tt (`python3 tools/rundeck.py tb/decks/bias.sp --corner tt`, schematic) gives V_ct = 1.346 V under a 2.05 mA tail, 1.278 V at 1.71 V and 1.414 V at 1.89 V, and 1.345 V and 1.349 V at -40 and 125 C. The cell's own supply current rises to 316 uA (0.57 mW), of which the regulator takes about 60 uA. The dco bench reads V_ct at 1.346 V (tt), 1.278 V (ss) and 1.414 V (ff) with the DCO oscillating, within 3 mV over -40 to 125 C at each corner.
+With the regulator, the same deck at tt (`python3 tools/rundeck.py tb/decks/bias.sp --corner tt`, schematic) gives V_ct = 1.326 V under a 2.05 mA tail, 1.259 V at 1.71 V and 1.393 V at 1.89 V, and 1.324 V and 1.329 V at -40 and 125 C. The cell's own supply current rises to 316 uA (0.57 mW), of which the regulator takes about 60 uA. The dco bench reads V_ct at 1.32 to 1.33 V (tt), 1.25 to 1.26 V (ss) and 1.39 V (ff) with the DCO oscillating, within 4 mV over -40 to 125 C at each corner.
 
 Two runs outside the three corners were made with the same deck (`--corner ff --temp 125`, at 1.89 V, and `--corner ss --temp -40`, at 1.71 V). They gave 187.6 uA and 58.7 uA for the DCO unit.
 

@@ -1,6 +1,6 @@
 # DCO core
 
-The DCO is an NMOS cross-coupled LC oscillator on a 2.0 nH centre-tapped coil. The tap sits on vct, which the bias cell regulates to 0.75 vdd (1.35 V at 1.80 V), so the tank swings about 1.35 V rather than about vdd. A tail of 20 bias units sets 2.0 mA. The tank is tuned by a 5-bit binary MIM bank (coarse) and a 9-bit MOS capacitor bank (fine). A standard-Vt PMOS switch across the tank shorts it for the injection pulse while inj_n is low. The drawn cell is dco_core. The coil is a hand-written pi model in spice/coil.spice, and spice/dco.spice joins the two as subckt `dco`, whose ports are the core's plus vct.
+The DCO is an NMOS cross-coupled LC oscillator on a 2.0 nH centre-tapped coil. The tap sits on vct, which the bias cell regulates to 0.74 vdd (1.33 V at 1.80 V), so the tank swings about 1.33 V rather than about vdd. A tail of 20 bias units sets 2.0 mA. The tank is tuned by a 5-bit binary MIM bank (coarse) and a 9-bit MOS capacitor bank (fine). A standard-Vt PMOS switch across the tank shorts it for the injection pulse while inj_n is low. The drawn cell is dco_core. The coil is a hand-written pi model in spice/coil.spice, and spice/dco.spice joins the two as subckt `dco`, whose ports are the core's plus vct.
 
 ## Ports
 
@@ -34,17 +34,18 @@ The schematic is xschem/dco_core.sch.
 | MCDPk, MCDNk | nfet_01v8 | W=2, L=0.15, mult=2^k | plate pull-downs |
 | RCPk, RCNk | res_high_po_0p35 | L=80 | off-state plate bias, about 75 kOhm |
 | MCIPk, MCINk | pfet/nfet_01v8 | W=0.42, L=0.15 | inverter that drives the plate bias, high level vplate |
-| RPLT, RPLB, CPLT | res_high_po_0p35 L=64 and L=80, cap_mim_m3_1 20 x 20 | | vplate, 0.56 vdd (1.0 V), 13 uA |
+| RPLT, RPLM, RPLB | res_high_po_0p35 | L=24, 40, 80 | divider from vdd: vseries at 0.83 vdd, vplate at 0.56 vdd (1.0 V), 13 uA |
+| CSER, CPLT | cap_mim_m3_1 | 20 x 20 | decoupling of vseries and vplate |
 | MFTPj, MFTNj | nfet_01v8 | W=0.60, L=0.21, mult=8 | thermometer unit j, both sides |
 | MFBP4/N4, 3, 2 | nfet_01v8 | W=0.60, L=0.21, mult=4, 2, 1 | binary bits 4, 3 and 2, both sides |
 | MFBN1 | nfet_01v8 | W=0.60, L=0.21 | bit 1, tank_n only |
-| CFB0, MFBP0 | cap_vpp_02p4x04p6, mult=2, and nfet_01v8 W=0.42 L=0.21 | | bit 0, tank_p only, device behind two series caps |
-| MFBB0 | nfet_01v8 | W=0.42, L=0.15 | diode from vdd that biases the series node |
+| CFB0, MFBP0 | cap_vpp_02p4x04p6, mult=2, and nfet_01v8 W=0.50 L=0.21 | | bit 0, tank_p only, device behind two series caps |
+| MFBB0 | nfet_01v8 | W=0.42, L=0.15 | diode from vseries that biases the series node |
 | CWIREP, CWIREN | capacitor | 20 fF | estimated wire load of the core's own wiring, a side |
 
 ### Common mode and stress
 
-With the centre tap on vdd the tank peaked at 2.21 V at tt and 2.36 V at ff, above the 1.95 V to which the kit's models are characterised, and every device whose gate or drain touches the tank saw it. The tap now sits on the bias cell's regulated vct (see the bias notes), so the tank swings about 1.28 V (ss), 1.35 V (tt) or 1.42 V (ff). The largest tank peak is 1.93 V at ff in the top band. The highest terminal voltages left are there too, 1.91 to 1.93 V: the fine capacitors with their line low (tank peak against 0 V) and the coarse switches and pull-downs with their line high against a plate a few tens of mV below ground. The pair now sees at most 1.06 V and the switch 1.03 V.
+With the centre tap on vdd the tank peaked at 2.21 V at tt and 2.36 V at ff, above the 1.95 V to which the kit's models are characterised, and every device whose gate or drain touches the tank saw it. The tap now sits on the bias cell's regulated vct (see the bias notes), so the tank swings about 1.26 V (ss), 1.33 V (tt) or 1.39 V (ff). The largest tank peak is 1.90 V at ff in the top band. The highest terminal voltages left are there too, 1.91 to 1.93 V: the fine capacitors with their line low (tank peak against 0 V) and the coarse switches and pull-downs with their line high against a plate a few tens of mV below ground. The pair now sees at most 1.06 V and the switch 1.03 V.
 
 The coarse plates of a bit that is off are held by the plate resistors at vplate, about 1.0 V, instead of at vdd. An off plate follows the tank through its MIM by 0.6 to 0.8 of the amplitude, so it now swings about 0.7 to 1.3 V, which keeps both the off switch's drain and its junction well away from their limits. The plate inverters take their high level from vplate, which a res_high_po divider from vdd makes. When a bit is on, the inverter output is low and the resistor carries no current.
 
@@ -52,7 +53,7 @@ With the tank at 1.35 V the off fine devices (line at vdd) see at most about 0.5
 
 ### Pair and tail
 
-The tail is 20 units of the bias cell's diode device, so it mirrors 20 times the bias current (2.0 mA at tt). The lvt pair at W=80 starts every band at every corner. At V_ct = 1.35 V the oscillator is current-limited: at tt and coarse 16 the amplitude rose from 0.28 V at 2 mA to 0.41 V at 3 mA and 0.53 V at 4 mA (development runs, schematic). The tail stays at 20 units because a larger one lifts the top band at ff over 1.95 V (0.505 V of amplitude on 1.415 V there at 2 mA). The amplitude in the band that carries 4 GHz is therefore 0.25 to 0.37 V, below the 0.41 to 0.56 V that the tank's readers were planned for (see Open issues).
+The tail is 20 units of the bias cell's diode device, so it mirrors 20 times the bias current (2.0 mA at tt). The lvt pair at W=80 starts every band at every corner. At V_ct = 1.35 V the oscillator is current-limited: at tt and coarse 16 the amplitude rose from 0.28 V at 2 mA to 0.41 V at 3 mA and 0.53 V at 4 mA (development runs, schematic). The tail stays at 20 units because a larger one lifts the top band at ff over 1.95 V (0.51 V of amplitude on 1.39 V there at 2 mA). The amplitude in the band that carries 4 GHz is therefore 0.25 to 0.37 V, below the 0.41 to 0.56 V that the tank's readers were planned for (see Open issues).
 
 The bias current is PTAT at fixed process, and the coil's Q falls with temperature at about the same rate, so at each corner's process and supply the amplitude moves by under 4 % from -40 to 125 C.
 
@@ -62,17 +63,17 @@ Each coarse bit switches two MIM capacitors (tank_p and tank_n side) with 2^k un
 
 ### Fine bank
 
-The fine capacitors are nfet_01v8 MOS capacitors with the gate on the tank and source and drain on the control line. With the line low the channel is inverted and the device adds its full gate capacitance. With the line high the device is depleted, so a high line removes capacitance and raises the frequency. The thermometer units are 8 devices a side, bits 4, 3 and 2 are 4, 2 and 1 devices a side, and bit 1 is one device on tank_n only, which gives half of bit 2. Bit 0 places one minimum device behind two 4.4 fF cap_vpp in parallel on tank_p. The node between them would float, so a diode-connected minimum nfet from vdd holds it near vdd minus Vth.
+The fine capacitors are nfet_01v8 MOS capacitors with the gate on the tank and source and drain on the control line. With the line low the channel is inverted and the device adds its full gate capacitance. With the line high the device is depleted, so a high line removes capacitance and raises the frequency. The thermometer units are 8 devices a side, bits 4, 3 and 2 are 4, 2 and 1 devices a side, and bit 1 is one device on tank_n only, which gives half of bit 2. Bit 0 places one small device (W=0.50) behind two 4.4 fF cap_vpp in parallel on tank_p. The node between them would float, so a diode-connected minimum nfet from vseries (0.83 vdd) holds its low point at vseries minus Vth. Hung from vdd, the node's top reached 2.10 V at ff and 125 C.
 
-The width of 0.60 um sets the span in the band that carries 4 GHz at each corner to 2.9 % with a mean LSB of 57 ppm. The span is a share of the band's frequency, so it is larger in the top band and smaller in the bottom one (3.25 % and 2.48 % at tt).
+The width of 0.60 um sets the span in the band that carries 4 GHz to 2.84 to 2.95 % at the three corners, with a mean LSB of 56 to 58 ppm. The span is a share of the band's frequency, so it is larger in the top band and smaller in the bottom one (3.24 % and 2.47 % at tt).
 
 ### Injection switch
 
-MINJ shorts tank_p to tank_n while inj_n is low. The first cut used an hvt device of W=40. With its well at the tank's peak it carries 0.45 to 0.56 V of reverse body bias while it conducts, and at ff and at the lowered V_ct it hardly conducted (design review finding 30). The switch is now a standard-Vt pfet_01v8 of W=60 in 12 fingers. Its well (inj_well) is not tied to vdd, because the tank peaks above vdd at 1.71 V and would forward-bias the switch's junctions. The two lvt pfets MWELLP and MWELLN connect the well to whichever tank node is higher, so it follows the tank's peaks.
+MINJ shorts tank_p to tank_n while inj_n is low. The first cut used an hvt device of W=40. With its well at the tank's peak it carries 0.45 to 0.56 V of reverse body bias while it conducts, and at ff and at the lowered V_ct it hardly conducted (design review finding 30). The switch is now a standard-Vt pfet_01v8 of W=60 in 12 fingers. Its well (inj_well) is not tied to vdd, because the tank peaks above vdd at 1.71 V and would forward-bias the switch's junctions. The two lvt pfets MWELLP and MWELLN connect the well to whichever tank node is higher, so it follows the tank's peaks within a few cycles of a code change. At ff, 125 C and 1.89 V they leak the well toward the low tank node for half of each cycle and leave it 0.115 V below the peak (see Open issues).
 
 The pulse generator's last stage takes its high level from inj_well, so the off switch's gate sits at the tank's peak and it sees no forward V_sg even when the tank peaks above vdd. The dco bench stands for that stage with a W=4 pfet from inj_well to inj_n, and prints the switch's largest drain current over every run as inj_off_ua.
 
-The development deck tb/decks/dco_inject.sp, now with the bias cell, gives beta = 0.38 (9.6 MHz) at tt for one 75 ps pulse from an ideal source with 25 ps edges (`python3 tools/rundeck.py tb/decks/dco_inject.sp --corner tt`, schematic). The model bench measures the whole phase response g with the transistor pulse generator.
+The development deck tb/decks/dco_inject.sp, now with the bias cell, gives beta = 0.34 (8.3 MHz) at tt for one 75 ps pulse from an ideal source with 25 ps edges (`python3 tools/rundeck.py tb/decks/dco_inject.sp --corner tt`, schematic). The model bench measures the whole phase response g with the transistor pulse generator.
 
 ## Coil
 
@@ -82,7 +83,7 @@ The dco bench loads each tank node with 60 fF as an estimate of the other blocks
 
 ## dco bench
 
-`signoff sim signoff/ilcm.toml dco --corner tt --samples 0` runs the bench (tb/ilcmbench/dco.py) through the sign-off's models and netlists. The tail and the centre tap come from the bias cell, the code lines are ideal sources, and inj_n is held by the stand-in for the pulse generator's idle output described above. A 4 mA, 100 ps differential current kick starts the tank, and the switch's well starts at V_ct + 0.5 V, because it would otherwise take about 10 ns to pump up. Every transient uses trapezoidal integration with a 2 ps maximum step.
+`signoff sim signoff/ilcm.toml dco --corner tt --samples 0` runs the bench (tb/ilcmbench/dco.py) through the sign-off's models and netlists. The tail and the centre tap come from the bias cell, the code lines are ideal sources, and inj_n is held by the stand-in for the pulse generator's idle output described above. A 4 mA, 100 ps differential current kick starts the tank, and the switch's well starts at 0.74 vdd + 0.5 V, because it would otherwise take about 10 ns to pump up. Every transient uses trapezoidal integration with a 2 ps maximum step.
 
 The fine bank is measured in one transient at the highest band (coarse 0), where every fine figure is largest. The transient walks the fine code through 0, the five bits stepped in one by one (1, 3, 7, 15, 31), every multiple of 32 up to 448 with 287 between 256 and 288, the bits again on 448, then 480 and 511. No step of the walk exceeds one unit, because a larger one lifts the tank's peak for a few nanoseconds. The units grow by about 4 % from code 0 to 480 with the swing, so the bits of thermometer count t are taken between those measured on count 0 and on count 14 in proportion to t. Units and bits are added as capacitance (1/f^2) rather than as frequency, since the same capacitance moves the frequency by about 10 % more in Hz at the top of a 3 % range than at its bottom. Codes 287 and 511 check the superposition (fine_superposition_ppm), and the steps 31 to 32 and 479 to 480 are measured directly. The reported fine_step_ppm is the larger of the superposed and the direct steps.
 
@@ -100,29 +101,31 @@ All figures come from the schematic with the dco bench (`signoff sim signoff/ilc
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| f_min_ghz | at most 3.90 | 3.635 | 3.410 | 3.859 |
-| f_max_ghz | at least 4.10 | 4.391 | 4.181 | 4.558 |
-| band_overlap | at least 0.3334 | 0.771 | 0.736 | 0.828 |
-| fine_range_pct (smallest band) | at least 1.5 | 2.48 | 2.22 | 2.75 |
-| fine span in the band nearest 4 GHz (%) |  | 2.90 | 2.96 | 2.83 |
-| mean LSB there (ppm) |  | 56.8 | 57.9 | 55.4 |
-| fine_step_ppm | at most 100 | 74.8 | 67.1 | 84.0 |
-| fine_step_direct_ppm |  | 71.3 | 66.8 | 83.3 |
-| fine_lsb_ppm (top band) |  | 63.5 | 60.7 | 64.9 |
-| fine_superposition_ppm |  | 2.6 | 7.3 | 1.5 |
-| band_superposition_ppm |  | 81 | 140 | 1790 |
+| f_min_ghz | at most 3.90 | 3.634 | 3.410 | 3.859 |
+| f_max_ghz | at least 4.10 | 4.391 | 4.180 | 4.557 |
+| band_overlap | at least 0.3334 | 0.770 | 0.735 | 0.828 |
+| fine_range_pct (smallest band) | at least 1.5 | 2.47 | 2.22 | 2.74 |
+| fine span in the band nearest 4 GHz (%) |  | 2.90 | 2.95 | 2.84 |
+| mean LSB there (ppm) |  | 56.7 | 57.7 | 55.6 |
+| fine_step_ppm | at most 100 | 66.3 | 63.6 | 76.7 |
+| fine_step_direct_ppm |  | 64.1 | 60.5 | 76.7 |
+| fine_lsb_ppm (top band) |  | 63.4 | 60.5 | 64.7 |
+| fine_superposition_ppm |  | 3.1 | 7.6 | 2.1 |
+| band_superposition_ppm |  | 83 | 148 | 1790 |
 | coarse step, smallest to largest (%) |  | 0.41 to 0.62 | 0.45 to 0.69 | 0.28 to 0.50 |
-| v_tank_peak_v |  | 1.736 | 1.561 | 1.926 |
+| v_tank_peak_v |  | 1.714 | 1.540 | 1.902 |
 | vmax_vds_v | at most 1.95 | 1.787 | 1.699 | 1.874 |
 | vmax_vgs_v | at most 1.95 | 1.849 | 1.764 | 1.925 |
 | v_junction_fwd_v | at most 0.1 | 0.068 | 0.054 | 0.092 |
-| inj_off_ua | under 20 | 0.0027 | 0.0668 | 0.0006 |
-| vct_min_v to vct_max_v |  | 1.342 to 1.346 | 1.273 to 1.279 | 1.411 to 1.414 |
-| amplitude_min_v to amplitude_max_v (over bands) |  | 0.219 to 0.397 | 0.125 to 0.287 | 0.330 to 0.515 |
-| amplitude at -40 / 27 / 125 C, band nearest 4 GHz | 0.41 to 0.56 | 0.279 / 0.289 / 0.290 | 0.244 / 0.250 / 0.244 | 0.356 / 0.371 / 0.377 |
-| drift_ppm, -40 to 125 C (band) |  | 14245 (14: +4706 / +0 / -9539) | 12950 (4: +12950 / +8762 / +0) | 17892 (26: +0 / -6759 / -17892) |
-| supply_ma (DCO and bias cell) |  | 2.30 | 2.48 | 2.24 |
-| cpu_s |  | 63 | 60 | 67 |
+| inj_off_ua | under 20 | 0.0027 | 0.0662 | 0.0005 |
+| vct_min_v to vct_max_v |  | 1.322 to 1.326 | 1.254 to 1.260 | 1.390 to 1.393 |
+| amplitude_min_v to amplitude_max_v (over bands) |  | 0.219 to 0.396 | 0.123 to 0.286 | 0.330 to 0.514 |
+| amplitude at -40 / 27 / 125 C, band nearest 4 GHz | 0.41 to 0.56 | 0.278 / 0.288 / 0.289 | 0.243 / 0.249 / 0.243 | 0.359 / 0.374 / 0.380 |
+| drift_ppm, -40 to 125 C (band) |  | 14250 (14: +4701 / +0 / -9548) | 12984 (4: +12984 / +8793 / +0) | 18013 (25: +0 / -6852 / -18013) |
+| supply_ma (DCO and bias cell) |  | 2.29 | 2.46 | 2.24 |
+| cpu_s |  | 70 | 63 | 75 |
+
+One run outside the corners, ff at 125 C and 1.89 V (`SIGNOFF_TEMP=125 python3 tb/bench.py dco --corner ff`), checks the switch where it leaks most: 7.5 uA off, a tank peak of 1.92 V, 1.94 V at most on any device (the fine capacitors), but 0.114 V of forward bias on the switch's well, and a drift of 1.94 % over the sweep at that process and supply.
 
 Each device's own figure is printed as vterm_core_NAME_v and vterm_bias_NAME_v. At ff the fine capacitors read 1.91 to 1.92 V, the coarse switches and pull-downs 1.92 to 1.93 V, the plate inverters and the bias cell's start-up pull-up 1.89 V (the supply), the tail 1.05 V, the pair 1.06 V, the switch and its well ties 1.03 V, and the native follower 0.51 V. The bands start at fine code 511 and swing down to 0, because every fine line rising at once lifted the tank's peak at ff to 1.97 V for a few nanoseconds, a step the loop never takes. Every monitored voltage is read from the last 0.9 ns before the first swing onward, so the settled top code of each band is still covered.
 
@@ -131,7 +134,9 @@ Each device's own figure is printed as vterm_core_NAME_v and vterm_bias_NAME_v. 
 Each entry gives what failed, why, and what was changed.
 
 - **Lowest band did not start.** With a standard nfet pair of W=16 the amplitude at coarse 31 decayed over 40 ns. The pair's sources sit near 0.8 V, the body effect raises Vth, and the pair gave only about 5 mS at 1 mA against about 2.6 mS of tank loss. The pair is now nfet_01v8_lvt, W=80.
-- **Switch well lagged the tank.** With minimum pfets tying the well to the tank, the well reached only 1.81 V in 20 ns while the tank peaked at 2.04 V, a forward bias of 0.23 V. The well pfets are now lvt, W=6, L=0.35, and the bench starts the well at the tank's peak.
+- **Switch well lagged the tank.** With minimum pfets tying the well to the tank, the well reached only 1.81 V in 20 ns while the tank peaked at 2.04 V, a forward bias of 0.23 V. The ties became lvt, W=6, L=0.35, and the bench starts the well at the tank's peak.
+- **Switch well leaked at 125 C.** At ff, 125 C and 1.89 V the lvt ties left the well 0.115 V below the tank's peak in steady state, and wider ties made it worse (0.121 V), because they leak the well toward the low tank node with no gate drive. Standard-Vt ties of the same size left 0.05 V there, but at tt and ss the well then lagged each code change and the largest fine step rose to 89 and 95 ppm. The lvt ties stay.
+- **Bit 0's gate at 2.10 V.** At ff and 125 C the series node of bit 0, held at vdd less a threshold at its low point, topped out at 2.10 V. Its diode now hangs from vseries.
 - **Coarse plates below ground.** With a bit on, its plates swung to -0.22 V because the tank's common mode reached them through the MIM and only the 75 kOhm bias resistor held them. Pull-downs of the switch's size were added on each plate.
 - **Bias resistors too small.** The first plate resistors (L=20) were about 19 kOhm, since res_high_po is 325 ohm per square, and they loaded the tank. They are now L=80 (about 75 kOhm).
 - **Series LSB gave 5 ppm.** Bit 0 first used a 0.78 fF cap_vpp with a resistor to vdd on the series node. The resistor's capacitance to the substrate is comparable to the vpp, so the device behind it hardly moved the tank. Two 4.4 fF cap_vpp, a minimum device and a diode-connected nfet for the bias now give about 0.9 LSB.
@@ -144,6 +149,7 @@ Each entry gives what failed, why, and what was changed.
 
 ## Open issues
 
-- **Amplitude.** The amplitude in the band that carries 4 GHz is 0.25 V (ss), 0.29 V (tt) and 0.37 V (ff), below the planned 0.41 to 0.56 V, and 0.13 V in the bottom band at ss. Over bands it follows the tank's resistance, about f^2, and over corners the bias current's process spread. Holding 0.5 V at every corner and band needs an amplitude loop whose detector settles within a few cycles both ways, with a tail of up to about 3.5 mA.
-- **Drift over temperature.** The frequency moves by 1.3 to 1.8 % from -40 to 125 C at each corner. At tt with a fixed tail current the sweep gives 1.63 % with the coil's temperature coefficient and 0.69 % without it, so the coil carries about 0.9 %, more than the 0.6 % that sqrt(1 - 1/Q^2) accounts for, and the devices the rest. The fine span of 2.9 % cannot hold that drift and FINE's start together.
+- **Amplitude.** The amplitude in the band that carries 4 GHz is 0.25 V (ss), 0.29 V (tt) and 0.37 V (ff), below the planned 0.41 to 0.56 V, and 0.12 V in the bottom band at ss. Over bands it follows the tank's resistance, about f^2, and over corners the bias current's process spread. Holding 0.5 V at every corner and band needs an amplitude loop whose detector settles within a few cycles both ways, with a tail of up to about 3.5 mA.
+- **Switch well at ff, 125 C.** At ff, 125 C and 1.89 V the well sits 0.114 V below the tank's peak, over the 0.1 V allowed, because the lvt ties leak it toward the low tank node. Standard-Vt ties fix it there but slow the well's settling at tt and ss (see the design notes); a tie that does both is still to be found.
+- **Drift over temperature.** The frequency moves by 1.30 % (ss), 1.43 % (tt) and 1.80 % (ff) from -40 to 125 C at each corner's process and supply. At tt with a fixed tail current the sweep gives 1.63 % with the coil's temperature coefficient and 0.69 % without it, so the coil carries about 0.9 %, more than the 0.6 % that sqrt(1 - 1/Q^2) accounts for, and the devices the rest. The fine span of 2.9 % cannot hold that drift and FINE's start together.
 - **Loads.** The 60 fF a side stands for blocks not yet in the deck. The band table moves by about 0.3 % for every 10 fF a side.
