@@ -300,13 +300,15 @@ def deck(corner, coarse, fine, pw, t_ref, stop, inj_on=None, title="injection ph
         out += ["cloadp tank_p 0 45f", "cloadn tank_n 0 45f", "xin_clk_half clk_half 0 0 vdd_ctl vdd_ctl in_clk_half sky130_fd_sc_hd__buf_1"]
 
     # start
-    from .dco import vct_nominal, well_start
-    initial = f".ic v(tank_p)={vct_nominal(vdd) + 0.15:.3f} v(tank_n)={vct_nominal(vdd) - 0.15:.3f}"
+    # A current kick starts the tank. An initial condition on the tank nodes would carry the tail's
+    # current in the operating point, and V_ct then sags by about 0.3 V for over 5 ns once released.
+    from .dco import KICK, well_start
+    out.append(f"istart tank_p tank_n {KICK}")
     well = _well_node()
     if well:
         # start the switch well near the tank peak, or it takes 10 ns to pump up
-        initial += f" v({well})={well_start(vdd):.3f}"
-    out += [initial, ".options method=trap"]
+        out.append(f".ic v({well})={well_start(vdd):.3f}")
+    out += [".options method=trap"]
 
     body = ["set num_threads=1", "set filetype=binary", "save v(tank_p) v(tank_n) v(inj_n)",
             f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",

@@ -41,7 +41,6 @@ START_HOLD = 2e-9
 TOP_RUN_IN = 6e-9
 # The start kick's coil current sets the first amplitude, about 9 V per volt of kick at tt; a kick near
 # the steady amplitude lets the first segment's frequency settle within its run-in.
-TOP_KICK = 0.03
 TOP_SEGMENT = 3e-9
 TOP_WINDOW = 2e-9
 TOP_SPREAD = 96
@@ -355,8 +354,8 @@ class Bench:
                 + top_instance("ilcm_shared") + reference_source(START_DELAY) + "\n".join(sources) + "\n"
                 + "bdiff tank_diff 0 v = v(xtop.tank_p) - v(xtop.tank_n)\n"
                 + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
-                + f".ic v(xtop.tank_p)={dco.vct_nominal(self.vdd) + TOP_KICK:.3f} "
-                f"v(xtop.tank_n)={dco.vct_nominal(self.vdd) - TOP_KICK:.3f}\n"
+                # a current kick, so the operating point draws the tail's current from V_ct
+                + f"istart xtop.tank_p xtop.tank_n {dco.KICK}\n"
                 + ".control\nset num_threads=1\n"
                 + f"stop when time > {TOP_RUN_IN - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
                 + _tran(TANK_STEP, stop)

@@ -377,12 +377,12 @@ class Bench:
 
     def _core_run(self, lines, stop, name):
         lines = list(lines)
-        centre = dco_bench.vct_nominal(self.corner.vdd)
-        initial = f".ic v(tank_p)={centre + 0.15:.3f} v(tank_n)={centre - 0.15:.3f}"
+        # a current kick starts the tank, so the operating point draws the tail's current from V_ct
+        lines.append(f"istart tank_p tank_n {dco_bench.KICK}")
         well = inject._well_node()
         if well:
-            initial += f" v({well})={dco_bench.well_start(self.corner.vdd):.3f}"
-        lines += [initial, ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
+            lines.append(f".ic v({well})={dco_bench.well_start(self.corner.vdd):.3f}")
+        lines += [".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
                   "save v(tank_p) v(tank_n)", f"tran {STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {STEP * 1e12:g}p",
                   "write tank.raw v(tank_p) v(tank_n)", "quit", ".endc", ".end"]
         before = _cpu()
