@@ -280,3 +280,11 @@ In the dco bench at ff with 125 C and 1.89 V, the minimum device of fine bit 0 s
 ## The injection switch's well sat 0.115 V below the tank at ff and 125 C
 
 With lvt well ties the switch's well stayed 0.115 V below the tank's peak in steady state at ff, 125 C and 1.89 V, over the 0.1 V that the design allows. It was not a start-up lag: doubling the ties' width made it 0.121 V, because the ties leak the well toward the low tank node through their channel with no gate drive for half of every cycle, and at 125 C an lvt device leaks more than it charges at the peak. A longer lvt tie (L = 1) gave 0.107 V and moved the band table down by 0.9 %. Standard-Vt ties of the same size left 0.050 V there, but at tt and ss they charge the well so weakly that it lags every code change of the dco bench's fine walk: the superposition check rose from 3 to 24 ppm at tt and from 7 to 35 ppm at ss, and the largest fine step to 89 and 95 ppm against the 100 ppm row. Fix: none yet; the lvt ties stay, and the crossing stands open at 0.115 V.
+
+## An initial condition on the tank nodes left V_ct 0.3 V low
+
+The injection deck started its tank from an initial condition of V_ct plus and minus 0.15 V on the two tank nodes. In the operating point those forced nodes, rather than the centre tap, carried the tail's 2 mA, so the regulator's follower sat at its 25 uA floor; once released, V_ct fell from 1.33 to 1.05 V within 2 ns and was still at 1.07 V 5.4 ns later, while the regulator's amplifier slewed (development rerun of the model bench's free-running deck at tt, schematic). The model bench's first run at tt therefore read the tank's common mode as 1.05 V and handed that to the BBPD's sweep. Fix: the injection, model and loop free runs start the tank with the same 4 mA, 100 ps differential current kick as the dco bench, so the operating point draws the tail's current from V_ct; the free-running deck then reads a common mode of 1.32 V.
+
+## The first-cut BBPD does not decide at the lowered common mode
+
+With the tank at V_ct = 1.32 V and 0.28 V of amplitude a side, the model bench's sweep of the DC-coupled first-cut BBPD at tt read bb_b high throughout (1.79 to 1.81 V), so the bench stopped with no turn across the sweep and printed no injection or tracking figure (development run, schematic). Its input pair and kickback cancellation were sized for a tank at vdd. Fix: the BBPD AC-coupled from the tank, as the design review asks (findings 28 and 31); until then the model, step and loop benches cannot run past the BBPD at the new common mode.

@@ -93,7 +93,7 @@ The largest terminal voltages come from `meas` of every node pair that forms a t
 
 Three more runs, one ngspice process each, hold the band nearest 4 GHz at fine code 256 at -40, 27 and 125 C at the corner's own process and supply. They give drift_ppm, the largest less the smallest frequency over the sweep in ppm of the frequency at the corner's own temperature, with each temperature's offset, amplitude and V_ct.
 
-For the loop bench the module provides `frequency` and `preset_codes`, whose tail now comes from the bias cell unless `use_bias_cell` is false, and `vct_nominal` and `well_start`, which the other benches use to start the tank at its own common mode.
+For the loop bench the module provides `frequency` and `preset_codes`, whose tail now comes from the bias cell unless `use_bias_cell` is false, and `KICK` and `well_start`, with which the injection, model and loop benches start the tank by a current kick and the switch's well at the tank's peak. A bench must not start the tank from an initial condition on its nodes, because the operating point would then carry the tail's current through them instead of through V_ct.
 
 ## Results
 
@@ -125,7 +125,11 @@ All figures come from the schematic with the dco bench (`signoff sim signoff/ilc
 | supply_ma (DCO and bias cell) |  | 2.29 | 2.46 | 2.24 |
 | cpu_s |  | 70 | 63 | 75 |
 
+The model bench's DCO temperature table at tt (-40, 0, 27, 70 and 125 C, at the preset code of 4.000 GHz) gives +4748, +2115, 0, -3840 and -9416 ppm, so model.dco_drift_ppm = 14164 (development run of the model bench, schematic). That run then stopped at the BBPD's sweep (see the design failures).
+
 One run outside the corners, ff at 125 C and 1.89 V (`SIGNOFF_TEMP=125 python3 tb/bench.py dco --corner ff`), checks the switch where it leaks most: 7.5 uA off, a tank peak of 1.92 V, 1.94 V at most on any device (the fine capacitors), but 0.114 V of forward bias on the switch's well, and a drift of 1.94 % over the sweep at that process and supply.
+
+A second run outside the corners, ss at -40 C and 1.71 V, where the bias current is lowest (1.1 mA of tail), starts every band (0.14 V of amplitude in the bottom band) and meets every voltage limit (1.75 V at most). There the frequency settles more slowly than the walk's 2.6 ns holds, so the superposition check reads 42 ppm and the superposed fine step 163 ppm, against 71 ppm for the direct steps.
 
 Each device's own figure is printed as vterm_core_NAME_v and vterm_bias_NAME_v. At ff the fine capacitors read 1.91 to 1.92 V, the coarse switches and pull-downs 1.92 to 1.93 V, the plate inverters and the bias cell's start-up pull-up 1.89 V (the supply), the tail 1.05 V, the pair 1.06 V, the switch and its well ties 1.03 V, and the native follower 0.51 V. The bands start at fine code 511 and swing down to 0, because every fine line rising at once lifted the tank's peak at ff to 1.97 V for a few nanoseconds, a step the loop never takes. Every monitored voltage is read from the last 0.9 ns before the first swing onward, so the settled top code of each band is still covered.
 
@@ -152,4 +156,5 @@ Each entry gives what failed, why, and what was changed.
 - **Amplitude.** The amplitude in the band that carries 4 GHz is 0.25 V (ss), 0.29 V (tt) and 0.37 V (ff), below the planned 0.41 to 0.56 V, and 0.12 V in the bottom band at ss. Over bands it follows the tank's resistance, about f^2, and over corners the bias current's process spread. Holding 0.5 V at every corner and band needs an amplitude loop whose detector settles within a few cycles both ways, with a tail of up to about 3.5 mA.
 - **Switch well at ff, 125 C.** At ff, 125 C and 1.89 V the well sits 0.114 V below the tank's peak, over the 0.1 V allowed, because the lvt ties leak it toward the low tank node. Standard-Vt ties fix it there but slow the well's settling at tt and ss (see the design notes); a tie that does both is still to be found.
 - **Drift over temperature.** The frequency moves by 1.30 % (ss), 1.43 % (tt) and 1.80 % (ff) from -40 to 125 C at each corner's process and supply. At tt with a fixed tail current the sweep gives 1.63 % with the coil's temperature coefficient and 0.69 % without it, so the coil carries about 0.9 %, more than the 0.6 % that sqrt(1 - 1/Q^2) accounts for, and the devices the rest. The fine span of 2.9 % cannot hold that drift and FINE's start together.
+- **Settling at ss, -40 C.** The fine walk's holds are long enough at the three corners (superposition checks of 2 to 8 ppm) but not at ss and -40 C, where the check reads 42 ppm.
 - **Loads.** The 60 fF a side stands for blocks not yet in the deck. The band table moves by about 0.3 % for every 10 fF a side.
