@@ -279,7 +279,7 @@ In the dco bench at ff with 125 C and 1.89 V, the minimum device of fine bit 0 s
 
 ## The injection switch's well sat 0.115 V below the tank at ff and 125 C
 
-With lvt well ties the switch's well stayed 0.115 V below the tank's peak in steady state at ff, 125 C and 1.89 V, over the 0.1 V that the design allows. It was not a start-up lag: doubling the ties' width made it 0.121 V, because the ties leak the well toward the low tank node through their channel with no gate drive for half of every cycle, and at 125 C an lvt device leaks more than it charges at the peak. A longer lvt tie (L = 1) gave 0.107 V and moved the band table down by 0.9 %. Standard-Vt ties of the same size left 0.050 V there, but at tt and ss they charge the well so weakly that it lags every code change of the dco bench's fine walk: the superposition check rose from 3 to 24 ppm at tt and from 7 to 35 ppm at ss, and the largest fine step to 89 and 95 ppm against the 100 ppm row. Fix: none yet; the lvt ties stay, and the crossing stands open at 0.115 V.
+With lvt well ties the switch's well stayed 0.115 V below the tank's peak in steady state at ff, 125 C and 1.89 V, over the 0.1 V that the design allows. It was not a start-up lag: doubling the ties' width made it 0.121 V, because the ties leak the well toward the low tank node through their channel with no gate drive for half of every cycle, and at 125 C an lvt device leaks more than it charges at the peak. A longer lvt tie (L = 1) gave 0.107 V and moved the band table down by 0.9 %. Standard-Vt ties of the same size left 0.050 V there, but at tt and ss they charge the well so weakly that it lags every code change of the dco bench's fine walk: the superposition check rose from 3 to 24 ppm at tt and from 7 to 35 ppm at ss, and the largest fine step to 89 and 95 ppm against the 100 ppm row. Standard-Vt ties twice as wide (W = 12) did not restore the settling either (check 29 ppm, step 88 ppm at tt). Fix: none yet; the lvt ties stay, and the crossing stands open at 0.114 V.
 
 ## An initial condition on the tank nodes left V_ct 0.3 V low
 

@@ -49,7 +49,7 @@ With the centre tap on vdd the tank peaked at 2.21 V at tt and 2.36 V at ff, abo
 
 The coarse plates of a bit that is off are held by the plate resistors at vplate, about 1.0 V, instead of at vdd. An off plate follows the tank through its MIM by 0.6 to 0.8 of the amplitude, so it now swings about 0.7 to 1.3 V, which keeps both the off switch's drain and its junction well away from their limits. The plate inverters take their high level from vplate, which a res_high_po divider from vdd makes. When a bit is on, the inverter output is low and the resistor carries no current.
 
-With the tank at 1.35 V the off fine devices (line at vdd) see at most about 0.5 V of gate above their channel, below threshold, so they stay depleted over the whole swing. In the first cut their gates rose above vdd plus threshold at the tank's peaks, which made the units grow with the amplitude and turned amplitude into frequency.
+With the tank at V_ct the off fine devices (line at vdd) see their gate at most 0.03 V above their channel (ff, 125 C, 1.89 V), far below threshold, so they stay depleted over the whole swing. In the first cut their gates rose above vdd plus threshold at the tank's peaks, which made the units grow with the amplitude and turned amplitude into frequency.
 
 ### Pair and tail
 
