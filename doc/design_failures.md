@@ -273,6 +273,22 @@ With the coil's centre tap moved from vdd to the regulated V_ct (0.75 vdd) and t
 
 With the coil's loss carrying the top metal's temperature coefficient, the dco bench's sweep from -40 to 125 C in the band nearest 4 GHz moves the frequency by 1.30 % at ss, 1.42 % at tt and 1.80 % at ff (development runs, schematic). The amplitude stays within 4 % over each sweep, because the constant-gm bias is PTAT and the coil's Q falls at about the same rate, so amplitude is not the cause. At tt with a fixed 2 mA tail (ideal bias) the sweep gave 1.63 % with the coil's coefficient and 0.69 % without it, and the fine code made no difference (fine codes 0 and 511 gave the same drift), so about 0.9 % comes from the coil, more than the 0.6 % of sqrt(1 - 1/Q^2) alone, and the rest from the core's devices rather than the fine bank. Fix: none yet; the drift is printed by the dco bench at every corner and by the model bench as model.dco_drift_ppm.
 
+## Bit 0's series node rose to 2.10 V at ff and 125 C
+
+In the dco bench at ff with 125 C and 1.89 V, the minimum device of fine bit 0 saw 2.10 V from gate to channel (development run, schematic). Its gate sits on the node between it and its series cap_vpp, which a diode-connected nfet from vdd held at vdd less a threshold at its lowest; the tank's swing, coupled through the series cap, then carried the node's top about 0.5 V higher, and at 125 C the threshold is lowest. Fix: the diode now hangs from vseries, a tap at 0.83 vdd on the coarse plates' divider, so the node tops out near 1.75 V there.
+
+## The injection switch's well sat 0.115 V below the tank at ff and 125 C
+
+With lvt well ties the switch's well stayed 0.115 V below the tank's peak in steady state at ff, 125 C and 1.89 V, over the 0.1 V that the design allows. It was not a start-up lag: doubling the ties' width made it 0.121 V, because the ties leak the well toward the low tank node through their channel with no gate drive for half of every cycle, and at 125 C an lvt device leaks more than it charges at the peak. A longer lvt tie (L = 1) gave 0.107 V and moved the band table down by 0.9 %. Standard-Vt ties of the same size left 0.050 V there, but at tt and ss they charge the well so weakly that it lags every code change of the dco bench's fine walk: the superposition check rose from 3 to 24 ppm at tt and from 7 to 35 ppm at ss, and the largest fine step to 89 and 95 ppm against the 100 ppm row. Standard-Vt ties twice as wide (W = 12) did not restore the settling either (check 29 ppm, step 88 ppm at tt). Fix: none yet; the lvt ties stay, and the crossing stands open at 0.114 V.
+
+## An initial condition on the tank nodes left V_ct 0.3 V low
+
+The injection deck started its tank from an initial condition of V_ct plus and minus 0.15 V on the two tank nodes. In the operating point those forced nodes, rather than the centre tap, carried the tail's 2 mA, so the regulator's follower sat at its 25 uA floor; once released, V_ct fell from 1.33 to 1.05 V within 2 ns and was still at 1.07 V 5.4 ns later, while the regulator's amplifier slewed (development rerun of the model bench's free-running deck at tt, schematic). The model bench's first run at tt therefore read the tank's common mode as 1.05 V and handed that to the BBPD's sweep. Fix: the injection, model and loop free runs start the tank with the same 4 mA, 100 ps differential current kick as the dco bench, so the operating point draws the tail's current from V_ct; the free-running deck then reads a common mode of 1.32 V.
+
+## The first-cut BBPD does not decide at the lowered common mode
+
+With the tank at V_ct = 1.32 V and 0.28 V of amplitude a side, the model bench's sweep of the DC-coupled first-cut BBPD at tt read bb_b high throughout (1.79 to 1.81 V), so the bench stopped with no turn across the sweep and printed no injection or tracking figure (development run, schematic). Its input pair and kickback cancellation were sized for a tank at vdd. Fix: the BBPD AC-coupled from the tank, as the design review asks (findings 28 and 31); until then the model, step and loop benches cannot run past the BBPD at the new common mode.
+
 ## The pulse generator drained the switch's well
 
 The first pulse generator for the standard-Vt switch took its trailing edge and its high level from vwell, the switch's well node in the DCO core. Each pulse recharges inj_n, about 0.4 pC, and the core's two 6 um well ties top the well up only near the tank's peaks. In the pulsegen deck the well settled 0.2 to 0.25 V below the peak (51 uA drawn at tt), and in the injection bench's transistor core, whose tank then swung 0.3 V a side, inj_n's high level fell from 1.77 to 1.24 V over 15 pulses while the pulse widths grew from 40 to 160 ps (development runs at tt, schematic). Fix: the trailing edge now comes from vdd through a pfet stack whose top device a delay chain opens for about 100 ps, after which a 6 um pfet holds inj_n at vwell. The well now gives charge only when it sits above vdd, and the cell refills it from vdd when it sits below (-9 uA at tt, that is into the well).
