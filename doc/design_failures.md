@@ -295,7 +295,7 @@ The first pulse generator for the standard-Vt switch took its trailing edge and 
 
 ## The injection bench read its free-running frequency during the V_ct regulator's start
 
-With the regulated centre tap, the injection bench could not fit g at tt: the tank's crossings before each pulse were 0.9 ps off a grid at the free-running period. The deck's free window (3.5 to 5.5 ns) lies inside the regulator's start, where V_ct dips to 1.17 V and then climbs with a time constant of about 8 ns behind its 10 pF, so the period measured there was 0.11 % longer than the one the tank ran at by the time of the pulses (development run of tools/inject_codes.py at tt, schematic). Starting V_ct at its nominal level through the deck's initial conditions did not help: the tail's start still pulls it to 1.17 V, and it reaches 1.34 V only after about 26 ns. Fix so far: tools/inject_codes.py takes a longer run-in (--settle-ns 28) before its free window. The benches' own run-in (inject.SETTLE, 3.5 ns) is unchanged, so the model and step benches still read their free window during the regulator's start.
+With the regulated centre tap, the injection bench could not fit g at tt: the tank's crossings before each pulse were 0.9 ps off a grid at the free-running period. The deck's free window (3.5 to 5.5 ns) lies inside the regulator's start, where V_ct dips to 1.17 V and then climbs with a time constant of about 8 ns behind its 10 pF, so the period measured there was 0.11 % longer than the one the tank ran at by the time of the pulses (development run of tools/inject_codes.py at tt, schematic). Starting V_ct at its nominal level through the deck's initial conditions did not help: the tail's start still pulls it to 1.17 V, and it reaches 1.34 V only after about 26 ns. Fix so far: tools/inject_codes.py takes a longer run-in (--settle-ns 28) before its free window. The injection deck now starts the tank with a current kick instead of initial conditions on the tank nodes, and with it the benches' own 3.5 ns run-in fits g again: at tt it gave beta 0.199 and 0.272 at codes 7 and 15 against 0.205 and 0.283 after 28 ns, but a stable point 7 ps later (11.1 against 3.7 to 4.5 ps at code 7, common mode 1.323 against 1.339 V), so the free window may still lie in the regulator's settling.
 
 ## The pulse generator's pull-up stack stayed shut at ss
 
