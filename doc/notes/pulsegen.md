@@ -140,7 +140,7 @@ tools/inject_codes.py runs the injection deck of the model bench (tb/ilcmbench/i
 
 The tank swung 0.58 V (differential peak) at tt with V_ct at 1.34 V, 0.49 V at 1.27 V at ss, and 0.71 V at 1.41 V at ff. Code 7 was measured in both runs of each corner, and the two agree within 0.003 in beta (the stable point moves by up to 1.5 ps between them). g has a stable point at every code and corner, beta is at most 0.283, and f_inj at the widest code is at most 6.78 MHz (tt), under the 12 MHz limit. Each run of two codes took 148 to 168 CPU s (a 30 ns free run, then about 148 ns with 15 pulses, 2 ps maximum step, about 276 devices with the kit cells counted as one).
 
-The tank can pull the pulse through the switch's gate capacitance. In the pulsegen deck at tt, moving the tank 20 ps later against the pulses moved the centre of code 7 by +0.97 ps, and 20 ps earlier by -0.19 ps, with the tank at 0.55 V a side. This is the effect behind the `step` bench's shortfall, so the new stage is not expected to clear that bench's 0.5 ps check on its own. The rising edge (50 to 54 ps from 20 to 80 % at tt) is slower than the old stage's 27 to 31 ps, because its upper part comes from vdd through two pfets in series, and the tank's pull acts on it.
+The tank can pull the pulse through the switch's gate capacitance. In the pulsegen deck at tt, moving the tank 20 ps later against the pulses moved the centre of code 7 by +0.97 ps, and 20 ps earlier by -0.19 ps, with the tank at 0.55 V a side. This is the effect behind the `step` bench's earlier shortfall (19.49 ps for a 20 ps step at tt). In a development run of the `step` bench at tt with this cell, the 20 ps step moved the pulse of its own edge by 19.87 ps up and 19.75 ps down, inside the bench's 0.5 ps check, but the run-in was not in lock before the step (+125 ppm, the sample 6.7 ps from the crossing), so the bench gave no agreement figures (599 CPU s). The rising edge (50 to 54 ps from 20 to 80 % at tt) is slower than the old stage's 27 to 31 ps, because its upper part comes from vdd through two pfets in series, and the tank's pull acts on it.
 
 ### Injection path against the sampling instant
 
