@@ -264,3 +264,7 @@ In the clean-clone CI run of commit 487e26e the settling run at ss answered the 
 ## The fine code forced in the in-lock run at ff cannot outvote the window
 
 At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
+
+## The delay line's fine code settled over several edges
+
+In the first cut a fine unit of the delay line was an nfet switch whose source floated, and each fine line carried a gate capacitor of 16 times the switch channel (about 1.1 pF on fine7) against the channels' coupling. Behind the kit inv_1 that drives it in the top, fine7 took 14.2 ns to reach 90 % of vdd, so the line itself, as well as the floating sources, kept the previous code. With the code changed from 64 to 128 half a reference period before the next edge, the first edge read 328.5 ps and the fifth 371.4 ps, and on the way back 339.0 and 347.2 ps (probe deck with the dcdl bench's code-change cases at tt, schematic). Fix: the bank is made of pfet varactors whose source and drain sit on a driven node, each bit with a driver that scales with its varactors and a small line buffer, so no node floats and fine7 draws about 13 fF. The dcdl bench now reads the first and the fifth edge after each of six code changes and fails when they differ by more than one fine LSB. They agree within 0.008 ps at every corner.
