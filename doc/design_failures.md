@@ -268,3 +268,7 @@ At ff the in-lock run held by phase, but every post-blank decision of its window
 ## The delay line's fine code settled over several edges
 
 In the first cut a fine unit of the delay line was an nfet switch whose source floated, and each fine line carried a gate capacitor of 16 times the switch channel (about 1.1 pF on fine7) against the channels' coupling. Behind the kit inv_1 that drives it in the top, fine7 took 14.2 ns to reach 90 % of vdd, so the line itself, as well as the floating sources, kept the previous code. With the code changed from 64 to 128 half a reference period before the next edge, the first edge read 328.5 ps and the fifth 371.4 ps, and on the way back 339.0 and 347.2 ps (probe deck with the dcdl bench's code-change cases at tt, schematic). Fix: the bank is made of pfet varactors whose source and drain sit on a driven node, each bit with a driver that scales with its varactors and a small line buffer, so no node floats and fine7 draws about 13 fF. The dcdl bench now reads the first and the fifth edge after each of six code changes and fails when they differ by more than one fine LSB. They agree within 0.008 ps at every corner.
+
+## The offset at tt read over 100 ppm after the delay line changed
+
+With the varactor delay line, a development run of the `model` bench at tt (schematic) read an offset of 139.5 ppm, worst at one edge in eight with the supply rising, where the clean-clone CI run of commit 487e26e had read 97.9 ppm. The bench read a DCDL step of 0.374 ps (0.392 before), a tap of 57.17 ps and -258.9 ps/V at tap 0, fine 128, all from chains held at one code whose edges agreed within 0.04 ps. Replays of that run's parameter set (`tb/bench.py model --params`) gave 120.2 ppm as written, 124.6 ppm with the step set to 0.392 ps, and 120.4 ppm with every delay-line figure set to the first cut's (step 0.392 ps, tap 57.2 ps, path 157.3 ps, -253.6 ps/V). The delay line therefore does not cause the excess. The replay of an unchanged parameter set also differs from the run that wrote it by 19 ppm, so the row moves by that much with nothing changed in its inputs. No fix yet. The DLL's TRACK gear at one edge in eight, and the spread between runs of one parameter set, need a look.
