@@ -24,7 +24,7 @@ ref_b -> IN -> FD -> loaded -> FR -> near chain -> NEAR (4:1) -> far chain -> FA
 
 **Fine stage.** FD drives the node `loaded`, which carries a bank of pfet varactors. A unit is a pfet (W=0.42 L=0.31) with its gate on `loaded`, its source and drain on its bit's drive node (bank0 .. bank7) and its well on vdd. With the drive node high, the channel is inverted while `loaded` is below vdd - |Vt|, which covers FR's switching point, so the unit adds its whole gate capacitance to the rising edge. With the drive node low no channel can form, and only the overlap and depletion capacitance are left. Bit k has 2^k units, one device with mult=2^k, so the code is binary by construction. FD's pfet (W=12) and the varactor length set the step. We load the rising edge, the timed one, and a falling `loaded` sees the inverted channel only below about 1.3 V.
 
-Each bit drives its varactors through two inverters of its own. The first (MPB, MNB) buffers the fine line. The second (MPV, MNV) is one minimum inverter for every varactor, so bit k's driver is 2^k times bit 0's. No node of the bank floats, so a unit's state depends only on its line. The driver also holds its node while `loaded` swings. The varactors' channel charge flows into it on every edge (bank7 rises about 0.1 V above vdd at code 128 at tt), and since every bit's driver scales with its varactors, every bit bumps alike and the units stay equal. The line buffers keep the load on the fine lines small. Bits 0 to 4 use one inverter of 0.42/0.84 um, bits 5, 6 and 7 two, four and eight. The heaviest line, fine7, carries 10 um of gate, and the kit inv_1 that drives it in the top brings it to 90 % in 0.25 to 0.29 ns.
+Each bit drives its varactors through two inverters of its own. The first (MPB, MNB) buffers the fine line. The second (MPV, MNV) is one minimum inverter for every varactor, so bit k's driver is 2^k times bit 0's. No node of the bank floats, so a unit's state depends only on its line. The driver also holds its node while `loaded` swings. The varactors' channel charge flows into it on every edge (bank7 rises about 0.1 V above vdd at code 128 at tt), and since every bit's driver scales with its varactors, every bit bumps alike and the units stay equal. The line buffers keep the load on the fine lines small. Bits 0 to 4 use one inverter of 0.42/0.84 um, bits 5, 6 and 7 two, four and eight. The heaviest line, fine7, carries 10 um of gate, and the kit inv_1 that drives it in the top brings it to 90 % in 0.24 to 0.29 ns.
 
 **Taps.** A tap unit is two inverters (1.5/3 um). The near chain has three units, and its four tap nodes (step0 .. step3) feed the NEAR selector. The far chain has twelve units with a tap node every four units (group0, group4, group8, group12) into the FAR selector. Its units use L=0.16 instead of 0.15, so that four far units take about as long as four near units, whose every tap node carries a selector input. Each chain ends in a dummy inverter that loads its last tap like the others. For example, tap code 6 takes the rising edge through two near units (step2) and one far group (group4).
 
@@ -81,7 +81,7 @@ python3 tools/rundeck.py tb/decks/dcdl.sp --corner tt
 
 ## Results
 
-All figures come from the schematic (xschem/dcdl.sch) in the bench tb/decks/dcdl.sp, run once at each corner with tools/rundeck.py (runs dcdl_tt, dcdl_ss and dcdl_ff). Every check of the deck passed at all three corners. The runs took 475, 553 and 533 CPU s at tt, ss and ff, for 731 ns of simulated time each.
+All figures come from the schematic (xschem/dcdl.sch) in the bench tb/decks/dcdl.sp, run once at each corner with tools/rundeck.py (runs dcdl_tt, dcdl_ss and dcdl_ff). Every check of the deck passed at all three corners. The runs took 476, 555 and 536 CPU s at tt, ss and ff, for 731 ns of simulated time each.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -134,5 +134,5 @@ Every figure in this section comes from the schematic, at tt unless stated. Thos
 - **Select devices next to the output.** With the select devices next to the output, their drain junctions on all four branches loaded it and code 0 rose to 463 ps. The data devices now sit next to the output, and NEAR's pfets were widened to 3 and 6 um.
 - **Fine step too large.** With the switch units and a 9 um pfet in FD the LSB was 0.51 ps at tt, which would have been over 0.5 ps at ss, so FD's pfet is 12 um. With the varactors, L=0.33 gave steps of up to 0.48 ps at ss, and L=0.31 keeps the largest at 0.454 ps while the range stays above 1.25 taps.
 - **Fine units with memory.** In the first cut a fine unit was a minimum nfet with its gate on the fine line, its drain on `loaded` and its source left floating. Each line also carried a gate capacitor of 16 times the switch channel (about 1.1 pF on fine7), because the channels lifted the lines out of their drivers. Behind a kit inv_1, as in the top, fine7 took 14.2 ns to reach 90 % of vdd, and the delay on the first edge after a change from 64 to 128 was 328.5 ps against 371.4 ps on the fifth, 43 ps or over 100 steps of history. On the way back to 64 it was 339.0 against 347.2 ps (probe deck at tt with the code-change cases of the bench, not kept). The varactor bank has no floating node, and its line buffers cut the line load to about 13 fF (charge drawn by fine7 through its change), so the first edge now reads the settled delay.
-- **Varactor type.** A pfet varactor is inverted at the bottom of the rising edge, where FR switches, while an nfet varactor would invert only above its Vt and needs its drive node low for more delay. With minimum length units (L=0.15) the step was 0.19 ps at tt, so the units are 0.31 um long rather than twice as many, which keeps the off-state load of `loaded` lower.
-- **Far groups still uneven (open).** The NEAR output edge is slower than a chain edge, so the first far inverter switches early on it, and the first far group is 16 ps (ff) to 32 ps (ss) shorter than the other two. Those two are in turn about 13 ps longer than four near units at tt, because L=0.16 was set before the selectors were changed. The fine range still covers the largest tap step by 1.36 or more. A sharper group0 edge and a far length retuned against it should fix both, but this was not tried.
+- **Varactor type.** A pfet varactor is inverted at the bottom of the rising edge, where FR switches, while an nfet varactor would invert only above its Vt and needs its drive node low for more delay. With minimum length units (L=0.15) the step was 0.19 ps at tt, so the units are 0.31 um long rather than wider, which keeps the off-state load of `loaded` lower (at L=0.3 code 0 took 324 ps, against 350 ps with units of W=0.84 and L=0.15 for a similar step).
+- **Far groups still uneven (open).** The NEAR output edge is slower than a chain edge, so the first far inverter switches early on it, and the first far group is 16 ps (ff) to 32 ps (ss) shorter than the other two. Those two are in turn about 13 ps longer than four near units at tt, because L=0.16 was set before the selectors were changed. The fine range still covers the largest tap step by 1.33 or more. A sharper group0 edge and a far length retuned against it should fix both, but this was not tried.
