@@ -11,6 +11,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 from ilcmbench import spice  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import terminal_probe  # noqa: E402
+
 CONFIG = os.path.join(ROOT, "signoff", "ilcm.toml")
 STDCELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
@@ -81,6 +84,7 @@ def main():
     with open(os.path.join(folder, "stdcells.spice"), "w") as handle:
         handle.write(stdcell_include())
     shutil.copy(args.deck, os.path.join(folder, "deck.sp"))
+    terminal_probe.write_probe(args.deck, folder)
 
     result = subprocess.run(["ngspice", "-b", "-o", "deck.log", "deck.sp"], cwd=folder)
     log = os.path.join(folder, "deck.log")

@@ -6,7 +6,8 @@ S {}
 E {}
 T {bbpd} -400 -300 0 0 0.6 0.6 {}
 T {The input gates gain their channel while clk_s is high. MCCP and MCCN hold a channel only while} -400 -240 0 0 0.3 0.3 {}
-T {clk_s is low, so the tank sees about the same load in both phases.} -400 -210 0 0 0.3 0.3 {}
+T {clk_s is low, so the tank sees about the same load in both phases. The gates are AC-coupled and biased} -400 -210 0 0 0.3 0.3 {}
+T {at about 0.72 vdd, so they never follow the tank's common mode and peak under 1.9 V.} -400 -180 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p1 lab=vss}
 C {ipin.sym} -400 60 0 0 {name=p2 lab=tank_p}
@@ -22,10 +23,10 @@ C {lab_pin.sym} 20 200 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {strong tail, short aperture, t_s near 30 ps} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MINP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 170 0 0 {name=l4 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 400 200 0 1 {name=l5 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 400 200 0 1 {name=l5 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 440 230 0 0 {name=l6 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 200 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {L for matching, 0.7 um2 of gate on each tank node} 460 240 0 0 0.2 0.2 {}
+T {L for matching, 0.7 um2 of gate behind the coupling cap} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MLNP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 170 0 0 {name=l8 sig_type=std_logic lab=set_b}
 C {lab_pin.sym} 820 200 0 1 {name=l9 sig_type=std_logic lab=reset_b}
@@ -52,16 +53,16 @@ C {lab_pin.sym} 2120 200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {resets the input drains, no memory} 2140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MCCP L=0.35 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l24 sig_type=std_logic lab=clk_s}
-C {lab_pin.sym} -20 400 0 1 {name=l25 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} -20 400 0 1 {name=l25 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 20 430 0 0 {name=l26 sig_type=std_logic lab=clk_s}
 C {lab_pin.sym} 20 400 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {cancels the input capacitance step} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MINN L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 370 0 0 {name=l28 sig_type=std_logic lab=drain_n}
-C {lab_pin.sym} 400 400 0 1 {name=l29 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 400 400 0 1 {name=l29 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 440 430 0 0 {name=l30 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 440 400 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {L for matching, 0.7 um2 of gate on each tank node} 460 440 0 0 0.2 0.2 {}
+T {L for matching, 0.7 um2 of gate behind the coupling cap} 460 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=MLNN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 370 0 0 {name=l32 sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 820 400 0 1 {name=l33 sig_type=std_logic lab=set_b}
@@ -88,7 +89,7 @@ C {lab_pin.sym} 2120 400 0 0 {name=l47 sig_type=std_logic lab=vdd}
 T {resets the input drains, no memory} 2140 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCCN L=0.35 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l48 sig_type=std_logic lab=clk_s}
-C {lab_pin.sym} -20 600 0 1 {name=l49 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} -20 600 0 1 {name=l49 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 20 630 0 0 {name=l50 sig_type=std_logic lab=clk_s}
 C {lab_pin.sym} 20 600 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {cancels the input capacitance step} 40 640 0 0 0.2 0.2 {}
@@ -380,3 +381,43 @@ C {capa.sym} 840 2200 0 0 {name=CW_CLOCK_B value=2f m=1}
 C {lab_pin.sym} 840 2170 0 0 {name=l238 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} 840 2230 0 0 {name=l239 sig_type=std_logic lab=vss}
 T {estimated wire load} 880 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CCP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 0 {name=l240 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 0 2630 0 0 {name=l241 sig_type=std_logic lab=in_p}
+T {about 53 fF, 7x the gate, passes 0.86 of the tank} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2600 0 0 {name=CCN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 0 {name=l242 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 420 2630 0 0 {name=l243 sig_type=std_logic lab=in_n}
+T {about 53 fF, 7x the gate, passes 0.86 of the tank} 460 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 2600 0 0 {name=RBP L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 2570 0 0 {name=l244 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 840 2630 0 0 {name=l245 sig_type=std_logic lab=in_bias}
+C {lab_pin.sym} 820 2600 0 1 {name=l246 sig_type=std_logic lab=vss}
+T {about 42k, high pass near 60 MHz} 880 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2600 0 0 {name=RBN L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2570 0 0 {name=l247 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 1260 2630 0 0 {name=l248 sig_type=std_logic lab=in_bias}
+C {lab_pin.sym} 1240 2600 0 1 {name=l249 sig_type=std_logic lab=vss}
+T {about 42k, high pass near 60 MHz} 1300 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1680 2600 0 0 {name=CW_IN_P value=1f m=1}
+C {lab_pin.sym} 1680 2570 0 0 {name=l250 sig_type=std_logic lab=in_p}
+C {lab_pin.sym} 1680 2630 0 0 {name=l251 sig_type=std_logic lab=vss}
+T {estimated wire load} 1720 2640 0 0 0.2 0.2 {}
+C {capa.sym} 2100 2600 0 0 {name=CW_IN_N value=1f m=1}
+C {lab_pin.sym} 2100 2570 0 0 {name=l252 sig_type=std_logic lab=in_n}
+C {lab_pin.sym} 2100 2630 0 0 {name=l253 sig_type=std_logic lab=vss}
+T {estimated wire load} 2140 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2800 0 0 {name=RBT L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2770 0 0 {name=l254 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 2830 0 0 {name=l255 sig_type=std_logic lab=in_bias}
+C {lab_pin.sym} -20 2800 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {top of the input bias, about 0.72 vdd} 40 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2800 0 0 {name=RBB L=72 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2770 0 0 {name=l257 sig_type=std_logic lab=in_bias}
+C {lab_pin.sym} 420 2830 0 0 {name=l258 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 2800 0 1 {name=l259 sig_type=std_logic lab=vss}
+T {bottom, about 17 uA through the divider} 460 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2800 0 0 {name=CBIAS model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2770 0 0 {name=l260 sig_type=std_logic lab=in_bias}
+C {lab_pin.sym} 840 2830 0 0 {name=l261 sig_type=std_logic lab=vss}
+T {about 200 fF, takes the common-mode kick} 880 2840 0 0 0.2 0.2 {}
