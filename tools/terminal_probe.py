@@ -50,14 +50,16 @@ def device_nodes(body):
 
 
 def terminal_pairs(devices, kind):
+    """Node pairs of every device of one kind: for transistors drain, gate and source among
+    themselves (kind fet) or against the body (kind body), for passives their two terminals."""
+    chosen = {"fet": ((0, 2), (1, 2), (1, 0)), "body": ((1, 3), (0, 3), (2, 3)), "passive": ((0, 1),)}[kind]
     pairs = set()
     for _, device_kind, nodes in devices:
-        if device_kind != kind:
+        if device_kind != ("passive" if kind == "passive" else "fet"):
             continue
-        for first in range(len(nodes)):
-            for second in range(first + 1, len(nodes)):
-                if nodes[first] != nodes[second]:
-                    pairs.add(tuple(sorted((nodes[first], nodes[second]))))
+        for first, second in chosen:
+            if nodes[first] != nodes[second]:
+                pairs.add(tuple(sorted((nodes[first], nodes[second]))))
     return sorted(pairs)
 
 
@@ -70,7 +72,7 @@ def node_name(node, ports, outer, instance):
 
 
 def probe_deck(deck_text, netlist_text):
-    """Control lists probe_fet and probe_passive: every terminal pair of the transistors and passives of xdut."""
+    """Control lists probe_fet (Vds, Vgs, Vgd), probe_body (against the body) and probe_passive for xdut."""
     instance = None
     for line in joined_lines(deck_text):
         words = line.split()
@@ -90,7 +92,7 @@ def probe_deck(deck_text, netlist_text):
 
     # A control list rather than B sources: a B source on every node pair slowed the runs about twofold.
     lines = [f"* terminal voltages of the devices of xdut ({cell}), for vecmax(abs(...)) after each run", ".control"]
-    for kind in ("fet", "passive"):
+    for kind in ("fet", "body", "passive"):
         terms = [f"v({node_name(a, ports, outer, 'xdut')})-v({node_name(b, ports, outer, 'xdut')})"
                  for a, b in terminal_pairs(devices, kind)]
         terms = [term.replace("-v(0)", "").replace("v(0)-", "-") for term in terms] or ["0"]

@@ -12,24 +12,24 @@ C {ipin.sym} -400 90 0 0 {name=p3 lab=tank_n}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=vbias}
 C {opin.sym} -400 150 0 0 {name=p5 lab=out_p}
 C {opin.sym} -400 180 0 0 {name=p6 lab=out_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l0 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 0 230 0 0 {name=l1 sig_type=std_logic lab=gate_p}
-T {about 130 fF, 10x the pair gate} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+T {about 43 fF, with CSP passes 0.54 of the tank} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=C2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l2 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 420 230 0 0 {name=l3 sig_type=std_logic lab=gate_n}
-T {about 130 fF, 10x the pair gate} 460 240 0 0 0.2 0.2 {}
+T {about 43 fF, with CSN passes 0.54 of the tank} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 200 0 0 {name=R1 L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 170 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 840 230 0 0 {name=l5 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 820 200 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {about 20k, corner near 60 MHz with C1} 880 240 0 0 0.2 0.2 {}
+T {about 20k, corner near 100 MHz with C1} 880 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 200 0 0 {name=R2 L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 170 0 0 {name=l7 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1260 230 0 0 {name=l8 sig_type=std_logic lab=gate_bias}
 C {lab_pin.sym} 1240 200 0 1 {name=l9 sig_type=std_logic lab=vss}
-T {about 20k, corner near 60 MHz with C2} 1300 240 0 0 0.2 0.2 {}
+T {about 20k, corner near 100 MHz with C2} 1300 240 0 0 0.2 0.2 {}
 C {capa.sym} 1680 200 0 0 {name=CW1 value=3f m=1}
 C {lab_pin.sym} 1680 170 0 0 {name=l10 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1680 230 0 0 {name=l11 sig_type=std_logic lab=vss}
@@ -88,3 +88,11 @@ C {capa.sym} 1260 600 0 0 {name=CW4 value=5f m=1}
 C {lab_pin.sym} 1260 570 0 0 {name=l42 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1260 630 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {estimated wire load} 1300 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 600 0 0 {name=CSP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 570 0 0 {name=l44 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1680 630 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {about 20 fF, keeps the gate peak under vdd at 0.56 V a side} 1720 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=CSN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 0 {name=l46 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 2100 630 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {about 20 fF, keeps the gate peak under vdd at 0.56 V a side} 2140 640 0 0 0.2 0.2 {}

@@ -67,6 +67,7 @@ set num_threads=1
 let failures = 0
 let vterm = 0
 let vterm_passive = 0
+let vterm_body = 0
 
 * first pass: where the unshifted clk_s edge falls, and the next rising tank crossing after it
 tran 1p 3n 0 2p
@@ -281,17 +282,27 @@ while run < 3
   let ivdd = 1
   meas tran ivdd avg i(vdd) from=$&tfrom to=$&tstop
   let peak = 0
-  let index = 0
-  while index < $#probe_fet
+  let index = 1
+  while index < $#probe_fet + 1
     let now = vecmax(abs($probe_fet[$&index]))
     if now > peak
       let peak = now
+      set worst = "$probe_fet[$&index]"
+    end
+    let index = index + 1
+  end
+  let peak_body = 0
+  let index = 1
+  while index < $#probe_body + 1
+    let now = vecmax(abs($probe_body[$&index]))
+    if now > peak_body
+      let peak_body = now
     end
     let index = index + 1
   end
   let peak_passive = 0
-  let index = 0
-  while index < $#probe_passive
+  let index = 1
+  while index < $#probe_passive + 1
     let now = vecmax(abs($probe_passive[$&index]))
     if now > peak_passive
       let peak_passive = now
@@ -304,24 +315,30 @@ while run < 3
   end
   let power_uw = -ivdd*2*half*1e6
   echo "amp $&amp_v power_uw = $&power_uw"
-  echo "amp $&amp_v vterm_v = $&peak vterm_passive_v = $&peak_passive"
+  echo "amp $&amp_v vterm_v = $&peak vterm_body_v = $&peak_body vterm_passive_v = $&peak_passive worst $worst"
 
   set runfail = "$&runfail"
   set peak = "$&peak"
   set peak_passive = "$&peak_passive"
+  set peak_body = "$&peak_body"
   setplot const
   destroy all
   let failures = failures + $runfail
   if $peak > vterm
     let vterm = $peak
+    set worst_overall = "$worst"
   end
   if $peak_passive > vterm_passive
     let vterm_passive = $peak_passive
   end
+  if $peak_body > vterm_body
+    let vterm_body = $peak_body
+  end
   let run = run + 1
 end
 
-echo "vterm_max_v = $&vterm"
+echo "vterm_max_v = $&vterm worst $worst_overall"
+echo "vterm_body_max_v = $&vterm_body"
 echo "vterm_passive_max_v = $&vterm_passive"
 if vterm > 1.95
   echo "FAIL: a transistor sees $&vterm V between two terminals"

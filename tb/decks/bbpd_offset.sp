@@ -93,6 +93,7 @@ let thresholds = vector(2)*0
 let slowest = 0
 let vterm = 0
 let vterm_passive = 0
+let vterm_body = 0
 
 let case = 0
 while case < ncases
@@ -133,17 +134,27 @@ while case < ncases
       meas tran v1 find v(xdut.decision) at=$&tread1
       meas tran v2 find v(xdut.decision) at=$&tread2
       let peak = 0
-      let index = 0
-      while index < $#probe_fet
+      let index = 1
+      while index < $#probe_fet + 1
         let now = vecmax(abs($probe_fet[$&index]))
         if now > peak
           let peak = now
+          set worst = "$probe_fet[$&index]"
+        end
+        let index = index + 1
+      end
+      let peak_body = 0
+      let index = 1
+      while index < $#probe_body + 1
+        let now = vecmax(abs($probe_body[$&index]))
+        if now > peak_body
+          let peak_body = now
         end
         let index = index + 1
       end
       let peak_passive = 0
-      let index = 0
-      while index < $#probe_passive
+      let index = 1
+      while index < $#probe_passive + 1
         let now = vecmax(abs($probe_passive[$&index]))
         if now > peak_passive
           let peak_passive = now
@@ -193,6 +204,7 @@ while case < ncases
       set errors = "$&errors"
       set peak = "$&peak"
       set peak_passive = "$&peak_passive"
+      set peak_body = "$&peak_body"
       setplot const
       destroy all
       * a crossing before the sampling instant leaves tank_p high if rising, low if falling
@@ -202,9 +214,13 @@ while case < ncases
       end
       if $peak > vterm
         let vterm = $peak
+        set worst_overall = "$worst"
       end
       if $peak_passive > vterm_passive
         let vterm_passive = $peak_passive
+      end
+      if $peak_body > vterm_body
+        let vterm_body = $peak_body
       end
       * the search runs on the intended offset, the threshold is read on the one reached
       let bias = $whole + $part_fs*1e-3 - middle
@@ -242,7 +258,8 @@ echo "ts_shift_ps_per_100mv_vct = $&shift_vct"
 echo "ts_shift_ps_per_100mv_amp = $&shift_amp"
 echo "search_resolution_fs = $&search_fs"
 echo "slowest_decision_ps = $&slowest"
-echo "vterm_max_v = $&vterm"
+echo "vterm_max_v = $&vterm worst $worst_overall"
+echo "vterm_body_max_v = $&vterm_body"
 echo "vterm_passive_max_v = $&vterm_passive"
 
 * the AC-coupled input must hold the sampling instant within 1 ps per 100 mV of common mode

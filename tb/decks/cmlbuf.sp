@@ -1,11 +1,13 @@
-* cmlbuf: tank drive at 3.9, 4.0, 4.1 and 4.35 GHz into the serializer-input replica
+* cmlbuf: tank drive at the DCO's amplitude and common mode into the serializer-input replica
 .include header.spice
 .include ../../xschem/bias.spice
 .include ../../xschem/cmlbuf.spice
 .include ../../../spice/serializer_load.spice
+.include terminal_probe.spice
 
 .param freq=4e9
-.param amplitude=0.3
+.param amplitude=0.5
+.param vct=1.35
 
 * separate supplies so each block's current can be read
 Vdd_buf vdd_buf 0 {vdd}
@@ -13,25 +15,34 @@ Vdd_bias vdd_bias 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 Vss vss 0 0
 
-* tank as a source: vdd common mode, 250 ohm a side, the coil's loss resistance at resonance
-Vtank_p drive_p 0 SIN({vdd} {amplitude} {freq} 0 0 0)
-Vtank_n drive_n 0 SIN({vdd} {amplitude} {freq} 0 0 180)
+* tank as a source: centre-tap common mode, 250 ohm a side, the coil's loss resistance at resonance
+Vtank_p drive_p 0 SIN({vct} {amplitude} {freq} 0 0 0)
+Vtank_n drive_n 0 SIN({vct} {amplitude} {freq} 0 0 180)
 Rtank_p drive_p sense_p 250
 Rtank_n drive_n sense_n 250
 Vsense_p sense_p tank_p 0
 Vsense_n sense_n tank_n 0
 
 xbias vdd_bias vss vbias_dco vbias_cml bias
-xbuf vdd_buf vss tank_p tank_n vbias_cml out_p out_n cmlbuf
+xdut vdd_buf vss tank_p tank_n vbias_cml out_p out_n cmlbuf
 xload vdd_load vss out_p out_n serializer_load
 
 .control
 set num_threads=1
 let failed = 0
 let pi2 = 2 * 3.141592653589793
+let vterm = 0
+let vterm_passive = 0
+let vterm_body = 0
 
-foreach f 4e9 3.9e9 4.1e9 4.35e9
+* the DCO's amplitudes at 4 GHz, then the band's ends and the top band at 0.5 V
+set amplitudes = ( 0.41 0.5 0.56 0.5 0.5 0.5 )
+set frequencies = ( 4e9 4e9 4e9 3.9e9 4.1e9 4.35e9 )
+foreach case 1 2 3 4 5 6
+  set f = $frequencies[$case]
+  set a = $amplitudes[$case]
   alterparam freq = $f
+  alterparam amplitude = $a
   reset
   let window = 8 / $f
   let tstop = 10e-9 + window
@@ -85,7 +96,7 @@ foreach f 4e9 3.9e9 4.1e9 4.35e9
   let load_ma = -i_load * 1e3
   let buf_mw = buf_ma * v(vdd_buf)[0]
 
-  echo "frequency $f"
+  echo "frequency $f amplitude $a"
   print swing_pp out_cm duty_pct skew_ps rise_ps buf_ma buf_mw bias_ma load_ma
   if swing_max < 0 or swing_min > 0 or t_rise < 0 or t_fall < 0 or t_next < 0 or t20 < 0 or t80 < 0
     echo "FAIL: an output measure did not run at $f"
@@ -95,6 +106,49 @@ foreach f 4e9 3.9e9 4.1e9 4.35e9
     echo "FAIL: a crossing or supply measure did not run at $f"
     let failed = 1
   end
+
+  * design targets: full steering of the replica, symmetric crossings, edges well inside a half period
+  if swing_pp < 0.5 or duty_pct < 48 or duty_pct > 52 or rise_ps > 60
+    echo "FAIL: swing, duty cycle or rise time missed at $f, $a V"
+    let failed = 1
+  end
+
+  * largest terminal voltages of the buffer's devices, over the whole run
+  let peak = 0
+  let index = 1
+  while index < $#probe_fet + 1
+    let now = vecmax(abs($probe_fet[$&index]))
+    if now > peak
+      let peak = now
+      set worst = "$probe_fet[$&index]"
+    end
+    let index = index + 1
+  end
+  let peak_body = 0
+  let index = 1
+  while index < $#probe_body + 1
+    let now = vecmax(abs($probe_body[$&index]))
+    if now > peak_body
+      let peak_body = now
+    end
+    let index = index + 1
+  end
+  let peak_passive = 0
+  let index = 1
+  while index < $#probe_passive + 1
+    let now = vecmax(abs($probe_passive[$&index]))
+    if now > peak_passive
+      let peak_passive = now
+    end
+    let index = index + 1
+  end
+  let gate_peak = vecmax(v(xdut.gate_p))
+  echo "amplitude $a frequency $f vterm_v = $&peak vterm_body_v = $&peak_body vterm_passive_v = $&peak_passive worst $worst gate_peak_v = $&gate_peak"
+
+  set peak = "$&peak"
+  set peak_passive = "$&peak_passive"
+  set peak_body = "$&peak_body"
+  set failed_now = "$&failed"
 
   * input admittance of each tank node from the fundamental
   linearize v(tank_p) v(tank_n) i(Vsense_p) i(Vsense_n)
@@ -116,13 +170,33 @@ foreach f 4e9 3.9e9 4.1e9 4.35e9
   let gin_n_us = (in_c * vn_c + in_s * vn_s) / (vn_c * vn_c + vn_s * vn_s) * 1e6
 
   print vp_mag cin_p_ff cin_n_ff gin_p_us gin_n_us
+
   destroy all
+  let failed = $failed_now
+  if $peak > vterm
+    let vterm = $peak
+    set worst_overall = "$worst"
+  end
+  if $peak_passive > vterm_passive
+    let vterm_passive = $peak_passive
+  end
+  if $peak_body > vterm_body
+    let vterm_body = $peak_body
+  end
 end
 
+echo "vterm_max_v = $&vterm worst $worst_overall"
+echo "vterm_body_max_v = $&vterm_body"
+echo "vterm_passive_max_v = $&vterm_passive"
+if vterm > 1.95 or vterm = 0
+  echo "FAIL: a transistor sees $&vterm V between two terminals"
+  let failed = 1
+end
 if failed > 0
+  echo "CMLBUF CHECK FAILED"
   quit 1
 end
-echo "cmlbuf deck done"
+echo "CMLBUF CHECK PASSED"
 quit 0
 .endc
 .end

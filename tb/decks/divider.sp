@@ -1,20 +1,21 @@
-* divider: division ratio from a tank-like drive at 3.5 to 4.8 GHz
+* divider: division ratio from a tank-like drive below the lowest band and above the highest
 .include header.spice
 .include ../../xschem/divider.spice
 .include stdcells.spice
+.include terminal_probe.spice
 
-.param fin=4e9 amp=0.3 rtank=250
+.param fin=4e9 amp=0.5 vct=1.35 rtank=250
 .csparam vsupply={vdd}
 
-* tank model: differential sine around vdd behind the resonant tank's resistance a side
-vp source_p 0 dc {vdd} ac 0.5 sin({vdd} {amp} {fin} 0 0 0)
-vn source_n 0 dc {vdd} ac 0.5 180 sin({vdd} {amp} {fin} 0 0 180)
+* tank model: differential sine around the centre tap behind the resonant tank's resistance a side
+vp source_p 0 dc {vct} ac 0.5 sin({vct} {amp} {fin} 0 0 0)
+vn source_n 0 dc {vct} ac 0.5 180 sin({vct} {amp} {fin} 0 0 180)
 rp source_p tank_p {rtank}
 rn source_n tank_n {rtank}
 
 vdiv vdd 0 {vdd}
 vload vdd_load 0 {vdd}
-xdiv vdd 0 tank_p tank_n div64 divider
+xdut vdd 0 tank_p tank_n div64 divider
 
 * counter input: kit buffer plus estimated wire
 cwire div64 0 10f
@@ -34,10 +35,25 @@ let rin_p = 1 / real(yp)
 let rin_n = 1 / real(yn)
 print cin_p cin_n rin_p rin_n
 
-* the last case repeats the top frequency at two thirds of the nominal swing
-set frequencies = ( 3.5e9 4.0e9 4.35e9 4.8e9 4.8e9 )
-set amplitudes = ( 0.3 0.3 0.3 0.3 0.2 )
-foreach case 1 2 3 4 5
+* The DCO's bands run from 3.442 GHz (ss) to 4.579 GHz (ff), so 3.3 GHz lies below the lowest band
+* at every corner and 5.04 GHz is the highest band at any corner plus 10 %.
+let vterm = 0
+let vterm_passive = 0
+let vterm_body = 0
+set frequencies = ( 4.0e9 3.3e9 5.04e9 3.3e9 5.04e9 3.3e9 5.04e9 )
+set amplitudes = ( 0.5 0.41 0.41 0.5 0.5 0.56 0.56 )
+foreach case 1 2 3 4 5 6 7
+  * counts carried into the constant plot, which outlives the runs
+  set carry_failures = "$&failures"
+  set carry_vterm = "$&vterm"
+  set carry_vterm_passive = "$&vterm_passive"
+  set carry_vterm_body = "$&vterm_body"
+  setplot const
+  destroy all
+  let failures = $carry_failures
+  let vterm = $carry_vterm
+  let vterm_passive = $carry_vterm_passive
+  let vterm_body = $carry_vterm_body
   set frequency = $frequencies[$case]
   set amplitude = $amplitudes[$case]
   alterparam fin=$frequency
@@ -80,8 +96,63 @@ foreach case 1 2 3 4 5
     echo "divider fin=$frequency amp=$amplitude FAIL"
     let failures = failures + 1
   end
+
+  * largest terminal voltages of the divider's devices
+  let peak = 0
+  let index = 1
+  while index < $#probe_fet + 1
+    let now = vecmax(abs($probe_fet[$&index]))
+    if now > peak
+      let peak = now
+      set worst = "$probe_fet[$&index]"
+    end
+    let index = index + 1
+  end
+  let peak_body = 0
+  let index = 1
+  while index < $#probe_body + 1
+    let now = vecmax(abs($probe_body[$&index]))
+    if now > peak_body
+      let peak_body = now
+    end
+    let index = index + 1
+  end
+  let peak_passive = 0
+  let index = 1
+  while index < $#probe_passive + 1
+    let now = vecmax(abs($probe_passive[$&index]))
+    if now > peak_passive
+      let peak_passive = now
+    end
+    let index = index + 1
+  end
+  echo "divider fin=$frequency amp=$amplitude vterm_v=$&peak vterm_body_v=$&peak_body vterm_passive_v=$&peak_passive worst $worst"
+  if peak gt vterm
+    let vterm = peak
+  end
+  if peak_passive gt vterm_passive
+    let vterm_passive = peak_passive
+  end
+  if peak_body gt vterm_body
+    let vterm_body = peak_body
+  end
 end
 
+set carry_failures = "$&failures"
+set carry_vterm = "$&vterm"
+set carry_vterm_passive = "$&vterm_passive"
+set carry_vterm_body = "$&vterm_body"
+setplot const
+destroy all
+let failures = $carry_failures
+let vterm = $carry_vterm
+let vterm_passive = $carry_vterm_passive
+let vterm_body = $carry_vterm_body
+echo "divider vterm_max_v=$&vterm vterm_body_max_v=$&vterm_body vterm_passive_max_v=$&vterm_passive"
+if vterm gt 1.95 or vterm eq 0
+  echo "divider FAIL: a transistor sees $&vterm V between two terminals"
+  let failures = failures + 1
+end
 echo "divider failures=$&failures"
 if failures gt 0
   quit 1
