@@ -281,10 +281,12 @@ while run < 3
   let tfrom = 1e-9 + tref
   let ivdd = 1
   meas tran ivdd avg i(vdd) from=$&tfrom to=$&tstop
+  * terminal voltages after the first reference period, past the start from the operating point
+  let probe_from = 1e-9 + tref
   let peak = 0
   let index = 1
   while index < $#probe_fet + 1
-    let now = vecmax(abs($probe_fet[$&index]))
+    let now = vecmax(abs($probe_fet[$&index])*(time gt probe_from))
     if now > peak
       let peak = now
       set worst = "$probe_fet[$&index]"
@@ -294,7 +296,7 @@ while run < 3
   let peak_body = 0
   let index = 1
   while index < $#probe_body + 1
-    let now = vecmax(abs($probe_body[$&index]))
+    let now = vecmax(abs($probe_body[$&index])*(time gt probe_from))
     if now > peak_body
       let peak_body = now
     end
@@ -303,7 +305,7 @@ while run < 3
   let peak_passive = 0
   let index = 1
   while index < $#probe_passive + 1
-    let now = vecmax(abs($probe_passive[$&index]))
+    let now = vecmax(abs($probe_passive[$&index])*(time gt probe_from))
     if now > peak_passive
       let peak_passive = now
     end

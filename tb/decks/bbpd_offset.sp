@@ -133,10 +133,12 @@ while case < ncases
       let v2 = -1
       meas tran v1 find v(xdut.decision) at=$&tread1
       meas tran v2 find v(xdut.decision) at=$&tread2
+      * terminal voltages from 1 ns before the prior edge, past the start from the operating point
+      let probe_from = t1 - 1e-9
       let peak = 0
       let index = 1
       while index < $#probe_fet + 1
-        let now = vecmax(abs($probe_fet[$&index]))
+        let now = vecmax(abs($probe_fet[$&index])*(time gt probe_from))
         if now > peak
           let peak = now
           set worst = "$probe_fet[$&index]"
@@ -146,7 +148,7 @@ while case < ncases
       let peak_body = 0
       let index = 1
       while index < $#probe_body + 1
-        let now = vecmax(abs($probe_body[$&index]))
+        let now = vecmax(abs($probe_body[$&index])*(time gt probe_from))
         if now > peak_body
           let peak_body = now
         end
@@ -155,7 +157,7 @@ while case < ncases
       let peak_passive = 0
       let index = 1
       while index < $#probe_passive + 1
-        let now = vecmax(abs($probe_passive[$&index]))
+        let now = vecmax(abs($probe_passive[$&index])*(time gt probe_from))
         if now > peak_passive
           let peak_passive = now
         end

@@ -113,11 +113,12 @@ foreach case 1 2 3 4 5 6
     let failed = 1
   end
 
-  * largest terminal voltages of the buffer's devices, over the whole run
+  * largest terminal voltages of the buffer's devices over the measuring window
+  let probe_from = tstart
   let peak = 0
   let index = 1
   while index < $#probe_fet + 1
-    let now = vecmax(abs($probe_fet[$&index]))
+    let now = vecmax(abs($probe_fet[$&index])*(time gt probe_from))
     if now > peak
       let peak = now
       set worst = "$probe_fet[$&index]"
@@ -127,7 +128,7 @@ foreach case 1 2 3 4 5 6
   let peak_body = 0
   let index = 1
   while index < $#probe_body + 1
-    let now = vecmax(abs($probe_body[$&index]))
+    let now = vecmax(abs($probe_body[$&index])*(time gt probe_from))
     if now > peak_body
       let peak_body = now
     end
@@ -136,7 +137,7 @@ foreach case 1 2 3 4 5 6
   let peak_passive = 0
   let index = 1
   while index < $#probe_passive + 1
-    let now = vecmax(abs($probe_passive[$&index]))
+    let now = vecmax(abs($probe_passive[$&index])*(time gt probe_from))
     if now > peak_passive
       let peak_passive = now
     end

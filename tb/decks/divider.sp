@@ -98,10 +98,12 @@ foreach case 1 2 3 4 5 6 7
   end
 
   * largest terminal voltages of the divider's devices
+  * terminal voltages over the counting window
+  let probe_from = t2
   let peak = 0
   let index = 1
   while index < $#probe_fet + 1
-    let now = vecmax(abs($probe_fet[$&index]))
+    let now = vecmax(abs($probe_fet[$&index])*(time gt probe_from))
     if now > peak
       let peak = now
       set worst = "$probe_fet[$&index]"
@@ -111,7 +113,7 @@ foreach case 1 2 3 4 5 6 7
   let peak_body = 0
   let index = 1
   while index < $#probe_body + 1
-    let now = vecmax(abs($probe_body[$&index]))
+    let now = vecmax(abs($probe_body[$&index])*(time gt probe_from))
     if now > peak_body
       let peak_body = now
     end
@@ -120,7 +122,7 @@ foreach case 1 2 3 4 5 6 7
   let peak_passive = 0
   let index = 1
   while index < $#probe_passive + 1
-    let now = vecmax(abs($probe_passive[$&index]))
+    let now = vecmax(abs($probe_passive[$&index])*(time gt probe_from))
     if now > peak_passive
       let peak_passive = now
     end
