@@ -91,8 +91,8 @@ T {estimated wire load} 1300 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 600 0 0 {name=CSP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 570 0 0 {name=l44 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1680 630 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {about 20 fF, keeps the gate peak under vdd at 0.56 V a side} 1720 640 0 0 0.2 0.2 {}
+T {about 20 fF, gates peak at most 1.91 V at 0.56 V a side} 1720 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=CSN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l46 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 2100 630 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {about 20 fF, keeps the gate peak under vdd at 0.56 V a side} 2140 640 0 0 0.2 0.2 {}
+T {about 20 fF, gates peak at most 1.91 V at 0.56 V a side} 2140 640 0 0 0.2 0.2 {}

@@ -77,6 +77,10 @@ if tfirst < 0
   echo "FAIL: no clk_s edge in the first pass"
   quit 1
 end
+* the first pass already carries the first cycle's shift, which is taken back out
+let shift_first = 0
+meas tran shift_first find v(shift) at=$&tfirst
+let tfirst = tfirst - shift_first*1e-12
 let base_ps = ceil(tfirst*fdco)/fdco*1e12 - tfirst*1e12
 set base_ps = "$&base_ps"
 setplot const

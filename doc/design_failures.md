@@ -264,3 +264,15 @@ In the clean-clone CI run of commit 487e26e the settling run at ss answered the 
 ## The fine code forced in the in-lock run at ff cannot outvote the window
 
 At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
+
+## The BBPD's sampling instant followed the tank's common mode
+
+With its input pair on the tank nodes, the BBPD's sampling instant moved 40 to 160 ps per volt of the tank's common mode (design review finding 28), and its input gates followed the tank's peaks to 2.36 V at ff (finding 31). Fix: the inputs are AC-coupled through 53 fF MIM capacitors and biased at about 0.72 vdd from a res_high_po divider. In `tb/decks/bbpd_offset.sp` at tt (schematic) the sampling instant read the same at V_ct = 1.25, 1.35 and 1.45 V to within the search's 49 fs. The lower gate bias moved the sampling instant from 30.4 to 48.2 ps after the clk_s edge at tt, which the injection path's fixed delay must allow for.
+
+## The CML buffer's gates would peak above 1.95 V at the DCO's amplitude
+
+The buffer's 130 fF coupling caps passed about 0.9 of the tank's swing onto gates biased at 0.85 vdd, so the DCO's 0.56 V amplitude would have put the gates near 2.03 V at tt and 2.1 V at ff (estimate from the coupling ratio, not simulated). Fix: 43 fF coupling caps with 20 fF MIM caps from each gate to vss pass about half of the swing. The gates then peaked at 1.84 V at tt in `tb/decks/cmlbuf.sp` (schematic), with 0.61 to 0.74 V p-p of differential output.
+
+## Clock feedthrough lifts dynamic nodes of the BBPD and the divider above the rails
+
+Once the block decks printed the largest terminal voltages of every device, the BBPD showed 2.08 V across a pfet of the clocked feedback in its retiming flops (node previous_hold_p1 against previous_master) and about 2.0 V on the comparator's set_b node, and the divider showed 2.16 to 2.19 V between the internal nodes of its first TSPC stage (a1 against b1, b1 against m1), at tt (development runs of `tb/decks/bbpd_offset.sp` and `tb/decks/divider.sp`, schematic). The nodes float while a clocked device turns off, and the clock edge couples them 0.2 to 0.4 V past vdd or below vss. None of them touches the tank. No fix yet: the flops need their clocked devices moved or their stack nodes held, and the TSPC's first stage less coupling from its clock, and the checks in both decks stay failing until then.

@@ -1,13 +1,13 @@
 # BBPD
 
-The bang-bang phase detector samples the sign of the tank voltage on every rising clk_s edge and hands the logic the last two decisions. A StrongARM comparator reads tank_p and tank_n directly, an SR latch holds its decision, and two flops on the falling clk_s edge shift it into bb_b and the previous one into bb_a. The decision b is 1 when tank_p is above tank_n at the sampling instant t_s. Because the tank is sub-sampled, one decision per reference edge, b tells the loop whether the tank's zero crossing came before or after t_s.
+The bang-bang phase detector samples the sign of the tank voltage on every rising clk_s edge and hands the logic the last two decisions. A StrongARM comparator reads tank_p and tank_n through coupling capacitors, an SR latch holds its decision, and two flops on the falling clk_s edge shift it into bb_b and the previous one into bb_a. The decision b is 1 when tank_p is above tank_n at the sampling instant t_s. Because the tank is sub-sampled, one decision per reference edge, b tells the loop whether the tank's zero crossing came before or after t_s.
 
 ## Ports
 
 | Port | Direction | Use |
 |---|---|---|
 | vdd, vss | supply | 1.8 V, ground |
-| tank_p, tank_n | input | tank nodes, at vdd in common mode |
+| tank_p, tank_n | input | tank nodes, common mode V_ct near 1.35 V, 0.41 to 0.56 V peak a side, AC-coupled |
 | clk_s | input | sampling clock from the reference buffer, rising edge samples |
 | bb_a | output | decision of the edge before the latest one |
 | bb_b | output | latest decision |
@@ -18,19 +18,27 @@ Both outputs change shortly after the falling clk_s edge and hold for a whole re
 
 The schematic is xschem/bbpd.sch.
 
+### Input coupling
+
+Each tank node drives its input gate through a 53 fF cap_mim_m3_1 (CCP, CCN, 5 x 5 um). RBP and RBN (res_high_po_0p35, about 42 kOhm) tie the gates (in_p, in_n) to in_bias, which a res_high_po divider (RBT, RBB) holds at about 0.72 vdd (1.29 V at tt) and CBIAS (about 200 fF) keeps quiet. With about 8 fF of gate behind it, each coupling cap passes 0.86 of the tank's swing, so at 0.56 V a side the gates swing from 0.78 to 1.84 V at tt.
+
+We AC-couple the inputs for two reasons. With the gates on the tank, the sampling instant moved 40 to 160 ps per volt of the tank's common mode (design review finding 28), and the gates followed the tank's peaks. Now the common mode never reaches the comparator, and the gate bias is chosen for the comparator alone.
+
+The high-pass corner is near 60 MHz (2.6 ns). We keep it that short on purpose. A tank waveform that starts away from a zero crossing, or whose phase jumps, leaves a step on the coupling caps that decays with this time constant, and a benchmark that jumps the tank's phase between edges would read that step as offset. The decks therefore keep the tank's phase continuous and move the clock edge instead.
+
 ### Comparator
 
 The StrongARM has an nfet tail (MTAIL) on clk_s, the input pair MINP/MINN on the tank, a cross-coupled nfet pair (MLNP/MLNN) stacked on the input drains and a cross-coupled pfet pair (MLPP/MLPN) to vdd. While clk_s is low, four pfets reset both outputs (set_b, reset_b) and both input drains to vdd, so nothing of the last decision is left. When clk_s rises, the input drains fall at a rate set by the two tank voltages, the latch turns on and one output falls to 0. set_b falls when tank_p is higher.
 
-The input pair sits at the tank's common mode, which is vdd, and the gates swing from 1.5 to 2.1 V. This is unusual for a StrongARM and has two consequences. First, the input pair leaves saturation as soon as its drains fall far enough to turn the latch nfets on, so it passes only a small gain to the latch. The latch nfets' threshold mismatch therefore reaches the input at more than its own size. We put a 10 mV source in series with one gate in a copy of the netlist and ran the offset bench without mismatch at tt, with the tail at W=0.5 at the time. The threshold moved 9.6 mV for the input device, 16.6 mV for the latch nfet and 1.2 mV for the latch pfet. Second, the input gates see a large overdrive, so the aperture is short but the input capacitance changes a lot between the phases (see below).
+In the first cut the input pair sat at the tank's common mode, which was vdd then, with the gates swinging from 1.5 to 2.1 V. This had two consequences. First, the input pair left saturation as soon as its drains fall far enough to turn the latch nfets on, so it passes only a small gain to the latch. The latch nfets' threshold mismatch therefore reached the input at more than its own size. We put a 10 mV source in series with one gate in a copy of the netlist and ran the offset bench without mismatch at tt, with the tail at W=0.5 at the time. The threshold moved 9.6 mV for the input device, 16.6 mV for the latch nfet and 1.2 mV for the latch pfet. Second, the input gates saw a large overdrive, so the aperture was short but the input capacitance changed a lot between the phases (see below). With the gates at 0.72 vdd the overdrive is smaller, and the sampling instant moved from 30.4 to 48.2 ps after the clk_s edge at tt. The offset split between the devices was not measured again at the new bias.
 
-To keep the offset down we use long devices where matching counts: the input pair is W=2, L=0.35 and the latch nfets W=2, L=0.5. The kit's mismatch model grows quickly below L=0.25, so at L=0.15 the same widths gave an offset about 1.8 times as large. The latch pfets stay at L=0.15 because they hardly affect the offset and set the regeneration speed. The tail is a strong W=2 device so the input drains fall soon after the edge and the aperture stays narrow, which puts t_s about 30 ps after the clk_s edge at tt.
+To keep the offset down we use long devices where matching counts: the input pair is W=2, L=0.35 and the latch nfets W=2, L=0.5. The kit's mismatch model grows quickly below L=0.25, so at L=0.15 the same widths gave an offset about 1.8 times as large. The latch pfets stay at L=0.15 because they hardly affect the offset and set the regeneration speed. The tail is a strong W=2 device so the input drains fall soon after the edge and the aperture stays narrow.
 
 ### Input capacitance
 
-The input gates have a full channel while the comparator evaluates and almost none in reset, when the floating tail node is pumped up to the tank peak minus a threshold. The step in capacitance repeats every reference period, so it modulates the DCO at f_ref. One fF a side is about 330 ppm of the 1.5 pF tank for half the period, which is about 0.7 ps of periodic phase error and an f_ref spur.
+The input gates have a full channel while the comparator evaluates and almost none in reset, when the floating tail node is pumped up to the gate's peak minus a threshold. The step in capacitance repeats every reference period, so it modulates the DCO at f_ref. One fF a side is about 330 ppm of the 1.5 pF tank for half the period, which is about 0.7 ps of periodic phase error and an f_ref spur.
 
-Each tank node therefore also drives the gate of a compensating nfet (MCCP, MCCN, W=1.6, L=0.35) whose source and drain sit on clk_s. It holds a channel only while clk_s is low, so its capacitance steps the other way. The residual step at 4 GHz is 0.07 to 0.37 fF over the corners (first results table), about 25 to 120 ppm of the tank for half the period.
+Each input gate therefore also drives the gate of a compensating nfet (MCCP, MCCN, W=1.6, L=0.35) whose source and drain sit on clk_s. It holds a channel only while clk_s is low, so its capacitance steps the other way. The tank sees the gate side through the coupling cap, which shrinks the step a little further.
 
 ### Latch and retiming
 
@@ -53,25 +61,29 @@ W/L in um, P / N for inverters.
 | MROP, MRON | pfet_01v8 | 0.5 / 0.15 | output reset |
 | MRDP, MRDN | pfet_01v8 | 0.42 / 0.15 | input drain reset |
 | MCCP, MCCN | nfet_01v8 | 1.6 / 0.35 | input capacitance compensation, source and drain on clk_s |
+| CCP, CCN | cap_mim_m3_1 | 5 x 5 | coupling from the tank, about 53 fF |
+| RBP, RBN | res_high_po_0p35 | L=40 | gate bias, about 42 kOhm |
+| RBT, RBB | res_high_po_0p35 | L=28, L=72 | in_bias divider at 0.72 vdd, about 17 uA |
+| CBIAS | cap_mim_m3_1 | 10 x 10 | in_bias decoupling, about 200 fF |
 | MSP*, MSN* | both | 0.42 / 0.15 | NAND SR latch |
 | MCP1/MCN1, MCP2/MCN2 | both | 1 / 0.5, 2 / 1 | flop clock inverters |
 | flop pass gates | both | 0.5 / 0.15 | master and slave inputs |
 | flop inverters | both | 1 / 0.5 (master), 2 / 1 (slave) | storage, the slave's drives bb_a or bb_b |
 | flop feedback | both | 0.42 / 0.15 | clocked feedback inverters |
 
-The cell has 57 transistors and six wire capacitors.
+The cell has 57 transistors, three MIM capacitors, four resistors and eight wire capacitors (1 fF more on in_p and on in_n). The coupling added seven kit devices and two wire loads, and no transistor.
 
 clk_s drives 2 um of nfet gate (MTAIL), 1.84 um of pfet gate (the resets), the 1 / 0.5 um clock inverter and the channels of MCCP and MCCN, which add about 4.7 fF each to clk_s while it is low (gate area times oxide capacitance).
 
 ## Benches
 
-All figures are from the schematic and are run with tools/rundeck.py. Each bench squares a 125 MHz reference (50 ohm source, 200 ps edges) through a kit sky130_fd_sc_hd__inv_2 into a 4/8 um inverter that drives clk_s with 10 fF of wire. The outputs are loaded with a kit sky130_fd_sc_hd__buf_1 input and 10 fF of wire each, and these loads and the clock driver have their own supply, so the power is the cell's alone.
+All figures are from the schematic and are run with tools/rundeck.py. Each bench squares a 125 MHz reference (50 ohm source, 200 ps edges) through a kit sky130_fd_sc_hd__inv_2 into a 4/8 um inverter that drives clk_s with 10 fF of wire. The outputs are loaded with a kit sky130_fd_sc_hd__buf_1 input and 10 fF of wire each, and these loads and the clock driver have their own supply, so the power is the cell's alone. The tank is a pair of ideal sine sources around V_ct = 1.35 V that start at a zero crossing and reach their full amplitude after 1 ns. Every deck prints the largest voltage between the drain, gate and source of any transistor of the cell (vterm), the largest against a transistor's body, and the largest across a passive, each over the deck's steady window, and fails when vterm exceeds 1.95 V. tools/terminal_probe.py lists the node pairs from the cell's netlist for every run.
 
-tb/decks/bbpd.sp drives the tank from a differential 4 GHz sine, 0.3 V peak a side around vdd, exactly 32 cycles a reference period. The tank's phase is moved only while clk_s is low. A first pass finds the clk_s edge and a coarse pass (rising crossings 8 ps apart) finds the flip at the corner. The main pass then places twelve edges at ±62.5 ps from it with a known bit pattern and sweeps the offset d between the clk_s 50 % crossing and the nearest tank zero crossing in 0.5 ps steps over ±12 ps, first through a rising and then through a falling crossing. The offsets are computed from the measured clk_s crossing, not assumed. The deck fails unless bb_a after every edge equals bb_b after the edge before, every pattern edge decides right, each sweep changes its decision exactly once and in the right direction, and both outputs are within 10 % of a rail 6 ns after every edge. From the two flips f_rise and f_fall, t_s = (f_rise + f_fall)/2 and the offset in time is (f_fall - f_rise)/2. The maximum step is 2 ps with trapezoidal integration. The deck also takes the input capacitance at 4 GHz from the current in phase with dV/dt, over 1 ns while evaluating and 1 ns in reset.
+tb/decks/bbpd.sp runs a 4 GHz tank at 0.41, 0.5 and 0.56 V a side, exactly 32 cycles a reference period. The tank keeps its phase and the reference edge of each cycle is moved instead, only while the reference is low. A first pass finds the clk_s edge and a coarse pass at 0.5 V (rising crossings 8 ps apart) finds the flip at the corner. For each amplitude the main pass then places twelve edges at ±62.5 ps from it with a known bit pattern and sweeps the offset d between the clk_s 50 % crossing and the nearest tank zero crossing in 0.5 ps steps over ±8 ps, first through a rising and then through a falling crossing. The offsets are computed from the measured clk_s crossings, not assumed. The deck fails unless bb_a after every edge equals bb_b after the edge before, every pattern edge decides right, each sweep changes its decision exactly once and in the right direction, and both outputs are within 10 % of a rail 6 ns after every edge. The maximum step is 2 ps with trapezoidal integration. The deck also takes the input capacitance at 4 GHz from the current in phase with dV/dt, over 1 ns while evaluating and 1 ns in reset.
 
-tb/decks/bbpd_offset.sp holds a dc differential input and runs a 16-step binary search on it, once after a prior decision of 1 and once after a 0 (the first edge of each run sees 60 mV of the other sign). The mean of the two thresholds is the input-referred offset and their difference the memory of the last decision. Every run checks that both outputs reach a rail and that bb_a holds the prior decision, and prints the time from the clk_s edge until the comparator outputs are half a supply apart. Mismatch runs add `--seed N`.
+tb/decks/bbpd_offset.sp finds the sampling instant and the offset in time by a binary search on the second of two clk_s edges, placed against a continuous 4 GHz tank. The first edge sees a crossing a quarter period before the sampling instant, so every search starts from a prior decision of 1. Eleven steps over 100 ps leave 49 fs. One search runs on a rising crossing and one on a falling crossing, which give t_s - V_th/S and t_s + V_th/S, where V_th is the input-referred threshold and S the tank's differential slope. Their mean is the sampling instant t_s and half their difference the offset. It runs five cases: 0.5 V a side at V_ct = 1.25, 1.35 and 1.45 V, and 0.41 and 0.56 V a side at 1.35 V, and prints the shift of t_s per 100 mV of common mode and of amplitude. It fails when the common mode moves t_s by more than 1 ps per 100 mV, when a decision is not at a rail 2 ns after its edge or a prior decision is wrong, and on vterm. The tank is an ideal source, so the deck takes a 5 ps maximum step with tolerances ten times tighter than the defaults. It also prints the slowest decision, from the clk_s edge until the comparator outputs are half a supply apart. Mismatch runs add `--seed N`.
 
-tb/decks/bbpd_load.sp holds each tank node at vdd ± 2.5 mV from a stiff source and integrates the current each side draws around each clk_s edge (kickback), for both input signs. A 20 mV ramp on one input, once while evaluating and once in reset, gives the small-signal input capacitance at vdd.
+tb/decks/bbpd_load.sp holds each tank node at V_ct from a stiff source and integrates the current each side draws around each clk_s edge (kickback), for both input signs. The coupling caps block a dc input, so a ±5 mV differential step comes 1 ns before the measured edge and stays, and a run with clk_s held low sees the same step. The clocked run less the held one is the comparator's own charge. This deck holds the tank still by design, so it does not run at the DCO's amplitude.
 
 ## Results
 

@@ -8,14 +8,14 @@ The divider taps the tank and hands the logic div64, a rail-to-rail clock at f_d
 |---|---|---|
 | vdd | supply | 1.8 V |
 | vss | ground | |
-| tank_p, tank_n | input | tank nodes, at vdd in common mode, about 0.3 V peak a side |
+| tank_p, tank_n | input | tank nodes, common mode V_ct near 1.35 V, 0.41 to 0.56 V peak a side |
 | div64 | output | f_dco/64, drives a sky130_fd_sc_hd__buf_1 input and about 10 fF of wire |
 
 ## Design
 
 Each tank node sees a 53 fF cap_mim_m3_1 (5 x 5 um) into a self-biased inverter. A res_high_po_0p35 of about 42 kOhm from the inverter output back to its input sets the DC bias at the inverter's own switching point, so the stage needs no bias line and follows process and temperature. The inverter (3/1.5 um) is followed by a lighter one (2/1 um) because a fanout of two while the signal is still small left the gain under one at 4.8 GHz at ss (see the notes below). After that the tank_p side tapers up by two (3/1.5, then 6/3) to drive the first TSPC clock. The tank_n side has the same first two stages and a dummy 3/1.5 inverter, so both tank nodes see the same load.
 
-The five toggle stages are the nine-transistor TSPC flip-flop with its output fed back to D. Stage k takes clock(k-1) and its own output clock(k) is the next stage's clock. The first stage is 2/1 um, the second 1/0.6 um, the third 0.6/0.42 um and the last two are minimum. Each stage holds its state on dynamic nodes for half a period of its input, which is 2.3 ns at most for the fifth stage at 3.5 GHz, and the ss run at 3.5 GHz (125 C) still counts correctly.
+The five toggle stages are the nine-transistor TSPC flip-flop with its output fed back to D. Stage k takes clock(k-1) and its own output clock(k) is the next stage's clock. The first stage is 2/1 um, the second 1/0.6 um, the third 0.6/0.42 um and the last two are minimum. Each stage holds its state on dynamic nodes for half a period of its input, which is 2.4 ns for the fifth stage at 3.3 GHz, and the runs at 3.3 GHz still count correctly at ss (125 C).
 
 The last division is a static transmission-gate master-slave flip-flop with minimum devices, clocked by clock5 and its inverse. It gives div64 a 50 % duty cycle, and it keeps its state however slowly it is clocked. A 1/0.5 um inverter drives div64.
 
@@ -39,11 +39,11 @@ The schematic is xschem/divider.sch. It holds 79 MOSFETs, two MIM capacitors, tw
 
 ## Benches
 
-Both benches drive the tank nodes with a differential sine around vdd, 0.3 V peak a side, through 250 ohm a side. That is the resonant tank's own resistance (2 nH differential, Q of 10 at 4 GHz), so it is the highest source impedance the divider will see. div64 is loaded with a kit sky130_fd_sc_hd__buf_1 at transistor level on its own supply and 10 fF of estimated wire. Transient runs use a 2 ps maximum step.
+Both benches drive the tank nodes with a differential sine around V_ct = 1.35 V through 250 ohm a side. That is the resonant tank's own resistance (2 nH differential, Q of 10 at 4 GHz), so it is the highest source impedance the divider will see. div64 is loaded with a kit sky130_fd_sc_hd__buf_1 at transistor level on its own supply and 10 fF of estimated wire. Transient runs use a 2 ps maximum step.
 
-tb/decks/divider.sp runs 3.5, 4.0, 4.35 and 4.8 GHz, then 4.8 GHz again at 0.2 V peak a side to show margin on the tank swing. For each, it takes the second and sixth rising edges of div64 and counts the rising zero crossings of tank_p - tank_n between them. The count must be exactly 256, and div64 must reach within 5 % of each rail in the same window. It also reports the average power of the cell over that window, and from an AC analysis at 4 GHz at the operating point it reports the admittance each tank node sees, as a capacitance in parallel with a resistance. The deck exits non-zero when any frequency fails or a measurement is missing.
+The DCO's bands run from 3.442 GHz (lowest band at ss) to 4.579 GHz (highest band at ff) in the DCO's notes, so tb/decks/divider.sp runs 3.3 GHz, below the lowest band at every corner, and 5.04 GHz, the highest band at any corner plus 10 %, each at 0.41, 0.5 and 0.56 V a side, and 4.0 GHz at 0.5 V for the power. For each, it takes the second and sixth rising edges of div64 and counts the rising zero crossings of tank_p - tank_n between them. The count must be exactly 256, and div64 must reach within 5 % of each rail in the same window. It also reports the average power of the cell over that window, and from an AC analysis at 4 GHz at the operating point it reports the admittance each tank node sees, as a capacitance in parallel with a resistance. Over the counting window it prints the largest voltage between the drain, gate and source of any transistor of the cell (vterm), the largest against a transistor's body and the largest across a passive, with node pairs listed by tools/terminal_probe.py from the netlist. The deck exits non-zero when any frequency fails, vterm exceeds 1.95 V or a measurement is missing.
 
-tb/decks/divider_fmax.sp steps the input from 4.8 GHz upward by 0.4 GHz, counts over two div64 periods (128 input cycles) and stops at the first wrong count. It prints the last frequency that counted correctly.
+tb/decks/divider_fmax.sp drives 0.41 V a side, the DCO's smallest amplitude. It steps the input from 5.04 GHz upward by 0.4 GHz, counts over two div64 periods (128 input cycles) and stops at the first wrong count, then steps down from 3.3 GHz by 0.5 GHz to 2.3 GHz in the same way. It prints the last frequency that counted correctly in each direction, and fails when 5.04 GHz or 3.3 GHz does not count.
 
 Run them with `python3 tools/rundeck.py tb/decks/divider.sp --corner tt` (or ss, ff). The netlist comes from `make build/xschem/divider.spice`.
 
