@@ -48,8 +48,9 @@ PULSE_DEPTH = 0.2
 # BBPD sweep: the tank crossing walks through the sampling instant in 1 ps steps
 SWEEP_EDGES = 13
 SWEEP_STEP = 1e-12
-# sampling instant after the clk_s edge from tb/decks/bbpd.sp (schematic), where the sweep is centred
-APERTURE_GUESS = {"tt": 30.4e-12, "ss": 46.5e-12, "ff": 19.7e-12}
+# sampling instant after the clk_s edge from tb/decks/bbpd_offset.sp at 0.5 V a side (schematic, AC-coupled
+# inputs), where the sweep is centred
+APERTURE_GUESS = {"tt": 48.2e-12, "ss": 67.6e-12, "ff": 32.6e-12}
 
 # impulse sensitivity: 20 differential kicks of 10 fC, one every 8 DCO periods plus 1/20 of one
 KICKS = 20
