@@ -82,7 +82,7 @@ foreach case 1 2 3 4 5 6 7
   let after = diff[1,last]
   let moment = time[1,last]
   let crossing = (before lt 0) * (after ge 0) * (moment gt t2) * (moment le t6)
-  let count = mean(crossing) * length(crossing)
+  let count = floor(mean(crossing) * length(crossing) + 0.5)
 
   let high = -1
   let low = -1

@@ -55,7 +55,7 @@ foreach direction 1 2
       let last = length(diff) - 1
       let moment = time[1,last]
       let crossing = (diff[0,last-1] lt 0) * (diff[1,last] ge 0) * (moment gt t2) * (moment le t4)
-      let count = mean(crossing) * length(crossing)
+      let count = floor(mean(crossing) * length(crossing) + 0.5)
     end
     echo "divider_fmax fin=$frequency count=$&count expected=128"
     if count ne 128
