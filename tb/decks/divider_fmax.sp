@@ -45,10 +45,16 @@ foreach direction 1 2
     let tstop = 5 * 64 / $frequency + 3n
     tran 2p $&tstop 0 2p
 
+    * a failed measure prints an error, so the div64 edges are counted first
+    let out = v(div64)
+    let last = length(out) - 1
+    let rises = floor(mean((out[0,last-1] lt half) * (out[1,last] ge half)) * last + 0.5)
     let t2 = -1
     let t4 = -1
-    meas tran t2 when v(div64)=$&half rise=2
-    meas tran t4 when v(div64)=$&half rise=4
+    if rises ge 4
+      meas tran t2 when v(div64)=$&half rise=2
+      meas tran t4 when v(div64)=$&half rise=4
+    end
     let count = 0
     if t2 gt 0 and t4 gt 0
       let diff = v(tank_p) - v(tank_n)
