@@ -153,11 +153,13 @@ while run < 3
       quit 1
     end
 
-    * nearest tank crossing to the edge (rising ones at whole tank periods), and its direction
-    let x = -tclk*1e12
+    * Tank crossing within half a crossing interval of the sweep centre after the edge, and its
+    * direction (rising ones at whole tank periods). Taken around the edge itself, a sampling
+    * instant past 62.5 ps (ss) would fold onto the crossing before it.
+    let x = -tclk*1e12 - $center_ps
     let x = x - 250*floor(x/250)
     let j = floor(x/125 + 0.5)
-    let offset[k] = x - 125*j
+    let offset[k] = x - 125*j + $center_ps
     let rising[k] = 1 - (j - 2*floor(j/2))
 
     * outputs 6 ns after the edge, after the falling-edge retiming
