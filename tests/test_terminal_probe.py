@@ -60,6 +60,14 @@ def test_bad_decks_are_refused(deck, message):
         terminal_probe.probe_deck(deck, NETLIST)
 
 
+def test_another_instance_can_be_named():
+    deck = DECK.replace("xdut ", "xbuf ") + "* terminal probe on xbuf\n"
+    found = lists(terminal_probe.probe_deck(deck, NETLIST)[0])
+    assert pair("result", "xbuf.gate") in found["fet"]
+    with pytest.raises(ValueError, match="no xdut"):
+        terminal_probe.probe_deck(DECK.replace("xdut ", "xbuf "), NETLIST)
+
+
 def test_written_only_for_decks_that_include_it(tmp_path):
     build = tmp_path / "build"
     build.mkdir()
@@ -91,6 +99,7 @@ def test_block_decks_probe_and_drive_at_the_centre_tap(deck):
     assert "vct" in text and "1.35" in text
     for amplitude in ("0.41", "0.5", "0.56"):
         assert amplitude in text
-    cell = re.search(r"^xdut .* (\w+)$", text, re.M).group(1)
+    name = terminal_probe.probed_instance(text)
+    cell = re.search(rf"^{name} .* (\w+)$", text, re.M | re.I).group(1)
     probe, _, _ = terminal_probe.probe_deck(text, open(os.path.join(ROOT, "build", "xschem", f"{cell}.spice")).read())
     assert lists(probe)["fet"]

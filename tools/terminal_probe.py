@@ -71,16 +71,23 @@ def node_name(node, ports, outer, instance):
     return f"{instance}.{node}"
 
 
+def probed_instance(deck_text):
+    """The instance a deck probes: xdut, or the one named in a '* terminal probe on NAME' line."""
+    named = re.search(r"^\*\s*terminal probe on (\w+)", deck_text, re.M | re.I)
+    return named.group(1).lower() if named else "xdut"
+
+
 def probe_deck(deck_text, netlist_text):
-    """Control lists probe_fet (Vds, Vgs, Vgd), probe_body (against the body) and probe_passive for xdut."""
+    """Control lists probe_fet (Vds, Vgs, Vgd), probe_body (against the body) and probe_passive of the probed instance."""
+    name = probed_instance(deck_text)
     instance = None
     for line in joined_lines(deck_text):
         words = line.split()
-        if words and words[0].lower() == "xdut":
+        if words and words[0].lower() == name:
             instance = words
             break
     if instance is None:
-        raise ValueError("the deck has no xdut instance")
+        raise ValueError(f"the deck has no {name} instance")
     cell = instance[-1]
     ports, body = subckt(netlist_text, cell)
     outer = instance[1:-1]
@@ -91,9 +98,9 @@ def probe_deck(deck_text, netlist_text):
         raise ValueError(f"no transistor in {cell}")
 
     # A control list rather than B sources: a B source on every node pair slowed the runs about twofold.
-    lines = [f"* terminal voltages of the devices of xdut ({cell}), for vecmax(abs(...)) after each run", ".control"]
+    lines = [f"* terminal voltages of the devices of {name} ({cell}), for vecmax(abs(...)) after each run", ".control"]
     for kind in ("fet", "body", "passive"):
-        terms = [f"v({node_name(a, ports, outer, 'xdut')})-v({node_name(b, ports, outer, 'xdut')})"
+        terms = [f"v({node_name(a, ports, outer, name)})-v({node_name(b, ports, outer, name)})"
                  for a, b in terminal_pairs(devices, kind)]
         terms = [term.replace("-v(0)", "").replace("v(0)-", "-") for term in terms] or ["0"]
         lines.append(f"set probe_{kind} = ( {' '.join(terms)} )")
@@ -106,7 +113,11 @@ def write_probe(deck_path, folder, build=os.path.join(ROOT, "build", "xschem")):
     text = open(deck_path).read()
     if not re.search(r"^\.include\s+terminal_probe\.spice", text, re.M | re.I):
         return None
-    cell = next(line.split()[-1] for line in joined_lines(text) if line.split()[:1] == ["xdut"])
+    name = probed_instance(text)
+    cell = next((line.split()[-1] for line in joined_lines(text) if line.split()[:1] and line.split()[0].lower() == name),
+                None)
+    if cell is None:
+        raise ValueError(f"{deck_path} has no {name} instance")
     netlist = os.path.join(build, f"{cell}.spice")
     probe, _, _ = probe_deck(text, open(netlist).read())
     path = os.path.join(folder, "terminal_probe.spice")

@@ -4,6 +4,7 @@
 .include ../../xschem/cmlbuf.spice
 .include ../../../spice/serializer_load.spice
 .include terminal_probe.spice
+* terminal probe on xbuf
 
 .param freq=4e9
 .param amplitude=0.5
@@ -24,7 +25,7 @@ Vsense_p sense_p tank_p 0
 Vsense_n sense_n tank_n 0
 
 xbias vdd_bias vss vbias_dco vbias_cml bias
-xdut vdd_buf vss tank_p tank_n vbias_cml out_p out_n cmlbuf
+xbuf vdd_buf vss tank_p tank_n vbias_cml out_p out_n cmlbuf
 xload vdd_load vss out_p out_n serializer_load
 
 .control
@@ -143,7 +144,7 @@ foreach case 1 2 3 4 5 6
     end
     let index = index + 1
   end
-  let gate_peak = vecmax(v(xdut.gate_p))
+  let gate_peak = vecmax(v(xbuf.gate_p))
   echo "amplitude $a frequency $f vterm_v = $&peak vterm_body_v = $&peak_body vterm_passive_v = $&peak_passive worst $worst gate_peak_v = $&gate_peak"
 
   set peak = "$&peak"
