@@ -275,4 +275,4 @@ The buffer's 130 fF coupling caps passed about 0.9 of the tank's swing onto gate
 
 ## Clock feedthrough lifts dynamic nodes of the BBPD and the divider above the rails
 
-Once the block decks printed the largest terminal voltages of every device, the BBPD showed 2.08 V across a pfet of the clocked feedback in its retiming flops (node previous_hold_p1 against previous_master) and about 2.0 V on the comparator's set_b node, and the divider showed 2.16 to 2.19 V between the internal nodes of its first TSPC stage (a1 against b1, b1 against m1), at tt (development runs of `tb/decks/bbpd_offset.sp` and `tb/decks/divider.sp`, schematic). The nodes float while a clocked device turns off, and the clock edge couples them 0.2 to 0.4 V past vdd or below vss. None of them touches the tank. No fix yet: the flops need their clocked devices moved or their stack nodes held, and the TSPC's first stage less coupling from its clock, and the checks in both decks stay failing until then.
+Once the block decks printed the largest terminal voltages of every device, the BBPD showed up to 2.08 V at tt and 2.21 V at ff from drain to source of a clocked feedback pfet in its retiming flops (node previous_hold_p1 against previous_master), and its comparator outputs (set_b, reset_b) reached 2.0 to 2.14 V against vss. The divider showed 2.19, 2.03 and 2.30 V at tt, ss and ff on MN2_1 of its first TSPC stage (gate a1 against drain b1). These are development runs of the bbpd and divider decks (schematic), over their steady windows. The nodes float while a clocked device turns off, and the clock edge couples them 0.2 to 0.4 V past vdd or below vss. None of them touches the tank, and the same flops and TSPC stage were in the first cut. No fix yet: the flops need their clocked devices moved to the rail side or a transmission-gate keeper, and the TSPC's first stage less coupling from its clock onto a1. The terminal-voltage checks in both sets of decks stay failing until then.

@@ -87,57 +87,78 @@ tb/decks/bbpd_load.sp holds each tank node at V_ct from a stiff source and integ
 
 ## Results
 
-### Decisions and sampling instant
+All figures are from the schematic (xschem/bbpd.sch) with the tank at V_ct = 1.35 V unless a column says otherwise.
 
-`python3 tools/rundeck.py tb/decks/bbpd.sp --corner CORNER`, schematic, 0.3 V peak a side (slope 15.1 mV/ps differential).
+### Sampling instant and offset
 
-| Run | Check | t_s after clk_s (ps) | Offset in time (ps) | Cin evaluating / reset, 4 GHz (fF) | Power (uW) |
+`python3 tools/rundeck.py tb/decks/bbpd_offset.sp --corner CORNER`. The offset is taken after a prior decision of 1, so it holds the comparator's memory as well. Without mismatch that is all there is.
+
+| Corner | Amplitude a side (V) | t_s after clk_s (ps) | Offset (ps) | Offset (mV) | Slowest decision (ps) |
 |---|---|---|---|---|---|
-| tt | passed | 30.4 | 0 | 7.64 / 7.39 | 23.4 |
-| ss | passed | 46.5 | 0 | 7.50 / 7.44 | 22.1 |
-| ff | passed | 19.7 | 0 | 7.76 / 7.39 | 25.1 |
+| tt | 0.41 | 46.71 | 0.060 | 1.24 | |
+| tt | 0.5 | 48.17 | 0.000 | 0.01 | 670 |
+| tt | 0.56 | 48.97 | 0.009 | 0.26 | |
+| ss | 0.41 | 66.94 | 0.096 | 1.97 | |
+| ss | 0.5 | 67.55 | 0.096 | 2.40 | 849 |
+| ss | 0.56 | 67.61 | 0.096 | 2.69 | |
+| ff | 0.41 | 31.32 | 0.000 | 0.00 | |
+| ff | 0.5 | 32.59 | 0.000 | 0.00 | 541 |
+| ff | 0.56 | 33.62 | 0.000 | 0.00 | |
 
-Both flips fell between the same two 0.5 ps steps at each corner, so the offset without mismatch is below the step (±0.25 ps, ±3.8 mV). Cin is the mean of the two sides, which agree within 0.05 fF.
+The slowest decision is over all cases of a corner. At 0.5 V a side, t_s read exactly the same at V_ct = 1.25, 1.35 and 1.45 V at every corner, so the common mode moves it by less than the search's 49 fs over 200 mV, under 0.025 ps per 100 mV. The amplitude still moves it: by 1.51, 0.45 and 1.53 ps per 100 mV of amplitude at tt, ss and ff (from 0.41 to 0.56 V a side). The DCO's amplitude is regulated, so this matters only through the regulation's own drift.
 
-### Offset, memory and resolution
+Every search step decided, reached a rail within 2 ns and kept the prior decision, down to crossings 49 fs from the threshold, which is 1.2 mV at 0.5 V a side. So the bench resolves the sampling instant to 49 fs at every corner and amplitude. Regeneration does not limit the resolution: the slowest decision took 0.85 ns at ss, well inside the 4 ns before the flops take it.
 
-`python3 tools/rundeck.py tb/decks/bbpd_offset.sp --corner CORNER`, schematic, with `--seed N` for mismatch.
+### Decisions and input capacitance
 
-| Run | Offset (mV) | Offset at 15.1 mV/ps (ps) | Memory (mV) | Slowest decision (ps) |
+`python3 tools/rundeck.py tb/decks/bbpd.sp --corner CORNER`. The flip is read in 0.5 ps steps.
+
+| Corner | Amplitude a side (V) | Decision checks | t_s after clk_s (ps) | Offset in time (ps) | Cin evaluating / reset, 4 GHz (fF) | Power (uW) |
+|---|---|---|---|---|---|---|
+| tt | 0.41 | passed | 46.55 | 0 | 7.92 / 7.72 | 53.8 |
+| tt | 0.5 | passed | 48.25 | 0 | 7.91 / 7.64 | 53.8 |
+| tt | 0.56 | passed | 48.85 | 0 | 7.89 / 7.60 | 53.8 |
+| ss | 0.41 | passed | 66.95 | 0 | 8.02 / 7.97 | 45.6 |
+| ss | 0.5 | passed | 67.65 | 0 | 8.00 / 7.87 | 45.6 |
+| ss | 0.56 | passed | 67.35 | 0 | 7.98 / 7.82 | 45.7 |
+| ff | 0.41 | passed | 31.15 | 0 | 7.75 / 7.47 | 64.5 |
+| ff | 0.5 | passed | 32.65 | 0 | 7.74 / 7.41 | 64.4 |
+| ff | 0.56 | passed | 33.75 | 0 | 7.73 / 7.38 | 64.4 |
+
+In every run both flips fell between the same two 0.5 ps steps, so the offset is below the step, as the offset bench shows, and t_s agrees with the offset bench within the step. Cin is the mean of the two sides, which agree within 0.1 fF. The step between the phases, which modulates the tank at f_ref, is 0.20 to 0.29 fF at tt, which moves the DCO frequency by about 65 to 100 ppm for half the period. Power includes the 17 uA of the bias divider.
+
+### Terminal voltages
+
+The largest voltage between the drain, gate and source of any transistor (vterm), from the steady window of each deck, with the device that sets it.
+
+| Corner | vterm (V) | Where | Largest against a body (V) | Largest across a passive (V) |
 |---|---|---|---|---|
-| tt | 0.09 | 0.01 | 1.33 | 916 |
-| ss | 0.05 | 0.00 | 3.81 | 1168 |
-| ff | 0.05 | 0.00 | -1.49 | 740 |
-| tt, seed 1 | 12.10 | 0.80 | 1.38 | 872 |
-| tt, seed 2 | -11.38 | -0.75 | 1.45 | 1024 |
-| tt, seed 3 | 15.34 | 1.02 | 1.28 | 948 |
-| tt, seed 4 | 8.48 | 0.56 | 1.34 | 932 |
-| tt, seed 5 | 23.54 | 1.56 | 1.47 | 879 |
+| tt | 2.08 | MFPREVIOUS1PC, drain to source (previous_hold_p1 against previous_master) | 2.13 | 1.29 |
+| ss | 1.94 | the same device | 2.02 | 1.23 |
+| ff | 2.21 | the same device; reset_b reaches 2.14 V against vss | 2.22 | 1.35 |
 
-Without mismatch the offset is below 0.1 mV. With mismatch the five seeds give an rms of 15.1 mV, which is 1.0 ps at the tank's slope (0.3 V peak a side). The memory is the threshold after a 1 minus the threshold after a 0. At tt and ss it is positive, so the comparator leans slightly towards the opposite of its last decision, and at ff it leans the other way. It stays under 3.9 mV (0.26 ps) at every corner, well under the 0.5 ps DCDL step.
-
-Every search run, down to inputs within 3.1 uV of the threshold, decided, reached the rails and kept the prior decision in bb_a. The decision time grows with the logarithm of the input, with a regeneration time constant of 55 ps at tt and 68 ps at ss (fitted to the search runs of the nominal decks more than 20 uV from the threshold). A 1 mV input decides about 0.52 ns after the clk_s edge at tt and 0.66 ns at ss, and the flops take the decision 4 ns after the edge. Extrapolating the fit, the smallest input that still decides within the half period is far below a microvolt. The smallest input the bench shows, 3.1 uV, is 0.2 fs at the tank's slope, so the timing resolution is set by offset and noise, not by regeneration.
+The devices on the tank path stay well inside: the input gates swing between 0.78 and 1.84 V at tt at 0.56 V a side, and the largest voltage across a coupling or bias part is 1.29 V. The check fails at tt and ff on the retiming flops and on the comparator's output nodes, which clock feedthrough lifts above vdd (see the open issues). At ss, with a 1.71 V supply, every deck passes.
 
 ### Kickback
 
-`python3 tools/rundeck.py tb/decks/bbpd_load.sp --corner CORNER`, schematic. Charge is drawn from each tank node around an edge, worst of the runs with ±5 mV input. The tank voltage is that charge on 1.5 pF.
+`python3 tools/rundeck.py tb/decks/bbpd_load.sp --corner CORNER`. Charge drawn from each tank node around an edge, clocked run less held run, worst of the two input signs. The tank voltage is that charge on 1.5 pF.
 
-| Run | Rising edge, common (fC) | Falling edge, common (fC) | Differential, either edge (fC) | Common on the tank (mV) | Differential on the tank (mV) |
+| Corner | Rising edge, common (fC) | Falling edge, common (fC) | Differential, either edge (fC) | Common on the tank (mV) | Differential on the tank (mV) |
 |---|---|---|---|---|---|
-| tt | 0.88 | -0.80 | 0.017 | 0.59 | 0.011 |
-| ss | 0.78 | -0.69 | 0.017 | 0.52 | 0.011 |
-| ff | 0.97 | -0.90 | 0.019 | 0.65 | 0.012 |
+| tt | 0.22 | -0.18 | 0.022 | 0.14 | 0.014 |
+| ss | 0.21 | -0.15 | 0.027 | 0.14 | 0.018 |
+| ff | 0.21 | -0.19 | 0.017 | 0.14 | 0.011 |
 
-The kick is almost purely common-mode, and the charge drawn at the rising edge comes back at the falling edge. The differential part would move a zero crossing by less than 0.001 ps. The compensating devices take back most of the input pair's channel charge. Before they were added the rising edge drew 6.4 fC at tt (with the W=0.5 tail of that time).
-
-The same deck measures the capacitance with a slow ramp at a constant vdd input. There the reset value reads 10.3 fF at tt (evaluating 7.7 fF), because without the tank swing the floating tail node is not pumped up and the input pair keeps part of its channel. The 4 GHz figures in the first table are the ones the tank sees.
+The coupling caps cut the common-mode kick to a quarter of the first cut's 0.88 fC at tt, because the tank now sees the gate side only through them. The differential part follows the decision and stays near 0.02 fC, which would move a zero crossing by less than 0.001 ps.
 
 ## Design notes
 
 - **Offset of the first cut.** With the input pair and latch nfets at W=2, L=0.15 the offset bench gave 19.1, -14.1, 36.2 and -10.9 mV for seeds 1 to 4 at tt, and seed 5 ran past the ±40 mV search range. The gate-offset test above showed the cause: at a vdd common mode the latch nfets' mismatch counts about as much as the input pair's, and both were short. Lengthening the input pair to L=0.35 and the latch nfets to L=0.5 brought the rms over the same five seeds from more than 27 mV down to 15.1 mV.
 - **Weak tail.** A W=0.5 tail was tried to lower the input pair's overdrive and raise its gain. It pushed t_s at tt past 50 ps in a coarse sweep, and an even weaker W=0.42, L=0.3 tail moved the latch nfet's weight only from 16.6 to 15.2 mV per 10 mV. The tail went back to W=2.
 - **Input capacitance step.** After the input pair was lengthened, the dc ramp showed 6.3 fF while evaluating and 5.2 fF in reset. A first compensating nfet (W=1.5, L=0.15) sized from that cut the ramp's step to 0.4 fF, but the 4 GHz bench still showed 7.2 fF while evaluating and 4.7 fF in reset (with the W=0.5 tail), because at a constant vdd the floating tail node does not get pumped up. MCCP and MCCN were resized to W=1.6, L=0.35 from the 4 GHz figure.
-- **Sweep window.** A fixed sweep of ±13 ps around 33 ps missed the flip at ss, where t_s is 46.5 ps. The bench now finds the flip with a coarse pass first.
+- **Sweep window.** A fixed sweep of ±13 ps around 33 ps missed the flip at ss, where t_s was then 46.5 ps. The bench now finds the flip with a coarse pass first.
+- **First cut at a vdd common mode.** With the gates on the tank and 0.3 V a side, the decision bench gave t_s of 30.4, 46.5 and 19.7 ps at tt, ss and ff, Cin of 7.64 / 7.39 fF (evaluating / reset) and 23.4 uW at tt, and the offset bench's dc search an offset under 0.1 mV, a memory of 1.33, 3.81 and -1.49 mV and a mismatch rms of 15.1 mV over five seeds at tt. The kickback deck gave 0.88 fC of common-mode and 0.017 fC of differential charge at the rising edge at tt.
+- **Sampling instant past a quarter period.** At ss the sampling instant (67.6 ps) lies past a quarter of the tank period. The decision bench first took each offset from the crossing nearest the clk_s edge, which folded the flip onto the falling crossing 125 ps earlier and read t_s as -58 ps while every check passed. Offsets are now taken around the sweep centre.
 - **Prior decision too weak.** The offset bench first set the prior decision with ±20 mV. Seed 5 (23.5 mV of offset) then never saw a prior 1 and the bench failed on its own check. The prior is now ±60 mV.
 - **Output sentinel at ff.** A failed measure keeps its old value, so the decks preset each one to an impossible value. At ff an output sat at -12 nV, below the old sentinel of 0 V, and the offset bench reported it as not measured. The output sentinels now compare with -0.5 V.
 - **Duplicate device names.** The clocked pfet and nfet of each flop feedback inverter were first both named MF..1Q (or 2Q). xschem netlisted both and ngspice ran them without a warning, but a netlist with repeated names is not safe to compare against a layout. The names are now unique. The decision bench at tt, ss and ff and the offset bench at ss were rerun after the change and gave the same figures to the last printed digit. The other offset, seed and kickback runs are from the netlist before the rename.
@@ -145,7 +166,9 @@ The same deck measures the capacitance with a slow ramp at a constant vdd input.
 
 ## Open issues
 
-- The DCO bench puts the tank peak at 2.21 V at tt and 2.36 V at ff, not the 2.1 V of the plan. The input gates (and the gates of MCCP, MCCN) then see up to 2.36 V against a channel at 0 V, past the 1.95 V to which the models are characterised. The slope at a crossing is also larger, which helps the timing resolution. The benches here use the plan's 0.3 V and were not run at the DCO's swing.
+- Clock feedthrough lifts the stack nodes of the flops' clocked feedback inverters (previous_hold_p1, latest_hold_p1) and the comparator outputs (set_b, reset_b) past vdd, so a pfet of the clocked feedback sees up to 2.08 V at tt and 2.16 V at ff from drain to source. None of these nodes touches the tank, and the first cut had the same flops. Moving the clocked devices to the rail side, or a transmission-gate keeper, would remove the floating stack node. It was not tried, so the bbpd decks fail their terminal-voltage check at tt and ff.
+- With the gates at 0.72 vdd the sampling instant sits 48.2 ps after the clk_s edge at tt, 67.6 ps at ss and 32.6 ps at ff, against 30.4, 46.5 and 19.7 ps with the gates on the tank. The injection path's fixed delay was set for the old figures, so the margin of the pulse's start over the sample at DCDL code 0 is about 18 to 21 ps smaller.
+- Mismatch was not run at the new bias. With the gates on the tank five seeds gave an rms of 15.1 mV at tt, 1.0 ps at 0.3 V a side.
 - The offset is dominated by the latch nfets. A double-tail comparator would divide their share by the first stage's gain. It was not tried.
 - The crossings outside CI (ss at -40 C, ff at 125 C and 1.71 V, ff at 125 C and 1.89 V) were not run.
 - The reference buffer's note assumes 4 um of nfet and 4 um of pfet gate on clk_s. This cell adds the channels of MCCP and MCCN, about 9.4 fF while clk_s is low.

@@ -49,19 +49,25 @@ Run them with `python3 tools/rundeck.py tb/decks/divider.sp --corner tt` (or ss,
 
 ## Results
 
-All figures are from the schematic (xschem/divider.sch).
+All figures are from the schematic (xschem/divider.sch), driven at V_ct = 1.35 V through 250 ohm a side.
 
-Every count in tb/decks/divider.sp was exactly 256 input cycles over four div64 periods, at every frequency and corner in the table, and div64 reached both rails every time (it overshoots them by 16 to 38 mV). Power is the cell's own supply, averaged over the counting window.
+Every count in tb/decks/divider.sp was exactly 256 input cycles over four div64 periods, at 3.3 and 5.04 GHz with 0.41, 0.5 and 0.56 V a side and at 4.0 GHz with 0.5 V, at tt, ss and ff, and div64 reached both rails every time. Power is the cell's own supply at 0.5 V a side, averaged over the counting window. It moves by at most 0.05 mW over the amplitudes.
 
-| Corner | Power at 3.5 / 4.0 / 4.35 / 4.8 GHz (mW) | 4.8 GHz at 0.2 V peak | Highest correct frequency (GHz) | First failure (GHz) | Each tank node at 4 GHz |
-|---|---|---|---|---|---|
-| tt | 0.94 / 1.05 / 1.11 / 1.18 | counts | 6.0 | 6.4 | 4.33 fF with 14.0 kOhm |
-| ss | 0.85 / 0.93 / 0.97 / 1.00 | counts | 4.8 | 5.2 | 4.78 fF with 18.4 kOhm |
-| ff | 1.05 / 1.17 / 1.26 / 1.36 | counts | 7.6 | 8.0 | 4.05 fF with 9.8 kOhm |
+| Corner | Power at 3.3 / 4.0 / 5.04 GHz (mW) | Highest frequency counted (GHz) | First failure (GHz) | Lowest frequency counted (GHz) | Each tank node at 4 GHz | vterm (V) | Largest against a body (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.91 / 1.08 / 1.29 | 6.64 | 7.04 | 2.3 | 4.33 fF with 14.0 kOhm | 2.19 | 2.10 |
+| ss | 0.84 / 0.97 / 1.12 | 5.04 | 5.44 | 2.3 | 4.78 fF with 18.4 kOhm | 2.03 | 1.97 |
+| ff | 0.99 / 1.18 / 1.44 | at least 7.84 | none up to 7.84 | 2.3 | 4.05 fF with 9.8 kOhm | 2.30 | 2.22 |
 
-The power at tt and 4 GHz is 1.05 mW, inside the 1.3 mW budget. The highest frequencies come from tb/decks/divider_fmax.sp in 0.4 GHz steps, so the true limit lies between the last two columns. At ss the divider meets 4.8 GHz with less than one step of margin. The tank loading is the small-signal admittance at the operating point from the AC analysis in tb/decks/divider.sp, with tank_p and tank_n driven in opposition, and tank_p and tank_n agree to 0.01 fF at every corner. It is not the large-signal loading, which was not measured.
+The highest and lowest frequencies come from tb/decks/divider_fmax.sp at 0.41 V a side, in 0.4 GHz steps up from 5.04 GHz and 0.5 GHz steps down from 3.3 GHz, so the true limit lies between the last two columns. The lowest step tried, 2.3 GHz, still counted at every corner. The DCO's highest band plus 10 % is 4.82, 4.60 and 5.04 GHz at tt, ss and ff (its notes' band table), so the divider counts above it at every corner, with the least margin at ss. The power at tt and 4 GHz is 1.08 mW, inside the 1.3 mW budget. The tank loading is the small-signal admittance at the operating point from the AC analysis in tb/decks/divider.sp, with tank_p and tank_n driven in opposition, and tank_p and tank_n agree to 0.01 fF at every corner. It is not the large-signal loading, which was not measured. The coupling caps hold the tank's common mode off the gain stages, so these figures match the earlier ones at a vdd common mode.
+
+vterm, the largest voltage between the drain, gate and source of any transistor, exceeds 1.95 V at every corner. It is MN2_1 in the first TSPC stage, mostly its gate (a1) against its drain (b1): a1 floats while clock0 rises and is lifted past vdd through MP2_1, while b1 discharges to vss. At 5.04 GHz at tt its drain against its source (m1) sets the figure instead. The input stage and its coupling caps stay well inside (the largest voltage across a passive is 1.36 V). See the open issues below.
 
 Not run: the crossings of corners (ss at -40 C, ff at 125 C and 1.71 V, passives against transistors), mismatch, and any drawn layout.
+
+## Open issues
+
+- The first TSPC stage puts 2.03 to 2.30 V between the gate and drain of MN2_1 (ss to ff), from clock feedthrough onto the floating node a1. A smaller clocked pfet or more capacitance on a1 would cut it, at some cost in speed. It was not tried.
 
 ## Design notes
 
