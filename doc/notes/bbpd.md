@@ -24,13 +24,13 @@ Each tank node drives its input gate through a 53 fF cap_mim_m3_1 (CCP, CCN, 5 x
 
 We AC-couple the inputs for two reasons. With the gates on the tank, the sampling instant moved 40 to 160 ps per volt of the tank's common mode (design review finding 28), and the gates followed the tank's peaks. Now the common mode never reaches the comparator, and the gate bias is chosen for the comparator alone.
 
-The high-pass corner is near 60 MHz (2.6 ns). We keep it that short on purpose. A tank waveform that starts away from a zero crossing, or whose phase jumps, leaves a step on the coupling caps that decays with this time constant, and a benchmark that jumps the tank's phase between edges would read that step as offset. The decks therefore keep the tank's phase continuous and move the clock edge instead.
+The high-pass corner is near 60 MHz (2.6 ns). We keep it that short on purpose. A tank waveform that starts away from a zero crossing, or whose phase jumps, leaves a step on the coupling caps that decays with this time constant, and a bench that jumps the tank's phase between edges would read that step as offset. The decks therefore keep the tank's phase continuous and move the clock edge instead.
 
 ### Comparator
 
-The StrongARM has an nfet tail (MTAIL) on clk_s, the input pair MINP/MINN on the tank, a cross-coupled nfet pair (MLNP/MLNN) stacked on the input drains and a cross-coupled pfet pair (MLPP/MLPN) to vdd. While clk_s is low, four pfets reset both outputs (set_b, reset_b) and both input drains to vdd, so nothing of the last decision is left. When clk_s rises, the input drains fall at a rate set by the two tank voltages, the latch turns on and one output falls to 0. set_b falls when tank_p is higher.
+The StrongARM has an nfet tail (MTAIL) on clk_s, the input pair MINP/MINN on in_p and in_n, a cross-coupled nfet pair (MLNP/MLNN) stacked on the input drains and a cross-coupled pfet pair (MLPP/MLPN) to vdd. While clk_s is low, four pfets reset both outputs (set_b, reset_b) and both input drains to vdd, so nothing of the last decision is left. When clk_s rises, the input drains fall at a rate set by the two tank voltages, the latch turns on and one output falls to 0. set_b falls when tank_p is higher.
 
-In the first cut the input pair sat at the tank's common mode, which was vdd then, with the gates swinging from 1.5 to 2.1 V. This had two consequences. First, the input pair left saturation as soon as its drains fall far enough to turn the latch nfets on, so it passes only a small gain to the latch. The latch nfets' threshold mismatch therefore reached the input at more than its own size. We put a 10 mV source in series with one gate in a copy of the netlist and ran the offset bench without mismatch at tt, with the tail at W=0.5 at the time. The threshold moved 9.6 mV for the input device, 16.6 mV for the latch nfet and 1.2 mV for the latch pfet. Second, the input gates saw a large overdrive, so the aperture was short but the input capacitance changed a lot between the phases (see below). With the gates at 0.72 vdd the overdrive is smaller, and the sampling instant moved from 30.4 to 48.2 ps after the clk_s edge at tt. The offset split between the devices was not measured again at the new bias.
+In the first cut the input pair sat at the tank's common mode, which was vdd then, with the gates swinging from 1.5 to 2.1 V. This had two consequences. First, the input pair left saturation as soon as its drains fell far enough to turn the latch nfets on, so it passed only a small gain to the latch. The latch nfets' threshold mismatch therefore reached the input at more than its own size. We put a 10 mV source in series with one gate in a copy of the netlist and ran the offset bench without mismatch at tt, with the tail at W=0.5 at the time. The threshold moved 9.6 mV for the input device, 16.6 mV for the latch nfet and 1.2 mV for the latch pfet. Second, the input gates saw a large overdrive, so the aperture was short but the input capacitance changed a lot between the phases (see below). With the gates at 0.72 vdd the overdrive is smaller, and the sampling instant moved from 30.4 to 48.2 ps after the clk_s edge at tt. The offset split between the devices was not measured again at the new bias.
 
 To keep the offset down we use long devices where matching counts: the input pair is W=2, L=0.35 and the latch nfets W=2, L=0.5. The kit's mismatch model grows quickly below L=0.25, so at L=0.15 the same widths gave an offset about 1.8 times as large. The latch pfets stay at L=0.15 because they hardly affect the offset and set the regeneration speed. The tail is a strong W=2 device so the input drains fall soon after the edge and the aperture stays narrow.
 
@@ -44,9 +44,9 @@ Each input gate therefore also drives the gate of a compensating nfet (MCCP, MCC
 
 The comparator outputs drive a NAND SR latch. Each output sees one NAND input, so both sides are loaded alike. decision goes high when set_b falls.
 
-Two static master-slave flops with transmission gates and clocked feedback follow. Each master is transparent while clk_s is high and each slave while clk_s is low, so both capture on the falling clk_s edge. The first flop takes decision and drives bb_b, the second takes bb_b and drives bb_a. A pair of inverters on clk_s (MCP1/MCN1, MCP2/MCN2) gives the flops their own clock phases (clock_b, clock) so that the flops do not load clk_s. A 50 mV input decides 0.3 ns after the rising edge at tt, and an input within microvolts of the threshold up to 1.2 ns at ss (offset bench). The flops take the decision 4 ns after the edge, so even a slow decision reaches the logic in time.
+Two static master-slave flops with transmission gates and clocked feedback follow. Each master is transparent while clk_s is high and each slave while clk_s is low, so both capture on the falling clk_s edge. The first flop takes decision and drives bb_b, the second takes bb_b and drives bb_a. A pair of inverters on clk_s (MCP1/MCN1, MCP2/MCN2) gives the flops their own clock phases (clock_b, clock) so that the flops do not load clk_s. A crossing within 49 fs of the threshold decides at most 0.85 ns after the rising edge (offset bench, ss). The flops take the decision 4 ns after the edge, so even a slow decision reaches the logic in time.
 
-Wire loads are estimates in the schematic: 1 fF on each comparator output and on decision and decision_b, 3 fF on clock and 2 fF on clock_b.
+Wire loads are estimates in the schematic: 1 fF on each comparator output, on decision and decision_b and on in_p and in_n, 3 fF on clock and 2 fF on clock_b.
 
 ## Sizes
 
