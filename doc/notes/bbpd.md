@@ -167,7 +167,7 @@ The coupling caps cut the common-mode kick to a quarter of the first cut's 0.88 
 ## Open issues
 
 - Clock feedthrough lifts the stack nodes of the flops' clocked feedback inverters (previous_hold_p1, latest_hold_p1) and the comparator outputs (set_b, reset_b) past vdd, so a pfet of the clocked feedback sees up to 2.08 V at tt and 2.16 V at ff from drain to source. None of these nodes touches the tank, and the first cut had the same flops. Moving the clocked devices to the rail side, or a transmission-gate keeper, would remove the floating stack node. It was not tried, so the bbpd decks fail their terminal-voltage check at tt and ff.
-- With the gates at 0.72 vdd the sampling instant sits 48.2 ps after the clk_s edge at tt, 67.6 ps at ss and 32.6 ps at ff, against 30.4, 46.5 and 19.7 ps with the gates on the tank. The injection path's fixed delay was set for the old figures, so the margin of the pulse's start over the sample at DCDL code 0 is about 18 to 21 ps smaller.
+- With the gates at 0.72 vdd the sampling instant sits 48.2 ps after the clk_s edge at tt, 67.6 ps at ss and 32.6 ps at ff, against 30.4, 46.5 and 19.7 ps with the gates on the tank. The injection path's fixed delay was set for the old figures, so the margin of the pulse's start over the sample at DCDL code 0 is about 13 to 21 ps smaller. The `model` bench, which measures the sampling instant through the reference buffer at 0.3 V a side, read 43.4 ps at tt against 27.6 ps before and a path delay of 142.4 ps against 157.3 ps, and its offset row rose from 97.9 ppm (clean-clone CI run of commit ed7f87e) to 119.3 ppm with this change alone and 121.7 ppm with the CML buffer's new load as well (development runs at tt), past the 100 ppm limit. The row's cause within the model was not traced.
 - Mismatch was not run at the new bias. With the gates on the tank five seeds gave an rms of 15.1 mV at tt, 1.0 ps at 0.3 V a side.
 - The offset is dominated by the latch nfets. A double-tail comparator would divide their share by the first stage's gain. It was not tried.
 - The crossings outside CI (ss at -40 C, ff at 125 C and 1.71 V, ff at 125 C and 1.89 V) were not run.

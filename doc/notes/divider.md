@@ -78,3 +78,5 @@ In the next try the 3/1.5 um gain stage drove the 6/3 um clock0 driver directly.
 With the old 1/0.7 um first TSPC stage and a slow clock edge, its output reached only 0.25 to 1.13 V because node b1 stayed low for a short part of each cycle. A square clock0 and a 2/1 um first stage fixed it.
 
 The AC analysis in tb/decks/divider.sp at tt first gave 1.25 fF in parallel with 4.0 kOhm on tank_p and 1.75 fF with 4.6 kOhm on tank_n, with 11 kOhm bias resistors and nothing on the tank_n side after its gain stage. 4 kOhm against the tank's 250 ohm a side would cost about 6 % of the tank Q, and the two sides did not match. We raised the bias resistors to 42 kOhm and added the dummy inverter on tank_n. The resistive part is now 14 kOhm at tt and both sides agree to 0.01 fF.
+
+The decks count crossings as the mean of a 0/1 vector times its length, which can land a hair under the whole number. Compared unrounded, the fmax deck once stopped after a correct count of 128 at 6.24 GHz and reported 5.84 GHz. Both decks now round the count first. The fmax deck also counts the div64 edges before it measures them, because a measure that fails prints an error that tools/rundeck.py takes for a failed run.
