@@ -308,3 +308,15 @@ In the first cut a fine unit of the delay line was an nfet switch whose source f
 ## The offset at tt read over 100 ppm after the delay line changed
 
 With the varactor delay line, a development run of the `model` bench at tt (schematic) read an offset of 139.5 ppm, worst at one edge in eight with the supply rising, where the clean-clone CI run of commit 487e26e had read 97.9 ppm. The bench read a DCDL step of 0.374 ps (0.392 before), a tap of 57.17 ps and -258.9 ps/V at tap 0, fine 128, all from chains held at one code whose edges agreed within 0.04 ps. Replays of that run's parameter set (`tb/bench.py model --params`) gave 120.2 ppm as written, 124.6 ppm with the step set to 0.392 ps, and 120.4 ppm with every delay-line figure set to the first cut's (step 0.392 ps, tap 57.2 ps, path 157.3 ps, -253.6 ps/V). The delay line therefore does not cause the excess. The replay of an unchanged parameter set also differs from the run that wrote it by 19 ppm, so the row moves by that much with nothing changed in its inputs. No fix yet. The DLL's TRACK gear at one edge in eight, and the spread between runs of one parameter set, need a look.
+
+## The BBPD's sampling instant followed the tank's common mode
+
+With its input pair on the tank nodes, the BBPD's sampling instant moved 40 to 160 ps per volt of the tank's common mode (design review finding 28), and its input gates followed the tank's peaks to 2.36 V at ff (finding 31). Fix: the inputs are AC-coupled through 53 fF MIM capacitors and biased at about 0.72 vdd from a res_high_po divider. In `tb/decks/bbpd_offset.sp` at tt (schematic) the sampling instant read the same at V_ct = 1.25, 1.35 and 1.45 V to within the search's 49 fs. The lower gate bias moved the sampling instant from 30.4 to 48.2 ps after the clk_s edge at tt, which the injection path's fixed delay must allow for.
+
+## The CML buffer's gates would peak above 1.95 V at the DCO's amplitude
+
+The buffer's 130 fF coupling caps passed about 0.9 of the tank's swing onto gates biased at 0.85 vdd, so the DCO's 0.56 V amplitude would have put the gates near 2.03 V at tt and 2.1 V at ff (estimate from the coupling ratio, not simulated). Fix: 43 fF coupling caps with 20 fF MIM caps from each gate to vss pass about half of the swing. The gates then peaked at 1.84 V at tt in `tb/decks/cmlbuf.sp` (schematic), with 0.61 to 0.74 V p-p of differential output.
+
+## Clock feedthrough lifts dynamic nodes of the BBPD and the divider above the rails
+
+Once the block decks printed the largest terminal voltages of every device, the BBPD showed up to 2.08 V at tt and 2.21 V at ff from drain to source of a clocked feedback pfet in its retiming flops (node previous_hold_p1 against previous_master), and its comparator outputs (set_b, reset_b) reached 2.0 to 2.14 V against vss. The divider showed 2.19, 2.03 and 2.30 V at tt, ss and ff on MN2_1 of its first TSPC stage (gate a1 against drain b1). These are development runs of the bbpd and divider decks (schematic), over their steady windows. The nodes float while a clocked device turns off, and the clock edge couples them 0.2 to 0.4 V past vdd or below vss. None of them touches the tank, and the same flops and TSPC stage were in the first cut. No fix yet: the flops need their clocked devices moved to the rail side or a transmission-gate keeper, and the TSPC's first stage less coupling from its clock onto a1. The terminal-voltage checks in both sets of decks stay failing until then.
