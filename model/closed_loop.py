@@ -300,7 +300,7 @@ def linear_tracking(params, rate, f_ref, jitter, settings):
     """Bandwidth of the FTL linearized with the bang-bang detector's gain at a timing jitter (Hz).
 
     A detector with Gaussian jitter sigma at its input decides with a mean of sqrt(2/pi) theta / sigma,
-    the vote counter moves the code once every track_votes net votes, and a frequency error eps holds
+    each decision moves the accumulator by the tracking gear's step, and a frequency error eps holds
     the sample at eps T_ref / (share beta) from the lock point.
     """
     gate = 2 ** (rate + 1)
@@ -308,7 +308,8 @@ def linear_tracking(params, rate, f_ref, jitter, settings):
     point = params.injection_at(settings.pw_code).stable_point(0.5 / (N_DIV * f_ref))
     if point is None or jitter is None or jitter <= 0:
         return None
-    gain = math.sqrt(2 / math.pi) / jitter * params.fine_lsb / (f_ref * share * point[1]) / settings.track_votes
+    step = (settings.track_step << rate) / (1 << settings.fraction_bits)
+    gain = math.sqrt(2 / math.pi) / jitter * params.fine_lsb / (f_ref * share * point[1]) * step
     return -math.log(1 - min(gain, 0.999)) * f_ref / gate / (2 * math.pi)
 
 
@@ -318,7 +319,8 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
 
     The loop carries its own jitter (DCO and detector noise, the FTL's and DLL's dither), so the
     detector's gain in these runs is that at the loop's own jitter. Each seed settles in lock once,
-    and every step starts from a copy of that state. A disturbance whose mean fine-code response never
+    and every step starts from a copy of that state. The response is read from the FTL's accumulator,
+    which the delta-sigma's code lines follow on average. A disturbance whose mean response never
     reaches 1 - 1/e of the step gets None.
     """
     settings = settings or Settings()
@@ -334,7 +336,7 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
             return result
         record = run(loop, TRACK_JITTER_RUN, record_every=1)
         thetas.append(np.asarray(record.theta))
-        start_code = loop.logic.fine
+        start_code = loop.logic.ftl.mean_code
         for index, disturbance in enumerate(disturbances):
             for sign in (1, -1):
                 trial = copy.deepcopy(loop, {id(params): params})
@@ -342,7 +344,7 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
                 codes = np.empty(edges)
                 for k in range(edges):
                     trial.step()
-                    codes[k] = trial.logic.fine - start_code
+                    codes[k] = trial.logic.ftl.mean_code - start_code
                 responses[index].append(-codes * params.fine_lsb / (sign * disturbance))
     theta = np.concatenate(thetas)
     detector = params.bbpd_noise / (2 * math.pi * N_DIV * f_ref * params.amplitude)

@@ -44,8 +44,10 @@ class Settings:
     search_fine: int = 64
     # FTL
     fast_step: int = 4
-    track_votes: int = 2
+    fraction_bits: int = 6
+    track_step: int = 2
     hold_decisions: int = 8
+    decision_latency: int = 2
     # lock flag and loss of lock
     lock_window: int = 16
     qualify_windows: int = 4
@@ -357,37 +359,56 @@ class FineSearch:
 
 
 class Ftl:
-    """ftl_control."""
+    """ftl_control: the code is the accumulator plus the delta-sigma's residue, rounded down."""
 
     def __init__(self, s, code):
         self.s = s
+        self.accumulator = code << s.fraction_bits
+        self.residue = 0
         self.code = code
-        self.step = s.fast_step
+        self.step = s.fast_step << s.fraction_bits
         self.moved = False
         self.last_fast = False
-        self.vote_sum = 0
+        self.in_flight = 0
         self.reversals = 0
+        self.last_heard = False
         self.held = s.hold_decisions
 
-    def tick(self, reset, load, preset, set_, set_code, track, hold_start, tracking_start, valid, fast):
+    @property
+    def mean_code(self):
+        """The accumulator in LSB, which the delta-sigma's code lines follow on average."""
+        return self.accumulator / (1 << self.s.fraction_bits)
+
+    def tick(self, reset, load, preset, set_, set_code, track, hold_start, tracking_start, freeze, valid, fast, rate,
+             period_end):
         s = self.s
+        bits = s.fraction_bits
+        one = 1 << bits
+        track_step = s.track_step << rate
+        start_step = one if tracking_start else s.fast_step << bits
         holding = self.held != s.hold_decisions
-        acting = valid and not holding
+        heard = valid and not holding
+        acting = heard and self.in_flight == 0
         reversal = self.moved and fast != self.last_fast
-        next_step = self.step >> 1 if reversal and self.step > 1 else self.step
-        tracking = self.step == 1
-        next_sum = self.vote_sum + (1 if fast else -1)
-        full = next_sum >= s.track_votes or next_sum <= -s.track_votes
-        move = (int(full) if tracking else next_step) if track and acting else 0
+        next_step = max(self.step >> 1, track_step) if reversal and self.step > track_step else self.step
+        moving = track and acting and not freeze
+        fraction = self.accumulator & (one - 1)
 
         if reset or load:
-            self.code = preset
+            self.accumulator = preset << bits
         elif set_:
-            self.code = set_code
-        elif fast:
-            self.code = max(self.code - move, 0)
-        else:
-            self.code = min(self.code + move, 511)
+            self.accumulator = set_code << bits
+        elif moving and fast:
+            self.accumulator = max(self.accumulator - next_step, 0)
+        elif moving:
+            self.accumulator = min(self.accumulator + next_step, 511 << bits)
+
+        # delta-sigma, once per gating period, on the accumulator as it stood before this edge
+        if reset or load or set_:
+            self.residue = 0
+        elif track and period_end and not freeze:
+            self.residue = (self.residue + fraction) & (one - 1)
+        self.code = min((self.accumulator + self.residue) >> bits, 511)
 
         if hold_start:
             self.held = 0
@@ -397,18 +418,28 @@ class Ftl:
             self.held = s.hold_decisions
 
         if load or not track:
-            self.step = 1 if tracking_start else s.fast_step
+            self.in_flight = 0
+        elif moving and next_step >= one:
+            self.in_flight = s.decision_latency
+        elif self.in_flight:
+            self.in_flight -= 1
+
+        if load or not track:
+            self.step = start_step
             self.moved = self.last_fast = False
-            self.vote_sum = 0
-            self.reversals = 0
         elif acting:
             self.step = next_step
             self.moved = True
             self.last_fast = fast
-            if tracking:
-                self.vote_sum = 0 if full else next_sum
-            if reversal and self.reversals != 15:
+
+        # the lock monitor counts reversals of every decision heard, discarded or not
+        if load or not track:
+            self.last_heard = False
+            self.reversals = 0
+        elif heard:
+            if fast != self.last_heard and self.reversals != 15:
                 self.reversals += 1
+            self.last_heard = fast
 
 
 def search_up(tap, fine, tap_size, step):
@@ -770,7 +801,6 @@ class Logic:
         self.gating = Gating(s.gate_rate)
         self.dll = Dll(s, s.preset_tap, s.preset_dcdl)
         self.ftl = Ftl(s, s.preset_fine)
-        self.ftl_second = False
         self.monitor = LockMonitor(s)
 
     @property
@@ -868,7 +898,7 @@ class Logic:
         post_blank = gating.post_blank
         period_end = gating.period_end
         rate = gating.rate
-        ftl_valid = post_blank and (rate != 0 or self.ftl_second)
+        ftl_valid = post_blank
         fine_set, fine_code_set = fine.set, fine.code
         band_up, band_down = fine.band_up, fine.band_down
         count, count_done = counter.count, counter.done
@@ -911,12 +941,7 @@ class Logic:
             update = dll.tick_track(vote, period_end)
 
         ftl.tick(idle, load and not search, s.preset_fine, fine_set, fine_code_set, track, hold_start, tracking_start,
-                 ftl_valid, bb_a)
-        # at one edge in two the FTL takes every other post-blank decision
-        if not track:
-            self.ftl_second = False
-        elif post_blank:
-            self.ftl_second = not self.ftl_second
+                 False, ftl_valid, bb_a, rate, period_end)
 
         self.monitor.tick(inj_en, track, update, same_updates, at_end, fine_at_rail, reversals, count_done, count)
         gating.tick(inj_en, injection_start, s.start_phase, rate_request, rate_hold)

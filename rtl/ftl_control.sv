@@ -1,19 +1,21 @@
 `timescale 1ns/1ps
 // Steers the DCO fine code from the post-blank decisions in TRACK. A post-blank
 // b = 1 means the DCO ran fast over the blanked interval, so the code goes down.
-// The fast gear starts at FAST_STEP and halves the step at each reversal. Once the
-// step is one LSB, the tracking gear sums the decisions and moves the code by one
-// only when the sum reaches TRACK_VOTES of either sign, because the decision right
-// after a move still sees the tank settling from the old code. A start straight
-// into TRACK can skip the fast gear (tracking_start) or hold the FTL for
-// HOLD_DECISIONS post-blank decisions while injection pulls the tank in, because
-// the pull-in reads as frequency error. With freeze the code stays put while the
-// decisions are still counted.
+// The code is the integer part of an accumulator with FRACTION_BITS below the LSB,
+// and a first-order delta-sigma, clocked once per gating period, dithers the code
+// lines between the two codes around it. The step starts at FAST_STEP LSB (one LSB after a
+// realignment) and halves at each reversal down to the tracking step, which is
+// TRACK_STEP fractional LSBs at one edge in two and doubles with each slower gating
+// rate, so the gain per microsecond is the same at every rate. HOLD_DECISIONS
+// post-blank decisions can be held off while injection pulls the tank in, and
+// freeze keeps the code and the delta-sigma still.
 
 module ftl_control #(
     parameter int FAST_STEP = 4,
-    parameter int TRACK_VOTES = 2,
-    parameter int HOLD_DECISIONS = 8
+    parameter int HOLD_DECISIONS = 8,
+    parameter int FRACTION_BITS = 6,
+    parameter int TRACK_STEP = 2,
+    parameter int LATENCY = 2
 ) (
     input  logic        clk,
     input  logic        reset,
@@ -28,59 +30,84 @@ module ftl_control #(
     input  logic        freeze,
     input  logic        valid,
     input  logic        fast,
+    input  logic [1:0]  rate,
+    input  logic        period_end,
     output logic [8:0]  code,
     output logic [14:0] fine_t,
     output logic [4:0]  fine_b,
     output logic [3:0]  reversals
 );
 
-    localparam int CODE_MAX = 511;
-    localparam int SUM_WIDTH = $clog2(TRACK_VOTES + 1) + 1;
+    localparam int F = FRACTION_BITS;
+    localparam int ACC_WIDTH = 9 + F;
+    localparam int ACC_MAX = 511 << F;
+    localparam int ONE = 1 << F;
+    localparam int STEP_WIDTH = $clog2(FAST_STEP * ONE) + 1;
 
-    logic [2:0]                  step;
-    logic [2:0]                  next_step;
-    logic                        moved;
-    logic                        last_fast;
-    logic                        reversal;
-    logic                        tracking;
-    logic signed [SUM_WIDTH-1:0] vote_sum;
-    logic signed [SUM_WIDTH-1:0] next_sum;
-    logic                        vote_full;
-    logic [2:0]                  move;
-    logic [8:0]                  next_code;
-    logic [14:0]                 next_t;
-    logic [4:0]                  next_b;
-    logic [3:0]                  held;
-    logic                        holding;
-    logic                        acting;
+    logic [ACC_WIDTH-1:0]  accumulator;
+    logic [ACC_WIDTH-1:0]  next_accumulator;
+    logic [F-1:0]          residue;
+    logic [F-1:0]          next_residue;
+    logic [F-1:0]          sum;
+    logic [ACC_WIDTH:0]    total;
+    logic [STEP_WIDTH-1:0] step;
+    logic [STEP_WIDTH-1:0] next_step;
+    logic [STEP_WIDTH-1:0] track_step;
+    logic [STEP_WIDTH-1:0] start_step;
+    logic                  moved;
+    logic                  last_fast;
+    logic                  reversal;
+    logic                  heard;
+    logic                  last_heard;
+    logic [1:0]            in_flight;
+    logic [3:0]            held;
+    logic                  holding;
+    logic                  acting;
+    logic                  moving;
+    logic [9:0]            whole;
+    logic [8:0]            next_code;
+    logic [14:0]           next_t;
+    logic [4:0]            next_b;
 
+    // Gears
+    assign track_step = STEP_WIDTH'(TRACK_STEP << rate);
+    assign start_step = tracking_start ? STEP_WIDTH'(ONE) : STEP_WIDTH'(FAST_STEP * ONE);
     assign holding = (held != 4'(HOLD_DECISIONS));
-    assign acting = valid && !holding;
+    assign acting = valid && !holding && in_flight == '0;
     assign reversal = moved && (fast != last_fast);
-    assign next_step = (reversal && step > 1) ? step >> 1 : step;
-
-    // Tracking gear vote
-    assign tracking = (step == 3'd1);
-    assign next_sum = fast ? vote_sum + 2'sd1 : vote_sum - 2'sd1;
-    assign vote_full = (int'(next_sum) >= TRACK_VOTES) || (int'(next_sum) <= -TRACK_VOTES);
+    assign heard = valid && !holding;
+    assign next_step = (reversal && step > track_step) ? ((step >> 1) > track_step ? step >> 1 : track_step) : step;
+    assign moving = track && acting && !freeze;
 
     always_comb begin
-        move = '0;
-        if (track && acting && !freeze)
-            move = tracking ? {2'b00, vote_full} : next_step;
-    end
-
-    always_comb begin
-        next_code = code;
+        next_accumulator = accumulator;
         if (reset || idle || load)
-            next_code = preset_code;
+            next_accumulator = {preset_code, F'(0)};
         else if (set)
-            next_code = set_code;
-        else if (fast)
-            next_code = (code < 9'(move)) ? 9'd0 : code - 9'(move);
-        else
-            next_code = (int'(code) + int'(move) > CODE_MAX) ? 9'(CODE_MAX) : code + 9'(move);
+            next_accumulator = {set_code, F'(0)};
+        else if (moving && fast)
+            next_accumulator = (accumulator < ACC_WIDTH'(next_step)) ? '0 : accumulator - ACC_WIDTH'(next_step);
+        else if (moving)
+            next_accumulator = (int'(accumulator) + int'(next_step) > ACC_MAX) ? ACC_WIDTH'(ACC_MAX)
+                                                                               : accumulator + ACC_WIDTH'(next_step);
     end
+
+    // Delta-sigma, once per gating period
+    // The code lines carry the accumulator plus the residue, rounded down, so they
+    // follow every move of the accumulator at once and average to it over periods
+    assign sum = residue + accumulator[F-1:0];
+
+    always_comb begin
+        next_residue = residue;
+        if (reset || idle || load || set)
+            next_residue = '0;
+        else if (track && period_end && !freeze)
+            next_residue = sum;
+    end
+
+    assign total = {1'b0, next_accumulator} + {(ACC_WIDTH + 1 - F)'(0), next_residue};
+    assign whole = total[ACC_WIDTH:F];
+    assign next_code = (whole > 10'd511) ? 9'd511 : whole[8:0];
 
     // Decode the next code and register the lines with it, so the bank never sees a decoder glitch
     fine_decoder decoder (
@@ -90,6 +117,8 @@ module ftl_control #(
     );
 
     always_ff @(posedge clk) begin
+        accumulator <= next_accumulator;
+        residue <= next_residue;
         code <= next_code;
         fine_t <= next_t;
         fine_b <= next_b;
@@ -103,19 +132,32 @@ module ftl_control #(
         else if (load)
             held <= 4'(HOLD_DECISIONS);
 
+        // A move of a whole LSB or more discards the decisions already in flight,
+        // whose blanked intervals began before the new code reached the tank
+        if (reset || load || !track)
+            in_flight <= '0;
+        else if (moving && next_step >= STEP_WIDTH'(ONE))
+            in_flight <= 2'(LATENCY);
+        else if (in_flight != '0)
+            in_flight <= in_flight - 2'd1;
+
         if (reset || load || !track) begin
-            step <= tracking_start ? 3'd1 : 3'(FAST_STEP);
+            step <= start_step;
             moved <= 1'b0;
             last_fast <= 1'b0;
-            vote_sum <= '0;
-            reversals <= '0;
         end else if (acting) begin
             step <= next_step;
             moved <= 1'b1;
             last_fast <= fast;
-            if (tracking)
-                vote_sum <= vote_full ? '0 : next_sum;
-            if (reversal && reversals != 4'hf)
+        end
+
+        // The lock monitor counts reversals of every decision heard, discarded or not
+        if (reset || load || !track) begin
+            last_heard <= 1'b0;
+            reversals <= '0;
+        end else if (heard) begin
+            last_heard <= fast;
+            if (fast != last_heard && reversals != 4'hf)
                 reversals <= reversals + 4'd1;
         end
     end

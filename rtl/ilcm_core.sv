@@ -86,7 +86,6 @@ module ilcm_core #(
     logic [9:0]        count;
     logic              count_done;
     logic              loss;
-    logic              ftl_second;
 
     reset_sync synchroniser (
         .clk   (clk_half),
@@ -229,7 +228,9 @@ module ilcm_core #(
         .tap_step     (tap_step)
     );
 
-    ftl_control ftl (
+    ftl_control #(
+        .LATENCY (DECISION_LATENCY)
+    ) ftl (
         .clk            (clk_half),
         .reset          (reset),
         .idle           (idle),
@@ -241,8 +242,10 @@ module ilcm_core #(
         .hold_start     (ftl_hold_start),
         .tracking_start (ftl_tracking_start),
         .freeze         (track_off),
-        .valid          (ftl_valid && (rate != 2'd0 || ftl_second)),
+        .valid          (ftl_valid),
         .fast           (ftl_fast),
+        .rate           (rate),
+        .period_end     (period_end),
         .code           (fine_code),
         .fine_t         (fine_t),
         .fine_b         (fine_b),
@@ -267,16 +270,6 @@ module ilcm_core #(
 
     // Each loss of lock is a one-cycle pulse
     assign lost_lock = loss;
-
-    // At M = 2 the FTL takes every other post-blank decision, so it steps on the
-    // time scale of M = 4, because a decision every cycle outruns the tank's phase
-    // and swings the code over five codes
-    always_ff @(posedge clk_half) begin
-        if (reset || !track)
-            ftl_second <= 1'b0;
-        else if (ftl_valid)
-            ftl_second <= !ftl_second;
-    end
 
     // Coarse band and pulse width registers. A pulse width written during ALIGN
     // waits for the DLL to align, so it is applied with a realignment.

@@ -253,7 +253,7 @@ def test_tracking_row_is_the_largest_over_rates_and_steps_and_fails_on_a_silent_
         assert result.bandwidths[index] <= modelbench.track_row([result])
     # an FTL that needs more votes than it ever gets does not respond, and the row fails
     silent = modelbench.settings_for(params)
-    silent.track_votes = 1 << 20
+    silent.fast_step = silent.track_step = 0
     still = closed_loop.tracking_bandwidth(params, 2, seeds=(1, 2), disturbances=steps, settings=silent)
     assert not still.responds
     assert None in still.bandwidths

@@ -247,7 +247,7 @@ module logic_checks;
         clock_cycles(2);
     endtask
 
-    // FTL start gears: start_state 2 holds, then takes fast steps; 3 tracks at once
+    // FTL start gears: start_state 2 holds, then takes fast steps; 3 steps one LSB at once
     task automatic start_gear_test(input logic [1:0] start, input int hold, input int first_step);
         logic [7:0] blank_history = '0;
         int codes[40];
@@ -270,7 +270,8 @@ module logic_checks;
             #4;
         end
         check(count > hold + 2, "start gear: too few post-blank decisions");
-        check(codes[hold - 1] == 256, $sformatf("start_state %0d: code %0d after %0d decisions", start, codes[hold - 1], hold));
+        if (hold > 0)
+            check(codes[hold - 1] == 256, $sformatf("start_state %0d: code %0d after %0d decisions", start, codes[hold - 1], hold));
         check(codes[hold] == 256 - first_step, $sformatf("start_state %0d: first move to %0d", start, codes[hold]));
         enable = 1'b0;
         bb_a = 1'b0;
@@ -492,7 +493,7 @@ module logic_checks;
         lock_flag_test();
         phase_test();
         start_gear_test(2'd2, 8, 4);
-        start_gear_test(2'd3, 1, 1);
+        start_gear_test(2'd3, 0, 1);
         loop_test("align start +150 ppm", 2'd1, 150.0, 1.0, 1);
         loop_test("align start -150 ppm", 2'd1, -150.0, 1.0, 1);
         loop_test("whole sequence +120 ppm", 2'd0, 120.0, 1.0, 1);
