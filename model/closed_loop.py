@@ -21,6 +21,7 @@ TRACK_STEPS = 4
 TRACK_SEEDS = tuple(range(1, 9))
 TRACK_WINDOW = 8e-6
 TRACK_JITTER_RUN = 4e-6
+EXCURSION_PERIODS = 512
 
 
 class Loop:
@@ -354,6 +355,79 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
     for response in responses:
         tau = response_time(np.mean(response, axis=0), time)
         result.bandwidths.append(None if tau is None else 1 / (2 * math.pi * tau))
+    return result
+
+
+@dataclass
+class Excursion:
+    """The sample's timing over whole limit cycles of the FTL code in a noiseless locked loop."""
+    rate: int
+    f_ref: float
+    held: bool = True
+    sample_pp: float = None
+    ftl_pp: float = None
+    codes: tuple = None
+    edges: int = 0
+
+
+def noiseless(params):
+    """A copy of the parameters without DCO or detector noise, so every movement left is deterministic."""
+    quiet = copy.copy(params)
+    quiet.dco_jitter = 0.0
+    quiet.bbpd_noise = 0.0
+    return quiet
+
+
+def whole_cycles(codes):
+    """First and last edge of the longest stretch that starts and ends on the same change of the code (from one
+    code to another in the same direction), so it holds whole limit cycles; None when the code never repeats a
+    change."""
+    first = {}
+    best = None
+    for k in range(1, len(codes)):
+        if codes[k] != codes[k - 1]:
+            change = (codes[k - 1], codes[k])
+            first.setdefault(change, k)
+            if k > first[change] and (best is None or k - first[change] > best[1] - best[0]):
+                best = (first[change], k)
+    return best
+
+
+def ftl_excursion(params, rate, f_ref=125e6, seed=1, settings=None, periods=EXCURSION_PERIODS):
+    """Peak-to-peak of the sample's timing over whole limit cycles, noiseless, with every loop running (sample_pp),
+    and the same from the FTL's code sequence alone, replayed into the plant with the DCDL held (ftl_pp).
+
+    The second figure is the FTL's share of deterministic jitter: the DLL's dither, which moves the
+    FTL's decision threshold and so its codes, stays in the codes but not in the path delay.
+    """
+    quiet = noiseless(params)
+    loop = locked_loop(quiet, f_ref, rate, seed, copy.deepcopy(settings or Settings()))
+    result = Excursion(rate, f_ref)
+    if loop is None:
+        result.held = False
+        return result
+    plant = copy.deepcopy(loop.plant, {id(quiet): quiet})
+    edges = periods * 2 ** (rate + 1)
+    codes, blanks, theta = [], [], []
+    for _ in range(edges):
+        codes.append(loop.plant.codes["fine"])
+        blanks.append(loop.edge_count % 2 == 1 and loop.logic.blank)
+        loop.step()
+        theta.append(loop.plant.theta)
+    replayed = []
+    for code, blank in zip(codes, blanks):
+        plant.set_codes(fine=code)
+        plant.edge(blank)
+        replayed.append(plant.theta)
+    window = whole_cycles(codes)
+    if window is None:
+        result.held = False
+        return result
+    first, last = window
+    result.sample_pp = float(np.ptp(theta[first:last]))
+    result.ftl_pp = float(np.ptp(replayed[first:last]))
+    result.codes = (int(min(codes[first:last + 1])), int(max(codes[first:last + 1])))
+    result.edges = last - first
     return result
 
 

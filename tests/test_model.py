@@ -258,3 +258,13 @@ def test_tracking_row_is_the_largest_over_rates_and_steps_and_fails_on_a_silent_
     assert not still.responds
     assert None in still.bandwidths
     assert modelbench.track_row([result, still]) == math.inf
+
+
+def test_excursion_rows_are_the_largest_and_fail_on_a_run_without_lock():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tb"))
+    from ilcmbench import modelbench
+    good = [closed_loop.Excursion(0, F_REF, True, 1.2 * PS, 0.9 * PS, (10, 11), 400),
+            closed_loop.Excursion(1, F_REF, True, 2.0 * PS, 1.1 * PS, (10, 12), 800)]
+    assert modelbench.excursion_rows(good) == pytest.approx((2.0, 1.1))
+    assert modelbench.excursion_rows(good + [closed_loop.Excursion(2, F_REF, False)]) == (math.inf, math.inf)
+    assert modelbench.excursion_rows([]) == (math.inf, math.inf)

@@ -617,7 +617,33 @@ def model_rows(params):
     rows["inj_bw_mhz"] = bandwidth / 1e6 if beta is not None else math.inf
     rows["track_bw_mhz"] = track_row([closed_loop.tracking_bandwidth(params, rate, settings=settings_for(params))
                                       for rate in closed_loop.GATE_RATES]) / 1e6
+
+    # the FTL's limit cycle, noiseless, at every reference and gating rate
+    excursions = [closed_loop.ftl_excursion(params, rate, f_ref, settings=settings_for(params))
+                  for f_ref in closed_loop.F_REFS for rate in closed_loop.GATE_RATES]
+    rows["ftl_excursion_ps"], rows["ftl_dj_ps"] = excursion_rows(excursions)
     return rows
+
+
+def excursion_rows(results):
+    """Largest peak-to-peak of the sample's timing over whole FTL limit cycles, with every loop running and from
+    the FTL's codes alone (s, printed in ps); inf when a run holds no lock or no whole cycle."""
+    if not results:
+        print("# ftl_excursion fails: no run")
+        return math.inf, math.inf
+    sample, ftl = 0.0, 0.0
+    for result in results:
+        text = f"# FTL limit cycle, noiseless, {result.f_ref / 1e6:.3f} MHz, one edge in {2 ** (result.rate + 1)}: "
+        if not result.held:
+            print(text + "no held lock or no whole limit cycle")
+            sample = ftl = math.inf
+            continue
+        print(text + f"codes {result.codes[0]} to {result.codes[1]} over {result.edges} edges, sample "
+              f"{result.sample_pp * 1e12:.2f} ps p-p with every loop running, {result.ftl_pp * 1e12:.2f} ps from the "
+              f"FTL's codes alone")
+        sample = max(sample, result.sample_pp * 1e12)
+        ftl = max(ftl, result.ftl_pp * 1e12)
+    return sample, ftl
 
 
 def track_row(results):

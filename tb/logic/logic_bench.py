@@ -6,6 +6,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
+from model.closed_loop import noiseless
 from model.loop_model import N_DIV, Parameters, Plant
 
 # Registers
@@ -25,6 +26,8 @@ OUTPUTS = ("ser_out", "ser_out_en", "coarse", "fine_t", "fine_b", "tap", "dcdl_f
 HOLD_US = 10.0
 OFFSET_LIMIT_PPM = 100.0
 LOCKED_SHARE = 0.9
+# the FTL's tracking gear dithers over at most three codes
+FTL_SPAN = 2
 
 
 class SerialHost:
@@ -92,6 +95,7 @@ class Bench:
         self.cycles = 0
         self.out = {}
         self.handover = None
+        self.samples = None
         trace = os.environ.get("LOGIC_BENCH_TRACE")
         self.trace = open(trace, "w") if trace else None
 
@@ -149,7 +153,10 @@ class Bench:
         # handed over after it, at the first edge that injects.
         if self.handover is not None and self.handover(out):
             self.handover = None
+        self.theta_before_second = self.plant.theta
         second = self.plant.edge(blank=bool(out["blank"]))
+        if self.samples is not None:
+            self.samples.append((self.theta_before_second, self.plant.theta, out["fine"], out["blank"]))
         await self.toggle_divider(first.dco_cycles)
         await Timer(QUARTER_PS, unit="ps")
         dut.clk_half.value = 0
@@ -239,6 +246,7 @@ class Cases:
         self.log = log
         self.results = []
         self.cal_fail_flagged = 0
+        self.swings = {}
 
     def check(self, case, condition, text, listed=False):
         """Records a check. A listed check is a known miss: it stays in and is printed, but does not count as a
@@ -590,6 +598,35 @@ class Cases:
         share, mean, slips = await bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
 
+    async def ftl_hold(self, params, rate):
+        """Noiseless hold in lock at one gating rate: the fine code must keep to the tracking gear's dither, and the
+        tank's phase swing at the sample is printed."""
+        case = f"FTL hold at rate {rate}"
+        bench = self.bench
+        await self.lock_from_presets(params, rate=rate)
+        found, _ = await self.until_locked(40)
+        self.check(case, found, "locked before the hold")
+        await bench.run_us(10)
+        bench.samples = []
+        share, mean, slips = await bench.hold(HOLD_US)
+        samples, bench.samples = bench.samples, None
+        self.judge_lock(case, share, mean, slips)
+        timing = [1e12 * t for pair in samples for t in pair[:2]]
+        codes = [pair[2] for pair in samples]
+        # the sample timing at each gating phase, from the cycle of the blank on
+        cycles = 2 ** rate
+        start = next(k for k, pair in enumerate(samples) if pair[3])
+        phases = [[] for _ in range(2 * cycles)]
+        for k, pair in enumerate(samples[start:]):
+            phases[2 * (k % cycles)].append(1e12 * pair[0])
+            phases[2 * (k % cycles) + 1].append(1e12 * pair[1])
+        at_phase = max(max(p) - min(p) for p in phases if p)
+        swing = max(timing) - min(timing)
+        self.swings[rate] = (swing, at_phase, min(codes), max(codes))
+        self.log.info("%s: tank phase at the sample swings %.2f ps p-p, at most %.2f ps at one gating phase; "
+                      "fine codes %d to %d", case, swing, at_phase, min(codes), max(codes))
+        self.check(case, max(codes) - min(codes) <= FTL_SPAN, f"fine codes {min(codes)} to {max(codes)} in the hold")
+
     async def undefined_rate(self, params):
         case = "undefined gating code"
         bench = self.bench
@@ -701,6 +738,9 @@ async def logic_bench(dut):
         ("gating_rate", cases.setting_write(params, RATE, 2, "gating rate")),
         ("phase_error", cases.phase_error_start(params, 30.0)),
         ("phase_error_late", cases.phase_error_start(params, -30.0)),
+        ("ftl_hold_rate0", cases.ftl_hold(noiseless(params), 0)),
+        ("ftl_hold_rate1", cases.ftl_hold(noiseless(params), 1)),
+        ("ftl_hold_rate2", cases.ftl_hold(noiseless(params), 2)),
         ("undefined_rate", cases.undefined_rate(params)),
         ("read_back", cases.read_back(params)),
     ]
@@ -714,6 +754,7 @@ async def logic_bench(dut):
     results["checks"] = cases.results
     results["failures"] = sum(1 for r in cases.results if not r["passed"] and not r.get("listed"))
     results["cal_fail_flagged"] = cases.cal_fail_flagged
+    results["ftl_swings"] = {str(rate): swing for rate, swing in cases.swings.items()}
     results["cycles"] = bench.cycles
     with open(path, "w") as handle:
         json.dump(results, handle, indent=1)

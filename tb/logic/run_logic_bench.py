@@ -70,6 +70,9 @@ def main():
         if not check["passed"]:
             kind = "listed miss" if check.get("listed") else "miss"
             print(f"{kind}: {check['case']}: {check['check']}")
+    for rate, (swing, at_phase, low, high) in sorted(results.get("ftl_swings", {}).items()):
+        print(f"# FTL hold, one edge in {2 ** (int(rate) + 1)}, noiseless model: tank phase at the sample {swing:.2f} ps "
+              f"p-p, at most {at_phase:.2f} ps at one gating phase, fine codes {low} to {high}")
     print(f"cycles = {results.get('cycles', 0)}")
     print(f"failures = {results['failures']}")
     print(f"cal_fail_flagged = {results['cal_fail_flagged']}")
