@@ -264,3 +264,11 @@ In the clean-clone CI run of commit 487e26e the settling run at ss answered the 
 ## The fine code forced in the in-lock run at ff cannot outvote the window
 
 At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
+
+## The FTL's delta-sigma added the old fraction's carry to the new code
+
+The first cut of the FTL's delta-sigma kept its carry in a register clocked at the end of each gating period and added it to the accumulator's integer part as it stood after every decision. A tracking gear that dithers across an integer then pairs the integer below with the carry of a fraction near one, and the integer above with none, and the other way round. At tt, one edge in eight, the accumulator moved between 188.94 and 189.06 while the code lines alternated between 188 and 190, a two-code swing around a mean that needed none (noiseless model, development run). Fix: the code lines carry the accumulator plus the delta-sigma's residue, rounded down, so they follow the accumulator at once and differ from it by less than one LSB.
+
+## One LSB held for a gating period bounds the FTL's dither
+
+With the decisions in flight discarded and a delta-sigma updated once per gating period, the FTL's limit cycle left 0.96 to 2.4 ps p-p at the sample at tt, down from 1.6 to 4.4 ps (noiseless model, whole limit cycles, the FTL's codes replayed with the DCDL held, schematic parameters of the clean-clone CI run of commit ed7f87e). A 41 ppm code held for one gating period moves the sample by about 1 ps at one edge in four and beta 0.25, and the accumulator's own wander of a few tenths of an LSB, which follows the DLL's one-code dither through the FTL's decision threshold, makes that step occur both up and down whenever it crosses an integer. The architecture's 1.0 ps share needs a smaller LSB (20 ppm or less) for that reason, and the delta-sigma cannot update faster without the aliasing of design review finding 46. Fix: not made in the logic. The LSB belongs to the DCO.
