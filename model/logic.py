@@ -385,7 +385,7 @@ class Ftl:
         bits = s.fraction_bits
         one = 1 << bits
         track_step = s.track_step << rate
-        start_step = one if tracking_start else s.fast_step << bits
+        start_step = track_step if tracking_start else s.fast_step << bits
         holding = self.held != s.hold_decisions
         heard = valid and not holding
         acting = heard and self.in_flight == 0

@@ -1,14 +1,12 @@
 `timescale 1ns/1ps
-// Steers the DCO fine code from the post-blank decisions in TRACK. A post-blank
-// b = 1 means the DCO ran fast over the blanked interval, so the code goes down.
-// The code is the integer part of an accumulator with FRACTION_BITS below the LSB,
-// and a first-order delta-sigma, clocked once per gating period, dithers the code
-// lines between the two codes around it. The step starts at FAST_STEP LSB (one LSB after a
-// realignment) and halves at each reversal down to the tracking step, which is
-// TRACK_STEP fractional LSBs at one edge in two and doubles with each slower gating
-// rate, so the gain per microsecond is the same at every rate. HOLD_DECISIONS
-// post-blank decisions can be held off while injection pulls the tank in, and
-// freeze keeps the code and the delta-sigma still.
+// Steers the DCO fine code from the post-blank decisions in TRACK. A b = 1 means the
+// DCO ran fast over the blanked interval, so the accumulator, which carries
+// FRACTION_BITS below the fine LSB, goes down. Its step starts at FAST_STEP LSB and
+// halves at each reversal down to TRACK_STEP fractional LSBs, doubled for each slower
+// gating rate so the gain per microsecond stays the same. A realignment or a hand-over
+// (tracking_start) starts at that tracking step. A first-order delta-sigma, clocked
+// once per gating period, dithers the code lines between the two codes around the
+// accumulator.
 
 module ftl_control #(
     parameter int FAST_STEP = 4,
@@ -71,7 +69,7 @@ module ftl_control #(
 
     // Gears
     assign track_step = STEP_WIDTH'(TRACK_STEP << rate);
-    assign start_step = tracking_start ? STEP_WIDTH'(ONE) : STEP_WIDTH'(FAST_STEP * ONE);
+    assign start_step = tracking_start ? track_step : STEP_WIDTH'(FAST_STEP * ONE);
     assign holding = (held != 4'(HOLD_DECISIONS));
     assign acting = valid && !holding && in_flight == '0;
     assign reversal = moved && (fast != last_fast);

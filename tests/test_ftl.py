@@ -96,11 +96,12 @@ def test_step_halves_at_each_reversal_down_to_the_tracking_step():
     assert all(b in (a, a // 2, ftl.s.track_step << 2) for a, b in zip(steps, steps[1:]))
 
 
-def test_realignment_restarts_at_one_lsb():
+@pytest.mark.parametrize("rate", [0, 1, 2])
+def test_realignment_restarts_in_the_tracking_gear(rate):
     s = Settings()
     ftl = Ftl(s, 200)
-    ftl.tick(False, True, 200, False, 0, True, False, True, False, False, False, 1, False)
-    assert ftl.step == 1 << s.fraction_bits
+    ftl.tick(False, True, 200, False, 0, True, False, True, False, False, False, rate, False)
+    assert ftl.step == s.track_step << rate
 
 
 def test_whole_cycles_start_and_end_on_the_same_change():

@@ -247,7 +247,7 @@ module logic_checks;
         clock_cycles(2);
     endtask
 
-    // FTL start gears: start_state 2 holds, then takes fast steps; 3 steps one LSB at once
+    // FTL start gears: start_state 2 holds, then takes fast steps; 3 starts in the tracking gear
     task automatic start_gear_test(input logic [1:0] start, input int hold, input int first_step);
         logic [7:0] blank_history = '0;
         int codes[40];
