@@ -99,3 +99,29 @@ Model bench at tt, schematic parameters, development runs through `signoff sim` 
 | CPU s of the bench | | 231 | 222 |
 
 Before, the row was the start of the model's judged stretch. After, it is the flag's rise, 1.4 to 2.1 us later at every start (48.2 to 48.5 us at 121.875 MHz). With the model's nominal parameters and the saved ss and ff sets (`tests/cases/model_params_ss.json`, `tests/cases/model_params_ff.json`) the flag rises 1.5 to 2.6 us after the model's judgement, and the worst starts take 49.5, 49.2 and 55.1 us. At ff, 121.875 MHz BAND and FINE already take about 41 us. No start raised the flag before the model judged it locked.
+
+## The FTL's fractional tracking gear
+
+The FTL now steers an accumulator that carries six bits below the fine LSB. Its step starts at 4 LSB in the fast gear and halves at each reversal of the decisions it acts on, down to the tracking step of 2/64 LSB at one edge in two. The tracking step doubles with each slower gating rate, so the accumulator can move about 1.3 LSB per microsecond at every rate. A realignment, or a start in TRACK at start_state 3, begins at the tracking step. A first-order delta-sigma clocked at the end of each gating period puts the accumulator on the code lines: the lines carry the accumulator plus the delta-sigma's residue, rounded down, so in lock they move between the two codes around the accumulator at most once a gating period for the delta-sigma and once more when a decision carries the accumulator across a whole code. A clock at the clk_half rate would let the blanked intervals see every second output, which aliases a fraction of one half to 0 or 1 (design review finding 46).
+
+Every post-blank decision is now used, at one edge in two too. After a move of a whole LSB or more (the fast gear), the FTL discards the decisions of the next two clk_half cycles, whose blanked intervals began before the new code reached the tank: two decisions at one edge in two, one at one edge in four and none at one edge in eight. Moves of the tracking gear are a fraction of an LSB, and their decisions in flight are used. The lock monitor counts reversals over every decision the FTL hears, discarded or not.
+
+For example, at tt and 125 MHz the DCO is on target at about code 189.2. In a noiseless model run at one edge in four the accumulator wanders between 188.8 and 189.2 with the DLL's one-code dither, and the code lines sit on 189 with single gating periods at 188 or 190.
+
+`model.ftl_excursion_ps` is the largest peak-to-peak of the sample's timing over whole limit cycles of the fine code, in a noiseless model run at each reference frequency and gating rate (512 gating periods after 30 µs of settling, cut to start and end on the same change of the code). `model.ftl_dj_ps` replays the same fine codes into the plant with the DCDL held, which leaves the FTL's own share of deterministic jitter. The logic bench's hold cases (`ftl_hold_rate0` to `ftl_hold_rate2`, noiseless nominal parameters) print the same swing from the RTL.
+
+Model bench, schematic block runs, `signoff sim` at each corner on the parameter sets of the clean-clone CI run of commit ed7f87e (the bench's own block runs gave identical sets). Before is that CI run for the rows, and the same parameter sets run through the FTL of commit a8fd959 for the excursions.
+
+| Row | Limit | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| model.track_bw_mhz | at most 1.0 | 1.82 | 0.277 | 2.05 | 0.350 | 1.82 | 0.471 |
+| model.offset_ppm | at most 100 | 97.9 | 124.6 | 91.2 | 89.5 | 6805 | 5948 |
+| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
+| model.lock_time_us | at most 50 | 48.98 | 48.98 | 49.24 | 49.24 | inf | 54.62 |
+| model.ftl_excursion_ps | | 4.43 | 2.38 | 4.48 | 2.52 | 10.23 | 2.80 |
+| model.ftl_dj_ps | | 4.55 | 2.40 | 4.63 | 2.12 | 10.04 | 2.88 |
+| CPU s of the bench | | 409 | 380 | | 430 | | 438 |
+
+The offset row at tt comes from the supply ramp at one edge in eight, where the DLL's TRACK gear lags the path's drift and the FTL reads that lag as frequency error. Over noise seeds 1 to 6 the two ramps there read 78 to 125 ppm with this FTL and 82 to 113 ppm with the old one, and with tracking steps of 3 and 4 the spread is the same. The what-if with the DLL's larger step from the second window of one sign reads 70.8 and 66.2 ppm. The ff rows other than track_bw and the excursions are set by the DCO's temperature drift, which runs the fine code to its rail, and by BAND and FINE, which take about 41 µs at 121.875 MHz.
+
+The tracking step was chosen from the bandwidth row. Steps of 3 and 4 read 0.52 and 0.75 MHz at tt and 0.75 and 1.01 MHz at ff, and the DCO may move to a fine LSB of up to 57 ppm, which raises the bandwidth in proportion.
