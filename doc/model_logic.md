@@ -102,7 +102,7 @@ Before, the row was the start of the model's judged stretch. After, it is the fl
 
 ## The FTL's fractional tracking gear
 
-The FTL now steers an accumulator that carries six bits below the fine LSB. Its step starts at 4 LSB in the fast gear and halves at each reversal of the decisions it acts on, down to the tracking step of 2/64 LSB at one edge in two. The tracking step doubles with each slower gating rate, so the accumulator can move about 1.3 LSB per microsecond at every rate. A realignment, or a start in TRACK at start_state 3, begins at the tracking step. A first-order delta-sigma clocked at the end of each gating period puts the accumulator on the code lines: the lines carry the accumulator plus the delta-sigma's residue, rounded down, so in lock they move between the two codes around the accumulator at most once a gating period for the delta-sigma and once more when a decision carries the accumulator across a whole code. A clock at the clk_half rate would let the blanked intervals see every second output, which aliases a fraction of one half to 0 or 1 (design review finding 46).
+The FTL now steers an accumulator that carries six bits below the fine LSB. Its step starts at 4 LSB in the fast gear and halves at each reversal of the decisions it acts on, down to the tracking step of 2/64 LSB at one edge in two. The tracking step doubles with each slower gating rate, so the accumulator can move about 2 LSB per microsecond at every rate. A realignment, or a start in TRACK at start_state 3, begins at the tracking step. A first-order delta-sigma clocked at the end of each gating period puts the accumulator on the code lines: the lines carry the accumulator plus the delta-sigma's residue, rounded down, so in lock they move between the two codes around the accumulator at most once a gating period for the delta-sigma and once more when a decision carries the accumulator across a whole code. A clock at the clk_half rate would let the blanked intervals see every second output, which aliases a fraction of one half to 0 or 1 (design review finding 46).
 
 Every post-blank decision is now used, at one edge in two too. After a move of a whole LSB or more (the fast gear), the FTL discards the decisions of the next two clk_half cycles, whose blanked intervals began before the new code reached the tank: two decisions at one edge in two, one at one edge in four and none at one edge in eight. Moves of the tracking gear are a fraction of an LSB, and their decisions in flight are used. The lock monitor counts reversals over every decision the FTL hears, discarded or not.
 
