@@ -25,14 +25,13 @@ class Settings:
     # FINE
     fine_settle: int = 6
     fine_max_steps: int = 24
-    fine_step_scale: int = 260
+    fine_step_scale: int = 330
     fine_slow_spacing: int = 4
     fine_enough: int = 33
     # DLL
     align_window: int = 4
     search_window: int = 16
     search_step: int = 64
-    jump_taps: int = 2
     jump_window: int = 32
     align_first_step: int = 8
     align_reversals: int = 4
@@ -41,7 +40,6 @@ class Settings:
     track_periods: int = 16
     boost_after: int = 4
     boost_step: int = 4
-    search_fine: int = 64
     # FTL
     fast_step: int = 4
     track_votes: int = 2
@@ -240,7 +238,7 @@ class FineSearch:
             return
 
         sign_known, up = self.sign_known, self.up
-        if count_done and not sign_known:
+        if count_done and not sign_known and self.first:
             self.sign_known = True
             if count < 256:
                 self.up = True
@@ -272,7 +270,7 @@ class FineSearch:
             self.bounding = False
         elif phase == DIVIDE:
             self._divide()
-        elif phase == MOVE and (sign_known or not self.first):
+        elif phase == MOVE:
             self._move(up, coarse_low, coarse_high)
 
     @staticmethod
@@ -419,14 +417,6 @@ def search_up(tap, fine, tap_size, step):
     return tap, min(rest, 255)
 
 
-def search_down(tap, fine, tap_size, taps):
-    """The jump back, as search_down in dll_control: whole taps, the missing ones below tap `taps` from the fine code."""
-    if tap >= taps:
-        return tap - taps, fine
-    missing = (taps - tap) * tap_size
-    return 0, fine - missing if fine > missing else 0
-
-
 class Dll:
     """dll_control: tap search, ALIGN's fine gear with the tap size measurement, and the TRACK gear."""
 
@@ -438,7 +428,11 @@ class Dll:
         s = self.s
         self.tap, self.fine = tap, fine
         self.tap_step = s.tap_size
-        self.searching = self.checked = self.seen_early = self.first_late = False
+        self.searching = self.checked = self.last_early = False
+        self.rise_seen = self.fall_seen = False
+        self.rise_tap = self.rise_fine = self.rise_position = 0
+        self.fall_tap = self.fall_fine = self.fall_position = 0
+        self.position = 0
         self.jumped = False
         self.measure_pending = self.measuring = False
         self.first_tap = self.first_fine = 0
@@ -457,12 +451,14 @@ class Dll:
         s = self.s
         if load:
             self.tap = 0 if search else tap
-            self.fine = s.search_fine if search else fine
+            self.fine = 0 if search else fine
             self.tap_step = s.tap_size
             self.rail = False
         self.searching = load and search
-        self.jumped = False
-        self.checked = self.seen_early = self.first_late = False
+        # the first search window is a long one, because the tank is still pulling in from the presets
+        self.jumped = load and search
+        self.checked = self.rise_seen = self.fall_seen = False
+        self.position = 0
         self.measure_pending = load and search
         self.measuring = False
         self.step = s.align_first_step
@@ -481,9 +477,9 @@ class Dll:
 
     def _length(self):
         s = self.s
-        if self.searching:
-            return s.search_window
-        return s.jump_window if self.jumped else s.align_window
+        if self.jumped:
+            return s.jump_window
+        return s.search_window if self.searching else s.align_window
 
     def at_end(self):
         return (self.tap == 0 and self.fine == 0) or (self.tap == 15 and self.fine == 255)
@@ -512,22 +508,43 @@ class Dll:
 
     def _search(self, total):
         s = self.s
-        checked = self.checked
+        early = total > 0
+        rise = self.checked and self.last_early and not early
+        fall = self.checked and not self.last_early and early
+        position = self.position
+        # a fall and the next rise are half a DCO period apart, two rises a whole one
+        period = (position - self.rise_position) & 0xFFFF if self.rise_seen \
+            else ((position - self.fall_position) & 0xFFF) << 1
+        # half periods back to k = 1, from the rise's position plus 0.625 T
+        middle = (position - s.search_step // 2) & 0xFFFF
+        back_one = 8 * middle >= (5 * period) & 0x7FFFF
+        back_two = 8 * middle >= (9 * period) & 0x7FFFF
+        rise_seen, fall_seen = self.rise_seen, self.fall_seen
+        rise_tap, rise_fine, fall_tap, fall_fine = self.rise_tap, self.rise_fine, self.fall_tap, self.fall_fine
+
         self.checked = True
-        if not checked and total <= 0:
-            self.first_late = True
-        if total > 0:
-            self.seen_early = True
-        if total <= 0 and self.seen_early:
+        self.jumped = False
+        self.last_early = early
+        if rise and not fall_seen:
+            self.rise_seen = True
+            self.rise_tap, self.rise_fine, self.rise_position = self.tap, self.fine, position
+        if fall:
+            self.fall_seen = True
+            self.fall_tap, self.fall_fine, self.fall_position = self.tap, self.fine, position
+
+        if rise and fall_seen:
             self.searching = False
-            if self.first_late:
-                # past the falling crossing's lock at 1.5 periods: jump down onto the rising one at k = 1
-                self.tap, self.fine = search_down(self.tap, self.fine, s.tap_size, s.jump_taps)
+            if back_two and rise_seen:
+                self.tap, self.fine = rise_tap, rise_fine
+                self.jumped = True
+            elif back_one:
+                self.tap, self.fine = fall_tap, fall_fine
                 self.jumped = True
         elif self.tap == 15 and self.fine == 255:
             self.rail = True
         else:
             self.tap, self.fine = search_up(self.tap, self.fine, s.tap_size, s.search_step)
+            self.position = (position + s.search_step) & 0xFFF
 
     def _gear(self, total):
         s = self.s

@@ -1,21 +1,19 @@
 `timescale 1ns/1ps
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
-// sampling instant one DCO period later. In ALIGN it climbs from tap 0 in fine
-// steps, with long windows so that the injected tank follows, to the turn from
-// early to late, and jumps back about half a DCO period if the tank held its
-// falling crossing. The fine gear then steps the fine code by 8, carrying across
-// taps, and halves the step at each reversal. It aligns again on a neighbouring
-// tap, which gives the tap size in fine codes, and keeps the lock point nearer
-// mid-scale. In TRACK it moves the fine code once per TRACK_PERIODS gating
-// periods, by BIG_STEP after BOOST_AFTER windows of one sign, and changes tap
-// only at a fine rail.
+// sampling instant one DCO period later. In ALIGN it climbs from code 0, with
+// long windows so that the injected tank follows, until the decisions have
+// turned from late to early and then from early to late, which gives half a DCO
+// period in codes. From where the climb stopped it counts the half periods back
+// to k = 1 and jumps there. The fine gear then halves its step at each reversal,
+// aligns again on a neighbouring tap to measure the tap size, and keeps the lock
+// point nearer mid-scale. In TRACK it moves the fine code once
+// per TRACK_PERIODS gating periods, by BIG_STEP after BOOST_AFTER windows of one
+// sign, and changes tap only at a fine rail.
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
     parameter int SEARCH_WINDOW = 16,
-    parameter int SEARCH_FINE = 64,
     parameter int SEARCH_STEP = 64,
-    parameter int JUMP_TAPS = 2,
     parameter int JUMP_WINDOW = 32,
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
@@ -55,8 +53,22 @@ module dll_control #(
     logic              searching;
     logic              jumped;
     logic              checked;
-    logic              seen_early;
-    logic              first_late;
+    logic              last_early;
+    logic              rise_seen;
+    logic [3:0]        rise_tap;
+    logic [7:0]        rise_fine;
+    logic [11:0]       rise_position;
+    logic              fall_seen;
+    logic [3:0]        fall_tap;
+    logic [7:0]        fall_fine;
+    logic [11:0]       fall_position;
+    logic [11:0]       position;
+    logic              rise;
+    logic              fall;
+    logic [15:0]       middle;
+    logic [15:0]       period;
+    logic              back_one;
+    logic              back_two;
     logic              measure_pending;
     logic              measuring;
     logic [3:0]        first_tap;
@@ -94,14 +106,13 @@ module dll_control #(
     logic [7:0]        first_distance;
     logic [7:0]        this_distance;
     logic [11:0]       climb;
-    logic [11:0]       jump;
     logic [4:0]        window_last;
 
     // The first gear window after the jump is a long one, because the jump can
     // leave the pulse near g's unstable point, where the tank is slow to follow
-    assign window_last = searching ? 5'(SEARCH_WINDOW - 1)
-                       : jumped ? 5'(JUMP_WINDOW - 1)
-                                : 5'(ALIGN_WINDOW - 1);
+    assign window_last = jumped ? 5'(JUMP_WINDOW - 1)
+                       : searching ? 5'(SEARCH_WINDOW - 1)
+                                   : 5'(ALIGN_WINDOW - 1);
 
     assign total = sum + 10'(vote);
     assign window_end = align ? (count == window_last) : (period_end && count == 5'(TRACK_PERIODS - 1));
@@ -154,20 +165,22 @@ module dll_control #(
         return {from_tap, (rest > 10'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
     endfunction
 
-    // The jump back is whole taps at the same fine code, so an error in the
-    // port's tap size does not reach it. Below JUMP_TAPS the missing taps are
-    // taken from the fine code.
-    function automatic logic [11:0] search_down(input logic [3:0] from_tap, input logic [7:0] from_fine,
-                                                input logic [7:0] size);
-        logic [11:0] missing;
-        if (int'(from_tap) >= JUMP_TAPS)
-            return {from_tap - 4'(JUMP_TAPS), from_fine};
-        missing = 12'(JUMP_TAPS - int'(from_tap)) * 12'(size);
-        return {4'd0, (12'(from_fine) > missing) ? 8'(12'(from_fine) - missing) : 8'd0};
-    endfunction
-
     assign climb = search_up(tap, fine, tap_size);
-    assign jump = search_down(tap, fine, tap_size);
+
+    // Turns between successive search windows. The tank follows the climb and
+    // keeps its crossing, so a fall (the sample at a falling crossing) and the
+    // next rise are half a DCO period apart, and two rises a whole one.
+    assign rise = checked && last_early && total <= 0;
+    assign fall = checked && !last_early && total > 0;
+    assign period = rise_seen ? 16'(position - rise_position) : {3'b0, position - fall_position, 1'b0};
+
+    // A rise lies a whole number of half periods, k - x, above code 0, where x T
+    // is the pulse's delay at code 0. x lies between 0.375 and 0.875 at every
+    // corner, so k is the half period nearest the rise's position plus 0.625 T.
+    // The rise lies within one climb step below the window that saw it.
+    assign middle = 16'(position) - 16'(SEARCH_STEP / 2);
+    assign back_one = {middle, 3'b000} >= 19'(5 * period);
+    assign back_two = {middle, 3'b000} >= 19'(9 * period);
 
     always_ff @(posedge clk) begin
         if (reset || (idle && !load)) begin
@@ -177,8 +190,16 @@ module dll_control #(
             searching <= 1'b0;
             jumped <= 1'b0;
             checked <= 1'b0;
-            seen_early <= 1'b0;
-            first_late <= 1'b0;
+            last_early <= 1'b0;
+            rise_seen <= 1'b0;
+            rise_tap <= '0;
+            rise_fine <= '0;
+            rise_position <= '0;
+            fall_seen <= 1'b0;
+            fall_tap <= '0;
+            fall_fine <= '0;
+            fall_position <= '0;
+            position <= '0;
             measure_pending <= 1'b0;
             measuring <= 1'b0;
             first_tap <= '0;
@@ -201,15 +222,18 @@ module dll_control #(
         end else if (load || realign) begin
             if (load) begin
                 tap <= search ? 4'd0 : preset_tap;
-                fine <= search ? 8'(SEARCH_FINE) : preset_fine;
+                fine <= search ? 8'd0 : preset_fine;
                 tap_step <= tap_size;
                 rail <= 1'b0;
             end
             searching <= load && search;
-            jumped <= 1'b0;
+            // The first search window is a long one, because the tank is still
+            // pulling in from the presets
+            jumped <= load && search;
             checked <= 1'b0;
-            seen_early <= 1'b0;
-            first_late <= 1'b0;
+            rise_seen <= 1'b0;
+            fall_seen <= 1'b0;
+            position <= '0;
             measure_pending <= load && search;
             measuring <= 1'b0;
             step <= 4'(ALIGN_FIRST_STEP);
@@ -234,34 +258,42 @@ module dll_control #(
                     sum <= total;
             end
 
-            // Search. By design the pulse at tap 0, SEARCH_FINE lands between half a
-            // DCO period and one period after the sample at every corner, so an early
-            // first window means the tank holds its rising crossing at the pulse and
-            // a late one the falling crossing. The search climbs in steps the tank
-            // follows (a tap is more than g pulls at ss) and stops at the first late
-            // window after an early one. That is just past k = 1 for a rising
-            // crossing and just past 1.5 periods for a falling one, where the pulse
-            // jumps JUMP_TAPS taps down onto the rising crossing at k = 1. Starting
-            // the jump from that lock point keeps the landing within g's pull-in
-            // range at every corner.
+            // Search: climb to the first rise after a fall, then jump back by
+            // whole half periods, which leaves the tank where it is
             if (window_end && searching) begin
                 checked <= 1'b1;
-                if (!checked && total <= 0)
-                    first_late <= 1'b1;
-                if (total > 0)
-                    seen_early <= 1'b1;
-                if (total <= 0 && seen_early) begin
+                jumped <= 1'b0;
+                last_early <= (total > 0);
+                if (rise && !fall_seen) begin
+                    rise_seen <= 1'b1;
+                    rise_tap <= tap;
+                    rise_fine <= fine;
+                    rise_position <= position;
+                end
+                if (fall) begin
+                    fall_seen <= 1'b1;
+                    fall_tap <= tap;
+                    fall_fine <= fine;
+                    fall_position <= position;
+                end
+
+                if (rise && fall_seen) begin
                     searching <= 1'b0;
-                    if (first_late) begin
+                    if (back_two && rise_seen) begin
                         jumped <= 1'b1;
-                        tap <= jump[11:8];
-                        fine <= jump[7:0];
+                        tap <= rise_tap;
+                        fine <= rise_fine;
+                    end else if (back_one) begin
+                        jumped <= 1'b1;
+                        tap <= fall_tap;
+                        fine <= fall_fine;
                     end
                 end else if (tap == TAP_MAX && fine == 8'(FINE_MAX)) begin
                     rail <= 1'b1;
                 end else begin
                     tap <= climb[11:8];
                     fine <= climb[7:0];
+                    position <= position + 12'(SEARCH_STEP);
                 end
             end
 

@@ -11,7 +11,7 @@
 module fine_search #(
     parameter int SETTLE = 6,
     parameter int MAX_STEPS = 24,
-    parameter int STEP_SCALE = 260,
+    parameter int STEP_SCALE = 330,
     parameter int SLOW_SPACING = 4,
     parameter int ENOUGH_TRANSITIONS = 33,
     parameter int TARGET = 256
@@ -177,8 +177,9 @@ module fine_search #(
                 first <= 1'b1;
                 sign_known <= 1'b0;
             end else begin
-                // Sign of the offset from the first count window
-                if (count_done && !sign_known) begin
+                // Sign of the offset from the first count window, if it closes before
+                // the first step
+                if (count_done && !sign_known && first) begin
                     sign_known <= 1'b1;
                     if (int'(count) < TARGET)
                         up <= 1'b1;
@@ -291,7 +292,7 @@ module fine_search #(
                         end
                     end
 
-                    MOVE: if (sign_known || !first) begin
+                    MOVE: begin
                         up <= direction;
                         first <= 1'b0;
                         last_step <= step;
