@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .logic import BAND, TRACK, Logic, Settings
+from .logic import BAND, STATE_NAMES, TRACK, Logic, Settings
 from .loop_model import N_DIV, Plant
 
 F_REFS = (121.875e6, 125e6, 128.125e6)
@@ -156,6 +156,18 @@ def flag_lock(record, hold=LOCK_HOLD, t_dco=1 / 4e9):
     if rise is None or judged is None or rise < judged:
         return None
     return rise
+
+
+def state_split(record, until=None):
+    """Time spent in each sequencer state up to until (s), from the record's samples, as {name: seconds}."""
+    time = np.asarray(record.time)
+    if time.size < 2:
+        return {}
+    state = np.asarray(record.state)
+    keep = time <= (time[-1] if until is None else until)
+    step = time[1] - time[0]
+    return {name: float(np.sum(keep & (state == index))) * step
+            for index, name in enumerate(STATE_NAMES) if np.any(keep & (state == index))}
 
 
 def lock_time(params, f_ref, rate, seed=1, settings=None, limit=LOCK_LIMIT):

@@ -36,7 +36,7 @@ class Settings:
     align_first_step: int = 8
     align_reversals: int = 4
     rail_windows: int = 4
-    average_windows: int = 16
+    average_windows: int = 8
     track_periods: int = 16
     boost_after: int = 4
     boost_step: int = 4
@@ -417,6 +417,16 @@ def search_up(tap, fine, tap_size, step):
     return tap, min(rest, 255)
 
 
+def half_up(tap, fine, distance, tap_size):
+    """Half a DCO period up at the port's tap size, as half_up in dll_control."""
+    rest = fine + distance
+    for _ in range(8):
+        if rest > 255 and tap != 15 and tap_size:
+            rest -= tap_size
+            tap += 1
+    return tap, min(rest, 255)
+
+
 class Dll:
     """dll_control: tap search, ALIGN's fine gear with the tap size measurement, and the TRACK gear."""
 
@@ -433,6 +443,9 @@ class Dll:
         self.rise_tap = self.rise_fine = self.rise_position = 0
         self.fall_tap = self.fall_fine = self.fall_position = 0
         self.position = 0
+        self.half = 0
+        self.shifts = 0
+        self.lock_tap = self.lock_fine = 0
         self.jumped = False
         self.measure_pending = self.measuring = False
         self.first_tap = self.first_fine = 0
@@ -459,6 +472,7 @@ class Dll:
         self.jumped = load and search
         self.checked = self.rise_seen = self.fall_seen = False
         self.position = 0
+        self.shifts = 0
         self.measure_pending = load and search
         self.measuring = False
         self.step = s.align_first_step
@@ -534,6 +548,7 @@ class Dll:
 
         if rise and fall_seen:
             self.searching = False
+            self.half = (period >> 1) & 0xFFF
             if back_two and rise_seen:
                 self.tap, self.fine = rise_tap, rise_fine
                 self.jumped = True
@@ -565,6 +580,9 @@ class Dll:
         point_done = averaging and self.average_count == s.average_windows - 1
         rail_pushes = self.rail_pushes
         moving = total != 0
+        reachable = (tap != 0 and fine + s.tap_size <= 255) or (tap != 15 and fine >= s.tap_size)
+        shift_now = (gear_done and self.measure_pending and not averaging and not reachable and self.shifts != 2
+                     and not (moving and gear_rail and carry))
 
         self.step = next_step
         if not gear_rail or not moving:
@@ -590,7 +608,10 @@ class Dll:
             self.measuring = False
             self.averaging = False
             self.aligned = True
-            self.tap, self.fine = self.first_tap, self.first_fine
+            if self.shifts:
+                self.tap, self.fine = self.lock_tap, self.lock_fine
+            else:
+                self.tap, self.fine = self.first_tap, self.first_fine
         elif total > 0:
             self.fine = min(fine + next_step, 255)
         elif total < 0:
@@ -598,13 +619,25 @@ class Dll:
 
         if moving and gear_rail and carry:
             self.averaging = False
-        elif gear_done and measured_gear and not averaging:
+        elif gear_done and measured_gear and not averaging and not shift_now:
             self.averaging = True
             self.average_count = 0
             self.average_sum = 0
         elif averaging:
             self.average_count = (self.average_count + 1) & 15
             self.average_sum = point_sum
+
+        # a lock point out of both neighbours' reach is not averaged: measure half a DCO period up at once
+        if shift_now:
+            if self.shifts == 0:
+                self.lock_tap, self.lock_fine = tap, fine
+            self.shifts += 1
+            self.jumped = True
+            self.tap, self.fine = half_up(tap, fine, self.half, s.tap_size)
+            self.step = s.align_first_step
+            self.reversals = 0
+            self.rail_pushes = 0
+            self.moved = False
 
         if point_done and self.measure_pending:
             # align again one tap away, starting from the port's tap size
@@ -623,15 +656,26 @@ class Dll:
             elif tap != 15 and fine >= s.tap_size:
                 self.measuring = True
                 self.tap, self.fine = tap + 1, fine - s.tap_size
+            elif self.shifts != 2:
+                # the averaged point fell out of both neighbours' reach
+                self.measure_pending = True
+                if self.shifts == 0:
+                    self.lock_tap, self.lock_fine = tap, fine
+                self.shifts += 1
+                self.jumped = True
+                self.tap, self.fine = half_up(tap, fine, self.half, s.tap_size)
             else:
                 self.aligned = True
+                self.tap, self.fine = self.lock_tap, self.lock_fine
         elif point_done and self.measuring:
             self.aligned = True
             self.measuring = False
             self.averaging = False
             difference = abs(point_sum - self.first_sum)
             self.tap_step = ((difference + s.average_windows // 2) // s.average_windows) & 255
-            if abs(self.first_fine - 128) < abs(fine - 128):
+            if self.shifts:
+                self.tap, self.fine = self.lock_tap, self.lock_fine
+            elif abs(self.first_fine - 128) < abs(fine - 128):
                 self.tap, self.fine = self.first_tap, self.first_fine
         elif gear_done and not measured_gear:
             self.aligned = True

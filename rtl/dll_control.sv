@@ -21,7 +21,7 @@ module dll_control #(
     parameter int BOOST_AFTER = 4,
     parameter int BIG_STEP = 4,
     parameter int RAIL_WINDOWS = 4,
-    parameter int AVERAGE_WINDOWS = 16
+    parameter int AVERAGE_WINDOWS = 8
 ) (
     input  logic              clk,
     input  logic              reset,
@@ -69,6 +69,13 @@ module dll_control #(
     logic [15:0]       period;
     logic              back_one;
     logic              back_two;
+    logic [11:0]       half;
+    logic [1:0]        shifts;
+    logic [3:0]        lock_tap;
+    logic [7:0]        lock_fine;
+    logic [11:0]       shifted_up;
+    logic              reachable;
+    logic              shift_now;
     logic              measure_pending;
     logic              measuring;
     logic [3:0]        first_tap;
@@ -165,7 +172,27 @@ module dll_control #(
         return {from_tap, (rest > 10'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
     endfunction
 
+    // Half a DCO period up at the port's tap size, for a tap size measurement
+    // where the lock point is out of both neighbouring taps' reach
+    function automatic logic [11:0] half_up(input logic [3:0] from_tap, input logic [7:0] from_fine,
+                                            input logic [11:0] distance, input logic [7:0] size);
+        logic [12:0] rest;
+        logic [3:0]  to;
+        rest = 13'(from_fine) + 13'(distance);
+        to = from_tap;
+        for (int i = 0; i < 8; i++)
+            if (rest > 13'(FINE_MAX) && to != TAP_MAX && size != 0) begin
+                rest = rest - 13'(size);
+                to = to + 4'd1;
+            end
+        return {to, (rest > 13'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
+    endfunction
+
     assign climb = search_up(tap, fine, tap_size);
+    assign shifted_up = half_up(tap, fine, half, tap_size);
+    assign reachable = (tap != 0 && int'(fine) + int'(tap_size) <= FINE_MAX) || (tap != TAP_MAX && fine >= tap_size);
+    assign shift_now = gear_done && measure_pending && !averaging && !reachable && shifts != 2'd2
+                       && !(total != 0 && gear_rail && gear_carry);
 
     // Turns between successive search windows. The tank follows the climb and
     // keeps its crossing, so a fall (the sample at a falling crossing) and the
@@ -200,6 +227,10 @@ module dll_control #(
             fall_fine <= '0;
             fall_position <= '0;
             position <= '0;
+            half <= '0;
+            shifts <= '0;
+            lock_tap <= '0;
+            lock_fine <= '0;
             measure_pending <= 1'b0;
             measuring <= 1'b0;
             first_tap <= '0;
@@ -234,6 +265,7 @@ module dll_control #(
             rise_seen <= 1'b0;
             fall_seen <= 1'b0;
             position <= '0;
+            shifts <= '0;
             measure_pending <= load && search;
             measuring <= 1'b0;
             step <= 4'(ALIGN_FIRST_STEP);
@@ -279,6 +311,7 @@ module dll_control #(
 
                 if (rise && fall_seen) begin
                     searching <= 1'b0;
+                    half <= period[12:1];
                     if (back_two && rise_seen) begin
                         jumped <= 1'b1;
                         tap <= rise_tap;
@@ -327,8 +360,8 @@ module dll_control #(
                     measuring <= 1'b0;
                     averaging <= 1'b0;
                     aligned <= 1'b1;
-                    tap <= first_tap;
-                    fine <= first_fine;
+                    tap <= (shifts != 0) ? lock_tap : first_tap;
+                    fine <= (shifts != 0) ? lock_fine : first_fine;
                 end else if (total > 0) begin
                     fine <= (int'(fine) + int'(next_step) > FINE_MAX) ? 8'(FINE_MAX) : fine + 8'(next_step);
                 end else if (total < 0) begin
@@ -337,13 +370,31 @@ module dll_control #(
 
                 if (total != 0 && gear_rail && gear_carry) begin
                     averaging <= 1'b0;
-                end else if (gear_done && measured_gear && !averaging) begin
+                end else if (gear_done && measured_gear && !averaging && !shift_now) begin
                     averaging <= 1'b1;
                     average_count <= '0;
                     average_sum <= '0;
                 end else if (averaging) begin
                     average_count <= average_count + 4'd1;
                     average_sum <= point_sum;
+                end
+
+                // A lock point out of both neighbours' reach is not averaged: the
+                // measurement moves half a DCO period up at once, where the pulse
+                // meets the other crossing at the same phase
+                if (shift_now) begin
+                    shifts <= shifts + 2'd1;
+                    if (shifts == 2'd0) begin
+                        lock_tap <= tap;
+                        lock_fine <= fine;
+                    end
+                    jumped <= 1'b1;
+                    tap <= shifted_up[11:8];
+                    fine <= shifted_up[7:0];
+                    step <= 4'(ALIGN_FIRST_STEP);
+                    reversals <= '0;
+                    rail_pushes <= '0;
+                    moved <= 1'b0;
                 end
 
                 if (point_done && measure_pending) begin
@@ -366,15 +417,31 @@ module dll_control #(
                         measuring <= 1'b1;
                         tap <= tap + 4'd1;
                         fine <= fine - tap_size;
+                    end else if (shifts != 2'd2) begin
+                        // The averaged point fell out of both neighbours' reach
+                        measure_pending <= 1'b1;
+                        shifts <= shifts + 2'd1;
+                        if (shifts == 2'd0) begin
+                            lock_tap <= tap;
+                            lock_fine <= fine;
+                        end
+                        jumped <= 1'b1;
+                        tap <= shifted_up[11:8];
+                        fine <= shifted_up[7:0];
                     end else begin
                         aligned <= 1'b1;
+                        tap <= lock_tap;
+                        fine <= lock_fine;
                     end
                 end else if (point_done && measuring) begin
                     aligned <= 1'b1;
                     measuring <= 1'b0;
                     averaging <= 1'b0;
                     tap_step <= 8'((sum_difference + 12'(AVERAGE_WINDOWS / 2)) / 12'(AVERAGE_WINDOWS));
-                    if (first_distance < this_distance) begin
+                    if (shifts != 0) begin
+                        tap <= lock_tap;
+                        fine <= lock_fine;
+                    end else if (first_distance < this_distance) begin
                         tap <= first_tap;
                         fine <= first_fine;
                     end

@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 from model import closed_loop  # noqa: E402
-from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings, search_down  # noqa: E402
+from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings  # noqa: E402
 from model.loop_model import Parameters  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "logic")
@@ -143,34 +143,22 @@ CASES = {"ff": FF_PARAMS, "ss": SS_PARAMS}
 
 
 @pytest.mark.parametrize("name", ["nominal", "ff", "ss"])
-def test_search_jump_lands_inside_pull_in_range(name):
-    # The climb stops within one search step past the falling crossing's lock at 1.5 periods. From anywhere
-    # in that step the jump down must land at least 15 ps inside g's pull-in range about the rising crossing
-    # half a period below.
+def test_pulse_at_code_zero_lies_where_the_search_counts_k_from(name):
+    # The search takes k at its stopping rise as the half period nearest the rise's position plus 0.625 T,
+    # which holds while the pulse at code 0 lies between 0.375 and 0.875 DCO periods after the sample, less
+    # half a climb step either side for where the window saw the turn
     params = Parameters.nominal() if name == "nominal" else Parameters.from_json(CASES[name])
     settings = settings_for(params)
-    tap, fine = search_down(4, 100, settings.tap_size, settings.jump_taps)
-    jump = (4 - tap) * params.tap_delay + (100 - fine) * params.dcdl_step
-    climb = settings.search_step * params.dcdl_step
-    g = params.injection_at(settings.pw_code)
     for f_ref in closed_loop.F_REFS:
-        half = 0.5 / (32 * f_ref)
-        grid = np.linspace(-half, half, 4001)
-        values = np.array([g.delay(x, half) for x in grid])
-        crossings = grid[:-1][np.sign(values[:-1]) != np.sign(values[1:])]
-        stable = [x for x in crossings if g.slope(x, half) > 0]
-        unstable = [x for x in crossings if g.slope(x, half) < 0]
-        held = min(stable, key=abs)
-        below = max(x for x in unstable if x < held)
-        above = min(x for x in unstable if x > held)
-        for past in (0.0, climb):
-            landing = half + held + past - jump
-            assert below + 15e-12 < landing < above - 15e-12, (f_ref, past, landing, below, above)
+        period = 1 / (32 * f_ref)
+        margin = settings.search_step * params.dcdl_step / 2 / period
+        x = params.path(0, 0) / period
+        assert 0.375 + margin < x < 0.875 - margin, (f_ref, x, margin)
 
 
 @pytest.mark.parametrize("rate", [0, 1, 2])
 def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
-    # at ff, 128.125 MHz the first search window is late, so the search climbs past 1.5 periods and jumps back
+    # at ff, 128.125 MHz the pulse at code 0 lies just under half a period after the sample
     params = Parameters.from_json(FF_PARAMS)
     loop, record = replay(image, tmp_path, params, 128.125e6, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail

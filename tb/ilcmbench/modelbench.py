@@ -591,6 +591,8 @@ def model_rows(params):
                   + f", coarse {state.coarse}, fine {state.fine}, tap {state.dll.tap}, DCDL fine {state.dll.fine}, "
                   f"pulse {loop.plant.delay * N_DIV * f_ref:.2f} periods after the sample, "
                   f"slips {record.slips}, cal_fail {int(state.cal_fail)}")
+            split = closed_loop.state_split(record, locked_at)
+            print("#   time by state: " + ", ".join(f"{name} {seconds * 1e6:.1f} us" for name, seconds in split.items()))
             worst = math.inf if locked_at is None else max(worst, locked_at)
     rows["lock_time_us"] = worst * 1e6
 

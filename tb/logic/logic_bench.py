@@ -292,12 +292,9 @@ class Cases:
         measured = int(self.bench.dut.core.tap_step.value)
         expected = params.tap_delay / params.dcdl_step
         fine = self.bench.out["dcdl_fine"]
-        if 255 - expected < fine < expected:
-            # neither neighbouring tap reaches this lock point, so ALIGN keeps the port's size
-            self.check(case, measured == port_size,
-                       f"lock point at fine {fine} out of both neighbours' reach, tap size {measured} from the port")
-        else:
-            self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
+        # a lock point out of both neighbouring taps' reach is measured half a period away
+        self.check(case, abs(measured - expected) <= 3,
+                   f"tap size measured {measured} codes at lock fine {fine}, model {expected:.0f}, port {port_size}")
         self.judge_alignment(case)
         share, mean, slips = await self.bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
@@ -672,6 +669,10 @@ async def logic_bench(dut):
         ("cold0", cases.cold_start(params, 0, 121.875e6)),
         ("cold1", cases.cold_start(params, 1, 125e6)),
         ("cold2", cases.cold_start(params, 2, 128.125e6)),
+        ("cold_low1", cases.cold_start(params, 1, 121.875e6)),
+        ("cold_low2", cases.cold_start(params, 2, 121.875e6)),
+        ("cold_high0", cases.cold_start(params, 0, 128.125e6)),
+        ("cold_high1", cases.cold_start(params, 1, 128.125e6)),
         ("fine_plus_064", cases.fine_start(params, 0.0064)),
         ("fine_minus_064", cases.fine_start(params, -0.0064)),
         ("fine_plus_110", cases.fine_start(params, 0.011)),
