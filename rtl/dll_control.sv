@@ -1,14 +1,14 @@
 `timescale 1ns/1ps
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
-// sampling instant one DCO period later. In ALIGN it climbs from code 0, with
-// long windows so that the injected tank follows, until the decisions have
-// turned from late to early and then from early to late, which gives half a DCO
-// period in codes. From where the climb stopped it counts the half periods back
-// to k = 1 and jumps there. The fine gear then halves its step at each reversal,
-// aligns again on a neighbouring tap to measure the tap size, and keeps the lock
-// point nearer mid-scale. In TRACK it moves the fine code once
-// per TRACK_PERIODS gating periods, by BIG_STEP after BOOST_AFTER windows of one
-// sign, and changes tap only at a fine rail.
+// sampling instant one DCO period later (k = 1). In ALIGN it climbs from code 0
+// in long windows, so the injected tank follows, until the decisions have turned
+// late to early and then early to late, and takes half a DCO period in codes
+// from the turns' spacing. It counts the half periods from code 0 to find k at
+// the stop, jumps back by whole half periods to k = 1, and runs the fine gear.
+// The lock point is then aligned again one tap away to measure the tap size,
+// half a period up where no neighbouring tap reaches it. In TRACK it moves the
+// fine code once per TRACK_PERIODS gating periods, by BIG_STEP after BOOST_AFTER
+// windows of one sign, and changes tap only at a fine rail.
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,

@@ -2,11 +2,14 @@
 // FINE: with injection off, the BBPD's decisions on the free-running tank form a
 // beat whose period is 1/(32 |eps|) reference edges. Each measurement counts the
 // beat's transitions over a window of 2 * bound edges and steps the fine code by
-// 3/4 of the offset that their spacing gives. The beat has no sign, so the
-// search keeps its direction while the beat lengthens and turns when it shortens.
-// It ends when the window holds at most one transition. At a fine rail it moves
-// the coarse band by one and starts again from mid-scale, and it fails at the end
-// of the coarse range or after MAX_STEPS steps.
+// the offset that their spacing gives, 0.95 of it at a 45 ppm LSB. The beat has
+// no sign: the first step goes the way the first count window says if it has
+// closed by then, and otherwise down, since BAND leaves the DCO fast unless it
+// ended slow on code 1. After that the search keeps its direction while the beat
+// lengthens and turns when it shortens. It ends when the window holds at most one
+// transition. At a fine rail it moves the coarse band by one and starts again
+// from mid-scale, and it fails at the end of the coarse range or after MAX_STEPS
+// steps.
 
 module fine_search #(
     parameter int SETTLE = 6,
