@@ -26,6 +26,7 @@ class Settings:
     fine_settle: int = 6
     fine_max_steps: int = 24
     fine_step_scale: int = 330
+    fine_sign_step: int = 160
     fine_slow_spacing: int = 4
     fine_enough: int = 33
     # DLL
@@ -270,7 +271,8 @@ class FineSearch:
             self.bounding = False
         elif phase == DIVIDE:
             self._divide()
-        elif phase == MOVE:
+        elif phase == MOVE and (sign_known or not self.first or self.step <= s.fine_sign_step):
+            # a large first step waits for the count's sign, because a step the wrong way would alias
             self._move(up, coarse_low, coarse_high)
 
     @staticmethod

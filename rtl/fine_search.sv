@@ -5,16 +5,17 @@
 // the offset that their spacing gives, 0.95 of it at a 45 ppm LSB. The beat has
 // no sign: the first step goes the way the first count window says if it has
 // closed by then, and otherwise down, since BAND leaves the DCO fast unless it
-// ended slow on code 1. After that the search keeps its direction while the beat
-// lengthens and turns when it shortens. It ends when the window holds at most one
-// transition. At a fine rail it moves the coarse band by one and starts again
-// from mid-scale, and it fails at the end of the coarse range or after MAX_STEPS
-// steps.
+// ended slow on code 1. Only a first step over SIGN_STEP waits for the count.
+// After that the search keeps its direction while the beat lengthens and turns
+// when it shortens. It ends when the window holds at most one transition. At a
+// fine rail it moves the coarse band by one and starts again from mid-scale, and
+// it fails at the end of the coarse range or after MAX_STEPS steps.
 
 module fine_search #(
     parameter int SETTLE = 6,
     parameter int MAX_STEPS = 24,
     parameter int STEP_SCALE = 330,
+    parameter int SIGN_STEP = 160,
     parameter int SLOW_SPACING = 4,
     parameter int ENOUGH_TRANSITIONS = 33,
     parameter int TARGET = 256
@@ -295,7 +296,9 @@ module fine_search #(
                         end
                     end
 
-                    MOVE: begin
+                    // A large first step waits for the count's sign, because a step
+                    // the wrong way would leave a beat that aliases past the edge rate
+                    MOVE: if (sign_known || !first || step <= 9'(SIGN_STEP)) begin
                         up <= direction;
                         first <= 1'b0;
                         last_step <= step;

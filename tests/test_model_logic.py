@@ -252,3 +252,21 @@ def test_flag_rises_after_the_model_judges_lock(rate):
     locked_at, loop, record = closed_loop.lock_time(params, 121.875e6, rate, settings=settings_for(params))
     judged = closed_loop.judged_lock(record, t_dco=loop.plant.t_ref / 32)
     assert judged is not None and locked_at is not None and locked_at >= judged
+
+
+def test_fine_from_a_large_slow_offset_matches_rtl(image, tmp_path):
+    # 1.1 % slow at FINE's start: a first step the wrong way would leave a beat that aliases past the edge rate,
+    # so FINE waits for the count's sign and must leave within its bound
+    params = Parameters.nominal()
+
+    def push(loop):
+        assert loop.logic.state == FINE
+        plant = loop.plant
+        plant.disturb((1 - 0.011) / (1 + plant.epsilon) * (1 + plant.disturbance) - 1)
+
+    loop, record = replay(image, tmp_path, params, 125e6, settings_for(params), duration=60e-6,
+                          events=[(21.3e-6, push)])
+    states = np.asarray(record.state)
+    handover = np.nonzero(states == INJECT)[0]
+    assert handover.size and not loop.logic.cal_fail
+    assert abs(record.epsilon[handover[0]]) < 150e-6

@@ -281,10 +281,12 @@ class Cases:
 
     # cases
 
-    async def cold_start(self, params, rate, f_ref):
+    async def cold_start(self, params, rate, f_ref, port_scale=0.8):
         case = f"cold start, rate {rate}, {f_ref / 1e6:.3f} MHz"
-        # a tap size on the port 20 % short, which ALIGN's measurement replaces
-        port_size = int(0.8 * params.tap_delay / params.dcdl_step)
+        if port_scale != 0.8:
+            case += f", port tap size {port_scale:g} times the model's"
+        # a tap size on the port 20 % short (or as given), which ALIGN's measurement replaces
+        port_size = int(port_scale * params.tap_delay / params.dcdl_step)
         await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: port_size})
         await self.bench.write(CONTROL, ENABLE)
         found, time_us = await self.until_locked(100)
@@ -673,6 +675,9 @@ async def logic_bench(dut):
         ("cold_low2", cases.cold_start(params, 2, 121.875e6)),
         ("cold_high0", cases.cold_start(params, 0, 128.125e6)),
         ("cold_high1", cases.cold_start(params, 1, 128.125e6)),
+        # with the port's size 20 % long no neighbouring tap seems to reach the lock point, so ALIGN measures
+        # half a period up
+        ("cold_long_port", cases.cold_start(params, 0, 121.875e6, port_scale=1.2)),
         ("fine_plus_064", cases.fine_start(params, 0.0064)),
         ("fine_minus_064", cases.fine_start(params, -0.0064)),
         ("fine_plus_110", cases.fine_start(params, 0.011)),
