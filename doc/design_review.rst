@@ -430,10 +430,13 @@ came from that review's own loop run (47).
      - high
      - Climb to the next early-to-late turn, take the half period from two
        successive turns and choose k = 1 from that spacing.
-     - Partly built: the search climbs from tap 0 to the first late window after
-       an early one, but after a late first window it still jumps two taps. The
-       model's lock time at ff and 128.125 MHz is not met (listed as
-       ``logic_align_search``).
+     - Built: the search climbs from code 0 to the first early-to-late turn after
+       a late-to-early one (half a period) or after another early-to-late one (a
+       whole period, since the injected tank follows the climb), counts k at the
+       stop from the half period and jumps back to k = 1 by whole half periods.
+       ``tests/test_model_logic.py`` replays ff and ss cold starts against the
+       RTL; the logic bench starts at 121.875 and 128.125 MHz at every gating
+       rate.
    * - 37
      - The FTL acts one decision late, which gives a three-code limit cycle, and
        one 41 to 50 ppm LSB leaves about 1.3 ps at the sample, so dj is 3.09 ps

@@ -264,3 +264,19 @@ In the clean-clone CI run of commit 487e26e the settling run at ss answered the 
 ## The fine code forced in the in-lock run at ff cannot outvote the window
 
 At ff the in-lock run held by phase, but every post-blank decision of its window already read the DCO as fast (net vote +1.00), because the settling run handed over at +29 ppm with the FTL still pulling in. The two decisions after the fine code was forced 12 codes up were both 1, but they could not outvote the window, so the run was judged not locked. The check stays as it is. At ff the settling run has to reach lock before the hand-over (injection beta 0.12, see the pending lock row).
+
+## ALIGN's early-to-late turns are a whole period apart
+
+The plan's ALIGN search took two successive early-to-late turns of a climb to be half a DCO period apart, because a pulse holds either crossing of the tank. With the climb slow enough for the injected tank to follow (64 codes per 16-cycle window), the tank keeps the crossing it holds, so the sample meets a rising crossing once per DCO period of delay. In the model at tt and 121.875 MHz the two early-to-late turns lay 640 codes apart, a whole period, with a late-to-early turn between them (model, parameter set of the clean-clone CI run of commit ed7f87e). A climb through two such turns also costs up to two periods of climb, about 25 windows at ff. Fix: the search stops at the first early-to-late turn after a late-to-early one, half a period apart, or at the second early-to-late turn when it meets one of those first. k at the stop follows from its position over the half period and the pulse's delay at code 0, and the pulse jumps back by whole half periods, which leaves the tank where it is.
+
+## The first ALIGN window read a tank still pulling in
+
+At ff, 128.125 MHz and one edge in two, the first search window at code 0 read the tank while it was still pulling in from the INJECT presets, so the climb saw a late-to-early turn 120 codes early and took the half period as 256 codes against 378 (model, same parameter set). Fix: the first search window lasts 32 cycles, as the gear window after a jump does.
+
+## FINE took 16 to 20 us
+
+FINE stepped 3/4 of the offset at a 45 ppm LSB, which is 0.68 of it at the measured 41 ppm, so it took five measurements of about 3.1 us each, and it waited up to 3 us for its first count window to give the offset's sign. Lock took 48.98 us at tt and 49.24 us at ss in the clean-clone CI run of commit 487e26e (model). Fix: FINE steps 0.95 of the offset at 45 ppm and takes its first step without the count when that step is at most 160 codes, going down, because BAND leaves the DCO fast unless it ends slow on code 1. A larger first step still waits for the count. Without that wait a start 1.1 % slow stepped the wrong way, its beat aliased past the edge rate and looked slower, and FINE left at -3.1 % (logic bench, FINE from -1.10 %).
+
+## A lock point out of both neighbouring taps' reach kept the port's tap size
+
+ALIGN measured the tap size by aligning again one tap away. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt, 92 to 163 at ss) is out of both neighbours' reach, and there ALIGN kept the port's value, which TRACK then used at a fine rail. Fix: such a point is measured half a DCO period up, where the pulse meets the other crossing at the same phase, and a whole period up if that point is out of reach too; the pulse then returns to the lock point's codes. Each measured point is averaged over 8 windows rather than 16, which keeps the measured size within 2 codes of the model's.

@@ -37,25 +37,15 @@ The FTL's half rate at one edge in two brings the tracking bandwidth there from 
 
 ## The ALIGN search
 
-A shorting pulse holds either zero crossing of the tank, so the DLL has lock points with the pulse at k = 1, 1.5, 2 and so on DCO periods after the sample. Only k = 1 is the design's lock point, because at k = 2 the supply ramp runs the DCDL out of range. The BBPD cannot tell these points apart, so the search uses what the design fixes: the pulse at tap 0, fine 64 (SEARCH_FINE) lies between half a period and one period after the sample at every corner. There a tank that holds its rising crossing reads early and one that holds its falling crossing reads late.
+A shorting pulse holds either zero crossing of the tank, so the DLL has lock points with the pulse 0.5, 1, 1.5 and so on DCO periods (k) after the sample. Only k = 1 is the design's lock point, because at k = 2 the supply ramp runs the DCDL out of range, and the BBPD cannot tell these points apart.
 
-The search climbs 64 fine codes (SEARCH_STEP) per 16-cycle window and stops at the first late window after an early one. A rising crossing stops it just past k = 1, where the fine gear takes over. A falling crossing (late first window) stops it just past its own lock at 1.5 periods, and the pulse then jumps 2 taps (JUMP_TAPS) down at the same fine code, onto the rising crossing near k = 1. The jump starts from a lock point and is made of whole taps, so neither the corner's spread of the pulse at tap 0 nor an error in the tap_size port moves where it lands. The first gear window after the jump lasts 32 cycles, as before.
+The search climbs from code 0 by 64 fine codes (SEARCH_STEP) per 16-cycle window, of which the last three cycles vote. The climb is slow enough for the injected tank to follow the pulse, and the tank keeps the crossing it holds. So the sample meets a rising crossing, where the decisions turn from early to late (a rise), once per DCO period of delay, and a falling crossing, where they turn from late to early (a fall), halfway between. The search stops at the first rise after a fall, which it reaches half a period after the fall, or a whole period after a rise when it meets a rise first. That spacing gives the half period H in codes.
 
-For example, at ff, 121.875 MHz and one edge in two, the first window at 0.55 T_dco reads late. The search climbs 14 windows to tap 5, fine 196 (1.59 T_dco), jumps to tap 3, fine 196 (1.14 T_dco) with the tank on the rising crossing, and the gear walks down to k = 1.
+The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. Over the corners' parameter sets x runs from 0.47 (ff, 121.875 MHz) to 0.80 (ss, 128.125 MHz). k is taken as the half period nearest the stop's position plus 0.625 periods, counted from the middle of the last climb step, which is right while x lies between 0.375 and 0.875. `tests/test_model_logic.py` checks the saved parameter sets against that range with half a climb step of margin. The pulse then jumps back by none, one or two half periods, to the codes at which the climb saw the fall or the first rise. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first search window and the first gear window after a jump last 32 cycles, because the tank is still pulling in from the presets or from the jump.
 
-The table gives the figures on the saved parameter sets at pulse code 7. The margins are the smaller of those at 121.875 and 128.125 MHz, and the pull-in range is the narrower one, at 128.125 MHz. The landing is the pulse less the rising crossing after the jump, for a stop between 0 and one search step past the falling crossing's lock.
+For example, at tt, 121.875 MHz and one edge in four (model, parameter set of the clean-clone CI run of commit ed7f87e), the pulse at code 0 lies 0.61 periods after the sample and reads late. The decisions turn from late to early in the window at 256 codes (tap 1, fine 110) and back to late in the window at 576 codes, 1.49 periods after the sample. H is 320 codes (330 in the model), and 544 codes (the middle of the last step) is 1.7 H, so k at the stop is 1.5 and the pulse jumps one half period down, to tap 1, fine 110, 1.005 periods after the sample. The gear settles at fine 94.
 
-| Corner | Pulse at tap 0, fine 64 | Above half a period | Below one period | Tap | Landing | Pull-in range |
-|---|---|---|---|---|---|---|
-| tt | 0.71 to 0.75 T_dco | 54 ps | 61 ps | 57.2 ps | 5 to 36 ps | -53 to +69 ps |
-| ss | 0.87 to 0.91 T_dco | 95 ps | 21 ps | 72.6 ps | -25 to +9 ps | -54 to +68 ps |
-| ff | 0.55 to 0.58 T_dco | 12 ps | 103 ps | 45.1 ps | 30 to 57 ps | -49 to +72 ps |
-
-The narrowest margin is at ff, 121.875 MHz, where the pulse at the search start lies only 12 ps above half a period. A frequency error left by FINE pulls the held crossing off the pulse (by up to about 30 ps at ff, one edge in two and 66 ppm), so that margin is smaller than the figure shows. Even so, every start at noise seeds 1 to 4 ended at k = 1.
-
-### Why the search changed
-
-The earlier search started at tap 0, fine 128, climbed a tap per window and, after a late first window, jumped 300 fine codes up. At ss the pulse at fine 128 lies at 0.98 to 1.03 T_dco, so a late first window there could come from a rising crossing just past k = 1. The jump then put the pulse beyond 1.5 periods and the gear went on to k = 1.5 or 2. A tap step (72.6 ps at ss) is also longer than g pulls the tank forward, so the climb lost the tank whenever it ran at ss. No single jump length fitted both corners, because 300 codes are already 130 ps at ss, while ff needs at least that many to move the tank off its falling crossing when FINE leaves a large frequency error.
+The fine gear then halves its step from 8 codes at each reversal, in 4-cycle windows. The lock point is averaged over 8 windows and aligned again on a neighbouring tap, started from the port's tap size. The rounded difference of the two averages is the tap size by which TRACK re-centres the fine code at a rail. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt) is out of both neighbours' reach, so there the measurement is made half a period up, and a whole period up if that point is out of reach too. The pulse then returns to the lock point's codes. Otherwise ALIGN keeps whichever of the two measured points lies nearer mid-scale.
 
 ## Lock judgement
 
