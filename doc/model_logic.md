@@ -89,3 +89,20 @@ Model bench at tt, schematic parameters, development runs through `signoff sim` 
 | CPU s of the bench | | 231 | 222 |
 
 Before, the row was the start of the model's judged stretch. After, it is the flag's rise, 1.4 to 2.1 us later at every start (48.2 to 48.5 us at 121.875 MHz). With the model's nominal parameters and the saved ss and ff sets (`tests/cases/model_params_ss.json`, `tests/cases/model_params_ff.json`) the flag rises 1.5 to 2.6 us after the model's judgement, and the worst starts take 49.5, 49.2 and 55.1 us. At ff, 121.875 MHz BAND and FINE already take about 41 us. No start raised the flag before the model judged it locked.
+
+## Lock time with the two-turn search
+
+The search above, the tap size measured half a period up where no neighbour reaches the lock point, and FINE's larger step (see `doc/design_failures.md`) bring the lock time within its limit at every corner in the model. The figures below come from cold starts of the model at 121.875, 125 and 128.125 MHz and one edge in two, four and eight, with noise seeds 1 to 4, on the parameter sets of the clean-clone CI run of commit ed7f87e (schematic), the saved sets in `tests/cases` and `Parameters.nominal()`. The model bench uses seed 1.
+
+| Parameter set | Starts locked | Slowest, seed 1 (us) | Slowest, seeds 1 to 4 (us) | FINE (us) | ALIGN (us) | Pulse after the sample (periods) | Tap size (codes) |
+|---|---|---|---|---|---|---|---|
+| tt, ed7f87e | 36 of 36 | 43.5 | 43.7 | 8.6 to 11.7 | 5.7 to 8.2 | 0.99 to 1.00 | 144 to 147 |
+| ss, ed7f87e | 36 of 36 | 46.4 | 46.9 | 10.2 to 10.4 | 7.4 to 12.1 | 0.99 to 1.00 | 163 to 164 |
+| ff, ed7f87e | 34 of 36 | 41.8 | 44.6 | 5.8 to 10.0 | 5.9 to 11.3 | 0.97 to 1.01 | 138 to 141 |
+| ss, saved | 36 of 36 | 46.1 | 47.4 | 10.2 to 10.4 | 7.2 to 12.7 | 0.98 to 1.00 | 166 to 168 |
+| ff, saved | 35 of 36 | 41.5 | 44.9 | 5.8 to 10.0 | 6.0 to 10.8 | 0.96 to 1.00 | 139 to 142 |
+| nominal | 36 of 36 | 44.1 | 44.1 | 7.6 to 10.6 | 6.0 to 8.8 | 0.98 to 0.99 | 146 to 148 |
+
+BAND takes 20.7 to 21.8 us, INJECT 1.0 to 1.1 us, and TRACK 1.4 to 2.5 us up to the flag's rise. ALIGN takes longer at ss, where the lock point's fine code usually lies out of both neighbours' reach and the tap size is measured half or a whole period up. It exceeds the architecture's 5 us at every corner: the climb to the stop takes about 3 us and the gear and the tap size measurement the rest.
+
+The three starts that never lock are all at ff, 128.125 MHz and one edge in two, with seeds 3 and 4. ALIGN ends there at k = 1 with the sample within 1 ps of the crossing, but in TRACK the FTL raises the fine code from about -66 ppm to over +1000 ppm and the tank slips from then on. The bench's own seed locks this start in 39.6 us.
