@@ -666,9 +666,13 @@ class Dll:
                 self.shifts += 1
                 self.jumped = True
                 self.tap, self.fine = half_up(tap, fine, self.half, s.tap_size)
+            elif tap != 0 and (tap == 15 or fine + s.tap_size - 255 <= s.tap_size - fine):
+                # still out of reach at the port's tap size, which may be off: try the nearer neighbour from its rail
+                self.measuring = True
+                self.tap, self.fine = tap - 1, 255
             else:
-                self.aligned = True
-                self.tap, self.fine = self.lock_tap, self.lock_fine
+                self.measuring = True
+                self.tap, self.fine = tap + 1, 0
         elif point_done and self.measuring:
             self.aligned = True
             self.measuring = False

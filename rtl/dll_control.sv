@@ -75,6 +75,7 @@ module dll_control #(
     logic [7:0]        lock_fine;
     logic [11:0]       shifted_up;
     logic              reachable;
+    logic              nearer_up;
     logic              shift_now;
     logic              measure_pending;
     logic              measuring;
@@ -190,6 +191,7 @@ module dll_control #(
 
     assign climb = search_up(tap, fine, tap_size);
     assign shifted_up = half_up(tap, fine, half, tap_size);
+    assign nearer_up = int'(fine) + int'(tap_size) - FINE_MAX > int'(tap_size) - int'(fine);
     assign reachable = (tap != 0 && int'(fine) + int'(tap_size) <= FINE_MAX) || (tap != TAP_MAX && fine >= tap_size);
     assign shift_now = gear_done && measure_pending && !averaging && !reachable && shifts != 2'd2
                        && !(total != 0 && gear_rail && gear_carry);
@@ -428,10 +430,16 @@ module dll_control #(
                         jumped <= 1'b1;
                         tap <= shifted_up[11:8];
                         fine <= shifted_up[7:0];
+                    end else if (tap != 0 && (tap == TAP_MAX || !nearer_up)) begin
+                        // Still out of reach at the port's tap size, which may be off:
+                        // try the nearer neighbour from its rail
+                        measuring <= 1'b1;
+                        tap <= tap - 4'd1;
+                        fine <= 8'(FINE_MAX);
                     end else begin
-                        aligned <= 1'b1;
-                        tap <= lock_tap;
-                        fine <= lock_fine;
+                        measuring <= 1'b1;
+                        tap <= tap + 4'd1;
+                        fine <= 8'd0;
                     end
                 end else if (point_done && measuring) begin
                     aligned <= 1'b1;

@@ -270,3 +270,16 @@ def test_fine_from_a_large_slow_offset_matches_rtl(image, tmp_path):
     handover = np.nonzero(states == INJECT)[0]
     assert handover.size and not loop.logic.cal_fail
     assert abs(record.epsilon[handover[0]]) < 150e-6
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_tap_size_measured_with_the_port_off_matches_rtl(image, tmp_path, scale):
+    # the lock point's reach is judged at the port's tap size, so with the port 20 % long ALIGN may see no
+    # reachable neighbour at any point it tries and must then try one from its rail
+    params = Parameters.nominal()
+    size = params.tap_delay / params.dcdl_step
+    settings = settings_for(params, gate_rate=0, tap_size=int(scale * size))
+    loop, record = replay(image, tmp_path, params, 121.875e6, settings, duration=60e-6)
+    assert TRACK in record.state and not loop.logic.cal_fail
+    assert abs(loop.logic.dll.tap_step - size) <= 3
+    assert abs(loop.plant.delay * 32 * 121.875e6 - 1) < 0.125

@@ -45,7 +45,7 @@ The rise at the stop lies k - x periods above code 0, where x is the pulse's del
 
 For example, at tt, 121.875 MHz and one edge in four (model, parameter set of the clean-clone CI run of commit ed7f87e), the pulse at code 0 lies 0.61 periods after the sample and reads late. The decisions turn from late to early in the window at 256 codes (tap 1, fine 110) and back to late in the window at 576 codes, 1.49 periods after the sample. H is 320 codes (330 in the model), and 544 codes (the middle of the last step) is 1.7 H, so k at the stop is 1.5 and the pulse jumps one half period down, to tap 1, fine 110, 1.005 periods after the sample. The gear settles at fine 94.
 
-The fine gear then halves its step from 8 codes at each reversal, in 4-cycle windows. The lock point is averaged over 8 windows and aligned again on a neighbouring tap, started from the port's tap size. The rounded difference of the two averages is the tap size by which TRACK re-centres the fine code at a rail. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt) is out of both neighbours' reach, so there the measurement is made half a period up, and a whole period up if that point is out of reach too. The pulse then returns to the lock point's codes. Otherwise ALIGN keeps whichever of the two measured points lies nearer mid-scale.
+The fine gear then halves its step from 8 codes at each reversal, in 4-cycle windows. The lock point is averaged over 8 windows and aligned again on a neighbouring tap, started from the port's tap size. The rounded difference of the two averages is the tap size by which TRACK re-centres the fine code at a rail. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt) is out of both neighbours' reach, so there the measurement is made half a period up, and a whole period up if that point is out of reach too. The pulse then returns to the lock point's codes. Reach is judged at the port's tap size, so if the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. Otherwise ALIGN keeps whichever of the two measured points lies nearer mid-scale.
 
 ## Lock judgement
 
