@@ -169,8 +169,8 @@ def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
 
 @pytest.mark.parametrize("f_ref, rate", [(121.875e6, 1), (128.125e6, 0)])
 def test_ss_search_locks_one_period_late_and_matches_rtl(image, tmp_path, f_ref, rate):
-    # at ss the pulse at the search start lies near 0.9 periods; 121.875 MHz starts on a falling crossing and
-    # 128.125 MHz on a rising one, and both used to end 1.5 or 2 periods after the sample
+    # at ss the pulse at code 0 lies 0.76 to 0.80 periods after the sample, near the top of the range from
+    # which the search counts k, and the lock point is out of both neighbouring taps' reach
     params = Parameters.from_json(SS_PARAMS)
     loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail
