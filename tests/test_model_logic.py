@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 from model import closed_loop  # noqa: E402
-from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings, search_down  # noqa: E402
+from model.logic import ALIGN, BAND, FINE, INJECT, RESET, TRACK, Logic, Settings  # noqa: E402
 from model.loop_model import Parameters  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "logic")
@@ -143,34 +143,22 @@ CASES = {"ff": FF_PARAMS, "ss": SS_PARAMS}
 
 
 @pytest.mark.parametrize("name", ["nominal", "ff", "ss"])
-def test_search_jump_lands_inside_pull_in_range(name):
-    # The climb stops within one search step past the falling crossing's lock at 1.5 periods. From anywhere
-    # in that step the jump down must land at least 15 ps inside g's pull-in range about the rising crossing
-    # half a period below.
+def test_pulse_at_code_zero_lies_where_the_search_counts_k_from(name):
+    # The search takes k at its stopping rise as the half period nearest the rise's position plus 0.625 T,
+    # which holds while the pulse at code 0 lies between 0.375 and 0.875 DCO periods after the sample, less
+    # half a climb step either side for where the window saw the turn
     params = Parameters.nominal() if name == "nominal" else Parameters.from_json(CASES[name])
     settings = settings_for(params)
-    tap, fine = search_down(4, 100, settings.tap_size, settings.jump_taps)
-    jump = (4 - tap) * params.tap_delay + (100 - fine) * params.dcdl_step
-    climb = settings.search_step * params.dcdl_step
-    g = params.injection_at(settings.pw_code)
     for f_ref in closed_loop.F_REFS:
-        half = 0.5 / (32 * f_ref)
-        grid = np.linspace(-half, half, 4001)
-        values = np.array([g.delay(x, half) for x in grid])
-        crossings = grid[:-1][np.sign(values[:-1]) != np.sign(values[1:])]
-        stable = [x for x in crossings if g.slope(x, half) > 0]
-        unstable = [x for x in crossings if g.slope(x, half) < 0]
-        held = min(stable, key=abs)
-        below = max(x for x in unstable if x < held)
-        above = min(x for x in unstable if x > held)
-        for past in (0.0, climb):
-            landing = half + held + past - jump
-            assert below + 15e-12 < landing < above - 15e-12, (f_ref, past, landing, below, above)
+        period = 1 / (32 * f_ref)
+        margin = settings.search_step * params.dcdl_step / 2 / period
+        x = params.path(0, 0) / period
+        assert 0.375 + margin < x < 0.875 - margin, (f_ref, x, margin)
 
 
 @pytest.mark.parametrize("rate", [0, 1, 2])
 def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
-    # at ff, 128.125 MHz the first search window is late, so the search climbs past 1.5 periods and jumps back
+    # at ff, 128.125 MHz the pulse at code 0 lies just under half a period after the sample
     params = Parameters.from_json(FF_PARAMS)
     loop, record = replay(image, tmp_path, params, 128.125e6, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail
@@ -181,8 +169,8 @@ def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
 
 @pytest.mark.parametrize("f_ref, rate", [(121.875e6, 1), (128.125e6, 0)])
 def test_ss_search_locks_one_period_late_and_matches_rtl(image, tmp_path, f_ref, rate):
-    # at ss the pulse at the search start lies near 0.9 periods; 121.875 MHz starts on a falling crossing and
-    # 128.125 MHz on a rising one, and both used to end 1.5 or 2 periods after the sample
+    # at ss the pulse at code 0 lies 0.76 to 0.80 periods after the sample, near the top of the range from
+    # which the search counts k, and the lock point is out of both neighbouring taps' reach
     params = Parameters.from_json(SS_PARAMS)
     loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail
@@ -264,3 +252,34 @@ def test_flag_rises_after_the_model_judges_lock(rate):
     locked_at, loop, record = closed_loop.lock_time(params, 121.875e6, rate, settings=settings_for(params))
     judged = closed_loop.judged_lock(record, t_dco=loop.plant.t_ref / 32)
     assert judged is not None and locked_at is not None and locked_at >= judged
+
+
+def test_fine_from_a_large_slow_offset_matches_rtl(image, tmp_path):
+    # 1.1 % slow at FINE's start: a first step the wrong way would leave a beat that aliases past the edge rate,
+    # so FINE waits for the count's sign and must leave within its bound
+    params = Parameters.nominal()
+
+    def push(loop):
+        assert loop.logic.state == FINE
+        plant = loop.plant
+        plant.disturb((1 - 0.011) / (1 + plant.epsilon) * (1 + plant.disturbance) - 1)
+
+    loop, record = replay(image, tmp_path, params, 125e6, settings_for(params), duration=60e-6,
+                          events=[(21.3e-6, push)])
+    states = np.asarray(record.state)
+    handover = np.nonzero(states == INJECT)[0]
+    assert handover.size and not loop.logic.cal_fail
+    assert abs(record.epsilon[handover[0]]) < 150e-6
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_tap_size_measured_with_the_port_off_matches_rtl(image, tmp_path, scale):
+    # the lock point's reach is judged at the port's tap size, so with the port 20 % long ALIGN may see no
+    # reachable neighbour at any point it tries and must then try one from its rail
+    params = Parameters.nominal()
+    size = params.tap_delay / params.dcdl_step
+    settings = settings_for(params, gate_rate=0, tap_size=int(scale * size))
+    loop, record = replay(image, tmp_path, params, 121.875e6, settings, duration=60e-6)
+    assert TRACK in record.state and not loop.logic.cal_fail
+    assert abs(loop.logic.dll.tap_step - size) <= 3
+    assert abs(loop.plant.delay * 32 * 121.875e6 - 1) < 0.125

@@ -289,10 +289,12 @@ class Cases:
 
     # cases
 
-    async def cold_start(self, params, rate, f_ref):
+    async def cold_start(self, params, rate, f_ref, port_scale=0.8):
         case = f"cold start, rate {rate}, {f_ref / 1e6:.3f} MHz"
-        # a tap size on the port 20 % short, which ALIGN's measurement replaces
-        port_size = int(0.8 * params.tap_delay / params.dcdl_step)
+        if port_scale != 0.8:
+            case += f", port tap size {port_scale:g} times the model's"
+        # a tap size on the port 20 % short (or as given), which ALIGN's measurement replaces
+        port_size = int(port_scale * params.tap_delay / params.dcdl_step)
         await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: port_size})
         await self.bench.write(CONTROL, ENABLE)
         found, time_us = await self.until_locked(100)
@@ -300,12 +302,9 @@ class Cases:
         measured = int(self.bench.dut.core.tap_step.value)
         expected = params.tap_delay / params.dcdl_step
         fine = self.bench.out["dcdl_fine"]
-        if 255 - expected < fine < expected:
-            # neither neighbouring tap reaches this lock point, so ALIGN keeps the port's size
-            self.check(case, measured == port_size,
-                       f"lock point at fine {fine} out of both neighbours' reach, tap size {measured} from the port")
-        else:
-            self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
+        # a lock point out of both neighbouring taps' reach is measured half a period away
+        self.check(case, abs(measured - expected) <= 3,
+                   f"tap size measured {measured} codes at lock fine {fine}, model {expected:.0f}, port {port_size}")
         self.judge_alignment(case)
         share, mean, slips = await self.bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
@@ -709,6 +708,13 @@ async def logic_bench(dut):
         ("cold0", cases.cold_start(params, 0, 121.875e6)),
         ("cold1", cases.cold_start(params, 1, 125e6)),
         ("cold2", cases.cold_start(params, 2, 128.125e6)),
+        ("cold_low1", cases.cold_start(params, 1, 121.875e6)),
+        ("cold_low2", cases.cold_start(params, 2, 121.875e6)),
+        ("cold_high0", cases.cold_start(params, 0, 128.125e6)),
+        ("cold_high1", cases.cold_start(params, 1, 128.125e6)),
+        # with the port's size 20 % long no neighbouring tap seems to reach the lock point, so ALIGN measures
+        # half a period up
+        ("cold_long_port", cases.cold_start(params, 0, 121.875e6, port_scale=1.2)),
         ("fine_plus_064", cases.fine_start(params, 0.0064)),
         ("fine_minus_064", cases.fine_start(params, -0.0064)),
         ("fine_plus_110", cases.fine_start(params, 0.011)),

@@ -37,25 +37,15 @@ The FTL's half rate at one edge in two brings the tracking bandwidth there from 
 
 ## The ALIGN search
 
-A shorting pulse holds either zero crossing of the tank, so the DLL has lock points with the pulse at k = 1, 1.5, 2 and so on DCO periods after the sample. Only k = 1 is the design's lock point, because at k = 2 the supply ramp runs the DCDL out of range. The BBPD cannot tell these points apart, so the search uses what the design fixes: the pulse at tap 0, fine 64 (SEARCH_FINE) lies between half a period and one period after the sample at every corner. There a tank that holds its rising crossing reads early and one that holds its falling crossing reads late.
+A shorting pulse holds either zero crossing of the tank, so the DLL has lock points with the pulse 0.5, 1, 1.5 and so on DCO periods (k) after the sample. Only k = 1 is the design's lock point, because at k = 2 the supply ramp runs the DCDL out of range, and the BBPD cannot tell these points apart.
 
-The search climbs 64 fine codes (SEARCH_STEP) per 16-cycle window and stops at the first late window after an early one. A rising crossing stops it just past k = 1, where the fine gear takes over. A falling crossing (late first window) stops it just past its own lock at 1.5 periods, and the pulse then jumps 2 taps (JUMP_TAPS) down at the same fine code, onto the rising crossing near k = 1. The jump starts from a lock point and is made of whole taps, so neither the corner's spread of the pulse at tap 0 nor an error in the tap_size port moves where it lands. The first gear window after the jump lasts 32 cycles, as before.
+The search climbs from code 0 by 64 fine codes (SEARCH_STEP) per 16-cycle window, of which the last three cycles vote. The climb is slow enough for the injected tank to follow the pulse, and the tank keeps the crossing it holds. So the sample meets a rising crossing, where the decisions turn from early to late (a rise), once per DCO period of delay, and a falling crossing, where they turn from late to early (a fall), halfway between. The search stops at the first rise after a fall, which it reaches half a period after the fall, or a whole period after a rise when it meets a rise first. That spacing gives the half period H in codes.
 
-For example, at ff, 121.875 MHz and one edge in two, the first window at 0.55 T_dco reads late. The search climbs 14 windows to tap 5, fine 196 (1.59 T_dco), jumps to tap 3, fine 196 (1.14 T_dco) with the tank on the rising crossing, and the gear walks down to k = 1.
+The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. Over the corners' parameter sets x runs from 0.47 (ff, 121.875 MHz) to 0.80 (ss, 128.125 MHz). k is taken as the half period nearest the stop's position plus 0.625 periods, counted from the middle of the last climb step, which is right while x lies between 0.375 and 0.875. `tests/test_model_logic.py` checks the saved parameter sets against that range with half a climb step of margin. The pulse then jumps back by none, one or two half periods, to the codes at which the climb saw the fall or the first rise. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first search window and the first gear window after a jump last 32 cycles, because the tank is still pulling in from the presets or from the jump.
 
-The table gives the figures on the saved parameter sets at pulse code 7. The margins are the smaller of those at 121.875 and 128.125 MHz, and the pull-in range is the narrower one, at 128.125 MHz. The landing is the pulse less the rising crossing after the jump, for a stop between 0 and one search step past the falling crossing's lock.
+For example, at tt, 121.875 MHz and one edge in four (model, parameter set of the clean-clone CI run of commit ed7f87e), the pulse at code 0 lies 0.61 periods after the sample and reads late. The decisions turn from late to early in the window at 256 codes (tap 1, fine 110) and back to late in the window at 576 codes, 1.49 periods after the sample. H is 320 codes (330 in the model), and 544 codes (the middle of the last step) is 1.7 H, so k at the stop is 1.5 and the pulse jumps one half period down, to tap 1, fine 110, 1.005 periods after the sample. The gear settles at fine 94.
 
-| Corner | Pulse at tap 0, fine 64 | Above half a period | Below one period | Tap | Landing | Pull-in range |
-|---|---|---|---|---|---|---|
-| tt | 0.71 to 0.75 T_dco | 54 ps | 61 ps | 57.2 ps | 5 to 36 ps | -53 to +69 ps |
-| ss | 0.87 to 0.91 T_dco | 95 ps | 21 ps | 72.6 ps | -25 to +9 ps | -54 to +68 ps |
-| ff | 0.55 to 0.58 T_dco | 12 ps | 103 ps | 45.1 ps | 30 to 57 ps | -49 to +72 ps |
-
-The narrowest margin is at ff, 121.875 MHz, where the pulse at the search start lies only 12 ps above half a period. A frequency error left by FINE pulls the held crossing off the pulse (by up to about 30 ps at ff, one edge in two and 66 ppm), so that margin is smaller than the figure shows. Even so, every start at noise seeds 1 to 4 ended at k = 1.
-
-### Why the search changed
-
-The earlier search started at tap 0, fine 128, climbed a tap per window and, after a late first window, jumped 300 fine codes up. At ss the pulse at fine 128 lies at 0.98 to 1.03 T_dco, so a late first window there could come from a rising crossing just past k = 1. The jump then put the pulse beyond 1.5 periods and the gear went on to k = 1.5 or 2. A tap step (72.6 ps at ss) is also longer than g pulls the tank forward, so the climb lost the tank whenever it ran at ss. No single jump length fitted both corners, because 300 codes are already 130 ps at ss, while ff needs at least that many to move the tank off its falling crossing when FINE leaves a large frequency error.
+The fine gear then halves its step from 8 codes at each reversal, in 4-cycle windows. The lock point is averaged over 8 windows and aligned again on a neighbouring tap, started from the port's tap size. The rounded difference of the two averages is the tap size by which TRACK re-centres the fine code at a rail. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt) is out of both neighbours' reach, so there the measurement is made half a period up, and a whole period up if that point is out of reach too. The pulse then returns to the lock point's codes. Reach is judged at the port's tap size, so if the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. Otherwise ALIGN keeps whichever of the two measured points lies nearer mid-scale.
 
 ## Lock judgement
 
@@ -125,3 +115,20 @@ Model bench, schematic block runs, `signoff sim` at each corner on the parameter
 The offset row at tt comes from the supply ramp at one edge in eight, where the DLL's TRACK gear lags the path's drift and the FTL reads that lag as frequency error. Over noise seeds 1 to 6 the two ramps there read 78 to 125 ppm with this FTL and 82 to 113 ppm with the old one, and with tracking steps of 3 and 4 the spread is the same. The what-if with the DLL's larger step from the second window of one sign reads 70.8 and 66.2 ppm. The ff rows other than track_bw and the excursions are set by the DCO's temperature drift, which runs the fine code to its rail, and by BAND and FINE, which take about 41 µs at 121.875 MHz.
 
 The tracking step was chosen from the bandwidth row. Steps of 3 and 4 read 0.52 and 0.75 MHz at tt and 0.75 and 1.01 MHz at ff, and the DCO may move to a fine LSB of up to 57 ppm, which raises the bandwidth in proportion.
+
+## Lock time with the two-turn search
+
+The search above, the tap size measured half a period up where no neighbour reaches the lock point, and FINE's larger step (see `doc/design_failures.md`) bring the lock time within its limit at every corner in the model. The figures below come from cold starts of the model at 121.875, 125 and 128.125 MHz and one edge in two, four and eight, with noise seeds 1 to 4, on the parameter sets of the clean-clone CI run of commit ed7f87e (schematic), the saved sets in `tests/cases` and `Parameters.nominal()`. The model bench uses seed 1.
+
+| Parameter set | Starts locked | Slowest, seed 1 (us) | Slowest, seeds 1 to 4 (us) | FINE (us) | ALIGN (us) | Pulse after the sample (periods) | Tap size (codes) |
+|---|---|---|---|---|---|---|---|
+| tt, ed7f87e | 36 of 36 | 43.5 | 43.7 | 8.6 to 11.7 | 5.7 to 8.2 | 0.99 to 1.00 | 144 to 147 |
+| ss, ed7f87e | 36 of 36 | 46.4 | 46.9 | 10.2 to 10.4 | 7.4 to 12.1 | 0.99 to 1.00 | 163 to 164 |
+| ff, ed7f87e | 34 of 36 | 41.8 | 44.6 | 5.8 to 10.0 | 5.9 to 11.3 | 0.97 to 1.01 | 138 to 141 |
+| ss, saved | 36 of 36 | 46.1 | 47.4 | 10.2 to 10.4 | 7.2 to 12.7 | 0.98 to 1.00 | 166 to 168 |
+| ff, saved | 35 of 36 | 41.5 | 44.9 | 5.8 to 10.0 | 6.0 to 10.8 | 0.96 to 1.00 | 139 to 142 |
+| nominal | 36 of 36 | 44.1 | 44.1 | 7.6 to 10.6 | 6.0 to 8.8 | 0.98 to 0.99 | 146 to 148 |
+
+BAND takes 20.7 to 21.8 us, INJECT 1.0 to 1.1 us, and TRACK 1.4 to 2.5 us up to the flag's rise. ALIGN takes longer at ss, where the lock point's fine code usually lies out of both neighbours' reach and the tap size is measured half or a whole period up. It exceeds the architecture's 5 us at every corner: the climb to the stop takes about 3 us and the gear and the tap size measurement the rest.
+
+The three starts that never lock are all at ff, 128.125 MHz and one edge in two, with seeds 3 and 4. ALIGN ends there at k = 1 with the sample within 1 ps of the crossing, but in TRACK the FTL raises the fine code from about -66 ppm to over +1000 ppm and the tank slips from then on. The bench's own seed locks this start in 39.6 us.
