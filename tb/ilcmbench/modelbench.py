@@ -567,16 +567,6 @@ def settings_for(params):
     return Settings(tap_size=int(round(params.tap_delay / params.dcdl_step)))
 
 
-def what_if(params):
-    """The same runs with the changes to the logic that the rows point at; comment lines, not rows."""
-    settings = settings_for(params)
-    settings.boost_after, settings.boost_step = 1, 4
-    for case in closed_loop.drift(params, 2, settings=settings, cases=("supply",)):
-        if case["locked"]:
-            print(f"# what if the TRACK gear of the DLL steps 4 from the second window of one sign, one edge in 8, supply "
-                  f"{case['start']:g} to {case['stop']:g}: slips {case['slips']}, offset {case['offset_ppm']:.1f} ppm")
-
-
 def model_rows(params):
     rows = {}
 
@@ -675,12 +665,11 @@ def track_row(results):
 
 
 def replay(path):
-    """The model rows and the what-if runs from a parameter set that an earlier bench run wrote."""
+    """The model rows from a parameter set that an earlier bench run wrote."""
     try:
         params = Parameters.from_json(path)
         for key, value in model_rows(params).items():
             print(f"{key} = {value:.4g}")
-        what_if(params)
     except (ParameterError, RuntimeError, ValueError) as error:
         print(f"model replay failed: {error}", file=sys.stderr)
         return 1

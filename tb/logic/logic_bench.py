@@ -559,6 +559,56 @@ class Cases:
         self.check(case, jumps == 0, f"{jumps} delay jumps over four fine steps")
         self.check(case, bench.plant.slips == slips and not bench.out["lost_lock"], "no slip, no loss of lock")
 
+    async def dll_rest(self, params):
+        """The DLL's TRACK gear at rest at one edge in eight: no faster than a move per 16 gating periods, and almost
+        every move a single fine code."""
+        case = "DLL at rest at rate 2"
+        bench = self.bench
+        await self.lock_from_presets(params, rate=2)
+        found, _ = await self.until_locked(40)
+        self.check(case, found, "locked before the hold")
+        await bench.run_us(10)
+        last = bench.out["tap"] * 256 + bench.out["dcdl_fine"]
+        moves, single, since, closest = 0, 0, None, None
+        for _ in range(int(100e-6 * bench.plant.f_ref / 2)):
+            await bench.cycle()
+            code = bench.out["tap"] * 256 + bench.out["dcdl_fine"]
+            if since is not None:
+                since += 1
+            if code != last:
+                moves += 1
+                single += abs(code - last) == 1
+                if since is not None:
+                    closest = since if closest is None else min(closest, since)
+                since = 0
+                last = code
+        # a gating period at one edge in eight is four clk_half cycles
+        self.log.info("%s: %d moves in 100 us, %d of one code, closest %s cycles apart", case, moves, single, closest)
+        self.check(case, closest is not None and closest >= 16 * 4, f"moves at least {closest} cycles apart")
+        self.check(case, single >= 0.9 * moves, f"{single} of {moves} moves by one code")
+
+    async def dll_slew(self, params):
+        """A supply ramp faster than the DLL at one edge in eight: the TRACK gear must reach 1 ps/us."""
+        case = "DLL slew at rate 2"
+        bench = self.bench
+        await self.lock_from_presets(params, rate=2, vdd=1.71)
+        found, _ = await self.until_locked(40)
+        self.check(case, found, "locked before the ramp")
+        plant = bench.plant
+        cycles = int(25e-6 * plant.f_ref / 2)
+        codes = []
+        slips = plant.slips
+        for k in range(cycles + int(10e-6 * plant.f_ref / 2)):
+            if k % 16 == 0:
+                plant.set_environment(vdd=1.71 + 0.18 * min(k / cycles, 1.0))
+            await bench.cycle()
+            codes.append((bench.out["tap"], bench.out["dcdl_fine"]))
+        delays = [params.path(tap, fine, 1.89, params.temp) for tap, fine in codes]
+        span = int(8e-6 * plant.f_ref / 2)
+        slew = max(abs(delays[k + span] - delays[k]) for k in range(len(delays) - span)) / 8e-6 * 1e-6
+        self.log.info("%s: largest DLL slew over 8 us %.2f ps/us, %d slips", case, slew * 1e12, plant.slips - slips)
+        self.check(case, slew >= 1e-12, f"DLL slew {slew * 1e12:.2f} ps/us over 8 us")
+
     async def setting_write(self, params, address, value, name):
         case = f"{name} write in TRACK"
         bench = self.bench
@@ -740,6 +790,8 @@ async def logic_bench(dut):
         ("temperature_rate2", cases.environment_ramp(params, 2, "temperature -40 to 125 C in 500 us",
                                                      (params.vdd, params.vdd), (-40.0, 125.0), 500)),
         ("tap_change", cases.tap_change(params)),
+        ("dll_rest", cases.dll_rest(params)),
+        ("dll_slew", cases.dll_slew(params)),
         ("pulse_width", cases.setting_write(params, PULSE, 12, "pulse width")),
         ("gating_rate", cases.setting_write(params, RATE, 2, "gating rate")),
         ("phase_error", cases.phase_error_start(params, 30.0)),

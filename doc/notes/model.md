@@ -175,7 +175,7 @@ Four rows fail, and each points at the logic or a block rather than at the model
 - Drift at ff. The DCO drifts -105 ppm/K at ff, 1.7 % over -40 to 125 °C, more than the fine bank can take from the code it locked at (fine 249 of 511, 41.6 ppm a step). The FTL reaches fine code 0 and the loop slips. The bias cell's temperature coefficient (27 % down at -40 °C and 40 % up at 125 °C at tt) is the likely cause.
 - Tracking bandwidth. At one edge in two the FTL decides every 16 ns and its bandwidth is 1.18 to 1.38 MHz. At the default rate it is 0.83 to 0.98 MHz, and at one edge in eight 0.41 MHz.
 
-`python3 tb/bench.py model --params RUN/params.json` reruns the model rows and the what-if runs above from a bench run's parameter set, without simulating.
+`python3 tb/bench.py model --params RUN/params.json` reruns the model rows from a bench run's parameter set, without simulating.
 
 ### The cut bench at tt
 
