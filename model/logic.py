@@ -41,7 +41,7 @@ class Settings:
     track_periods: int = 16
     boost_after: int = 1
     boost_step: int = 4
-    boost_share: int = 2
+    boost_votes: int = 32
     # FTL
     fast_step: int = 4
     fraction_bits: int = 6
@@ -493,7 +493,6 @@ class Dll:
         self.was_track = False
         self.count = self.sum = 0
         self.same_updates = 0
-        self.cycles = 0
 
     def load(self, load, search, tap, fine):
         s = self.s
@@ -517,7 +516,6 @@ class Dll:
         self.moved = self.aligned = self.was_track = False
         self.count = self.sum = 0
         self.same_updates = 0
-        self.cycles = 0
 
     def window_end(self, align, period_end):
         s = self.s
@@ -729,18 +727,16 @@ class Dll:
         end = self.window_end(False, period_end)
         self.was_track = True
         if not was_track:
-            self.count = self.sum = self.cycles = 0
+            self.count = self.sum = 0
             self.moved = False
             self.same_updates = 0
             return False
-        cycles = self.cycles
         if not end:
             self.sum = total
-            self.cycles = min(cycles + 1, 255)
             if period_end:
                 self.count = (self.count + 1) & 31
             return False
-        self.count = self.sum = self.cycles = 0
+        self.count = self.sum = 0
 
         # track gear, with a tap change at a fine rail
         if total == 0:
@@ -752,8 +748,8 @@ class Dll:
         else:
             self.same_updates = 1
         self.moved, self.last_up = True, up
-        # the larger step needs a strong sum too, so that noise at rest rarely takes it
-        strong = abs(total) * s.boost_share >= cycles + 1
+        # the larger step needs a strong sum too, so that noise at rest seldom takes it
+        strong = abs(total) >= s.boost_votes
         step = s.boost_step if self.same_updates > s.boost_after and strong else 1
         tap, fine, tap_step = self.tap, self.fine, self.tap_step
         if up:

@@ -8,8 +8,8 @@
 // The lock point is then aligned again one tap away to measure the tap size,
 // half a period up where no neighbouring tap reaches it. In TRACK it moves the
 // fine code once per TRACK_PERIODS gating periods, by BIG_STEP after BOOST_AFTER
-// windows of one sign when the window's sum is strong, and changes tap only at a
-// fine rail.
+// windows of one sign when the window's sum reaches BOOST_VOTES, and changes tap
+// only at a fine rail.
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
@@ -21,7 +21,7 @@ module dll_control #(
     parameter int TRACK_PERIODS = 16,
     parameter int BOOST_AFTER = 1,
     parameter int BIG_STEP = 4,
-    parameter int BOOST_SHARE = 2,
+    parameter int BOOST_VOTES = 32,
     parameter int RAIL_WINDOWS = 4,
     parameter int AVERAGE_WINDOWS = 8
 ) (
@@ -110,9 +110,7 @@ module dll_control #(
     logic [8:0]        gear_fine_down;
     logic [7:0]        next_same;
     logic [7:0]        track_step;
-    logic [7:0]        cycles;
     logic [9:0]        magnitude;
-    logic              strong_window;
     logic [8:0]        fine_up;
     logic [8:0]        carry_up;
     logic [8:0]        carry_down;
@@ -153,14 +151,15 @@ module dll_control #(
     assign at_end = (tap == 0 && fine == 0) || (tap == TAP_MAX && fine == 8'(FINE_MAX));
 
     // TRACK step: one code, or BIG_STEP once the windows keep one sign. The larger
-    // step also needs a sum of at least 1/BOOST_SHARE of the window's cycles, so
-    // that BBPD noise at rest rarely takes it and the code still dithers by one.
+    // step also needs a net BOOST_VOTES votes in the window, so that BBPD noise at
+    // rest seldom takes it. The count is fixed rather than a share of the window,
+    // which keeps it out of reach at one edge in two, where single steps already
+    // outrun the drift.
     assign next_same = (total == 0) ? 8'd0
                      : (moved && (total > 0) == last_up) ? ((same_updates == 8'hff) ? 8'hff : same_updates + 8'd1)
                      : 8'd1;
     assign magnitude = (total < 0) ? 10'(-total) : 10'(total);
-    assign strong_window = int'(magnitude) * BOOST_SHARE >= int'(cycles) + 1;
-    assign track_step = (int'(next_same) > BOOST_AFTER && strong_window) ? 8'(BIG_STEP) : 8'd1;
+    assign track_step = (int'(next_same) > BOOST_AFTER && int'(magnitude) >= BOOST_VOTES) ? 8'(BIG_STEP) : 8'd1;
     assign fine_up = {1'b0, fine} + {1'b0, track_step};
     assign carry_up = (tap_step == 0 || fine_up < {1'b0, tap_step}) ? 9'(FINE_MAX) : fine_up - {1'b0, tap_step};
     assign carry_down = (tap_step == 0 || {1'b0, fine} + {1'b0, tap_step} < {1'b0, track_step}) ? 9'd0
@@ -261,7 +260,6 @@ module dll_control #(
             count <= '0;
             sum <= '0;
             same_updates <= '0;
-            cycles <= '0;
         end else if (load || realign) begin
             if (load) begin
                 tap <= search ? 4'd0 : preset_tap;
@@ -290,7 +288,6 @@ module dll_control #(
             count <= '0;
             sum <= '0;
             same_updates <= '0;
-            cycles <= '0;
         end else if (align && !rail && !aligned) begin
             // The first cycle after a move still holds an edge with the old code, and
             // in the search and after the jump the tank needs most of a window to follow
@@ -473,18 +470,14 @@ module dll_control #(
             if (!was_track) begin
                 count <= '0;
                 sum <= '0;
-                cycles <= '0;
                 moved <= 1'b0;
                 same_updates <= '0;
             end else begin
                 if (window_end) begin
                     count <= '0;
                     sum <= '0;
-                    cycles <= '0;
                 end else begin
                     sum <= total;
-                    if (cycles != 8'hff)
-                        cycles <= cycles + 8'd1;
                     if (period_end)
                         count <= count + 5'd1;
                 end

@@ -288,3 +288,7 @@ FINE stepped 3/4 of the offset at a 45 ppm LSB, which is 0.68 of it at the measu
 ## A lock point out of both neighbouring taps' reach kept the port's tap size
 
 ALIGN measured the tap size by aligning again one tap away. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt, 92 to 163 at ss) is out of both neighbours' reach, and there ALIGN kept the port's value, which TRACK then used at a fine rail. Fix: such a point is measured half a DCO period up, where the pulse meets the other crossing at the same phase, and a whole period up if that point is out of reach too; the pulse then returns to the lock point's codes. Each measured point is averaged over 8 windows rather than 16, which keeps the measured size within 2 codes of the model's. Reach is judged at the port's tap size, so with the port 20 % long (176 codes against 147) ALIGN once saw no reachable neighbour at the lock point or at either shifted point and kept the port's value (logic bench, cold start with the long port). When the port's size finds no reach there, ALIGN now tries the nearer neighbour from its rail, and the gear walks in to the true point.
+
+## The DLL's TRACK gear lagged the supply ramp at one edge in eight
+
+With the larger TRACK step taken only from the fifth window of one sign, the DLL at M = 8 moved one fine step a window (0.38 ps/us at tt) while the path drifted 0.46 ps/us, so the lag grew for four windows before each catch-up. The FTL read the lag as frequency error, and model.offset_ppm at tt read 124.6 ppm (model bench replay on the schematic parameter set of the clean-clone CI run of commit ed7f87e, noise seed 1), 87 to 125 ppm over seeds 1 to 6. Taking the larger step from the second window of one sign cut the ramp to 44 to 75 ppm, but under BBPD noise at rest a quarter of the DLL's moves then became 4 codes. Fix: the larger step from the second window of one sign, and only when the window's sum reaches a net 32 votes, which at one edge in eight a lag of a step or more gives and noise at rest seldom does.

@@ -157,7 +157,7 @@ We climb in fine steps because a tap at ss (73 ps) is longer than g pulls the ta
 
 After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 16 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. Rounded single codes gave tap sizes up to 4 codes off, and the means give 146 to 147 in the logic bench. It keeps whichever of the two lock points lies nearer fine code 128. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise. If every one of those windows pushes past the rail before the gear has settled, the first lock point and the port's value stay in place. Once the gear has settled, it waits at the rail for as long as the votes push. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach, and the port's value stays. With the model's 147-code taps that gap is 39 codes wide.
 
-In TRACK the DLL sums the votes over 16 gating periods and moves the fine code by one step with the sign of the sum. After BOOST_AFTER = 4 windows of one sign, each further window of that sign moves it by BIG_STEP = 4. At M = 8 a window lasts 1.02 us, so the DLL follows up to 4 x 0.45 ps a window, 1.8 ps/us, while a loop at rest moves one fine step at a time. With two windows before the larger step, as first tried, a 4-step overshoot was corrected by three windows of one sign, which boosted again, and the code swung between 140 and 146 in the quick checks. Four windows let a 4-step overshoot settle by single steps. A step that passes fine 255 changes to the next tap and subtracts the tap size from the fine code, and one that passes 0 goes to the tap below and adds it, so the delay moves by the step only. The tap size is the measured one, or the port's when ALIGN did not measure.
+In TRACK the DLL sums the votes over 16 gating periods and moves the fine code by one step with the sign of the sum. From the second window of one sign on (BOOST_AFTER = 1), a window whose sum reaches a net BOOST_VOTES = 32 votes moves it by BIG_STEP = 4 instead. At M = 8 a window lasts 1.02 us and holds 112 votes, so a lag of a step or more reaches the count while BBPD noise about the lock point seldom does. The DLL then follows up to 4 fine steps a window, 1.2 ps/us at ff and 1.7 ps/us at ss, while at rest about 97 % of its moves are still a single code (model at tt, one edge in eight, 100 us). At M = 4 the window holds 48 votes and the count asks for two thirds of them, and at M = 2 the 16 votes never reach it. There a single step a window already gives 0.6 to 0.9 and 1.2 to 1.7 ps/us. We first took the count as half the window's cycles, which is the same at M = 8 but 16 votes at M = 4. In the per-edge checks (`tb/logic/logic_checks.sv`, noiseless, one edge in four) the larger steps then carried the DLL during the FTL's pull-in onto a code 4 steps off, where its votes cancel over the FTL's three-code limit cycle, and the fine code spanned three codes in 97 % of the windows. Without any condition on the sum, a quarter of the moves at rest were 4 codes and the code's spread doubled. With the larger step only after four windows of one sign, the lag on the supply ramp at M = 8 built up to several steps before each catch-up, and the FTL read it as up to 125 ppm. A step that passes fine 255 changes to the next tap and subtracts the tap size from the fine code, and one that passes 0 goes to the tap below and adds it, so the delay moves by the step only. The tap size is the measured one, or the port's when ALIGN did not measure.
 
 ## FTL
 
@@ -240,8 +240,9 @@ Each loss is a one-cycle pulse on the core's lost_lock, in the same cycle as the
 | dll_control | ALIGN_FIRST_STEP | 8 | first fine gear step |
 | dll_control | ALIGN_REVERSALS | 4 | reversals at step 1 that end ALIGN |
 | dll_control | TRACK_PERIODS | 16 | gating periods per DLL step in TRACK |
-| dll_control | BOOST_AFTER | 4 | windows of one sign before the larger step |
+| dll_control | BOOST_AFTER | 1 | windows of one sign before the larger step |
 | dll_control | BIG_STEP | 4 | larger TRACK step in fine codes |
+| dll_control | BOOST_VOTES | 32 | net votes a window needs for the larger step |
 | dll_control | RAIL_WINDOWS | 4 | windows a measuring fine gear waits at a rail before it gives up |
 | dll_control | AVERAGE_WINDOWS | 16 | windows over which each lock point of the tap size measurement is averaged |
 | ftl_control | FAST_STEP | 4 | first FTL step in LSB |
