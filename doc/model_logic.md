@@ -132,3 +132,32 @@ The search above, the tap size measured half a period up where no neighbour reac
 BAND takes 20.7 to 21.8 us, INJECT 1.0 to 1.1 us, and TRACK 1.4 to 2.5 us up to the flag's rise. ALIGN takes longer at ss, where the lock point's fine code usually lies out of both neighbours' reach and the tap size is measured half or a whole period up. It exceeds the architecture's 5 us at every corner: the climb to the stop takes about 3 us and the gear and the tap size measurement the rest.
 
 The three starts that never lock are all at ff, 128.125 MHz and one edge in two, with seeds 3 and 4. ALIGN ends there at k = 1 with the sample within 1 ps of the crossing, but in TRACK the FTL raises the fine code from about -66 ppm to over +1000 ppm and the tank slips from then on. The bench's own seed locks this start in 39.6 us.
+
+## The DLL's larger TRACK step
+
+At one edge in eight a TRACK window of the DLL lasts 1.02 µs, so one fine step a window (0.38 ps/µs at tt) falls behind the path's supply drift (0.46 ps/µs at tt). With the larger step only from the fifth window of one sign, the lag built up for four windows before each catch-up, and the FTL read it as frequency error. The TRACK gear now takes its step of 4 codes from the second window of one sign, when the window's sum reaches a net 32 votes. A window at one edge in eight holds 112 votes, so a lag of a step or more reaches that count, and BBPD noise at the lock point seldom does. At one edge in four the count is two thirds of the window's 48 votes, and at one edge in two, where single steps already follow the drift, it is out of reach.
+
+The larger step gives up to 1.2 ps/µs at ff and 1.7 ps/µs at ss at one edge in eight. At rest, over 100 µs at tt and one edge in eight (model, noise seeds 1 to 3), 2 to 6 of about 190 DLL moves are 4 codes and the rest single codes, and no two moves come closer than a window. The logic bench checks both from the RTL (`dll_rest` and `dll_slew`, nominal parameters): 91 of 96 moves by one code at rest, and 1.39 ps/µs over 8 µs when the supply rises 0.18 V in 25 µs.
+
+Model rows, on the parameter sets of the clean-clone CI run of commit ed7f87e (schematic), noise seed 1. Before is commit 6ffbc1b (the new FTL and ALIGN, DLL as before), replayed with `tb/bench.py model --params`. After is this change through `signoff sim` at each corner, whose block runs gave the same parameter sets.
+
+| Row | Limit | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|---|
+| model.offset_ppm | at most 100 | 124.6 | 87.2 | 89.5 | 81.0 | 6021 | FF_OFF |
+| model.lock_time_us | at most 50 | 43.46 | 43.46 | 46.35 | 46.35 | 41.49 | FF_LOCK |
+| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 0 | FF_HELD |
+| model.track_bw_mhz | at most 1.0 | 0.277 | 0.197 | 0.350 | 0.235 | 0.346 | FF_BW |
+| model.ftl_excursion_ps | | 2.38 | 2.38 | 2.52 | 2.52 | 2.80 | FF_EXC |
+
+The offset over noise seeds 1 to 6 (`closed_loop.drift`, one edge in eight, where the row is set) reads as follows. The supply ramps are both directions, 1.71 to 1.89 V in 100 µs, and the temperature ramp is -40 to 125 °C in 10 ms.
+
+| Corner | Supply ramps, before | Supply ramps, after | Temperature ramp, before | Temperature ramp, after |
+|---|---|---|---|---|
+| tt | 87.3 to 124.6 | 54.8 to 87.2 | 48.7 to 69.4 (seeds 1 to 4) | 59.3 to 79.0 |
+| ss | 52.8 to 96.1 | 45.3 to 66.0 | 69.6 (seed 1) | 60.8 to 81.0 |
+
+At one edge in two and four the ramps read 27 to 64 ppm over seeds 1 to 3 at tt and ss. The temperature ramp at one edge in eight reads about 10 ppm more than before, from the few larger steps that noise still takes at rest, and at ss it now sets the row's worst seed. A count of half the window's cycles, the same at one edge in eight, was tried first. At one edge in four it asked for only a third of the votes, and in the noiseless per-edge checks of `tb/logic/logic_checks.sv` the DLL then stopped 4 codes off during the FTL's pull-in, where its votes cancel over a three-code limit cycle of the FTL. A count of a whole window's cycles passed those checks but gave 78 to 98 ppm at tt.
+
+The tracking bandwidth at one edge in four and eight fell from 0.08 to 0.28 MHz to 0.065 to 0.10 MHz at tt, so the row is now set at one edge in two. We read this as the larger step answering part of the tank's phase shift after a step of the DCO's frequency, which leaves less of it for the FTL.
+
+With every start of `closed_loop.lock_time` at the three reference frequencies and gating rates and noise seeds 1 to 4 (108 starts on the same parameter sets), every start locks with the pulse 0.99 to 1.01 periods after the sample. The slowest take 43.5 µs at tt, 46.6 µs at ss and 44.6 µs at ff, all at 121.875 MHz. The ff starts at 128.125 MHz and one edge in two with seeds 3 and 4, which slipped in TRACK with the earlier FTL, now lock in 42.3 and 40.0 µs and hold without a slip for 300 µs, with the DCO within -24 to +17 ppm after 100 µs. They locked the same way before this change, so the new FTL cured them.
