@@ -143,11 +143,11 @@ Model rows, on the parameter sets of the clean-clone CI run of commit ed7f87e (s
 
 | Row | Limit | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|---|
-| model.offset_ppm | at most 100 | 124.6 | 87.2 | 89.5 | 81.0 | 6021 | FF_OFF |
-| model.lock_time_us | at most 50 | 43.46 | 43.46 | 46.35 | 46.35 | 41.49 | FF_LOCK |
-| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 0 | FF_HELD |
-| model.track_bw_mhz | at most 1.0 | 0.277 | 0.197 | 0.350 | 0.235 | 0.346 | FF_BW |
-| model.ftl_excursion_ps | | 2.38 | 2.38 | 2.52 | 2.52 | 2.80 | FF_EXC |
+| model.offset_ppm | at most 100 | 124.6 | 87.2 | 89.5 | 81.0 | 6021 | 5899 |
+| model.lock_time_us | at most 50 | 43.46 | 43.46 | 46.35 | 46.35 | 41.49 | 41.49 |
+| model.drift_lock_held | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
+| model.track_bw_mhz | at most 1.0 | 0.277 | 0.197 | 0.350 | 0.235 | 0.346 | 0.478 |
+| model.ftl_excursion_ps | | 2.38 | 2.38 | 2.52 | 2.52 | 2.80 | 2.80 |
 
 The offset over noise seeds 1 to 6 (`closed_loop.drift`, one edge in eight, where the row is set) reads as follows. The supply ramps are both directions, 1.71 to 1.89 V in 100 µs, and the temperature ramp is -40 to 125 °C in 10 ms.
 
@@ -158,6 +158,6 @@ The offset over noise seeds 1 to 6 (`closed_loop.drift`, one edge in eight, wher
 
 At one edge in two and four the ramps read 27 to 64 ppm over seeds 1 to 3 at tt and ss. The temperature ramp at one edge in eight reads about 10 ppm more than before, from the few larger steps that noise still takes at rest, and at ss it now sets the row's worst seed. A count of half the window's cycles, the same at one edge in eight, was tried first. At one edge in four it asked for only a third of the votes, and in the noiseless per-edge checks of `tb/logic/logic_checks.sv` the DLL then stopped 4 codes off during the FTL's pull-in, where its votes cancel over a three-code limit cycle of the FTL. A count of a whole window's cycles passed those checks but gave 78 to 98 ppm at tt.
 
-The tracking bandwidth at one edge in four and eight fell from 0.08 to 0.28 MHz to 0.065 to 0.10 MHz at tt, so the row is now set at one edge in two. We read this as the larger step answering part of the tank's phase shift after a step of the DCO's frequency, which leaves less of it for the FTL.
+The tracking bandwidth at one edge in four and eight fell from 0.08 to 0.28 MHz to 0.065 to 0.10 MHz at tt and from 0.11 to 0.35 MHz to 0.056 to 0.10 MHz at ss. We read this as the larger step answering part of the tank's phase shift after a step of the DCO's frequency, which leaves less of it for the FTL. At one edge in two, where the larger step is now out of reach, the bandwidth rose, most at ff (0.10 to 0.19 MHz before, 0.20 to 0.48 MHz after), and it sets the row at every corner. At ff the runs at one edge in eight gave the same figures before and after, so neither gear took a larger step there. The ff offset and drift rows are still set by the DCO's temperature drift, which runs the fine code to its rail.
 
 With every start of `closed_loop.lock_time` at the three reference frequencies and gating rates and noise seeds 1 to 4 (108 starts on the same parameter sets), every start locks with the pulse 0.99 to 1.01 periods after the sample. The slowest take 43.5 µs at tt, 46.6 µs at ss and 44.6 µs at ff, all at 121.875 MHz. The ff starts at 128.125 MHz and one edge in two with seeds 3 and 4, which slipped in TRACK with the earlier FTL, now lock in 42.3 and 40.0 µs and hold without a slip for 300 µs, with the DCO within -24 to +17 ppm after 100 µs. They locked the same way before this change, so the new FTL cured them.
