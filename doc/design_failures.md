@@ -292,3 +292,7 @@ ALIGN measured the tap size by aligning again one tap away. A lock point whose f
 ## The DLL's TRACK gear lagged the supply ramp at one edge in eight
 
 With the larger TRACK step taken only from the fifth window of one sign, the DLL at M = 8 moved one fine step a window (0.38 ps/us at tt) while the path drifted 0.46 ps/us, so the lag grew for four windows before each catch-up. The FTL read the lag as frequency error, and model.offset_ppm at tt read 124.6 ppm (model bench replay on the schematic parameter set of the clean-clone CI run of commit ed7f87e, noise seed 1), 87 to 125 ppm over seeds 1 to 6. Taking the larger step from the second window of one sign cut the ramp to 44 to 75 ppm, but under BBPD noise at rest a quarter of the DLL's moves then became 4 codes. Fix: the larger step from the second window of one sign, and only when the window's sum reaches a net 32 votes, which at one edge in eight a lag of a step or more gives and noise at rest seldom does.
+
+## The DLL's larger step stopped 4 codes off in the per-edge checks
+
+The first count for the larger TRACK step was half the window's clk_half cycles, which is 32 votes at one edge in eight but 16 of 48 at one edge in four. In the noiseless per-edge checks (`tb/logic/logic_checks.sv`, ALIGN starts at +150 and -150 ppm, one edge in four) the larger steps during the FTL's pull-in carried the DLL to a code 4 steps from where single steps settle. There its votes cancelled exactly over a three-code limit cycle of the FTL, so it stayed, and the fine code spanned more than one code in 97 % of the windows against the check's 30 %. Fix: a fixed count of 32 net votes, which at one edge in four asks for two thirds of the window, and which the 16 votes at one edge in two never reach.
