@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .logic import BAND, TRACK, Logic, Settings
+from .logic import BAND, STATE_NAMES, TRACK, Logic, Settings
 from .loop_model import N_DIV, Plant
 
 F_REFS = (121.875e6, 125e6, 128.125e6)
@@ -21,6 +21,7 @@ TRACK_STEPS = 4
 TRACK_SEEDS = tuple(range(1, 9))
 TRACK_WINDOW = 8e-6
 TRACK_JITTER_RUN = 4e-6
+EXCURSION_PERIODS = 512
 
 
 class Loop:
@@ -156,6 +157,18 @@ def flag_lock(record, hold=LOCK_HOLD, t_dco=1 / 4e9):
     if rise is None or judged is None or rise < judged:
         return None
     return rise
+
+
+def state_split(record, until=None):
+    """Time spent in each sequencer state up to until (s), from the record's samples, as {name: seconds}."""
+    time = np.asarray(record.time)
+    if time.size < 2:
+        return {}
+    state = np.asarray(record.state)
+    keep = time <= (time[-1] if until is None else until)
+    step = time[1] - time[0]
+    return {name: float(np.sum(keep & (state == index))) * step
+            for index, name in enumerate(STATE_NAMES) if np.any(keep & (state == index))}
 
 
 def lock_time(params, f_ref, rate, seed=1, settings=None, limit=LOCK_LIMIT):
@@ -300,7 +313,7 @@ def linear_tracking(params, rate, f_ref, jitter, settings):
     """Bandwidth of the FTL linearized with the bang-bang detector's gain at a timing jitter (Hz).
 
     A detector with Gaussian jitter sigma at its input decides with a mean of sqrt(2/pi) theta / sigma,
-    the vote counter moves the code once every track_votes net votes, and a frequency error eps holds
+    each decision moves the accumulator by the tracking gear's step, and a frequency error eps holds
     the sample at eps T_ref / (share beta) from the lock point.
     """
     gate = 2 ** (rate + 1)
@@ -308,7 +321,8 @@ def linear_tracking(params, rate, f_ref, jitter, settings):
     point = params.injection_at(settings.pw_code).stable_point(0.5 / (N_DIV * f_ref))
     if point is None or jitter is None or jitter <= 0:
         return None
-    gain = math.sqrt(2 / math.pi) / jitter * params.fine_lsb / (f_ref * share * point[1]) / settings.track_votes
+    step = (settings.track_step << rate) / (1 << settings.fraction_bits)
+    gain = math.sqrt(2 / math.pi) / jitter * params.fine_lsb / (f_ref * share * point[1]) * step
     return -math.log(1 - min(gain, 0.999)) * f_ref / gate / (2 * math.pi)
 
 
@@ -318,7 +332,8 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
 
     The loop carries its own jitter (DCO and detector noise, the FTL's and DLL's dither), so the
     detector's gain in these runs is that at the loop's own jitter. Each seed settles in lock once,
-    and every step starts from a copy of that state. A disturbance whose mean fine-code response never
+    and every step starts from a copy of that state. The response is read from the FTL's accumulator,
+    which the delta-sigma's code lines follow on average. A disturbance whose mean response never
     reaches 1 - 1/e of the step gets None.
     """
     settings = settings or Settings()
@@ -334,7 +349,7 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
             return result
         record = run(loop, TRACK_JITTER_RUN, record_every=1)
         thetas.append(np.asarray(record.theta))
-        start_code = loop.logic.fine
+        start_code = loop.logic.ftl.mean_code
         for index, disturbance in enumerate(disturbances):
             for sign in (1, -1):
                 trial = copy.deepcopy(loop, {id(params): params})
@@ -342,7 +357,7 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
                 codes = np.empty(edges)
                 for k in range(edges):
                     trial.step()
-                    codes[k] = trial.logic.fine - start_code
+                    codes[k] = trial.logic.ftl.mean_code - start_code
                 responses[index].append(-codes * params.fine_lsb / (sign * disturbance))
     theta = np.concatenate(thetas)
     detector = params.bbpd_noise / (2 * math.pi * N_DIV * f_ref * params.amplitude)
@@ -352,6 +367,79 @@ def tracking_bandwidth(params, rate, f_ref=125e6, seeds=TRACK_SEEDS, disturbance
     for response in responses:
         tau = response_time(np.mean(response, axis=0), time)
         result.bandwidths.append(None if tau is None else 1 / (2 * math.pi * tau))
+    return result
+
+
+@dataclass
+class Excursion:
+    """The sample's timing over whole limit cycles of the FTL code in a noiseless locked loop."""
+    rate: int
+    f_ref: float
+    held: bool = True
+    sample_pp: float = None
+    ftl_pp: float = None
+    codes: tuple = None
+    edges: int = 0
+
+
+def noiseless(params):
+    """A copy of the parameters without DCO or detector noise, so every movement left is deterministic."""
+    quiet = copy.copy(params)
+    quiet.dco_jitter = 0.0
+    quiet.bbpd_noise = 0.0
+    return quiet
+
+
+def whole_cycles(codes):
+    """First and last edge of the longest stretch that starts and ends on the same change of the code (from one
+    code to another in the same direction), so it holds whole limit cycles; None when the code never repeats a
+    change."""
+    first = {}
+    best = None
+    for k in range(1, len(codes)):
+        if codes[k] != codes[k - 1]:
+            change = (codes[k - 1], codes[k])
+            first.setdefault(change, k)
+            if k > first[change] and (best is None or k - first[change] > best[1] - best[0]):
+                best = (first[change], k)
+    return best
+
+
+def ftl_excursion(params, rate, f_ref=125e6, seed=1, settings=None, periods=EXCURSION_PERIODS):
+    """Peak-to-peak of the sample's timing over whole limit cycles, noiseless, with every loop running (sample_pp),
+    and the same from the FTL's code sequence alone, replayed into the plant with the DCDL held (ftl_pp).
+
+    The second figure is the FTL's share of deterministic jitter: the DLL's dither, which moves the
+    FTL's decision threshold and so its codes, stays in the codes but not in the path delay.
+    """
+    quiet = noiseless(params)
+    loop = locked_loop(quiet, f_ref, rate, seed, copy.deepcopy(settings or Settings()))
+    result = Excursion(rate, f_ref)
+    if loop is None:
+        result.held = False
+        return result
+    plant = copy.deepcopy(loop.plant, {id(quiet): quiet})
+    edges = periods * 2 ** (rate + 1)
+    codes, blanks, theta = [], [], []
+    for _ in range(edges):
+        codes.append(loop.plant.codes["fine"])
+        blanks.append(loop.edge_count % 2 == 1 and loop.logic.blank)
+        loop.step()
+        theta.append(loop.plant.theta)
+    replayed = []
+    for code, blank in zip(codes, blanks):
+        plant.set_codes(fine=code)
+        plant.edge(blank)
+        replayed.append(plant.theta)
+    window = whole_cycles(codes)
+    if window is None:
+        result.held = False
+        return result
+    first, last = window
+    result.sample_pp = float(np.ptp(theta[first:last]))
+    result.ftl_pp = float(np.ptp(replayed[first:last]))
+    result.codes = (int(min(codes[first:last + 1])), int(max(codes[first:last + 1])))
+    result.edges = last - first
     return result
 
 

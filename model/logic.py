@@ -25,27 +25,29 @@ class Settings:
     # FINE
     fine_settle: int = 6
     fine_max_steps: int = 24
-    fine_step_scale: int = 260
+    fine_step_scale: int = 330
+    fine_sign_step: int = 160
     fine_slow_spacing: int = 4
     fine_enough: int = 33
     # DLL
     align_window: int = 4
     search_window: int = 16
     search_step: int = 64
-    jump_taps: int = 2
     jump_window: int = 32
     align_first_step: int = 8
     align_reversals: int = 4
     rail_windows: int = 4
-    average_windows: int = 16
+    average_windows: int = 8
     track_periods: int = 16
-    boost_after: int = 4
+    boost_after: int = 1
     boost_step: int = 4
-    search_fine: int = 64
+    boost_votes: int = 32
     # FTL
     fast_step: int = 4
-    track_votes: int = 2
+    fraction_bits: int = 6
+    track_step: int = 2
     hold_decisions: int = 8
+    decision_latency: int = 2
     # lock flag and loss of lock
     lock_window: int = 16
     qualify_windows: int = 4
@@ -240,7 +242,7 @@ class FineSearch:
             return
 
         sign_known, up = self.sign_known, self.up
-        if count_done and not sign_known:
+        if count_done and not sign_known and self.first:
             self.sign_known = True
             if count < 256:
                 self.up = True
@@ -272,7 +274,8 @@ class FineSearch:
             self.bounding = False
         elif phase == DIVIDE:
             self._divide()
-        elif phase == MOVE and (sign_known or not self.first):
+        elif phase == MOVE and (sign_known or not self.first or self.step <= s.fine_sign_step):
+            # a large first step waits for the count's sign, because a step the wrong way would alias
             self._move(up, coarse_low, coarse_high)
 
     @staticmethod
@@ -357,37 +360,56 @@ class FineSearch:
 
 
 class Ftl:
-    """ftl_control."""
+    """ftl_control: the code is the accumulator plus the delta-sigma's residue, rounded down."""
 
     def __init__(self, s, code):
         self.s = s
+        self.accumulator = code << s.fraction_bits
+        self.residue = 0
         self.code = code
-        self.step = s.fast_step
+        self.step = s.fast_step << s.fraction_bits
         self.moved = False
         self.last_fast = False
-        self.vote_sum = 0
+        self.in_flight = 0
         self.reversals = 0
+        self.last_heard = False
         self.held = s.hold_decisions
 
-    def tick(self, reset, load, preset, set_, set_code, track, hold_start, tracking_start, valid, fast):
+    @property
+    def mean_code(self):
+        """The accumulator in LSB, which the delta-sigma's code lines follow on average."""
+        return self.accumulator / (1 << self.s.fraction_bits)
+
+    def tick(self, reset, load, preset, set_, set_code, track, hold_start, tracking_start, freeze, valid, fast, rate,
+             period_end):
         s = self.s
+        bits = s.fraction_bits
+        one = 1 << bits
+        track_step = s.track_step << rate
+        start_step = track_step if tracking_start else s.fast_step << bits
         holding = self.held != s.hold_decisions
-        acting = valid and not holding
+        heard = valid and not holding
+        acting = heard and self.in_flight == 0
         reversal = self.moved and fast != self.last_fast
-        next_step = self.step >> 1 if reversal and self.step > 1 else self.step
-        tracking = self.step == 1
-        next_sum = self.vote_sum + (1 if fast else -1)
-        full = next_sum >= s.track_votes or next_sum <= -s.track_votes
-        move = (int(full) if tracking else next_step) if track and acting else 0
+        next_step = max(self.step >> 1, track_step) if reversal and self.step > track_step else self.step
+        moving = track and acting and not freeze
+        fraction = self.accumulator & (one - 1)
 
         if reset or load:
-            self.code = preset
+            self.accumulator = preset << bits
         elif set_:
-            self.code = set_code
-        elif fast:
-            self.code = max(self.code - move, 0)
-        else:
-            self.code = min(self.code + move, 511)
+            self.accumulator = set_code << bits
+        elif moving and fast:
+            self.accumulator = max(self.accumulator - next_step, 0)
+        elif moving:
+            self.accumulator = min(self.accumulator + next_step, 511 << bits)
+
+        # delta-sigma, once per gating period, on the accumulator as it stood before this edge
+        if reset or load or set_:
+            self.residue = 0
+        elif track and period_end and not freeze:
+            self.residue = (self.residue + fraction) & (one - 1)
+        self.code = min((self.accumulator + self.residue) >> bits, 511)
 
         if hold_start:
             self.held = 0
@@ -397,18 +419,28 @@ class Ftl:
             self.held = s.hold_decisions
 
         if load or not track:
-            self.step = 1 if tracking_start else s.fast_step
+            self.in_flight = 0
+        elif moving and next_step >= one:
+            self.in_flight = s.decision_latency
+        elif self.in_flight:
+            self.in_flight -= 1
+
+        if load or not track:
+            self.step = start_step
             self.moved = self.last_fast = False
-            self.vote_sum = 0
-            self.reversals = 0
         elif acting:
             self.step = next_step
             self.moved = True
             self.last_fast = fast
-            if tracking:
-                self.vote_sum = 0 if full else next_sum
-            if reversal and self.reversals != 15:
+
+        # the lock monitor counts reversals of every decision heard, discarded or not
+        if load or not track:
+            self.last_heard = False
+            self.reversals = 0
+        elif heard:
+            if fast != self.last_heard and self.reversals != 15:
                 self.reversals += 1
+            self.last_heard = fast
 
 
 def search_up(tap, fine, tap_size, step):
@@ -419,12 +451,14 @@ def search_up(tap, fine, tap_size, step):
     return tap, min(rest, 255)
 
 
-def search_down(tap, fine, tap_size, taps):
-    """The jump back, as search_down in dll_control: whole taps, the missing ones below tap `taps` from the fine code."""
-    if tap >= taps:
-        return tap - taps, fine
-    missing = (taps - tap) * tap_size
-    return 0, fine - missing if fine > missing else 0
+def half_up(tap, fine, distance, tap_size):
+    """Half a DCO period up at the port's tap size, as half_up in dll_control."""
+    rest = fine + distance
+    for _ in range(8):
+        if rest > 255 and tap != 15 and tap_size:
+            rest -= tap_size
+            tap += 1
+    return tap, min(rest, 255)
 
 
 class Dll:
@@ -438,7 +472,14 @@ class Dll:
         s = self.s
         self.tap, self.fine = tap, fine
         self.tap_step = s.tap_size
-        self.searching = self.checked = self.seen_early = self.first_late = False
+        self.searching = self.checked = self.last_early = False
+        self.rise_seen = self.fall_seen = False
+        self.rise_tap = self.rise_fine = self.rise_position = 0
+        self.fall_tap = self.fall_fine = self.fall_position = 0
+        self.position = 0
+        self.half = 0
+        self.shifts = 0
+        self.lock_tap = self.lock_fine = 0
         self.jumped = False
         self.measure_pending = self.measuring = False
         self.first_tap = self.first_fine = 0
@@ -457,12 +498,15 @@ class Dll:
         s = self.s
         if load:
             self.tap = 0 if search else tap
-            self.fine = s.search_fine if search else fine
+            self.fine = 0 if search else fine
             self.tap_step = s.tap_size
             self.rail = False
         self.searching = load and search
-        self.jumped = False
-        self.checked = self.seen_early = self.first_late = False
+        # the first search window is a long one, because the tank is still pulling in from the presets
+        self.jumped = load and search
+        self.checked = self.rise_seen = self.fall_seen = False
+        self.position = 0
+        self.shifts = 0
         self.measure_pending = load and search
         self.measuring = False
         self.step = s.align_first_step
@@ -481,9 +525,9 @@ class Dll:
 
     def _length(self):
         s = self.s
-        if self.searching:
-            return s.search_window
-        return s.jump_window if self.jumped else s.align_window
+        if self.jumped:
+            return s.jump_window
+        return s.search_window if self.searching else s.align_window
 
     def at_end(self):
         return (self.tap == 0 and self.fine == 0) or (self.tap == 15 and self.fine == 255)
@@ -512,22 +556,44 @@ class Dll:
 
     def _search(self, total):
         s = self.s
-        checked = self.checked
+        early = total > 0
+        rise = self.checked and self.last_early and not early
+        fall = self.checked and not self.last_early and early
+        position = self.position
+        # a fall and the next rise are half a DCO period apart, two rises a whole one
+        period = (position - self.rise_position) & 0xFFFF if self.rise_seen \
+            else ((position - self.fall_position) & 0xFFF) << 1
+        # half periods back to k = 1, from the rise's position plus 0.625 T
+        middle = (position - s.search_step // 2) & 0xFFFF
+        back_one = 8 * middle >= (5 * period) & 0x7FFFF
+        back_two = 8 * middle >= (9 * period) & 0x7FFFF
+        rise_seen, fall_seen = self.rise_seen, self.fall_seen
+        rise_tap, rise_fine, fall_tap, fall_fine = self.rise_tap, self.rise_fine, self.fall_tap, self.fall_fine
+
         self.checked = True
-        if not checked and total <= 0:
-            self.first_late = True
-        if total > 0:
-            self.seen_early = True
-        if total <= 0 and self.seen_early:
+        self.jumped = False
+        self.last_early = early
+        if rise and not fall_seen:
+            self.rise_seen = True
+            self.rise_tap, self.rise_fine, self.rise_position = self.tap, self.fine, position
+        if fall:
+            self.fall_seen = True
+            self.fall_tap, self.fall_fine, self.fall_position = self.tap, self.fine, position
+
+        if rise and fall_seen:
             self.searching = False
-            if self.first_late:
-                # past the falling crossing's lock at 1.5 periods: jump down onto the rising one at k = 1
-                self.tap, self.fine = search_down(self.tap, self.fine, s.tap_size, s.jump_taps)
+            self.half = (period >> 1) & 0xFFF
+            if back_two and rise_seen:
+                self.tap, self.fine = rise_tap, rise_fine
+                self.jumped = True
+            elif back_one:
+                self.tap, self.fine = fall_tap, fall_fine
                 self.jumped = True
         elif self.tap == 15 and self.fine == 255:
             self.rail = True
         else:
             self.tap, self.fine = search_up(self.tap, self.fine, s.tap_size, s.search_step)
+            self.position = (position + s.search_step) & 0xFFF
 
     def _gear(self, total):
         s = self.s
@@ -548,6 +614,9 @@ class Dll:
         point_done = averaging and self.average_count == s.average_windows - 1
         rail_pushes = self.rail_pushes
         moving = total != 0
+        reachable = (tap != 0 and fine + s.tap_size <= 255) or (tap != 15 and fine >= s.tap_size)
+        shift_now = (gear_done and self.measure_pending and not averaging and not reachable and self.shifts != 2
+                     and not (moving and gear_rail and carry))
 
         self.step = next_step
         if not gear_rail or not moving:
@@ -573,7 +642,10 @@ class Dll:
             self.measuring = False
             self.averaging = False
             self.aligned = True
-            self.tap, self.fine = self.first_tap, self.first_fine
+            if self.shifts:
+                self.tap, self.fine = self.lock_tap, self.lock_fine
+            else:
+                self.tap, self.fine = self.first_tap, self.first_fine
         elif total > 0:
             self.fine = min(fine + next_step, 255)
         elif total < 0:
@@ -581,13 +653,25 @@ class Dll:
 
         if moving and gear_rail and carry:
             self.averaging = False
-        elif gear_done and measured_gear and not averaging:
+        elif gear_done and measured_gear and not averaging and not shift_now:
             self.averaging = True
             self.average_count = 0
             self.average_sum = 0
         elif averaging:
             self.average_count = (self.average_count + 1) & 15
             self.average_sum = point_sum
+
+        # a lock point out of both neighbours' reach is not averaged: measure half a DCO period up at once
+        if shift_now:
+            if self.shifts == 0:
+                self.lock_tap, self.lock_fine = tap, fine
+            self.shifts += 1
+            self.jumped = True
+            self.tap, self.fine = half_up(tap, fine, self.half, s.tap_size)
+            self.step = s.align_first_step
+            self.reversals = 0
+            self.rail_pushes = 0
+            self.moved = False
 
         if point_done and self.measure_pending:
             # align again one tap away, starting from the port's tap size
@@ -606,15 +690,30 @@ class Dll:
             elif tap != 15 and fine >= s.tap_size:
                 self.measuring = True
                 self.tap, self.fine = tap + 1, fine - s.tap_size
+            elif self.shifts != 2:
+                # the averaged point fell out of both neighbours' reach
+                self.measure_pending = True
+                if self.shifts == 0:
+                    self.lock_tap, self.lock_fine = tap, fine
+                self.shifts += 1
+                self.jumped = True
+                self.tap, self.fine = half_up(tap, fine, self.half, s.tap_size)
+            elif tap != 0 and (tap == 15 or fine + s.tap_size - 255 <= s.tap_size - fine):
+                # still out of reach at the port's tap size, which may be off: try the nearer neighbour from its rail
+                self.measuring = True
+                self.tap, self.fine = tap - 1, 255
             else:
-                self.aligned = True
+                self.measuring = True
+                self.tap, self.fine = tap + 1, 0
         elif point_done and self.measuring:
             self.aligned = True
             self.measuring = False
             self.averaging = False
             difference = abs(point_sum - self.first_sum)
             self.tap_step = ((difference + s.average_windows // 2) // s.average_windows) & 255
-            if abs(self.first_fine - 128) < abs(fine - 128):
+            if self.shifts:
+                self.tap, self.fine = self.lock_tap, self.lock_fine
+            elif abs(self.first_fine - 128) < abs(fine - 128):
                 self.tap, self.fine = self.first_tap, self.first_fine
         elif gear_done and not measured_gear:
             self.aligned = True
@@ -649,7 +748,9 @@ class Dll:
         else:
             self.same_updates = 1
         self.moved, self.last_up = True, up
-        step = s.boost_step if self.same_updates > s.boost_after else 1
+        # the larger step needs a strong sum too, so that noise at rest seldom takes it
+        strong = abs(total) >= s.boost_votes
+        step = s.boost_step if self.same_updates > s.boost_after and strong else 1
         tap, fine, tap_step = self.tap, self.fine, self.tap_step
         if up:
             fine_up = fine + step
@@ -770,7 +871,6 @@ class Logic:
         self.gating = Gating(s.gate_rate)
         self.dll = Dll(s, s.preset_tap, s.preset_dcdl)
         self.ftl = Ftl(s, s.preset_fine)
-        self.ftl_second = False
         self.monitor = LockMonitor(s)
 
     @property
@@ -868,7 +968,7 @@ class Logic:
         post_blank = gating.post_blank
         period_end = gating.period_end
         rate = gating.rate
-        ftl_valid = post_blank and (rate != 0 or self.ftl_second)
+        ftl_valid = post_blank
         fine_set, fine_code_set = fine.set, fine.code
         band_up, band_down = fine.band_up, fine.band_down
         count, count_done = counter.count, counter.done
@@ -911,12 +1011,7 @@ class Logic:
             update = dll.tick_track(vote, period_end)
 
         ftl.tick(idle, load and not search, s.preset_fine, fine_set, fine_code_set, track, hold_start, tracking_start,
-                 ftl_valid, bb_a)
-        # at one edge in two the FTL takes every other post-blank decision
-        if not track:
-            self.ftl_second = False
-        elif post_blank:
-            self.ftl_second = not self.ftl_second
+                 False, ftl_valid, bb_a, rate, period_end)
 
         self.monitor.tick(inj_en, track, update, same_updates, at_end, fine_at_rail, reversals, count_done, count)
         gating.tick(inj_en, injection_start, s.start_phase, rate_request, rate_hold)

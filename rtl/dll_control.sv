@@ -1,29 +1,29 @@
 `timescale 1ns/1ps
 // The DLL trims the delay line so that each injection pulse lands on the BBPD's
-// sampling instant one DCO period later. In ALIGN it climbs from tap 0 in fine
-// steps, with long windows so that the injected tank follows, to the turn from
-// early to late, and jumps back about half a DCO period if the tank held its
-// falling crossing. The fine gear then steps the fine code by 8, carrying across
-// taps, and halves the step at each reversal. It aligns again on a neighbouring
-// tap, which gives the tap size in fine codes, and keeps the lock point nearer
-// mid-scale. In TRACK it moves the fine code once per TRACK_PERIODS gating
-// periods, by BIG_STEP after BOOST_AFTER windows of one sign, and changes tap
+// sampling instant one DCO period later (k = 1). In ALIGN it climbs from code 0
+// in long windows, so the injected tank follows, until the decisions have turned
+// late to early and then early to late, and takes half a DCO period in codes
+// from the turns' spacing. It counts the half periods from code 0 to find k at
+// the stop, jumps back by whole half periods to k = 1, and runs the fine gear.
+// The lock point is then aligned again one tap away to measure the tap size,
+// half a period up where no neighbouring tap reaches it. In TRACK it moves the
+// fine code once per TRACK_PERIODS gating periods, by BIG_STEP after BOOST_AFTER
+// windows of one sign when the window's sum reaches BOOST_VOTES, and changes tap
 // only at a fine rail.
 
 module dll_control #(
     parameter int ALIGN_WINDOW = 4,
     parameter int SEARCH_WINDOW = 16,
-    parameter int SEARCH_FINE = 64,
     parameter int SEARCH_STEP = 64,
-    parameter int JUMP_TAPS = 2,
     parameter int JUMP_WINDOW = 32,
     parameter int ALIGN_FIRST_STEP = 8,
     parameter int ALIGN_REVERSALS = 4,
     parameter int TRACK_PERIODS = 16,
-    parameter int BOOST_AFTER = 4,
+    parameter int BOOST_AFTER = 1,
     parameter int BIG_STEP = 4,
+    parameter int BOOST_VOTES = 32,
     parameter int RAIL_WINDOWS = 4,
-    parameter int AVERAGE_WINDOWS = 16
+    parameter int AVERAGE_WINDOWS = 8
 ) (
     input  logic              clk,
     input  logic              reset,
@@ -55,8 +55,30 @@ module dll_control #(
     logic              searching;
     logic              jumped;
     logic              checked;
-    logic              seen_early;
-    logic              first_late;
+    logic              last_early;
+    logic              rise_seen;
+    logic [3:0]        rise_tap;
+    logic [7:0]        rise_fine;
+    logic [11:0]       rise_position;
+    logic              fall_seen;
+    logic [3:0]        fall_tap;
+    logic [7:0]        fall_fine;
+    logic [11:0]       fall_position;
+    logic [11:0]       position;
+    logic              rise;
+    logic              fall;
+    logic [15:0]       middle;
+    logic [15:0]       period;
+    logic              back_one;
+    logic              back_two;
+    logic [11:0]       half;
+    logic [1:0]        shifts;
+    logic [3:0]        lock_tap;
+    logic [7:0]        lock_fine;
+    logic [11:0]       shifted_up;
+    logic              reachable;
+    logic              nearer_up;
+    logic              shift_now;
     logic              measure_pending;
     logic              measuring;
     logic [3:0]        first_tap;
@@ -88,20 +110,20 @@ module dll_control #(
     logic [8:0]        gear_fine_down;
     logic [7:0]        next_same;
     logic [7:0]        track_step;
+    logic [9:0]        magnitude;
     logic [8:0]        fine_up;
     logic [8:0]        carry_up;
     logic [8:0]        carry_down;
     logic [7:0]        first_distance;
     logic [7:0]        this_distance;
     logic [11:0]       climb;
-    logic [11:0]       jump;
     logic [4:0]        window_last;
 
     // The first gear window after the jump is a long one, because the jump can
     // leave the pulse near g's unstable point, where the tank is slow to follow
-    assign window_last = searching ? 5'(SEARCH_WINDOW - 1)
-                       : jumped ? 5'(JUMP_WINDOW - 1)
-                                : 5'(ALIGN_WINDOW - 1);
+    assign window_last = jumped ? 5'(JUMP_WINDOW - 1)
+                       : searching ? 5'(SEARCH_WINDOW - 1)
+                                   : 5'(ALIGN_WINDOW - 1);
 
     assign total = sum + 10'(vote);
     assign window_end = align ? (count == window_last) : (period_end && count == 5'(TRACK_PERIODS - 1));
@@ -128,11 +150,16 @@ module dll_control #(
     assign update = track && was_track && window_end;
     assign at_end = (tap == 0 && fine == 0) || (tap == TAP_MAX && fine == 8'(FINE_MAX));
 
-    // TRACK step: one code, or BIG_STEP once the windows keep one sign
+    // TRACK step: one code, or BIG_STEP once the windows keep one sign. The larger
+    // step also needs a net BOOST_VOTES votes in the window, so that BBPD noise at
+    // rest seldom takes it. The count is fixed rather than a share of the window,
+    // which keeps it out of reach at one edge in two, where single steps already
+    // outrun the drift.
     assign next_same = (total == 0) ? 8'd0
                      : (moved && (total > 0) == last_up) ? ((same_updates == 8'hff) ? 8'hff : same_updates + 8'd1)
                      : 8'd1;
-    assign track_step = (int'(next_same) > BOOST_AFTER) ? 8'(BIG_STEP) : 8'd1;
+    assign magnitude = (total < 0) ? 10'(-total) : 10'(total);
+    assign track_step = (int'(next_same) > BOOST_AFTER && int'(magnitude) >= BOOST_VOTES) ? 8'(BIG_STEP) : 8'd1;
     assign fine_up = {1'b0, fine} + {1'b0, track_step};
     assign carry_up = (tap_step == 0 || fine_up < {1'b0, tap_step}) ? 9'(FINE_MAX) : fine_up - {1'b0, tap_step};
     assign carry_down = (tap_step == 0 || {1'b0, fine} + {1'b0, tap_step} < {1'b0, track_step}) ? 9'd0
@@ -154,20 +181,43 @@ module dll_control #(
         return {from_tap, (rest > 10'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
     endfunction
 
-    // The jump back is whole taps at the same fine code, so an error in the
-    // port's tap size does not reach it. Below JUMP_TAPS the missing taps are
-    // taken from the fine code.
-    function automatic logic [11:0] search_down(input logic [3:0] from_tap, input logic [7:0] from_fine,
-                                                input logic [7:0] size);
-        logic [11:0] missing;
-        if (int'(from_tap) >= JUMP_TAPS)
-            return {from_tap - 4'(JUMP_TAPS), from_fine};
-        missing = 12'(JUMP_TAPS - int'(from_tap)) * 12'(size);
-        return {4'd0, (12'(from_fine) > missing) ? 8'(12'(from_fine) - missing) : 8'd0};
+    // Half a DCO period up at the port's tap size, for a tap size measurement
+    // where the lock point is out of both neighbouring taps' reach
+    function automatic logic [11:0] half_up(input logic [3:0] from_tap, input logic [7:0] from_fine,
+                                            input logic [11:0] distance, input logic [7:0] size);
+        logic [12:0] rest;
+        logic [3:0]  to;
+        rest = 13'(from_fine) + 13'(distance);
+        to = from_tap;
+        for (int i = 0; i < 8; i++)
+            if (rest > 13'(FINE_MAX) && to != TAP_MAX && size != 0) begin
+                rest = rest - 13'(size);
+                to = to + 4'd1;
+            end
+        return {to, (rest > 13'(FINE_MAX)) ? 8'(FINE_MAX) : rest[7:0]};
     endfunction
 
     assign climb = search_up(tap, fine, tap_size);
-    assign jump = search_down(tap, fine, tap_size);
+    assign shifted_up = half_up(tap, fine, half, tap_size);
+    assign nearer_up = int'(fine) + int'(tap_size) - FINE_MAX > int'(tap_size) - int'(fine);
+    assign reachable = (tap != 0 && int'(fine) + int'(tap_size) <= FINE_MAX) || (tap != TAP_MAX && fine >= tap_size);
+    assign shift_now = gear_done && measure_pending && !averaging && !reachable && shifts != 2'd2
+                       && !(total != 0 && gear_rail && gear_carry);
+
+    // Turns between successive search windows. The tank follows the climb and
+    // keeps its crossing, so a fall (the sample at a falling crossing) and the
+    // next rise are half a DCO period apart, and two rises a whole one.
+    assign rise = checked && last_early && total <= 0;
+    assign fall = checked && !last_early && total > 0;
+    assign period = rise_seen ? 16'(position - rise_position) : {3'b0, position - fall_position, 1'b0};
+
+    // A rise lies a whole number of half periods, k - x, above code 0, where x T
+    // is the pulse's delay at code 0. x lies between 0.375 and 0.875 at every
+    // corner, so k is the half period nearest the rise's position plus 0.625 T.
+    // The rise lies within one climb step below the window that saw it.
+    assign middle = 16'(position) - 16'(SEARCH_STEP / 2);
+    assign back_one = {middle, 3'b000} >= 19'(5 * period);
+    assign back_two = {middle, 3'b000} >= 19'(9 * period);
 
     always_ff @(posedge clk) begin
         if (reset || (idle && !load)) begin
@@ -177,8 +227,20 @@ module dll_control #(
             searching <= 1'b0;
             jumped <= 1'b0;
             checked <= 1'b0;
-            seen_early <= 1'b0;
-            first_late <= 1'b0;
+            last_early <= 1'b0;
+            rise_seen <= 1'b0;
+            rise_tap <= '0;
+            rise_fine <= '0;
+            rise_position <= '0;
+            fall_seen <= 1'b0;
+            fall_tap <= '0;
+            fall_fine <= '0;
+            fall_position <= '0;
+            position <= '0;
+            half <= '0;
+            shifts <= '0;
+            lock_tap <= '0;
+            lock_fine <= '0;
             measure_pending <= 1'b0;
             measuring <= 1'b0;
             first_tap <= '0;
@@ -201,15 +263,19 @@ module dll_control #(
         end else if (load || realign) begin
             if (load) begin
                 tap <= search ? 4'd0 : preset_tap;
-                fine <= search ? 8'(SEARCH_FINE) : preset_fine;
+                fine <= search ? 8'd0 : preset_fine;
                 tap_step <= tap_size;
                 rail <= 1'b0;
             end
             searching <= load && search;
-            jumped <= 1'b0;
+            // The first search window is a long one, because the tank is still
+            // pulling in from the presets
+            jumped <= load && search;
             checked <= 1'b0;
-            seen_early <= 1'b0;
-            first_late <= 1'b0;
+            rise_seen <= 1'b0;
+            fall_seen <= 1'b0;
+            position <= '0;
+            shifts <= '0;
             measure_pending <= load && search;
             measuring <= 1'b0;
             step <= 4'(ALIGN_FIRST_STEP);
@@ -234,34 +300,43 @@ module dll_control #(
                     sum <= total;
             end
 
-            // Search. By design the pulse at tap 0, SEARCH_FINE lands between half a
-            // DCO period and one period after the sample at every corner, so an early
-            // first window means the tank holds its rising crossing at the pulse and
-            // a late one the falling crossing. The search climbs in steps the tank
-            // follows (a tap is more than g pulls at ss) and stops at the first late
-            // window after an early one. That is just past k = 1 for a rising
-            // crossing and just past 1.5 periods for a falling one, where the pulse
-            // jumps JUMP_TAPS taps down onto the rising crossing at k = 1. Starting
-            // the jump from that lock point keeps the landing within g's pull-in
-            // range at every corner.
+            // Search: climb to the first rise after a fall, then jump back by
+            // whole half periods, which leaves the tank where it is
             if (window_end && searching) begin
                 checked <= 1'b1;
-                if (!checked && total <= 0)
-                    first_late <= 1'b1;
-                if (total > 0)
-                    seen_early <= 1'b1;
-                if (total <= 0 && seen_early) begin
+                jumped <= 1'b0;
+                last_early <= (total > 0);
+                if (rise && !fall_seen) begin
+                    rise_seen <= 1'b1;
+                    rise_tap <= tap;
+                    rise_fine <= fine;
+                    rise_position <= position;
+                end
+                if (fall) begin
+                    fall_seen <= 1'b1;
+                    fall_tap <= tap;
+                    fall_fine <= fine;
+                    fall_position <= position;
+                end
+
+                if (rise && fall_seen) begin
                     searching <= 1'b0;
-                    if (first_late) begin
+                    half <= period[12:1];
+                    if (back_two && rise_seen) begin
                         jumped <= 1'b1;
-                        tap <= jump[11:8];
-                        fine <= jump[7:0];
+                        tap <= rise_tap;
+                        fine <= rise_fine;
+                    end else if (back_one) begin
+                        jumped <= 1'b1;
+                        tap <= fall_tap;
+                        fine <= fall_fine;
                     end
                 end else if (tap == TAP_MAX && fine == 8'(FINE_MAX)) begin
                     rail <= 1'b1;
                 end else begin
                     tap <= climb[11:8];
                     fine <= climb[7:0];
+                    position <= position + 12'(SEARCH_STEP);
                 end
             end
 
@@ -295,8 +370,8 @@ module dll_control #(
                     measuring <= 1'b0;
                     averaging <= 1'b0;
                     aligned <= 1'b1;
-                    tap <= first_tap;
-                    fine <= first_fine;
+                    tap <= (shifts != 0) ? lock_tap : first_tap;
+                    fine <= (shifts != 0) ? lock_fine : first_fine;
                 end else if (total > 0) begin
                     fine <= (int'(fine) + int'(next_step) > FINE_MAX) ? 8'(FINE_MAX) : fine + 8'(next_step);
                 end else if (total < 0) begin
@@ -305,13 +380,31 @@ module dll_control #(
 
                 if (total != 0 && gear_rail && gear_carry) begin
                     averaging <= 1'b0;
-                end else if (gear_done && measured_gear && !averaging) begin
+                end else if (gear_done && measured_gear && !averaging && !shift_now) begin
                     averaging <= 1'b1;
                     average_count <= '0;
                     average_sum <= '0;
                 end else if (averaging) begin
                     average_count <= average_count + 4'd1;
                     average_sum <= point_sum;
+                end
+
+                // A lock point out of both neighbours' reach is not averaged: the
+                // measurement moves half a DCO period up at once, where the pulse
+                // meets the other crossing at the same phase
+                if (shift_now) begin
+                    shifts <= shifts + 2'd1;
+                    if (shifts == 2'd0) begin
+                        lock_tap <= tap;
+                        lock_fine <= fine;
+                    end
+                    jumped <= 1'b1;
+                    tap <= shifted_up[11:8];
+                    fine <= shifted_up[7:0];
+                    step <= 4'(ALIGN_FIRST_STEP);
+                    reversals <= '0;
+                    rail_pushes <= '0;
+                    moved <= 1'b0;
                 end
 
                 if (point_done && measure_pending) begin
@@ -334,15 +427,37 @@ module dll_control #(
                         measuring <= 1'b1;
                         tap <= tap + 4'd1;
                         fine <= fine - tap_size;
+                    end else if (shifts != 2'd2) begin
+                        // The averaged point fell out of both neighbours' reach
+                        measure_pending <= 1'b1;
+                        shifts <= shifts + 2'd1;
+                        if (shifts == 2'd0) begin
+                            lock_tap <= tap;
+                            lock_fine <= fine;
+                        end
+                        jumped <= 1'b1;
+                        tap <= shifted_up[11:8];
+                        fine <= shifted_up[7:0];
+                    end else if (tap != 0 && (tap == TAP_MAX || !nearer_up)) begin
+                        // Still out of reach at the port's tap size, which may be off:
+                        // try the nearer neighbour from its rail
+                        measuring <= 1'b1;
+                        tap <= tap - 4'd1;
+                        fine <= 8'(FINE_MAX);
                     end else begin
-                        aligned <= 1'b1;
+                        measuring <= 1'b1;
+                        tap <= tap + 4'd1;
+                        fine <= 8'd0;
                     end
                 end else if (point_done && measuring) begin
                     aligned <= 1'b1;
                     measuring <= 1'b0;
                     averaging <= 1'b0;
                     tap_step <= 8'((sum_difference + 12'(AVERAGE_WINDOWS / 2)) / 12'(AVERAGE_WINDOWS));
-                    if (first_distance < this_distance) begin
+                    if (shifts != 0) begin
+                        tap <= lock_tap;
+                        fine <= lock_fine;
+                    end else if (first_distance < this_distance) begin
                         tap <= first_tap;
                         fine <= first_fine;
                     end

@@ -579,16 +579,6 @@ def settings_for(params):
     return Settings(tap_size=int(round(params.tap_delay / params.dcdl_step)))
 
 
-def what_if(params):
-    """The same runs with the changes to the logic that the rows point at; comment lines, not rows."""
-    settings = settings_for(params)
-    settings.boost_after, settings.boost_step = 1, 4
-    for case in closed_loop.drift(params, 2, settings=settings, cases=("supply",)):
-        if case["locked"]:
-            print(f"# what if the TRACK gear of the DLL steps 4 from the second window of one sign, one edge in 8, supply "
-                  f"{case['start']:g} to {case['stop']:g}: slips {case['slips']}, offset {case['offset_ppm']:.1f} ppm")
-
-
 def model_rows(params):
     rows = {}
 
@@ -603,6 +593,8 @@ def model_rows(params):
                   + f", coarse {state.coarse}, fine {state.fine}, tap {state.dll.tap}, DCDL fine {state.dll.fine}, "
                   f"pulse {loop.plant.delay * N_DIV * f_ref:.2f} periods after the sample, "
                   f"slips {record.slips}, cal_fail {int(state.cal_fail)}")
+            split = closed_loop.state_split(record, locked_at)
+            print("#   time by state: " + ", ".join(f"{name} {seconds * 1e6:.1f} us" for name, seconds in split.items()))
             worst = math.inf if locked_at is None else max(worst, locked_at)
     rows["lock_time_us"] = worst * 1e6
 
@@ -629,7 +621,33 @@ def model_rows(params):
     rows["inj_bw_mhz"] = bandwidth / 1e6 if beta is not None else math.inf
     rows["track_bw_mhz"] = track_row([closed_loop.tracking_bandwidth(params, rate, settings=settings_for(params))
                                       for rate in closed_loop.GATE_RATES]) / 1e6
+
+    # the FTL's limit cycle, noiseless, at every reference and gating rate
+    excursions = [closed_loop.ftl_excursion(params, rate, f_ref, settings=settings_for(params))
+                  for f_ref in closed_loop.F_REFS for rate in closed_loop.GATE_RATES]
+    rows["ftl_excursion_ps"], rows["ftl_dj_ps"] = excursion_rows(excursions)
     return rows
+
+
+def excursion_rows(results):
+    """Largest peak-to-peak of the sample's timing over whole FTL limit cycles, with every loop running and from
+    the FTL's codes alone (s, printed in ps); inf when a run holds no lock or no whole cycle."""
+    if not results:
+        print("# ftl_excursion fails: no run")
+        return math.inf, math.inf
+    sample, ftl = 0.0, 0.0
+    for result in results:
+        text = f"# FTL limit cycle, noiseless, {result.f_ref / 1e6:.3f} MHz, one edge in {2 ** (result.rate + 1)}: "
+        if not result.held:
+            print(text + "no held lock or no whole limit cycle")
+            sample = ftl = math.inf
+            continue
+        print(text + f"codes {result.codes[0]} to {result.codes[1]} over {result.edges} edges, sample "
+              f"{result.sample_pp * 1e12:.2f} ps p-p with every loop running, {result.ftl_pp * 1e12:.2f} ps from the "
+              f"FTL's codes alone")
+        sample = max(sample, result.sample_pp * 1e12)
+        ftl = max(ftl, result.ftl_pp * 1e12)
+    return sample, ftl
 
 
 def track_row(results):
@@ -659,12 +677,11 @@ def track_row(results):
 
 
 def replay(path):
-    """The model rows and the what-if runs from a parameter set that an earlier bench run wrote."""
+    """The model rows from a parameter set that an earlier bench run wrote."""
     try:
         params = Parameters.from_json(path)
         for key, value in model_rows(params).items():
             print(f"{key} = {value:.4g}")
-        what_if(params)
     except (ParameterError, RuntimeError, ValueError) as error:
         print(f"model replay failed: {error}", file=sys.stderr)
         return 1

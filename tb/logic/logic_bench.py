@@ -6,6 +6,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
+from model.closed_loop import noiseless
 from model.loop_model import N_DIV, Parameters, Plant
 
 # Registers
@@ -25,6 +26,8 @@ OUTPUTS = ("ser_out", "ser_out_en", "coarse", "fine_t", "fine_b", "tap", "dcdl_f
 HOLD_US = 10.0
 OFFSET_LIMIT_PPM = 100.0
 LOCKED_SHARE = 0.9
+# the FTL's tracking gear dithers over at most three codes
+FTL_SPAN = 2
 
 
 class SerialHost:
@@ -92,6 +95,7 @@ class Bench:
         self.cycles = 0
         self.out = {}
         self.handover = None
+        self.samples = None
         trace = os.environ.get("LOGIC_BENCH_TRACE")
         self.trace = open(trace, "w") if trace else None
 
@@ -149,7 +153,10 @@ class Bench:
         # handed over after it, at the first edge that injects.
         if self.handover is not None and self.handover(out):
             self.handover = None
+        self.theta_before_second = self.plant.theta
         second = self.plant.edge(blank=bool(out["blank"]))
+        if self.samples is not None:
+            self.samples.append((self.theta_before_second, self.plant.theta, out["fine"], out["blank"]))
         await self.toggle_divider(first.dco_cycles)
         await Timer(QUARTER_PS, unit="ps")
         dut.clk_half.value = 0
@@ -239,6 +246,7 @@ class Cases:
         self.log = log
         self.results = []
         self.cal_fail_flagged = 0
+        self.swings = {}
 
     def check(self, case, condition, text, listed=False):
         """Records a check. A listed check is a known miss: it stays in and is printed, but does not count as a
@@ -281,10 +289,12 @@ class Cases:
 
     # cases
 
-    async def cold_start(self, params, rate, f_ref):
+    async def cold_start(self, params, rate, f_ref, port_scale=0.8):
         case = f"cold start, rate {rate}, {f_ref / 1e6:.3f} MHz"
-        # a tap size on the port 20 % short, which ALIGN's measurement replaces
-        port_size = int(0.8 * params.tap_delay / params.dcdl_step)
+        if port_scale != 0.8:
+            case += f", port tap size {port_scale:g} times the model's"
+        # a tap size on the port 20 % short (or as given), which ALIGN's measurement replaces
+        port_size = int(port_scale * params.tap_delay / params.dcdl_step)
         await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: port_size})
         await self.bench.write(CONTROL, ENABLE)
         found, time_us = await self.until_locked(100)
@@ -292,12 +302,9 @@ class Cases:
         measured = int(self.bench.dut.core.tap_step.value)
         expected = params.tap_delay / params.dcdl_step
         fine = self.bench.out["dcdl_fine"]
-        if 255 - expected < fine < expected:
-            # neither neighbouring tap reaches this lock point, so ALIGN keeps the port's size
-            self.check(case, measured == port_size,
-                       f"lock point at fine {fine} out of both neighbours' reach, tap size {measured} from the port")
-        else:
-            self.check(case, abs(measured - expected) <= 3, f"tap size measured {measured} codes, model {expected:.0f}")
+        # a lock point out of both neighbouring taps' reach is measured half a period away
+        self.check(case, abs(measured - expected) <= 3,
+                   f"tap size measured {measured} codes at lock fine {fine}, model {expected:.0f}, port {port_size}")
         self.judge_alignment(case)
         share, mean, slips = await self.bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
@@ -552,6 +559,56 @@ class Cases:
         self.check(case, jumps == 0, f"{jumps} delay jumps over four fine steps")
         self.check(case, bench.plant.slips == slips and not bench.out["lost_lock"], "no slip, no loss of lock")
 
+    async def dll_rest(self, params):
+        """The DLL's TRACK gear at rest at one edge in eight: no faster than a move per 16 gating periods, and almost
+        every move a single fine code."""
+        case = "DLL at rest at rate 2"
+        bench = self.bench
+        await self.lock_from_presets(params, rate=2)
+        found, _ = await self.until_locked(40)
+        self.check(case, found, "locked before the hold")
+        await bench.run_us(10)
+        last = bench.out["tap"] * 256 + bench.out["dcdl_fine"]
+        moves, single, since, closest = 0, 0, None, None
+        for _ in range(int(100e-6 * bench.plant.f_ref / 2)):
+            await bench.cycle()
+            code = bench.out["tap"] * 256 + bench.out["dcdl_fine"]
+            if since is not None:
+                since += 1
+            if code != last:
+                moves += 1
+                single += abs(code - last) == 1
+                if since is not None:
+                    closest = since if closest is None else min(closest, since)
+                since = 0
+                last = code
+        # a gating period at one edge in eight is four clk_half cycles
+        self.log.info("%s: %d moves in 100 us, %d of one code, closest %s cycles apart", case, moves, single, closest)
+        self.check(case, closest is not None and closest >= 16 * 4, f"moves at least {closest} cycles apart")
+        self.check(case, single >= 0.9 * moves, f"{single} of {moves} moves by one code")
+
+    async def dll_slew(self, params):
+        """A supply ramp faster than the DLL at one edge in eight: the TRACK gear must reach 1 ps/us."""
+        case = "DLL slew at rate 2"
+        bench = self.bench
+        await self.lock_from_presets(params, rate=2, vdd=1.71)
+        found, _ = await self.until_locked(40)
+        self.check(case, found, "locked before the ramp")
+        plant = bench.plant
+        cycles = int(25e-6 * plant.f_ref / 2)
+        codes = []
+        slips = plant.slips
+        for k in range(cycles + int(10e-6 * plant.f_ref / 2)):
+            if k % 16 == 0:
+                plant.set_environment(vdd=1.71 + 0.18 * min(k / cycles, 1.0))
+            await bench.cycle()
+            codes.append((bench.out["tap"], bench.out["dcdl_fine"]))
+        delays = [params.path(tap, fine, 1.89, params.temp) for tap, fine in codes]
+        span = int(8e-6 * plant.f_ref / 2)
+        slew = max(abs(delays[k + span] - delays[k]) for k in range(len(delays) - span)) / 8e-6 * 1e-6
+        self.log.info("%s: largest DLL slew over 8 us %.2f ps/us, %d slips", case, slew * 1e12, plant.slips - slips)
+        self.check(case, slew >= 1e-12, f"DLL slew {slew * 1e12:.2f} ps/us over 8 us")
+
     async def setting_write(self, params, address, value, name):
         case = f"{name} write in TRACK"
         bench = self.bench
@@ -589,6 +646,35 @@ class Cases:
         self.check(case, found, f"locked after {time_us:.1f} us")
         share, mean, slips = await bench.hold(HOLD_US)
         self.judge_lock(case, share, mean, slips)
+
+    async def ftl_hold(self, params, rate):
+        """Noiseless hold in lock at one gating rate: the fine code must keep to the tracking gear's dither, and the
+        tank's phase swing at the sample is printed."""
+        case = f"FTL hold at rate {rate}"
+        bench = self.bench
+        await self.lock_from_presets(params, rate=rate)
+        found, _ = await self.until_locked(40)
+        self.check(case, found, "locked before the hold")
+        await bench.run_us(10)
+        bench.samples = []
+        share, mean, slips = await bench.hold(HOLD_US)
+        samples, bench.samples = bench.samples, None
+        self.judge_lock(case, share, mean, slips)
+        timing = [1e12 * t for pair in samples for t in pair[:2]]
+        codes = [pair[2] for pair in samples]
+        # the sample timing at each gating phase, from the cycle of the blank on
+        cycles = 2 ** rate
+        start = next(k for k, pair in enumerate(samples) if pair[3])
+        phases = [[] for _ in range(2 * cycles)]
+        for k, pair in enumerate(samples[start:]):
+            phases[2 * (k % cycles)].append(1e12 * pair[0])
+            phases[2 * (k % cycles) + 1].append(1e12 * pair[1])
+        at_phase = max(max(p) - min(p) for p in phases if p)
+        swing = max(timing) - min(timing)
+        self.swings[rate] = (swing, at_phase, min(codes), max(codes))
+        self.log.info("%s: tank phase at the sample swings %.2f ps p-p, at most %.2f ps at one gating phase; "
+                      "fine codes %d to %d", case, swing, at_phase, min(codes), max(codes))
+        self.check(case, max(codes) - min(codes) <= FTL_SPAN, f"fine codes {min(codes)} to {max(codes)} in the hold")
 
     async def undefined_rate(self, params):
         case = "undefined gating code"
@@ -672,6 +758,13 @@ async def logic_bench(dut):
         ("cold0", cases.cold_start(params, 0, 121.875e6)),
         ("cold1", cases.cold_start(params, 1, 125e6)),
         ("cold2", cases.cold_start(params, 2, 128.125e6)),
+        ("cold_low1", cases.cold_start(params, 1, 121.875e6)),
+        ("cold_low2", cases.cold_start(params, 2, 121.875e6)),
+        ("cold_high0", cases.cold_start(params, 0, 128.125e6)),
+        ("cold_high1", cases.cold_start(params, 1, 128.125e6)),
+        # with the port's size 20 % long no neighbouring tap seems to reach the lock point, so ALIGN measures
+        # half a period up
+        ("cold_long_port", cases.cold_start(params, 0, 121.875e6, port_scale=1.2)),
         ("fine_plus_064", cases.fine_start(params, 0.0064)),
         ("fine_minus_064", cases.fine_start(params, -0.0064)),
         ("fine_plus_110", cases.fine_start(params, 0.011)),
@@ -697,10 +790,15 @@ async def logic_bench(dut):
         ("temperature_rate2", cases.environment_ramp(params, 2, "temperature -40 to 125 C in 500 us",
                                                      (params.vdd, params.vdd), (-40.0, 125.0), 500)),
         ("tap_change", cases.tap_change(params)),
+        ("dll_rest", cases.dll_rest(params)),
+        ("dll_slew", cases.dll_slew(params)),
         ("pulse_width", cases.setting_write(params, PULSE, 12, "pulse width")),
         ("gating_rate", cases.setting_write(params, RATE, 2, "gating rate")),
         ("phase_error", cases.phase_error_start(params, 30.0)),
         ("phase_error_late", cases.phase_error_start(params, -30.0)),
+        ("ftl_hold_rate0", cases.ftl_hold(noiseless(params), 0)),
+        ("ftl_hold_rate1", cases.ftl_hold(noiseless(params), 1)),
+        ("ftl_hold_rate2", cases.ftl_hold(noiseless(params), 2)),
         ("undefined_rate", cases.undefined_rate(params)),
         ("read_back", cases.read_back(params)),
     ]
@@ -714,6 +812,7 @@ async def logic_bench(dut):
     results["checks"] = cases.results
     results["failures"] = sum(1 for r in cases.results if not r["passed"] and not r.get("listed"))
     results["cal_fail_flagged"] = cases.cal_fail_flagged
+    results["ftl_swings"] = {str(rate): swing for rate, swing in cases.swings.items()}
     results["cycles"] = bench.cycles
     with open(path, "w") as handle:
         json.dump(results, handle, indent=1)

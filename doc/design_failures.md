@@ -320,3 +320,35 @@ The buffer's 130 fF coupling caps passed about 0.9 of the tank's swing onto gate
 ## Clock feedthrough lifts dynamic nodes of the BBPD and the divider above the rails
 
 Once the block decks printed the largest terminal voltages of every device, the BBPD showed up to 2.08 V at tt and 2.21 V at ff from drain to source of a clocked feedback pfet in its retiming flops (node previous_hold_p1 against previous_master), and its comparator outputs (set_b, reset_b) reached 2.0 to 2.14 V against vss. The divider showed 2.19, 2.03 and 2.30 V at tt, ss and ff on MN2_1 of its first TSPC stage (gate a1 against drain b1). These are development runs of the bbpd and divider decks (schematic), over their steady windows. The nodes float while a clocked device turns off, and the clock edge couples them 0.2 to 0.4 V past vdd or below vss. None of them touches the tank, and the same flops and TSPC stage were in the first cut. No fix yet: the flops need their clocked devices moved to the rail side or a transmission-gate keeper, and the TSPC's first stage less coupling from its clock onto a1. The terminal-voltage checks in both sets of decks stay failing until then.
+
+## The FTL's delta-sigma added the old fraction's carry to the new code
+
+The first cut of the FTL's delta-sigma kept its carry in a register clocked at the end of each gating period and added it to the accumulator's integer part as it stood after every decision. A tracking gear that dithers across an integer then pairs the integer below with the carry of a fraction near one, and the integer above with none, and the other way round. At tt, one edge in eight, the accumulator moved between 188.94 and 189.06 while the code lines alternated between 188 and 190, a two-code swing around a mean that needed none (noiseless model, development run). Fix: the code lines carry the accumulator plus the delta-sigma's residue, rounded down, so they follow the accumulator at once and differ from it by less than one LSB.
+
+## One LSB held for a gating period bounds the FTL's dither
+
+With the decisions in flight discarded and a delta-sigma updated once per gating period, the FTL's limit cycle left 0.96 to 2.4 ps p-p at the sample at tt, down from 1.6 to 4.4 ps (noiseless model, whole limit cycles, the FTL's codes replayed with the DCDL held, schematic parameters of the clean-clone CI run of commit ed7f87e). A 41 ppm code held for one gating period moves the sample by about 1 ps at one edge in four and beta 0.25, and the accumulator's own wander of a few tenths of an LSB, which follows the DLL's one-code dither through the FTL's decision threshold, makes that step occur both up and down whenever it crosses an integer. The architecture's 1.0 ps share needs a smaller LSB (20 ppm or less) for that reason, and the delta-sigma cannot update faster without the aliasing of design review finding 46. Fix: not made in the logic. The LSB belongs to the DCO.
+
+## ALIGN's early-to-late turns are a whole period apart
+
+The plan's ALIGN search took two successive early-to-late turns of a climb to be half a DCO period apart, because a pulse holds either crossing of the tank. With the climb slow enough for the injected tank to follow (64 codes per 16-cycle window), the tank keeps the crossing it holds, so the sample meets a rising crossing once per DCO period of delay. In the model at tt and 121.875 MHz the two early-to-late turns lay 640 codes apart, a whole period, with a late-to-early turn between them (model, parameter set of the clean-clone CI run of commit ed7f87e). A climb through two such turns also costs up to two periods of climb, about 25 windows at ff. Fix: the search stops at the first early-to-late turn after a late-to-early one, half a period apart, or at the second early-to-late turn when it meets one of those first. k at the stop follows from its position over the half period and the pulse's delay at code 0, and the pulse jumps back by whole half periods, which leaves the tank where it is.
+
+## The first ALIGN window read a tank still pulling in
+
+At ff, 128.125 MHz and one edge in two, the first search window at code 0 read the tank while it was still pulling in from the INJECT presets, so the climb saw a late-to-early turn 120 codes early and took the half period as 256 codes against 378 (model, same parameter set). Fix: the first search window lasts 32 cycles, as the gear window after a jump does.
+
+## FINE took 16 to 20 us
+
+FINE stepped 3/4 of the offset at a 45 ppm LSB, which is 0.68 of it at the measured 41 ppm, so it took five measurements of about 3.1 us each, and it waited up to 3 us for its first count window to give the offset's sign. Lock took 48.98 us at tt and 49.24 us at ss in the clean-clone CI run of commit 487e26e (model). Fix: FINE steps 0.95 of the offset at 45 ppm and takes its first step without the count when that step is at most 160 codes, going down, because BAND leaves the DCO fast unless it ends slow on code 1. A larger first step still waits for the count. Without that wait a start 1.1 % slow stepped the wrong way, its beat aliased past the edge rate and looked slower, and FINE left at -3.1 % (logic bench, FINE from -1.10 %).
+
+## A lock point out of both neighbouring taps' reach kept the port's tap size
+
+ALIGN measured the tap size by aligning again one tap away. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt, 92 to 163 at ss) is out of both neighbours' reach, and there ALIGN kept the port's value, which TRACK then used at a fine rail. Fix: such a point is measured half a DCO period up, where the pulse meets the other crossing at the same phase, and a whole period up if that point is out of reach too; the pulse then returns to the lock point's codes. Each measured point is averaged over 8 windows rather than 16, which keeps the measured size within 2 codes of the model's. Reach is judged at the port's tap size, so with the port 20 % long (176 codes against 147) ALIGN once saw no reachable neighbour at the lock point or at either shifted point and kept the port's value (logic bench, cold start with the long port). When the port's size finds no reach there, ALIGN now tries the nearer neighbour from its rail, and the gear walks in to the true point.
+
+## The DLL's TRACK gear lagged the supply ramp at one edge in eight
+
+With the larger TRACK step taken only from the fifth window of one sign, the DLL at M = 8 moved one fine step a window (0.38 ps/us at tt) while the path drifted 0.46 ps/us, so the lag grew for four windows before each catch-up. The FTL read the lag as frequency error, and model.offset_ppm at tt read 124.6 ppm (model bench replay on the schematic parameter set of the clean-clone CI run of commit ed7f87e, noise seed 1), 87 to 125 ppm over seeds 1 to 6. Taking the larger step from the second window of one sign cut the ramp to 44 to 75 ppm, but under BBPD noise at rest a quarter of the DLL's moves then became 4 codes. Fix: the larger step from the second window of one sign, and only when the window's sum reaches a net 32 votes, which at one edge in eight a lag of a step or more gives and noise at rest seldom does.
+
+## The DLL's larger step stopped 4 codes off in the per-edge checks
+
+The first count for the larger TRACK step was half the window's clk_half cycles, which is 32 votes at one edge in eight but 16 of 48 at one edge in four. In the noiseless per-edge checks (`tb/logic/logic_checks.sv`, ALIGN starts at +150 and -150 ppm, one edge in four) the larger steps during the FTL's pull-in carried the DLL to a code 4 steps from where single steps settle. There its votes cancelled exactly over a three-code limit cycle of the FTL, so it stayed, and the fine code spanned more than one code in 97 % of the windows against the check's 30 %. Fix: a fixed count of 32 net votes, which at one edge in four asks for two thirds of the window, and which the 16 votes at one edge in two never reach.
