@@ -368,9 +368,13 @@ came from that review's own loop run (47).
      - A standard-Vt switch of about 60 um, a pulse generator that pulls inj_n
        within 50 mV of ground, and g measured with the transistor pulse generator
        at every corner and code.
-     - Not built: the switch in the design is still the hvt one (listed as
-       ``injection_switch_svt``). The ``model`` bench prints beta and
-       ``model.inj_bw_mhz`` at every corner from the transistor pulse generator.
+     - Built: a standard-Vt pfet_01v8 of W = 60 um (nf = 12), well on
+       inj_well, and a pulse generator whose output stage takes its high level
+       from that well. ``tools/inject_codes.py`` (transistor pulse generator into
+       the transistor core) finds a stable point of g at codes 0, 7 and 15 at
+       every corner, beta 0.087 to 0.283. The ``model`` bench prints beta and
+       ``model.inj_bw_mhz`` at every corner. inj_n reaches within 50 mV of
+       ground only at the wider codes (listed as ``injection_switch_svt``).
    * - 31
      - Fine MOS capacitors see up to 2.31 V gate to channel, the off coarse
        pull-downs 2.30 V, the lvt pair 2.16 to 2.3 V drain to source, and the
@@ -378,8 +382,13 @@ came from that review's own loop run (47).
      - high
      - V_ct regulated near 1.35 V, off coarse plates near 1.0 V, the BBPD
        AC-coupled, the 2 mA tail and pair kept.
-     - Not built (listed as ``dco_tank_peak``). The ``dco`` bench prints the
-       largest terminal voltages at every corner.
+     - Built: V_ct at 0.74 vdd from a native-Vt follower under an amplifier
+       with 11 pF of MIM, off coarse plates at about 1.0 V, the BBPD, divider and
+       CML buffer AC-coupled. The ``dco`` bench prints every core and bias device's
+       largest terminal voltage at every corner, at most 1.93 V. The BBPD's
+       retiming flops and the divider's first TSPC stage still reach 2.03 to
+       2.30 V by clock feedthrough in their decks (listed as
+       ``block_benches_at_dco_swing``).
    * - 32
      - The DCO drifts -97 ppm/K at ff and -16 ppm/K at ss, and the model
        extrapolated the slope at the corner's own temperature over 165 K, which
@@ -390,8 +399,10 @@ came from that review's own loop run (47).
      - The ``model`` bench takes the DCO's frequency at -40, 0, 27, 70 and
        125 °C and the path's delay at -40, 27 and 125 °C, and the model
        interpolates them and refuses a temperature outside the table (tests in
-       ``tests/test_model.py``). The flatter bias and V_ct are not built (listed
-       as ``bias_temperature`` and ``dco_temperature_drift``).
+       ``tests/test_model.py``). V_ct is regulated and the tail tracks the coil's
+       Q, so the amplitude moves under 4 % over the sweep, but with the coil's
+       temperature coefficient the DCO drifts 1.3 to 1.8 % over the sweep
+       (``model.dco_drift_ppm``, listed as ``dco_temperature_drift``).
    * - 33
      - A DCDL fine unit's source floats, so the delay on the first edges after a
        code change is stale (201.2 then 226.4 ps at code 128), and the ``model``
@@ -399,17 +410,21 @@ came from that review's own loop run (47).
      - high
      - Fine units that leave no node floating; the ``model`` bench reads delays
        from chains held at one code.
-     - The ``model`` bench's path runs hold each code from the operating
-       point and read two edges, which must agree within 0.3 ps (test with the
-       201.2 then 226.4 ps record). The fine units still float (listed as
-       ``dcdl_fine_memory``).
+     - Built: the fine units are pfet varactors driven from scaled inverters, so
+       no node floats. ``tb/decks/dcdl.sp`` prints the delay on the first and
+       fifth edge after six code changes and fails when they differ by more than
+       one fine step (0.008 ps at most at tt, ss and ff). The ``model`` bench's
+       held-code check stays.
    * - 34
      - The pulse width and depth track process: 39.8 to 87.4 ps at ss and 29.3
        to 60.4 ps at ff, bottoming at 0.44 to 0.50 V.
      - medium
      - A stronger output stage and width cells starved from a flat bias, so the
        default code holds 45 to 60 ps at every corner.
-     - Not built (listed as ``pulse_width_corners``).
+     - ``tb/decks/pulsegen.sp`` loads inj_n with the real switch on a tank at
+       V_ct and prints width and bottom at every code and corner. The default
+       code does not hold 45 to 60 ps at every corner, and no code map is built
+       in the logic (listed as ``pulse_width_corners``).
    * - 35
      - ``locked`` is an AND of momentary terms, so a slipping tank shows locked
        and lost together, and the DLL's settled term drops 1600 times in the
@@ -444,8 +459,12 @@ came from that review's own loop run (47).
      - high
      - Discard the decisions in flight, take every post-blank decision, and a
        delta-sigma fraction or an LSB of 20 ppm or less.
-     - Not built (listed as ``logic_ftl_dither``). ``loop.dj_pp_ps`` and the
-       settling run's FTL excursion at every corner.
+     - Built: decisions in flight after a whole-LSB move are discarded, every
+       post-blank decision is used at one edge in two, and six fractional bits
+       drive a first-order delta-sigma (``tests/test_ftl.py``). The model prints
+       ``model.ftl_excursion_ps`` and ``model.ftl_dj_ps``; the FTL's share is
+       still 2.1 to 2.9 ps against its 1.0 ps (listed as ``logic_ftl_dither``).
+       ``loop.dj_pp_ps`` at every corner.
    * - 38
      - ``track_bw`` was the response time to a 3 LSB step, so the limit was met
        or missed by the choice of step, and a rate that never responded read 0.
@@ -454,8 +473,9 @@ came from that review's own loop run (47).
        the FINE exit error, with the detector's gain at the loop's own jitter; a
        rate that does not respond fails.
      - ``model.track_bw_mhz`` by that rule, with tests that a rate that
-       never responds fails and that the row does not hang on one step. It reads
-       1.82 MHz at tt and is not met (listed).
+       never responds fails and that the row does not hang on one step. With the
+       fractional FTL it reads 0.2 to 0.5 MHz (development runs of the
+       ``model`` bench).
    * - 39
      - Spur and jitter were printed at ss and ff from the in-lock window alone
        although the settling run failed; the fine-code correction was read from
@@ -494,8 +514,9 @@ came from that review's own loop run (47).
      - high
      - A PMOS pass device under an amplifier or a native-Vt follower; the pulse
        generator's last stage takes its high level from the switch's well.
-     - Not built (listed as ``vct_regulator``). The ``dco`` bench prints the
-       switch's off current at every corner.
+     - Built: a native-Vt follower under an amplifier, and the pulse
+       generator's vwell port. The ``dco`` bench prints V_ct and the switch's off
+       current at every corner (at most 7.5 uA at ff, 125 °C, 1.89 V).
    * - 43
      - A lock flag qualified over several 256-cycle windows and a two-turn ALIGN
        search would take lock time to 50.2 to 55.6 us.
@@ -514,7 +535,10 @@ came from that review's own loop run (47).
      - high
      - The coil's series resistance carries the metal's coefficient; amplitude
        regulation; a fine span of about 2.9 %.
-     - Not built (listed as ``coil_temperature``).
+     - Built: the coil's loss carries tc1 = 3.4e-3 /K; the tail tracks Q. The
+       ``dco`` bench prints the drift over the sweep at every corner; the fine
+       span is 2.84 to 2.95 % in the band that carries 4 GHz but the drift does
+       not fit inside it (listed as ``dco_temperature_drift``).
    * - 45
      - A run of ten to twelve cycles holds two or three FTL decisions, so the
        FTL's limit cycle never appears in the in-lock window.
@@ -525,13 +549,14 @@ came from that review's own loop run (47).
      - ``loop`` in-lock run: a five-edge run-in, three whole gating periods,
        then the fine code forced at a blank start and two post-blank decisions.
        ``loop.settle_ftl_excursion_ps`` and ``loop.settle_ftl_excursion_codes``
-       are printed beside ``loop.dj_pp_ps`` from the settling run. The model's
-       excursion is not printed yet.
+       are printed beside ``loop.dj_pp_ps`` from the settling run, and
+       ``model.ftl_excursion_ps`` from the model.
    * - 46
      - A delta-sigma LSB toggled at the clk_half rate aliases with the gating.
      - medium
      - Update it once per gating period, or a fine LSB of 20 ppm or less.
-     - Not built, with 37 (listed as ``logic_ftl_dither``).
+     - Built: the delta-sigma is clocked at the end of each gating period, and
+       the model runs it at that clock and blank phase (``tests/test_ftl.py``).
    * - 47
      - The in-lock run judged a 20 ppm bound over 96 ns, a 1.9 ps drift, less
        than the loop's own jitter.

@@ -114,7 +114,7 @@ APERTURE_SPAN = 24e-12
 # the coil's two halves, whose currents start the in-lock run, because UIC would start them at zero
 COIL = ("l.xtop.xdco.xcoil.lhalfp", "l.xtop.xdco.xcoil.lhalfn")
 OSCILLATING = ("xtop.xdco.", "xtop.xdivider.", "xtop.xcmlbuf.", "xser.", "xtop.tank_p", "xtop.tank_n", "xtop.xbias.",
-               "xtop.vbias_dco", "xtop.vbias_cml")
+               "xtop.vbias_dco", "xtop.vbias_cml", "xtop.vct", "xtop.inj_well")
 
 CONTROLS = ([f"coarse{i}" for i in range(5)] + [f"fine_t{i}" for i in range(15)] + [f"fine_b{i}" for i in range(5)]
             + [f"tap{i}" for i in range(4)] + [f"dcdl_fine{i}" for i in range(8)] + [f"pw{i}" for i in range(4)]
@@ -328,7 +328,7 @@ class Bench:
         print(f"# run {name}: {len(coarse_codes)} x {stop * 1e9:.1f} ns at {dco.STEP_PS:g} ps, {cpu:.0f} CPU s", flush=True)
         return frequencies
 
-    def top_free_running(self, coarse, codes):
+    def top_free_running(self, coarse, codes, well=None, name="free"):
         """Frequency at each fine code, differential peak and common mode of the DCO inside the whole top.
 
         Injection is off and the fine code steps through codes, one segment each, in one run. The
@@ -336,6 +336,11 @@ class Bench:
         writes every node at the last differential peak of that segment, which starts the in-lock
         run's core with its coil current near zero. Plates of a unit that switched keep moving for
         microseconds, so a state written after a code change would start the in-lock DCO off.
+
+        well starts the injection switch's well there. The well charges from the tank's peaks with a
+        time constant of about 200 ns at tt, and its junctions move the DCO by about 3 ppm per mV, so
+        a well left at its operating point would still be moving the frequency hundreds of ppm through
+        the in-lock run.
         """
         levels = [control_levels(coarse, code, 8, 128) for code in codes]
         changes = [TOP_RUN_IN + k * TOP_SEGMENT for k in range(len(codes) - 1)]
@@ -350,12 +355,13 @@ class Bench:
         still = {net: levels[0][net] for net in CONTROLS
                  if net not in DCO_LINES and all(step[net] == levels[0][net] for step in levels)}
         deck = (f"* free-running DCO in the whole top, coarse {coarse}, fine codes {codes}\n" + self.corner.header()
-                + self.shared_includes(os.path.join(self.workdir, "free"), still)
+                + self.shared_includes(os.path.join(self.workdir, name), still)
                 + top_instance("ilcm_shared") + reference_source(START_DELAY) + "\n".join(sources) + "\n"
                 + "bdiff tank_diff 0 v = v(xtop.tank_p) - v(xtop.tank_n)\n"
                 + "bslope tank_slope 0 v = ddt(v(tank_diff)) * 1e-10\n"
                 # a current kick, so the operating point draws the tail's current from V_ct
                 + f"istart xtop.tank_p xtop.tank_n {dco.KICK}\n"
+                + (f".ic v(xtop.inj_well)={well:.6g}\n" if well is not None else "")
                 + ".control\nset num_threads=1\n"
                 + f"stop when time > {TOP_RUN_IN - 2 * T_DCO:.6e} when v(tank_diff) < 0\n"
                 + _tran(TANK_STEP, stop)
@@ -363,7 +369,7 @@ class Bench:
                 + f"wrnodev peak.ic\nwrdata peak.dat v(tank_diff) {' '.join(f'{name}#branch' for name in COIL)}\n"
                 + "delete all\nresume\n"
                 + "wrdata free.dat v(xtop.tank_p) v(xtop.tank_n)\nquit\n.endc\n.end\n")
-        folder = self.simulate(deck, "free", TANK_STEP, stop, tank=True)
+        folder = self.simulate(deck, name, TANK_STEP, stop, tank=True)
         self.peak_state = os.path.join(folder, "peak.ic")
         peak_time, (peak_diff, *currents) = read_wrdata(os.path.join(folder, "peak.dat"))
         if not TOP_RUN_IN - 2 * T_DCO < peak_time[-1] <= TOP_RUN_IN:
@@ -857,7 +863,9 @@ def prepare(bench):
     # The offset is the middle code's own and the slope the chord of the outer two, because a line
     # through all three missed the middle code by 60 ppm at tt.
     codes = [int(np.clip(fine_dco + shift, 0, 511)) for shift in (0, -TOP_SPREAD, TOP_SPREAD)]
-    frequencies, amplitude, common_mode = bench.top_free_running(coarse, codes)
+    # a first run finds the tank's peak, at which the second starts the switch's well
+    _, amplitude, common_mode = bench.top_free_running(coarse, codes, name="free_well")
+    frequencies, amplitude, common_mode = bench.top_free_running(coarse, codes, well=common_mode + amplitude / 2)
     offsets = frequencies / (N_DIV * F_REF) - 1
     slope = (offsets[2] - offsets[1]) / (codes[2] - codes[1])
     epsilon = offsets[0]

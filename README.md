@@ -9,7 +9,8 @@ ref_in ─► refbuf ─┬─ ref_b ─► dcdl ─ ref_d ─► pulsegen ─ i
                   ├─ clk_s ─────────────► bbpd ◄──── tank_p/n ◄──────┤
                   └─ clk_half ─► logic ◄─ bb_a, bb_b                 ├─► cmlbuf ─► out_p/n (serializer)
                                  logic ◄─ div64 ◄─ divider ◄─────────┘
-   bias ─► dco_core tail, cmlbuf tail
+   bias ─► dco_core tail, cmlbuf tail, vct (coil centre tap)
+   dco_core ─ inj_well ─► pulsegen (high level of inj_n)
    logic ─► coarse[4:0], fine_t[14:0], fine_b[4:0], tap[3:0], dcdl_fine[7:0], pw[3:0], blank, inj_en
 ```
 
@@ -77,16 +78,16 @@ Every leaf cell is an xschem schematic in `xschem/`, and the sheet is the source
 | Block | Cell | Ports | Notes |
 |---|---|---|---|
 | Reference buffer | refbuf | vdd vss ref_in ref_b clk_s clk_half | `doc/notes/refbuf.md` |
-| Pulse generator | pulsegen | vdd vss ref_d pw0..3 blank inj_en clk_half inj_n | `doc/notes/pulsegen.md` |
+| Pulse generator | pulsegen | vdd vss ref_d pw0..3 blank inj_en clk_half inj_n vwell | `doc/notes/pulsegen.md` |
 | Delay line | dcdl | vdd vss ref_b tap0..3 fine0..7 ref_d | `doc/notes/dcdl.md` |
-| DCO core | dco_core | vdd vss tank_p tank_n vbias inj_n coarse0..4 fine_t0..14 fine_b0..4 | `doc/notes/dco_core.md` |
+| DCO core | dco_core | vdd vss tank_p tank_n vbias inj_n coarse0..4 fine_t0..14 fine_b0..4 inj_well | `doc/notes/dco_core.md` |
 | Divider | divider | vdd vss tank_p tank_n div64 | `doc/notes/divider.md` |
 | BBPD | bbpd | vdd vss tank_p tank_n clk_s bb_a bb_b | `doc/notes/bbpd.md` |
-| Tail bias | bias | vdd vss vbias_dco vbias_cml | `doc/notes/bias.md` |
+| Tail bias | bias | vdd vss vbias_dco vbias_cml vct | `doc/notes/bias.md` |
 | Output buffer | cmlbuf | vdd vss tank_p tank_n vbias out_p out_n | `doc/notes/cmlbuf.md` |
 | Logic | rtl/ilcm_logic.sv, rtl/ilcm_core.sv | see `doc/notes/logic.md` | runs on clk_half |
 
-The pulse generator has one port more than the plan's list: inj_en, which stops every pulse. RESET and, later, BAND and FINE need the injection fully off, and blank alone removes at most one edge in two. A higher coarse code adds capacitance and lowers the frequency, and a higher fine code removes capacitance and raises it. A higher tap or DCDL fine code adds delay. The BBPD decision is 1 when tank_p is above tank_n at the sampling instant. A decision of 1 asks the DLL for more delay and, on the edge after a blanked one, tells the FTL that the DCO is fast.
+The pulse generator has two ports more than the plan's list. inj_en stops every pulse, because RESET and, later, BAND and FINE need the injection fully off, and blank alone removes at most one edge in two. vwell takes the injection switch's well (the core's inj_well, which follows the tank's peak) as the high level of inj_n, so the off switch never sees a forward V_sg when the tank peaks above vdd. The coil's centre tap sits on vct, which the bias cell regulates at 0.74 vdd. A higher coarse code adds capacitance and lowers the frequency, and a higher fine code removes capacitance and raises it. A higher tap or DCDL fine code adds delay. The BBPD decision is 1 when tank_p is above tank_n at the sampling instant. A decision of 1 asks the DLL for more delay and, on the edge after a blanked one, tells the FTL that the DCO is fast.
 
 The logic drives every control line through a kit sky130_fd_sc_hd inverter in the top, which stands for the logic's output cell. The logic hands those inverters the complement of each line.
 
