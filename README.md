@@ -20,31 +20,34 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.646 | 3.442 | 3.865 | `dco` bench, schematic, CI |
-| range_high | at least 4.10 GHz | 4.385 | 4.186 | 4.586 | `dco` bench, schematic, CI |
-| band_overlap | at least 0.3334 of the fine range | 0.681 | 0.615 | 0.744 | `dco` bench, schematic, CI |
-| fine_range | at least 1.5 % | 1.79 | 1.56 | 2.04 | `dco` bench, schematic, CI |
-| fine_step | at most 100 ppm | 50.4 | 48.4 | 69.0 | `dco` bench, schematic, CI |
-| fine_step_mismatch | at most 100 ppm, 10 seeds | 49.5 to 51.0 | | | `dco` bench, schematic, CI |
-| band_overlap_mismatch | at least 0.3334, 10 seeds | 0.676 to 0.687 | | | `dco` bench, schematic, CI |
-| lock_tt, lock | locked | locked | not met (settling run's FTL spanned four codes, DCDL forced up answered the wrong way) | not met (settling run not settled, every FTL decision 1) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
-| spur | at most -40 dBc | -48.3 | not given (settling run not locked) | not given (settling run not locked) | `loop` bench, in-lock run, schematic, CI |
-| dj | at most 3 ps p-p | 3.19 (not met) | not given | not given | `loop` bench, in-lock run, schematic, CI |
-| settling run's FTL excursion | printed, not judged | 4.07 ps, 2 codes | 7.75 ps, 3 codes | 4.68 ps, 1 code (no whole limit cycle) | `loop` bench, settling run (fitted oscillator), CI |
-| power | at most 12 mW at tt | 8.55 | 8.44 | 8.93 | `loop` bench, in-lock run, schematic, CI |
-| rj | at most 1.5 ps rms (estimate) | 0.555 | 0.556 | 0.563 | `model` bench, model, CI; the reference path, CML buffer and bias terms are budget figures (listed in `signoff/pending`) |
-| offset | at most 100 ppm | 97.9 | 91.2 | 6805 (not met) | `model` bench, model with temperature tables, CI |
-| drift_lock | held | 1 | 1 | 0 (not met) | `model` bench, model, CI |
-| lock_time | at most 50 us, to the lock flag's rise | 49.0 | 49.2 | no lock at 128.125 MHz, one edge in two (not met) | `model` bench, model, CI |
-| inj_bw | at most 12 MHz | 7.48 | 5.83 | 3.72 | `model` bench, model from transistor g, CI |
-| track_bw | at most 1 MHz | 1.82 (not met) | 2.05 (not met) | 1.82 (not met) | `model` bench, model, CI |
+| range_low | at most 3.90 GHz | 3.634 | 3.410 | 3.859 | `dco` bench, schematic, CI |
+| range_high | at least 4.10 GHz | 4.391 | 4.180 | 4.557 | `dco` bench, schematic, CI |
+| band_overlap | at least 0.3334 of the fine range | 0.770 | 0.735 | 0.828 | `dco` bench, schematic, CI |
+| fine_range | at least 1.5 % | 2.47 | 2.22 | 2.74 | `dco` bench, schematic, CI |
+| fine_step | at most 100 ppm | 66.3 | 63.6 | 76.7 | `dco` bench, schematic, CI |
+| fine_step_mismatch | at most 100 ppm, 10 seeds | 64.8 to 67.9 | | | `dco` bench, schematic, CI |
+| band_overlap_mismatch | at least 0.3334, 10 seeds | 0.767 to 0.781 | | | `dco` bench, schematic, CI |
+| largest terminal voltage of the core and bias, printed | under 1.95 V | 1.849 | 1.764 | 1.925 | `dco` bench, schematic, CI |
+| DCO drift over -40 to 125 °C, printed | | 14250 ppm | 12984 ppm | 18013 ppm | `dco` bench, schematic, CI |
+| lock_tt, lock | locked | locked | not met (settling run judged in its pull-in) | not met (settling run judged in its pull-in) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
+| spur | at most -40 dBc | -45.4 | not given (settling run not locked) | not given (settling run not locked) | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | 3.07 (not met) | not given | not given | `loop` bench, in-lock run, schematic, CI |
+| settling run's FTL excursion | printed, not judged | 2.30 ps, 2 codes | 9.12 ps, 2 codes (pull-in) | 13.85 ps, 2 codes (pull-in) | `loop` bench, settling run (fitted oscillator), CI |
+| power | at most 12 mW at tt | 8.78 | 8.48 | 9.22 | `loop` bench, in-lock run, schematic, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.558 | 0.569 | 0.554 | `model` bench, model, CI; the reference path, CML buffer and bias terms are budget figures (listed in `signoff/pending`) |
+| offset | at most 100 ppm | 2939 (not met) | 74.0 | 4684 (not met) | `model` bench, model with temperature tables, CI |
+| drift_lock | held | 0 (not met) | 1 | 0 (not met) | `model` bench, model, CI |
+| lock_time | at most 50 us, to the lock flag's rise | 48.65 | 60.66 (not met) | no held lock from some starts (not met) | `model` bench, model, CI |
+| inj_bw | at most 12 MHz | 6.33 | 6.55 | 5.72 | `model` bench, model from transistor g, CI |
+| track_bw | at most 1 MHz | 0.388 | 0.402 | 0.461 | `model` bench, model, CI |
+| FTL excursion and its own share, printed | | 3.26 and 3.27 ps | 3.29 and 2.72 ps | 4.02 and 4.07 ps | `model` bench, noiseless model, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
-| agree_settle | at most 20 % | not given (pulse moved 19.49 ps) | not given (pulse moved 19.34 ps) | 14.3 | `step` bench, schematic against model, CI |
-| agree_peak | at most 20 % | not given | not given | 1.0 | `step` bench, schematic against model, CI |
+| agree_settle | at most 20 % | not given (run-in +125 ppm) | not given (+114 ppm) | not given (+90 ppm) | `step` bench, schematic against model, CI |
+| agree_peak | at most 20 % | not given | not given | not given | `step` bench, schematic against model, CI |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 487e26e, whose figures the clean-clone run of commit cfdf186 repeated exactly. In the later run, where every bench prints its whole CPU time, `.ci/run` took 30 minutes on 8 cores, the sign-off 29 of them, and its benches printed 6837 CPU s (114 CPU minutes), of which the fault reruns took 1208 s. The clean-clone run of commit ed7f87e, whose benches differ only in names and in one shared free-run function, gave the same figures in 36 minutes and printed 8425 CPU s (140 CPU minutes): the machine's load stretches the printed figure that much from run to run. At tt the loop is locked in both runs. The settling run held -3.0 ppm over one whole limit cycle of the FTL code (edges 17 to 65, two codes, 4.07 ps at the sample) with every sample within 2.0 ps of the rising crossing, and the DCDL forced up and down was answered by DLL decisions of the correcting sign. The in-lock run on transistors held by phase through its three gating periods (the sample at each gating phase moved at most 1.41 ps, every sample within 2.9 ps), with 32 output cycles in every reference period, and both post-blank decisions after the fine code was forced up read the DCO as fast. At ss and ff the settling runs did not lock, so neither spur nor jitter is given there. At ss the FTL code spanned four codes over its limit cycle, one more than its designed dither, and the DCDL forced up was answered the wrong way. At ff, where the injection's beta is 0.12, the FTL had not finished a limit cycle after 70 periods and every decision read the DCO as fast. The model's temperature tables leave the offset and drift at ff as they were, because the DCO itself drifts -97 ppm/K there. The lock time, now timed to the lock flag's rise, is 49.0 us at tt and 49.2 us at ss. The tracking bandwidth, now the largest over gating rates and steps from one fine LSB to 100 ppm, is 1.8 to 2.1 MHz and misses its limit at every corner. The step bench now checks that the step moved the pulses by 20 ps within 0.5 ps, and at tt and ss its own edge's pulse moved only 19.49 and 19.34 ps, so those corners give no agreement figure. The cost of every bench run is in `doc/bench_cost.md`.
+The CI run is the clean-clone run of commit 3fca509, which differs from the final commit in its pending list and documents only. `.ci/run` took 47 minutes on 8 cores, and its benches printed 11030 CPU s (184 CPU minutes), of which the fault reruns took 1204 s; the loop bench alone printed 1634 to 1832 CPU s a corner. That is over the 140 CPU minutes the sign-off may take before the layout and the flow, and it stands in the pending list (`ci_cpu_budget`). The merged blocks keep every device of the core and bias at or under 1.93 V, and the DCO rows are met at every corner. At tt the loop is locked in both runs: the settling run held -0.28 ppm over a whole limit cycle of the fine code (edges 37 to 65) with every sample within 2.0 ps, the DCDL forced up and down was answered the right way, and the in-lock run on transistors held by phase (gating drift 1.84 ps, samples within 4.2 ps) with spur -45.4 dBc and deterministic jitter 3.07 ps, just over its limit. At ss and ff the in-lock runs held by phase too, but the settling runs found their only whole limit cycle of the fine code inside the pull-in, where the sample was still 6 to 11 ps off, so they are judged unlocked and neither spur nor jitter is given. With the coil's temperature coefficient the DCO now drifts 1.3 to 1.8 % over -40 to 125 °C, more than the fine span holds, so the temperature ramp slips at tt and ff (offset and drift_lock). The FTL's fractional gear brings the tracking bandwidth to 0.39 to 0.46 MHz at every corner. The lock time misses at ss (FINE sized for the old fine LSB) and ff (ALIGN's stop rule with the later sampling instant). The step bench's run-in ran 90 to 125 ppm off because its switch well starts at a fixed estimate, so it gives no agreement figure. The attempts at each row still missed are recorded in `doc/attempts.md`, and the cost of every bench run in `doc/bench_cost.md`.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 
@@ -54,7 +57,7 @@ The phase noise below is an estimate, because ngspice's devices are silent in tr
 
 ![Single-sideband phase noise of the 4 GHz output by source and their sum, an estimate from the model bench parameter set at tt, schematic, plus budget figures](doc/img/phase_noise_tt.png)
 
-The lock transient below is the plot that the `loop` bench drew in its run folder in the clean-clone CI run of commit 487e26e at tt (schematic). The settling run starts 31 ps from lock with the fitted oscillator, the FTL pulls the sample onto the rising crossing within about 15 reference periods, and its judged window runs over one whole limit cycle of the fine code, from edge 17 to 65. The DCDL is then forced 26 codes (10 ps) up for one gating period, back to the loop's own code for two and 26 codes down for one, and the sample follows each step. The in-lock run on transistors takes over at about 520 ns, holds the sample within 2.9 ps through its window, and answers the fine code forced 12 codes up at the end.
+The lock transient below is the plot that the `loop` bench drew in its run folder in the clean-clone CI run of commit 3fca509 at tt (schematic). The settling run starts 30 ps from lock with the fitted oscillator, injection pulls the sample onto the rising crossing, and its judged window runs over one whole limit cycle of the fine code, from edge 37 to 65. The DCDL is then forced about 10 ps up for one gating period, back to the loop's own code for two and down for one, and the sample follows each step. The in-lock run on transistors then holds the sample within 4.2 ps through its window and answers the fine code forced up at the end.
 
 ![Sample minus rising crossing, fine code and DCDL code against time, settling and in-lock runs of the loop bench at tt, schematic](doc/img/lock_transient_tt.png)
 
@@ -108,6 +111,8 @@ A whole-loop transistor run costs about 2.6 CPU seconds per simulated ns at the 
 
 Before the runs the bench measures, at its corner: the band and fine code nearest 32 f_ref (two short runs of the DCO alone, then the DCO inside the whole top at three fine codes, which give the offset at the middle code and the slope between the outer two), the injection phase response g at the default pulse code (pulses from the transistor pulse generator on every edge of a detuned reference, `tb/ilcmbench/inject.py`), the delay from the clk_s edge to the pulse centre at three DCDL fine codes and at every tap, and the BBPD's sampling instant (a test sine swept past it at 1 ps an edge). The DCDL preset puts the pulse one DCO period plus the injection lag (the stable point of g) after the sampling instant. The path and sampling-instant runs take a 5 ps maximum step, because the reference buffer's hold chain comes out 14 ps slow at 25 ps.
 
+The injection switch's well charges from the tank's peaks with a time constant of about 200 ns, and its junctions move the DCO by about 3 ppm per mV, so the free-running run in the whole top is run twice. The first finds the tank's peak and common mode, and the second starts the well at that peak and writes the state from which the in-lock run starts, the well and V_ct included. A well left at its operating point moved the in-lock run 800 ppm off at tt (`doc/design_failures.md`).
+
 The settling run keeps the reference buffer, DCDL, pulse generator, BBPD and bias on transistors, with kit inverters on every control line and the logic under d_cosim, and replaces the DCO and divider with a fitted oscillator (`tb/ilcmbench/behavioural.py`). The oscillator's phase integrates its free-running offset at the fine code on its lines, and while inj_n is low it integrates a kernel whose integral over the measured pulse returns the measured g. It starts 30 ps from lock in TRACK with the FTL in its tracking gear, because ALIGN's fine gear needs over a microsecond of settling run (see `doc/design_failures.md`). It runs 70 reference periods: at tt the sample came within 1 ps of the crossing by edge 16 and one limit cycle of the FTL code ran 48 periods. Its judged window is the latest whole limit cycle of the FTL code, from one change of the code to the next change between the same two codes in the same direction (at least 16 periods). Then the DCDL code is forced up by the number of codes nearest 10 ps, twice the limit cycle's largest swing of the sample, for one gating period, returns to the loop's own code for two, and is forced down by as much for one. The DLL's decisions from the second edge after each step, whose sample follows the first moved pulse, must vote the correcting way. Control lines that no reachable code moves share one kit inverter per level, and the logic's log of its lines shows that no shared line moved. With no LC tank in it the run takes a 25 ps maximum step.
 
 The in-lock run has every block on transistors. It is handed over at the first differential peak after the last post-blank sample of the judged window: the DCO, coil, bias, divider and output buffer start from a state written at the last differential peak of the free-running run's first segment, where the coil carries almost no differential current, with the coil's currents set from that state, every other node from the deck's own operating point, and the logic resumes in TRACK at the settling run's codes and gating phase. The logic wrapper drives those codes from t = 0. Five edges let the tank move from the fitted oscillator's phase to its own (the sample jumps about 2 ps at hand-over and is back within 0.5 ps after six edges). The next three whole gating periods, ending where a blank starts, are the window for the count, sample timing, spur, deterministic jitter and power; a shorter window would see less of the FTL's limit cycle. Then the fine code is forced 12 codes up at the blank start, and both post-blank decisions that follow must read the DCO as fast and outvote the window's own decisions. The DCO's control lines keep their own inverters in this run, because the tank's ripple on a shared line moved the free-running frequency by 12.5 ppm. Every run with an LC tank uses one maximum step of 2 ps, because trapezoidal integration slows a tank by (ωh)²/12, and the bench fails if they differ.
@@ -122,7 +127,7 @@ A free run at the final fine code gives the free-running frequency and the cross
 
 ### The model bench and the lock flag
 
-The `model` bench takes the DCO's temperature drift as a table at -40, 0, 27, 70 and 125 °C and the path's at -40, 27 and 125 °C, at the corner's process and supply, and the model interpolates between them rather than extrapolating one slope. It reads the DCDL's delays from runs held at one code, because a fine unit's node floats and the first edges after a code change read a stale delay. `model.track_bw_mhz` is the largest tracking bandwidth over the gating rates and over frequency steps from one fine LSB to 100 ppm (FINE's exit error), and a gating rate whose FTL never responds fails the row. `model.lock_time_us` is timed to the rise of the logic's lock flag, and the model fails the row if the flag rises before it judges the loop locked.
+The `model` bench takes the DCO's temperature drift as a table at -40, 0, 27, 70 and 125 °C and the path's at -40, 27 and 125 °C, at the corner's process and supply, and the model interpolates between them rather than extrapolating one slope. It reads the DCDL's delays from runs held at one code. The delay line's fine units are now varactors with no floating node, and its deck checks that the first and fifth edge after a code change agree within one step. The bench prints the DCO's drift over the whole table (`model.dco_drift_ppm`), and the FTL's noiseless excursion over whole limit cycles (`model.ftl_excursion_ps`) with the share of the FTL's codes alone (`model.ftl_dj_ps`). `model.track_bw_mhz` is the largest tracking bandwidth over the gating rates and over frequency steps from one fine LSB to 100 ppm (FINE's exit error), and a gating rate whose FTL never responds fails the row. `model.lock_time_us` is timed to the rise of the logic's lock flag, and the model fails the row if the flag rises before it judges the loop locked.
 
 The lock flag rises in TRACK after four 16-cycle count windows in a row within one count with a steady DLL, once the count has been watched for 24 windows since injection began, and holds until a loss of lock. Each loss is a one-cycle event that sets STATUS bit 1, so a second loss after an auto-relock is reported (`doc/notes/logic.md`).
 

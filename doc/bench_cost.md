@@ -24,22 +24,24 @@ Both totals are within the 140 CPU minutes that the sign-off may take before the
 
 ## `loop` bench
 
-The whole-top deck with 582 MOS costs 2.6 CPU s per simulated ns at the 2 ps step run alone. Figures from the bench at commit 47e7c35.
+Figures from the bench at commit 4dc16c8 (the merged blocks of the corners work: the regulated V_ct, the rebuilt pulse generator, the varactor delay line and the AC-coupled BBPD). The whole-top deck grew with them, and the in-lock run now costs 4.5 CPU s per simulated ns at the 2 ps step run alone, against 2.6 before. Device counts were not taken again for these runs.
 
-| Run | Simulated | Step | CPU s | MOS | Process |
-|---|---|---|---|---|---|
-| bands | 2 × 11 ns | 2 ps | 5 | 85 | one for both |
-| fine | 11 ns | 2 ps | 3 | 83 | own |
-| free (whole top, three fine codes) | 12 ns | 2 ps | 29 | 564 | own |
-| inject_free, inject (g) | 5.5 + 88.5 ns | 2 ps | 77 | 241 | two |
-| path | 101 ns | 5 ps | 79 | 445 | own |
-| aperture | 213 ns | 5 ps | 31 | 115 | own |
-| fine_delay | 29 ns | 5 ps | 43 | 734 | own |
-| settle | 714 ns | 25 ps | 222 | 390 | own |
-| inlock_op | operating point | | 2 | 582 | own |
-| inlock | 208.4 ns | 2 ps | 538 | 582 | own |
+| Run | Simulated | Step | CPU s | Process |
+|---|---|---|---|---|
+| bands | 2 × 11 ns | 2 ps | 7 | one for both |
+| fine | 11 ns | 2 ps | 3 | own |
+| free_well (whole top, finds the tank's peak) | 12 ns | 2 ps | 40 | own |
+| free (whole top, three fine codes, well started at the peak) | 12 ns | 2 ps | 38 | own |
+| inject_free, inject (g) | 5.5 + 88.5 ns | 2 ps | 112 | two |
+| path | 101 ns | 5 ps | 126 | own |
+| aperture | 213 ns | 5 ps | 37 | own |
+| fine_delay | 29 ns | 5 ps | 74 | own |
+| settle | 714 ns | 25 ps | 323 | own |
+| inlock_op | operating point | | 3 | own |
+| inlock | 208.4 ns | 2 ps | 944 | own |
+| whole bench | | | 1721 | |
 
-The settling run is 70 reference periods and its forced DCDL segments: at tt the pull-in ended by edge 16 and one whole limit cycle of the FTL code ran 48 periods, plus one gating period of margin. Each forced DCDL segment lasts one gating period, which holds the two DLL decisions read from its second edge on. The in-lock run holds a five-edge run-in (the sample jumped 2.0 ps at hand-over and was back within 0.45 ps after six edges), three whole gating periods of window, which the jitter row needs to see the FTL's limit cycle, and the fine code's forced offset with its two post-blank decisions. Control lines that no reachable code moves share one kit inverter per level in the settling run (27 of 43 lines). In the runs with the transistor core the DCO's lines keep their own inverters, because the tank's ripple on a shared line moved the free-running frequency by 12.5 ppm. Sharing the other lines there showed no saving above the load's noise.
+The settling run is 70 reference periods and its forced DCDL segments, as before. With the FTL's fractional tracking gear a whole limit cycle of the fine code after the pull-in did not fit into it at ss and ff (see `doc/design_failures.md`); each further period costs about 4.6 CPU s. Before the merge, with the first-cut blocks, the bench took 1029 CPU s at tt (free 29, inject 77, path 79, settle 222, inlock 538).
 
 ## `step` bench
 

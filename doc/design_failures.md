@@ -352,3 +352,11 @@ With the larger TRACK step taken only from the fifth window of one sign, the DLL
 ## The DLL's larger step stopped 4 codes off in the per-edge checks
 
 The first count for the larger TRACK step was half the window's clk_half cycles, which is 32 votes at one edge in eight but 16 of 48 at one edge in four. In the noiseless per-edge checks (`tb/logic/logic_checks.sv`, ALIGN starts at +150 and -150 ppm, one edge in four) the larger steps during the FTL's pull-in carried the DLL to a code 4 steps from where single steps settle. There its votes cancelled exactly over a three-code limit cycle of the FTL, so it stayed, and the fine code spanned more than one code in 97 % of the windows against the check's 30 %. Fix: a fixed count of 32 net votes, which at one edge in four asks for two thirds of the window, and which the 16 votes at one edge in two never reach.
+
+## The in-lock run drifted 800 ppm while the switch's well charged
+
+With the new core and pulse generator merged, the loop bench at tt settled with the fitted oscillator but the in-lock run on transistors ran 804 ppm off 32 f_ref, and its sample moved 52 ps through the window. The injection switch's well (inj_well, with the pulse generator's 9.8 pF on vwell) starts at its operating point, about V_ct plus 70 mV, and charges from the tank's peaks with a time constant of about 200 ns. Its junctions sit on the tank, so the DCO moved 3.2 ppm per mV of well: a 60 ns free run of the whole top drifted +330 ppm with the well rising from 1.39 to 1.43 V, and runs started at 1.50 and 1.60 V moved towards about 1.56 V from both sides. The free-running run that sets the presets and fits the oscillator read the frequency of an unsettled well, and the in-lock run started from it. The loop bench now runs the free run twice: the first finds the tank's peak, and the second starts the well there and writes the state that the in-lock run starts from, the well and V_ct included. The tt loop then held in both runs. The well still settles about 40 mV below the peak, and the step and model benches start it at a fixed estimate (listed as `well_settling`).
+
+## The settling run found its limit cycle in the pull-in at ss and ff
+
+With the FTL's fractional tracking gear the fine code can hold one value for tens of periods, so at ss and ff the settling run's latest whole limit cycle of the code (a change and the next change between the same two codes in the same direction, at least 16 periods) lay at edges 10 to 30 and 9 to 41, inside the pull-in from the 30 ps start, and the run was judged there (-49 and -48 ppm, samples within 5.9 and 11.1 ps) and found unlocked. At tt a later cycle (edges 37 to 65) was found and held. The judgement was not changed; a settling run long enough for the slower FTL to show a whole cycle after the pull-in costs about 4.6 CPU s a period (listed as `settle_window`).
