@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of the ILCM: dco, loop, model and step."""
+"""Command benches of the ILCM: dco, divider, loop, model and step."""
 import argparse
 import os
 import sys
@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["dco", "loop", "loop-full", "model", "step"])
+    parser.add_argument("bench", choices=["dco", "divider", "loop", "loop-full", "model", "step"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--plot", default=None)
@@ -23,6 +23,9 @@ def main():
     if args.bench == "dco":
         from ilcmbench import dco
         return dco.main(workdir)
+    if args.bench == "divider":
+        from ilcmbench import divider
+        return divider.main(workdir)
     if args.bench == "model":
         from ilcmbench import modelbench
         if args.params:
