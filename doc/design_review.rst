@@ -564,3 +564,22 @@ came from that review's own loop run (47).
      - Judge the in-lock run from phase and print its frequency unjudged.
      - ``measure.judge_phase_lock`` judges the in-lock run; tests: a 2 ps
        drift over 64 ns passes as locked, 3.2 ps fails, a lost cycle fails.
+
+Found at the crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, -40 °C, 1.71 V the standard-Vt input stage has unity gain at
+       4 GHz, so div64 stops and BAND cannot start.
+     - high
+     - Three lvt stages, each AC-coupled and self-biased.
+     - Row ``divider_cold``; the divider deck at the crossings.

@@ -92,12 +92,18 @@ def test_tank_is_reached_only_through_coupling_caps(cell):
         assert any(word.startswith("sky130_fd_pr__cap_mim") for word in words), words[0]
 
 
-@pytest.mark.parametrize("deck", ["bbpd.sp", "bbpd_offset.sp", "divider.sp", "cmlbuf.sp"])
-def test_block_decks_probe_and_drive_at_the_centre_tap(deck):
+PLANNED_SWING = ("0.41", "0.5", "0.56")
+# the divider is driven from under the DCO's smallest amplitude to over its largest
+DCO_SWING = ("0.1", "0.25", "0.56")
+
+
+@pytest.mark.parametrize("deck, amplitudes", [("bbpd.sp", PLANNED_SWING), ("bbpd_offset.sp", PLANNED_SWING),
+                                              ("divider.sp", DCO_SWING), ("cmlbuf.sp", PLANNED_SWING)])
+def test_block_decks_probe_and_drive_at_the_centre_tap(deck, amplitudes):
     text = open(os.path.join(ROOT, "tb", "decks", deck)).read()
     assert ".include terminal_probe.spice" in text
     assert "vct" in text and "1.35" in text
-    for amplitude in ("0.41", "0.5", "0.56"):
+    for amplitude in amplitudes:
         assert amplitude in text
     name = terminal_probe.probed_instance(text)
     cell = re.search(rf"^{name} .* (\w+)$", text, re.M | re.I).group(1)

@@ -4,7 +4,7 @@
 .include stdcells.spice
 .include terminal_probe.spice
 
-.param fin=4e9 amp=0.5 vct=1.35 rtank=250
+.param fin=4e9 amp=0.3 vct=1.35 rtank=250
 .csparam vsupply={vdd}
 
 * tank model: differential sine around the centre tap behind the resonant tank's resistance a side
@@ -35,14 +35,15 @@ let rin_p = 1 / real(yp)
 let rin_n = 1 / real(yn)
 print cin_p cin_n rin_p rin_n
 
-* The DCO's bands run from 3.442 GHz (ss) to 4.579 GHz (ff), so 3.3 GHz lies below the lowest band
-* at every corner and 5.04 GHz is the highest band at any corner plus 10 %.
+* The DCO's bands run from 3.41 GHz (ss) to 4.56 GHz (ff), so 3.3 GHz lies below the lowest band at
+* every corner and 5.04 GHz is the highest band at any corner plus 10 %. Its amplitude is 0.12 V a side
+* at least in the lowest band and 0.28 V at least in the highest, and at most 0.54 V anywhere.
 let vterm = 0
 let vterm_passive = 0
 let vterm_body = 0
-set frequencies = ( 4.0e9 3.3e9 5.04e9 3.3e9 5.04e9 3.3e9 5.04e9 )
-set amplitudes = ( 0.5 0.41 0.41 0.5 0.5 0.56 0.56 )
-foreach case 1 2 3 4 5 6 7
+set frequencies = ( 4.0e9 3.3e9 5.04e9 3.3e9 5.04e9 )
+set amplitudes = ( 0.3 0.1 0.25 0.56 0.56 )
+foreach case 1 2 3 4 5
   * counts carried into the constant plot, which outlives the runs
   set carry_failures = "$&failures"
   set carry_vterm = "$&vterm"

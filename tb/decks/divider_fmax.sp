@@ -1,9 +1,9 @@
-* divider: highest and lowest input frequency that still divides by 64, at the DCO's smallest amplitude
+* divider: highest and lowest input frequency that still divides by 64, at the DCO's smallest amplitudes
 .include header.spice
 .include ../../xschem/divider.spice
 .include stdcells.spice
 
-.param fin=5.04e9 amp=0.41 vct=1.35 rtank=250
+.param fin=5.04e9 amp=0.25 vct=1.35 rtank=250
 .csparam vsupply={vdd}
 
 vp source_p 0 dc {vct} sin({vct} {amp} {fin} 0 0 0)
@@ -23,15 +23,17 @@ let half = vsupply / 2
 let fmax = 0
 let fmin = 0
 
-* steps of 0.4 GHz up from the highest band plus 10 %, then down from below the lowest band,
-* each direction stopping at the first miscount
+* steps of 0.4 GHz up from the highest band plus 10 % at the highest band's smallest amplitude, then
+* down from below the lowest band at the lowest band's, each direction stopping at the first miscount
 set upward = ( 5.04e9 5.44e9 5.84e9 6.24e9 6.64e9 7.04e9 7.44e9 7.84e9 )
 set downward = ( 3.3e9 2.8e9 2.3e9 )
 foreach direction 1 2
   if $direction = 1
     set frequencies = ( $upward )
+    alterparam amp=0.25
   else
     set frequencies = ( $downward )
+    alterparam amp=0.1
   end
   foreach frequency $frequencies
     set carry_fmax = "$&fmax"

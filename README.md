@@ -41,6 +41,7 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | inj_bw | at most 12 MHz | 6.33 | 6.55 | 5.72 | `model` bench, model from transistor g, CI |
 | track_bw | at most 1 MHz | 0.388 | 0.402 | 0.461 | `model` bench, model, CI |
 | FTL excursion and its own share, printed | | 3.26 and 3.27 ps | 3.29 and 2.72 ps | 4.02 and 4.07 ps | `model` bench, noiseless model, CI |
+| divider_cold | at most 0 tank periods off 64, at ss, -40 °C, 1.71 V | | 0 | | `divider` bench, schematic, development run |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
 | agree_settle | at most 20 % | not given (run-in +125 ppm) | not given (+114 ppm) | not given (+90 ppm) | `step` bench, schematic against model, CI |
@@ -99,6 +100,7 @@ The logic drives every control line through a kit sky130_fd_sc_hd inverter in th
 | Bench | Kind | What it measures |
 |---|---|---|
 | `dco` | `tb/bench.py dco` | band table, fine steps and overlap, the largest terminal voltages of the core's devices, the injection switch's off current; ten mismatch seeds for the fine step and band overlap |
+| `divider` | `tb/bench.py divider` | tank periods in each div64 period with the tank at the DCO's own amplitude, held at ss, -40 °C and 1.71 V (`doc/notes/divider.md`) |
 | `loop` | `tb/bench.py loop` | the loop in two runs at its corner: lock, spur, deterministic jitter, power, the corrections after forced offsets, and the CPU time and step of every run |
 | `model` | `tb/bench.py model` | the block figures that the loop model takes, and the model rows (`doc/notes/model.md`) |
 | `step` | `tb/bench.py step` | 20 ps reference phase steps of each sign on transistors at held codes, against the loop model at the same codes |

@@ -14,6 +14,7 @@ The second column is the development run at tt, the third what each bench printe
 | `step` | 3 corners | 472 | 1364 (451, 448, 465) |
 | `model` | 3 corners | 355 | 1061 (274, 277, 276 and 76, 81, 77 of model rows) |
 | `dco` | 3 corners and 10 mismatch seeds at tt | 25 | 314 |
+| `divider` | 1 (ss at -40 °C) | 56 to 59 at ss, -40 °C | not run in CI yet |
 | `logic` | 1 | 48 | 49 |
 | fault `injection_switch_width` (`model` bench) | 3 corners | 362 | 1028 (258, 258, 285 and 76, 76, 75 of model rows) |
 | fault `fine_unit_wiring` (`dco` bench) | 3 corners | 25 | 69 |
@@ -21,6 +22,14 @@ The second column is the development run at tt, the third what each bench printe
 | Total | | about 7230 (121 CPU minutes) | 6817 (114 CPU minutes) |
 
 Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes. The run of commit ed7f87e printed 8425 CPU s (140 CPU minutes) in 36 minutes with the same figures, under a heavier load, which is why the budget is counted from runs alone.
+
+## `divider` bench
+
+One ngspice process runs both drives at ss, -40 °C, 1.71 V (development runs of the divider repair under `signoff sim`). Each run is a 10 ns run-in and 6.5 div64 periods, so that five whole periods lie between the first and last div64 edge.
+
+| Run | Simulated | Step | CPU s | Process |
+|---|---|---|---|---|
+| 3.45 GHz at 0.135 V, then 4.0 GHz at 0.23 V | 131 + 114 ns | 2 ps | 56 to 59 for both | one for both |
 
 ## `loop` bench
 

@@ -360,3 +360,9 @@ With the new core and pulse generator merged, the loop bench at tt settled with 
 ## The settling run found its limit cycle in the pull-in at ss and ff
 
 With the FTL's fractional tracking gear the fine code can hold one value for tens of periods, so at ss and ff the settling run's latest whole limit cycle of the code (a change and the next change between the same two codes in the same direction, at least 16 periods) lay at edges 10 to 30 and 9 to 41, inside the pull-in from the 30 ps start, and the run was judged there (-49 and -48 ppm, samples within 5.9 and 11.1 ps) and found unlocked. At tt a later cycle (edges 37 to 65) was found and held. The judgement was not changed; a settling run long enough for the slower FTL to show a whole cycle after the pull-in costs about 4.6 CPU s a period (listed as `settle_window`).
+
+## The divider stopped dividing at slow transistors, -40 °C and 1.71 V
+
+Runs of the whole top at ss, -40 °C and 1.71 V gave the DCO 0.14 to 0.23 V a side in the bands that BAND visits, and div64 counted no band correctly. From a supply ramp it gave one edge in the whole run, so BAND would reject every trial bit and end on code 0. The divider deck driven at 0.23 V a side there gave a single div64 interval of 296 tank periods, while at 0.41 V it counted. The cause was the input stage, a self-biased standard-Vt inverter. At that crossing the two thresholds add up to about 1.65 V, so the inverter biased at its switching point was nearly off and had a gain of about 1 at 4 GHz, and the next two inverters, coupled directly, never crossed the squaring stage's threshold. The divider decks had driven 0.41 to 0.56 V a side and run only at tt, ss (125 °C) and ff, where the same stage still had gain.
+
+Fix: three gain stages of lvt devices, each behind its own coupling capacitor with its own feedback bias, and the decks drive the DCO's own amplitude (0.10 to 0.56 V a side). lvt devices alone were not enough. Directly coupled lvt stages sat off each other's switching point once the swing grew, so the squaring stage stuck or gave clock0 a duty cycle of 26 %, and 2/1 um stages lost their gain to the coupling capacitors and wiring. The `divider` bench's row `divider_cold` now holds the count at that crossing, and the divider deck counts at every crossing of supply, temperature, process and passives within each crossing's band range (`doc/notes/divider.md`). The cell's power rose from 1.08 to 1.78 mW at tt, 0.1 mW of it for a gate-only load that balances the tank_n side.
