@@ -29,26 +29,26 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | band_overlap_mismatch | at least 0.3334, 10 seeds | 0.767 to 0.781 | | | `dco` bench, schematic, CI |
 | largest terminal voltage of the core and bias, printed | under 1.95 V | 1.849 | 1.764 | 1.925 | `dco` bench, schematic, CI |
 | DCO drift over -40 to 125 °C, printed | | 14250 ppm | 12984 ppm | 18013 ppm | `dco` bench, schematic, CI |
-| lock_tt, lock | locked | locked | not met (settling run judged in its pull-in) | not met (settling run judged in its pull-in) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
-| spur | at most -40 dBc | -45.4 | not given (settling run not locked) | not given (settling run not locked) | `loop` bench, in-lock run, schematic, CI |
-| dj | at most 3 ps p-p | 3.07 (not met) | not given | not given | `loop` bench, in-lock run, schematic, CI |
-| settling run's FTL excursion | printed, not judged | 2.30 ps, 2 codes | 9.12 ps, 2 codes (pull-in) | 13.85 ps, 2 codes (pull-in) | `loop` bench, settling run (fitted oscillator), CI |
-| power | at most 12 mW at tt | 8.78 | 8.48 | 9.22 | `loop` bench, in-lock run, schematic, CI |
-| rj | at most 1.5 ps rms (estimate) | 0.558 | 0.569 | 0.554 | `model` bench, model, CI; the reference path, CML buffer and bias terms are budget figures (listed in `signoff/pending`) |
-| offset | at most 100 ppm | 2939 (not met) | 74.0 | 4684 (not met) | `model` bench, model with temperature tables, CI |
-| drift_lock | held | 0 (not met) | 1 | 0 (not met) | `model` bench, model, CI |
-| lock_time | at most 50 us, to the lock flag's rise | 48.65 | 60.66 (not met) | no held lock from some starts (not met) | `model` bench, model, CI |
-| inj_bw | at most 12 MHz | 6.33 | 6.55 | 5.72 | `model` bench, model from transistor g, CI |
-| track_bw | at most 1 MHz | 0.388 | 0.402 | 0.461 | `model` bench, model, CI |
-| FTL excursion and its own share, printed | | 3.26 and 3.27 ps | 3.29 and 2.72 ps | 4.02 and 4.07 ps | `model` bench, noiseless model, CI |
-| divider_cold | at most 0 tank periods off 64, at ss, -40 °C, 1.71 V | | 0 | | `divider` bench, schematic, development run |
+| lock_tt, lock | locked | locked | not met (settling run judged in its pull-in) | not met (in-lock run's sample moved 3.24 ps at one gating phase) | `loop` bench, settling run (fitted oscillator) and in-lock run (schematic), CI |
+| spur | at most -40 dBc | -44.9 | not given (loop not locked) | not given (loop not locked) | `loop` bench, in-lock run, schematic, CI |
+| dj | at most 3 ps p-p | 2.80 | not given (not met) | not given (not met) | `loop` bench, in-lock run, schematic, CI |
+| settling run's FTL excursion | printed, not judged | 2.14 ps, 1 code | 9.14 ps, 1 code (pull-in) | 2.45 ps, 1 code | `loop` bench, settling run (fitted oscillator), CI |
+| power | at most 12 mW at tt | 9.52 | 8.94 | 10.30 | `loop` bench, in-lock run, schematic, CI |
+| rj | at most 1.5 ps rms (estimate) | 0.558 | 0.568 | 0.554 | `model` bench, model, CI; the reference path, CML buffer and bias terms are budget figures (listed in `signoff/pending`) |
+| offset | at most 100 ppm | 99.2 | 1018 (not met) | 1958 (not met) | `model` bench, model with temperature tables, CI |
+| drift_lock | held | 1 | 0 (not met) | 0 (not met) | `model` bench, model, CI |
+| lock_time | at most 50 us, to the lock flag's rise | no held lock from one start, 52.7 elsewhere (not met) | 58.3 (not met) | no held lock from some starts (not met) | `model` bench, model, CI |
+| inj_bw | at most 12 MHz | 6.37 | 6.55 | 5.71 | `model` bench, model from transistor g, CI |
+| track_bw | at most 1 MHz | 0.412 | 0.391 | 0.475 | `model` bench, model, CI |
+| FTL excursion and its own share, printed | | 2.92 and 2.28 ps | 3.89 and 3.52 ps | 4.10 and 4.10 ps | `model` bench, noiseless model, CI |
+| divider_cold | at most 0 tank periods off 64, at ss, -40 °C, 1.71 V | | 0 | | `divider` bench, schematic, CI |
 | logic_bench | no failure | 0 | | | `logic` bench, RTL in Icarus, CI |
 | logic_cal_fail, logic_reset | flagged, no unknown | 1, 0 | | | `logic` bench, RTL in Icarus, CI |
-| agree_settle | at most 20 % | not given (run-in +125 ppm) | not given (+114 ppm) | not given (+90 ppm) | `step` bench, schematic against model, CI |
+| agree_settle | at most 20 % | not given (run-in +115 ppm) | not given (+133 ppm) | not given (+90 ppm) | `step` bench, schematic against model, CI |
 | agree_peak | at most 20 % | not given | not given | not given | `step` bench, schematic against model, CI |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit 3fca509, which differs from the final commit in its pending list and documents only. `.ci/run` took 47 minutes on 8 cores, and its benches printed 11030 CPU s (184 CPU minutes), of which the fault reruns took 1204 s; the loop bench alone printed 1634 to 1832 CPU s a corner. That is over the 140 CPU minutes the sign-off may take before the layout and the flow, and it stands in the pending list (`ci_cpu_budget`). The merged blocks keep every device of the core and bias at or under 1.93 V, and the DCO rows are met at every corner. At tt the loop is locked in both runs: the settling run held -0.28 ppm over a whole limit cycle of the fine code (edges 37 to 65) with every sample within 2.0 ps, the DCDL forced up and down was answered the right way, and the in-lock run on transistors held by phase (gating drift 1.84 ps, samples within 4.2 ps) with spur -45.4 dBc and deterministic jitter 3.07 ps, just over its limit. At ss and ff the in-lock runs held by phase too, but the settling runs found their only whole limit cycle of the fine code inside the pull-in, where the sample was still 6 to 11 ps off, so they are judged unlocked and neither spur nor jitter is given. With the coil's temperature coefficient the DCO now drifts 1.3 to 1.8 % over -40 to 125 °C, more than the fine span holds, so the temperature ramp slips at tt and ff (offset and drift_lock). The FTL's fractional gear brings the tracking bandwidth to 0.39 to 0.46 MHz at every corner. The lock time misses at ss (FINE sized for the old fine LSB) and ff (ALIGN's stop rule with the later sampling instant). The step bench's run-in ran 90 to 125 ppm off because its switch well starts at a fixed estimate, so it gives no agreement figure. The attempts at each row still missed are recorded in `doc/attempts.md`, and the cost of every bench run in `doc/bench_cost.md`.
+The CI run is the clean-clone run of commit 50c4d54, which differs from the final commit in its pending list and documents only. `.ci/run` took 33 minutes on 8 cores, and its benches printed 8179 CPU s (136 CPU minutes), of which the fault reruns took 1008 s; the loop bench printed 1087 to 1207 CPU s a corner. The earlier clean-clone run of commit 3fca509 printed 184 CPU minutes under a heavier load, so the budget stays in the pending list (`ci_cpu_budget`). The DCO rows are met at every corner, and every device of the core and bias stays at or under 1.93 V. At tt the loop is locked in both runs: the settling run held +0.29 ppm over a whole limit cycle of the fine code (edges 37 to 53), the DCDL forced up and down was answered the right way, and the in-lock run on transistors held by phase (gating drift 1.43 ps, samples within 2.75 ps) with spur -44.9 dBc and deterministic jitter 2.80 ps. At ss the settling run found its only whole limit cycle of the fine code inside the pull-in, so it is judged unlocked, and at ff the settling run held but the in-lock run's sample at one gating phase moved 3.24 ps over its window, over the 3 ps bound, so neither spur nor jitter is given there. With the coil's temperature coefficient the DCO drifts 1.3 to 1.8 % over -40 to 125 °C, more than the fine span holds, so the temperature ramp slips at ss and ff (offset and drift_lock). The lock time misses at every corner: ALIGN's stop rule leaves the pulse half a DCO period after the sample from some starts at tt and ff, and FINE, sized for the old fine LSB, is slow at ss. These model rows moved between the two CI runs, whose only circuit change is the divider, whose load on each tank node rose from 4.3 to 9.3 fF. The step bench's run-in ran 90 to 133 ppm off because its switch well starts at a fixed estimate, so it gives no agreement figure. The attempts at each row still missed are recorded in `doc/attempts.md`, and the cost of every bench run in `doc/bench_cost.md`.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 

@@ -14,7 +14,7 @@ The second column is the development run at tt, the third what each bench printe
 | `step` | 3 corners | 472 | 1364 (451, 448, 465) |
 | `model` | 3 corners | 355 | 1061 (274, 277, 276 and 76, 81, 77 of model rows) |
 | `dco` | 3 corners and 10 mismatch seeds at tt | 25 | 314 |
-| `divider` | 1 (ss at -40 °C) | 56 to 59 at ss, -40 °C | not run in CI yet |
+| `divider` | 1 (ss at -40 °C) | 56 to 59 at ss, -40 °C | 58 (clean-clone CI run of commit 50c4d54) |
 | `logic` | 1 | 48 | 49 |
 | fault `injection_switch_width` (`model` bench) | 3 corners | 362 | 1028 (258, 258, 285 and 76, 76, 75 of model rows) |
 | fault `fine_unit_wiring` (`dco` bench) | 3 corners | 25 | 69 |

@@ -74,7 +74,7 @@ Every count in tb/decks/divider.sp was exactly 256 input cycles over four div64 
 
 The highest and lowest frequencies come from tb/decks/divider_fmax.sp, so the true limit lies between the last two columns. The lowest step tried, 2.3 GHz, still counted at every corner. The DCO's highest band plus 10 % is 4.83, 4.60 and 5.02 GHz at tt, ss and ff, so the divider counts above it at every corner, with the least margin at ss. The power at tt and 4 GHz is 1.78 mW, against 1.3 mW in the plan's budget (listed in signoff/pending). The tank loading is the small-signal admittance at the operating point, with tank_p and tank_n driven in opposition, and the two nodes agree within 0.02 fF and 0.3 %. It stays under the 10 fF that the dco bench adds for the divider. It is not the large-signal loading, which was not measured.
 
-The `divider` bench at ss, -40 °C, 1.71 V (`signoff sim signoff/ilcm.toml divider --corner ss --at temp=-40`) counted 64 tank periods in each of five div64 periods at both drives, so `divider.count_error` is 0, in 59 CPU s.
+The `divider` bench at ss, -40 °C, 1.71 V (`signoff sim signoff/ilcm.toml divider --corner ss --at temp=-40`) counted 64 tank periods in each of five div64 periods at both drives, so `divider.count_error` is 0, in 59 CPU s; the clean-clone CI run of commit 50c4d54 gave the same figure in 58 CPU s.
 
 tb/decks/divider.sp ran once at each crossing of 1.71 and 1.89 V with -40 and 125 °C for each process, with the corner's own passives, and with the passives of the other extreme at ss (125 and -40 °C, 1.71 V) and at ff (-40 °C, 1.89 V and 125 °C, 1.71 V). Every count was 256 at every case, except 5.04 GHz at 0.25 V at ss, -40 °C, 1.71 V with either set of passives. That crossing's highest band is 4.24 GHz (dco bench at the crossing), and the same deck with 4.66 GHz, its highest band plus 10 %, in place of 5.04 GHz counted 256 at 0.25 and 0.56 V with both sets of passives.
 
