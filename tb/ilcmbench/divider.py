@@ -17,10 +17,6 @@ PERIODS = 5
 EXPECTED = 64
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def deck(corner, cases):
     lines = [
         "* divider count at the DCO's amplitude",
@@ -88,7 +84,7 @@ def main(workdir):
     workdir = os.path.abspath(workdir)
     try:
         figures = run_bench(corner, workdir)
-    except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
+    except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = spice.process_cpu_s()
