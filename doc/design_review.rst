@@ -565,6 +565,29 @@ came from that review's own loop run (47).
      - ``measure.judge_phase_lock`` judges the in-lock run; tests: a 2 ps
        drift over 64 ns passes as locked, 3.2 ps fails, a lost cycle fails.
 
+Review of the landed design
+---------------------------
+
+The design after the corners' third attempt was read again. Rows carry the
+review's numbers; a finding of that review without a row here has no test or
+run in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57, 58
+     - With 56 to 65 ppm LSBs FINE overshoots; ALIGN, seeing turns late, stops
+       at half a period.
+     - high
+     - FINE's step from 65 ppm; k = 1 at the lowest turn 0.25 T up.
+     - Row ``lock_time_slow``; corner-set model tests.
+
 Found at the crossings
 ----------------------
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .logic import BAND, STATE_NAMES, TRACK, Logic, Settings
+from .logic import BAND, FINE, STATE_NAMES, TRACK, Logic, Settings
 from .loop_model import N_DIV, Plant
 
 F_REFS = (121.875e6, 125e6, 128.125e6)
@@ -66,6 +66,8 @@ class Record:
     locked_at: float = None
     lost: int = 0
     dcdl: list = field(default_factory=list)
+    coarse: list = field(default_factory=list)
+    fine: list = field(default_factory=list)
     flag: list = field(default_factory=list)
     state: list = field(default_factory=list)
     slipped: list = field(default_factory=list)
@@ -95,6 +97,8 @@ def run(loop, duration, environment=None, record_every=1, record=None):
             record.theta.append(plant.theta)
             record.path.append(plant.delay)
             record.dcdl.append(logic.dll.tap * 256 + logic.dll.fine)
+            record.coarse.append(logic.coarse)
+            record.fine.append(logic.ftl.code)
             record.flag.append(logic.locked)
             record.state.append(logic.state)
             record.slipped.append(plant.slips)
@@ -169,6 +173,21 @@ def state_split(record, until=None):
     step = time[1] - time[0]
     return {name: float(np.sum(keep & (state == index))) * step
             for index, name in enumerate(STATE_NAMES) if np.any(keep & (state == index))}
+
+
+def fine_walk(record):
+    """FINE's walk from the record's samples: (coarse, fine) on entering FINE, (coarse, fine) on leaving it, and
+    the number of code changes between; None when the record never enters FINE."""
+    state = np.asarray(record.state)
+    inside = np.nonzero(state == FINE)[0]
+    if inside.size == 0:
+        return None
+    first, last = inside[0], inside[-1]
+    # the code FINE hands over is the one of the first sample after it
+    end = min(last + 1, state.size - 1)
+    codes = list(zip(record.coarse[first:end + 1], record.fine[first:end + 1]))
+    moves = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+    return codes[0], codes[-1], moves
 
 
 def lock_time(params, f_ref, rate, seed=1, settings=None, limit=LOCK_LIMIT):

@@ -25,7 +25,7 @@ class Settings:
     # FINE
     fine_settle: int = 6
     fine_max_steps: int = 24
-    fine_step_scale: int = 330
+    fine_step_scale: int = 228
     fine_sign_step: int = 160
     fine_slow_spacing: int = 4
     fine_enough: int = 33
@@ -563,10 +563,10 @@ class Dll:
         # a fall and the next rise are half a DCO period apart, two rises a whole one
         period = (position - self.rise_position) & 0xFFFF if self.rise_seen \
             else ((position - self.fall_position) & 0xFFF) << 1
-        # half periods back to k = 1, from the rise's position plus 0.625 T
+        # half periods back to k = 1, the lowest turn seen at least 0.25 T above code 0
         middle = (position - s.search_step // 2) & 0xFFFF
-        back_one = 8 * middle >= (5 * period) & 0x7FFFF
-        back_two = 8 * middle >= (9 * period) & 0x7FFFF
+        back_one = 4 * middle >= 3 * period
+        back_two = 4 * middle >= 5 * period
         rise_seen, fall_seen = self.rise_seen, self.fall_seen
         rise_tap, rise_fine, fall_tap, fall_fine = self.rise_tap, self.rise_fine, self.fall_tap, self.fall_fine
 
@@ -617,6 +617,7 @@ class Dll:
         reachable = (tap != 0 and fine + s.tap_size <= 255) or (tap != 15 and fine >= s.tap_size)
         shift_now = (gear_done and self.measure_pending and not averaging and not reachable and self.shifts != 2
                      and not (moving and gear_rail and carry))
+        rail_shift = False
 
         self.step = next_step
         if not gear_rail or not moving:
@@ -637,8 +638,14 @@ class Dll:
         elif moving and gear_rail and (averaging or rail_pushes < s.rail_windows - 1):
             if not averaging:
                 self.rail_pushes = rail_pushes + 1
+        elif moving and gear_rail and self.shifts != 2:
+            # the neighbour's lock point lies past the rail, so the port's tap size is off: the measurement moves
+            # half a DCO period up from the first point (below)
+            rail_shift = True
+            self.measuring = False
+            self.measure_pending = True
         elif moving and gear_rail:
-            # the neighbour's lock point is out of range: keep the first one
+            # the neighbour's lock point is out of range again: keep the first one
             self.measuring = False
             self.averaging = False
             self.aligned = True
@@ -653,7 +660,7 @@ class Dll:
 
         if moving and gear_rail and carry:
             self.averaging = False
-        elif gear_done and measured_gear and not averaging and not shift_now:
+        elif gear_done and measured_gear and not averaging and not shift_now and not rail_shift:
             self.averaging = True
             self.average_count = 0
             self.average_sum = 0
@@ -662,12 +669,13 @@ class Dll:
             self.average_sum = point_sum
 
         # a lock point out of both neighbours' reach is not averaged: measure half a DCO period up at once
-        if shift_now:
+        if shift_now or rail_shift:
+            point = (self.first_tap, self.first_fine) if rail_shift else (tap, fine)
             if self.shifts == 0:
-                self.lock_tap, self.lock_fine = tap, fine
+                self.lock_tap, self.lock_fine = point
             self.shifts += 1
             self.jumped = True
-            self.tap, self.fine = half_up(tap, fine, self.half, s.tap_size)
+            self.tap, self.fine = half_up(*point, self.half, s.tap_size)
             self.step = s.align_first_step
             self.reversals = 0
             self.rail_pushes = 0

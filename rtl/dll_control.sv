@@ -76,9 +76,11 @@ module dll_control #(
     logic [3:0]        lock_tap;
     logic [7:0]        lock_fine;
     logic [11:0]       shifted_up;
+    logic [11:0]       first_shifted_up;
     logic              reachable;
     logic              nearer_up;
     logic              shift_now;
+    logic              rail_shift;
     logic              measure_pending;
     logic              measuring;
     logic [3:0]        first_tap;
@@ -199,10 +201,14 @@ module dll_control #(
 
     assign climb = search_up(tap, fine, tap_size);
     assign shifted_up = half_up(tap, fine, half, tap_size);
+    assign first_shifted_up = half_up(first_tap, first_fine, half, tap_size);
     assign nearer_up = int'(fine) + int'(tap_size) - FINE_MAX > int'(tap_size) - int'(fine);
     assign reachable = (tap != 0 && int'(fine) + int'(tap_size) <= FINE_MAX) || (tap != TAP_MAX && fine >= tap_size);
     assign shift_now = gear_done && measure_pending && !averaging && !reachable && shifts != 2'd2
                        && !(total != 0 && gear_rail && gear_carry);
+    // A measuring gear still pushed past its rail once its waiting windows are over
+    assign rail_shift = total != 0 && gear_rail && measuring && !averaging && int'(rail_pushes) >= RAIL_WINDOWS - 1
+                        && shifts != 2'd2;
 
     // Turns between successive search windows. The tank follows the climb and
     // keeps its crossing, so a fall (the sample at a falling crossing) and the
@@ -211,13 +217,17 @@ module dll_control #(
     assign fall = checked && !last_early && total > 0;
     assign period = rise_seen ? 16'(position - rise_position) : {3'b0, position - fall_position, 1'b0};
 
-    // A rise lies a whole number of half periods, k - x, above code 0, where x T
-    // is the pulse's delay at code 0. x lies between 0.375 and 0.875 at every
-    // corner, so k is the half period nearest the rise's position plus 0.625 T.
-    // The rise lies within one climb step below the window that saw it.
+    // A turn lies a whole number of half periods, k - x, above code 0, where x T
+    // is the pulse's delay at code 0. The search sees each turn late by the
+    // tank's lag behind the climb, most on the first turn while the tank still
+    // pulls in. The lock point k = 1 is the lowest turn seen at least 0.25 T
+    // (half the half period) above code 0, which holds while x less that lag
+    // lies between 0.25 and 0.75, so the pulse jumps back one half period from
+    // a rise at least 0.75 T above code 0 and two from one at least 1.25 T above
+    // it. The rise lies within one climb step below the window that saw it.
     assign middle = 16'(position) - 16'(SEARCH_STEP / 2);
-    assign back_one = {middle, 3'b000} >= 19'(5 * period);
-    assign back_two = {middle, 3'b000} >= 19'(9 * period);
+    assign back_one = 20'(middle) * 20'd4 >= 20'(period) * 20'd3;
+    assign back_two = 20'(middle) * 20'd4 >= 20'(period) * 20'd5;
 
     always_ff @(posedge clk) begin
         if (reset || (idle && !load)) begin
@@ -365,8 +375,14 @@ module dll_control #(
                     // as long as it takes once the gear has settled there
                     if (!averaging)
                         rail_pushes <= rail_pushes + 3'd1;
+                end else if (rail_shift) begin
+                    // The neighbour's lock point lies past the rail, so the port's tap
+                    // size is off: the measurement moves half a DCO period up from the
+                    // first point (below)
+                    measuring <= 1'b0;
+                    measure_pending <= 1'b1;
                 end else if (total != 0 && gear_rail) begin
-                    // The neighbour's lock point is out of range: keep the first one
+                    // The neighbour's lock point is out of range again: keep the first one
                     measuring <= 1'b0;
                     averaging <= 1'b0;
                     aligned <= 1'b1;
@@ -380,7 +396,7 @@ module dll_control #(
 
                 if (total != 0 && gear_rail && gear_carry) begin
                     averaging <= 1'b0;
-                end else if (gear_done && measured_gear && !averaging && !shift_now) begin
+                end else if (gear_done && measured_gear && !averaging && !shift_now && !rail_shift) begin
                     averaging <= 1'b1;
                     average_count <= '0;
                     average_sum <= '0;
@@ -392,15 +408,15 @@ module dll_control #(
                 // A lock point out of both neighbours' reach is not averaged: the
                 // measurement moves half a DCO period up at once, where the pulse
                 // meets the other crossing at the same phase
-                if (shift_now) begin
+                if (shift_now || rail_shift) begin
                     shifts <= shifts + 2'd1;
                     if (shifts == 2'd0) begin
-                        lock_tap <= tap;
-                        lock_fine <= fine;
+                        lock_tap <= rail_shift ? first_tap : tap;
+                        lock_fine <= rail_shift ? first_fine : fine;
                     end
                     jumped <= 1'b1;
-                    tap <= shifted_up[11:8];
-                    fine <= shifted_up[7:0];
+                    tap <= rail_shift ? first_shifted_up[11:8] : shifted_up[11:8];
+                    fine <= rail_shift ? first_shifted_up[7:0] : shifted_up[7:0];
                     step <= 4'(ALIGN_FIRST_STEP);
                     reversals <= '0;
                     rail_pushes <= '0;

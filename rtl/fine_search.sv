@@ -2,7 +2,8 @@
 // FINE: with injection off, the BBPD's decisions on the free-running tank form a
 // beat whose period is 1/(32 |eps|) reference edges. Each measurement counts the
 // beat's transitions over a window of 2 * bound edges and steps the fine code by
-// the offset that their spacing gives, 0.95 of it at a 45 ppm LSB. The beat has
+// the offset that their spacing gives, 0.95 of it at a 65 ppm LSB, the largest
+// fine LSB of the corners, so that no corner steps past the target. The beat has
 // no sign: the first step goes the way the first count window says if it has
 // closed by then, and otherwise down, since BAND leaves the DCO fast unless it
 // ended slow on code 1. Only a first step over SIGN_STEP waits for the count.
@@ -14,7 +15,7 @@
 module fine_search #(
     parameter int SETTLE = 6,
     parameter int MAX_STEPS = 24,
-    parameter int STEP_SCALE = 330,
+    parameter int STEP_SCALE = 228,
     parameter int SIGN_STEP = 160,
     parameter int SLOW_SPACING = 4,
     parameter int ENOUGH_TRANSITIONS = 33,

@@ -139,21 +139,27 @@ def test_handover_starts_match_rtl(image, tmp_path, start):
 
 FF_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_ff.json")
 SS_PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_ss.json")
-CASES = {"ff": FF_PARAMS, "ss": SS_PARAMS}
+# the corner sets of the design whose divider has lvt gain stages
+LVT_DIVIDER = {corner: os.path.join(ROOT, "tests", "cases", f"model_params_{corner}_lvt_divider.json")
+               for corner in ("tt", "ss", "ff")}
+CASES = {"ff": FF_PARAMS, "ss": SS_PARAMS, **{f"{c}_lvt_divider": path for c, path in LVT_DIVIDER.items()}}
+OLD_SS_MISS = ("listed miss: the saved ss set of an earlier design puts the pulse at code 0 0.76 to 0.80 periods "
+               "after the sample, above the window of the stop rule at 0.25 T; that design's sets give 0.39 to 0.58")
 
 
-@pytest.mark.parametrize("name", ["nominal", "ff", "ss"])
+@pytest.mark.parametrize("name", ["nominal", "ff", pytest.param("ss", marks=pytest.mark.xfail(reason=OLD_SS_MISS)),
+                                  "tt_lvt_divider", "ss_lvt_divider", "ff_lvt_divider"])
 def test_pulse_at_code_zero_lies_where_the_search_counts_k_from(name):
-    # The search takes k at its stopping rise as the half period nearest the rise's position plus 0.625 T,
-    # which holds while the pulse at code 0 lies between 0.375 and 0.875 DCO periods after the sample, less
-    # half a climb step either side for where the window saw the turn
+    # The search takes k = 1 at the lowest turn it sees at least 0.25 T above code 0, which holds while the pulse
+    # at code 0 lies between 0.25 and 0.75 DCO periods after the sample, less the tank's lag behind the climb and
+    # half a climb step either side for where the window saw the turn; the lag is not known here
     params = Parameters.nominal() if name == "nominal" else Parameters.from_json(CASES[name])
     settings = settings_for(params)
     for f_ref in closed_loop.F_REFS:
         period = 1 / (32 * f_ref)
         margin = settings.search_step * params.dcdl_step / 2 / period
         x = params.path(0, 0) / period
-        assert 0.375 + margin < x < 0.875 - margin, (f_ref, x, margin)
+        assert 0.25 + margin < x < 0.75 - margin, (f_ref, x, margin)
 
 
 @pytest.mark.parametrize("rate", [0, 1, 2])
@@ -167,10 +173,12 @@ def test_ff_late_search_locks_and_matches_rtl(image, tmp_path, rate):
 
 
 
-@pytest.mark.parametrize("f_ref, rate", [(121.875e6, 1), (128.125e6, 0)])
+@pytest.mark.parametrize("f_ref, rate", [(121.875e6, 1),
+                                         pytest.param(128.125e6, 0, marks=pytest.mark.xfail(reason=OLD_SS_MISS))])
 def test_ss_search_locks_one_period_late_and_matches_rtl(image, tmp_path, f_ref, rate):
-    # at ss the pulse at code 0 lies 0.76 to 0.80 periods after the sample, near the top of the range from
-    # which the search counts k, and the lock point is out of both neighbouring taps' reach
+    # on the saved ss set of an earlier design the pulse at code 0 lies 0.76 to 0.80 periods after the sample,
+    # at and above the top of the window from which the search counts k, and the lock point is out of both
+    # neighbouring taps' reach
     params = Parameters.from_json(SS_PARAMS)
     loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail
@@ -275,7 +283,8 @@ def test_fine_from_a_large_slow_offset_matches_rtl(image, tmp_path):
 @pytest.mark.parametrize("scale", [0.8, 1.2])
 def test_tap_size_measured_with_the_port_off_matches_rtl(image, tmp_path, scale):
     # the lock point's reach is judged at the port's tap size, so with the port 20 % long ALIGN may see no
-    # reachable neighbour at any point it tries and must then try one from its rail
+    # reachable neighbour at any point it tries and must then try one from its rail, and with the port 20 % short
+    # the neighbour's lock point may lie past the rail, so ALIGN measures again half a period up
     params = Parameters.nominal()
     size = params.tap_delay / params.dcdl_step
     settings = settings_for(params, gate_rate=0, tap_size=int(scale * size))
@@ -283,3 +292,50 @@ def test_tap_size_measured_with_the_port_off_matches_rtl(image, tmp_path, scale)
     assert TRACK in record.state and not loop.logic.cal_fail
     assert abs(loop.logic.dll.tap_step - size) <= 3
     assert abs(loop.plant.delay * 32 * 121.875e6 - 1) < 0.125
+
+
+@pytest.mark.parametrize("corner, f_ref, rate", [("tt", 121.875e6, 0), ("ss", 128.125e6, 1), ("ff", 128.125e6, 0),
+                                                 ("ff", 121.875e6, 0)])
+def test_corner_cold_starts_lock_one_period_late_and_match_rtl(image, tmp_path, corner, f_ref, rate):
+    # Starts that ended ALIGN half a period after the sample, or took FINE over 20 us, on the corner sets: the
+    # tank lags the climb, so the search sees its first turns late, and at ss 128.125 MHz FINE walks from the top
+    # band's mid-scale code
+    params = Parameters.from_json(LVT_DIVIDER[corner])
+    loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate), duration=70e-6)
+    assert not loop.logic.cal_fail
+    assert abs(loop.plant.delay * 32 * f_ref - 1) < 0.125
+    assert closed_loop.state_split(record)["FINE"] < 15e-6
+    assert closed_loop.flag_lock(record, t_dco=loop.plant.t_ref / 32) is not None
+
+
+def test_fine_walk_steps_short_of_the_target_at_the_largest_lsb():
+    # FINE's step is 0.95 of the offset at a 65 ppm LSB, so with that LSB it never steps past the target: from
+    # +0.64 % the code moves one way only and FINE ends within its bound
+    params = Parameters.nominal()
+    params.fine_lsb = 65e-6
+    settings = settings_for(params)
+    loop = closed_loop.Loop(params, 125e6, settings, seed=1)
+    record = closed_loop.run(loop, 21.3e-6, record_every=16)
+    assert loop.logic.state == FINE
+    plant = loop.plant
+    plant.disturb((1 + 0.0064) / (1 + plant.epsilon) * (1 + plant.disturbance) - 1)
+    record = closed_loop.run(loop, 30e-6, record_every=16, record=record)
+    states = np.asarray(record.state)
+    inside = np.nonzero(states == FINE)[0]
+    codes = [record.fine[k] for k in inside]
+    moves = np.diff(codes)
+    assert np.all(moves[moves != 0] < 0), codes
+    handover = np.nonzero(states == INJECT)[0]
+    assert handover.size and abs(record.epsilon[handover[0]]) < 150e-6
+
+
+def test_fine_walk_reads_the_codes_on_entering_and_leaving_fine():
+    record = closed_loop.Record()
+    samples = [(BAND, 16, 256), (FINE, 5, 256), (FINE, 5, 228), (FINE, 5, 280), (FINE, 5, 289), (INJECT, 5, 289)]
+    for state, coarse, fine in samples:
+        record.state.append(state)
+        record.coarse.append(coarse)
+        record.fine.append(fine)
+    assert closed_loop.fine_walk(record) == ((5, 256), (5, 289), 3)
+    record.state = [BAND] * len(samples)
+    assert closed_loop.fine_walk(record) is None

@@ -595,6 +595,10 @@ def model_rows(params):
                   f"slips {record.slips}, cal_fail {int(state.cal_fail)}")
             split = closed_loop.state_split(record, locked_at)
             print("#   time by state: " + ", ".join(f"{name} {seconds * 1e6:.1f} us" for name, seconds in split.items()))
+            walk = closed_loop.fine_walk(record)
+            print("#   FINE: " + ("not entered" if walk is None else
+                                   f"coarse {walk[0][0]}, fine {walk[0][1]} to coarse {walk[1][0]}, fine {walk[1][1]} "
+                                   f"in {walk[2]} moves"))
             worst = math.inf if locked_at is None else max(worst, locked_at)
     rows["lock_time_us"] = worst * 1e6
 

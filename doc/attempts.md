@@ -40,15 +40,16 @@ Spur and jitter are printed only when both loop runs hold lock, so ss and ff fol
 
 The DLL's larger TRACK step brought the supply ramps to 48 to 86 ppm at tt. The coil now carries the top metal's temperature coefficient, and with it the DCO drifts 1.3 to 1.8 % over -40 to 125 °C, against 0.68 % before. The 2.9 % fine span cannot hold that drift plus the calibrated code's distance from mid, so the temperature ramp runs the fine code to its rail at tt and ff (`dco_temperature_drift`).
 
-## lock_time (ss, ff)
+## lock_time and lock_time_slow
 
 | Attempt | tt | ss | ff |
 |---|---|---|---|
 | 1 | inf | inf | inf |
 | 2 | 48.98 us | 49.24 | no lock at 128.125 MHz, one edge in two |
 | 3 | 48.65 us | 60.66 | no held lock from some starts |
+| 4 | 43.46 us | 46.34 | 49.76 |
 
-With the earlier DCO the two-turn ALIGN search gave 43.5, 46.4 and 41.8 us in the model. The new DCO's larger fine LSB (56 ppm against 41) and band table lengthen FINE and ALIGN, which were tuned for the old one (`align_time`).
+With the earlier DCO the two-turn ALIGN search gave 43.5, 46.4 and 41.8 us in the model. The new DCO's larger fine LSB (56 ppm against 41) and band table lengthen FINE and ALIGN, which were tuned for the old one (`align_time`). The divider with lvt gain stages then moved the DCO 950 to 1800 ppm lower at the same codes, and the clean-clone CI run of commit 50c4d54 gave no held lock from one start and 52.7 us elsewhere at tt, 58.3 us at ss and no held lock from four starts at ff. Attempt 4 steps FINE by 0.95 of the offset at 65 ppm, the largest fine LSB of the corners, takes ALIGN's lock point at the lowest turn seen at least 0.25 periods above code 0, and measures the tap size again half a period up when the neighbour's lock point lies past the rail (model bench at tt, ss and ff, development runs of the lock-time repair, model). Noise seeds 2 and 3 give up to 46.3, 47.9 and 52.4 us (`lock_time_margin`).
 
 ## agree_settle and agree_peak (tt, ss)
 

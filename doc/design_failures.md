@@ -366,3 +366,9 @@ With the FTL's fractional tracking gear the fine code can hold one value for ten
 Runs of the whole top at ss, -40 °C and 1.71 V gave the DCO 0.14 to 0.23 V a side in the bands that BAND visits, and div64 counted no band correctly. From a supply ramp it gave one edge in the whole run, so BAND would reject every trial bit and end on code 0. The divider deck driven at 0.23 V a side there gave a single div64 interval of 296 tank periods, while at 0.41 V it counted. The cause was the input stage, a self-biased standard-Vt inverter. At that crossing the two thresholds add up to about 1.65 V, so the inverter biased at its switching point was nearly off and had a gain of about 1 at 4 GHz, and the next two inverters, coupled directly, never crossed the squaring stage's threshold. The divider decks had driven 0.41 to 0.56 V a side and run only at tt, ss (125 °C) and ff, where the same stage still had gain.
 
 Fix: three gain stages of lvt devices, each behind its own coupling capacitor with its own feedback bias, and the decks drive the DCO's own amplitude (0.10 to 0.56 V a side). lvt devices alone were not enough. Directly coupled lvt stages sat off each other's switching point once the swing grew, so the squaring stage stuck or gave clock0 a duty cycle of 26 %, and 2/1 um stages lost their gain to the coupling capacitors and wiring. The `divider` bench's row `divider_cold` now holds the count at that crossing, and the divider deck counts at every crossing of supply, temperature, process and passives within each crossing's band range (`doc/notes/divider.md`). The cell's power rose from 1.08 to 1.78 mW at tt, 0.1 mW of it for a gate-only load that balances the tank_n side.
+
+## Lock from enable slowed to 58 us after the divider's repair
+
+The divider with lvt gain stages loads each tank node with 9.3 fF against 4.3 fF, so at the same codes the DCO runs 950 to 1800 ppm lower, 21 to 31 fine codes. FINE stepped 0.95 of the offset at a 45 ppm LSB, which is 1.2 to 1.4 times the offset at the corners' 56 to 65 ppm, so it stepped past the target and its turn rule then stepped the wrong way: FINE took up to 22.8 us at tt and 24.1 us at ss (development run of the model bench at commit 09c67af, model). ALIGN's search sees each turn late by the tank's lag behind the climb, up to 0.15 DCO periods on a first turn met while the tank still pulls in, and its stop rule (the lowest turn at least 0.125 periods above code 0) then took the turn at half a period from some starts. Lock from enable came to 52.7 us and no held lock from one start at tt, 58.3 us at ss, and no held lock from four starts at ff (clean-clone CI run of commit 50c4d54, model).
+
+Fix: FINE steps 0.95 of the offset at 65 ppm, the largest fine LSB of the corners, and ALIGN takes k = 1 at the lowest turn seen at least 0.25 periods above code 0. The architecture's 0.2 periods, which leaves out the lag, ended 7 of 27 ff starts at half a period (model, noise seeds 1 to 3). With the new FINE a lock point 9 codes from the neighbouring tap's rail showed that the tap size measurement kept a port's size 20 % short when the neighbour's point lay past the rail (logic bench, cold start at one edge in two and 121.875 MHz); such a measurement now starts again half a period up. The model bench's starts then lock in at most 43.5 us at tt, 46.3 us at ss and 49.8 us at ff (development runs of commit 09c67af with these changes, model), and noise seeds 2 and 3 give at most 46.3, 47.9 and 52.4 us.

@@ -41,9 +41,9 @@ A shorting pulse holds either zero crossing of the tank, so the DLL has lock poi
 
 The search climbs from code 0 by 64 fine codes (SEARCH_STEP) per 16-cycle window, of which the last three cycles vote. The climb is slow enough for the injected tank to follow the pulse, and the tank keeps the crossing it holds. So the sample meets a rising crossing, where the decisions turn from early to late (a rise), once per DCO period of delay, and a falling crossing, where they turn from late to early (a fall), halfway between. The search stops at the first rise after a fall, which it reaches half a period after the fall, or a whole period after a rise when it meets a rise first. That spacing gives the half period H in codes.
 
-The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. Over the corners' parameter sets x runs from 0.47 (ff, 121.875 MHz) to 0.80 (ss, 128.125 MHz). k is taken as the half period nearest the stop's position plus 0.625 periods, counted from the middle of the last climb step, which is right while x lies between 0.375 and 0.875. `tests/test_model_logic.py` checks the saved parameter sets against that range with half a climb step of margin. The pulse then jumps back by none, one or two half periods, to the codes at which the climb saw the fall or the first rise. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first search window and the first gear window after a jump last 32 cycles, because the tank is still pulling in from the presets or from the jump.
+The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. The rule by which the search takes k = 1, the lowest turn seen at least a quarter period above code 0, and the x of the corner parameter sets are given in Loop logic, section DLL. The pulse then jumps back by none, one or two half periods, to the codes at which the climb saw the fall or the first rise. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first search window and the first gear window after a jump last 32 cycles, because the tank is still pulling in from the presets or from the jump.
 
-For example, at tt, 121.875 MHz and one edge in four (model, parameter set of the clean-clone CI run of commit ed7f87e), the pulse at code 0 lies 0.61 periods after the sample and reads late. The decisions turn from late to early in the window at 256 codes (tap 1, fine 110) and back to late in the window at 576 codes, 1.49 periods after the sample. H is 320 codes (330 in the model), and 544 codes (the middle of the last step) is 1.7 H, so k at the stop is 1.5 and the pulse jumps one half period down, to tap 1, fine 110, 1.005 periods after the sample. The gear settles at fine 94.
+For example, at tt, 121.875 MHz and one edge in four (model, parameter set of the clean-clone CI run of commit ed7f87e), the pulse at code 0 lies 0.61 periods after the sample and reads late. The decisions turn from late to early in the window at 256 codes (tap 1, fine 110) and back to late in the window at 576 codes, 1.49 periods after the sample. H is 320 codes (330 in the model), and 544 codes (the middle of the last step) is 1.7 H, so the pulse jumps one half period down, to tap 1, fine 110, 1.005 periods after the sample. The gear settles at fine 94.
 
 The fine gear then halves its step from 8 codes at each reversal, in 4-cycle windows. The lock point is averaged over 8 windows and aligned again on a neighbouring tap, started from the port's tap size. The rounded difference of the two averages is the tap size by which TRACK re-centres the fine code at a rail. A lock point whose fine code lies between 255 less the tap size and the tap size (108 to 147 at tt) is out of both neighbours' reach, so there the measurement is made half a period up, and a whole period up if that point is out of reach too. The pulse then returns to the lock point's codes. Reach is judged at the port's tap size, so if the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. Otherwise ALIGN keeps whichever of the two measured points lies nearer mid-scale.
 

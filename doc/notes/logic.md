@@ -133,9 +133,9 @@ The counter counts div64 in its own clock domain with a 10-bit binary counter, c
 
 ## FINE
 
-With injection off, the BBPD samples the free-running tank once a reference edge, and the sample's phase moves by 32 eps DCO cycles an edge. The decisions therefore form a square wave with a period of 1/(32 |eps|) edges, 4.9 edges at 0.64 % and 312 edges at 100 ppm. A measurement counts the transitions of the decisions over a window of 2 x BOUND edges (312 edges at the reset value) and ends early once 33 transitions are in. The beat period follows from the spacing of the first and last transition. Slow beats are counted through a majority of five decisions, which removes the chatter of noise while the sample sits near a tank crossing. Fast beats are counted raw, but only when their transitions closed the window, because one noisy decision at a crossing gives two raw transitions an edge apart, which would read as a beat of two edges. The fine code is then stepped by STEP_SCALE (T - 1) / span = 3/4 of the offset that the beat gives at a 45 ppm LSB, rounded down and at least one code. When the window ran to its end, the step is capped at STEP_SCALE T / (edges in the window), so transitions bunched by noise cannot give a large step. For example, a glitch pair and one real transition in 312 edges give at most 2 codes.
+With injection off, the BBPD samples the free-running tank once a reference edge, and the sample's phase moves by 32 eps DCO cycles an edge. The decisions therefore form a square wave with a period of 1/(32 |eps|) edges, 4.9 edges at 0.64 % and 312 edges at 100 ppm. A measurement counts the transitions of the decisions over a window of 2 x BOUND edges (312 edges at the reset value) and ends early once 33 transitions are in. The beat period follows from the spacing of the first and last transition. Slow beats are counted through a majority of five decisions, which removes the chatter of noise while the sample sits near a tank crossing. Fast beats are counted raw, but only when their transitions closed the window, because one noisy decision at a crossing gives two raw transitions an edge apart, which would read as a beat of two edges. The fine code is then stepped by STEP_SCALE (T - 1) / span codes, rounded down and at least one code, where T is the number of transitions and span the edges from the first to the last. With STEP_SCALE = 228 that is 0.95 of the offset that the beat gives at a 65 ppm LSB, the largest fine LSB of the corners (the top band's), so the step falls short of the target at every corner and the search never steps past it: 0.85 of the offset at the 57 ppm LSB of the band that carries 4 GHz at tt. When the window ran to its end, the step is capped at STEP_SCALE T / (edges in the window), so transitions bunched by noise cannot give a large step. For example, a glitch pair and one real transition in 312 edges give at most 2 codes.
 
-The beat tells the size of the offset but not its sign. The first step goes the way the first 256-cycle count points (count below 256 means slow, so up), or the way BAND suggests when the count reads exactly 256. After that the search keeps its direction while the step shrinks and turns when it grows. A window with at most one transition means the beat is longer than the window, so |eps| is below 1/(64 BOUND), and FINE ends. For example, started at +0.64 % in the logic bench, FINE moved the code from 256 to 149 (+1970 ppm), 117 (+642 ppm), 107 (+228 ppm), 104 (+104 ppm) and 103, where it ended 62 ppm fast. The steps fall short because the model's LSB is 41.2 ppm rather than 45. A search that must step past code 0 or 511 moves the coarse band by one toward the target, restarts from code 256 and takes its first direction from a new count window. The fine bank spans 1.05 % either side of code 256 at the measured 41.2 ppm LSB, so a DCO that enters FINE 1.1 % off needs the next band. cal_fail is raised only at coarse 0 or 31 or after 24 steps.
+The beat tells the size of the offset but not its sign. The first step goes the way the first 256-cycle count points (count below 256 means slow, so up), or the way BAND suggests when the count reads exactly 256. After that the search keeps its direction while the step shrinks and turns when it grows. A window with at most one transition means the beat is longer than the window, so |eps| is below 1/(64 BOUND), and FINE ends. For example, at ff, 121.875 MHz and one edge in two (model, ff parameter set of the development run of the model bench at commit 09c67af, schematic, seed 1), BAND ends on coarse 31 with the DCO 6328 ppm fast, and FINE moves the code from 256 to 165 (+1244 ppm), 147 (+239 ppm), 144 (+71 ppm) and 143, where it ends 15 ppm fast, 13.2 us after it began. The steps after the first each take a whole window of 312 edges, about 3.2 us. A search that must step past code 0 or 511 moves the coarse band by one toward the target, restarts from code 256 and takes its first direction from a new count window. The fine bank spans about 1.4 to 1.6 % either side of code 256 (2.84 to 3.24 %, `dco` bench, schematic), so a DCO that enters FINE further off needs the next band. cal_fail is raised only at coarse 0 or 31 or after 24 steps.
 
 ## Blanking and the decision latency
 
@@ -151,11 +151,13 @@ The DLL uses every decision except the post-blank ones. At M = 2 that is bb_b on
 
 In ALIGN's fine gear the DLL votes over windows of four cycles. The first cycle after a move is dropped, because its bb_a still comes from an edge with the old code. The fine gear moves the fine code by the sign of each window's vote, starting with steps of 8 and halving the step at each reversal down to 1. A zero vote holds the code. After 4 reversals (or zero votes) at step 1 the DLL is aligned. A step that would pass fine code 0 or 255 stops at the rail. A vote past the rail moves to the neighbouring tap, with the fine code moved by the tap size so that the delay moves by the step only (as in TRACK), and sets cal_fail only at tap 0 or tap 15.
 
-A shorting pulse holds either zero crossing of the tank, so the decisions turn from 1 to 0 at one DCO period for a rising crossing held at the pulse and at 1.5 periods for a falling one. By design the pulse at tap 0, fine code SEARCH_FINE = 64 lands between half a period and one period after the sample at every corner (0.55 to 0.91 T_dco on the saved parameter sets), where a held rising crossing reads b = 1 and a held falling one b = 0. The search starts there and climbs SEARCH_STEP = 64 fine codes a window (21 to 28 ps), carried to the next tap with the port's tap size. Its windows are 16 cycles long and only the last three are voted, so that the tank follows each step before the vote. The search stops at the first window whose vote is zero or negative after an earlier positive one. For a rising crossing that is just past one period, and the fine gear takes over from there. For a falling crossing (a late first window) it is just past 1.5 periods, and the pulse then jumps JUMP_TAPS = 2 taps down at the same fine code. That lands it near the rising crossing at one period, from 25 ps before it to 57 ps after it on the saved parameter sets, inside g's pull-in range, and the first gear window after the jump lasts JUMP_WINDOW = 32 cycles so that the tank settles on that crossing. A search that reaches tap 15, fine 255 without a stop sets cal_fail.
+A shorting pulse holds either zero crossing of the tank, so the DLL has lock points with the pulse 0.5, 1, 1.5 and so on DCO periods after the sample (k), which the BBPD cannot tell apart. Only k = 1 is the design's lock point, and the model judges lock only within a quarter period of it. The search starts at tap 0, fine 0 and climbs SEARCH_STEP = 64 fine codes a window, carried to the next tap with the port's tap size. Its windows are SEARCH_WINDOW = 16 cycles long and only the last three are voted, so that the tank follows each step before the vote; the first lasts JUMP_WINDOW = 32 cycles, because the tank still pulls in from the presets. The tank keeps the crossing it holds, so the decisions turn from early to late (a rise) once per DCO period of delay and from late to early (a fall) halfway between. The search stops at the first rise after a fall. The spacing of the first rise and that one, or twice the spacing of the fall and the rise, is the DCO period P in codes, and half of it is kept for the tap size measurement. A search that reaches tap 15, fine 255 without a stop sets cal_fail.
 
-We climb in fine steps because a tap at ss (73 ps) is longer than g pulls the tank forward (68 to 71 ps), so the tank falls onto the other crossing when the pulse steps a whole tap. The jump is counted in whole taps so that an error in the tap_size port does not move the landing, and it starts from the falling crossing's lock point rather than from the search start so that the landing does not depend on where the pulse sat at tap 0. The search never steps down in fine steps, because that would only find the falling crossing's lock at half a period, which lies below the DCDL's range at tt and ss.
+The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. The search sees each turn late, by up to one climb step and by the tank's lag behind the climb, which reaches 0.15 periods in the model on a first turn met while the tank still pulls in. The lock point k = 1 is the lowest turn seen at least 0.25 periods (half of P/2) above code 0, counted from the middle of the last climb step. From a rise seen at least 0.75 P above code 0 the pulse therefore jumps back one half period, to the codes at which the climb saw the fall, and from one at least 1.25 P above code 0 it jumps back two, to the codes of the first rise; below 0.75 P the fine gear starts where the search stopped. That gives k = 1 while x less the lag lies between 0.25 and 0.75. On the corner parameter sets (model bench, development runs at commit 09c67af, schematic) x is 0.48 to 0.51 at tt, 0.55 to 0.58 at ss and 0.39 to 0.41 at ff over the reference range, and `tests/test_model_logic.py` checks these sets against that window with half a climb step of margin. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first gear window after a jump lasts 32 cycles, because the jump can leave the pulse near g's unstable point, where the tank is slow to follow.
 
-After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 16 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. Rounded single codes gave tap sizes up to 4 codes off, and the means give 146 to 147 in the logic bench. It keeps whichever of the two lock points lies nearer fine code 128. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise. If every one of those windows pushes past the rail before the gear has settled, the first lock point and the port's value stay in place. Once the gear has settled, it waits at the rail for as long as the votes push. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach, and the port's value stays. With the model's 147-code taps that gap is 39 codes wide.
+We climb in fine steps, 19 to 29 ps over the corners, because a whole tap (45 to 72 ps, model bench) comes near or past the quarter period (62.5 ps) within which g pulls the tank back onto the crossing it holds, and past it the tank falls onto the other crossing. The jumps go back to codes that the climb has visited rather than by a count of taps, so that an error in the tap_size port does not move the landing.
+
+After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 8 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. It keeps whichever of the two lock points lies nearer fine code 128. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach (108 to 147 with the nominal 147-code taps). Reach is judged at the port's tap size, and for a point out of reach the measurement is made half a DCO period up, or a whole period up if that point is out of reach too, and the pulse then returns to the lock point's codes. If the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise, and once the gear has settled it waits at the rail for as long as the votes push. If every one of those windows pushes past the rail before the gear has settled, the neighbour's lock point lies past the rail, which a port's tap size that is off can hide from the reach test, and the measurement starts again half a DCO period up from the first lock point. After two such moves the first lock point and the port's value stay in place.
 
 In TRACK the DLL sums the votes over 16 gating periods and moves the fine code by one step with the sign of the sum. From the second window of one sign on (BOOST_AFTER = 1), a window whose sum reaches a net BOOST_VOTES = 32 votes moves it by BIG_STEP = 4 instead. At M = 8 a window lasts 1.02 us and holds 112 votes, so a lag of a step or more reaches the count while BBPD noise about the lock point seldom does. The DLL then follows up to 4 fine steps a window, 1.2 ps/us at ff and 1.7 ps/us at ss, while at rest about 97 % of its moves are still a single code (model at tt, one edge in eight, 100 us). At M = 4 the window holds 48 votes and the count asks for two thirds of them, and at M = 2 the 16 votes never reach it. There a single step a window already gives 0.6 to 0.9 and 1.2 to 1.7 ps/us. We first took the count as half the window's cycles, which is the same at M = 8 but 16 votes at M = 4. In the per-edge checks (`tb/logic/logic_checks.sv`, noiseless, one edge in four) the larger steps then carried the DLL during the FTL's pull-in onto a code 4 steps off, where its votes cancel over the FTL's three-code limit cycle, and the fine code spanned three codes in 97 % of the windows. Without any condition on the sum, a quarter of the moves at rest were 4 codes and the code's spread doubled. With the larger step only after four windows of one sign, the lag on the supply ramp at M = 8 built up to several steps before each catch-up, and the FTL read it as up to 125 ppm. A step that passes fine 255 changes to the next tap and subtracts the tap size from the fine code, and one that passes 0 goes to the tap below and adds it, so the delay moves by the step only. The tap size is the measured one, or the port's when ALIGN did not measure.
 
@@ -228,23 +230,22 @@ Each loss is a one-cycle pulse on the core's lost_lock, in the same cycle as the
 | band_search | SETTLE | 8 | cycles before each count |
 | fine_search | SETTLE | 6 | cycles after a code change before a measurement |
 | fine_search | MAX_STEPS | 24 | steps before cal_fail |
-| fine_search | STEP_SCALE | 260 | 3/4 of 1e6 / (32 x 45 ppm) / 2, fine codes times edges |
+| fine_search | STEP_SCALE | 228 | 0.95 x 1e6 / (64 x 65 ppm), fine codes times edges: 0.95 of the offset at the largest fine LSB of the corners |
+| fine_search | SIGN_STEP | 160 | a first step larger than this waits for the first count's sign |
 | fine_search | SLOW_SPACING | 4 | transitions at least this many edges apart are counted through the majority filter |
 | fine_search | ENOUGH_TRANSITIONS | 33 | transitions that end a measurement early |
 | dll_control | ALIGN_WINDOW | 4 | cycles per fine gear vote, the first dropped |
 | dll_control | SEARCH_WINDOW | 16 | cycles per search vote, the last three voted |
-| dll_control | SEARCH_FINE | 64 | fine code at tap 0 where the search starts |
 | dll_control | SEARCH_STEP | 64 | fine codes per search step |
-| dll_control | JUMP_TAPS | 2 | taps the pulse jumps down after a search that started late |
-| dll_control | JUMP_WINDOW | 32 | cycles of the first gear window after the jump, the last three voted |
+| dll_control | JUMP_WINDOW | 32 | cycles of the first search window and of the first gear window after a jump, the last three voted |
 | dll_control | ALIGN_FIRST_STEP | 8 | first fine gear step |
 | dll_control | ALIGN_REVERSALS | 4 | reversals at step 1 that end ALIGN |
 | dll_control | TRACK_PERIODS | 16 | gating periods per DLL step in TRACK |
 | dll_control | BOOST_AFTER | 1 | windows of one sign before the larger step |
 | dll_control | BIG_STEP | 4 | larger TRACK step in fine codes |
 | dll_control | BOOST_VOTES | 32 | net votes a window needs for the larger step |
-| dll_control | RAIL_WINDOWS | 4 | windows a measuring fine gear waits at a rail before it gives up |
-| dll_control | AVERAGE_WINDOWS | 16 | windows over which each lock point of the tap size measurement is averaged |
+| dll_control | RAIL_WINDOWS | 4 | windows a measuring fine gear waits at a rail before it measures again half a period up |
+| dll_control | AVERAGE_WINDOWS | 8 | windows over which each lock point of the tap size measurement is averaged |
 | ftl_control | FAST_STEP | 4 | first FTL step in LSB |
 | ftl_control | TRACK_VOTES | 2 | summed post-blank decisions per tracking gear step, 1 to 4 |
 | ftl_control | HOLD_DECISIONS | 8 | post-blank decisions ignored after a start in TRACK with start_state 2 (counted after the M = 2 thinning) |
@@ -399,5 +400,5 @@ Each entry is a failure met while building this, its cause and its fix.
 - FINE's step assumes a 45 ppm LSB. At the measured 41.2 ppm each step covers 69 % of the offset instead of 75 %, which costs a step, and an LSB over 60 ppm would overshoot.
 - At one edge in two the tank's phase still moves over about 6 ps peak to peak at the sample in the logic bench's cold-start hold (-3.2 to +2.9 ps), against 4.0 ps at one edge in four and 2.5 ps at one edge in eight. The jitter budget of the architecture counts 1.0 to 1.5 ps for the FTL, so the model's deterministic jitter at M = 2 and 4 needs a look.
 - The lock flag rises on a tank that slips once in a few tens of edges (logic bench, listed misses), because div64 resolves only 64 DCO cycles and the DLL's decisions still alternate. Loss of lock catches such a tank only after 128 to 192 slips.
-- The flag's rise sets the lock time. With BAND and FINE taking about 38 us at 121.875 MHz, the model's cold starts lock in up to 49.5 us at tt and ss and 55.1 us at ff (nominal and saved parameter sets), so the 41 us of the budget is not reached. FINE (10 us in the budget, 17 us here) and ALIGN (5 us, up to 9 us here) hold most of the excess.
+- The flag's rise sets the lock time. BAND and FINE take 32.4 to 35.1 us at 121.875 MHz, and the model bench's starts lock in at most 43.5 us at tt, 46.3 us at ss and 49.8 us at ff (development runs of the lock-time repair, model), so every corner takes longer than the budget's 41 us. FINE (10 us in the budget, 10.6 to 13.3 us here) and ALIGN (5 us, 5.2 to 11.7 us here) hold most of the excess.
 - The logic bench runs the nominal parameters only. The model bench's parameters at each corner can be passed in LOGIC_BENCH_PARAMS, which has not been run.

@@ -104,7 +104,7 @@ with f_inj from β at the default pulse code, scaled by the share of injected ed
 
 | Row | How the model gets it |
 |---|---|
-| model.lock_time_us | enable at mid-scale presets, BAND included, at 121.875, 125 and 128.125 MHz and one edge in 2, 4 and 8; lock is the start of the last stretch in TRACK without a slip and with the sample within T_dco/8 of the rising crossing, lasting at least 20 µs of a 100 µs run; the worst of the nine |
+| model.lock_time_us | enable at mid-scale presets, BAND included, at 121.875, 125 and 128.125 MHz and one edge in 2, 4 and 8, noise seed 1; the time is the rise of the logic's lock flag, and it counts only if the model already judges the loop locked there: the last stretch in TRACK without a slip, with the sample within T_dco/8 of the rising crossing and the pulse within T_dco/4 of one period after the sample, lasting at least 20 µs of a 100 µs run; the worst of the nine; each start's time in each state up to the flag and FINE's walk (codes on entering and leaving FINE, and the number of moves) are printed |
 | model.drift_lock_held | from lock at one end, supply ramped from 1.71 to 1.89 V and from 1.89 to 1.71 V in 100 µs, temperature from -40 to 125 °C in 10 ms, at each gating rate; 1 when no run slips a cycle |
 | model.offset_ppm | largest mean ε over any 1 µs in those runs |
 | model.inj_bw_mhz | f_inj at pulse code 15 at 128.125 MHz |
