@@ -21,7 +21,7 @@ The second column is the development run at tt, the third what each bench printe
 | fault `ftl_blanked_edge` (`logic` bench) | 1 | 52 | 46 |
 | Total | | about 7230 (121 CPU minutes) | 6817 (114 CPU minutes) |
 
-Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes. The run of commit ed7f87e printed 8425 CPU s (140 CPU minutes) in 36 minutes with the same figures, under a heavier load, which is why the budget is counted from runs alone.
+Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes. The run of commit ed7f87e printed 8425 CPU s (140 CPU minutes) in 36 minutes with the same figures, under a heavier load, which is why the budget is counted from runs alone. The clean-clone CI run of commit e8614df printed 22443 CPU s (374 CPU minutes) in 81 minutes for the same circuits (loop 3313 to 3427 a corner); on that day the logic bench of commit 09c67af, run alone, printed 148 CPU s against 57 in that commit's own CI run, so the machine itself ran about 2.6 times slower.
 
 ## `divider` bench
 
