@@ -617,7 +617,9 @@ class Dll:
         reachable = (tap != 0 and fine + s.tap_size <= 255) or (tap != 15 and fine >= s.tap_size)
         shift_now = (gear_done and self.measure_pending and not averaging and not reachable and self.shifts != 2
                      and not (moving and gear_rail and carry))
-        rail_shift = False
+        # a measuring gear still pushed past its rail once its waiting windows are over
+        rail_shift = (moving and gear_rail and self.measuring and not averaging and rail_pushes >= s.rail_windows - 1
+                      and self.shifts != 2)
 
         self.step = next_step
         if not gear_rail or not moving:
@@ -638,10 +640,9 @@ class Dll:
         elif moving and gear_rail and (averaging or rail_pushes < s.rail_windows - 1):
             if not averaging:
                 self.rail_pushes = rail_pushes + 1
-        elif moving and gear_rail and self.shifts != 2:
+        elif rail_shift:
             # the neighbour's lock point lies past the rail, so the port's tap size is off: the measurement moves
             # half a DCO period up from the first point (below)
-            rail_shift = True
             self.measuring = False
             self.measure_pending = True
         elif moving and gear_rail:

@@ -294,12 +294,12 @@ def test_tap_size_measured_with_the_port_off_matches_rtl(image, tmp_path, scale)
     assert abs(loop.plant.delay * 32 * 121.875e6 - 1) < 0.125
 
 
-@pytest.mark.parametrize("corner, f_ref, rate", [("tt", 121.875e6, 0), ("ss", 128.125e6, 1), ("ff", 128.125e6, 0),
+@pytest.mark.parametrize("corner, f_ref, rate", [("tt", 121.875e6, 0), ("ss", 125e6, 1), ("ff", 128.125e6, 0),
                                                  ("ff", 121.875e6, 0)])
 def test_corner_cold_starts_lock_one_period_late_and_match_rtl(image, tmp_path, corner, f_ref, rate):
-    # Starts that ended ALIGN half a period after the sample, or took FINE over 20 us, on the corner sets: the
-    # tank lags the climb, so the search sees its first turns late, and at ss 128.125 MHz FINE walks from the top
-    # band's mid-scale code
+    # Starts on the corner sets that, with FINE's step sized for 45 ppm and ALIGN's stop at 0.125 periods, ended
+    # ALIGN half a period after the sample (tt and ff: the tank lags the climb, so the search sees its first turns
+    # late) or took FINE 24.1 us (ss)
     params = Parameters.from_json(LVT_DIVIDER[corner])
     loop, record = replay(image, tmp_path, params, f_ref, settings_for(params, gate_rate=rate), duration=70e-6)
     assert not loop.logic.cal_fail
