@@ -372,3 +372,9 @@ Fix: three gain stages of lvt devices, each behind its own coupling capacitor wi
 The divider with lvt gain stages loads each tank node with 9.3 fF against 4.3 fF, so at the same codes the DCO runs 950 to 1800 ppm lower, 21 to 31 fine codes. FINE stepped 0.95 of the offset at a 45 ppm LSB, which is 1.2 to 1.4 times the offset at the corners' 56 to 65 ppm, so it stepped past the target and its turn rule then stepped the wrong way: FINE took up to 22.8 us at tt and 24.1 us at ss (development run of the model bench at commit 09c67af, model). ALIGN's search sees each turn late by the tank's lag behind the climb, up to 0.15 DCO periods on a first turn met while the tank still pulls in, and its stop rule (the lowest turn at least 0.125 periods above code 0) then took the turn at half a period from some starts. Lock from enable came to 52.7 us and no held lock from one start at tt, 58.3 us at ss, and no held lock from four starts at ff (clean-clone CI run of commit 50c4d54, model).
 
 Fix: FINE steps 0.95 of the offset at 65 ppm, the largest fine LSB of the corners, and ALIGN takes k = 1 at the lowest turn seen at least 0.25 periods above code 0. The architecture's 0.2 periods, which leaves out the lag, ended 7 of 27 ff starts at half a period (model, noise seeds 1 to 3). With the new FINE a lock point 9 codes from the neighbouring tap's rail showed that the tap size measurement kept a port's size 20 % short when the neighbour's point lay past the rail (logic bench, cold start at one edge in two and 121.875 MHz); such a measurement now starts again half a period up. The model bench's starts then lock in at most 43.5 us at tt, 46.3 us at ss and 49.8 us at ff (development runs of commit 09c67af with these changes, model), and noise seeds 2 and 3 give at most 46.3, 47.9 and 52.4 us.
+
+## CI stopped the loop and step benches at their time-outs
+
+CI's run of commit 863f990 ended SIGNOFF FAIL after 88 minutes of sign-off, with no failed row: the loop bench at tt and ff passed its 60-minute time-out and the step bench at ff its 30-minute one, so those runs gave no figures. The same benches had printed 3440 CPU s for the loop at ss and about 1750 CPU s a corner for the step bench in that run, and 3049 to 3238 and 1477 to 1610 CPU s in the clean-clone run of the same commit, where they finished. The circuits and benches were those of runs that had printed 1809 to 2004 and 451 to 465 CPU s a corner (clean-clone CI runs of commits 35ec428 and 487e26e). The machine ran every bench about twice as slowly: the logic bench of commit 09c67af, run alone, printed 111 CPU s against 57 in its own CI run, and the loop bench at tt, run alone under `signoff sim`, took 76 CPU s for its first free run and 759 for its settling run against 40 and 323 in the cost table. The time-outs had been set at about 1.1 times the slowest runs of the slow machine.
+
+Fix: the time-outs are set at about 1.5 times the slowest printed run: 90 minutes for the loop (3440 CPU s printed), 45 for the step bench (about 1750), 40 for the model bench (1333) and 6 for the dco bench (166 a run). A longer loop time-out would leave too little of CI's 120 minutes for the fault reruns, which start after the benches and took about 21 minutes. The benches' cost is unchanged, and the loop's 54 to 57 CPU minutes a corner on that machine stay over the 40 allowed a bench and corner (`ci_cpu_budget`).
