@@ -21,7 +21,7 @@ The second column is the development run at tt, the third what each bench printe
 | fault `ftl_blanked_edge` (`logic` bench) | 1 | 52 | 46 |
 | Total | | about 7230 (121 CPU minutes) | 6817 (114 CPU minutes) |
 
-Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes. The run of commit ed7f87e printed 8425 CPU s (140 CPU minutes) in 36 minutes with the same figures, under a heavier load, which is why the budget is counted from runs alone. The clean-clone CI run of commit e8614df printed 22443 CPU s (374 CPU minutes) in 81 minutes for the same circuits (loop 3313 to 3427 a corner); on that day the logic bench of commit 09c67af, run alone, printed 148 CPU s against 57 in that commit's own CI run, so the machine itself ran about 2.6 times slower. CI's run of commit 863f990 stopped the loop at tt and ff and the step bench at ff at their time-outs of 60 and 30 minutes, after the loop at ss had printed 3440 CPU s and the step bench about 1750 CPU s a corner; the clean-clone CI run of the same commit printed 21327 CPU s (355 CPU minutes) in 79 minutes of sign-off, with the loop at 3049 to 3238 CPU s a corner. On that machine the logic bench of commit 09c67af, run alone, printed 111 CPU s against 57, and the loop bench at tt, run alone under `signoff sim`, took 76 CPU s for its first free run and 759 for its settling run against the 40 and 323 below.
+Both totals are within the 140 CPU minutes that the sign-off may take before the DCO core's layout and the logic's flow are added. CI's load was light in that run, so its figures came out near the development runs'. `.ci/run` prints the total of each run. The clean-clone CI run of commit cfdf186, whose benches print their whole CPU time, printed 6837 CPU s (114 CPU minutes) in 30 minutes. The run of commit ed7f87e printed 8425 CPU s (140 CPU minutes) in 36 minutes with the same figures, under a heavier load, which is why the budget is counted from runs alone. The clean-clone CI run of commit e8614df printed 22443 CPU s (374 CPU minutes) in 81 minutes for the same circuits (loop 3313 to 3427 a corner); on that day the logic bench of commit 09c67af, run alone, printed 148 CPU s against 57 in that commit's own CI run, so the machine itself ran about 2.6 times slower. CI's run of commit 863f990 stopped the loop at tt and ff and the step bench at ff at their time-outs of 60 and 30 minutes, after the loop at ss had printed 3440 CPU s and the step bench about 1750 CPU s a corner; the clean-clone CI run of the same commit printed 21327 CPU s (355 CPU minutes) in 79 minutes of sign-off, with the loop at 3049 to 3238 CPU s a corner. On that machine the logic bench of commit 09c67af, run alone, printed 111 CPU s against 57, and the loop bench at tt, run alone under `signoff sim`, printed 2878 CPU s against the 1721 below (first free run 76 against 40, settling run 759 against 323, in-lock run 1435 against 944), with the same figures as in CI (locked in both runs, spur -44.86 dBc, dj 2.802 ps, power 9.516 mW).
 
 ## Time-outs
 
