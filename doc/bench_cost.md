@@ -25,7 +25,7 @@ Both totals are within the 140 CPU minutes that the sign-off may take before the
 
 ## Time-outs
 
-Each bench's `minutes` in `signoff/ilcm.toml` is its time-out, set at 1.5 to 2.2 times the slowest run that a CI run of this design has printed: loop 90 minutes (3440 CPU s), step 45 (about 1750), model 40 (1333), dco 6 (166 a run), divider 5 (96) and logic 15 (124). The fault reruns start once the benches have ended and took about 21 minutes in the clean-clone run, so a loop that ran to its time-out would still leave CI inside its 120 minutes. A time-out stops a run that has hung; it does not bound the cost, which is the budget above.
+Each bench's `minutes` in `signoff/ilcm.toml` is its time-out, set at 1.5 to 2.2 times the slowest run that a CI run of this design has printed: loop 90 minutes (3440 CPU s), step 45 (about 1750), model 40 (1333), dco 6 (166 a run), divider 5 (96) and logic 15 (124). The fault reruns start once the benches have ended and took about 21 minutes in the clean-clone run, so a loop that ran to its time-out would still leave CI inside its 120 minutes. A time-out stops a run that has hung; it does not bound the cost, which is the budget above. A bench within the 40 CPU minutes allowed a corner needs no more than 60 minutes, so the loop's 90 is a stopgap until its cost is cut by about a third; the in-lock run on transistors takes half of it, and each of that run's segments is sized by what it measures.
 
 ## `divider` bench
 

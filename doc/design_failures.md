@@ -377,4 +377,4 @@ Fix: FINE steps 0.95 of the offset at 65 ppm, the largest fine LSB of the corner
 
 CI's run of commit 863f990 ended SIGNOFF FAIL after 88 minutes of sign-off, with no failed row: the loop bench at tt and ff passed its 60-minute time-out and the step bench at ff its 30-minute one, so those runs gave no figures. The same benches had printed 3440 CPU s for the loop at ss and about 1750 CPU s a corner for the step bench in that run, and 3049 to 3238 and 1477 to 1610 CPU s in the clean-clone run of the same commit, where they finished. The circuits and benches were those of runs that had printed 1809 to 2004 and 451 to 465 CPU s a corner (clean-clone CI runs of commits 35ec428 and 487e26e). The machine ran every bench about twice as slowly: the logic bench of commit 09c67af, run alone, printed 111 CPU s against 57 in its own CI run, and the loop bench at tt, run alone under `signoff sim`, printed 2878 CPU s against 1721 in the cost table, with the same lock, spur, jitter and power as before. The time-outs had been set at about 1.1 times the slowest runs of the slow machine.
 
-Fix: the time-outs are set at 1.5 to 2.2 times the slowest printed run: 90 minutes for the loop (3440 CPU s printed), 45 for the step bench (about 1750), 40 for the model bench (1333) and 6 for the dco bench (166 a run). A longer loop time-out would leave too little of CI's 120 minutes for the fault reruns, which start after the benches and took about 21 minutes. The benches' cost is unchanged, and the loop's 54 to 57 CPU minutes a corner on that machine stay over the 40 allowed a bench and corner (`ci_cpu_budget`).
+Fix, a stopgap: the time-outs were raised to 1.5 to 2.2 times the slowest printed run (`doc/bench_cost.md`, section Time-outs), so that CI ends with every figure. This does not mend the cause. The loop's 51 to 58 CPU minutes a corner on that machine are over the 40 allowed a bench and corner, within which a 60-minute time-out would be enough; the loop's cost has to be cut by about a third (`ci_cpu_budget`), and its time-out then goes back to 60 minutes.
