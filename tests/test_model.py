@@ -268,3 +268,12 @@ def test_excursion_rows_are_the_largest_and_fail_on_a_run_without_lock():
     assert modelbench.excursion_rows(good) == pytest.approx((2.0, 1.1))
     assert modelbench.excursion_rows(good + [closed_loop.Excursion(2, F_REF, False)]) == (math.inf, math.inf)
     assert modelbench.excursion_rows([]) == (math.inf, math.inf)
+
+
+def test_cold_start_rows_take_the_latest_lock_and_count_the_starts_without_one():
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tb"))
+    from ilcmbench import modelbench
+    held = [("a", 40e-6), ("b", 46e-6)]
+    assert modelbench.cold_start_rows(held) == (46e-6, 0)
+    assert modelbench.cold_start_rows(held + [("c", None), ("d", None)]) == (math.inf, 2)
+    assert modelbench.cold_start_rows([]) == (math.inf, math.inf)

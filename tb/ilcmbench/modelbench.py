@@ -68,6 +68,9 @@ NOISE_POINTS = 8
 # bias and supply 0.2 ps. They are budget figures, not simulations.
 BUDGET_JITTER = {"path edges": 0.5e-12, "cml buffer": 0.1e-12, "bias and supply": 0.2e-12}
 
+# noise seeds of the cold starts behind the lock rows
+LOCK_SEEDS = (1, 2, 3, 4)
+
 LOAD_ESTIMATE = "cloadp tank_p 0 60f\ncloadn tank_n 0 60f\n"
 
 
@@ -576,31 +579,52 @@ def fit(figures, corner):
 
 
 def settings_for(params):
+    """Settings of a loop that has aligned once: the port's tap size is the corner's own, as ALIGN measures it."""
     return Settings(tap_size=int(round(params.tap_delay / params.dcdl_step)))
+
+
+def cold_start_rows(starts):
+    """The lock rows from cold starts given as (label, locked_at or None): the latest flag rise over the starts
+    (s, printed in us), inf when any start holds no lock one DCO period after the sample, and the number of
+    such starts; inf for both when no start was run."""
+    if not starts:
+        print("# lock_time fails: no cold start was run")
+        return math.inf, math.inf
+    misses = [label for label, locked_at in starts if locked_at is None]
+    for label in misses:
+        print(f"# lock fails: {label} holds no lock one DCO period after the sample")
+    worst = math.inf if misses else max(locked_at for _, locked_at in starts)
+    return worst, len(misses)
 
 
 def model_rows(params):
     rows = {}
 
-    # lock from enable, BAND included, worst over reference and gating rate
-    worst = 0.0
-    for f_ref in closed_loop.F_REFS:
-        for rate in closed_loop.GATE_RATES:
-            locked_at, loop, record = closed_loop.lock_time(params, f_ref, rate, settings=settings_for(params))
-            state = loop.logic
-            print(f"# lock f_ref {f_ref / 1e6:.3f} MHz, one edge in {2 ** (rate + 1)}: "
-                  + (f"{locked_at * 1e6:.1f} us" if locked_at is not None else "no held lock")
-                  + f", coarse {state.coarse}, fine {state.fine}, tap {state.dll.tap}, DCDL fine {state.dll.fine}, "
-                  f"pulse {loop.plant.delay * N_DIV * f_ref:.2f} periods after the sample, "
-                  f"slips {record.slips}, cal_fail {int(state.cal_fail)}")
-            split = closed_loop.state_split(record, locked_at)
-            print("#   time by state: " + ", ".join(f"{name} {seconds * 1e6:.1f} us" for name, seconds in split.items()))
-            walk = closed_loop.fine_walk(record)
-            print("#   FINE: " + ("not entered" if walk is None else
-                                   f"coarse {walk[0][0]}, fine {walk[0][1]} to coarse {walk[1][0]}, fine {walk[1][1]} "
-                                   f"in {walk[2]} moves"))
-            worst = math.inf if locked_at is None else max(worst, locked_at)
+    # Lock from enable, BAND included, worst over reference, gating rate and noise seed. Each start is a cold one:
+    # every register at its reset value but CONTROL and the gating rate.
+    starts = []
+    for seed in LOCK_SEEDS:
+        for f_ref in closed_loop.F_REFS:
+            for rate in closed_loop.GATE_RATES:
+                locked_at, loop, record = closed_loop.lock_time(params, f_ref, rate, seed, settings=Settings())
+                state = loop.logic
+                label = f"f_ref {f_ref / 1e6:.3f} MHz, one edge in {2 ** (rate + 1)}, seed {seed}"
+                print(f"# lock {label}: "
+                      + (f"{locked_at * 1e6:.1f} us" if locked_at is not None else "no held lock")
+                      + f", coarse {state.coarse}, fine {state.fine}, tap {state.dll.tap}, DCDL fine {state.dll.fine}, "
+                      f"tap size {state.dll.tap_step}, pulse {loop.plant.delay * N_DIV * f_ref:.2f} periods after "
+                      f"the sample, slips {record.slips}, cal_fail {int(state.cal_fail)}")
+                split = closed_loop.state_split(record, locked_at)
+                print("#   time by state: " + ", ".join(f"{name} {seconds * 1e6:.1f} us"
+                                                        for name, seconds in split.items()))
+                walk = closed_loop.fine_walk(record)
+                print("#   FINE: " + ("not entered" if walk is None else
+                                       f"coarse {walk[0][0]}, fine {walk[0][1]} to coarse {walk[1][0]}, fine "
+                                       f"{walk[1][1]} in {walk[2]} moves"))
+                starts.append((label, locked_at))
+    worst, misses = cold_start_rows(starts)
     rows["lock_time_us"] = worst * 1e6
+    rows["lock_misses"] = misses
 
     # supply and temperature ramps at each gating rate
     held, offset = True, 0.0
