@@ -13,7 +13,8 @@ class Settings:
     preset_fine: int = 256
     preset_tap: int = 8
     preset_dcdl: int = 128
-    tap_size: int = 100
+    # TAP_SIZE's reset value, as in register_port
+    tap_size: int = 165
     fine_bound: int = 156
     start_phase: int = 0
     # sequencer

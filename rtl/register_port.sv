@@ -176,7 +176,12 @@ module register_port (
             fine_preset <= MID_FINE;
             preset_tap_register <= MID_TAP;
             preset_dcdl_register <= MID_DCDL;
-            tap_size <= 8'd100;
+            // The DCDL's tap is 150 to 161 fine codes over the corners. At ff a cold
+            // start holds k = 1 with the port from 0.93 to at least 1.33 times the
+            // tap, because a short port lengthens the search's climb at each carry
+            // and the count of half periods errs, so the reset value sits just above
+            // the taps
+            tap_size <= 8'd165;
             start_phase <= 3'd0;
             rate_refused <= 1'b0;
             lost_lock <= 1'b0;

@@ -308,6 +308,20 @@ def test_corner_cold_starts_lock_one_period_late_and_match_rtl(image, tmp_path, 
     assert closed_loop.flag_lock(record, t_dco=loop.plant.t_ref / 32) is not None
 
 
+@pytest.mark.parametrize("corner, f_ref, rate, seed", [("tt", 121.875e6, 0, 3), ("ss", 121.875e6, 0, 4),
+                                                       ("ff", 125e6, 0, 1), ("ff", 128.125e6, 0, 2)])
+def test_cold_starts_at_the_reset_values_lock_one_period_late_and_match_rtl(image, tmp_path, corner, f_ref, rate,
+                                                                             seed):
+    # Starts with every register at its reset value but CONTROL and RATE, whose ALIGN ends half a DCO period or
+    # more from k = 1 with TAP_SIZE a third short of the tap
+    params = Parameters.from_json(LVT_DIVIDER[corner])
+    settings = Settings(gate_rate=rate)
+    loop, record = replay(image, tmp_path, params, f_ref, settings, seed=seed, duration=70e-6)
+    assert not loop.logic.cal_fail
+    assert abs(loop.plant.delay * 32 * f_ref - 1) < 0.125
+    assert closed_loop.flag_lock(record, t_dco=loop.plant.t_ref / 32) is not None
+
+
 def test_fine_walk_steps_short_of_the_target_at_the_largest_lsb():
     # FINE's step is 0.95 of the offset at a 65 ppm LSB, so with that LSB it never steps past the target: from
     # +0.64 % the code moves one way only and FINE ends within its bound

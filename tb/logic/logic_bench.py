@@ -7,6 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from model.closed_loop import noiseless
+from model.logic import Settings
 from model.loop_model import N_DIV, Parameters, Plant
 
 # Registers
@@ -289,13 +290,23 @@ class Cases:
 
     # cases
 
-    async def cold_start(self, params, rate, f_ref, port_scale=0.8):
+    async def cold_start(self, params, rate, f_ref, port_scale=0.8, seed=1, name=None):
         case = f"cold start, rate {rate}, {f_ref / 1e6:.3f} MHz"
-        if port_scale != 0.8:
-            case += f", port tap size {port_scale:g} times the model's"
-        # a tap size on the port 20 % short (or as given), which ALIGN's measurement replaces
-        port_size = int(port_scale * params.tap_delay / params.dcdl_step)
-        await self.setup(params, f_ref=f_ref, rate=rate, presets={TAP_SIZE: port_size})
+        if name:
+            case += f", {name}"
+        if port_scale is None:
+            # every register at its reset value but CONTROL and RATE
+            case += f", TAP_SIZE at its reset value, seed {seed}"
+            await self.setup(params, f_ref=f_ref, rate=rate, seed=seed)
+            port_size = await self.bench.read(TAP_SIZE)
+            self.check(case, port_size == Settings().tap_size,
+                       f"TAP_SIZE reads {port_size} after reset, the model's copy {Settings().tap_size}")
+        else:
+            if port_scale != 0.8:
+                case += f", port tap size {port_scale:g} times the model's"
+            # a tap size on the port 20 % short (or as given), which ALIGN's measurement replaces
+            port_size = int(port_scale * params.tap_delay / params.dcdl_step)
+            await self.setup(params, f_ref=f_ref, rate=rate, seed=seed, presets={TAP_SIZE: port_size})
         await self.bench.write(CONTROL, ENABLE)
         found, time_us = await self.until_locked(100)
         self.check(case, found, f"locked after {time_us:.1f} us from enable")
@@ -740,6 +751,12 @@ async def reset_run(dut, log):
     return unknown
 
 
+def corner_params(corner):
+    """The model bench's parameter set of a corner, as saved in tests/cases."""
+    return Parameters.from_json(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tests", "cases",
+                                             f"model_params_{corner}_lvt_divider.json"))
+
+
 @cocotb.test()
 async def logic_bench(dut):
     log = dut._log
@@ -765,6 +782,10 @@ async def logic_bench(dut):
         # with the port's size 20 % long no neighbouring tap seems to reach the lock point, so ALIGN measures
         # half a period up
         ("cold_long_port", cases.cold_start(params, 0, 121.875e6, port_scale=1.2)),
+        # cold starts with TAP_SIZE at its reset value, on the tt and ff parameter sets of the model bench; the ff
+        # start ends ALIGN half a DCO period from k = 1 with a port a third short of the tap
+        ("cold_reset_tt", cases.cold_start(corner_params("tt"), 0, 121.875e6, port_scale=None, seed=3, name="tt set")),
+        ("cold_reset_ff", cases.cold_start(corner_params("ff"), 0, 125e6, port_scale=None, name="ff set")),
         ("fine_plus_064", cases.fine_start(params, 0.0064)),
         ("fine_minus_064", cases.fine_start(params, -0.0064)),
         ("fine_plus_110", cases.fine_start(params, 0.011)),

@@ -15,7 +15,7 @@ module replay_core;
     logic [8:0]  preset_fine = 9'd256;
     logic [3:0]  preset_tap = 4'd8;
     logic [7:0]  preset_dcdl = 8'd128;
-    logic [7:0]  tap_size = 8'd100;
+    logic [7:0]  tap_size = 8'd165;
     logic [3:0]  pw_code = 4'd7;
     logic [1:0]  gate_rate = 2'd1;
     logic        auto_relock = 1'b0;
