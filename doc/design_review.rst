@@ -587,6 +587,12 @@ run in this table yet.
      - high
      - FINE's step from 65 ppm; k = 1 at the lowest turn 0.25 T up.
      - Row ``lock_time_slow``; corner-set model tests.
+   * - --
+     - A cold start with TAP_SIZE at its reset value, 100 codes against taps of
+       150 to 161, ends ALIGN half a period or more from k = 1.
+     - high
+     - TAP_SIZE resets to 165, just above the taps.
+     - Row ``lock_cold_start``; logic bench reset starts; RTL replays.
 
 Found at the crossings
 ----------------------

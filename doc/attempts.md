@@ -48,8 +48,9 @@ The DLL's larger TRACK step brought the supply ramps to 48 to 86 ppm at tt. The 
 | 2 | 48.98 us | 49.24 | no lock at 128.125 MHz, one edge in two |
 | 3 | 48.65 us | 60.66 | no held lock from some starts |
 | 4 | 43.46 us | 46.34 | 49.76 |
+| 5 | 47.11 us | 48.01 | 52.39 |
 
-With the earlier DCO the two-turn ALIGN search gave 43.5, 46.4 and 41.8 us in the model. The new DCO's larger fine LSB (56 ppm against 41) and band table lengthen FINE and ALIGN, which were tuned for the old one (`align_time`). The divider with lvt gain stages then moved the DCO 950 to 1800 ppm lower at the same codes, and the clean-clone CI run of commit 50c4d54 gave no held lock from one start and 52.7 us elsewhere at tt, 58.3 us at ss and no held lock from four starts at ff. Attempt 4 steps FINE by 0.95 of the offset at 65 ppm, the largest fine LSB of the corners, takes ALIGN's lock point at the lowest turn seen at least 0.25 periods above code 0, and measures the tap size again half a period up when the neighbour's lock point lies past the rail (model bench at tt, ss and ff, development runs of the lock-time repair, model). Noise seeds 2 and 3 give up to 46.3, 47.9 and 52.4 us (`lock_time_margin`).
+With the earlier DCO the two-turn ALIGN search gave 43.5, 46.4 and 41.8 us in the model. The new DCO's larger fine LSB (56 ppm against 41) and band table lengthen FINE and ALIGN, which were tuned for the old one (`align_time`). The divider with lvt gain stages then moved the DCO 950 to 1800 ppm lower at the same codes, and the clean-clone CI run of commit 50c4d54 gave no held lock from one start and 52.7 us elsewhere at tt, 58.3 us at ss and no held lock from four starts at ff. Attempt 4 steps FINE by 0.95 of the offset at 65 ppm, the largest fine LSB of the corners, takes ALIGN's lock point at the lowest turn seen at least 0.25 periods above code 0, and measures the tap size again half a period up when the neighbour's lock point lies past the rail (model bench at tt, ss and ff, development runs of the lock-time repair, model). Noise seeds 2 and 3 gave up to 46.3, 47.9 and 52.4 us. Those starts had the corner's own tap size on the TAP_SIZE port; from the registers' reset values, 100 codes for TAP_SIZE, 1, 1 and 20 of 36 starts over noise seeds 1 to 4 held no lock one DCO period after the sample at tt, ss and ff. Attempt 5 resets TAP_SIZE to 165 codes, just above the DCDL's taps, and the model bench runs its cold starts at the reset values over seeds 1 to 4: every start holds lock at k = 1, in at most 47.11, 48.01 and 52.39 us (`signoff sim` of commit bc71968, model). At ff 4 of 36 starts take over 50 us, all at 121.875 MHz, where BAND takes 21.8 us, FINE 13.3 us and ALIGN up to 14.3 us.
 
 ## agree_settle and agree_peak (tt, ss)
 

@@ -74,7 +74,7 @@ The run-in is two gating periods, over which the loop bench's judgement needs a 
 
 ## `model` bench
 
-Figures from the bench at commit 76b863a. The model rows themselves take 73 CPU s of Python.
+Figures from the bench at commit 76b863a. The model rows themselves took 73 CPU s of Python there. With the cold starts run over four noise seeds (36 starts a corner, about 0.3 CPU s each) they printed 125 to 127 CPU s a corner under `signoff sim` of commit bc71968, run with the three corners side by side, while its simulations printed 494 to 516 CPU s against 282 at commit 76b863a, so the machine ran about 1.8 times as slowly.
 
 | Run | Simulated | Step | CPU s | Devices | Process |
 |---|---|---|---|---|---|

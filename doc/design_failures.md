@@ -378,3 +378,9 @@ Fix: FINE steps 0.95 of the offset at 65 ppm, the largest fine LSB of the corner
 CI's run of commit 863f990 ended SIGNOFF FAIL after 88 minutes of sign-off, with no failed row: the loop bench at tt and ff passed its 60-minute time-out and the step bench at ff its 30-minute one, so those runs gave no figures. The same benches had printed 3440 CPU s for the loop at ss and about 1750 CPU s a corner for the step bench in that run, and 3049 to 3238 and 1477 to 1610 CPU s in the clean-clone run of the same commit, where they finished. The circuits and benches were those of runs that had printed 1809 to 2004 and 451 to 465 CPU s a corner (clean-clone CI runs of commits 35ec428 and 487e26e). The machine ran every bench about twice as slowly: the logic bench of commit 09c67af, run alone, printed 111 CPU s against 57 in its own CI run, and the loop bench at tt, run alone under `signoff sim`, printed 2878 CPU s against 1721 in the cost table, with the same lock, spur, jitter and power as before. The time-outs had been set at about 1.1 times the slowest runs of the slow machine.
 
 Fix, a stopgap: the time-outs were raised to 1.5 to 2.2 times the slowest printed run (`doc/bench_cost.md`, section Time-outs), so that CI ends with every figure. This does not mend the cause. The loop's 51 to 58 CPU minutes a corner on that machine are over the 40 allowed a bench and corner, within which a 60-minute time-out would be enough; the loop's cost has to be cut by about a third (`ci_cpu_budget`), and its time-out then goes back to 60 minutes.
+
+## A cold start with TAP_SIZE at its reset value ended away from k = 1
+
+TAP_SIZE reset to 100 codes, about a third short of the DCDL's taps of 150 to 161 codes over the corners (model bench). A cold start from enable has only the registers' reset values, and ALIGN uses the port's size before it measures one: the search carries to the next tap with it, and the tap size measurement moves to the neighbouring tap by it and judges reach with it. Each carry then moved the pulse by the climb step plus the port's error, while the search counted the step alone, so the count of half periods from code 0 erred and the climb could pass the quarter period within which g holds the tank on its crossing. The model bench gave every start the corner's own tap size, which a chip from reset does not have, so it did not show this. With every register at its reset value but CONTROL and RATE, the model rows replayed on the parameter sets in `tests/cases` held no lock one DCO period after the sample in 1, 1 and 20 of 36 starts at tt, ss and ff (noise seeds 1 to 4); the ff starts ended at 0.54 periods. With seeds 1 to 10 (development runs of the model on the same sets, 90 starts a corner) 2, 5 and 48 starts missed, ending at 2.05 periods at tt, 1.53 at ss, and 0.54 or 3.04 periods or in cal_fail at ff.
+
+Fix: TAP_SIZE resets to 165 codes, in the register port and the model's copy. A port short of the tap is the harmful side. In development runs of the model on the same sets (90 starts a corner, seeds 1 to 10, commit bc71968) a cold start held k = 1 at ff with the port from 0.93 to at least 1.33 times the tap, at tt from 0.78 and at ss from 0.75; with the DCDL's uneven tap steps at tt scaled to each corner's mean tap, and to 1.1 times it, every start held k = 1 at 165 as well. The model bench's lock rows now run cold starts at the reset values over noise seeds 1 to 4 and count the starts without a held lock at k = 1 (row `lock_cold_start`), and the logic bench runs two cold starts at the reset values on the tt and ff sets. Lock within 50 us still misses at ff, where the starts take up to 52.4 us (`lock_time` in the pending list).

@@ -63,7 +63,7 @@ ilcm_core is the logic without its register port, for benches that set the loops
 | preset_fine | in | 9 | DCO fine code in RESET and on enable |
 | preset_tap | in | 4 | DCDL tap in RESET and on enable |
 | preset_dcdl | in | 8 | DCDL fine code in RESET and on enable |
-| tap_size | in | 8 | DCDL fine codes per tap, used when ALIGN does not measure it |
+| tap_size | in | 8 | DCDL fine codes per tap: the search's carry, the tap size measurement's first move and reach, and TRACK's carry until ALIGN has measured it |
 | pw_code | in | 4 | pulse width, copied to pw |
 | gate_rate | in | 2 | 0 one edge in 2, 1 one in 4, 2 one in 8, 3 refused (the rate in use stays) |
 | auto_relock | in | 1 | restart from BAND on loss of lock or a DCDL rail in ALIGN |
@@ -92,7 +92,7 @@ A frame is 16 bits, most significant first, sampled on rising ser_clk edges whil
 | 0x05, 0x06 | FINE_LOW, FINE_HIGH | 7:0, 0 | 256 | fine preset |
 | 0x07 | TAP | 3:0 | 8 | DCDL tap preset |
 | 0x08 | DCDL | 7:0 | 128 | DCDL fine preset |
-| 0x09 | TAP_SIZE | 7:0 | 100 | tap size used when ALIGN does not measure it |
+| 0x09 | TAP_SIZE | 7:0 | 165 | tap_size; the reset value lies just above the DCDL's taps, and a value short of the tap can end ALIGN away from k = 1 (see DLL) |
 | 0x0a | PHASE | 2:0 | 0 | start_phase |
 | 0x10 | STATUS | see below | | read only, except that writing 1 clears bit 1 or 3 |
 | 0x11 | CODE_COARSE | 4:0 | | coarse code in use |
@@ -155,9 +155,9 @@ A shorting pulse holds either zero crossing of the tank, so the DLL has lock poi
 
 The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. The search sees each turn late, by up to one climb step and by the tank's lag behind the climb, which reaches 0.15 periods in the model on a first turn met while the tank still pulls in. The lock point k = 1 is the lowest turn seen at least 0.25 periods (half of P/2) above code 0, counted from the middle of the last climb step. From a rise seen at least 0.75 P above code 0 the pulse therefore jumps back one half period, to the codes at which the climb saw the fall, and from one at least 1.25 P above code 0 it jumps back two, to the codes of the first rise; below 0.75 P the fine gear starts where the search stopped. That gives k = 1 while x less the lag lies between 0.25 and 0.75. On the corner parameter sets (model bench, development runs at commit 09c67af, schematic) x is 0.48 to 0.51 at tt, 0.55 to 0.58 at ss and 0.39 to 0.41 at ff over the reference range, and `tests/test_model_logic.py` checks these sets against that window with half a climb step of margin. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first gear window after a jump lasts 32 cycles, because the jump can leave the pulse near g's unstable point, where the tank is slow to follow.
 
-We climb in fine steps, 19 to 29 ps over the corners, because a whole tap (45 to 72 ps, model bench) comes near or past the quarter period (62.5 ps) within which g pulls the tank back onto the crossing it holds, and past it the tank falls onto the other crossing. The jumps go back to codes that the climb has visited rather than by a count of taps, so that an error in the tap_size port does not move the landing.
+We climb in fine steps, 19 to 29 ps over the corners, because a whole tap (45 to 72 ps, model bench) comes near or past the quarter period (62.5 ps) within which g pulls the tank back onto the crossing it holds, and past it the tank falls onto the other crossing. At a carry the climb moves by the step plus the port's error against the tap, and the search still counts the step alone, so the climb and the count of half periods from code 0 hold only with the port near the tap. A port short of the tap is the harmful side: it lengthens each carry, and on the corner parameter sets a cold start held k = 1 at ff with the port from 0.93 to at least 1.33 times the tap, at tt from 0.78 and at ss from 0.75 (model, development runs of commit bc71968 on the parameter sets in `tests/cases`, 90 starts a corner; the same held with the DCDL's uneven tap steps at tt scaled to each corner's mean tap and to 1.1 times it). TAP_SIZE therefore resets to 165 codes, just above the taps of 150 to 161 codes over the corners (model bench). The jumps go back to codes that the climb has visited rather than by a count of taps, so that an error in the tap_size port does not move the landing.
 
-After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port, runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 8 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. It keeps whichever of the two lock points lies nearer fine code 128. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach (108 to 147 with the nominal 147-code taps). Reach is judged at the port's tap size, and for a point out of reach the measurement is made half a DCO period up, or a whole period up if that point is out of reach too, and the pulse then returns to the lock point's codes. If the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise, and once the gear has settled it waits at the rail for as long as the votes push. If every one of those windows pushes past the rail before the gear has settled, the neighbour's lock point lies past the rail, which a port's tap size that is off can hide from the reach test, and the measurement starts again half a DCO period up from the first lock point. After two such moves the first lock point and the port's value stay in place.
+After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port (TAP_SIZE, 165 codes unless written), runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 8 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. It keeps whichever of the two lock points lies nearer fine code 128. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach (108 to 147 with the nominal 147-code taps). Reach is judged at the port's tap size, and for a point out of reach the measurement is made half a DCO period up, or a whole period up if that point is out of reach too, and the pulse then returns to the lock point's codes. If the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise, and once the gear has settled it waits at the rail for as long as the votes push. If every one of those windows pushes past the rail before the gear has settled, the neighbour's lock point lies past the rail, which a port's tap size that is off can hide from the reach test, and the measurement starts again half a DCO period up from the first lock point. After two such moves the first lock point and the port's value stay in place.
 
 In TRACK the DLL sums the votes over 16 gating periods and moves the fine code by one step with the sign of the sum. From the second window of one sign on (BOOST_AFTER = 1), a window whose sum reaches a net BOOST_VOTES = 32 votes moves it by BIG_STEP = 4 instead. At M = 8 a window lasts 1.02 us and holds 112 votes, so a lag of a step or more reaches the count while BBPD noise about the lock point seldom does. The DLL then follows up to 4 fine steps a window, 1.2 ps/us at ff and 1.7 ps/us at ss, while at rest about 97 % of its moves are still a single code (model at tt, one edge in eight, 100 us). At M = 4 the window holds 48 votes and the count asks for two thirds of them, and at M = 2 the 16 votes never reach it. There a single step a window already gives 0.6 to 0.9 and 1.2 to 1.7 ps/us. We first took the count as half the window's cycles, which is the same at M = 8 but 16 votes at M = 4. In the per-edge checks (`tb/logic/logic_checks.sv`, noiseless, one edge in four) the larger steps then carried the DLL during the FTL's pull-in onto a code 4 steps off, where its votes cancel over the FTL's three-code limit cycle, and the fine code spanned three codes in 97 % of the windows. Without any condition on the sum, a quarter of the moves at rest were 4 codes and the code's spread doubled. With the larger step only after four windows of one sign, the lag on the supply ramp at M = 8 built up to several steps before each catch-up, and the FTL read it as up to 125 ppm. A step that passes fine 255 changes to the next tap and subtracts the tap size from the fine code, and one that passes 0 goes to the tap below and adds it, so the delay moves by the step only. The tap size is the measured one, or the port's when ALIGN did not measure.
 
@@ -353,11 +353,12 @@ One check is a listed miss. The mean fine code of the whole-sequence run after l
 
 ## Logic bench
 
-`make logic-bench`, or `signoff sim signoff/ilcm.toml logic`, runs tb/logic/run_logic_bench.py. It builds ilcm_logic with cocotb's Icarus runner and runs tb/logic/logic_bench.py, which closes both loops around the loop model (model/loop_model.py, `Parameters.nominal()`, one `Plant` a case). Every clk_half cycle the bench reads the codes from the output lines (the fine code from fine_t and fine_b), steps the plant over the reference edge at the rising clk_half edge with the previous codes and over the next one with the new codes and blank, toggles div64 every 32 of the plant's DCO cycles, and hands both decisions over as bb_a and bb_b at the next rising edge. The register port is driven bit by bit at clk_half / 8 while the loops run. A case judges lock from the model, not from the flag alone: over a 10 us hold the flag must be high 90 % of the time, the plant must not slip, and its free-running offset must average within 100 ppm. Cases that start in TRACK compute their presets from the model (band, fine LSB, path, and the zero of g at pulse code 7) and hand the tank over when injection starts.
+`make logic-bench`, or `signoff sim signoff/ilcm.toml logic`, runs tb/logic/run_logic_bench.py. It builds ilcm_logic with cocotb's Icarus runner and runs tb/logic/logic_bench.py, which closes both loops around the loop model (model/loop_model.py, `Parameters.nominal()` but for two cold starts on the model bench's tt and ff parameter sets in `tests/cases`, one `Plant` a case). Every clk_half cycle the bench reads the codes from the output lines (the fine code from fine_t and fine_b), steps the plant over the reference edge at the rising clk_half edge with the previous codes and over the next one with the new codes and blank, toggles div64 every 32 of the plant's DCO cycles, and hands both decisions over as bb_a and bb_b at the next rising edge. The register port is driven bit by bit at clk_half / 8 while the loops run. A case judges lock from the model, not from the flag alone: over a 10 us hold the flag must be high 90 % of the time, the plant must not slip, and its free-running offset must average within 100 ppm. Cases that start in TRACK compute their presets from the model (band, fine LSB, path, and the zero of g at pulse code 7) and hand the tank over when injection starts.
 
 | Case | Start | Checks |
 |---|---|---|
 | cold start at M = 2, 4, 8 (121.875, 125, 128.125 MHz) | whole sequence, tap size port 20 % short | lock within 100 us, hold, tap size measured within 3 codes (or the port's where no neighbouring tap reaches the lock point), pulse within T_dco/8 of one DCO period after the sample |
+| cold start from the reset values at M = 2, tt set at 121.875 MHz (noise seed 3) and ff set at 125 MHz | whole sequence, every register at its reset value but CONTROL and RATE | TAP_SIZE reads the model's reset value, then as the cold start above |
 | FINE from +0.64, -0.64, +1.1, -1.1 % | whole sequence, DCO moved at FINE's entry | FINE ends within 150 ppm, lock, hold, alignment |
 | target at the top band's fine end | whole sequence, coarse 0 0.8 % slow at mid fine | no cal_fail, coarse 0 with fine above 300, hold |
 | DCO out of reach | whole sequence, coarse 0 5 % slow | cal_fail in the pin and in STATUS, injection off |
