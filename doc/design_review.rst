@@ -588,11 +588,11 @@ run in this table yet.
      - FINE's step from 65 ppm; k = 1 at the lowest turn 0.25 T up.
      - Row ``lock_time_slow``; corner-set model tests.
    * - --
-     - A cold start with TAP_SIZE at its reset value, 100 codes against taps of
-       150 to 161, ends ALIGN half a period or more from k = 1.
+     - TAP_SIZE's reset value, a third short of the taps, ends cold starts
+       half a period or more from k = 1.
      - high
-     - TAP_SIZE resets to 165, just above the taps.
-     - Row ``lock_cold_start``; logic bench reset starts; RTL replays.
+     - Reset to 165, just above the taps.
+     - Row ``lock_cold_start``; logic bench and RTL replay starts.
 
 Found at the crossings
 ----------------------

@@ -37,9 +37,9 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | rj | at most 1.5 ps rms (estimate) | 0.558 | 0.568 | 0.554 | `model` bench, model, CI; the reference path, CML buffer and bias terms are budget figures (listed in `signoff/pending`) |
 | offset | at most 100 ppm | 99.2 | 1018 (not met) | 1958 (not met) | `model` bench, model with temperature tables, CI |
 | drift_lock | held | 1 | 0 (not met) | 0 (not met) | `model` bench, model, CI |
-| lock_time | at most 50 us, to the lock flag's rise | 47.11 | 48.01 | 52.39 (not met) | `model` bench, model, `signoff sim` of commit bc71968 |
-| lock_time_slow | at most 50 us at tt and ss | 47.11 | 48.01 | | `model` bench, model, `signoff sim` of commit bc71968 |
-| lock_cold_start | at most 0 cold starts at the reset values that hold no lock at k = 1 | 0 | 0 | 0 | `model` bench, model, `signoff sim` of commit bc71968 |
+| lock_time | at most 50 us, to the lock flag's rise | 47.11 | 48.01 | 52.39 (not met) | `model` bench, model, `signoff sim` of commit bc71968 and clean-clone CI run of commit b280a4c |
+| lock_time_slow | at most 50 us at tt and ss | 47.11 | 48.01 | | `model` bench, model, `signoff sim` of commit bc71968 and clean-clone CI run of commit b280a4c |
+| lock_cold_start | at most 0 cold starts at the reset values that hold no lock at k = 1 | 0 | 0 | 0 | `model` bench, model, `signoff sim` of commit bc71968 and clean-clone CI run of commit b280a4c |
 | inj_bw | at most 12 MHz | 6.37 | 6.55 | 5.71 | `model` bench, model from transistor g, CI |
 | track_bw | at most 1 MHz | 0.412 | 0.391 | 0.475 | `model` bench, model, CI |
 | FTL excursion and its own share, printed | | 2.92 and 2.28 ps | 3.89 and 3.52 ps | 4.10 and 4.10 ps | `model` bench, noiseless model, CI |
@@ -50,7 +50,7 @@ Every figure here comes from the schematic: the DCO core is not drawn yet, so no
 | agree_peak | at most 20 % | not given | not given | not given | `step` bench, schematic against model, CI |
 | flow rows | | not built | | | flow |
 
-The CI run is the clean-clone run of commit e8614df, which differs from the final commit in its pending list, its benches' time-outs and documents only. CI's run of commit 863f990 stopped the loop at tt and ff and the step bench at ff at their time-outs of 60 and 30 minutes; the time-outs now stand at 1.5 to 2.2 times the slowest printed run (`doc/bench_cost.md`). `.ci/run` took 82 minutes on 8 cores, and its benches printed 22443 CPU s (374 CPU minutes), of which the fault reruns took 1872 s; the loop bench printed 3313 to 3427 CPU s a corner. The run of commit 50c4d54 printed 136 CPU minutes in 33 minutes for the same circuits, and the logic bench of commit 09c67af, run alone on the same machine the same day, printed 148 CPU s against 57 in its own CI run, so the machine ran about 2.6 times slower; the budget stays in the pending list (`ci_cpu_budget`). The DCO rows are met at every corner, and every device of the core and bias stays at or under 1.93 V. At tt the loop is locked in both runs: the settling run held +0.29 ppm over a whole limit cycle of the fine code (edges 37 to 53), the DCDL forced up and down was answered the right way, and the in-lock run on transistors held by phase (gating drift 1.43 ps, samples within 2.75 ps) with spur -44.9 dBc and deterministic jitter 2.80 ps. At ss the settling run found its only whole limit cycle of the fine code inside the pull-in, so it is judged unlocked, and at ff the settling run held but the in-lock run's sample at one gating phase moved 3.24 ps over its window, over the 3 ps bound, so neither spur nor jitter is given there. With the coil's temperature coefficient the DCO drifts 1.3 to 1.8 % over -40 to 125 °C, more than the fine span holds, so the temperature ramp slips at ss and ff (offset and drift_lock). The lock time had missed at every corner in the run of commit 50c4d54, because the divider's load on each tank node had risen from 4.3 to 9.3 fF and FINE and ALIGN were tuned for the DCO before it. With FINE's step sized for the largest fine LSB of the corners and ALIGN's stop rule allowing for the tank's lag behind its climb, the model bench gave 43.46, 46.34 and 49.76 us at tt, ss and ff in that run, from starts with the corner's own tap size on the TAP_SIZE port. Its cold starts now have every register at its reset value but CONTROL and RATE, over noise seeds 1 to 4, and with TAP_SIZE resetting to 165 codes, just above the DCDL's taps, every one holds lock one DCO period after the sample, in at most 47.11, 48.01 and 52.39 us at tt, ss and ff (`signoff sim` of commit bc71968, model), so lock_time misses at ff. The step bench's run-in ran 90 to 133 ppm off because its switch well starts at a fixed estimate, so it gives no agreement figure. The attempts at each row still missed are recorded in `doc/attempts.md`, and the cost of every bench run in `doc/bench_cost.md`.
+The CI run is the clean-clone run of commit e8614df, which differs from the final commit in its pending list, its benches' time-outs and documents only. CI's run of commit 863f990 stopped the loop at tt and ff and the step bench at ff at their time-outs of 60 and 30 minutes; the time-outs now stand at 1.5 to 2.2 times the slowest printed run (`doc/bench_cost.md`). `.ci/run` took 82 minutes on 8 cores, and its benches printed 22443 CPU s (374 CPU minutes), of which the fault reruns took 1872 s; the loop bench printed 3313 to 3427 CPU s a corner. The run of commit 50c4d54 printed 136 CPU minutes in 33 minutes for the same circuits, and the logic bench of commit 09c67af, run alone on the same machine the same day, printed 148 CPU s against 57 in its own CI run, so the machine ran about 2.6 times slower; the budget stays in the pending list (`ci_cpu_budget`). The DCO rows are met at every corner, and every device of the core and bias stays at or under 1.93 V. At tt the loop is locked in both runs: the settling run held +0.29 ppm over a whole limit cycle of the fine code (edges 37 to 53), the DCDL forced up and down was answered the right way, and the in-lock run on transistors held by phase (gating drift 1.43 ps, samples within 2.75 ps) with spur -44.9 dBc and deterministic jitter 2.80 ps. At ss the settling run found its only whole limit cycle of the fine code inside the pull-in, so it is judged unlocked, and at ff the settling run held but the in-lock run's sample at one gating phase moved 3.24 ps over its window, over the 3 ps bound, so neither spur nor jitter is given there. With the coil's temperature coefficient the DCO drifts 1.3 to 1.8 % over -40 to 125 °C, more than the fine span holds, so the temperature ramp slips at ss and ff (offset and drift_lock). The lock time had missed at every corner in the run of commit 50c4d54, because the divider's load on each tank node had risen from 4.3 to 9.3 fF and FINE and ALIGN were tuned for the DCO before it. With FINE's step sized for the largest fine LSB of the corners and ALIGN's stop rule allowing for the tank's lag behind its climb, the model bench gave 43.46, 46.34 and 49.76 us at tt, ss and ff in that run, from starts with the corner's own tap size on the TAP_SIZE port. Its cold starts now have every register at its reset value but CONTROL and RATE, over noise seeds 1 to 4, and with TAP_SIZE resetting to 165 codes, just above the DCDL's taps, every one holds lock one DCO period after the sample, in at most 47.11, 48.01 and 52.39 us at tt, ss and ff (`signoff sim` of commit bc71968, model; the clean-clone CI run of commit b280a4c printed the same figures, with every other row as before, in 88 minutes and 22996 CPU s), so lock_time misses at ff. The step bench's run-in ran 90 to 133 ppm off because its switch well starts at a fixed estimate, so it gives no agreement figure. The attempts at each row still missed are recorded in `doc/attempts.md`, and the cost of every bench run in `doc/bench_cost.md`.
 
 The tuning curves below come from one `dco` bench run at tt on the schematic of commit 4edf0f0, outside CI (`tb/bench.py dco --workdir build/runs/dco_tt`), and are drawn by `tools/plot_tuning.py` from the `tuning.json` that the bench leaves in its run folder. Filled points are measured, and open points and the fine line come from superposition of the single coarse bits and of the fine units and bits.
 

@@ -155,7 +155,7 @@ A shorting pulse holds either zero crossing of the tank, so the DLL has lock poi
 
 The rise at the stop lies k - x periods above code 0, where x is the pulse's delay at code 0 in DCO periods. The search sees each turn late, by up to one climb step and by the tank's lag behind the climb, which reaches 0.15 periods in the model on a first turn met while the tank still pulls in. The lock point k = 1 is the lowest turn seen at least 0.25 periods (half of P/2) above code 0, counted from the middle of the last climb step. From a rise seen at least 0.75 P above code 0 the pulse therefore jumps back one half period, to the codes at which the climb saw the fall, and from one at least 1.25 P above code 0 it jumps back two, to the codes of the first rise; below 0.75 P the fine gear starts where the search stopped. That gives k = 1 while x less the lag lies between 0.25 and 0.75. On the corner parameter sets (model bench, development runs at commit 09c67af, schematic) x is 0.48 to 0.51 at tt, 0.55 to 0.58 at ss and 0.39 to 0.41 at ff over the reference range, and `tests/test_model_logic.py` checks these sets against that window with half a climb step of margin. Half a period down, the pulse meets the other crossing at the same phase, so the tank stays where it is. The first gear window after a jump lasts 32 cycles, because the jump can leave the pulse near g's unstable point, where the tank is slow to follow.
 
-We climb in fine steps, 19 to 29 ps over the corners, because a whole tap (45 to 72 ps, model bench) comes near or past the quarter period (62.5 ps) within which g pulls the tank back onto the crossing it holds, and past it the tank falls onto the other crossing. At a carry the climb moves by the step plus the port's error against the tap, and the search still counts the step alone, so the climb and the count of half periods from code 0 hold only with the port near the tap. A port short of the tap is the harmful side: it lengthens each carry, and on the corner parameter sets a cold start held k = 1 at ff with the port from 0.93 to at least 1.33 times the tap, at tt from 0.78 and at ss from 0.75 (model, development runs of commit bc71968 on the parameter sets in `tests/cases`, 90 starts a corner; the same held with the DCDL's uneven tap steps at tt scaled to each corner's mean tap and to 1.1 times it). TAP_SIZE therefore resets to 165 codes, just above the taps of 150 to 161 codes over the corners (model bench). The jumps go back to codes that the climb has visited rather than by a count of taps, so that an error in the tap_size port does not move the landing.
+We climb in fine steps, 19 to 29 ps over the corners, because a whole tap (45 to 72 ps, model bench) comes near or past the quarter period (62.5 ps) within which g pulls the tank back onto the crossing it holds, and past it the tank falls onto the other crossing. At a carry the climb moves by the step plus the port's error against the tap, and the search still counts the step alone, so the climb and the count of half periods from code 0 hold only with the port near the tap. A port short of the tap is the harmful side: it lengthens each carry, and on the corner parameter sets a cold start held k = 1 at ff with the port from 0.93 to at least 1.33 times the tap, at tt from 0.78 and at ss from 0.75 (model, development runs of commit bc71968 on the parameter sets in `tests/cases`, 90 starts a corner). TAP_SIZE therefore resets to 165 codes, just above the taps of 150 to 161 codes over the corners (model bench). With the DCDL's uneven tap steps at tt (Delay line, section Results) scaled to each corner's mean tap, and to 1.1 times it, every start held k = 1 at 165 codes as well (model, development runs). The jumps go back to codes that the climb has visited rather than by a count of taps, so that an error in the tap_size port does not move the landing.
 
 After the first alignment that follows a search, the DLL measures the tap size. It moves to the neighbouring tap below (or above, when the fine code would leave its range) with the fine code moved by the tap_size port (TAP_SIZE, 165 codes unless written), runs the fine gear again, and takes the difference of the two lock points as the tap size. Each lock point is the mean fine code over AVERAGE_WINDOWS = 8 windows after its gear has settled, because under BBPD noise the code wanders a code or two about the lock point, most at one edge in two, where a window votes on three decisions. It keeps whichever of the two lock points lies nearer fine code 128. When the fine range spans less than two taps, a lock point between 255 minus the tap size and the tap size is out of both neighbours' reach (108 to 147 with the nominal 147-code taps). Reach is judged at the port's tap size, and for a point out of reach the measurement is made half a DCO period up, or a whole period up if that point is out of reach too, and the pulse then returns to the lock point's codes. If the port's size still finds no reach a whole period up, ALIGN tries the nearer neighbour from its rail and the gear walks in from there. A vote past a rail during the measurement waits there for up to RAIL_WINDOWS = 4 windows, because a lock point a code or two inside the rail still gives some votes past it under BBPD noise, and once the gear has settled it waits at the rail for as long as the votes push. If every one of those windows pushes past the rail before the gear has settled, the neighbour's lock point lies past the rail, which a port's tap size that is off can hide from the reach test, and the measurement starts again half a DCO period up from the first lock point. After two such moves the first lock point and the port's value stay in place.
 
